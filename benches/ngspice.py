@@ -1,0 +1,202 @@
+"""Corner netlists and ngspice runs for the BRUME benches.
+
+Under signoff the corner header and the cell netlist come from $SIGNOFF_HEADER
+and $SIGNOFF_NETLIST. Outside it (block benches while designing) the same two
+files are written here from the locked corner table, spice/ and the kit's cells.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "brume.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
+KIT_OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+KIT_CELLS = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+
+# assemblies instantiate leaves only, so a deck includes them after the leaves
+ASSEMBLIES = ("line", "dll", "calfe", "brume")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_table():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def corner_settings(name=None, overrides=None):
+    """Process, supply, temperature and passive factors of a corner.
+
+    Under signoff the environment wins, so --at wire=2 and temperature sweeps
+    reach the bench unchanged.
+    """
+    if name is None and "SIGNOFF_CORNER" in os.environ:
+        settings = {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "rfac": float(os.environ.get("SIGNOFF_RFAC", 1)),
+            "cfac": float(os.environ.get("SIGNOFF_CFAC", 1)),
+            "wire": float(os.environ.get("SIGNOFF_WIRE", 1)),
+        }
+    else:
+        table = corner_table()
+        name = name or "tt"
+        if name not in table:
+            raise BenchError(f"unknown corner {name!r}; the corners are {', '.join(table)}")
+        corner = table[name]
+        settings = {"name": name, "process": corner["process"], "vdd": corner["vdd"],
+                    "temp": corner["temp"], **corner.get("params", {})}
+    settings.update(overrides or {})
+    return settings
+
+
+def header_text(settings):
+    model = KIT_MODELS / f"7nm_{settings['process'].upper()}.pm"
+    if not model.exists():
+        raise BenchError(f"no device models for process {settings['process']!r} at {model}")
+    return "\n".join([
+        f"* {settings['name']}",
+        f".include {model}",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+        f".param rfac={settings['rfac']}",
+        f".param cfac={settings['cfac']}",
+        f".param wire={settings['wire']}",
+        "",
+    ])
+
+
+def _subckt_blocks(text):
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.S | re.I):
+        blocks[match.group(1)] = match.group(0)
+    return blocks
+
+
+def _kit_cell_text(names):
+    """Kit cells with their devices renamed to N* and without W, as bsimcmg wants."""
+    blocks = _subckt_blocks(KIT_CELLS.read_text())
+    wanted, order = set(), []
+
+    def visit(name):
+        if name in wanted:
+            return
+        if name not in blocks:
+            raise BenchError(f"kit cell {name} is not in {KIT_CELLS.name}")
+        wanted.add(name)
+        for line in blocks[name].splitlines():
+            if line[:1] in "xX":
+                visit(line.split()[-1])
+        order.append(name)
+
+    for name in sorted(names):
+        visit(name)
+    out = []
+    for name in order:
+        for line in blocks[name].splitlines():
+            if line[:1] in "mM":
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+            out.append(line)
+        out.append("")
+    return "\n".join(out)
+
+
+def leaf_files():
+    return sorted(p for p in (ROOT / "spice").glob("*.sp") if p.stem not in ASSEMBLIES)
+
+
+def netlist_text():
+    """Every leaf block of spice/ and the kit cells they use."""
+    leaves = [p.read_text() for p in leaf_files()]
+    kit = set()
+    for text in leaves:
+        kit.update(re.findall(r"^\s*x\S*\s.*?\s(\w+_ASAP7_75t_R)\s*$", text, re.M | re.I))
+    return "\n".join(["* BRUME leaf blocks", *leaves, _kit_cell_text(kit)])
+
+
+def assembly_includes(names):
+    return "".join(f".include {ROOT / 'spice' / (n + '.sp')}\n" for n in names)
+
+
+class Run:
+    """One run folder, with its corner header, cell netlist and .spiceinit."""
+
+    def __init__(self, folder=None, corner=None, overrides=None):
+        inside = "SIGNOFF_DIR" in os.environ and corner is None
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.settings = corner_settings(None if inside else corner, overrides)
+        if inside and not overrides:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            self.header = self.folder / "header.spice"
+            self.header.write_text(header_text(self.settings))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text(netlist_text())
+        (self.folder / ".spiceinit").write_text(f"osdi {KIT_OSDI}\nset num_threads=1\n")
+
+    def deck(self, name, title, body, assemblies=()):
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join([
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            assembly_includes(assemblies),
+            body,
+            ".end",
+            "",
+        ]))
+        return path
+
+    def simulate(self, deck, expect=("analysis done",), timeout=None):
+        """Run ngspice in batch mode and return its log.
+
+        ngspice can stop a transient early and still exit 0, so each deck
+        echoes a marker after its analysis and the marker must be there.
+        """
+        if shutil.which("ngspice") is None:
+            raise BenchError("ngspice is not on PATH")
+        log = deck.with_suffix(".log")
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
+        for marker in expect:
+            if marker not in text:
+                raise BenchError(f"{deck.name} did not finish (no {marker!r} in {log})")
+        for bad in ("Error:", "error on line", "singular matrix", "Timestep too small"):
+            if bad.lower() in text.lower():
+                raise BenchError(f"{deck.name}: ngspice reported {bad!r}; see {log}")
+        return text
+
+
+def measured(text, name):
+    """Value of a `.meas`/`meas` result; a failed measure is an error, never a value."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
+    failed = re.search(rf"{re.escape(name)}\b.*\bfailed\b", text, re.I)
+    if failed or not found:
+        raise BenchError(f"measure {name} failed or is missing")
+    return float(found[-1])
+
+
+def report(name, value, unit_scale=1.0, digits=4):
+    print(f"{name} = {value * unit_scale:.{digits}g}", flush=True)
+
+
+def fail(message):
+    print(f"bench error: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
