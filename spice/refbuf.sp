@@ -1,8 +1,10 @@
-* reference buffer
+* reference buffer in front of the line
 .subckt refbuf in out vdd vss
-n_p1 mid in vdd vdd pmos_rvt l=20n nfin=2
-n_n1 mid in vss vss nmos_rvt l=20n nfin=2
-n_p2 out mid vdd vdd pmos_rvt l=20n nfin=4
-n_n2 out mid vss vss nmos_rvt l=20n nfin=4
+
+n_p1 mid in vdd vdd pmos_rvt l=20n nfin=1
+n_n1 mid in vss vss nmos_rvt l=20n nfin=1
+n_p2 out mid vdd vdd pmos_rvt l=20n nfin=2
+n_n2 out mid vss vss nmos_rvt l=20n nfin=2
+
 cw_mid mid 0 {0.15f*wire*cfac}
 .ends refbuf

@@ -1,0 +1,50 @@
+"""Stage delay from one line edge, and the reach and overlap of the load bands."""
+
+import numpy as np
+
+from measure import MeasureError, crossings
+
+
+def stage_delay(time, start, end, level, stages):
+    """Delay from the first rising edge of start to the next rising edge of end, per stage."""
+    if stages < 1:
+        raise MeasureError("a line has at least one stage")
+    first = crossings(time, start, level, "rise")
+    if first.size == 0:
+        raise MeasureError("the line input never rises")
+    later = crossings(time, end, level, "rise")
+    later = later[later > first[0]]
+    if later.size == 0:
+        raise MeasureError("the line output does not rise after its input")
+    return float(later[0] - first[0]) / stages
+
+
+def _checked(spans):
+    spans = np.asarray(spans, float)
+    if spans.ndim != 2 or spans.shape[1] != 2 or spans.shape[0] < 2:
+        raise MeasureError("need a (fast, slow) delay pair for each of at least two bands")
+    if not np.all(np.isfinite(spans)) or np.any(spans <= 0):
+        raise MeasureError("band delays must be positive and finite")
+    if np.any(spans[:, 1] <= spans[:, 0]):
+        raise MeasureError("each band's slow end must be longer than its fast end")
+    return spans
+
+
+def band_overlap(spans):
+    """Worst shared range of adjacent bands, as a percentage of the narrower band.
+
+    spans holds (fast, slow) stage delays per band, in band order. A gap
+    between two bands gives a negative figure.
+    """
+    spans = _checked(spans)
+    shares = []
+    for (fast_a, slow_a), (fast_b, slow_b) in zip(spans[:-1], spans[1:]):
+        shared = min(slow_a, slow_b) - max(fast_a, fast_b)
+        shares.append(100.0 * shared / min(slow_a - fast_a, slow_b - fast_b))
+    return float(min(shares))
+
+
+def reach(spans):
+    """Shortest and longest stage delay over all bands."""
+    spans = _checked(spans)
+    return float(spans[:, 0].min()), float(spans[:, 1].max())

@@ -1,0 +1,32 @@
+* hdac: output current at five codes into the helper's input mirror
+.option reltol=1e-4 abstol=1e-14
+vdd vdd 0 pwl(0 0 100p {vdd})
+vc8 code8 0 pwl(0 0 30n 0 30.02n {vdd})
+vc7 code7 0 pwl(0 0 30n 0 30.02n {vdd})
+vc6 code6 0 pwl(0 0 25n 0 25.02n {vdd})
+vc5 code5 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+vc4 code4 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+vc3 code3 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+vc2 code2 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+vc1 code1 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+vc0 code0 0 pwl(0 0 15n 0 15.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
+vprobe ibias load 0
+xosc 0 0 0 0 load 0 parked vdd 0 helper
+.tran 5p 35n uic
+.meas tran i0 find i(vprobe) at=14.9n
+.meas tran i1 find i(vprobe) at=19.9n
+.meas tran i63 find i(vprobe) at=24.9n
+.meas tran i64 find i(vprobe) at=29.9n
+.meas tran i511 find i(vprobe) at=34.9n
+.meas tran i_code0_ua param='i0*1e6'
+.meas tran i_code1_ua param='i1*1e6'
+.meas tran i_code63_ua param='i63*1e6'
+.meas tran i_code64_ua param='i64*1e6'
+.meas tran i_code511_ua param='i511*1e6'
+.meas tran step_0_1_na param='(i1-i0)*1e9'
+.meas tran step_63_64_na param='(i64-i63)*1e9'
+.control
+run
+echo "analysis done"
+.endc

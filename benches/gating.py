@@ -1,0 +1,360 @@
+#!/usr/bin/env python3
+"""Shortest pulse at the lane taps at 4 GHz while the phase gates open and close and while trims change."""
+
+import argparse
+import os
+import resource
+
+import numpy as np
+
+import measure
+import pulses
+from ngspice import ROOT, BenchError, Run, fail, report
+
+PERIOD = 250e-12
+EDGE = 20e-12
+SETTLE = 1.0e-9
+STEP = 1e-12
+
+# en edges land on each ck edge and just beside it, then on a coarse sweep of the period
+FINE = (-2e-12, -0.5e-12, 0.0, 0.5e-12, 2e-12)
+COARSE = tuple(k * PERIOD / 8 + PERIOD / 16 for k in range(8))
+SPACING = 3
+
+PHASES = {"even": "spine", "odd": "spine_inv"}
+
+# trim change: stages 2 and 3 swing between codes 0 and 31 while the rest hold 16
+TRIMMED = {2: "spine", 3: "spine_inv"}
+TRIM_HELD = 16
+TRIM_TOGGLES = 6
+TRIM_STEP = 2e-12
+# the trims are changed with the line near one period of delay, found from two vctrl points a band
+PROBE_BAND = 1
+PROBE_VCTRL = (0.55, 0.8)
+PROBE_PERIODS = 3
+# vwin flags the outer 15 % of vctrl
+WINDOW = (0.15, 0.85)
+# codes 0 and 31 lie several ps apart, so a move under 1 ps means the trim never reached the stage
+TRIM_MOVE = 1e-12
+
+STAGE = """
+.subckt stagelike in out vdd vss pb nb
+n_sp sp pb vdd vdd pmos_rvt l=40n nfin=3
+n_p out in sp vdd pmos_rvt l=20n nfin=2
+n_n out in sn vss nmos_rvt l=20n nfin=2
+n_sn sn nb vss vss nmos_rvt l=40n nfin=2
+cw_sp sp 0 {0.15f*wire*cfac}
+cw_sn sn 0 {0.15f*wire*cfac}
+cnext out 0 0.6f
+.ends stagelike
+"""
+
+
+def pwl(edges, start_high):
+    """PWL text for a source that starts high or low and switches at each edge time."""
+    level = 1 if start_high else 0
+    points = [(0.0, level)]
+    for time in edges:
+        points.append((time - EDGE / 2, level))
+        level = 1 - level
+        points.append((time + EDGE / 2, level))
+    return " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)
+
+
+def deck_body(schedule, stop):
+    """Two phases, each a stage-like clock, a gate with its own en and its spine."""
+    lines = [STAGE,
+             "vdd vdd 0 {vdd}",
+             "vpb pb 0 {vdd-0.55}",
+             "vnb nb 0 0.55",
+             f"vref src 0 pulse(0 {{vdd}} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             f"vrefb srcb 0 pulse({{vdd}} 0 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             "rsrc src ckin_even 200",
+             "rsrcb srcb ckin_odd 200",
+             "cw_ckin_even ckin_even 0 1f",
+             "cw_ckin_odd ckin_odd 0 1f"]
+    for phase, spine in PHASES.items():
+        lines += [
+            f"xck_{phase} ckin_{phase} ck_{phase} vdd 0 pb nb stagelike",
+            f"ven_{phase} ensrc_{phase} 0 pwl({pwl(schedule[phase], True)})",
+            f"ren_{phase} ensrc_{phase} enin_{phase} 200",
+            f"cw_enin_{phase} enin_{phase} 0 1f",
+            f"xen_{phase} enin_{phase} en_{phase} vdd 0 pb nb stagelike",
+            f"xgate_{phase} ck_{phase} en_{phase} q_{phase} vdd 0 gate",
+            f"xspine_{phase} q_{phase} {' '.join(f'{phase}{k}' for k in range(1, 5))} vdd 0 {spine}",
+        ]
+    probes = " ".join(f"v(ck_{p}) v(en_{p}) " + " ".join(f"v({p}{k})" for k in range(1, 5))
+                      for p in PHASES)
+    lines += [
+        "* uic skips the operating point, whose gmin stepping can stop on a singular matrix with the latches",
+        f".tran {STEP} {stop} uic",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata waves.txt {probes}",
+        'echo "analysis done"',
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def ck_edges(table, phase, supply):
+    time, value = table["time"], table[f"v(ck_{phase})"]
+    keep = time > SETTLE
+    return (measure.crossings(time[keep], value[keep], supply / 2, "rise"),
+            measure.crossings(time[keep], value[keep], supply / 2, "fall"))
+
+
+def en_delays(table, phase, supply, source_edges):
+    """Delay from the en source's switching to the en pin, for a rising and a falling pin."""
+    time, value = table["time"], table[f"v(en_{phase})"]
+    rises = measure.crossings(time, value, supply / 2, "rise")
+    falls = measure.crossings(time, value, supply / 2, "fall")
+    if rises.size != 1 or falls.size != 1:
+        raise BenchError(f"en_{phase} made {rises.size} rises and {falls.size} falls, one each expected")
+    # the source starts high and the stage inverts, so the pin rises on the first edge
+    return rises[0] - source_edges[0], falls[0] - source_edges[1]
+
+
+def schedule_for(rise_edges, fall_edges, delay_up, delay_down):
+    """Source edge times that put the en pin on each target offset from a ck edge.
+
+    Every target is taken once by a rising and once by a falling en, and the
+    toggles sit SPACING periods apart so each en state shows whole pulses.
+    """
+    first_rise = rise_edges[0]
+    first_fall = fall_edges[fall_edges > first_rise][0]
+    targets = [(edge, offset) for edge in (first_rise, first_fall) for offset in FINE]
+    targets += [(first_rise, offset) for offset in COARSE]
+    plan = targets + targets[1:] + targets[:1]
+    times = []
+    for index, (edge, offset) in enumerate(plan):
+        pin = edge + (index + 1) * SPACING * PERIOD + offset
+        times.append(pin - (delay_up if index % 2 == 0 else delay_down))
+    return times
+
+
+def gating_half(run, supply):
+    """Shortest tap pulse, in s, with en switched on and beside every ck edge."""
+    probe = {phase: [SETTLE + 0.3e-9, SETTLE + 0.9e-9] for phase in PHASES}
+    run.simulate(run.deck("gating_probe", "* gating: ck edges and en delays",
+                          deck_body(probe, SETTLE + 1.3e-9)))
+    table = measure.read_table(run.folder / "waves.txt")
+    schedule = {}
+    for phase in PHASES:
+        rises, falls = ck_edges(table, phase, supply)
+        delay_up, delay_down = en_delays(table, phase, supply, probe[phase])
+        schedule[phase] = schedule_for(rises, falls, delay_up, delay_down)
+
+    stop = max(max(times) for times in schedule.values()) + SPACING * PERIOD
+    run.simulate(run.deck("gating", "* gating: en switched across the ck period", deck_body(schedule, stop)))
+    table = measure.read_table(run.folder / "waves.txt")
+    keep = table["time"] > SETTLE
+    worst = None
+    for phase in PHASES:
+        time = table["time"]
+        en = np.r_[measure.crossings(time, table[f"v(en_{phase})"], supply / 2, "rise"),
+                   measure.crossings(time, table[f"v(en_{phase})"], supply / 2, "fall")]
+        approach = pulses.nearest_distance(en, np.r_[ck_edges(table, phase, supply)])
+        ck_width, _ = pulses.shortest(table["time"][keep], table[f"v(ck_{phase})"][keep], supply)
+        print(f"{phase}: closest en edge to a ck edge {approach * 1e12:.2f} ps, "
+              f"shortest ck pulse {ck_width * 1e12:.2f} ps")
+        for k in range(1, 5):
+            name = f"v({phase}{k})"
+            width, count = pulses.shortest(table["time"][keep], table[name][keep], supply)
+            stretches = pulses.quiet_stretches(table["time"][keep], table[name][keep], supply, 1.5 * PERIOD)
+            # the last off window runs to the end of the record, so it has no closing edge
+            expected = len(schedule[phase]) // 2 - 1
+            if stretches < expected:
+                raise BenchError(f"{name} was gated off {stretches} times, {expected} expected")
+            print(f"{name}: shortest {width * 1e12:.2f} ps over {count} pulses, gated off {stretches} times")
+            worst = width if worst is None else min(worst, width)
+    return worst
+
+
+def trim_body(stop, vctrl, band, toggles, analysis):
+    """Reference, refbuf and the line, with gates and spines on l2 and l3 and their trims switched."""
+    moving = TRIMMED if toggles else {}
+    trims = []
+    for stage in range(1, 9):
+        for bit in range(4, -1, -1):
+            if stage in moving:
+                trims.append(f"trim{stage}_{bit}")
+            else:
+                trims.append("vdd" if (TRIM_HELD >> bit) & 1 else "0")
+    lines = [STAGE,
+             "vdd vdd 0 {vdd}",
+             "vpb pb_src 0 {vdd-0.55}",
+             "vnb nb_src 0 0.55",
+             f"vref src 0 pulse({{vdd}} 0 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             "n_ref_p ref src vdd vdd pmos_rvt l=20n nfin=3",
+             "n_ref_n ref src 0 0 nmos_rvt l=20n nfin=3",
+             "xrefbuf ref ph0 vdd 0 refbuf",
+             f"vctrl vctrl 0 {vctrl:.5f}",
+             "xbias vctrl nb pb vdd 0 rbias",
+             f"vband1 band1 0 {{{(band >> 1) & 1}*vdd}}",
+             f"vband0 band0 0 {{{band & 1}*vdd}}",
+             "xline ph0 " + " ".join(f"l{k}" for k in range(1, 9)) + " nb pb band1 band0",
+             "+ " + " ".join(trims) + " vdd 0 line"]
+
+    # trim codes switch between 0 and 31, 3/8 of a period later each time, each bit from an
+    # INVx1-sized inverter because the trim latch inputs are pass gates that a starved driver cannot hold
+    for stage in moving:
+        edges = [SETTLE + (3 * i + 1) * PERIOD + i * 3 * PERIOD / 8 for i in range(toggles)]
+        lines += [f"vtrim{stage} trimsrc{stage} 0 pwl({pwl(edges, True)})",
+                  f"rtrim{stage} trimsrc{stage} trimin{stage} 200",
+                  f"cw_trimin{stage} trimin{stage} 0 1f"]
+        for bit in range(5):
+            net = f"trim{stage}_{bit}"
+            lines += [f"n_{net}_p {net} trimin{stage} vdd vdd pmos_rvt l=20n nfin=3",
+                      f"n_{net}_n {net} trimin{stage} 0 0 nmos_rvt l=20n nfin=3"]
+
+    # gate and spine on the phases under test, the input of a gate on every other tap
+    for stage, spine in TRIMMED.items():
+        taps = " ".join(f"p{stage}_{k}" for k in range(1, 5))
+        lines += [f"xgate{stage} l{stage} vdd q{stage} vdd 0 gate",
+                  f"xspine{stage} q{stage} {taps} vdd 0 {spine}"]
+    for stage in range(1, 9):
+        if stage not in TRIMMED:
+            lines += [f"n_g{stage}_p g{stage} l{stage} vdd vdd pmos_rvt l=20n nfin=3",
+                      f"n_g{stage}_n g{stage} l{stage} 0 0 nmos_rvt l=20n nfin=3"]
+
+    # lockdet and pd inputs, which the line expects outside it
+    for name, stage in (("k3", 3), ("k5", 5), ("k8", 8), ("p8", 8)):
+        lines += [f"n_{name}_p {name} l{stage} vdd vdd pmos_rvt l=20n nfin=1",
+                  f"n_{name}_n {name} l{stage} 0 0 nmos_rvt l=20n nfin=1"]
+
+    probes = "v(ph0) " + " ".join(f"v(l{k})" for k in range(1, 9)) + " "
+    probes += " ".join(f"v(trim{s}_4) " + " ".join(f"v(p{s}_{k})" for k in range(1, 5)) for s in moving)
+    lines += ["* uic skips the operating point, whose gmin stepping can stop on a singular matrix with the latches",
+              ".control", *analysis(probes), 'echo "analysis done"', ".endc"]
+    return "\n".join(lines)
+
+
+def line_delay(table, supply, start):
+    """ph0 to l8 through the eight stages, from the mean delay of each."""
+    keep = table["time"] > start
+    time = table["time"][keep]
+    nodes = ["v(ph0)"] + [f"v(l{k})" for k in range(1, 9)]
+    rising = [measure.crossings(time, table[n][keep], supply / 2, "rise") for n in nodes]
+    falling = [measure.crossings(time, table[n][keep], supply / 2, "fall") for n in nodes]
+    # stages invert, so a rise at ph0 reaches the odd taps as a fall
+    total = sum(measure.spacing(rising[k] if k % 2 == 0 else falling[k],
+                                falling[k + 1] if k % 2 == 0 else rising[k + 1], PERIOD)
+                for k in range(8))
+    return total, rising, falling
+
+
+def operating_point(run, supply):
+    """Band and vctrl that put the line delay near one period, by one secant step a band.
+
+    A band whose answer lies above the control window is too slow, so the next
+    faster band is tried, and one below it is too fast.
+    """
+    low, high = PROBE_VCTRL[0] * supply, PROBE_VCTRL[1] * supply
+    stop = 0.6e-9 + PROBE_PERIODS * PERIOD
+
+    def analysis(probes):
+        return [f"tran {TRIM_STEP} {stop} uic", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata probe_low.txt {probes}", f"alter vctrl dc = {high:.5f}",
+                f"tran {TRIM_STEP} {stop} uic", f"wrdata probe_high.txt {probes}"]
+
+    band, tried = PROBE_BAND, set()
+    while 0 <= band <= 3 and band not in tried:
+        tried.add(band)
+        run.simulate(run.deck(f"gating_line{band}", "* gating: line delay at two vctrl",
+                              trim_body(stop, low, band, 0, analysis), assemblies=("line",)))
+        delays = []
+        for name in ("probe_low.txt", "probe_high.txt"):
+            table = measure.read_table(run.folder / name)
+            delays.append(line_delay(table, supply, 0.6e-9)[0] if full_swing(table, supply) else None)
+        slow, fast = delays
+        shown = ", ".join("pulses lost" if d is None else f"{d * 1e12:.1f} ps" for d in delays)
+        print(f"band {band}: line delay {shown} at vctrl {low:.3f} and {high:.3f} V")
+        if fast is None:
+            band -= 1
+            continue
+        if slow is None or not slow > fast:
+            raise BenchError(f"band {band}: no secant step from these two points")
+        vctrl = low + (high - low) * (slow - PERIOD) / (slow - fast)
+        if vctrl > WINDOW[1] * supply:
+            band -= 1
+        elif vctrl < WINDOW[0] * supply:
+            band += 1
+        else:
+            return band, vctrl
+    raise BenchError("no band puts the line delay at one period inside the control window")
+
+
+def full_swing(table, supply):
+    """True when every tap passes as many rising edges as ph0, so no pulse was swallowed."""
+    keep = table["time"] > 0.6e-9
+    count = measure.crossings(table["time"][keep], table["v(ph0)"][keep], supply / 2, "rise").size
+    return all(measure.crossings(table["time"][keep], table[f"v(l{k})"][keep], supply / 2, "rise").size
+               >= count - 1 for k in range(1, 9))
+
+
+def trim_half(run, supply):
+    """Shortest tap pulse, in s, while the trims of a gated-on even and odd stage change."""
+    band, vctrl = operating_point(run, supply)
+    stop = SETTLE + (3 * TRIM_TOGGLES + 2) * PERIOD
+
+    def analysis(probes):
+        return [f"tran {TRIM_STEP} {stop} uic", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata trim_waves.txt {probes}"]
+
+    run.simulate(run.deck("gating_trim", "* gating: trim changes on gated-on phases",
+                          trim_body(stop, vctrl, band, TRIM_TOGGLES, analysis), assemblies=("line",)))
+    table = measure.read_table(run.folder / "trim_waves.txt")
+    delay, rising, falling = line_delay(table, supply, SETTLE)
+    print(f"line delay {delay * 1e12:.1f} ps at vctrl {vctrl:.3f} V, band {band}")
+    keep = table["time"] > SETTLE
+    time = table["time"][keep]
+    for stage in TRIMMED:
+        switched = measure.crossings(time, table[f"v(trim{stage}_4)"][keep], supply / 2, "rise").size
+        if switched != TRIM_TOGGLES // 2:
+            raise BenchError(f"trim{stage} rose {switched} times, {TRIM_TOGGLES // 2} expected")
+        span = max(np.ptp(pulses.follow_delays(rising[stage - 1], falling[stage])),
+                   np.ptp(pulses.follow_delays(falling[stage - 1], rising[stage])))
+        print(f"stage {stage} delay moved {span * 1e12:.2f} ps with its trim")
+        if span < TRIM_MOVE:
+            raise BenchError(f"stage {stage} moved {span * 1e12:.2f} ps, so its trim did not act")
+
+    worst = None
+    for stage in TRIMMED:
+        for k in range(1, 5):
+            name = f"v(p{stage}_{k})"
+            width, count = pulses.shortest(time, table[name][keep], supply)
+            print(f"{name}: shortest {width * 1e12:.2f} ps over {count} pulses")
+            worst = width if worst is None else min(worst, width)
+    return worst
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="tt, ss or ff outside signoff")
+    args = parser.parse_args()
+    inside = "SIGNOFF_DIR" in os.environ and args.corner is None
+    folder = None if inside else ROOT / "build" / "gating" / (args.corner or "tt")
+    line_there = (ROOT / "spice" / "line.sp").exists()
+    try:
+        run = Run(folder, corner=None if inside else (args.corner or "tt"))
+        supply = float(run.settings["vdd"])
+        gating = gating_half(run, supply)
+        report("gating_min_pulse_pct", 100 * gating / PERIOD)
+        if not line_there:
+            print("trim change not run: there is no spice/line.sp")
+            report("min_pulse_pct", 100 * gating / PERIOD)
+        else:
+            trim = trim_half(run, supply)
+            report("trim_min_pulse_pct", 100 * trim / PERIOD)
+            report("min_pulse_pct", 100 * min(gating, trim) / PERIOD)
+    except (BenchError, measure.MeasureError) as error:
+        fail(str(error))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.1f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Helper oscillator bench: band ranges, band overlap and the largest fine-code step.
+
+Every code of every band can't be run by transient, so one transient of hdac,
+helper and hbuf (div8 input as 1 fF) runs these segments in turn:
+  - every band at code 0 and at code 511, 3 ns windows, for the ranges;
+  - code pairs 0/1 in bands 0 and 15, and 63/64 and 255/256 in band 15,
+    8 ns windows, for the steps.
+A count is a fixed unit current on a total that grows with the code, so its
+step in ppm is largest at code 0 to 1. The carries into the thermometer
+segment (63 to 64) and into the top bit (255 to 256) are where the sums of
+the binary units meet a segment. The largest of those measured steps is
+printed. Every other code is not simulated, and the DAC's monotonicity rests
+on its structure (each count adds a unit, no unit is removed) plus these carries.
+A frequency is the rising-crossing count over the window, at a 4 ps step;
+with interpolated crossings it resolves about 10 ppm over 8 ns and about
+40 ppm over 3 ns.
+
+usage: python3 benches/helper.py [--corner tt] [--temp -40]
+       (under signoff the corner comes from SIGNOFF_*)
+"""
+
+import argparse
+import os
+
+import measure
+from ngspice import ROOT, BenchError, Run, fail, report
+
+BANDS = 16
+TOP = 511
+DRIVE = 1e3
+EDGE = 20e-12
+STEP = 4e-12
+SETTLE_START = 6e-9
+SETTLE_BAND = 1e-9
+SETTLE_CODE = 3e-9
+RANGE_WINDOW = 3e-9
+STEP_WINDOW = 8e-9
+PAIRS = [(0, 0), (15, 0), (15, 63), (15, 255)]
+LOAD_SAMPLER = "2f"
+
+
+class Schedule:
+    """Band and code of every segment of one transient, with the window to measure."""
+
+    def __init__(self):
+        self.segments = []
+        self.time = 0.0
+
+    def add(self, band, code, settle, window):
+        start = self.time + settle
+        self.segments.append({"band": band, "code": code, "start": start, "stop": start + window,
+                              "begin": self.time})
+        self.time = start + window
+
+    def bit_source(self, name, node, level, bit, field):
+        points = [(0.0, 0.0)]
+        previous = None
+        for segment in self.segments:
+            value = level * ((segment[field] >> bit) & 1)
+            if value != previous:
+                t = segment["begin"]
+                if previous is not None:
+                    points.append((t, previous))
+                points.append((t + EDGE, value))
+                previous = value
+        text = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+        return f"{name} {node}_src 0 pwl({text})\nr{name} {node}_src {node} {DRIVE:g}\n"
+
+
+def band_deck(run, schedule):
+    vdd = run.settings["vdd"]
+    sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
+    sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
+    body = f"""vdd vdd 0 pwl(0 0 100p {vdd})
+ven en_src 0 pwl(0 0 1n 0 1.02n {vdd})
+ren en_src en {DRIVE:g}
+{sources}
+xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
+xosc band3 band2 band1 band0 ibias en hclk vdd 0 helper
+xbuf hclk outa outb outd vdd 0 hbuf
+cld outd 0 1f
+cla outa 0 {LOAD_SAMPLER}
+clb outb 0 {LOAD_SAMPLER}
+.tran {STEP:g} {schedule.time:.5e} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata bands.txt v(hclk)
+echo "analysis done"
+.endc
+"""
+    return run.deck("helper_bands", "* helper: frequency of every band at both end codes", body)
+
+
+def frequency(time, wave, start, stop, level):
+    edges = measure.crossings(time, wave, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 8:
+        raise BenchError(f"only {edges.size} rising edges between {start:.3g} and {stop:.3g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    args = parser.parse_args()
+    inside = "SIGNOFF_DIR" in os.environ and args.corner is None
+    overrides = {} if args.temp is None else {"temp": args.temp}
+    corner = None if inside else (args.corner or "tt")
+    tag = "signoff" if inside else corner + "".join(f"_{k}{v:g}" for k, v in overrides.items())
+    folder = None if inside else ROOT / "build" / "helper" / tag
+    run = Run(folder, corner=corner, overrides=overrides)
+    level = run.settings["vdd"] / 2
+
+    # one transient over every segment
+    schedule = Schedule()
+    schedule.add(0, 0, SETTLE_START, RANGE_WINDOW)
+    for band in range(1, BANDS):
+        schedule.add(band, 0, SETTLE_BAND, RANGE_WINDOW)
+    for band, code in PAIRS:
+        schedule.add(band, code, SETTLE_CODE, STEP_WINDOW)
+        schedule.add(band, code + 1, SETTLE_CODE, STEP_WINDOW)
+    for band in reversed(range(BANDS)):
+        schedule.add(band, TOP, SETTLE_CODE if band == BANDS - 1 else SETTLE_BAND, RANGE_WINDOW)
+    run.simulate(band_deck(run, schedule))
+    wave = measure.read_table(run.folder / "bands.txt")
+    freq = {}
+    for segment in schedule.segments:
+        freq[(segment["band"], segment["code"])] = frequency(
+            wave["time"], wave["v(hclk)"], segment["start"], segment["stop"], level)
+
+    # ranges, overlap and steps
+    low = [freq[(band, 0)] for band in range(BANDS)]
+    high = [freq[(band, TOP)] for band in range(BANDS)]
+    for band in range(BANDS):
+        print(f"band{band}_ghz = {low[band] / 1e9:.5f} {high[band] / 1e9:.5f}")
+        if high[band] <= low[band]:
+            raise BenchError(f"band {band}: code {TOP} is not faster than code 0")
+    overlap = min((min(high[b], high[b + 1]) - max(low[b], low[b + 1])) / max(low[b], low[b + 1]) * 1e6
+                  for b in range(BANDS - 1))
+    steps = []
+    for band, code in PAIRS:
+        step = (freq[(band, code + 1)] / freq[(band, code)] - 1) * 1e6
+        print(f"step_band{band}_code{code}_ppm = {step:.1f}")
+        if step <= 0:
+            raise BenchError(f"band {band}: code {code + 1} is not faster than code {code}")
+        steps.append(step)
+
+    report("max_step_ppm", max(steps))
+    report("f_min_ghz", min(low) / 1e9)
+    report("f_max_ghz", max(high) / 1e9)
+    report("band_overlap_ppm", overlap)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        fail(str(error))

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Logic bench: brume_ctrl's cocotb cases on Icarus and Verilator, and the Icarus reset test."""
+
+import os
+import shutil
+import sys
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+
+TOOLS = ("iverilog", "vvp", "verilator", "make")
+
+
+@contextmanager
+def quiet(log):
+    """Send the simulators' own output to a log so stdout holds only the figures."""
+    sys.stdout.flush()
+    saved = os.dup(1)
+    with open(log, "a") as sink:
+        os.dup2(sink.fileno(), 1)
+        try:
+            yield
+        finally:
+            sys.stdout.flush()
+            os.dup2(saved, 1)
+            os.close(saved)
+
+
+def main():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        sys.exit(f"logic bench: {', '.join(missing)} not on PATH")
+
+    import run as tb_run
+
+    if os.environ.get("SIGNOFF_DIR"):
+        tb_run.WORK = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    tb_run.WORK.mkdir(parents=True, exist_ok=True)
+    log = tb_run.WORK / "logic.log"
+    log.unlink(missing_ok=True)
+    print(f"simulator output in {log}", file=sys.stderr)
+
+    failures = 0
+    counts = {}
+    try:
+        for simulator in tb_run.SIMULATORS:
+            start = time.time()
+            with quiet(log):
+                outcome = tb_run.run_cases(simulator)
+            if not outcome:
+                raise tb_run.BenchError(f"{simulator} ran no case")
+            for name, passed in outcome.items():
+                print(f"  {simulator:9} {'pass' if passed else 'FAIL'}  {name}", file=sys.stderr)
+            failures += sum(not passed for passed in outcome.values())
+            counts[simulator] = len(outcome)
+            print(f"  {simulator}: {len(outcome)} cases in {time.time() - start:.0f} s", file=sys.stderr)
+        with quiet(log):
+            unknown, ports = tb_run.run_reset()
+        if ports:
+            print(f"  unknown after reset: {' '.join(ports)}", file=sys.stderr)
+    except Exception as error:  # a crash or an unreadable result is a failed bench, never a zero
+        sys.exit(f"logic bench could not run: {type(error).__name__}: {error}")
+
+    print(f"failures = {failures}")
+    print(f"cases = {min(counts.values())}")
+    print(f"reset_unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

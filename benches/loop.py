@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Whole transistor DLL at 4 GHz, closed from a preset control voltage."""
+
+import argparse
+import os
+import resource
+import sys
+
+import numpy as np
+
+import edges
+import measure
+from ngspice import ROOT, BenchError, Run, fail, report
+
+PERIOD = 250e-12
+EDGE = 15e-12
+SOURCE_OHMS = 50
+RAMP = 50e-12
+START = 150e-12
+QUARTER_STAGE = PERIOD / 8 / 4
+TRIM = 16
+BANDS = (0, 1, 2, 3)
+
+# vwin flags the outer 15 % of vctrl, so a band counts only inside this span
+WINDOW = (0.15, 0.85)
+
+OPEN_STOP = 1.0e-9
+CLOSE_STOP = 20e-9
+MAX_STEP = 5e-12
+RELEASE_AT = 1.0e-9
+ENABLE_AT = START + 5.5 * PERIOD
+HOLD = 16
+
+PORTS = ["ref", "vpre", "pre", "pd_en", "gate_en", "band1", "band0"]
+PORTS += [f"d{k}_{bit}" for k in range(1, 9) for bit in range(4, -1, -1)]
+PORTS += ["vctrl", "lock", "late", "order1", "order0"]
+PORTS += [f"tap{k}_{lane}" for k in range(1, 9) for lane in range(1, 5)]
+PORTS += ["vdd", "vss"]
+
+
+def dll_instance(name, nets):
+    """One dll with its ports on the nets given, the rest on <name>_<port>."""
+    connected = [nets.get(port, f"{name}_{port}") for port in PORTS]
+    lines, row = [], f"x{name}"
+    for net in connected + ["dll"]:
+        if len(row) + len(net) > 100:
+            lines.append(row)
+            row = "+"
+        row += " " + net
+    return "\n".join(lines + [row])
+
+
+def output_loads(prefix):
+    """lock, late and order go to the controller's synchronisers, about 1 fF each."""
+    return [f"cin_{prefix}{port} {prefix}{port} 0 1f" for port in ("lock", "late", "order1", "order0")]
+
+
+def static_nets(band):
+    """Band and trim inputs tied to the rails, trims at 16 (10000)."""
+    nets = {"band1": "vdd" if band & 2 else "0", "band0": "vdd" if band & 1 else "0"}
+    for k in range(1, 9):
+        for bit in range(5):
+            nets[f"d{k}_{bit}"] = "vdd" if (TRIM >> bit) & 1 else "0"
+    nets.update(vdd="vdd", vss="0", gate_en="vdd", pre="0")
+    return nets
+
+
+def reference_source():
+    return "\n".join([
+        # The supply ramps up from 0 V because the flops' latches make the
+        # operating point at full supply slow or divergent.
+        f"vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})",
+        f"vref refsrc 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+    ])
+
+
+def control(table, vectors, stop, step):
+    return "\n".join([
+        f".tran {step} {stop} 0 {step}",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {table} {' '.join(vectors)}",
+        "rusage totaltime",
+        "echo \"analysis done\"",
+        ".endc",
+    ])
+
+
+def simulate(run, deck):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run.simulate(deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def open_loop(run, name, points):
+    """Line delay error (D - T) for each (band, vctrl) point, None if too slow to see.
+
+    vctrl is held by a source on the port with the pump idle (pd_en low), so
+    every copy sees the loads it has in the closed loop.
+    """
+    body = [reference_source()]
+    vectors = []
+    for i, (band, vctrl) in enumerate(points):
+        nets = static_nets(band)
+        nets.update(ref=f"ref{i}", vctrl=f"vc{i}", vpre=f"vc{i}", pd_en="0")
+        nets.update({port: f"dll{i}_{port}" for port in ("lock", "late", "order1", "order0")})
+        body += [f"rsrc{i} refsrc ref{i} {SOURCE_OHMS}", f"vctrl{i} vc{i} 0 {vctrl:.5f}",
+                 dll_instance(f"dll{i}", nets), *output_loads(f"dll{i}_")]
+        vectors += [f"v(xdll{i}.ph0)", f"v(xdll{i}.l8)"]
+    table = f"{name}.txt"
+    body.append(control(table, vectors, OPEN_STOP, MAX_STEP))
+    cpu = simulate(run, run.deck(name, f"* open-loop line delay at {len(points)} points",
+                                 "\n".join(body), assemblies=("line", "dll")))
+    data = measure.read_table(run.folder / table)
+    vdd = run.settings["vdd"]
+    errors = []
+    for i in range(len(points)):
+        ph0 = measure.crossings(data["time"], data[f"v(xdll{i}.ph0)"], vdd / 2)
+        l8 = measure.crossings(data["time"], data[f"v(xdll{i}.l8)"], vdd / 2)
+        # the line sat idle through the supply ramp, so only the last launch counts
+        delays = edges.launch_delays(ph0, l8) if l8.size else np.array([])
+        errors.append(float(delays[-1]) - PERIOD if delays.size >= 2 else None)
+    return errors, cpu
+
+
+def preset(run):
+    """Band for 4 GHz and the vctrl that leaves l8 a quarter stage early.
+
+    The band is the one whose delay at mid-window lies nearest one period.
+    The preset comes from a secant through that point and one 60 mV away.
+    """
+    vdd = run.settings["vdd"]
+    middle = vdd / 2
+    errors, cpu = open_loop(run, "bands", [(band, middle) for band in BANDS])
+    for band, error in zip(BANDS, errors):
+        shown = "beyond the run" if error is None else f"{error * 1e12:+.2f} ps"
+        print(f"band {band}: D - T {shown} at {middle:.3f} V", file=sys.stderr)
+    seen = {band: error for band, error in zip(BANDS, errors) if error is not None}
+    if not seen:
+        raise BenchError("no band carries an edge through the line at mid-window")
+    band = min(seen, key=lambda b: abs(seen[b]))
+
+    target = -QUARTER_STAGE
+    other = middle + (0.06 if seen[band] > target else -0.06)
+    [error], more = open_loop(run, "preset", [(band, other)])
+    if error is None or error == seen[band]:
+        raise BenchError(f"band {band}: no usable delay at {other:.3f} V")
+    print(f"band {band}: D - T {error * 1e12:+.2f} ps at {other:.3f} V", file=sys.stderr)
+    vctrl = middle + (target - seen[band]) * (other - middle) / (error - seen[band])
+    if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
+        raise BenchError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control window")
+    return band, vctrl, cpu + more
+
+
+def closed_loop(run, band, vctrl):
+    nets = static_nets(band)
+    nets.update(ref="ref", vctrl="vctrl", vpre="vpre", pre="pre", pd_en="pd_en",
+                lock="lock", late="late", order1="order1", order0="order0")
+    vdd = run.settings["vdd"]
+    body = [
+        reference_source(),
+        f"rsrc refsrc ref {SOURCE_OHMS}",
+        f"vvpre vpre 0 {vctrl:.5f}",
+        # pre holds vctrl at the preset through the supply ramp, which would
+        # otherwise pull it by about 40 mV through the bias devices' gates
+        f"vpreset presrc 0 pwl(0 0 {RAMP} {{vdd}} {RELEASE_AT} {{vdd}} {RELEASE_AT + EDGE} 0)",
+        "rpre presrc pre 1k",
+        # pd_en rises mid-cycle, after the line has carried a few edges
+        f"ven ensrc 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + EDGE} {{vdd}})",
+        f"ren ensrc pd_en 1k",
+        dll_instance("dll", nets),
+        *output_loads(""),
+        f".ic v(vctrl)={vctrl:.5f}",
+        control("loop.txt", ["v(xdll.ph0)", "v(xdll.l8)", "v(lock)", "v(vctrl)"],
+                CLOSE_STOP, MAX_STEP),
+    ]
+    cpu = simulate(run, run.deck("loop", "* closed DLL at 4 GHz from a preset vctrl",
+                                 "\n".join(body), assemblies=("line", "dll")))
+    data = measure.read_table(run.folder / "loop.txt")
+    time = data["time"]
+    ph0 = measure.crossings(time, data["v(xdll.ph0)"], vdd / 2)
+    l8 = measure.crossings(time, data["v(xdll.l8)"], vdd / 2)
+    errors = measure.phase_errors(ph0, l8, PERIOD)
+    edge_lock = measure.lock_decision(errors, PERIOD / 16, HOLD)
+
+    # error left by the preset, between the release of pre and pd_en
+    arrived = l8[l8 >= ph0[0] - PERIOD / 2]
+    before = errors[(arrived > RELEASE_AT) & (arrived < ENABLE_AT)]
+    if before.size == 0:
+        raise BenchError("no l8 edge between the release of pre and pd_en")
+    initial = float(np.mean(before))
+
+    # lock is read half a period after each of the last ph0 edges
+    instants = ph0[-HOLD - 1:-1] + PERIOD / 2
+    detector = edges.held_high(time, data["v(lock)"], instants, vdd / 2)
+    return errors, initial, edge_lock, detector, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner of the locked table (default tt outside signoff)")
+    parser.add_argument("--folder", help="run folder outside signoff")
+    args = parser.parse_args()
+
+    inside = "SIGNOFF_DIR" in os.environ and args.corner is None
+    corner = None if inside else (args.corner or "tt")
+    folder = None if inside else (args.folder or ROOT / "build" / "loop" / corner)
+    try:
+        run = Run(folder, corner=corner)
+        band, vctrl, cpu_open = preset(run)
+        errors, initial, edge_lock, detector, cpu_loop = closed_loop(run, band, vctrl)
+        static = abs(measure.static_error(errors, HOLD))
+    except (BenchError, measure.MeasureError, edges.EdgeError) as error:
+        fail(str(error))
+    print(f"phase error by cycle (ps): {np.round(errors * 1e12, 2).tolist()}", file=sys.stderr)
+    report("band", band)
+    report("preset_vctrl_v", vctrl)
+    report("initial_error_ps", initial, 1e12)
+    report("edge_lock", edge_lock)
+    report("detector_lock", detector)
+    report("locked", int(edge_lock and detector))
+    report("static_error_ps", static, 1e12)
+    report("cpu_s", cpu_open + cpu_loop)
+
+
+if __name__ == "__main__":
+    main()

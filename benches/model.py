@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Phase-domain model bench: characterise the blocks, then start up, calibrate and lose the reference."""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ngspice import ROOT, BenchError, corner_settings, fail, report
+
+sys.path.insert(0, str(ROOT))
+from model import budget, loop, params as parameters  # noqa: E402
+from model.controller import Config, Controller  # noqa: E402
+from model.plant import Plant  # noqa: E402
+
+CHARACTERISERS = (("char_stage.py", "stage.json"), ("char_helper.py", "helper.json"),
+                  ("char_pump.py", "pump.json"))
+SEEDS = range(1, 21)
+SPACING_GHZ = 4.0
+CAL_GHZ = 3.2
+RETURN_GHZ = 4.8
+SWEEP_MHZ = range(3200, 4801, 10)
+
+# every run is bounded in clk_cal cycles: 5 ms at 400 MHz, and 4 us for a relock
+START_CYCLES = 2_000_000
+LOSS_CYCLES = 100
+OUT_CYCLES = 500
+RELOCK_CYCLES = 2_000
+SWEEP_CYCLES = 5_000
+RETURN_CYCLES = 200_000
+
+
+def characterise(folder, corner):
+    """Run the three block characterisers into folder; any failure stops the bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for script, produced in CHARACTERISERS:
+        path = ROOT / "benches" / script
+        if not path.exists():
+            raise BenchError(f"characteriser {script} is missing")
+        (folder / produced).unlink(missing_ok=True)
+        command = [sys.executable, str(path), "--out", str(folder)]
+        if corner is not None:
+            command += ["--corner", corner]
+        log = folder / f"{Path(script).stem}.log"
+        with open(log, "w") as out:
+            result = subprocess.run(command, cwd=ROOT / "benches", stdout=out, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise BenchError(f"{script} exited {result.returncode}; see {log}")
+        if not (folder / produced).exists():
+            raise BenchError(f"{script} wrote no {produced}; see {log}")
+    return parameters.load(folder)
+
+
+def start(params, seed, f_ghz):
+    plant = Plant(params, seed=seed, f_ghz=f_ghz)
+    controller = Controller()
+    cycles = loop.close(plant, controller, START_CYCLES,
+                        until=lambda p, c: loop.calibrated(p, c) or loop.halted(p, c))
+    if not loop.calibrated(plant, controller):
+        why = "err" if controller.out["err"] else f"not calibrated after {cycles} cycles"
+        raise BenchError(f"seed {seed} at {f_ghz} GHz: {why} (states {controller.history[-6:]})")
+    return plant, controller
+
+
+def loss_and_return(plant, controller):
+    """Reference loss flag time (ns) and relock time from held codes (us)."""
+    plant.lose_reference()
+    loop.close(plant, controller, LOSS_CYCLES, until=lambda p, c: c.out["lost"] == 1)
+    if controller.out["lost"] != 1:
+        raise BenchError(f"loss not flagged within {LOSS_CYCLES} clk_cal cycles")
+    flagged_ns = plant.time_ns - plant.last_ref_ns
+
+    loop.close(plant, controller, OUT_CYCLES)
+    plant.restore_reference()
+    back = plant.time_ns
+    loop.close(plant, controller, RELOCK_CYCLES, until=lambda p, c: c.out["locked"] == 1)
+    if controller.out["locked"] != 1 or controller.out["calibrated"] != 1:
+        raise BenchError(f"no relock within {RELOCK_CYCLES} clk_cal cycles")
+    return flagged_ns, (plant.time_ns - back) * 1e-3
+
+
+def band_sweep(params):
+    """HARMONIC and BAND from reset at every 10 MHz: frequencies ending in err, and in a flagged band."""
+    errors, flagged = [], []
+    for mhz in SWEEP_MHZ:
+        plant = Plant(params, seed=1, f_ghz=mhz / 1e3)
+        controller = Controller()
+        loop.close(plant, controller, SWEEP_CYCLES,
+                   until=lambda p, c: c.state == "STEER" or loop.halted(p, c))
+        if controller.state != "STEER":
+            errors.append(mhz)
+        elif controller.band_flagged:
+            flagged.append(mhz)
+    return errors, flagged
+
+
+def new_frequency_return(plant, controller):
+    """Relock time (us) when the reference comes back at 4.8 GHz after a loss at 3.2 GHz."""
+    plant.lose_reference()
+    loop.close(plant, controller, OUT_CYCLES)
+    plant.restore_reference(RETURN_GHZ)
+    back = plant.time_ns
+    loop.close(plant, controller, RETURN_CYCLES, until=lambda p, c: c.out["locked"] == 1 or loop.halted(p, c))
+    if controller.out["locked"] != 1 or controller.out["calibrated"] != 1:
+        raise BenchError(f"no relock at {RETURN_GHZ} GHz after a loss at {CAL_GHZ} GHz "
+                         f"(states {controller.history[-6:]})")
+    return (plant.time_ns - back) * 1e-3
+
+
+def run(params, folder):
+    cpu = time.process_time()
+    period = 1e3 / SPACING_GHZ
+    rows = ["seed f_ghz band trims worst_spacing_error_ps cal_time_ms refloss_flag_ns relock_us"]
+
+    # spacing after trim at 4 GHz, then loss and return on the same plant
+    errors, flags, relocks, codes = [], [], [], {}
+    for seed in SEEDS:
+        plant, controller = start(params, seed, SPACING_GHZ)
+        errors.append(plant.tap_spacing() - period / 8)
+        codes[seed] = {"band": int(controller.out["band"]), "trims": controller.trims, "vctrl": plant.vctrl,
+                       "spacing_error_ps": np.round(errors[-1], 4).tolist()}
+        flagged, relock = loss_and_return(plant, controller)
+        flags.append(flagged)
+        relocks.append(relock)
+        rows.append(f"{seed} {SPACING_GHZ} {controller.out['band']} {','.join(map(str, controller.trims))} "
+                    f"{np.abs(errors[-1]).max():.3f} - {flagged:.1f} {relock:.3f}")
+    errors = np.array(errors)
+    worst_seed = SEEDS[int(np.abs(errors).max(axis=1).argmax())]
+    band = int(controller.out["band"])
+    spacing_cpu = time.process_time() - cpu
+
+    # start-up time at 3.2 GHz
+    cal_times = []
+    for seed in SEEDS:
+        plant, controller = start(params, seed, CAL_GHZ)
+        cal_times.append(plant.time_ns * 1e-6)
+        rows.append(f"{seed} {CAL_GHZ} {controller.out['band']} {','.join(map(str, controller.trims))} "
+                    f"{np.abs(plant.tap_spacing() - 1e3 / CAL_GHZ / 8).max():.3f} {cal_times[-1]:.3f} - -")
+    cal_cpu = time.process_time() - cpu - spacing_cpu
+    (folder / "model_seeds.txt").write_text("\n".join(rows) + "\n")
+    (folder / "model_codes.json").write_text(json.dumps({"f_ghz": SPACING_GHZ, "seeds": codes}, indent=1) + "\n")
+
+    # the last 3.2 GHz plant loses its reference and gets it back at 4.8 GHz (DR-8)
+    return_us = new_frequency_return(plant, controller)
+    sweep_errors, sweep_flagged = band_sweep(params)
+
+    _, recovery_ns, tau_ns = loop.phase_step_response(params, SPACING_GHZ, band, period / 32)
+
+    report("spacing_error_ps", float(np.abs(errors).max()))
+    report("spacing_sigma_ps", float(errors.std()))
+    report("spacing_worst_seed", worst_seed)
+    report("cal_time_ms", max(cal_times))
+    report("refloss_flag_ns", max(flags))
+    report("relock_us", max(relocks))
+    report("relock_new_frequency_us", return_us)
+    report("band_sweep_err", len(sweep_errors))
+    report("band_sweep_flagged", len(sweep_flagged))
+    report("step_tau_ns", tau_ns)
+    report("step_recovery_ns", recovery_ns)
+    report("loop_bandwidth_mhz", params.loop_gain(band, SPACING_GHZ)[1])
+    report("model_cpu_s", time.process_time() - cpu)
+    if sweep_errors or sweep_flagged:
+        print(f"# band sweep: err at {sweep_errors} MHz, flagged band kept at {sweep_flagged} MHz")
+    print(f"# spacing runs {spacing_cpu:.0f} s CPU, start-up runs {cal_cpu:.0f} s CPU, "
+          f"each seed in {folder / 'model_seeds.txt'}", flush=True)
+
+
+def describe(params):
+    print(f"# model parameters: {params.source}, corner {params.corner}")
+    print(f"# seeds {SEEDS.start} to {SEEDS.stop - 1}; stage sigma {np.round(params.stage_sigma_ps, 3).tolist()} ps "
+          f"by band from {params.mismatch_method}")
+    print(f"# helper jitter {params.jitter_ps_100ns} ps over 100 ns ({params.jitter_method})")
+    print(f"# assumed from the plan's budgets: {params.assumed}")
+    print("# " + budget.table(params).replace("\n", "\n# "), flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="tt, ss or ff (standalone)")
+    args = parser.parse_args()
+
+    inside = "SIGNOFF_DIR" in os.environ
+    if inside and args.corner:
+        fail("--corner is for standalone runs; under signoff the corner comes from SIGNOFF_*")
+    corner = None if inside else (args.corner or "tt")
+    settings = corner_settings(corner)
+    folder = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "model" / settings["name"]
+
+    try:
+        params = characterise(folder / "params", corner)
+        if params.corner != settings["name"]:
+            raise BenchError(f"characterisers wrote corner {params.corner}, the bench runs {settings['name']}")
+        if params.trim_sign != Config.trim_sign:
+            raise BenchError(f"stage.json has trim_sign {params.trim_sign}, but the logic takes a higher code "
+                             f"as {'more' if Config.trim_sign > 0 else 'less'} delay")
+        describe(params)
+        run(params, folder)
+    except (BenchError, parameters.ParameterError, RuntimeError, ValueError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

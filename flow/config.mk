@@ -1,0 +1,20 @@
+# brume_ctrl through the stock ORFS flow on ASAP7
+export PLATFORM    = asap7
+export DESIGN_NAME = brume_ctrl
+export DESIGN_NICKNAME = brume_ctrl
+
+export VERILOG_FILES = $(BRUME_ROOT)/rtl/brume_ctrl.sv
+export SDC_FILE      = $(BRUME_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# synthesis at the slow corner, repair at both
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 20
+
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.6

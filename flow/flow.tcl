@@ -1,0 +1,91 @@
+#!/usr/bin/env tclsh
+# brume_ctrl through the stock ORFS flow, then slack at both corners and layout violations
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set work [file normalize $env(SIGNOFF_DIR)]
+} else {
+    set work [file join $root build flow]
+}
+file mkdir $work
+if {![info exists env(FLOW_HOME)]} {
+    puts stderr "flow error: FLOW_HOME is not set"
+    exit 1
+}
+set cores [exec nproc]
+set make [list make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/flow/config.mk \
+    BRUME_ROOT=$root WORK_HOME=$work NUM_CORES=$cores]
+
+proc run_logged {command log} {
+    if {[catch {exec {*}$command >& $log} message]} {
+        puts stderr "flow error: [lindex $command 0] failed, see $log"
+        exit 1
+    }
+}
+
+proc make_value {make name} {
+    set line [exec {*}$make print-$name 2>@1]
+    set line [lindex [split [string trim $line] "\n"] end]
+    if {![regexp "^$name: (.*)$" $line -> value]} {
+        puts stderr "flow error: could not read $name from the flow"
+        exit 1
+    }
+    return $value
+}
+
+# place and route
+run_logged $make [file join $work flow.log]
+
+set results [file join $work results asap7 brume_ctrl base]
+set reports [file join $work reports asap7 brume_ctrl base]
+foreach needed {6_final.odb 6_final.sdc 6_final.spef} {
+    if {![file exists [file join $results $needed]]} {
+        puts stderr "flow error: $needed was not written"
+        exit 1
+    }
+}
+
+# slack at the slow and fast corners
+set env(BRUME_RESULTS) $results
+set env(BRUME_SLOW_LIBS) [make_value $make SLOW_LIB_FILES]
+set env(BRUME_FAST_LIBS) [make_value $make FAST_LIB_FILES]
+set sta_log [file join $work slack.log]
+run_logged [list openroad -exit -no_init -no_splash [file join $root flow slack.tcl]] $sta_log
+set text [read [set handle [open $sta_log]]]
+close $handle
+foreach name {setup_slack_ps hold_slack_ps} {
+    if {![regexp -line "^$name = (\[-0-9.eE+\]+)$" $text -> value]} {
+        puts stderr "flow error: no $name in $sta_log"
+        exit 1
+    }
+    puts "$name = $value"
+}
+
+# routing and antenna violations
+set drc_report [file join $reports 5_route_drc.rpt]
+if {![file exists $drc_report]} {
+    puts stderr "flow error: no routing DRC report"
+    exit 1
+}
+set handle [open $drc_report]
+set violations [llength [regexp -all -inline -line {^violation type} [read $handle]]]
+close $handle
+set antenna_log [file join $reports drt_antennas.log]
+if {![file exists $antenna_log]} {
+    puts stderr "flow error: no antenna report"
+    exit 1
+}
+set handle [open $antenna_log]
+set text [read $handle]
+close $handle
+if {![regexp {Found (\d+) net violations} $text -> antennas]} {
+    puts stderr "flow error: antenna report has no violation count"
+    exit 1
+}
+puts "drc_violations = [expr {$violations + $antennas}]"
+
+set handle [open [file join $reports synth_stat.txt]]
+if {[regexp {(\d+)\s+[0-9.]+\s+cells} [read $handle] -> cells]} {
+    puts "cells = $cells"
+}
+close $handle

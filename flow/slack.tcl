@@ -1,0 +1,22 @@
+# worst setup and hold slack of the routed brume_ctrl, one corner at a time
+set results $env(BRUME_RESULTS)
+define_corners slow fast
+foreach lib $env(BRUME_SLOW_LIBS) { read_liberty -corner slow $lib }
+foreach lib $env(BRUME_FAST_LIBS) { read_liberty -corner fast $lib }
+read_db $results/6_final.odb
+read_sdc $results/6_final.sdc
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]
+
+# 5 % on-chip variation, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set setup {}
+set hold {}
+foreach corner {slow fast} {
+    lappend setup [sta::worst_slack -max -corner $corner]
+    lappend hold [sta::worst_slack -min -corner $corner]
+}
+puts "setup_slack_ps = [tcl::mathfunc::min {*}$setup]"
+puts "hold_slack_ps = [tcl::mathfunc::min {*}$hold]"

@@ -1,0 +1,1 @@
+"""BRUME phase-domain model: plant, controller twin and noise budget."""

@@ -1,0 +1,118 @@
+"""Spacing and jitter budgets recomputed from the model parameters (estimates)."""
+
+import math
+
+import numpy as np
+
+WORST_SIGMAS = 3.4      # worst of 160 spacings a corner
+SAMPLER_RESIDUE_PS = 0.15
+
+
+def lock_band(params, f_ghz):
+    """Band whose vctrl for D = T sits farthest inside vwin (None when no band gets there)."""
+    target = 1e3 / f_ghz / 8
+    best, margin = None, -math.inf
+    for band in range(len(params.delay_ps)):
+        row = params.delay_ps[band]
+        if not row[-1] <= target <= row[0]:
+            continue
+        vctrl = float(np.interp(target, row[::-1], params.vctrl[::-1]))
+        inside = min(vctrl - params.vwin_lo, params.vwin_hi - vctrl)
+        if inside > margin:
+            best, margin = band, inside
+    return best
+
+
+def spacing(params, f_ghz=4.0, ppm=900.0, windows=128, band=None):
+    """Spacing error budget in ps: each item, sigma, and the worst of LSB/2 + 3.4 sigma."""
+    band = lock_band(params, f_ghz) if band is None else band
+    if band is None:
+        raise ValueError(f"no band reaches {f_ghz} GHz inside vwin")
+    period = 1e3 / f_ghz
+    beat = 1e6 / ppm
+    count_ps = period / beat
+    window_ns = beat / 8 * period * 1e-3
+    assumed = params.assumed
+
+    # each window edge sits on the clk_cal grid of eight helper cycles, uniform in its cell
+    quantisation = 8 / math.sqrt(12) * math.sqrt(2) * count_ps / math.sqrt(windows)
+
+    # helper phase wanders between the two beats of a window
+    helper = params.jitter_ps_100ns * math.sqrt(window_ns / 100) / math.sqrt(windows)
+
+    items = {
+        "count and window quantisation": quantisation,
+        "helper jitter": helper,
+        "mux input paths": math.sqrt(2) * assumed["mux_sigma_ps"],
+        "sampler residue after swap": SAMPLER_RESIDUE_PS,
+        "DLL ripple": ripple(params, band),
+    }
+    sigma = math.sqrt(sum(v * v for v in items.values()))
+    half_lsb = params.trim_lsb_ps[band] / 2
+    return {
+        "band": band,
+        "count_ps": count_ps,
+        "half_lsb_ps": half_lsb,
+        "items_ps": items,
+        "sigma_ps": sigma,
+        "worst_ps": half_lsb + WORST_SIGMAS * sigma,
+        "pulling_bias_ps": period / 8 * assumed["pull_ppm"] / ppm,
+    }
+
+
+def ripple(params, band):
+    """Line delay step a reference cycle from the pump's up/down mismatch over its reset pulse."""
+    step_v = abs(params.icp_up_ua - params.icp_dn_ua) * params.reset_ps * 1e-3 / params.c_ctrl_ff
+    return params.kdl_ps_per_v[band] * step_v
+
+
+def static_error(params):
+    """Static phase error at the detector: pump mismatch over the reset pulse, plus the detector's own."""
+    mismatch = (params.icp_up_ua - params.icp_dn_ua) / min(params.icp_up_ua, params.icp_dn_ua)
+    return abs(mismatch * params.reset_ps) + abs(params.pd_offset_ps)
+
+
+def helper_noise(params, f_ghz=4.0, offset_mhz=1.0, power_mw=0.6):
+    """Phase noise at an offset and ring figure of merit from the accumulated jitter.
+
+    A free-running ring's timing variance grows as c*tau, so
+    L(f) = f0^2 * c / f^2 with c = sigma(100 ns)^2 / 100 ns.
+    """
+    c = (params.jitter_ps_100ns * 1e-12) ** 2 / 100e-9
+    f0 = f_ghz * 1e9
+    offset = offset_mhz * 1e6
+    noise = 10 * math.log10(f0 ** 2 * c / offset ** 2)
+    fom = noise - 20 * math.log10(f0 / offset) + 10 * math.log10(power_mw)
+    return {"phase_noise_dbc_hz": noise, "fom_db": fom}
+
+
+def calibration_time(f_ghz=3.2, ppm=900.0, bang_passes=4):
+    """CAL time in ms: the LSB measurement, five binary passes and the bang-bang passes.
+
+    Each estimate of M windows costs M + 4 beats, because two beats are skipped
+    after each of the two swap changes.
+    """
+    beat_us = 1e6 / ppm / f_ghz * 1e-3
+    windows = 2 * (128 + 4) + 5 * 8 * (16 + 4) + bang_passes * 8 * (128 + 4)
+    return windows * beat_us * 1e-3
+
+
+def line_jitter(stage_ps=0.2, spine_ps=0.3):
+    """The plan's allocation: eight stages and a spine, rss (needs stage .noise to recompute)."""
+    return math.sqrt(8 * stage_ps ** 2 + spine_ps ** 2)
+
+
+def table(params, f_ghz=4.0, ppm=900.0, windows=128):
+    result = spacing(params, f_ghz, ppm, windows)
+    lines = [f"spacing budget at {f_ghz} GHz, band {result['band']}, {ppm:.0f} ppm, M = {windows} (estimate)"]
+    for name, value in result["items_ps"].items():
+        lines.append(f"  {name:32s} {value:6.3f} ps sigma")
+    lines.append(f"  {'sigma':32s} {result['sigma_ps']:6.3f} ps")
+    lines.append(f"  {'LSB/2 + 3.4 sigma':32s} {result['worst_ps']:6.3f} ps")
+    lines.append(f"  {'pulling bias before mean removal':32s} {result['pulling_bias_ps']:6.3f} ps")
+    noise = helper_noise(params, f_ghz)
+    lines.append(f"helper {noise['phase_noise_dbc_hz']:.1f} dBc/Hz at 1 MHz, FoM {noise['fom_db']:.1f} dB "
+                 f"at 0.6 mW (estimate)")
+    lines.append(f"static phase error {static_error(params):.2f} ps (estimate)")
+    lines.append(f"CAL at 3.2 GHz and 900 ppm with 4 bang-bang passes {calibration_time():.2f} ms (estimate)")
+    return "\n".join(lines)

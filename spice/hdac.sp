@@ -1,0 +1,149 @@
+* helper current DAC
+.subckt hdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd vss
+
+* self-biased reference
+n_rp1 pg pg vdd vdd pmos_rvt l=40n nfin=2
+n_rp2 nr pg vdd vdd pmos_rvt l=40n nfin=2
+n_rn1 nr nr vss vss nmos_rvt l=40n nfin=1
+n_rn2 pg nr rs vss nmos_rvt l=40n nfin=4
+r_ref rs vss {10k*rfac}
+
+* start-up, off once nr is up
+n_up sx nr vdd vdd pmos_rvt l=40n nfin=1
+n_un sx nr vss vss nmos_rvt l=20n nfin=2
+n_uk pg sx vss vss nmos_rvt l=40n nfin=1
+
+* fixed part of the output
+n_fix ibias pg vdd vdd pmos_rvt l=40n nfin=12
+
+* fine unit bias
+n_fp fn pg vdd vdd pmos_rvt l=40n nfin=1
+n_fd fn fn vss vss nmos_rvt l=40n nfin=4
+n_fm pf fn vss vss nmos_rvt l=40n nfin=1
+n_fpd pf pf vdd vdd pmos_rvt l=40n nfin=100
+
+* code complements
+n_i8p c8n code8 vdd vdd pmos_rvt l=20n nfin=1
+n_i8n c8n code8 vss vss nmos_rvt l=20n nfin=1
+n_i7p c7n code7 vdd vdd pmos_rvt l=20n nfin=1
+n_i7n c7n code7 vss vss nmos_rvt l=20n nfin=1
+n_i6p c6n code6 vdd vdd pmos_rvt l=20n nfin=1
+n_i6n c6n code6 vss vss nmos_rvt l=20n nfin=1
+n_i5p c5n code5 vdd vdd pmos_rvt l=20n nfin=1
+n_i5n c5n code5 vss vss nmos_rvt l=20n nfin=1
+n_i4p c4n code4 vdd vdd pmos_rvt l=20n nfin=1
+n_i4n c4n code4 vss vss nmos_rvt l=20n nfin=1
+n_i3p c3n code3 vdd vdd pmos_rvt l=20n nfin=1
+n_i3n c3n code3 vss vss nmos_rvt l=20n nfin=1
+n_i2p c2n code2 vdd vdd pmos_rvt l=20n nfin=1
+n_i2n c2n code2 vss vss nmos_rvt l=20n nfin=1
+n_i1p c1n code1 vdd vdd pmos_rvt l=20n nfin=1
+n_i1n c1n code1 vss vss nmos_rvt l=20n nfin=1
+n_i0p c0n code0 vdd vdd pmos_rvt l=20n nfin=1
+n_i0n c0n code0 vss vss nmos_rvt l=20n nfin=1
+
+* binary LSBs
+n_u5 a5 pf vdd vdd pmos_rvt l=40n nfin=32
+n_w5 ibias c5n a5 vdd pmos_rvt l=20n nfin=2
+n_u4 a4 pf vdd vdd pmos_rvt l=40n nfin=16
+n_w4 ibias c4n a4 vdd pmos_rvt l=20n nfin=1
+n_u3 a3 pf vdd vdd pmos_rvt l=40n nfin=8
+n_w3 ibias c3n a3 vdd pmos_rvt l=20n nfin=1
+n_u2 a2 pf vdd vdd pmos_rvt l=40n nfin=4
+n_w2 ibias c2n a2 vdd pmos_rvt l=20n nfin=1
+n_u1 a1 pf vdd vdd pmos_rvt l=40n nfin=2
+n_w1 ibias c1n a1 vdd pmos_rvt l=20n nfin=1
+n_u0 a0 pf vdd vdd pmos_rvt l=40n nfin=1
+n_w0 ibias c0n a0 vdd pmos_rvt l=20n nfin=1
+
+* thermometer MSBs, segment k on when code[8:6] > k
+n_m0 m0 pf vdd vdd pmos_rvt l=40n nfin=64
+n_w0a ibias c8n m0 vdd pmos_rvt l=20n nfin=2
+n_w0b ibias c7n m0 vdd pmos_rvt l=20n nfin=2
+n_w0c ibias c6n m0 vdd pmos_rvt l=20n nfin=2
+n_m1 m1 pf vdd vdd pmos_rvt l=40n nfin=64
+n_w1a ibias c8n m1 vdd pmos_rvt l=20n nfin=2
+n_w1b ibias c7n m1 vdd pmos_rvt l=20n nfin=2
+n_m2 m2 pf vdd vdd pmos_rvt l=40n nfin=64
+n_w2a ibias c8n m2 vdd pmos_rvt l=20n nfin=2
+n_w2b k2 c7n m2 vdd pmos_rvt l=20n nfin=2
+n_w2c ibias c6n k2 vdd pmos_rvt l=20n nfin=2
+n_m3 m3 pf vdd vdd pmos_rvt l=40n nfin=64
+n_w3a ibias c8n m3 vdd pmos_rvt l=20n nfin=2
+n_m4 m4 pf vdd vdd pmos_rvt l=40n nfin=64
+n_w4a k4 c8n m4 vdd pmos_rvt l=20n nfin=2
+n_w4b ibias c7n k4 vdd pmos_rvt l=20n nfin=2
+n_w4c ibias c6n k4 vdd pmos_rvt l=20n nfin=2
+n_m5 m5 pf vdd vdd pmos_rvt l=40n nfin=64
+n_w5a k5 c8n m5 vdd pmos_rvt l=20n nfin=2
+n_w5b ibias c7n k5 vdd pmos_rvt l=20n nfin=2
+n_m6 m6 pf vdd vdd pmos_rvt l=40n nfin=64
+n_w6a k6 c8n m6 vdd pmos_rvt l=20n nfin=2
+n_w6b k6b c7n k6 vdd pmos_rvt l=20n nfin=2
+n_w6c ibias c6n k6b vdd pmos_rvt l=20n nfin=2
+
+* dump paths, so an idle element keeps its node near ibias instead of leaking into it
+n_v5 a5 c5n vss vss nmos_rvt l=20n nfin=1
+n_v4 a4 c4n vss vss nmos_rvt l=20n nfin=1
+n_v3 a3 c3n vss vss nmos_rvt l=20n nfin=1
+n_v2 a2 c2n vss vss nmos_rvt l=20n nfin=1
+n_v1 a1 c1n vss vss nmos_rvt l=20n nfin=1
+n_v0 a0 c0n vss vss nmos_rvt l=20n nfin=1
+n_v0a m0 c8n j0a vss nmos_rvt l=20n nfin=1
+n_v0b j0a c7n j0b vss nmos_rvt l=20n nfin=1
+n_v0c j0b c6n vss vss nmos_rvt l=20n nfin=1
+n_v1a m1 c8n j1 vss nmos_rvt l=20n nfin=1
+n_v1b j1 c7n vss vss nmos_rvt l=20n nfin=1
+n_v2a m2 c8n j2 vss nmos_rvt l=20n nfin=1
+n_v2b j2 c7n vss vss nmos_rvt l=20n nfin=1
+n_v2c j2 c6n vss vss nmos_rvt l=20n nfin=1
+n_v3a m3 c8n vss vss nmos_rvt l=20n nfin=1
+n_v4a m4 c8n vss vss nmos_rvt l=20n nfin=1
+n_v4b m4 c7n j4 vss nmos_rvt l=20n nfin=1
+n_v4c j4 c6n vss vss nmos_rvt l=20n nfin=1
+n_v5a m5 c8n vss vss nmos_rvt l=20n nfin=1
+n_v5b m5 c7n vss vss nmos_rvt l=20n nfin=1
+n_v6a m6 c8n vss vss nmos_rvt l=20n nfin=1
+n_v6b m6 c7n vss vss nmos_rvt l=20n nfin=1
+n_v6c m6 c6n vss vss nmos_rvt l=20n nfin=1
+
+* wire loads
+cw_pg pg 0 {0.15f*wire*cfac}
+cw_nr nr 0 {0.15f*wire*cfac}
+cw_rs rs 0 {0.15f*wire*cfac}
+cw_sx sx 0 {0.15f*wire*cfac}
+cw_fn fn 0 {0.15f*wire*cfac}
+cw_pf pf 0 {0.15f*wire*cfac}
+cw_c8n c8n 0 {0.15f*wire*cfac}
+cw_c7n c7n 0 {0.15f*wire*cfac}
+cw_c6n c6n 0 {0.15f*wire*cfac}
+cw_c5n c5n 0 {0.15f*wire*cfac}
+cw_c4n c4n 0 {0.15f*wire*cfac}
+cw_c3n c3n 0 {0.15f*wire*cfac}
+cw_c2n c2n 0 {0.15f*wire*cfac}
+cw_c1n c1n 0 {0.15f*wire*cfac}
+cw_c0n c0n 0 {0.15f*wire*cfac}
+cw_a5 a5 0 {0.15f*wire*cfac}
+cw_a4 a4 0 {0.15f*wire*cfac}
+cw_a3 a3 0 {0.15f*wire*cfac}
+cw_a2 a2 0 {0.15f*wire*cfac}
+cw_a1 a1 0 {0.15f*wire*cfac}
+cw_a0 a0 0 {0.15f*wire*cfac}
+cw_m0 m0 0 {0.15f*wire*cfac}
+cw_m1 m1 0 {0.15f*wire*cfac}
+cw_m2 m2 0 {0.15f*wire*cfac}
+cw_m3 m3 0 {0.15f*wire*cfac}
+cw_m4 m4 0 {0.15f*wire*cfac}
+cw_m5 m5 0 {0.15f*wire*cfac}
+cw_m6 m6 0 {0.15f*wire*cfac}
+cw_k2 k2 0 {0.15f*wire*cfac}
+cw_k4 k4 0 {0.15f*wire*cfac}
+cw_k5 k5 0 {0.15f*wire*cfac}
+cw_k6 k6 0 {0.15f*wire*cfac}
+cw_k6b k6b 0 {0.15f*wire*cfac}
+cw_j0a j0a 0 {0.15f*wire*cfac}
+cw_j0b j0b 0 {0.15f*wire*cfac}
+cw_j1 j1 0 {0.15f*wire*cfac}
+cw_j2 j2 0 {0.15f*wire*cfac}
+cw_j4 j4 0 {0.15f*wire*cfac}
+.ends hdac

@@ -1,0 +1,108 @@
+* tristate phase detector, precharged halves with a self-timed reset
+.subckt pd ref fb en up upb dn dnb vdd vss
+
+* reference half
+* xu and yu are dynamic while ref is high. They hold for nanoseconds, so en must fall when the
+* reference stops.
+n_pxu1 xu_m rstu vdd vdd pmos_rvt l=20n nfin=1
+n_pxu2 xu ref xu_m vdd pmos_rvt l=20n nfin=1
+n_nxu xu rstu vss vss nmos_rvt l=20n nfin=2
+n_pyu yu xu vdd vdd pmos_rvt l=20n nfin=2
+n_nyu1 yu xu yu_m vss nmos_rvt l=20n nfin=2
+n_nyu2 yu_m ref vss vss nmos_rvt l=20n nfin=2
+
+* feedback half
+n_pxd1 xd_m rstd vdd vdd pmos_rvt l=20n nfin=1
+n_pxd2 xd fb xd_m vdd pmos_rvt l=20n nfin=1
+n_nxd xd rstd vss vss nmos_rvt l=20n nfin=2
+n_pyd yd xd vdd vdd pmos_rvt l=20n nfin=2
+n_nyd1 yd xd yd_m vss nmos_rvt l=20n nfin=2
+n_nyd2 yd_m fb vss vss nmos_rvt l=20n nfin=2
+
+* both asserted
+n_pboth1 both_m yu vdd vdd pmos_rvt l=20n nfin=2
+n_pboth2 both yd both_m vdd pmos_rvt l=20n nfin=2
+n_nboth1 both yu vss vss nmos_rvt l=20n nfin=1
+n_nboth2 both yd vss vss nmos_rvt l=20n nfin=1
+n_pany any both vdd vdd pmos_rvt l=20n nfin=3
+n_nany any both vss vss nmos_rvt l=20n nfin=2
+
+* reset of each half
+n_prstu1 rstu any vdd vdd pmos_rvt l=20n nfin=1
+n_prstu2 rstu arm vdd vdd pmos_rvt l=20n nfin=1
+n_nrstu1 rstu any rstu_m vss nmos_rvt l=20n nfin=2
+n_nrstu2 rstu_m arm vss vss nmos_rvt l=20n nfin=2
+n_prstd1 rstd any vdd vdd pmos_rvt l=20n nfin=1
+n_prstd2 rstd en vdd vdd pmos_rvt l=20n nfin=1
+n_nrstd1 rstd any rstd_m vss nmos_rvt l=20n nfin=2
+n_nrstd2 rstd_m en vss vss nmos_rvt l=20n nfin=2
+
+* arm latch, set by the first dn after en rises
+n_parm1 arm yd vdd vdd pmos_rvt l=20n nfin=1
+n_parm2 arm armb vdd vdd pmos_rvt l=20n nfin=1
+n_narm1 arm yd arm_m vss nmos_rvt l=20n nfin=1
+n_narm2 arm_m armb vss vss nmos_rvt l=20n nfin=1
+n_parmb1 armb en vdd vdd pmos_rvt l=20n nfin=1
+n_parmb2 armb arm vdd vdd pmos_rvt l=20n nfin=1
+n_narmb1 armb en armb_m vss nmos_rvt l=20n nfin=1
+n_narmb2 armb_m arm vss vss nmos_rvt l=20n nfin=1
+
+* up outputs
+n_psu su yu vdd vdd pmos_rvt l=20n nfin=4
+n_nsu su yu vss vss nmos_rvt l=20n nfin=4
+n_pau au su vdd vdd pmos_rvt l=20n nfin=3
+n_nau au su vss vss nmos_rvt l=20n nfin=3
+n_pupo up au vdd vdd pmos_rvt l=20n nfin=3     $ one fin weaker than the dn pull-down, which centres the pump charge at 0.5 vdd
+n_nupo up au vss vss nmos_rvt l=20n nfin=6     $ strong pull-down makes up and upb cross low, so the PMOS pair in cp makes before it breaks
+n_ptgu tu vss su vdd pmos_rvt l=20n nfin=3     $ pass gate matches the delay of the au inverter
+n_ntgu tu vdd su vss nmos_rvt l=20n nfin=3
+n_pupbo upb tu vdd vdd pmos_rvt l=20n nfin=3   $ as up
+n_nupbo upb tu vss vss nmos_rvt l=20n nfin=6   $ as up
+
+* dn outputs
+n_psd sd yd vdd vdd pmos_rvt l=20n nfin=4
+n_nsd sd yd vss vss nmos_rvt l=20n nfin=4
+n_pad ad sd vdd vdd pmos_rvt l=20n nfin=3
+n_nad ad sd vss vss nmos_rvt l=20n nfin=3
+n_pdno dn ad vdd vdd pmos_rvt l=20n nfin=6     $ strong pull-up makes dn and dnb cross high for the NMOS pair
+n_ndno dn ad vss vss nmos_rvt l=20n nfin=4
+n_ptgd td vss sd vdd pmos_rvt l=20n nfin=3
+n_ntgd td vdd sd vss nmos_rvt l=20n nfin=3
+n_pdnbo dnb td vdd vdd pmos_rvt l=20n nfin=6   $ as dn
+n_ndnbo dnb td vss vss nmos_rvt l=20n nfin=4   $ as dn
+
+* yd also drives the arm latch, so yu gets the same gate load as the armed latch
+n_pdum1 dum yu vdd vdd pmos_rvt l=20n nfin=1
+n_pdum2 dum vss vdd vdd pmos_rvt l=20n nfin=1
+n_ndum1 dum yu dum_m vss nmos_rvt l=20n nfin=1
+n_ndum2 dum_m vss vss vss nmos_rvt l=20n nfin=1
+
+* wire loads
+cw_xu xu 0 {0.15f*wire*cfac}
+cw_xu_m xu_m 0 {0.15f*wire*cfac}
+cw_yu yu 0 {0.15f*wire*cfac}
+cw_yu_m yu_m 0 {0.15f*wire*cfac}
+cw_xd xd 0 {0.15f*wire*cfac}
+cw_xd_m xd_m 0 {0.15f*wire*cfac}
+cw_yd yd 0 {0.15f*wire*cfac}
+cw_yd_m yd_m 0 {0.15f*wire*cfac}
+cw_both both 0 {0.15f*wire*cfac}
+cw_both_m both_m 0 {0.15f*wire*cfac}
+cw_any any 0 {0.15f*wire*cfac}
+cw_rstu rstu 0 {0.15f*wire*cfac}
+cw_rstu_m rstu_m 0 {0.15f*wire*cfac}
+cw_rstd rstd 0 {0.15f*wire*cfac}
+cw_rstd_m rstd_m 0 {0.15f*wire*cfac}
+cw_arm arm 0 {0.15f*wire*cfac}
+cw_arm_m arm_m 0 {0.15f*wire*cfac}
+cw_armb armb 0 {0.15f*wire*cfac}
+cw_armb_m armb_m 0 {0.15f*wire*cfac}
+cw_su su 0 {0.15f*wire*cfac}
+cw_au au 0 {0.15f*wire*cfac}
+cw_tu tu 0 {0.15f*wire*cfac}
+cw_sd sd 0 {0.15f*wire*cfac}
+cw_ad ad 0 {0.15f*wire*cfac}
+cw_td td 0 {0.15f*wire*cfac}
+cw_dum dum 0 {0.15f*wire*cfac}
+cw_dum_m dum_m 0 {0.15f*wire*cfac}
+.ends pd

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Build brume_ctrl for Icarus and Verilator and run the cocotb cases and the reset test."""
+
+import argparse
+import json
+import re
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
+RTL = ROOT / "rtl" / "brume_ctrl.sv"
+WORK = ROOT / "build" / "logic"
+SIMULATORS = ("icarus", "verilator")
+
+# One build carries the product M. The spacing cases run at M = 16 and 64,
+# enough to dither the count quantisation with the plant's noise off, and the
+# rest only need a calibration to get where they look.
+BUILDS = {
+    "product": ({"M_BINARY": 16, "M_FINE": 128}, [
+        "startup_calibrates_at_product_m",
+    ]),
+    "spacing": ({"M_BINARY": 16, "M_FINE": 64}, [
+        "dr2_spacing_between_codes_holds_and_cal_ends",
+        "dr4_slow_stage_moves_only_its_own_trim",
+        "dr5_sampler_skew_leaves_codes",
+        "pulling_biases_all_spacings_alike",
+        "settled_marks_kept_between_passes",
+    ]),
+    "short": ({"M_BINARY": 4, "M_FINE": 16}, [
+        "dr7_steer_from_0ppm",
+        "dr7_steer_from_1ppm",
+        "dr7_steer_from_105ppm",
+        "dr7_steer_from_190ppm",
+        "dr7_steer_from_220ppm",
+        "dr10_steer_from_plus_2p5_percent_sync_delay",
+        "dr10_steer_from_minus_2p5_percent_sync_delay",
+        "dr10_steer_from_plus_0p6_percent_sync_delay",
+        "dr10_steer_from_minus_0p6_percent_sync_delay",
+        "unreachable_helper_gives_err_without_lock",
+        "cal_request_reruns_calibration",
+        "locked_relocks_when_lock_drops",
+        "locked_relocks_when_order_reads_harmonic",
+        "locked_moves_band_when_vwin_flags",
+        "loss_during_cal_then_full_cal",
+        "loss_at_same_frequency_relocks_on_held_codes",
+        "loss_returning_at_another_frequency_relocks",
+    ]),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def declared_cases():
+    text = (TB / "test_brume.py").read_text()
+    return re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)", text)
+
+
+def check_tables():
+    listed = [name for _, cases in BUILDS.values() for name in cases]
+    declared = declared_cases()
+    if sorted(listed) != sorted(declared) or len(set(listed)) != len(listed):
+        raise BenchError(f"build tables and test_brume.py disagree: {sorted(set(listed) ^ set(declared))}")
+
+
+def build_args(simulator):
+    if simulator == "icarus":
+        return ["-g2012"]
+    return ["-Wno-fatal", "-Wno-WIDTH", "-O2"]
+
+
+def parse_results(path):
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise BenchError(f"no readable results in {path}: {error}") from None
+    outcome = {}
+    for case in tree.iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome[case.get("name")] = not failed
+    return outcome
+
+
+def run_build(simulator, build, only=None):
+    parameters, cases = BUILDS[build]
+    if only:
+        cases = [name for name in cases if name in only]
+    if not cases:
+        return {}
+    folder = WORK / f"{simulator}_{build}"
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    runner = get_runner(simulator)
+    runner.build(sources=[RTL, TB / "brume_tb.sv"], hdl_toplevel="brume_tb", parameters=parameters,
+                 build_dir=folder, build_args=build_args(simulator), always=True,
+                 timescale=("1ns", "1ps"))
+    runner.test(hdl_toplevel="brume_tb", test_module="test_brume", testcase=cases, test_dir=TB,
+                build_dir=folder, results_xml=str(results))
+    outcome = parse_results(results)
+    missing = sorted(set(cases) - set(outcome))
+    if missing:
+        raise BenchError(f"{simulator} {build}: no result for {missing}")
+    return outcome
+
+
+def run_cases(simulator, only=None):
+    check_tables()
+    outcome = {}
+    for build in BUILDS:
+        outcome.update(run_build(simulator, build, only))
+    return outcome
+
+
+def run_reset():
+    """Unknown output bits after reset in Icarus, from the reset test's own report."""
+    folder = WORK / "icarus_reset"
+    report = folder / "reset_report.json"
+    report.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=[RTL], hdl_toplevel="brume_ctrl", build_dir=folder, build_args=["-g2012"],
+                 always=True, timescale=("1ns", "1ps"))
+    runner.test(hdl_toplevel="brume_ctrl", test_module="test_reset", test_dir=TB, build_dir=folder,
+                results_xml=str(folder / "results.xml"), extra_env={"RESET_REPORT": str(report)})
+    try:
+        found = json.loads(report.read_text())
+        return int(found["unknown_outputs"]), found["ports"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"reset test left no report: {error}") from None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--simulator", choices=SIMULATORS, action="append")
+    parser.add_argument("--reset", action="store_true", help="run the Icarus reset test as well")
+    parser.add_argument("cases", nargs="*", help="run only these cases")
+    args = parser.parse_args()
+    for simulator in args.simulator or SIMULATORS:
+        start = time.time()
+        outcome = run_cases(simulator, args.cases)
+        for name, passed in outcome.items():
+            print(f"{simulator:9} {'pass' if passed else 'FAIL'}  {name}")
+        print(f"{simulator}: {sum(not p for p in outcome.values())} failing of {len(outcome)} "
+              f"in {time.time() - start:.0f} s")
+    if args.reset:
+        unknown, ports = run_reset()
+        print(f"reset: {unknown} unknown outputs {ports}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,338 @@
+"""brume_ctrl cases, closed around the plant at 4 GHz unless a case says otherwise."""
+
+import cocotb
+import numpy as np
+
+from bench import Bench, calibrated, halted
+
+LSB_PS = 0.24              # band 0 trim LSB of the plant's parameters
+WINDOW_PPM = (600, 1200)
+CAL_CYCLES = 400_000       # short and spacing builds
+PRODUCT_CAL_CYCLES = 900_000
+STEER_CYCLES = 40_000
+
+
+async def start(dut, seed, **options):
+    bench = Bench(dut, seed, **options)
+    await bench.reset()
+    return bench
+
+
+async def calibrate(bench, cycles=CAL_CYCLES):
+    await bench.expect(cycles, lambda b: calibrated(b) or halted(b), "calibrated or err")
+    assert bench.out["err"] == 0, f"err after {bench.cycle} cycles, trims {bench.trims}"
+    bench.dut._log.info("calibrated after %d cycles, trims %s, helper %.0f ppm, spacing errors %s ps",
+                        bench.cycle, bench.trims, bench.plant.helper_ppm, bench.spacing_errors().round(2))
+
+
+def steering_done(bench):
+    # the first spacing's second half (swap 1) only comes after STEER has let go
+    return bench.out["swap"] == 1 or bench.out["err"] == 1
+
+
+async def steer_from(dut, ppm, seed, sync_delay=False):
+    bench = await start(dut, seed, sync_delay=sync_delay)
+    bench.plant.set_helper_offset(ppm)
+    await bench.expect(STEER_CYCLES, steering_done, "end of STEER")
+    helper = bench.plant.helper_ppm
+    dut._log.info("first offset %g ppm: helper at %.0f ppm (true N_b %.0f), codes %d/%d after %d cycles",
+                  ppm, helper, bench.plant.beat_cycles, bench.out["hband"], bench.out["hcode"], bench.cycle)
+    assert bench.out["err"] == 0
+    assert WINDOW_PPM[0] <= helper <= WINDOW_PPM[1], f"helper at {helper:.0f} ppm"
+
+
+# product M
+
+@cocotb.test()
+async def startup_calibrates_at_product_m(dut):
+    bench = await start(dut, seed=1)
+    marks, last_sel, history = 0, 0, []
+    codes = None
+
+    def watch(b):
+        nonlocal marks, last_sel, codes
+        if b.out["swap"] == 1 and codes is None:
+            codes = (b.out["hband"], b.out["hcode"])
+        if codes is not None and (b.out["hband"], b.out["hcode"]) != codes:
+            b.dut._log.info("helper moved to %d/%d at cycle %d in %s", b.out["hband"], b.out["hcode"],
+                            b.cycle, b.state)
+            codes = (b.out["hband"], b.out["hcode"])
+        if b.out["sel"] == 0 and last_sel == 7:
+            now = b.dut.ctrl.settled.value.to_unsigned()
+            history.append(now)
+            assert now & marks == marks, f"settled marks {marks:08b} lost, now {now:08b}"
+            marks = now
+        last_sel = b.out["sel"]
+        return calibrated(b) or halted(b)
+
+    await bench.expect(PRODUCT_CAL_CYCLES, watch, "calibrated or err")
+    # each reading comes before that pass's decisions
+    history.append(bench.dut.ctrl.settled.value.to_unsigned())
+    dut._log.info("settled marks by pass %s", [f"{m:08b}" for m in history])
+    assert bench.out["err"] == 0
+    errors = bench.spacing_errors()
+    dut._log.info("calibrated after %d cycles (%.0f us), trims %s, spacing errors %s ps",
+                  bench.cycle, bench.plant.time_ns / 1e3, bench.trims, errors.round(2))
+    assert bench.out["gate_en"] == 1 and bench.out["pd_en"] == 1
+    assert WINDOW_PPM[0] <= bench.plant.helper_ppm <= WINDOW_PPM[1]
+    assert max(abs(errors)) <= 1.5
+
+
+# STEER
+
+@cocotb.test()
+async def dr7_steer_from_0ppm(dut):
+    await steer_from(dut, 0, seed=11)
+
+
+@cocotb.test()
+async def dr7_steer_from_1ppm(dut):
+    await steer_from(dut, 1, seed=12)
+
+
+@cocotb.test()
+async def dr7_steer_from_105ppm(dut):
+    await steer_from(dut, 105, seed=13)
+
+
+@cocotb.test()
+async def dr7_steer_from_190ppm(dut):
+    await steer_from(dut, 190, seed=14)
+
+
+@cocotb.test()
+async def dr7_steer_from_220ppm(dut):
+    await steer_from(dut, 220, seed=15)
+
+
+@cocotb.test()
+async def dr10_steer_from_plus_2p5_percent_sync_delay(dut):
+    await steer_from(dut, 25_000, seed=21, sync_delay=True)
+
+
+@cocotb.test()
+async def dr10_steer_from_minus_2p5_percent_sync_delay(dut):
+    await steer_from(dut, -25_000, seed=22, sync_delay=True)
+
+
+@cocotb.test()
+async def dr10_steer_from_plus_0p6_percent_sync_delay(dut):
+    await steer_from(dut, 6_000, seed=23, sync_delay=True)
+
+
+@cocotb.test()
+async def dr10_steer_from_minus_0p6_percent_sync_delay(dut):
+    await steer_from(dut, -6_000, seed=24, sync_delay=True)
+
+
+@cocotb.test()
+async def unreachable_helper_gives_err_without_lock(dut):
+    bench = await start(dut, seed=31)
+    bench.plant.helper_unreachable(-5000)
+    ever_locked = False
+
+    def watch(b):
+        nonlocal ever_locked
+        ever_locked |= b.out["locked"] == 1 or b.out["calibrated"] == 1
+        return halted(b)
+
+    await bench.expect(STEER_CYCLES, watch, "err")
+    dut._log.info("err after %d cycles, codes %d/%d", bench.cycle, bench.out["hband"], bench.out["hcode"])
+    await bench.run(1000)
+    assert bench.out["err"] == 1 and bench.out["locked"] == 0 and not ever_locked
+
+
+# CAL
+
+BASELINE = {}
+IDEAL = dict(seed=42, mismatch=False, noise=False)
+
+
+async def baseline_trims(dut):
+    """Trims of the plain line (no mismatch, noise, extra delay or skew), run once."""
+    if "trims" not in BASELINE:
+        bench = await start(dut, **IDEAL)
+        await calibrate(bench)
+        BASELINE["trims"] = bench.trims
+    return BASELINE["trims"]
+
+
+async def moves_from_baseline(dut, change):
+    """Each trim's move from the baseline, less the move that all of them share.
+
+    Holding the mean trim at 16 leaves the common level free by one code, and
+    moving every trim together changes no spacing, so the median move is taken
+    off before any one trim is judged.
+    """
+    reference = await baseline_trims(dut)
+    bench = await start(dut, **IDEAL)
+    change(bench.plant)
+    await calibrate(bench)
+    moved = [code - base for code, base in zip(bench.trims, reference)]
+    common = int(np.median(moved))
+    dut._log.info("baseline %s, moves %s, common %d", reference, moved, common)
+    return [m - common for m in moved]
+
+
+@cocotb.test()
+async def dr2_spacing_between_codes_holds_and_cal_ends(dut):
+    bench = await start(dut, seed=41, mismatch=False, noise=False)
+    bench.plant.set_stage_extra(3, 0.5 * LSB_PS)
+    await calibrate(bench)
+    errors = bench.spacing_errors()
+    assert abs(errors[2]) <= LSB_PS, f"phase 3 off by {errors[2]:.2f} ps"
+
+
+@cocotb.test()
+async def dr4_slow_stage_moves_only_its_own_trim(dut):
+    moved = await moves_from_baseline(dut, lambda plant: plant.set_stage_extra(4, 1.5))
+    # a higher code adds delay, so a slow stage must come down
+    assert moved[3] < -1, f"trim 4 moved {moved[3]}"
+    others = [m for k, m in enumerate(moved) if k != 3]
+    assert max(abs(m) for m in others) <= 1, f"other trims moved {others}"
+
+
+@cocotb.test()
+async def dr5_sampler_skew_leaves_codes(dut):
+    moved = await moves_from_baseline(dut, lambda plant: plant.set_path_skew(2.0, 0.0))
+    assert max(abs(m) for m in moved) <= 1
+
+
+@cocotb.test()
+async def pulling_biases_all_spacings_alike(dut):
+    moved = await moves_from_baseline(dut, lambda plant: plant.set_pulling(300))
+    assert max(abs(m) for m in moved) <= 1
+
+
+@cocotb.test()
+async def settled_marks_kept_between_passes(dut):
+    bench = await start(dut, seed=71)
+    marks, last_sel, history = 0, 0, []
+
+    def watch(b):
+        nonlocal marks, last_sel
+        if b.out["sel"] == 0 and last_sel == 7:
+            now = b.dut.ctrl.settled.value.to_unsigned()
+            history.append((f"{now:08b}", b.trims))
+            assert now & marks == marks, f"settled marks {marks:08b} lost, now {now:08b}"
+            marks = now
+        last_sel = b.out["sel"]
+        return calibrated(b) or halted(b)
+
+    # with the noise on, six bang-bang passes at M = 64 take up to 450,000 cycles
+    await bench.expect(700_000, watch, "calibrated or err")
+    # sel drops before the pass's decisions, so each reading shows the marks
+    # of the pass before; the last pass is read here
+    final = bench.dut.ctrl.settled.value.to_unsigned()
+    history.append((f"{final:08b}", bench.trims))
+    for pass_marks, trims in history:
+        dut._log.info("before a pass's decisions: settled %s, trims %s", pass_marks, trims)
+    assert final & marks == marks
+    assert bench.out["err"] == 0 and final == 0xFF
+
+
+@cocotb.test()
+async def cal_request_reruns_calibration(dut):
+    bench = await start(dut, seed=45, noise=False)
+    await calibrate(bench)
+    bench.plant.request_calibration()
+    await bench.expect(100, lambda b: b.out["calibrated"] == 0, "calibration restarted")
+    assert bench.out["locked"] == 1
+    await calibrate(bench)
+
+
+# LOCKED
+
+async def relock_after_forced(dut, seed, name, value):
+    """Hold one lock-detector output at a failing value, then let it go."""
+    bench = await start(dut, seed, noise=False)
+    await calibrate(bench)
+    trims, band = bench.trims, bench.out["band"]
+    bench.force = {name: value}
+    await bench.expect(200, lambda b: b.out["locked"] == 0, "locked cleared")
+    assert bench.out["gate_en"] == 0
+    bench.force = {}
+    await bench.expect(20_000, lambda b: b.out["locked"] == 1 or halted(b), "relock")
+    assert bench.out["err"] == 0 and bench.out["gate_en"] == 1 and bench.out["calibrated"] == 1
+    assert bench.trims == trims and bench.out["band"] == band
+
+
+@cocotb.test()
+async def locked_relocks_when_lock_drops(dut):
+    await relock_after_forced(dut, 51, "lock", 0)
+
+
+@cocotb.test()
+async def locked_relocks_when_order_reads_harmonic(dut):
+    await relock_after_forced(dut, 53, "order", 0b01)
+
+
+@cocotb.test()
+async def locked_moves_band_when_vwin_flags(dut):
+    bench = await start(dut, seed=52, noise=False)
+    await calibrate(bench)
+    band = bench.out["band"]
+    bench.plant.set_reference(3.75)
+    await bench.expect(2_000, lambda b: b.out["locked"] == 0, "locked cleared")
+    await bench.expect(60_000, lambda b: (b.out["locked"] == 1 and b.out["band"] != band
+                                           and WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1])
+                       or halted(b), "relock in another band with the helper in its window")
+    dut._log.info("band %d -> %d, vctrl %.3f V, helper %.0f ppm", band, bench.out["band"],
+                  bench.plant.vctrl, bench.plant.helper_ppm)
+    assert bench.out["err"] == 0 and bench.out["calibrated"] == 1
+
+
+# LOST
+
+async def lose(bench):
+    bench.plant.lose_reference()
+    await bench.expect(100, lambda b: b.out["lost"] == 1, "lost")
+    flagged_ns = bench.plant.time_ns - bench.plant.last_ref_ns
+    bench.dut._log.info("loss flagged %.1f ns after the last reference edge", flagged_ns)
+    assert flagged_ns <= 64
+    assert bench.out["gate_en"] == 0 and bench.out["pd_en"] == 0
+
+
+@cocotb.test()
+async def loss_during_cal_then_full_cal(dut):
+    bench = await start(dut, seed=61, noise=False)
+    await bench.expect(STEER_CYCLES, steering_done, "CAL")
+    await bench.run(3000)
+    await lose(bench)
+    held = (bench.out["band"], bench.out["trim"], bench.out["hband"], bench.out["hcode"])
+    await bench.run(500)
+    assert (bench.out["band"], bench.out["trim"], bench.out["hband"], bench.out["hcode"]) == held
+    bench.plant.restore_reference()
+    await calibrate(bench)
+
+
+@cocotb.test()
+async def loss_at_same_frequency_relocks_on_held_codes(dut):
+    bench = await start(dut, seed=62, noise=False)
+    await calibrate(bench)
+    held = (bench.out["band"], bench.out["trim"])
+    await lose(bench)
+    await bench.run(200)
+    bench.plant.restore_reference()
+    back_ns = bench.plant.time_ns
+    await bench.expect(5_000, lambda b: b.out["locked"] == 1 or halted(b), "relock")
+    relock_us = (bench.plant.time_ns - back_ns) / 1e3
+    dut._log.info("relocked %.2f us after the reference came back", relock_us)
+    assert bench.out["err"] == 0 and bench.out["calibrated"] == 1
+    assert (bench.out["band"], bench.out["trim"]) == held
+    assert relock_us <= 2.0
+
+
+@cocotb.test()
+async def loss_returning_at_another_frequency_relocks(dut):
+    bench = await start(dut, seed=63, noise=False)
+    await calibrate(bench)
+    band = bench.out["band"]
+    await lose(bench)
+    await bench.run(200)
+    bench.plant.restore_reference(3.6)
+    await bench.expect(80_000, lambda b: (b.out["locked"] == 1
+                                          and WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1])
+                       or halted(b), "relock at 3.6 GHz with the helper in its window")
+    dut._log.info("band %d -> %d after the return at 3.6 GHz", band, bench.out["band"])
+    assert bench.out["err"] == 0 and bench.out["band"] != band

@@ -1,0 +1,204 @@
+# brume_ctrl
+
+brume_ctrl is the controller of the BRUME line. It runs on clk_cal (the helper divided by 8, 400 to 600 MHz) and takes the line from reset to a calibrated lock: it closes the DLL from minimum delay, checks that the lock is at D = T in a band whose vctrl sits inside vwin, steers the helper 600 to 1,200 ppm above the reference and then trims every stage until each far-tap spacing is one eighth of the beat period. After that it watches lock, order, vwin, the helper and the reference, and relocks when one of them goes wrong.
+
+The RTL is rtl/brume_ctrl.sv. It holds a two-flop synchroniser module, a beat filter and the controller itself, which is split into a measurement engine (it owns `window` and `clr`) and a sequencer that starts the engine and reads its results.
+
+## Start-up
+
+After reset `pre` holds vctrl at the minimum-delay end, band 0 (fastest) is selected, every trim is 16, the helper sits at band 8, code 256, and the gates and pd_en are off. The sequencer then runs the states below. Each lock check looks at 64 consecutive samples of the synchronised lock, vwin_hi and vwin_lo inputs and the order bits.
+
+| Step | What happens | Leaves on |
+| --- | --- | --- |
+| HARMONIC | `pre` for 32 cycles, then pd_en for 256 cycles of settling, then 64 samples. The lock is good with at least 56 lock samples and order = 1,0 at the last sample | good lock, or the next slower band and `pre` again |
+| BAND | The same 64 samples. vwin_hi or vwin_lo on 32 or more of them flags the band, and we step toward the middle (vwin_hi means the band is too slow, so band − 1) | no flag, a band at the end of the range, or the better of two flagged neighbours |
+| STEER | Gates open. Frequency count at mid code, binary search on hcode, then one code a step by N_b and its sign | helper in its window |
+| CAL | Four binary-search passes at M_BINARY, then bang-bang passes at M_FINE | every stage settled, or err after PASS_LIMIT bang-bang passes |
+| LOCKED | locked, calibrated and gate_en high | relock, re-steer, cal_req, loss |
+
+With the plant's placeholder parameters at 4 GHz the whole start-up took 341,434 clk_cal cycles (0.68 ms of plant time) at the product M in the last bench run, almost all of it in CAL.
+
+## Measurements
+
+All counts come from the 12-bit reference counter, which counts ph0 cycles while `window` is high. The engine opens and closes the window on clk_cal edges, reads `count` and `ovf` exactly 4 cycles after the window falls, and then pulses `clr`. While idle it holds `clr` high.
+
+The frequency count holds the window for 256 clk_cal cycles, which is 2,048 helper cycles, so the count is 2,048(1 − ε) and one count is 488 ppm. Fewer than 2,048 counts means the helper is above the reference.
+
+The beat measurement uses sel = 0 with swap = 0, so sampler B carries tap 1 and sampler A carries tap 0. The window opens on a rise of B's filtered beat and closes on B's next rise, so the count is N_b. On the way, the engine notes how many clk_cal cycles after B's rise A rose. With the helper above the reference the later tap's beat leads, so A follows B by N_b/8 reference cycles. With the helper below, A rises about 7/8 of a beat after B. We call the helper above when A's rise comes in the first half of the beat. A missing rise after 512 clk_cal cycles (4,096 reference cycles) or a counter overflow reads as too long, which always steps the helper up and never counts as inside the window.
+
+A spacing window for trim k uses sel = k − 1. It opens on phase k's beat (sampler B with swap = 0, sampler A with swap = 1) and closes on phase k − 1's beat, so the count is S = N_b·s/T. The clk_cal cycles between successive rises of phase k's beat give N, and N_b = 8N − 1 because a beat holds one more helper cycle than reference cycles. Each swap order gets M/2 windows, and each order starts with 32 cycles of settling after sel or swap moves.
+
+The beat filter takes a new level after 3 equal synchronised samples and then ignores its input for 16 cycles, so jitter at a crossing can't give a second edge. Both beats go through the same filter, so its delay cancels in S.
+
+## Steering
+
+STEER first counts at the code it has. A count within 6 of 2,048 (0.3 %) goes straight to the beat stage. Otherwise hcode goes to 256. If the count there is more than 64 counts (3 %) away, the target can't be in this helper band and we move one band. Otherwise a binary search on hcode with steps of 128 down to 1 runs until the count is within 6. A search that ends outside moves the band too. A band move that would turn back, or run off either end, gives err, because the window then lies in no band's reach.
+
+The beat stage moves hcode by one code a step. It steps up on too long (overflow, a missing beat, the helper below, or N_b above 1,528) and down on N_b below 902. Steering stops only inside 902 to 1,528, which is 8 % inside the 833 to 1,667 window, because one N_b count carries the helper's jitter over a whole beat (2 to 3 % rms in the model). A code at either end of its range moves the helper band and starts the coarse search again. After 96 steps we give err.
+
+For example, from a first offset of 190 ppm (N_b = 5,263) the frequency count reads within 6 of 2,048. The first beat measurement times out, the next ones read too long, and the helper moves up one code each time until it is inside. With the placeholder helper a code is about 117 ppm, and the bench ends at 646 to 685 ppm for first offsets of 0 to 220 ppm.
+
+## Calibration
+
+For each trim k the engine gathers M windows and accumulates
+
+E_k = ΣS − ΣN + M/8 = (8·ΣS − ΣN_b)/8.
+
+When all eight are in, we take the mean of the eight E_k off each of them (helper pulling biases all eight alike, and true spacings sum to T) and compare with the equal band
+
+|E_k − mean| ≤ M·N/240,
+
+which is the ±½ LSB band |8·ΣS − ΣN_b| ≤ ΣN_b/240 for 0.26 ps a LSB at 4 GHz. ΣN_b is taken as M times the last beat period N, and 1/240 as 17/4096. Inside the band the code holds. Outside, a long spacing means stage k is slow and its delay must come down. The line's characterisation gives a higher trim code more delay (trim_sign = +1), so a long spacing lowers trim k. This direction is set once, by `TRIM_UP_IS_FASTER`.
+
+At 4 GHz with the helper 1,095 ppm above, N_b is about 913, a beat is 114 clk_cal cycles, and S is about 114 counts. One trim code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), which is about 0.8 counts a window. The band is 61 counts at M = 128.
+
+The first four passes are a binary search with steps of 8, 4, 2 and 1 at M_BINARY windows. The bang-bang passes that follow use steps of 1 at M_FINE windows. In a bang-bang pass a stage gets its settled mark when it holds or reverses its previous move, and the mark is kept for the rest of the run. CAL ends when all eight marks are set and gives err when they are not all set after PASS_LIMIT bang-bang passes. After every pass all trims move together by one code at a time until their sum is within 124 to 132 (mean 16 ± ½), so they stay away from their rails.
+
+A beat that goes missing during CAL means that the helper left its window. We go back to the beat stage of STEER and then start CAL again.
+
+## LOCKED and relock
+
+In LOCKED the 64-sample check keeps running. A window with fewer than 56 lock samples, order other than 1,0 at its last sample, or 32 or more vwin flags clears locked, closes the gates and relocks from `pre` through HARMONIC and BAND with the trims and helper codes held. On a relock the band search goes both ways, with `late` giving the way (late means the line is too slow, so a faster band), and turns around at either end.
+
+Every 4,096 cycles the helper is measured. If N_b is outside 833 to 1,667, or the helper is below the reference, STEER runs again and locked stays high. A rising cal_req starts a complete CAL with locked and the gates held.
+
+## Loss of reference
+
+refdiv (ref/64) toggles about every 4 clk_cal cycles. When it has not moved for 12 cycles, we enter LOST from any state except the error state: `window` falls, `clr` rises, gate_en and pd_en drop, every code is held and lost goes high. In the last bench run the flag came 30.2 ns after the last reference edge.
+
+Once refdiv has toggled without a gap for 48 cycles, lost falls and we take a frequency count with the held helper codes. Within 10 counts (0.5 %) of the count stored during the last STEER, we run `pre` and HARMONIC on the held band and trims and go straight back to LOCKED if CAL had finished (1.34 µs in the last bench run at 4 GHz). Otherwise, or if that HARMONIC fails, the bands are searched both ways and BAND and STEER run with trims held. If CAL had not finished, a complete CAL follows before LOCKED.
+
+## Ports
+
+| Port | Dir | Width | Function |
+| --- | --- | --- | --- |
+| clk_cal | in | 1 | helper / 8 |
+| rst_n | in | 1 | asynchronous reset, active low |
+| beat_a, beat_b | in | 1 each | retimed sampler outputs, asynchronous |
+| count | in | 12 | reference counter, read 4 cycles after `window` falls |
+| ovf | in | 1 | sticky counter overflow |
+| lock, late | in | 1 each | lock detector, asynchronous |
+| order | in | 2 | stage 3 and 5 levels at ph8's rise, 1,0 at D = T |
+| vwin_hi, vwin_lo | in | 1 each | vctrl in the outer 15 % of its range |
+| refdiv | in | 1 | ref/64, asynchronous |
+| cal_req | in | 1 | rising edge starts a CAL from LOCKED |
+| band | out | 2 | line band, 0 fastest |
+| trim | out | 40 | trim k in trim[5k−1:5k−5], a higher code adds delay |
+| hband, hcode | out | 4, 9 | helper band and fine code, higher is faster |
+| sel, swap | out | 3, 1 | phase mux, sel = k − 1 for trim k |
+| window, clr | out | 1 each | counter gate enable and clear |
+| pre, pd_en, gate_en | out | 1 each | vctrl preset, phase detector enable, lane gates |
+| locked, calibrated, lost, err | out | 1 each | status |
+
+Every asynchronous input, including lock, late, order, vwin and cal_req, passes through a two-flop synchroniser. count and ovf are not synchronised, because they are read only after the counter has stood still for 4 cycles.
+
+## Parameters
+
+| Parameter | Default | Meaning |
+| --- | --- | --- |
+| M_BINARY | 16 | windows per spacing in the binary-search passes |
+| M_FINE | 128 | windows per spacing in the bang-bang passes |
+| BINARY_PASSES | 4 | steps 8, 4, 2, 1 |
+| PASS_LIMIT | 6 | bang-bang passes before err |
+| NB_MIN, NB_MAX | 833, 1,667 | beat window (600 to 1,200 ppm) |
+| FREQ_NOMINAL | 2,048 | frequency count with the helper on the reference |
+| FREQ_TOLERANCE | 6 | counts for "within 0.3 %" |
+| RETURN_TOLERANCE | 10 | counts for "within 0.5 %" after a loss |
+| FINE_LIMIT | 96 | one-code steering steps before err |
+| BEAT_TIMEOUT | 512 | clk_cal cycles before a beat counts as missing |
+| LOSS_CYCLES | 12 | refdiv idle cycles that flag a loss |
+| PRE_CYCLES, SETTLE_CYCLES | 32, 256 | `pre` time and loop settling before a lock check |
+| LOCK_THRESHOLD | 56 | lock samples of 64 for a good lock |
+| HARMONIC_TRIES | 12 | band tries in HARMONIC and BAND before err |
+| TRACK_PERIOD | 4,096 | cycles between helper checks in LOCKED |
+
+M_BINARY and M_FINE must be powers of two.
+
+## Sequencer states
+
+| State | Architecture state | Notes |
+| --- | --- | --- |
+| S_PRE | RESET, HARMONIC | the reset state, and every retry |
+| S_SETTLE | HARMONIC | pd_en on |
+| S_CHECK | HARMONIC, BAND | 64 samples, then band decision |
+| S_STEER_FREQ | STEER | frequency count and binary search |
+| S_STEER_BEAT | STEER | N_b and sign, one code a step |
+| S_CAL_MEASURE | CAL | two engine runs (swap 0 and 1) per spacing |
+| S_CAL_DECIDE | CAL | one stage a cycle |
+| S_CAL_MEAN | CAL | mean trim back to 16 |
+| S_CAL_NEXT | CAL | pass bookkeeping, end or err |
+| S_LOCKED, S_TRACK | LOCKED | monitor, helper check every 4,096 cycles |
+| S_LOST, S_RETURN | LOST | wait for the reference, then the frequency count |
+| S_ERROR | | err high, locked low, gates shut |
+
+## Registers
+
+| Register | Bits | Holds |
+| --- | --- | --- |
+| trim_code[8] | 5 each | stage trims, reset 16 |
+| band_r, hband_r, hcode_r | 2, 4, 9 | line band, helper band and code |
+| acc_error | 17 | E_k being gathered, signed |
+| period | 10 | last beat period N in clk_cal cycles |
+| error_store[8] | 12 each | E_k of the pass, saturated, rotated past the decision |
+| error_sum | 15 | sum of the eight E_k |
+| settled | 8 | settled marks |
+| last_move[8] | 2 each | previous move of each stage (none, faster, slower) |
+| freq_stored | 12 | last STEER frequency count, for the return after a loss |
+| lock_count, hi_count, lo_count | 7 each | 64-sample monitor |
+
+## Verification
+
+The cocotb bench in tb/ closes the RTL around the phase-domain plant (model/plant.py) with the plant's placeholder parameters, one plant step per clk_cal cycle. tb/brume_tb.sv packs the ports into two buses so that each cycle costs one read and one write. Every case starts at 4 GHz and has a fixed seed and a cycle bound. `python3 benches/logic.py` runs all cases on Icarus and on Verilator and the reset test, and prints `failures`, `cases` and `reset_unknown_outputs`. `python3 tb/run.py --simulator verilator CASE ...` runs single cases.
+
+Three builds share the cases. Only the first carries the product M. The spacing cases run at M = 64, which is enough to dither the clk_cal-grid quantisation of S even with the plant's noise off, and the other cases only need a calibration to reach the state they look at. The STEER cases, the product start-up and the settled-marks case run with the plant's noise and mismatch on. The DR-2, DR-4, DR-5 and pulling cases turn both off, so that their trims can be compared with a baseline run, and the other CAL, LOCKED and LOST cases turn the noise off.
+
+| Build | M_BINARY, M_FINE | Cases |
+| --- | --- | --- |
+| product | 16, 128 | startup_calibrates_at_product_m |
+| spacing | 16, 64 | dr2, dr4, dr5, pulling, settled marks |
+| short | 4, 16 | all others |
+
+| Case | Shows |
+| --- | --- |
+| startup_calibrates_at_product_m | reset to locked and calibrated with noise and mismatch on, helper in its window, far-tap spacing error ≤ 1.5 ps, settled marks never lost between passes |
+| dr7_steer_from_{0,1,105,190,220}ppm | STEER from these first offsets ends at a true 600 to 1,200 ppm (DR-7) |
+| dr10_steer_from_{plus,minus}_{2p5,0p6}_percent_sync_delay | STEER from ±2.5 % and ±0.6 % with every beat edge delayed by a random 0 or 1 cycle reaches the window (DR-10) |
+| unreachable_helper_gives_err_without_lock | a helper held 5,000 ppm below the reference ends in err, and locked never rises |
+| dr2_spacing_between_codes_holds_and_cal_ends | stage 3 half a LSB slow: CAL ends and phase 3 is within 1 LSB (DR-2) |
+| dr4_slow_stage_moves_only_its_own_trim | stage 4 1.5 ps slow: trim 4 comes down by more than 1 code, and no other trim moves by more than 1 (DR-4) |
+| dr5_sampler_skew_leaves_codes | 2 ps on sampler A's path: no trim moves by more than 1 (DR-5) |
+| pulling_biases_all_spacings_alike | 300 ppm of pulling: no trim moves by more than 1 |
+| settled_marks_kept_between_passes | with the helper's jitter on, no settled mark is cleared from one pass to the next, and CAL ends with all eight marked |
+| cal_request_reruns_calibration | cal_req in LOCKED clears calibrated, keeps locked and ends calibrated again |
+| locked_relocks_when_lock_drops | lock held low in LOCKED clears locked and gate_en, then relocks on the same band and trims |
+| locked_relocks_when_order_reads_harmonic | the same with order held at 0,1 |
+| locked_moves_band_when_vwin_flags | the reference moved to 3.75 GHz in LOCKED: relock in band 1 and the helper re-steered |
+| loss_during_cal_then_full_cal | loss in CAL flagged within 64 ns, codes held, then STEER and a complete CAL |
+| loss_at_same_frequency_relocks_on_held_codes | loss in LOCKED, same-frequency return relocks within 2 µs on the held band and trims |
+| loss_returning_at_another_frequency_relocks | loss at 4 GHz, return at 3.6 GHz: relock in another band with the helper back in its window (DR-8) |
+
+In the DR-4, DR-5 and pulling cases a move is counted from a baseline run of the same plant with nothing added, after the median move of all eight trims is taken off. Holding the mean trim at 16 leaves the common level free by one code, and a common move changes no spacing.
+
+Outside the bench, start-up at the product M with noise and mismatch on was run once on Verilator at 3.2 GHz (seed 5), 3.6 GHz (seed 7), 4.4 GHz (seed 8) and 4.8 GHz (seed 6), and at 4 GHz with seed 71. All five ended calibrated without err. The worst far-tap spacing error was 0.49 ps, and 3.2 GHz took 698,560 clk_cal cycles (1.75 ms of plant time).
+
+The last run of `python3 benches/logic.py` printed `failures = 0`, `cases = 23` and `reset_unknown_outputs = 0`.
+
+| Simulator | Cases | Failing | Time |
+| --- | --- | --- | --- |
+| Icarus 13 | 23 | 0 | 308 s |
+| Verilator 5.046 | 23 | 0 | 187 s |
+
+Earlier runs failed cases that led to design fixes, and the failure notes in doc/failures (logic-*.md) record them.
+
+The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every input left undriven, holds rst_n low and then clocks it, and fails on any output bit that is x or z. It also checks the reset values above.
+
+## Limits of this version
+
+These parts of the behaviour are not built, or are built in a simpler form:
+
+- The equal band is fixed at ½ LSB for 0.26 ps a LSB at 4 GHz. It is not scaled with a measured LSB, so with the placeholder line (0.24 ps in band 0) it is 0.54 LSB wide.
+- ΣN_b in the equal band is M times the last beat period rather than the sum over the windows.
+- Where two flagged neighbours compete in BAND, "farthest from its rail" is judged by the number of flagged samples out of 64, since vwin gives only flags.
+- The binary search uses four passes (8, 4, 2, 1) instead of the five the CAL budget assumes.
+- The design synthesises to 2,820 generic Yosys cells, or 2,588 ASAP7 cells (440 flip-flops) when mapped to the TT libraries, with no latch. That is well above the 1,500-cell aim. The largest parts are the eight stored errors with their mean and compare (about 430 cells), the trims with their shared adder and mean hold, and the monitors and counters of each state. It has not been through the flow, so its timing at 800 MHz is unknown.
+- With the model's helper jitter, the binary-search decisions of steps 2 and 1 at M = 16 are close to noise (about 32 counts rms against 13 counts a code), so a stage can leave the binary passes 3 or 4 codes off. It then needs most of the six bang-bang passes. With seed 71 at the product M, stage 8 settled in the fourth. The pass limit has not been checked over many seeds.
