@@ -48,3 +48,25 @@ def reach(spans):
     """Shortest and longest stage delay over all bands."""
     spans = _checked(spans)
     return float(spans[:, 0].min()), float(spans[:, 1].max())
+
+
+def operating_point(vctrl, delay, target):
+    """Control voltage at which delay(vctrl) reaches target, and the slope there.
+
+    The curve is interpolated linearly between its samples; the slope is that of
+    the segment holding the target.
+    """
+    vctrl = np.asarray(vctrl, float)
+    delay = np.asarray(delay, float)
+    if vctrl.shape != delay.shape or vctrl.size < 2:
+        raise MeasureError("need matching control and delay samples, two at least")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(delay))):
+        raise MeasureError("control or delay samples are not finite")
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("control samples must rise")
+    for index in range(vctrl.size - 1):
+        low, high = sorted((delay[index], delay[index + 1]))
+        if low <= target <= high and delay[index + 1] != delay[index]:
+            slope = (delay[index + 1] - delay[index]) / (vctrl[index + 1] - vctrl[index])
+            return float(vctrl[index] + (target - delay[index]) / slope), float(slope)
+    raise MeasureError(f"the delay never reaches {target:g} over the control range")

@@ -71,11 +71,10 @@ def line_delay(run, vctrl):
     """D from ph0 to l8 in steady state at a given control voltage."""
     vdd = run.settings["vdd"]
     body = "\n".join([
-        ".option noopiter",
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 pwl(0 0 100p {vdd})",
         reference_and_line(vdd, vctrl),
         ".control",
-        f"tran 1p {9 * PERIOD:.4g}",
+        f"tran 1p {12 * PERIOD:.4g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata lock.txt v(ph0) v(l8)",
@@ -87,7 +86,7 @@ def line_delay(run, vctrl):
     table = read_table(run.folder / "lock.txt")
     ph0 = crossings(table["time"], table["v(ph0)"], vdd / 2, "rise")
     l8 = crossings(table["time"], table["v(l8)"], vdd / 2, "rise")
-    errors = phase_errors(ph0, l8[l8 > 5 * PERIOD], PERIOD)
+    errors = phase_errors(ph0, l8[l8 > 7 * PERIOD], PERIOD)
     return PERIOD + float(np.mean(errors[-3:]))
 
 

@@ -24,7 +24,7 @@ from helper import BANDS, SETTLE_BAND, SETTLE_CODE, SETTLE_START, STEP, TOP, Sch
 from ngspice import ROOT, BenchError, Run, fail, report
 
 CODES = (0, 256, TOP)
-WINDOW = 2e-9
+WINDOW = 3e-9
 NOISE_BAND = 8
 BOLTZMANN = 1.380649e-23
 ETA = 0.9

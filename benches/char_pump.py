@@ -62,7 +62,8 @@ def pump_deck(supply):
         "xcp up upb dn dnb 0 vdd vctrl vdd 0 cp",
         f"vvctrl vctrl 0 {VCTRL_FRACTION * supply:.4f}",
         f".tran 1p {stop * 1e12:.1f}p",
-        ".options method=trap",
+        # rshunt lets the operating point through stack nodes left between two off devices at -40 C
+        ".options method=trap rshunt=1e10",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -93,7 +94,8 @@ def preset_deck(supply):
         "shold vctrl hold let 0 holdswitch",
         ".model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12",
         ".tran 1p 4n",
-        ".options method=trap",
+        # rshunt lets the operating point through stack nodes left between two off devices at -40 C
+        ".options method=trap rshunt=1e10",
         ".control",
         "run",
         "meas tran vctrl_end find v(vctrl) at=4n",

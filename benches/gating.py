@@ -14,7 +14,7 @@ from ngspice import ROOT, BenchError, Run, fail, report
 PERIOD = 250e-12
 EDGE = 20e-12
 SETTLE = 1.0e-9
-STEP = 1e-12
+STEP = 2e-12
 
 # en edges land on each ck edge and just beside it, then on a coarse sweep of the period
 FINE = (-2e-12, -0.5e-12, 0.0, 0.5e-12, 2e-12)
@@ -28,12 +28,11 @@ TRIMMED = {2: "spine", 3: "spine_inv"}
 TRIM_HELD = 16
 TRIM_TOGGLES = 6
 TRIM_STEP = 2e-12
-# the trims are changed with the line near one period of delay, found from two vctrl points a band
+# the trims are changed with the line near one period of delay, found band by band
 PROBE_BAND = 1
-PROBE_VCTRL = (0.55, 0.8)
-PROBE_PERIODS = 3
-# vwin flags the outer 15 % of vctrl
-WINDOW = (0.15, 0.85)
+# vctrl points as shares of vdd, inside the window that vwin leaves unflagged (15 to 85 %)
+PROBE_VCTRL = (0.2, 0.5, 0.8)
+PROBE_PERIODS = 2
 # codes 0 and 31 lie several ps apart, so a move under 1 ps means the trim never reached the stage
 TRIM_MOVE = 1e-12
 
@@ -188,8 +187,11 @@ def trim_body(stop, vctrl, band, toggles, analysis):
              "vpb pb_src 0 {vdd-0.55}",
              "vnb nb_src 0 0.55",
              f"vref src 0 pulse({{vdd}} 0 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-             "n_ref_p ref src vdd vdd pmos_rvt l=20n nfin=3",
-             "n_ref_n ref src 0 0 nmos_rvt l=20n nfin=3",
+             "rref src refin 200",
+             "cw_refin refin 0 1f",
+             "n_ref_p ref refin vdd vdd pmos_rvt l=20n nfin=3",
+             "n_ref_n ref refin 0 0 nmos_rvt l=20n nfin=3",
+             "cw_ref ref 0 1f",
              "xrefbuf ref ph0 vdd 0 refbuf",
              f"vctrl vctrl 0 {vctrl:.5f}",
              "xbias vctrl nb pb vdd 0 rbias",
@@ -208,7 +210,8 @@ def trim_body(stop, vctrl, band, toggles, analysis):
         for bit in range(5):
             net = f"trim{stage}_{bit}"
             lines += [f"n_{net}_p {net} trimin{stage} vdd vdd pmos_rvt l=20n nfin=3",
-                      f"n_{net}_n {net} trimin{stage} 0 0 nmos_rvt l=20n nfin=3"]
+                      f"n_{net}_n {net} trimin{stage} 0 0 nmos_rvt l=20n nfin=3",
+                      f"cw_{net} {net} 0 1f"]
 
     # gate and spine on the phases under test, the input of a gate on every other tap
     for stage, spine in TRIMMED.items():
@@ -247,43 +250,48 @@ def line_delay(table, supply, start):
 
 
 def operating_point(run, supply):
-    """Band and vctrl that put the line delay near one period, by one secant step a band.
+    """Band and vctrl that put the line delay near one period.
 
-    A band whose answer lies above the control window is too slow, so the next
-    faster band is tried, and one below it is too fast.
+    Each band is run at a few vctrl values across the control window, and the
+    period is found between two of them. A band that is slower than a period
+    even at the top of the window hands over to the next faster band, and one
+    faster than a period at the bottom to the next slower band.
     """
-    low, high = PROBE_VCTRL[0] * supply, PROBE_VCTRL[1] * supply
+    points = [share * supply for share in PROBE_VCTRL]
     stop = 0.6e-9 + PROBE_PERIODS * PERIOD
 
     def analysis(probes):
-        return [f"tran {TRIM_STEP} {stop} uic", "set wr_singlescale", "set wr_vecnames",
-                f"wrdata probe_low.txt {probes}", f"alter vctrl dc = {high:.5f}",
-                f"tran {TRIM_STEP} {stop} uic", f"wrdata probe_high.txt {probes}"]
+        steps = ["set wr_singlescale", "set wr_vecnames"]
+        for index, vctrl in enumerate(points):
+            steps += [f"alter vctrl dc = {vctrl:.5f}", f"tran {TRIM_STEP} {stop} uic",
+                      f"wrdata probe{index}.txt {probes}"]
+        return steps
 
     band, tried = PROBE_BAND, set()
     while 0 <= band <= 3 and band not in tried:
         tried.add(band)
-        run.simulate(run.deck(f"gating_line{band}", "* gating: line delay at two vctrl",
-                              trim_body(stop, low, band, 0, analysis), assemblies=("line",)))
+        run.simulate(run.deck(f"gating_line{band}", "* gating: line delay across the control window",
+                              trim_body(stop, points[0], band, 0, analysis), assemblies=("line",)))
         delays = []
-        for name in ("probe_low.txt", "probe_high.txt"):
-            table = measure.read_table(run.folder / name)
-            delays.append(line_delay(table, supply, 0.6e-9)[0] if full_swing(table, supply) else None)
-        slow, fast = delays
-        shown = ", ".join("pulses lost" if d is None else f"{d * 1e12:.1f} ps" for d in delays)
-        print(f"band {band}: line delay {shown} at vctrl {low:.3f} and {high:.3f} V")
-        if fast is None:
+        for index in range(len(points)):
+            table = measure.read_table(run.folder / f"probe{index}.txt")
+            # a line too slow for 4 GHz swallows pulses, which reads as longer than any period
+            delays.append(line_delay(table, supply, 0.6e-9)[0] if full_swing(table, supply) else np.inf)
+        shown = ", ".join("pulses lost" if np.isinf(d) else f"{d * 1e12:.1f} ps" for d in delays)
+        print(f"band {band}: line delay {shown} at vctrl " + ", ".join(f"{v:.3f}" for v in points) + " V")
+        if delays[-1] > PERIOD:
             band -= 1
             continue
-        if slow is None or not slow > fast:
-            raise BenchError(f"band {band}: no secant step from these two points")
-        vctrl = low + (high - low) * (slow - PERIOD) / (slow - fast)
-        if vctrl > WINDOW[1] * supply:
-            band -= 1
-        elif vctrl < WINDOW[0] * supply:
+        if delays[0] < PERIOD:
             band += 1
-        else:
-            return band, vctrl
+            continue
+        for index in range(len(points) - 1):
+            slow, fast = delays[index], delays[index + 1]
+            if slow >= PERIOD >= fast:
+                if np.isinf(slow):
+                    return band, points[index + 1]
+                return band, points[index] + (points[index + 1] - points[index]) * (slow - PERIOD) / (slow - fast)
+        raise BenchError(f"band {band}: the line delay does not fall steadily with vctrl")
     raise BenchError("no band puts the line delay at one period inside the control window")
 
 
@@ -337,19 +345,14 @@ def main():
     args = parser.parse_args()
     inside = "SIGNOFF_DIR" in os.environ and args.corner is None
     folder = None if inside else ROOT / "build" / "gating" / (args.corner or "tt")
-    line_there = (ROOT / "spice" / "line.sp").exists()
     try:
         run = Run(folder, corner=None if inside else (args.corner or "tt"))
         supply = float(run.settings["vdd"])
         gating = gating_half(run, supply)
         report("gating_min_pulse_pct", 100 * gating / PERIOD)
-        if not line_there:
-            print("trim change not run: there is no spice/line.sp")
-            report("min_pulse_pct", 100 * gating / PERIOD)
-        else:
-            trim = trim_half(run, supply)
-            report("trim_min_pulse_pct", 100 * trim / PERIOD)
-            report("min_pulse_pct", 100 * min(gating, trim) / PERIOD)
+        trim = trim_half(run, supply)
+        report("trim_min_pulse_pct", 100 * trim / PERIOD)
+        report("min_pulse_pct", 100 * min(gating, trim) / PERIOD)
     except (BenchError, measure.MeasureError) as error:
         fail(str(error))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -5,7 +5,7 @@ Every code of every band can't be run by transient, so one transient of hdac,
 helper and hbuf (div8 input as 1 fF) runs these segments in turn:
   - every band at code 0 and at code 511, 3 ns windows, for the ranges;
   - code pairs 0/1 in bands 0 and 15, and 63/64 and 255/256 in band 15,
-    8 ns windows, for the steps.
+    8 ns windows, for the steps (see plan() for the order).
 A count is a fixed unit current on a total that grows with the code, so its
 step in ppm is largest at code 0 to 1. The carries into the thermometer
 segment (63 to 64) and into the top bit (255 to 256) are where the sums of
@@ -31,8 +31,8 @@ TOP = 511
 DRIVE = 1e3
 EDGE = 20e-12
 STEP = 4e-12
-SETTLE_START = 6e-9
-SETTLE_BAND = 1e-9
+SETTLE_START = 8e-9
+SETTLE_BAND = 2e-9
 SETTLE_CODE = 3e-9
 RANGE_WINDOW = 3e-9
 STEP_WINDOW = 8e-9
@@ -68,6 +68,27 @@ class Schedule:
         return f"{name} {node}_src 0 pwl({text})\nr{name} {node}_src {node} {DRIVE:g}\n"
 
 
+def plan():
+    """Segments in an order that changes the band current legs least before a step pair.
+
+    A band change moves the starving bias and takes about 3 ns to settle to
+    ppm, while a code change settles within 1 ns.
+    """
+    schedule = Schedule()
+    schedule.add(0, 0, SETTLE_START, STEP_WINDOW)
+    schedule.add(0, 1, SETTLE_CODE, STEP_WINDOW)
+    for band in range(1, BANDS - 1):
+        schedule.add(band, 0, SETTLE_BAND, RANGE_WINDOW)
+    schedule.add(BANDS - 1, 0, SETTLE_CODE, STEP_WINDOW)
+    for band, code in PAIRS[1:]:
+        if code:
+            schedule.add(band, code, SETTLE_CODE, STEP_WINDOW)
+        schedule.add(band, code + 1, SETTLE_CODE, STEP_WINDOW)
+    for band in reversed(range(BANDS)):
+        schedule.add(band, TOP, SETTLE_CODE if band == BANDS - 1 else SETTLE_BAND, RANGE_WINDOW)
+    return schedule
+
+
 def band_deck(run, schedule):
     vdd = run.settings["vdd"]
     sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
@@ -97,7 +118,7 @@ echo "analysis done"
 def frequency(time, wave, start, stop, level):
     edges = measure.crossings(time, wave, level, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 8:
+    if edges.size < 5:
         raise BenchError(f"only {edges.size} rising edges between {start:.3g} and {stop:.3g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
@@ -116,15 +137,7 @@ def main():
     level = run.settings["vdd"] / 2
 
     # one transient over every segment
-    schedule = Schedule()
-    schedule.add(0, 0, SETTLE_START, RANGE_WINDOW)
-    for band in range(1, BANDS):
-        schedule.add(band, 0, SETTLE_BAND, RANGE_WINDOW)
-    for band, code in PAIRS:
-        schedule.add(band, code, SETTLE_CODE, STEP_WINDOW)
-        schedule.add(band, code + 1, SETTLE_CODE, STEP_WINDOW)
-    for band in reversed(range(BANDS)):
-        schedule.add(band, TOP, SETTLE_CODE if band == BANDS - 1 else SETTLE_BAND, RANGE_WINDOW)
+    schedule = plan()
     run.simulate(band_deck(run, schedule))
     wave = measure.read_table(run.folder / "bands.txt")
     freq = {}

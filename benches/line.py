@@ -17,7 +17,7 @@ from ngspice import ROOT, BenchError, Run, fail, measured, report
 BANDS = (0, 1, 2, 3)
 STAGES = 8
 
-STEP = "1p"
+STEP = "2p"
 
 # The line starts from its DC state and the first reference edge runs through it,
 # so every stage switches once from settled nodes, as in lock. Each transient

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
-import sampled
+import edges
 from ngspice import ROOT, BenchError, Run, fail, report
 
 FREQUENCIES = (3.2e9, 4.8e9)
@@ -27,12 +27,8 @@ CYCLES_PER_STEP = 2
 # l8 offsets against ph0, in units of T/16, with the lock and late answers they must give
 STEPS = ((0.0, 1, None), (0.5, 1, 1), (-0.5, 1, 0), (2.0, 0, 1), (-2.0, 0, 0))
 
-# nb and pb when no rbias is in spice/, near the line's values at mid control range
-BENCH_NB = 0.49
-BENCH_PB = 0.22
 
-
-def clock_pwl(rises, high, low, stop, invert=False):
+def clock_pwl(rises, high, stop, invert=False):
     """PWL points of a clock with the given rising edges and high time."""
     top, bottom = ("0", "{vdd}") if invert else ("{vdd}", "0")
     points = [(0.0, bottom)]
@@ -43,7 +39,7 @@ def clock_pwl(rises, high, low, stop, invert=False):
     return f"pwl({text})"
 
 
-def stimulus(period, harmonic, duty):
+def stimulus(period, harmonic):
     """Edge times of ph0 and of the line nodes l3, l5 and l8, step by step."""
     delay = harmonic * period
     cycles = len(STEPS) * CYCLES_PER_STEP + 2
@@ -61,25 +57,23 @@ def stimulus(period, harmonic, duty):
     return ref, line, stop
 
 
-def deck_body(frequency, harmonic, duty, have_rbias):
+def deck_body(frequency, harmonic, duty):
     period = 1 / frequency
-    ref, line, stop = stimulus(period, harmonic, duty)
+    ref, line, stop = stimulus(period, harmonic)
     high = duty * period
     sources = [
         "vsupply vdd 0 {vdd}",
-        f"vph0 s0 0 {clock_pwl(ref, high, 0, stop)}",
-        f"vl8 s8 0 {clock_pwl(line['l8'], high, 0, stop)}",
+        f"vph0 s0 0 {clock_pwl(ref, high, stop)}",
+        f"vl8 s8 0 {clock_pwl(line['l8'], high, stop)}",
         # odd line nodes fall on the reference's rising edge
-        f"vl3 s3 0 {clock_pwl(line['l3'], high, 0, stop, invert=True)}",
-        f"vl5 s5 0 {clock_pwl(line['l5'], high, 0, stop, invert=True)}",
+        f"vl3 s3 0 {clock_pwl(line['l3'], high, stop, invert=True)}",
+        f"vl5 s5 0 {clock_pwl(line['l5'], high, stop, invert=True)}",
     ]
     for node in ("0", "8", "3", "5"):
         sources += [f"rs{node} s{node} b{node} {SOURCE_OHMS}",
                     f"xbuf{node} b{node} {'ph0' if node == '0' else 'l' + node} vdd 0 refbuf"]
-    if have_rbias:
-        bias = ["vctrl vctrl 0 {0.5*vdd}", "xbias vctrl nb pb vdd 0 rbias"]
-    else:
-        bias = [f"vnb nb 0 {BENCH_NB}", f"vpb pb 0 {BENCH_PB}"]
+    # nb and pb from the line's own bias at mid control range
+    bias = ["vctrl vctrl 0 {0.5*vdd}", "xbias vctrl nb pb vdd 0 rbias"]
     # a logic input on each output, and on each line node the next stage's input
     loads = [f"cload_{out} {out} 0 0.5f" for out in ("lock", "late", "order1", "order0")]
     loads += [f"cnext_{node} {node} 0 1f" for node in ("ph0", "l3", "l5", "l8")]
@@ -87,7 +81,8 @@ def deck_body(frequency, harmonic, duty, have_rbias):
     vectors = "v(l8) v(lock) v(late) v(order1) v(order0) v(xdet.ref) v(xdet.refw) v(xdet.ck) v(xdet.ckw)"
     control = [
         f".tran 2p {stop:.4e} 0 2p",
-        ".options method=trap",
+        # rshunt lets the operating point through stack nodes left between two off devices at -40 C
+        ".options method=trap rshunt=1e10",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -110,7 +105,7 @@ def judge(table, l8_rises, period, supply, order):
         instant = l8_rises[last] - period / 8
         got = {}
         for name in ("lock", "late", "order1", "order0"):
-            value = sampled.levels_at(time, table[f"v({name})"], [instant])[0]
+            value = edges.levels_at(time, table[f"v({name})"], [instant])[0]
             got[name] = 1 if value > 0.7 * supply else 0 if value < 0.3 * supply else None
         errors["lock"] += got["lock"] != lock
         if late is not None:
@@ -132,7 +127,6 @@ def main():
     parser.add_argument("--corner", default=None, help="tt, ss or ff outside signoff")
     args = parser.parse_args()
 
-    have_rbias = (ROOT / "spice" / "rbias.sp").exists()
     totals = {"lock": 0, "late": 0, "order": 0}
     windows = []
     cases = 0
@@ -143,29 +137,29 @@ def main():
         tag = f"f{frequency / 1e9:g}_t{temp}_d{harmonic}_duty{int(duty * 100)}"
         base = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "lockdet" / corner
         run = Run(base / tag, corner=corner, overrides={"temp": temp})
-        body, l8_rises = deck_body(frequency, harmonic, duty, have_rbias)
+        body, l8_rises = deck_body(frequency, harmonic, duty)
         deck = run.deck("lockdet", f"* lockdet {tag}", body)
         try:
             run.simulate(deck)
             table = measure.read_table(run.folder / "lockdet.txt")
             errors, late_side, early_side = judge(table, l8_rises, 1 / frequency, run.settings["vdd"], order)
-        except (BenchError, measure.MeasureError, sampled.SampleError) as error:
+        except (BenchError, measure.MeasureError, edges.EdgeError) as error:
             fail(f"{tag}: {error}")
         cases += 1
         for key in totals:
             totals[key] += errors[key]
-        windows.append((late_side / (1 / frequency / 16), early_side / (1 / frequency / 16)))
+        windows += [late_side, early_side]
         print(f"{tag}: lock errors {errors['lock']}, late errors {errors['late']}, order errors {errors['order']}, "
-              f"window +{late_side * 1e12:.1f} / -{early_side * 1e12:.1f} ps", file=sys.stderr, flush=True)
+              f"window +{late_side * 1e12:.1f} / -{early_side * 1e12:.1f} ps against T/16 of "
+              f"{1e12 / frequency / 16:.1f} ps", file=sys.stderr, flush=True)
 
     windows = np.array(windows)
     report("lockdet_cases", cases)
     report("lockdet_lock_errors", totals["lock"])
     report("lockdet_late_errors", totals["late"])
     report("lockdet_order_errors", totals["order"])
-    report("lockdet_window_min", windows.min(), digits=3)
-    report("lockdet_window_max", windows.max(), digits=3)
-    report("lockdet_bias_from_rbias", int(have_rbias))
+    report("lockdet_window_min_ps", windows.min() * 1e12, digits=3)
+    report("lockdet_window_max_ps", windows.max() * 1e12, digits=3)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("lockdet_cpu_s", cpu.ru_utime + cpu.ru_stime, digits=3)
 

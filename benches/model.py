@@ -57,14 +57,17 @@ def characterise(folder, corner):
 
 
 def start(params, seed, f_ghz):
+    """Reset release to locked and calibrated; the plant, the controller and whether it got there."""
     plant = Plant(params, seed=seed, f_ghz=f_ghz)
     controller = Controller()
     cycles = loop.close(plant, controller, START_CYCLES,
                         until=lambda p, c: loop.calibrated(p, c) or loop.halted(p, c))
-    if not loop.calibrated(plant, controller):
+    done = loop.calibrated(plant, controller)
+    if not done:
         why = "err" if controller.out["err"] else f"not calibrated after {cycles} cycles"
-        raise BenchError(f"seed {seed} at {f_ghz} GHz: {why} (states {controller.history[-6:]})")
-    return plant, controller
+        print(f"# seed {seed} at {f_ghz} GHz: {why}, states {controller.history[-4:]}, "
+              f"trims {controller.trims}", flush=True)
+    return plant, controller, done
 
 
 def loss_and_return(plant, controller):
@@ -116,58 +119,75 @@ def run(params, folder):
     cpu = time.process_time()
     period = 1e3 / SPACING_GHZ
     rows = ["seed f_ghz band trims worst_spacing_error_ps cal_time_ms refloss_flag_ns relock_us"]
+    failed = []
 
     # spacing after trim at 4 GHz, then loss and return on the same plant
     errors, flags, relocks, codes = [], [], [], {}
     for seed in SEEDS:
-        plant, controller = start(params, seed, SPACING_GHZ)
+        plant, controller, done = start(params, seed, SPACING_GHZ)
         errors.append(plant.tap_spacing() - period / 8)
         codes[seed] = {"band": int(controller.out["band"]), "trims": controller.trims, "vctrl": plant.vctrl,
-                       "spacing_error_ps": np.round(errors[-1], 4).tolist()}
-        flagged, relock = loss_and_return(plant, controller)
-        flags.append(flagged)
-        relocks.append(relock)
+                       "calibrated": done, "spacing_error_ps": np.round(errors[-1], 4).tolist()}
+        flagged = relock = None
+        band = int(controller.out["band"])
+        if done:
+            flagged, relock = loss_and_return(plant, controller)
+            flags.append(flagged)
+            relocks.append(relock)
+        else:
+            failed.append(f"{seed} at {SPACING_GHZ} GHz")
+        loss = f"{flagged:.1f} {relock:.3f}" if done else "- -"
         rows.append(f"{seed} {SPACING_GHZ} {controller.out['band']} {','.join(map(str, controller.trims))} "
-                    f"{np.abs(errors[-1]).max():.3f} - {flagged:.1f} {relock:.3f}")
+                    f"{np.abs(errors[-1]).max():.3f} - {loss}")
     errors = np.array(errors)
     worst_seed = SEEDS[int(np.abs(errors).max(axis=1).argmax())]
-    band = int(controller.out["band"])
     spacing_cpu = time.process_time() - cpu
 
     # start-up time at 3.2 GHz
-    cal_times = []
+    cal_times, last = [], None
     for seed in SEEDS:
-        plant, controller = start(params, seed, CAL_GHZ)
-        cal_times.append(plant.time_ns * 1e-6)
+        plant, controller, done = start(params, seed, CAL_GHZ)
+        if done:
+            cal_times.append(plant.time_ns * 1e-6)
+            last = plant, controller
+        else:
+            failed.append(f"{seed} at {CAL_GHZ} GHz")
         rows.append(f"{seed} {CAL_GHZ} {controller.out['band']} {','.join(map(str, controller.trims))} "
-                    f"{np.abs(plant.tap_spacing() - 1e3 / CAL_GHZ / 8).max():.3f} {cal_times[-1]:.3f} - -")
+                    f"{np.abs(plant.tap_spacing() - 1e3 / CAL_GHZ / 8).max():.3f} "
+                    f"{f'{cal_times[-1]:.3f}' if done else '-'} - -")
     cal_cpu = time.process_time() - cpu - spacing_cpu
     (folder / "model_seeds.txt").write_text("\n".join(rows) + "\n")
     (folder / "model_codes.json").write_text(json.dumps({"f_ghz": SPACING_GHZ, "seeds": codes}, indent=1) + "\n")
 
-    # the last 3.2 GHz plant loses its reference and gets it back at 4.8 GHz (DR-8)
-    return_us = new_frequency_return(plant, controller)
     sweep_errors, sweep_flagged = band_sweep(params)
-
-    _, recovery_ns, tau_ns = loop.phase_step_response(params, SPACING_GHZ, band, period / 32)
 
     report("spacing_error_ps", float(np.abs(errors).max()))
     report("spacing_sigma_ps", float(errors.std()))
     report("spacing_worst_seed", worst_seed)
-    report("cal_time_ms", max(cal_times))
-    report("refloss_flag_ns", max(flags))
-    report("relock_us", max(relocks))
-    report("relock_new_frequency_us", return_us)
-    report("band_sweep_err", len(sweep_errors))
-    report("band_sweep_flagged", len(sweep_flagged))
+    report("cal_failures", len(failed))
+    if not failed:
+        report("cal_time_ms", max(cal_times))
+        report("refloss_flag_ns", max(flags))
+        report("relock_us", max(relocks))
+
+        # the last 3.2 GHz plant loses its reference and gets it back at 4.8 GHz (DR-8)
+        report("relock_new_frequency_us", new_frequency_return(*last))
+
+    # loop response in the band the last 4 GHz run locked in
+    _, recovery_ns, tau_ns = loop.phase_step_response(params, SPACING_GHZ, band, period / 32)
     report("step_tau_ns", tau_ns)
     report("step_recovery_ns", recovery_ns)
     report("loop_bandwidth_mhz", params.loop_gain(band, SPACING_GHZ)[1])
+    report("band_sweep_err", len(sweep_errors))
+    report("band_sweep_flagged", len(sweep_flagged))
     report("model_cpu_s", time.process_time() - cpu)
     if sweep_errors or sweep_flagged:
         print(f"# band sweep: err at {sweep_errors} MHz, flagged band kept at {sweep_flagged} MHz")
     print(f"# spacing runs {spacing_cpu:.0f} s CPU, start-up runs {cal_cpu:.0f} s CPU, "
           f"each seed in {folder / 'model_seeds.txt'}", flush=True)
+    if failed:
+        raise BenchError(f"calibration did not finish for seeds {', '.join(failed)}; "
+                         f"the figures above show where it stopped, and the rows that need it are not printed")
 
 
 def describe(params):

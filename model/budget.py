@@ -49,7 +49,12 @@ def spacing(params, f_ghz=4.0, ppm=900.0, windows=128, band=None):
     }
     sigma = math.sqrt(sum(v * v for v in items.values()))
     half_lsb = params.trim_lsb_ps[band] / 2
+
+    # each trim must take up its stage and spine offsets; 16 codes either way of mid-scale
+    offset_sigma = math.hypot(params.stage_sigma_ps[band], assumed["spine_sigma_ps"])
     return {
+        "trim_reach_ps": 15 * params.trim_lsb_ps[band],
+        "offset_to_cover_ps": WORST_SIGMAS * offset_sigma,
         "band": band,
         "count_ps": count_ps,
         "half_lsb_ps": half_lsb,
@@ -61,9 +66,9 @@ def spacing(params, f_ghz=4.0, ppm=900.0, windows=128, band=None):
 
 
 def ripple(params, band):
-    """Line delay step a reference cycle from the pump's up/down mismatch over its reset pulse."""
+    """Stage delay step a reference cycle from the pump's up/down mismatch over its reset pulse."""
     step_v = abs(params.icp_up_ua - params.icp_dn_ua) * params.reset_ps * 1e-3 / params.c_ctrl_ff
-    return params.kdl_ps_per_v[band] * step_v
+    return params.kdl_ps_per_v[band] / 8 * step_v
 
 
 def static_error(params):
@@ -103,13 +108,18 @@ def line_jitter(stage_ps=0.2, spine_ps=0.3):
 
 
 def table(params, f_ghz=4.0, ppm=900.0, windows=128):
-    result = spacing(params, f_ghz, ppm, windows)
-    lines = [f"spacing budget at {f_ghz} GHz, band {result['band']}, {ppm:.0f} ppm, M = {windows} (estimate)"]
-    for name, value in result["items_ps"].items():
-        lines.append(f"  {name:32s} {value:6.3f} ps sigma")
-    lines.append(f"  {'sigma':32s} {result['sigma_ps']:6.3f} ps")
-    lines.append(f"  {'LSB/2 + 3.4 sigma':32s} {result['worst_ps']:6.3f} ps")
-    lines.append(f"  {'pulling bias before mean removal':32s} {result['pulling_bias_ps']:6.3f} ps")
+    if lock_band(params, f_ghz) is None:
+        lines = [f"no band reaches {f_ghz} GHz inside vwin, so there is no spacing budget"]
+    else:
+        result = spacing(params, f_ghz, ppm, windows)
+        lines = [f"spacing budget at {f_ghz} GHz, band {result['band']}, {ppm:.0f} ppm, M = {windows} (estimate)"]
+        for name, value in result["items_ps"].items():
+            lines.append(f"  {name:32s} {value:6.3f} ps sigma")
+        lines.append(f"  {'sigma':32s} {result['sigma_ps']:6.3f} ps")
+        lines.append(f"  {'LSB/2 + 3.4 sigma':32s} {result['worst_ps']:6.3f} ps")
+        lines.append(f"  {'pulling bias before mean removal':32s} {result['pulling_bias_ps']:6.3f} ps")
+        lines.append(f"  {'trim reach from mid-scale':32s} {result['trim_reach_ps']:6.3f} ps, against "
+                     f"{result['offset_to_cover_ps']:.3f} ps of stage and spine offset at 3.4 sigma")
     noise = helper_noise(params, f_ghz)
     lines.append(f"helper {noise['phase_noise_dbc_hz']:.1f} dBc/Hz at 1 MHz, FoM {noise['fom_db']:.1f} dB "
                  f"at 0.6 mW (estimate)")

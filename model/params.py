@@ -45,7 +45,7 @@ class Params:
     trim_sign: int                # +1: a higher code adds delay
     vwin_lo: float
     vwin_hi: float
-    kdl_ps_per_v: np.ndarray      # [band], magnitude
+    kdl_ps_per_v: np.ndarray      # [band], the whole line's gain, magnitude
     helper_ghz: np.ndarray        # [helper band, code]
     jitter_ps_100ns: float
     jitter_method: str
@@ -62,7 +62,7 @@ class Params:
 
     def loop_gain(self, band, f_ghz):
         """Fraction of the line's error removed per reference cycle, and the bandwidth in MHz."""
-        gain = 8 * self.kdl_ps_per_v[band] * 0.5 * (self.icp_up_ua + self.icp_dn_ua) / self.c_ctrl_ff * 1e-3
+        gain = self.kdl_ps_per_v[band] * 0.5 * (self.icp_up_ua + self.icp_dn_ua) / self.c_ctrl_ff * 1e-3
         return gain, -math.log(1 - gain) * f_ghz * 1e3 / (2 * math.pi)
 
 
@@ -149,8 +149,9 @@ def stage_sigma(stage, kdl):
     A stage's delay is a falling edge set by its NMOS starving current and a
     rising edge set by its PMOS one. A Vt offset acts on a starving device like
     a gate step of the same size, and the replica bias moves both gates with
-    vctrl at about unit gain, so each device carries half of kdl:
-    sigma = (kdl/2) * sqrt(sigma_n^2 + sigma_p^2). The inverter and band
+    vctrl at about unit gain, so each device carries half of the stage's
+    share of kdl (kdl is the whole line's gain):
+    sigma = (kdl/16) * sqrt(sigma_n^2 + sigma_p^2). The inverter and band
     devices are left out (estimate).
     """
     if "mismatch_sigma_ps" in stage:
@@ -161,8 +162,8 @@ def stage_sigma(stage, kdl):
     (nfin_n, nfin_p), where = starve_nfin(stage)
     sigma_n = VT_SIGMA_1FIN_V / math.sqrt(nfin_n)
     sigma_p = VT_SIGMA_1FIN_V / math.sqrt(nfin_p)
-    sigma = kdl / 2 * math.hypot(sigma_n, sigma_p)
-    return sigma, (f"kdl/2 x sqrt({sigma_n * 1e3:.1f}^2 + {sigma_p * 1e3:.1f}^2) mV, starving nfin "
+    sigma = kdl / 16 * math.hypot(sigma_n, sigma_p)
+    return sigma, (f"kdl/16 x sqrt({sigma_n * 1e3:.1f}^2 + {sigma_p * 1e3:.1f}^2) mV, starving nfin "
                    f"{nfin_n} N and {nfin_p} P ({where}); estimate")
 
 

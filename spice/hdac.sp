@@ -2,6 +2,9 @@
 .subckt hdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd vss
 
 * self-biased reference
+* A beta multiplier whose current rises with temperature and with a low
+* resistor, which offsets the ring's own drift at fixed current (the ring runs
+* faster at ss than at ff for the same bias), so the bands need less range.
 n_rp1 pg pg vdd vdd pmos_rvt l=40n nfin=2
 n_rp2 nr pg vdd vdd pmos_rvt l=40n nfin=2
 n_rn1 nr nr vss vss nmos_rvt l=40n nfin=1
@@ -14,13 +17,15 @@ n_un sx nr vss vss nmos_rvt l=20n nfin=2
 n_uk pg sx vss vss nmos_rvt l=40n nfin=1
 
 * fixed part of the output
-n_fix ibias pg vdd vdd pmos_rvt l=40n nfin=12
+n_fix ibias pg vdd vdd pmos_rvt l=40n nfin=37     $ sets the band ends, about 130 uA at tt and -40 C
 
 * fine unit bias
+* One fin of the unit devices carries about 1/4,700 of the fixed part, so the
+* 511 counts span about 11 % of the current and one count stays under 250 ppm.
 n_fp fn pg vdd vdd pmos_rvt l=40n nfin=1
 n_fd fn fn vss vss nmos_rvt l=40n nfin=4
 n_fm pf fn vss vss nmos_rvt l=40n nfin=1
-n_fpd pf pf vdd vdd pmos_rvt l=40n nfin=100
+n_fpd pf pf vdd vdd pmos_rvt l=40n nfin=33     $ divides the current of n_fm into about 30 nA a fin
 
 * code complements
 n_i8p c8n code8 vdd vdd pmos_rvt l=20n nfin=1
@@ -82,7 +87,8 @@ n_w6a k6 c8n m6 vdd pmos_rvt l=20n nfin=2
 n_w6b k6b c7n k6 vdd pmos_rvt l=20n nfin=2
 n_w6c ibias c6n k6b vdd pmos_rvt l=20n nfin=2
 
-* dump paths, so an idle element keeps its node near ibias instead of leaking into it
+* dump paths
+* An idle element sinks its current to vss, so its node can't float up and leak into ibias.
 n_v5 a5 c5n vss vss nmos_rvt l=20n nfin=1
 n_v4 a4 c4n vss vss nmos_rvt l=20n nfin=1
 n_v3 a3 c3n vss vss nmos_rvt l=20n nfin=1

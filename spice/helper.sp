@@ -14,69 +14,70 @@ n_i0n b0n band0 vss vss nmos_rvt l=20n nfin=1
 * input mirror and band current legs
 * A set band bit drops its leg, so the slower bands also run on less current
 * and the band steps stay near equal in ppm from end to end.
-n_d0 ibias ibias vss vss nmos_rvt l=40n nfin=40     $ 40 fins so that the band0 leg is one fin
-n_lf pb ibias vss vss nmos_rvt l=40n nfin=25
-n_l3 x3 ibias vss vss nmos_rvt l=40n nfin=8
-n_s3 pb b3n x3 vss nmos_rvt l=20n nfin=8
-n_l2 x2 ibias vss vss nmos_rvt l=40n nfin=4
-n_s2 pb b2n x2 vss nmos_rvt l=20n nfin=4
-n_l1 x1 ibias vss vss nmos_rvt l=40n nfin=2
-n_s1 pb b1n x1 vss nmos_rvt l=20n nfin=2
-n_l0 x0 ibias vss vss nmos_rvt l=40n nfin=1
-n_s0 pb b0n x0 vss nmos_rvt l=20n nfin=1
+n_d0 ibias ibias vss vss nmos_rvt l=40n nfin=120     $ 120 fins so that the band0 leg is three fins
+n_lf pb ibias vss vss nmos_rvt l=40n nfin=75     $ band 15 keeps 75 of the 120 fins of band 0's current
+n_l3 x3 ibias vss vss nmos_rvt l=40n nfin=24
+n_s3 pb b3n x3 vss nmos_rvt l=20n nfin=24
+n_l2 x2 ibias vss vss nmos_rvt l=40n nfin=12
+n_s2 pb b2n x2 vss nmos_rvt l=20n nfin=12
+n_l1 x1 ibias vss vss nmos_rvt l=40n nfin=6
+n_s1 pb b1n x1 vss nmos_rvt l=20n nfin=6
+n_l0 x0 ibias vss vss nmos_rvt l=40n nfin=3
+n_s0 pb b0n x0 vss nmos_rvt l=20n nfin=3
 
 * starving bias
-n_pd pb pb vdd vdd pmos_rvt l=40n nfin=6
-n_pm nb pb vdd vdd pmos_rvt l=40n nfin=6
-n_nd nb nb vss vss nmos_rvt l=40n nfin=4
+n_pd pb pb vdd vdd pmos_rvt l=40n nfin=18
+n_pm nb pb vdd vdd pmos_rvt l=40n nfin=18
+n_nd nb nb vss vss nmos_rvt l=40n nfin=12
 
 * ring, stage 1 held by en
 * The switching devices are slvt and far wider than the starving devices, so
-* the stage delay follows the starving current at every corner.
-n_ps1 sp1 pb vdd vdd pmos_rvt l=40n nfin=12
-n_pi1 r1 r3 sp1 vdd pmos_slvt l=20n nfin=48
-n_ni1 r1 r3 se1 vss nmos_slvt l=20n nfin=32
-n_ne1 se1 en sn1 vss nmos_slvt l=20n nfin=32     $ as wide as the switch so stage 1 keeps the ring's timing
-n_ns1 sn1 nb vss vss nmos_rvt l=40n nfin=8
+* the stage delay follows the starving current at every corner. While en is
+* low n_pe1 holds r1 high, so r3 rests high and out rests low.
+n_ps1 sp1 pb vdd vdd pmos_rvt l=40n nfin=36     $ three times the smallest ring that reaches the range, for phase noise
+n_pi1 r1 r3 sp1 vdd pmos_slvt l=20n nfin=144
+n_ni1 r1 r3 se1 vss nmos_slvt l=20n nfin=96
+n_ne1 se1 en sn1 vss nmos_slvt l=20n nfin=96     $ as wide as the switch so stage 1 keeps the ring's timing
+n_ns1 sn1 nb vss vss nmos_rvt l=40n nfin=24
 n_pe1 r1 en vdd vdd pmos_rvt l=20n nfin=2
 
-n_ps2 sp2 pb vdd vdd pmos_rvt l=40n nfin=12
-n_pi2 r2 r1 sp2 vdd pmos_slvt l=20n nfin=48
-n_ni2 r2 r1 sn2 vss nmos_slvt l=20n nfin=32
-n_ns2 sn2 nb vss vss nmos_rvt l=40n nfin=8
+n_ps2 sp2 pb vdd vdd pmos_rvt l=40n nfin=36
+n_pi2 r2 r1 sp2 vdd pmos_slvt l=20n nfin=144
+n_ni2 r2 r1 sn2 vss nmos_slvt l=20n nfin=96
+n_ns2 sn2 nb vss vss nmos_rvt l=40n nfin=24
 
-n_ps3 sp3 pb vdd vdd pmos_rvt l=40n nfin=12
-n_pi3 r3 r2 sp3 vdd pmos_slvt l=20n nfin=48
-n_ni3 r3 r2 sn3 vss nmos_slvt l=20n nfin=32
-n_ns3 sn3 nb vss vss nmos_rvt l=40n nfin=8
+n_ps3 sp3 pb vdd vdd pmos_rvt l=40n nfin=36
+n_pi3 r3 r2 sp3 vdd pmos_slvt l=20n nfin=144
+n_ni3 r3 r2 sn3 vss nmos_slvt l=20n nfin=96
+n_ns3 sn3 nb vss vss nmos_rvt l=40n nfin=24
 
 * band load capacitors
-c_13 r1 y13 {2.4f*cfac}
-n_w13 y13 band3 vss vss nmos_rvt l=20n nfin=8
-c_12 r1 y12 {1.2f*cfac}
-n_w12 y12 band2 vss vss nmos_rvt l=20n nfin=4
-c_11 r1 y11 {0.6f*cfac}
-n_w11 y11 band1 vss vss nmos_rvt l=20n nfin=2
-c_10 r1 y10 {0.3f*cfac}
-n_w10 y10 band0 vss vss nmos_rvt l=20n nfin=1
+c_13 r1 y13 {9.2f*cfac}
+n_w13 y13 band3 vss vss nmos_rvt l=20n nfin=24
+c_12 r1 y12 {4.6f*cfac}
+n_w12 y12 band2 vss vss nmos_rvt l=20n nfin=12
+c_11 r1 y11 {2.3f*cfac}
+n_w11 y11 band1 vss vss nmos_rvt l=20n nfin=6
+c_10 r1 y10 {1.15f*cfac}
+n_w10 y10 band0 vss vss nmos_rvt l=20n nfin=3
 
-c_23 r2 y23 {2.4f*cfac}
-n_w23 y23 band3 vss vss nmos_rvt l=20n nfin=8
-c_22 r2 y22 {1.2f*cfac}
-n_w22 y22 band2 vss vss nmos_rvt l=20n nfin=4
-c_21 r2 y21 {0.6f*cfac}
-n_w21 y21 band1 vss vss nmos_rvt l=20n nfin=2
-c_20 r2 y20 {0.3f*cfac}
-n_w20 y20 band0 vss vss nmos_rvt l=20n nfin=1
+c_23 r2 y23 {9.2f*cfac}
+n_w23 y23 band3 vss vss nmos_rvt l=20n nfin=24
+c_22 r2 y22 {4.6f*cfac}
+n_w22 y22 band2 vss vss nmos_rvt l=20n nfin=12
+c_21 r2 y21 {2.3f*cfac}
+n_w21 y21 band1 vss vss nmos_rvt l=20n nfin=6
+c_20 r2 y20 {1.15f*cfac}
+n_w20 y20 band0 vss vss nmos_rvt l=20n nfin=3
 
-c_33 r3 y33 {2.4f*cfac}
-n_w33 y33 band3 vss vss nmos_rvt l=20n nfin=8
-c_32 r3 y32 {1.2f*cfac}
-n_w32 y32 band2 vss vss nmos_rvt l=20n nfin=4
-c_31 r3 y31 {0.6f*cfac}
-n_w31 y31 band1 vss vss nmos_rvt l=20n nfin=2
-c_30 r3 y30 {0.3f*cfac}
-n_w30 y30 band0 vss vss nmos_rvt l=20n nfin=1
+c_33 r3 y33 {9.2f*cfac}
+n_w33 y33 band3 vss vss nmos_rvt l=20n nfin=24
+c_32 r3 y32 {4.6f*cfac}
+n_w32 y32 band2 vss vss nmos_rvt l=20n nfin=12
+c_31 r3 y31 {2.3f*cfac}
+n_w31 y31 band1 vss vss nmos_rvt l=20n nfin=6
+c_30 r3 y30 {1.15f*cfac}
+n_w30 y30 band0 vss vss nmos_rvt l=20n nfin=3
 
 * output and matching dummies
 n_op out r3 vdd vdd pmos_rvt l=20n nfin=4

@@ -1,11 +1,10 @@
 * eight-stage delay line
 *
-* Loads the taps may carry outside the line, each an INVx1-sized input (about 0.5 fF):
-*   l1 .. l8   one output gate
-*   l3, l5     one lockdet input
-*   l8         one lockdet input and one pd input
-* The line adds dummy inputs so that every tap ends up with the same load, so nothing
-* else may hang on a tap without a matching change here.
+* Outside the line, every tap carries one output gate input (INVx1-sized, 3+3 fins).
+* l3 and l5 also carry one lockdet input, and l8 one lockdet and one pd input, each a
+* single 1+1-fin inverter input like refbuf's first stage. The dummy refbufs below
+* give the other taps the same, and the dummy stage gives l8 a stage input, so the
+* spacing stays even. Any other load on a tap needs a matching dummy here.
 .subckt line in l1 l2 l3 l4 l5 l6 l7 l8 nb pb band1 band0
 + d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0
 + d3_4 d3_3 d3_2 d3_1 d3_0 d4_4 d4_3 d4_2 d4_1 d4_0
@@ -53,10 +52,11 @@ xs8 l7 l8 nb pb band1 band0 q8_4 q8_3 q8_2 q8_1 q8_0 vdd vss stage
 xt8 l8 d8_4 d8_3 d8_2 d8_1 d8_0
 + q8_4 q8_3 q8_2 q8_1 q8_0 qb8_4 qb8_3 qb8_2 qb8_1 qb8_0 vdd vss trimsync
 
-* dummy stage, so that l8 sees a stage input like the other taps
+* dummy stage after l8
 xs9 l8 l9 nb pb band1 band0 vdd vss vss vss vss vdd vss stage
+xd9 l9 dn9 vdd vss refbuf
 
-* dummy inputs standing in for lockdet and pd
+* dummy lockdet and pd inputs
 xd1a l1 dn1a vdd vss refbuf
 xd1b l1 dn1b vdd vss refbuf
 xd2a l2 dn2a vdd vss refbuf

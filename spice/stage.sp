@@ -8,14 +8,20 @@ n_ni out in sn vss nmos_lvt l=20n nfin=3
 n_ns sn nb vss vss nmos_rvt l=40n nfin=6   $ long and wide against flicker and mismatch
 
 * band load
-* A bit grounds its cap's bottom plate. While clear, the PMOS ties the plate to out,
-* so the plate never floats and keeps no charge from one edge to the next.
+* A set bit grounds its cap's bottom plate. While it is clear, a pass gate ties the
+* plate to out, so the plate never floats and keeps no charge from edge to edge.
+n_i0p bb0 band0 vdd vdd pmos_rvt l=20n nfin=1
+n_i0n bb0 band0 vss vss nmos_rvt l=20n nfin=1
 c_b0 out yb0 {1.0f*cfac}
 n_b0 yb0 band0 vss vss nmos_rvt l=20n nfin=2
-n_b0s yb0 band0 out vdd pmos_rvt l=20n nfin=1
+n_b0p yb0 band0 out vdd pmos_rvt l=20n nfin=1
+n_b0n yb0 bb0 out vss nmos_rvt l=20n nfin=1
+n_i1p bb1 band1 vdd vdd pmos_rvt l=20n nfin=1
+n_i1n bb1 band1 vss vss nmos_rvt l=20n nfin=1
 c_b1 out yb1 {2.3f*cfac}
 n_b1 yb1 band1 vss vss nmos_rvt l=20n nfin=4
-n_b1s yb1 band1 out vdd pmos_rvt l=20n nfin=1
+n_b1p yb1 band1 out vdd pmos_rvt l=20n nfin=1
+n_b1n yb1 bb1 out vss nmos_rvt l=20n nfin=1
 
 * Trim caps hang between out and a node that follows out while the bit is clear and
 * sits at vss while it is set, so a set bit adds load. f is the input buffered twice.
@@ -69,6 +75,8 @@ cw_sp sp 0 {0.15f*wire*cfac}
 cw_sn sn 0 {0.15f*wire*cfac}
 cw_yb0 yb0 0 {0.15f*wire*cfac}
 cw_yb1 yb1 0 {0.15f*wire*cfac}
+cw_bb0 bb0 0 {0.15f*wire*cfac}
+cw_bb1 bb1 0 {0.15f*wire*cfac}
 cw_e e 0 {0.15f*wire*cfac}
 cw_f f 0 {0.15f*wire*cfac}
 cw_st4 st4 0 {0.15f*wire*cfac}

@@ -116,8 +116,3 @@ def calibrated(bench):
 def halted(bench):
     return bench.out["err"] == 1
 
-
-def in_state(*names):
-    def check(bench):
-        return bench.state in names
-    return check

@@ -9,6 +9,7 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+import cocotb_tools.runner
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,6 +52,11 @@ BUILDS = {
         "loss_returning_at_another_frequency_relocks",
     ]),
 }
+
+
+# Verilator's C++ build runs one compiler at a time, to leave the cores to the
+# other benches.
+cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = 1
 
 
 class BenchError(RuntimeError):

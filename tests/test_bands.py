@@ -68,3 +68,21 @@ def test_garbled_spans_fail(spans):
         bands.band_overlap(spans)
     with pytest.raises(MeasureError):
         bands.reach(spans)
+
+
+def test_operating_point_known_answer():
+    vctrl = [0.1, 0.3, 0.5, 0.7]
+    delay = [40.0, 34.0, 30.0, 28.0]
+    assert bands.operating_point(vctrl, delay, 32.0) == pytest.approx((0.4, -20.0))
+    assert bands.operating_point(vctrl, delay, 37.0) == pytest.approx((0.2, -30.0))
+
+
+def test_operating_point_out_of_reach_or_garbled():
+    with pytest.raises(MeasureError):
+        bands.operating_point([0.1, 0.3], [40.0, 34.0], 20.0)
+    with pytest.raises(MeasureError):
+        bands.operating_point([0.3, 0.1], [40.0, 34.0], 36.0)
+    with pytest.raises(MeasureError):
+        bands.operating_point([0.1, 0.3], [40.0, np.nan], 36.0)
+    with pytest.raises(MeasureError):
+        bands.operating_point([0.1], [40.0], 40.0)

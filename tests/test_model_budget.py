@@ -64,3 +64,10 @@ def test_calibration_time():
     # 5,288 windows of one 347 ns beat at 3.2 GHz and 900 ppm
     assert budget.calibration_time(3.2, 900, 4) == pytest.approx(5288 * 1111.1 / 3.2e3 * 1e-3, rel=1e-3)
     assert budget.calibration_time(3.2, 900, 6) > budget.calibration_time(3.2, 900, 4)
+
+
+def test_trim_reach_against_offsets(placeholder):
+    # 15 codes of 0.26 ps against 3.4 x hypot(0.144, 0.5) ps
+    result = budget.spacing(placeholder, 4.0, band=1)
+    assert result["trim_reach_ps"] == pytest.approx(3.9)
+    assert result["offset_to_cover_ps"] == pytest.approx(3.4 * math.hypot(0.1443, 0.5), rel=1e-3)

@@ -67,7 +67,7 @@ def test_corner_mismatch_fails(tmp_path):
 
 
 def test_mismatch_sigma_from_kdl(placeholder):
-    # kdl 20.41 ps/V, 4 fins each: 10 mV, so 20.41 / 2 * sqrt(2) * 0.010 = 0.144 ps
+    # a line kdl of 163.3 ps/V is 20.41 ps/V a stage; 4 fins each give 10 mV, so 20.41 / 2 * sqrt(2) * 0.010
     assert placeholder.stage_sigma_ps[1] == pytest.approx(20.41 * 0.010 / math.sqrt(2), rel=1e-3)
 
 

@@ -1,5 +1,8 @@
 * cp: up and down current, mismatch and charge per cycle over vctrl, preset switch
 vsupply vdd 0 {vdd}
+
+* 10 GOhm from every node lets the operating point through the floating stack nodes at -40 C
+.options rshunt=1e10
 .param skew=0 level=0.5 preset=0
 vref sref 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
 vfb sfb 0 pulse(0 {vdd} {100p+skew} 15p 15p 110p 250p)

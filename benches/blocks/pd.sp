@@ -1,5 +1,8 @@
 * pd: pulse widths against phase difference, dead zone and enable
 vsupply vdd 0 {vdd}
+
+* 10 GOhm from every node lets the operating point through the floating stack nodes at -40 C
+.options rshunt=1e10
 .param skew=0
 vref sref 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
 vfb sfb 0 pulse(0 {vdd} {100p+skew} 15p 15p 110p 250p)

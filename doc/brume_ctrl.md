@@ -185,8 +185,10 @@ The last run of `python3 benches/logic.py` printed `failures = 0`, `cases = 23` 
 
 | Simulator | Cases | Failing | Time |
 | --- | --- | --- | --- |
-| Icarus 13 | 23 | 0 | 308 s |
-| Verilator 5.046 | 23 | 0 | 187 s |
+| Icarus 13 | 23 | 0 | 435 s |
+| Verilator 5.046 | 23 | 0 | 199 s |
+
+The Icarus time is from a run that shared the machine with another simulation. The run before it, on the same cases and an RTL that differed only in comments, module order and an unused filter output, took 308 s on Icarus and 187 s on Verilator.
 
 Earlier runs failed cases that led to design fixes, and the failure notes in doc/failures (logic-*.md) record them.
 
@@ -201,4 +203,4 @@ These parts of the behaviour are not built, or are built in a simpler form:
 - Where two flagged neighbours compete in BAND, "farthest from its rail" is judged by the number of flagged samples out of 64, since vwin gives only flags.
 - The binary search uses four passes (8, 4, 2, 1) instead of the five the CAL budget assumes.
 - The design synthesises to 2,820 generic Yosys cells, or 2,588 ASAP7 cells (440 flip-flops) when mapped to the TT libraries, with no latch. That is well above the 1,500-cell aim. The largest parts are the eight stored errors with their mean and compare (about 430 cells), the trims with their shared adder and mean hold, and the monitors and counters of each state. It has not been through the flow, so its timing at 800 MHz is unknown.
-- With the model's helper jitter, the binary-search decisions of steps 2 and 1 at M = 16 are close to noise (about 32 counts rms against 13 counts a code), so a stage can leave the binary passes 3 or 4 codes off. It then needs most of the six bang-bang passes. With seed 71 at the product M, stage 8 settled in the fourth. The pass limit has not been checked over many seeds.
+- With the model's helper jitter, the binary-search decisions of steps 2 and 1 at M = 16 are close to noise (about 32 counts rms against 13 counts a code), so a stage can leave the binary passes 3 or 4 codes off. It then needs most of the six bang-bang passes. In a one-off Verilator run at the product M and 4 GHz, seeds 101 to 108 all calibrated, with the worst far-tap spacing error 0.80 ps. Seeds 101, 104 and 107 used five bang-bang passes, and seed 106 used all six, so the pass limit has little margin at this noise level.

@@ -57,11 +57,12 @@ does.
 
 Per-stage mismatch is a normal draw for each stage and seed, scaled by the band's
 delay sigma. stage.json may give that sigma (mismatch_sigma_ps by band). Otherwise
-we derive it from kdl. A stage's delay is a falling edge set by its NMOS starving
-current and a rising edge set by its PMOS one. A Vt offset on a starving device
-acts like a gate step of the same size, and the replica bias moves both gates with
-vctrl at about unit gain, so each device carries half of kdl and
-σ = (kdl / 2) · √(σn² + σp²) with σVt = 20 mV / √nfin for each. The fin counts
+we derive it from kdl, the whole line's gain in ps/V, so a stage has kdl/8. A
+stage's delay is a falling edge set by its NMOS starving current and a rising
+edge set by its PMOS one. A Vt offset on a starving device acts like a gate step
+of the same size, and the replica bias moves both gates with vctrl at about unit
+gain, so each device carries half of the stage's share and
+σ = (kdl / 16) · √(σn² + σp²) with σVt = 20 mV / √nfin for each. The fin counts
 are starve_nfin in stage.json, or else the l=40n devices in spice/stage.sp (4 fins
 NMOS and 8 fins PMOS at the time of writing, so σn = 10 mV and σp = 7.1 mV).
 The inverter, band and trim devices are left out, so this is an estimate.
@@ -120,12 +121,13 @@ prints:
 | Figure | Run |
 | --- | --- |
 | spacing_error_ps, spacing_sigma_ps | worst and sigma of the 8 far-tap spacings after calibration at 4 GHz, seeds 1 to 20 |
+| cal_failures | runs (of the 40) in which calibration did not finish; any such run fails the bench, and the figures that rest on a finished calibration (cal_time_ms to relock_new_frequency_us) are then left out |
 | cal_time_ms | reset release to locked and calibrated at 3.2 GHz, worst of seeds 1 to 20 |
 | refloss_flag_ns | loss flagged after the last reference edge, worst of the 4 GHz seeds |
 | relock_us | reference back at the same frequency after 500 cycles, to locked, worst of the 4 GHz seeds |
 | relock_new_frequency_us | seed 20 at 3.2 GHz loses the reference, which comes back at 4.8 GHz (DR-8) |
 | band_sweep_err, band_sweep_flagged | HARMONIC and BAND from reset every 10 MHz from 3.2 to 4.8 GHz: frequencies ending in err, and in a band kept although flagged (DR-1) |
-| step_tau_ns, step_recovery_ns | detector error after a quarter-stage reference phase step at 4 GHz (fitted time constant, and 90 % back to 10 %), no noise or mismatch |
+| step_tau_ns, step_recovery_ns | detector error after a quarter-stage reference phase step at 4 GHz in the band the 4 GHz runs picked (fitted time constant, and 90 % back to 10 %), no noise or mismatch |
 | loop_bandwidth_mhz | from kdl, Icp and C_ctrl in the band the 4 GHz runs lock in |
 | model_cpu_s | CPU time of the model runs, characterisers not counted |
 

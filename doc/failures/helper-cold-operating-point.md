@@ -1,0 +1,5 @@
+# Helper and hdac: no operating point at -40 C
+
+At -40 C ngspice found no operating point for decks that hold the hdac (dynamic and true gmin stepping and source stepping all failed, "trouble with node xdac.pg"), first with a self-biased beta-multiplier reference and then with a plain NMOS reference too. The same happens to a deck with only refbuf (`block.py refbuf --corner ss --at temp=-40` stops on "singular matrix"). `.option rshunt=1e13` helped in some decks and not in others, so we do not rely on it.
+
+The circuit itself starts. Every helper, hdac, hbuf and div8 bench therefore ramps the supply from 0 V over 100 ps and runs the transient with `uic`, which also exercises the reference's start-up device. The hdac reference is a beta multiplier with a start-up branch (n_up, n_un, n_uk), and it started at tt 25 C, ss 125 C, ss -40 C, ff -40 C and ff 125 C in these ramped transients. Decks of other blocks that include the helper will meet the same operating-point failure at -40 C unless they start the same way.

@@ -1,0 +1,14 @@
+# Fastest band too slow at the slow corner
+
+The first sizing reached 36 ps in band 0 at the upper vctrl threshold at ss, 125 C,
+against the 26.0 ps that 4.8 GHz needs. Even with the starving devices fully on, the
+stage took 29 ps there.
+
+Cause: the load, not the bias. Each tap carried three INVx1-sized dummy inputs for
+the lockdet and pd taps, and the standard-Vt core devices were slow at ss.
+
+Fix: the dummies and the lockdet and pd inputs they stand for are now one-fin
+inverter inputs (refbuf's first inverter), the core switches are low-Vt, and the
+starving devices and their replica were widened (12 and 6 fins). The line bench
+then gives 21.5 ps at ss, 125 C and 42.2 ps at the slow end at ff, -40 C. Seen in the
+stage chain runs and the line bench at ss and ff.
