@@ -92,7 +92,7 @@ def line_delay(run, vctrl):
 
 def lock_vctrl(run):
     """Secant search on vctrl for D = T; higher vctrl shortens the line."""
-    points = [(v, line_delay(run, v)) for v in (0.30, 0.42)]
+    points = [(v, line_delay(run, v)) for v in (0.22, 0.27)]
     for _ in range(5):
         (v0, d0), (v1, d1) = points[-2], points[-1]
         if abs(d1 - PERIOD) < 0.2e-12:
@@ -210,7 +210,7 @@ def front_end_body(vdd, vctrl, band, code, stop):
         *[f"cl_{n} {n} 0 {{1f*cfac}}" for n in ["beat_a", "beat_b", "ovf"] + counts.split()],
         "",
         ".control",
-        f"tran 5p {stop:.4g} uic",
+        f"tran 1p {stop:.4g} 0 2.5p uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata front.txt v(ph0) v(far8) v(far1) v(beat_a) v(beat_b) v(window) v(xfe.count_ck) "
@@ -237,7 +237,7 @@ def main():
         print(f"helper at band {band} code {code}, {freq / 1e9:.4f} GHz", file=sys.stderr, flush=True)
         epsilon = freq * PERIOD - 1
         beat = 1 / epsilon
-        stop = SETTLE + 1.9 * beat * PERIOD
+        stop = SETTLE + 1.7 * beat * PERIOD
         body = front_end_body(vdd, vctrl, band, code, stop)
         run.simulate(run.deck("front", "* calfe: one spacing through the calibration front end", body,
                               assemblies=("line", "calfe")))

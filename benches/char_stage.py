@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from bands import operating_point, stage_delay
-from line import thresholds
+from line import latch_start, thresholds
 from measure import MeasureError, read_table
 from ngspice import ROOT, BenchError, Run, fail
 
@@ -23,34 +23,58 @@ BANDS = (0, 1, 2, 3)
 FRACTIONS = np.linspace(0.10, 0.90, 11)
 PERIOD_4GHZ = 250e-12
 LINE_STAGES = 8
-STEP = "1p"
-STOP = 2e-9
+STEP = "2p"
 
 # A chain of four stages with their trim latches and the tap loads the line gives
 # them (output gate, two small inputs). Stages 2 and 3 are measured, one rising and
-# one falling output, on the first reference edge.
+# one falling output, so each figure is a stage's mean delay.
 CHAIN = 4
 
+# One transient per band walks vctrl through its steps, with one reference edge a
+# step, alternately rising and falling. Every ngspice operating point goes through
+# gmin stepping, which now and then prints a singular-matrix warning that the runner
+# rejects, so the bench keeps to six of them.
+SETTLE = 150e-12
+WINDOW = {0: 250e-12, 1: 320e-12, 2: 480e-12, 3: 600e-12}
 
-def chain_body(points, vdd):
+
+def chain_body(steps, vdd, code):
+    """steps: (band, vctrl, window) for each reference edge, in time order."""
+    times, now = [], 20e-12
+    for _, _, window in steps:
+        times.append(now)
+        now += SETTLE + window
+    pwl_vctrl, pwl_ref, pwl_b1, pwl_b0 = [], [], [], []
+    level = vdd
+    for index, ((band, vctrl, _), start) in enumerate(zip(steps, times)):
+        for points, value in ((pwl_vctrl, vctrl), (pwl_b1, 0 if band & 2 else vdd),
+                              (pwl_b0, 0 if band & 1 else vdd)):
+            points += [f"{start * 1e12 - 10:.0f}p" if index else "0", points[-1] if points else f"{value:g}",
+                       f"{start * 1e12:.0f}p", f"{value:g}"]
+        edge = start + SETTLE
+        pwl_ref += [f"{edge * 1e12:.0f}p", f"{level:g}", f"{edge * 1e12 + 15:.0f}p", f"{vdd - level:g}"]
+        level = vdd - level
+
+    def pwl(points):
+        return "pwl(" + " ".join(points) + ")"
+
     lines = [
         ".option noopiter",
         "vdd vdd 0 {vdd}",
-        "vref src 0 pulse({vdd} 0 20p 15p 15p 10n 20n)",
+        f"vref src 0 {pwl(['0', f'{vdd:g}'] + pwl_ref)}",
         "n_sp ref src vdd vdd pmos_rvt l=20n nfin=3",
         "n_sn ref src 0 0 nmos_rvt l=20n nfin=3",
         "c_ref ref 0 1f",
         "xbuf ref l0 vdd 0 refbuf",
-        "vc vctrl 0 0.35",
+        f"vc vctrl 0 {pwl(pwl_vctrl)}",
         "xbias vctrl nb pb vdd 0 rbias",
-        "vb1 b1in 0 0",
-        "vb0 b0in 0 0",
+        f"vb1 b1in 0 {pwl(pwl_b1)}",
+        f"vb0 b0in 0 {pwl(pwl_b0)}",
     ]
-    levels = [("band1", "vb1", "b1in"), ("band0", "vb0", "b0in")]
-    levels += [(f"d{bit}", f"vd{bit}", f"d{bit}in") for bit in range(4, -1, -1)]
     for bit in range(4, -1, -1):
-        lines.append(f"vd{bit} d{bit}in 0 0")
-    for name, _, source in levels:
+        lines.append(f"vd{bit} d{bit}in 0 {0 if code >> bit & 1 else vdd:g}")
+    levels = [("band1", "b1in"), ("band0", "b0in")] + [(f"d{bit}", f"d{bit}in") for bit in range(4, -1, -1)]
+    for name, source in levels:
         lines += [f"n_{name}p {name} {source} vdd vdd pmos_rvt l=20n nfin=2",
                   f"n_{name}n {name} {source} 0 0 nmos_rvt l=20n nfin=2"]
     for k in range(1, CHAIN + 1):
@@ -64,22 +88,27 @@ def chain_body(points, vdd):
             f"xd{k}a l{k} dn{k}a vdd 0 refbuf",
             f"xd{k}b l{k} dn{k}b vdd 0 refbuf",
         ]
+    lines += latch_start(code, vdd, prefix="", stages=CHAIN)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"stop when v(l3) < {0.2 * vdd:.4f}"]
-    for index, (band, vctrl, code) in enumerate(points):
-        lines += [f"alter vc dc = {vctrl:.5f}",
-                  f"alter vb1 dc = {0 if band & 2 else vdd:g}",
-                  f"alter vb0 dc = {0 if band & 1 else vdd:g}"]
-        lines += [f"alter vd{bit} dc = {0 if code >> bit & 1 else vdd:g}" for bit in range(5)]
-        lines += [f"tran {STEP} {STOP * 1e12:.0f}p", f"wrdata point{index}.txt v(l1) v(l3)"]
-    lines += ['echo "analysis done"', ".endc"]
-    return "\n".join(lines)
+              f"tran {STEP} {now * 1e12:.0f}p", "wrdata {name}.txt v(l1) v(l3)",
+              'echo "analysis done"', ".endc"]
+    return "\n".join(lines), times
 
 
-def delay_of(folder, index, vdd):
-    table = read_table(folder / f"point{index}.txt")
-    # l1 and l3 fall on the reference's rising edge, so measure their complements
-    return stage_delay(table["time"], vdd - table["v(l1)"], vdd - table["v(l3)"], vdd / 2, 2)
+def delays(run, name, steps, vdd, code):
+    """Mean stage delay of stages 2 and 3 on each step's reference edge, in ps."""
+    body, times = chain_body(steps, vdd, code)
+    run.simulate(run.deck(name, "* stage characterisation chain", body.replace("{name}", name)))
+    table = read_table(run.folder / f"{name}.txt")
+    found = []
+    for index, ((_, _, window), start) in enumerate(zip(steps, times)):
+        inside = (table["time"] >= start + SETTLE) & (table["time"] <= start + SETTLE + window)
+        first, third = table["v(l1)"][inside], table["v(l3)"][inside]
+        if index % 2 == 0:
+            # l1 and l3 fall on a rising reference edge
+            first, third = vdd - first, vdd - third
+        found.append(stage_delay(table["time"][inside], first, third, vdd / 2, 2) * 1e12)
+    return found
 
 
 def main():
@@ -102,13 +131,11 @@ def main():
         low, high = thresholds(run)
         sweep = FRACTIONS * vdd
         middle = (low + high) / 2
-        points = [(band, v, 16) for band in BANDS for v in sweep]
-        points += [(band, middle, code) for band in BANDS for code in (0, 31)]
-        run.simulate(run.deck("chain", "* stage characterisation chain", chain_body(points, vdd)))
-        delays = [delay_of(run.folder, index, vdd) * 1e12 for index in range(len(points))]
-        curves = {band: delays[band * sweep.size:(band + 1) * sweep.size] for band in BANDS}
-        trims = delays[len(BANDS) * sweep.size:]
-        steps = {band: (trims[2 * band + 1] - trims[2 * band]) / 31 for band in BANDS}
+        curves = {band: delays(run, f"band{band}", [(band, v, WINDOW[band]) for v in sweep], vdd, 16)
+                  for band in BANDS}
+        middles = [(band, middle, WINDOW[band]) for band in BANDS]
+        lowest, highest = delays(run, "code0", middles, vdd, 0), delays(run, "code31", middles, vdd, 31)
+        steps = {band: (highest[band] - lowest[band]) / 31 for band in BANDS}
         signs = {int(np.sign(step)) for step in steps.values()}
         if len(signs) != 1 or 0 in signs:
             raise BenchError(f"the trim moves the delay inconsistently across bands: {steps}")

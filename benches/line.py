@@ -51,6 +51,17 @@ echo "analysis done"
     return measured(log, "v(xwin.th_lo)"), measured(log, "v(xwin.th_hi)")
 
 
+def latch_start(code, vdd, prefix="xline.", stages=STAGES):
+    """Hold every latch's storage node near its code during the operating point.
+
+    The levels sit 10 % inside the rails: a pass gate with exactly equal ends
+    carries no current and leaves its internal nodes singular.
+    """
+    levels = [0.9 * vdd if code >> bit & 1 else 0.1 * vdd for bit in range(5)]
+    return [".ic " + " ".join(f"v({prefix}xt{k}.m{bit})={levels[bit]:.4g}" for bit in range(4, -1, -1))
+            for k in range(1, stages + 1)]
+
+
 def line_body(points, vdd):
     trim16 = " ".join(["one zero zero zero zero"] * STAGES)
     lines = [
@@ -74,6 +85,9 @@ def line_body(points, vdd):
         lines += [f"n_{name}p {name} {source} vdd vdd pmos_rvt l=20n nfin=2",
                   f"n_{name}n {name} {source} 0 0 nmos_rvt l=20n nfin=2"]
     lines += ["", f"xline ph0 l1 l2 l3 l4 l5 l6 l7 l8 nb pb band1 band0 {trim16} vdd 0 line", "",
+              "* The latches of stages whose output starts high are closed, so the operating",
+              "* point alone would leave their state open. Hold them at the input code.",
+              *latch_start(16, vdd), "",
               "* tap loads outside the line"]
     for k in range(1, STAGES + 1):
         lines.append(GATE.format(k=k).rstrip())

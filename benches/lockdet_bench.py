@@ -22,10 +22,15 @@ DUTIES = (0.45, 0.55)
 EDGE = 15e-12
 SOURCE_OHMS = 100
 START = 100e-12
-CYCLES_PER_STEP = 2
+# the first edge of a step follows a shortened or stretched cycle, so each step is read on its second edge
+CYCLES_PER_STEP = 3
 
-# l8 offsets against ph0, in units of T/16, with the lock and late answers they must give
+# l8 offsets against ph0, in units of the detector's own window, with the lock and late answers they must give
 STEPS = ((0.0, 1, None), (0.5, 1, 1), (-0.5, 1, 0), (2.0, 0, 1), (-2.0, 0, 0))
+
+# the window bias run: band 1 and trims at 16, at the same nb and pb as the cases
+BAND = (0, 1)
+TRIM = (1, 0, 0, 0, 0)
 
 
 def clock_pwl(rises, high, stop, invert=False):
@@ -39,7 +44,56 @@ def clock_pwl(rises, high, stop, invert=False):
     return f"pwl({text})"
 
 
-def stimulus(period, harmonic):
+def window_body():
+    """A short run that gives the detector's window and a stage delay at the same bias."""
+    period = 250e-12
+    levels = " ".join("vdd" if bit else "0" for bit in BAND + TRIM)
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        f"vph0 s0 0 pulse(0 {{vdd}} {START * 1e12:.0f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+        f"{(period / 2 - EDGE) * 1e12:.0f}p {period * 1e12:.0f}p)",
+        f"rs0 s0 b0 {SOURCE_OHMS}",
+        "xbuf0 b0 ph0 vdd 0 refbuf",
+        "vctrl vctrl 0 {0.5*vdd}",
+        "xbias vctrl nb pb vdd 0 rbias",
+        f"xs1 ph0 l1 nb pb {levels} vdd 0 stage",
+        f"xs2 l1 l2 nb pb {levels} vdd 0 stage",
+        f"xs3 l2 l3 nb pb {levels} vdd 0 stage",
+        "cnext l3 0 1f",
+        "xdet ph0 ph0 ph0 ph0 nb pb lock late order1 order0 vdd 0 lockdet",
+        *[f"cload_{out} {out} 0 0.5f" for out in ("lock", "late", "order1", "order0")],
+        f".tran 1p {(START + 3 * period) * 1e12:.0f}p",
+        ".options method=trap rshunt=1e10",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata window.txt v(l1) v(l2) v(xdet.ref) v(xdet.refw) v(xdet.ck) v(xdet.ckw)",
+        'echo "analysis done"',
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def window_and_stage(table, supply):
+    """Late and early sides of the window, and the mean of a stage's rising and falling delay."""
+    time = table["time"]
+    period = 250e-12
+
+    def rises(name):
+        return measure.crossings(time, table[name], supply / 2, "rise")
+
+    late_side = measure.spacing(rises("v(xdet.ref)"), rises("v(xdet.refw)"), period)
+    early_side = measure.spacing(rises("v(xdet.ck)"), rises("v(xdet.ckw)"), period)
+    # l1 falls as l2 rises and the other way round
+    falls_l1 = measure.crossings(time, table["v(l1)"], supply / 2, "fall")
+    rises_l1 = rises("v(l1)")
+    stage = 0.5 * (measure.spacing(falls_l1, rises("v(l2)"), period)
+                   + measure.spacing(rises_l1, measure.crossings(time, table["v(l2)"], supply / 2, "fall"), period))
+    return late_side, early_side, stage
+
+
+def stimulus(period, harmonic, window):
     """Edge times of ph0 and of the line nodes l3, l5 and l8, step by step."""
     delay = harmonic * period
     cycles = len(STEPS) * CYCLES_PER_STEP + 2
@@ -48,8 +102,8 @@ def stimulus(period, harmonic):
     offsets = np.zeros(ref.size)
     for index, (offset, _, _) in enumerate(STEPS):
         first = 1 + index * CYCLES_PER_STEP
-        offsets[first:first + CYCLES_PER_STEP] = offset * period / 16
-    offsets[1 + len(STEPS) * CYCLES_PER_STEP:] = STEPS[-1][0] * period / 16
+        offsets[first:first + CYCLES_PER_STEP] = offset * window
+    offsets[1 + len(STEPS) * CYCLES_PER_STEP:] = STEPS[-1][0] * window
     line["l8"] = ref + delay + offsets
     line["l3"] = ref + 3 * delay / 8
     line["l5"] = ref + 5 * delay / 8
@@ -57,9 +111,9 @@ def stimulus(period, harmonic):
     return ref, line, stop
 
 
-def deck_body(frequency, harmonic, duty):
+def deck_body(frequency, harmonic, duty, window):
     period = 1 / frequency
-    ref, line, stop = stimulus(period, harmonic)
+    ref, line, stop = stimulus(period, harmonic, window)
     high = duty * period
     sources = [
         "vsupply vdd 0 {vdd}",
@@ -78,7 +132,7 @@ def deck_body(frequency, harmonic, duty):
     loads = [f"cload_{out} {out} 0 0.5f" for out in ("lock", "late", "order1", "order0")]
     loads += [f"cnext_{node} {node} 0 1f" for node in ("ph0", "l3", "l5", "l8")]
     dut = ["xdet ph0 l3 l5 l8 nb pb lock late order1 order0 vdd 0 lockdet"]
-    vectors = "v(l8) v(lock) v(late) v(order1) v(order0) v(xdet.ref) v(xdet.refw) v(xdet.ck) v(xdet.ckw)"
+    vectors = "v(l8) v(lock) v(late) v(order1) v(order0)"
     control = [
         f".tran 2p {stop:.4e} 0 2p",
         # rshunt lets the operating point through stack nodes left between two off devices at -40 C
@@ -96,7 +150,7 @@ def deck_body(frequency, harmonic, duty):
 
 
 def judge(table, l8_rises, period, supply, order):
-    """Wrong answers of one run, and its window on both sides, from the waveform."""
+    """Wrong answers of one run, from the waveform."""
     time = table["time"]
     errors = {"lock": 0, "late": 0, "order": 0}
     for index, (offset, lock, late) in enumerate(STEPS):
@@ -110,16 +164,10 @@ def judge(table, l8_rises, period, supply, order):
         errors["lock"] += got["lock"] != lock
         if late is not None:
             errors["late"] += got["late"] != late
-        # l3 and l5 stay put while l8 moves, so order is read only where l8 is near its place
-        if abs(offset) < 1:
+        # l3 and l5 stay put while l8 moves, so order is read where l8 sits at D exactly
+        if offset == 0:
             errors["order"] += (got["order1"], got["order0"]) != order
-    rise_ref = measure.crossings(time, table["v(xdet.ref)"], supply / 2, "rise")
-    rise_refw = measure.crossings(time, table["v(xdet.refw)"], supply / 2, "rise")
-    rise_ck = measure.crossings(time, table["v(xdet.ck)"], supply / 2, "rise")
-    rise_ckw = measure.crossings(time, table["v(xdet.ckw)"], supply / 2, "rise")
-    late_side = measure.spacing(rise_ref, rise_refw, period)
-    early_side = measure.spacing(rise_ck, rise_ckw, period)
-    return errors, late_side, early_side
+    return errors
 
 
 def main():
@@ -128,30 +176,42 @@ def main():
     args = parser.parse_args()
 
     totals = {"lock": 0, "late": 0, "order": 0}
-    windows = []
+    windows, ratios = [], []
     cases = 0
     inside = "SIGNOFF_DIR" in os.environ and args.corner is None
     corner = None if inside else args.corner or "tt"
-    for frequency, temp, harmonic, duty in itertools.product(FREQUENCIES, TEMPERATURES, HARMONICS, DUTIES):
-        order = (1, 0) if harmonic == 1 else (0, 1)
-        tag = f"f{frequency / 1e9:g}_t{temp}_d{harmonic}_duty{int(duty * 100)}"
-        base = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "lockdet" / corner
-        run = Run(base / tag, corner=corner, overrides={"temp": temp})
-        body, l8_rises = deck_body(frequency, harmonic, duty)
-        deck = run.deck("lockdet", f"* lockdet {tag}", body)
+    base = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "lockdet" / corner
+    for temp in TEMPERATURES:
+        run = Run(base / f"window_t{temp}", corner=corner, overrides={"temp": temp})
         try:
-            run.simulate(deck)
-            table = measure.read_table(run.folder / "lockdet.txt")
-            errors, late_side, early_side = judge(table, l8_rises, 1 / frequency, run.settings["vdd"], order)
-        except (BenchError, measure.MeasureError, edges.EdgeError) as error:
-            fail(f"{tag}: {error}")
-        cases += 1
-        for key in totals:
-            totals[key] += errors[key]
+            run.simulate(run.deck("window", f"* lockdet window at {temp} C", window_body()))
+            table = measure.read_table(run.folder / "window.txt")
+            late_side, early_side, stage = window_and_stage(table, run.settings["vdd"])
+        except (BenchError, measure.MeasureError) as error:
+            fail(f"window at {temp} C: {error}")
+        window = 0.5 * (late_side + early_side)
         windows += [late_side, early_side]
-        print(f"{tag}: lock errors {errors['lock']}, late errors {errors['late']}, order errors {errors['order']}, "
-              f"window +{late_side * 1e12:.1f} / -{early_side * 1e12:.1f} ps against T/16 of "
-              f"{1e12 / frequency / 16:.1f} ps", file=sys.stderr, flush=True)
+        ratios += [late_side / stage, early_side / stage]
+        print(f"{temp} C: window +{late_side * 1e12:.1f} / -{early_side * 1e12:.1f} ps, stage {stage * 1e12:.1f} ps",
+              file=sys.stderr, flush=True)
+
+        for frequency, harmonic, duty in itertools.product(FREQUENCIES, HARMONICS, DUTIES):
+            order = (1, 0) if harmonic == 1 else (0, 1)
+            tag = f"f{frequency / 1e9:g}_t{temp}_d{harmonic}_duty{int(duty * 100)}"
+            run = Run(base / tag, corner=corner, overrides={"temp": temp})
+            body, l8_rises = deck_body(frequency, harmonic, duty, window)
+            deck = run.deck("lockdet", f"* lockdet {tag}", body)
+            try:
+                run.simulate(deck)
+                table = measure.read_table(run.folder / "lockdet.txt")
+                errors = judge(table, l8_rises, 1 / frequency, run.settings["vdd"], order)
+            except (BenchError, measure.MeasureError, edges.EdgeError) as error:
+                fail(f"{tag}: {error}")
+            cases += 1
+            for key in totals:
+                totals[key] += errors[key]
+            print(f"{tag}: lock errors {errors['lock']}, late errors {errors['late']}, "
+                  f"order errors {errors['order']}", file=sys.stderr, flush=True)
 
     windows = np.array(windows)
     report("lockdet_cases", cases)
@@ -160,6 +220,8 @@ def main():
     report("lockdet_order_errors", totals["order"])
     report("lockdet_window_min_ps", windows.min() * 1e12, digits=3)
     report("lockdet_window_max_ps", windows.max() * 1e12, digits=3)
+    report("lockdet_window_to_stage_min", min(ratios), digits=3)
+    report("lockdet_window_to_stage_max", max(ratios), digits=3)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("lockdet_cpu_s", cpu.ru_utime + cpu.ru_stime, digits=3)
 

@@ -34,7 +34,10 @@ def main():
     if missing:
         sys.exit(f"logic bench: {', '.join(missing)} not on PATH")
 
-    import run as tb_run
+    try:
+        import run as tb_run
+    except ImportError as error:
+        sys.exit(f"logic bench: {error}")
 
     if os.environ.get("SIGNOFF_DIR"):
         tb_run.WORK = Path(os.environ["SIGNOFF_DIR"]) / "logic"

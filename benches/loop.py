@@ -96,7 +96,7 @@ def simulate(run, deck):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def open_loop(run, name, points):
+def open_loop(run, name, points, step):
     """Line delay error (D - T) for each (band, vctrl) point, None if too slow to see.
 
     vctrl is held by a source on the port with the pump idle (pd_en low), so
@@ -112,7 +112,7 @@ def open_loop(run, name, points):
                  dll_instance(f"dll{i}", nets), *output_loads(f"dll{i}_")]
         vectors += [f"v(xdll{i}.ph0)", f"v(xdll{i}.l8)"]
     table = f"{name}.txt"
-    body.append(control(table, vectors, OPEN_STOP, MAX_STEP))
+    body.append(control(table, vectors, OPEN_STOP, step))
     cpu = simulate(run, run.deck(name, f"* open-loop line delay at {len(points)} points",
                                  "\n".join(body), assemblies=("line", "dll")))
     data = measure.read_table(run.folder / table)
@@ -127,7 +127,7 @@ def open_loop(run, name, points):
     return errors, cpu
 
 
-def preset(run):
+def preset(run, step):
     """Band for 4 GHz and the vctrl that leaves l8 a quarter stage early.
 
     The band is the one whose delay at mid-window lies nearest one period.
@@ -135,7 +135,7 @@ def preset(run):
     """
     vdd = run.settings["vdd"]
     middle = vdd / 2
-    errors, cpu = open_loop(run, "bands", [(band, middle) for band in BANDS])
+    errors, cpu = open_loop(run, "bands", [(band, middle) for band in BANDS], step)
     for band, error in zip(BANDS, errors):
         shown = "beyond the run" if error is None else f"{error * 1e12:+.2f} ps"
         print(f"band {band}: D - T {shown} at {middle:.3f} V", file=sys.stderr)
@@ -146,7 +146,7 @@ def preset(run):
 
     target = -QUARTER_STAGE
     other = middle + (0.06 if seen[band] > target else -0.06)
-    [error], more = open_loop(run, "preset", [(band, other)])
+    [error], more = open_loop(run, "preset", [(band, other)], step)
     if error is None or error == seen[band]:
         raise BenchError(f"band {band}: no usable delay at {other:.3f} V")
     print(f"band {band}: D - T {error * 1e12:+.2f} ps at {other:.3f} V", file=sys.stderr)
@@ -156,7 +156,7 @@ def preset(run):
     return band, vctrl, cpu + more
 
 
-def closed_loop(run, band, vctrl):
+def closed_loop(run, band, vctrl, step):
     nets = static_nets(band)
     nets.update(ref="ref", vctrl="vctrl", vpre="vpre", pre="pre", pd_en="pd_en",
                 lock="lock", late="late", order1="order1", order0="order0")
@@ -176,7 +176,7 @@ def closed_loop(run, band, vctrl):
         *output_loads(""),
         f".ic v(vctrl)={vctrl:.5f}",
         control("loop.txt", ["v(xdll.ph0)", "v(xdll.l8)", "v(lock)", "v(vctrl)"],
-                CLOSE_STOP, MAX_STEP),
+                CLOSE_STOP, step),
     ]
     cpu = simulate(run, run.deck("loop", "* closed DLL at 4 GHz from a preset vctrl",
                                  "\n".join(body), assemblies=("line", "dll")))
@@ -204,15 +204,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner of the locked table (default tt outside signoff)")
     parser.add_argument("--folder", help="run folder outside signoff")
+    parser.add_argument("--step", type=float, default=MAX_STEP * 1e12,
+                        help="maximum time step in ps (default %(default)g)")
     args = parser.parse_args()
+    step = args.step * 1e-12
 
     inside = "SIGNOFF_DIR" in os.environ and args.corner is None
     corner = None if inside else (args.corner or "tt")
     folder = None if inside else (args.folder or ROOT / "build" / "loop" / corner)
     try:
         run = Run(folder, corner=corner)
-        band, vctrl, cpu_open = preset(run)
-        errors, initial, edge_lock, detector, cpu_loop = closed_loop(run, band, vctrl)
+        band, vctrl, cpu_open = preset(run, step)
+        errors, initial, edge_lock, detector, cpu_loop = closed_loop(run, band, vctrl, step)
         static = abs(measure.static_error(errors, HOLD))
     except (BenchError, measure.MeasureError, edges.EdgeError) as error:
         fail(str(error))

@@ -215,6 +215,10 @@ def main():
         params = characterise(folder / "params", corner)
         if params.corner != settings["name"]:
             raise BenchError(f"characterisers wrote corner {params.corner}, the bench runs {settings['name']}")
+        if params.helper_band_order != (1 if Config.hband_up_is_faster else -1):
+            raise BenchError(f"helper.json bands run {'down' if params.helper_band_order < 0 else 'unevenly'} "
+                             f"in frequency, but the logic takes a higher hband as "
+                             f"{'faster' if Config.hband_up_is_faster else 'slower'}")
         if params.trim_sign != Config.trim_sign:
             raise BenchError(f"stage.json has trim_sign {params.trim_sign}, but the logic takes a higher code "
                              f"as {'more' if Config.trim_sign > 0 else 'less'} delay")

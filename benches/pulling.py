@@ -40,7 +40,7 @@ def body(vdd, band, code, clocked, stop):
         "cbb beat_b 0 {1f*cfac}",
         "",
         ".control",
-        f"tran 1p {stop:.5g} uic",
+        f"tran 1p {stop:.5g} 0 2p uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata pull.txt v(hclk) v(beat_b)",
@@ -63,9 +63,10 @@ def main():
         stop = SETTLE + 1.6 / args.offset * PERIOD
 
         # the same circuit twice: samplers idle, then clocked through the beat
-        run.simulate(run.deck("idle", "* pulling: samplers idle", body(vdd, band, code, False, stop)))
+        idle_stop = SETTLE + 5e-9
+        run.simulate(run.deck("idle", "* pulling: samplers idle", body(vdd, band, code, False, idle_stop)))
         idle = read_table(run.folder / "pull.txt")
-        free = mean_frequency(crossings(idle["time"], idle["v(hclk)"], vdd / 2), SETTLE, stop)
+        free = mean_frequency(crossings(idle["time"], idle["v(hclk)"], vdd / 2), SETTLE, idle_stop)
         run.simulate(run.deck("clocked", "* pulling: samplers clocked, phase swept by the beat",
                               body(vdd, band, code, True, stop)))
         table = read_table(run.folder / "pull.txt")

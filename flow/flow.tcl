@@ -12,7 +12,12 @@ if {![info exists env(FLOW_HOME)]} {
     puts stderr "flow error: FLOW_HOME is not set"
     exit 1
 }
-set cores [exec nproc]
+# BRUME_CORES caps the threads when the machine is shared
+if {[info exists env(BRUME_CORES)]} {
+    set cores $env(BRUME_CORES)
+} else {
+    set cores [exec nproc]
+}
 set make [list make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/flow/config.mk \
     BRUME_ROOT=$root WORK_HOME=$work NUM_CORES=$cores]
 

@@ -50,7 +50,7 @@ def spacing(params, f_ghz=4.0, ppm=900.0, windows=128, band=None):
     sigma = math.sqrt(sum(v * v for v in items.values()))
     half_lsb = params.trim_lsb_ps[band] / 2
 
-    # each trim must take up its stage and spine offsets; 16 codes either way of mid-scale
+    # each trim must take up its stage and spine offsets from mid-scale
     offset_sigma = math.hypot(params.stage_sigma_ps[band], assumed["spine_sigma_ps"])
     return {
         "trim_reach_ps": 15 * params.trim_lsb_ps[band],

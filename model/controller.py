@@ -25,8 +25,9 @@ class Abort(Exception):
 
 @dataclass
 class Config:
-    # trim code meaning, from the line: a higher code adds delay
+    # code meanings: a higher trim code adds delay, a higher helper band or code is faster
     trim_sign: int = 1
+    hband_up_is_faster: bool = True
 
     # harmonic check and band search
     pre_cycles: int = 16
@@ -343,6 +344,7 @@ class Controller:
     def steer_coarse(self):
         """Band with the code mid-scale, then a binary search on the code, until within 0.3 %."""
         cfg = self.cfg
+        faster = 1 if cfg.hband_up_is_faster else -1
         self._set(hcode=256)
         visited = set()
         for _ in range(cfg.coarse_limit):
@@ -351,7 +353,7 @@ class Controller:
                 return True
             band = self.out["hband"]
             visited.add(band)
-            following = band + 1 if offset < 0 else band - 1
+            following = band + faster if offset < 0 else band - faster
             if not 0 <= following <= 15 or following in visited:
                 break
             self._set(hband=following)
@@ -363,10 +365,9 @@ class Controller:
                 return True
             code = self.out["hcode"]
             if step == 0:
-                if code >= 511 and offset < 0 and self.out["hband"] < 15:
-                    self._set(hband=self.out["hband"] + 1, hcode=256)
-                elif code <= 0 and offset > 0 and self.out["hband"] > 0:
-                    self._set(hband=self.out["hband"] - 1, hcode=256)
+                following = self.out["hband"] + (faster if offset < 0 else -faster)
+                if (code >= 511 and offset < 0 or code <= 0 and offset > 0) and 0 <= following <= 15:
+                    self._set(hband=following, hcode=256)
                 else:
                     return False
                 step = 128

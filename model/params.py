@@ -60,9 +60,17 @@ class Params:
     stage_offsets_ps: dict = field(default_factory=dict)   # seed -> eight stage offsets
     assumed: dict = field(default_factory=lambda: dict(ASSUMED))
 
+    @property
+    def helper_band_order(self):
+        """+1 when a higher helper band is faster at every step, -1 when slower, 0 when mixed."""
+        steps = np.sign(np.diff(self.helper_ghz[:, HELPER_CODES // 2]))
+        return int(steps[0]) if np.all(steps == steps[0]) else 0
+
     def loop_gain(self, band, f_ghz):
         """Fraction of the line's error removed per reference cycle, and the bandwidth in MHz."""
         gain = self.kdl_ps_per_v[band] * 0.5 * (self.icp_up_ua + self.icp_dn_ua) / self.c_ctrl_ff * 1e-3
+        if gain >= 1:
+            return gain, math.inf       # overshoots every cycle, no first-order bandwidth
         return gain, -math.log(1 - gain) * f_ghz * 1e3 / (2 * math.pi)
 
 
@@ -198,6 +206,8 @@ def _helper(helper):
             raise ParameterError(f"helper.json band {band}: frequencies must be positive")
         table[band] = np.interp(np.arange(HELPER_CODES), codes, f_ghz)
     jitter = _number(_need(helper, "jitter_ps_100ns", "helper.json"), "jitter_ps_100ns")
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise ParameterError("helper.json: within a band the frequency must rise with the code")
     if jitter < 0:
         raise ParameterError("helper.json jitter_ps_100ns is negative")
     return table, jitter, str(_need(helper, "jitter_method", "helper.json"))

@@ -1,6 +1,6 @@
 """Cycle-level plant around brume_ctrl: DLL, far taps, helper, samplers and counter.
 
-    plant = Plant(params, seed)          # params from model.params; None takes the placeholder set
+    plant = Plant(params, seed)          # params from model.params, None for the placeholder set
     inputs = plant.step(outputs)         # one call per clk_cal cycle
 
 `outputs` holds brume_ctrl's outputs by port name as ints: band, trim (the
@@ -57,7 +57,7 @@ NOISE_BLOCK = 1 << 18
 NOISE_MARGIN = 1 << 16   # far more than 1,024 clk_cal cycles use
 TRIM_BITS = 5
 
-# brume_ctrl outputs in the order of the plant's control vector from C_SEL on
+# brume_ctrl outputs the plant reads, those from sel on in the order of the control vector
 CONTROLS = ("band", "trim", "hband", "hcode", "sel", "swap", "window", "clr", "pre", "pd_en", "gate_en")
 CONTROL_VALUES = itemgetter(*CONTROLS)
 READOUT = itemgetter(K.I_A2, K.I_B2, K.I_COUNT, K.I_OVF, K.I_LOCK, K.I_LATE, K.I_ORDER1, K.I_ORDER0,

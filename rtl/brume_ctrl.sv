@@ -68,28 +68,34 @@ module brume_ctrl #(
     localparam int STEER_MIN    = NB_MIN + NB_MIN / 12;
     localparam int STEER_MAX    = NB_MAX - NB_MAX / 12;
     localparam int M_FINE_LOG   = $clog2(M_FINE);
-    localparam int M_BINARY_LOG = $clog2(M_BINARY);
+    localparam int SUM_BITS     = 13 + M_FINE_LOG;
+
+    // Reset asserts at once and is released on clk_cal, so every flop leaves
+    // reset in the same cycle.
+    logic reset_n;
+
+    brume_reset_sync sync_reset (.clk(clk_cal), .rst_n, .q(reset_n));
 
     // input synchronisers
     logic beat_a_s, beat_b_s, refdiv_s, lock_s, late_s, hi_s, lo_s, cal_req_s;
     logic [1:0] order_s;
 
-    brume_sync sync_beat_a (.clk(clk_cal), .rst_n, .d(beat_a),   .q(beat_a_s));
-    brume_sync sync_beat_b (.clk(clk_cal), .rst_n, .d(beat_b),   .q(beat_b_s));
-    brume_sync sync_refdiv (.clk(clk_cal), .rst_n, .d(refdiv),   .q(refdiv_s));
-    brume_sync sync_lock   (.clk(clk_cal), .rst_n, .d(lock),     .q(lock_s));
-    brume_sync sync_late   (.clk(clk_cal), .rst_n, .d(late),     .q(late_s));
-    brume_sync sync_order1 (.clk(clk_cal), .rst_n, .d(order[1]), .q(order_s[1]));
-    brume_sync sync_order0 (.clk(clk_cal), .rst_n, .d(order[0]), .q(order_s[0]));
-    brume_sync sync_hi     (.clk(clk_cal), .rst_n, .d(vwin_hi),  .q(hi_s));
-    brume_sync sync_lo     (.clk(clk_cal), .rst_n, .d(vwin_lo),  .q(lo_s));
-    brume_sync sync_cal    (.clk(clk_cal), .rst_n, .d(cal_req),  .q(cal_req_s));
+    brume_sync sync_beat_a (.clk(clk_cal), .rst_n(reset_n), .d(beat_a),   .q(beat_a_s));
+    brume_sync sync_beat_b (.clk(clk_cal), .rst_n(reset_n), .d(beat_b),   .q(beat_b_s));
+    brume_sync sync_refdiv (.clk(clk_cal), .rst_n(reset_n), .d(refdiv),   .q(refdiv_s));
+    brume_sync sync_lock   (.clk(clk_cal), .rst_n(reset_n), .d(lock),     .q(lock_s));
+    brume_sync sync_late   (.clk(clk_cal), .rst_n(reset_n), .d(late),     .q(late_s));
+    brume_sync sync_order1 (.clk(clk_cal), .rst_n(reset_n), .d(order[1]), .q(order_s[1]));
+    brume_sync sync_order0 (.clk(clk_cal), .rst_n(reset_n), .d(order[0]), .q(order_s[0]));
+    brume_sync sync_hi     (.clk(clk_cal), .rst_n(reset_n), .d(vwin_hi),  .q(hi_s));
+    brume_sync sync_lo     (.clk(clk_cal), .rst_n(reset_n), .d(vwin_lo),  .q(lo_s));
+    brume_sync sync_cal    (.clk(clk_cal), .rst_n(reset_n), .d(cal_req),  .q(cal_req_s));
 
     // beat filters
     logic rise_a, rise_b;
 
-    brume_debounce filter_a (.clk(clk_cal), .rst_n, .d(beat_a_s), .rise(rise_a));
-    brume_debounce filter_b (.clk(clk_cal), .rst_n, .d(beat_b_s), .rise(rise_b));
+    brume_debounce filter_a (.clk(clk_cal), .rst_n(reset_n), .d(beat_a_s), .rise(rise_a));
+    brume_debounce filter_b (.clk(clk_cal), .rst_n(reset_n), .d(beat_b_s), .rise(rise_b));
 
     // Phase k rides on sampler B unless swap exchanges the paths.
     logic rise_k, rise_k1;
@@ -101,8 +107,8 @@ module brume_ctrl #(
     logic [3:0] idle;
     logic       ref_missing;
 
-    always_ff @(posedge clk_cal or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n) begin
             refdiv_last <= 1'b0;
             idle        <= '0;
         end else begin
@@ -155,6 +161,9 @@ module brume_ctrl #(
     logic signed [14:0] error_sum;
     logic [7:0]  settled;
     logic [1:0]  last_move [8];
+    logic [1:0]  move_decided;
+    logic        decide_apply;
+    logic signed [12:0] band_limit;
 
     logic        locked_r, calibrated_r, lost_r, err_r, gate_r, pd_r, pre_r;
     logic        cal_req_last;
@@ -177,23 +186,17 @@ module brume_ctrl #(
     logic        lag_seen, timed_out, beat_above;
     logic [11:0] result_count;
     logic        result_ovf;
-    logic signed [16:0] acc_error;
-    logic [9:0]  period;
+    logic signed [14:0] acc_error;
+    logic [SUM_BITS-1:0] beat_sum;
     logic        clear_error;
 
-    logic        timeout_hit, reading;
-    logic [11:0] spacing_count;
-    logic [16:0] acc_operand;
+    logic        timeout_hit;
+    logic [14:0] acc_operand;
 
-    assign timeout_hit   = timer >= 10'(BEAT_TIMEOUT);
-    assign spacing_count = ovf ? 12'hfff : count;
-    assign reading       = engine == E_READ;
+    assign timeout_hit = timer >= 10'(BEAT_TIMEOUT);
 
-    // S comes in on the read, N goes out on the next beat, through one adder
-    assign acc_operand = reading ? {5'b0, spacing_count} : ~{7'b0, timer};
-
-    always_ff @(posedge clk_cal or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n) begin
             engine       <= E_IDLE;
             window       <= 1'b0;
             clr          <= 1'b1;
@@ -208,13 +211,24 @@ module brume_ctrl #(
             result_count <= '0;
             result_ovf   <= 1'b0;
             acc_error    <= '0;
-            period       <= '0;
+            acc_operand  <= '0;
+            beat_sum     <= '0;
         end else begin
             meas_done <= 1'b0;
             if (timer != 10'h3ff) timer <= timer + 10'd1;
+
+            // S comes in on the read and N goes out on the next beat, through
+            // one adder. The operand is registered a cycle ahead, so ~timer
+            // then holds N - 1 and the add needs no carry in.
+            if (engine == E_READ && hold != 3'(READ_DELAY))
+                acc_operand <= {3'b0, ovf ? 12'hfff : count};
+            else
+                acc_operand <= ~{5'b0, timer};
+
             // A beat holds one reference cycle less than 8 N clk_cal cycles,
             // so each window owes 1/8 count, M/8 in all.
-            if (clear_error) acc_error <= bang ? 17'(M_FINE / 8) : 17'(M_BINARY / 8);
+            if (clear_error) acc_error <= bang ? 15'(M_FINE / 8) : 15'(M_BINARY / 8);
+            if (clear_error && spacing == 3'd0) beat_sum <= '0;
 
             if (meas_abort) begin
                 engine <= E_IDLE;
@@ -286,19 +300,21 @@ module brume_ctrl #(
                             hold      <= '0;
                         end
 
+                    // A spacing count is added a cycle after it is taken, so
+                    // that the counter's port only reaches a register.
                     E_READ: begin
                         hold <= hold + 3'd1;
                         if (hold == 3'(READ_DELAY - 1)) begin
                             result_count <= count;
                             result_ovf   <= ovf;
                             clr          <= 1'b1;
-                            if (op == OP_SPACING && !timed_out) begin
-                                engine    <= E_NEXT;
-                                acc_error <= acc_error + acc_operand;
-                            end else begin
+                            if (op != OP_SPACING || timed_out) begin
                                 engine    <= E_IDLE;
                                 meas_done <= 1'b1;
                             end
+                        end else if (hold == 3'(READ_DELAY)) begin
+                            engine    <= E_NEXT;
+                            acc_error <= acc_error + acc_operand;
                         end
                     end
 
@@ -306,8 +322,8 @@ module brume_ctrl #(
                     E_NEXT: begin
                         clr <= 1'b0;
                         if (rise_k) begin
-                            period       <= timer;
-                            acc_error    <= acc_error + acc_operand + 17'd1;
+                            beat_sum     <= beat_sum + SUM_BITS'(timer);
+                            acc_error    <= acc_error + acc_operand;
                             windows_done <= windows_done + 7'd1;
                             timer        <= '0;
                             if (windows_done + 7'd1 == windows_wanted) begin
@@ -340,12 +356,12 @@ module brume_ctrl #(
     logic signed [12:0] freq_change;
     logic               beat_long, beat_short;
     logic signed [11:0] error_new;
-    logic [14:0]        beat_scaled;
-    logic signed [12:0] error_scaled, band_scaled;
+    logic signed [12:0] error_scaled;
     logic               spacing_long, spacing_short;
     logic [4:0]         step_size, trim_now, trim_next;
     logic [1:0]         move, trim_move, mean_wanted;
     logic [7:0]         trim_sum;
+    logic               mean_wait, sum_pending;
     logic               lock_good, flag_hi, flag_lo;
     logic [6:0]         flag_level;
     logic [1:0]         band_toward_middle;
@@ -353,8 +369,8 @@ module brume_ctrl #(
 
     // finished spacing error, saturated to the store width
     logic               error_fits;
-    assign error_fits = acc_error[16:11] == 6'b000000 || acc_error[16:11] == 6'b111111;
-    assign error_new  = error_fits ? acc_error[11:0] : acc_error[16] ? -12'sh800 : 12'sh7ff;
+    assign error_fits = acc_error[14:11] == 4'b0000 || acc_error[14:11] == 4'b1111;
+    assign error_new  = error_fits ? acc_error[11:0] : acc_error[14] ? -12'sh800 : 12'sh7ff;
 
     localparam logic [1:0] MOVE_NONE   = 2'b00;
     localparam logic [1:0] MOVE_FASTER = 2'b01;
@@ -386,17 +402,11 @@ module brume_ctrl #(
             beat_short = result_count < 12'(STEER_MIN);
         end
 
-        // Equal band sum(N)/240 with sum(N) taken as M times the last beat
-        // period and 1/240 as 17/4096. The mean of the eight errors comes off
-        // before the compare.
-        beat_scaled   = {period, 4'b0} + 14'(period);
-        band_scaled   = $signed(13'(beat_scaled >> (bang ? 12 - M_FINE_LOG : 12 - M_BINARY_LOG)));
+        // The mean of the eight errors comes off before the compare.
         error_scaled  = 13'(error_store[0]) - 13'(error_sum >>> 3);
-        spacing_long  = error_scaled > band_scaled;
-        spacing_short = error_scaled < -band_scaled;
+        spacing_long  = error_scaled > band_limit;
+        spacing_short = error_scaled < -band_limit;
 
-        trim_sum = 8'(trim_code[0]) + 8'(trim_code[1]) + 8'(trim_code[2]) + 8'(trim_code[3])
-                 + 8'(trim_code[4]) + 8'(trim_code[5]) + 8'(trim_code[6]) + 8'(trim_code[7]);
         mean_wanted = trim_sum >= 8'd133 ? CODE_DOWN :
                       trim_sum <= 8'd123 ? CODE_UP : MOVE_NONE;
 
@@ -409,7 +419,7 @@ module brume_ctrl #(
             trim_move = (spacing == 3'd0) ? mean_wanted : mean_move;
         end else begin
             step_size = bang ? 5'd1 : 5'(5'd8 >> pass);
-            trim_move = move;
+            trim_move = move_decided;
         end
         trim_now  = trim_code[spacing];
         trim_next = trim_now;
@@ -504,23 +514,39 @@ module brume_ctrl #(
         wait_count <= '0;
     endtask
 
+    // Equal band, registered off the decision path. The pass's beat sum over
+    // 8 spacings is 8 sum(N_b) of one spacing to within M, and 1/1920 is
+    // taken as 17/32768.
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n) band_limit <= '0;
+        else          band_limit <= 13'((32'(beat_sum) * 17) >> 15);
+
     // trims through the shared adder
     logic trim_write;
-    assign trim_write = (state == S_CAL_DECIDE || state == S_CAL_MEAN) && !ref_missing;
+    assign trim_write = (state == S_CAL_DECIDE && decide_apply || state == S_CAL_MEAN && !mean_wait)
+                        && !ref_missing;
 
-    always_ff @(posedge clk_cal or negedge rst_n)
-        if (!rst_n)
+    // The trim sum is registered, so it lags a write by one cycle and the mean
+    // hold waits a cycle before each decision.
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n) trim_sum <= 8'd128;
+        else          trim_sum <= 8'(trim_code[0]) + 8'(trim_code[1]) + 8'(trim_code[2])
+                                + 8'(trim_code[3]) + 8'(trim_code[4]) + 8'(trim_code[5])
+                                + 8'(trim_code[6]) + 8'(trim_code[7]);
+
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n)
             for (int k = 0; k < 8; k++) trim_code[k] <= 5'd16;
         else if (trim_write)
             trim_code[spacing] <= trim_next;
 
     // Errors shift in as each spacing finishes and rotate past the decision.
     logic error_shift;
-    assign error_shift = state == S_CAL_DECIDE
+    assign error_shift = state == S_CAL_DECIDE && decide_apply
                          || state == S_CAL_MEASURE && issued && meas_done && !timed_out && second_half;
 
-    always_ff @(posedge clk_cal or negedge rst_n)
-        if (!rst_n)
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n)
             for (int k = 0; k < 8; k++) error_store[k] <= '0;
         else if (error_shift && !ref_missing) begin
             for (int k = 0; k < 7; k++) error_store[k] <= error_store[k + 1];
@@ -531,8 +557,8 @@ module brume_ctrl #(
     logic monitor_on;
     assign monitor_on = state == S_CHECK || state == S_LOCKED;
 
-    always_ff @(posedge clk_cal or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n) begin
             sample     <= '0;
             lock_count <= '0;
             hi_count   <= '0;
@@ -549,11 +575,15 @@ module brume_ctrl #(
             lo_count   <= lo_count + 7'(lo_s);
         end
 
-    always_ff @(posedge clk_cal or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n) begin
             state          <= S_PRE;
             issued         <= 1'b0;
             for (int k = 0; k < 8; k++) last_move[k] <= MOVE_NONE;
+            move_decided   <= MOVE_NONE;
+            decide_apply   <= 1'b0;
+            mean_wait      <= 1'b0;
+            sum_pending    <= 1'b0;
             band_r         <= 2'd0;
             hband_r        <= 4'd8;
             hcode_r        <= 9'd256;
@@ -589,6 +619,10 @@ module brume_ctrl #(
             cal_req_last   <= 1'b0;
         end else begin
             cal_req_last <= cal_req_s;
+
+            // Each spacing's error joins the sum a cycle after it is stored.
+            sum_pending <= 1'b0;
+            if (sum_pending) error_sum <= error_sum + 15'(error_store[7]);
             if (wait_count != 12'hfff) wait_count <= wait_count + 12'd1;
 
             if (ref_missing && !lost_r && state != S_ERROR) begin
@@ -718,36 +752,52 @@ module brume_ctrl #(
                                 second_half <= 1'b1;
                             end else begin
                                 second_half <= 1'b0;
-                                error_sum   <= error_sum + 15'(error_new);
-                                spacing        <= spacing + 3'd1;
-                                if (spacing == 3'd7) state <= S_CAL_DECIDE;
+                                sum_pending <= 1'b1;
+                                spacing     <= spacing + 3'd1;
+                                if (spacing == 3'd7) begin
+                                    state        <= S_CAL_DECIDE;
+                                    decide_apply <= 1'b0;
+                                end
                             end
                         end
 
-                    // one stage a cycle against the mean of all eight
-                    S_CAL_DECIDE: begin
-                        last_move[spacing] <= move;
-                        if (bang && (move == MOVE_NONE || last_move[spacing] == ~move))
-                            settled[spacing] <= 1'b1;
-                        spacing <= spacing + 3'd1;
-                        if (spacing == 3'd7) begin
-                            state  <= S_CAL_MEAN;
-                            rounds <= '0;
+                    // Each stage takes two cycles, compare against the mean of
+                    // all eight, then move, to keep the compare and the trim
+                    // adder out of one cycle.
+                    S_CAL_DECIDE:
+                        if (!decide_apply) begin
+                            if (!sum_pending) begin
+                                move_decided <= move;
+                                decide_apply <= 1'b1;
+                            end
+                        end else begin
+                            decide_apply       <= 1'b0;
+                            last_move[spacing] <= move_decided;
+                            if (bang && (move_decided == MOVE_NONE || last_move[spacing] == ~move_decided))
+                                settled[spacing] <= 1'b1;
+                            spacing <= spacing + 3'd1;
+                            if (spacing == 3'd7) begin
+                                state     <= S_CAL_MEAN;
+                                rounds    <= '0;
+                                mean_wait <= 1'b1;
+                            end
                         end
-                    end
 
                     // hold the mean trim at 16 by moving every trim together
-                    S_CAL_MEAN: begin
-                        spacing <= spacing + 3'd1;
-                        if (spacing == 3'd0) begin
-                            mean_move <= mean_wanted;
-                            rounds    <= rounds + 3'd1;
-                            if (mean_wanted == MOVE_NONE || rounds == 3'd7) begin
-                                state   <= S_CAL_NEXT;
-                                spacing <= '0;
+                    S_CAL_MEAN:
+                        if (mean_wait) mean_wait <= 1'b0;
+                        else begin
+                            spacing <= spacing + 3'd1;
+                            if (spacing == 3'd7) mean_wait <= 1'b1;
+                            if (spacing == 3'd0) begin
+                                mean_move <= mean_wanted;
+                                rounds    <= rounds + 3'd1;
+                                if (mean_wanted == MOVE_NONE || rounds == 3'd7) begin
+                                    state   <= S_CAL_NEXT;
+                                    spacing <= '0;
+                                end
                             end
                         end
-                    end
 
                     S_CAL_NEXT: begin
                         error_sum <= '0;
@@ -846,6 +896,19 @@ module brume_ctrl #(
         err        = err_r;
     end
 
+endmodule
+
+// reset release synchroniser
+module brume_reset_sync (
+    input  logic clk,
+    input  logic rst_n,
+    output logic q
+);
+    logic meta;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {q, meta} <= 2'b00;
+        else        {q, meta} <= {meta, 1'b1};
 endmodule
 
 // two-flop synchroniser

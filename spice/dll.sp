@@ -1,4 +1,4 @@
-* BRUME DLL: reference buffer, line, loop and clock distribution
+* delay-locked loop with its clock distribution
 .subckt dll ref vpre pre pd_en gate_en band1 band0
 + d1_4 d1_3 d1_2 d1_1 d1_0  d2_4 d2_3 d2_2 d2_1 d2_0
 + d3_4 d3_3 d3_2 d3_1 d3_0  d4_4 d4_3 d4_2 d4_1 d4_0
@@ -24,6 +24,8 @@ xrbias vctrl nb pb vdd vss rbias
 * loop
 xpd ph0 l8 pd_en up upb dn dnb vdd vss pd
 xcp up upb dn dnb pre vpre vctrl vdd vss cp
+
+* lockdet reads the line's own stage 3 and 5 outputs, which are inverted, not the taps
 xlockdet ph0 l3 l5 l8 nb pb lock late order1 order0 vdd vss lockdet
 
 * gates and spines

@@ -14,16 +14,16 @@ n_i0n b0n band0 vss vss nmos_rvt l=20n nfin=1
 * input mirror and band current legs
 * A set band bit drops its leg, so the slower bands also run on less current
 * and the band steps stay near equal in ppm from end to end.
-n_d0 ibias ibias vss vss nmos_rvt l=40n nfin=120     $ 120 fins so that the band0 leg is three fins
-n_lf pb ibias vss vss nmos_rvt l=40n nfin=75     $ band 15 keeps 75 of the 120 fins of band 0's current
-n_l3 x3 ibias vss vss nmos_rvt l=40n nfin=24
-n_s3 pb b3n x3 vss nmos_rvt l=20n nfin=24
-n_l2 x2 ibias vss vss nmos_rvt l=40n nfin=12
-n_s2 pb b2n x2 vss nmos_rvt l=20n nfin=12
-n_l1 x1 ibias vss vss nmos_rvt l=40n nfin=6
-n_s1 pb b1n x1 vss nmos_rvt l=20n nfin=6
-n_l0 x0 ibias vss vss nmos_rvt l=40n nfin=3
-n_s0 pb b0n x0 vss nmos_rvt l=20n nfin=3
+n_d0 ibias ibias vss vss nmos_rvt l=40n nfin=120     $ 120 fins so that the band0 leg is four fins
+n_lf pb ibias vss vss nmos_rvt l=40n nfin=60     $ band 15 keeps half of band 0's current
+n_l3 x3 ibias vss vss nmos_rvt l=40n nfin=32
+n_s3 pb b3n x3 vss nmos_rvt l=20n nfin=32
+n_l2 x2 ibias vss vss nmos_rvt l=40n nfin=16
+n_s2 pb b2n x2 vss nmos_rvt l=20n nfin=16
+n_l1 x1 ibias vss vss nmos_rvt l=40n nfin=8
+n_s1 pb b1n x1 vss nmos_rvt l=20n nfin=8
+n_l0 x0 ibias vss vss nmos_rvt l=40n nfin=4
+n_s0 pb b0n x0 vss nmos_rvt l=20n nfin=4
 
 * starving bias
 n_pd pb pb vdd vdd pmos_rvt l=40n nfin=18
@@ -52,31 +52,33 @@ n_ni3 r3 r2 sn3 vss nmos_slvt l=20n nfin=96
 n_ns3 sn3 nb vss vss nmos_rvt l=40n nfin=24
 
 * band load capacitors
-c_13 r1 y13 {9.2f*cfac}
+* Each carries 0.15 fF above its binary weight to make up for the wire load
+* on its switched plate, so the steps at the carries match the others.
+c_13 r1 y13 {3.83f*cfac}
 n_w13 y13 band3 vss vss nmos_rvt l=20n nfin=24
-c_12 r1 y12 {4.6f*cfac}
+c_12 r1 y12 {1.99f*cfac}
 n_w12 y12 band2 vss vss nmos_rvt l=20n nfin=12
-c_11 r1 y11 {2.3f*cfac}
+c_11 r1 y11 {1.07f*cfac}
 n_w11 y11 band1 vss vss nmos_rvt l=20n nfin=6
-c_10 r1 y10 {1.15f*cfac}
+c_10 r1 y10 {0.61f*cfac}
 n_w10 y10 band0 vss vss nmos_rvt l=20n nfin=3
 
-c_23 r2 y23 {9.2f*cfac}
+c_23 r2 y23 {3.83f*cfac}
 n_w23 y23 band3 vss vss nmos_rvt l=20n nfin=24
-c_22 r2 y22 {4.6f*cfac}
+c_22 r2 y22 {1.99f*cfac}
 n_w22 y22 band2 vss vss nmos_rvt l=20n nfin=12
-c_21 r2 y21 {2.3f*cfac}
+c_21 r2 y21 {1.07f*cfac}
 n_w21 y21 band1 vss vss nmos_rvt l=20n nfin=6
-c_20 r2 y20 {1.15f*cfac}
+c_20 r2 y20 {0.61f*cfac}
 n_w20 y20 band0 vss vss nmos_rvt l=20n nfin=3
 
-c_33 r3 y33 {9.2f*cfac}
+c_33 r3 y33 {3.83f*cfac}
 n_w33 y33 band3 vss vss nmos_rvt l=20n nfin=24
-c_32 r3 y32 {4.6f*cfac}
+c_32 r3 y32 {1.99f*cfac}
 n_w32 y32 band2 vss vss nmos_rvt l=20n nfin=12
-c_31 r3 y31 {2.3f*cfac}
+c_31 r3 y31 {1.07f*cfac}
 n_w31 y31 band1 vss vss nmos_rvt l=20n nfin=6
-c_30 r3 y30 {1.15f*cfac}
+c_30 r3 y30 {0.61f*cfac}
 n_w30 y30 band0 vss vss nmos_rvt l=20n nfin=3
 
 * output and matching dummies

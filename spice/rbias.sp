@@ -1,11 +1,9 @@
 * replica bias for the line starving devices
 .subckt rbias vctrl nb pb vdd vss
 
-* PMOS diode current
-* The low-Vt control device conducts over almost the whole vctrl window, and the
-* fixed device keeps the slow end of every band finite.
-n_nc pb vctrl vss vss nmos_slvt l=40n nfin=4
-n_nf pb vdd vss vss nmos_rvt l=40n nfin=1
+* PMOS diode, fed by the control and fixed devices
+n_nc pb vctrl vss vss nmos_slvt l=40n nfin=5  $ low Vt, so the gain has no dead zone in the window
+n_nf pb vdd vss vss nmos_rvt l=40n nfin=1    $ sets the slow end of each band
 n_pd pb pb vdd vdd pmos_rvt l=40n nfin=12   $ same size as the stage PMOS starving device
 
 * NMOS diode

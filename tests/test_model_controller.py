@@ -248,3 +248,13 @@ def test_stage_beyond_trim_range_gives_err(placeholder):
     assert controller.out["err"] == 1
     assert controller.out["calibrated"] == 0 and controller.out["locked"] == 0
     assert controller.trims[1] <= 2
+
+
+def test_helper_bands_running_down(placeholder):
+    # the twin steers either way round once told; the bench refuses a disagreement with the logic
+    reversed_bands = dataclasses.replace(placeholder, helper_ghz=placeholder.helper_ghz[::-1].copy())
+    assert placeholder.helper_band_order == 1 and reversed_bands.helper_band_order == -1
+    plant, controller = locked_pair(reversed_bands, ppm=0, config=Config(hband_up_is_faster=False))
+    plant.set_helper_offset(-20000, 8, 256)
+    run_sequence(plant, controller, controller.steer(), cycles=400_000)
+    assert controller.out["err"] == 0 and 600 <= plant.helper_ppm <= 1200

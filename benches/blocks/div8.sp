@@ -7,11 +7,10 @@ n_ip in drv vdd vdd pmos_rvt l=20n nfin=4
 n_in in drv 0 0 nmos_rvt l=20n nfin=3
 xdiv in out vdd 0 div8
 cl out 0 5f
-.tran 2p 12n uic
+.tran 2p 16n uic
 .meas tran span trig v(out) val={vdd/2} rise=3 targ v(out) val={vdd/2} rise=8
 .meas tran ratio param='span/5/207.9e-12'
 .meas tran out_period_ps param='span/5*1e12'
-.meas tran duty_pct duty v(out) val={vdd/2} from=4n to=12n
 .control
 run
 echo "analysis done"

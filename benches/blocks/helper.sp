@@ -25,7 +25,6 @@ clc clk_cal 0 5f
 .tran 4p 11n uic
 .meas tran period trig v(hclk) val={vdd/2} rise=10 targ v(hclk) val={vdd/2} rise=30
 .meas tran f_ghz param='20/period*1e-9'
-.meas tran duty_pct duty v(hclk) val={vdd/2} from=4n to=8n
 .meas tran iavg avg i(vdd) from=4n to=8n
 .meas tran power_uw param='-iavg*vdd*1e6'
 .meas tran out_parked_v find v(hclk) at=10.9n

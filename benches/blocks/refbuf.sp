@@ -20,9 +20,9 @@ n_g2n g2 l2 0 0 nmos_rvt l=20n nfin=3
 xd2 l2 k2 vdd 0 refbuf
 
 .tran 1p 800p
-.meas tran tpd_rise_ps trig v(ref) val={vdd/2} fall=2 targ v(ph0) val={vdd/2} rise=2
-.meas tran ph0_rise_ps trig v(ph0) val={0.2*vdd} rise=2 targ v(ph0) val={0.8*vdd} rise=2
-.meas tran stage_rise_ps trig v(l2) val={0.2*vdd} rise=2 targ v(l2) val={0.8*vdd} rise=2
+.meas tran tpd_rise trig v(ref) val={vdd/2} rise=2 targ v(ph0) val={vdd/2} rise=2
+.meas tran ph0_rise trig v(ph0) val={0.2*vdd} rise=2 targ v(ph0) val={0.8*vdd} rise=2
+.meas tran stage_rise trig v(l2) val={0.2*vdd} rise=2 targ v(l2) val={0.8*vdd} rise=2
 .control
 run
 echo "analysis done"

@@ -185,10 +185,10 @@ The last run of `python3 benches/logic.py` printed `failures = 0`, `cases = 23` 
 
 | Simulator | Cases | Failing | Time |
 | --- | --- | --- | --- |
-| Icarus 13 | 23 | 0 | 435 s |
-| Verilator 5.046 | 23 | 0 | 199 s |
+| Icarus 13 | 23 | 0 | 363 s |
+| Verilator 5.046 | 23 | 0 | 140 s |
 
-The Icarus time is from a run that shared the machine with another simulation. The run before it, on the same cases and an RTL that differed only in comments, module order and an unused filter output, took 308 s on Icarus and 187 s on Verilator.
+The whole bench took 8 min 25 s of wall time, and Verilator builds with one compiler job at a time.
 
 Earlier runs failed cases that led to design fixes, and the failure notes in doc/failures (logic-*.md) record them.
 

@@ -115,8 +115,10 @@ sel or swap are skipped.
 ## Bench
 
 benches/model.py runs char_stage.py, char_helper.py and char_pump.py into its
-run folder (a missing or failing one fails the bench), loads their output and
-prints:
+run folder (a missing or failing one fails the bench) and loads their output.
+It then checks that the files follow the logic's code meanings, a higher trim
+code adding delay and a higher helper band being faster, and fails if they
+don't, because calibration or steering would then run the wrong way. It prints:
 
 | Figure | Run |
 | --- | --- |
