@@ -4,7 +4,8 @@
 Every code of every band can't be run by transient, so one transient of hdac,
 helper and hbuf (div8 input as 1 fF) runs these segments in turn:
   - every band at code 0 and at code 511, 3 ns windows, for the ranges;
-  - code pairs 0/1 in bands 0 and 15, and 63/64 and 255/256 in band 15,
+  - code pairs 0/1 in bands 15 and 0, and 63/64 and 255/256 in band 0
+    (the slowest and most starved, so the most sensitive to current),
     8 ns windows, for the steps (see plan() for the order).
 A count is a fixed unit current on a total that grows with the code, so its
 step in ppm is largest at code 0 to 1. The carries into the thermometer
@@ -36,7 +37,7 @@ SETTLE_BAND = 2e-9
 SETTLE_CODE = 3e-9
 RANGE_WINDOW = 3e-9
 STEP_WINDOW = 8e-9
-PAIRS = [(0, 0), (15, 0), (15, 63), (15, 255)]
+PAIRS = [(15, 0), (0, 0), (0, 63), (0, 255)]
 LOAD_SAMPLER = "2f"
 
 
@@ -75,17 +76,19 @@ def plan():
     ppm, while a code change settles within 1 ns.
     """
     schedule = Schedule()
-    schedule.add(0, 0, SETTLE_START, STEP_WINDOW)
-    schedule.add(0, 1, SETTLE_CODE, STEP_WINDOW)
-    for band in range(1, BANDS - 1):
+    first, last = PAIRS[0][0], PAIRS[1][0]
+    sweep = range(first - 1, last, -1) if first > last else range(first + 1, last)
+    schedule.add(first, 0, SETTLE_START, STEP_WINDOW)
+    schedule.add(first, 1, SETTLE_CODE, STEP_WINDOW)
+    for band in sweep:
         schedule.add(band, 0, SETTLE_BAND, RANGE_WINDOW)
-    schedule.add(BANDS - 1, 0, SETTLE_CODE, STEP_WINDOW)
+    schedule.add(last, 0, SETTLE_CODE, STEP_WINDOW)
     for band, code in PAIRS[1:]:
         if code:
             schedule.add(band, code, SETTLE_CODE, STEP_WINDOW)
         schedule.add(band, code + 1, SETTLE_CODE, STEP_WINDOW)
-    for band in reversed(range(BANDS)):
-        schedule.add(band, TOP, SETTLE_CODE if band == BANDS - 1 else SETTLE_BAND, RANGE_WINDOW)
+    for band in sorted(range(BANDS), key=lambda b: abs(b - last)):
+        schedule.add(band, TOP, SETTLE_CODE if band == last else SETTLE_BAND, RANGE_WINDOW)
     return schedule
 
 
@@ -149,7 +152,8 @@ def main():
     low = [freq[(band, 0)] for band in range(BANDS)]
     high = [freq[(band, TOP)] for band in range(BANDS)]
     for band in range(BANDS):
-        print(f"band{band}_ghz = {low[band] / 1e9:.5f} {high[band] / 1e9:.5f}")
+        print(f"band{band}_low_ghz = {low[band] / 1e9:.5f}")
+        print(f"band{band}_high_ghz = {high[band] / 1e9:.5f}")
         if high[band] <= low[band]:
             raise BenchError(f"band {band}: code {TOP} is not faster than code 0")
     overlap = min((min(high[b], high[b + 1]) - max(low[b], low[b + 1])) / max(low[b], low[b + 1]) * 1e6

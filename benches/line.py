@@ -17,6 +17,7 @@ from ngspice import ROOT, BenchError, Run, fail, measured, report
 BANDS = (0, 1, 2, 3)
 STAGES = 8
 
+# 2 ps agreed with 1 ps within 0.02 ps at tt and halves the run
 STEP = "2p"
 
 # The line starts from its DC state and the first reference edge runs through it,

@@ -65,10 +65,10 @@ def static_nets(band):
     return nets
 
 
-def reference_source():
+def sources():
     return "\n".join([
-        # The supply ramps up from 0 V because the flops' latches make the
-        # operating point at full supply slow or divergent.
+        # The supply ramps up from 0 V, so no operating point is solved at full
+        # supply, where the latches send ngspice into gmin stepping.
         f"vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})",
         f"vref refsrc 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
     ])
@@ -83,7 +83,6 @@ def control(table, vectors, stop, step):
         "set wr_vecnames",
         "run",
         f"wrdata {table} {' '.join(vectors)}",
-        "rusage totaltime",
         "echo \"analysis done\"",
         ".endc",
     ])
@@ -102,7 +101,7 @@ def open_loop(run, name, points, step):
     vctrl is held by a source on the port with the pump idle (pd_en low), so
     every copy sees the loads it has in the closed loop.
     """
-    body = [reference_source()]
+    body = [sources()]
     vectors = []
     for i, (band, vctrl) in enumerate(points):
         nets = static_nets(band)
@@ -162,7 +161,7 @@ def closed_loop(run, band, vctrl, step):
                 lock="lock", late="late", order1="order1", order0="order0")
     vdd = run.settings["vdd"]
     body = [
-        reference_source(),
+        sources(),
         f"rsrc refsrc ref {SOURCE_OHMS}",
         f"vvpre vpre 0 {vctrl:.5f}",
         # pre holds vctrl at the preset through the supply ramp, which would
@@ -171,7 +170,7 @@ def closed_loop(run, band, vctrl, step):
         "rpre presrc pre 1k",
         # pd_en rises mid-cycle, after the line has carried a few edges
         f"ven ensrc 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + EDGE} {{vdd}})",
-        f"ren ensrc pd_en 1k",
+        "ren ensrc pd_en 1k",
         dll_instance("dll", nets),
         *output_loads(""),
         f".ic v(vctrl)={vctrl:.5f}",

@@ -167,10 +167,13 @@ def run(params, folder):
     report("cal_failures", len(failed))
     if not failed:
         report("cal_time_ms", max(cal_times))
+
+    # loss and return need a finished calibration, so they come from the seeds that have one
+    if flags:
         report("refloss_flag_ns", max(flags))
         report("relock_us", max(relocks))
-
-        # the last 3.2 GHz plant loses its reference and gets it back at 4.8 GHz (DR-8)
+    if last is not None:
+        # a calibrated 3.2 GHz plant loses its reference and gets it back at 4.8 GHz (DR-8)
         report("relock_new_frequency_us", new_frequency_return(*last))
 
     # loop response in the band the last 4 GHz run locked in
@@ -186,8 +189,8 @@ def run(params, folder):
     print(f"# spacing runs {spacing_cpu:.0f} s CPU, start-up runs {cal_cpu:.0f} s CPU, "
           f"each seed in {folder / 'model_seeds.txt'}", flush=True)
     if failed:
-        raise BenchError(f"calibration did not finish for seeds {', '.join(failed)}; "
-                         f"the figures above show where it stopped, and the rows that need it are not printed")
+        raise BenchError(f"calibration did not finish for seeds {', '.join(failed)}; the spacing figures "
+                         f"show where it stopped, loss and relock come from the other seeds, cal_time is left out")
 
 
 def describe(params):

@@ -77,11 +77,25 @@ def header_text(settings):
     ])
 
 
+def _joined(text):
+    """SPICE text with its + continuation lines folded into the line above."""
+    return re.sub(r"\n\+", " ", text)
+
+
 def _subckt_blocks(text):
     blocks = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.S | re.I):
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", _joined(text), re.M | re.S | re.I):
         blocks[match.group(1)] = match.group(0)
     return blocks
+
+
+def _instance_master(line):
+    """Subcircuit named by an X line, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0] not in "xX":
+        return None
+    masters = [w for w in words[1:] if "=" not in w]
+    return masters[-1] if masters else None
 
 
 def _kit_cell_text(names):
@@ -96,8 +110,9 @@ def _kit_cell_text(names):
             raise BenchError(f"kit cell {name} is not in {KIT_CELLS.name}")
         wanted.add(name)
         for line in blocks[name].splitlines():
-            if line[:1] in "xX":
-                visit(line.split()[-1])
+            master = _instance_master(line)
+            if master:
+                visit(master)
         order.append(name)
 
     for name in sorted(names):
@@ -105,11 +120,21 @@ def _kit_cell_text(names):
     out = []
     for name in order:
         for line in blocks[name].splitlines():
-            if line[:1] in "mM":
+            if line[:1] in ("m", "M"):
                 line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
             out.append(line)
         out.append("")
     return "\n".join(out)
+
+
+def kit_cells_used(text):
+    """Kit cells instantiated in SPICE text."""
+    cells = set()
+    for line in _joined(text).splitlines():
+        master = _instance_master(line)
+        if master and master.endswith("_ASAP7_75t_R"):
+            cells.add(master)
+    return cells
 
 
 def leaf_files():
@@ -121,7 +146,7 @@ def netlist_text():
     leaves = [p.read_text() for p in leaf_files()]
     kit = set()
     for text in leaves:
-        kit.update(re.findall(r"^\s*x\S*\s.*?\s(\w+_ASAP7_75t_R)\s*$", text, re.M | re.I))
+        kit.update(kit_cells_used(text))
     return "\n".join(["* BRUME leaf blocks", *leaves, _kit_cell_text(kit)])
 
 
@@ -178,7 +203,10 @@ class Run:
         for marker in expect:
             if marker not in text:
                 raise BenchError(f"{deck.name} did not finish (no {marker!r} in {log})")
-        for bad in ("Error:", "error on line", "singular matrix", "Timestep too small"):
+        # A singular-matrix warning inside gmin stepping is not fatal: where stepping
+        # fails, ngspice aborts the run and says so, which is caught here.
+        for bad in ("Error:", "error on line", "Timestep too small", "simulation(s) aborted",
+                    "gmin stepping failed", "source stepping failed"):
             if bad.lower() in text.lower():
                 raise BenchError(f"{deck.name}: ngspice reported {bad!r}; see {log}")
         return text

@@ -13,6 +13,8 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
+# leave room for the step from global to detailed routing
+export SETUP_SLACK_MARGIN = 50
 
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1

@@ -75,22 +75,30 @@ if {![file exists $drc_report]} {
 set handle [open $drc_report]
 set violations [llength [regexp -all -inline -line {^violation type} [read $handle]]]
 close $handle
-set antenna_log [file join $reports drt_antennas.log]
-if {![file exists $antenna_log]} {
-    puts stderr "flow error: no antenna report"
+# The antenna report lists only violating nets, so the count comes from the
+# last check in the routing log.
+set route_log [file join $work logs asap7 brume_ctrl base 5_2_route.log]
+if {![file exists $route_log]} {
+    puts stderr "flow error: no routing log"
     exit 1
 }
-set handle [open $antenna_log]
-set text [read $handle]
+set handle [open $route_log]
+set found [regexp -all -inline {ANT-0002\] Found (\d+) net violations} [read $handle]]
 close $handle
-if {![regexp {Found (\d+) net violations} $text -> antennas]} {
-    puts stderr "flow error: antenna report has no violation count"
+if {[llength $found] == 0} {
+    puts stderr "flow error: routing log has no antenna check"
     exit 1
 }
+set antennas [lindex $found end]
+
 puts "drc_violations = [expr {$violations + $antennas}]"
 
 set handle [open [file join $reports synth_stat.txt]]
-if {[regexp {(\d+)\s+[0-9.]+\s+cells} [read $handle] -> cells]} {
-    puts "cells = $cells"
-}
+set text [read $handle]
 close $handle
+if {![regexp {(\d+)\s+[0-9.]+\s+cells} $text -> cells]} {
+    puts stderr "flow error: no cell count in synth_stat.txt"
+    exit 1
+}
+puts "cells = $cells"
+

@@ -9,18 +9,14 @@ SAMPLER_RESIDUE_PS = 0.15
 
 
 def lock_band(params, f_ghz):
-    """Band whose vctrl for D = T sits farthest inside vwin (None when no band gets there)."""
+    """Band the start-up ends in: the first, from band 0 up, whose vctrl for D = T lies inside vwin."""
     target = 1e3 / f_ghz / 8
-    best, margin = None, -math.inf
     for band in range(len(params.delay_ps)):
-        row = params.delay_ps[band]
-        if not row[-1] <= target <= row[0]:
-            continue
-        vctrl = float(np.interp(target, row[::-1], params.vctrl[::-1]))
-        inside = min(vctrl - params.vwin_lo, params.vwin_hi - vctrl)
-        if inside > margin:
-            best, margin = band, inside
-    return best
+        low = np.interp(params.vwin_hi, params.vctrl, params.delay_ps[band])
+        high = np.interp(params.vwin_lo, params.vctrl, params.delay_ps[band])
+        if low <= target <= high:
+            return band
+    return None
 
 
 def spacing(params, f_ghz=4.0, ppm=900.0, windows=128, band=None):

@@ -112,10 +112,22 @@ def _stage(stage):
         row = _array(_need(table, str(band), "stage.json delay_ps"), f"stage.json delay_ps[{band}]")
         if row.size != vctrl.size:
             raise ParameterError(f"stage.json delay_ps[{band}] has {row.size} points for {vctrl.size} vctrl")
-        # up to 10 fs of simulation noise on a flat end is tolerated, a real rise is not
-        if np.any(row <= 0) or np.any(np.diff(row) > 0.01) or row[-1] >= row[0]:
-            raise ParameterError(f"stage.json delay_ps[{band}] must be positive and fall as vctrl rises")
         delay[band] = row
+    vwin_lo = _number(_need(stage, "vwin_lo", "stage.json"), "vwin_lo")
+    vwin_hi = _number(_need(stage, "vwin_hi", "stage.json"), "vwin_hi")
+    if not vctrl[0] <= vwin_lo < vwin_hi <= vctrl[-1]:
+        raise ParameterError("stage.json vwin thresholds must lie inside the vctrl table, lo below hi")
+
+    # Near the rails the starved stage barely switches and its delay can bend back.
+    # The model follows the table there, but between the thresholds the delay
+    # must fall as vctrl rises (up to 10 fs of simulation noise is tolerated).
+    inside = (vctrl[:-1] >= vwin_lo) & (vctrl[1:] <= vwin_hi)
+    for band in range(BANDS):
+        row = delay[band]
+        if np.any(row <= 0) or np.any(np.diff(row)[inside] > 0.01) or row[-1] >= row[0]:
+            raise ParameterError(f"stage.json delay_ps[{band}] must be positive and fall as vctrl rises "
+                                 f"between vwin_lo and vwin_hi")
+    for band in range(BANDS):
         lsb[band] = _number(_need(stage["trim_lsb_ps"], str(band), "stage.json trim_lsb_ps"), "trim_lsb_ps")
         kdl[band] = abs(_number(_need(stage["kdl_ps_per_v"], str(band), "stage.json kdl_ps_per_v"),
                                 "kdl_ps_per_v"))
@@ -124,10 +136,6 @@ def _stage(stage):
     sign = _need(stage, "trim_sign", "stage.json")
     if sign not in (1, -1):
         raise ParameterError(f"stage.json trim_sign is {sign!r}, not +1 or -1")
-    vwin_lo = _number(_need(stage, "vwin_lo", "stage.json"), "vwin_lo")
-    vwin_hi = _number(_need(stage, "vwin_hi", "stage.json"), "vwin_hi")
-    if not vctrl[0] <= vwin_lo < vwin_hi <= vctrl[-1]:
-        raise ParameterError("stage.json vwin thresholds must lie inside the vctrl table, lo below hi")
     return vctrl, delay, lsb, int(sign), vwin_lo, vwin_hi, kdl
 
 

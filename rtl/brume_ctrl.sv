@@ -68,7 +68,8 @@ module brume_ctrl #(
     localparam int STEER_MIN    = NB_MIN + NB_MIN / 12;
     localparam int STEER_MAX    = NB_MAX - NB_MAX / 12;
     localparam int M_FINE_LOG   = $clog2(M_FINE);
-    localparam int SUM_BITS     = 13 + M_FINE_LOG;
+    localparam int M_BINARY_LOG = $clog2(M_BINARY);
+    localparam int LSB_STEP     = 8;
 
     // Reset asserts at once and is released on clk_cal, so every flop leaves
     // reset in the same cycle.
@@ -122,7 +123,7 @@ module brume_ctrl #(
     // sequencer registers
 
     typedef enum logic [3:0] {
-        S_PRE, S_SETTLE, S_CHECK, S_STEER_FREQ, S_STEER_BEAT, S_CAL_MEASURE,
+        S_PRE, S_SETTLE, S_CHECK, S_STEER_FREQ, S_STEER_BEAT, S_CAL_SET, S_CAL_MEASURE,
         S_CAL_DECIDE, S_CAL_MEAN, S_CAL_NEXT, S_LOCKED, S_TRACK, S_LOST,
         S_RETURN, S_ERROR
     } state_t;
@@ -163,7 +164,15 @@ module brume_ctrl #(
     logic [1:0]  last_move [8];
     logic [1:0]  move_decided;
     logic        decide_apply;
-    logic signed [12:0] band_limit;
+    logic [10:0] band_limit;
+    logic [1:0]  lsb_stage;
+    logic [4:0]  trim_held;
+    logic signed [14:0] lsb_low;
+    logic signed [15:0] lsb_change;
+    logic        fine_windows;
+
+    // The LSB measurement takes as many windows as a bang-bang pass.
+    assign fine_windows = bang || lsb_stage != 2'd0;
 
     logic        locked_r, calibrated_r, lost_r, err_r, gate_r, pd_r, pre_r;
     logic        cal_req_last;
@@ -187,7 +196,6 @@ module brume_ctrl #(
     logic [11:0] result_count;
     logic        result_ovf;
     logic signed [14:0] acc_error;
-    logic [SUM_BITS-1:0] beat_sum;
     logic        clear_error;
 
     logic        timeout_hit;
@@ -212,7 +220,6 @@ module brume_ctrl #(
             result_ovf   <= 1'b0;
             acc_error    <= '0;
             acc_operand  <= '0;
-            beat_sum     <= '0;
         end else begin
             meas_done <= 1'b0;
             if (timer != 10'h3ff) timer <= timer + 10'd1;
@@ -227,8 +234,7 @@ module brume_ctrl #(
 
             // A beat holds one reference cycle less than 8 N clk_cal cycles,
             // so each window owes 1/8 count, M/8 in all.
-            if (clear_error) acc_error <= bang ? 15'(M_FINE / 8) : 15'(M_BINARY / 8);
-            if (clear_error && spacing == 3'd0) beat_sum <= '0;
+            if (clear_error) acc_error <= fine_windows ? 15'(M_FINE / 8) : 15'(M_BINARY / 8);
 
             if (meas_abort) begin
                 engine <= E_IDLE;
@@ -322,7 +328,6 @@ module brume_ctrl #(
                     E_NEXT: begin
                         clr <= 1'b0;
                         if (rise_k) begin
-                            beat_sum     <= beat_sum + SUM_BITS'(timer);
                             acc_error    <= acc_error + acc_operand;
                             windows_done <= windows_done + 7'd1;
                             timer        <= '0;
@@ -404,8 +409,8 @@ module brume_ctrl #(
 
         // The mean of the eight errors comes off before the compare.
         error_scaled  = 13'(error_store[0]) - 13'(error_sum >>> 3);
-        spacing_long  = error_scaled > band_limit;
-        spacing_short = error_scaled < -band_limit;
+        spacing_long  = error_scaled > $signed(13'(band_limit));
+        spacing_short = error_scaled < -$signed(13'(band_limit));
 
         mean_wanted = trim_sum >= 8'd133 ? CODE_DOWN :
                       trim_sum <= 8'd123 ? CODE_UP : MOVE_NONE;
@@ -428,10 +433,11 @@ module brume_ctrl #(
         else if (trim_move == CODE_DOWN)
             trim_next = (trim_now < step_size) ? 5'd0 : trim_now - step_size;
 
-        // include the sample now at the inputs
-        lock_good  = lock_count + 7'(lock_s) >= 7'(LOCK_THRESHOLD) && order_s == 2'b10;
-        flag_hi    = hi_count + 7'(hi_s) >= 7'(FLAG_LEVEL);
-        flag_lo    = lo_count + 7'(lo_s) >= 7'(FLAG_LEVEL);
+        // Include the sample now at the inputs, without an adder in the way.
+        lock_good  = (lock_count >= 7'(LOCK_THRESHOLD) || lock_count == 7'(LOCK_THRESHOLD - 1) && lock_s)
+                     && order_s == 2'b10;
+        flag_hi    = hi_count >= 7'(FLAG_LEVEL) || hi_count == 7'(FLAG_LEVEL - 1) && hi_s;
+        flag_lo    = lo_count >= 7'(FLAG_LEVEL) || lo_count == 7'(FLAG_LEVEL - 1) && lo_s;
         flag_level = flag_hi ? hi_count : lo_count;
 
         // vwin_hi means the band is too slow for this reference
@@ -460,7 +466,7 @@ module brume_ctrl #(
             S_CAL_MEASURE:         op = OP_SPACING;
             default:               op = OP_FREQ;
         endcase
-        windows_wanted = bang ? 7'(M_FINE / 2) : 7'(M_BINARY / 2);
+        windows_wanted = fine_windows ? 7'(M_FINE / 2) : 7'(M_BINARY / 2);
         meas_start  = !issued && (state == S_STEER_FREQ || state == S_RETURN || state == S_STEER_BEAT
                                   || state == S_TRACK || state == S_CAL_MEASURE);
         clear_error = !issued && state == S_CAL_MEASURE && !second_half;
@@ -497,8 +503,12 @@ module brume_ctrl #(
         end
     endtask
 
+    // A CAL that restarts before the LSB measurement has put trim 1 back
+    // keeps the code held from the first start.
     task automatic enter_cal();
-        state       <= S_CAL_MEASURE;
+        state       <= S_CAL_SET;
+        lsb_stage   <= 2'd1;
+        if (lsb_stage == 2'd0) trim_held <= trim_code[0];
         spacing     <= '0;
         second_half <= 1'b0;
         pass        <= '0;
@@ -514,12 +524,19 @@ module brume_ctrl #(
         wait_count <= '0;
     endtask
 
-    // Equal band, registered off the decision path. The pass's beat sum over
-    // 8 spacings is 8 sum(N_b) of one spacing to within M, and 1/1920 is
-    // taken as 17/32768.
+    // Equal band of half a measured LSB, registered off the decision path.
+    // Trim 1 moved by 2 LSB_STEP codes changes its error by 7/8 LSB a code,
+    // so the band is 4/7 of the change a code, 1/28 of the whole, taken as
+    // 1/32 + 1/256. Binary passes scale it down to their M.
+    logic [15:0] lsb_size;
+    logic [10:0] band_fine;
+
+    assign lsb_size  = lsb_change[15] ? 16'(-lsb_change) : 16'(lsb_change);
+    assign band_fine = 11'(lsb_size >> 5) + 11'(lsb_size >> 8);
+
     always_ff @(posedge clk_cal or negedge reset_n)
         if (!reset_n) band_limit <= '0;
-        else          band_limit <= 13'((32'(beat_sum) * 17) >> 15);
+        else          band_limit <= bang ? band_fine : band_fine >> (M_FINE_LOG - M_BINARY_LOG);
 
     // trims through the shared adder
     logic trim_write;
@@ -537,13 +554,20 @@ module brume_ctrl #(
     always_ff @(posedge clk_cal or negedge reset_n)
         if (!reset_n)
             for (int k = 0; k < 8; k++) trim_code[k] <= 5'd16;
+        else if (state == S_CAL_SET && !ref_missing)
+            case (lsb_stage)
+                2'd1:    trim_code[0] <= 5'(16 - LSB_STEP);
+                2'd2:    trim_code[0] <= 5'(16 + LSB_STEP);
+                default: trim_code[0] <= trim_held;
+            endcase
         else if (trim_write)
             trim_code[spacing] <= trim_next;
 
     // Errors shift in as each spacing finishes and rotate past the decision.
     logic error_shift;
     assign error_shift = state == S_CAL_DECIDE && decide_apply
-                         || state == S_CAL_MEASURE && issued && meas_done && !timed_out && second_half;
+                         || state == S_CAL_MEASURE && issued && meas_done && !timed_out && second_half
+                            && lsb_stage == 2'd0;
 
     always_ff @(posedge clk_cal or negedge reset_n)
         if (!reset_n)
@@ -584,6 +608,10 @@ module brume_ctrl #(
             decide_apply   <= 1'b0;
             mean_wait      <= 1'b0;
             sum_pending    <= 1'b0;
+            lsb_stage      <= 2'd0;
+            trim_held      <= 5'd16;
+            lsb_low        <= '0;
+            lsb_change     <= '0;
             band_r         <= 2'd0;
             hband_r        <= 4'd8;
             hcode_r        <= 9'd256;
@@ -739,6 +767,12 @@ module brume_ctrl #(
                             end
                         end
 
+                    // trim 1 to the next LSB code, or back to its own
+                    S_CAL_SET: begin
+                        state <= S_CAL_MEASURE;
+                        if (lsb_stage == 2'd3) lsb_stage <= 2'd0;
+                    end
+
                     // M windows on spacing k, half in each swap order
                     S_CAL_MEASURE:
                         if (!issued) issued <= 1'b1;
@@ -750,6 +784,14 @@ module brume_ctrl #(
                                 fine_steps <= '0;
                             end else if (!second_half) begin
                                 second_half <= 1'b1;
+                            end else if (lsb_stage != 2'd0) begin
+                                // trim 1 at the low code, then at the high code
+                                second_half <= 1'b0;
+                                state       <= S_CAL_SET;
+                                lsb_stage   <= lsb_stage + 2'd1;
+                                // unsaturated, because a pulled helper biases both alike
+                                if (lsb_stage == 2'd1) lsb_low <= acc_error;
+                                else lsb_change <= 16'(acc_error) - 16'(lsb_low);
                             end else begin
                                 second_half <= 1'b0;
                                 sum_pending <= 1'b1;

@@ -12,18 +12,19 @@ n_i0p b0n band0 vdd vdd pmos_rvt l=20n nfin=1
 n_i0n b0n band0 vss vss nmos_rvt l=20n nfin=1
 
 * input mirror and band current legs
-* A set band bit drops its leg, so the slower bands also run on less current
-* and the band steps stay near equal in ppm from end to end.
+* A set band bit adds its leg and removes its load capacitor, so band 15 is
+* the fastest. The slow bands run on less current as well as more load, which
+* keeps the band steps near equal in ppm from end to end.
 n_d0 ibias ibias vss vss nmos_rvt l=40n nfin=120     $ 120 fins so that the band0 leg is four fins
-n_lf pb ibias vss vss nmos_rvt l=40n nfin=60     $ band 15 keeps half of band 0's current
+n_lf pb ibias vss vss nmos_rvt l=40n nfin=60     $ band 0 runs on half of band 15's current
 n_l3 x3 ibias vss vss nmos_rvt l=40n nfin=32
-n_s3 pb b3n x3 vss nmos_rvt l=20n nfin=32
+n_s3 pb band3 x3 vss nmos_rvt l=20n nfin=32
 n_l2 x2 ibias vss vss nmos_rvt l=40n nfin=16
-n_s2 pb b2n x2 vss nmos_rvt l=20n nfin=16
+n_s2 pb band2 x2 vss nmos_rvt l=20n nfin=16
 n_l1 x1 ibias vss vss nmos_rvt l=40n nfin=8
-n_s1 pb b1n x1 vss nmos_rvt l=20n nfin=8
+n_s1 pb band1 x1 vss nmos_rvt l=20n nfin=8
 n_l0 x0 ibias vss vss nmos_rvt l=40n nfin=4
-n_s0 pb b0n x0 vss nmos_rvt l=20n nfin=4
+n_s0 pb band0 x0 vss nmos_rvt l=20n nfin=4
 
 * starving bias
 n_pd pb pb vdd vdd pmos_rvt l=40n nfin=18
@@ -55,31 +56,31 @@ n_ns3 sn3 nb vss vss nmos_rvt l=40n nfin=24
 * Each carries 0.15 fF above its binary weight to make up for the wire load
 * on its switched plate, so the steps at the carries match the others.
 c_13 r1 y13 {3.83f*cfac}
-n_w13 y13 band3 vss vss nmos_rvt l=20n nfin=24
+n_w13 y13 b3n vss vss nmos_rvt l=20n nfin=24
 c_12 r1 y12 {1.99f*cfac}
-n_w12 y12 band2 vss vss nmos_rvt l=20n nfin=12
+n_w12 y12 b2n vss vss nmos_rvt l=20n nfin=12
 c_11 r1 y11 {1.07f*cfac}
-n_w11 y11 band1 vss vss nmos_rvt l=20n nfin=6
+n_w11 y11 b1n vss vss nmos_rvt l=20n nfin=6
 c_10 r1 y10 {0.61f*cfac}
-n_w10 y10 band0 vss vss nmos_rvt l=20n nfin=3
+n_w10 y10 b0n vss vss nmos_rvt l=20n nfin=3
 
 c_23 r2 y23 {3.83f*cfac}
-n_w23 y23 band3 vss vss nmos_rvt l=20n nfin=24
+n_w23 y23 b3n vss vss nmos_rvt l=20n nfin=24
 c_22 r2 y22 {1.99f*cfac}
-n_w22 y22 band2 vss vss nmos_rvt l=20n nfin=12
+n_w22 y22 b2n vss vss nmos_rvt l=20n nfin=12
 c_21 r2 y21 {1.07f*cfac}
-n_w21 y21 band1 vss vss nmos_rvt l=20n nfin=6
+n_w21 y21 b1n vss vss nmos_rvt l=20n nfin=6
 c_20 r2 y20 {0.61f*cfac}
-n_w20 y20 band0 vss vss nmos_rvt l=20n nfin=3
+n_w20 y20 b0n vss vss nmos_rvt l=20n nfin=3
 
 c_33 r3 y33 {3.83f*cfac}
-n_w33 y33 band3 vss vss nmos_rvt l=20n nfin=24
+n_w33 y33 b3n vss vss nmos_rvt l=20n nfin=24
 c_32 r3 y32 {1.99f*cfac}
-n_w32 y32 band2 vss vss nmos_rvt l=20n nfin=12
+n_w32 y32 b2n vss vss nmos_rvt l=20n nfin=12
 c_31 r3 y31 {1.07f*cfac}
-n_w31 y31 band1 vss vss nmos_rvt l=20n nfin=6
+n_w31 y31 b1n vss vss nmos_rvt l=20n nfin=6
 c_30 r3 y30 {0.61f*cfac}
-n_w30 y30 band0 vss vss nmos_rvt l=20n nfin=3
+n_w30 y30 b0n vss vss nmos_rvt l=20n nfin=3
 
 * output and matching dummies
 n_op out r3 vdd vdd pmos_rvt l=20n nfin=4

@@ -5,6 +5,10 @@
 r_top vdd th_hi {22.5k*rfac}
 r_mid th_hi th_lo {105k*rfac}
 r_bot th_lo vss {22.5k*rfac}
+* The taps see the comparators' kickback, which vctrl's own pump cap absorbs. Without
+* these caps the kick moved the trip points by 30 mV.
+c_th_hi th_hi vss {20f*cfac}
+c_th_lo th_lo vss {20f*cfac}
 
 * hi: NMOS-input StrongARM, evaluates while clk is high
 n_ht ht clk vss vss nmos_rvt l=20n nfin=4
@@ -12,8 +16,8 @@ n_h1 ha vctrl ht vss nmos_rvt l=20n nfin=4
 n_h2 hb th_hi ht vss nmos_rvt l=20n nfin=4
 n_hl1 hx1 hx2 ha vss nmos_rvt l=20n nfin=2
 n_hl2 hx2 hx1 hb vss nmos_rvt l=20n nfin=2
-n_hp1 hx1 hx2 vdd vdd pmos_rvt l=20n nfin=2
-n_hp2 hx2 hx1 vdd vdd pmos_rvt l=20n nfin=2
+n_hp1 hx1 hx2 vdd vdd pmos_rvt l=20n nfin=6   $ wide, so the latch regenerates before both sides discharge
+n_hp2 hx2 hx1 vdd vdd pmos_rvt l=20n nfin=6
 n_hr1 hx1 clk vdd vdd pmos_rvt l=20n nfin=1
 n_hr2 hx2 clk vdd vdd pmos_rvt l=20n nfin=1
 n_hr3 ha clk vdd vdd pmos_rvt l=20n nfin=1
@@ -32,13 +36,13 @@ n_hs8 hr hi vss vss nmos_rvt l=20n nfin=1
 * lo: PMOS-input StrongARM, because th_lo sits below an NMOS threshold
 n_cp clkb clk vdd vdd pmos_rvt l=20n nfin=1
 n_cn clkb clk vss vss nmos_rvt l=20n nfin=1
-n_lt lt clkb vdd vdd pmos_rvt l=20n nfin=8
+n_lt lt clkb vdd vdd pmos_rvt l=20n nfin=8   $ PMOS pair sized for the NMOS pair's current
 n_l1 la vctrl lt vdd pmos_rvt l=20n nfin=8
 n_l2 lb th_lo lt vdd pmos_rvt l=20n nfin=8
 n_ll1 lx1 lx2 la vdd pmos_rvt l=20n nfin=4
 n_ll2 lx2 lx1 lb vdd pmos_rvt l=20n nfin=4
-n_ln1 lx1 lx2 vss vss nmos_rvt l=20n nfin=2
-n_ln2 lx2 lx1 vss vss nmos_rvt l=20n nfin=2
+n_ln1 lx1 lx2 vss vss nmos_rvt l=20n nfin=4   $ wide, so the latch regenerates before both sides charge
+n_ln2 lx2 lx1 vss vss nmos_rvt l=20n nfin=4
 n_lr1 lx1 clkb vss vss nmos_rvt l=20n nfin=1
 n_lr2 lx2 clkb vss vss nmos_rvt l=20n nfin=1
 n_lr3 la clkb vss vss nmos_rvt l=20n nfin=1

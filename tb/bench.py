@@ -21,8 +21,8 @@ INPUTS = (("beat_a", 1), ("beat_b", 1), ("count", 12), ("ovf", 1), ("lock", 1), 
 CLOCK_NS = 2
 
 # state encoding of brume_ctrl's sequencer, in declaration order
-STATES = ("PRE", "SETTLE", "CHECK", "STEER_FREQ", "STEER_BEAT", "CAL_MEASURE", "CAL_DECIDE",
-          "CAL_MEAN", "CAL_NEXT", "LOCKED", "TRACK", "LOST", "RETURN", "ERROR")
+STATES = ("PRE", "SETTLE", "CHECK", "STEER_FREQ", "STEER_BEAT", "CAL_SET", "CAL_MEASURE",
+          "CAL_DECIDE", "CAL_MEAN", "CAL_NEXT", "LOCKED", "TRACK", "LOST", "RETURN", "ERROR")
 
 
 def layout(fields):

@@ -46,12 +46,13 @@ def test_static_error(placeholder):
     assert budget.static_error(placeholder) == pytest.approx(0.8)
 
 
-def test_lock_band_takes_the_most_central(placeholder):
-    # at 3.2 GHz bands 2 and 3 both reach 39.06 ps; band 3 sits farther inside vwin
-    assert budget.lock_band(placeholder, 3.2) == 3
-    swapped = placeholder.delay_ps.copy()
-    swapped[[2, 3]] = swapped[[3, 2]]
-    assert budget.lock_band(dataclasses.replace(placeholder, delay_ps=swapped), 3.2) == 2
+def test_lock_band_is_the_first_inside_vwin(placeholder):
+    # at 3.2 GHz (39.06 ps) bands 2 and 3 both reach inside vwin; start-up climbs from band 0
+    assert budget.lock_band(placeholder, 3.2) == 2
+    slower = placeholder.delay_ps.copy()
+    slower[2] += 10.0
+    assert budget.lock_band(dataclasses.replace(placeholder, delay_ps=slower), 3.2) == 3
+    assert budget.lock_band(placeholder, 4.0) == 0
 
 
 def test_unreachable_frequency_fails(placeholder):

@@ -208,3 +208,13 @@ def test_short_offset_row_fails(tmp_path):
     stage["mismatch_ps"] = {"1": [0.1] * 7}
     with pytest.raises(params.ParameterError, match="eight"):
         params.load(write_set(tmp_path, stage=stage))
+
+
+def test_delay_may_bend_back_only_outside_vwin(tmp_path):
+    # vctrl points 0, 0.05, 0.1 lie below vwin_lo = 0.105, so a rise there is kept as data
+    stage = json.loads(json.dumps(PLACEHOLDER["stage"]))
+    stage["delay_ps"]["1"][0] = stage["delay_ps"]["1"][1] - 0.5
+    assert params.load(write_set(tmp_path, stage=stage)).delay_ps[1][0] == pytest.approx(36.935)
+    stage["delay_ps"]["1"][7] = stage["delay_ps"]["1"][6] + 0.5
+    with pytest.raises(params.ParameterError, match="between vwin_lo and vwin_hi"):
+        params.load(write_set(tmp_path, stage=stage))

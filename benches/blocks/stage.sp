@@ -1,4 +1,4 @@
-* stage: delay of one loaded stage against vctrl, band and trim
+* stage: delay of a loaded stage at mid vctrl, band 0, trim codes 16, 0 and 31
 .option noopiter
 vdd vdd 0 {vdd}
 vref src 0 pulse({vdd} 0 20p 15p 15p 10n 20n)
@@ -49,23 +49,26 @@ xd3 l3 k3 vdd 0 refbuf
 
 .control
 stop when v(l3) < 0.14
-alter vc dc = 0.35
 tran 1p 1n
-meas tran d_mid_t16 trig v(l1) val=0.35 fall=1 targ v(l3) val=0.35 fall=1
+meas tran d16 trig v(l1) val=0.35 fall=1 targ v(l3) val=0.35 fall=1
+let stage_t16_ps = d16 / 2 * 1e12
+print stage_t16_ps
 alter vt4 dc = 0.7
 tran 1p 1n
-meas tran d_mid_t0 trig v(l1) val=0.35 fall=1 targ v(l3) val=0.35 fall=1
+meas tran d0 trig v(l1) val=0.35 fall=1 targ v(l3) val=0.35 fall=1
+let stage_t0_ps = d0 / 2 * 1e12
+print stage_t0_ps
+set t0 = $&stage_t0_ps
 alter vt3 dc = 0
 alter vt2 dc = 0
 alter vt1 dc = 0
 alter vt0 dc = 0
 alter vt4 dc = 0
 tran 1p 1n
-meas tran d_mid_t31 trig v(l1) val=0.35 fall=1 targ v(l3) val=0.35 fall=1
-let stage_mid_t0_ps = d_mid_t0 / 2 * 1e12
-let stage_mid_t16_ps = d_mid_t16 / 2 * 1e12
-let stage_mid_t31_ps = d_mid_t31 / 2 * 1e12
-let trim_lsb_ps = (d_mid_t31 - d_mid_t0) / 62 * 1e12
-print stage_mid_t0_ps stage_mid_t16_ps stage_mid_t31_ps trim_lsb_ps
+meas tran d31 trig v(l1) val=0.35 fall=1 targ v(l3) val=0.35 fall=1
+let stage_t31_ps = d31 / 2 * 1e12
+print stage_t31_ps
+let trim_lsb_ps = (stage_t31_ps - $t0) / 31
+print trim_lsb_ps
 echo "analysis done"
 .endc

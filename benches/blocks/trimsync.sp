@@ -2,14 +2,14 @@
 .option noopiter
 vdd vdd 0 {vdd}
 
-* ck from an inverter, high 0-125p, low 125-250p, 250 ps period
+* ck from an inverter: low from about 10p to 140p, high to 265p, 250 ps period
 vck cks 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
 n_cp ck cks vdd vdd pmos_rvt l=20n nfin=3
 n_cn ck cks 0 0 nmos_rvt l=20n nfin=3
 
-* d4 rises at 300p, while ck is high; d3 rises at 420p, while ck is low
-vd4 d4s 0 pwl(0 {vdd} 300p {vdd} 315p 0)
-vd3 d3s 0 pwl(0 {vdd} 420p {vdd} 435p 0)
+* d3 rises at 300p, while ck is low; d4 rises at 420p, while ck is high
+vd4 d4s 0 pwl(0 {vdd} 420p {vdd} 435p 0)
+vd3 d3s 0 pwl(0 {vdd} 300p {vdd} 315p 0)
 n_d4p d4 d4s vdd vdd pmos_rvt l=20n nfin=2
 n_d4n d4 d4s 0 0 nmos_rvt l=20n nfin=2
 n_d3p d3 d3s vdd vdd pmos_rvt l=20n nfin=2
@@ -26,8 +26,8 @@ n_l3n s3 q3 0 0 nmos_rvt l=20n nfin=1
 n_l3e 0 q3 0 0 nmos_rvt l=20n nfin=1
 
 .tran 1p 700p
-* q4 must wait for ck to fall at 375p; q3 must follow d3 at once
-.meas tran ck_fall when v(ck)={vdd/2} fall=2
+* q4 must wait for ck to fall near 515p; q3 must follow d3 at once
+.meas tran ck_fall when v(ck)={vdd/2} fall=3
 .meas tran q4_rise when v(q4)={vdd/2} rise=1
 .meas tran q3_rise when v(q3)={vdd/2} rise=1
 .meas tran d3_rise when v(d3)={vdd/2} rise=1

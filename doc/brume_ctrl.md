@@ -2,7 +2,7 @@
 
 brume_ctrl is the controller of the BRUME line. It runs on clk_cal (the helper divided by 8, 400 to 600 MHz) and takes the line from reset to a calibrated lock: it closes the DLL from minimum delay, checks that the lock is at D = T in a band whose vctrl sits inside vwin, steers the helper 600 to 1,200 ppm above the reference and then trims every stage until each far-tap spacing is one eighth of the beat period. After that it watches lock, order, vwin, the helper and the reference, and relocks when one of them goes wrong.
 
-The RTL is rtl/brume_ctrl.sv. It holds a two-flop synchroniser module, a beat filter and the controller itself, which is split into a measurement engine (it owns `window` and `clr`) and a sequencer that starts the engine and reads its results.
+The RTL is rtl/brume_ctrl.sv. It holds a reset release synchroniser, a two-flop synchroniser module, a beat filter and the controller itself, which is split into a measurement engine (it owns `window` and `clr`) and a sequencer that starts the engine and reads its results.
 
 ## Start-up
 
@@ -13,14 +13,14 @@ After reset `pre` holds vctrl at the minimum-delay end, band 0 (fastest) is sele
 | HARMONIC | `pre` for 32 cycles, then pd_en for 256 cycles of settling, then 64 samples. The lock is good with at least 56 lock samples and order = 1,0 at the last sample | good lock, or the next slower band and `pre` again |
 | BAND | The same 64 samples. vwin_hi or vwin_lo on 32 or more of them flags the band, and we step toward the middle (vwin_hi means the band is too slow, so band − 1) | no flag, a band at the end of the range, or the better of two flagged neighbours |
 | STEER | Gates open. Frequency count at mid code, binary search on hcode, then one code a step by N_b and its sign | helper in its window |
-| CAL | Four binary-search passes at M_BINARY, then bang-bang passes at M_FINE | every stage settled, or err after PASS_LIMIT bang-bang passes |
+| CAL | LSB measurement on trim 1, four binary-search passes at M_BINARY, then bang-bang passes at M_FINE | every stage settled, or err after PASS_LIMIT bang-bang passes |
 | LOCKED | locked, calibrated and gate_en high | relock, re-steer, cal_req, loss |
 
 With the plant's placeholder parameters at 4 GHz the whole start-up took 341,434 clk_cal cycles (0.68 ms of plant time) at the product M in the last bench run, almost all of it in CAL.
 
 ## Measurements
 
-All counts come from the 12-bit reference counter, which counts ph0 cycles while `window` is high. The engine opens and closes the window on clk_cal edges, reads `count` and `ovf` exactly 4 cycles after the window falls, and then pulses `clr`. While idle it holds `clr` high.
+All counts come from the 12-bit reference counter, which counts ph0 cycles while `window` is high. The engine opens and closes the window on clk_cal edges, reads `count` and `ovf` 4 cycles after the window falls, and then pulses `clr`. While idle it holds `clr` high. The read goes straight into a register, and a spacing count is added to its error one cycle later, so the counter's port drives no arithmetic.
 
 The frequency count holds the window for 256 clk_cal cycles, which is 2,048 helper cycles, so the count is 2,048(1 − ε) and one count is 488 ppm. Fewer than 2,048 counts means the helper is above the reference.
 
@@ -44,15 +44,19 @@ For each trim k the engine gathers M windows and accumulates
 
 E_k = ΣS − ΣN + M/8 = (8·ΣS − ΣN_b)/8.
 
-When all eight are in, we take the mean of the eight E_k off each of them (helper pulling biases all eight alike, and true spacings sum to T) and compare with the equal band
+When all eight are in, we take the mean of the eight E_k off each of them (helper pulling biases all eight alike, and true spacings sum to T) and compare with the equal band of half a trim LSB,
 
-|E_k − mean| ≤ M·N/240,
+|E_k − mean| ≤ B.
 
-which is the ±½ LSB band |8·ΣS − ΣN_b| ≤ ΣN_b/240 for 0.26 ps a LSB at 4 GHz. ΣN_b is taken as M times the last beat period N, and 1/240 as 17/4096. Inside the band the code holds. Outside, a long spacing means stage k is slow and its delay must come down. The line's characterisation gives a higher trim code more delay (trim_sign = +1), so a long spacing lowers trim k. This direction is set once, by `TRIM_UP_IS_FASTER`.
+Inside the band the code holds. Outside, a long spacing means stage k is slow and its delay must come down. The line's characterisation gives a higher trim code more delay (trim_sign = +1), so a long spacing lowers trim k. This direction is set once, by `TRIM_UP_IS_FASTER`.
 
-At 4 GHz with the helper 1,095 ppm above, N_b is about 913, a beat is 114 clk_cal cycles, and S is about 114 counts. One trim code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), which is about 0.8 counts a window. The band is 61 counts at M = 128.
+The band B is measured at the start of every CAL. Trim 1 is set to 8, spacing 1 is measured with M_FINE windows, then trim 1 goes to 24 for a second measurement and back to its own code. One code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), so half an LSB is 4/7 of the change a code, that is 1/28 of the change of E_1 over the 16 codes. We take 1/28 as 1/32 + 1/256, which makes B 1.6 % narrow. The two readings are taken from the accumulator before it saturates to the 12-bit store, because a pulled helper biases both of them alike. Binary passes divide B by M_FINE/M_BINARY. The band therefore follows the line's real LSB and the beat period of the moment, and needs no ΣN_b.
+
+At 4 GHz with the helper 1,095 ppm above, N_b is about 913, a beat is 114 clk_cal cycles, and S is about 114 counts. With the placeholder line's LSB of 0.24 ps one code moves E_1 by about 0.77 counts a window, so the 16 codes at M = 128 give about 1,570 counts and B is about 55 counts.
 
 The first four passes are a binary search with steps of 8, 4, 2 and 1 at M_BINARY windows. The bang-bang passes that follow use steps of 1 at M_FINE windows. In a bang-bang pass a stage gets its settled mark when it holds or reverses its previous move, and the mark is kept for the rest of the run. CAL ends when all eight marks are set and gives err when they are not all set after PASS_LIMIT bang-bang passes. After every pass all trims move together by one code at a time until their sum is within 124 to 132 (mean 16 ± ½), so they stay away from their rails.
+
+A few steps take an extra cycle to keep long arithmetic out of one clock period. Each E_k joins the sum a cycle after it is stored. Every stage takes two cycles in S_CAL_DECIDE, the compare against the mean and band first and the move through the shared trim adder next. The sum of the eight trims is registered, so the mean hold waits a cycle before each of its decisions. None of this changes a decision, and a pass grows by 10 to 20 cycles.
 
 A beat that goes missing during CAL means that the helper left its window. We go back to the beat stage of STEER and then start CAL again.
 
@@ -73,7 +77,7 @@ Once refdiv has toggled without a gap for 48 cycles, lost falls and we take a fr
 | Port | Dir | Width | Function |
 | --- | --- | --- | --- |
 | clk_cal | in | 1 | helper / 8 |
-| rst_n | in | 1 | asynchronous reset, active low |
+| rst_n | in | 1 | reset, active low, asserted at once and released on clk_cal through two flops |
 | beat_a, beat_b | in | 1 each | retimed sampler outputs, asynchronous |
 | count | in | 12 | reference counter, read 4 cycles after `window` falls |
 | ovf | in | 1 | sticky counter overflow |
@@ -123,8 +127,9 @@ M_BINARY and M_FINE must be powers of two.
 | S_CHECK | HARMONIC, BAND | 64 samples, then band decision |
 | S_STEER_FREQ | STEER | frequency count and binary search |
 | S_STEER_BEAT | STEER | N_b and sign, one code a step |
+| S_CAL_SET | CAL | trim 1 to 8 or 24 for the LSB measurement, or back to its own code |
 | S_CAL_MEASURE | CAL | two engine runs (swap 0 and 1) per spacing |
-| S_CAL_DECIDE | CAL | one stage a cycle |
+| S_CAL_DECIDE | CAL | one stage every two cycles |
 | S_CAL_MEAN | CAL | mean trim back to 16 |
 | S_CAL_NEXT | CAL | pass bookkeeping, end or err |
 | S_LOCKED, S_TRACK | LOCKED | monitor, helper check every 4,096 cycles |
@@ -137,10 +142,14 @@ M_BINARY and M_FINE must be powers of two.
 | --- | --- | --- |
 | trim_code[8] | 5 each | stage trims, reset 16 |
 | band_r, hband_r, hcode_r | 2, 4, 9 | line band, helper band and code |
-| acc_error | 17 | E_k being gathered, signed |
-| period | 10 | last beat period N in clk_cal cycles |
+| acc_error | 15 | E_k being gathered, signed |
+| acc_operand | 15 | next count or −N, registered a cycle ahead of the add |
 | error_store[8] | 12 each | E_k of the pass, saturated, rotated past the decision |
 | error_sum | 15 | sum of the eight E_k |
+| lsb_low, lsb_change | 15, 16 | E_1 at trim 8, and its change up to trim 24 |
+| trim_held | 5 | trim 1's own code during the LSB measurement |
+| band_limit | 11 | equal band B for the pass |
+| trim_sum | 8 | sum of the eight trims, one cycle late |
 | settled | 8 | settled marks |
 | last_move[8] | 2 each | previous move of each stage (none, faster, slower) |
 | freq_stored | 12 | last STEER frequency count, for the return after a loss |
@@ -198,9 +207,7 @@ The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every i
 
 These parts of the behaviour are not built, or are built in a simpler form:
 
-- The equal band is fixed at ½ LSB for 0.26 ps a LSB at 4 GHz. It is not scaled with a measured LSB, so with the placeholder line (0.24 ps in band 0) it is 0.54 LSB wide.
-- ΣN_b in the equal band is M times the last beat period rather than the sum over the windows.
 - Where two flagged neighbours compete in BAND, "farthest from its rail" is judged by the number of flagged samples out of 64, since vwin gives only flags.
 - The binary search uses four passes (8, 4, 2, 1) instead of the five the CAL budget assumes.
-- The design synthesises to 2,820 generic Yosys cells, or 2,588 ASAP7 cells (440 flip-flops) when mapped to the TT libraries, with no latch. That is well above the 1,500-cell aim. The largest parts are the eight stored errors with their mean and compare (about 430 cells), the trims with their shared adder and mean hold, and the monitors and counters of each state. It has not been through the flow, so its timing at 800 MHz is unknown.
+- The design is about twice the 1,500-cell aim (see Timing and layout). The largest parts are the eight stored errors with their mean and compare, the trims with their shared adder and mean hold, the accumulators of the measurement engine, and the monitors and counters of each state. About 300 of the cells are inverters on flip-flop outputs, because the kit's flip-flops have only an inverted output.
 - With the model's helper jitter, the binary-search decisions of steps 2 and 1 at M = 16 are close to noise (about 32 counts rms against 13 counts a code), so a stage can leave the binary passes 3 or 4 codes off. It then needs most of the six bang-bang passes. In a one-off Verilator run at the product M and 4 GHz, seeds 101 to 108 all calibrated, with the worst far-tap spacing error 0.80 ps. Seeds 101, 104 and 107 used five bang-bang passes, and seed 106 used all six, so the pass limit has little margin at this noise level.

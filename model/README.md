@@ -123,11 +123,11 @@ don't, because calibration or steering would then run the wrong way. It prints:
 | Figure | Run |
 | --- | --- |
 | spacing_error_ps, spacing_sigma_ps | worst and sigma of the 8 far-tap spacings after calibration at 4 GHz, seeds 1 to 20 |
-| cal_failures | runs (of the 40) in which calibration did not finish; any such run fails the bench, and the figures that rest on a finished calibration (cal_time_ms to relock_new_frequency_us) are then left out |
+| cal_failures | runs (of the 40) in which calibration did not finish; any such run fails the bench, cal_time_ms is then left out, and the loss and relock figures come from the seeds that did finish |
 | cal_time_ms | reset release to locked and calibrated at 3.2 GHz, worst of seeds 1 to 20 |
 | refloss_flag_ns | loss flagged after the last reference edge, worst of the 4 GHz seeds |
 | relock_us | reference back at the same frequency after 500 cycles, to locked, worst of the 4 GHz seeds |
-| relock_new_frequency_us | seed 20 at 3.2 GHz loses the reference, which comes back at 4.8 GHz (DR-8) |
+| relock_new_frequency_us | the last calibrated 3.2 GHz run loses the reference, which comes back at 4.8 GHz (DR-8) |
 | band_sweep_err, band_sweep_flagged | HARMONIC and BAND from reset every 10 MHz from 3.2 to 4.8 GHz: frequencies ending in err, and in a band kept although flagged (DR-1) |
 | step_tau_ns, step_recovery_ns | detector error after a quarter-stage reference phase step at 4 GHz in the band the 4 GHz runs picked (fitted time constant, and 90 % back to 10 %), no noise or mismatch |
 | loop_bandwidth_mhz | from kdl, Icp and C_ctrl in the band the 4 GHz runs lock in |

@@ -4,4 +4,4 @@ We tried to get the current of every DAC code from one transient of hdac into th
 
 Before that, idle DAC elements left their nodes floating, and they drifted towards vdd and leaked into ibias. We added dump paths (n_v*) so that an idle element sinks its current to vss.
 
-The helper bench now measures the frequency step itself, by transient, at code 0 to 1 in bands 0 and 15 and at the carries 63 to 64 and 255 to 256 in band 15. The frequency at code 0 to 1 rose by 212 ppm in band 15 at tt -40 C (first helper bench run), so the helper does not see the fall that the probe showed.
+The helper bench now measures the frequency step itself, by transient, at code 0 to 1 in the fastest and the slowest band and at the carries 63 to 64 and 255 to 256 in the slowest band. At tt -40 C code 0 to 1 raised the frequency of the slowest band by 212 ppm (first helper bench run), so the helper does not see the fall that the probe showed. The hdac block bench, with the later three-times-wider hdac at tt 25 C, gives 155.547 uA at code 0 and 155.577 uA at code 1.

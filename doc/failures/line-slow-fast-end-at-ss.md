@@ -9,6 +9,7 @@ the lockdet and pd taps, and the standard-Vt core devices were slow at ss.
 
 Fix: the dummies and the lockdet and pd inputs they stand for are now one-fin
 inverter inputs (refbuf's first inverter), the core switches are low-Vt, and the
-starving devices and their replica were widened (12 and 6 fins). The line bench
-then gives 21.5 ps at ss, 125 C and 42.2 ps at the slow end at ff, -40 C. Seen in the
-stage chain runs and the line bench at ss and ff.
+starving devices and their replica were widened (12 and 6 fins). With the final
+trim caps and the latches held at code 16, the line bench gives 24.6 ps at ss,
+125 C (1.4 ps of margin) and 46.7 ps at the slow end at ff, -40 C. Seen in the stage
+chain runs and the line bench at ss and ff.
