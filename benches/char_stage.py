@@ -31,9 +31,7 @@ STEP = "2p"
 CHAIN = 4
 
 # One transient per band walks vctrl through its steps, with one reference edge a
-# step, alternately rising and falling. Every ngspice operating point goes through
-# gmin stepping, which now and then prints a singular-matrix warning that the runner
-# rejects, so the bench keeps to six of them.
+# step, alternately rising and falling, so the bench needs only six operating points.
 SETTLE = 150e-12
 WINDOW = {0: 250e-12, 1: 320e-12, 2: 480e-12, 3: 600e-12}
 

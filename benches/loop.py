@@ -130,7 +130,8 @@ def preset(run, step):
     """Band for 4 GHz and the vctrl that leaves l8 a quarter stage early.
 
     The band is the one whose delay at mid-window lies nearest one period.
-    The preset comes from a secant through that point and one 60 mV away.
+    The preset comes from two secant steps, starting at that point and one
+    60 mV away.
     """
     vdd = run.settings["vdd"]
     middle = vdd / 2
@@ -149,10 +150,18 @@ def preset(run, step):
     if error is None or error == seen[band]:
         raise BenchError(f"band {band}: no usable delay at {other:.3f} V")
     print(f"band {band}: D - T {error * 1e12:+.2f} ps at {other:.3f} V", file=sys.stderr)
-    vctrl = middle + (target - seen[band]) * (other - middle) / (error - seen[band])
+    guess = other + (target - error) * (other - middle) / (error - seen[band])
+
+    # the delay bends over 60 mV, so one more secant from the guess
+    [last], extra = open_loop(run, "preset2", [(band, guess)], step)
+    if last is None or last == error:
+        raise BenchError(f"band {band}: no usable delay at {guess:.3f} V")
+    print(f"band {band}: D - T {last * 1e12:+.2f} ps at {guess:.4f} V", file=sys.stderr)
+    vctrl = guess + (target - last) * (guess - other) / (last - error)
+    cpu += more + extra
     if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
         raise BenchError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control window")
-    return band, vctrl, cpu + more
+    return band, vctrl, cpu
 
 
 def closed_loop(run, band, vctrl, step):

@@ -1,5 +1,5 @@
 * phmux: path delays, A/B skew in both swap orders, own delay sigma of a tap
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 100p {vdd})
 
 * far taps at 4 GHz, T/8 apart: tap 4 of each phase's spine (odd phases invert once more)
 vs1 s1 0 pulse(0 {vdd} 31.25p 15p 15p 110p 250p)
@@ -54,9 +54,11 @@ n_lbp lb ckb vdd vdd pmos_rvt l=20n nfin=11
 n_lbn lb ckb 0 0 nmos_rvt l=20n nfin=11
 
 .control
-* scalars live in control variables because every transient starts a new plot
-op
-let supply = v(vdd)
+* Every transient starts from uic on a supply ramp, because the DC operating point
+* of the whole deck does not always converge. Scalars live in control variables,
+* since every transient starts a new plot.
+tran 1p 120p uic
+let supply = v(vdd)[length(v(vdd)) - 1]
 let mid = supply / 2
 set vd = "$&supply"
 set half = "$&mid"
@@ -72,7 +74,7 @@ foreach sw 0
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -99,6 +101,8 @@ foreach sw 0
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the path sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     echo "delay_a_ph$&tapa = $&dla"
     echo "delay_b_ph$&tapb = $&dlb"
@@ -115,7 +119,7 @@ foreach sw 0
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -142,6 +146,8 @@ foreach sw 0
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 base at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     set base = "$&dlb"
   end
@@ -156,7 +162,7 @@ foreach sw 0
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -183,6 +189,8 @@ foreach sw 0
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dlb - $base
     set sens_b0 = "$&change"
@@ -200,7 +208,7 @@ foreach sw 0
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -227,6 +235,8 @@ foreach sw 0
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dlb - $base
     set sens_b1 = "$&change"
@@ -244,7 +254,7 @@ foreach sw 0
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -271,6 +281,8 @@ foreach sw 0
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dlb - $base
     set sens_b2 = "$&change"
@@ -288,7 +300,7 @@ foreach sw 0
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -315,6 +327,8 @@ foreach sw 0
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dlb - $base
     set sens_b3 = "$&change"
@@ -332,7 +346,7 @@ foreach sw 0
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -359,6 +373,8 @@ foreach sw 0
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dlb - $base
     set sens_b4 = "$&change"
@@ -376,7 +392,7 @@ foreach sw 0
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -403,6 +419,8 @@ foreach sw 0
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dlb - $base
     set sens_b5 = "$&change"
@@ -419,7 +437,7 @@ foreach sw 1
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -446,6 +464,8 @@ foreach sw 1
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 base at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     set base = "$&dla"
   end
@@ -460,7 +480,7 @@ foreach sw 1
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -487,6 +507,8 @@ foreach sw 1
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dla - $base
     set sens_a0 = "$&change"
@@ -504,7 +526,7 @@ foreach sw 1
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -531,6 +553,8 @@ foreach sw 1
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dla - $base
     set sens_a1 = "$&change"
@@ -548,7 +572,7 @@ foreach sw 1
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -575,6 +599,8 @@ foreach sw 1
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dla - $base
     set sens_a2 = "$&change"
@@ -592,7 +618,7 @@ foreach sw 1
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -619,6 +645,8 @@ foreach sw 1
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dla - $base
     set sens_a3 = "$&change"
@@ -636,7 +664,7 @@ foreach sw 1
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -663,6 +691,8 @@ foreach sw 1
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dla - $base
     set sens_a4 = "$&change"
@@ -680,7 +710,7 @@ foreach sw 1
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -707,6 +737,8 @@ foreach sw 1
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the tap 1 sweep at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     let change = dla - $base
     set sens_a5 = "$&change"
@@ -896,8 +928,8 @@ let draw = sgauss(0) * 0.00577
 alter @n.xdut.n_db2p[delvtrand] = $&draw
 let draw = sgauss(0) * 0.00577
 alter @n.xdut.n_db2n[delvtrand] = $&draw
-foreach sw 0 1
-  foreach sel 0 1 2 3 4 5 6 7
+foreach sel 0 1 2 3 4 5 6 7
+  foreach sw 0 1
     let s2 = floor($sel / 4)
     let s1 = floor($sel / 2) - 2 * s2
     let s0 = $sel - 2 * floor($sel / 2)
@@ -905,7 +937,7 @@ foreach sw 0 1
     alter vsel1 dc = s1 * $vd
     alter vsel0 dc = s0 * $vd
     alter vswap dc = $sw * $vd
-    tran 1p 0.72n
+    tran 1p 0.72n uic
     let early = $sel
     if early = 0
       let early = 8
@@ -932,23 +964,21 @@ foreach sw 0 1
       let failed = $fails + 1
       set fails = "$&failed"
       echo bench error: a crossing is missing in the mismatch draw at sel $sel swap $sw
+      let dla = 1e6
+      let dlb = 1e6
     end
     if $sw = 0
       let skew = dlb - dla
-      set plain$sel = "$&skew"
+      set plain = "$&skew"
     else
       let skew = dla - dlb
-      set swapped$sel = "$&skew"
+      let plain = $plain
+      let mean = (plain + skew) / 2
+      echo "skew_plain_sel$sel = $&plain"
+      echo "skew_swapped_sel$sel = $&skew"
+      echo "skew_mean_sel$sel = $&mean"
     end
   end
-end
-foreach sel 0 1 2 3 4 5 6 7
-  let plain = $plain$sel
-  let swapped = $swapped$sel
-  let mean = (plain + swapped) / 2
-  echo "skew_plain_sel$sel = $&plain"
-  echo "skew_swapped_sel$sel = $&swapped"
-  echo "skew_mean_sel$sel = $&mean"
 end
 echo "meas_failures = $fails"
 echo "analysis done"

@@ -15,6 +15,7 @@ n_ps dp pb vdd vdd pmos_rvt l=40n nfin=12
 .meas dc ip_lo_ua find par('i(vpp)*1e6') at={0.15*vdd}
 .meas dc in_hi_ua find par('-i(vpn)*1e6') at={0.85*vdd}
 .meas dc ip_hi_ua find par('i(vpp)*1e6') at={0.85*vdd}
+.meas dc mismatch_max_pct max par('100*abs(i(vpn)+i(vpp))/i(vpp)') from={0.15*vdd} to={0.85*vdd}
 .meas dc ratio_hi_lo param='in_hi_ua/in_lo_ua'
 .control
 run

@@ -16,7 +16,7 @@ After reset `pre` holds vctrl at the minimum-delay end, band 0 (fastest) is sele
 | CAL | LSB measurement on trim 1, four binary-search passes at M_BINARY, then bang-bang passes at M_FINE | every stage settled, or err after PASS_LIMIT bang-bang passes |
 | LOCKED | locked, calibrated and gate_en high | relock, re-steer, cal_req, loss |
 
-With the plant's placeholder parameters at 4 GHz the whole start-up took 341,434 clk_cal cycles (0.68 ms of plant time) at the product M in the last bench run, almost all of it in CAL.
+With the plant's placeholder parameters at 4 GHz the whole start-up took 571,990 clk_cal cycles (1.14 ms of plant time) at the product M in the last bench run, almost all of it in CAL.
 
 ## Measurements
 
@@ -50,7 +50,7 @@ When all eight are in, we take the mean of the eight E_k off each of them (helpe
 
 Inside the band the code holds. Outside, a long spacing means stage k is slow and its delay must come down. The line's characterisation gives a higher trim code more delay (trim_sign = +1), so a long spacing lowers trim k. This direction is set once, by `TRIM_UP_IS_FASTER`.
 
-The band B is measured at the start of every CAL. Trim 1 is set to 8, spacing 1 is measured with M_FINE windows, then trim 1 goes to 24 for a second measurement and back to its own code. One code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), so half an LSB is 4/7 of the change a code, that is 1/28 of the change of E_1 over the 16 codes. We take 1/28 as 1/32 + 1/256, which makes B 1.6 % narrow. The two readings are taken from the accumulator before it saturates to the 12-bit store, because a pulled helper biases both of them alike. Binary passes divide B by M_FINE/M_BINARY. The band therefore follows the line's real LSB and the beat period of the moment, and needs no ΣN_b.
+The band B is measured at the start of every CAL. Trim 1 is set to 8, spacing 1 is measured with M_FINE windows, then trim 1 goes to 24 for a second measurement and back to its own code. One code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), so half an LSB is 4/7 of the change a code, that is 1/28 of the change of E_1 over the 16 codes. We take 1/28 as 1/32 + 1/256, which makes B 1.6 % narrow. The two readings are taken from the accumulator before it saturates to the 12-bit store, because a pulled helper biases both of them alike. Binary passes divide B by M_FINE/M_BINARY. The band therefore follows the line's real LSB and the beat period at the start of CAL, and needs no ΣN_b. A CAL that starts again after a missing beat or a loss measures the band again, and trim 1 still goes back to the code it had before the first start.
 
 At 4 GHz with the helper 1,095 ppm above, N_b is about 913, a beat is 114 clk_cal cycles, and S is about 114 counts. With the placeholder line's LSB of 0.24 ps one code moves E_1 by about 0.77 counts a window, so the 16 codes at M = 128 give about 1,570 counts and B is about 55 counts.
 
@@ -194,14 +194,29 @@ The last run of `python3 benches/logic.py` printed `failures = 0`, `cases = 23` 
 
 | Simulator | Cases | Failing | Time |
 | --- | --- | --- | --- |
-| Icarus 13 | 23 | 0 | 363 s |
-| Verilator 5.046 | 23 | 0 | 140 s |
+| Icarus 13 | 23 | 0 | 655 s |
+| Verilator 5.046 | 23 | 0 | 399 s |
 
-The whole bench took 8 min 25 s of wall time, and Verilator builds with one compiler job at a time.
+The whole bench took 17 min 36 s of wall time on a shared machine, and Verilator builds with one compiler job at a time.
 
 Earlier runs failed cases that led to design fixes, and the failure notes in doc/failures (logic-*.md) record them.
 
 The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every input left undriven, holds rst_n low and then clocks it, and fails on any output bit that is x or z. It also checks the reset values above.
+
+## Timing and layout
+
+`tclsh flow/flow.tcl` takes brume_ctrl through the stock ORFS flow on ASAP7 into build/flow (or $SIGNOFF_DIR), then times the routed layout in OpenSTA at the slow and fast corners with a 5 % derate, early and late, and counts the routing DRC and antenna violations. BRUME_CORES caps the flow's threads, which default to every core. clk_cal is constrained at 800 MHz (1,250 ps) with 20 ps of uncertainty, well above the 400 to 600 MHz it runs at. Every input and output has 20 % of the period as its outside budget, and flow/constraint.sdc gives the reason for each group.
+
+Synthesis maps to the slow corner, and the flow repairs at both corners with a hold margin of 20 ps and a setup margin of 50 ps. The core is 40 % utilised at a placement density of 0.6.
+
+| Figure | Last flow run |
+| --- | --- |
+| setup_slack_ps, worst of slow and fast | 117.9 |
+| hold_slack_ps, worst of slow and fast | 16.2 |
+| drc_violations (routing and antenna) | 0 |
+| cells after synthesis | 3,227 (506 flip-flops) |
+
+That run took 17 min 57 s of wall time and 32 CPU-minutes with 4 threads on a shared machine, of which detailed routing took 9 minutes. The worst setup path at the slow corner is the check after a loss, where the frequency count less the stored one is compared with ±10 counts on its way to need_steer. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin.
 
 ## Limits of this version
 
