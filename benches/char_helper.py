@@ -12,16 +12,19 @@ noise of the starving devices and of the DAC is not in it, so the figure is a
 lower bound. The accumulated jitter over tau is sqrt(L(df) df^2 / f0^2 * tau).
 
 usage: python3 benches/char_helper.py --out DIR [--corner tt] [--temp 25]
+Writes DIR/helper.json and runs ngspice in DIR/char_helper. Under signoff the
+corner and temperature come from the SIGNOFF_* environment unless --corner is given.
 """
 
 import argparse
 import json
 import math
+import os
 from pathlib import Path
 
 import measure
 from helper import BANDS, SETTLE_BAND, SETTLE_CODE, SETTLE_START, STEP, TOP, Schedule, frequency
-from ngspice import ROOT, BenchError, Run, fail, report
+from ngspice import BenchError, Run, fail, report
 
 CODES = (0, 256, TOP)
 WINDOW = 3e-9
@@ -63,12 +66,14 @@ echo "analysis done"
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", required=True)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=None)
     parser.add_argument("--temp", type=float, default=None)
     args = parser.parse_args()
+    inside = "SIGNOFF_DIR" in os.environ and args.corner is None
+    corner = None if inside else args.corner or "tt"
     overrides = {} if args.temp is None else {"temp": args.temp}
-    tag = args.corner + "".join(f"_{k}{v:g}" for k, v in overrides.items())
-    run = Run(ROOT / "build" / "char_helper" / tag, corner=args.corner, overrides=overrides)
+    out = Path(args.out).resolve()
+    run = Run(out / "char_helper", corner=corner, overrides=overrides)
     vdd = run.settings["vdd"]
 
     schedule = Schedule()
@@ -102,8 +107,6 @@ def main():
               f"{NOISE_BAND}, code 256, {run.settings['name']} {run.settings['temp']:g} C; "
               f"L(1 MHz) {10 * math.log10(phase_noise):.1f} dBc/Hz; flicker not included")
 
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     result = {"corner": run.settings["name"], "temp": run.settings["temp"], "bands": bands,
               "jitter_ps_100ns": round(jitter * 1e12, 3), "jitter_method": method}
     (out / "helper.json").write_text(json.dumps(result, indent=1) + "\n")

@@ -56,10 +56,10 @@ def characterise(folder, corner):
     return parameters.load(folder)
 
 
-def start(params, seed, f_ghz):
+def start(params, seed, f_ghz, config):
     """Reset release to locked and calibrated; the plant, the controller and whether it got there."""
     plant = Plant(params, seed=seed, f_ghz=f_ghz)
-    controller = Controller()
+    controller = Controller(config)
     cycles = loop.close(plant, controller, START_CYCLES,
                         until=lambda p, c: loop.calibrated(p, c) or loop.halted(p, c))
     done = loop.calibrated(plant, controller)
@@ -71,11 +71,11 @@ def start(params, seed, f_ghz):
 
 
 def loss_and_return(plant, controller):
-    """Reference loss flag time (ns) and relock time from held codes (us)."""
+    """Reference loss flag time (ns) and relock time from held codes (us); None where it never came."""
     plant.lose_reference()
     loop.close(plant, controller, LOSS_CYCLES, until=lambda p, c: c.out["lost"] == 1)
     if controller.out["lost"] != 1:
-        raise BenchError(f"loss not flagged within {LOSS_CYCLES} clk_cal cycles")
+        return None, None
     flagged_ns = plant.time_ns - plant.last_ref_ns
 
     loop.close(plant, controller, OUT_CYCLES)
@@ -83,16 +83,16 @@ def loss_and_return(plant, controller):
     back = plant.time_ns
     loop.close(plant, controller, RELOCK_CYCLES, until=lambda p, c: c.out["locked"] == 1)
     if controller.out["locked"] != 1 or controller.out["calibrated"] != 1:
-        raise BenchError(f"no relock within {RELOCK_CYCLES} clk_cal cycles")
+        return flagged_ns, None
     return flagged_ns, (plant.time_ns - back) * 1e-3
 
 
-def band_sweep(params):
+def band_sweep(params, config):
     """HARMONIC and BAND from reset at every 10 MHz: frequencies ending in err, and in a flagged band."""
     errors, flagged = [], []
     for mhz in SWEEP_MHZ:
         plant = Plant(params, seed=1, f_ghz=mhz / 1e3)
-        controller = Controller()
+        controller = Controller(config)
         loop.close(plant, controller, SWEEP_CYCLES,
                    until=lambda p, c: c.state == "STEER" or loop.halted(p, c))
         if controller.state != "STEER":
@@ -103,41 +103,56 @@ def band_sweep(params):
 
 
 def new_frequency_return(plant, controller):
-    """Relock time (us) when the reference comes back at 4.8 GHz after a loss at 3.2 GHz."""
+    """Relock time (us) when the reference comes back at 4.8 GHz after a loss at 3.2 GHz, or None."""
     plant.lose_reference()
     loop.close(plant, controller, OUT_CYCLES)
     plant.restore_reference(RETURN_GHZ)
     back = plant.time_ns
     loop.close(plant, controller, RETURN_CYCLES, until=lambda p, c: c.out["locked"] == 1 or loop.halted(p, c))
     if controller.out["locked"] != 1 or controller.out["calibrated"] != 1:
-        raise BenchError(f"no relock at {RETURN_GHZ} GHz after a loss at {CAL_GHZ} GHz "
-                         f"(states {controller.history[-6:]})")
+        return None
     return (plant.time_ns - back) * 1e-3
 
 
-def run(params, folder):
+def outcome(controller, cycles_limit):
+    if controller.out["err"]:
+        return "err"
+    return f"not calibrated after {cycles_limit} cycles in {controller.state}"
+
+
+def run(params, folder, config):
     cpu = time.process_time()
     period = 1e3 / SPACING_GHZ
     rows = ["seed f_ghz band trims worst_spacing_error_ps cal_time_ms refloss_flag_ns relock_us"]
-    failed = []
+    failed, loss_failed = [], []
 
     # spacing after trim at 4 GHz, then loss and return on the same plant
     errors, flags, relocks, codes = [], [], [], {}
+    tried = 0
     for seed in SEEDS:
-        plant, controller, done = start(params, seed, SPACING_GHZ)
+        plant, controller, done = start(params, seed, SPACING_GHZ, config)
         errors.append(plant.tap_spacing() - period / 8)
-        codes[seed] = {"band": int(controller.out["band"]), "trims": controller.trims, "vctrl": plant.vctrl,
+        band = int(controller.out["band"])
+        codes[seed] = {"band": band, "trims": controller.trims, "vctrl": plant.vctrl,
                        "calibrated": done, "spacing_error_ps": np.round(errors[-1], 4).tolist()}
         flagged = relock = None
-        band = int(controller.out["band"])
         if done:
+            tried += 1
             flagged, relock = loss_and_return(plant, controller)
-            flags.append(flagged)
-            relocks.append(relock)
+            if flagged is None:
+                loss_failed.append(f"seed {seed} at {SPACING_GHZ} GHz: loss not flagged in {LOSS_CYCLES} cycles")
+            else:
+                flags.append(flagged)
+            if relock is None:
+                loss_failed.append(f"seed {seed} at {SPACING_GHZ} GHz: no relock in {RELOCK_CYCLES} cycles")
+            else:
+                relocks.append(relock)
         else:
-            failed.append(f"{seed} at {SPACING_GHZ} GHz")
-        loss = f"{flagged:.1f} {relock:.3f}" if done else "- -"
-        rows.append(f"{seed} {SPACING_GHZ} {controller.out['band']} {','.join(map(str, controller.trims))} "
+            failed.append(f"seed {seed} at {SPACING_GHZ} GHz: {outcome(controller, START_CYCLES)}, "
+                          f"trims {controller.trims}")
+        loss = (f"{'-' if flagged is None else f'{flagged:.1f}'} "
+                f"{'-' if relock is None else f'{relock:.3f}'}")
+        rows.append(f"{seed} {SPACING_GHZ} {band} {','.join(map(str, controller.trims))} "
                     f"{np.abs(errors[-1]).max():.3f} - {loss}")
     errors = np.array(errors)
     worst_seed = SEEDS[int(np.abs(errors).max(axis=1).argmax())]
@@ -146,12 +161,13 @@ def run(params, folder):
     # start-up time at 3.2 GHz
     cal_times, last = [], None
     for seed in SEEDS:
-        plant, controller, done = start(params, seed, CAL_GHZ)
+        plant, controller, done = start(params, seed, CAL_GHZ, config)
         if done:
             cal_times.append(plant.time_ns * 1e-6)
             last = plant, controller
         else:
-            failed.append(f"{seed} at {CAL_GHZ} GHz")
+            failed.append(f"seed {seed} at {CAL_GHZ} GHz: {outcome(controller, START_CYCLES)}, "
+                          f"trims {controller.trims}")
         rows.append(f"{seed} {CAL_GHZ} {controller.out['band']} {','.join(map(str, controller.trims))} "
                     f"{np.abs(plant.tap_spacing() - 1e3 / CAL_GHZ / 8).max():.3f} "
                     f"{f'{cal_times[-1]:.3f}' if done else '-'} - -")
@@ -159,22 +175,34 @@ def run(params, folder):
     (folder / "model_seeds.txt").write_text("\n".join(rows) + "\n")
     (folder / "model_codes.json").write_text(json.dumps({"f_ghz": SPACING_GHZ, "seeds": codes}, indent=1) + "\n")
 
-    sweep_errors, sweep_flagged = band_sweep(params)
+    # a calibrated 3.2 GHz plant loses its reference and gets it back at 4.8 GHz (DR-8)
+    new_frequency = None
+    if last is not None:
+        new_frequency = new_frequency_return(*last)
+        if new_frequency is None:
+            loss_failed.append(f"last calibrated {CAL_GHZ} GHz seed: no relock at {RETURN_GHZ} GHz "
+                               f"in {RETURN_CYCLES} cycles")
+
+    sweep_errors, sweep_flagged = band_sweep(params, config)
 
     report("spacing_error_ps", float(np.abs(errors).max()))
     report("spacing_sigma_ps", float(errors.std()))
     report("spacing_worst_seed", worst_seed)
     report("cal_failures", len(failed))
+    # a start-up that never finished has no time, so the worst is given only over every seed
     if not failed:
         report("cal_time_ms", max(cal_times))
+    if cal_times:
+        report("cal_time_finished_ms", max(cal_times))
 
     # loss and return need a finished calibration, so they come from the seeds that have one
-    if flags:
+    report("loss_failures", len(loss_failed))
+    if flags and len(flags) == tried:
         report("refloss_flag_ns", max(flags))
+    if relocks and len(relocks) == tried:
         report("relock_us", max(relocks))
-    if last is not None:
-        # a calibrated 3.2 GHz plant loses its reference and gets it back at 4.8 GHz (DR-8)
-        report("relock_new_frequency_us", new_frequency_return(*last))
+    if new_frequency is not None:
+        report("relock_new_frequency_us", new_frequency)
 
     # loop response in the band the last 4 GHz run locked in
     _, recovery_ns, tau_ns = loop.phase_step_response(params, SPACING_GHZ, band, period / 32)
@@ -188,9 +216,12 @@ def run(params, folder):
         print(f"# band sweep: err at {sweep_errors} MHz, flagged band kept at {sweep_flagged} MHz")
     print(f"# spacing runs {spacing_cpu:.0f} s CPU, start-up runs {cal_cpu:.0f} s CPU, "
           f"each seed in {folder / 'model_seeds.txt'}", flush=True)
-    if failed:
-        raise BenchError(f"calibration did not finish for seeds {', '.join(failed)}; the spacing figures "
-                         f"show where it stopped, loss and relock come from the other seeds, cal_time is left out")
+
+    # failed seeds are results: listed, never fatal
+    listing = failed + loss_failed
+    (folder / "model_failures.txt").write_text("".join(f"{line}\n" for line in listing))
+    for line in listing:
+        print(f"# failed: {line}", file=sys.stderr, flush=True)
 
 
 def describe(params):
@@ -202,20 +233,46 @@ def describe(params):
     print("# " + budget.table(params).replace("\n", "\n# "), flush=True)
 
 
+def what_if(settings):
+    """Controller constants changed for a what-if run, from KEY=VALUE pairs."""
+    changes = {}
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        if key not in Config.__dataclass_fields__:
+            raise BenchError(f"the controller has no constant {key!r}")
+        changes[key] = tuple(int(v) for v in value.split(",")) if "," in value else int(value)
+    return changes
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss or ff (standalone)")
+    parser.add_argument("--params", type=Path, default=None,
+                        help="reuse the characterised parameters in this folder (standalone what-if runs)")
+    parser.add_argument("--what-if", nargs="*", default=[], metavar="KEY=VALUE",
+                        help="change controller constants, for example binary_windows=32 (standalone only)")
     args = parser.parse_args()
 
     inside = "SIGNOFF_DIR" in os.environ
-    if inside and args.corner:
-        fail("--corner is for standalone runs; under signoff the corner comes from SIGNOFF_*")
+    if inside and (args.corner or args.params or args.what_if):
+        fail("--corner, --params and --what-if are for standalone runs; under signoff the bench "
+             "characterises its own corner and runs the controller as the RTL builds it")
     corner = None if inside else (args.corner or "tt")
     settings = corner_settings(corner)
     folder = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "model" / settings["name"]
 
     try:
-        params = characterise(folder / "params", corner)
+        changes = what_if(args.what_if)
+        if changes or args.params:
+            tag = "_".join(f"{k}{'-'.join(map(str, v)) if isinstance(v, tuple) else v}"
+                           for k, v in changes.items()) or "rerun"
+            folder = ROOT / "build" / "model" / "whatif" / f"{settings['name']}_{tag}"
+            folder.mkdir(parents=True, exist_ok=True)
+            print(f"# what-if run, not the product controller: {changes}", flush=True)
+        if args.params:
+            params = parameters.load(args.params.resolve())
+        else:
+            params = characterise(folder / "params", corner)
         if params.corner != settings["name"]:
             raise BenchError(f"characterisers wrote corner {params.corner}, the bench runs {settings['name']}")
         if params.helper_band_order != (1 if Config.hband_up_is_faster else -1):
@@ -226,7 +283,7 @@ def main():
             raise BenchError(f"stage.json has trim_sign {params.trim_sign}, but the logic takes a higher code "
                              f"as {'more' if Config.trim_sign > 0 else 'less'} delay")
         describe(params)
-        run(params, folder)
+        run(params, folder, Config(**changes))
     except (BenchError, parameters.ParameterError, RuntimeError, ValueError) as error:
         fail(str(error))
 

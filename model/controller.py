@@ -25,13 +25,15 @@ class Abort(Exception):
 
 @dataclass
 class Config:
+    # defaults are brume_ctrl's parameters
+
     # code meanings: a higher trim code adds delay, a higher helper band or code is faster
     trim_sign: int = 1
     hband_up_is_faster: bool = True
 
     # harmonic check and band search
-    pre_cycles: int = 16
-    settle_cycles: int = 96
+    pre_cycles: int = 32
+    settle_cycles: int = 256
     lock_samples: int = 64
     lock_threshold: int = 56
     vwin_samples: int = 16
@@ -43,7 +45,7 @@ class Config:
     return_counts: int = 10         # 0.5 %
     read_delay: int = 4
     coarse_limit: int = 48
-    fine_limit: int = 160
+    fine_limit: int = 96
     steer_restarts: int = 3
 
     # beat window
@@ -53,12 +55,12 @@ class Config:
     # One beat count carries the helper's jitter over a whole beat, about 3 % rms
     # at 600 ppm, so steering stops only 8 % inside the window and tracking
     # steps only outside it.
-    beat_accept: tuple = (900, 1533)
+    beat_accept: tuple = (902, 1528)
     debounce: int = 7
 
     # calibration
-    binary_steps: tuple = (8, 4, 2, 1, 1)
-    binary_windows: int = 16
+    binary_steps: tuple = (8, 4, 2, 1)
+    binary_windows: int = 16       # or one count a binary step
     bang_windows: int = 128
     bang_passes: int = 6
     lsb_windows: int = 128
@@ -506,8 +508,13 @@ class Controller:
         equal = yield from self.measure_lsb()
         self.equal_band = equal
         last = [0] * 8
-        for step in cfg.binary_steps:
-            errors = yield from self.measure_pass(cfg.binary_windows)
+        windows = cfg.binary_windows
+        if not isinstance(windows, tuple):
+            windows = (windows,) * len(cfg.binary_steps)
+        if len(windows) != len(cfg.binary_steps):
+            raise ValueError(f"binary_windows {windows} does not match binary_steps {cfg.binary_steps}")
+        for step, count in zip(cfg.binary_steps, windows):
+            errors = yield from self.measure_pass(count)
             last = [m if m else l for m, l in zip(self.decide(errors, step, equal), last)]
             self.centre_trims()
 

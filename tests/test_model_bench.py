@@ -3,6 +3,7 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,3 +58,88 @@ def test_stale_output_is_not_reused(tmp_path, monkeypatch):
     (run / "pump.json").write_text(json.dumps(PLACEHOLDER["pump"]))
     with pytest.raises(bench.BenchError, match="char_pump"):
         bench.characterise(run, "tt")
+
+
+def test_what_if_reads_constants():
+    assert bench.what_if(["binary_windows=32", "binary_steps=8,4,2,1,1"]) == {
+        "binary_windows": 32, "binary_steps": (8, 4, 2, 1, 1)}
+    with pytest.raises(bench.BenchError, match="no constant"):
+        bench.what_if(["binary_window=32"])
+
+
+class FakePlant:
+    def __init__(self, seed, f_ghz, error_ps):
+        self.seed, self.f_ghz, self.error_ps = seed, f_ghz, error_ps
+        self.time_ns = 1e6 * seed / 10
+        self.vctrl = 0.4
+
+    def tap_spacing(self):
+        spacing = np.full(8, 1e3 / self.f_ghz / 8)
+        spacing[self.seed % 8] += self.error_ps
+        return spacing
+
+
+class FakeController:
+    def __init__(self, done):
+        self.out = {"band": 1, "err": 0 if done else 1}
+        self.trims = [16] * 8
+        self.state = "LOCKED" if done else "CAL"
+
+
+class FakeParams:
+    def loop_gain(self, band, f_ghz):
+        return None, 80.0
+
+
+def fake_bench(monkeypatch, failing):
+    """The bench's run() around fake start-ups; seeds in failing end in err with a 0.9 ps spacing error."""
+    def start(params, seed, f_ghz, config):
+        done = seed not in failing
+        return FakePlant(seed, f_ghz, 0.1 + 0.01 * seed if done else 0.9), FakeController(done), done
+
+    monkeypatch.setattr(bench, "start", start)
+    monkeypatch.setattr(bench, "loss_and_return", lambda plant, controller: (30.0 + plant.seed, 1.3))
+    monkeypatch.setattr(bench, "new_frequency_return", lambda plant, controller: 4.0)
+    monkeypatch.setattr(bench, "band_sweep", lambda params, config: ([], []))
+    monkeypatch.setattr(bench.loop, "phase_step_response", lambda *args: (None, 2.5, 1.0))
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_failed_seeds_are_counted_not_fatal(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing={3, 17})
+    bench.run(FakeParams(), tmp_path, bench.Config())
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert found["cal_failures"] == 4
+    assert found["spacing_error_ps"] == pytest.approx(0.9)
+    assert found["spacing_worst_seed"] == 3
+    assert "cal_time_ms" not in found
+    assert found["cal_time_finished_ms"] == pytest.approx(2.0)
+    assert found["refloss_flag_ns"] == pytest.approx(50.0)
+    listed = (tmp_path / "model_failures.txt").read_text().splitlines()
+    assert [line.split(":")[0] for line in listed] == [
+        "seed 3 at 4.0 GHz", "seed 17 at 4.0 GHz", "seed 3 at 3.2 GHz", "seed 17 at 3.2 GHz"]
+    assert "seed 17 at 3.2 GHz" in captured.err
+
+
+def test_every_seed_calibrated_gives_cal_time(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing=set())
+    bench.run(FakeParams(), tmp_path, bench.Config())
+    found = figures(capsys.readouterr().out)
+    assert found["cal_failures"] == 0
+    assert found["cal_time_ms"] == pytest.approx(2.0)
+    assert found["spacing_error_ps"] == pytest.approx(0.3)
+    assert (tmp_path / "model_failures.txt").read_text() == ""
+
+
+def test_missing_relock_leaves_the_figure_out(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing=set())
+    monkeypatch.setattr(bench, "loss_and_return",
+                        lambda plant, controller: (30.0, None if plant.seed == 5 else 1.3))
+    bench.run(FakeParams(), tmp_path, bench.Config())
+    found = figures(capsys.readouterr().out)
+    assert found["loss_failures"] == 1 and "relock_us" not in found
+    assert found["refloss_flag_ns"] == pytest.approx(30.0)

@@ -188,7 +188,16 @@ Three builds share the cases. Only the first carries the product M. The spacing 
 
 In the DR-4, DR-5 and pulling cases a move is counted from a baseline run of the same plant with nothing added, after the median move of all eight trims is taken off. Holding the mean trim at 16 leaves the common level free by one code, and a common move changes no spacing.
 
-Outside the bench, start-up at the product M with noise and mismatch on was run once on Verilator at 3.2 GHz (seed 5), 3.6 GHz (seed 7), 4.4 GHz (seed 8) and 4.8 GHz (seed 6), and at 4 GHz with seed 71. All five ended calibrated without err. The worst far-tap spacing error was 0.49 ps, and 3.2 GHz took 698,560 clk_cal cycles (1.75 ms of plant time).
+Outside the bench, start-up at the product M with noise and mismatch on was run once on Verilator with the present RTL at 3.2 GHz (seed 5), 3.6 GHz (seed 7), 4.4 GHz (seed 8) and 4.8 GHz (seed 6), and at 4 GHz with seeds 71 and 101 to 108. All 13 ended calibrated without err.
+
+| Reference | Seed | clk_cal cycles | Plant time | Worst far-tap spacing error |
+| --- | --- | --- | --- | --- |
+| 3.2 GHz | 5 | 1,134,050 | 2.83 ms | 0.31 ps |
+| 3.6 GHz | 7 | 811,946 | 1.80 ms | 0.35 ps |
+| 4.4 GHz | 8 | 835,248 | 1.52 ms | 0.42 ps |
+| 4.8 GHz | 6 | 864,582 | 1.44 ms | 0.54 ps |
+| 4.0 GHz | 71 | 773,627 | 1.55 ms | 0.38 ps |
+| 4.0 GHz | 101 to 108 | 507,563 to 906,633 | 1.01 to 1.81 ms | 0.78 ps (seed 106) |
 
 The last run of `python3 benches/logic.py` printed `failures = 0`, `cases = 23` and `reset_unknown_outputs = 0`.
 
@@ -225,4 +234,5 @@ These parts of the behaviour are not built, or are built in a simpler form:
 - Where two flagged neighbours compete in BAND, "farthest from its rail" is judged by the number of flagged samples out of 64, since vwin gives only flags.
 - The binary search uses four passes (8, 4, 2, 1) instead of the five the CAL budget assumes.
 - The design is about twice the 1,500-cell aim (see Timing and layout). The largest parts are the eight stored errors with their mean and compare, the trims with their shared adder and mean hold, the accumulators of the measurement engine, and the monitors and counters of each state. About 300 of the cells are inverters on flip-flop outputs, because the kit's flip-flops have only an inverted output.
-- With the model's helper jitter, the binary-search decisions of steps 2 and 1 at M = 16 are close to noise (about 32 counts rms against 13 counts a code), so a stage can leave the binary passes 3 or 4 codes off. It then needs most of the six bang-bang passes. In a one-off Verilator run at the product M and 4 GHz, seeds 101 to 108 all calibrated, with the worst far-tap spacing error 0.80 ps. Seeds 101, 104 and 107 used five bang-bang passes, and seed 106 used all six, so the pass limit has little margin at this noise level.
+- With the model's helper jitter, the binary-search decisions of steps 2 and 1 at M = 16 are close to noise (about 32 counts rms against 13 counts a code), so a stage can leave the binary passes 3 or 4 codes off. It then needs most of the six bang-bang passes. Seeds 101 to 108 at 4 GHz all calibrated in the one-off runs above. Their bang-bang passes were not counted there. With the earlier fixed band, seeds 101, 104 and 107 used five and seed 106 all six, so the pass limit has little margin at this noise level.
+- Start-up at 3.2 GHz took 2.83 ms of plant time in the one-off run, against 1.75 ms for the same seed with the earlier fixed band. That is inside the 5 ms of the start-up row but above the 2 ms that the plan gives CAL. One bang-bang pass at 3.2 GHz takes about 190,000 cycles (0.38 ms), so one or two extra passes account for the difference, and the LSB measurement adds about 50,000 cycles.

@@ -88,17 +88,26 @@ model/controller.py follows the controller's behaviour state by state (RESET,
 HARMONIC, BAND, STEER, CAL, LOCKED, LOST), with each state written as a Python
 generator that yields once a clk_cal cycle. The beats and refdiv pass through
 two-flop synchronisers, and each beat through a saturating de-bounce counter
-of depth 7. The constants the behaviour leaves open are ours:
+of depth 7. Its constants are brume_ctrl's parameters (doc/brume_ctrl.md), so
+that the bench runs the controller the RTL builds:
 
 | Constant | Value |
 | --- | --- |
-| pre, settle, lock samples, lock threshold | 16, 96, 64, 56 cycles |
+| pre, settle, lock samples, lock threshold | 32, 256, 64, 56 cycles |
 | Frequency count | 256 cycles, in the window within 6 counts (0.3 %) |
 | Return within | 10 counts (0.5 %) |
-| Both band neighbours flagged | keep the band with fewest flagged vwin samples, since the logic can't see how far vctrl is from its rail |
-| Fine steering stops on | 900 ≤ N_b ≤ 1,533 (8 % inside 833 to 1,667) |
+| Fine steering | stops on 902 ≤ N_b ≤ 1,528 (8 % inside 833 to 1,667), err after 96 steps |
 | LSB measurement | stage 1 at codes 8 and 24, 128 windows each |
-| Binary steps, then bang-bang | 8, 4, 2, 1, 1 at M = 16, then up to 6 passes at M = 128 |
+| Binary steps, then bang-bang | 8, 4, 2, 1 at M = 16, then up to 6 passes at M = 128 |
+
+The twin still differs from the RTL in three details that touch no CAL
+decision:
+
+| Detail | Twin | RTL |
+| --- | --- | --- |
+| Beat de-bounce | saturating counter of depth 7 | new level after 3 equal samples, then 16 cycles blind |
+| vwin flag | any flagged sample of 16 | 32 or more of the 64 lock-check samples |
+| Both band neighbours flagged | band with the fewest flagged samples | the better of the two |
 
 Long waits (for a beat, or a fixed count of cycles) yield a request that
 model.loop serves inside numba, plant and front end together, until the beat
@@ -123,21 +132,35 @@ don't, because calibration or steering would then run the wrong way. It prints:
 | Figure | Run |
 | --- | --- |
 | spacing_error_ps, spacing_sigma_ps | worst and sigma of the 8 far-tap spacings after calibration at 4 GHz, seeds 1 to 20 |
-| cal_failures | runs (of the 40) in which calibration did not finish; any such run fails the bench, cal_time_ms is then left out, and the loss and relock figures come from the seeds that did finish |
-| cal_time_ms | reset release to locked and calibrated at 3.2 GHz, worst of seeds 1 to 20 |
-| refloss_flag_ns | loss flagged after the last reference edge, worst of the 4 GHz seeds |
-| relock_us | reference back at the same frequency after 500 cycles, to locked, worst of the 4 GHz seeds |
-| relock_new_frequency_us | the last calibrated 3.2 GHz run loses the reference, which comes back at 4.8 GHz (DR-8) |
+| cal_failures | runs (of the 40) in which calibration did not finish, err included |
+| cal_time_ms | reset release to locked and calibrated at 3.2 GHz, worst of seeds 1 to 20, printed only when all 20 calibrated |
+| cal_time_finished_ms | the same worst over the seeds that calibrated, printed whenever one did |
+| loss_failures | calibrated runs in which the loss was not flagged or the reference came back and no relock followed |
+| refloss_flag_ns | loss flagged after the last reference edge, worst of the calibrated 4 GHz seeds, left out if one was never flagged |
+| relock_us | reference back at the same frequency after 500 cycles, to locked, worst of the calibrated 4 GHz seeds, left out if one never relocked |
+| relock_new_frequency_us | the last calibrated 3.2 GHz run loses the reference, which comes back at 4.8 GHz (DR-8), left out if it never relocks |
 | band_sweep_err, band_sweep_flagged | HARMONIC and BAND from reset every 10 MHz from 3.2 to 4.8 GHz: frequencies ending in err, and in a band kept although flagged (DR-1) |
-| step_tau_ns, step_recovery_ns | detector error after a quarter-stage reference phase step at 4 GHz in the band the 4 GHz runs picked (fitted time constant, and 90 % back to 10 %), no noise or mismatch |
-| loop_bandwidth_mhz | from kdl, Icp and C_ctrl in the band the 4 GHz runs lock in |
+| step_tau_ns, step_recovery_ns | detector error after a quarter-stage reference phase step at 4 GHz in the band the last 4 GHz run picked (fitted time constant, and 90 % back to 10 %), no noise or mismatch |
+| loop_bandwidth_mhz | from kdl, Icp and C_ctrl in the same band |
 | model_cpu_s | CPU time of the model runs, characterisers not counted |
 
-Every seed's result goes into model_seeds.txt in the run folder, and the 4 GHz
-codes (band, trims and vctrl for each seed) into model_codes.json for the replay
-on the transistor line.
+A seed that ends in err or runs out of cycles is a result, not a bench
+failure. Its spacing at 4 GHz goes into spacing_error_ps as it stands when the
+run stops, and the seed is listed on stderr and in model_failures.txt. The
+bench exits non-zero only when something can't run: a missing or failing
+characteriser, a parameter file it can't read, or a crash. Every seed's result
+goes into model_seeds.txt in the run folder, and the 4 GHz codes (band, trims
+and vctrl for each seed) into model_codes.json for the replay on the
+transistor line.
+
+For a what-if, `--params` reuses a characterised folder and `--what-if
+KEY=VALUE` changes a controller constant (for example `binary_windows=32` or
+`binary_steps=8,4,2,1,1`). Such a run goes to build/model/whatif/ and says
+that it is not the product controller. Both options are refused under
+signoff.
 
 ```
 cd benches && python3 model.py --corner tt
+python3 model.py --corner tt --params ../build/model/tt/params --what-if binary_windows=32
 python3 -m pytest -q tests/test_model_plant.py tests/test_model_controller.py tests/test_model_budget.py
 ```
