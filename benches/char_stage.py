@@ -26,7 +26,7 @@ LINE_STAGES = 8
 STEP = "2p"
 
 # A chain of four stages with their trim latches and the tap loads the line gives
-# them (output gate, two small inputs). Stages 2 and 3 are measured, one rising and
+# them (output gate, four small inputs). Stages 2 and 3 are measured, one rising and
 # one falling output, so each figure is a stage's mean delay.
 CHAIN = 4
 
@@ -83,8 +83,7 @@ def chain_body(steps, vdd, code):
             f"xt{k} l{k} d4 d3 d2 d1 d0 {q} {qb} vdd 0 trimsync",
             f"n_g{k}p g{k} l{k} vdd vdd pmos_rvt l=20n nfin=3",
             f"n_g{k}n g{k} l{k} 0 0 nmos_rvt l=20n nfin=3",
-            f"xd{k}a l{k} dn{k}a vdd 0 refbuf",
-            f"xd{k}b l{k} dn{k}b vdd 0 refbuf",
+            *(f"xd{k}{letter} l{k} dn{k}{letter} vdd 0 refbuf" for letter in "abcd"),
         ]
     lines += latch_start(code, vdd, prefix="", stages=CHAIN)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",

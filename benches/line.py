@@ -27,12 +27,15 @@ STOP_FAST = 1e-9
 STOP_SLOW = 3e-9
 
 # tap loads outside the line: the output gate everywhere (INVx1-sized), one small
-# lockdet input on l3, l5 and l8, and the pd input on l8
+# lockdet input on l3 and l5, two on l8, and the pd's fb input on l8
 GATE = """n_g{k}p g{k} l{k} vdd vdd pmos_rvt l=20n nfin=3
 n_g{k}n g{k} l{k} 0 0 nmos_rvt l=20n nfin=3
 """
 SMALL = """n_{name}p {name} l{k} vdd vdd pmos_rvt l=20n nfin=1
 n_{name}n {name} l{k} 0 0 nmos_rvt l=20n nfin=1
+"""
+PD_INPUT = """n_pd8p pd8 l8 vdd vdd pmos_slvt l=20n nfin=2
+n_pd8n pd8 l8 0 0 nmos_slvt l=20n nfin=2
 """
 
 
@@ -92,9 +95,9 @@ def line_body(points, vdd):
               "* tap loads outside the line"]
     for k in range(1, STAGES + 1):
         lines.append(GATE.format(k=k).rstrip())
-    for k in (3, 5, 8):
-        lines.append(SMALL.format(name=f"lock{k}", k=k).rstrip())
-    lines.append(SMALL.format(name="pd8", k=8).rstrip())
+    for name, k in (("lock3", 3), ("lock5", 5), ("lock8", 8), ("lockw8", 8)):
+        lines.append(SMALL.format(name=name, k=k).rstrip())
+    lines.append(PD_INPUT.rstrip())
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"stop when v(l8) > {0.8 * vdd:.4f}"]
     for index, (band, vctrl, stop) in enumerate(points):
         lines += [

@@ -88,6 +88,11 @@ def control(table, vectors, stop, step):
     ])
 
 
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(run, deck):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run.simulate(deck)
@@ -220,13 +225,25 @@ def main():
     inside = "SIGNOFF_DIR" in os.environ and args.corner is None
     corner = None if inside else (args.corner or "tt")
     folder = None if inside else (args.folder or ROOT / "build" / "loop" / corner)
-    try:
-        run = Run(folder, corner=corner)
-        band, vctrl, cpu_open = preset(run, step)
-        errors, initial, edge_lock, detector, cpu_loop = closed_loop(run, band, vctrl, step)
-        static = abs(measure.static_error(errors, HOLD))
-    except (BenchError, measure.MeasureError, edges.EdgeError) as error:
-        fail(str(error))
+    # At ff the 5 ps step can stop the transient (see the loop-ff-timestep
+    # failure note), so a run that stops that way is repeated once at half the
+    # step, and the figures name the step they came from.
+    spent = 0.0
+    for attempt in range(2):
+        try:
+            run = Run(folder, corner=corner)
+            band, vctrl, cpu_open = preset(run, step)
+            errors, initial, edge_lock, detector, cpu_loop = closed_loop(run, band, vctrl, step)
+            static = abs(measure.static_error(errors, HOLD))
+            break
+        except BenchError as error:
+            if attempt or "Timestep too small" not in str(error):
+                fail(str(error))
+            print(f"{error}; repeating at a {step * 0.5e12:g} ps step", file=sys.stderr)
+            spent += cpu_children()
+            step /= 2
+        except (measure.MeasureError, edges.EdgeError) as error:
+            fail(str(error))
     print(f"phase error by cycle (ps): {np.round(errors * 1e12, 2).tolist()}", file=sys.stderr)
     report("band", band)
     report("preset_vctrl_v", vctrl)
@@ -235,7 +252,8 @@ def main():
     report("detector_lock", detector)
     report("locked", int(edge_lock and detector))
     report("static_error_ps", static, 1e12)
-    report("cpu_s", cpu_open + cpu_loop)
+    report("step_ps", step, 1e12)
+    report("cpu_s", spent + cpu_open + cpu_loop)
 
 
 if __name__ == "__main__":

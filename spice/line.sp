@@ -69,4 +69,20 @@ xd6a l6 dn6a vdd vss refbuf
 xd6b l6 dn6b vdd vss refbuf
 xd7a l7 dn7a vdd vss refbuf
 xd7b l7 dn7b vdd vss refbuf
+
+* wire loads
+cw_l9 l9 0 {0.15f*wire*cfac}
+cw_dn9 dn9 0 {0.15f*wire*cfac}
+cw_dn1a dn1a 0 {0.15f*wire*cfac}
+cw_dn1b dn1b 0 {0.15f*wire*cfac}
+cw_dn2a dn2a 0 {0.15f*wire*cfac}
+cw_dn2b dn2b 0 {0.15f*wire*cfac}
+cw_dn3a dn3a 0 {0.15f*wire*cfac}
+cw_dn4a dn4a 0 {0.15f*wire*cfac}
+cw_dn4b dn4b 0 {0.15f*wire*cfac}
+cw_dn5a dn5a 0 {0.15f*wire*cfac}
+cw_dn6a dn6a 0 {0.15f*wire*cfac}
+cw_dn6b dn6b 0 {0.15f*wire*cfac}
+cw_dn7a dn7a 0 {0.15f*wire*cfac}
+cw_dn7b dn7b 0 {0.15f*wire*cfac}
 .ends line

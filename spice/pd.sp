@@ -1,23 +1,62 @@
 * tristate phase detector, precharged halves with a self-timed reset
 .subckt pd ref fb en up upb dn dnb vdd vss
 
+* input conditioning
+* ph0 and l8 arrive with edges three to six times apart, and a plain inverter (or the NMOS stack
+* of a half) switches later on the slower edge. Each input therefore passes three inverters that
+* are loaded by diode-connected inverters. Such a stage has a gain near 2 and stays linear around
+* its switching point, so its delay hardly moves with the input edge. The last inverter restores
+* full swing. Each chain draws about 85 uA at tt.
+
+* reference conditioning
+n_pr1 ref1 ref vdd vdd pmos_slvt l=20n nfin=2   $ a heavier load on stage 1 brings the edge-rate error back, so stages 2 and 3 stay at 2 fins
+n_nr1 ref1 ref vss vss nmos_slvt l=20n nfin=2
+n_pr1d ref1 ref1 vdd vdd pmos_slvt l=40n nfin=1   $ long diode load for a gain near 2
+n_nr1d ref1 ref1 vss vss nmos_slvt l=40n nfin=1
+n_pr2 ref2 ref1 vdd vdd pmos_slvt l=20n nfin=2
+n_nr2 ref2 ref1 vss vss nmos_slvt l=20n nfin=2
+n_pr2d ref2 ref2 vdd vdd pmos_slvt l=40n nfin=1
+n_nr2d ref2 ref2 vss vss nmos_slvt l=40n nfin=1
+n_pr3 ref3 ref2 vdd vdd pmos_slvt l=20n nfin=2
+n_nr3 ref3 ref2 vss vss nmos_slvt l=20n nfin=2
+n_pr3d ref3 ref3 vdd vdd pmos_slvt l=40n nfin=1
+n_nr3d ref3 ref3 vss vss nmos_slvt l=40n nfin=1
+n_prq refq ref3 vdd vdd pmos_slvt l=20n nfin=1
+n_nrq refq ref3 vss vss nmos_slvt l=20n nfin=1
+
+* feedback conditioning
+n_pf1 fb1 fb vdd vdd pmos_slvt l=20n nfin=2
+n_nf1 fb1 fb vss vss nmos_slvt l=20n nfin=2
+n_pf1d fb1 fb1 vdd vdd pmos_slvt l=40n nfin=1
+n_nf1d fb1 fb1 vss vss nmos_slvt l=40n nfin=1
+n_pf2 fb2 fb1 vdd vdd pmos_slvt l=20n nfin=2
+n_nf2 fb2 fb1 vss vss nmos_slvt l=20n nfin=2
+n_pf2d fb2 fb2 vdd vdd pmos_slvt l=40n nfin=1
+n_nf2d fb2 fb2 vss vss nmos_slvt l=40n nfin=1
+n_pf3 fb3 fb2 vdd vdd pmos_slvt l=20n nfin=2
+n_nf3 fb3 fb2 vss vss nmos_slvt l=20n nfin=2
+n_pf3d fb3 fb3 vdd vdd pmos_slvt l=40n nfin=1
+n_nf3d fb3 fb3 vss vss nmos_slvt l=40n nfin=1
+n_pfq fbq fb3 vdd vdd pmos_slvt l=20n nfin=1
+n_nfq fbq fb3 vss vss nmos_slvt l=20n nfin=1
+
 * reference half
-* xu and yu are dynamic while ref is high. They hold for nanoseconds, so en must fall when the
+* xu and yu are dynamic while refq is high. They hold for nanoseconds, so en must fall when the
 * reference stops.
 n_pxu1 xu_m rstu vdd vdd pmos_rvt l=20n nfin=1
-n_pxu2 xu ref xu_m vdd pmos_rvt l=20n nfin=1
+n_pxu2 xu refq xu_m vdd pmos_rvt l=20n nfin=1
 n_nxu xu rstu vss vss nmos_rvt l=20n nfin=2
 n_pyu yu xu vdd vdd pmos_rvt l=20n nfin=2
 n_nyu1 yu xu yu_m vss nmos_rvt l=20n nfin=2
-n_nyu2 yu_m ref vss vss nmos_rvt l=20n nfin=2
+n_nyu2 yu_m refq vss vss nmos_rvt l=20n nfin=2
 
 * feedback half
 n_pxd1 xd_m rstd vdd vdd pmos_rvt l=20n nfin=1
-n_pxd2 xd fb xd_m vdd pmos_rvt l=20n nfin=1
+n_pxd2 xd fbq xd_m vdd pmos_rvt l=20n nfin=1
 n_nxd xd rstd vss vss nmos_rvt l=20n nfin=2
 n_pyd yd xd vdd vdd pmos_rvt l=20n nfin=2
 n_nyd1 yd xd yd_m vss nmos_rvt l=20n nfin=2
-n_nyd2 yd_m fb vss vss nmos_rvt l=20n nfin=2
+n_nyd2 yd_m fbq vss vss nmos_rvt l=20n nfin=2
 
 * both asserted
 n_pboth1 both_m yu vdd vdd pmos_rvt l=20n nfin=2
@@ -78,6 +117,14 @@ n_ndum1 dum yu dum_m vss nmos_rvt l=20n nfin=1
 n_ndum2 dum_m vss vss vss nmos_rvt l=20n nfin=1
 
 * wire loads
+cw_ref1 ref1 0 {0.15f*wire*cfac}
+cw_ref2 ref2 0 {0.15f*wire*cfac}
+cw_ref3 ref3 0 {0.15f*wire*cfac}
+cw_refq refq 0 {0.15f*wire*cfac}
+cw_fb1 fb1 0 {0.15f*wire*cfac}
+cw_fb2 fb2 0 {0.15f*wire*cfac}
+cw_fb3 fb3 0 {0.15f*wire*cfac}
+cw_fbq fbq 0 {0.15f*wire*cfac}
 cw_xu xu 0 {0.15f*wire*cfac}
 cw_xu_m xu_m 0 {0.15f*wire*cfac}
 cw_yu yu 0 {0.15f*wire*cfac}

@@ -2,7 +2,7 @@
 .subckt rbias vctrl nb pb vdd vss
 
 * PMOS diode, fed by the control and fixed devices
-n_nc pb vctrl vss vss nmos_slvt l=40n nfin=5  $ low Vt, so the gain has no dead zone in the window
+n_nc pb vctrl vss vss nmos_slvt l=40n nfin=7  $ low Vt for gain across the window, 7 fins for the fast end at ss
 n_nf pb vdd vss vss nmos_rvt l=40n nfin=1    $ sets the slow end of each band
 n_pd pb pb vdd vdd pmos_rvt l=40n nfin=12   $ same size as the stage PMOS starving device
 

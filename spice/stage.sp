@@ -4,7 +4,7 @@
 * starved inverter
 n_ps sp pb vdd vdd pmos_rvt l=40n nfin=12  $ long and wide against flicker and mismatch
 n_pi out in sp vdd pmos_lvt l=20n nfin=6   $ low-Vt switches keep the fast band in reach at ss
-n_ni out in sn vss nmos_lvt l=20n nfin=3
+n_ni out in sn vss nmos_lvt l=20n nfin=4   $ half the PMOS switch fins left falling edges 13 % slower than rising
 n_ns sn nb vss vss nmos_rvt l=40n nfin=6   $ long and wide against flicker and mismatch
 
 * band load

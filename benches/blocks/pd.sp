@@ -3,7 +3,7 @@ vsupply vdd 0 {vdd}
 
 * 10 GOhm from every node lets the operating point through the floating stack nodes at -40 C
 .options rshunt=1e10
-.param skew=0
+.param skew=0 ramp=1 fbdelay=100p fbmode=0
 vref sref 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
 vfb sfb 0 pulse(0 {vdd} {100p+skew} 15p 15p 110p 250p)
 ven sen 0 pwl(0 0 420p 0 435p {vdd})
@@ -11,9 +11,25 @@ rref sref bref 100
 rfb sfb bfb 100
 ren sen ben 100
 xbref bref ref vdd 0 refbuf
-xbfb bfb fb vdd 0 refbuf
+xbfb bfb fbbuf vdd 0 refbuf
 xben ben en vdd 0 refbuf
 xdut ref fb en up upb dn dnb vdd 0 pd
+
+* 0.6 fF stands for the line's first stage on ph0 and gives ref a 10 ps edge at tt
+cref ref 0 0.6f
+cfbbuf fbbuf 0 0.6f
+
+* fb comes from refbuf (fbmode 0) or from a linear ramp through 100 Ohm (fbmode 1)
+rbuf fbbuf fb {1+1e12*fbmode}
+vramp sramp 0 pulse(0 {vdd} {fbdelay} {ramp} {ramp} {125p-ramp} 250p)
+rramp sramp fbsense {100+1e12*(1-fbmode)}
+vsense fbsense fb 0
+
+* a refbuf input on the same ramp, to compare input loads
+vcmp scmp 0 pulse(0 {vdd} {fbdelay} {ramp} {ramp} {125p-ramp} 250p)
+rcmp scmp cmpsense 100
+vcmpsense cmpsense cmpin 0
+xcmp cmpin cmpout vdd 0 refbuf
 
 * pump switch gates as load
 cup up 0 0.5f
@@ -80,5 +96,66 @@ let held = max(up_held, dn_held)
 echo "pd_first_dn_ps = $&first_dn_ps"
 echo "pd_up_first = $&up_first"
 echo "pd_held_max_v = $&held"
+
+* edge rate: fb ramps of 10 to 60 ps (20 to 80 %), each placed so that fb crosses vdd/2 with ref
+* Each ramp runs twice, the second time shifted by the skew left over from the first, and the
+* little that is left after that is taken out of up minus dn.
+alterparam skew = 0
+alterparam fbmode = 1
+set ramps = ( 10 25 40 60 )
+set edge_worst = 0
+foreach r $ramps
+  let full = $r*1e-12/0.6
+  let start = 119.5e-12 - full/2
+  set full_s = "$&full"
+  set start_s = "$&start"
+  alterparam ramp = $full_s
+  alterparam fbdelay = $start_s
+  reset
+  tran 0.5p 1.2n
+  let half = 0.5*v(vdd)[0]
+  meas tran tref when v(ref)=$&half rise=5
+  meas tran tfb when v(fb)=$&half rise=5
+  let start = $start_s - (tfb - tref)
+  set start_s = "$&start"
+  alterparam fbdelay = $start_s
+  reset
+  tran 0.25p 1.6n
+  let half = 0.5*v(vdd)[0]
+  let low = 0.2*v(vdd)[0]
+  let high = 0.8*v(vdd)[0]
+  meas tran tref when v(ref)=$&half rise=5
+  meas tran tfb when v(fb)=$&half rise=5
+  meas tran fbedge trig v(fb) val=$&low rise=5 targ v(fb) val=$&high rise=5
+  meas tran refedge trig v(ref) val=$&low rise=5 targ v(ref) val=$&high rise=5
+  meas tran upw trig v(upb) val=$&half fall=1 td=1.3n targ v(upb) val=$&half rise=1 td=1.3n
+  meas tran dnw trig v(dn) val=$&half rise=1 td=1.3n targ v(dn) val=$&half fall=1 td=1.3n
+  let updn_ps = 1e12*(upw - dnw - (tfb - tref))
+  let fbedge_ps = 1e12*fbedge
+  let refedge_ps = 1e12*refedge
+  let residual_ps = 1e12*(tfb - tref)
+  echo "pd_fb_edge_ps_fb$r = $&fbedge_ps"
+  echo "pd_updn_ps_fb$r = $&updn_ps"
+  echo "pd_residual_skew_ps_fb$r = $&residual_ps"
+  if $r = 10
+    set base = "$&updn_ps"
+    echo "pd_ref_edge_ps = $&refedge_ps"
+  end
+  let moved = abs(updn_ps - $base)
+  if moved > $edge_worst
+    set edge_worst = "$&moved"
+  end
+  if $r = 60
+    let edge_start = $start_s + 1000e-12
+    let edge_stop = edge_start + $full_s + 30e-12
+    meas tran qfb integ i(vsense) from=$&edge_start to=$&edge_stop
+    meas tran qcmp integ i(vcmpsense) from=$&edge_start to=$&edge_stop
+    let fb_cap_ff = 1e15*qfb/v(vdd)[0]
+    let cmp_cap_ff = 1e15*qcmp/v(vdd)[0]
+    echo "pd_fb_input_cap_ff = $&fb_cap_ff"
+    echo "refbuf_input_cap_ff = $&cmp_cap_ff"
+  end
+end
+echo "pd_edge_error_ps = $edge_worst"
 echo "analysis done"
 .endc

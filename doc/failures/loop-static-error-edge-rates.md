@@ -1,7 +1,7 @@
 # Loop settles with l8 early because the pd sees a slow fb edge late
 
 ## What was seen
-The closed loop at tt locked and held, but l8 settled 7.2 ps before ph0 at the vdd/2 crossing (benches/loop.py, tt, schematic, band 1, scratch tree with the line's dummy loads added, 20 ns at a 5 ps step). The specification allows 3 ps. At ss the same bench gave 5.5 ps. The settled error depends strongly on the threshold at which it is read.
+The closed loop at tt locked and held, but l8 settled 7.2 ps before ph0 at the vdd/2 crossing (benches/loop.py, tt, schematic, band 1, scratch tree with the line's dummy loads added, 20 ns at a 5 ps step). The specification allows 3 ps. At ss the same bench gave 5.5 ps. After the line's next revision the bench chose band 2 at tt and gave 6.9 ps at a 5 ps step and 5.5 ps at a 1 ps step. The settled error depends strongly on the threshold at which it is read.
 
 | Threshold (share of vdd) | l8 against ph0 (ps) |
 | --- | --- |
