@@ -2,13 +2,20 @@
 PYTHON ?= python3
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: setup test short signoff bench-times plots clean
+.PHONY: setup test short signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore \
 	    numpy numba cocotb pytest matplotlib
 
-test: short signoff bench-times
+# The verdict stays the last line: bench times are printed ahead of it.
+test: short
+	@mkdir -p build
+	@status=0; signoff run signoff/brume.toml > build/signoff.log 2>&1 || status=$$?; \
+	    head -n -1 build/signoff.log; \
+	    $(PYTHON) benches/bench_times.py build/signoff/brume || true; \
+	    tail -n 1 build/signoff.log; \
+	    exit $$status
 
 short:
 	$(PYTHON) -m pytest -q tests
@@ -16,11 +23,10 @@ short:
 signoff:
 	signoff run signoff/brume.toml
 
-bench-times:
-	$(PYTHON) benches/bench_times.py build/signoff/brume
-
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --stage build/signoff/brume/spec/model/tt/stage.json \
+	    --helper build/signoff/brume/spec/model/tt/helper.json \
+	    --loop build/signoff/brume/spec/loop/tt/loop.txt
 
 clean:
 	rm -rf build sim_build

@@ -7,7 +7,6 @@ usage: python3 benches/block.py NAME [--corner tt] [--at temp=-40 vdd=0.665 ...]
 import argparse
 import re
 import sys
-from pathlib import Path
 
 from ngspice import ROOT, BenchError, Run
 

@@ -3,13 +3,12 @@
 
 import argparse
 import os
-import resource
 
 import numpy as np
 
 import measure
 import pulses
-from ngspice import ROOT, BenchError, Run, fail, report
+from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
 PERIOD = 250e-12
 EDGE = 20e-12
@@ -355,8 +354,7 @@ def main():
         report("min_pulse_pct", 100 * min(gating, trim) / PERIOD)
     except (BenchError, measure.MeasureError) as error:
         fail(str(error))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.1f} s")
+    report_cpu()
 
 
 if __name__ == "__main__":

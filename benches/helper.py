@@ -25,7 +25,7 @@ import argparse
 import os
 
 import measure
-from ngspice import ROOT, BenchError, Run, fail, report
+from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
 BANDS = 16
 TOP = 511
@@ -170,6 +170,7 @@ def main():
     report("f_min_ghz", min(low) / 1e9)
     report("f_max_ghz", max(high) / 1e9)
     report("band_overlap_ppm", overlap)
+    report_cpu()
 
 
 if __name__ == "__main__":

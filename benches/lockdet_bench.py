@@ -63,7 +63,8 @@ def window_body():
         "xdet ph0 ph0 ph0 ph0 nb pb lock late order1 order0 vdd 0 lockdet",
         *[f"cload_{out} {out} 0 0.5f" for out in ("lock", "late", "order1", "order0")],
         f".tran 1p {(START + 3 * period) * 1e12:.0f}p",
-        ".options method=trap rshunt=1e10",
+        # 1 GOhm rather than 10 GOhm, with which the operating point failed at tt and -40 C
+        ".options method=trap rshunt=1e9",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -136,7 +137,7 @@ def deck_body(frequency, harmonic, duty, window):
     control = [
         f".tran 2p {stop:.4e} 0 2p",
         # rshunt lets the operating point through stack nodes left between two off devices at -40 C
-        ".options method=trap rshunt=1e10",
+        ".options method=trap rshunt=1e9",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

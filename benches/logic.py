@@ -2,6 +2,7 @@
 """Logic bench: brume_ctrl's cocotb cases on Icarus and Verilator, and the Icarus reset test."""
 
 import os
+import resource
 import shutil
 import sys
 import time
@@ -70,6 +71,8 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {min(counts.values())}")
     print(f"reset_unknown_outputs = {unknown}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
 
 
 if __name__ == "__main__":

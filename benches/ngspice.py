@@ -7,6 +7,7 @@ files are written here from the locked corner table, spice/ and the kit's cells.
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -223,6 +224,14 @@ def measured(text, name):
 
 def report(name, value, unit_scale=1.0, digits=4):
     print(f"{name} = {value * unit_scale:.{digits}g}", flush=True)
+
+
+def report_cpu():
+    """CPU time of this bench and every simulator it waited for, as cpu_s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {total:.1f}", flush=True)
 
 
 def fail(message):

@@ -102,3 +102,10 @@ if {![regexp {(\d+)\s+[0-9.]+\s+cells} $text -> cells]} {
 }
 puts "cells = $cells"
 
+
+# CPU of the tools this script waited for
+set handle [open /proc/[pid]/stat]
+set fields [split [string trim [lindex [split [read $handle] ")"] end]]]
+close $handle
+set ticks [exec getconf CLK_TCK]
+puts [format "cpu_s = %.1f" [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]]

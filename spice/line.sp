@@ -1,10 +1,11 @@
 * eight-stage delay line
 *
 * Outside the line, every tap carries one output gate input (INVx1-sized, 3+3 fins).
-* l3 and l5 also carry one lockdet input, and l8 one lockdet and one pd input, each a
-* single 1+1-fin inverter input like refbuf's first stage. The dummy refbufs below
-* give the other taps the same, and the dummy stage gives l8 a stage input, so the
-* spacing stays even. Any other load on a tap needs a matching dummy here.
+* l3 and l5 also carry one lockdet input each, a 1+1-fin inverter like refbuf's first
+* stage. l8 carries two such lockdet inputs and the pd's fb input, a 2+2-fin inverter
+* that counts here as two of them. The dummy refbufs below bring every tap to four of
+* these small inputs, and the dummy stage gives l8 a stage input, so the spacing
+* stays even. Any other load on a tap needs a matching dummy here.
 .subckt line in l1 l2 l3 l4 l5 l6 l7 l8 nb pb band1 band0
 + d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0
 + d3_4 d3_3 d3_2 d3_1 d3_0 d4_4 d4_3 d4_2 d4_1 d4_0
@@ -59,30 +60,58 @@ xd9 l9 dn9 vdd vss refbuf
 * dummy lockdet and pd inputs
 xd1a l1 dn1a vdd vss refbuf
 xd1b l1 dn1b vdd vss refbuf
+xd1c l1 dn1c vdd vss refbuf
+xd1d l1 dn1d vdd vss refbuf
 xd2a l2 dn2a vdd vss refbuf
 xd2b l2 dn2b vdd vss refbuf
+xd2c l2 dn2c vdd vss refbuf
+xd2d l2 dn2d vdd vss refbuf
 xd3a l3 dn3a vdd vss refbuf
+xd3b l3 dn3b vdd vss refbuf
+xd3c l3 dn3c vdd vss refbuf
 xd4a l4 dn4a vdd vss refbuf
 xd4b l4 dn4b vdd vss refbuf
+xd4c l4 dn4c vdd vss refbuf
+xd4d l4 dn4d vdd vss refbuf
 xd5a l5 dn5a vdd vss refbuf
+xd5b l5 dn5b vdd vss refbuf
+xd5c l5 dn5c vdd vss refbuf
 xd6a l6 dn6a vdd vss refbuf
 xd6b l6 dn6b vdd vss refbuf
+xd6c l6 dn6c vdd vss refbuf
+xd6d l6 dn6d vdd vss refbuf
 xd7a l7 dn7a vdd vss refbuf
 xd7b l7 dn7b vdd vss refbuf
+xd7c l7 dn7c vdd vss refbuf
+xd7d l7 dn7d vdd vss refbuf
 
 * wire loads
 cw_l9 l9 0 {0.15f*wire*cfac}
 cw_dn9 dn9 0 {0.15f*wire*cfac}
 cw_dn1a dn1a 0 {0.15f*wire*cfac}
 cw_dn1b dn1b 0 {0.15f*wire*cfac}
+cw_dn1c dn1c 0 {0.15f*wire*cfac}
+cw_dn1d dn1d 0 {0.15f*wire*cfac}
 cw_dn2a dn2a 0 {0.15f*wire*cfac}
 cw_dn2b dn2b 0 {0.15f*wire*cfac}
+cw_dn2c dn2c 0 {0.15f*wire*cfac}
+cw_dn2d dn2d 0 {0.15f*wire*cfac}
 cw_dn3a dn3a 0 {0.15f*wire*cfac}
+cw_dn3b dn3b 0 {0.15f*wire*cfac}
+cw_dn3c dn3c 0 {0.15f*wire*cfac}
 cw_dn4a dn4a 0 {0.15f*wire*cfac}
 cw_dn4b dn4b 0 {0.15f*wire*cfac}
+cw_dn4c dn4c 0 {0.15f*wire*cfac}
+cw_dn4d dn4d 0 {0.15f*wire*cfac}
 cw_dn5a dn5a 0 {0.15f*wire*cfac}
+cw_dn5b dn5b 0 {0.15f*wire*cfac}
+cw_dn5c dn5c 0 {0.15f*wire*cfac}
 cw_dn6a dn6a 0 {0.15f*wire*cfac}
 cw_dn6b dn6b 0 {0.15f*wire*cfac}
+cw_dn6c dn6c 0 {0.15f*wire*cfac}
+cw_dn6d dn6d 0 {0.15f*wire*cfac}
 cw_dn7a dn7a 0 {0.15f*wire*cfac}
 cw_dn7b dn7b 0 {0.15f*wire*cfac}
+cw_dn7c dn7c 0 {0.15f*wire*cfac}
+cw_dn7d dn7d 0 {0.15f*wire*cfac}
 .ends line

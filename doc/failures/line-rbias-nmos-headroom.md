@@ -16,9 +16,16 @@ Fix: nb now comes from a servo. A replica half stage (the stage's PMOS and NMOS
 starving devices in series, PMOS gate on pb) has its middle node held at mid-supply
 by a five-transistor amplifier that drives nb, so both replica devices carry the
 same current with the drain voltages the bench uses. A 40 fF Miller cap from nb to
-the replica node keeps the loop stable with the line on nb. The first amplifier,
+the replica node keeps the loop stable. A full-window vctrl step, with nine stages'
+starving gates on nb and pb, settled without ringing within about 3 ns at tt, ss
+and ff (a one-off deck in build/line2). The first amplifier,
 with 2-fin standard-Vt loads, ran out of output swing at ss, 125 C (nb must reach
 0.56 V there) and still left 6.7 % of mismatch. Wider low-Vt loads and half the
-tail current fixed it. The worst mismatch between the vwin thresholds is now 1.3 %
-at tt, 2.3 % at ss and 0.9 % at ff (rbias block bench, schematic), and stays
-within 2.1 % at tt, 125 C and ff, 125 C and within 0.9 % at ss, -40 C.
+tail current fixed it.
+
+With matched sides there was room to widen the control device from 5 to 7 fins,
+which raises the current at the upper threshold by 15 % and leaves the lower
+threshold, set by the fixed device, unchanged. The worst mismatch between the vwin
+thresholds is then 2.3 % at tt, 3.9 % at ss and 1.7 % at ff (rbias block bench,
+schematic, each corner at its own temperature), and 1.6 % or less at tt and ss,
+-40 C, 3.6 % at tt and ff, 125 C.

@@ -13,3 +13,9 @@ starving devices and their replica were widened (12 and 6 fins). With the final
 trim caps and the latches held at code 16, the line bench gives 24.6 ps at ss,
 125 C (1.4 ps of margin) and 46.7 ps at the slow end at ff, -40 C. Seen in the stage
 chain runs and the line bench at ss and ff.
+
+Later, the matched rbias (line-rbias-nmos-headroom.md) with a wider control device
+and the 4-fin NMOS switch (line-stage-edge-balance.md) took the fast end to 21.74 ps
+at ss, 125 C. The two extra small inputs that every tap now carries
+(line-tap-load-mismatch.md) gave some of it back, and the line bench now gives
+23.02 ps there (2.98 ps of margin).

@@ -1,0 +1,65 @@
+# BRUME
+
+BRUME is the eight-phase receive clock of a four-lane, 16 Gb/s quarter-rate receiver on ASAP7 at 0.7 V. A delay-locked loop of eight current-starved inverters locks to one period of a 3.2 to 4.8 GHz reference and gives eight phases T/8 apart (31.25 ps at 4 GHz). A short spine per phase carries them to four lane taps. The phase spacing at the far lane tap is calibrated by sub-sampling: two StrongARM samplers on neighbouring far taps sample a free-running helper ring set 600 to 1,200 ppm above the reference, a counter measures the beat, and the controller trims each stage until every spacing is one eighth of the beat period.
+
+This is a pre-layout design on the ASAP7 predictive models. The circuits are hand-written SPICE, the controller is synthesisable SystemVerilog on the ASAP7 cells, and a phase-domain model in numba covers start-up, calibration and reference loss, which are far too long for transistor simulation.
+
+## Block diagram
+
+```
+ ref ──► refbuf ──► ph0 ──► stage1 ──► stage2 ──► ··· ──► stage8 ──► l8
+                     │        │ l1       │ l2               │          │
+                     │      gate       gate     ···       gate         │
+                     │      spine_inv  spine              spine        │
+                     │        ▼ 4 lane taps (30 fF each)   ▼           │
+                     ├──────────────► pd ◄─────────────────────────────┤
+                     │                 └─► cp ─► vctrl ─► rbias ─► nb, pb (every stage)
+                     ├──────────────► lockdet ◄── l3, l5, l8 ──────────┘
+                     │
+ far taps 1..8 ─► phmux ─► sampler A, B ◄── hbuf ◄── helper ◄── hdac (9 b), band (4 b)
+                              │                └──► hbuf ─► div8 ─► clk_cal ─► brume_ctrl
+ ph0 ─► gate ─► counter (12 b) ──────────────────────────────────────────► brume_ctrl
+ ph0 ─► div8 ─► div8 ─► ref/64 ─────────────────────────────────────────► brume_ctrl
+```
+
+The controller (doc/brume_ctrl.md) starts the line at its minimum delay, checks for a harmonic lock, picks the load band, steers the helper into its window and then calibrates. It watches lock, order, vwin and the reference afterwards, and relocks from its held codes after a reference loss.
+
+## Results
+
+Every figure below names the run that made it. "Schematic" means transistor simulation of the hand-written netlists with estimated wire loads, "model" means the phase-domain model with parameters characterised on the schematic at the same corner, and "estimate" means a calculation from simulated quantities. The sign-off run prints the full table (spec/table.md in its run folder), and `signoff/pending` lists every row that is not met yet with its reason.
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands set up and test everything:
+
+```
+make setup     # installs what the project imports (numpy, numba, cocotb, pytest, matplotlib)
+make test      # short tests, then signoff run signoff/brume.toml, then each bench's CPU time
+```
+
+The project needs `signoff`, the sign-off command installed on these machines, with ngspice 45, the ASAP7 kit under $PDK_ROOT, Icarus Verilog, Verilator, Yosys with read_slang and OpenROAD-flow-scripts under $FLOW_HOME. The last line of `make test` is the verdict of `signoff run`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending` with its reason, and it is the expected verdict while rows are still open.
+
+A block bench runs at one corner while designing, for example `cd benches && python3 block.py stage --corner ss --at temp=-40`. A row bench runs through the sign-off configuration, for example `signoff sim signoff/brume.toml loop --corner tt`. `make plots` redraws the PNG files in doc/ from a sign-off run.
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| spice/ | one leaf block a file, the assemblies line, dll and calfe, and the generators of the two netlists that repeat one cell (spice/generate/) |
+| benches/ | block bench decks (benches/blocks/), the row benches as Python command scripts, the characterisers the model reads, and the measurement modules |
+| rtl/, tb/ | brume_ctrl and its cocotb bench on Icarus and Verilator |
+| model/ | phase-domain model, controller twin and noise budget |
+| flow/ | ORFS configuration, SDC and the flow script for brume_ctrl |
+| signoff/ | brume.toml, the locked brume.limits.toml, pending |
+| tests/ | short pytest tests, the planted fault (tests/faults/) and test inputs written here (tests/cases/) |
+| doc/ | datasheet, controller description, design review table, failure notes and plots |
+
+## Documents
+
+- doc/datasheet.md gives the blocks, their ports and the measured figures.
+- doc/brume_ctrl.md describes the controller, its states and its measurement engine.
+- doc/design_review.rst keeps the review findings and the test or run that covers each.
+- doc/failures/ keeps a short note for each design failure met, with its cause and fix.
+- The sub-sampling technique follows "Phase calibration of a multiphase DLL by sub-sampling, with a shared-DAC bias refresh" (sections II.B and II.C), and lockdet follows the instantaneous phase error detector (Box 1) of "All-Digital Dynamic Self-Detection and Self-Compensation of Static Phase Offsets in Charge-Pump PLLs".

@@ -1,0 +1,17 @@
+# Tap l8 carried twice the small-input load of the other taps
+
+line.sp gave every tap two small dummy inputs, standing for one lockdet input and
+one pd input, on the assumption that l8 carries one of each. Reading lockdet.sp and
+pd.sp as they now stand shows more on l8: lockdet takes ph8 into two inverters (the
+plain and the windowed clock path), and the pd's new input conditioning starts with
+a 2+2-fin inverter on fb. l8 therefore had about four 1+1-fin inputs' worth of gate
+load against two on the other taps, which makes the last spacing longer than the
+rest before trim.
+
+Fix: every tap now carries four small inputs. The pd's fb inverter is counted as
+two refbuf inputs (its super-low-Vt gates are taken as equal in capacitance to the
+standard-Vt ones), l3 and l5 get three dummy refbufs beside their lockdet input,
+and the other taps four. The line bench loads l8 with the real pd input devices, and
+the stage characterisation chain gives each stage four small inputs. Seen by
+reading the netlists; the line bench at all six corner and temperature pairs was
+rerun with the new loads.
