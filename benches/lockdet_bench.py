@@ -63,7 +63,6 @@ def window_body():
         "xdet ph0 ph0 ph0 ph0 nb pb lock late order1 order0 vdd 0 lockdet",
         *[f"cload_{out} {out} 0 0.5f" for out in ("lock", "late", "order1", "order0")],
         f".tran 1p {(START + 3 * period) * 1e12:.0f}p",
-        # 1 GOhm rather than 10 GOhm, with which the operating point failed at tt and -40 C
         ".options method=trap rshunt=1e9",
         ".control",
         "set wr_singlescale",
@@ -171,6 +170,18 @@ def judge(table, l8_rises, period, supply, order):
     return errors
 
 
+def simulate_cold(run, name, title, body):
+    """Run a deck, and once more with a 10 GOhm shunt if it finds no operating point.
+
+    At -40 C the operating point fails with one shunt value or the other depending on
+    the corner (tt failed at 10 GOhm, ss at 1 GOhm), so a second value is tried.
+    """
+    try:
+        return run.simulate(run.deck(name, title, body))
+    except BenchError:
+        return run.simulate(run.deck(name, title, body.replace("rshunt=1e9", "rshunt=1e10")))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None, help="tt, ss or ff outside signoff")
@@ -185,7 +196,7 @@ def main():
     for temp in TEMPERATURES:
         run = Run(base / f"window_t{temp}", corner=corner, overrides={"temp": temp})
         try:
-            run.simulate(run.deck("window", f"* lockdet window at {temp} C", window_body()))
+            simulate_cold(run, "window", f"* lockdet window at {temp} C", window_body())
             table = measure.read_table(run.folder / "window.txt")
             late_side, early_side, stage = window_and_stage(table, run.settings["vdd"])
         except (BenchError, measure.MeasureError) as error:
@@ -201,9 +212,8 @@ def main():
             tag = f"f{frequency / 1e9:g}_t{temp}_d{harmonic}_duty{int(duty * 100)}"
             run = Run(base / tag, corner=corner, overrides={"temp": temp})
             body, l8_rises = deck_body(frequency, harmonic, duty, window)
-            deck = run.deck("lockdet", f"* lockdet {tag}", body)
             try:
-                run.simulate(deck)
+                simulate_cold(run, "lockdet", f"* lockdet {tag}", body)
                 table = measure.read_table(run.folder / "lockdet.txt")
                 errors = judge(table, l8_rises, 1 / frequency, run.settings["vdd"], order)
             except (BenchError, measure.MeasureError, edges.EdgeError) as error:

@@ -9,11 +9,11 @@
 * full swing. Each chain draws about 85 uA at tt.
 
 * reference conditioning
-n_pr1 ref1 ref vdd vdd pmos_slvt l=20n nfin=2   $ a heavier load on stage 1 brings the edge-rate error back, so stages 2 and 3 stay at 2 fins
+n_pr1 ref1 ref vdd vdd pmos_slvt l=20n nfin=2
 n_nr1 ref1 ref vss vss nmos_slvt l=20n nfin=2
 n_pr1d ref1 ref1 vdd vdd pmos_slvt l=40n nfin=1   $ long diode load for a gain near 2
 n_nr1d ref1 ref1 vss vss nmos_slvt l=40n nfin=1
-n_pr2 ref2 ref1 vdd vdd pmos_slvt l=20n nfin=2
+n_pr2 ref2 ref1 vdd vdd pmos_slvt l=20n nfin=2   $ 3 fins loaded stage 1 enough to bring the edge-rate error back
 n_nr2 ref2 ref1 vss vss nmos_slvt l=20n nfin=2
 n_pr2d ref2 ref2 vdd vdd pmos_slvt l=40n nfin=1
 n_nr2d ref2 ref2 vss vss nmos_slvt l=40n nfin=1

@@ -153,6 +153,29 @@ goes into model_seeds.txt in the run folder, and the 4 GHz codes (band, trims
 and vctrl for each seed) into model_codes.json for the replay on the
 transistor line.
 
+## Last runs
+
+Model figures with characterised parameters, controller as the RTL builds it.
+tt ran under `signoff sim` (build/model/tt_signoff), ss and ff standalone
+(build/model/ss, build/model/ff). A dash means no value, because no seed gave one.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| spacing_error_ps | 1.332 | 1.178 | 2.812 |
+| spacing_sigma_ps | 0.262 | 0.276 | 0.526 |
+| cal_failures (of 40) | 19 | 19 | 38 |
+| cal_time_finished_ms | 3.37 | 3.08 | 2.81 |
+| refloss_flag_ns | 28.2 | 28.2 | – |
+| relock_us | 1.25 | 1.25 | – |
+| relock_new_frequency_us | 17.6 | 22.9 | 15.1 |
+| step_tau_ns | 0.91 | 0.70 | 0.42 |
+| loop_bandwidth_mhz | 177 | 232 | 422 |
+| band_sweep_err, band_sweep_flagged | 0, 0 | 0, 0 | 0, 0 |
+| CPU, characterisers and model (min) | about 13 | 13.2 | 16.6 |
+
+cal_time_ms is not printed at any corner, because seeds ended in err
+(doc/failures/model-cal-passes.md and model-ff-trim-reach.md).
+
 For a what-if, `--params` reuses a characterised folder and `--what-if
 KEY=VALUE` changes a controller constant (for example `binary_windows=32` or
 `binary_steps=8,4,2,1,1`). Such a run goes to build/model/whatif/ and says

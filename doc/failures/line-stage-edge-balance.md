@@ -12,6 +12,8 @@ push its starving device towards triode.
 
 Fix: the NMOS switch has 4 fins. The same measurement then gives 17.63 and 18.45 ps
 in band 0 (4.6 %), and 1.8 %, 3.6 % and 3.2 % in bands 1 to 3, with bands 2 and 3
-now slightly faster on the falling edge. Both measurements come from one open-loop
-line transient per band, taken outside the benches in build/line2 (schematic, tt,
-25 C only).
+now slightly faster on the falling edge. With the four small inputs that every tap
+now carries (line-tap-load-mismatch.md), band 0 gives 18.83 and 19.65 ps (4.3 %),
+and bands 1 to 3 differ by 0.9 %, 3.9 % and 2.3 %. Every figure here comes from one
+open-loop line transient per band, taken outside the benches in build/line2
+(schematic, tt, 25 C only).

@@ -1,0 +1,84 @@
+# BRUME datasheet
+
+BRUME gives eight clock phases, T/8 apart, from a 3.2 to 4.8 GHz reference, to the four lanes of a 16 Gb/s quarter-rate receiver. It is a DLL of eight current-starved inverter stages with a sub-sampling calibration of the phase spacing at the far lane tap. This sheet describes the pre-layout design on the ASAP7 predictive models. Nothing is drawn, so every figure comes from the schematic, the phase-domain model or an estimate, and each says which and which run made it.
+
+## Operating conditions
+
+| Quantity | Value |
+| --- | --- |
+| Supply | 0.7 V ± 5 % |
+| Temperature | −40 to 125 °C |
+| Reference | 3.2 to 4.8 GHz, rail to rail |
+| Process corners | tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20 %), ff (0.735 V, −40 °C, R and C −20 %) |
+| Load | 30 fF a lane tap and phase, four lanes, 25 Ω and 5 fF between taps |
+| Wire load | 0.15 fF on every local net |
+
+## Performance
+
+Each figure names the run that made it. A row not yet met is listed, with its reason, in signoff/pending.
+
+| Row | Limit | Figure | Source and run |
+| --- | --- | --- | --- |
+| Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench, `signoff sim` at tt |
+| Static error of the last phase (static_error) | ≤ 3 ps | 0.75 ps at tt | schematic, the same run |
+| Lock at every corner (lock) | locked and held | locked at ss and ff with the first pd | schematic, loop integrator's runs (ff at a 2.5 ps step) |
+| Band overlap inside vwin (band_overlap) | ≥ 10 % | 73 to 84 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
+| Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.9 to 23.0 ps | schematic, the same runs |
+| Slowest stage delay (delay_slow) | ≥ 39.1 ps | 50.6 to 124.7 ps | schematic, the same runs |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | not built | replay bench to come |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 1.33 ps tt, 1.18 ps ss, 2.81 ps ff | model, model bench, 20 seeds at each corner |
+| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | not printed, 19 of 40 start-ups end in err; those that finish take ≤ 3.08 ms | model, model bench at ss |
+| Reference loss flagged (refloss_flag) | ≤ 64 ns | 28.2 ns at tt and ss | model, model bench |
+| Relock from held codes (relock) | ≤ 2 µs | 1.25 µs at tt and ss | model, model bench |
+| Shortest output pulse (min_pulse) | ≥ 40 % | 43.8 % (ss) to 45.9 % (ff) | schematic, gating bench, `signoff sim` at tt, ss, ff |
+| Random jitter of line and spine (jitter) | ≤ 0.8 ps | not built | jitter bench to come (estimate) |
+| Power at 4 GHz, calibrating (power) | ≤ 6.5 mW | not built | power bench to come |
+| Model against transistors (model_agreement) | ≤ 20 % | not built | agree bench to come |
+| Helper fine step (helper_step) | ≤ 250 ppm | 206 to 224 ppm | schematic, helper bench, six conditions |
+| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.73 to 3.15 GHz | schematic, the same runs |
+| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 4.92 to 7.49 GHz | schematic, the same runs |
+| Helper band overlap (helper_overlap) | ≥ 600 ppm | 6,661 to 28,840 ppm | schematic, the same runs |
+| Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 of 23 cases on each simulator | RTL, logic bench, `signoff sim` |
+| Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
+| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +117.9 ps, +16.2 ps, 0 | flow bench, 3,227 cells |
+
+## Blocks
+
+| Block | Function | Key figures (schematic, tt unless stated) |
+| --- | --- | --- |
+| refbuf | two inverters into the line | 17.6 ps delay, 10.7 ps rise (refbuf block bench) |
+| stage | current-starved inverter, 2-bit load band, 5-bit trim | four bands reach 10.9 to 124.7 ps over the corners with 73 to 84 % overlap inside vwin (line bench); trim 0.08 to 0.22 ps a code over the bands at tt (char_stage) |
+| trimsync | latches that pass a new trim only while the stage output is low | a change made while the output is high lands 34 ps after the output falls (trimsync block bench) |
+| rbias | replica bias, servoed so a replica stage node sits at mid-supply | NMOS and PMOS currents within 2.3 % over the vwin window at tt, 3.9 % at ss (rbias block bench) |
+| vwin | two clocked comparators on a resistor string at 15 % and 85 % of the supply | trips 10 to 14 mV outside its taps at tt (vwin block bench) |
+| pd | tristate PFD with edge-rate conditioning on both inputs | up − dn moves 0.5 ps at tt and 1.65 ps at ss for fb edges of 10 to 60 ps (pd block bench) |
+| cp | current-steering pump with dummy branch and servo, 160 fF C_ctrl | 66 µA at 0.5 vdd, offset 0.3 ps at mid range, up to −2.8 ps at 0.9 vdd (cp block bench) |
+| lockdet | windowed phase-error detector, order decode from stages 3 and 5 | right order, lock and late in all 16 DR-3 cases at tt, ss and ff (lockdet bench, first-round lockdet); window 0.43 to 0.97 of a stage |
+| gate | glitch-free clock gate | shortest pulse 48 to 50 % of the period for any en timing, 0.33 fF ck input (gate block bench) |
+| spine, spine_inv | tapered chains into four lane taps | 40 ps to the far tap, odd minus even 0.24 ps at tt, 2.38 mW for all eight at 4 GHz (spine block benches) |
+| phmux | far-tap phase mux for the two samplers, with swap | 21 to 21.6 ps a path, 0.13 ps own delay sigma a tap (phmux block bench) |
+| sampler | StrongARM latch, SR latch, two retiming flops | 3.8 mV offset, τ = 5.1 ps, 70 aC kickback (sampler block bench) |
+| counter | 12-bit ripple counter with sticky overflow | counts exactly at 4.8 GHz, overflow sets at 4,096 and holds (counter block bench) |
+| helper | three-stage starved ring, 16 bands, fine current from hdac | 2.08 to 6.12 GHz over the bands at tt, largest fine step 213 ppm (helper bench) |
+| hdac | 9-bit current DAC, 3 thermometer MSBs | 155.5 to 172.5 µA over the codes (hdac block bench) |
+| hbuf | one buffer a sampler and one for div8 | 15.5 ps to the sampler outputs (hbuf block bench) |
+| div8 | TSPC divide-by-8 | divides at 4.81 GHz at every corner and both temperature ends (div8 block bench) |
+| brume_ctrl | start-up, steering, calibration and loss handling | 3,227 cells, +117.9 ps setup and +16.2 ps hold slack, routed clean (flow bench) |
+
+## Calibration front end
+
+One transistor run at tt (benches/calfe.py, outside CI) drove the far taps 8 and 1 of the line, open loop at its locked control voltage, through their spines into phmux, both samplers and the counter, with the helper ring 9,394 ppm above the reference to keep the run at 51 ns. The beat lasted N_b = 107 reference cycles and the window counted S = 11, so S·T/N_b reads 25.7 ps against 26.18 ps measured on the taps. The difference of −0.48 ps is within one count, which is 2.34 ps at this offset. In the product the offset is 600 to 1,200 ppm and one count is 0.125 to 0.375 ps.
+
+## Plots
+
+The plots are drawn by doc/plots.py (`make plots`) from a sign-off run's folders. The committed ones come from the tt runs of the loop bench (`signoff sim`) and of the model bench's characterisers.
+
+- stage_tuning.png: stage delay against vctrl in each band at tt, trims at 16, with the vwin window (char_stage, schematic).
+- helper_tuning.png: helper frequency against fine code in each band at tt (char_helper, schematic).
+- lock_transient.png: l8 against ph0 and vctrl in the closed transistor loop at tt, from the preset start (loop bench, schematic). The excursion at 2 ns is the first pairing after pd_en rises, which only lengthens the line.
+
+Phase noise by source is not plotted yet, because the jitter bench is not built.
+
+## Doubled wire load
+
+The specification asks for a table of how every row's margin moves with doubled wire loads. It is not made yet. The spine benches at tt with wire = 2 give 55 to 58 ps to the far tap and about 4.0 mW for the eight spines.
