@@ -24,8 +24,8 @@ signoff:
 	signoff run signoff/brume.toml
 
 plots:
-	$(PYTHON) doc/plots.py --stage build/signoff/brume/spec/model/tt/stage.json \
-	    --helper build/signoff/brume/spec/model/tt/helper.json \
+	$(PYTHON) doc/plots.py --stage build/signoff/brume/spec/model/tt/params/stage.json \
+	    --helper build/signoff/brume/spec/model/tt/params/helper.json \
 	    --loop build/signoff/brume/spec/loop/tt/loop.txt
 
 clean:

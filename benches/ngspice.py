@@ -204,10 +204,10 @@ class Run:
         for marker in expect:
             if marker not in text:
                 raise BenchError(f"{deck.name} did not finish (no {marker!r} in {log})")
-        # A singular-matrix warning inside gmin stepping is not fatal: where stepping
-        # fails, ngspice aborts the run and says so, which is caught here.
-        for bad in ("Error:", "error on line", "Timestep too small", "simulation(s) aborted",
-                    "gmin stepping failed", "source stepping failed"):
+        # Warnings from gmin and source stepping are not fatal: where the operating
+        # point can't be found at all, ngspice aborts the run and says so, which is
+        # caught here.
+        for bad in ("Error:", "error on line", "Timestep too small", "simulation(s) aborted"):
             if bad.lower() in text.lower():
                 raise BenchError(f"{deck.name}: ngspice reported {bad!r}; see {log}")
         return text

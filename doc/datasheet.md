@@ -17,30 +17,32 @@ BRUME gives eight clock phases, T/8 apart, from a 3.2 to 4.8 GHz reference, to t
 
 Each figure names the run that made it. A row not yet met is listed, with its reason, in signoff/pending.
 
+The figures come from the sign-off run of commit efee4c0 in a clean clone (`make test`, 2026-12-20), except where the source column names another run.
+
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
-| Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench, `signoff sim` at tt |
-| Static error of the last phase (static_error) | ≤ 3 ps | 0.75 ps at tt | schematic, the same run |
-| Lock at every corner (lock) | locked and held | locked at ss and ff with the first pd | schematic, loop integrator's runs (ff at a 2.5 ps step) |
-| Band overlap inside vwin (band_overlap) | ≥ 10 % | 73 to 84 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
-| Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.9 to 23.0 ps | schematic, the same runs |
-| Slowest stage delay (delay_slow) | ≥ 39.1 ps | 50.6 to 124.7 ps | schematic, the same runs |
+| Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench |
+| Lock at every corner (lock) | locked and held | locked at tt and ss; ff see signoff/pending | schematic, loop bench |
+| Static error of the last phase (static_error) | ≤ 3 ps | 0.75 ps tt, 0.47 ps ss; ff see signoff/pending | schematic, loop bench |
+| Band overlap inside vwin (band_overlap) | ≥ 10 % | 73.4 to 83.7 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
+| Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.9 to 23.0 ps | schematic, line bench, the same six runs |
+| Slowest stage delay (delay_slow) | ≥ 39.1 ps | 50.6 to 124.7 ps | schematic, line bench, the same six runs |
 | Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | not built | replay bench to come |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 1.33 ps tt, 1.18 ps ss, 2.81 ps ff | model, model bench, 20 seeds at each corner |
-| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | not printed, 19 of 40 start-ups end in err; those that finish take ≤ 3.08 ms | model, model bench at ss |
-| Reference loss flagged (refloss_flag) | ≤ 64 ns | 28.2 ns at tt and ss | model, model bench |
-| Relock from held codes (relock) | ≤ 2 µs | 1.25 µs at tt and ss | model, model bench |
-| Shortest output pulse (min_pulse) | ≥ 40 % | 43.8 % (ss) to 45.9 % (ff) | schematic, gating bench, `signoff sim` at tt, ss, ff |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 2.38 ps tt, 0.78 ps ss, 2.81 ps ff | model, model bench, 20 seeds a corner |
+| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | not printed: 16 of 40 start-ups end in err; those that finish take ≤ 3.08 ms | model, model bench at ss |
+| Reference loss flagged (refloss_flag) | ≤ 64 ns | 28.2 ns tt and ss; none at ff | model, model bench |
+| Relock from held codes (relock) | ≤ 2 µs | 1.25 µs tt and ss; none at ff | model, model bench |
+| Shortest output pulse (min_pulse) | ≥ 40 % | 40.4 % tt, 44.7 % ss, 43.2 % ff | schematic, gating bench |
 | Random jitter of line and spine (jitter) | ≤ 0.8 ps | not built | jitter bench to come (estimate) |
 | Power at 4 GHz, calibrating (power) | ≤ 6.5 mW | not built | power bench to come |
 | Model against transistors (model_agreement) | ≤ 20 % | not built | agree bench to come |
-| Helper fine step (helper_step) | ≤ 250 ppm | 206 to 224 ppm | schematic, helper bench, six conditions |
-| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.73 to 3.15 GHz | schematic, the same runs |
-| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 4.92 to 7.49 GHz | schematic, the same runs |
-| Helper band overlap (helper_overlap) | ≥ 600 ppm | 6,661 to 28,840 ppm | schematic, the same runs |
-| Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 of 23 cases on each simulator | RTL, logic bench, `signoff sim` |
+| Helper fine step (helper_step) | ≤ 250 ppm | 200 to 224 ppm | schematic, helper bench, six runs |
+| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.73 to 3.15 GHz | schematic, helper bench |
+| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 4.92 to 7.49 GHz | schematic, helper bench |
+| Helper band overlap (helper_overlap) | ≥ 600 ppm | 6,682 to 28,840 ppm | schematic, helper bench |
+| Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 of 23 cases on each simulator | RTL, logic bench |
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
-| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +117.9 ps, +16.2 ps, 0 | flow bench, 3,227 cells |
+| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +117.9 ps, +16.2 ps, 0 | flow bench (`signoff sim`, the same RTL), 3,227 cells |
 
 ## Blocks
 
@@ -71,7 +73,7 @@ One transistor run at tt (benches/calfe.py, outside CI) drove the far taps 8 and
 
 ## Plots
 
-The plots are drawn by doc/plots.py (`make plots`) from a sign-off run's folders. The committed ones come from the tt runs of the loop bench (`signoff sim`) and of the model bench's characterisers.
+The plots are drawn by doc/plots.py (`make plots`) from a sign-off run's folders. The committed ones come from the tt runs of the loop bench and of the model bench's characterisers in the sign-off run of commit efee4c0.
 
 - stage_tuning.png: stage delay against vctrl in each band at tt, trims at 16, with the vwin window (char_stage, schematic).
 - helper_tuning.png: helper frequency against fine code in each band at tt (char_helper, schematic).
