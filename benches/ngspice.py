@@ -199,17 +199,17 @@ class Run:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                     stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
         text = log.read_text(errors="replace")
+        # Warnings from gmin and source stepping are not fatal: where the operating
+        # point can't be found at all, ngspice aborts the run and says so. The cause
+        # is named ahead of the exit code, so a caller can tell a step failure.
+        for bad in ("Timestep too small", "simulation(s) aborted", "Error:", "error on line"):
+            if bad.lower() in text.lower():
+                raise BenchError(f"{deck.name}: ngspice reported {bad!r}; see {log}")
         if result.returncode != 0:
             raise BenchError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
         for marker in expect:
             if marker not in text:
                 raise BenchError(f"{deck.name} did not finish (no {marker!r} in {log})")
-        # Warnings from gmin and source stepping are not fatal: where the operating
-        # point can't be found at all, ngspice aborts the run and says so, which is
-        # caught here.
-        for bad in ("Error:", "error on line", "Timestep too small", "simulation(s) aborted"):
-            if bad.lower() in text.lower():
-                raise BenchError(f"{deck.name}: ngspice reported {bad!r}; see {log}")
         return text
 
 
