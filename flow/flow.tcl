@@ -28,10 +28,11 @@ proc run_logged {command log} {
     }
 }
 
+# Under an outer make (make test) the flow's make also prints its directory
+# changes, so the value is searched for among all lines.
 proc make_value {make name} {
-    set line [exec {*}$make print-$name 2>@1]
-    set line [lindex [split [string trim $line] "\n"] end]
-    if {![regexp "^$name: (.*)$" $line -> value]} {
+    set text [exec {*}$make --no-print-directory print-$name 2>@1]
+    if {![regexp -line "^$name: (.*)$" $text -> value]} {
         puts stderr "flow error: could not read $name from the flow"
         exit 1
     }
