@@ -1,13 +1,15 @@
-"""Cycle-true twin of brume_ctrl, run one clk_cal cycle a call.
+"""Cycle-true twin of brume_ctrl, one clk_cal edge a call to step().
 
-Each state is a generator that yields once a clk_cal cycle, so a sequence
-reads as it runs. Loss of reference and a failed lock check in LOCKED are
-checked in step() every cycle and replace whatever sequence is running.
-A long wait yields a request instead, which model.loop may serve many
-cycles at once (see resume()).
+Every register of the RTL has its attribute here under the same name, and
+step() computes the next value of each from the present ones, as the flops
+do. Reads go to self and writes go to a dict that is applied at the end, so
+the order of the blocks doesn't matter. The synchronisers, beat filters and
+the ref/64 idle counter live in the array fe and are compiled, so that
+model.loop can run a wait inside numba and hand back only the cycle count
+(resume()). A wait is offered through self.request only where every other
+register either holds or counts in closed form.
 """
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -18,16 +20,34 @@ from .plant import pack_trims
 TRIM_MID = 16
 TRIM_MAX = 31
 
+STATES = ("PRE", "SETTLE", "CHECK", "STEER_FREQ", "STEER_BEAT", "CAL_SET", "CAL_MEASURE", "CAL_DECIDE",
+          "CAL_MEAN", "CAL_NEXT", "LOCKED", "TRACK", "LOST", "RETURN", "ERROR")
+PLAN_STATE = {"PRE": "HARMONIC", "SETTLE": "HARMONIC", "CHECK": "HARMONIC", "STEER_FREQ": "STEER",
+              "STEER_BEAT": "STEER", "CAL_SET": "CAL", "CAL_MEASURE": "CAL", "CAL_DECIDE": "CAL",
+              "CAL_MEAN": "CAL", "CAL_NEXT": "CAL", "LOCKED": "LOCKED", "TRACK": "LOCKED", "LOST": "LOST",
+              "RETURN": "LOST", "ERROR": "ERROR"}
 
-class Abort(Exception):
-    """A measurement saw the helper too close or below the reference."""
+E_IDLE, E_SETTLE, E_FREQ, E_ARM, E_BEAT, E_GAP, E_READ, E_NEXT = range(8)
+OP_FREQ, OP_BEAT, OP_SPACING = range(3)
+MOVE_NONE, MOVE_FASTER, MOVE_SLOWER = 0, 1, 2
+
+MASK15 = (1 << 15) - 1
+WAIT_LIMIT = 4095
+TIMER_LIMIT = 1023
+IDLE_LIMIT = 15
+BLANK = 16
+
+
+def signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
 
 
 @dataclass
 class Config:
-    # defaults are brume_ctrl's parameters
+    # brume_ctrl's parameters and constants, by their meaning
 
-    # code meanings: a higher trim code adds delay, a higher helper band or code is faster
+    # a higher trim code adds delay, a higher helper band or code is faster
     trim_sign: int = 1
     hband_up_is_faster: bool = True
 
@@ -36,109 +56,221 @@ class Config:
     settle_cycles: int = 256
     lock_samples: int = 64
     lock_threshold: int = 56
-    vwin_samples: int = 16
+    flag_level: int = 32
+    harmonic_tries: int = 12
 
-    # frequency count: 256 clk_cal cycles, nominal 2048 counts, 1 count = 488 ppm
+    # frequency count: 256 clk_cal cycles, nominal 2,048 counts, one count 488 ppm
     count_cycles: int = 256
     count_nominal: int = 2048
-    coarse_counts: int = 6          # 0.3 %
-    return_counts: int = 10         # 0.5 %
+    coarse_counts: int = 6
+    return_counts: int = 10
     read_delay: int = 4
-    coarse_limit: int = 48
-    fine_limit: int = 96
-    steer_restarts: int = 3
 
-    # beat window
+    # beat
     beat_min: int = 833
     beat_max: int = 1667
+    beat_steer_max: int = 1250
     beat_timeout: int = 512
-    # One beat count carries the helper's jitter over a whole beat, about 3 % rms
-    # at 600 ppm, so steering stops only 8 % inside the window and tracking
-    # steps only outside it.
-    beat_accept: tuple = (902, 1528)
-    debounce: int = 7
+    beat_settle: int = 32
+    fine_limit: int = 96
+    debounce: int = 3
 
     # calibration
     binary_steps: tuple = (8, 4, 2, 1)
-    binary_windows: int = 16       # or one count a binary step
+    binary_windows: int = 64
     bang_windows: int = 128
-    bang_passes: int = 6
-    lsb_windows: int = 128
+    bang_passes: int = 8
     lsb_step: int = 8
-    cal_restarts: int = 3
 
-    # reference monitor
+    # LOCKED and LOST
+    track_period: int = 4096
     refdiv_idle: int = 12
 
+    def check(self):
+        steps = tuple(self.binary_steps)
+        if steps != tuple(8 >> k for k in range(len(steps))) or not 1 <= len(steps) <= 4:
+            raise ValueError(f"binary_steps {steps}: the RTL halves a step of 8 each pass")
+        for name in ("binary_windows", "bang_windows"):
+            windows = getattr(self, name)
+            if windows < 2 or windows & (windows - 1) or windows > 254:
+                raise ValueError(f"{name} = {windows} must be a power of two from 2 to 128")
+        if self.binary_windows > self.bang_windows:
+            raise ValueError("binary_windows must not exceed bang_windows")
+        if not 1 <= self.bang_passes <= 8:
+            raise ValueError("bang_passes must be 1 to 8")
 
-# front-end state: synchroniser flops, de-bounce counters, rises and the refdiv monitor
-FE_FIRST = 0        # beat_a, beat_b, refdiv after the first flop
-FE_SECOND = 3       # and after the second
-FE_LEVEL = 6        # de-bounce counters a, b
-FE_OUT = 8          # de-bounced beats a, b
-FE_RISE = 10        # a de-bounced beat rose this cycle, a, b
-FE_REFDIV = 12
-FE_IDLE = 13
-FE_TOGGLES = 14
-FE_SIZE = 15
+
+# front end: synchronisers of beat_a, beat_b and refdiv, two beat filters, ref/64 monitor
+FE_META = 0         # first flops, a b refdiv
+FE_SYNC = 3         # second flops
+FE_LEVEL = 6        # filtered levels, a b
+FE_AGREE = 8
+FE_BLANK = 10
+FE_RISE = 12        # rise flops, a b
+FE_LAST = 14        # refdiv_last
+FE_IDLE = 15
+FE_SIZE = 16
 
 
 @njit(cache=True)
 def front_end(fe, beat_a, beat_b, refdiv, depth):
-    """One clk_cal cycle of the synchronisers, the beat de-bounce and the refdiv monitor.
+    """One clk_cal edge of brume_sync, brume_debounce and the idle counter of ref/64."""
+    synchronised = (fe[FE_SYNC], fe[FE_SYNC + 1], fe[FE_SYNC + 2])
+    fe[FE_SYNC] = fe[FE_META]
+    fe[FE_SYNC + 1] = fe[FE_META + 1]
+    fe[FE_SYNC + 2] = fe[FE_META + 2]
+    fe[FE_META] = beat_a
+    fe[FE_META + 1] = beat_b
+    fe[FE_META + 2] = refdiv
 
-    It is compiled so that the closed loop can run long waits without leaving
-    numba, and the per-cycle path calls the same code.
-    """
-    synchronised = (fe[FE_SECOND], fe[FE_SECOND + 1], fe[FE_SECOND + 2])
-    for k in range(3):
-        fe[FE_SECOND + k] = fe[FE_FIRST + k]
-    fe[FE_FIRST] = beat_a
-    fe[FE_FIRST + 1] = beat_b
-    fe[FE_FIRST + 2] = refdiv
-
-    # saturating up/down counter a beat
     for k in range(2):
         fe[FE_RISE + k] = 0
-        if synchronised[k]:
-            if fe[FE_LEVEL + k] < depth:
-                fe[FE_LEVEL + k] += 1
-                if fe[FE_LEVEL + k] == depth and fe[FE_OUT + k] == 0:
-                    fe[FE_OUT + k] = 1
-                    fe[FE_RISE + k] = 1
-        elif fe[FE_LEVEL + k] > 0:
-            fe[FE_LEVEL + k] -= 1
-            if fe[FE_LEVEL + k] == 0:
-                fe[FE_OUT + k] = 0
+        if fe[FE_BLANK + k] != 0:
+            fe[FE_BLANK + k] -= 1
+            fe[FE_AGREE + k] = 0
+        elif synchronised[k] == fe[FE_LEVEL + k]:
+            fe[FE_AGREE + k] = 0
+        elif fe[FE_AGREE + k] == depth - 1:
+            fe[FE_LEVEL + k] = synchronised[k]
+            fe[FE_RISE + k] = synchronised[k]
+            fe[FE_AGREE + k] = 0
+            fe[FE_BLANK + k] = BLANK
+        else:
+            fe[FE_AGREE + k] += 1
 
-    if synchronised[2] != fe[FE_REFDIV]:
-        fe[FE_REFDIV] = synchronised[2]
+    if synchronised[2] != fe[FE_LAST]:
         fe[FE_IDLE] = 0
-        fe[FE_TOGGLES] += 1
-    else:
+    elif fe[FE_IDLE] != IDLE_LIMIT:
         fe[FE_IDLE] += 1
+    fe[FE_LAST] = synchronised[2]
 
 
 class Controller:
     def __init__(self, config=None):
-        self.cfg = config or Config()
-        self.out = {"band": 0, "trim": pack_trims([TRIM_MID] * 8), "hband": 8, "hcode": 256, "sel": 0,
-                    "swap": 0, "window": 0, "clr": 0, "pre": 1, "pd_en": 0, "gate_en": 0, "locked": 0,
-                    "calibrated": 0, "lost": 0, "err": 0}
-        self.trims = [TRIM_MID] * 8
-        self.state = "RESET"
+        cfg = self.cfg = config or Config()
+        cfg.check()
+        self.code_up = MOVE_SLOWER if cfg.trim_sign > 0 else MOVE_FASTER
+        self.code_down = MOVE_FASTER if cfg.trim_sign > 0 else MOVE_SLOWER
+        self.fine_log_shift = (cfg.bang_windows // cfg.binary_windows).bit_length() - 1
+        self.steer_min = cfg.beat_min + cfg.beat_min // 24
+        self.steer_max = cfg.beat_steer_max - cfg.beat_steer_max // 24
+
         self.cycle = 0
         self.inputs = None
         self.fe = np.zeros(FE_SIZE, dtype=np.int64)
+        # The bench releases rst_n before the first edge, and the release
+        # synchroniser holds every flop one edge longer.
+        self.reset_meta, self.reset_q = 1, 0
+        self._reset()
+        self.history = [(0, "HARMONIC")]
+        self.decisions = []
+        self.out = {}
+        self._outputs()
+        self._log()
         self.request = None
         self.monitor = None
-        self.cal_done = False
-        self.stored_count = None
-        self.equal_band = None
-        self.cal_request = False
-        self.band_flagged = False
-        self.history = []
-        self.task = self.start_up()
+
+    def _reset(self):
+        # input synchronisers the front end doesn't hold
+        self.sync = {name: [0, 0] for name in ("lock", "late", "order1", "order0", "hi", "lo", "cal")}
+
+        # engine
+        self.engine = E_IDLE
+        self.window = 0
+        self.clr = 1
+        self.meas_done = 0
+        self.timer = 0
+        self.hold = 0
+        self.lag = 0
+        self.lag_seen = 0
+        self.timed_out = 0
+        self.beat_above = 0
+        self.windows_done = 0
+        self.result_count = 0
+        self.result_ovf = 0
+        self.acc_error = 0
+        self.acc_operand = 0
+
+        # sequencer
+        self.state = "PRE"
+        self.issued = 0
+        self.last_move = [MOVE_NONE] * 8
+        self.move_decided = MOVE_NONE
+        self.decide_apply = 0
+        self.mean_wait = 0
+        self.sum_pending = 0
+        self.lsb_stage = 0
+        self.trim_held = TRIM_MID
+        self.lsb_low = 0
+        self.lsb_change = 0
+        self.band = 0
+        self.hband = 8
+        self.hcode = 256
+        self.wait_count = 0
+        self.tries = 0
+        self.previous_band = 0
+        self.previous_level = 0
+        self.previous_valid = 0
+        self.accept_band = 0
+        self.search_both = 0
+        self.need_steer = 1
+        self.vwin_ignored = 0
+        self.monitor_failed = 0
+        self.step_bit = 256
+        self.searching = 0
+        self.hband_moved = 0
+        self.hband_faster = 0
+        self.fine_steps = 0
+        self.freq_stored = 0
+        self.freq_valid = 0
+        self.spacing = 0
+        self.second_half = 0
+        self.bang = 0
+        self.passes = 0
+        self.rounds = 0
+        self.mean_move = MOVE_NONE
+        self.error_sum = 0
+        self.settled = 0
+        self.locked = 0
+        self.calibrated = 0
+        self.lost = 0
+        self.err = 0
+        self.gate = 0
+        self.pd = 0
+        self.pre = 1
+        self.railed = 0
+        self.cal_req_last = 0
+        self.cal_pending = 0
+
+        # datapath
+        self.band_limit = 0
+        self.trim_sum = 8 * TRIM_MID
+        self.trims = [TRIM_MID] * 8
+        self.error_store = [0] * 8
+
+        # monitor
+        self.sample = 0
+        self.lock_count = 0
+        self.hi_count = 0
+        self.lo_count = 0
+
+    # readouts
+    @property
+    def rtl_state(self):
+        return self.state
+
+    @property
+    def plan_state(self):
+        return PLAN_STATE[self.state]
+
+    @property
+    def band_flagged(self):
+        """The band was kept although vwin flagged it, so the monitor ignores vwin."""
+        return bool(self.vwin_ignored)
+
+    @property
+    def equal_band(self):
+        return self.band_limit
 
     @property
     def rise(self):
@@ -148,467 +280,530 @@ class Controller:
     def refdiv_idle(self):
         return int(self.fe[FE_IDLE])
 
-    @property
-    def refdiv_toggles(self):
-        return int(self.fe[FE_TOGGLES])
+    def _outputs(self):
+        measuring = self.state == "CAL_MEASURE"
+        self.out.update(band=self.band, trim=pack_trims(self.trims), hband=self.hband, hcode=self.hcode,
+                        sel=self.spacing if measuring else 0, swap=int(measuring and self.second_half),
+                        window=self.window, clr=self.clr, pre=self.pre, pd_en=self.pd, gate_en=self.gate,
+                        locked=self.locked, calibrated=self.calibrated, lost=self.lost, err=self.err,
+                        trim_railed=self.railed)
 
-    def loss_pending(self):
-        return self.refdiv_idle >= self.cfg.refdiv_idle and self.state != "LOST"
+    def _log(self):
+        """Decision log: state, codes and flags whenever one of them changes."""
+        entry = (self.state, self.band, self.hband, self.hcode, tuple(self.trims), self.locked, self.calibrated,
+                 self.lost, self.err, self.railed)
+        if not self.decisions or self.decisions[-1][1:] != entry:
+            self.decisions.append((self.cycle,) + entry)
+        plan = PLAN_STATE[self.state]
+        if plan != self.history[-1][1]:
+            self.history.append((self.cycle, plan))
 
-    # the cycle
+    # the edge
     def step(self, inputs):
         self.cycle += 1
         self.inputs = inputs
-        front_end(self.fe, inputs["beat_a"], inputs["beat_b"], inputs["refdiv"], self.cfg.debounce)
-        if inputs["cal_req"]:
-            self.cal_request = True
-
-        if self.loss_pending():
-            self.task = self.lost()
-        elif self.monitor is not None and self._monitor_failed():
-            self.task = self.relock()
-
-        self.request = next(self.task)
+        if not self.reset_q:
+            self.reset_q, self.reset_meta = self.reset_meta, 1
+        else:
+            self._edge(inputs)
+        self._outputs()
+        self._log()
+        self._offer()
         return self.out
 
-    def resume(self, cycles, inputs):
-        """Take up after the loop has run `cycles` cycles of the pending request in one go.
+    def _edge(self, inputs):
+        cfg = self.cfg
+        fe = self.fe
+        state = self.state
+        sync = self.sync
+        nx = {}
 
-        The front end has seen every one of them, so only the last cycle's
-        checks are left, and the monitor was off throughout.
+        # present values of the front end, then its edge
+        rise_a, rise_b = int(fe[FE_RISE]), int(fe[FE_RISE + 1])
+        idle = int(fe[FE_IDLE])
+        refdiv_s, refdiv_last = int(fe[FE_SYNC + 2]), int(fe[FE_LAST])
+        front_end(fe, inputs["beat_a"], inputs["beat_b"], inputs["refdiv"], cfg.debounce)
+
+        lock_s, late_s = sync["lock"][1], sync["late"][1]
+        order_s = 2 * sync["order1"][1] + sync["order0"][1]
+        hi_s, lo_s, cal_req_s = sync["hi"][1], sync["lo"][1], sync["cal"][1]
+        order = inputs["order"]
+        for name, value in (("lock", inputs["lock"]), ("late", inputs["late"]), ("order1", order >> 1 & 1),
+                            ("order0", order & 1), ("hi", inputs["vwin_hi"]), ("lo", inputs["vwin_lo"]),
+                            ("cal", inputs["cal_req"])):
+            pair = sync[name]
+            pair[1], pair[0] = pair[0], int(value)
+
+        ref_missing = idle >= cfg.refdiv_idle
+        ref_toggle = refdiv_s != refdiv_last
+        swap = int(state == "CAL_MEASURE" and self.second_half)
+        rise_k = rise_a if swap else rise_b
+        rise_k1 = rise_b if swap else rise_a
+
+        # combinational
+        fine_windows = self.bang or self.lsb_stage != 0
+        result_count, result_ovf = self.result_count, self.result_ovf
+        freq_slow = result_ovf or result_count > cfg.count_nominal
+        freq_close = (not result_ovf and cfg.count_nominal - cfg.coarse_counts <= result_count
+                      <= cfg.count_nominal + cfg.coarse_counts)
+        search_code = self.hcode if freq_slow else self.hcode & ~self.step_bit & 511
+        freq_change = result_count - self.freq_stored
+        freq_returned = -cfg.return_counts <= freq_change <= cfg.return_counts
+
+        too_long = self.timed_out or result_ovf or not self.beat_above
+        if state == "TRACK":
+            beat_long = too_long or result_count > cfg.beat_max
+            beat_short = result_count < cfg.beat_min
+        else:
+            beat_long = too_long or result_count > self.steer_max
+            beat_short = result_count < self.steer_min
+
+        acc = signed(self.acc_error, 15)
+        error_new = acc if -2048 <= acc <= 2047 else (-2048 if acc < 0 else 2047)
+        error_scaled = self.error_store[0] - (self.error_sum >> 3)
+        spacing_long = error_scaled > self.band_limit
+        spacing_short = error_scaled < -self.band_limit
+
+        trim_sum = self.trim_sum
+        mean_wanted = self.code_down if trim_sum >= 133 else self.code_up if trim_sum <= 123 else MOVE_NONE
+        move = MOVE_FASTER if spacing_long else MOVE_SLOWER if spacing_short else MOVE_NONE
+
+        spacing = self.spacing
+        if state == "CAL_MEAN":
+            step_size = 1
+            trim_move = mean_wanted if spacing == 0 else self.mean_move
+        else:
+            step_size = 1 if self.bang else 8 >> self.passes
+            trim_move = self.move_decided
+        trim_now = self.trims[spacing]
+        trim_next = trim_now
+        if trim_move == self.code_up:
+            trim_next = TRIM_MAX if trim_now > TRIM_MAX - step_size else trim_now + step_size
+        elif trim_move == self.code_down:
+            trim_next = 0 if trim_now < step_size else trim_now - step_size
+        if state == "CAL_MEAN" and trim_now in (0, TRIM_MAX):
+            trim_next = trim_now
+
+        threshold = cfg.lock_threshold
+        lock_good = ((self.lock_count >= threshold or self.lock_count == threshold - 1 and lock_s)
+                     and order_s == 2)
+        flag = cfg.flag_level
+        flag_hi = self.hi_count >= flag or self.hi_count == flag - 1 and hi_s
+        flag_lo = self.lo_count >= flag or self.lo_count == flag - 1 and lo_s
+        flag_level = self.hi_count if flag_hi else self.lo_count
+        held_hi = self.hi_count >= threshold or self.hi_count == threshold - 1 and hi_s
+        held_lo = self.lo_count >= threshold or self.lo_count == threshold - 1 and lo_s
+        monitor_bad = not lock_good or not self.vwin_ignored and (held_hi or held_lo)
+        trim_at_rail = (trim_move == self.code_up and trim_now == TRIM_MAX
+                        or trim_move == self.code_down and trim_now == 0)
+
+        band = self.band
+        band_toward_middle = (band - 1 if flag_hi else band + 1) & 3
+        bounced = self.previous_valid and self.previous_band == band_toward_middle
+        band_flagged = (not self.accept_band and (flag_hi and band != 0 or flag_lo and band != 3)
+                        and not (bounced and flag_level <= self.previous_level))
+
+        relock_now = self.monitor_failed and ref_toggle and not ref_missing and state != "ERROR"
+
+        op = OP_BEAT if state in ("STEER_BEAT", "TRACK") else OP_SPACING if state == "CAL_MEASURE" else OP_FREQ
+        windows_wanted = (cfg.bang_windows if fine_windows else cfg.binary_windows) // 2
+        measuring_states = ("STEER_FREQ", "RETURN", "STEER_BEAT", "TRACK", "CAL_MEASURE")
+        meas_start = not self.issued and state in measuring_states
+        clear_error = not self.issued and state == "CAL_MEASURE" and not self.second_half
+        meas_abort = ref_missing and not self.lost or relock_now
+
+        # engine
+        timer = self.timer
+        timeout_hit = timer >= cfg.beat_timeout
+        engine = self.engine
+        nx["meas_done"] = 0
+        if timer != TIMER_LIMIT:
+            nx["timer"] = timer + 1
+        if engine == E_READ and self.hold != cfg.read_delay:
+            nx["acc_operand"] = 4095 if inputs["ovf"] else inputs["count"]
+        else:
+            nx["acc_operand"] = MASK15 ^ timer
+        if clear_error:
+            nx["acc_error"] = (cfg.bang_windows if fine_windows else cfg.binary_windows) // 8
+
+        if meas_abort:
+            nx.update(engine=E_IDLE, window=0, clr=1)
+        elif engine == E_IDLE:
+            if meas_start:
+                nx.update(engine=E_SETTLE, clr=0, timer=0, timed_out=0, lag_seen=0, windows_done=0)
+        elif engine == E_SETTLE:
+            if op == OP_FREQ:
+                nx.update(engine=E_FREQ, window=1, timer=0)
+            elif timer >= cfg.beat_settle:
+                nx.update(engine=E_ARM, timer=0)
+        elif engine == E_FREQ:
+            if timer == cfg.count_cycles - 1:
+                nx.update(engine=E_READ, window=0, hold=0)
+        elif engine == E_ARM:
+            if rise_k:
+                nx.update(engine=E_BEAT if op == OP_BEAT else E_GAP, window=1, timer=0)
+            elif timeout_hit:
+                nx.update(engine=E_READ, timed_out=1, hold=0)
+        elif engine == E_BEAT:
+            if rise_k1 and not self.lag_seen:
+                nx.update(lag=timer, lag_seen=1)
+            if rise_k or timeout_hit:
+                nx.update(engine=E_READ, window=0, timed_out=int(not rise_k), hold=0,
+                          beat_above=int(bool(self.lag_seen) and self.lag < timer >> 1))
+        elif engine == E_GAP:
+            if rise_k1 or timeout_hit:
+                nx.update(engine=E_READ, window=0, timed_out=int(not rise_k1), hold=0)
+        elif engine == E_READ:
+            nx["hold"] = (self.hold + 1) & 7
+            if self.hold == cfg.read_delay - 1:
+                nx.update(result_count=inputs["count"], result_ovf=inputs["ovf"], clr=1)
+                if op != OP_SPACING or self.timed_out:
+                    nx.update(engine=E_IDLE, meas_done=1)
+            elif self.hold == cfg.read_delay:
+                nx.update(engine=E_NEXT, acc_error=(self.acc_error + self.acc_operand) & MASK15)
+        elif engine == E_NEXT:
+            nx["clr"] = 0
+            if rise_k:
+                done = (self.windows_done + 1) & 127
+                nx.update(acc_error=(self.acc_error + self.acc_operand) & MASK15, windows_done=done, timer=0)
+                if done == windows_wanted:
+                    nx.update(engine=E_IDLE, clr=1, meas_done=1)
+                else:
+                    nx.update(engine=E_GAP, window=1)
+            elif timeout_hit:
+                nx.update(engine=E_IDLE, clr=1, timed_out=1, meas_done=1)
+
+        # equal band, trims, error store
+        change = signed(self.lsb_change, 16)
+        size = abs(change) & 0xFFFF
+        band_fine = ((size >> 5) + (size >> 8)) & 2047
+        nx["band_limit"] = band_fine if self.bang else band_fine >> self.fine_log_shift
+
+        trim_write = ((state == "CAL_DECIDE" and self.decide_apply or state == "CAL_MEAN" and not self.mean_wait)
+                      and not ref_missing)
+        nx["trim_sum"] = sum(self.trims)
+        trims = self.trims
+        if state == "CAL_SET" and not ref_missing:
+            trims = list(trims)
+            stage = self.lsb_stage
+            trims[0] = (TRIM_MID - cfg.lsb_step if stage == 1 else TRIM_MID + cfg.lsb_step if stage == 2
+                        else self.trim_held)
+        elif trim_write:
+            trims = list(trims)
+            trims[spacing] = trim_next
+        nx["trims"] = trims
+
+        error_shift = (state == "CAL_DECIDE" and self.decide_apply
+                       or state == "CAL_MEASURE" and self.issued and self.meas_done and not self.timed_out
+                       and self.second_half and self.lsb_stage == 0)
+        if error_shift and not ref_missing:
+            store = self.error_store
+            nx["error_store"] = store[1:] + [store[0] if state == "CAL_DECIDE" else error_new]
+
+        # monitor
+        monitor_on = state == "CHECK" or self.locked
+        if not monitor_on or self.sample == cfg.lock_samples - 1:
+            nx.update(sample=0, lock_count=0, hi_count=0, lo_count=0)
+        else:
+            nx.update(sample=self.sample + 1, lock_count=self.lock_count + lock_s, hi_count=self.hi_count + hi_s,
+                      lo_count=self.lo_count + lo_s)
+
+        # sequencer
+        nx["cal_req_last"] = cal_req_s
+        if self.locked and self.sample == cfg.lock_samples - 1 and monitor_bad:
+            nx["monitor_failed"] = 1
+        nx["sum_pending"] = 0
+        if self.sum_pending:
+            nx["error_sum"] = signed(self.error_sum + self.error_store[7], 15)
+        if self.wait_count != WAIT_LIMIT:
+            nx["wait_count"] = self.wait_count + 1
+
+        if ref_missing and not self.lost and state != "ERROR":
+            nx.update(state="LOST", lost=1, locked=0, gate=0, pd=0, pre=0, issued=0, monitor_failed=0)
+        elif relock_now:
+            nx.update(locked=0, monitor_failed=0, issued=0, need_steer=0, search_both=1, tries=0, accept_band=0,
+                      previous_valid=0)
+            self._enter_pre(nx)
+        else:
+            self._sequence(nx, state, locals())
+
+        if cal_req_s and not self.cal_req_last:
+            nx["cal_pending"] = 1
+
+        self.__dict__.update(nx)
+
+    # common entries
+    def _enter_locked(self, nx):
+        nx.update(state="LOCKED", locked=1, gate=1, wait_count=0)
+
+    def _enter_steer(self, nx):
+        nx.update(state="STEER_FREQ", gate=1, searching=0, hband_moved=0)
+
+    def _enter_pre(self, nx):
+        nx.update(state="PRE", gate=0, wait_count=0)
+
+    def _enter_cal(self, nx):
+        nx.update(state="CAL_SET", lsb_stage=1, spacing=0, second_half=0, passes=0, bang=0, settled=0, railed=0,
+                  cal_pending=0, error_sum=0, last_move=[MOVE_NONE] * 8)
+        if self.lsb_stage == 0:
+            nx["trim_held"] = self.trims[0]
+
+    def _move_hband(self, nx, faster):
+        up = faster == self.cfg.hband_up_is_faster
+        stuck = self.hband_moved and faster != self.hband_faster or (self.hband == 15 if up else self.hband == 0)
+        if stuck:
+            nx["state"] = "ERROR"
+        else:
+            nx.update(hband=self.hband + 1 if up else self.hband - 1, hband_moved=1, hband_faster=int(faster),
+                      hcode=256, step_bit=256, searching=1, state="STEER_FREQ")
+
+    def _sequence(self, nx, state, c):
+        cfg = self.cfg
+        meas_done = self.meas_done
+
+        if state == "PRE":
+            nx.update(pre=1, pd=0)
+            if self.wait_count >= cfg.pre_cycles - 1:
+                nx.update(state="SETTLE", pre=0, pd=1, wait_count=0)
+
+        elif state == "SETTLE":
+            if self.wait_count >= cfg.settle_cycles - 1:
+                nx["state"] = "CHECK"
+
+        elif state == "CHECK":
+            if self.sample == cfg.lock_samples - 1:
+                band = self.band
+                last_try = self.tries == cfg.harmonic_tries - 1
+                if not c["lock_good"]:
+                    nx.update(need_steer=int(self.need_steer or self.search_both), tries=(self.tries + 1) & 15)
+                    self._enter_pre(nx)
+                    if last_try:
+                        nx["state"] = "ERROR"
+                    elif not self.search_both:
+                        if band == 3:
+                            nx["state"] = "ERROR"
+                        else:
+                            nx["band"] = band + 1
+                    elif c["late_s"]:
+                        nx["band"] = 1 if band == 0 else band - 1
+                    else:
+                        nx["band"] = 2 if band == 3 else band + 1
+                elif c["band_flagged"]:
+                    nx["tries"] = (self.tries + 1) & 15
+                    self._enter_pre(nx)
+                    if last_try:
+                        nx["state"] = "ERROR"
+                    elif c["bounced"]:
+                        nx.update(band=self.previous_band, accept_band=1)
+                    else:
+                        nx.update(previous_band=band, previous_level=c["flag_level"], previous_valid=1,
+                                  band=c["band_toward_middle"])
+                else:
+                    nx.update(accept_band=0, previous_valid=0, vwin_ignored=int(c["flag_hi"] or c["flag_lo"]),
+                              tries=0)
+                    if self.need_steer or not self.calibrated:
+                        self._enter_steer(nx)
+                    else:
+                        self._enter_locked(nx)
+
+        elif state == "STEER_FREQ":
+            if not self.issued:
+                nx["issued"] = 1
+            elif meas_done:
+                nx.update(issued=0, freq_stored=self.result_count, freq_valid=int(not self.result_ovf))
+                search_code = c["search_code"]
+                if c["freq_close"]:
+                    nx.update(state="STEER_BEAT", fine_steps=0)
+                elif not self.searching:
+                    nx.update(searching=1, hcode=256, step_bit=256)
+                elif self.step_bit == 1:
+                    if search_code in (0, 511):
+                        self._move_hband(nx, search_code != 0)
+                    else:
+                        nx.update(hcode=search_code, state="STEER_BEAT", fine_steps=0)
+                else:
+                    nx.update(hcode=search_code | self.step_bit >> 1, step_bit=self.step_bit >> 1)
+
+        elif state == "STEER_BEAT":
+            if not self.issued:
+                nx["issued"] = 1
+            elif meas_done:
+                nx.update(issued=0, fine_steps=(self.fine_steps + 1) & 127)
+                beat_long = c["beat_long"]
+                if not beat_long and not c["beat_short"]:
+                    if self.calibrated:
+                        self._enter_locked(nx)
+                    else:
+                        self._enter_cal(nx)
+                elif self.fine_steps == cfg.fine_limit - 1:
+                    nx["state"] = "ERROR"
+                elif beat_long and self.hcode == 511 or not beat_long and self.hcode == 0:
+                    self._move_hband(nx, bool(beat_long))
+                else:
+                    nx["hcode"] = self.hcode + 1 if beat_long else self.hcode - 1
+
+        elif state == "CAL_SET":
+            nx["state"] = "CAL_MEASURE"
+            if self.lsb_stage == 3:
+                nx["lsb_stage"] = 0
+
+        elif state == "CAL_MEASURE":
+            if not self.issued:
+                nx["issued"] = 1
+            elif meas_done:
+                nx["issued"] = 0
+                if self.timed_out:
+                    nx.update(state="STEER_BEAT", fine_steps=0)
+                elif not self.second_half:
+                    nx["second_half"] = 1
+                elif self.lsb_stage != 0:
+                    nx.update(second_half=0, state="CAL_SET", lsb_stage=(self.lsb_stage + 1) & 3)
+                    if self.lsb_stage == 1:
+                        nx["lsb_low"] = signed(self.acc_error, 15)
+                    else:
+                        nx["lsb_change"] = (signed(self.acc_error, 15) - self.lsb_low) & 0xFFFF
+                else:
+                    nx.update(second_half=0, sum_pending=1, spacing=(self.spacing + 1) & 7)
+                    if self.spacing == 7:
+                        nx.update(state="CAL_DECIDE", decide_apply=0)
+
+        elif state == "CAL_DECIDE":
+            if not self.decide_apply:
+                if not self.sum_pending:
+                    nx.update(move_decided=c["move"], decide_apply=1)
+            else:
+                spacing = self.spacing
+                decided = self.move_decided
+                last = list(self.last_move)
+                last[spacing] = decided
+                nx.update(decide_apply=0, last_move=last, spacing=(spacing + 1) & 7)
+                reversed_move = decided != MOVE_NONE and self.last_move[spacing] == 3 - decided
+                if self.bang and (decided == MOVE_NONE or reversed_move or c["trim_at_rail"]):
+                    nx["settled"] = self.settled | 1 << spacing
+                if self.bang and c["trim_at_rail"]:
+                    nx["railed"] = 1
+                if spacing == 7:
+                    nx.update(state="CAL_MEAN", rounds=0, mean_wait=1)
+
+        elif state == "CAL_MEAN":
+            if self.mean_wait:
+                nx["mean_wait"] = 0
+            else:
+                spacing = self.spacing
+                nx["spacing"] = (spacing + 1) & 7
+                if spacing == 7:
+                    nx["mean_wait"] = 1
+                if spacing == 0:
+                    nx.update(mean_move=c["mean_wanted"], rounds=(self.rounds + 1) & 7)
+                    if c["mean_wanted"] == MOVE_NONE or self.rounds == 7:
+                        nx.update(state="CAL_NEXT", spacing=0)
+
+        elif state == "CAL_NEXT":
+            nx.update(error_sum=0, spacing=0, state="CAL_MEASURE")
+            binary_passes = len(cfg.binary_steps)
+            if not self.bang:
+                nx["passes"] = (self.passes + 1) & 7
+                if self.passes == binary_passes - 1:
+                    nx.update(bang=1, passes=0)
+            elif self.settled == 0xFF:
+                nx["calibrated"] = 1
+                self._enter_locked(nx)
+            elif self.passes == cfg.bang_passes - 1:
+                nx["state"] = "ERROR"
+            else:
+                nx["passes"] = (self.passes + 1) & 7
+
+        elif state == "LOCKED":
+            if self.cal_pending:
+                nx["calibrated"] = 0
+                self._enter_cal(nx)
+            elif self.wait_count == cfg.track_period - 1:
+                nx["state"] = "TRACK"
+
+        elif state == "TRACK":
+            if not self.issued:
+                nx["issued"] = 1
+            elif meas_done:
+                nx["issued"] = 0
+                if not c["beat_long"] and not c["beat_short"]:
+                    self._enter_locked(nx)
+                else:
+                    self._enter_steer(nx)
+
+        elif state == "LOST":
+            if c["ref_missing"]:
+                nx["wait_count"] = 0
+            elif self.wait_count >= 4 * cfg.refdiv_idle:
+                nx.update(state="RETURN", lost=0)
+
+        elif state == "RETURN":
+            if not self.issued:
+                nx["issued"] = 1
+            elif meas_done:
+                returned = self.freq_valid and not self.result_ovf and c["freq_returned"]
+                nx.update(issued=0, tries=0, accept_band=0, previous_valid=0, search_both=1,
+                          need_steer=int(not returned))
+                self._enter_pre(nx)
+
+        elif state == "ERROR":
+            nx.update(err=1, locked=0, gate=0)
+
+    # waits served by model.loop
+    def _offer(self):
+        """Offer the coming edges as one wait where only counters move, else None."""
+        self.request = None
+        monitor_on = self.state == "CHECK" or self.locked
+        self.monitor = True if monitor_on else None
+        if (monitor_on or not self.reset_q or self.meas_done or self.sum_pending or self.state == "LOST"
+                or self.refdiv_idle >= self.cfg.refdiv_idle or self.monitor_failed
+                or self.sync["cal"] != [0, 0] or self.cal_req_last or self.fe[FE_RISE] or self.fe[FE_RISE + 1]):
+            return
+        cfg = self.cfg
+        engine, timer = self.engine, self.timer
+        swap = self.out["swap"]
+        if engine == E_SETTLE and self.state in ("STEER_BEAT", "TRACK", "CAL_MEASURE"):
+            left, sampler = cfg.beat_settle - timer, -1
+        elif engine == E_FREQ:
+            left, sampler = cfg.count_cycles - 1 - timer, -1
+        elif engine == E_ARM:
+            left, sampler = cfg.beat_timeout - timer, 0 if swap else 1
+        elif engine == E_GAP:
+            left, sampler = cfg.beat_timeout - timer, 1 if swap else 0
+        elif engine == E_NEXT and not self.clr:
+            left, sampler = cfg.beat_timeout - timer, 0 if swap else 1
+        elif engine == E_IDLE and self.issued == 0 and self.state in ("PRE", "SETTLE") and self.pre == (
+                self.state == "PRE") and self.pd == (self.state == "SETTLE"):
+            limit = cfg.pre_cycles if self.state == "PRE" else cfg.settle_cycles
+            left, sampler = limit - 1 - self.wait_count, -1
+        elif engine == E_IDLE and self.state == "ERROR" and self.err and not self.gate:
+            left, sampler = 1 << 20, -1
+        else:
+            return
+        if left > 1:
+            self.request = ("rise" if sampler >= 0 else "cycles", sampler, left)
+
+    def resume(self, cycles, inputs):
+        """Take up after model.loop ran `cycles` edges of the offered wait with the outputs held.
+
+        The front end has seen every edge. Counters move in closed form, and
+        the synchronisers of lock, late, order and vwin take the last inputs,
+        which nothing reads before two more edges have refilled them.
         """
         self.cycle += cycles
         self.inputs = inputs
-        if self.loss_pending():
-            self.task = self.lost()
-            self.request = next(self.task)
-        else:
-            self.request = self.task.send(cycles)
+        before_last = min(self.timer + cycles - 1, TIMER_LIMIT)
+        self.timer = min(self.timer + cycles, TIMER_LIMIT)
+        self.acc_operand = MASK15 ^ before_last
+        self.wait_count = min(self.wait_count + cycles, WAIT_LIMIT)
+        self.trim_sum = sum(self.trims)
+        change = abs(signed(self.lsb_change, 16))
+        band_fine = ((change >> 5) + (change >> 8)) & 2047
+        self.band_limit = band_fine if self.bang else band_fine >> self.fine_log_shift
+        self.sample = self.lock_count = self.hi_count = self.lo_count = 0
+        order = inputs["order"]
+        for name, value in (("lock", inputs["lock"]), ("late", inputs["late"]), ("order1", order >> 1 & 1),
+                            ("order0", order & 1), ("hi", inputs["vwin_hi"]), ("lo", inputs["vwin_lo"])):
+            self.sync[name] = [int(value), int(value)]
+        self._outputs()
+        self._offer()
         return self.out
-
-    def _enter(self, state):
-        self.state = state
-        self.history.append((self.cycle, state))
-
-    def _set(self, **values):
-        self.out.update(values)
-
-    def _set_trims(self, trims):
-        self.trims = [min(max(code, 0), TRIM_MAX) for code in trims]
-        self.out["trim"] = pack_trims(self.trims)
-
-    def _halt(self):
-        self._set(err=1, locked=0, window=0)
-        while True:
-            yield
-
-    # small sequences
-
-    # A wait yields a request (kind, sampler, cycles left). The loop may serve it
-    # one cycle at a time, or several at once and send back how many ran.
-    def wait(self, cycles):
-        left = cycles
-        while left > 0:
-            ran = yield ("cycles", -1, left)
-            left -= ran or 1
-
-    def count_frequency(self):
-        """Reference cycles over count_cycles clk_cal cycles."""
-        self._set(clr=1, window=0)
-        yield
-        self._set(clr=0, window=1)
-        yield from self.wait(self.cfg.count_cycles)
-        self._set(window=0)
-        count, overflow = yield from self.read_counter()
-        return count, overflow
-
-    def read_counter(self):
-        yield from self.wait(self.cfg.read_delay)
-        count, overflow = self.inputs["count"], self.inputs["ovf"]
-        self._set(clr=1)
-        yield
-        self._set(clr=0)
-        return count, overflow
-
-    def wait_rise(self, sampler):
-        """Cycles waited for a de-bounced rise of a beat; Abort when it never comes."""
-        waited = 0
-        while waited < self.cfg.beat_timeout:
-            ran = yield ("rise", sampler, self.cfg.beat_timeout - waited)
-            waited += ran or 1
-            if self.rise[sampler]:
-                return waited - 1
-        raise Abort("beat missing")
-
-    def lock_check(self):
-        lock = order = 0
-        for _ in range(self.cfg.lock_samples):
-            yield
-            lock += self.inputs["lock"]
-            order += self.inputs["order"] == 2
-        threshold = self.cfg.lock_threshold
-        return lock >= threshold and order >= threshold
-
-    def vwin_flags(self):
-        high = low = 0
-        for _ in range(self.cfg.vwin_samples):
-            yield
-            high += self.inputs["vwin_hi"]
-            low += self.inputs["vwin_lo"]
-        return high, low
-
-    # RESET, HARMONIC, BAND
-    def start_up(self):
-        self._enter("RESET")
-        yield from self.wait(self.cfg.pre_cycles)
-        band = yield from self.harmonic(range(4))
-        if band is None:
-            yield from self._halt()
-        yield from self.band_select(band)
-        yield from self.steer_and_calibrate()
-
-    def try_band(self, band):
-        self._set(band=band, pre=1, pd_en=0, gate_en=0)
-        yield from self.wait(self.cfg.pre_cycles)
-        self._set(pre=0, pd_en=1)
-        yield from self.wait(self.cfg.settle_cycles)
-        locked = yield from self.lock_check()
-        return locked
-
-    def harmonic(self, bands):
-        self._enter("HARMONIC")
-        for band in bands:
-            locked = yield from self.try_band(band)
-            if locked:
-                return band
-        return None
-
-    def band_select(self, band):
-        """Step the band until vwin is quiet, else keep the least flagged band."""
-        self._enter("BAND")
-        flagged = {}
-        while True:
-            high, low = yield from self.vwin_flags()
-            flagged[band] = high + low
-            if high + low == 0:
-                self.band_flagged = False
-                return band
-            # vctrl high is the short-delay end, so the line wants a faster band
-            following = band - 1 if high > low else band + 1
-            if following in flagged or not 0 <= following <= 3:
-                break
-            locked = yield from self.try_band(following)
-            if not locked:
-                flagged[following] = 2 * self.cfg.vwin_samples + 1
-                break
-            band = following
-        best = min(flagged, key=lambda b: (flagged[b], b != band))
-        if best != self.out["band"]:
-            locked = yield from self.try_band(best)
-            if not locked:
-                yield from self._halt()
-        self.band_flagged = True
-        return best
-
-    # STEER
-    def steer_and_calibrate(self):
-        self._set(gate_en=1)
-        for _ in range(self.cfg.cal_restarts + 1):
-            yield from self.steer()
-            if self.cal_done:
-                break
-            try:
-                yield from self.calibrate()
-                break
-            except Abort:
-                continue
-        else:
-            yield from self._halt()
-        yield from self.locked()
-
-    def steer(self):
-        self._enter("STEER")
-        for _ in range(self.cfg.steer_restarts + 1):
-            if not (yield from self.steer_coarse()):
-                break
-            if (yield from self.steer_fine()):
-                self.stored_count, _ = yield from self.count_frequency()
-                return
-        yield from self._halt()
-
-    def helper_offset(self):
-        """Helper above the reference in counts (1 count = 488 ppm); overflow reads as below."""
-        count, overflow = yield from self.count_frequency()
-        if overflow:
-            return -self.cfg.count_nominal
-        return self.cfg.count_nominal - count
-
-    def steer_coarse(self):
-        """Band with the code mid-scale, then a binary search on the code, until within 0.3 %."""
-        cfg = self.cfg
-        faster = 1 if cfg.hband_up_is_faster else -1
-        self._set(hcode=256)
-        visited = set()
-        for _ in range(cfg.coarse_limit):
-            offset = yield from self.helper_offset()
-            if abs(offset) <= cfg.coarse_counts:
-                return True
-            band = self.out["hband"]
-            visited.add(band)
-            following = band + faster if offset < 0 else band - faster
-            if not 0 <= following <= 15 or following in visited:
-                break
-            self._set(hband=following)
-
-        step = 128
-        for _ in range(cfg.coarse_limit):
-            offset = yield from self.helper_offset()
-            if abs(offset) <= cfg.coarse_counts:
-                return True
-            code = self.out["hcode"]
-            if step == 0:
-                following = self.out["hband"] + (faster if offset < 0 else -faster)
-                if (code >= 511 and offset < 0 or code <= 0 and offset > 0) and 0 <= following <= 15:
-                    self._set(hband=following, hcode=256)
-                else:
-                    return False
-                step = 128
-                continue
-            self._set(hcode=min(max(code + (step if offset < 0 else -step), 0), 511))
-            step //= 2
-        return False
-
-    def beat_and_sign(self, early, late):
-        """N_b by the counter between two rises of `late`'s beat, and whether the helper is above.
-
-        late is the sampler on the later tap: with the helper above, its beat
-        rises first and the other follows within half a beat.
-        """
-        self._set(clr=1)
-        yield from self.wait_rise(late)
-        self._set(clr=0, window=1)
-        first = self.cycle
-        following = None
-        while True:
-            yield
-            if self.rise[early] and following is None:
-                following = self.cycle
-            if self.rise[late]:
-                break
-            if self.cycle - first > self.cfg.beat_timeout:
-                self._set(window=0)
-                raise Abort("beat missing")
-        self._set(window=0)
-        last = self.cycle
-        count, overflow = yield from self.read_counter()
-        above = following is not None and following - first < last - following
-        return count, overflow, above
-
-    def steer_fine(self):
-        """One code at a time by N_b and its sign until 833 <= N_b <= 1667 with the helper above."""
-        cfg = self.cfg
-        self._set(sel=0, swap=0)
-        for _ in range(cfg.fine_limit):
-            try:
-                count, overflow, above = yield from self.beat_and_sign(0, 1)
-                too_long = overflow or count > cfg.beat_accept[1]
-            except Abort:
-                too_long, above, count = True, True, 0
-            if above and not too_long and count >= cfg.beat_accept[0]:
-                return True
-            code = self.out["hcode"] + (1 if too_long or not above else -1)
-            if not 0 <= code <= 511:
-                return False
-            self._set(hcode=code)
-        return False
-
-    # CAL
-    def measure(self, stage, windows):
-        """8*sum(S) and sum(N_b) for trim `stage` over `windows` windows, half in each swap order.
-
-        S counts reference cycles from phase k's beat to phase k-1's. N_b
-        comes from the clk_cal cycles between phase k's beats: eight helper
-        cycles a clk_cal cycle, and a beat holds one helper cycle more than
-        reference cycles.
-        """
-        total_s = total_n = 0
-        self._set(sel=stage - 1)
-        for swap in (0, 1):
-            self._set(swap=swap)
-            opening = 1 if swap == 0 else 0
-            closing = 1 - opening
-
-            # the first rise after a mux change can be a debounce artefact
-            yield from self.wait_rise(opening)
-            yield from self.wait_rise(opening)
-            opened = self.cycle
-            for _ in range(windows // 2):
-                self._set(window=1)
-                yield from self.wait_rise(closing)
-                self._set(window=0)
-                count, overflow = yield from self.read_counter()
-                yield from self.wait_rise(opening)
-                beat = 8 * (self.cycle - opened) - 1
-                if overflow or 2 * count > beat:
-                    raise Abort("spacing longer than half a beat")
-                total_s += count
-                total_n += beat
-                opened = self.cycle
-        return 8 * total_s, total_n
-
-    def measure_pass(self, windows):
-        """Each spacing's error (8*sum(S)/sum(N_b) - 1) less the mean of the eight."""
-        errors = []
-        for stage in range(1, 9):
-            eight_s, n = yield from self.measure(stage, windows)
-            errors.append(eight_s / n - 1)
-        mean = sum(errors) / 8
-        return [e - mean for e in errors]
-
-    def measure_lsb(self):
-        """Error change a trim code, from stage 1 at 16 - 8 and 16 + 8.
-
-        A step of c codes on stage 1 moves its spacing by 7/8 of c LSB (the
-        loop takes 1/8 back from every stage), so the error moves by 7*LSB/T
-        a code and the equal band of half an LSB is 4/7 of that.
-        """
-        cfg = self.cfg
-        held = self.trims[0]
-        readings = []
-        for code in (TRIM_MID - cfg.lsb_step, TRIM_MID + cfg.lsb_step):
-            self._set_trims([code] + self.trims[1:])
-            eight_s, n = yield from self.measure(1, cfg.lsb_windows)
-            readings.append(eight_s / n)
-        self._set_trims([held] + self.trims[1:])
-        per_code = abs(readings[1] - readings[0]) / (2 * cfg.lsb_step)
-        return per_code * 4 / 7
-
-    def decide(self, errors, step, equal):
-        """Three-way compare on every stage. Returns each stage's move in codes."""
-        moves = []
-        for error in errors:
-            if error > equal:
-                moves.append(-step * self.cfg.trim_sign)        # too long: less delay
-            elif error < -equal:
-                moves.append(step * self.cfg.trim_sign)
-            else:
-                moves.append(0)
-        self._set_trims([code + move for code, move in zip(self.trims, moves)])
-        return moves
-
-    def centre_trims(self):
-        shift = math.floor(sum(self.trims) / 8 + 0.5) - TRIM_MID
-        if shift:
-            self._set_trims([code - shift for code in self.trims])
-
-    def calibrate(self):
-        self._enter("CAL")
-        self._set(calibrated=0)
-        cfg = self.cfg
-        equal = yield from self.measure_lsb()
-        self.equal_band = equal
-        last = [0] * 8
-        windows = cfg.binary_windows
-        if not isinstance(windows, tuple):
-            windows = (windows,) * len(cfg.binary_steps)
-        if len(windows) != len(cfg.binary_steps):
-            raise ValueError(f"binary_windows {windows} does not match binary_steps {cfg.binary_steps}")
-        for step, count in zip(cfg.binary_steps, windows):
-            errors = yield from self.measure_pass(count)
-            last = [m if m else l for m, l in zip(self.decide(errors, step, equal), last)]
-            self.centre_trims()
-
-        settled = [False] * 8
-        for _ in range(cfg.bang_passes):
-            errors = yield from self.measure_pass(cfg.bang_windows)
-            moves = self.decide(errors, 1, equal)
-            for k, move in enumerate(moves):
-                if move == 0 or move * last[k] < 0:
-                    settled[k] = True
-                if move:
-                    last[k] = move
-            self.centre_trims()
-            if all(settled):
-                self.cal_done = True
-                self._set(calibrated=1)
-                return
-        yield from self._halt()
-
-    # LOCKED and the checks that leave it
-    def locked(self):
-        self._enter("LOCKED")
-        self._set(locked=1, calibrated=1, gate_en=1)
-        self.monitor = [0, 0, 0, 0]
-        while True:
-            if self.cal_request:
-                self.cal_request = False
-                try:
-                    yield from self.calibrate()
-                except Abort:
-                    yield from self.steer()
-                self._enter("LOCKED")
-                continue
-            try:
-                count, overflow, above = yield from self.beat_and_sign(0, 1)
-                too_long = overflow or count > self.cfg.beat_max
-            except Abort:
-                too_long, above, count = True, True, 0
-            if too_long or not above:
-                self._set(hcode=min(self.out["hcode"] + 1, 511))
-            elif count < self.cfg.beat_min:
-                self._set(hcode=max(self.out["hcode"] - 1, 0))
-
-    def _monitor_failed(self):
-        samples = self.monitor
-        samples[0] += 1
-        samples[1] += self.inputs["lock"]
-        samples[2] += self.inputs["order"] == 2
-        samples[3] += self.inputs["vwin_hi"] or self.inputs["vwin_lo"]
-        if samples[0] < self.cfg.lock_samples:
-            return False
-        threshold = self.cfg.lock_threshold
-        failed = samples[1] < threshold or samples[2] < threshold
-        # a band kept although flagged would relock for ever on its own flag
-        if not self.band_flagged:
-            failed = failed or samples[3] > samples[0] // 2
-        self.monitor = [0, 0, 0, 0]
-        if failed:
-            self.monitor = None
-        return failed
-
-    def relock(self):
-        self._set(locked=0, gate_en=0, window=0)
-        band = yield from self.harmonic([self.out["band"]] + [b for b in range(4) if b != self.out["band"]])
-        if band is None:
-            yield from self._halt()
-        yield from self.band_select(band)
-        yield from self.steer_and_calibrate()
-
-    # LOST
-    def lost(self):
-        self._enter("LOST")
-        self.monitor = None
-        self._set(gate_en=0, pd_en=0, window=0, clr=0, locked=0, lost=1)
-        toggles = self.refdiv_toggles
-        while self.refdiv_toggles < toggles + 2:
-            yield
-        self._set(lost=0)
-
-        count, _ = yield from self.count_frequency()
-        same = self.stored_count is not None and abs(count - self.stored_count) <= self.cfg.return_counts
-        band = self.out["band"]
-        self._enter("HARMONIC")
-        if same and (yield from self.try_band(band)):
-            if self.cal_done:
-                yield from self.locked()
-            yield from self.band_select(band)
-            yield from self.steer_and_calibrate()
-
-        # search both ways, led by late
-        direction = -1 if self.inputs["late"] else 1
-        order = [band] + [band + direction * i for i in range(1, 4)] + [band - direction * i for i in range(1, 4)]
-        band = yield from self.harmonic([b for b in order if 0 <= b <= 3])
-        if band is None:
-            yield from self._halt()
-        yield from self.band_select(band)
-        yield from self.steer_and_calibrate()

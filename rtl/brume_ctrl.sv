@@ -1,17 +1,19 @@
 // Start-up and phase-spacing calibration controller of the BRUME line.
 // From reset it closes the DLL from minimum delay, checks for lock at D = T in
-// a band whose vctrl sits inside vwin, and steers the helper 600 to 1,200 ppm
-// above the reference, first by a frequency count and then by the beat
-// period. It then trims each stage until every far-tap spacing is one eighth
-// of the beat period, and watches lock, helper and reference from then on.
+// a band whose vctrl sits inside vwin, and steers the helper 800 to 1,200 ppm
+// above the reference, first by a binary search on the frequency count and
+// then by the beat period. It then trims each stage until every far-tap
+// spacing is one eighth of the beat period, and watches lock, order, vwin and
+// the reference for as long as the lock flag is set.
 
 module brume_ctrl #(
-    parameter int M_BINARY       = 16,
+    parameter int M_BINARY       = 64,
     parameter int M_FINE         = 128,
     parameter int BINARY_PASSES  = 4,
-    parameter int PASS_LIMIT     = 6,
+    parameter int PASS_LIMIT     = 8,
     parameter int NB_MIN         = 833,
     parameter int NB_MAX         = 1667,
+    parameter int NB_STEER       = 1250,
     parameter int FREQ_NOMINAL   = 2048,
     parameter int FREQ_TOLERANCE = 6,
     parameter int RETURN_TOLERANCE = 10,
@@ -51,7 +53,8 @@ module brume_ctrl #(
     output logic        locked,
     output logic        calibrated,
     output logic        lost,
-    output logic        err
+    output logic        err,
+    output logic        trim_railed
 );
 
     // A higher trim code lengthens its stage's delay, as the line's
@@ -65,8 +68,8 @@ module brume_ctrl #(
     localparam int BEAT_SETTLE = 32;
     localparam int SAMPLES     = 64;
     localparam int FLAG_LEVEL  = 32;
-    localparam int STEER_MIN    = NB_MIN + NB_MIN / 12;
-    localparam int STEER_MAX    = NB_MAX - NB_MAX / 12;
+    localparam int STEER_MIN    = NB_MIN + NB_MIN / 24;
+    localparam int STEER_MAX    = NB_STEER - NB_STEER / 24;
     localparam int M_FINE_LOG   = $clog2(M_FINE);
     localparam int M_BINARY_LOG = $clog2(M_BINARY);
     localparam int LSB_STEP     = 8;
@@ -106,7 +109,7 @@ module brume_ctrl #(
     // reference monitor
     logic       refdiv_last;
     logic [3:0] idle;
-    logic       ref_missing;
+    logic       ref_missing, ref_toggle;
 
     always_ff @(posedge clk_cal or negedge reset_n)
         if (!reset_n) begin
@@ -119,6 +122,7 @@ module brume_ctrl #(
         end
 
     assign ref_missing = idle >= 4'(LOSS_CYCLES);
+    assign ref_toggle  = refdiv_s != refdiv_last;
 
     // sequencer registers
 
@@ -145,10 +149,11 @@ module brume_ctrl #(
     logic [1:0]  previous_band;
     logic [6:0]  previous_level;
     logic        previous_valid, accept_band, search_both, need_steer;
+    logic        vwin_ignored, monitor_failed;
 
     // steering
     logic [8:0]  step;
-    logic        hband_moved, hband_faster;
+    logic        searching, hband_moved, hband_faster;
     logic [6:0]  fine_steps;
     logic [11:0] freq_stored;
     logic        freq_valid;
@@ -174,8 +179,8 @@ module brume_ctrl #(
     // The LSB measurement takes as many windows as a bang-bang pass.
     assign fine_windows = bang || lsb_stage != 2'd0;
 
-    logic        locked_r, calibrated_r, lost_r, err_r, gate_r, pd_r, pre_r;
-    logic        cal_req_last;
+    logic        locked_r, calibrated_r, lost_r, err_r, gate_r, pd_r, pre_r, railed_r;
+    logic        cal_req_last, cal_pending;
 
     // ------------------------------------------------------------------
     // Measurement engine
@@ -357,7 +362,8 @@ module brume_ctrl #(
 
     // decisions
 
-    logic               freq_slow, freq_close, freq_far, freq_returned;
+    logic               freq_slow, freq_close, freq_returned;
+    logic [8:0]         search_code;
     logic signed [12:0] freq_change;
     logic               beat_long, beat_short;
     logic signed [11:0] error_new;
@@ -367,7 +373,7 @@ module brume_ctrl #(
     logic [1:0]         move, trim_move, mean_wanted;
     logic [7:0]         trim_sum;
     logic               mean_wait, sum_pending;
-    logic               lock_good, flag_hi, flag_lo;
+    logic               lock_good, flag_hi, flag_lo, held_hi, held_lo, monitor_bad, trim_at_rail;
     logic [6:0]         flag_level;
     logic [1:0]         band_toward_middle;
     logic               bounced, band_flagged;
@@ -388,17 +394,16 @@ module brume_ctrl #(
         freq_slow     = result_ovf || result_count > 12'(FREQ_NOMINAL);
         freq_close    = !result_ovf && result_count >= 12'(FREQ_NOMINAL - FREQ_TOLERANCE)
                         && result_count <= 12'(FREQ_NOMINAL + FREQ_TOLERANCE);
-        // beyond 3 % from mid code the target lies in another helper band
-        freq_far      = result_ovf || result_count > 12'(FREQ_NOMINAL + 64)
-                        || result_count < 12'(FREQ_NOMINAL - 64);
+        // the trial bit stays set while the helper is still too slow
+        search_code   = freq_slow ? hcode_r : hcode_r & ~step;
         freq_change   = $signed({1'b0, result_count}) - $signed({1'b0, freq_stored});
         freq_returned = freq_change <= $signed(13'(RETURN_TOLERANCE))
                         && freq_change >= -$signed(13'(RETURN_TOLERANCE));
 
         // Overflow, a missing beat or the helper below all read as too long.
         // One count holds the helper's jitter over a whole beat, 2 to 3 % rms,
-        // so steering stops only 8 % inside the window while tracking in
-        // LOCKED moves the helper only once it is outside.
+        // so steering stops 4 % inside its window while tracking in LOCKED
+        // moves the helper only once it is outside 833 to 1,667.
         if (state == S_TRACK) begin
             beat_long  = timed_out || result_ovf || !beat_above || result_count > 12'(NB_MAX);
             beat_short = result_count < 12'(NB_MIN);
@@ -432,6 +437,10 @@ module brume_ctrl #(
             trim_next = (trim_now > 5'd31 - step_size) ? 5'd31 : trim_now + step_size;
         else if (trim_move == CODE_DOWN)
             trim_next = (trim_now < step_size) ? 5'd0 : trim_now - step_size;
+        // The mean hold leaves a trim at its rail, so that the next push
+        // outward finds it there and marks it.
+        if (state == S_CAL_MEAN && (trim_now == 5'd0 || trim_now == 5'd31))
+            trim_next = trim_now;
 
         // Include the sample now at the inputs, without an adder in the way.
         lock_good  = (lock_count >= 7'(LOCK_THRESHOLD) || lock_count == 7'(LOCK_THRESHOLD - 1) && lock_s)
@@ -439,6 +448,14 @@ module brume_ctrl #(
         flag_hi    = hi_count >= 7'(FLAG_LEVEL) || hi_count == 7'(FLAG_LEVEL - 1) && hi_s;
         flag_lo    = lo_count >= 7'(FLAG_LEVEL) || lo_count == 7'(FLAG_LEVEL - 1) && lo_s;
         flag_level = flag_hi ? hi_count : lo_count;
+
+        // Once locked, vwin must persist like lock, and only in a band that
+        // was accepted without a flag.
+        held_hi     = hi_count >= 7'(LOCK_THRESHOLD) || hi_count == 7'(LOCK_THRESHOLD - 1) && hi_s;
+        held_lo     = lo_count >= 7'(LOCK_THRESHOLD) || lo_count == 7'(LOCK_THRESHOLD - 1) && lo_s;
+        monitor_bad = !lock_good || !vwin_ignored && (held_hi || held_lo);
+
+        trim_at_rail = trim_move == CODE_UP && trim_now == 5'd31 || trim_move == CODE_DOWN && trim_now == 5'd0;
 
         // vwin_hi means the band is too slow for this reference
         band_toward_middle = flag_hi ? band_r - 2'd1 : band_r + 2'd1;
@@ -459,6 +476,11 @@ module brume_ctrl #(
         return (faster == HBAND_UP_IS_FASTER) ? hband_r + 4'd1 : hband_r - 4'd1;
     endfunction
 
+    // A failed monitor window acts on the next ref/64 toggle, so that a
+    // reference loss, which also upsets lock, always reaches LOST first.
+    logic relock_now;
+    assign relock_now = monitor_failed && ref_toggle && !ref_missing && state != S_ERROR;
+
     // engine control
     always_comb begin
         case (state)
@@ -470,7 +492,7 @@ module brume_ctrl #(
         meas_start  = !issued && (state == S_STEER_FREQ || state == S_RETURN || state == S_STEER_BEAT
                                   || state == S_TRACK || state == S_CAL_MEASURE);
         clear_error = !issued && state == S_CAL_MEASURE && !second_half;
-        meas_abort  = ref_missing && !lost_r;
+        meas_abort  = ref_missing && !lost_r || relock_now;
     end
 
     // common entries
@@ -482,12 +504,12 @@ module brume_ctrl #(
         wait_count <= '0;
     endtask
 
-    // A first count within 0.3 % skips the coarse search, so a re-steer from
-    // LOCKED keeps its codes.
+    // A first count within 0.3 % skips the search, so a re-steer from LOCKED
+    // keeps its codes.
     task automatic enter_steer();
         state       <= S_STEER_FREQ;
         gate_r      <= 1'b1;
-        step        <= 9'd256;
+        searching   <= 1'b0;
         hband_moved <= 1'b0;
     endtask
 
@@ -498,7 +520,8 @@ module brume_ctrl #(
             hband_moved  <= 1'b1;
             hband_faster <= faster;
             hcode_r      <= 9'd256;
-            step         <= 9'd128;
+            step         <= 9'd256;
+            searching    <= 1'b1;
             state        <= S_STEER_FREQ;
         end
     endtask
@@ -514,6 +537,8 @@ module brume_ctrl #(
         pass        <= '0;
         bang        <= 1'b0;
         settled     <= '0;
+        railed_r    <= 1'b0;
+        cal_pending <= 1'b0;
         error_sum   <= '0;
         for (int k = 0; k < 8; k++) last_move[k] <= MOVE_NONE;
     endtask
@@ -579,7 +604,7 @@ module brume_ctrl #(
 
     // lock, order and vwin monitor, 64 samples a window
     logic monitor_on;
-    assign monitor_on = state == S_CHECK || state == S_LOCKED;
+    assign monitor_on = state == S_CHECK || locked_r;
 
     always_ff @(posedge clk_cal or negedge reset_n)
         if (!reset_n) begin
@@ -623,7 +648,10 @@ module brume_ctrl #(
             accept_band    <= 1'b0;
             search_both    <= 1'b0;
             need_steer     <= 1'b1;
+            vwin_ignored   <= 1'b0;
+            monitor_failed <= 1'b0;
             step           <= 9'd256;
+            searching      <= 1'b0;
             hband_moved    <= 1'b0;
             hband_faster   <= 1'b0;
             fine_steps     <= '0;
@@ -644,9 +672,14 @@ module brume_ctrl #(
             gate_r         <= 1'b0;
             pd_r           <= 1'b0;
             pre_r          <= 1'b1;
+            railed_r       <= 1'b0;
             cal_req_last   <= 1'b0;
+            cal_pending    <= 1'b0;
         end else begin
             cal_req_last <= cal_req_s;
+
+            // lock, order and vwin watched while the lock flag is set
+            if (locked_r && sample == 6'(SAMPLES - 1) && monitor_bad) monitor_failed <= 1'b1;
 
             // Each spacing's error joins the sum a cycle after it is stored.
             sum_pending <= 1'b0;
@@ -655,13 +688,25 @@ module brume_ctrl #(
 
             if (ref_missing && !lost_r && state != S_ERROR) begin
                 // loss of reference, from any state
-                state    <= S_LOST;
-                lost_r   <= 1'b1;
-                locked_r <= 1'b0;
-                gate_r   <= 1'b0;
-                pd_r     <= 1'b0;
-                pre_r    <= 1'b0;
-                issued   <= 1'b0;
+                state          <= S_LOST;
+                lost_r         <= 1'b1;
+                locked_r       <= 1'b0;
+                gate_r         <= 1'b0;
+                pd_r           <= 1'b0;
+                pre_r          <= 1'b0;
+                issued         <= 1'b0;
+                monitor_failed <= 1'b0;
+            end else if (relock_now) begin
+                // relock from minimum delay, trims and helper held
+                locked_r       <= 1'b0;
+                monitor_failed <= 1'b0;
+                issued         <= 1'b0;
+                need_steer     <= 1'b0;
+                search_both    <= 1'b1;
+                tries          <= '0;
+                accept_band    <= 1'b0;
+                previous_valid <= 1'b0;
+                enter_pre();
             end else begin
                 case (state)
                     // vctrl to the minimum-delay end
@@ -719,6 +764,7 @@ module brume_ctrl #(
                             end else begin
                                 accept_band    <= 1'b0;
                                 previous_valid <= 1'b0;
+                                vwin_ignored   <= flag_hi || flag_lo;
                                 tries          <= '0;
                                 if (need_steer || !calibrated_r) enter_steer();
                                 else enter_locked();
@@ -736,14 +782,23 @@ module brume_ctrl #(
                             if (freq_close) begin
                                 state      <= S_STEER_BEAT;
                                 fine_steps <= '0;
-                            end else if (step == 9'd256) begin
-                                hcode_r <= 9'd256;
-                                step    <= 9'd128;
-                            end else if (step == 9'd0 || step == 9'd128 && freq_far) begin
-                                move_hband(freq_slow);
+                            end else if (!searching) begin
+                                searching <= 1'b1;
+                                hcode_r   <= 9'd256;
+                                step      <= 9'd256;
+                            end else if (step == 9'd1) begin
+                                // The last bit is decided without another count.
+                                // Only a search that ends at either end of the
+                                // code range moves the helper band.
+                                if (search_code == 9'd0 || search_code == 9'd511) begin
+                                    move_hband(search_code != 9'd0);
+                                end else begin
+                                    hcode_r    <= search_code;
+                                    state      <= S_STEER_BEAT;
+                                    fine_steps <= '0;
+                                end
                             end else begin
-                                // successive approximation on hcode
-                                hcode_r <= freq_slow ? hcode_r | step : (hcode_r & ~(step << 1)) | step;
+                                hcode_r <= search_code | (step >> 1);
                                 step    <= step >> 1;
                             end
                         end
@@ -760,7 +815,9 @@ module brume_ctrl #(
                             end else if (fine_steps == 7'(FINE_LIMIT - 1)) begin
                                 state <= S_ERROR;
                             end else if (beat_long && hcode_r == 9'd511 || !beat_long && hcode_r == 9'd0) begin
-                                // fine code at its end
+                                // A fine code at its end outside the window searches
+                                // the neighbouring band, which may reach the window
+                                // from its far side.
                                 move_hband(beat_long);
                             end else begin
                                 hcode_r <= beat_long ? hcode_r + 9'd1 : hcode_r - 9'd1;
@@ -815,8 +872,11 @@ module brume_ctrl #(
                         end else begin
                             decide_apply       <= 1'b0;
                             last_move[spacing] <= move_decided;
-                            if (bang && (move_decided == MOVE_NONE || last_move[spacing] == ~move_decided))
+                            if (bang && (move_decided == MOVE_NONE || last_move[spacing] == ~move_decided
+                                         || trim_at_rail))
                                 settled[spacing] <= 1'b1;
+                            // a trim pushed past its rail holds and is reported
+                            if (bang && trim_at_rail) railed_r <= 1'b1;
                             spacing <= spacing + 3'd1;
                             if (spacing == 3'd7) begin
                                 state     <= S_CAL_MEAN;
@@ -861,19 +921,9 @@ module brume_ctrl #(
                         end
                     end
 
-                    // watch lock, order and vwin, and the helper now and then
+                    // requested CAL, and the helper now and then
                     S_LOCKED: begin
-                        if (sample == 6'(SAMPLES - 1) && (!lock_good || flag_hi || flag_lo)) begin
-                            // relock from minimum delay, trims and helper held
-                            locked_r       <= 1'b0;
-                            gate_r         <= 1'b0;
-                            need_steer     <= 1'b0;
-                            search_both    <= 1'b1;
-                            tries          <= '0;
-                            accept_band    <= 1'b0;
-                            previous_valid <= 1'b0;
-                            enter_pre();
-                        end else if (cal_req_s && !cal_req_last) begin
+                        if (cal_pending) begin
                             calibrated_r <= 1'b0;
                             enter_cal();
                         end else if (wait_count == 12'(TRACK_PERIOD - 1)) begin
@@ -919,6 +969,9 @@ module brume_ctrl #(
                     default: state <= S_ERROR;
                 endcase
             end
+
+            // A request is kept until a CAL starts, whatever state it came in.
+            if (cal_req_s && !cal_req_last) cal_pending <= 1'b1;
         end
 
     // outputs
@@ -936,6 +989,7 @@ module brume_ctrl #(
         calibrated = calibrated_r;
         lost       = lost_r;
         err        = err_r;
+        trim_railed = railed_r;
     end
 
 endmodule

@@ -1,20 +1,20 @@
 // Packs brume_ctrl's ports into two buses so the bench touches one handle each way.
 module brume_tb #(
-    parameter int M_BINARY   = 16,
+    parameter int M_BINARY   = 64,
     parameter int M_FINE     = 128,
-    parameter int PASS_LIMIT = 6
+    parameter int PASS_LIMIT = 8
 ) (
     input  logic        clk_cal,
     input  logic        rst_n,
     input  logic [22:0] plant_in,
-    output logic [67:0] plant_out
+    output logic [68:0] plant_out
 );
     logic [1:0]  band;
     logic [39:0] trim;
     logic [3:0]  hband;
     logic [8:0]  hcode;
     logic [2:0]  sel;
-    logic        swap, window, clr, pre, pd_en, gate_en, locked, calibrated, lost, err;
+    logic        swap, window, clr, pre, pd_en, gate_en, locked, calibrated, lost, err, trim_railed;
 
     // inputs, MSB first: beat_a beat_b count ovf lock late order vwin_hi vwin_lo refdiv cal_req
     brume_ctrl #(.M_BINARY(M_BINARY), .M_FINE(M_FINE), .PASS_LIMIT(PASS_LIMIT)) ctrl (
@@ -31,9 +31,9 @@ module brume_tb #(
         .refdiv  (plant_in[1]),
         .cal_req (plant_in[0]),
         .band, .trim, .hband, .hcode, .sel, .swap, .window, .clr, .pre, .pd_en, .gate_en,
-        .locked, .calibrated, .lost, .err
+        .locked, .calibrated, .lost, .err, .trim_railed
     );
 
     assign plant_out = {band, trim, hband, hcode, sel, swap, window, clr, pre, pd_en, gate_en,
-                        locked, calibrated, lost, err};
+                        locked, calibrated, lost, err, trim_railed};
 endmodule

@@ -18,12 +18,14 @@ RTL = ROOT / "rtl" / "brume_ctrl.sv"
 WORK = ROOT / "build" / "logic"
 SIMULATORS = ("icarus", "verilator")
 
-# One build carries the product M. The spacing cases run at M = 16 and 64,
-# enough to dither the count quantisation with the plant's noise off, and the
-# rest only need a calibration to get where they look.
+# One build carries the product M for the whole start-ups. The spacing cases
+# run at M = 16 and 64, enough to dither the count quantisation with the
+# plant's noise off, and the rest only need a calibration to get where they
+# look.
 BUILDS = {
-    "product": ({"M_BINARY": 16, "M_FINE": 128}, [
+    "product": ({"M_BINARY": 64, "M_FINE": 128}, [
         "startup_calibrates_at_product_m",
+        "startup_calibrates_on_characterised_tt",
     ]),
     "spacing": ({"M_BINARY": 16, "M_FINE": 64}, [
         "dr2_spacing_between_codes_holds_and_cal_ends",
@@ -31,6 +33,7 @@ BUILDS = {
         "dr5_sampler_skew_leaves_codes",
         "pulling_biases_all_spacings_alike",
         "settled_marks_kept_between_passes",
+        "railed_trim_holds_and_reports",
     ]),
     "short": ({"M_BINARY": 4, "M_FINE": 16}, [
         "dr7_steer_from_0ppm",
@@ -42,11 +45,20 @@ BUILDS = {
         "dr10_steer_from_minus_2p5_percent_sync_delay",
         "dr10_steer_from_plus_0p6_percent_sync_delay",
         "dr10_steer_from_minus_0p6_percent_sync_delay",
+        "r3_8_steer_at_3g383_on_characterised_helper",
+        "r3_19_window_entered_from_the_far_side",
         "unreachable_helper_gives_err_without_lock",
         "cal_request_reruns_calibration",
+        "r3_10_monitor_in_track",
+        "r3_10_monitor_in_resteer",
+        "r3_10_monitor_in_requested_cal",
+        "r3_10_cal_request_in_track_is_latched",
         "locked_relocks_when_lock_drops",
         "locked_relocks_when_order_reads_harmonic",
         "locked_moves_band_when_vwin_flags",
+        "r3_21_flagged_band_kept_is_not_watched",
+        "r3_21_short_vwin_flag_keeps_lock",
+        "r3_21_reference_loss_in_locked_keeps_codes",
         "loss_during_cal_then_full_cal",
         "loss_at_same_frequency_relocks_on_held_codes",
         "loss_returning_at_another_frequency_relocks",
@@ -106,8 +118,10 @@ def run_build(simulator, build, only=None):
     runner.build(sources=[RTL, TB / "brume_tb.sv"], hdl_toplevel="brume_tb", parameters=parameters,
                  build_dir=folder, build_args=build_args(simulator), always=True,
                  timescale=("1ns", "1ps"))
+    # the twin beside the RTL takes the same constants
+    twin = {f"BRUME_{name}": str(value) for name, value in parameters.items()}
     runner.test(hdl_toplevel="brume_tb", test_module="test_brume", testcase=cases, test_dir=TB,
-                build_dir=folder, results_xml=str(results))
+                build_dir=folder, results_xml=str(results), extra_env=twin)
     outcome = parse_results(results)
     missing = sorted(set(cases) - set(outcome))
     if missing:
@@ -124,15 +138,27 @@ def run_cases(simulator, only=None):
 
 
 def run_reset():
-    """Unknown output bits after reset in Icarus, from the reset test's own report."""
+    """Unknown output bits after reset in Icarus, from the reset test's own report.
+
+    A failed assert anywhere in the test, a wrong reset value among them,
+    fails the bench whatever the report says.
+    """
     folder = WORK / "icarus_reset"
     report = folder / "reset_report.json"
+    results = folder / "results.xml"
     report.unlink(missing_ok=True)
+    results.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=[RTL], hdl_toplevel="brume_ctrl", build_dir=folder, build_args=["-g2012"],
                  always=True, timescale=("1ns", "1ps"))
     runner.test(hdl_toplevel="brume_ctrl", test_module="test_reset", test_dir=TB, build_dir=folder,
-                results_xml=str(folder / "results.xml"), extra_env={"RESET_REPORT": str(report)})
+                results_xml=str(results), extra_env={"RESET_REPORT": str(report)})
+    outcome = parse_results(results)
+    if not outcome:
+        raise BenchError("the reset test ran no case")
+    failed = sorted(name for name, passed in outcome.items() if not passed)
+    if failed:
+        raise BenchError(f"reset test failed: {', '.join(failed)}")
     try:
         found = json.loads(report.read_text())
         return int(found["unknown_outputs"]), found["ports"]

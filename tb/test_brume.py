@@ -1,14 +1,21 @@
-"""brume_ctrl cases, closed around the plant at 4 GHz unless a case says otherwise."""
+"""brume_ctrl cases, closed around the plant at 4 GHz unless a case says otherwise.
+
+The twin runs beside the RTL on the same inputs in every case, and any
+difference in an output or the state fails the case at once.
+"""
+
+import dataclasses
 
 import cocotb
 import numpy as np
 
 from bench import Bench, calibrated, halted
 
-LSB_PS = 0.24              # band 0 trim LSB of the plant's parameters
+LSB_PS = 0.24              # band 0 trim LSB of the placeholder line
 WINDOW_PPM = (600, 1200)
+STEER_PPM = (800, 1200)    # N_b 833 to 1,250 when STEER lets go
 CAL_CYCLES = 400_000       # short and spacing builds
-PRODUCT_CAL_CYCLES = 900_000
+PRODUCT_CAL_CYCLES = 1_200_000
 STEER_CYCLES = 40_000
 
 
@@ -33,19 +40,22 @@ def steering_done(bench):
 async def steer_from(dut, ppm, seed, sync_delay=False):
     bench = await start(dut, seed, sync_delay=sync_delay)
     bench.plant.set_helper_offset(ppm)
+    await steered(bench, f"first offset {ppm:g} ppm")
+
+
+async def steered(bench, what):
     await bench.expect(STEER_CYCLES, steering_done, "end of STEER")
     helper = bench.plant.helper_ppm
-    dut._log.info("first offset %g ppm: helper at %.0f ppm (true N_b %.0f), codes %d/%d after %d cycles",
-                  ppm, helper, bench.plant.beat_cycles, bench.out["hband"], bench.out["hcode"], bench.cycle)
+    bench.dut._log.info("%s: helper at %.0f ppm (true N_b %.0f), codes %d/%d after %d cycles", what, helper,
+                        bench.plant.beat_cycles, bench.out["hband"], bench.out["hcode"], bench.cycle)
     assert bench.out["err"] == 0
-    assert WINDOW_PPM[0] <= helper <= WINDOW_PPM[1], f"helper at {helper:.0f} ppm"
+    assert STEER_PPM[0] <= helper <= STEER_PPM[1], f"helper at {helper:.0f} ppm"
 
 
-# product M
+# product M, whole start-ups
 
-@cocotb.test()
-async def startup_calibrates_at_product_m(dut):
-    bench = await start(dut, seed=1)
+async def whole_start_up(dut, seed, params):
+    bench = await start(dut, seed=seed, params=params)
     marks, last_sel, history = 0, 0, []
     codes = None
 
@@ -76,6 +86,27 @@ async def startup_calibrates_at_product_m(dut):
     assert bench.out["gate_en"] == 1 and bench.out["pd_en"] == 1
     assert WINDOW_PPM[0] <= bench.plant.helper_ppm <= WINDOW_PPM[1]
     assert max(abs(errors)) <= 1.5
+    decisions = bench.replay_twin()
+    dut._log.info("the twin alone made the same %d decisions", decisions)
+
+
+@cocotb.test()
+async def startup_calibrates_at_product_m(dut):
+    await whole_start_up(dut, seed=1, params="placeholder")
+
+
+@cocotb.test()
+async def startup_calibrates_on_characterised_tt(dut):
+    await whole_start_up(dut, seed=1, params="tt")
+
+
+@cocotb.test()
+async def r3_8_steer_at_3g383_on_characterised_helper(dut):
+    # between two characterised helper bands, where a band jump from mid code ended in err
+    bench = await start(dut, seed=81, f_ghz=3.383, params="tt")
+    await steered(bench, "3.383 GHz")
+    await bench.run(2_000)
+    dut._log.info("the twin alone made the same %d decisions", bench.replay_twin())
 
 
 # STEER
@@ -123,6 +154,23 @@ async def dr10_steer_from_plus_0p6_percent_sync_delay(dut):
 @cocotb.test()
 async def dr10_steer_from_minus_0p6_percent_sync_delay(dut):
     await steer_from(dut, -6_000, seed=24, sync_delay=True)
+
+
+def far_side_helper(params):
+    """Helper bands 5 % apart, 100 ppm a code, band 8 starting 1,500 ppm and band 7 ending 2,100 ppm
+    above 4 GHz, so band 8's search stops near its code 0 and its fine code rails there."""
+    codes = np.arange(params.helper_ghz.shape[1])
+    bands = np.arange(params.helper_ghz.shape[0])[:, None]
+    base_ppm = np.where(bands >= 8, 1500 + (bands - 8) * 50_000, 2100 - 51_100 - (7 - bands) * 50_000)
+    return dataclasses.replace(params, helper_ghz=4.0 * (1 + (base_ppm + 100 * codes) * 1e-6))
+
+
+@cocotb.test()
+async def r3_19_window_entered_from_the_far_side(dut):
+    bench = await start(dut, seed=82, helper=far_side_helper)
+    await steered(bench, "band 8 starting above the window")
+    assert bench.out["hband"] == 7
+    dut._log.info("the twin alone made the same %d decisions", bench.replay_twin())
 
 
 @cocotb.test()
@@ -232,6 +280,15 @@ async def settled_marks_kept_between_passes(dut):
 
 
 @cocotb.test()
+async def railed_trim_holds_and_reports(dut):
+    # stage 5 slower than all 31 codes can take back
+    bench = await start(dut, seed=72, mismatch=False, noise=False)
+    bench.plant.set_stage_extra(5, 6.0)
+    await calibrate(bench)
+    assert bench.trims[4] == 0 and bench.out["trim_railed"] == 1
+
+
+@cocotb.test()
 async def cal_request_reruns_calibration(dut):
     bench = await start(dut, seed=45, noise=False)
     await calibrate(bench)
@@ -255,6 +312,108 @@ async def relock_after_forced(dut, seed, name, value):
     await bench.expect(20_000, lambda b: b.out["locked"] == 1 or halted(b), "relock")
     assert bench.out["err"] == 0 and bench.out["gate_en"] == 1 and bench.out["calibrated"] == 1
     assert bench.trims == trims and bench.out["band"] == band
+
+
+def in_state(*names):
+    return lambda b: b.state in names or halted(b)
+
+
+async def forced_relock(bench, what):
+    """lock held low: locked must clear, the gates close, and the line relock once it is let go."""
+    assert bench.out["locked"] == 1, f"lock flag not set in {bench.state}"
+    codes = (bench.out["band"], bench.trims)
+    bench.force = {"lock": 0}
+    await bench.expect(200, lambda b: b.out["locked"] == 0, f"locked cleared in {what}")
+    assert bench.out["gate_en"] == 0
+    bench.force = {}
+    await bench.expect(80_000, lambda b: calibrated(b) or halted(b), f"relock after {what}")
+    assert bench.out["err"] == 0
+    bench.dut._log.info("relocked after %s, band and trims %s, now %s", what, codes,
+                        (bench.out["band"], bench.trims))
+
+
+@cocotb.test()
+async def r3_10_monitor_in_track(dut):
+    bench = await start(dut, seed=54, noise=False)
+    await calibrate(bench)
+    await bench.expect(6_000, in_state("TRACK"), "TRACK")
+    await forced_relock(bench, "TRACK")
+
+
+@cocotb.test()
+async def r3_10_monitor_in_resteer(dut):
+    bench = await start(dut, seed=55, noise=False)
+    await calibrate(bench)
+    bench.plant.set_helper_offset(3000, bench.out["hband"], bench.out["hcode"])
+    await bench.expect(6_000, in_state("STEER_FREQ", "STEER_BEAT"), "re-steer from LOCKED")
+    await forced_relock(bench, "a re-steer")
+    await bench.expect(STEER_CYCLES, lambda b: b.state == "LOCKED" and
+                       WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1], "helper back in its window")
+
+
+@cocotb.test()
+async def r3_10_monitor_in_requested_cal(dut):
+    bench = await start(dut, seed=56, noise=False)
+    await calibrate(bench)
+    bench.plant.request_calibration()
+    await bench.expect(100, lambda b: b.out["calibrated"] == 0, "calibration restarted")
+    await bench.run(2_000)
+    assert bench.state.startswith("CAL_")
+    await forced_relock(bench, "a requested CAL")
+
+
+@cocotb.test()
+async def r3_10_cal_request_in_track_is_latched(dut):
+    bench = await start(dut, seed=57, noise=False)
+    await calibrate(bench)
+    await bench.expect(6_000, in_state("TRACK"), "TRACK")
+    bench.plant.request_calibration()
+    await bench.run(2)
+    assert bench.state == "TRACK"
+    await bench.expect(2_000, lambda b: b.out["calibrated"] == 0, "CAL after TRACK")
+    assert bench.out["locked"] == 1
+    await calibrate(bench)
+
+
+@cocotb.test()
+async def r3_21_flagged_band_kept_is_not_watched(dut):
+    # vwin_hi on everywhere: band 0 can go no faster, so BAND keeps it flagged
+    bench = await start(dut, seed=58, noise=False)
+    bench.force = {"vwin_hi": 1}
+    await calibrate(bench)
+    assert bench.out["band"] == 0 and bench.twin.band_flagged
+    dropped = await bench.run(20_000, lambda b: b.out["locked"] == 0)
+    assert dropped is None, f"lock flag cleared after {dropped} cycles on a band kept flagged"
+
+
+@cocotb.test()
+async def r3_21_short_vwin_flag_keeps_lock(dut):
+    bench = await start(dut, seed=59, noise=False)
+    await calibrate(bench)
+    assert not bench.twin.band_flagged
+    bench.force = {"vwin_lo": 1}
+    dropped = await bench.run(40, lambda b: b.out["locked"] == 0)
+    bench.force = {}
+    dropped = dropped or await bench.run(500, lambda b: b.out["locked"] == 0)
+    assert dropped is None, "a vwin flag shorter than the 64-sample window cleared the lock flag"
+
+
+@cocotb.test()
+async def r3_21_reference_loss_in_locked_keeps_codes(dut):
+    # lock falls with the reference, as the lengthening pump makes it do
+    bench = await start(dut, seed=64, noise=False)
+    await calibrate(bench)
+    held = (bench.out["band"], bench.out["trim"], bench.out["hband"], bench.out["hcode"])
+    bench.force = {"lock": 0}
+    bench.plant.lose_reference()
+    await bench.expect(100, lambda b: b.out["lost"] == 1 or b.out["pre"] == 1, "LOST")
+    assert bench.out["lost"] == 1 and bench.out["pre"] == 0, "relock from minimum delay instead of LOST"
+    await bench.run(200)
+    assert (bench.out["band"], bench.out["trim"], bench.out["hband"], bench.out["hcode"]) == held
+    bench.force = {}
+    bench.plant.restore_reference()
+    await bench.expect(5_000, lambda b: b.out["locked"] == 1 or halted(b), "relock")
+    assert bench.out["err"] == 0 and (bench.out["band"], bench.out["trim"]) == held[:2]
 
 
 @cocotb.test()

@@ -8,10 +8,10 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, Timer
 
 OUTPUTS = ("band", "trim", "hband", "hcode", "sel", "swap", "window", "clr", "pre", "pd_en", "gate_en",
-           "locked", "calibrated", "lost", "err")
+           "locked", "calibrated", "lost", "err", "trim_railed")
 RESET_VALUES = {"band": 0, "trim": sum(16 << (5 * k) for k in range(8)), "hband": 8, "hcode": 256,
                 "window": 0, "pre": 1, "pd_en": 0, "gate_en": 0, "locked": 0, "calibrated": 0, "lost": 0,
-                "err": 0}
+                "err": 0, "trim_railed": 0}
 
 
 def unknown_ports(dut):
