@@ -37,8 +37,14 @@ def main():
 
     try:
         import run as tb_run
+        from bench import PARAMETER_SETS
     except ImportError as error:
         sys.exit(f"logic bench: {error}")
+
+    # the cases run on both parameter sets, so neither may be missing
+    missing = [str(path.relative_to(ROOT)) for path in PARAMETER_SETS.values() if not path.is_file()]
+    if missing:
+        sys.exit(f"logic bench: parameter set {', '.join(missing)} is missing")
 
     if os.environ.get("SIGNOFF_DIR"):
         tb_run.WORK = Path(os.environ["SIGNOFF_DIR"]) / "logic"

@@ -153,7 +153,7 @@ class Controller:
         self.code_down = MOVE_FASTER if cfg.trim_sign > 0 else MOVE_SLOWER
         self.fine_log_shift = (cfg.bang_windows // cfg.binary_windows).bit_length() - 1
         self.steer_min = cfg.beat_min + cfg.beat_min // 24
-        self.steer_max = cfg.beat_steer_max - cfg.beat_steer_max // 24
+        self.steer_max = cfg.beat_steer_max - cfg.beat_steer_max // 12
 
         self.cycle = 0
         self.inputs = None
@@ -286,12 +286,12 @@ class Controller:
                         sel=self.spacing if measuring else 0, swap=int(measuring and self.second_half),
                         window=self.window, clr=self.clr, pre=self.pre, pd_en=self.pd, gate_en=self.gate,
                         locked=self.locked, calibrated=self.calibrated, lost=self.lost, err=self.err,
-                        trim_railed=self.railed)
+                        trim_railed=int(self.railed != 0))
 
     def _log(self):
         """Decision log: state, codes and flags whenever one of them changes."""
         entry = (self.state, self.band, self.hband, self.hcode, tuple(self.trims), self.locked, self.calibrated,
-                 self.lost, self.err, self.railed)
+                 self.lost, self.err, int(self.railed != 0))
         if not self.decisions or self.decisions[-1][1:] != entry:
             self.decisions.append((self.cycle,) + entry)
         plan = PLAN_STATE[self.state]
@@ -513,7 +513,7 @@ class Controller:
         if self.locked and self.sample == cfg.lock_samples - 1 and monitor_bad:
             nx["monitor_failed"] = 1
         nx["sum_pending"] = 0
-        if self.sum_pending:
+        if self.sum_pending and not self.railed >> (self.spacing - 1 & 7) & 1:
             nx["error_sum"] = signed(self.error_sum + self.error_store[7], 15)
         if self.wait_count != WAIT_LIMIT:
             nx["wait_count"] = self.wait_count + 1
@@ -681,7 +681,7 @@ class Controller:
                 if self.bang and (decided == MOVE_NONE or reversed_move or c["trim_at_rail"]):
                     nx["settled"] = self.settled | 1 << spacing
                 if self.bang and c["trim_at_rail"]:
-                    nx["railed"] = 1
+                    nx["railed"] = self.railed | 1 << spacing
                 if spacing == 7:
                     nx.update(state="CAL_MEAN", rounds=0, mean_wait=1)
 

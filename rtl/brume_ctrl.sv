@@ -69,7 +69,7 @@ module brume_ctrl #(
     localparam int SAMPLES     = 64;
     localparam int FLAG_LEVEL  = 32;
     localparam int STEER_MIN    = NB_MIN + NB_MIN / 24;
-    localparam int STEER_MAX    = NB_STEER - NB_STEER / 24;
+    localparam int STEER_MAX    = NB_STEER - NB_STEER / 12;
     localparam int M_FINE_LOG   = $clog2(M_FINE);
     localparam int M_BINARY_LOG = $clog2(M_BINARY);
     localparam int LSB_STEP     = 8;
@@ -179,7 +179,8 @@ module brume_ctrl #(
     // The LSB measurement takes as many windows as a bang-bang pass.
     assign fine_windows = bang || lsb_stage != 2'd0;
 
-    logic        locked_r, calibrated_r, lost_r, err_r, gate_r, pd_r, pre_r, railed_r;
+    logic        locked_r, calibrated_r, lost_r, err_r, gate_r, pd_r, pre_r;
+    logic [7:0]  railed;
     logic        cal_req_last, cal_pending;
 
     // ------------------------------------------------------------------
@@ -402,8 +403,8 @@ module brume_ctrl #(
 
         // Overflow, a missing beat or the helper below all read as too long.
         // One count holds the helper's jitter over a whole beat, 2 to 3 % rms,
-        // so steering stops 4 % inside its window while tracking in LOCKED
-        // moves the helper only once it is outside 833 to 1,667.
+        // so steering stops 4 % above 833 and 8 % below 1,250, while tracking
+        // in LOCKED moves the helper only once it is outside 833 to 1,667.
         if (state == S_TRACK) begin
             beat_long  = timed_out || result_ovf || !beat_above || result_count > 12'(NB_MAX);
             beat_short = result_count < 12'(NB_MIN);
@@ -537,7 +538,7 @@ module brume_ctrl #(
         pass        <= '0;
         bang        <= 1'b0;
         settled     <= '0;
-        railed_r    <= 1'b0;
+        railed      <= '0;
         cal_pending <= 1'b0;
         error_sum   <= '0;
         for (int k = 0; k < 8; k++) last_move[k] <= MOVE_NONE;
@@ -672,7 +673,7 @@ module brume_ctrl #(
             gate_r         <= 1'b0;
             pd_r           <= 1'b0;
             pre_r          <= 1'b1;
-            railed_r       <= 1'b0;
+            railed         <= '0;
             cal_req_last   <= 1'b0;
             cal_pending    <= 1'b0;
         end else begin
@@ -681,9 +682,11 @@ module brume_ctrl #(
             // lock, order and vwin watched while the lock flag is set
             if (locked_r && sample == 6'(SAMPLES - 1) && monitor_bad) monitor_failed <= 1'b1;
 
-            // Each spacing's error joins the sum a cycle after it is stored.
+            // Each spacing's error joins the sum a cycle after it is stored. A
+            // railed stage's error stays out of the mean, because the others
+            // would read short by its residue for ever and never settle.
             sum_pending <= 1'b0;
-            if (sum_pending) error_sum <= error_sum + 15'(error_store[7]);
+            if (sum_pending && !railed[spacing - 3'd1]) error_sum <= error_sum + 15'(error_store[7]);
             if (wait_count != 12'hfff) wait_count <= wait_count + 12'd1;
 
             if (ref_missing && !lost_r && state != S_ERROR) begin
@@ -876,7 +879,7 @@ module brume_ctrl #(
                                          || trim_at_rail))
                                 settled[spacing] <= 1'b1;
                             // a trim pushed past its rail holds and is reported
-                            if (bang && trim_at_rail) railed_r <= 1'b1;
+                            if (bang && trim_at_rail) railed[spacing] <= 1'b1;
                             spacing <= spacing + 3'd1;
                             if (spacing == 3'd7) begin
                                 state     <= S_CAL_MEAN;
@@ -989,7 +992,7 @@ module brume_ctrl #(
         calibrated = calibrated_r;
         lost       = lost_r;
         err        = err_r;
-        trim_railed = railed_r;
+        trim_railed = |railed;
     end
 
 endmodule

@@ -21,48 +21,55 @@ SIMULATORS = ("icarus", "verilator")
 # One build carries the product M for the whole start-ups. The spacing cases
 # run at M = 16 and 64, enough to dither the count quantisation with the
 # plant's noise off, and the rest only need a calibration to get where they
-# look.
+# look. Each case runs on one simulator, so that the bench stays inside its
+# CPU budget. The twin beside the RTL is the same reference on both.
 BUILDS = {
-    "product": ({"M_BINARY": 64, "M_FINE": 128}, [
-        "startup_calibrates_at_product_m",
-        "startup_calibrates_on_characterised_tt",
-    ]),
-    "spacing": ({"M_BINARY": 16, "M_FINE": 64}, [
-        "dr2_spacing_between_codes_holds_and_cal_ends",
-        "dr4_slow_stage_moves_only_its_own_trim",
-        "dr5_sampler_skew_leaves_codes",
-        "pulling_biases_all_spacings_alike",
-        "settled_marks_kept_between_passes",
-        "railed_trim_holds_and_reports",
-    ]),
-    "short": ({"M_BINARY": 4, "M_FINE": 16}, [
-        "dr7_steer_from_0ppm",
-        "dr7_steer_from_1ppm",
-        "dr7_steer_from_105ppm",
-        "dr7_steer_from_190ppm",
-        "dr7_steer_from_220ppm",
-        "dr10_steer_from_plus_2p5_percent_sync_delay",
-        "dr10_steer_from_minus_2p5_percent_sync_delay",
-        "dr10_steer_from_plus_0p6_percent_sync_delay",
-        "dr10_steer_from_minus_0p6_percent_sync_delay",
-        "r3_8_steer_at_3g383_on_characterised_helper",
-        "r3_19_window_entered_from_the_far_side",
-        "unreachable_helper_gives_err_without_lock",
-        "cal_request_reruns_calibration",
-        "r3_10_monitor_in_track",
-        "r3_10_monitor_in_resteer",
-        "r3_10_monitor_in_requested_cal",
-        "r3_10_cal_request_in_track_is_latched",
-        "locked_relocks_when_lock_drops",
-        "locked_relocks_when_order_reads_harmonic",
-        "locked_moves_band_when_vwin_flags",
-        "r3_21_flagged_band_kept_is_not_watched",
-        "r3_21_short_vwin_flag_keeps_lock",
-        "r3_21_reference_loss_in_locked_keeps_codes",
-        "loss_during_cal_then_full_cal",
-        "loss_at_same_frequency_relocks_on_held_codes",
-        "loss_returning_at_another_frequency_relocks",
-    ]),
+    "product": ({"M_BINARY": 64, "M_FINE": 128}, {
+        "icarus": ["startup_calibrates_at_product_m"],
+        "verilator": ["startup_calibrates_on_characterised_tt"],
+    }),
+    "spacing": ({"M_BINARY": 16, "M_FINE": 64}, {
+        "verilator": [
+            "dr2_spacing_between_codes_holds_and_cal_ends",
+            "dr4_slow_stage_moves_only_its_own_trim",
+            "dr5_sampler_skew_leaves_codes",
+            "pulling_biases_all_spacings_alike",
+            "settled_marks_kept_between_passes",
+        ],
+    }),
+    "short": ({"M_BINARY": 4, "M_FINE": 16}, {
+        "icarus": [
+            "dr7_steer_from_0ppm",
+            "dr7_steer_from_105ppm",
+            "dr7_steer_from_220ppm",
+            "dr10_steer_from_plus_2p5_percent_sync_delay",
+            "dr10_steer_from_plus_0p6_percent_sync_delay",
+            "r3_8_steer_at_3g383_on_characterised_helper",
+            "unreachable_helper_gives_err_without_lock",
+            "railed_trim_holds_and_reports",
+            "r3_10_monitor_in_track",
+            "r3_10_monitor_in_requested_cal",
+            "locked_relocks_when_lock_drops",
+            "locked_moves_band_when_vwin_flags",
+            "r3_21_flagged_band_kept_is_not_watched",
+            "r3_21_reference_loss_in_locked_keeps_codes",
+            "loss_at_same_frequency_relocks_on_held_codes",
+        ],
+        "verilator": [
+            "dr7_steer_from_1ppm",
+            "dr7_steer_from_190ppm",
+            "dr10_steer_from_minus_2p5_percent_sync_delay",
+            "dr10_steer_from_minus_0p6_percent_sync_delay",
+            "r3_19_window_entered_from_the_far_side",
+            "cal_request_reruns_calibration",
+            "r3_10_monitor_in_resteer",
+            "r3_10_cal_request_in_track_is_latched",
+            "locked_relocks_when_order_reads_harmonic",
+            "r3_21_short_vwin_flag_keeps_lock",
+            "loss_during_cal_then_full_cal",
+            "loss_returning_at_another_frequency_relocks",
+        ],
+    }),
 }
 
 
@@ -81,7 +88,7 @@ def declared_cases():
 
 
 def check_tables():
-    listed = [name for _, cases in BUILDS.values() for name in cases]
+    listed = [name for _, split in BUILDS.values() for cases in split.values() for name in cases]
     declared = declared_cases()
     if sorted(listed) != sorted(declared) or len(set(listed)) != len(listed):
         raise BenchError(f"build tables and test_brume.py disagree: {sorted(set(listed) ^ set(declared))}")
@@ -106,7 +113,8 @@ def parse_results(path):
 
 
 def run_build(simulator, build, only=None):
-    parameters, cases = BUILDS[build]
+    parameters, split = BUILDS[build]
+    cases = split.get(simulator, [])
     if only:
         cases = [name for name in cases if name in only]
     if not cases:

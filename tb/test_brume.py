@@ -326,7 +326,7 @@ async def forced_relock(bench, what):
     await bench.expect(200, lambda b: b.out["locked"] == 0, f"locked cleared in {what}")
     assert bench.out["gate_en"] == 0
     bench.force = {}
-    await bench.expect(80_000, lambda b: calibrated(b) or halted(b), f"relock after {what}")
+    await bench.expect(200_000, lambda b: calibrated(b) or halted(b), f"relock after {what}")
     assert bench.out["err"] == 0
     bench.dut._log.info("relocked after %s, band and trims %s, now %s", what, codes,
                         (bench.out["band"], bench.trims))

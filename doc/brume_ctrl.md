@@ -1,6 +1,6 @@
 # brume_ctrl
 
-brume_ctrl is the controller of the BRUME line. It runs on clk_cal (the helper divided by 8, 400 to 600 MHz) and takes the line from reset to a calibrated lock: it closes the DLL from minimum delay, checks that the lock is at D = T in a band whose vctrl sits inside vwin, steers the helper 600 to 1,200 ppm above the reference and then trims every stage until each far-tap spacing is one eighth of the beat period. After that it watches lock, order, vwin, the helper and the reference, and relocks when one of them goes wrong.
+brume_ctrl is the controller of the BRUME line. It runs on clk_cal (the helper divided by 8, 400 to 600 MHz) and takes the line from reset to a calibrated lock: it closes the DLL from minimum delay, checks that the lock is at D = T in a band whose vctrl sits inside vwin, steers the helper 800 to 1,200 ppm above the reference and then trims every stage until each far-tap spacing is one eighth of the beat period. While the lock flag is set it watches lock, order and vwin, and it watches the reference and the helper throughout. It relocks when one of them goes wrong.
 
 The RTL is rtl/brume_ctrl.sv. It holds a reset release synchroniser, a two-flop synchroniser module, a beat filter and the controller itself, which is split into a measurement engine (it owns `window` and `clr`) and a sequencer that starts the engine and reads its results.
 
@@ -12,11 +12,11 @@ After reset `pre` holds vctrl at the minimum-delay end, band 0 (fastest) is sele
 | --- | --- | --- |
 | HARMONIC | `pre` for 32 cycles, then pd_en for 256 cycles of settling, then 64 samples. The lock is good with at least 56 lock samples and order = 1,0 at the last sample | good lock, or the next slower band and `pre` again |
 | BAND | The same 64 samples. vwin_hi or vwin_lo on 32 or more of them flags the band, and we step toward the middle (vwin_hi means the band is too slow, so band − 1) | no flag, a band at the end of the range, or the better of two flagged neighbours |
-| STEER | Gates open. Frequency count at mid code, binary search on hcode, then one code a step by N_b and its sign | helper in its window |
-| CAL | LSB measurement on trim 1, four binary-search passes at M_BINARY, then bang-bang passes at M_FINE | every stage settled, or err after PASS_LIMIT bang-bang passes |
+| STEER | Gates open. Binary search on hcode over the band's whole range by the frequency count, then one code a step by N_b and its sign | N_b within 867 to 1,146 with the helper above |
+| CAL | LSB measurement on trim 1, four binary-search passes at M_BINARY, then up to PASS_LIMIT bang-bang passes at M_FINE | every stage marked, or err for a stage still unmarked after the last pass |
 | LOCKED | locked, calibrated and gate_en high | relock, re-steer, cal_req, loss |
 
-With the plant's placeholder parameters at 4 GHz the whole start-up took 571,990 clk_cal cycles (1.14 ms of plant time) at the product M in the last bench run, almost all of it in CAL.
+With the placeholder parameters at 4 GHz (seed 1) the whole start-up took 510,060 clk_cal cycles (1.02 ms of plant time) at the product M in the logic bench, almost all of it in CAL. On the characterised tt set it took 645,400 cycles.
 
 ## Measurements
 
@@ -32,11 +32,13 @@ The beat filter takes a new level after 3 equal synchronised samples and then ig
 
 ## Steering
 
-STEER first counts at the code it has. A count within 6 of 2,048 (0.3 %) goes straight to the beat stage. Otherwise hcode goes to 256. If the count there is more than 64 counts (3 %) away, the target can't be in this helper band and we move one band. Otherwise a binary search on hcode with steps of 128 down to 1 runs until the count is within 6. A search that ends outside moves the band too. A band move that would turn back, or run off either end, gives err, because the window then lies in no band's reach.
+STEER first counts at the code it has. A count within 6 of 2,048 (0.3 %) goes straight to the beat stage, so a re-steer from LOCKED keeps its codes. Otherwise hcode goes to 256 and a binary search runs over all nine bits. Each trial sets one bit, counts, and clears the bit again if the helper is too fast (fewer than 2,048 counts). The search stops as soon as a count is within 6. If it runs through bit 0 without that, the code it ends on goes to the beat stage, except when it ends at 0 or 511. Only then is the target outside this band's reach, and the helper band moves one step (up from 511, down from 0) and the search starts again at 256. A search that finds nothing closer than 0.3 % inside the band therefore never leaves it. We changed this because a jump to another band from the count at mid code sent the helper between two characterised bands at 3.378 to 3.389 GHz and ended in err.
 
-The beat stage moves hcode by one code a step. It steps up on too long (overflow, a missing beat, the helper below, or N_b above 1,528) and down on N_b below 902. Steering stops only inside 902 to 1,528, which is 8 % inside the 833 to 1,667 window, because one N_b count carries the helper's jitter over a whole beat (2 to 3 % rms in the model). A code at either end of its range moves the helper band and starts the coarse search again. After 96 steps we give err.
+The beat stage moves hcode by one code a step. It steps up on too long (overflow, a missing beat, the helper below, or N_b above 1,146) and down on N_b below 867. Steering stops only inside 867 to 1,146, which is 4 % above 833 and 8 % below 1,250, because one N_b count carries the helper's jitter over a whole beat (2 to 3 % rms in the model). A 4 % margin at the top let one start-up end at a true N_b of 1,266. Ending below 1,250 keeps CAL inside its time budget. After 96 steps we give err.
 
-For example, from a first offset of 190 ppm (N_b = 5,263) the frequency count reads within 6 of 2,048. The first beat measurement times out, the next ones read too long, and the helper moves up one code each time until it is inside. With the placeholder helper a code is about 117 ppm, and the bench ends at 646 to 685 ppm for first offsets of 0 to 220 ppm.
+When the fine code reaches 0 or 511 and the beat is still outside, the neighbouring band (faster from 511, slower from 0) is searched the same way. This covers a band whose edge overlaps the window from the far side. For example at 4 GHz a band starting 1,500 ppm above the reference stops its search near code 8, because 1,500 ppm is within 0.3 %, and the fine code then walks to 0 at N_b = 667. The band below, which reaches 2,100 ppm, holds the window. A band move that would turn back, or run off either end, gives err without the lock flag, because then neither neighbour reaches the window.
+
+For example, from a first offset of 190 ppm (N_b = 5,263) the frequency count reads within 6 of 2,048. The first beat measurement times out, the next ones read too long, and the helper moves up one code each time until it is inside.
 
 ## Calibration
 
@@ -50,11 +52,11 @@ When all eight are in, we take the mean of the eight E_k off each of them (helpe
 
 Inside the band the code holds. Outside, a long spacing means stage k is slow and its delay must come down. The line's characterisation gives a higher trim code more delay (trim_sign = +1), so a long spacing lowers trim k. This direction is set once, by `TRIM_UP_IS_FASTER`.
 
-The band B is measured at the start of every CAL. Trim 1 is set to 8, spacing 1 is measured with M_FINE windows, then trim 1 goes to 24 for a second measurement and back to its own code. One code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), so half an LSB is 4/7 of the change a code, that is 1/28 of the change of E_1 over the 16 codes. We take 1/28 as 1/32 + 1/256, which makes B 1.6 % narrow. The two readings are taken from the accumulator before it saturates to the 12-bit store, because a pulled helper biases both of them alike. Binary passes divide B by M_FINE/M_BINARY. The band therefore follows the line's real LSB and the beat period at the start of CAL, and needs no ΣN_b. A CAL that starts again after a missing beat or a loss measures the band again, and trim 1 still goes back to the code it had before the first start.
+The band B is measured at the start of every CAL. Trim 1 is set to 8, spacing 1 is measured with M_FINE windows, then trim 1 goes to 24 for a second measurement and back to its own code. One code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), so half an LSB is 4/7 of the change a code, that is 1/28 of the change of E_1 over the 16 codes. We take 1/28 as 1/32 + 1/256, which makes B 1.6 % narrow. The two readings are taken from the accumulator before it saturates to the 12-bit store, because a pulled helper biases both of them alike. Binary passes divide B by M_FINE/M_BINARY. The band therefore follows the line's real LSB and the beat period at the start of CAL. A CAL that starts again after a missing beat or a loss measures the band again, and trim 1 still goes back to the code it had before the first start.
 
-At 4 GHz with the helper 1,095 ppm above, N_b is about 913, a beat is 114 clk_cal cycles, and S is about 114 counts. With the placeholder line's LSB of 0.24 ps one code moves E_1 by about 0.77 counts a window, so the 16 codes at M = 128 give about 1,570 counts and B is about 55 counts.
+The first four passes are a binary search with steps of 8, 4, 2 and 1 at M_BINARY = 64 windows. The bang-bang passes that follow use steps of 1 at M_FINE = 128 windows. In a bang-bang pass a stage is marked when it holds or reverses its previous move, and the mark is kept for the rest of the run. CAL ends when all eight marks are set, and gives err when any is still clear after PASS_LIMIT = 8 bang-bang passes. With M = 16 a binary decision carried about 0.8 ps of noise, so its last two steps were coin flips, and six one-code passes could not bring a stage home.
 
-The first four passes are a binary search with steps of 8, 4, 2 and 1 at M_BINARY windows. The bang-bang passes that follow use steps of 1 at M_FINE windows. In a bang-bang pass a stage gets its settled mark when it holds or reverses its previous move, and the mark is kept for the rest of the run. CAL ends when all eight marks are set and gives err when they are not all set after PASS_LIMIT bang-bang passes. After every pass all trims move together by one code at a time until their sum is within 124 to 132 (mean 16 ± ½), so they stay away from their rails.
+A trim at 0 or 31 that is pushed further out holds, is marked, and sets trim_railed, which stays high until the next CAL starts. A part with one railed stage thus reports it and still calibrates the others. After every pass all trims move together by one code at a time until their sum is within 124 to 132 (mean 16 ± ½), so they stay away from their rails. This mean hold leaves a trim that sits at a rail where it is, so that the next push finds it there.
 
 A few steps take an extra cycle to keep long arithmetic out of one clock period. Each E_k joins the sum a cycle after it is stored. Every stage takes two cycles in S_CAL_DECIDE, the compare against the mean and band first and the move through the shared trim adder next. The sum of the eight trims is registered, so the mean hold waits a cycle before each of its decisions. None of this changes a decision, and a pass grows by 10 to 20 cycles.
 
@@ -62,9 +64,9 @@ A beat that goes missing during CAL means that the helper left its window. We go
 
 ## LOCKED and relock
 
-In LOCKED the 64-sample check keeps running. A window with fewer than 56 lock samples, order other than 1,0 at its last sample, or 32 or more vwin flags clears locked, closes the gates and relocks from `pre` through HARMONIC and BAND with the trims and helper codes held. On a relock the band search goes both ways, with `late` giving the way (late means the line is too slow, so a faster band), and turns around at either end.
+The 64-sample monitor runs whenever the lock flag is set, which covers LOCKED and every state that LOCKED starts: TRACK, a re-steer and a requested CAL. A window fails with fewer than 56 lock samples, order other than 1,0 at its last sample, or vwin_hi or vwin_lo on 56 or more samples. vwin counts only when BAND accepted the band without a flag. A band that BAND kept although it was flagged would otherwise relock for ever on its own flag. A failed window is acted on at the next toggle of ref/64. A reference loss upsets lock within a few ns, but ref/64 then never toggles again, so the loss always reaches LOST first and the codes are kept. A relock clears locked, closes the gates and runs `pre`, HARMONIC and BAND with the trims and helper codes held. The band search then goes both ways, with `late` giving the way (late means the line is too slow, so a faster band), and turns around at either end.
 
-Every 4,096 cycles the helper is measured. If N_b is outside 833 to 1,667, or the helper is below the reference, STEER runs again and locked stays high. A rising cal_req starts a complete CAL with locked and the gates held.
+Every 4,096 cycles in LOCKED the helper is measured (TRACK). If N_b is outside 833 to 1,667, or the helper is below the reference, STEER runs again and locked stays high. A rising cal_req is latched in any state, and LOCKED then starts a complete CAL with locked and the gates held. The latch clears when a CAL starts.
 
 ## Loss of reference
 
@@ -85,7 +87,7 @@ Once refdiv has toggled without a gap for 48 cycles, lost falls and we take a fr
 | order | in | 2 | stage 3 and 5 levels at ph8's rise, 1,0 at D = T |
 | vwin_hi, vwin_lo | in | 1 each | vctrl in the outer 15 % of its range |
 | refdiv | in | 1 | ref/64, asynchronous |
-| cal_req | in | 1 | rising edge starts a CAL from LOCKED |
+| cal_req | in | 1 | rising edge, latched, starts a CAL in LOCKED |
 | band | out | 2 | line band, 0 fastest |
 | trim | out | 40 | trim k in trim[5k−1:5k−5], a higher code adds delay |
 | hband, hcode | out | 4, 9 | helper band and fine code, higher is faster |
@@ -93,6 +95,7 @@ Once refdiv has toggled without a gap for 48 cycles, lost falls and we take a fr
 | window, clr | out | 1 each | counter gate enable and clear |
 | pre, pd_en, gate_en | out | 1 each | vctrl preset, phase detector enable, lane gates |
 | locked, calibrated, lost, err | out | 1 each | status |
+| trim_railed | out | 1 | a trim was pushed against its rail in this CAL |
 
 Every asynchronous input, including lock, late, order, vwin and cal_req, passes through a two-flop synchroniser. count and ovf are not synchronised, because they are read only after the counter has stood still for 4 cycles.
 
@@ -100,11 +103,12 @@ Every asynchronous input, including lock, late, order, vwin and cal_req, passes 
 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
-| M_BINARY | 16 | windows per spacing in the binary-search passes |
+| M_BINARY | 64 | windows per spacing in the binary-search passes |
 | M_FINE | 128 | windows per spacing in the bang-bang passes |
 | BINARY_PASSES | 4 | steps 8, 4, 2, 1 |
-| PASS_LIMIT | 6 | bang-bang passes before err |
-| NB_MIN, NB_MAX | 833, 1,667 | beat window (600 to 1,200 ppm) |
+| PASS_LIMIT | 8 | bang-bang passes before err |
+| NB_MIN, NB_MAX | 833, 1,667 | beat window in LOCKED (600 to 1,200 ppm) |
+| NB_STEER | 1,250 | longest beat STEER leaves with |
 | FREQ_NOMINAL | 2,048 | frequency count with the helper on the reference |
 | FREQ_TOLERANCE | 6 | counts for "within 0.3 %" |
 | RETURN_TOLERANCE | 10 | counts for "within 0.5 %" after a loss |
@@ -125,14 +129,14 @@ M_BINARY and M_FINE must be powers of two.
 | S_PRE | RESET, HARMONIC | the reset state, and every retry |
 | S_SETTLE | HARMONIC | pd_en on |
 | S_CHECK | HARMONIC, BAND | 64 samples, then band decision |
-| S_STEER_FREQ | STEER | frequency count and binary search |
+| S_STEER_FREQ | STEER | frequency count and binary search over hcode |
 | S_STEER_BEAT | STEER | N_b and sign, one code a step |
 | S_CAL_SET | CAL | trim 1 to 8 or 24 for the LSB measurement, or back to its own code |
 | S_CAL_MEASURE | CAL | two engine runs (swap 0 and 1) per spacing |
 | S_CAL_DECIDE | CAL | one stage every two cycles |
 | S_CAL_MEAN | CAL | mean trim back to 16 |
 | S_CAL_NEXT | CAL | pass bookkeeping, end or err |
-| S_LOCKED, S_TRACK | LOCKED | monitor, helper check every 4,096 cycles |
+| S_LOCKED, S_TRACK | LOCKED | requested CAL, helper check every 4,096 cycles |
 | S_LOST, S_RETURN | LOST | wait for the reference, then the frequency count |
 | S_ERROR | | err high, locked low, gates shut |
 
@@ -151,9 +155,14 @@ M_BINARY and M_FINE must be powers of two.
 | band_limit | 11 | equal band B for the pass |
 | trim_sum | 8 | sum of the eight trims, one cycle late |
 | settled | 8 | settled marks |
+| railed_r | 1 | trim_railed |
+| step, searching | 9, 1 | trial bit of the hcode search, and whether it has started |
 | last_move[8] | 2 each | previous move of each stage (none, faster, slower) |
 | freq_stored | 12 | last STEER frequency count, for the return after a loss |
 | lock_count, hi_count, lo_count | 7 each | 64-sample monitor |
+| monitor_failed | 1 | a failed window waiting for the next ref/64 toggle |
+| vwin_ignored | 1 | the band was kept flagged |
+| cal_pending | 1 | latched cal_req |
 
 ## Verification
 

@@ -21,3 +21,5 @@ bench runs them. Other constants can only be changed in a standalone what-if
 run (`--what-if`), which is written to build/model/whatif/ and says that it is
 not the product controller. The twin still differs from the RTL in the beat
 de-bounce and in how vwin flags are counted (model/README.md lists both).
+
+**Now.** The twin is a cycle-true copy of brume_ctrl, register by register, including the synchronisers and the beat filter, and the logic bench runs it beside the RTL in every case. The differences listed above are gone.
