@@ -164,6 +164,8 @@ class Controller:
         self._reset()
         self.history = [(0, "HARMONIC")]
         self.decisions = []
+        self._last_entry = None
+        self._packed = (None, 0)
         self.out = {}
         self._outputs()
         self._log()
@@ -282,7 +284,10 @@ class Controller:
 
     def _outputs(self):
         measuring = self.state == "CAL_MEASURE"
-        self.out.update(band=self.band, trim=pack_trims(self.trims), hband=self.hband, hcode=self.hcode,
+        # the trim list is replaced, never changed in place, whenever a trim is written
+        if self.trims is not self._packed[0]:
+            self._packed = (self.trims, pack_trims(self.trims))
+        self.out.update(band=self.band, trim=self._packed[1], hband=self.hband, hcode=self.hcode,
                         sel=self.spacing if measuring else 0, swap=int(measuring and self.second_half),
                         window=self.window, clr=self.clr, pre=self.pre, pd_en=self.pd, gate_en=self.gate,
                         locked=self.locked, calibrated=self.calibrated, lost=self.lost, err=self.err,
@@ -290,10 +295,12 @@ class Controller:
 
     def _log(self):
         """Decision log: state, codes and flags whenever one of them changes."""
-        entry = (self.state, self.band, self.hband, self.hcode, tuple(self.trims), self.locked, self.calibrated,
-                 self.lost, self.err, int(self.railed != 0))
-        if not self.decisions or self.decisions[-1][1:] != entry:
-            self.decisions.append((self.cycle,) + entry)
+        out = self.out
+        entry = (self.state, self.band, self.hband, self.hcode, out["trim"], self.locked, self.calibrated,
+                 self.lost, self.err, out["trim_railed"])
+        if entry != self._last_entry:
+            self._last_entry = entry
+            self.decisions.append((self.cycle, *entry[:4], tuple(self.trims), *entry[5:]))
         plan = PLAN_STATE[self.state]
         if plan != self.history[-1][1]:
             self.history.append((self.cycle, plan))

@@ -123,12 +123,16 @@ class Bench:
         dut = self.dut
         falling = FallingEdge(dut.clk_cal)
         source, sink, state = dut.plant_out, dut.plant_in, dut.ctrl.state
+        last = None
         for count in range(1, cycles + 1):
             await falling
-            self.out = unpack(source.value.to_unsigned())
-            now = STATES[state.value.to_unsigned()]
+            raw, code = source.value.to_unsigned(), state.value.to_unsigned()
+            now = STATES[code]
+            if (raw, code) != last:
+                last = (raw, code)
+                self.out = unpack(raw)
+                self._log(now)
             self._compare(now)
-            self._log(now)
             inputs = self.plant.step(self.out)
             if self.sync_delay:
                 # each beat edge reaches the synchroniser one cycle late half the time

@@ -288,12 +288,17 @@ async def railed_trim_holds_and_reports(dut):
     assert bench.trims[4] == 0 and bench.out["trim_railed"] == 1
 
 
-@cocotb.test()
-async def cal_request_reruns_calibration(dut):
-    bench = await start(dut, seed=45, noise=False)
+async def calibrated_then_requested(dut, seed):
+    bench = await start(dut, seed, noise=False)
     await calibrate(bench)
     bench.plant.request_calibration()
     await bench.expect(100, lambda b: b.out["calibrated"] == 0, "calibration restarted")
+    return bench
+
+
+@cocotb.test()
+async def cal_request_reruns_calibration(dut):
+    bench = await calibrated_then_requested(dut, seed=45)
     assert bench.out["locked"] == 1
     await calibrate(bench)
 
@@ -353,10 +358,7 @@ async def r3_10_monitor_in_resteer(dut):
 
 @cocotb.test()
 async def r3_10_monitor_in_requested_cal(dut):
-    bench = await start(dut, seed=56, noise=False)
-    await calibrate(bench)
-    bench.plant.request_calibration()
-    await bench.expect(100, lambda b: b.out["calibrated"] == 0, "calibration restarted")
+    bench = await calibrated_then_requested(dut, seed=56)
     await bench.run(2_000)
     assert bench.state.startswith("CAL_")
     await forced_relock(bench, "a requested CAL")

@@ -155,7 +155,7 @@ M_BINARY and M_FINE must be powers of two.
 | band_limit | 11 | equal band B for the pass |
 | trim_sum | 8 | sum of the eight trims, one cycle late |
 | settled | 8 | settled marks |
-| railed_r | 1 | trim_railed |
+| railed | 8 | stages pushed against their rail, kept out of the mean; trim_railed is their OR |
 | step, searching | 9, 1 | trial bit of the hcode search, and whether it has started |
 | last_move[8] | 2 each | previous move of each stage (none, faster, slower) |
 | freq_stored | 12 | last STEER frequency count, for the return after a loss |
@@ -166,60 +166,61 @@ M_BINARY and M_FINE must be powers of two.
 
 ## Verification
 
-The cocotb bench in tb/ closes the RTL around the phase-domain plant (model/plant.py) with the plant's placeholder parameters, one plant step per clk_cal cycle. tb/brume_tb.sv packs the ports into two buses so that each cycle costs one read and one write. Every case starts at 4 GHz and has a fixed seed and a cycle bound. `python3 benches/logic.py` runs all cases on Icarus and on Verilator and the reset test, and prints `failures`, `cases` and `reset_unknown_outputs`. `python3 tb/run.py --simulator verilator CASE ...` runs single cases.
+The cocotb bench in tb/ closes the RTL around the phase-domain plant (model/plant.py), one plant step per clk_cal cycle. tb/brume_tb.sv packs the ports into two buses so that each cycle costs one read and one write. Every case has a fixed seed and a cycle bound and starts at 4 GHz unless it says otherwise. `python3 benches/logic.py` runs every case and the reset test and prints `failures`, `cases` (the smaller of the two simulators' counts), `reset_unknown_outputs` and `cpu_s`. `python3 tb/run.py --simulator verilator CASE ...` runs single cases.
 
-Three builds share the cases. Only the first carries the product M. The spacing cases run at M = 64, which is enough to dither the clk_cal-grid quantisation of S even with the plant's noise off, and the other cases only need a calibration to reach the state they look at. The STEER cases, the product start-up and the settled-marks case run with the plant's noise and mismatch on. The DR-2, DR-4, DR-5 and pulling cases turn both off, so that their trims can be compared with a baseline run, and the other CAL, LOCKED and LOST cases turn the noise off.
+The twin (model/controller.py) runs beside the RTL in every case. It is a register-by-register copy of brume_ctrl in Python, including the synchronisers and beat filters, and the model bench runs the same code. Each cycle the bench gives it the inputs it drives into the RTL and compares every output and the sequencer state after the edge. Any difference fails the case on that cycle. The whole start-ups then run the twin a second time on its own, on a fresh plant with the same seed through model.loop with its batched waits, and compare its log of decisions (state, band, helper codes, trims and status on every change) with the RTL's.
 
-| Build | M_BINARY, M_FINE | Cases |
-| --- | --- | --- |
-| product | 16, 128 | startup_calibrates_at_product_m |
-| spacing | 16, 64 | dr2, dr4, dr5, pulling, settled marks |
-| short | 4, 16 | all others |
+Two parameter sets are used. The placeholder (tests/cases/model_params_placeholder.json) is written from the plan's budgets. The characterised tt set (tests/cases/model_params_tt.json) is written by tests/cases/generate_model_params.py, which runs the stage, helper and pump characterisers at tt and packs their three files. It must be regenerated whenever the circuits change. A missing set fails the bench.
+
+Three builds share the cases. Only the first carries the product M. The spacing cases run at M = 16 and 64, which is enough to dither the clk_cal-grid quantisation of S even with the plant's noise off, and the other cases only need a calibration to reach the state they look at. Each case runs on one simulator, to keep the bench inside its CPU budget, and both simulators run cases of every kind.
+
+| Build | M_BINARY, M_FINE | Icarus | Verilator |
+| --- | --- | --- | --- |
+| product | 64, 128 | start-up on the placeholder | start-up on the tt set |
+| spacing | 16, 64 | | dr2, dr4, dr5, pulling, settled marks |
+| short | 4, 16 | 16 cases | 11 cases |
 
 | Case | Shows |
 | --- | --- |
-| startup_calibrates_at_product_m | reset to locked and calibrated with noise and mismatch on, helper in its window, far-tap spacing error ≤ 1.5 ps, settled marks never lost between passes |
-| dr7_steer_from_{0,1,105,190,220}ppm | STEER from these first offsets ends at a true 600 to 1,200 ppm (DR-7) |
-| dr10_steer_from_{plus,minus}_{2p5,0p6}_percent_sync_delay | STEER from ±2.5 % and ±0.6 % with every beat edge delayed by a random 0 or 1 cycle reaches the window (DR-10) |
+| startup_calibrates_at_product_m | reset to locked and calibrated on the placeholder with noise and mismatch on, helper in its window, far-tap spacing error ≤ 1.5 ps, settled marks never lost, and the twin alone makes the same decisions |
+| startup_calibrates_on_characterised_tt | the same on the characterised tt set |
+| r3_8_steer_at_3g383_on_characterised_helper | at 3.383 GHz on the characterised helper, STEER ends with the helper 800 to 1,200 ppm above (R3-8) |
+| r3_19_window_entered_from_the_far_side | band 8 starts 1,500 ppm above 4 GHz and band 7 reaches 2,100 ppm: the fine code rails at 0 in band 8 and STEER ends in band 7 inside the window (R3-19) |
+| dr7_steer_from_{0,1,105,190,220}ppm | STEER from these first offsets ends 800 to 1,200 ppm above (DR-7) |
+| dr10_steer_from_{plus,minus}_{2p5,0p6}_percent_sync_delay | STEER from ±2.5 % and ±0.6 % with every beat edge delayed by a random 0 or 1 cycle (DR-10) |
 | unreachable_helper_gives_err_without_lock | a helper held 5,000 ppm below the reference ends in err, and locked never rises |
 | dr2_spacing_between_codes_holds_and_cal_ends | stage 3 half a LSB slow: CAL ends and phase 3 is within 1 LSB (DR-2) |
 | dr4_slow_stage_moves_only_its_own_trim | stage 4 1.5 ps slow: trim 4 comes down by more than 1 code, and no other trim moves by more than 1 (DR-4) |
 | dr5_sampler_skew_leaves_codes | 2 ps on sampler A's path: no trim moves by more than 1 (DR-5) |
 | pulling_biases_all_spacings_alike | 300 ppm of pulling: no trim moves by more than 1 |
-| settled_marks_kept_between_passes | with the helper's jitter on, no settled mark is cleared from one pass to the next, and CAL ends with all eight marked |
+| settled_marks_kept_between_passes | with the helper's jitter on, no mark is cleared from one pass to the next, and CAL ends with all eight marked |
+| railed_trim_holds_and_reports | stage 5 6 ps slow: trim 5 ends at 0, trim_railed is set and CAL ends calibrated (R3-20) |
 | cal_request_reruns_calibration | cal_req in LOCKED clears calibrated, keeps locked and ends calibrated again |
-| locked_relocks_when_lock_drops | lock held low in LOCKED clears locked and gate_en, then relocks on the same band and trims |
-| locked_relocks_when_order_reads_harmonic | the same with order held at 0,1 |
-| locked_moves_band_when_vwin_flags | the reference moved to 3.75 GHz in LOCKED: relock in band 1 and the helper re-steered |
+| r3_10_cal_request_in_track_is_latched | cal_req during TRACK starts a CAL after it (R3-10) |
+| r3_10_monitor_in_{track,resteer,requested_cal} | lock held low in TRACK, in a re-steer and in a requested CAL clears locked and gate_en, and the line relocks (R3-10) |
+| locked_relocks_when_lock_drops, locked_relocks_when_order_reads_harmonic | lock low, or order at 0,1, in LOCKED: relock on the same band and trims |
+| locked_moves_band_when_vwin_flags | the reference moved to 3.75 GHz in LOCKED: relock in another band and the helper re-steered |
+| r3_21_flagged_band_kept_is_not_watched | vwin_hi high from reset: band 0 is kept flagged, and the lock flag stays set for 20,000 cycles after CAL (R3-21) |
+| r3_21_short_vwin_flag_keeps_lock | vwin_lo high for 40 cycles in LOCKED leaves the lock flag set |
+| r3_21_reference_loss_in_locked_keeps_codes | the reference and lock drop together in LOCKED: LOST, never `pre`, codes held, then relock on them (R3-21) |
 | loss_during_cal_then_full_cal | loss in CAL flagged within 64 ns, codes held, then STEER and a complete CAL |
 | loss_at_same_frequency_relocks_on_held_codes | loss in LOCKED, same-frequency return relocks within 2 µs on the held band and trims |
 | loss_returning_at_another_frequency_relocks | loss at 4 GHz, return at 3.6 GHz: relock in another band with the helper back in its window (DR-8) |
 
 In the DR-4, DR-5 and pulling cases a move is counted from a baseline run of the same plant with nothing added, after the median move of all eight trims is taken off. Holding the mean trim at 16 leaves the common level free by one code, and a common move changes no spacing.
 
-Outside the bench, start-up at the product M with noise and mismatch on was run once on Verilator with the present RTL at 3.2 GHz (seed 5), 3.6 GHz (seed 7), 4.4 GHz (seed 8) and 4.8 GHz (seed 6), and at 4 GHz with seeds 71 and 101 to 108. All 13 ended calibrated without err.
-
-| Reference | Seed | clk_cal cycles | Plant time | Worst far-tap spacing error |
-| --- | --- | --- | --- | --- |
-| 3.2 GHz | 5 | 1,134,050 | 2.83 ms | 0.31 ps |
-| 3.6 GHz | 7 | 811,946 | 1.80 ms | 0.35 ps |
-| 4.4 GHz | 8 | 835,248 | 1.52 ms | 0.42 ps |
-| 4.8 GHz | 6 | 864,582 | 1.44 ms | 0.54 ps |
-| 4.0 GHz | 71 | 773,627 | 1.55 ms | 0.38 ps |
-| 4.0 GHz | 101 to 108 | 507,563 to 906,633 | 1.01 to 1.81 ms | 0.78 ps (seed 106) |
-
-The last run of `python3 benches/logic.py` printed `failures = 0`, `cases = 23` and `reset_unknown_outputs = 0`.
+The last run of `python3 benches/logic.py` printed `failures = 0`, `cases = 17`, `reset_unknown_outputs = 0` and `cpu_s = 464.3`. The twin agreed with the RTL on every cycle of every case, and the twin alone made the same decisions as the RTL over both whole start-ups.
 
 | Simulator | Cases | Failing | Time |
 | --- | --- | --- | --- |
-| Icarus 13 | 23 | 0 | 655 s |
-| Verilator 5.046 | 23 | 0 | 399 s |
+| Icarus 13 | 17 | 0 | 202 s |
+| Verilator 5.046 | 17 | 0 | 290 s, three C++ builds included |
 
-The whole bench took 17 min 36 s of wall time on a shared machine, and Verilator builds with one compiler job at a time.
+The whole start-ups took 510,060 clk_cal cycles on the placeholder (Icarus, 110 s) and 645,400 on the tt set (Verilator, 62 s). Verilator costs about 95 µs a cycle with the plant and the twin, and Icarus about 165 µs.
 
-Earlier runs failed cases that led to design fixes, and the failure notes in doc/failures (logic-*.md) record them.
+The planted fault tests/faults/logic-beat-phases-swapped.patch maps the beat filters to the wrong phases. On a scratch copy with it applied, the twin comparison failed dr7_steer_from_0ppm at cycle 910 and startup_calibrates_at_product_m on Icarus.
 
-The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every input left undriven, holds rst_n low and then clocks it, and fails on any output bit that is x or z. It also checks the reset values above.
+The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every input left undriven, holds rst_n low and then clocks it, and fails on any output bit that is x or z or any output away from its reset value. The runner reads cocotb's results and fails the bench on any failed test, so a wrong reset value can't pass on the report alone. A scratch copy with `pre` reset to 0 failed it.
 
 ## Timing and layout
 
@@ -229,19 +230,19 @@ Synthesis maps to the slow corner, and the flow repairs at both corners with a h
 
 | Figure | Last flow run |
 | --- | --- |
-| setup_slack_ps, worst of slow and fast | 117.9 |
-| hold_slack_ps, worst of slow and fast | 16.2 |
+| setup_slack_ps, worst of slow and fast | 152.8 |
+| hold_slack_ps, worst of slow and fast | 18.0 |
 | drc_violations (routing and antenna) | 0 |
-| cells after synthesis | 3,227 (506 flip-flops) |
+| cells after synthesis | 3,366 |
 
-That run took 17 min 57 s of wall time and 32 CPU-minutes with 4 threads on a shared machine, of which detailed routing took 9 minutes. The worst setup path at the slow corner is the check after a loss, where the frequency count less the stored one is compared with ±10 counts on its way to need_steer. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin.
+That run (`signoff sim signoff/brume.toml flow`, BRUME_CORES=3) took 1,422 CPU-seconds on a shared machine. The worst setup path at the slow corner runs from the sum of the eight errors through the mean and the three-way compare into move_decided. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin.
 
 ## Limits of this version
 
 These parts of the behaviour are not built, or are built in a simpler form:
 
 - Where two flagged neighbours compete in BAND, "farthest from its rail" is judged by the number of flagged samples out of 64, since vwin gives only flags.
-- The binary search uses four passes (8, 4, 2, 1) instead of the five the CAL budget assumes.
-- The design is about twice the 1,500-cell aim (see Timing and layout). The largest parts are the eight stored errors with their mean and compare, the trims with their shared adder and mean hold, the accumulators of the measurement engine, and the monitors and counters of each state. About 300 of the cells are inverters on flip-flop outputs, because the kit's flip-flops have only an inverted output.
-- With the model's helper jitter, the binary-search decisions of steps 2 and 1 at M = 16 are close to noise (about 32 counts rms against 13 counts a code), so a stage can leave the binary passes 3 or 4 codes off. It then needs most of the six bang-bang passes. Seeds 101 to 108 at 4 GHz all calibrated in the one-off runs above. Their bang-bang passes were not counted there. With the earlier fixed band, seeds 101, 104 and 107 used five and seed 106 all six, so the pass limit has little margin at this noise level.
-- Start-up at 3.2 GHz took 2.83 ms of plant time in the one-off run, against 1.75 ms for the same seed with the earlier fixed band. That is inside the 5 ms of the start-up row but above the 2 ms that the plan gives CAL. One bang-bang pass at 3.2 GHz takes about 190,000 cycles (0.38 ms), so one or two extra passes account for the difference, and the LSB measurement adds about 50,000 cycles.
+- The binary search uses four passes (8, 4, 2, 1) after the LSB measurement, where the CAL budget counts five binary steps.
+- A railed stage's error leaves the mean as a zero, not as one of seven, so the other stages see 1/8 of their own mean error and of the pulling bias. That is about 0.04 ps for a 2 ps residue.
+- On the characterised tt set of the first-cut circuits (trim step 0.10 ps at the 4 GHz band), 8 of 10 twin start-ups at 4 GHz calibrated with the product constants against 4 of 10 with M = 16 and six passes, and 8 of the 10 had a railed trim. The two that ended in err had a stage that reached its rail only in the last pass. The line's trim range, not the rule, is what fails there.
+- The design is more than twice the 1,500-cell aim (see Timing and layout). The largest parts are the eight stored errors with their mean and compare, the trims with their shared adder and mean hold, the accumulators of the measurement engine, and the monitors and counters of each state. About 300 of the cells are inverters on flip-flop outputs, because the kit's flip-flops have only an inverted output.
