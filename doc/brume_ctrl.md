@@ -155,7 +155,7 @@ M_BINARY and M_FINE must be powers of two.
 | band_limit | 11 | equal band B for the pass |
 | trim_sum | 8 | sum of the eight trims, one cycle late |
 | settled | 8 | settled marks |
-| railed | 8 | stages pushed against their rail, kept out of the mean; trim_railed is their OR |
+| railed | 8 | stages pushed against their rail and kept out of the mean (trim_railed is their OR) |
 | step, searching | 9, 1 | trial bit of the hcode search, and whether it has started |
 | last_move[8] | 2 each | previous move of each stage (none, faster, slower) |
 | freq_stored | 12 | last STEER frequency count, for the return after a loss |
@@ -218,6 +218,8 @@ The last run of `python3 benches/logic.py` printed `failures = 0`, `cases = 17`,
 
 The whole start-ups took 510,060 clk_cal cycles on the placeholder (Icarus, 110 s) and 645,400 on the tt set (Verilator, 62 s). Verilator costs about 95 µs a cycle with the plant and the twin, and Icarus about 165 µs.
 
+Outside the bench, the twin on the tt set (seed 1) reached CAL from reset at every 10 MHz from 3.2 to 4.8 GHz, with the helper 840 to 1,184 ppm above the reference. With the product constants 10 of 10 twin start-ups at 4 GHz calibrated on the tt set, against 5 of 10 with M = 16 and six passes, and 10 of 10 on the placeholder either way.
+
 The planted fault tests/faults/logic-beat-phases-swapped.patch maps the beat filters to the wrong phases. On a scratch copy with it applied, the twin comparison failed dr7_steer_from_0ppm at cycle 910 and startup_calibrates_at_product_m on Icarus.
 
 The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every input left undriven, holds rst_n low and then clocks it, and fails on any output bit that is x or z or any output away from its reset value. The runner reads cocotb's results and fails the bench on any failed test, so a wrong reset value can't pass on the report alone. A scratch copy with `pre` reset to 0 failed it.
@@ -244,5 +246,5 @@ These parts of the behaviour are not built, or are built in a simpler form:
 - Where two flagged neighbours compete in BAND, "farthest from its rail" is judged by the number of flagged samples out of 64, since vwin gives only flags.
 - The binary search uses four passes (8, 4, 2, 1) after the LSB measurement, where the CAL budget counts five binary steps.
 - A railed stage's error leaves the mean as a zero, not as one of seven, so the other stages see 1/8 of their own mean error and of the pulling bias. That is about 0.04 ps for a 2 ps residue.
-- On the characterised tt set of the first-cut circuits (trim step 0.10 ps at the 4 GHz band), 8 of 10 twin start-ups at 4 GHz calibrated with the product constants against 4 of 10 with M = 16 and six passes, and 8 of the 10 had a railed trim. The two that ended in err had a stage that reached its rail only in the last pass. The line's trim range, not the rule, is what fails there.
+- On the characterised tt set of the first-cut circuits (trim step 0.10 ps at the 4 GHz band), 8 of the 10 twin start-ups at 4 GHz above ended with a railed trim and a worst spacing error up to 1.25 ps. The line's trim range, not the rule, sets that.
 - The design is more than twice the 1,500-cell aim (see Timing and layout). The largest parts are the eight stored errors with their mean and compare, the trims with their shared adder and mean hold, the accumulators of the measurement engine, and the monitors and counters of each state. About 300 of the cells are inverters on flip-flop outputs, because the kit's flip-flops have only an inverted output.
