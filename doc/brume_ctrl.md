@@ -220,7 +220,7 @@ The whole start-ups took 510,060 clk_cal cycles on the placeholder (Icarus, 110 
 
 Outside the bench, the twin on the tt set (seed 1) reached CAL from reset at every 10 MHz from 3.2 to 4.8 GHz, with the helper 840 to 1,184 ppm above the reference. With the product constants 10 of 10 twin start-ups at 4 GHz calibrated on the tt set, against 5 of 10 with M = 16 and six passes, and 10 of 10 on the placeholder either way.
 
-The planted fault tests/faults/logic-beat-phases-swapped.patch maps the beat filters to the wrong phases. On a scratch copy with it applied, the twin comparison failed dr7_steer_from_0ppm at cycle 910 and startup_calibrates_at_product_m on Icarus.
+The planted fault tests/faults/logic-beat-phases-swapped.patch maps the beat filters to the wrong phases. With it applied to a scratch copy, `python3 benches/logic.py` printed `failures = 33` of the 34 cases. Every one of them failed on a twin mismatch in STEER, between cycles 910 and 8,542.
 
 The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every input left undriven, holds rst_n low and then clocks it, and fails on any output bit that is x or z or any output away from its reset value. The runner reads cocotb's results and fails the bench on any failed test, so a wrong reset value can't pass on the report alone. A scratch copy with `pre` reset to 0 failed it.
 
