@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ngspice import ROOT, BenchError, corner_settings, fail, report
+from ngspice import ROOT, BenchError, corner_settings, fail, report, report_cpu
 
 sys.path.insert(0, str(ROOT))
 from model import budget, loop, params as parameters  # noqa: E402
@@ -26,12 +26,13 @@ CAL_GHZ = 3.2
 RETURN_GHZ = 4.8
 SWEEP_MHZ = range(3200, 4801, 10)
 
-# every run is bounded in clk_cal cycles: 5 ms at 400 MHz, and 4 us for a relock
+# every run is bounded in clk_cal cycles: 5 ms at 400 MHz for a start-up, three
+# times STEER's 100 us for the sweep, and 4 us for a relock
 START_CYCLES = 2_000_000
 LOSS_CYCLES = 100
 OUT_CYCLES = 500
 RELOCK_CYCLES = 2_000
-SWEEP_CYCLES = 5_000
+SWEEP_CYCLES = 150_000
 RETURN_CYCLES = 200_000
 
 
@@ -87,19 +88,21 @@ def loss_and_return(plant, controller):
     return flagged_ns, (plant.time_ns - back) * 1e-3
 
 
-def band_sweep(params, config):
-    """HARMONIC and BAND from reset at every 10 MHz: frequencies ending in err, and in a flagged band."""
-    errors, flagged = [], []
-    for mhz in SWEEP_MHZ:
+def band_sweep(params, config, frequencies=SWEEP_MHZ):
+    """Reset to CAL at every frequency: those that end in err or never reach CAL, and those in a flagged band."""
+    failures, flagged = [], []
+    for mhz in frequencies:
         plant = Plant(params, seed=1, f_ghz=mhz / 1e3)
         controller = Controller(config)
-        loop.close(plant, controller, SWEEP_CYCLES,
-                   until=lambda p, c: c.state == "STEER" or loop.halted(p, c))
-        if controller.state != "STEER":
-            errors.append(mhz)
+        cycles = loop.close(plant, controller, SWEEP_CYCLES,
+                            until=lambda p, c: c.state == "CAL" or loop.halted(p, c))
+        if controller.state != "CAL":
+            why = "err" if controller.out["err"] else f"not in CAL after {cycles} cycles"
+            failures.append(f"band sweep at {mhz} MHz: {why} in {controller.state}, "
+                            f"helper band {controller.out['hband']} code {controller.out['hcode']}")
         elif controller.band_flagged:
             flagged.append(mhz)
-    return errors, flagged
+    return failures, flagged
 
 
 def new_frequency_return(plant, controller):
@@ -122,114 +125,173 @@ def outcome(controller, cycles_limit):
 
 def run(params, folder, config):
     cpu = time.process_time()
-    period = 1e3 / SPACING_GHZ
     rows = ["seed f_ghz band trims worst_spacing_error_ps cal_time_ms refloss_flag_ns relock_us"]
-    failed, loss_failed = [], []
+    failed, loss_failed, flags, relocks = [], [], [], []
+
+    def lose_and_return(plant, controller, seed, f_ghz):
+        flagged, relock = loss_and_return(plant, controller)
+        if flagged is None:
+            loss_failed.append(f"seed {seed} at {f_ghz} GHz: loss not flagged in {LOSS_CYCLES} cycles")
+        else:
+            flags.append(flagged)
+        if relock is None:
+            loss_failed.append(f"seed {seed} at {f_ghz} GHz: no relock in {RELOCK_CYCLES} cycles")
+        else:
+            relocks.append(relock)
+        return (f"{'-' if flagged is None else f'{flagged:.1f}'} "
+                f"{'-' if relock is None else f'{relock:.3f}'}")
 
     # spacing after trim at 4 GHz, then loss and return on the same plant
-    errors, flags, relocks, codes = [], [], [], {}
-    tried = 0
+    errors, codes = [], {}
+    period = 1e3 / SPACING_GHZ
     for seed in SEEDS:
         plant, controller, done = start(params, seed, SPACING_GHZ, config)
         errors.append(plant.tap_spacing() - period / 8)
-        band = int(controller.out["band"])
-        codes[seed] = {"band": band, "trims": controller.trims, "vctrl": plant.vctrl,
+        codes[seed] = {"band": int(controller.out["band"]), "trims": controller.trims, "vctrl": plant.vctrl,
                        "calibrated": done, "spacing_error_ps": np.round(errors[-1], 4).tolist()}
-        flagged = relock = None
+        loss = "- -"
         if done:
-            tried += 1
-            flagged, relock = loss_and_return(plant, controller)
-            if flagged is None:
-                loss_failed.append(f"seed {seed} at {SPACING_GHZ} GHz: loss not flagged in {LOSS_CYCLES} cycles")
-            else:
-                flags.append(flagged)
-            if relock is None:
-                loss_failed.append(f"seed {seed} at {SPACING_GHZ} GHz: no relock in {RELOCK_CYCLES} cycles")
-            else:
-                relocks.append(relock)
+            loss = lose_and_return(plant, controller, seed, SPACING_GHZ)
         else:
             failed.append(f"seed {seed} at {SPACING_GHZ} GHz: {outcome(controller, START_CYCLES)}, "
                           f"trims {controller.trims}")
-        loss = (f"{'-' if flagged is None else f'{flagged:.1f}'} "
-                f"{'-' if relock is None else f'{relock:.3f}'}")
-        rows.append(f"{seed} {SPACING_GHZ} {band} {','.join(map(str, controller.trims))} "
+        rows.append(f"{seed} {SPACING_GHZ} {codes[seed]['band']} {','.join(map(str, controller.trims))} "
                     f"{np.abs(errors[-1]).max():.3f} - {loss}")
     errors = np.array(errors)
-    worst_seed = SEEDS[int(np.abs(errors).max(axis=1).argmax())]
+    calibrated_4ghz = np.array([codes[seed]["calibrated"] for seed in SEEDS])
     spacing_cpu = time.process_time() - cpu
 
-    # start-up time at 3.2 GHz
+    # start-up time at 3.2 GHz, then loss and return
     cal_times, last = [], None
     for seed in SEEDS:
         plant, controller, done = start(params, seed, CAL_GHZ, config)
+        loss = "- -"
         if done:
             cal_times.append(plant.time_ns * 1e-6)
+            loss = lose_and_return(plant, controller, seed, CAL_GHZ)
             last = plant, controller
         else:
             failed.append(f"seed {seed} at {CAL_GHZ} GHz: {outcome(controller, START_CYCLES)}, "
                           f"trims {controller.trims}")
         rows.append(f"{seed} {CAL_GHZ} {controller.out['band']} {','.join(map(str, controller.trims))} "
                     f"{np.abs(plant.tap_spacing() - 1e3 / CAL_GHZ / 8).max():.3f} "
-                    f"{f'{cal_times[-1]:.3f}' if done else '-'} - -")
+                    f"{f'{cal_times[-1]:.3f}' if done else '-'} {loss}")
     cal_cpu = time.process_time() - cpu - spacing_cpu
     (folder / "model_seeds.txt").write_text("\n".join(rows) + "\n")
     (folder / "model_codes.json").write_text(json.dumps({"f_ghz": SPACING_GHZ, "seeds": codes}, indent=1) + "\n")
 
     # a calibrated 3.2 GHz plant loses its reference and gets it back at 4.8 GHz (DR-8)
     new_frequency = None
-    if last is not None:
+    if last is not None and last[1].out["locked"] == 1:
         new_frequency = new_frequency_return(*last)
         if new_frequency is None:
             loss_failed.append(f"last calibrated {CAL_GHZ} GHz seed: no relock at {RETURN_GHZ} GHz "
                                f"in {RETURN_CYCLES} cycles")
 
-    sweep_errors, sweep_flagged = band_sweep(params, config)
+    sweep_failures, sweep_flagged = band_sweep(params, config)
+    sweep_cpu = time.process_time() - cpu - spacing_cpu - cal_cpu
 
-    report("spacing_error_ps", float(np.abs(errors).max()))
-    report("spacing_sigma_ps", float(errors.std()))
-    report("spacing_worst_seed", worst_seed)
-    report("cal_failures", len(failed))
-    # a start-up that never finished has no time, so the worst is given only over every seed
-    if not failed:
+    # A start-up that never calibrated fails every row below, so the row gets no
+    # value and the reason goes to stderr. The calibrated seeds' worst is printed
+    # under its own name.
+    runs = 2 * len(SEEDS)
+    missing = []
+    report("calibrated_seeds", runs - len(failed))
+    if calibrated_4ghz.all():
+        report("spacing_error_ps", float(np.abs(errors).max()))
+        report("spacing_worst_seed", SEEDS[int(np.abs(errors).max(axis=1).argmax())])
+    else:
+        missing.append(f"spacing_error_ps: {int((~calibrated_4ghz).sum())} of {len(SEEDS)} seeds at "
+                       f"{SPACING_GHZ} GHz never calibrated")
+    if calibrated_4ghz.any():
+        report("spacing_error_calibrated_ps", float(np.abs(errors[calibrated_4ghz]).max()))
+        report("spacing_sigma_ps", float(errors[calibrated_4ghz].std()))
+    if len(cal_times) == len(SEEDS):
         report("cal_time_ms", max(cal_times))
+    else:
+        missing.append(f"cal_time_ms: {len(SEEDS) - len(cal_times)} of {len(SEEDS)} seeds at {CAL_GHZ} GHz "
+                       f"never calibrated")
     if cal_times:
-        report("cal_time_finished_ms", max(cal_times))
+        report("cal_time_calibrated_ms", max(cal_times))
 
-    # loss and return need a finished calibration, so they come from the seeds that have one
     report("loss_failures", len(loss_failed))
-    if flags and len(flags) == tried:
-        report("refloss_flag_ns", max(flags))
-    if relocks and len(relocks) == tried:
-        report("relock_us", max(relocks))
+    for name, values in (("refloss_flag_ns", flags), ("relock_us", relocks)):
+        if len(values) == runs:
+            report(name, max(values))
+        else:
+            missing.append(f"{name}: {runs - len(values)} of {runs} seeds never calibrated, or lost the "
+                           f"reference without this figure")
     if new_frequency is not None:
         report("relock_new_frequency_us", new_frequency)
 
     # loop response in the band the last 4 GHz run locked in
+    band = codes[SEEDS[-1]]["band"]
     _, recovery_ns, tau_ns = loop.phase_step_response(params, SPACING_GHZ, band, period / 32)
     report("step_tau_ns", tau_ns)
     report("step_recovery_ns", recovery_ns)
     report("loop_bandwidth_mhz", params.loop_gain(band, SPACING_GHZ)[1])
-    report("band_sweep_err", len(sweep_errors))
+    report("band_sweep_failures", len(sweep_failures))
     report("band_sweep_flagged", len(sweep_flagged))
     report("model_cpu_s", time.process_time() - cpu)
-    if sweep_errors or sweep_flagged:
-        print(f"# band sweep: err at {sweep_errors} MHz, flagged band kept at {sweep_flagged} MHz")
-    print(f"# spacing runs {spacing_cpu:.0f} s CPU, start-up runs {cal_cpu:.0f} s CPU, "
+    if sweep_flagged:
+        print(f"# band sweep: flagged band kept at {sweep_flagged} MHz")
+    print(f"# CPU: 4 GHz runs {spacing_cpu:.0f} s, 3.2 GHz runs {cal_cpu:.0f} s, band sweep {sweep_cpu:.0f} s; "
           f"each seed in {folder / 'model_seeds.txt'}", flush=True)
 
-    # failed seeds are results: listed, never fatal
-    listing = failed + loss_failed
+    # failed seeds and frequencies are results: listed, never fatal
+    listing = failed + loss_failed + sweep_failures
     (folder / "model_failures.txt").write_text("".join(f"{line}\n" for line in listing))
+    for line in missing:
+        print(f"# no value for {line}", file=sys.stderr, flush=True)
     for line in listing:
         print(f"# failed: {line}", file=sys.stderr, flush=True)
 
 
 def describe(params):
-    print(f"# model parameters: {params.source}, corner {params.corner}")
-    print(f"# seeds {SEEDS.start} to {SEEDS.stop - 1}; stage sigma {np.round(params.stage_sigma_ps, 3).tolist()} ps "
-          f"by band from {params.mismatch_method}")
-    print(f"# helper jitter {params.jitter_ps_100ns} ps over 100 ns ({params.jitter_method})")
-    print(f"# assumed from the plan's budgets: {params.assumed}")
+    """Every parameter the model uses, with where it came from."""
+    stage, helper, pump = (f"{name}.json, {params.source}" for name in ("stage", "helper", "pump"))
+    lock = budget.lock_band(params, SPACING_GHZ)
+    band = params.mismatch_band if lock is None else lock
+    low, high = params.trim_vctrl
+    sign = params.trim_sign
+    steps = np.concatenate([np.diff(table, axis=-1).ravel() for table in params.trim_ps.values()])
+    helper_low = params.helper_ghz[:, 0]
+    helper_high = params.helper_ghz[:, -1]
+
+    def ps(values):
+        return "[" + " ".join(f"{v:.3f}" for v in values) + "] ps"
+
+    lines = [
+        ("corner", params.corner, params.source),
+        ("vwin thresholds", f"{params.vwin_lo:.3f} and {params.vwin_hi:.3f} V", stage),
+        ("line gain by band", f"{np.round(params.kdl_ps_per_v, 1).tolist()} ps/V", stage),
+        ("trim-16 delay at vwin_lo by band", ps(params.trim_16_delay(b, params.vwin_lo) for b in range(4)), stage),
+        ("trim-16 delay at vwin_hi by band", ps(params.trim_16_delay(b, params.vwin_hi) for b in range(4)), stage),
+        ("trim table thresholds", f"{low:.3f} and {high:.3f} V, 32 codes, 8 stages, both edges", stage),
+        (f"trim step at band {band}", f"{params.trim_step_ps(band)[1]:.3f} to {params.trim_step_ps(band)[0]:.3f} "
+                                      f"ps a code", stage),
+        (f"trim reach from 16 at band {band}", f"{params.trim_reach_ps(band)[0]:.3f} ps down, "
+                                               f"{params.trim_reach_ps(band)[1]:.3f} ps up", stage),
+        ("trim steps against the code's sign", f"{int(np.sum(np.sign(steps) == -sign))} of {steps.size}", stage),
+        ("tap offsets, rising far tap", ps(params.tap_offset_ps["rise"]), stage),
+        ("spacing mismatch sigma, rising", ps(params.mismatch_sigma_ps["rise"]),
+         f"{stage}: {params.mismatch_note}"),
+        ("pump up and down", f"{params.icp_up_ua:g} and {params.icp_dn_ua:g} uA", pump),
+        ("C_ctrl, vpre", f"{params.c_ctrl_ff:g} fF, {params.vpre_v:g} V", pump),
+        ("pd reset and offset", f"{params.reset_ps:g} and {params.pd_offset_ps:g} ps", pump),
+        ("helper bands", f"{helper_low.min():.3f} to {helper_high.max():.3f} GHz over 16 bands", helper),
+        ("helper jitter over 100 ns", f"{params.jitter_ps_100ns:g} ps",
+         f"{helper}: {params.helper_sources['jitter_ps_100ns']} ({params.jitter_method})"),
+        ("pulling, mean", f"{params.pull_ppm_mean:g} ppm", f"{helper}: {params.helper_sources['pull_ppm_mean']}"),
+        ("pulling over the beat", f"{params.pull_ppm_beat:g} ppm peak to peak",
+         f"{helper}: {params.helper_sources['pull_ppm_beat']}"),
+        ("mux branch sigma", f"{params.mux_sigma_ps:g} ps", f"{helper}: {params.helper_sources['mux_sigma_ps']}"),
+    ]
+    lines += [(name, f"{value:g} ps" if isinstance(value, float) else value, f"assumed: {why}")
+              for name, (value, why) in parameters.ASSUMED.items()]
+    for name, value, source in lines:
+        print(f"# {name:36s} {value:40s} {source}")
+    print(f"# seeds {SEEDS.start} to {SEEDS.stop - 1}")
     print("# " + budget.table(params).replace("\n", "\n# "), flush=True)
 
 
@@ -248,7 +310,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss or ff (standalone)")
     parser.add_argument("--params", type=Path, default=None,
-                        help="reuse the characterised parameters in this folder (standalone what-if runs)")
+                        help="reuse the characterised parameters in this folder, or one packed file such as "
+                             "the placeholder (standalone runs)")
     parser.add_argument("--what-if", nargs="*", default=[], metavar="KEY=VALUE",
                         help="change controller constants, for example binary_windows=32 (standalone only)")
     args = parser.parse_args()
@@ -268,8 +331,11 @@ def main():
                            for k, v in changes.items()) or "rerun"
             folder = ROOT / "build" / "model" / "whatif" / f"{settings['name']}_{tag}"
             folder.mkdir(parents=True, exist_ok=True)
-            print(f"# what-if run, not the product controller: {changes}", flush=True)
-        if args.params:
+            if changes:
+                print(f"# what-if run, not the product controller: {changes}", flush=True)
+        if args.params and args.params.is_file():
+            params = parameters.load_packed(args.params.resolve())
+        elif args.params:
             params = parameters.load(args.params.resolve())
         else:
             params = characterise(folder / "params", corner)
@@ -284,6 +350,7 @@ def main():
                              f"as {'more' if Config.trim_sign > 0 else 'less'} delay")
         describe(params)
         run(params, folder, Config(**changes))
+        report_cpu()
     except (BenchError, parameters.ParameterError, RuntimeError, ValueError) as error:
         fail(str(error))
 

@@ -20,7 +20,7 @@ def lock_band(params, f_ghz):
 
 
 def spacing(params, f_ghz=4.0, ppm=900.0, windows=128, band=None):
-    """Spacing error budget in ps: each item, sigma, and the worst of LSB/2 + 3.4 sigma."""
+    """Spacing error budget in ps: each item, sigma, and the worst of LSB/2 + pulling + 3.4 sigma."""
     band = lock_band(params, f_ghz) if band is None else band
     if band is None:
         raise ValueError(f"no band reaches {f_ghz} GHz inside vwin")
@@ -28,7 +28,6 @@ def spacing(params, f_ghz=4.0, ppm=900.0, windows=128, band=None):
     beat = 1e6 / ppm
     count_ps = period / beat
     window_ns = beat / 8 * period * 1e-3
-    assumed = params.assumed
 
     # each window edge sits on the clk_cal grid of eight helper cycles, uniform in its cell
     quantisation = 8 / math.sqrt(12) * math.sqrt(2) * count_ps / math.sqrt(windows)
@@ -39,26 +38,38 @@ def spacing(params, f_ghz=4.0, ppm=900.0, windows=128, band=None):
     items = {
         "count and window quantisation": quantisation,
         "helper jitter": helper,
-        "mux input paths": math.sqrt(2) * assumed["mux_sigma_ps"],
-        "sampler residue after swap": SAMPLER_RESIDUE_PS,
+        "mux input paths": math.sqrt(2) * params.mux_sigma_ps,
+        "sampler residue after swap (allocation)": SAMPLER_RESIDUE_PS,
         "DLL ripple": ripple(params, band),
     }
     sigma = math.sqrt(sum(v * v for v in items.values()))
-    half_lsb = params.trim_lsb_ps[band] / 2
+    half_lsb = max(abs(s) for s in params.trim_step_ps(band)) / 2
+    pulling = period / 8 * params.pull_ppm_beat / ppm
 
-    # each trim must take up its stage and spine offsets from mid-scale
-    offset_sigma = math.hypot(params.stage_sigma_ps[band], assumed["spine_sigma_ps"])
+    # each trim must take up its spacing's mismatch, the static error on spacing 1
+    # and the systematic offsets, from mid-scale
+    mismatch = max(params.mismatch_sigma_ps["rise"])
+    offsets = systematic_offsets(params, band)
     return {
-        "trim_reach_ps": 15 * params.trim_lsb_ps[band],
-        "offset_to_cover_ps": WORST_SIGMAS * offset_sigma,
+        "trim_reach_ps": min(params.trim_reach_ps(band)),
+        "offset_to_cover_ps": 4 * mismatch + static_error(params) + float(np.abs(offsets).max()),
         "band": band,
         "count_ps": count_ps,
         "half_lsb_ps": half_lsb,
+        "pulling_ps": pulling,
         "items_ps": items,
         "sigma_ps": sigma,
-        "worst_ps": half_lsb + WORST_SIGMAS * sigma,
-        "pulling_bias_ps": period / 8 * assumed["pull_ppm"] / ppm,
+        "worst_ps": half_lsb + pulling + WORST_SIGMAS * sigma,
     }
+
+
+def systematic_offsets(params, band, f_ghz=4.0):
+    """Far-tap spacing errors at trim 16 with the line at one period, from the trim table and tap offsets."""
+    table = params.chain_trim_ps()[band].mean(axis=0)[:, 16]
+    delays = table * (1e3 / f_ghz) / table.sum()
+    taps = np.cumsum(delays) + params.tap_offset_ps["rise"]
+    spacings = np.diff(np.concatenate([[taps[-1] - 1e3 / f_ghz], taps]))
+    return spacings - 1e3 / f_ghz / 8
 
 
 def ripple(params, band):
@@ -112,10 +123,11 @@ def table(params, f_ghz=4.0, ppm=900.0, windows=128):
         for name, value in result["items_ps"].items():
             lines.append(f"  {name:32s} {value:6.3f} ps sigma")
         lines.append(f"  {'sigma':32s} {result['sigma_ps']:6.3f} ps")
-        lines.append(f"  {'LSB/2 + 3.4 sigma':32s} {result['worst_ps']:6.3f} ps")
-        lines.append(f"  {'pulling bias before mean removal':32s} {result['pulling_bias_ps']:6.3f} ps")
+        lines.append(f"  {'LSB/2':32s} {result['half_lsb_ps']:6.3f} ps")
+        lines.append(f"  {'pulling over the beat':32s} {result['pulling_ps']:6.3f} ps")
+        lines.append(f"  {'LSB/2 + pulling + 3.4 sigma':32s} {result['worst_ps']:6.3f} ps")
         lines.append(f"  {'trim reach from mid-scale':32s} {result['trim_reach_ps']:6.3f} ps, against "
-                     f"{result['offset_to_cover_ps']:.3f} ps of stage and spine offset at 3.4 sigma")
+                     f"{result['offset_to_cover_ps']:.3f} ps of 4 sigma mismatch, static error and offsets")
     noise = helper_noise(params, f_ghz)
     lines.append(f"helper {noise['phase_noise_dbc_hz']:.1f} dBc/Hz at 1 MHz, FoM {noise['fom_db']:.1f} dB "
                  f"at 0.6 mW (estimate)")

@@ -16,14 +16,15 @@ P_VWIN_LO = 6
 P_VWIN_HI = 7
 P_VMIN = 8
 P_VMAX = 9
-P_TRIM_SIGN = 10
-P_PULL = 11
-P_JITTER_100NS = 12
-P_TAP_JITTER = 13
-P_LSB = 14          # four bands
-P_MISMATCH = 18     # eight stages, fraction of the stage delay
+P_TRIM_V0 = 10      # vctrl of the trim table's two thresholds
+P_TRIM_V1 = 11
+P_PULL_MEAN = 12
+P_PULL_SWING = 13   # half the swing over the beat
+P_JITTER_100NS = 14
+P_TAP_JITTER = 15
+P_MISMATCH = 18     # eight stages, fraction of the trim-16 delay
 P_EXTRA = 26        # eight stages, ps
-P_LANE = 34         # eight taps, spine offset seen by the lanes
+P_LANE = 34         # eight taps, line tap to far tap
 P_MEASURE = 42      # eight taps, mux branch offset seen by the samplers only
 P_SKEW = 50         # sampler paths A and B
 P_SIZE = 52
@@ -41,7 +42,9 @@ S_CAL_PHASE = 8     # helper phase of the next clk_cal edge
 S_LAST_REF = 9
 S_ERROR = 10        # last phase error at the detector
 S_EDGES = 11        # the four previous reference edges, latest first
-S_SIZE = 15
+S_SUMS = 15         # prefix sums over the stages: trim ratio at the low threshold with
+                    # mismatch, ratio change to the high threshold, extra delay (9 each)
+S_SIZE = 42
 HISTORY = 4
 
 # integer state (si)
@@ -102,13 +105,16 @@ def interpolate(x, table, row):
 
 
 @njit(cache=True)
-def stage_delays(vctrl, band, ctl, pf, table, out):
-    # table row 0 is the vctrl grid, row 1 + band that band's delay at trim 16
+def stage_delays(vctrl, band, ctl, pf, table, ratio, out):
+    # Each stage is its band's trim-16 curve times its own ratio for its code,
+    # the ratio taken linearly in vctrl between the thresholds and held outside.
     base = interpolate(vctrl, table, 1 + band)
-    step = pf[P_LSB + band] * pf[P_TRIM_SIGN]
+    share = threshold_share(vctrl, pf)
     for k in range(8):
-        trim = ctl[C_TRIM + k] - 16
-        out[k] = base * (1.0 + pf[P_MISMATCH + k]) + trim * step + pf[P_EXTRA + k]
+        code = ctl[C_TRIM + k]
+        low = ratio[band, 0, k, code]
+        scale = low + share * (ratio[band, 1, k, code] - low)
+        out[k] = base * (scale + pf[P_MISMATCH + k]) + pf[P_EXTRA + k]
 
 
 @njit(cache=True)
@@ -117,6 +123,22 @@ def odd_stage_level(time, edge, period):
     late = time - edge
     late -= period * math.floor(late / period)
     return 1 if late >= 0.5 * period else 0
+
+
+@njit(cache=True)
+def cosine_turns(phase):
+    """cos(2 pi phase) within 3e-5, folded onto a quarter turn.
+
+    It stands in for math.cos, which took a third of the time of an edge.
+    """
+    turn = abs(phase - math.floor(phase + 0.5))
+    sign = 1.0
+    if turn > 0.25:
+        turn = 0.5 - turn
+        sign = -1.0
+    x = 2 * math.pi * turn
+    x2 = x * x
+    return sign * (1.0 + x2 * (-0.5 + x2 * (1.0 / 24 + x2 * (-1.0 / 720 + x2 * (1.0 / 40320)))))
 
 
 @njit(cache=True)
@@ -133,20 +155,47 @@ def feedback_error(sf, edge, line, harmonic, period):
 
 
 @njit(cache=True)
-def tap_time(tap, cumulative, pf, period):
-    # tap 0 is the previous cycle's tap 8
-    if tap == 0:
-        return cumulative[8] + pf[P_LANE + 7] + pf[P_MEASURE + 7] - period
-    return cumulative[tap] + pf[P_LANE + tap - 1] + pf[P_MEASURE + tap - 1]
+def line_sums(band, ctl, pf, ratio, sums):
+    # band and codes hold for a whole clk_cal cycle, so each edge needs only
+    # the delay curve and these sums to place any line tap
+    sums[0] = 0.0
+    sums[9] = 0.0
+    sums[18] = 0.0
+    for k in range(8):
+        code = ctl[C_TRIM + k]
+        low = ratio[band, 0, k, code]
+        sums[k + 1] = sums[k] + low + pf[P_MISMATCH + k]
+        sums[10 + k] = sums[9 + k] + ratio[band, 1, k, code] - low
+        sums[19 + k] = sums[18 + k] + pf[P_EXTRA + k]
 
 
 @njit(cache=True)
-def advance(pf, table, sf, si, ctl, noise, trace):
+def line_tap(j, base, share, sums):
+    """Delay from ph0 to line tap j (0 to 8)."""
+    return base * (sums[j] + share * sums[9 + j]) + sums[18 + j]
+
+
+@njit(cache=True)
+def threshold_share(vctrl, pf):
+    share = (vctrl - pf[P_TRIM_V0]) / (pf[P_TRIM_V1] - pf[P_TRIM_V0])
+    return min(max(share, 0.0), 1.0)
+
+
+@njit(cache=True)
+def tap_time(tap, base, share, sums, pf, period):
+    # tap 0 is the previous cycle's tap 8
+    if tap == 0:
+        return line_tap(8, base, share, sums) + pf[P_LANE + 7] + pf[P_MEASURE + 7] - period
+    return line_tap(tap, base, share, sums) + pf[P_LANE + tap - 1] + pf[P_MEASURE + tap - 1]
+
+
+@njit(cache=True)
+def advance(pf, table, ratio, sf, si, ctl, noise, trace):
     """Run the plant up to the next clk_cal edge (eight helper cycles)."""
-    delays = np.empty(8)
-    cumulative = np.empty(9)
     period = sf[S_PERIOD]
     band = ctl[C_BAND]
+    sums = sf[S_SUMS:S_SUMS + 27]
+    line_sums(band, ctl, pf, ratio, sums)
     step_sigma = pf[P_JITTER_100NS] * math.sqrt(period / 1e5)
 
     if ctl[C_CLR] != 0:
@@ -162,12 +211,10 @@ def advance(pf, table, sf, si, ctl, noise, trace):
         if sf[S_HPHASE] + sf[S_HFREQ_PULLED] * (edge - sf[S_HTIME]) >= sf[S_CAL_PHASE]:
             break
 
-        # line delays for this edge
-        stage_delays(sf[S_VCTRL], band, ctl, pf, table, delays)
-        cumulative[0] = 0.0
-        for k in range(8):
-            cumulative[k + 1] = cumulative[k] + delays[k]
-        line = cumulative[8]
+        # line delay for this edge
+        base = interpolate(sf[S_VCTRL], table, 1 + band)
+        share = threshold_share(sf[S_VCTRL], pf)
+        line = line_tap(8, base, share, sums)
 
         # phase detector and pump
         if ctl[C_PD_EN] != 0 and ctl[C_PRE] == 0:
@@ -197,8 +244,8 @@ def advance(pf, table, sf, si, ctl, noise, trace):
         offset = feedback_error(sf, edge, line, max(1, int(math.floor(line / period + 0.5))), period)
         si[I_LOCK] = 1 if abs(offset) < period / 16 else 0
         si[I_LATE] = 1 if offset > 0 else 0
-        si[I_ORDER1] = odd_stage_level(line, cumulative[3], period)
-        si[I_ORDER0] = odd_stage_level(line, cumulative[5], period)
+        si[I_ORDER1] = odd_stage_level(line, line_tap(3, base, share, sums), period)
+        si[I_ORDER0] = odd_stage_level(line, line_tap(5, base, share, sums), period)
 
         # counter and ref/64
         si[I_REF_EDGES] += 1
@@ -220,8 +267,8 @@ def advance(pf, table, sf, si, ctl, noise, trace):
             tap_b = tap_a + 1
             if ctl[C_SWAP] != 0:
                 tap_a, tap_b = tap_b, tap_a
-            time_a = edge + tap_time(tap_a, cumulative, pf, period) + pf[P_SKEW]
-            time_b = edge + tap_time(tap_b, cumulative, pf, period) + pf[P_SKEW + 1]
+            time_a = edge + tap_time(tap_a, base, share, sums, pf, period) + pf[P_SKEW]
+            time_b = edge + tap_time(tap_b, base, share, sums, pf, period) + pf[P_SKEW + 1]
             time_a += pf[P_TAP_JITTER] * noise[index + 1]
             time_b += pf[P_TAP_JITTER] * noise[index + 2]
             phase_a = sf[S_HPHASE] + sf[S_HFREQ_PULLED] * (time_a - sf[S_HTIME])
@@ -231,13 +278,9 @@ def advance(pf, table, sf, si, ctl, noise, trace):
             si[I_B2] = si[I_B1]
             si[I_B1] = helper_level(phase_b)
 
-            # Kickback pulls the helper most when a sampling instant meets a helper
-            # edge, where the beat edges are counted, so the budget's full pulling
-            # acts on every window. The phases are reduced first, because a cosine
-            # of 1e7 cycles is slow and loses digits.
-            pull = 0.5 * (math.cos(2 * math.pi * (phase_a - math.floor(phase_a)))
-                          + math.cos(2 * math.pi * (phase_b - math.floor(phase_b))))
-            frequency = sf[S_HFREQ] * (1.0 + pf[P_PULL] * pull)
+            # kickback: measured mean, and a swing with the helper phase at both samplers
+            pull = 0.5 * (cosine_turns(phase_a) + cosine_turns(phase_b))
+            frequency = sf[S_HFREQ] * (1.0 + pf[P_PULL_MEAN] + pf[P_PULL_SWING] * pull)
 
         # helper up to this edge, with its accumulated jitter as a random walk
         sf[S_HPHASE] += sf[S_HFREQ_PULLED] * (edge - sf[S_HTIME]) + step_sigma * noise[index] * sf[S_HFREQ]
@@ -264,10 +307,10 @@ def advance(pf, table, sf, si, ctl, noise, trace):
 
 
 @njit(cache=True)
-def lane_spacing(vctrl, band, ctl, pf, table, period):
+def lane_spacing(vctrl, band, ctl, pf, table, ratio, period):
     """Far-tap spacings s1..s8 with D at its present value (s1 takes up T - D)."""
     delays = np.empty(8)
-    stage_delays(vctrl, band, ctl, pf, table, delays)
+    stage_delays(vctrl, band, ctl, pf, table, ratio, delays)
     taps = np.empty(9)
     total = 0.0
     for k in range(8):

@@ -11,14 +11,14 @@ from .plant import Plant
 
 
 @njit(cache=True)
-def run_request(pf, table, sf, si, ctl, noise, trace, fe, depth, sampler, cycles, idle_limit):
+def run_request(pf, table, ratio, sf, si, ctl, noise, trace, fe, depth, sampler, cycles, idle_limit):
     """Plant and controller front end for up to `cycles` cycles with the outputs held.
 
     Stops after the cycle in which the awaited beat rises (sampler 0 or 1,
     -1 for none) or refdiv has been idle for idle_limit cycles.
     """
     for cycle in range(cycles):
-        K.advance(pf, table, sf, si, ctl, noise, trace)
+        K.advance(pf, table, ratio, sf, si, ctl, noise, trace)
         refdiv = (si[K.I_REF_EDGES] >> 5) & 1
         front_end(fe, si[K.I_A2], si[K.I_B2], refdiv, depth)
         if sampler >= 0 and fe[FE_RISE + sampler] != 0:
@@ -43,7 +43,7 @@ def close(plant, controller, cycles, until=None, batch=True):
             plant.apply(controller.out)
             plant.refill()
             idle_limit = controller.cfg.refdiv_idle if controller.state != "LOST" else 1 << 62
-            done = run_request(plant.pf, plant.table, plant.sf, plant.si, plant.ctl, plant.noise, plant.trace,
+            done = run_request(plant.pf, plant.table, plant.ratio, plant.sf, plant.si, plant.ctl, plant.noise, plant.trace,
                                controller.fe, controller.cfg.debounce, sampler, min(left, cycles - ran),
                                idle_limit)
             plant.steps += done

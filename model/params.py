@@ -2,33 +2,37 @@
 
 import json
 import math
-import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 PLACEHOLDER = ROOT / "tests" / "cases" / "model_params_placeholder.json"
-STAGE_NETLIST = ROOT / "spice" / "stage.sp"
 
 BANDS = 4
+STAGES = 8
+CODES = 32
 HELPER_BANDS = 16
 HELPER_CODES = 512
 TRIM_MID = 16
+SEEDS = tuple(range(1, 21))
+EDGES = ("rise", "fall")
 
-# Vt mismatch of a one-fin device, from the specification
-VT_SIGMA_1FIN_V = 0.020
+# The line follows the reference's rising edge: odd stages fall, even stages rise,
+# and every far tap shows a rising edge. The samplers and pd use that chain.
+CHAIN_EDGES = tuple("fall" if k % 2 else "rise" for k in range(1, STAGES + 1))
 
-# What the characterisers do not give is taken from the plan's budgets.
-# These are assumptions of the model, and the bench prints them.
+# No characteriser measures these yet. The bench prints them as assumptions.
 ASSUMED = {
-    "pull_ppm": 10.0,            # helper pulling by the samplers, budget limit
-    "tap_jitter_ps": 0.64,       # line and spine random jitter at a tap, rss budget
-    "mux_sigma_ps": 0.10,        # per-phase mux input branch, budget
-    "sampler_skew_sigma_ps": 1.0,  # A and B path offset, cancelled by swap
-    "spine_sigma_ps": 0.5,       # per-phase spine mismatch, taken up by trim
+    "tap_jitter_ps": (0.64, "random jitter at a far tap, white; the plan's line and spine allocation "
+                            "until the jitter bench measures it"),
+    "sampler_skew_sigma_ps": (1.0, "sampler A and B path offset, cancelled by swap"),
+    "pull_shape": ("cosine", "pulling over the beat follows the cosine of the helper phase at the sampling "
+                             "instants; its mean and its swing are measured"),
 }
+
+HELPER_SOURCED = ("jitter_ps_100ns", "pull_ppm_mean", "pull_ppm_beat", "mux_sigma_ps")
 
 
 class ParameterError(ValueError):
@@ -40,25 +44,34 @@ class Params:
     corner: str
     source: str
     vctrl: np.ndarray
-    delay_ps: np.ndarray          # [band, vctrl point], at trim 16
+    delay_ps: np.ndarray          # [band, vctrl point], trim 16, mean of both edges
     trim_lsb_ps: np.ndarray       # [band]
     trim_sign: int                # +1: a higher code adds delay
     vwin_lo: float
     vwin_hi: float
     kdl_ps_per_v: np.ndarray      # [band], the whole line's gain, magnitude
+    trim_vctrl: np.ndarray        # the two vctrl points of the trim table
+    trim_ps: dict                 # edge -> [band, threshold, stage, code]
+    tap_offset_ps: dict           # edge -> [tap], line tap to far lane tap
+    spacing_offsets_ps: dict      # seed -> edge -> [spacing], mismatch at the far taps
+    mismatch_sigma_ps: dict       # edge -> [spacing]
+    mismatch_band: int
+    mismatch_vctrl: float
+    mismatch_note: str
     helper_ghz: np.ndarray        # [helper band, code]
     jitter_ps_100ns: float
     jitter_method: str
+    pull_ppm_mean: float
+    pull_ppm_beat: float          # peak to peak over the beat
+    mux_sigma_ps: float
+    helper_sources: dict
     icp_up_ua: float
     icp_dn_ua: float
     c_ctrl_ff: float
     vpre_v: float
     reset_ps: float
     pd_offset_ps: float
-    stage_sigma_ps: np.ndarray    # [band], per-stage delay sigma from Vt mismatch
-    mismatch_method: str
-    stage_offsets_ps: dict = field(default_factory=dict)   # seed -> eight stage offsets
-    assumed: dict = field(default_factory=lambda: dict(ASSUMED))
+    assumed: dict = field(default_factory=lambda: {k: v[0] for k, v in ASSUMED.items()})
 
     @property
     def helper_band_order(self):
@@ -73,9 +86,48 @@ class Params:
             return gain, math.inf       # overshoots every cycle, no first-order bandwidth
         return gain, -math.log(1 - gain) * f_ghz * 1e3 / (2 * math.pi)
 
+    def trim_16_delay(self, band, vctrl):
+        return float(np.interp(vctrl, self.vctrl, self.delay_ps[band]))
+
+    def chain_trim_ps(self):
+        """[band, threshold, stage, code]: each stage on the edge it shows after a rising reference."""
+        return np.stack([self.trim_ps[edge][:, :, k, :] for k, edge in enumerate(CHAIN_EDGES)], axis=2)
+
+    def trim_ratio(self):
+        """The chain's trim table over the trim-16 curve at each threshold, for the plant."""
+        ratio = self.chain_trim_ps()
+        for band in range(BANDS):
+            for threshold, vctrl in enumerate(self.trim_vctrl):
+                ratio[band, threshold] /= self.trim_16_delay(band, vctrl)
+        return ratio
+
+    def with_band_delay(self, band, extra_ps):
+        """A copy with every stage of one band extra_ps slower, trim table included."""
+        delay = self.delay_ps.copy()
+        delay[band] += extra_ps
+        trim = {edge: table.copy() for edge, table in self.trim_ps.items()}
+        for table in trim.values():
+            table[band] += extra_ps
+        return replace(self, delay_ps=delay, trim_ps=trim)
+
+    def spacing_offsets(self, seed):
+        """Measured far-tap spacing offsets of a seed, rising edges; seeds past 20 reuse 1 to 20."""
+        return self.spacing_offsets_ps[(seed - 1) % len(SEEDS) + 1]["rise"]
+
+    def trim_reach_ps(self, band):
+        """Least reach of any stage from code 16 toward less and more delay, mid-way between the thresholds."""
+        table = self.chain_trim_ps()[band].mean(axis=0)
+        middle = table[:, TRIM_MID]
+        return float(np.min(middle - table.min(axis=1))), float(np.min(table.max(axis=1) - middle))
+
+    def trim_step_ps(self, band):
+        """Largest and smallest one-code step of any stage on either threshold (signed)."""
+        steps = np.diff(self.chain_trim_ps()[band], axis=-1)
+        return float(steps.max()), float(steps.min())
+
 
 def _need(table, key, where):
-    if key not in table:
+    if not isinstance(table, dict) or key not in table:
         raise ParameterError(f"{where}: no {key!r}")
     return table[key]
 
@@ -90,14 +142,22 @@ def _number(value, where):
     return number
 
 
-def _array(values, where):
+def _array(values, where, shape=None):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
-        raise ParameterError(f"{where}: not a list of numbers") from None
-    if array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)):
-        raise ParameterError(f"{where}: needs two or more finite numbers")
+        raise ParameterError(f"{where}: not an array of numbers") from None
+    if shape is not None and array.shape != shape:
+        raise ParameterError(f"{where}: shape {array.shape}, needs {shape}")
+    if shape is None and (array.ndim != 1 or array.size < 2):
+        raise ParameterError(f"{where}: needs two or more numbers")
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{where}: not every entry is finite")
     return array
+
+
+def _by_edge(table, where, shape):
+    return {edge: _array(_need(table, edge, where), f"{where} {edge}", shape) for edge in EDGES}
 
 
 def _stage(stage):
@@ -128,75 +188,56 @@ def _stage(stage):
             raise ParameterError(f"stage.json delay_ps[{band}] must be positive and fall as vctrl rises "
                                  f"between vwin_lo and vwin_hi")
     for band in range(BANDS):
-        lsb[band] = _number(_need(stage["trim_lsb_ps"], str(band), "stage.json trim_lsb_ps"), "trim_lsb_ps")
-        kdl[band] = abs(_number(_need(stage["kdl_ps_per_v"], str(band), "stage.json kdl_ps_per_v"),
-                                "kdl_ps_per_v"))
+        lsb[band] = _number(_need(_need(stage, "trim_lsb_ps", "stage.json"), str(band), "stage.json trim_lsb_ps"),
+                            "trim_lsb_ps")
+        kdl[band] = abs(_number(_need(_need(stage, "kdl_ps_per_v", "stage.json"), str(band),
+                                      "stage.json kdl_ps_per_v"), "kdl_ps_per_v"))
     if np.any(lsb <= 0):
         raise ParameterError("stage.json trim_lsb_ps must be positive")
     sign = _need(stage, "trim_sign", "stage.json")
     if sign not in (1, -1):
         raise ParameterError(f"stage.json trim_sign is {sign!r}, not +1 or -1")
-    return vctrl, delay, lsb, int(sign), vwin_lo, vwin_hi, kdl
+    return dict(vctrl=vctrl, delay_ps=delay, trim_lsb_ps=lsb, trim_sign=int(sign), vwin_lo=vwin_lo,
+                vwin_hi=vwin_hi, kdl_ps_per_v=kdl, **_trim_table(stage, vctrl), **_line_taps(stage))
 
 
-def starve_nfin(stage, netlist=STAGE_NETLIST):
-    """Fin counts of the stage's NMOS and PMOS starving devices (its l=40n ones)."""
-    if "starve_nfin" in stage:
-        nfin = int(stage["starve_nfin"])
-        return (nfin, nfin), "stage.json starve_nfin"
-    if not netlist.exists():
-        raise ParameterError(f"no starve_nfin in stage.json and no {netlist.name} to read it from")
-    fins = {}
-    for line in netlist.read_text().splitlines():
-        device = re.match(r"\s*n\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+([np])mos_\w+\s+(.*)", line, re.I)
-        if device and re.search(r"\bl=40n\b", device.group(2), re.I):
-            nfin = re.search(r"\bnfin=(\d+)", device.group(2), re.I)
-            if nfin:
-                kind = device.group(1).lower()
-                fins[kind] = min(fins.get(kind, 1 << 30), int(nfin.group(1)))
-    if set(fins) != {"n", "p"}:
-        raise ParameterError(f"{netlist.name} needs an NMOS and a PMOS l=40n starving device")
-    return (fins["n"], fins["p"]), f"l=40n devices in {netlist.name}"
+def _trim_table(stage, vctrl):
+    table = _need(stage, "trim_table", "stage.json")
+    points = _array(_need(table, "vctrl_v", "stage.json trim_table"), "stage.json trim_table vctrl_v", (2,))
+    if not vctrl[0] <= points[0] < points[1] <= vctrl[-1]:
+        raise ParameterError("stage.json trim_table vctrl_v must rise and lie inside the vctrl table")
+    bands = _need(table, "bands", "stage.json trim_table")
+    trim = {edge: np.empty((BANDS, 2, STAGES, CODES)) for edge in EDGES}
+    for band in range(BANDS):
+        where = f"stage.json trim_table band {band}"
+        for edge, values in _by_edge(_need(bands, str(band), "stage.json trim_table bands"), where,
+                                     (2, STAGES, CODES)).items():
+            if np.any(values <= 0):
+                raise ParameterError(f"{where} {edge}: delays must be positive")
+            trim[edge][band] = values
+    return {"trim_vctrl": points, "trim_ps": trim}
 
 
-def stage_sigma(stage, kdl):
-    """Per-stage delay sigma from Vt mismatch.
+def _line_taps(stage):
+    taps = _by_edge(_need(stage, "tap_offset_ps", "stage.json"), "stage.json tap_offset_ps", (STAGES,))
 
-    A stage's delay is a falling edge set by its NMOS starving current and a
-    rising edge set by its PMOS one. A Vt offset acts on a starving device like
-    a gate step of the same size, and the replica bias moves both gates with
-    vctrl at about unit gain, so each device carries half of the stage's
-    share of kdl (kdl is the whole line's gain):
-    sigma = (kdl/16) * sqrt(sigma_n^2 + sigma_p^2). The inverter and band
-    devices are left out (estimate).
-    """
-    if "mismatch_sigma_ps" in stage:
-        table = stage["mismatch_sigma_ps"]
-        sigma = np.array([_number(_need(table, str(b), "mismatch_sigma_ps"), "mismatch_sigma_ps")
-                          for b in range(BANDS)])
-        return sigma, "stage.json mismatch_sigma_ps (line characteriser)"
-    (nfin_n, nfin_p), where = starve_nfin(stage)
-    sigma_n = VT_SIGMA_1FIN_V / math.sqrt(nfin_n)
-    sigma_p = VT_SIGMA_1FIN_V / math.sqrt(nfin_p)
-    sigma = kdl / 16 * math.hypot(sigma_n, sigma_p)
-    return sigma, (f"kdl/16 x sqrt({sigma_n * 1e3:.1f}^2 + {sigma_p * 1e3:.1f}^2) mV, starving nfin "
-                   f"{nfin_n} N and {nfin_p} P ({where}); estimate")
-
-
-def stage_offsets(stage):
-    """Per-seed stage delay offsets measured by the line characteriser, if it gives them.
-
-    With them the model sees the same mismatch as the transistor line for a
-    seed, so its codes can be replayed there.
-    """
-    table = stage.get("mismatch_ps", {})
-    offsets = {}
-    for seed, values in table.items():
-        row = _array(values, f"stage.json mismatch_ps[{seed}]")
-        if row.size != 8:
-            raise ParameterError(f"stage.json mismatch_ps[{seed}] needs eight stages, has {row.size}")
-        offsets[int(seed)] = row
-    return offsets
+    mismatch = _need(stage, "mismatch", "stage.json")
+    where = "stage.json mismatch"
+    sigma_mv = _number(_need(mismatch, "sigma_mv_1fin", where), f"{where} sigma_mv_1fin")
+    band = _need(mismatch, "band", where)
+    if band not in range(BANDS):
+        raise ParameterError(f"{where} band is {band!r}, not 0 to 3")
+    vctrl = _number(_need(mismatch, "vctrl_v", where), f"{where} vctrl_v")
+    devices = _need(mismatch, "devices", where)
+    seeds = _need(mismatch, "seeds", where)
+    if not isinstance(seeds, dict) or sorted(seeds, key=str) != sorted(map(str, SEEDS)):
+        raise ParameterError(f"{where} seeds must be exactly 1 to {SEEDS[-1]}")
+    offsets = {seed: _by_edge(seeds[str(seed)], f"{where} seed {seed}", (STAGES,)) for seed in SEEDS}
+    sigma = _by_edge(_need(mismatch, "sigma_ps", where), f"{where} sigma_ps", (STAGES,))
+    note = (f"{sigma_mv:g} mV/sqrt(nfin) on {devices}, seeds 1 to {SEEDS[-1]}, "
+            f"band {band} at vctrl {vctrl:.3f} V")
+    return dict(tap_offset_ps=taps, spacing_offsets_ps=offsets, mismatch_sigma_ps=sigma,
+                mismatch_band=int(band), mismatch_vctrl=vctrl, mismatch_note=note)
 
 
 def _helper(helper):
@@ -213,12 +254,19 @@ def _helper(helper):
         if np.any(f_ghz <= 0):
             raise ParameterError(f"helper.json band {band}: frequencies must be positive")
         table[band] = np.interp(np.arange(HELPER_CODES), codes, f_ghz)
-    jitter = _number(_need(helper, "jitter_ps_100ns", "helper.json"), "jitter_ps_100ns")
     if np.any(np.diff(table, axis=1) <= 0):
         raise ParameterError("helper.json: within a band the frequency must rise with the code")
-    if jitter < 0:
-        raise ParameterError("helper.json jitter_ps_100ns is negative")
-    return table, jitter, str(_need(helper, "jitter_method", "helper.json"))
+
+    values = {key: _number(_need(helper, key, "helper.json"), f"helper.json {key}") for key in HELPER_SOURCED}
+    for key in ("jitter_ps_100ns", "pull_ppm_beat", "mux_sigma_ps"):
+        if values[key] < 0:
+            raise ParameterError(f"helper.json {key} is negative")
+    sources = _need(helper, "sources", "helper.json")
+    for key in HELPER_SOURCED:
+        if not isinstance(_need(sources, key, "helper.json sources"), str) or not sources[key].strip():
+            raise ParameterError(f"helper.json sources: {key} has no description")
+    return dict(helper_ghz=table, jitter_method=str(_need(helper, "jitter_method", "helper.json")),
+                helper_sources={key: sources[key] for key in HELPER_SOURCED}, **values)
 
 
 def _pump(pump):
@@ -234,14 +282,7 @@ def build(stage, helper, pump, source):
     corners = {stage.get("corner"), helper.get("corner"), pump.get("corner")}
     if len(corners) != 1 or None in corners:
         raise ParameterError(f"the three parameter files disagree on the corner: {sorted(map(str, corners))}")
-    vctrl, delay, lsb, sign, vwin_lo, vwin_hi, kdl = _stage(stage)
-    sigma, method = stage_sigma(stage, kdl)
-    helper_ghz, jitter, jitter_method = _helper(helper)
-    return Params(corner=corners.pop(), source=source, vctrl=vctrl, delay_ps=delay, trim_lsb_ps=lsb,
-                  trim_sign=sign, vwin_lo=vwin_lo, vwin_hi=vwin_hi, kdl_ps_per_v=kdl,
-                  helper_ghz=helper_ghz, jitter_ps_100ns=jitter, jitter_method=jitter_method,
-                  stage_sigma_ps=sigma, mismatch_method=method, stage_offsets_ps=stage_offsets(stage),
-                  **_pump(pump))
+    return Params(corner=corners.pop(), source=source, **_stage(stage), **_helper(helper), **_pump(pump))
 
 
 def _read(path):
@@ -260,6 +301,12 @@ def load(folder):
                  source=f"characterised ({folder})")
 
 
+def load_packed(path, source=None):
+    """Parameters from one file holding the three sets under stage, helper and pump."""
+    doc = _read(path)
+    sections = [_need(doc, name, Path(path).name) for name in ("stage", "helper", "pump")]
+    return build(*sections, source=source or f"packed ({Path(path).name})")
+
+
 def placeholder():
-    doc = _read(PLACEHOLDER)
-    return build(doc["stage"], doc["helper"], doc["pump"], source="placeholder")
+    return load_packed(PLACEHOLDER, source="placeholder")

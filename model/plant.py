@@ -13,18 +13,18 @@ cal_req. beat_a, beat_b and refdiv come raw, the controller synchronises
 them. Nothing reaches the samplers while gate_en is low, so the beats hold.
 
 One clk_cal cycle is eight helper cycles. The reference edges inside it are
-worked one by one in numba (model.kernels.advance): stage delays from the
-band's table against vctrl plus trim and mismatch, the pump moving vctrl by
-Icp*|e|/C_ctrl with e the ph8 edge less the reference edge, lock, late and
-order at ph8's rise, the counter and ref/64, and the two samplers reading the
-helper at the far taps. The helper's accumulated jitter is a random walk and
-the samplers pull it by up to the budget's 10 ppm, with the beat phase.
+worked one by one in numba (model.kernels.advance): each stage's delay from
+the trim table for its own edge and code, scaled onto its band's trim-16
+curve at the present vctrl, plus its seed's measured mismatch; the pump
+moving vctrl by Icp*|e|/C_ctrl with e the ph8 edge less the reference edge;
+lock, late and order at ph8's rise; the counter and ref/64; and the two
+samplers reading the helper at the far taps. The helper's accumulated jitter
+is a random walk, and the samplers pull it by the measured mean and swing.
 
-Plant(params, seed, f_ghz=4.0, mismatch=True, noise=True): the seed draws
-the stage, spine, mux and sampler offsets and the noise (numpy Generator).
-Where stage.json gives measured stage offsets for the seed (mismatch_ps),
-those replace the stage draw. mismatch=False and noise=False give an ideal
-line and a quiet helper.
+Plant(params, seed, f_ghz=4.0, mismatch=True, noise=True): the seed picks the
+characterised mismatch of that seed (seeds past 20 reuse 1 to 20) and draws
+the mux, sampler and noise values (numpy Generator). mismatch=False and
+noise=False give a line with its systematic delays only and a quiet helper.
 
 Test hooks, each taking effect at the next step:
 
@@ -33,7 +33,8 @@ Test hooks, each taking effect at the next step:
     set_helper_offset(ppm, hband=8, hcode=256)
                                   scale the helper so those codes sit ppm above the reference
     helper_unreachable(ppm=-5000) cap the helper at ppm from the reference, whatever its codes
-    set_pulling(ppm)              pulling amplitude
+    set_pulling(swing_ppm, mean_ppm=0)
+                                  pulling, half its swing over the beat and its mean
     lose_reference()              no more reference edges from now on
     restore_reference(f_ghz=None) reference back, at a new frequency if given
     set_reference(f_ghz)          change the reference frequency now
@@ -94,26 +95,27 @@ class Plant:
         self.pf[K.P_VWIN_HI] = p.vwin_hi
         self.pf[K.P_VMIN] = p.vctrl[0]
         self.pf[K.P_VMAX] = p.vctrl[-1]
-        self.pf[K.P_TRIM_SIGN] = p.trim_sign
-        self.pf[K.P_PULL] = p.assumed["pull_ppm"] * 1e-6
+        self.pf[K.P_TRIM_V0:K.P_TRIM_V1 + 1] = p.trim_vctrl
         self.pf[K.P_JITTER_100NS] = p.jitter_ps_100ns if noise else 0.0
         self.pf[K.P_TAP_JITTER] = p.assumed["tap_jitter_ps"] if noise else 0.0
-        self.pf[K.P_LSB:K.P_LSB + 4] = p.trim_lsb_ps
+        self.set_pulling(0.5 * p.pull_ppm_beat, p.pull_ppm_mean)
         self.table = np.vstack([p.vctrl, p.delay_ps])
+        self.ratio = p.trim_ratio()
         self.mismatch = self.pf[K.P_MISMATCH:K.P_MISMATCH + 8]
         self.extra = self.pf[K.P_EXTRA:K.P_EXTRA + 8]
         self.lane = self.pf[K.P_LANE:K.P_LANE + 8]
         self.measure = self.pf[K.P_MEASURE:K.P_MEASURE + 8]
         self.skew = self.pf[K.P_SKEW:K.P_SKEW + 2]
 
-        # mismatch draws, one set a seed
-        a = p.assumed
+        # Mismatch is the seed's measured far-tap spacing offset, carried by the
+        # stage of that spacing as a share of the delay where it was measured.
+        self.lane[:] = p.tap_offset_ps["rise"]
+        if mismatch:
+            measured_at = p.trim_16_delay(p.mismatch_band, p.mismatch_vctrl)
+            self.mismatch[:] = p.spacing_offsets(seed) / measured_at
         draw = (lambda sigma, n: self.rng.normal(0.0, sigma, n)) if mismatch else (lambda sigma, n: np.zeros(n))
-        self.mismatch_sigmas = draw(1.0, 8)
-        self.measured_offsets = p.stage_offsets_ps.get(seed) if mismatch else None
-        self.lane[:] = draw(a["spine_sigma_ps"], 8)
-        self.measure[:] = draw(a["mux_sigma_ps"], 8)
-        self.skew[:] = draw(a["sampler_skew_sigma_ps"], 2)
+        self.measure[:] = draw(p.mux_sigma_ps, 8)
+        self.skew[:] = draw(p.assumed["sampler_skew_sigma_ps"], 2)
 
         # state
         self.sf = np.zeros(K.S_SIZE)
@@ -145,15 +147,6 @@ class Plant:
 
     def _set_band(self, band):
         self.ctl[K.C_BAND] = band
-        if self.measured_offsets is not None:
-            offsets = self.measured_offsets
-        else:
-            offsets = self.mismatch_sigmas * self.params.stage_sigma_ps[band]
-        self.mismatch[:] = offsets / self._nominal_delay(band)
-
-    def _nominal_delay(self, band):
-        p = self.params
-        return float(np.interp(0.5 * (p.vwin_lo + p.vwin_hi), p.vctrl, p.delay_ps[band]))
 
     def _set_helper(self, hband, hcode):
         self.codes = (hband, hcode)
@@ -175,7 +168,7 @@ class Plant:
         self.steps += 1
         if not self.steps & 1023:
             self.refill()
-        K.advance(self.pf, self.table, self.sf, self.si, self.ctl, self.noise, self.trace)
+        K.advance(self.pf, self.table, self.ratio, self.sf, self.si, self.ctl, self.noise, self.trace)
         return self.read_inputs()
 
     def apply(self, outputs):
@@ -222,8 +215,9 @@ class Plant:
         self.helper_cap = ppm
         self._set_helper(*self.codes)
 
-    def set_pulling(self, ppm):
-        self.pf[K.P_PULL] = ppm * 1e-6
+    def set_pulling(self, swing_ppm, mean_ppm=0.0):
+        self.pf[K.P_PULL_SWING] = swing_ppm * 1e-6
+        self.pf[K.P_PULL_MEAN] = mean_ppm * 1e-6
 
     def lose_reference(self):
         self.si[K.I_REF_ON] = 0
@@ -289,9 +283,9 @@ class Plant:
 
     def stage_delays(self):
         out = np.empty(8)
-        K.stage_delays(self.vctrl, int(self.ctl[K.C_BAND]), self.ctl, self.pf, self.table, out)
+        K.stage_delays(self.vctrl, int(self.ctl[K.C_BAND]), self.ctl, self.pf, self.table, self.ratio, out)
         return out
 
     def tap_spacing(self):
         return K.lane_spacing(self.vctrl, int(self.ctl[K.C_BAND]), self.ctl, self.pf, self.table,
-                              self.sf[K.S_PERIOD])
+                              self.ratio, self.sf[K.S_PERIOD])

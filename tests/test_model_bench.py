@@ -81,7 +81,7 @@ class FakePlant:
 
 class FakeController:
     def __init__(self, done):
-        self.out = {"band": 1, "err": 0 if done else 1}
+        self.out = {"band": 1, "err": 0 if done else 1, "locked": int(done)}
         self.trims = [16] * 8
         self.state = "LOCKED" if done else "CAL"
 
@@ -91,16 +91,17 @@ class FakeParams:
         return None, 80.0
 
 
-def fake_bench(monkeypatch, failing):
+def fake_bench(monkeypatch, failing, flag_ns=lambda plant: 30.0 + plant.seed,
+               relock_us=lambda plant: 1.0 + 0.01 * plant.seed, sweep=()):
     """The bench's run() around fake start-ups; seeds in failing end in err with a 0.9 ps spacing error."""
     def start(params, seed, f_ghz, config):
         done = seed not in failing
         return FakePlant(seed, f_ghz, 0.1 + 0.01 * seed if done else 0.9), FakeController(done), done
 
     monkeypatch.setattr(bench, "start", start)
-    monkeypatch.setattr(bench, "loss_and_return", lambda plant, controller: (30.0 + plant.seed, 1.3))
+    monkeypatch.setattr(bench, "loss_and_return", lambda plant, controller: (flag_ns(plant), relock_us(plant)))
     monkeypatch.setattr(bench, "new_frequency_return", lambda plant, controller: 4.0)
-    monkeypatch.setattr(bench, "band_sweep", lambda params, config: ([], []))
+    monkeypatch.setattr(bench, "band_sweep", lambda params, config: (list(sweep), []))
     monkeypatch.setattr(bench.loop, "phase_step_response", lambda *args: (None, 2.5, 1.0))
 
 
@@ -108,38 +109,81 @@ def figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
 
 
-def test_failed_seeds_are_counted_not_fatal(tmp_path, monkeypatch, capsys):
+def test_failed_seeds_give_no_row_values(tmp_path, monkeypatch, capsys):
     fake_bench(monkeypatch, failing={3, 17})
     bench.run(FakeParams(), tmp_path, bench.Config())
     captured = capsys.readouterr()
     found = figures(captured.out)
-    assert found["cal_failures"] == 4
-    assert found["spacing_error_ps"] == pytest.approx(0.9)
-    assert found["spacing_worst_seed"] == 3
-    assert "cal_time_ms" not in found
-    assert found["cal_time_finished_ms"] == pytest.approx(2.0)
-    assert found["refloss_flag_ns"] == pytest.approx(50.0)
+    assert found["calibrated_seeds"] == 36
+    for row in ("spacing_error_ps", "cal_time_ms", "refloss_flag_ns", "relock_us"):
+        assert row not in found
+        assert f"no value for {row}" in captured.err
+
+    # the seeds that did calibrate are still summed up under their own names
+    assert found["spacing_error_calibrated_ps"] == pytest.approx(0.3)
+    assert found["cal_time_calibrated_ms"] == pytest.approx(2.0)
     listed = (tmp_path / "model_failures.txt").read_text().splitlines()
     assert [line.split(":")[0] for line in listed] == [
         "seed 3 at 4.0 GHz", "seed 17 at 4.0 GHz", "seed 3 at 3.2 GHz", "seed 17 at 3.2 GHz"]
     assert "seed 17 at 3.2 GHz" in captured.err
 
 
-def test_every_seed_calibrated_gives_cal_time(tmp_path, monkeypatch, capsys):
+def test_every_seed_calibrated_gives_every_row(tmp_path, monkeypatch, capsys):
     fake_bench(monkeypatch, failing=set())
     bench.run(FakeParams(), tmp_path, bench.Config())
     found = figures(capsys.readouterr().out)
-    assert found["cal_failures"] == 0
+    assert found["calibrated_seeds"] == 40
     assert found["cal_time_ms"] == pytest.approx(2.0)
     assert found["spacing_error_ps"] == pytest.approx(0.3)
+    assert found["spacing_worst_seed"] == 20
+    assert found["refloss_flag_ns"] == pytest.approx(50.0)
+    assert found["relock_us"] == pytest.approx(1.2)
     assert (tmp_path / "model_failures.txt").read_text() == ""
 
 
-def test_missing_relock_leaves_the_figure_out(tmp_path, monkeypatch, capsys):
-    fake_bench(monkeypatch, failing=set())
-    monkeypatch.setattr(bench, "loss_and_return",
-                        lambda plant, controller: (30.0, None if plant.seed == 5 else 1.3))
+def test_worst_is_taken_in_either_order(tmp_path, monkeypatch, capsys):
+    # the same figures falling with the seed: the worst is seed 1's, at either frequency
+    fake_bench(monkeypatch, failing=set(), flag_ns=lambda plant: 60.0 - plant.seed,
+               relock_us=lambda plant: 1.5 - 0.01 * plant.seed - 0.1 * (plant.f_ghz < 4))
     bench.run(FakeParams(), tmp_path, bench.Config())
     found = figures(capsys.readouterr().out)
-    assert found["loss_failures"] == 1 and "relock_us" not in found
-    assert found["refloss_flag_ns"] == pytest.approx(30.0)
+    assert found["refloss_flag_ns"] == pytest.approx(59.0)
+    assert found["relock_us"] == pytest.approx(1.49)
+
+
+def test_seeds_at_3g2_count_for_refloss_and_relock(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing=set(), relock_us=lambda plant: 3.0 if plant.f_ghz < 4 else 1.0)
+    bench.run(FakeParams(), tmp_path, bench.Config())
+    assert figures(capsys.readouterr().out)["relock_us"] == pytest.approx(3.0)
+
+
+def test_missing_relock_leaves_the_figure_out(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing=set(), relock_us=lambda plant: None if plant.seed == 5 else 1.3)
+    bench.run(FakeParams(), tmp_path, bench.Config())
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert found["loss_failures"] == 2 and "relock_us" not in found
+    assert found["refloss_flag_ns"] == pytest.approx(50.0)
+    assert "no value for relock_us" in captured.err
+
+
+def test_band_sweep_failures_are_counted_and_listed(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing=set(), sweep=["band sweep at 3380 MHz: err in STEER"])
+    bench.run(FakeParams(), tmp_path, bench.Config())
+    captured = capsys.readouterr()
+    assert figures(captured.out)["band_sweep_failures"] == 1
+    assert "3380 MHz" in captured.err
+    assert "3380 MHz" in (tmp_path / "model_failures.txt").read_text()
+
+
+def test_band_sweep_reaches_cal_on_the_placeholder():
+    placeholder = bench.parameters.placeholder()
+    failures, _ = bench.band_sweep(placeholder, bench.Config(), frequencies=[3200, 4000])
+    assert failures == []
+
+
+def test_band_sweep_lists_a_frequency_no_band_reaches():
+    # 2 GHz needs 62.5 ps a stage, beyond every band, so HARMONIC ends in err
+    placeholder = bench.parameters.placeholder()
+    failures, _ = bench.band_sweep(placeholder, bench.Config(), frequencies=[2000])
+    assert len(failures) == 1 and failures[0].startswith("band sweep at 2000 MHz: err")

@@ -3,6 +3,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -31,8 +32,14 @@ def test_spacing_items_at_4ghz(placeholder):
     assert items["count and window quantisation"] == pytest.approx(8 / math.sqrt(6) * count_ps / math.sqrt(128))
     assert items["helper jitter"] == pytest.approx(4 * math.sqrt(1111.1 / 8 * 0.25 / 100) / math.sqrt(128),
                                                    rel=1e-3)
-    assert result["worst_ps"] == pytest.approx(0.13 + 3.4 * result["sigma_ps"])
-    assert result["pulling_bias_ps"] == pytest.approx(31.25 * 10 / 900)
+    assert items["mux input paths"] == pytest.approx(math.sqrt(2) * 0.1)
+
+    # band 1 steps 0.26 ps a code at the middle of vwin and scales with the delay to its slow end
+    slow_end = placeholder.trim_16_delay(1, placeholder.vwin_lo) / placeholder.trim_16_delay(1, 0.35)
+    assert result["half_lsb_ps"] == pytest.approx(0.26 * slow_end / 2, rel=1e-3)
+    assert result["pulling_ps"] == pytest.approx(31.25 * 3 / 900)
+    assert result["worst_ps"] == pytest.approx(result["half_lsb_ps"] + result["pulling_ps"]
+                                               + 3.4 * result["sigma_ps"])
 
 
 def test_fewer_windows_widen_the_budget(placeholder):
@@ -68,7 +75,17 @@ def test_calibration_time():
 
 
 def test_trim_reach_against_offsets(placeholder):
-    # 15 codes of 0.26 ps against 3.4 x hypot(0.144, 0.5) ps
+    # 15 codes of 0.26 ps down from mid-scale, against 4 sigma of mismatch and the static error
     result = budget.spacing(placeholder, 4.0, band=1)
-    assert result["trim_reach_ps"] == pytest.approx(3.9)
-    assert result["offset_to_cover_ps"] == pytest.approx(3.4 * math.hypot(0.1443, 0.5), rel=1e-3)
+    assert result["trim_reach_ps"] == pytest.approx(15 * 0.26, rel=0.02)
+    sigma = max(placeholder.mismatch_sigma_ps["rise"])
+    assert result["offset_to_cover_ps"] == pytest.approx(4 * sigma + 0.8, abs=1e-6)
+
+
+def test_systematic_offsets_of_an_odd_spine(placeholder):
+    stage_table = {edge: table.copy() for edge, table in placeholder.trim_ps.items()}
+    taps = {edge: offsets.copy() for edge, offsets in placeholder.tap_offset_ps.items()}
+    taps["rise"][2] += 0.4
+    slower = dataclasses.replace(placeholder, trim_ps=stage_table, tap_offset_ps=taps)
+    assert budget.systematic_offsets(placeholder, 0) == pytest.approx(np.zeros(8), abs=1e-9)
+    assert budget.systematic_offsets(slower, 0) == pytest.approx([0, 0, 0.4, -0.4, 0, 0, 0, 0], abs=1e-9)

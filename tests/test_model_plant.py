@@ -66,9 +66,53 @@ def test_corner_mismatch_fails(tmp_path):
         params.load(write_set(tmp_path, pump=pump))
 
 
-def test_mismatch_sigma_from_kdl(placeholder):
-    # a line kdl of 163.3 ps/V is 20.41 ps/V a stage; 4 fins each give 10 mV, so 20.41 / 2 * sqrt(2) * 0.010
-    assert placeholder.stage_sigma_ps[1] == pytest.approx(20.41 * 0.010 / math.sqrt(2), rel=1e-3)
+def copy(section):
+    return json.loads(json.dumps(PLACEHOLDER[section]))
+
+
+@pytest.mark.parametrize("section, key", [("stage", "trim_table"), ("stage", "tap_offset_ps"),
+                                          ("stage", "mismatch"), ("helper", "pull_ppm_mean"),
+                                          ("helper", "pull_ppm_beat"), ("helper", "mux_sigma_ps"),
+                                          ("helper", "jitter_ps_100ns"), ("helper", "sources")])
+def test_missing_key_fails(tmp_path, section, key):
+    doc = copy(section)
+    del doc[key]
+    with pytest.raises(params.ParameterError, match=key):
+        params.load(write_set(tmp_path, **{section: doc}))
+
+
+def test_short_trim_row_fails(tmp_path):
+    stage = copy("stage")
+    stage["trim_table"]["bands"]["2"]["fall"][1][4] = stage["trim_table"]["bands"]["2"]["fall"][1][4][:31]
+    with pytest.raises(params.ParameterError, match="band 2"):
+        params.load(write_set(tmp_path, stage=stage))
+
+
+def test_garbled_mismatch_fails(tmp_path):
+    stage = copy("stage")
+    stage["mismatch"]["seeds"]["7"]["rise"][3] = "x"
+    with pytest.raises(params.ParameterError, match="seed 7"):
+        params.load(write_set(tmp_path, stage=stage))
+    stage = copy("stage")
+    del stage["mismatch"]["seeds"]["20"]
+    with pytest.raises(params.ParameterError, match="1 to 20"):
+        params.load(write_set(tmp_path, stage=stage))
+
+
+def test_unsourced_helper_value_fails(tmp_path):
+    helper = copy("helper")
+    del helper["sources"]["mux_sigma_ps"]
+    with pytest.raises(params.ParameterError, match="mux_sigma_ps"):
+        params.load(write_set(tmp_path, helper=helper))
+
+
+def test_packed_file_loads_and_needs_every_section(tmp_path):
+    packed = tmp_path / "set.json"
+    packed.write_text(json.dumps(PLACEHOLDER))
+    assert params.load_packed(packed).pull_ppm_beat == PLACEHOLDER["helper"]["pull_ppm_beat"]
+    packed.write_text(json.dumps({k: v for k, v in PLACEHOLDER.items() if k != "pump"}))
+    with pytest.raises(params.ParameterError, match="pump"):
+        params.load_packed(packed)
 
 
 # plant
@@ -136,7 +180,7 @@ def test_refdiv_stops_with_the_reference(placeholder):
 
 
 def test_beat_period_and_order(placeholder):
-    # helper 1000 ppm above: a beat every 1000 reference cycles, phase k's beat first
+    # helper 1000 ppm above: a beat about every 1000 reference cycles, phase k's beat first
     plant = Plant(placeholder, seed=1, f_ghz=4.0, mismatch=False, noise=False)
     loop.hold_lock(plant, band=0, cycles=100)
     plant.set_helper_offset(1000)
@@ -149,7 +193,8 @@ def test_beat_period_and_order(placeholder):
                 rises[name].append(cycle)
         last = now
     a, b = np.array(rises["beat_a"]), np.array(rises["beat_b"])
-    assert np.mean(np.diff(b)) * 8 == pytest.approx(1000 + 1, rel=0.01)
+    # the placeholder's mean pull adds to the 1,000 ppm
+    assert np.mean(np.diff(b[1:])) * 8 == pytest.approx(1e6 / (1000 + placeholder.pull_ppm_mean) + 1, rel=0.005)
     lag = (a[-1] - b[b < a[-1]][-1]) * 8
     assert lag == pytest.approx(1000 / 8, abs=10)
 
@@ -175,41 +220,6 @@ def test_placeholder_is_marked():
     assert "placeholder" in PLACEHOLDER["note"].lower() and "not a simulation" in PLACEHOLDER["note"]
 
 
-def test_no_stage_netlist_and_no_nfin_fails(tmp_path):
-    stage = {k: v for k, v in PLACEHOLDER["stage"].items() if k != "starve_nfin"}
-    with pytest.raises(params.ParameterError, match="starv"):
-        params.starve_nfin(stage, netlist=tmp_path / "stage.sp")
-    netlist = tmp_path / "stage.sp"
-    netlist.write_text("n_ps sp pb vdd vdd pmos_rvt l=40n nfin=8   $ starving\n"
-                       "n_pi out in sp vdd pmos_rvt l=20n nfin=3\n"
-                       "n_ns sn nb vss vss nmos_rvt l=40n nfin=4\n")
-    assert params.starve_nfin(stage, netlist=netlist)[0] == (4, 8)
-    netlist.write_text("n_ns sn nb vss vss nmos_rvt l=40n nfin=4\n")
-    with pytest.raises(params.ParameterError, match="PMOS"):
-        params.starve_nfin(stage, netlist=netlist)
-
-
-def test_measured_stage_offsets_replace_the_draw(tmp_path):
-    stage = json.loads(json.dumps(PLACEHOLDER["stage"]))
-    stage["mismatch_ps"] = {"3": [0, 0, 1.0, 0, 0, 0, -0.5, 0]}
-    loaded = params.load(write_set(tmp_path, stage=stage))
-    plant = Plant(loaded, seed=3, f_ghz=4.0)
-    plant.sf[K.S_VCTRL] = 0.35      # the middle of vwin, where the offsets are taken
-    delays = plant.stage_delays()
-    assert delays[2] - delays[0] == pytest.approx(1.0, abs=1e-9)
-    assert delays[6] - delays[0] == pytest.approx(-0.5, abs=1e-9)
-    other = Plant(loaded, seed=4, f_ghz=4.0)
-    other.sf[K.S_VCTRL] = 0.35
-    assert abs(other.stage_delays()[2] - other.stage_delays()[0] - 1.0) > 1e-6
-
-
-def test_short_offset_row_fails(tmp_path):
-    stage = json.loads(json.dumps(PLACEHOLDER["stage"]))
-    stage["mismatch_ps"] = {"1": [0.1] * 7}
-    with pytest.raises(params.ParameterError, match="eight"):
-        params.load(write_set(tmp_path, stage=stage))
-
-
 def test_delay_may_bend_back_only_outside_vwin(tmp_path):
     # vctrl points 0, 0.05, 0.1 lie below vwin_lo = 0.105, so a rise there is kept as data
     stage = json.loads(json.dumps(PLACEHOLDER["stage"]))
@@ -218,3 +228,89 @@ def test_delay_may_bend_back_only_outside_vwin(tmp_path):
     stage["delay_ps"]["1"][7] = stage["delay_ps"]["1"][6] + 0.5
     with pytest.raises(params.ParameterError, match="between vwin_lo and vwin_hi"):
         params.load(write_set(tmp_path, stage=stage))
+
+
+def one_stage_table(stage, band, k, edge, code, low_ps, high_ps):
+    stage["trim_table"]["bands"][str(band)][edge][0][k - 1][code] = low_ps
+    stage["trim_table"]["bands"][str(band)][edge][1][k - 1][code] = high_ps
+    return stage
+
+
+def test_stage_delay_comes_from_its_own_edge_and_code(tmp_path):
+    # stage 3 falls after a rising reference, so its fall row counts and its rise row never does
+    stage = one_stage_table(copy("stage"), 1, 3, "fall", 20, 40.0, 30.0)
+    stage = one_stage_table(stage, 1, 3, "rise", 20, 10.0, 10.0)
+    stage = one_stage_table(stage, 1, 3, "fall", 21, 99.0, 99.0)
+    loaded = params.load(write_set(tmp_path, stage=stage))
+    plant = Plant(loaded, seed=1, mismatch=False, noise=False)
+    plant.apply(outputs(band=1, trim=pack_trims([16, 16, 20, 16, 16, 16, 16, 16])))
+    low, high = loaded.trim_vctrl
+    for vctrl, expected in ((low, 40.0), (high, 30.0), (low - 0.05, 40.0 / loaded.trim_16_delay(1, low))):
+        plant.sf[K.S_VCTRL] = vctrl
+        if vctrl < low:
+            expected *= loaded.trim_16_delay(1, vctrl)
+        assert plant.stage_delays()[2] == pytest.approx(expected, abs=1e-9)
+
+    # half-way in vctrl the ratio to the trim-16 curve is half-way too
+    middle = 0.5 * (low + high)
+    plant.sf[K.S_VCTRL] = middle
+    ratio = 0.5 * (40.0 / loaded.trim_16_delay(1, low) + 30.0 / loaded.trim_16_delay(1, high))
+    assert plant.stage_delays()[2] == pytest.approx(ratio * loaded.trim_16_delay(1, middle), abs=1e-9)
+
+
+def test_far_taps_carry_their_tap_offsets(tmp_path, placeholder):
+    stage = copy("stage")
+    stage["tap_offset_ps"]["rise"][3] += 1.0
+    stage["tap_offset_ps"]["fall"][3] -= 5.0
+    shifted = params.load(write_set(tmp_path, stage=stage))
+    spacings = []
+    for loaded in (placeholder, shifted):
+        plant = Plant(loaded, seed=1, mismatch=False, noise=False)
+        loop.hold_lock(plant, band=0, cycles=200)
+        spacings.append(plant.tap_spacing())
+    assert spacings[1] - spacings[0] == pytest.approx([0, 0, 0, 1.0, -1.0, 0, 0, 0], abs=1e-3)
+
+
+def test_seed_sees_its_measured_spacing_offsets(placeholder):
+    def spacings(seed, mismatch):
+        plant = Plant(placeholder, seed=seed, mismatch=mismatch, noise=False)
+        loop.hold_lock(plant, band=placeholder.mismatch_band, cycles=300)
+        return plant.tap_spacing()
+
+    ideal = spacings(3, False)
+    measured = placeholder.spacing_offsets_ps[3]["rise"]
+    assert spacings(3, True) - ideal == pytest.approx(measured, abs=0.02)
+    assert spacings(23, True) - ideal == pytest.approx(measured, abs=0.02)
+    assert np.abs(spacings(4, True) - ideal - measured).max() > 0.5
+
+
+def beat_cycles(plant, cycles=3000):
+    loop.hold_lock(plant, band=0, cycles=100)
+    plant.set_helper_offset(1000)
+    rises, last = [], 0
+    for cycle in range(cycles):
+        now = plant.step(outputs(sel=3))["beat_b"]
+        if now and not last:
+            rises.append(cycle)
+        last = now
+    return np.mean(np.diff(rises[1:])) * 8
+
+
+def test_pulling_mean_shortens_the_beat(placeholder):
+    # 1,000 ppm from the codes and 100 ppm of mean pull give a beat of 1/1,100 ppm
+    plant = Plant(placeholder, seed=1, mismatch=False, noise=False)
+    plant.set_pulling(0.0, 100.0)
+    assert beat_cycles(plant) == pytest.approx(1e6 / 1100 + 1, rel=0.01)
+    plant = Plant(placeholder, seed=1, mismatch=False, noise=False)
+    plant.set_pulling(0.0, -100.0)
+    assert beat_cycles(plant) == pytest.approx(1e6 / 900 + 1, rel=0.01)
+
+
+def test_mux_branches_scale_with_the_measured_sigma(tmp_path):
+    helper = copy("helper")
+    helper["mux_sigma_ps"] = 0.1
+    small = Plant(params.load(write_set(tmp_path, helper=helper)), seed=5)
+    helper["mux_sigma_ps"] = 0.2
+    large = Plant(params.load(write_set(tmp_path, helper=helper)), seed=5)
+    assert np.any(small.measure != 0)
+    assert large.measure == pytest.approx(2 * small.measure)

@@ -9,10 +9,17 @@ except the few assumptions listed below.
 
 ## What happens in one reference cycle
 
-We take the stage delays first. Each stage's delay is its band's table value at
-the present vctrl, times one plus its mismatch, plus (trim − 16) × LSB × trim_sign
-and any extra delay a test adds. The table is read at trim 16. The line delay D
-is their sum.
+We take the stage delays first. The line follows the reference's rising edge,
+so odd stages show a falling output and even stages a rising one, and each stage
+uses the trim table of its own edge, at its own code. The table gives the delay
+at the two vwin thresholds only. In between we take the ratio of the table to
+the band's trim-16 curve (delay_ps) at each threshold, interpolate that ratio
+linearly in vctrl and multiply it onto the curve, and outside the thresholds the
+ratio is held. Nothing is interpolated between codes. For example, a stage
+whose code 20 gives 40.0 ps at vwin_lo and 30.0 ps at vwin_hi, on a band whose
+trim-16 curve reads 33.0 and 23.0 ps there, runs at 1.258 times the curve
+half-way up (35.2 ps where the curve reads 28.0 ps). The seed's mismatch and any extra delay a test adds come on top.
+The line delay D is the sum of the eight.
 
 The phase detector compares ph8, which carries the reference edge launched
 n edges earlier, with the present reference edge, so a reference phase step
@@ -28,17 +35,18 @@ when it follows it, and order as the line's stage 3 and 5 levels at ph8's rise
 window is high and sets its sticky overflow at 4,096. refdiv toggles every 32
 edges and stops with the reference.
 
-The far tap k sits at the sum of the first k stage delays plus its spine offset.
-The samplers see each tap through its own mux branch, and A and B add their own
-path offsets, which swap exchanges. Each sampler reads the helper's level at its
-tap time. The helper's phase runs at its band and code frequency, takes a random
-walk step each reference cycle (sized so that it reaches the characterised
-jitter over 100 ns) and is pulled by the samplers' kickback in proportion to the
-cosine of its phase at the two sampling instants. The pull is largest when a
-sampling instant meets a helper edge, which is where the beat edges are
-counted, so every window sees the full pulling. That biases all eight spacings
-alike (−0.25 ps at 10 ppm and 900 ppm, −3.0 ps at 100 ppm, placeholder
-parameters, noise on, 512 windows), and the mean-error subtraction removes it.
+The far tap k sits at the sum of the first k stage delays plus tap_offset_ps[k]
+(gate and spine, rising edge). The samplers see each tap through its own mux
+branch, and A and B add their own path offsets, which swap exchanges. Each
+sampler reads the helper's level at its tap time. The helper's phase runs at its
+band and code frequency and takes a random walk step each reference cycle, sized
+so that it reaches the characterised jitter over 100 ns. While the gates are
+open the samplers pull it by the measured mean (pull_ppm_mean) plus a swing
+that follows the cosine of the helper phase at the two sampling instants, with
+pull_ppm_beat peak to peak. The mean only moves ε, which S and N_b both see.
+The swing is largest where a sampling instant meets a helper edge, which is
+where the beat edges are counted, so it biases every spacing alike, about
+(T/8)·(swing/2)/ε, and the mean-error subtraction removes most of it.
 
 A clk_cal edge falls every eight helper cycles. The vwin comparators sample vctrl
 there.
@@ -47,40 +55,37 @@ there.
 
 | File | Keys used | Where |
 | --- | --- | --- |
-| stage.json | vctrl, delay_ps per band, trim_lsb_ps, trim_sign, vwin_lo, vwin_hi, kdl_ps_per_v | line delays, vwin, mismatch, budget |
-| helper.json | bands (codes, f_ghz), jitter_ps_100ns | helper frequency, random walk |
+| stage.json | vctrl, delay_ps, trim_lsb_ps, trim_sign, vwin_lo, vwin_hi, kdl_ps_per_v, trim_table, tap_offset_ps, mismatch | line delays, far taps, mismatch, vwin, budget |
+| helper.json | bands (codes, f_ghz), jitter_ps_100ns, jitter_method, pull_ppm_mean, pull_ppm_beat, mux_sigma_ps, sources | helper frequency, random walk, pulling, mux branches |
 | pump.json | icp_up_ua, icp_dn_ua, c_ctrl_ff, vpre_v, reset_ps, pd_offset_ps | loop gain, static error, preset |
 
-tests/cases/model_params_placeholder.json holds a placeholder set in one file,
-written from the plan's budgets. The unit tests use it and the model bench never
-does.
+Every key is required, in a characterised set and in the placeholder alike, and a
+missing or garbled one stops the bench. helper.json must name the source of each
+of its four measured values in `sources`. tests/cases/model_params_placeholder.json
+holds a placeholder set in one file, written from the plan's figures, and
+tests/cases/model_params_placeholder.py writes its trim, tap, mismatch and helper
+keys. The unit tests use it and the model bench never does. A packed file of the
+same form (stage, helper and pump in one) loads with `params.load_packed`.
 
-Per-stage mismatch is a normal draw for each stage and seed, scaled by the band's
-delay sigma. stage.json may give that sigma (mismatch_sigma_ps by band). Otherwise
-we derive it from kdl, the whole line's gain in ps/V, so a stage has kdl/8. A
-stage's delay is a falling edge set by its NMOS starving current and a rising
-edge set by its PMOS one. A Vt offset on a starving device acts like a gate step
-of the same size, and the replica bias moves both gates with vctrl at about unit
-gain, so each device carries half of the stage's share and
-σ = (kdl / 16) · √(σn² + σp²) with σVt = 20 mV / √nfin for each. The fin counts
-are starve_nfin in stage.json, or else the l=40n devices in spice/stage.sp (4 fins
-NMOS and 8 fins PMOS at the time of writing, so σn = 10 mV and σp = 7.1 mV).
-The inverter, band and trim devices are left out, so this is an estimate.
-Where stage.json gives measured offsets for a seed (mismatch_ps, eight values in
-ps, read as a share of the stage delay at the middle of vwin), they replace the
-draw, so that the model and the transistor line see the same mismatch and the
-model's codes can be replayed on the line.
+Mismatch comes from the line characteriser's delvtrand runs: for seeds 1 to 20 it
+gives each far-tap spacing's offset in ps against the same line without
+mismatch, on stage, trimsync, gate and spine devices. Seed s of the model takes
+those eight offsets (rising far tap) and adds spacing k's offset to stage k, as a
+share of the trim-16 delay at the band and vctrl where it was measured, so the
+offset scales with the band at other frequencies. Seeds past 20 reuse seeds 1 to
+20 in turn. The offsets are taken to be closed-loop figures, with D at T. A set
+whose offsets don't sum to zero still works, because the loop takes the sum
+back from all eight stages alike. The mux branch of each phase is a normal draw
+of mux_sigma_ps from the plant's own generator for the seed.
 
-The characterisers give no figure for the following, so the model takes the plan's
-budget values and the bench prints them:
+No characteriser measures the following yet, so the model assumes them and the
+bench prints them as assumptions:
 
 | Assumption | Value |
 | --- | --- |
-| Helper pulling by the samplers | 10 ppm |
-| Random jitter at a tap, white | 0.64 ps rms |
-| Per-phase mux branch offset | 0.10 ps sigma |
+| Random jitter at a far tap, white | 0.64 ps rms, the plan's line and spine allocation until the jitter bench exists |
 | Sampler A and B path offset (cancelled by swap) | 1.0 ps sigma |
-| Per-phase spine offset (taken up by trim) | 0.5 ps sigma |
+| Shape of the pulling over the beat | cosine of the helper phase at the sampling instants |
 
 ## Controller twin
 
@@ -127,63 +132,60 @@ benches/model.py runs char_stage.py, char_helper.py and char_pump.py into its
 run folder (a missing or failing one fails the bench) and loads their output.
 It then checks that the files follow the logic's code meanings, a higher trim
 code adding delay and a higher helper band being faster, and fails if they
-don't, because calibration or steering would then run the wrong way. It prints:
+don't, because calibration or steering would then run the wrong way. It prints
+every parameter with its source (and the assumptions as such), then the budget
+estimate, then these figures:
 
 | Figure | Run |
 | --- | --- |
-| spacing_error_ps, spacing_sigma_ps | worst and sigma of the 8 far-tap spacings after calibration at 4 GHz, seeds 1 to 20 |
-| cal_failures | runs (of the 40) in which calibration did not finish, err included |
-| cal_time_ms | reset release to locked and calibrated at 3.2 GHz, worst of seeds 1 to 20, printed only when all 20 calibrated |
-| cal_time_finished_ms | the same worst over the seeds that calibrated, printed whenever one did |
-| loss_failures | calibrated runs in which the loss was not flagged or the reference came back and no relock followed |
-| refloss_flag_ns | loss flagged after the last reference edge, worst of the calibrated 4 GHz seeds, left out if one was never flagged |
-| relock_us | reference back at the same frequency after 500 cycles, to locked, worst of the calibrated 4 GHz seeds, left out if one never relocked |
-| relock_new_frequency_us | the last calibrated 3.2 GHz run loses the reference, which comes back at 4.8 GHz (DR-8), left out if it never relocks |
-| band_sweep_err, band_sweep_flagged | HARMONIC and BAND from reset every 10 MHz from 3.2 to 4.8 GHz: frequencies ending in err, and in a band kept although flagged (DR-1) |
+| calibrated_seeds | start-ups (of 40) that ended locked and calibrated |
+| spacing_error_ps | worst far-tap spacing error after calibration at 4 GHz over seeds 1 to 20 and all eight spacings |
+| cal_time_ms | reset release to locked and calibrated at 3.2 GHz, worst of seeds 1 to 20 |
+| refloss_flag_ns | loss flagged after the last reference edge, worst over all 40 start-ups |
+| relock_us | reference back at the same frequency after 500 cycles, to locked, worst over all 40 |
+| spacing_error_calibrated_ps, spacing_sigma_ps, cal_time_calibrated_ms | the same worst over the seeds that calibrated, and the sigma of their spacings |
+| loss_failures | calibrated runs in which the loss was not flagged or no relock followed |
+| relock_new_frequency_us | the last calibrated 3.2 GHz run loses the reference again, which comes back at 4.8 GHz (DR-8) |
+| band_sweep_failures, band_sweep_flagged | reset to CAL every 10 MHz from 3.2 to 4.8 GHz (seed 1): frequencies that end in err or are not in CAL within 150,000 clk_cal cycles, and frequencies left in a band kept although flagged |
 | step_tau_ns, step_recovery_ns | detector error after a quarter-stage reference phase step at 4 GHz in the band the last 4 GHz run picked (fitted time constant, and 90 % back to 10 %), no noise or mismatch |
 | loop_bandwidth_mhz | from kdl, Icp and C_ctrl in the same band |
-| model_cpu_s | CPU time of the model runs, characterisers not counted |
+| model_cpu_s, cpu_s | CPU time of the model runs alone, and of the whole bench with its characterisers |
 
-A seed that ends in err or runs out of cycles is a result, not a bench
-failure. Its spacing at 4 GHz goes into spacing_error_ps as it stands when the
-run stops, and the seed is listed on stderr and in model_failures.txt. The
+A start-up that ends in err or runs out of cycles is a result, not a bench
+failure, but it fails every row it touches. When one of the 20 seeds at 4 GHz
+never calibrates, spacing_error_ps gets no value, and the same holds for
+cal_time_ms at 3.2 GHz and for refloss_flag_ns and relock_us over all 40.
+The reason goes to stderr as `no value for ...`, and each failed start-up,
+loss or sweep frequency is listed on stderr and in model_failures.txt. The
 bench exits non-zero only when something can't run: a missing or failing
 characteriser, a parameter file it can't read, or a crash. Every seed's result
 goes into model_seeds.txt in the run folder, and the 4 GHz codes (band, trims
 and vctrl for each seed) into model_codes.json for the replay on the
-transistor line.
+transistor line. Every run is bounded by a count of clk_cal cycles.
 
 ## Last runs
 
-Model figures with characterised parameters, controller as the RTL builds it.
-tt ran under `signoff sim` (build/model/tt_signoff), ss and ff standalone
-(build/model/ss, build/model/ff). A dash means no value, because no seed gave one.
+| Figure | tt, placeholder |
+| --- | --- |
+| calibrated_seeds | 40 |
+| spacing_error_ps | 0.818 |
+| cal_time_ms | 3.26 |
+| refloss_flag_ns | 35.0 |
+| relock_us | 1.56 |
+| band_sweep_failures | 0 |
+| model_cpu_s | 78 |
 
-| Figure | tt | ss | ff |
-| --- | --- | --- | --- |
-| spacing_error_ps | 1.332 | 1.178 | 2.812 |
-| spacing_sigma_ps | 0.262 | 0.276 | 0.526 |
-| cal_failures (of 40) | 19 | 19 | 38 |
-| cal_time_finished_ms | 3.37 | 3.08 | 2.81 |
-| refloss_flag_ns | 28.2 | 28.2 | – |
-| relock_us | 1.25 | 1.25 | – |
-| relock_new_frequency_us | 17.6 | 22.9 | 15.1 |
-| step_tau_ns | 0.91 | 0.70 | 0.42 |
-| loop_bandwidth_mhz | 177 | 232 | 422 |
-| band_sweep_err, band_sweep_flagged | 0, 0 | 0, 0 | 0, 0 |
-| CPU, characterisers and model (min) | about 13 | 13.2 | 16.6 |
+The placeholder run is `python3 model.py --corner tt --params
+../tests/cases/model_params_placeholder.json`, with the controller of the first
+loop (M = 16 binary steps). It tests the bench, not the design.
 
-cal_time_ms is not printed at any corner, because seeds ended in err
-(doc/failures/model-cal-passes.md and model-ff-trim-reach.md).
-
-For a what-if, `--params` reuses a characterised folder and `--what-if
-KEY=VALUE` changes a controller constant (for example `binary_windows=32` or
-`binary_steps=8,4,2,1,1`). Such a run goes to build/model/whatif/ and says
-that it is not the product controller. Both options are refused under
-signoff.
+For a what-if, `--params` reuses a characterised folder or a packed file and
+`--what-if KEY=VALUE` changes a controller constant (for example
+`binary_windows=32`). Such a run goes to build/model/whatif/ and says that it is
+not the product controller. Both options are refused under signoff.
 
 ```
 cd benches && python3 model.py --corner tt
 python3 model.py --corner tt --params ../build/model/tt/params --what-if binary_windows=32
-python3 -m pytest -q tests/test_model_plant.py tests/test_model_controller.py tests/test_model_budget.py
+python3 -m pytest -q tests/test_model_plant.py tests/test_model_bench.py tests/test_model_budget.py
 ```
