@@ -95,10 +95,10 @@ def band_sweep(params, config, frequencies=SWEEP_MHZ):
         plant = Plant(params, seed=1, f_ghz=mhz / 1e3)
         controller = Controller(config)
         cycles = loop.close(plant, controller, SWEEP_CYCLES,
-                            until=lambda p, c: c.state == "CAL" or loop.halted(p, c))
-        if controller.state != "CAL":
+                            until=lambda p, c: c.plan_state == "CAL" or loop.halted(p, c))
+        if controller.plan_state != "CAL":
             why = "err" if controller.out["err"] else f"not in CAL after {cycles} cycles"
-            failures.append(f"band sweep at {mhz} MHz: {why} in {controller.state}, "
+            failures.append(f"band sweep at {mhz} MHz: {why} in {controller.rtl_state}, "
                             f"helper band {controller.out['hband']} code {controller.out['hcode']}")
         elif controller.band_flagged:
             flagged.append(mhz)
@@ -120,13 +120,14 @@ def new_frequency_return(plant, controller):
 def outcome(controller, cycles_limit):
     if controller.out["err"]:
         return "err"
-    return f"not calibrated after {cycles_limit} cycles in {controller.state}"
+    return f"not calibrated after {cycles_limit} cycles in {controller.rtl_state}"
 
 
 def run(params, folder, config):
     cpu = time.process_time()
-    rows = ["seed f_ghz band trims worst_spacing_error_ps cal_time_ms refloss_flag_ns relock_us"]
+    rows = ["seed f_ghz band trims trim_railed worst_spacing_error_ps cal_time_ms refloss_flag_ns relock_us"]
     failed, loss_failed, flags, relocks = [], [], [], []
+    railed = 0
 
     def lose_and_return(plant, controller, seed, f_ghz):
         flagged, relock = loss_and_return(plant, controller)
@@ -148,7 +149,9 @@ def run(params, folder, config):
         plant, controller, done = start(params, seed, SPACING_GHZ, config)
         errors.append(plant.tap_spacing() - period / 8)
         codes[seed] = {"band": int(controller.out["band"]), "trims": controller.trims, "vctrl": plant.vctrl,
-                       "calibrated": done, "spacing_error_ps": np.round(errors[-1], 4).tolist()}
+                       "calibrated": done, "trim_railed": int(controller.out["trim_railed"]),
+                       "spacing_error_ps": np.round(errors[-1], 4).tolist()}
+        railed += done and controller.out["trim_railed"] != 0
         loss = "- -"
         if done:
             loss = lose_and_return(plant, controller, seed, SPACING_GHZ)
@@ -156,7 +159,7 @@ def run(params, folder, config):
             failed.append(f"seed {seed} at {SPACING_GHZ} GHz: {outcome(controller, START_CYCLES)}, "
                           f"trims {controller.trims}")
         rows.append(f"{seed} {SPACING_GHZ} {codes[seed]['band']} {','.join(map(str, controller.trims))} "
-                    f"{np.abs(errors[-1]).max():.3f} - {loss}")
+                    f"{controller.out['trim_railed']} {np.abs(errors[-1]).max():.3f} - {loss}")
     errors = np.array(errors)
     calibrated_4ghz = np.array([codes[seed]["calibrated"] for seed in SEEDS])
     spacing_cpu = time.process_time() - cpu
@@ -167,6 +170,7 @@ def run(params, folder, config):
         plant, controller, done = start(params, seed, CAL_GHZ, config)
         loss = "- -"
         if done:
+            railed += controller.out["trim_railed"] != 0
             cal_times.append(plant.time_ns * 1e-6)
             loss = lose_and_return(plant, controller, seed, CAL_GHZ)
             last = plant, controller
@@ -174,7 +178,7 @@ def run(params, folder, config):
             failed.append(f"seed {seed} at {CAL_GHZ} GHz: {outcome(controller, START_CYCLES)}, "
                           f"trims {controller.trims}")
         rows.append(f"{seed} {CAL_GHZ} {controller.out['band']} {','.join(map(str, controller.trims))} "
-                    f"{np.abs(plant.tap_spacing() - 1e3 / CAL_GHZ / 8).max():.3f} "
+                    f"{controller.out['trim_railed']} {np.abs(plant.tap_spacing() - 1e3 / CAL_GHZ / 8).max():.3f} "
                     f"{f'{cal_times[-1]:.3f}' if done else '-'} {loss}")
     cal_cpu = time.process_time() - cpu - spacing_cpu
     (folder / "model_seeds.txt").write_text("\n".join(rows) + "\n")
@@ -197,6 +201,7 @@ def run(params, folder, config):
     runs = 2 * len(SEEDS)
     missing = []
     report("calibrated_seeds", runs - len(failed))
+    report("railed_seeds", railed)
     if calibrated_4ghz.all():
         report("spacing_error_ps", float(np.abs(errors).max()))
         report("spacing_worst_seed", SEEDS[int(np.abs(errors).max(axis=1).argmax())])

@@ -10,7 +10,9 @@ from .controller import FE_IDLE, FE_RISE, front_end
 from .plant import Plant
 
 
-@njit(cache=True)
+# Not cached: numba keys a cache on this file alone, so a cached copy would keep
+# stale builds of the plant kernel and the controller's front end it inlines.
+@njit
 def run_request(pf, table, ratio, sf, si, ctl, noise, trace, fe, depth, sampler, cycles, idle_limit):
     """Plant and controller front end for up to `cycles` cycles with the outputs held.
 

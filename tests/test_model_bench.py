@@ -81,7 +81,7 @@ class FakePlant:
 
 class FakeController:
     def __init__(self, done):
-        self.out = {"band": 1, "err": 0 if done else 1, "locked": int(done)}
+        self.out = {"band": 1, "err": 0 if done else 1, "locked": int(done), "trim_railed": 0}
         self.trims = [16] * 8
         self.state = "LOCKED" if done else "CAL"
 

@@ -139,6 +139,7 @@ estimate, then these figures:
 | Figure | Run |
 | --- | --- |
 | calibrated_seeds | start-ups (of 40) that ended locked and calibrated |
+| railed_seeds | calibrated start-ups that left a trim at its rail (trim_railed set) |
 | spacing_error_ps | worst far-tap spacing error after calibration at 4 GHz over seeds 1 to 20 and all eight spacings |
 | cal_time_ms | reset release to locked and calibrated at 3.2 GHz, worst of seeds 1 to 20 |
 | refloss_flag_ns | loss flagged after the last reference edge, worst over all 40 start-ups |
