@@ -314,3 +314,17 @@ def test_mux_branches_scale_with_the_measured_sigma(tmp_path):
     large = Plant(params.load(write_set(tmp_path, helper=helper)), seed=5)
     assert np.any(small.measure != 0)
     assert large.measure == pytest.approx(2 * small.measure)
+
+
+def test_helper_walk_reaches_its_jitter_over_100ns(placeholder):
+    # 50 clk_cal cycles of 2 ns at a 4 GHz helper make 100 ns
+    plant = Plant(placeholder, seed=2, f_ghz=4.0, mismatch=False)
+    plant.set_helper_offset(0)
+    drift = []
+    for _ in range(20_000):
+        plant.step(outputs(pd_en=0, gate_en=0))
+        drift.append(plant.sf[K.S_HTIME] - plant.sf[K.S_HPHASE] / plant.sf[K.S_HFREQ])
+    lag = int(round(100e3 / (8 / plant.sf[K.S_HFREQ])))
+    assert lag == 50
+    steps = np.diff(np.array(drift)[::lag])
+    assert np.std(steps) == pytest.approx(placeholder.jitter_ps_100ns, rel=0.12)
