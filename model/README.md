@@ -73,9 +73,11 @@ mismatch, on stage, trimsync, gate and spine devices. Seed s of the model takes
 those eight offsets (rising far tap) and adds spacing k's offset to stage k, as a
 share of the trim-16 delay at the band and vctrl where it was measured, so the
 offset scales with the band at other frequencies. Seeds past 20 reuse seeds 1 to
-20 in turn. The offsets are taken to be closed-loop figures, with D at T. A set
-whose offsets don't sum to zero still works, because the loop takes the sum
-back from all eight stages alike. The mux branch of each phase is a normal draw
+20 in turn. Spacing 1 is taken from the previous cycle's tap 8 at the line's own
+delay, so the sum of the eight offsets is the change of D that the mismatch
+causes. The model's loop takes that sum back from all eight stages alike, as
+the transistor loop does, and a spine's offset, which moves one tap, still
+lands on its two spacings with opposite signs. The mux branch of each phase is a normal draw
 of mux_sigma_ps from the plant's own generator for the seed.
 
 No characteriser measures the following yet, so the model assumes them and the
