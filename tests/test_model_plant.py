@@ -328,3 +328,17 @@ def test_helper_walk_reaches_its_jitter_over_100ns(placeholder):
     assert lag == 50
     steps = np.diff(np.array(drift)[::lag])
     assert np.std(steps) == pytest.approx(placeholder.jitter_ps_100ns, rel=0.12)
+
+
+def test_edge_sums_place_the_taps_as_the_stage_delays_do(placeholder):
+    plant = Plant(placeholder, seed=9, f_ghz=4.0)
+    plant.apply(outputs(band=2, trim=pack_trims([0, 31, 5, 16, 17, 30, 1, 9])))
+    plant.set_stage_extra(4, 1.5)
+    for vctrl in (0.05, 0.3, 0.65):
+        plant.sf[K.S_VCTRL] = vctrl
+        sums = np.zeros(27)
+        K.line_sums(2, plant.ctl, plant.pf, plant.ratio, sums)
+        base = K.interpolate(vctrl, plant.table, 3)
+        share = K.threshold_share(vctrl, plant.pf)
+        taps = [K.line_tap(j, base, share, sums) for j in range(9)]
+        assert taps == pytest.approx(np.concatenate([[0.0], np.cumsum(plant.stage_delays())]), abs=1e-9)
