@@ -171,16 +171,20 @@ transistor line. Every run is bounded by a count of clk_cal cycles.
 | Figure | tt, placeholder |
 | --- | --- |
 | calibrated_seeds | 40 |
-| spacing_error_ps | 0.818 |
-| cal_time_ms | 3.26 |
-| refloss_flag_ns | 35.0 |
-| relock_us | 1.56 |
+| railed_seeds | 0 |
+| spacing_error_ps | 0.664 |
+| cal_time_ms | 2.65 |
+| refloss_flag_ns | 37.7 |
+| relock_us | 1.67 |
+| relock_new_frequency_us | none, err after the band search (listed in loss_failures) |
 | band_sweep_failures | 0 |
-| model_cpu_s | 78 |
+| model_cpu_s | 150 |
 
 The placeholder run is `python3 model.py --corner tt --params
-../tests/cases/model_params_placeholder.json`, with the controller of the first
-loop (M = 16 binary steps). It tests the bench, not the design.
+../tests/cases/model_params_placeholder.json` with the twin of brume_ctrl at
+M = 64 and 128. It tests the bench, not the design. About 85 % of its CPU time
+goes to the 40 start-ups, most of it in the twin's cycle-by-cycle steps between
+windows (about 40,000 a start-up).
 
 For a what-if, `--params` reuses a characterised folder or a packed file and
 `--what-if KEY=VALUE` changes a controller constant (for example
