@@ -55,3 +55,5 @@ rail (seeds 2, 4, 6 and 14 among them), which no controller change mends: the tr
 ps from mid-scale at tt, against 1.84 ps now). The cal time of 4.1 ms at
 M_BINARY = 64 is at tt, and the limit is 5 ms at ss, so it must be checked
 there.
+
+**Now.** The model no longer assumes a spine offset or derives the stage sigma from the starving devices. Each seed takes the far-tap spacing offsets that the line characteriser measures with delvtrand on stage, trimsync, gate and spine devices, and each stage's delay comes from the trim table at its own code and edge. The controller runs M = 64 binary and 128 bang-bang windows with up to 8 passes, and a railed trim holds. The figures above are from the first loop's circuits and controller.

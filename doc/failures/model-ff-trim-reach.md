@@ -18,3 +18,5 @@ behave as a starved stage and has no 4 GHz operating point.
 (spice/stage.sp and spice/trimsync.sp, the line designer's files), and the
 band 0 sign at ff needs a look on the line bench. The model bench will show
 the result at its next ff run.
+
+**Now.** The model no longer assumes a spine offset or derives the stage sigma from the starving devices. Each seed takes the far-tap spacing offsets that the line characteriser measures with delvtrand on stage, trimsync, gate and spine devices, and each stage's delay comes from the trim table at its own code and edge. The controller runs M = 64 binary and 128 bang-bang windows with up to 8 passes, and a railed trim holds. The figures above are from the first loop's circuits and controller.
