@@ -30,6 +30,8 @@ ASSUMED = {
     "sampler_skew_sigma_ps": (1.0, "sampler A and B path offset, cancelled by swap"),
     "pull_shape": ("cosine", "pulling over the beat follows the cosine of the helper phase at the sampling "
                              "instants; its mean and its swing are measured"),
+    "helper_noise_shape": ("random walk", "the helper's accumulated jitter grows with the root of the time, "
+                                          "as white frequency noise; its size over 100 ns is measured"),
 }
 
 HELPER_SOURCED = ("jitter_ps_100ns", "pull_ppm_mean", "pull_ppm_beat", "mux_sigma_ps")

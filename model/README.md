@@ -88,6 +88,12 @@ bench prints them as assumptions:
 | Random jitter at a far tap, white | 0.64 ps rms, the plan's line and spine allocation until the jitter bench exists |
 | Sampler A and B path offset (cancelled by swap) | 1.0 ps sigma |
 | Shape of the pulling over the beat | cosine of the helper phase at the sampling instants |
+| Helper phase noise | a random walk, white frequency noise that reaches jitter_ps_100ns over 100 ns |
+
+The last one matters when flicker sets the helper's noise. Its accumulated
+jitter then grows about in proportion to the time rather than its root, so the
+walk overstates the wander within one window (about 30 ns at 4 GHz) and
+understates it over many windows.
 
 ## Controller twin
 
