@@ -207,7 +207,7 @@ def run(params, folder, config):
         report("spacing_worst_seed", SEEDS[int(np.abs(errors).max(axis=1).argmax())])
     else:
         missing.append(f"spacing_error_ps: {int((~calibrated_4ghz).sum())} of {len(SEEDS)} seeds at "
-                       f"{SPACING_GHZ} GHz never calibrated")
+                       f"{SPACING_GHZ} GHz did not end calibrated (err, or not within {START_CYCLES} cycles)")
     if calibrated_4ghz.any():
         report("spacing_error_calibrated_ps", float(np.abs(errors[calibrated_4ghz]).max()))
         report("spacing_sigma_ps", float(errors[calibrated_4ghz].std()))
@@ -215,7 +215,7 @@ def run(params, folder, config):
         report("cal_time_ms", max(cal_times))
     else:
         missing.append(f"cal_time_ms: {len(SEEDS) - len(cal_times)} of {len(SEEDS)} seeds at {CAL_GHZ} GHz "
-                       f"never calibrated")
+                       f"did not end calibrated (err, or not within {START_CYCLES} cycles)")
     if cal_times:
         report("cal_time_calibrated_ms", max(cal_times))
 
@@ -224,8 +224,8 @@ def run(params, folder, config):
         if len(values) == runs:
             report(name, max(values))
         else:
-            missing.append(f"{name}: {runs - len(values)} of {runs} seeds never calibrated, or lost the "
-                           f"reference without this figure")
+            missing.append(f"{name}: {runs - len(values)} of {runs} start-ups gave no figure (not calibrated, "
+                           f"loss not flagged or no relock)")
     if new_frequency is not None:
         report("relock_new_frequency_us", new_frequency)
 
