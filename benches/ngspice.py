@@ -186,39 +186,116 @@ class Run:
         ]))
         return path
 
-    def simulate(self, deck, expect=("analysis done",), timeout=None):
-        """Run ngspice in batch mode and return its log.
+    def simulate(self, deck, expect=("analysis done",), timeout=None, may_fail=()):
+        """Run ngspice on a deck of this folder and return its log."""
+        return run_ngspice(deck, self.folder, expect, timeout, may_fail)
 
-        ngspice can stop a transient early and still exit 0, so each deck
-        echoes a marker after its analysis and the marker must be there.
-        """
-        if shutil.which("ngspice") is None:
-            raise BenchError("ngspice is not on PATH")
-        log = deck.with_suffix(".log")
+
+# Lines that void a run, each with the wording a BenchError names it by. Warnings
+# (gmin and source stepping, singular matrix inside stepping) are not listed,
+# because ngspice goes on and an operating point it can't find at all still
+# ends in "simulation(s) aborted" or an iteration limit.
+ERROR_LINES = (
+    ("Timestep too small", re.compile(r"timestep too small", re.I)),
+    ("simulation(s) aborted", re.compile(r"simulation\(s\) aborted", re.I)),
+    ("fatal error", re.compile(r"fatal error", re.I)),
+    ("Error", re.compile(r"^\s*error\b", re.I)),
+    ("doAnalyses", re.compile(r"^\s*doanalyses:", re.I)),
+    ("iteration limit reached", re.compile(r"iteration limit reached", re.I)),
+    ("Simulation interrupted", re.compile(r"simulation interrupted", re.I)),
+    ("no simulations run", re.compile(r"no simulations run", re.I)),
+    ("could not find a valid modelname", re.compile(r"could not find a valid modelname", re.I)),
+    ("can't find model", re.compile(r"can't find model|unable to find definition of model", re.I)),
+    ("Undefined parameter", re.compile(r"undefined parameter", re.I)),
+    ("Cannot compute substitute", re.compile(r"cannot compute substitute|expression err", re.I)),
+    ("vector not available", re.compile(r"is not available or has zero length", re.I)),
+)
+
+# ngspice reports a failed measure in three ways, and a name may hold parentheses
+MEASURE_FAILED = (
+    re.compile(r"^\s*error:\s*measure\s+(\S+)", re.I),
+    re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!?\s*$", re.I),
+    re.compile(r"^\s*(\S+)\s*=\s*failed\s*$", re.I),
+)
+
+
+def failed_measure(line):
+    """Name of the measure that a log line reports as failed, else None."""
+    for pattern in MEASURE_FAILED:
+        match = pattern.match(line)
+        if match:
+            return match.group(1).lower()
+    return None
+
+
+def log_problems(text, may_fail=()):
+    """(cause, line) for every line of an ngspice log that voids the run.
+
+    A failed measure is a problem unless its name is in may_fail, as for a
+    search that expects some of its measures to find nothing.
+    """
+    allowed = {name.lower() for name in may_fail}
+    problems = []
+    for line in text.splitlines():
+        name = failed_measure(line)
+        if name is not None:
+            if name not in allowed:
+                problems.append((f"measure {name} failed", line.strip()))
+            continue
+        for cause, pattern in ERROR_LINES:
+            if pattern.search(line):
+                problems.append((cause, line.strip()))
+                break
+    return problems
+
+
+def check_log(text, returncode, name, expect=("analysis done",), may_fail=()):
+    """Raise BenchError unless a run's log and exit code show a whole, clean run.
+
+    The cause is named ahead of the exit code, because ngspice exits 1 on an
+    abort and a caller may act on the cause. A transient can also stop early
+    with exit 0, so every deck echoes a marker after its analysis.
+    """
+    problems = log_problems(text, may_fail)
+    if problems:
+        cause, line = problems[0]
+        more = f" and {len(problems) - 1} more" if len(problems) > 1 else ""
+        raise BenchError(f"{name}: ngspice reported {cause!r} ({line}){more}")
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {returncode}")
+    for marker in expect:
+        if marker not in text:
+            raise BenchError(f"{name} did not finish (no {marker!r} in its log)")
+
+
+def run_ngspice(deck, folder, expect=("analysis done",), timeout=None, may_fail=()):
+    """Run ngspice in batch mode on deck inside folder and return its log."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    try:
         with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                     stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
-        text = log.read_text(errors="replace")
-        # Warnings from gmin and source stepping are not fatal: where the operating
-        # point can't be found at all, ngspice aborts the run and says so. The cause
-        # is named ahead of the exit code, so a caller can tell a step failure.
-        for bad in ("Timestep too small", "simulation(s) aborted", "Error:", "error on line"):
-            if bad.lower() in text.lower():
-                raise BenchError(f"{deck.name}: ngspice reported {bad!r}; see {log}")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
-        for marker in expect:
-            if marker not in text:
-                raise BenchError(f"{deck.name} did not finish (no {marker!r} in {log})")
-        return text
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name}: ngspice ran past {timeout} s; see {log}") from None
+    text = log.read_text(errors="replace")
+    try:
+        check_log(text, result.returncode, deck.name, expect, may_fail)
+    except BenchError as error:
+        raise BenchError(f"{error}; see {log}") from None
+    return text
 
 
 def measured(text, name):
     """Value of a `.meas`/`meas` result; a failed measure is an error, never a value."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
-    failed = re.search(rf"{re.escape(name)}\b.*\bfailed\b", text, re.I)
-    if failed or not found:
-        raise BenchError(f"measure {name} failed or is missing")
+    key = name.lower()
+    if any(failed_measure(line) == key for line in text.splitlines()):
+        raise BenchError(f"measure {name} failed")
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)", text, re.M | re.I)
+    if not found:
+        raise BenchError(f"measure {name} is missing")
     return float(found[-1])
 
 
