@@ -14,15 +14,15 @@ cl_tap3 tap3 0 {30f*wire*cfac}
 cl_tap4 tap4 0 {30f*wire*cfac}
 
 * pi segments between taps
-cs_12a tap1 0 {2.5f*cfac}
+cs_12a tap1 0 {2.5f*wire*cfac}
 rs_12 tap1 tap2 {25*rfac}
-cs_12b tap2 0 {2.5f*cfac}
-cs_23a tap2 0 {2.5f*cfac}
+cs_12b tap2 0 {2.5f*wire*cfac}
+cs_23a tap2 0 {2.5f*wire*cfac}
 rs_23 tap2 tap3 {25*rfac}
-cs_23b tap3 0 {2.5f*cfac}
-cs_34a tap3 0 {2.5f*cfac}
+cs_23b tap3 0 {2.5f*wire*cfac}
+cs_34a tap3 0 {2.5f*wire*cfac}
 rs_34 tap3 tap4 {25*rfac}
-cs_34b tap4 0 {2.5f*cfac}
+cs_34b tap4 0 {2.5f*wire*cfac}
 
 * wire loads
 cw_s1 s1 0 {0.15f*wire*cfac}
