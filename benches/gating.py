@@ -43,7 +43,7 @@ n_n out in sn vss nmos_rvt l=20n nfin=2
 n_sn sn nb vss vss nmos_rvt l=40n nfin=2
 cw_sp sp 0 {0.15f*wire*cfac}
 cw_sn sn 0 {0.15f*wire*cfac}
-cnext out 0 0.6f
+cnext out 0 {0.6f*wire*cfac}
 .ends stagelike
 """
 
@@ -69,17 +69,18 @@ def deck_body(schedule, stop):
              f"vrefb srcb 0 pulse({{vdd}} 0 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
              "rsrc src ckin_even 200",
              "rsrcb srcb ckin_odd 200",
-             "cw_ckin_even ckin_even 0 1f",
-             "cw_ckin_odd ckin_odd 0 1f"]
+             "cw_ckin_even ckin_even 0 {1f*wire*cfac}",
+             "cw_ckin_odd ckin_odd 0 {1f*wire*cfac}"]
     for phase, spine in PHASES.items():
         lines += [
             f"xck_{phase} ckin_{phase} ck_{phase} vdd 0 pb nb stagelike",
             f"ven_{phase} ensrc_{phase} 0 pwl({pwl(schedule[phase], True)})",
             f"ren_{phase} ensrc_{phase} enin_{phase} 200",
-            f"cw_enin_{phase} enin_{phase} 0 1f",
+            f"cw_enin_{phase} enin_{phase} 0 {{1f*wire*cfac}}",
             f"xen_{phase} enin_{phase} en_{phase} vdd 0 pb nb stagelike",
             f"xgate_{phase} ck_{phase} en_{phase} q_{phase} vdd 0 gate",
             f"xspine_{phase} q_{phase} {' '.join(f'{phase}{k}' for k in range(1, 5))} vdd 0 {spine}",
+            f"cw_q_{phase} q_{phase} 0 {{0.15f*wire*cfac}}",
         ]
     probes = " ".join(f"v(ck_{p}) v(en_{p}) " + " ".join(f"v({p}{k})" for k in range(1, 5))
                       for p in PHASES)
@@ -187,10 +188,10 @@ def trim_body(stop, vctrl, band, toggles, analysis):
              "vnb nb_src 0 0.55",
              f"vref src 0 pulse({{vdd}} 0 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
              "rref src refin 200",
-             "cw_refin refin 0 1f",
+             "cw_refin refin 0 {1f*wire*cfac}",
              "n_ref_p ref refin vdd vdd pmos_rvt l=20n nfin=3",
              "n_ref_n ref refin 0 0 nmos_rvt l=20n nfin=3",
-             "cw_ref ref 0 1f",
+             "cw_ref ref 0 {1f*wire*cfac}",
              "xrefbuf ref ph0 vdd 0 refbuf",
              f"vctrl vctrl 0 {vctrl:.5f}",
              "xbias vctrl nb pb vdd 0 rbias",
@@ -205,22 +206,26 @@ def trim_body(stop, vctrl, band, toggles, analysis):
         edges = [SETTLE + (3 * i + 1) * PERIOD + i * 3 * PERIOD / 8 for i in range(toggles)]
         lines += [f"vtrim{stage} trimsrc{stage} 0 pwl({pwl(edges, True)})",
                   f"rtrim{stage} trimsrc{stage} trimin{stage} 200",
-                  f"cw_trimin{stage} trimin{stage} 0 1f"]
+                  f"cw_trimin{stage} trimin{stage} 0 {{1f*wire*cfac}}"]
         for bit in range(5):
             net = f"trim{stage}_{bit}"
             lines += [f"n_{net}_p {net} trimin{stage} vdd vdd pmos_rvt l=20n nfin=3",
                       f"n_{net}_n {net} trimin{stage} 0 0 nmos_rvt l=20n nfin=3",
-                      f"cw_{net} {net} 0 1f"]
+                      f"cw_{net} {net} 0 {{1f*wire*cfac}}"]
 
     # gate and spine on the phases under test, the input of a gate on every other tap
     for stage, spine in TRIMMED.items():
         taps = " ".join(f"p{stage}_{k}" for k in range(1, 5))
         lines += [f"xgate{stage} l{stage} vdd q{stage} vdd 0 gate",
-                  f"xspine{stage} q{stage} {taps} vdd 0 {spine}"]
+                  f"xspine{stage} q{stage} {taps} vdd 0 {spine}",
+                  f"cw_q{stage} q{stage} 0 {{0.15f*wire*cfac}}"]
     for stage in range(1, 9):
         if stage not in TRIMMED:
             lines += [f"n_g{stage}_p g{stage} l{stage} vdd vdd pmos_rvt l=20n nfin=3",
                       f"n_g{stage}_n g{stage} l{stage} 0 0 nmos_rvt l=20n nfin=3"]
+
+    # wire loads of the line's nets, as in the DLL
+    lines += [f"cw_{net} {net} 0 {{0.15f*wire*cfac}}" for net in ["ph0", "nb", "pb"] + [f"l{k}" for k in range(1, 9)]]
 
     # lockdet and pd inputs, which the line expects outside it
     for name, stage in (("k3", 3), ("k5", 5), ("k8", 8), ("p8", 8)):

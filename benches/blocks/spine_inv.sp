@@ -5,22 +5,24 @@ vspine vspine 0 {vdd}
 * stage-like clock, a starved inverter as in the line
 vsrc src 0 pulse(0 {vdd} 0 20p 20p 105p 250p)
 rsrc src ckin 200
-cw_ckin ckin 0 1f
+cw_ckin ckin 0 {1f*wire*cfac}
 n_drv_sp drv_sp drv_pb vdd vdd pmos_rvt l=40n nfin=3
 n_drv_p ck ckin drv_sp vdd pmos_rvt l=20n nfin=2
 n_drv_n ck ckin drv_sn 0 nmos_rvt l=20n nfin=2
 n_drv_sn drv_sn drv_nb 0 0 nmos_rvt l=40n nfin=2
 vpb drv_pb 0 {vdd-0.55}
 vnb drv_nb 0 0.55
-cnext ck 0 0.6f
+cnext ck 0 {0.6f*wire*cfac}
 
 * gate held on, then the spine with its own supply
 xgate ck vdd in vdd 0 gate
 xdut in tap1 tap2 tap3 tap4 vspine 0 spine_inv
+cw_in in 0 {0.15f*wire*cfac}
 
 * even spine on the same clock, for the delay difference
 xgate_even ck vdd in_even vdd 0 gate
 xeven in_even even1 even2 even3 even4 vdd 0 spine
+cw_in_even in_even 0 {0.15f*wire*cfac}
 
 * uic skips the operating point, whose gmin stepping can stop on a singular matrix with the latches
 .tran 1p 2.1n uic
