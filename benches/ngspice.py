@@ -174,11 +174,20 @@ class Run:
         (self.folder / ".spiceinit").write_text(f"osdi {KIT_OSDI}\nset num_threads=1\n")
 
     def deck(self, name, title, body, assemblies=()):
+        """Write a deck around body, with the kit cells that it uses and the netlist lacks."""
+        used = kit_cells_used(body + "".join((ROOT / "spice" / f"{n}.sp").read_text() for n in assemblies))
+        missing = used - set(_subckt_blocks(self.netlist.read_text()))
+        kit = ""
+        if missing:
+            kit_path = self.folder / f"{name}_kit.spice"
+            kit_path.write_text(_kit_cell_text(missing))
+            kit = f".include {kit_path}"
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join([
             title,
             f".include {self.header}",
             f".include {self.netlist}",
+            kit,
             assembly_includes(assemblies),
             body,
             ".end",

@@ -198,3 +198,20 @@ def test_kit_cell_devices_renamed():
 def test_unknown_kit_cell_fails():
     with pytest.raises(ngspice.BenchError):
         ngspice._kit_cell_text({"NOSUCHCELL_ASAP7_75t_R"})
+
+
+@needs_kit
+def test_deck_pulls_in_kit_cells_it_instantiates(tmp_path):
+    run = ngspice.Run(tmp_path, corner="tt")
+    deck = run.deck("probe", "* probe", "xb 0 vdd a b INVxp33_ASAP7_75t_R\nxc 0 vdd b c INVxp67_ASAP7_75t_R\n")
+    kit = (tmp_path / "probe_kit.spice").read_text()
+    assert ".subckt INVxp33_ASAP7_75t_R" in kit and ".subckt INVxp67_ASAP7_75t_R" in kit
+    assert f".include {tmp_path / 'probe_kit.spice'}" in deck.read_text()
+
+
+@needs_kit
+def test_deck_without_kit_cells_adds_no_include(tmp_path):
+    run = ngspice.Run(tmp_path, corner="tt")
+    deck = run.deck("plain", "* plain", "r1 a 0 {1k*rfac}\n")
+    assert "_kit.spice" not in deck.read_text()
+    assert not (tmp_path / "plain_kit.spice").exists()
