@@ -4,7 +4,6 @@
 import argparse
 import itertools
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 
 import measure
 import edges
-from ngspice import ROOT, BenchError, Run, fail, report
+from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
 FREQUENCIES = (3.2e9, 4.8e9)
 TEMPERATURES = (-40, 125)
@@ -27,6 +26,10 @@ CYCLES_PER_STEP = 3
 
 # l8 offsets against ph0, in units of the detector's own window, with the lock and late answers they must give
 STEPS = ((0.0, 1, None), (0.5, 1, 1), (-0.5, 1, 0), (2.0, 0, 1), (-2.0, 0, 0))
+
+OUTPUTS = ("lock", "late", "order1", "order0")
+# a line node's other inputs and wire, in fF
+NEXT_LOAD = "1f"
 
 # the window bias run: band 1 and trims at 16, at the same nb and pb as the cases
 BAND = (0, 1)
@@ -44,6 +47,20 @@ def clock_pwl(rises, high, stop, invert=False):
     return f"pwl({text})"
 
 
+def driver(node, out):
+    """Two kit inverters from the source resistor at b<node> to out, a 1+1 fin into a 2+2 fin."""
+    return [f"xbuf{node}a 0 vdd b{node} m{node} INVxp33_ASAP7_75t_R",
+            f"xbuf{node}b 0 vdd m{node} {out} INVxp67_ASAP7_75t_R",
+            f"cw_m{node} m{node} 0 {{0.15f*wire*cfac}}",
+            f"cw_b{node} b{node} 0 {{0.15f*wire*cfac}}"]
+
+
+def output_loads():
+    """A logic input on each detector output, and the wire of each driven node."""
+    lines = [f"xin_{out} 0 vdd {out} {out}_in INVxp33_ASAP7_75t_R" for out in OUTPUTS]
+    return lines + [f"cw_{out} {out} 0 {{0.15f*wire*cfac}}" for out in OUTPUTS]
+
+
 def window_body():
     """A short run that gives the detector's window and a stage delay at the same bias."""
     period = 250e-12
@@ -53,15 +70,15 @@ def window_body():
         f"vph0 s0 0 pulse(0 {{vdd}} {START * 1e12:.0f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
         f"{(period / 2 - EDGE) * 1e12:.0f}p {period * 1e12:.0f}p)",
         f"rs0 s0 b0 {SOURCE_OHMS}",
-        "xbuf0 b0 ph0 vdd 0 refbuf",
+        *driver("0", "ph0"),
         "vctrl vctrl 0 {0.5*vdd}",
         "xbias vctrl nb pb vdd 0 rbias",
         f"xs1 ph0 l1 nb pb {levels} vdd 0 stage",
         f"xs2 l1 l2 nb pb {levels} vdd 0 stage",
         f"xs3 l2 l3 nb pb {levels} vdd 0 stage",
-        "cnext l3 0 1f",
+        f"cnext l3 0 {{{NEXT_LOAD}*wire*cfac}}",
         "xdet ph0 ph0 ph0 ph0 nb pb lock late order1 order0 vdd 0 lockdet",
-        *[f"cload_{out} {out} 0 0.5f" for out in ("lock", "late", "order1", "order0")],
+        *output_loads(),
         f".tran 1p {(START + 3 * period) * 1e12:.0f}p",
         ".options method=trap rshunt=1e9",
         ".control",
@@ -125,12 +142,12 @@ def deck_body(frequency, harmonic, duty, window):
     ]
     for node in ("0", "8", "3", "5"):
         sources += [f"rs{node} s{node} b{node} {SOURCE_OHMS}",
-                    f"xbuf{node} b{node} {'ph0' if node == '0' else 'l' + node} vdd 0 refbuf"]
+                    *driver(node, "ph0" if node == "0" else "l" + node)]
     # nb and pb from the line's own bias at mid control range
     bias = ["vctrl vctrl 0 {0.5*vdd}", "xbias vctrl nb pb vdd 0 rbias"]
-    # a logic input on each output, and on each line node the next stage's input
-    loads = [f"cload_{out} {out} 0 0.5f" for out in ("lock", "late", "order1", "order0")]
-    loads += [f"cnext_{node} {node} 0 1f" for node in ("ph0", "l3", "l5", "l8")]
+    # a logic input on each output, and on each line node the rest of its load
+    loads = output_loads()
+    loads += [f"cnext_{node} {node} 0 {{{NEXT_LOAD}*wire*cfac}}" for node in ("ph0", "l3", "l5", "l8")]
     dut = ["xdet ph0 l3 l5 l8 nb pb lock late order1 order0 vdd 0 lockdet"]
     vectors = "v(l8) v(lock) v(late) v(order1) v(order0)"
     control = [
@@ -170,33 +187,28 @@ def judge(table, l8_rises, period, supply, order):
     return errors
 
 
-def simulate_cold(run, name, title, body):
-    """Run a deck, and once more with a 10 GOhm shunt if it finds no operating point.
-
-    At -40 C the operating point fails with one shunt value or the other depending on
-    the corner (tt failed at 10 GOhm, ss at 1 GOhm), so a second value is tried.
-    """
-    try:
-        return run.simulate(run.deck(name, title, body))
-    except BenchError:
-        return run.simulate(run.deck(name, title, body.replace("rshunt=1e9", "rshunt=1e10")))
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None, help="tt, ss or ff outside signoff")
+    parser.add_argument("--at", nargs="*", default=[], help="key=value overrides; temp= runs that end alone")
     args = parser.parse_args()
+    overrides = {}
+    for item in args.at:
+        key, _, value = item.partition("=")
+        overrides[key] = float(value)
+    temperatures = (overrides.pop("temp"),) if "temp" in overrides else TEMPERATURES
+    tag_at = "".join(f"_{k}{v:g}" for k, v in overrides.items())
 
     totals = {"lock": 0, "late": 0, "order": 0}
     windows, ratios = [], []
     cases = 0
     inside = "SIGNOFF_DIR" in os.environ and args.corner is None
     corner = None if inside else args.corner or "tt"
-    base = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "lockdet" / corner
-    for temp in TEMPERATURES:
-        run = Run(base / f"window_t{temp}", corner=corner, overrides={"temp": temp})
+    base = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "lockdet" / (corner + tag_at)
+    for temp in temperatures:
+        run = Run(base / f"window_t{temp:g}", corner=corner, overrides={**overrides, "temp": temp})
         try:
-            simulate_cold(run, "window", f"* lockdet window at {temp} C", window_body())
+            run.simulate(run.deck("window", f"* lockdet window at {temp:g} C", window_body()))
             table = measure.read_table(run.folder / "window.txt")
             late_side, early_side, stage = window_and_stage(table, run.settings["vdd"])
         except (BenchError, measure.MeasureError) as error:
@@ -204,16 +216,16 @@ def main():
         window = 0.5 * (late_side + early_side)
         windows += [late_side, early_side]
         ratios += [late_side / stage, early_side / stage]
-        print(f"{temp} C: window +{late_side * 1e12:.1f} / -{early_side * 1e12:.1f} ps, stage {stage * 1e12:.1f} ps",
+        print(f"{temp:g} C: window +{late_side * 1e12:.1f} / -{early_side * 1e12:.1f} ps, stage {stage * 1e12:.1f} ps",
               file=sys.stderr, flush=True)
 
         for frequency, harmonic, duty in itertools.product(FREQUENCIES, HARMONICS, DUTIES):
             order = (1, 0) if harmonic == 1 else (0, 1)
-            tag = f"f{frequency / 1e9:g}_t{temp}_d{harmonic}_duty{int(duty * 100)}"
-            run = Run(base / tag, corner=corner, overrides={"temp": temp})
+            tag = f"f{frequency / 1e9:g}_t{temp:g}_d{harmonic}_duty{int(duty * 100)}"
+            run = Run(base / tag, corner=corner, overrides={**overrides, "temp": temp})
             body, l8_rises = deck_body(frequency, harmonic, duty, window)
             try:
-                simulate_cold(run, "lockdet", f"* lockdet {tag}", body)
+                run.simulate(run.deck("lockdet", f"* lockdet {tag}", body))
                 table = measure.read_table(run.folder / "lockdet.txt")
                 errors = judge(table, l8_rises, 1 / frequency, run.settings["vdd"], order)
             except (BenchError, measure.MeasureError, edges.EdgeError) as error:
@@ -233,8 +245,7 @@ def main():
     report("lockdet_window_max_ps", windows.max() * 1e12, digits=3)
     report("lockdet_window_to_stage_min", min(ratios), digits=3)
     report("lockdet_window_to_stage_max", max(ratios), digits=3)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report("lockdet_cpu_s", cpu.ru_utime + cpu.ru_stime, digits=3)
+    report_cpu()
 
 
 if __name__ == "__main__":

@@ -14,4 +14,5 @@ cl out 0 5f
 .control
 run
 echo "analysis done"
+quit
 .endc

@@ -1,15 +1,34 @@
 * hdac: output current at five codes into the helper's input mirror
 .option reltol=1e-4 abstol=1e-14
 vdd vdd 0 pwl(0 0 100p {vdd})
-vc8 code8 0 pwl(0 0 30n 0 30.02n {vdd})
-vc7 code7 0 pwl(0 0 30n 0 30.02n {vdd})
-vc6 code6 0 pwl(0 0 25n 0 25.02n {vdd})
-vc5 code5 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
-vc4 code4 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
-vc3 code3 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
-vc2 code2 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
-vc1 code1 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
-vc0 code0 0 pwl(0 0 15n 0 15.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+* codes through a logic output's resistance, because ideal 20 ps steps stop the transient at 15 ns
+vc8 s8 0 pwl(0 0 30n 0 30.02n {vdd})
+rc8 s8 code8 1k
+cw_code8 code8 0 {1f*wire*cfac}
+vc7 s7 0 pwl(0 0 30n 0 30.02n {vdd})
+rc7 s7 code7 1k
+cw_code7 code7 0 {1f*wire*cfac}
+vc6 s6 0 pwl(0 0 25n 0 25.02n {vdd})
+rc6 s6 code6 1k
+cw_code6 code6 0 {1f*wire*cfac}
+vc5 s5 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+rc5 s5 code5 1k
+cw_code5 code5 0 {1f*wire*cfac}
+vc4 s4 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+rc4 s4 code4 1k
+cw_code4 code4 0 {1f*wire*cfac}
+vc3 s3 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+rc3 s3 code3 1k
+cw_code3 code3 0 {1f*wire*cfac}
+vc2 s2 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+rc2 s2 code2 1k
+cw_code2 code2 0 {1f*wire*cfac}
+vc1 s1 0 pwl(0 0 20n 0 20.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+rc1 s1 code1 1k
+cw_code1 code1 0 {1f*wire*cfac}
+vc0 s0 0 pwl(0 0 15n 0 15.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
+rc0 s0 code0 1k
+cw_code0 code0 0 {1f*wire*cfac}
 xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
 vprobe ibias load 0
 xosc 0 0 0 0 load 0 parked vdd 0 helper
@@ -29,4 +48,5 @@ xosc 0 0 0 0 load 0 parked vdd 0 helper
 .control
 run
 echo "analysis done"
+quit
 .endc

@@ -20,4 +20,5 @@ n_ps dp pb vdd vdd pmos_rvt l=40n nfin=12
 .control
 run
 echo "analysis done"
+quit
 .endc

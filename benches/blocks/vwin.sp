@@ -30,4 +30,5 @@ c_lk lk 0 1f
 .control
 run
 echo "analysis done"
+quit
 .endc
