@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: setup test short signoff plots clean
+.PHONY: setup test short signoff plots crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore \
@@ -27,6 +27,10 @@ plots:
 	$(PYTHON) doc/plots.py --stage build/signoff/brume/spec/model/tt/params/stage.json \
 	    --helper build/signoff/brume/spec/model/tt/params/helper.json \
 	    --loop build/signoff/brume/spec/loop/tt/loop.txt
+
+# outside CI: each block's shortest bench at the corner crossings, into doc/crossings.md
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build sim_build

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench at the corner crossings, written to doc/crossings.md.
+
+usage: python3 benches/crossings.py [--block NAME ...] [--no-doc]
+"""
+
+import argparse
+import datetime
+import json
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+
+from ngspice import ROOT, corner_table
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+DOC = ROOT / "doc" / "crossings.md"
+RECORD = ROOT / "build" / "crossings" / "results.json"
+
+
+@dataclass
+class Check:
+    figure: str
+    low: float | None
+    high: float | None
+    source: str
+
+    def holds(self, value):
+        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
+    def shown(self):
+        if self.low == self.high:
+            return f"= {self.low:g}"
+        if self.high is None:
+            return f"≥ {self.low:g}"
+        if self.low is None:
+            return f"≤ {self.high:g}"
+        return f"{self.low:g} to {self.high:g}"
+
+
+@dataclass
+class Block:
+    command: list
+    checks: list
+    shown: list = field(default_factory=list)
+
+
+def block_bench(name):
+    return [sys.executable, str(ROOT / "benches" / "block.py"), name]
+
+
+# Each block's own figures and the requirement it is held to. Figures without a
+# check are printed for comparison with the nominal run only.
+BLOCKS = {
+    "rbias": Block(block_bench("rbias"), [],
+                   ["in_lo_ua", "in_hi_ua", "mismatch_max_pct"]),
+    "vwin": Block(block_bench("vwin"), [],
+                  ["trip_lo_v", "th_lo_v", "trip_hi_v", "th_hi_v"]),
+    "lockdet": Block([sys.executable, str(ROOT / "benches" / "lockdet_bench.py")],
+                     [Check("lockdet_lock_errors", 0, 0, "DR-3"),
+                      Check("lockdet_late_errors", 0, 0, "DR-3"),
+                      Check("lockdet_order_errors", 0, 0, "DR-3")],
+                     ["lockdet_cases", "lockdet_window_to_stage_min", "lockdet_window_to_stage_max"]),
+    "counter": Block(block_bench("counter"),
+                     [Check("meas_failures", 0, 0, "the bench's own measures"),
+                      Check("wrap_count_error", 0, 0, "counts every edge"),
+                      Check("held_count_error", 0, 0, "counts every edge"),
+                      Check("count_error", 0, 0, "counts every edge"),
+                      Check("ovf_after_wrap", 1, 1, "sticky overflow"),
+                      Check("ovf_held", 1, 1, "sticky overflow"),
+                      Check("ovf_after_clr", 0, 0, "clr clears"),
+                      Check("count_after_clr", 0, 0, "clr clears")],
+                     ["edges_counted"]),
+    "div8": Block(block_bench("div8"), [Check("ratio", 7.999, 8.001, "divides by 8")],
+                  ["out_period_ps"]),
+    "sampler": Block(block_bench("sampler"),
+                     [Check("meas_failures", 0, 0, "the bench's own measures"),
+                      Check("resolves_1mv", 1, 1, "1 mV resolution")],
+                     ["offset_mv", "hysteresis_mv", "tau_ps", "kickback_high_ac"]),
+    "phmux": Block(block_bench("phmux"),
+                   [Check("meas_failures", 0, 0, "the bench's own measures"),
+                    Check("tap_delay_sigma", None, 0.1, "σ ≤ 0.1 ps a branch (architecture, Blocks)")],
+                   []),
+    "hdac": Block(block_bench("hdac"),
+                  [Check("step_0_1_na", 0, None, "current rises with the code"),
+                   Check("step_63_64_na", 0, None, "current rises with the code")],
+                  ["i_code0_ua", "i_code511_ua"]),
+    "spine": Block(block_bench("spine"),
+                   [Check("dcd_ps", -25, 25, "min_pulse, 40 % of 250 ps")],
+                   ["delay_tap4_rise_ps", "slew_tap4_rise_ps", "power_uw"]),
+    "spine_inv": Block(block_bench("spine_inv"),
+                       [Check("dcd_ps", -25, 25, "min_pulse, 40 % of 250 ps"),
+                        Check("odd_minus_even_ps", -6, 6, "inside the 6 ps trim reach (architecture, Blocks)")],
+                       ["delay_tap4_rise_ps", "slew_tap4_rise_ps"]),
+    "gate": Block(block_bench("gate"), [Check("min_pulse_pct", 40, None, "min_pulse")],
+                  ["tck_q_rise_ps", "ck_cap_ff"]),
+}
+
+# blocks whose circuits are being changed, so a crossing run now would be stale
+NOT_YET_RUN = ("stage", "trimsync", "refbuf", "pd", "cp", "helper", "hbuf")
+
+
+def conditions():
+    """tt for reference, then the crossings that the corner table's ranges allow.
+
+    Slow transistors meet the cold end and fast ones the hot end at the low
+    supply, and each process corner is run with the other corner's passives.
+    """
+    table = corner_table()
+    slow, fast = table["ss"], table["ff"]
+    cold = min(slow["temp"], fast["temp"])
+    hot = max(slow["temp"], fast["temp"])
+    low = min(slow["vdd"], fast["vdd"])
+    slow_rc = {k: slow["params"][k] for k in ("rfac", "cfac")}
+    fast_rc = {k: fast["params"][k] for k in ("rfac", "cfac")}
+    return {
+        "tt": ("tt", {}),
+        "ss_cold": ("ss", {"temp": cold}),
+        "ff_hot_low": ("ff", {"temp": hot, "vdd": low}),
+        "ss_fast_rc": ("ss", fast_rc),
+        "ff_slow_rc": ("ff", slow_rc),
+    }
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_one(block, corner, overrides):
+    command = block.command + ["--corner", corner]
+    if overrides:
+        command += ["--at", *(f"{k}={v:g}" for k, v in overrides.items())]
+    before = children_cpu()
+    result = subprocess.run(command, cwd=ROOT / "benches", capture_output=True, text=True)
+    cpu = children_cpu() - before
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    outcome = {"command": " ".join(command[1:]), "cpu_s": round(cpu, 1), "figures": figures}
+    if result.returncode != 0:
+        last = (result.stderr.strip() or result.stdout.strip() or "no output").splitlines()[-1]
+        outcome.update(worked=False, reason=last.replace(f"{ROOT}/", ""))
+        return outcome
+    wanted = {check.figure for check in block.checks} | set(block.shown)
+    missing = sorted(wanted - set(figures))
+    if missing:
+        outcome.update(worked=False, reason=f"no figure {', '.join(missing)}")
+        return outcome
+    misses = [f"{c.figure} {figures[c.figure]:g} ({c.source})" for c in block.checks
+              if not c.holds(figures[c.figure])]
+    outcome.update(worked=True, misses=misses)
+    return outcome
+
+
+def cell(outcome, block):
+    if not outcome["worked"]:
+        return f"did not work: {outcome['reason']}"
+    names = [c.figure for c in block.checks] + block.shown
+    parts = []
+    for name in dict.fromkeys(names):
+        parts.append(f"{name} {outcome['figures'][name]:.4g}")
+    verdict = "misses " + "; ".join(outcome["misses"]) if outcome["misses"] else "meets its checks"
+    return f"{verdict}. " + ", ".join(parts)
+
+
+def write_doc(results, when):
+    table = conditions()
+    lines = [
+        "# Corner crossings",
+        "",
+        f"Generated by benches/crossings.py (`make crossings`) from its run of {when}. "
+        "Edit the script, not this file.",
+        "",
+        "The sign-off corners pair slow transistors with the hot end, the low supply and slow passives, "
+        "and fast transistors with the cold end, the high supply and fast passives. "
+        "The specification's ranges also allow the crossings below, so each block's shortest bench "
+        "is run once at each of them outside CI, and once at tt for reference.",
+        "",
+        "| Condition | Process | Supply (V) | Temperature (°C) | rfac | cfac |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    corners = corner_table()
+    for name, (corner, overrides) in table.items():
+        settings = {"vdd": corners[corner]["vdd"], "temp": corners[corner]["temp"],
+                    **corners[corner]["params"], **overrides}
+        lines.append(f"| {name} | {corner} | {settings['vdd']:g} | {settings['temp']:g} | "
+                     f"{settings['rfac']:g} | {settings['cfac']:g} |")
+    lines += ["", "## Checks", "",
+              "A block works at a condition when its bench runs to the end with no simulator error and prints "
+              "every figure named here. The checks hold a figure to its row, to the block's own function or "
+              "to its budget in the architecture.", "",
+              "| Block | Figure | Check | Requirement |", "| --- | --- | --- | --- |"]
+    for name, block in BLOCKS.items():
+        for check in block.checks:
+            lines.append(f"| {name} | {check.figure} | {check.shown()} | {check.source} |")
+        if not block.checks:
+            lines.append(f"| {name} | {', '.join(block.shown)} | none | no row or budget of its own |")
+    lines += ["", "## Results", "",
+              "| Block | Condition | Outcome | CPU (s) |", "| --- | --- | --- | --- |"]
+    for name, by_condition in results.items():
+        for condition, outcome in by_condition.items():
+            lines.append(f"| {name} | {condition} | {cell(outcome, BLOCKS[name])} | {outcome['cpu_s']:g} |")
+    lines += ["", "## Not yet run", "",
+              "These blocks are being changed, so their crossings wait for the new circuits: "
+              + ", ".join(NOT_YET_RUN) + ".", ""]
+    DOC.write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--block", nargs="*", default=list(BLOCKS), choices=list(BLOCKS))
+    parser.add_argument("--no-doc", action="store_true", help="print only, leave doc/crossings.md alone")
+    args = parser.parse_args()
+
+    results = {}
+    for name in args.block:
+        results[name] = {}
+        for condition, (corner, overrides) in conditions().items():
+            outcome = run_one(BLOCKS[name], corner, overrides)
+            results[name][condition] = outcome
+            print(f"{name:9} {condition:11} {cell(outcome, BLOCKS[name])} [{outcome['cpu_s']:g} s]", flush=True)
+
+    RECORD.parent.mkdir(parents=True, exist_ok=True)
+    RECORD.write_text(json.dumps(results, indent=1))
+    if not args.no_doc:
+        if set(args.block) != set(BLOCKS):
+            sys.exit("crossings: the doc is written from a run of every block; use --no-doc for a subset")
+        write_doc(results, datetime.date.today().isoformat())
+    if not all(o["worked"] and not o["misses"] for r in results.values() for o in r.values()):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
