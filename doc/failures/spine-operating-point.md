@@ -8,3 +8,6 @@ Every deck in the tree goes through gmin stepping with the OSDI BSIM-CMG devices
 
 ## Fix
 The gate, spine and gating decks skip the operating point with `.tran ... uic`. Every node starts at 0 V and the circuit settles during the first nanosecond, which no measurement uses. Decks that must start from an operating point (the loop with its preset vctrl) will need the runner to treat this warning as a warning, or another way past gmin stepping.
+
+## Now
+The runner no longer rejects singular-matrix warnings from gmin stepping, since an operating point that can't be found still ends the run with "simulation(s) aborted" or an iteration limit. The spine decks keep `uic` all the same.
