@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Each block's shortest bench at the corner crossings, written to doc/crossings.md.
 
-usage: python3 benches/crossings.py [--block NAME ...] [--no-doc]
+usage: python3 benches/crossings.py [--block NAME ...] [--no-doc | --doc-only]
 """
 
 import argparse
@@ -161,11 +161,12 @@ def cell(outcome, block):
     if not outcome["worked"]:
         return f"did not work: {outcome['reason']}"
     names = [c.figure for c in block.checks] + block.shown
-    parts = []
-    for name in dict.fromkeys(names):
-        parts.append(f"{name} {outcome['figures'][name]:.4g}")
-    verdict = "misses " + "; ".join(outcome["misses"]) if outcome["misses"] else "meets its checks"
-    return f"{verdict}. " + ", ".join(parts)
+    figures = ", ".join(f"{name} {outcome['figures'][name]:.4g}" for name in dict.fromkeys(names))
+    if outcome["misses"]:
+        verdict = "misses " + "; ".join(outcome["misses"])
+    else:
+        verdict = "meets its checks" if block.checks else "works"
+    return f"{verdict}. {figures}"
 
 
 def write_doc(results, when):
@@ -214,24 +215,31 @@ def write_doc(results, when):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--block", nargs="*", default=list(BLOCKS), choices=list(BLOCKS))
-    parser.add_argument("--no-doc", action="store_true", help="print only, leave doc/crossings.md alone")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--no-doc", action="store_true", help="print only, leave doc/crossings.md alone")
+    mode.add_argument("--doc-only", action="store_true", help="rewrite doc/crossings.md from the last run's record")
     args = parser.parse_args()
 
-    results = {}
-    for name in args.block:
-        results[name] = {}
-        for condition, (corner, overrides) in conditions().items():
-            outcome = run_one(BLOCKS[name], corner, overrides)
-            results[name][condition] = outcome
-            print(f"{name:9} {condition:11} {cell(outcome, BLOCKS[name])} [{outcome['cpu_s']:g} s]", flush=True)
+    if args.doc_only:
+        record = json.loads(RECORD.read_text())
+    else:
+        record = {"date": datetime.datetime.now(datetime.timezone.utc).date().isoformat(), "results": {}}
+        for name in args.block:
+            record["results"][name] = {}
+            for condition, (corner, overrides) in conditions().items():
+                outcome = run_one(BLOCKS[name], corner, overrides)
+                record["results"][name][condition] = outcome
+                print(f"{name:9} {condition:11} {cell(outcome, BLOCKS[name])} [{outcome['cpu_s']:g} s]", flush=True)
+        RECORD.parent.mkdir(parents=True, exist_ok=True)
+        RECORD.write_text(json.dumps(record, indent=1))
 
-    RECORD.parent.mkdir(parents=True, exist_ok=True)
-    RECORD.write_text(json.dumps(results, indent=1))
+    results = record["results"]
     if not args.no_doc:
-        if set(args.block) != set(BLOCKS):
+        if set(results) != set(BLOCKS):
             sys.exit("crossings: the doc is written from a run of every block; use --no-doc for a subset")
-        write_doc(results, datetime.date.today().isoformat())
+        write_doc(results, record["date"])
     if not all(o["worked"] and not o["misses"] for r in results.values() for o in r.values()):
+        print("crossings: at least one block did not work or missed a check", file=sys.stderr)
         sys.exit(1)
 
 
