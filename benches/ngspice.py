@@ -204,21 +204,22 @@ class Run:
 # (gmin and source stepping, singular matrix inside stepping) are not listed,
 # because ngspice goes on and an operating point it can't find at all still
 # ends in "simulation(s) aborted" or an iteration limit.
-ERROR_LINES = (
-    ("Timestep too small", re.compile(r"timestep too small", re.I)),
-    ("simulation(s) aborted", re.compile(r"simulation\(s\) aborted", re.I)),
-    ("fatal error", re.compile(r"fatal error", re.I)),
-    ("Error", re.compile(r"^\s*error\b", re.I)),
-    ("doAnalyses", re.compile(r"^\s*doanalyses:", re.I)),
-    ("iteration limit reached", re.compile(r"iteration limit reached", re.I)),
-    ("Simulation interrupted", re.compile(r"simulation interrupted", re.I)),
-    ("no simulations run", re.compile(r"no simulations run", re.I)),
-    ("could not find a valid modelname", re.compile(r"could not find a valid modelname", re.I)),
-    ("can't find model", re.compile(r"can't find model|unable to find definition of model", re.I)),
-    ("Undefined parameter", re.compile(r"undefined parameter", re.I)),
-    ("Cannot compute substitute", re.compile(r"cannot compute substitute|expression err", re.I)),
-    ("vector not available", re.compile(r"is not available or has zero length", re.I)),
-)
+ERROR_WORDING = {
+    "Timestep too small": r"timestep too small",
+    "simulation(s) aborted": r"simulation\(s\) aborted",
+    "fatal error": r"fatal error",
+    "Error": r"^\s*error\b",
+    "doAnalyses": r"^\s*doanalyses:",
+    "iteration limit reached": r"iteration limit reached",
+    "Simulation interrupted": r"simulation interrupted",
+    "no simulations run": r"no simulations run",
+    "could not find a valid modelname": r"could not find a valid modelname",
+    "can't find model": r"can't find model|unable to find definition of model",
+    "Undefined parameter": r"undefined parameter",
+    "Cannot compute substitute": r"cannot compute substitute|expression err",
+    "vector not available": r"is not available or has zero length",
+}
+ERROR_LINES = tuple((cause, re.compile(pattern, re.I)) for cause, pattern in ERROR_WORDING.items())
 
 # ngspice reports a failed measure in three ways, and a name may hold parentheses
 MEASURE_FAILED = (
