@@ -48,8 +48,14 @@ n_pckwb ckwb ckw vdd vdd pmos_rvt l=20n nfin=1
 n_nckwb ckwb ckw vss vss nmos_rvt l=20n nfin=1
 
 * late flop
-n_nlatet1 ref ckb late_m1 vss nmos_rvt l=20n nfin=1
-n_platet1 ref ck late_m1 vdd pmos_rvt l=20n nfin=1
+* Its data is a copy of ref with 0.2 fF more load. Sampling ref itself put the sign
+* decision 1 to 2 ps ahead of the l8 edge, with 2 to 3 ps of hysteresis, which at ff,
+* 125 C and 0.665 V ate the whole half window.
+n_prefl refl r_x vdd vdd pmos_rvt l=20n nfin=1
+n_nrefl refl r_x vss vss nmos_rvt l=20n nfin=1
+c_refl refl vss {0.2f*cfac}
+n_nlatet1 refl ckb late_m1 vss nmos_rvt l=20n nfin=1
+n_platet1 refl ck late_m1 vdd pmos_rvt l=20n nfin=1
 n_plate1 late_m2 late_m1 vdd vdd pmos_rvt l=20n nfin=1
 n_nlate1 late_m2 late_m1 vss vss nmos_rvt l=20n nfin=1
 n_plate2 late_m3 late_m2 vdd vdd pmos_rvt l=20n nfin=1
@@ -202,6 +208,7 @@ cw_rw_p rw_p 0 {0.15f*wire*cfac}
 cw_rw_x rw_x 0 {0.15f*wire*cfac}
 cw_rw_n rw_n 0 {0.15f*wire*cfac}
 cw_refw refw 0 {0.15f*wire*cfac}
+cw_refl refl 0 {0.15f*wire*cfac}
 cw_f_p f_p 0 {0.15f*wire*cfac}
 cw_f_x f_x 0 {0.15f*wire*cfac}
 cw_f_n f_n 0 {0.15f*wire*cfac}
