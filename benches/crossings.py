@@ -171,7 +171,7 @@ def cell(outcome, block):
 
 def write_doc(results):
     table = conditions()
-    dates = sorted({o["date"] for by_condition in results.values() for o in by_condition.values()})
+    dates = sorted({o["date"] for by_condition in results.values() for o in by_condition.values() if "date" in o})
     lines = [
         "# Corner crossings",
         "",
@@ -192,6 +192,24 @@ def write_doc(results):
                     **corners[corner]["params"], **overrides}
         lines.append(f"| {name} | {corner} | {settings['vdd']:g} | {settings['temp']:g} | "
                      f"{settings['rfac']:g} | {settings['cfac']:g} |")
+    lines += ["", "## Summary", ""]
+    broken, missed, waiting = [], [], []
+    for name in BLOCKS:
+        outcomes = results.get(name, {})
+        if len(outcomes) < len(table):
+            waiting.append(name)
+        if any(not o["worked"] for o in outcomes.values()):
+            broken.append(name + " (" + ", ".join(c for c, o in outcomes.items() if not o["worked"]) + ")")
+        elif any(o["misses"] for o in outcomes.values()):
+            missed.append(name + " (" + ", ".join(c for c, o in outcomes.items() if o["misses"]) + ")")
+    if not broken and not missed:
+        lines.append("Every block that was run worked and met its checks at every condition.")
+    if broken:
+        lines.append("These blocks did not work at some condition: " + "; ".join(broken) + ".")
+    if missed:
+        lines.append("These blocks worked but missed a check: " + "; ".join(missed) + ".")
+    if waiting:
+        lines.append("These blocks have no record at every condition yet: " + ", ".join(waiting) + ".")
     lines += ["", "## Checks", "",
               "A block works at a condition when its bench runs to the end with no simulator error and prints "
               "every figure named here. The checks hold a figure to its row, to the block's own function or "
