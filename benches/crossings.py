@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench at the corner crossings, written to doc/crossings.md.
+
+usage: python3 benches/crossings.py [--block NAME ...] [--no-doc | --doc-only]
+"""
+
+import argparse
+import datetime
+import json
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+
+from ngspice import ROOT, corner_table
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+DOC = ROOT / "doc" / "crossings.md"
+RECORD = ROOT / "build" / "crossings" / "results.json"
+
+
+@dataclass
+class Check:
+    figure: str
+    low: float | None
+    high: float | None
+    source: str
+
+    def holds(self, value):
+        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
+    def shown(self):
+        if self.low == self.high:
+            return f"= {self.low:g}"
+        if self.high is None:
+            return f"≥ {self.low:g}"
+        if self.low is None:
+            return f"≤ {self.high:g}"
+        return f"{self.low:g} to {self.high:g}"
+
+
+@dataclass
+class Block:
+    command: list
+    checks: list
+    shown: list = field(default_factory=list)
+
+
+def block_bench(name):
+    return [sys.executable, str(ROOT / "benches" / "block.py"), name]
+
+
+# Each block's own figures and the requirement it is held to. Figures without a
+# check are printed for comparison with the nominal run only.
+BLOCKS = {
+    "rbias": Block(block_bench("rbias"), [],
+                   ["in_lo_ua", "in_hi_ua", "mismatch_max_pct"]),
+    "vwin": Block(block_bench("vwin"), [],
+                  ["trip_lo_v", "th_lo_v", "trip_hi_v", "th_hi_v"]),
+    "lockdet": Block([sys.executable, str(ROOT / "benches" / "lockdet_bench.py")],
+                     [Check("lockdet_lock_errors", 0, 0, "DR-3"),
+                      Check("lockdet_late_errors", 0, 0, "DR-3"),
+                      Check("lockdet_order_errors", 0, 0, "DR-3")],
+                     ["lockdet_cases", "lockdet_window_to_stage_min", "lockdet_window_to_stage_max"]),
+    "counter": Block(block_bench("counter"),
+                     [Check("meas_failures", 0, 0, "the bench's own measures"),
+                      Check("wrap_count_error", 0, 0, "counts every edge"),
+                      Check("held_count_error", 0, 0, "counts every edge"),
+                      Check("count_error", 0, 0, "counts every edge"),
+                      Check("ovf_after_wrap", 1, 1, "sticky overflow"),
+                      Check("ovf_held", 1, 1, "sticky overflow"),
+                      Check("ovf_after_clr", 0, 0, "clr clears"),
+                      Check("count_after_clr", 0, 0, "clr clears")],
+                     ["edges_counted"]),
+    "div8": Block(block_bench("div8"), [Check("ratio", 7.999, 8.001, "divides by 8")],
+                  ["out_period_ps"]),
+    "sampler": Block(block_bench("sampler"),
+                     [Check("meas_failures", 0, 0, "the bench's own measures"),
+                      Check("resolves_1mv", 1, 1, "1 mV resolution")],
+                     ["offset_mv", "hysteresis_mv", "tau_ps", "kickback_high_ac"]),
+    "phmux": Block(block_bench("phmux"),
+                   [Check("meas_failures", 0, 0, "the bench's own measures"),
+                    Check("tap_delay_sigma", None, 0.1, "σ ≤ 0.1 ps a branch (architecture, Blocks)")],
+                   []),
+    "hdac": Block(block_bench("hdac"),
+                  [Check("step_0_1_na", 0, None, "current rises with the code"),
+                   Check("step_63_64_na", 0, None, "current rises with the code")],
+                  ["i_code0_ua", "i_code511_ua"]),
+    "spine": Block(block_bench("spine"),
+                   [Check("dcd_ps", -25, 25, "min_pulse, 40 % of 250 ps")],
+                   ["delay_tap4_rise_ps", "slew_tap4_rise_ps", "power_uw"]),
+    "spine_inv": Block(block_bench("spine_inv"),
+                       [Check("dcd_ps", -25, 25, "min_pulse, 40 % of 250 ps"),
+                        Check("odd_minus_even_ps", -6, 6, "inside the 6 ps trim reach (architecture, Blocks)")],
+                       ["delay_tap4_rise_ps", "slew_tap4_rise_ps"]),
+    "gate": Block(block_bench("gate"), [Check("min_pulse_pct", 40, None, "min_pulse")],
+                  ["tck_q_rise_ps", "ck_cap_ff"]),
+}
+
+# blocks whose circuits are being changed, so a crossing run now would be stale
+NOT_YET_RUN = ("stage", "trimsync", "refbuf", "pd", "cp", "helper", "hbuf")
+
+
+def conditions():
+    """tt for reference, then the crossings that the corner table's ranges allow.
+
+    Slow transistors meet the cold end and fast ones the hot end at the low
+    supply, and each process corner is run with the other corner's passives.
+    """
+    table = corner_table()
+    slow, fast = table["ss"], table["ff"]
+    cold = min(slow["temp"], fast["temp"])
+    hot = max(slow["temp"], fast["temp"])
+    low = min(slow["vdd"], fast["vdd"])
+    slow_rc = {k: slow["params"][k] for k in ("rfac", "cfac")}
+    fast_rc = {k: fast["params"][k] for k in ("rfac", "cfac")}
+    return {
+        "tt": ("tt", {}),
+        "ss_cold": ("ss", {"temp": cold}),
+        "ff_hot_low": ("ff", {"temp": hot, "vdd": low}),
+        "ss_fast_rc": ("ss", fast_rc),
+        "ff_slow_rc": ("ff", slow_rc),
+    }
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_one(block, corner, overrides):
+    command = block.command + ["--corner", corner]
+    if overrides:
+        command += ["--at", *(f"{k}={v:g}" for k, v in overrides.items())]
+    before = children_cpu()
+    result = subprocess.run(command, cwd=ROOT / "benches", capture_output=True, text=True)
+    cpu = children_cpu() - before
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    outcome = {"command": " ".join(command[1:]), "cpu_s": round(cpu, 1), "figures": figures}
+    if result.returncode != 0:
+        last = (result.stderr.strip() or result.stdout.strip() or "no output").splitlines()[-1]
+        outcome.update(worked=False, reason=last.replace(f"{ROOT}/", ""))
+        return outcome
+    wanted = {check.figure for check in block.checks} | set(block.shown)
+    missing = sorted(wanted - set(figures))
+    if missing:
+        outcome.update(worked=False, reason=f"no figure {', '.join(missing)}")
+        return outcome
+    misses = [f"{c.figure} {figures[c.figure]:g} ({c.source})" for c in block.checks
+              if not c.holds(figures[c.figure])]
+    outcome.update(worked=True, misses=misses)
+    return outcome
+
+
+def cell(outcome, block):
+    if not outcome["worked"]:
+        return f"did not work: {outcome['reason']}"
+    names = [c.figure for c in block.checks] + block.shown
+    figures = ", ".join(f"{name} {outcome['figures'][name]:.4g}" for name in dict.fromkeys(names))
+    if outcome["misses"]:
+        verdict = "misses " + "; ".join(outcome["misses"])
+    else:
+        verdict = "meets its checks" if block.checks else "works"
+    return f"{verdict}. {figures}"
+
+
+def write_doc(results):
+    table = conditions()
+    dates = sorted({o["date"] for by_condition in results.values() for o in by_condition.values() if "date" in o})
+    lines = [
+        "# Corner crossings",
+        "",
+        f"Generated by benches/crossings.py (`make crossings`) from its runs of {', '.join(dates) or 'no date'}. "
+        "Edit the script, not this file.",
+        "",
+        "The sign-off corners pair slow transistors with the hot end, the low supply and slow passives, "
+        "and fast transistors with the cold end, the high supply and fast passives. "
+        "The specification's ranges also allow the crossings below, so each block's shortest bench "
+        "is run once at each of them outside CI, and once at tt for reference.",
+        "",
+        "| Condition | Process | Supply (V) | Temperature (°C) | rfac | cfac |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    corners = corner_table()
+    for name, (corner, overrides) in table.items():
+        settings = {"vdd": corners[corner]["vdd"], "temp": corners[corner]["temp"],
+                    **corners[corner]["params"], **overrides}
+        lines.append(f"| {name} | {corner} | {settings['vdd']:g} | {settings['temp']:g} | "
+                     f"{settings['rfac']:g} | {settings['cfac']:g} |")
+    lines += ["", "## Summary", ""]
+    broken, missed, waiting = [], [], []
+    for name in BLOCKS:
+        outcomes = results.get(name, {})
+        if len(outcomes) < len(table):
+            waiting.append(name)
+        if any(not o["worked"] for o in outcomes.values()):
+            broken.append(name + " (" + ", ".join(c for c, o in outcomes.items() if not o["worked"]) + ")")
+        elif any(o["misses"] for o in outcomes.values()):
+            missed.append(name + " (" + ", ".join(c for c, o in outcomes.items() if o["misses"]) + ")")
+    if not broken and not missed:
+        lines.append("Every block that was run worked and met its checks at every condition.")
+    if broken:
+        lines.append("These blocks did not work at some condition: " + "; ".join(broken) + ".")
+    if missed:
+        lines.append("These blocks worked but missed a check: " + "; ".join(missed) + ".")
+    if waiting:
+        lines.append("These blocks have no record at every condition yet: " + ", ".join(waiting) + ".")
+    lines += ["", "## Checks", "",
+              "A block works at a condition when its bench runs to the end with no simulator error and prints "
+              "every figure named here. The checks hold a figure to its row, to the block's own function or "
+              "to its budget in the architecture.", "",
+              "| Block | Figure | Check | Requirement |", "| --- | --- | --- | --- |"]
+    for name, block in BLOCKS.items():
+        for check in block.checks:
+            lines.append(f"| {name} | {check.figure} | {check.shown()} | {check.source} |")
+        if not block.checks:
+            lines.append(f"| {name} | {', '.join(block.shown)} | none | no row or budget of its own |")
+    lines += ["", "## Results", "",
+              "| Block | Condition | Outcome | CPU (s) |", "| --- | --- | --- | --- |"]
+    for name in BLOCKS:
+        for condition in table:
+            outcome = results.get(name, {}).get(condition)
+            if outcome is None:
+                lines.append(f"| {name} | {condition} | not run yet | |")
+            else:
+                lines.append(f"| {name} | {condition} | {cell(outcome, BLOCKS[name])} | {outcome['cpu_s']:g} |")
+    lines += ["", "## Not yet run", "",
+              "These blocks are being changed, so their crossings wait for the new circuits: "
+              + ", ".join(NOT_YET_RUN) + ".", ""]
+    DOC.write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--block", nargs="*", default=list(BLOCKS), choices=list(BLOCKS))
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--no-doc", action="store_true", help="print only, leave doc/crossings.md alone")
+    mode.add_argument("--doc-only", action="store_true", help="rewrite doc/crossings.md from the record")
+    args = parser.parse_args()
+
+    # a run of some blocks replaces their entries in the record and keeps the rest
+    record = json.loads(RECORD.read_text()) if RECORD.exists() else {}
+    if not args.doc_only:
+        today = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
+        for name in args.block:
+            record[name] = {}
+            for condition, (corner, overrides) in conditions().items():
+                outcome = run_one(BLOCKS[name], corner, overrides)
+                outcome["date"] = today
+                record[name][condition] = outcome
+                print(f"{name:9} {condition:11} {cell(outcome, BLOCKS[name])} [{outcome['cpu_s']:g} s]", flush=True)
+            RECORD.parent.mkdir(parents=True, exist_ok=True)
+            RECORD.write_text(json.dumps(record, indent=1))
+
+    if not args.no_doc:
+        write_doc(record)
+    outcomes = [o for name in args.block for o in record.get(name, {}).values()]
+    if len(outcomes) < len(args.block) * len(conditions()) or not all(o["worked"] and not o["misses"] for o in outcomes):
+        print("crossings: a block did not work, missed a check or has no record", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
