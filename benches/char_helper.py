@@ -1,15 +1,6 @@
 #!/usr/bin/env python3
-"""Helper characterisation for the phase-domain model: frequency of every band at
-codes 0, 256 and 511, and an estimate of the accumulated jitter.
-
-The jitter is an estimate of thermal noise only. We take the ring's own power
-and frequency from the same transient and use the ring formula of Abidi
-("Phase noise and jitter in CMOS ring oscillators", JSSC 2006, eq. 23):
-L(df) = 8/(3 eta) * kT/P * (Vdd/Vchar) * (f0/df)^2, with eta = 0.9 and
-Vdd/Vchar = gamma*Vdd/(Vgs - Vt) = 8, a starving device at about 0.13 V of
-overdrive with gamma = 1.5 (an assumption, not a simulated figure). Flicker
-noise of the starving devices and of the DAC is not in it, so the figure is a
-lower bound. The accumulated jitter over tau is sqrt(L(df) df^2 / f0^2 * tau).
+"""Helper characterisation for the phase-domain model: every band at codes 0, 256 and 511,
+the accumulated jitter, the pulling by the samplers and the phmux branch sigma.
 
 usage: python3 benches/char_helper.py --out DIR [--corner tt] [--temp 25]
 Writes DIR/helper.json and runs ngspice in DIR/char_helper. Under signoff the
@@ -22,18 +13,23 @@ import math
 import os
 from pathlib import Path
 
+import helpernoise
 import measure
-from helper import BANDS, SETTLE_BAND, SETTLE_CODE, SETTLE_START, STEP, TOP, Schedule, frequency
-from ngspice import BenchError, Run, fail, report
+import muxsigma
+import pulling
+from helper import BANDS, LOADS, TOP, Schedule, frequency
+from ngspice import BenchError, Run, fail, report, report_cpu
 
 CODES = (0, 256, TOP)
-WINDOW = 3e-9
-NOISE_BAND = 8
-BOLTZMANN = 1.380649e-23
-ETA = 0.9
-VDD_OVER_VCHAR = 8.0
-TAU = 100e-9
-OFFSET = 1e6
+WINDOW = 1.3e-9
+SLOW_WINDOW = 2.4e-9
+SLOW_BANDS = 4
+SETTLE_START = 6e-9
+SETTLE = 1.2e-9
+TABLE_STEP = 5e-12
+REFERENCE_GHZ = 4.0
+JITTER_OFFSET = 0.001
+PULL_OFFSET = pulling.OFFSET
 
 
 def deck(run, schedule):
@@ -41,26 +37,41 @@ def deck(run, schedule):
     sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
     sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
     body = f"""vdd vdd 0 pwl(0 0 100p {vdd})
-vosc vddosc 0 pwl(0 0 100p {vdd})
 ven en_src 0 pwl(0 0 1n 0 1.02n {vdd})
 ren en_src en 1k
 {sources}
 xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
-xosc band3 band2 band1 band0 ibias en hclk vddosc 0 helper
+xosc band3 band2 band1 band0 ibias en hclk vdd 0 helper
 xbuf hclk outa outb outd vdd 0 hbuf
-cld outd 0 1f
-cla outa 0 2f
-clb outb 0 2f
-.tran {STEP:g} {schedule.time:.5e} uic
+{LOADS}
+.tran {TABLE_STEP:g} {schedule.time:.5e} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata char.txt v(hclk) i(vosc)
+wrdata char.txt v(hclk)
 echo "analysis done"
 .endc
 """
     return run.deck("char_helper", "* helper: every band at three codes", body)
+
+
+def setting(bands, target):
+    """Band and code that put the helper nearest `target` Hz, the band's code nearest mid-scale.
+
+    Within a band the frequency is taken as log-linear between the measured codes.
+    """
+    best = None
+    for band, entry in bands.items():
+        logs = [math.log(f * 1e9) for f in entry["f_ghz"]]
+        if not logs[0] <= math.log(target) <= logs[-1]:
+            continue
+        code = float(measure.np.interp(math.log(target), logs, entry["codes"]))
+        if best is None or abs(code - TOP / 2) < abs(best[1] - TOP / 2):
+            best = (int(band), code)
+    if best is None:
+        raise BenchError(f"no helper band reaches {target / 1e9:.4f} GHz")
+    return best[0], int(round(best[1]))
 
 
 def main():
@@ -75,43 +86,63 @@ def main():
     out = Path(args.out).resolve()
     run = Run(out / "char_helper", corner=corner, overrides=overrides)
     vdd = run.settings["vdd"]
+    where = f"{run.settings['name']} {run.settings['temp']:g} C"
 
+    # bands at three codes
     schedule = Schedule()
-    first = True
     for code in CODES:
         for band in range(BANDS):
-            settle = SETTLE_START if first else SETTLE_CODE if band == 0 else SETTLE_BAND
-            schedule.add(band, code, settle, WINDOW)
-            first = False
+            window = SLOW_WINDOW if band < SLOW_BANDS else WINDOW
+            schedule.add(band, code, SETTLE_START if not schedule.segments else SETTLE, window)
     run.simulate(deck(run, schedule))
     wave = measure.read_table(run.folder / "char.txt")
-
     bands = {str(b): {"codes": list(CODES), "f_ghz": []} for b in range(BANDS)}
-    noise = None
     for segment in schedule.segments:
         f0 = frequency(wave["time"], wave["v(hclk)"], segment["start"], segment["stop"], vdd / 2)
         bands[str(segment["band"])]["f_ghz"].append(round(f0 / 1e9, 6))
-        if segment["band"] == NOISE_BAND and segment["code"] == 256:
-            inside = (wave["time"] >= segment["start"]) & (wave["time"] <= segment["stop"])
-            current = -float(measure.np.mean(wave["i(vosc)"][inside]))
-            noise = (f0, current * vdd)
-    if noise is None or noise[1] <= 0:
-        raise BenchError("no ring power for the jitter estimate")
 
-    f0, power = noise
-    kelvin = run.settings["temp"] + 273.15
-    phase_noise = 8 / (3 * ETA) * BOLTZMANN * kelvin / power * VDD_OVER_VCHAR * (f0 / OFFSET) ** 2
-    jitter = math.sqrt(phase_noise * OFFSET ** 2 / f0 ** 2 * TAU)
-    method = (f"estimate, thermal only: Abidi ring formula with eta {ETA}, Vdd/Vchar {VDD_OVER_VCHAR:g} "
-              f"(assumed), ring power {power * 1e6:.1f} uW and f0 {f0 / 1e9:.3f} GHz simulated at band "
-              f"{NOISE_BAND}, code 256, {run.settings['name']} {run.settings['temp']:g} C; "
-              f"L(1 MHz) {10 * math.log10(phase_noise):.1f} dBc/Hz; flicker not included")
+    # jitter near the calibration point
+    target = REFERENCE_GHZ * 1e9 * (1 + JITTER_OFFSET)
+    band, code = setting(bands, target)
+    noise = helpernoise.jitter(run, band, code, target)
 
-    result = {"corner": run.settings["name"], "temp": run.settings["temp"], "bands": bands,
-              "jitter_ps_100ns": round(jitter * 1e12, 3), "jitter_method": method}
+    # pulling with the sampling phase swept
+    target = REFERENCE_GHZ * 1e9 * (1 + PULL_OFFSET)
+    pull_band, pull_code = setting(bands, target)
+    pull = pulling.measure(run, pull_band, pull_code, target)
+
+    # own phmux branch sigma
+    mux_sigma, mux_delay = muxsigma.measure(run)
+
+    method = helpernoise.method_note(noise, band, code, where)
+    sources = {
+        "bands": f"transient of hdac, helper and hbuf at every band and codes 0, 256 and 511, {where}",
+        "jitter_ps_100ns": method,
+        "pull_ppm_mean": (f"pulling run at band {pull_band} code {pull_code}, helper "
+                          f"{pull['offset_ppm']:.0f} ppm above far taps 8 and 1 into both samplers, "
+                          f"one beat against the idle samplers, {where}"),
+        "pull_ppm_beat": ("the same run: each period's frequency fitted against the sampling phase "
+                          "(two harmonics) and averaged over one eighth of a cycle, largest minus smallest"),
+        "mux_sigma_ps": (f"tap {muxsigma.TAP} input branch (inverter and both tristates) in "
+                         f"{len(muxsigma.SEEDS)} copies with delvtrand draws of "
+                         f"{muxsigma.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin), seeds "
+                         f"{muxsigma.SEEDS.start} to {muxsigma.SEEDS.stop - 1}, sigma of the delay "
+                         f"averaged over both paths, {where}"),
+    }
+    result = {
+        "corner": run.settings["name"], "temp": run.settings["temp"], "bands": bands,
+        "jitter_ps_100ns": round(noise["sigma"] * 1e12, 3), "jitter_method": method,
+        "pull_ppm_mean": round(pull["mean_ppm"], 2), "pull_ppm_beat": round(pull["swing_ppm"], 2),
+        "mux_sigma_ps": round(mux_sigma * 1e12, 4), "sources": sources,
+    }
     (out / "helper.json").write_text(json.dumps(result, indent=1) + "\n")
-    report("jitter_ps_100ns", jitter * 1e12)
-    report("ring_power_uw", power * 1e6)
+    report("jitter_ps_100ns", noise["sigma"] * 1e12)
+    report("phase_noise_1mhz_dbc", noise["dbc_1mhz"])
+    report("pull_ppm_mean", pull["mean_ppm"])
+    report("pull_ppm_beat", pull["swing_ppm"])
+    report("mux_sigma_ps", mux_sigma * 1e12)
+    report("mux_delay_ps", mux_delay * 1e12)
+    report_cpu()
 
 
 if __name__ == "__main__":

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Helper oscillator bench: band ranges, band overlap and the largest fine-code step.
+"""Helper oscillator bench: band ranges, band overlap, the largest fine-code step and the
+accumulated jitter near 4 GHz.
 
 Every code of every band can't be run by transient, so one transient of hdac,
-helper and hbuf (div8 input as 1 fF) runs these segments in turn:
-  - every band at code 0 and at code 511, 3 ns windows, for the ranges;
+helper and hbuf (loaded as by the samplers and div8) runs these segments in turn:
+  - every band at code 0 and at code 511, 2 ns windows, for the ranges;
   - code pairs 0/1 in bands 15 and 0, and 63/64 and 255/256 in band 0
     (the slowest and most starved, so the most sensitive to current),
-    8 ns windows, for the steps (see plan() for the order).
+    6 ns windows, for the steps (see plan() for the order).
 A count is a fixed unit current on a total that grows with the code, so its
 step in ppm is largest at code 0 to 1. The carries into the thermometer
 segment (63 to 64) and into the top bit (255 to 256) are where the sums of
@@ -14,16 +15,20 @@ the binary units meet a segment. The largest of those measured steps is
 printed. Every other code is not simulated, and the DAC's monotonicity rests
 on its structure (each count adds a unit, no unit is removed) plus these carries.
 A frequency is the rising-crossing count over the window, at a 4 ps step;
-with interpolated crossings it resolves about 10 ppm over 8 ns and about
-40 ppm over 3 ns.
+with interpolated crossings it resolves about 13 ppm over 6 ns and about
+60 ppm over 2 ns.
+
+The jitter comes from helpernoise at the band and code nearest 4.004 GHz.
 
 usage: python3 benches/helper.py [--corner tt] [--temp -40]
        (under signoff the corner comes from SIGNOFF_*)
 """
 
 import argparse
+import math
 import os
 
+import helpernoise
 import measure
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
@@ -33,12 +38,14 @@ DRIVE = 1e3
 EDGE = 20e-12
 STEP = 4e-12
 SETTLE_START = 8e-9
-SETTLE_BAND = 2e-9
-SETTLE_CODE = 3e-9
-RANGE_WINDOW = 3e-9
-STEP_WINDOW = 8e-9
+SETTLE_BAND = 1.5e-9
+SETTLE_CODE = 2e-9
+RANGE_WINDOW = 2e-9
+STEP_WINDOW = 6e-9
 PAIRS = [(15, 0), (0, 0), (0, 63), (0, 255)]
-LOAD_SAMPLER = "2f"
+JITTER_GHZ = 4.004
+
+LOADS = helpernoise.HBUF_LOADS
 
 
 class Schedule:
@@ -103,9 +110,7 @@ ren en_src en {DRIVE:g}
 xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
 xosc band3 band2 band1 band0 ibias en hclk vdd 0 helper
 xbuf hclk outa outb outd vdd 0 hbuf
-cld outd 0 1f
-cla outa 0 {LOAD_SAMPLER}
-clb outb 0 {LOAD_SAMPLER}
+{LOADS}
 .tran {STEP:g} {schedule.time:.5e} uic
 .control
 run
@@ -121,9 +126,26 @@ echo "analysis done"
 def frequency(time, wave, start, stop, level):
     edges = measure.crossings(time, wave, level, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 5:
+    if edges.size < 3:
         raise BenchError(f"only {edges.size} rising edges between {start:.3g} and {stop:.3g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def nearest(low, high, target):
+    """Band whose code range holds target nearest mid-scale, and the code there.
+
+    Within a band the frequency is taken as log-linear in the code.
+    """
+    best = None
+    for band in range(BANDS):
+        if not low[band] <= target <= high[band]:
+            continue
+        code = TOP * math.log(target / low[band]) / math.log(high[band] / low[band])
+        if best is None or abs(code - TOP / 2) < abs(best[1] - TOP / 2):
+            best = (band, code)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e9:.4f} GHz")
+    return best[0], int(round(best[1]))
 
 
 def main():
@@ -170,6 +192,13 @@ def main():
     report("f_min_ghz", min(low) / 1e9)
     report("f_max_ghz", max(high) / 1e9)
     report("band_overlap_ppm", overlap)
+
+    # jitter near the calibration point
+    band, code = nearest(low, high, JITTER_GHZ * 1e9)
+    noise = helpernoise.jitter(run, band, code, JITTER_GHZ * 1e9)
+    print(f"# jitter at band {band} code {code}, {noise['f0'] / 1e9:.4f} GHz, "
+          f"L(1 MHz) {noise['dbc_1mhz']:.1f} dBc/Hz (estimate from kicks and .noise)")
+    report("jitter_ps_100ns", noise["sigma"] * 1e12)
     report_cpu()
 
 

@@ -1,98 +1,128 @@
 #!/usr/bin/env python3
 """Helper pulling by sampler kickback, with the sampling phase swept by the beat.
 
-usage: python3 benches/pulling.py [--corner tt] [--offset 0.01]
+usage: python3 benches/pulling.py [--corner tt] [--temp 25] [--offset 0.04]
 """
 
 import argparse
-import resource
-import sys
+import os
 
-import numpy as np
-
-from calfe import PERIOD, SETTLE, helper_sources, logic_level, set_helper
-from frontend import mean_frequency
+from calfe import PERIOD, helper_sources, set_helper
 from measure import MeasureError, crossings, read_table
-from ngspice import ROOT, BenchError, Run, fail, report
+from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
+from helpernoise import HBUF_LOADS
+from ringnoise import pulling
+
+OFFSET = 0.04
+SETTLE = 4e-9
+IDLE_WINDOW = 2e-9
+CLOCK_START = SETTLE + IDLE_WINDOW
+CLOCK_SETTLE = 0.5e-9
+STEP = 1e-12
+RELTOL = 1e-4
+BEATS = 1.5
 
 
-def body(vdd, band, code, clocked, stop):
-    """Helper, buffers, phmux and both samplers; the far taps run only when clocked."""
-    lines = [f"vdd vdd 0 pwl(0 0 100p {vdd})", helper_sources(vdd, band, code), ""]
-    lines.append("* far taps: eight phases T/8 apart through tap-like drivers into a lane load")
-    for k in range(1, 9):
-        if clocked:
-            start = SETTLE / 2 + k * PERIOD / 8
-            lines.append(f"vt{k} t{k} 0 pulse({vdd} 0 {start:.5g} 15p 15p {PERIOD / 2 - 15e-12:.5g} {PERIOD:.5g})")
-        else:
-            lines.append(f"vt{k} t{k} 0 {vdd}")
-        lines += [f"n_t{k}p ph{k} t{k} vdd vdd pmos_rvt l=20n nfin=24",
-                  f"n_t{k}n ph{k} t{k} 0 0 nmos_rvt l=20n nfin=16",
-                  f"cl{k} ph{k} 0 {{30f*cfac}}"]
+def body(vdd, band, code, stop):
+    """Helper, DAC, buffers and both samplers, clocked by far taps 8 and 1.
+
+    The taps rest low until CLOCK_START, so the samplers sit in precharge while
+    the free-running frequency is taken, and then run at 4 GHz. Each sampler
+    clock comes through two inverters sized as phmux's output driver, which is
+    all of the mux that the sampler clock edge sees.
+    """
+    # div8 itself is left out to save time: its kickback is locked to the helper
+    # and pulls no phase, so its input gates stand in for it
+    sources = [line for line in helper_sources(vdd, band, code).splitlines()
+               if not line.startswith(("xdiv", "cclk"))]
+    lines = [f"vdd vdd 0 pwl(0 0 100p {vdd})", *sources,
+             *[line.replace("outd", "hdd") for line in HBUF_LOADS.splitlines() if "outd" in line], ""]
+    lines.append("* far taps 8 and 1, T/8 apart, through tap drivers into a lane load")
+    for name, k in (("a", 8), ("b", 1)):
+        start = CLOCK_START + k * PERIOD / 8
+        lines += [
+            f"vt{name} t{name} 0 pulse({vdd} 0 {start:.5g} 15p 15p {PERIOD / 2 - 15e-12:.5g} {PERIOD:.5g})",
+            f"n_t{name}p far{name} t{name} vdd vdd pmos_rvt l=20n nfin=24",
+            f"n_t{name}n far{name} t{name} 0 0 nmos_rvt l=20n nfin=16",
+            f"cl{name} far{name} 0 {{30f*wire*cfac}}",
+            f"n_m{name}1p drv{name} far{name} vdd vdd pmos_rvt l=20n nfin=6",
+            f"n_m{name}1n drv{name} far{name} 0 0 nmos_rvt l=20n nfin=6",
+            f"n_m{name}2p ck{name} drv{name} vdd vdd pmos_rvt l=20n nfin=12",
+            f"n_m{name}2n ck{name} drv{name} 0 0 nmos_rvt l=20n nfin=12",
+            f"cw_drv{name} drv{name} 0 {{0.15f*wire*cfac}}",
+            f"cw_ck{name} ck{name} 0 {{1f*wire*cfac}}",
+        ]
     lines += [
         "",
-        logic_level("sel2", False, vdd) + logic_level("sel1", False, vdd)
-        + logic_level("sel0", False, vdd) + logic_level("swap", False, vdd),
-        "xmux ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 sel2 sel1 sel0 swap cka ckb vdd 0 phmux",
         "xsa cka hda beat_a vdd 0 sampler",
         "xsb ckb hdb beat_b vdd 0 sampler",
         "cba beat_a 0 {1f*cfac}",
         "cbb beat_b 0 {1f*cfac}",
+        "cwa hda 0 {1f*wire*cfac}",
+        "cwb hdb 0 {1f*wire*cfac}",
         "",
+        f".option reltol={RELTOL:g}",
         ".control",
-        f"tran 1p {stop:.5g} 0 2p uic",
+        f"tran 1p {stop:.5g} 0 {STEP:g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata pull.txt v(hclk) v(beat_b)",
+        "wrdata pull.txt v(hclk) v(cka)",
         'echo "analysis done"',
         ".endc",
     ]
     return "\n".join(lines)
 
 
+def measure(run, band, code, frequency):
+    """Mean pull and swing over the beat in ppm, with the helper's offset and its free frequency.
+
+    frequency is the helper's expected frequency at this band and code, which
+    sets the run's length. The free-running frequency itself is taken from the
+    idle part of the same run.
+    """
+    vdd = run.settings["vdd"]
+    epsilon = frequency * PERIOD - 1
+    if not 0.005 <= epsilon <= 0.08:
+        raise BenchError(f"helper expected {epsilon * 1e6:.0f} ppm from the taps, outside 0.5 to 8 %")
+    stop = CLOCK_START + CLOCK_SETTLE + BEATS / epsilon * PERIOD
+    run.simulate(run.deck("pulling", "* pulling: samplers idle, then clocked with the phase swept by the beat",
+                          body(vdd, band, code, stop)))
+    table = read_table(run.folder / "pull.txt")
+    edges = crossings(table["time"], table["v(hclk)"], vdd / 2)
+    idle = edges[(edges >= SETTLE) & (edges <= CLOCK_START)]
+    if idle.size < 5:
+        raise MeasureError("the helper does not run before the samplers start")
+    free = (idle.size - 1) / (idle[-1] - idle[0])
+    clocks = crossings(table["time"], table["v(cka)"], vdd / 2)
+    clocks = clocks[clocks >= CLOCK_START]
+    mean, swing = pulling(edges[edges >= CLOCK_START + CLOCK_SETTLE], clocks, free)
+    return {"mean_ppm": mean, "swing_ppm": swing, "offset_ppm": (free * PERIOD - 1) * 1e6,
+            "free_ghz": free / 1e9}
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--offset", type=float, default=0.01)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--offset", type=float, default=OFFSET)
     args = parser.parse_args()
-    run = Run(ROOT / "build" / "pulling" / args.corner, corner=args.corner)
-    vdd = run.settings["vdd"]
-
+    inside = "SIGNOFF_DIR" in os.environ and args.corner is None
+    corner = None if inside else args.corner or "tt"
+    overrides = {} if args.temp is None else {"temp": args.temp}
+    folder = None if inside else ROOT / "build" / "pulling" / (corner + "".join(
+        f"_{k}{v:g}" for k, v in overrides.items()))
+    run = Run(folder, corner=corner, overrides=overrides)
     try:
-        band, code, _ = set_helper(run, args.offset)
-        stop = SETTLE + 1.6 / args.offset * PERIOD
-
-        # the same circuit twice: samplers idle, then clocked through the beat
-        idle_stop = SETTLE + 5e-9
-        run.simulate(run.deck("idle", "* pulling: samplers idle", body(vdd, band, code, False, idle_stop)))
-        idle = read_table(run.folder / "pull.txt")
-        free = mean_frequency(crossings(idle["time"], idle["v(hclk)"], vdd / 2), SETTLE, idle_stop)
-        run.simulate(run.deck("clocked", "* pulling: samplers clocked, phase swept by the beat",
-                              body(vdd, band, code, True, stop)))
-        table = read_table(run.folder / "pull.txt")
-
-        # one whole beat, from one rise of sampler B's output to the next
-        beats = crossings(table["time"], table["v(beat_b)"], vdd / 2, "rise")
-        beats = beats[beats > SETTLE]
-        if beats.size < 2:
-            raise MeasureError("fewer than two beat edges in the clocked run")
-        edges = crossings(table["time"], table["v(hclk)"], vdd / 2)
-        edges = edges[(edges >= beats[-2]) & (edges <= beats[-1])]
-        pulled = mean_frequency(edges, beats[-2], beats[-1])
-        periods = np.diff(edges)
-        run_mean = np.convolve(periods, np.ones(10) / 10, mode="valid")
+        band, code, frequency = set_helper(run, args.offset)
+        result = measure(run, band, code, frequency)
     except (BenchError, MeasureError) as error:
         fail(str(error))
-
-    epsilon = free * PERIOD - 1
-    beat = (beats[-1] - beats[-2]) / PERIOD
-    report("helper_offset_ppm", epsilon * 1e6)
-    report("pulling_mean_ppm", (pulled / free - 1) * 1e6)
-    report("pulling_swing_ppm", (run_mean.max() - run_mean.min()) / run_mean.mean() * 1e6)
-    report("beat_cycles", beat)
-    report("beat_error_pct", (beat * epsilon - 1) * 100)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
+    report("helper_band", band)
+    report("helper_code", code)
+    report("helper_offset_ppm", result["offset_ppm"])
+    report("pull_ppm_mean", result["mean_ppm"])
+    report("pull_ppm_beat", result["swing_ppm"])
+    report_cpu()
 
 
 if __name__ == "__main__":

@@ -19,9 +19,11 @@ xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
 xosc band3 band2 band1 band0 ibias en hclk vdd 0 helper
 xbuf hclk outa outb outd vdd 0 hbuf
 xdiv outd clk_cal vdd 0 div8
-cla outa 0 2f
-clb outb 0 2f
-clc clk_cal 0 5f
+n_lda 0 outa 0 0 nmos_slvt l=20n nfin=2
+n_ldb 0 outb 0 0 nmos_slvt l=20n nfin=2
+cwa outa 0 {1f*wire*cfac}
+cwb outb 0 {1f*wire*cfac}
+clc clk_cal 0 {5f*wire*cfac}
 .tran 4p 11n uic
 .meas tran period trig v(hclk) val={vdd/2} rise=10 targ v(hclk) val={vdd/2} rise=30
 .meas tran f_ghz param='20/period*1e-9'

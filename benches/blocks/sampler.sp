@@ -16,7 +16,7 @@ vtrim ds mid 0
 rd ds d 2k
 
 xdut ck d q vdd 0 sampler
-cq q 0 {1f*cfac}
+cq q 0 {1f*wire*cfac}
 
 .control
 * first run: a 1 mV staircase up and down, then d at each rail for the kickback

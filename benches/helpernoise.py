@@ -1,0 +1,198 @@
+"""Accumulated jitter of the helper ring at one band and code, by kicks and .noise."""
+
+import math
+import re
+
+import numpy as np
+
+import ringnoise
+from calfe import helper_sources
+from measure import MeasureError, crossings, read_table
+from ngspice import BenchError
+
+KICK_NODE = "xosc.r2"
+RING = ("xosc.r1", "xosc.r2", "xosc.r3")
+BIAS = ("xdac.pg", "xdac.nr", "xdac.rs", "xdac.fn", "xdac.pf", "ibias", "xosc.pb", "xosc.nb")
+BIAS_DEVICES = re.compile(r"^([nr]\.)?(xdac\.|xosc\.n_(d0|lf|l\d|s\d|pd|pm|nd)$|n_)")
+CHARGE = 0.2e-15
+
+# hbuf loads: each sampler's input device (2 fins slvt) and div8's first stage
+# (4 fins each way), with their wires
+HBUF_LOADS = """n_lda 0 outa 0 0 nmos_slvt l=20n nfin=2
+n_ldb 0 outb 0 0 nmos_slvt l=20n nfin=2
+n_lddp vdd outd vdd vdd pmos_rvt l=20n nfin=4
+n_lddn 0 outd 0 0 nmos_rvt l=20n nfin=4
+cwa outa 0 {1f*wire*cfac}
+cwb outb 0 {1f*wire*cfac}
+cwd outd 0 {0.5f*wire*cfac}"""
+KICK_WIDTH = 2e-12
+PHASES = 10
+SPACING = 3
+SETTLE = 4e-9
+LEAD = 12
+BIAS_POINTS = 8
+STEP = 2e-12
+
+
+def kick_deck(run, band, code, period):
+    """Ring, DAC and buffers as in the product, with +-q kicks into one ring node."""
+    vdd = run.settings["vdd"]
+    start = SETTLE + LEAD * period
+    times, signs = ringnoise.kick_times(start, period, PHASES, SPACING)
+    stop = times[-1] + (SPACING + 1) * period
+    body = "\n".join([
+        f"vdd vdd 0 pwl(0 0 100p {vdd})",
+        *[line for line in helper_sources(vdd, band, code).splitlines()
+          if not line.startswith(("xdiv", "cclk"))],
+        HBUF_LOADS.replace("outa", "hda").replace("outb", "hdb").replace("outd", "hdd"),
+        "",
+        "* charge kicks",
+        ringnoise.kick_source("ikick", KICK_NODE, times, signs, CHARGE, KICK_WIDTH),
+        ".control",
+        f"tran {STEP:g} {stop:.5e} 0 {STEP:g} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata kicks.txt v(hclk) " + " ".join(f"v({node})" for node in RING),
+        "let last = length(time) - 1",
+        *[f"print v({node})[last]" for node in BIAS],
+        'echo "analysis done"',
+        ".endc",
+    ])
+    return run.deck("helper_kicks", "* helper: charge kicks into a ring node", body), times, signs
+
+
+def bias_points(table, vdd, period_guess, count=BIAS_POINTS):
+    """Ring node voltages at `count` phases of one settled cycle before the kicks."""
+    time = table["time"]
+    edges = crossings(time, table["v(hclk)"], vdd / 2, "rise")
+    edges = edges[edges > SETTLE]
+    if edges.size < 3:
+        raise MeasureError("the ring did not run before the kicks")
+    start, stop = edges[0], edges[1]
+    phases = (np.arange(count) + 0.5) / count
+    at = start + phases * (stop - start)
+    levels = np.array([[np.interp(t, time, table[f"v({node})"]) for node in RING] for t in at])
+    return phases, levels
+
+
+def noise_deck(run, band, code, levels, bias):
+    """Ring with its nodes held at each bias point, noise current into the kicked node."""
+    vdd = run.settings["vdd"]
+    sources = helper_sources(vdd, band, code)
+    sources = "\n".join(line for line in sources.splitlines()
+                        if not line.startswith(("xhbuf", "xdiv", "cclk")))
+    hold = []
+    for k, node in enumerate(RING, start=1):
+        hold.append(f"vf{k} f{k} 0 {levels[0][k - 1]:.5f}")
+        hold.append(f"vs{k} f{k} {node} 0")
+    loop = []
+    for point, level in enumerate(levels):
+        loop += [f"alter vf{k} dc = {level[k - 1]:.5f}" for k in range(1, 4)]
+        loop += [
+            "noise v(sense) vin dec 3 1e3 2e10 1",
+            "setplot previous",
+            f"wrdata noise{point}.txt all",
+        ]
+    nodesets = " ".join(f"v({node})={value:.5f}" for node, value in bias.items())
+    body = "\n".join([
+        f"vdd vdd 0 {vdd}",
+        "vin xin 0 dc 0 ac 1",
+        "rin xin 0 1k",
+        sources,
+        "",
+        "* ring nodes held, current into the kicked node read as a voltage",
+        *hold,
+        "hsense sense 0 vs2 1",
+        f".nodeset {nodesets}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *loop,
+        'echo "analysis done"',
+        ".endc",
+    ])
+    return run.deck("helper_noise", "* helper: noise at the cycle's bias points", body)
+
+
+def device_spectra(folder, points):
+    """Per-device noise power into the kicked node, [bias point, frequency], and the grid."""
+    spectra, freq = {}, None
+    for point in range(points):
+        table = read_table_freq(folder / f"noise{point}.txt")
+        grid = table["frequency"]
+        if freq is None:
+            freq = grid
+        elif grid.shape != freq.shape or np.any(np.abs(grid / freq - 1) > 1e-9):
+            raise MeasureError("noise grids differ between bias points")
+        names = [n for n in table if n.startswith("onoise_")
+                 and (n + "_id" in table or n + "_thermal" in table)]
+        if not names:
+            raise MeasureError(f"no per-device noise in noise{point}.txt")
+        for name in names:
+            spectra.setdefault(name[len("onoise_"):], []).append(table[name] ** 2)
+    for name, rows in spectra.items():
+        if len(rows) != points:
+            raise MeasureError(f"{name} is missing at some bias points")
+    return freq, {name: np.array(rows) for name, rows in spectra.items()}
+
+
+def read_table_freq(path):
+    """A wrdata table whose scale is frequency."""
+    text = path.read_text() if path.exists() else ""
+    if not text.strip():
+        raise MeasureError(f"no noise table {path.name}")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    names = lines[0]
+    if names[0] != "frequency":
+        raise MeasureError(f"{path.name}: first column is {names[0]!r}, not frequency")
+    data = np.array([[float(x) for x in row] for row in lines[1:]])
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path.name}: rows do not match the named columns")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def jitter(run, band, code, frequency):
+    """Accumulated jitter over 100 ns (s), L(1 MHz) in dBc/Hz and a note of the method."""
+    vdd = run.settings["vdd"]
+    period = 1 / frequency
+
+    deck, times, signs = kick_deck(run, band, code, period)
+    log = run.simulate(deck)
+    table = read_table(run.folder / "kicks.txt")
+    bias = {}
+    for node in BIAS:
+        found = re.findall(rf"^v\({re.escape(node)}\)\[last\]\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if not found:
+            raise BenchError(f"no settled value of {node} in the kick run")
+        bias[node] = float(found[-1])
+    edges = crossings(table["time"], table["v(hclk)"], vdd / 2, "rise")
+    h_phases, h_values, ring_period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
+
+    phases, levels = bias_points(table, vdd, period)
+    run.simulate(noise_deck(run, band, code, levels, bias))
+    freq, spectra = device_spectra(run.folder, len(levels))
+    weights = {name: 9 if BIAS_DEVICES.match(name) else 3 for name in spectra}
+    f0 = 1 / ring_period
+    coloured = ringnoise.frequency_noise(h_phases, h_values, phases, spectra, weights, f0)
+    total = sum(spectra.values())
+    white_f0 = np.array([np.exp(np.interp(math.log(f0), np.log(freq), np.log(row))) for row in total])
+    white = ringnoise.white_rate(h_phases, h_values, phases, white_f0)
+    sigma = ringnoise.accumulated_jitter(freq, coloured, white)
+    s_y = np.exp(np.interp(math.log(1e6), np.log(freq), np.log(coloured))) + white
+    dbc = 10 * math.log10(s_y * f0 ** 2 / (2 * 1e6 ** 2))
+    share = ringnoise.accumulated_jitter(freq, coloured * 1e-9, white) / sigma
+    return {"sigma": sigma, "dbc_1mhz": dbc, "f0": f0, "white_share": share,
+            "h_peak": float(np.max(np.abs(h_values)))}
+
+
+def method_note(noise, band, code, where):
+    """How jitter_ps_100ns was made, for helper.json."""
+    return (f"estimate: ngspice has no periodic noise analysis and its devices are silent in "
+            f"transient, so the impulse sensitivity of ring node r2 comes from {2 * PHASES} charge "
+            f"kicks of {CHARGE * 1e15:g} fC in one transient and the noise current into r2 from "
+            f".noise (thermal and flicker, every device) with the ring nodes held at "
+            f"{BIAS_POINTS} points of the cycle. Stage devices count three times (three stages), "
+            f"bias and DAC devices nine (the same noise in every stage). Frequency noise is "
+            f"integrated from {ringnoise.FLICKER_FROM / 1e6:g} MHz. Band {band}, code {code}, "
+            f"{noise['f0'] / 1e9:.4f} GHz, {where}; L(1 MHz) {noise['dbc_1mhz']:.1f} dBc/Hz, "
+            f"white part {noise['white_share'] * 100:.0f} % of the rms")

@@ -1,0 +1,204 @@
+"""Helper phase noise: impulse sensitivity from charge kicks, noise at the cycle's bias points,
+accumulated jitter, and pulling against the sampling phase."""
+
+import math
+
+import numpy as np
+
+from measure import MeasureError
+
+TAU = 100e-9
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+# Frequency wander slower than one beat (1.9 MHz at N_b = 1,667 and 3.2 GHz) is
+# common to a window and the beat it is divided by, so it cancels in the count.
+FLICKER_FROM = 1e6
+
+
+def kick_times(start, period, phases, spacing):
+    """Kick instants and signs: each phase gets a +q and a -q kick, `spacing` cycles apart.
+
+    Pairing the signs cancels any slow numerical drift of the ring's phase, which
+    otherwise reads as a DC offset of the sensitivity. The phases follow the
+    golden ratio rather than a ramp, so that a ring a little off its expected
+    period still has its kicks spread over the whole cycle.
+    """
+    if phases < 4 or spacing < 3:
+        raise MeasureError("need at least 4 phases and 3 cycles between kicks")
+    times, signs = [], []
+    for index in range(2 * phases):
+        offset = ((index // 2) * GOLDEN) % 1.0
+        times.append(start + (index * spacing + offset) * period)
+        signs.append(1 if index % 2 == 0 else -1)
+    return np.array(times), np.array(signs)
+
+
+def kick_source(name, node, times, signs, charge, width):
+    """Triangular current pulses of area +-charge into node."""
+    peak = 2 * charge / width
+    points = ["0 0"]
+    for time, sign in zip(times, signs):
+        points.append(f"{time:.6e} 0 {time + width / 2:.6e} {sign * peak:.6e} {time + width:.6e} 0")
+    return f"{name} 0 {node} pwl({' '.join(points)})\n"
+
+
+def impulse_sensitivity(edges, times, signs, charge, least=8):
+    """Timing shift per unit charge h(phase) in s/C, at the phase of each kick pair.
+
+    edges are the ring's rising output edges. The phase is taken from the last
+    edge before the + kick, in units of one period. A positive h means a
+    positive charge makes the following edges late.
+    """
+    edges = np.asarray(edges, float)
+    if charge <= 0:
+        raise MeasureError("kick charge must be positive")
+    if len(times) != len(signs) or len(times) % 2:
+        raise MeasureError("kicks must come in +/- pairs")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in time order")
+    count = int(np.count_nonzero(edges < times[0]))
+    if count < least:
+        raise MeasureError(f"{count} edges before the first kick, {least} needed")
+    # only the settled edges just before the kicks set the free-running period
+    index = np.arange(edges.size)
+    fit = np.polyfit(index[count - least:count], edges[count - least:count], 1)
+    period = fit[0]
+    residual = edges - np.polyval(fit, index)
+
+    def level(time):
+        """Residual at the last edge before `time`."""
+        position = np.searchsorted(edges, time) - 1
+        if position < 0:
+            raise MeasureError("a kick comes before any edge")
+        return residual[position], edges[position]
+
+    shifts, phases = [], []
+    bounds = list(times[1:]) + [edges[-1] + 1e-15]
+    for time, sign, until in zip(times, signs, bounds):
+        ahead, _ = level(time)
+        after, last = level(until)
+        if last <= time + period:
+            raise MeasureError(f"no settled edge between the kick at {time:.4g} s and the next one")
+        shifts.append(sign * (after - ahead))
+        if sign > 0:
+            _, edge = level(time)
+            phases.append(((time - edge) / period) % 1.0)
+    shifts = np.array(shifts)
+    sensitivity = (shifts[0::2] + shifts[1::2]) / (2 * charge)
+    order = np.argsort(phases)
+    return np.array(phases)[order], sensitivity[order], period
+
+
+def periodic_interp(phases, values, at):
+    """Linear interpolation of a function of phase (period 1)."""
+    phases = np.asarray(phases, float)
+    values = np.asarray(values, float)
+    xp = np.concatenate([phases - 1, phases, phases + 1])
+    fp = np.concatenate([values, values, values])
+    return np.interp(np.asarray(at, float) % 1.0, xp, fp)
+
+
+def frequency_noise(h_phases, h_values, bias_phases, spectra, weights, f0):
+    """One-sided fractional frequency noise S_y(f) from the bias points' noise.
+
+    spectra maps a device name to an array [bias point, frequency] of its noise
+    current into the kicked node in A^2/Hz. weights maps the name to how often
+    the device's contribution counts: 3 for a stage device (three independent
+    stages), 9 for a bias device (the same noise in all three stages). The
+    low-frequency part upconverts through the cycle average of |h| sqrt(S), the
+    white part through the average of h^2 S at f0.
+    Returns the frequency grid's S_y (1/Hz) given the grid of spectra.
+    """
+    if not spectra:
+        raise MeasureError("no noise spectra")
+    h = np.abs(periodic_interp(h_phases, h_values, bias_phases))
+    total = None
+    for name, spectrum in spectra.items():
+        spectrum = np.asarray(spectrum, float)
+        if spectrum.ndim != 2 or spectrum.shape[0] != len(bias_phases):
+            raise MeasureError(f"{name}: spectrum does not match the bias points")
+        if np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):
+            raise MeasureError(f"{name}: negative or non-finite noise")
+        c0 = np.mean(h[:, None] * np.sqrt(spectrum), axis=0)
+        term = weights[name] * c0 ** 2
+        total = term if total is None else total + term
+    return total
+
+
+def white_rate(h_phases, h_values, bias_phases, white):
+    """Cycle average of h^2 S for the white noise at f0 of one node, times the three nodes."""
+    h = periodic_interp(h_phases, h_values, bias_phases)
+    return 3 * float(np.mean(h ** 2 * np.asarray(white, float)))
+
+
+def accumulated_jitter(freq, s_y, white, tau=TAU, f_min=FLICKER_FROM, points=4000):
+    """rms of the timing error accumulated over tau, in s.
+
+    s_y is the coloured part of the fractional frequency noise on the grid freq
+    (interpolated log-log, held beyond its ends), white its white part. The
+    coloured part is integrated from f_min.
+    """
+    freq = np.asarray(freq, float)
+    s_y = np.asarray(s_y, float)
+    if freq.size < 2 or freq.shape != s_y.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency grid must rise and match the spectrum")
+    if np.any(s_y <= 0) or white < 0:
+        raise MeasureError("noise must be positive")
+    top = 1e3 / tau
+    grid = np.logspace(math.log10(f_min), math.log10(top), points)
+    coloured = np.exp(np.interp(np.log(grid), np.log(freq), np.log(s_y)))
+    kernel = 4 * np.sin(math.pi * grid * tau) ** 2 / (2 * math.pi * grid) ** 2
+    variance = np.trapezoid(coloured * kernel, grid) + coloured[-1] / (2 * math.pi ** 2 * top)
+    variance += white * tau / 2
+    return math.sqrt(variance)
+
+
+def sampling_phase(helper_edges, clock_edges):
+    """Phase of each helper edge after the latest sampler clock edge, in helper periods."""
+    helper_edges = np.asarray(helper_edges, float)
+    clock_edges = np.asarray(clock_edges, float)
+    position = np.searchsorted(clock_edges, helper_edges) - 1
+    if np.any(position < 0):
+        raise MeasureError("a helper edge comes before the first clock edge")
+    period = np.median(np.diff(helper_edges))
+    return ((helper_edges - clock_edges[position]) / period) % 1.0
+
+
+def pulling(helper_edges, clock_edges, free_frequency, harmonics=2, window=1 / 8):
+    """Mean pull and its swing over the beat, both in ppm of the free frequency.
+
+    The mean is taken over exactly one beat from the first edge, so that no
+    sampling phase counts twice. Each period's frequency is fitted against the
+    sampling phase with a few harmonics, the fit is averaged over a sliding
+    window of one eighth of a cycle (the phase the beat sweeps during one
+    spacing window), and the swing is the largest minus the smallest average.
+    A fit rather than phase bins keeps the simulator's edge noise of a short
+    run out of the swing.
+    """
+    helper_edges = np.asarray(helper_edges, float)
+    if free_frequency <= 0:
+        raise MeasureError("free-running frequency must be positive")
+    if helper_edges.size < 4 * harmonics + 4:
+        raise MeasureError(f"{helper_edges.size} helper edges, too few for a fit of {harmonics} harmonics")
+    if np.any(np.diff(helper_edges) <= 0):
+        raise MeasureError("helper edges are not in time order")
+    periods = np.diff(helper_edges)
+    phase = sampling_phase(helper_edges[:-1] + periods / 2, clock_edges)
+    swept = np.abs(np.unwrap(2 * math.pi * phase) / (2 * math.pi) - phase[0])
+    if swept[-1] < 1:
+        raise MeasureError("the run holds less than one whole beat")
+    beat = int(np.nonzero(swept >= 1)[0][0])
+    mean = beat / (helper_edges[beat] - helper_edges[0])
+
+    pull = 1 / (periods * free_frequency) - 1
+    columns = [np.ones_like(phase)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(2 * math.pi * n * phase), np.sin(2 * math.pi * n * phase)]
+    fit, *_ = np.linalg.lstsq(np.array(columns).T, pull, rcond=None)
+    grid = np.linspace(0, 1, 512, endpoint=False)
+    curve = np.full_like(grid, fit[0])
+    for n in range(1, harmonics + 1):
+        shape = math.sin(math.pi * n * window) / (math.pi * n * window)
+        curve += shape * (fit[2 * n - 1] * np.cos(2 * math.pi * n * grid)
+                          + fit[2 * n] * np.sin(2 * math.pi * n * grid))
+    return (mean / free_frequency - 1) * 1e6, (curve.max() - curve.min()) * 1e6

@@ -1,0 +1,161 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ringnoise  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 250e-12
+CHARGE = 0.2e-15
+
+
+def true_h(phase):
+    return 1.5e-12 / 1e-15 * np.sin(2 * math.pi * phase) + 0.3e-12 / 1e-15
+
+
+def kicked_edges(times, signs, h=true_h, drift=0.0, count=None):
+    """Rising edges of a ring whose timing moves by h(phase)*q at every kick."""
+    count = count or int((times[-1] + 4 * PERIOD) / PERIOD)
+    edges, shift = [], 0.0
+    pending = list(zip(times, signs))
+    for n in range(count):
+        nominal = n * PERIOD + drift * n * n
+        while pending and pending[0][0] < nominal + shift:
+            time, sign = pending.pop(0)
+            last = max(e for e in edges) if edges else 0.0
+            shift += sign * CHARGE * h(((time - last) / PERIOD) % 1.0)
+        edges.append(nominal + shift)
+    return np.array(edges)
+
+
+def test_kick_times_pairs_and_phase_steps():
+    times, signs = ringnoise.kick_times(3e-9, PERIOD, 8, 3)
+    assert times.size == 16
+    assert list(signs[:4]) == [1, -1, 1, -1]
+    assert times[1] - times[0] == pytest.approx(3 * PERIOD)
+    assert times[2] - times[0] == pytest.approx((6 + ringnoise.GOLDEN) * PERIOD)
+    phases = ((times[::2] - 3e-9) / PERIOD) % 1
+    assert np.max(np.diff(np.sort(np.append(phases, 1 + phases.min())))) < 0.25
+    with pytest.raises(MeasureError):
+        ringnoise.kick_times(3e-9, PERIOD, 8, 2)
+
+
+def test_impulse_sensitivity_known_curve():
+    times, signs = ringnoise.kick_times(20 * PERIOD + 1e-13, PERIOD, 12, 3)
+    edges = kicked_edges(times, signs)
+    phases, values, period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert phases.size == 12
+    assert np.allclose(values, true_h(phases), atol=0.02 * 1.5e-12 / 1e-15)
+
+
+def test_impulse_sensitivity_drift_cancels_in_pairs():
+    times, signs = ringnoise.kick_times(20 * PERIOD + 1e-13, PERIOD, 12, 3)
+    edges = kicked_edges(times, signs, drift=2e-17)
+    phases, values, _ = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
+    # a slow drift must not read as a DC sensitivity
+    assert abs(np.mean(values - true_h(phases))) < 0.03e-12 / 1e-15
+
+
+def test_impulse_sensitivity_sign():
+    times, signs = ringnoise.kick_times(20 * PERIOD + 1e-13, PERIOD, 8, 3)
+    edges = kicked_edges(times, signs)
+    phases, values, _ = ringnoise.impulse_sensitivity(edges, times, -signs, CHARGE)
+    assert np.allclose(values, -true_h(phases), atol=0.02 * 1.5e-12 / 1e-15)
+
+
+def test_impulse_sensitivity_needs_edges_before_kicks():
+    times, signs = ringnoise.kick_times(4 * PERIOD, PERIOD, 8, 3)
+    edges = kicked_edges(times, signs)
+    with pytest.raises(MeasureError):
+        ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
+    with pytest.raises(MeasureError):
+        ringnoise.impulse_sensitivity(edges[::-1], times, signs, CHARGE)
+
+
+def test_white_jitter_known_answer():
+    white = 3.1e-16
+    sigma = ringnoise.accumulated_jitter([1e3, 1e10], [1e-40, 1e-40], white)
+    assert sigma == pytest.approx(math.sqrt(white * 100e-9 / 2), rel=0.01)
+    doubled = ringnoise.accumulated_jitter([1e3, 1e10], [1e-40, 1e-40], white, tau=200e-9)
+    assert doubled / sigma == pytest.approx(math.sqrt(2), rel=0.01)
+
+
+def test_flicker_jitter_against_direct_sum():
+    freq = np.logspace(3, 10, 30)
+    level = 1e-10
+    sigma = ringnoise.accumulated_jitter(freq, level / freq, 0.0, f_min=1e4)
+    grid = np.logspace(4, 12, 400000)
+    kernel = 4 * np.sin(math.pi * grid * 100e-9) ** 2 / (2 * math.pi * grid) ** 2
+    direct = math.sqrt(np.trapezoid(level / grid * kernel, grid))
+    assert sigma == pytest.approx(direct, rel=0.02)
+
+
+def test_jitter_rejects_garbled_spectrum():
+    with pytest.raises(MeasureError):
+        ringnoise.accumulated_jitter([1e3, 1e4], [1e-20], 0.0)
+    with pytest.raises(MeasureError):
+        ringnoise.accumulated_jitter([1e4, 1e3], [1e-20, 1e-20], 0.0)
+    with pytest.raises(MeasureError):
+        ringnoise.accumulated_jitter([1e3, 1e4], [1e-20, -1e-20], 0.0)
+
+
+def test_frequency_noise_weights_and_average():
+    phases = np.array([0.0, 0.25, 0.5, 0.75])
+    h = np.array([1.0, -1.0, 1.0, -1.0])
+    spectra = {"stage": np.full((4, 2), 4.0), "bias": np.full((4, 2), 1.0)}
+    s_y = ringnoise.frequency_noise(phases, h, phases, spectra, {"stage": 3, "bias": 9}, 4e9)
+    # |h| sqrt(S) averages to 2 and 1: 3*4 + 9*1
+    assert np.allclose(s_y, 21.0)
+    with pytest.raises(MeasureError):
+        ringnoise.frequency_noise(phases, h, phases, {"bad": np.full((3, 2), 1.0)}, {"bad": 3}, 4e9)
+    with pytest.raises(MeasureError):
+        ringnoise.frequency_noise(phases, h, phases, {}, {}, 4e9)
+
+
+def beat_edges(free, mean_ppm, swing_ppm, peak_phase, clock_period, cycles):
+    """Helper edges whose frequency follows the sampling phase, and the clock edges."""
+    edges, t = [0.0], 0.0
+    clocks = np.arange(-2, cycles + 10) * clock_period
+    for _ in range(cycles):
+        position = np.searchsorted(clocks, t) - 1
+        phase = ((t - clocks[position]) * free) % 1.0
+        pull = mean_ppm + swing_ppm / 2 * math.cos(2 * math.pi * (phase - peak_phase))
+        t += 1 / (free * (1 + pull * 1e-6))
+        edges.append(t)
+    return np.array(edges), clocks
+
+
+@pytest.mark.parametrize("peak", [0.1, 0.6])
+def test_pulling_mean_and_swing(peak):
+    free = 4.04e9
+    edges, clocks = beat_edges(free, 20.0, 10.0, peak, 250e-12, 400)
+    mean, swing = ringnoise.pulling(edges, clocks, free)
+    assert mean == pytest.approx(20.0, abs=0.5)
+    # a window of 1/8 cycle takes the peak down by sinc(1/8)
+    assert swing == pytest.approx(10.0 * math.sin(math.pi / 8) / (math.pi / 8), rel=0.05)
+
+
+def test_pulling_rejects_short_or_garbled_runs():
+    free = 4.04e9
+    edges, clocks = beat_edges(free, 20.0, 10.0, 0.2, 250e-12, 400)
+    with pytest.raises(MeasureError):
+        ringnoise.pulling(edges[:20], clocks, free)
+    with pytest.raises(MeasureError):
+        ringnoise.pulling(edges[::-1], clocks, free)
+    with pytest.raises(MeasureError):
+        ringnoise.pulling(edges, clocks, 0.0)
+
+
+def test_impulse_sensitivity_ignores_start_up():
+    times, signs = ringnoise.kick_times(20 * PERIOD + 1e-13, PERIOD, 12, 3)
+    edges = kicked_edges(times, signs)
+    # the ring starts slowly: the first edges come late
+    edges[:6] -= np.linspace(30e-12, 5e-12, 6)
+    phases, values, period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert np.allclose(values, true_h(phases), atol=0.02 * 1.5e-12 / 1e-15)
