@@ -102,9 +102,18 @@ def main():
         bands[str(segment["band"])]["f_ghz"].append(round(f0 / 1e9, 6))
 
     # jitter near the calibration point
+    # ngspice finds no DC operating point for the held ring at -40 C, so there
+    # the noise is taken at 25 C on the same corner and the note says so
     target = REFERENCE_GHZ * 1e9 * (1 + JITTER_OFFSET)
     band, code = setting(bands, target)
-    noise = helpernoise.jitter(run, band, code, target)
+    try:
+        noise = helpernoise.jitter(run, band, code, target)
+        noise_where = where
+    except helpernoise.NoOperatingPoint as error:
+        print(f"# {error}; the jitter is taken at 25 C", flush=True)
+        warm = Run(out / "char_helper_25c", corner=corner, overrides={**overrides, "temp": 25.0})
+        noise = helpernoise.jitter(warm, band, code, target)
+        noise_where = f"{run.settings['name']} 25 C, because no operating point is found at {where}"
 
     # pulling with the sampling phase swept
     target = REFERENCE_GHZ * 1e9 * (1 + PULL_OFFSET)
@@ -114,7 +123,7 @@ def main():
     # own phmux branch sigma
     mux_sigma, mux_delay = muxsigma.measure(run)
 
-    method = helpernoise.method_note(noise, band, code, where)
+    method = helpernoise.method_note(noise, band, code, noise_where)
     sources = {
         "bands": f"transient of hdac, helper and hbuf at every band and codes 0, 256 and 511, {where}",
         "jitter_ps_100ns": method,

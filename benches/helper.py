@@ -40,6 +40,7 @@ STEP = 4e-12
 SETTLE_START = 8e-9
 SETTLE_BAND = 1.5e-9
 SETTLE_CODE = 2e-9
+SETTLE_JUMP = 3e-9
 RANGE_WINDOW = 2e-9
 STEP_WINDOW = 6e-9
 PAIRS = [(15, 0), (0, 0), (0, 63), (0, 255)]
@@ -80,7 +81,8 @@ def plan():
     """Segments in an order that changes the band current legs least before a step pair.
 
     A band change moves the starving bias and takes about 3 ns to settle to
-    ppm, while a code change settles within 1 ns.
+    ppm, and so does a jump of many codes, while a change of one code settles
+    within 1 ns.
     """
     schedule = Schedule()
     first, last = PAIRS[0][0], PAIRS[1][0]
@@ -92,7 +94,7 @@ def plan():
     schedule.add(last, 0, SETTLE_CODE, STEP_WINDOW)
     for band, code in PAIRS[1:]:
         if code:
-            schedule.add(band, code, SETTLE_CODE, STEP_WINDOW)
+            schedule.add(band, code, SETTLE_JUMP, STEP_WINDOW)
         schedule.add(band, code + 1, SETTLE_CODE, STEP_WINDOW)
     for band in sorted(range(BANDS), key=lambda b: abs(b - last)):
         schedule.add(band, TOP, SETTLE_CODE if band == last else SETTLE_BAND, RANGE_WINDOW)
@@ -194,11 +196,18 @@ def main():
     report("band_overlap_ppm", overlap)
 
     # jitter near the calibration point
+    # The noise needs a DC operating point, which ngspice does not find at
+    # -40 C. The figure is then left out, so a row on it fails, while the rows
+    # above keep their values.
     band, code = nearest(low, high, JITTER_GHZ * 1e9)
-    noise = helpernoise.jitter(run, band, code, JITTER_GHZ * 1e9)
-    print(f"# jitter at band {band} code {code}, {noise['f0'] / 1e9:.4f} GHz, "
-          f"L(1 MHz) {noise['dbc_1mhz']:.1f} dBc/Hz (estimate from kicks and .noise)")
-    report("jitter_ps_100ns", noise["sigma"] * 1e12)
+    try:
+        noise = helpernoise.jitter(run, band, code, JITTER_GHZ * 1e9)
+    except helpernoise.NoOperatingPoint as error:
+        print(f"# jitter_ps_100ns not measured: {error}", flush=True)
+    else:
+        print(f"# jitter at band {band} code {code}, {noise['f0'] / 1e9:.4f} GHz, "
+              f"L(1 MHz) {noise['dbc_1mhz']:.1f} dBc/Hz (estimate from kicks and .noise)")
+        report("jitter_ps_100ns", noise["sigma"] * 1e12)
     report_cpu()
 
 

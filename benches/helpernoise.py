@@ -34,6 +34,10 @@ BIAS_POINTS = 8
 STEP = 2e-12
 
 
+class NoOperatingPoint(BenchError):
+    pass
+
+
 def kick_deck(run, band, code, period):
     """Ring, DAC and buffers as in the product, with +-q kicks into one ring node."""
     vdd = run.settings["vdd"]
@@ -75,8 +79,13 @@ def bias_points(table, vdd, period_guess, count=BIAS_POINTS):
     return phases, levels
 
 
-def noise_deck(run, band, code, levels, bias):
-    """Ring with its nodes held at each bias point, noise current into the kicked node."""
+def noise_deck(run, band, code, levels, bias, probe=False):
+    """Ring with its nodes held at each bias point, noise current into the kicked node.
+
+    With probe set, the deck only looks for the operating point at the first
+    bias point, which fails at -40 C on these models and then takes about half
+    a minute instead of several.
+    """
     vdd = run.settings["vdd"]
     sources = helper_sources(vdd, band, code)
     sources = "\n".join(line for line in sources.splitlines()
@@ -85,8 +94,8 @@ def noise_deck(run, band, code, levels, bias):
     for k, node in enumerate(RING, start=1):
         hold.append(f"vf{k} f{k} 0 {levels[0][k - 1]:.5f}")
         hold.append(f"vs{k} f{k} {node} 0")
-    loop = []
-    for point, level in enumerate(levels):
+    loop = ["op", "print v(sense)"] if probe else []
+    for point, level in enumerate([] if probe else levels):
         loop += [f"alter vf{k} dc = {level[k - 1]:.5f}" for k in range(1, 4)]
         loop += [
             "noise v(sense) vin dec 3 1e3 2e10 1",
@@ -111,7 +120,8 @@ def noise_deck(run, band, code, levels, bias):
         'echo "analysis done"',
         ".endc",
     ])
-    return run.deck("helper_noise", "* helper: noise at the cycle's bias points", body)
+    name = "helper_noise_probe" if probe else "helper_noise"
+    return run.deck(name, "* helper: noise at the cycle's bias points", body)
 
 
 def device_spectra(folder, points):
@@ -169,6 +179,11 @@ def jitter(run, band, code, frequency):
     h_phases, h_values, ring_period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
 
     phases, levels = bias_points(table, vdd, period)
+    try:
+        run.simulate(noise_deck(run, band, code, levels, bias, probe=True))
+    except BenchError as error:
+        raise NoOperatingPoint(f"no operating point for the held ring at {run.settings['name']} "
+                               f"{run.settings['temp']:g} C ({error})") from None
     run.simulate(noise_deck(run, band, code, levels, bias))
     freq, spectra = device_spectra(run.folder, len(levels))
     weights = {name: 9 if BIAS_DEVICES.match(name) else 3 for name in spectra}

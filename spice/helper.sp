@@ -31,13 +31,6 @@ n_pd pb pb vdd vdd pmos_rvt l=40n nfin=18
 n_pm nb pb vdd vdd pmos_rvt l=40n nfin=18
 n_nd nb nb vss vss nmos_rvt l=40n nfin=12
 
-* bias line filters
-* Noise of the DAC and of the bias mirrors reached the starving gates up to
-* several GHz and made most of the ring's white phase noise, so each line gets
-* a capacitor that puts its corner below the ring frequency.
-c_pb pb vdd {100f*cfac}
-c_nb nb vss {100f*cfac}
-
 * ring, stage 1 held by en
 * The switching devices are slvt and far wider than the starving devices, so
 * the stage delay follows the starving current at every corner. While en is
