@@ -34,6 +34,7 @@ PULL_OFFSET = pulling.OFFSET
 
 def deck(run, schedule):
     vdd = run.settings["vdd"]
+    bias_prints = "\n".join(helpernoise.BIAS_PRINTS)
     sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
     sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
     body = f"""vdd vdd 0 pwl(0 0 100p {vdd})
@@ -50,6 +51,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata char.txt v(hclk)
+{bias_prints}
 echo "analysis done"
 .endc
 """
@@ -94,7 +96,7 @@ def main():
         for band in range(BANDS):
             window = SLOW_WINDOW if band < SLOW_BANDS else WINDOW
             schedule.add(band, code, SETTLE_START if not schedule.segments else SETTLE, window)
-    run.simulate(deck(run, schedule))
+    bias = helpernoise.settled_bias(run.simulate(deck(run, schedule)))
     wave = measure.read_table(run.folder / "char.txt")
     bands = {str(b): {"codes": list(CODES), "f_ghz": []} for b in range(BANDS)}
     for segment in schedule.segments:
@@ -107,12 +109,12 @@ def main():
     target = REFERENCE_GHZ * 1e9 * (1 + JITTER_OFFSET)
     band, code = setting(bands, target)
     try:
-        noise = helpernoise.jitter(run, band, code, target)
+        noise = helpernoise.jitter(run, band, code, target, bias)
         noise_where = where
     except helpernoise.NoOperatingPoint as error:
         print(f"# {error}; the jitter is taken at 25 C", flush=True)
         warm = Run(out / "char_helper_25c", corner=corner, overrides={**overrides, "temp": 25.0})
-        noise = helpernoise.jitter(warm, band, code, target)
+        noise = helpernoise.jitter(warm, band, code, target, bias)
         noise_where = f"{run.settings['name']} 25 C, because no operating point is found at {where}"
 
     # pulling with the sampling phase swept

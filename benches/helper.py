@@ -103,6 +103,7 @@ def plan():
 
 def band_deck(run, schedule):
     vdd = run.settings["vdd"]
+    bias_prints = "\n".join(helpernoise.BIAS_PRINTS)
     sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
     sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
     body = f"""vdd vdd 0 pwl(0 0 100p {vdd})
@@ -119,6 +120,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata bands.txt v(hclk)
+{bias_prints}
 echo "analysis done"
 .endc
 """
@@ -165,7 +167,7 @@ def main():
 
     # one transient over every segment
     schedule = plan()
-    run.simulate(band_deck(run, schedule))
+    bias = helpernoise.settled_bias(run.simulate(band_deck(run, schedule)))
     wave = measure.read_table(run.folder / "bands.txt")
     freq = {}
     for segment in schedule.segments:
@@ -201,7 +203,7 @@ def main():
     # above keep their values.
     band, code = nearest(low, high, JITTER_GHZ * 1e9)
     try:
-        noise = helpernoise.jitter(run, band, code, JITTER_GHZ * 1e9)
+        noise = helpernoise.jitter(run, band, code, JITTER_GHZ * 1e9, bias)
     except helpernoise.NoOperatingPoint as error:
         print(f"# jitter_ps_100ns not measured: {error}", flush=True)
     else:

@@ -57,8 +57,7 @@ def kick_deck(run, band, code, period):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata kicks.txt v(hclk) " + " ".join(f"v({node})" for node in RING),
-        "let last = length(time) - 1",
-        *[f"print v({node})[last]" for node in BIAS],
+        *BIAS_PRINTS,
         'echo "analysis done"',
         ".endc",
     ])
@@ -102,7 +101,7 @@ def noise_deck(run, band, code, levels, bias, probe=False):
             "setplot previous",
             f"wrdata noise{point}.txt all",
         ]
-    nodesets = " ".join(f"v({node})={value:.5f}" for node, value in bias.items())
+    nodesets = " ".join(f"v({node})={value:.5f}" for node, value in (bias or {}).items())
     body = "\n".join([
         f"vdd vdd 0 {vdd}",
         "vin xin 0 dc 0 ac 1",
@@ -112,7 +111,7 @@ def noise_deck(run, band, code, levels, bias, probe=False):
         "* ring nodes held, current into the kicked node read as a voltage",
         *hold,
         "hsense sense 0 vs2 1",
-        f".nodeset {nodesets}",
+        f".nodeset {nodesets}" if nodesets else "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -161,29 +160,46 @@ def read_table_freq(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
-def jitter(run, band, code, frequency):
-    """Accumulated jitter over 100 ns (s), L(1 MHz) in dBc/Hz and a note of the method."""
-    vdd = run.settings["vdd"]
-    period = 1 / frequency
+BIAS_PRINTS = ["let last = length(time) - 1", *[f"print v({node})[last]" for node in BIAS]]
 
-    deck, times, signs = kick_deck(run, band, code, period)
-    log = run.simulate(deck)
-    table = read_table(run.folder / "kicks.txt")
+
+def settled_bias(log):
+    """Bias node voltages printed at the end of a transient, for .nodeset."""
     bias = {}
     for node in BIAS:
         found = re.findall(rf"^v\({re.escape(node)}\)\[last\]\s*=\s*([-+0-9.eE]+)", log, re.M)
         if not found:
-            raise BenchError(f"no settled value of {node} in the kick run")
+            raise BenchError(f"no settled value of {node} in the transient")
         bias[node] = float(found[-1])
+    return bias
+
+
+def jitter(run, band, code, frequency, bias_guess):
+    """Accumulated jitter over 100 ns (s), L(1 MHz) in dBc/Hz and a note of the method.
+
+    bias_guess holds the bias voltages from an earlier transient of the same
+    blocks, as a start for the first operating point.
+    """
+    vdd = run.settings["vdd"]
+    period = 1 / frequency
+
+    # look for the operating point first, so that a temperature where there is
+    # none costs one short attempt and no kick run
+    try:
+        run.simulate(noise_deck(run, band, code, [[vdd / 2, vdd, 0.0]], bias_guess, probe=True))
+    except BenchError:
+        # the simulator's own words stay in its log, so that no error line is printed
+        raise NoOperatingPoint(f"ngspice finds no DC operating point for the held ring at "
+                               f"{run.settings['name']} {run.settings['temp']:g} C") from None
+
+    deck, times, signs = kick_deck(run, band, code, period)
+    log = run.simulate(deck)
+    table = read_table(run.folder / "kicks.txt")
+    bias = settled_bias(log)
     edges = crossings(table["time"], table["v(hclk)"], vdd / 2, "rise")
     h_phases, h_values, ring_period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
 
     phases, levels = bias_points(table, vdd, period)
-    try:
-        run.simulate(noise_deck(run, band, code, levels, bias, probe=True))
-    except BenchError as error:
-        raise NoOperatingPoint(f"no operating point for the held ring at {run.settings['name']} "
-                               f"{run.settings['temp']:g} C ({error})") from None
     run.simulate(noise_deck(run, band, code, levels, bias))
     freq, spectra = device_spectra(run.folder, len(levels))
     weights = {name: 9 if BIAS_DEVICES.match(name) else 3 for name in spectra}
