@@ -46,7 +46,7 @@ def reference_and_line(vdd, vctrl, carried=()):
         f"vref src 0 pulse({vdd} 0 {PERIOD / 4:.4g} 15p 15p {PERIOD / 2 - 15e-12:.4g} {PERIOD:.4g})",
         "n_sp ref src vdd vdd pmos_rvt l=20n nfin=3",
         "n_sn ref src 0 0 nmos_rvt l=20n nfin=3",
-        "xbuf ref ph0 vdd 0 refbuf",
+        "xbuf ref ph0 nb pb band1 band0 vdd 0 refbuf",
         "",
         "* line bias from a bench control voltage, band and trims",
         f"vc vctrl 0 {vctrl:.5f}",

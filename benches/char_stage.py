@@ -63,7 +63,7 @@ def chain_body(steps, vdd, code):
         "n_sp ref src vdd vdd pmos_rvt l=20n nfin=3",
         "n_sn ref src 0 0 nmos_rvt l=20n nfin=3",
         "c_ref ref 0 1f",
-        "xbuf ref l0 vdd 0 refbuf",
+        "xbuf ref l0 nb pb band1 band0 vdd 0 refbuf",
         f"vc vctrl 0 {pwl(pwl_vctrl)}",
         "xbias vctrl nb pb vdd 0 rbias",
         f"vb1 b1in 0 {pwl(pwl_b1)}",
@@ -83,7 +83,8 @@ def chain_body(steps, vdd, code):
             f"xt{k} l{k} d4 d3 d2 d1 d0 {q} {qb} vdd 0 trimsync",
             f"n_g{k}p g{k} l{k} vdd vdd pmos_rvt l=20n nfin=3",
             f"n_g{k}n g{k} l{k} 0 0 nmos_rvt l=20n nfin=3",
-            *(f"xd{k}{letter} l{k} dn{k}{letter} vdd 0 refbuf" for letter in "abcd"),
+            *(f"n_d{k}{letter}{side} dn{k}{letter} l{k} {rail} {rail} {kind}_rvt l=20n nfin=1"
+              for letter in "abcd" for side, rail, kind in (("p", "vdd", "pmos"), ("n", "0", "nmos"))),
         ]
     lines += latch_start(code, vdd, prefix="", stages=CHAIN)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",

@@ -191,7 +191,7 @@ def trim_body(stop, vctrl, band, toggles, analysis):
              "n_ref_p ref refin vdd vdd pmos_rvt l=20n nfin=3",
              "n_ref_n ref refin 0 0 nmos_rvt l=20n nfin=3",
              "cw_ref ref 0 1f",
-             "xrefbuf ref ph0 vdd 0 refbuf",
+             "xrefbuf ref ph0 nb pb band1 band0 vdd 0 refbuf",
              f"vctrl vctrl 0 {vctrl:.5f}",
              "xbias vctrl nb pb vdd 0 rbias",
              f"vband1 band1 0 {{{(band >> 1) & 1}*vdd}}",

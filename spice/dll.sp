@@ -12,7 +12,7 @@
 + vdd vss
 
 * line
-xrefbuf ref ph0 vdd vss refbuf
+xrefbuf ref ph0 nb pb band1 band0 vdd vss refbuf
 xline ph0 l1 l2 l3 l4 l5 l6 l7 l8 nb pb band1 band0
 + d1_4 d1_3 d1_2 d1_1 d1_0  d2_4 d2_3 d2_2 d2_1 d2_0
 + d3_4 d3_3 d3_2 d3_1 d3_0  d4_4 d4_3 d4_2 d4_1 d4_0

@@ -1,11 +1,13 @@
 * eight-stage delay line
 *
-* Outside the line, every tap carries one output gate input (INVx1-sized, 3+3 fins).
-* l3 and l5 also carry one lockdet input each, a 1+1-fin inverter like refbuf's first
-* stage. l8 carries two such lockdet inputs and the pd's fb input, a 2+2-fin inverter
-* that counts here as two of them. The dummy refbufs below bring every tap to four of
-* these small inputs, and the dummy stage gives l8 a stage input, so the spacing
-* stays even. Any other load on a tap needs a matching dummy here.
+* Outside the line, every tap carries one output gate. l3 and l5 also carry one lockdet
+* input each (1+1 fins), and l8 two lockdet inputs and the pd's fb input (2+2 fins,
+* counted as two). The 1+1-fin inverters below bring every tap to four small
+* inputs, and the dummy stage gives l8 a stage input, so the taps stay evenly loaded.
+* The dummies are drawn as devices the size of INVxp33, because the kit cell brings
+* its extracted parasitics along and tripled the line bench's run time.
+* ph0 gets the same from dll and calfe (pd ref, two lockdet inputs, the counter gate).
+* Any other load on a tap needs a matching dummy here.
 .subckt line in l1 l2 l3 l4 l5 l6 l7 l8 nb pb band1 band0
 + d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0
 + d3_4 d3_3 d3_2 d3_1 d3_0 d4_4 d4_3 d4_2 d4_1 d4_0
@@ -55,35 +57,62 @@ xt8 l8 d8_4 d8_3 d8_2 d8_1 d8_0
 
 * dummy stage after l8
 xs9 l8 l9 nb pb band1 band0 vdd vss vss vss vss vdd vss stage
-xd9 l9 dn9 vdd vss refbuf
+n_d9p dn9 l9 vdd vdd pmos_rvt l=20n nfin=1
+n_d9n dn9 l9 vss vss nmos_rvt l=20n nfin=1
 
 * dummy lockdet and pd inputs
-xd1a l1 dn1a vdd vss refbuf
-xd1b l1 dn1b vdd vss refbuf
-xd1c l1 dn1c vdd vss refbuf
-xd1d l1 dn1d vdd vss refbuf
-xd2a l2 dn2a vdd vss refbuf
-xd2b l2 dn2b vdd vss refbuf
-xd2c l2 dn2c vdd vss refbuf
-xd2d l2 dn2d vdd vss refbuf
-xd3a l3 dn3a vdd vss refbuf
-xd3b l3 dn3b vdd vss refbuf
-xd3c l3 dn3c vdd vss refbuf
-xd4a l4 dn4a vdd vss refbuf
-xd4b l4 dn4b vdd vss refbuf
-xd4c l4 dn4c vdd vss refbuf
-xd4d l4 dn4d vdd vss refbuf
-xd5a l5 dn5a vdd vss refbuf
-xd5b l5 dn5b vdd vss refbuf
-xd5c l5 dn5c vdd vss refbuf
-xd6a l6 dn6a vdd vss refbuf
-xd6b l6 dn6b vdd vss refbuf
-xd6c l6 dn6c vdd vss refbuf
-xd6d l6 dn6d vdd vss refbuf
-xd7a l7 dn7a vdd vss refbuf
-xd7b l7 dn7b vdd vss refbuf
-xd7c l7 dn7c vdd vss refbuf
-xd7d l7 dn7d vdd vss refbuf
+n_d1ap dn1a l1 vdd vdd pmos_rvt l=20n nfin=1
+n_d1an dn1a l1 vss vss nmos_rvt l=20n nfin=1
+n_d1bp dn1b l1 vdd vdd pmos_rvt l=20n nfin=1
+n_d1bn dn1b l1 vss vss nmos_rvt l=20n nfin=1
+n_d1cp dn1c l1 vdd vdd pmos_rvt l=20n nfin=1
+n_d1cn dn1c l1 vss vss nmos_rvt l=20n nfin=1
+n_d1dp dn1d l1 vdd vdd pmos_rvt l=20n nfin=1
+n_d1dn dn1d l1 vss vss nmos_rvt l=20n nfin=1
+n_d2ap dn2a l2 vdd vdd pmos_rvt l=20n nfin=1
+n_d2an dn2a l2 vss vss nmos_rvt l=20n nfin=1
+n_d2bp dn2b l2 vdd vdd pmos_rvt l=20n nfin=1
+n_d2bn dn2b l2 vss vss nmos_rvt l=20n nfin=1
+n_d2cp dn2c l2 vdd vdd pmos_rvt l=20n nfin=1
+n_d2cn dn2c l2 vss vss nmos_rvt l=20n nfin=1
+n_d2dp dn2d l2 vdd vdd pmos_rvt l=20n nfin=1
+n_d2dn dn2d l2 vss vss nmos_rvt l=20n nfin=1
+n_d3ap dn3a l3 vdd vdd pmos_rvt l=20n nfin=1
+n_d3an dn3a l3 vss vss nmos_rvt l=20n nfin=1
+n_d3bp dn3b l3 vdd vdd pmos_rvt l=20n nfin=1
+n_d3bn dn3b l3 vss vss nmos_rvt l=20n nfin=1
+n_d3cp dn3c l3 vdd vdd pmos_rvt l=20n nfin=1
+n_d3cn dn3c l3 vss vss nmos_rvt l=20n nfin=1
+n_d4ap dn4a l4 vdd vdd pmos_rvt l=20n nfin=1
+n_d4an dn4a l4 vss vss nmos_rvt l=20n nfin=1
+n_d4bp dn4b l4 vdd vdd pmos_rvt l=20n nfin=1
+n_d4bn dn4b l4 vss vss nmos_rvt l=20n nfin=1
+n_d4cp dn4c l4 vdd vdd pmos_rvt l=20n nfin=1
+n_d4cn dn4c l4 vss vss nmos_rvt l=20n nfin=1
+n_d4dp dn4d l4 vdd vdd pmos_rvt l=20n nfin=1
+n_d4dn dn4d l4 vss vss nmos_rvt l=20n nfin=1
+n_d5ap dn5a l5 vdd vdd pmos_rvt l=20n nfin=1
+n_d5an dn5a l5 vss vss nmos_rvt l=20n nfin=1
+n_d5bp dn5b l5 vdd vdd pmos_rvt l=20n nfin=1
+n_d5bn dn5b l5 vss vss nmos_rvt l=20n nfin=1
+n_d5cp dn5c l5 vdd vdd pmos_rvt l=20n nfin=1
+n_d5cn dn5c l5 vss vss nmos_rvt l=20n nfin=1
+n_d6ap dn6a l6 vdd vdd pmos_rvt l=20n nfin=1
+n_d6an dn6a l6 vss vss nmos_rvt l=20n nfin=1
+n_d6bp dn6b l6 vdd vdd pmos_rvt l=20n nfin=1
+n_d6bn dn6b l6 vss vss nmos_rvt l=20n nfin=1
+n_d6cp dn6c l6 vdd vdd pmos_rvt l=20n nfin=1
+n_d6cn dn6c l6 vss vss nmos_rvt l=20n nfin=1
+n_d6dp dn6d l6 vdd vdd pmos_rvt l=20n nfin=1
+n_d6dn dn6d l6 vss vss nmos_rvt l=20n nfin=1
+n_d7ap dn7a l7 vdd vdd pmos_rvt l=20n nfin=1
+n_d7an dn7a l7 vss vss nmos_rvt l=20n nfin=1
+n_d7bp dn7b l7 vdd vdd pmos_rvt l=20n nfin=1
+n_d7bn dn7b l7 vss vss nmos_rvt l=20n nfin=1
+n_d7cp dn7c l7 vdd vdd pmos_rvt l=20n nfin=1
+n_d7cn dn7c l7 vss vss nmos_rvt l=20n nfin=1
+n_d7dp dn7d l7 vdd vdd pmos_rvt l=20n nfin=1
+n_d7dn dn7d l7 vss vss nmos_rvt l=20n nfin=1
 
 * wire loads
 cw_l9 l9 0 {0.15f*wire*cfac}

@@ -1,12 +1,16 @@
-* reference buffer in front of the line
-.subckt refbuf in out vdd vss
+* reference buffer: an inverter into a replica stage, so ph0 leaves with a stage edge
+.subckt refbuf in out nb pb band1 band0 vdd vss
 
-n_p1 mid in vdd vdd pmos_rvt l=20n nfin=1   $ one-fin input, also the dummy tap load in line.sp
-n_n1 mid in vss vss nmos_rvt l=20n nfin=1
-n_p2 out mid vdd vdd pmos_rvt l=20n nfin=2
-n_n2 out mid vss vss nmos_rvt l=20n nfin=2
+n_ip x in vdd vdd pmos_rvt l=20n nfin=2   $ INVxp67-sized
+n_in x in vss vss nmos_rvt l=20n nfin=2
 
-* wire loads, out included because a dummy copy in line.sp has nothing else on it
-cw_mid mid 0 {0.15f*wire*cfac}
-cw_out out 0 {0.15f*wire*cfac}
+* replica of a line stage on the line's bias and band, trim held at 16
+xrep x out nb pb band1 band0 vdd vss vss vss vss vdd vss stage
+
+* stands for the trim latch clock input that every line tap carries
+n_kp k out vdd vdd pmos_rvt l=20n nfin=1
+n_kn k out vss vss nmos_rvt l=20n nfin=1
+
+cw_x x 0 {0.15f*wire*cfac}
+cw_k k 0 {0.15f*wire*cfac}
 .ends refbuf

@@ -1,4 +1,4 @@
-* current-starved delay stage
+* current-starved delay stage with switched band load and 5-bit trim
 .subckt stage in out nb pb band1 band0 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * starved inverter
@@ -25,53 +25,66 @@ n_b1p yb1 band1 out vdd pmos_rvt l=20n nfin=1
 n_b1n yb1 bb1 out vss nmos_rvt l=20n nfin=1
 
 * trim load
-* Each trim cap hangs between out and a node that follows out while its bit is clear
-* and sits at vss while the bit is set, so a higher code gives a longer delay. Every
-* node stays driven, because MOS varactors and gate stacks upset the operating point.
-n_ep e in vdd vdd pmos_rvt l=20n nfin=1
-n_en e in vss vss nmos_rvt l=20n nfin=1
-n_fp f e vdd vdd pmos_rvt l=20n nfin=2
-n_fn f e vss vss nmos_rvt l=20n nfin=2
+* Each trim cap hangs between out and a plate. A set bit grounds the plate, so the cap
+* loads out. A clear bit ties the plate to its own inverter from in, which swings the
+* plate the way out is going before out gets there, so the cap gives charge back
+* instead of taking it. A higher code is therefore a longer delay, and mid-scale costs
+* about one LSB of load. Each bit has its own plate driver: a shared one made every
+* bit's kick depend on how many others were clear, and the LSB went negative. The
+* drivers never change with the code, so the trim never reaches back into the stage
+* before. Plates change only while out is low (trimsync), when both ends sit at vss.
+* Cap values were set from the single-stage code sweep at tt, 4 GHz band (stage block
+* bench), so that the bit weights come out binary.
 
 * trim bit 4
-n_t4a st4 trim4 vdd vdd pmos_rvt l=20n nfin=1
-n_t4b st4 trim4 vss vss nmos_rvt l=20n nfin=1
-n_t4c yt4 f st4 vdd pmos_rvt l=20n nfin=1
-n_t4d yt4 f vss vss nmos_rvt l=20n nfin=1
-n_t4e yt4 trim4 vss vss nmos_rvt l=20n nfin=1
-c_t4 out yt4 {0.384f*cfac}   $ binary, 24 aF for bit 0
+n_c4p tb4 trim4 vdd vdd pmos_rvt l=20n nfin=1
+n_c4n tb4 trim4 vss vss nmos_rvt l=20n nfin=1
+n_u4p u4 in vdd vdd pmos_lvt l=20n nfin=2   $ two fins, so the big plate swings as early as the small ones
+n_u4n u4 in vss vss nmos_lvt l=20n nfin=2
+n_p4n u4 tb4 w4 vss nmos_rvt l=20n nfin=1
+n_p4p u4 trim4 w4 vdd pmos_rvt l=20n nfin=1
+n_g4 w4 trim4 vss vss nmos_rvt l=20n nfin=1
+c_t4 out w4 {0.305f*cfac}
 
 * trim bit 3
-n_t3a st3 trim3 vdd vdd pmos_rvt l=20n nfin=1
-n_t3b st3 trim3 vss vss nmos_rvt l=20n nfin=1
-n_t3c yt3 f st3 vdd pmos_rvt l=20n nfin=1
-n_t3d yt3 f vss vss nmos_rvt l=20n nfin=1
-n_t3e yt3 trim3 vss vss nmos_rvt l=20n nfin=1
-c_t3 out yt3 {0.192f*cfac}
+n_c3p tb3 trim3 vdd vdd pmos_rvt l=20n nfin=1
+n_c3n tb3 trim3 vss vss nmos_rvt l=20n nfin=1
+n_u3p u3 in vdd vdd pmos_lvt l=20n nfin=2   $ PMOS only doubled: a wider NMOS pulled the plate down before the output let go, which lost the kick
+n_u3n u3 in vss vss nmos_lvt l=20n nfin=1
+n_p3n u3 tb3 w3 vss nmos_rvt l=20n nfin=1
+n_p3p u3 trim3 w3 vdd pmos_rvt l=20n nfin=1
+n_g3 w3 trim3 vss vss nmos_rvt l=20n nfin=1
+c_t3 out w3 {0.146f*cfac}
 
 * trim bit 2
-n_t2a st2 trim2 vdd vdd pmos_rvt l=20n nfin=1
-n_t2b st2 trim2 vss vss nmos_rvt l=20n nfin=1
-n_t2c yt2 f st2 vdd pmos_rvt l=20n nfin=1
-n_t2d yt2 f vss vss nmos_rvt l=20n nfin=1
-n_t2e yt2 trim2 vss vss nmos_rvt l=20n nfin=1
-c_t2 out yt2 {0.096f*cfac}
+n_c2p tb2 trim2 vdd vdd pmos_rvt l=20n nfin=1
+n_c2n tb2 trim2 vss vss nmos_rvt l=20n nfin=1
+n_u2p u2 in vdd vdd pmos_lvt l=20n nfin=1
+n_u2n u2 in vss vss nmos_lvt l=20n nfin=1
+n_p2n u2 tb2 w2 vss nmos_rvt l=20n nfin=1
+n_p2p u2 trim2 w2 vdd pmos_rvt l=20n nfin=1
+n_g2 w2 trim2 vss vss nmos_rvt l=20n nfin=1
+c_t2 out w2 {0.078f*cfac}
 
 * trim bit 1
-n_t1a st1 trim1 vdd vdd pmos_rvt l=20n nfin=1
-n_t1b st1 trim1 vss vss nmos_rvt l=20n nfin=1
-n_t1c yt1 f st1 vdd pmos_rvt l=20n nfin=1
-n_t1d yt1 f vss vss nmos_rvt l=20n nfin=1
-n_t1e yt1 trim1 vss vss nmos_rvt l=20n nfin=1
-c_t1 out yt1 {0.048f*cfac}
+n_c1p tb1 trim1 vdd vdd pmos_rvt l=20n nfin=1
+n_c1n tb1 trim1 vss vss nmos_rvt l=20n nfin=1
+n_u1p u1 in vdd vdd pmos_lvt l=20n nfin=1
+n_u1n u1 in vss vss nmos_lvt l=20n nfin=1
+n_p1n u1 tb1 w1 vss nmos_rvt l=20n nfin=1
+n_p1p u1 trim1 w1 vdd pmos_rvt l=20n nfin=1
+n_g1 w1 trim1 vss vss nmos_rvt l=20n nfin=1
+c_t1 out w1 {0.037f*cfac}
 
 * trim bit 0
-n_t0a st0 trim0 vdd vdd pmos_rvt l=20n nfin=1
-n_t0b st0 trim0 vss vss nmos_rvt l=20n nfin=1
-n_t0c yt0 f st0 vdd pmos_rvt l=20n nfin=1
-n_t0d yt0 f vss vss nmos_rvt l=20n nfin=1
-n_t0e yt0 trim0 vss vss nmos_rvt l=20n nfin=1
-c_t0 out yt0 {0.024f*cfac}
+n_c0p tb0 trim0 vdd vdd pmos_rvt l=20n nfin=1
+n_c0n tb0 trim0 vss vss nmos_rvt l=20n nfin=1
+n_u0p u0 in vdd vdd pmos_lvt l=20n nfin=1
+n_u0n u0 in vss vss nmos_lvt l=20n nfin=1
+n_p0n u0 tb0 w0 vss nmos_rvt l=20n nfin=1
+n_p0p u0 trim0 w0 vdd pmos_rvt l=20n nfin=1
+n_g0 w0 trim0 vss vss nmos_rvt l=20n nfin=1
+c_t0 out w0 {0.015f*cfac}   $ below the binary 17 aF: each bit carries a fixed share besides its cap
 
 * wire loads
 cw_sp sp 0 {0.15f*wire*cfac}
@@ -80,16 +93,19 @@ cw_yb0 yb0 0 {0.15f*wire*cfac}
 cw_yb1 yb1 0 {0.15f*wire*cfac}
 cw_bb0 bb0 0 {0.15f*wire*cfac}
 cw_bb1 bb1 0 {0.15f*wire*cfac}
-cw_e e 0 {0.15f*wire*cfac}
-cw_f f 0 {0.15f*wire*cfac}
-cw_st4 st4 0 {0.15f*wire*cfac}
-cw_yt4 yt4 0 {0.15f*wire*cfac}
-cw_st3 st3 0 {0.15f*wire*cfac}
-cw_yt3 yt3 0 {0.15f*wire*cfac}
-cw_st2 st2 0 {0.15f*wire*cfac}
-cw_yt2 yt2 0 {0.15f*wire*cfac}
-cw_st1 st1 0 {0.15f*wire*cfac}
-cw_yt1 yt1 0 {0.15f*wire*cfac}
-cw_st0 st0 0 {0.15f*wire*cfac}
-cw_yt0 yt0 0 {0.15f*wire*cfac}
+cw_tb4 tb4 0 {0.15f*wire*cfac}
+cw_u4 u4 0 {0.15f*wire*cfac}
+cw_w4 w4 0 {0.15f*wire*cfac}
+cw_tb3 tb3 0 {0.15f*wire*cfac}
+cw_u3 u3 0 {0.15f*wire*cfac}
+cw_w3 w3 0 {0.15f*wire*cfac}
+cw_tb2 tb2 0 {0.15f*wire*cfac}
+cw_u2 u2 0 {0.15f*wire*cfac}
+cw_w2 w2 0 {0.15f*wire*cfac}
+cw_tb1 tb1 0 {0.15f*wire*cfac}
+cw_u1 u1 0 {0.15f*wire*cfac}
+cw_w1 w1 0 {0.15f*wire*cfac}
+cw_tb0 tb0 0 {0.15f*wire*cfac}
+cw_u0 u0 0 {0.15f*wire*cfac}
+cw_w0 w0 0 {0.15f*wire*cfac}
 .ends stage

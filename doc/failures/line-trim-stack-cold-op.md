@@ -12,3 +12,7 @@ Fix: the pull-up of each trim node is an inverter whose source is the complement
 the bit, made by a small inverter in the stage, and a separate NMOS holds the trim
 node low while the bit is set. No stack node is left between two off devices. Seen
 in the stage chain runs at ss and ff, -40 C.
+
+Now: the trim no longer has driven trim nodes of this kind. Each plate is switched by
+a pass gate and a grounding NMOS, and its driver is a plain inverter
+(line-trim-plate-lead.md), so no node sits between two off devices.
