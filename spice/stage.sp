@@ -33,28 +33,33 @@ n_b1n yb1 bb1 out vss nmos_rvt l=20n nfin=1
 * bit's kick depend on how many others were clear, and the LSB went negative. The
 * drivers never change with the code, so the trim never reaches back into the stage
 * before. Plates change only while out is low (trimsync), when both ends sit at vss.
-* Cap values were set from the single-stage code sweep at tt, 4 GHz band (stage block
-* bench), so that the bit weights come out binary.
+* How much charge a plate gives back depends on when it swings, so bits 3 and 4 are
+* exact 2x and 4x copies of bit 2 (devices, cap and wire loads), which keeps their
+* weights binary at every corner. Bits 0 and 1 use bit 2's cell with smaller caps.
 
 * trim bit 4
 n_c4p tb4 trim4 vdd vdd pmos_rvt l=20n nfin=1
 n_c4n tb4 trim4 vss vss nmos_rvt l=20n nfin=1
-n_u4p u4 in vdd vdd pmos_lvt l=20n nfin=2   $ two fins, so the big plate swings as early as the small ones
-n_u4n u4 in vss vss nmos_lvt l=20n nfin=2
-n_p4n u4 tb4 w4 vss nmos_rvt l=20n nfin=1
-n_p4p u4 trim4 w4 vdd pmos_rvt l=20n nfin=1
-n_g4 w4 trim4 vss vss nmos_rvt l=20n nfin=1
-c_t4 out w4 {0.305f*cfac}
+n_u4p u4 in vdd vdd pmos_lvt l=20n nfin=4
+n_u4n u4 in vss vss nmos_lvt l=20n nfin=4
+n_p4n u4 tb4 w4 vss nmos_rvt l=20n nfin=4
+n_p4p u4 trim4 w4 vdd pmos_rvt l=20n nfin=4
+n_g4 w4 trim4 vss vss nmos_rvt l=20n nfin=4
+c_t4 out w4 {0.312f*cfac}
+c_pu4 u4 0 {0.45f*wire*cfac}   $ wire loads of the three copies it stands for
+c_pw4 w4 0 {0.45f*wire*cfac}
 
 * trim bit 3
 n_c3p tb3 trim3 vdd vdd pmos_rvt l=20n nfin=1
 n_c3n tb3 trim3 vss vss nmos_rvt l=20n nfin=1
-n_u3p u3 in vdd vdd pmos_lvt l=20n nfin=2   $ PMOS only doubled: a wider NMOS pulled the plate down before the output let go, which lost the kick
-n_u3n u3 in vss vss nmos_lvt l=20n nfin=1
-n_p3n u3 tb3 w3 vss nmos_rvt l=20n nfin=1
-n_p3p u3 trim3 w3 vdd pmos_rvt l=20n nfin=1
-n_g3 w3 trim3 vss vss nmos_rvt l=20n nfin=1
-c_t3 out w3 {0.146f*cfac}
+n_u3p u3 in vdd vdd pmos_lvt l=20n nfin=2
+n_u3n u3 in vss vss nmos_lvt l=20n nfin=2
+n_p3n u3 tb3 w3 vss nmos_rvt l=20n nfin=2
+n_p3p u3 trim3 w3 vdd pmos_rvt l=20n nfin=2
+n_g3 w3 trim3 vss vss nmos_rvt l=20n nfin=2
+c_t3 out w3 {0.156f*cfac}
+c_pu3 u3 0 {0.15f*wire*cfac}   $ wire load of the copy it stands for
+c_pw3 w3 0 {0.15f*wire*cfac}
 
 * trim bit 2
 n_c2p tb2 trim2 vdd vdd pmos_rvt l=20n nfin=1
@@ -84,7 +89,7 @@ n_u0n u0 in vss vss nmos_lvt l=20n nfin=1
 n_p0n u0 tb0 w0 vss nmos_rvt l=20n nfin=1
 n_p0p u0 trim0 w0 vdd pmos_rvt l=20n nfin=1
 n_g0 w0 trim0 vss vss nmos_rvt l=20n nfin=1
-c_t0 out w0 {0.015f*cfac}   $ below the binary 17 aF: each bit carries a fixed share besides its cap
+c_t0 out w0 {0.015f*cfac}   $ under a quarter of bit 2: each bit carries a fixed share besides its cap
 
 * wire loads
 cw_sp sp 0 {0.15f*wire*cfac}

@@ -1,4 +1,4 @@
-* stage: one stage's delay at every trim code on both edges, 4 GHz point of band 0, and a mismatch estimate
+* stage: one stage's delay at every trim code on both edges at the 4 GHz point of band 0, and a mismatch estimate
 .option noopiter
 vdd vdd 0 {vdd}
 
@@ -82,6 +82,12 @@ meas tran db trig v(l2) val=$&half rise=1 targ v(l3) val=$&half fall=1
 let const.db = db
 setplot const
 let vlock = va + (target - da) * (vb - va) / (db - da)
+alter vc dc = $&vlock
+tran 2p 560p
+meas tran dc trig v(l2) val=$&half rise=1 targ v(l3) val=$&half fall=1
+let const.dc = dc
+setplot const
+let vlock = vlock + (target - dc) * (vb - va) / (db - da)
 alter vc dc = $&vlock
 tran 2p 560p
 meas tran dc trig v(l2) val=$&half rise=1 targ v(l3) val=$&half fall=1
