@@ -2,10 +2,10 @@
 .subckt stage in out nb pb band1 band0 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * starved inverter
-n_ps sp pb vdd vdd pmos_rvt l=40n nfin=12  $ long and wide against flicker and mismatch
+n_ps sp pb vdd vdd pmos_rvt l=40n nfin=16  $ 4/3 of the rbias replica, for the fast end at ss
 n_pi out in sp vdd pmos_lvt l=20n nfin=6   $ low-Vt switches keep the fast band in reach at ss
 n_ni out in sn vss nmos_lvt l=20n nfin=4   $ half the PMOS switch fins left falling edges 13 % slower than rising
-n_ns sn nb vss vss nmos_rvt l=40n nfin=6   $ long and wide against flicker and mismatch
+n_ns sn nb vss vss nmos_rvt l=40n nfin=8   $ 4/3 of the rbias replica, like the PMOS
 
 * band load
 * A set band bit grounds its cap's bottom plate. While the bit is clear a pass gate

@@ -1,8 +1,8 @@
-* stage: one stage's delay at every trim code on both edges at the 4 GHz point of band 0, and a mismatch estimate
+* stage: one stage's delay at every trim code on both edges at the 4 GHz lock point, and a mismatch estimate
 .option noopiter
 vdd vdd 0 {vdd}
 
-* reference through an inverter and refbuf, band 0
+* reference through an inverter and refbuf
 vref src 0 pulse({vdd} 0 20p 15p 15p 300p 2n)
 n_sp ref src vdd vdd pmos_rvt l=20n nfin=3
 n_sn ref src 0 0 nmos_rvt l=20n nfin=3
@@ -66,6 +66,11 @@ let mf = 0
 let mr = 0
 let vsup = @vdd[dc]
 let half = vsup / 2
+
+* At ff band 0 ends near 30.5 ps at the lower vwin threshold, so 4 GHz locks in band 1
+if vsup > 0.72
+  alter vb dc = $&vsup
+end
 
 * control voltage for 31.25 ps in stage 3 at code 16, by secant
 let target = 31.25e-12
