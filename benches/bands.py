@@ -70,3 +70,38 @@ def operating_point(vctrl, delay, target):
             slope = (delay[index + 1] - delay[index]) / (vctrl[index + 1] - vctrl[index])
             return float(vctrl[index] + (target - delay[index]) / slope), float(slope)
     raise MeasureError(f"the delay never reaches {target:g} over the control range")
+
+
+def tap_times(table, stages, level, edge):
+    """Crossing times of ph0 and l1..l<stages> for one reference edge travelling down the line.
+
+    edge is ph0's edge. The stages invert, so odd taps cross the other way. Each
+    tap's crossing is the first after the previous tap's.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    other = "fall" if edge == "rise" else "rise"
+    names = ["v(ph0)"] + [f"v(l{k})" for k in range(1, stages + 1)]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"waveform lacks {', '.join(missing)}")
+    times, last = [], -np.inf
+    for k, name in enumerate(names):
+        found = crossings(table["time"], table[name], level, edge if k % 2 == 0 else other)
+        found = found[found > last]
+        if found.size == 0:
+            raise MeasureError(f"{name} does not follow the {edge} edge at ph0")
+        last = found[0]
+        times.append(last)
+    return np.array(times)
+
+
+def spacing_spread(times):
+    """Largest distance of one tap spacing from their mean, from tap crossing times."""
+    times = np.asarray(times, float)
+    if times.ndim != 1 or times.size < 3 or not np.all(np.isfinite(times)):
+        raise MeasureError("need the crossing times of the line input and two taps or more")
+    spacings = np.diff(times)
+    if np.any(spacings <= 0):
+        raise MeasureError("tap crossings are out of order")
+    return float(np.abs(spacings - spacings.mean()).max())

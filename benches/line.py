@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Open-loop delay line: every band's stage delay at both control-window thresholds.
+"""Open-loop delay line: every band's stage delay at both vwin thresholds, and the tap spacing.
 
 usage: python3 benches/line.py [--corner tt] [--temp -40]
 Under signoff the corner comes from the SIGNOFF_* environment.
@@ -7,36 +7,99 @@ Under signoff the corner comes from the SIGNOFF_* environment.
 
 import argparse
 import os
-import resource
-import sys
+from pathlib import Path
 
-from bands import band_overlap, reach, stage_delay
+import numpy as np
+
+from bands import band_overlap, reach, spacing_spread, tap_times
 from measure import MeasureError, read_table
-from ngspice import ROOT, BenchError, Run, fail, measured, report
+from ngspice import ROOT, BenchError, Run, _subckt_blocks, fail, measured, report, report_cpu
 
 BANDS = (0, 1, 2, 3)
 STAGES = 8
+TRIM_MID = 16
 
 # 2 ps agreed with 1 ps within 0.02 ps at tt and halves the run
 STEP = "2p"
 
-# The line starts from its DC state and the first reference edge runs through it,
-# so every stage switches once from settled nodes, as in lock. Each transient
-# stops as soon as l8 has risen, and these ceilings only bound a stuck line.
+# The line starts from its DC state and one reference edge runs through it, so
+# every stage switches once from settled nodes, as in lock. Each transient stops
+# as soon as l8 has switched, and these ceilings only bound a stuck line.
 STOP_FAST = 1e-9
 STOP_SLOW = 3e-9
 
-# tap loads outside the line: the output gate everywhere (INVx1-sized), one small
-# lockdet input on l3 and l5, two on l8, and the pd's fb input on l8
+# wire of the nets dll.sp adds around the line
+WIRE = "cw_{net} {net} 0 {{0.15f*wire*cfac}}"
+
+# loads on the taps outside the line: the output gate (INVx1-sized stand-in) on
+# every tap, one lockdet input on l3 and l5, two on l8 and the pd's fb input on l8
 GATE = """n_g{k}p g{k} l{k} vdd vdd pmos_rvt l=20n nfin=3
-n_g{k}n g{k} l{k} 0 0 nmos_rvt l=20n nfin=3
-"""
-SMALL = """n_{name}p {name} l{k} vdd vdd pmos_rvt l=20n nfin=1
-n_{name}n {name} l{k} 0 0 nmos_rvt l=20n nfin=1
-"""
-PD_INPUT = """n_pd8p pd8 l8 vdd vdd pmos_slvt l=20n nfin=2
-n_pd8n pd8 l8 0 0 nmos_slvt l=20n nfin=2
-"""
+n_g{k}n g{k} l{k} 0 0 nmos_rvt l=20n nfin=3"""
+SMALL = """n_{name}p {name} {node} vdd vdd pmos_rvt l=20n nfin=1
+n_{name}n {name} {node} 0 0 nmos_rvt l=20n nfin=1"""
+PD_INPUT = """n_{name}p {name} {node} vdd vdd pmos_slvt l=20n nfin=2
+n_{name}n {name} {node} 0 0 nmos_slvt l=20n nfin=2"""
+
+
+def ports(netlist, master):
+    """Port names of a subcircuit in a netlist file."""
+    text = Path(netlist).read_text()
+    blocks = _subckt_blocks(text)
+    if master not in blocks:
+        raise BenchError(f"{Path(netlist).name} has no subcircuit {master}")
+    return blocks[master].splitlines()[0].split()[2:]
+
+
+def instance(run, master, name, nets):
+    """An X line that connects a block by its port names."""
+    names = ports(run.netlist, master)
+    missing = [port for port in names if port not in nets]
+    if missing:
+        raise BenchError(f"{name}: no net given for {master} port(s) {', '.join(missing)}")
+    return f"{name} {' '.join(nets[port] for port in names)} {master}"
+
+
+def level(name, source):
+    """A static or stepped logic level from a small inverter, as brume_ctrl would drive it."""
+    return (f"n_{name}p {name} {source} vdd vdd pmos_rvt l=20n nfin=2\n"
+            f"n_{name}n {name} {source} 0 0 nmos_rvt l=20n nfin=2")
+
+
+def reference(run, source):
+    """Reference source through a driver inverter and refbuf to ph0, with ph0's loads in dll."""
+    nets = {"in": "ref", "out": "ph0", "nb": "nb", "pb": "pb", "band1": "band1", "band0": "band0",
+            "vdd": "vdd", "vss": "0"}
+    return "\n".join([
+        f"vref src 0 {source}",
+        "n_sp ref src vdd vdd pmos_rvt l=20n nfin=3",
+        "n_sn ref src 0 0 nmos_rvt l=20n nfin=3",
+        "c_ref ref 0 1f",
+        instance(run, "refbuf", "xbuf", nets),
+        PD_INPUT.format(name="pdref", node="ph0"),
+        SMALL.format(name="lockref", node="ph0"),
+        SMALL.format(name="lockrefw", node="ph0"),
+        WIRE.format(net="ph0"),
+    ])
+
+
+def bias(vctrl):
+    return "\n".join([f"vc vctrl 0 {vctrl:.5f}", "xbias vctrl nb pb vdd 0 rbias",
+                      WIRE.format(net="nb"), WIRE.format(net="pb")])
+
+
+def tap_loads(taps=range(1, STAGES + 1), gates=True):
+    """Loads dll.sp puts on the line taps: gate, lockdet, pd fb and the wire."""
+    lines = []
+    for k in taps:
+        if gates:
+            lines.append(GATE.format(k=k))
+        lines.append(WIRE.format(net=f"l{k}"))
+    for name, k in (("lock3", 3), ("lock5", 5), ("lock8", 8), ("lockw8", 8)):
+        if k in taps:
+            lines.append(SMALL.format(name=name, node=f"l{k}"))
+    if STAGES in taps:
+        lines.append(PD_INPUT.format(name="pd8", node=f"l{STAGES}"))
+    return "\n".join(lines)
 
 
 def thresholds(run):
@@ -52,63 +115,85 @@ echo "analysis done"
 .endc
 """
     log = run.simulate(run.deck("vwin_op", "* vwin thresholds", body))
-    return measured(log, "v(xwin.th_lo)"), measured(log, "v(xwin.th_hi)")
+    low, high = measured(log, "v(xwin.th_lo)"), measured(log, "v(xwin.th_hi)")
+    if not 0 < low < high < run.settings["vdd"]:
+        raise BenchError(f"vwin thresholds {low:.3f} and {high:.3f} V are out of order")
+    return low, high
 
 
-def latch_start(code, vdd, prefix="xline.", stages=STAGES):
+def latch_start(codes, vdd, prefix="xline.", stages=STAGES):
     """Hold every latch's storage node near its code during the operating point.
 
-    The levels sit 10 % inside the rails: a pass gate with exactly equal ends
-    carries no current and leaves its internal nodes singular.
+    codes is one code for every stage or a list with one a stage. The levels sit
+    10 % inside the rails: a pass gate with exactly equal ends carries no current
+    and leaves its internal nodes singular.
     """
-    levels = [0.9 * vdd if code >> bit & 1 else 0.1 * vdd for bit in range(5)]
-    return [".ic " + " ".join(f"v({prefix}xt{k}.m{bit})={levels[bit]:.4g}" for bit in range(4, -1, -1))
-            for k in range(1, stages + 1)]
+    if isinstance(codes, int):
+        codes = [codes] * stages
+    lines = []
+    for k, code in zip(range(1, stages + 1), codes):
+        levels = [0.9 * vdd if code >> bit & 1 else 0.1 * vdd for bit in range(5)]
+        lines.append(".ic " + " ".join(f"v({prefix}xt{k}.m{bit})={levels[bit]:.4g}" for bit in range(4, -1, -1)))
+    return lines
 
 
-def line_body(points, vdd):
-    trim16 = " ".join(["one zero zero zero zero"] * STAGES)
-    lines = [
+def trim_levels(codes):
+    """Static trim inputs of the line, one inverter a bit, and the line's trim nets in port order."""
+    lines, nets = [], []
+    for k, code in enumerate(codes, start=1):
+        for bit in range(4, -1, -1):
+            net = f"d{k}_{bit}"
+            lines.append(level(net, "0" if code >> bit & 1 else "vdd"))
+            nets.append(net)
+    return "\n".join(lines), " ".join(nets)
+
+
+def line_body(run, band, vctrl, stop, vdd):
+    """The line from DC: ph0 rises, and once l8 has followed, ph0 falls."""
+    trims, nets = trim_levels([TRIM_MID] * STAGES)
+    taps = " ".join(f"l{k}" for k in range(1, STAGES + 1))
+    return "\n".join([
         ".option noopiter",
         "vdd vdd 0 {vdd}",
         "",
-        "* reference, one rising edge through a driver inverter and refbuf",
-        "vref src 0 pulse({vdd} 0 20p 15p 15p 10n 20n)",
-        "n_sp ref src vdd vdd pmos_rvt l=20n nfin=3",
-        "n_sn ref src 0 0 nmos_rvt l=20n nfin=3",
-        "c_ref ref 0 1f",
-        "xbuf ref ph0 vdd 0 refbuf",
+        "* reference, rising now and falling once l8 has risen",
+        reference(run, f"pwl(0 {vdd:g} 20p {vdd:g} 35p 0 {stop * 1e12:.0f}p 0 {stop * 1e12 + 15:.0f}p {vdd:g})"),
         "",
-        "* control voltage, bias, band and trim levels",
-        "vc vctrl 0 0.35",
-        "xbias vctrl nb pb vdd 0 rbias",
-        "vb1 b1in 0 0",
-        "vb0 b0in 0 0",
-    ]
-    for name, source in (("band1", "b1in"), ("band0", "b0in"), ("one", "0"), ("zero", "vdd")):
-        lines += [f"n_{name}p {name} {source} vdd vdd pmos_rvt l=20n nfin=2",
-                  f"n_{name}n {name} {source} 0 0 nmos_rvt l=20n nfin=2"]
-    lines += ["", f"xline ph0 l1 l2 l3 l4 l5 l6 l7 l8 nb pb band1 band0 {trim16} vdd 0 line", "",
-              "* The latches of stages whose output starts high are closed, so the operating",
-              "* point alone would leave their state open. Hold them at the input code.",
-              *latch_start(16, vdd), "",
-              "* tap loads outside the line"]
-    for k in range(1, STAGES + 1):
-        lines.append(GATE.format(k=k).rstrip())
-    for name, k in (("lock3", 3), ("lock5", 5), ("lock8", 8), ("lockw8", 8)):
-        lines.append(SMALL.format(name=name, k=k).rstrip())
-    lines.append(PD_INPUT.rstrip())
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"stop when v(l8) > {0.8 * vdd:.4f}"]
-    for index, (band, vctrl, stop) in enumerate(points):
-        lines += [
-            f"alter vc dc = {vctrl:.5f}",
-            f"alter vb1 dc = {0 if band & 2 else vdd:g}",
-            f"alter vb0 dc = {0 if band & 1 else vdd:g}",
-            f"tran {STEP} {stop * 1e12:.0f}p",
-            f"wrdata point{index}.txt v(ph0) v(l8)",
-        ]
-    lines += ['echo "analysis done"', ".endc"]
-    return "\n".join(lines)
+        "* bias, band and trims",
+        bias(vctrl),
+        f"vb1 b1in 0 {0 if band & 2 else vdd:g}",
+        f"vb0 b0in 0 {0 if band & 1 else vdd:g}",
+        level("band1", "b1in"),
+        level("band0", "b0in"),
+        trims,
+        "",
+        f"xline ph0 {taps} nb pb band1 band0 {nets} vdd 0 line",
+        "",
+        "* The latches of stages whose output starts high are closed, so the operating",
+        "* point alone would leave their state open. Hold them at the input code.",
+        *latch_start(TRIM_MID, vdd),
+        "",
+        "* tap loads outside the line",
+        tap_loads(),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"stop when v(l8) > {0.8 * vdd:.4f}",
+        f"tran {STEP} {stop * 1e12:.0f}p",
+        "",
+        "* The falling edge is moved to just after the stop, so it starts from a settled",
+        "* line without simulating idle time or a second operating point.",
+        "let fall = time[length(time) - 1] + 5e-12",
+        "let fallen = fall + 15e-12",
+        f"alter @vref[pwl] = [ 0 {vdd:g} 20e-12 {vdd:g} 35e-12 0 $&fall 0 $&fallen {vdd:g} ]",
+        "delete all",
+        f"stop when v(l8) < {0.2 * vdd:.4f}",
+        "resume",
+        f"wrdata {{name}}.txt v(ph0) {' '.join(f'v(l{k})' for k in range(1, STAGES + 1))}",
+        'echo "analysis done"',
+        ".endc",
+    ])
 
 
 def main():
@@ -128,17 +213,25 @@ def main():
         run = Run(folder, corner=corner, overrides=overrides)
         vdd = run.settings["vdd"]
         low, high = thresholds(run)
-        if not 0 < low < high < vdd:
-            raise BenchError(f"vwin thresholds {low:.3f} and {high:.3f} V are out of order")
-        points = []
+
+        # each band at each threshold, both reference edges
+        delays, spreads = {}, {"rise": [], "fall": []}
         for band in BANDS:
-            points += [(band, high, STOP_FAST), (band, low, STOP_SLOW)]
-        run.simulate(run.deck("line", "* line band reach", line_body(points, vdd), assemblies=("line",)))
-        delays = []
-        for index in range(len(points)):
-            table = read_table(run.folder / f"point{index}.txt")
-            delays.append(stage_delay(table["time"], table["v(ph0)"], table["v(l8)"], vdd / 2, STAGES))
-        spans = [(delays[2 * b], delays[2 * b + 1]) for b in BANDS]
+            for vctrl, stop, end in ((high, STOP_FAST, "fast"), (low, STOP_SLOW, "slow")):
+                name = f"band{band}_{end}"
+                body = line_body(run, band, vctrl, stop, vdd).replace("{name}", name)
+                run.simulate(run.deck(name, "* line from DC, one reference pulse", body, assemblies=("line",)))
+                table = read_table(run.folder / f"{name}.txt")
+                for edge in ("rise", "fall"):
+                    times = tap_times(table, STAGES, vdd / 2, edge)
+                    delays[band, end, edge] = (times[-1] - times[0]) / STAGES
+                    spreads[edge].append(spacing_spread(times))
+                    print(f"# {name} {edge}: spacings " + " ".join(f"{s * 1e12:.2f}" for s in np.diff(times))
+                          + " ps")
+
+        # a band's reach is its mean stage delay over both edges
+        spans = [(np.mean([delays[b, "fast", e] for e in ("rise", "fall")]),
+                  np.mean([delays[b, "slow", e] for e in ("rise", "fall")])) for b in BANDS]
         overlap = band_overlap(spans)
         fastest, slowest = reach(spans)
     except (BenchError, MeasureError) as error:
@@ -146,14 +239,20 @@ def main():
 
     report("vwin_lo_v", low)
     report("vwin_hi_v", high)
+    for band in BANDS:
+        for end in ("fast", "slow"):
+            for edge in ("rise", "fall"):
+                report(f"band{band}_{end}_{edge}_ps", delays[band, end, edge] * 1e12)
     for band, (fast, slow) in zip(BANDS, spans):
         report(f"band{band}_fast_ps", fast * 1e12)
         report(f"band{band}_slow_ps", slow * 1e12)
     report("band_overlap_pct", overlap)
     report("stage_delay_min_ps", fastest * 1e12)
     report("stage_delay_max_ps", slowest * 1e12)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
+    for edge in ("rise", "fall"):
+        report(f"spacing_spread_{edge}_ps", max(spreads[edge]) * 1e12)
+    report("spacing_spread_ps", max(max(spreads["rise"]), max(spreads["fall"])) * 1e12)
+    report_cpu()
 
 
 if __name__ == "__main__":
