@@ -105,3 +105,67 @@ def spacing_spread(times):
     if np.any(spacings <= 0):
         raise MeasureError("tap crossings are out of order")
     return float(np.abs(spacings - spacings.mean()).max())
+
+
+def edge_delays(time, start, end, level, after, edge):
+    """Delay of a stage on one output edge, once after each of the given times.
+
+    For each time in after, the first crossing of end in the direction edge is
+    taken, and the delay runs from the last crossing of start in the other
+    direction before it, which must itself come after that time.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    outputs = crossings(time, end, level, edge)
+    inputs = crossings(time, start, level, "fall" if edge == "rise" else "rise")
+    found = []
+    for moment in np.asarray(after, float):
+        later = outputs[outputs > moment]
+        if later.size == 0:
+            raise MeasureError(f"no {edge} output edge after {moment * 1e12:.1f} ps")
+        before = inputs[(inputs > moment) & (inputs < later[0])]
+        if before.size == 0:
+            raise MeasureError(f"no input edge ahead of the {edge} output edge at {later[0] * 1e12:.1f} ps")
+        found.append(later[0] - before[-1])
+    return np.array(found)
+
+
+def far_taps(table, stages, level, edge, after):
+    """ph0, line tap and far lane tap crossings for the first ph0 edge after a given time.
+
+    Returns (ph0 time, line tap times, far tap times). The far taps carry true
+    polarity, so each crosses in the direction of ph0's edge, after its own line tap.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    names = [f"v(tap{k}_4)" for k in range(1, stages + 1)]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"waveform lacks {', '.join(missing)}")
+    keep = table["time"] >= after
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the waveform ends before {after * 1e12:.1f} ps")
+    part = {name: values[keep] for name, values in table.items()}
+    line = tap_times(part, stages, level, edge)
+    far = []
+    for k, name in enumerate(names, start=1):
+        found = crossings(part["time"], part[name], level, edge)
+        found = found[found > line[k]]
+        if found.size == 0:
+            raise MeasureError(f"{name} does not follow l{k}")
+        far.append(found[0])
+    return float(line[0]), line[1:], np.array(far)
+
+
+def far_spacings(ph0, line, far):
+    """Far-tap spacings 1..N, spacing 1 taken from the previous cycle's last tap.
+
+    In lock the last line tap sits one period after ph0, so the previous cycle's
+    last far tap is the present one less the line's delay.
+    """
+    line = np.asarray(line, float)
+    far = np.asarray(far, float)
+    if line.shape != far.shape or line.ndim != 1 or line.size < 2:
+        raise MeasureError("need matching line and far tap times, two taps or more")
+    previous = far[-1] - (line[-1] - ph0)
+    return np.diff(np.concatenate([[previous], far]))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stage delay against vctrl for every band, and the trim step, for the phase-domain model.
+"""Stage delay, trim table, far-tap offsets and mismatch of the line, for the phase-domain model.
 
 usage: python3 benches/char_stage.py --out DIR [--corner tt] [--temp 25]
 Writes DIR/stage.json. Under signoff the corner comes from the SIGNOFF_* environment.
@@ -8,104 +8,232 @@ Writes DIR/stage.json. Under signoff the corner comes from the SIGNOFF_* environ
 import argparse
 import json
 import os
-import resource
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from bands import operating_point, stage_delay
-from line import latch_start, thresholds
-from measure import MeasureError, read_table
-from ngspice import ROOT, BenchError, Run, fail
+import mismatch
+from bands import edge_delays, far_spacings, far_taps, operating_point, stage_delay
+from line import (GATE, SMALL, STAGES, WIRE, bias, lanes_body, lanes_probes, latch_start, level,
+                  reference, settled, thresholds)
+from measure import MeasureError, crossings, read_table
+from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
 BANDS = (0, 1, 2, 3)
 FRACTIONS = np.linspace(0.10, 0.90, 11)
 PERIOD_4GHZ = 250e-12
-LINE_STAGES = 8
+CODES = 32
+TRIM_MID = 16
 STEP = "2p"
 
-# A chain of four stages with their trim latches and the tap loads the line gives
-# them (output gate, four small inputs). Stages 2 and 3 are measured, one rising and
-# one falling output, so each figure is a stage's mean delay.
-CHAIN = 4
+# The chain is refbuf, stages 1 to 3 with their trim latches, and a fourth stage
+# as the load of the third, each tap loaded as in the line (output gate, four
+# small inputs and its wire). Stage 1 stands for the line's first stage and
+# stage 3 for the seven that follow a stage at mid trim, whose surroundings in
+# the line are the same. Stage 2 stays at mid trim as the neighbour of both.
+CHAIN = 3
+MEASURED = {1: (0,), 3: tuple(range(1, STAGES))}
 
-# One transient per band walks vctrl through its steps, with one reference edge a
-# step, alternately rising and falling, so the bench needs only six operating points.
+# vctrl walk: one transient per band, one reference edge a step
 SETTLE = 150e-12
 WINDOW = {0: 250e-12, 1: 320e-12, 2: 480e-12, 3: 600e-12}
 
+# Trim sweep: the reference toggles every four stage delays, as in lock, where a
+# stage sees an edge every T/2. A shorter spacing moved stage 3's rising edge by
+# 2 ps at tt, because the starved nodes have not recovered. After two periods at
+# mid trim the stages under test take a new code every period. Each code is put on
+# d in the middle of the stage's high phase, so the latch opens at the falling edge
+# and the trim has a whole low phase to settle before the rising edge. A code
+# written in the low phase itself moved the next edge by up to 1.4 ps. The timing
+# takes refbuf as one stage delay and holds for any refbuf up to three.
+HALF = 4
+REFBUF_STAGES = 1.0
+WARM_UP = 2
+FIRST_EDGE = 20e-12
 
-def chain_body(steps, vdd, code):
-    """steps: (band, vctrl, window) for each reference edge, in time order."""
-    times, now = [], 20e-12
-    for _, _, window in steps:
-        times.append(now)
-        now += SETTLE + window
-    pwl_vctrl, pwl_ref, pwl_b1, pwl_b0 = [], [], [], []
-    level = vdd
-    for index, ((band, vctrl, _), start) in enumerate(zip(steps, times)):
-        for points, value in ((pwl_vctrl, vctrl), (pwl_b1, 0 if band & 2 else vdd),
-                              (pwl_b0, 0 if band & 1 else vdd)):
-            points += [f"{start * 1e12 - 10:.0f}p" if index else "0", points[-1] if points else f"{value:g}",
-                       f"{start * 1e12:.0f}p", f"{value:g}"]
-        edge = start + SETTLE
-        pwl_ref += [f"{edge * 1e12:.0f}p", f"{level:g}", f"{edge * 1e12 + 15:.0f}p", f"{vdd - level:g}"]
-        level = vdd - level
+# the lanes runs start from the nominal operating point, so a seed gets 60 ps to
+# settle its own offsets before the first edge
+LANES_EDGE = 60e-12
 
-    def pwl(points):
-        return "pwl(" + " ".join(points) + ")"
 
+def chain_lines(run, vdd, source, band, vctrl, trims):
+    """The stage chain. trims maps (stage, bit) to the source node of that trim input."""
     lines = [
-        ".option noopiter",
+        ".option noopiter klu",
         "vdd vdd 0 {vdd}",
-        f"vref src 0 {pwl(['0', f'{vdd:g}'] + pwl_ref)}",
-        "n_sp ref src vdd vdd pmos_rvt l=20n nfin=3",
-        "n_sn ref src 0 0 nmos_rvt l=20n nfin=3",
-        "c_ref ref 0 1f",
-        "xbuf ref l0 vdd 0 refbuf",
-        f"vc vctrl 0 {pwl(pwl_vctrl)}",
-        "xbias vctrl nb pb vdd 0 rbias",
-        f"vb1 b1in 0 {pwl(pwl_b1)}",
-        f"vb0 b0in 0 {pwl(pwl_b0)}",
+        reference(run, source),
+        vctrl if isinstance(vctrl, str) else bias(vctrl),
+        f"vb1 b1in 0 {0 if band & 2 else vdd:g}",
+        f"vb0 b0in 0 {0 if band & 1 else vdd:g}",
+        level("band1", "b1in"),
+        level("band0", "b0in"),
     ]
-    for bit in range(4, -1, -1):
-        lines.append(f"vd{bit} d{bit}in 0 {0 if code >> bit & 1 else vdd:g}")
-    levels = [("band1", "b1in"), ("band0", "b0in")] + [(f"d{bit}", f"d{bit}in") for bit in range(4, -1, -1)]
-    for name, source in levels:
-        lines += [f"n_{name}p {name} {source} vdd vdd pmos_rvt l=20n nfin=2",
-                  f"n_{name}n {name} {source} 0 0 nmos_rvt l=20n nfin=2"]
     for k in range(1, CHAIN + 1):
+        driver = "ph0" if k == 1 else f"l{k - 1}"
+        lines += [GATE.format(k=k), WIRE.format(net=f"l{k}")]
+        lines += [SMALL.format(name=f"s{k}{letter}", node=f"l{k}") for letter in "abcd"]
+        if k not in MEASURED:
+            # mid trim tied off, and the trim latch's clock input as a one-fin inverter
+            lines += [f"xs{k} {driver} l{k} nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage",
+                      SMALL.format(name=f"t{k}", node=f"l{k}")]
+            continue
         q = " ".join(f"q{k}_{bit}" for bit in range(4, -1, -1))
         qb = " ".join(f"qb{k}_{bit}" for bit in range(4, -1, -1))
-        lines += [
-            f"xs{k} l{k - 1} l{k} nb pb band1 band0 {q} vdd 0 stage",
-            f"xt{k} l{k} d4 d3 d2 d1 d0 {q} {qb} vdd 0 trimsync",
-            f"n_g{k}p g{k} l{k} vdd vdd pmos_rvt l=20n nfin=3",
-            f"n_g{k}n g{k} l{k} 0 0 nmos_rvt l=20n nfin=3",
-            *(f"xd{k}{letter} l{k} dn{k}{letter} vdd 0 refbuf" for letter in "abcd"),
-        ]
-    lines += latch_start(code, vdd, prefix="", stages=CHAIN)
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP} {now * 1e12:.0f}p", "wrdata {name}.txt v(l1) v(l3)",
-              'echo "analysis done"', ".endc"]
+        d = " ".join(f"d{k}_{bit}" for bit in range(4, -1, -1))
+        lines += [f"xs{k} {driver} l{k} nb pb band1 band0 {q} vdd 0 stage",
+                  f"xt{k} l{k} {d} {q} {qb} vdd 0 trimsync"]
+        lines += [level(f"d{k}_{bit}", trims[k, bit]) for bit in range(4, -1, -1)]
+    lines += [f"xs{CHAIN + 1} l{CHAIN} l{CHAIN + 1} nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage",
+              SMALL.format(name="end", node=f"l{CHAIN + 1}"), WIRE.format(net=f"l{CHAIN + 1}")]
+    return lines
+
+
+def static_trims(code):
+    """Trim inputs held at one code: the inverter of a set bit has its input at 0."""
+    return {(k, bit): "0" if code >> bit & 1 else "vdd" for k in MEASURED for bit in range(5)}
+
+
+def pwl(points):
+    return "pwl(" + " ".join(points) + ")"
+
+
+def walk_deck(run, vdd, band, steps):
+    """vctrl through its steps with one reference edge a step, every trim at mid-scale."""
+    times, now = [], 20e-12
+    for _ in steps:
+        times.append(now)
+        now += SETTLE + WINDOW[band]
+    vctrl, ref, high = [], [], True
+    for index, (value, start) in enumerate(zip(steps, times)):
+        vctrl += [f"{start * 1e12 - 10:.0f}p" if index else "0", vctrl[-1] if vctrl else f"{value:g}",
+                  f"{start * 1e12:.0f}p", f"{value:g}"]
+        edge = start + SETTLE
+        ref += [f"{edge * 1e12:.0f}p", f"{vdd if high else 0:g}", f"{edge * 1e12 + 15:.0f}p", f"{0 if high else vdd:g}"]
+        high = not high
+    control = "\n".join([f"vc vctrl 0 {pwl(vctrl)}", "xbias vctrl nb pb vdd 0 rbias",
+                         WIRE.format(net="nb"), WIRE.format(net="pb")])
+    lines = chain_lines(run, vdd, pwl(["0", f"{vdd:g}"] + ref), band, control, static_trims(TRIM_MID))
+    lines += latch_start(TRIM_MID, vdd, prefix="", stages=MEASURED)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {now * 1e12:.0f}p",
+              f"wrdata walk{band}.txt v(l1) v(l3)", 'echo "analysis done"', ".endc"]
     return "\n".join(lines), times
 
 
-def delays(run, name, steps, vdd, code):
-    """Mean stage delay of stages 2 and 3 on each step's reference edge, in ps."""
-    body, times = chain_body(steps, vdd, code)
-    run.simulate(run.deck(name, "* stage characterisation chain", body.replace("{name}", name)))
-    table = read_table(run.folder / f"{name}.txt")
+def walk(run, vdd, band, steps):
+    """Mean delay of stages 2 and 3 at each vctrl step, in ps."""
+    body, times = walk_deck(run, vdd, band, steps)
+    run.simulate(run.deck(f"walk{band}", "* stage delay against vctrl", body))
+    table = read_table(run.folder / f"walk{band}.txt")
     found = []
-    for index, ((_, _, window), start) in enumerate(zip(steps, times)):
-        inside = (table["time"] >= start + SETTLE) & (table["time"] <= start + SETTLE + window)
+    for index, start in enumerate(times):
+        inside = (table["time"] >= start + SETTLE) & (table["time"] <= start + SETTLE + WINDOW[band])
         first, third = table["v(l1)"][inside], table["v(l3)"][inside]
         if index % 2 == 0:
-            # l1 and l3 fall on a rising reference edge
+            # l1 and l3 fall after a rising ph0
             first, third = vdd - first, vdd - third
         found.append(stage_delay(table["time"][inside], first, third, vdd / 2, 2) * 1e12)
     return found
+
+
+def sweep_deck(run, vdd, band, vctrl, delay, name):
+    """Every code on stages 1 and 3, one code a reference period; the edge times."""
+    half = HALF * delay
+    edges = FIRST_EDGE + half * np.arange(2 * (WARM_UP + CODES) + 1)
+    ref = ["0", f"{vdd:g}"]
+    for index, edge in enumerate(edges):
+        high = index % 2 == 0
+        ref += [f"{edge * 1e12:.2f}p", f"{vdd if high else 0:g}", f"{edge * 1e12 + 15:.2f}p", f"{0 if high else vdd:g}"]
+
+    # Period j runs from edge 2j-1 (ph0 falls, the stages under test rise) to edge 2j.
+    # Code c is held in period WARM_UP + c + 1 and put on d in the high phase before it.
+    trims = static_trims(TRIM_MID)
+    sources = []
+    for k in MEASURED:
+        changes = [edges[2 * (WARM_UP + code) - 1] + (k + REFBUF_STAGES) * delay + half / 2 for code in range(CODES)]
+        for bit in range(5):
+            points = ["0", f"{0 if TRIM_MID >> bit & 1 else vdd:g}"]
+            for code, moment in enumerate(changes):
+                points += [f"{moment * 1e12:.2f}p", points[-1],
+                           f"{moment * 1e12 + 10:.2f}p", f"{0 if code >> bit & 1 else vdd:g}"]
+            sources.append(f"vd{k}_{bit} d{k}_{bit}in 0 {pwl(points)}")
+            trims[k, bit] = f"d{k}_{bit}in"
+    stop = edges[-1] + (CHAIN + 2 + REFBUF_STAGES) * delay
+    probes = " ".join(["v(ph0)"] + [f"v(l{k})" for k in range(1, CHAIN + 1)]
+                      + [f"v(q{k}_{bit})" for k in MEASURED for bit in range(4, -1, -1)])
+    lines = chain_lines(run, vdd, pwl(ref), band, vctrl, trims) + sources
+    lines += latch_start(TRIM_MID, vdd, prefix="", stages=MEASURED)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop * 1e12:.0f}p",
+              f"wrdata {name}.txt {probes}", 'echo "analysis done"', ".endc"]
+    return "\n".join(lines), edges
+
+
+def sweep(run, vdd, band, vctrl, delay, name):
+    """Rise and fall delay of stages 1 and 3 at every code, in ps: {stage: {edge: [32]}}."""
+    body, edges = sweep_deck(run, vdd, band, vctrl, delay, name)
+    run.simulate(run.deck(name, "* trim sweep on a short chain", body))
+    table = read_table(run.folder / f"{name}.txt")
+    rises, falls = edges[2 * WARM_UP + 1::2], edges[2 * WARM_UP + 2::2]
+    if len(rises) != CODES or len(falls) != CODES:
+        raise BenchError(f"{name}: {len(rises)} and {len(falls)} measured periods for {CODES} codes")
+    found = {}
+    for k in MEASURED:
+        before = "v(ph0)" if k == 1 else f"v(l{k - 1})"
+        after = f"v(l{k})"
+
+        found[k] = {"rise": edge_delays(table["time"], table[before], table[after], vdd / 2, rises, "rise") * 1e12,
+                    "fall": edge_delays(table["time"], table[before], table[after], vdd / 2, falls, "fall") * 1e12}
+
+        # the latches must hold the period's code on both measured edges
+        for edge, moments in (("rise", rises), ("fall", falls)):
+            outputs = crossings(table["time"], table[after], vdd / 2, edge)
+            for code, moment in enumerate(moments):
+                index = np.searchsorted(table["time"], outputs[outputs > moment][0])
+                held = sum(1 << bit for bit in range(5) if table[f"v(q{k}_{bit})"][index] > vdd / 2)
+                if held != code:
+                    raise BenchError(f"{name}: stage {k} holds code {held} on its {edge} edge of code {code}")
+    return found
+
+
+def lock_point(curves, sweep_v, low, high):
+    """The band the start-up keeps at 4 GHz and its vctrl: the fastest band whose
+    4 GHz vctrl lies between the vwin thresholds."""
+    target = PERIOD_4GHZ * 1e12 / STAGES
+    for band in BANDS:
+        try:
+            vctrl, _ = operating_point(sweep_v, curves[band], target)
+        except MeasureError:
+            continue
+        if low <= vctrl <= high:
+            return band, vctrl
+    raise BenchError("no band reaches 4 GHz between the vwin thresholds")
+
+
+def lanes_state(run, vdd, band, vctrl):
+    """Operating point of the line with its lanes at the 4 GHz lock point, as .ic lines."""
+    head, instances, tail = lanes_body(run, band, vctrl, [TRIM_MID] * STAGES, PERIOD_4GHZ, vdd, first=LANES_EDGE)
+    return settled(run, "lanes_op", head + instances + tail)
+
+
+def lanes(run, vdd, band, vctrl, start, name, library=None, seed=None):
+    """Line, gates and spines at 4 GHz: ph0, line taps and far taps for each edge.
+
+    The first rising ph0 edge leaves the operating point, and the first falling
+    one follows half a period later with the rising one still in the line.
+    """
+    stop = LANES_EDGE + PERIOD_4GHZ / 2 + 1.25 * (PERIOD_4GHZ + PERIOD_4GHZ / STAGES) + 80e-12
+    head, instances, tail = lanes_body(run, band, vctrl, [TRIM_MID] * STAGES, PERIOD_4GHZ, vdd, start, LANES_EDGE)
+    copies = ""
+    if library is not None:
+        instances, copies = library.apply(instances, seed)
+        head = [f"* delvtrand on every stage, trimsync, gate and spine device: sigma "
+                f"{mismatch.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin), seed {seed}"] + head
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop * 1e12:.0f}p",
+               f"wrdata {name}.txt {lanes_probes()}", 'echo "analysis done"', ".endc"]
+    body = "\n".join(head + [copies] + instances + tail + control)
+    run.simulate(run.deck(name, "* line, gates and spines at 4 GHz", body, assemblies=("line",)))
+    table = read_table(run.folder / f"{name}.txt")
+    return {edge: far_taps(table, STAGES, vdd / 2, edge, 0.0 if edge == "rise" else LANES_EDGE + PERIOD_4GHZ / 4)
+            for edge in ("rise", "fall")}
 
 
 def main():
@@ -126,29 +254,64 @@ def main():
         run = Run(folder, corner=corner, overrides=overrides)
         vdd = run.settings["vdd"]
         low, high = thresholds(run)
-        sweep = FRACTIONS * vdd
-        middle = (low + high) / 2
-        curves = {band: delays(run, f"band{band}", [(band, v, WINDOW[band]) for v in sweep], vdd, 16)
-                  for band in BANDS}
-        middles = [(band, middle, WINDOW[band]) for band in BANDS]
-        lowest, highest = delays(run, "code0", middles, vdd, 0), delays(run, "code31", middles, vdd, 31)
-        steps = {band: (highest[band] - lowest[band]) / 31 for band in BANDS}
+
+        # delay against vctrl, every band
+        sweep_v = FRACTIONS * vdd
+        curves = {band: walk(run, vdd, band, sweep_v) for band in BANDS}
+
+        # every code at both thresholds, every band
+        trims = {}
+        for band in BANDS:
+            trims[str(band)] = {"rise": [], "fall": []}
+            for index, vctrl in enumerate((low, high)):
+                delay = float(np.interp(vctrl, sweep_v, curves[band])) * 1e-12
+                found = sweep(run, vdd, band, vctrl, delay, f"trim{band}_{index}")
+                for edge in ("rise", "fall"):
+                    rows = [None] * STAGES
+                    for k, stages in MEASURED.items():
+                        for stage in stages:
+                            rows[stage] = [round(float(d), 4) for d in found[k][edge]]
+                    trims[str(band)][edge].append(rows)
+
+        # trim step and sign from the table: codes 0 and 31, mean of stages, edges and thresholds
+        steps = {}
+        for band in BANDS:
+            ends = np.array([[[row[-1] - row[0] for row in rows] for rows in trims[str(band)][edge]]
+                             for edge in ("rise", "fall")])
+            steps[band] = float(ends.mean()) / (CODES - 1)
         signs = {int(np.sign(step)) for step in steps.values()}
         if len(signs) != 1 or 0 in signs:
             raise BenchError(f"the trim moves the delay inconsistently across bands: {steps}")
 
-        target = PERIOD_4GHZ * 1e12 / LINE_STAGES
         slopes, at_4ghz = {}, {}
+        target = PERIOD_4GHZ * 1e12 / STAGES
         for band in BANDS:
             try:
-                vctrl, slope = operating_point(sweep, curves[band], target)
+                vctrl, slope = operating_point(sweep_v, curves[band], target)
                 at_4ghz[str(band)] = round(vctrl, 5)
             except MeasureError:
                 # 4 GHz lies outside this band: give the slope at the nearer end
                 nearer = 0 if abs(curves[band][0] - target) < abs(curves[band][-1] - target) else -2
-                slope = (curves[band][nearer + 1] - curves[band][nearer]) / (sweep[nearer + 1] - sweep[nearer])
+                slope = (curves[band][nearer + 1] - curves[band][nearer]) / (sweep_v[nearer + 1] - sweep_v[nearer])
                 at_4ghz[str(band)] = None
-            slopes[str(band)] = round(LINE_STAGES * slope, 3)
+            slopes[str(band)] = round(STAGES * slope, 3)
+
+        # far-tap offsets at the 4 GHz lock point, then the same line with mismatch
+        lock_band, lock_vctrl = lock_point(curves, sweep_v, low, high)
+        start = lanes_state(run, vdd, lock_band, lock_vctrl)
+        nominal = lanes(run, vdd, lock_band, lock_vctrl, start, "lanes")
+        offsets = {edge: [round(float(f - l) * 1e12, 4) for l, f in zip(nominal[edge][1], nominal[edge][2])]
+                   for edge in ("rise", "fall")}
+        reference_spacing = {edge: far_spacings(*nominal[edge]) for edge in ("rise", "fall")}
+        library = mismatch.Library(Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text())
+        seeds = {}
+        for seed in mismatch.SEEDS:
+            found = lanes(run, vdd, lock_band, lock_vctrl, start, f"lanes_s{seed}", library, seed)
+            seeds[str(seed)] = {edge: [round(float(x) * 1e12, 4)
+                                       for x in far_spacings(*found[edge]) - reference_spacing[edge]]
+                                for edge in ("rise", "fall")}
+        sigma = {edge: np.std([seeds[str(s)][edge] for s in mismatch.SEEDS], axis=0, ddof=1)
+                 for edge in ("rise", "fall")}
     except (BenchError, MeasureError) as error:
         fail(str(error))
 
@@ -157,7 +320,7 @@ def main():
         "corner": run.settings["name"],
         "temp": run.settings["temp"],
         "vdd": vdd,
-        "vctrl": [round(v, 5) for v in sweep],
+        "vctrl": [round(v, 5) for v in sweep_v],
         "delay_ps": {str(band): [round(d, 3) for d in curves[band]] for band in BANDS},
         "trim_lsb_ps": {str(band): round(abs(steps[band]), 4) for band in BANDS},
         "trim_sign": signs.pop(),
@@ -165,12 +328,24 @@ def main():
         "vwin_hi": round(high, 5),
         "kdl_ps_per_v": slopes,
         "vctrl_4ghz": at_4ghz,
+        "trim_table": {"vctrl_v": [round(low, 5), round(high, 5)], "bands": trims,
+                       "method": "stage 1 behind refbuf and stage 3 of a chain (stand-in for stages 2 to 8), "
+                                 "neighbours at code 16, one code a period through the trim latches"},
+        "tap_offset_ps": offsets,
+        "mismatch": {"sigma_mv_1fin": mismatch.SIGMA_1FIN_V * 1e3, "band": lock_band,
+                     "vctrl_v": round(lock_vctrl, 5), "devices": "stage, trimsync, gate, spine",
+                     "seeds": seeds,
+                     "sigma_ps": {edge: [round(float(x), 4) for x in sigma[edge]] for edge in ("rise", "fall")}},
     }
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "stage.json").write_text(json.dumps(result, indent=1) + "\n")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
+
+    for edge in ("rise", "fall"):
+        print(f"# spacing sigma, {edge}: " + " ".join(f"{x:.3f}" for x in sigma[edge]) + " ps")
+        print(f"# far-tap offset, {edge}: " + " ".join(f"{x:.2f}" for x in offsets[edge]) + " ps")
+    report("spacing_sigma_ps", float(max(sigma["rise"].max(), sigma["fall"].max())))
+    report_cpu()
 
 
 if __name__ == "__main__":

@@ -121,17 +121,18 @@ echo "analysis done"
     return low, high
 
 
-def latch_start(codes, vdd, prefix="xline.", stages=STAGES):
+def latch_start(codes, vdd, prefix="xline.", stages=range(1, STAGES + 1)):
     """Hold every latch's storage node near its code during the operating point.
 
     codes is one code for every stage or a list with one a stage. The levels sit
     10 % inside the rails: a pass gate with exactly equal ends carries no current
     and leaves its internal nodes singular.
     """
+    stages = list(stages)
     if isinstance(codes, int):
-        codes = [codes] * stages
+        codes = [codes] * len(stages)
     lines = []
-    for k, code in zip(range(1, stages + 1), codes):
+    for k, code in zip(stages, codes):
         levels = [0.9 * vdd if code >> bit & 1 else 0.1 * vdd for bit in range(5)]
         lines.append(".ic " + " ".join(f"v({prefix}xt{k}.m{bit})={levels[bit]:.4g}" for bit in range(4, -1, -1)))
     return lines
@@ -153,7 +154,7 @@ def line_body(run, band, vctrl, stop, vdd):
     trims, nets = trim_levels([TRIM_MID] * STAGES)
     taps = " ".join(f"l{k}" for k in range(1, STAGES + 1))
     return "\n".join([
-        ".option noopiter",
+        ".option noopiter klu",
         "vdd vdd 0 {vdd}",
         "",
         "* reference, rising now and falling once l8 has risen",
@@ -194,6 +195,89 @@ def line_body(run, band, vctrl, stop, vdd):
         'echo "analysis done"',
         ".endc",
     ])
+
+
+def lanes_body(run, band, vctrl, codes, period, vdd, start=None, first=20e-12):
+    """Deck lines of the line with its gates and spines at the lanes, clocked at one period.
+
+    Returns (head, instances, tail), the instances apart so that a mismatch draw
+    can retarget them. start holds .ic lines for the whole circuit, or None to
+    hold the trim latches only. Far tap k is tap{k}_4.
+    """
+    trims, nets = trim_levels(codes)
+    taps = " ".join(f"l{k}" for k in range(1, STAGES + 1))
+    half = period / 2 * 1e12
+    source = f"pulse({vdd:g} 0 {first * 1e12:.1f}p 15p 15p {half - 15:.1f}p {period * 1e12:.1f}p)"
+    head = [
+        ".option klu" if start else ".option noopiter klu",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* reference",
+        reference(run, source),
+        "",
+        "* bias, band, trims and gate enable",
+        bias(vctrl),
+        f"vb1 b1in 0 {0 if band & 2 else vdd:g}",
+        f"vb0 b0in 0 {0 if band & 1 else vdd:g}",
+        level("band1", "b1in"),
+        level("band0", "b0in"),
+        level("gate_en", "0"),
+        trims,
+    ]
+    instances = [f"xline ph0 {taps} nb pb band1 band0 {nets} vdd 0 line"]
+    for k in range(1, STAGES + 1):
+        spine = "spine_inv" if k % 2 else "spine"
+        instances += [f"xgate{k} l{k} gate_en g{k} vdd 0 gate",
+                      f"xspine{k} g{k} tap{k}_1 tap{k}_2 tap{k}_3 tap{k}_4 vdd 0 {spine}"]
+    tail = [
+        "",
+        "* lockdet and pd inputs on the taps, and the wire dll.sp adds",
+        tap_loads(gates=False),
+        *(WIRE.format(net=f"g{k}") for k in range(1, STAGES + 1)),
+        "",
+        *(latch_start(codes, vdd) + gates_open(vdd) if start is None else start),
+    ]
+    return head, instances, tail
+
+
+def gates_open(vdd):
+    """Both gate latches at enabled, so the first edge passes. The operating point
+    alone can settle a latch either way."""
+    return [f".ic v(xgate{k}.a)=0 v(xgate{k}.ab)={vdd:g} v(xgate{k}.b)={vdd:g} v(xgate{k}.bb)=0"
+            for k in range(1, STAGES + 1)]
+
+
+def lanes_probes():
+    return "v(ph0) " + " ".join(f"v(l{k}) v(tap{k}_4)" for k in range(1, STAGES + 1))
+
+
+def settled(run, name, lines):
+    """The operating point of a deck, as .ic lines for every node.
+
+    The whole line with its gates takes some 20 s of gmin stepping to its
+    operating point, and with mismatch the stepping can fail. With every node
+    held at this state, Newton converges at once, and the transient starts from
+    there once the nodes are released. uic is no use, because it leaves the
+    devices' internal nodes at zero and the line rings for 100 ps. The point
+    comes from a very short transient, because a plain op ignores .ic and can
+    leave a latch either way.
+    """
+    body = "\n".join(lines + [".control", "set wr_vecnames", "tran 0.1p 0.2p", f"wrdata {name}.txt all",
+                               'echo "analysis done"', ".endc"])
+    run.simulate(run.deck(name, "* operating point", body, assemblies=("line",)))
+    rows = [line.split() for line in (run.folder / f"{name}.txt").read_text().splitlines() if line.strip()]
+    if len(rows) < 2 or len(rows[0]) != len(rows[1]):
+        raise BenchError(f"{name}: the operating point was not written")
+    found = []
+    for column, value in zip(rows[0], rows[1]):
+        node = column[2:-1] if column.startswith("v(") else column
+        # device-internal nodes (n.X.Y#di), branch currents and the time columns take no .ic
+        if "#" in node or node.startswith("n.") or "(" in node or node == "time":
+            continue
+        found.append(f".ic v({node})={float(value):.6g}")
+    if len(found) < 100:
+        raise BenchError(f"{name}: only {len(found)} node voltages in the operating point")
+    return found
 
 
 def main():
