@@ -86,3 +86,90 @@ def test_operating_point_out_of_reach_or_garbled():
         bands.operating_point([0.1, 0.3], [40.0, np.nan], 36.0)
     with pytest.raises(MeasureError):
         bands.operating_point([0.1], [40.0], 40.0)
+
+
+def line_table(ph0, taps, far=None, edge="rise", stop=1.2e-9, points=6001):
+    """A waveform table of ph0, taps l1.. and far taps switching once at given times, odd line taps inverted."""
+    time = np.linspace(0, stop, points)
+    table = {"time": time}
+    rising = edge == "rise"
+
+    def node(at, up):
+        _, values = ramp_edges([(at, 1.0)], stop=stop, points=points)
+        return values if up else 0.7 - values
+
+    table["v(ph0)"] = node(ph0, rising)
+    for k, at in enumerate(taps, start=1):
+        table[f"v(l{k})"] = node(at, rising == (k % 2 == 0))
+    for k, at in enumerate(far or [], start=1):
+        table[f"v(tap{k}_4)"] = node(at, rising)
+    return table
+
+
+def test_tap_times_and_spread_known_answer():
+    taps = [130e-12, 160e-12, 190e-12, 220e-12, 250e-12, 280e-12, 310e-12, 345e-12]
+    for edge in ("rise", "fall"):
+        times = bands.tap_times(line_table(100e-12, taps, edge=edge), 8, 0.35, edge)
+        assert times[1:] - times[0] == pytest.approx(np.array(taps) - 100e-12, abs=0.3e-12)
+        # spacings 30 ps except the last at 35: mean 30.625, worst 4.375 ps off
+        assert bands.spacing_spread(times) == pytest.approx(4.375e-12, abs=0.3e-12)
+
+
+def test_spread_picks_a_short_spacing_as_well():
+    assert bands.spacing_spread([0, 20, 50, 80, 110]) == pytest.approx(7.5)
+    assert bands.spacing_spread([0, 30, 60, 90, 110]) == pytest.approx(7.5)
+
+
+def test_tap_times_rejects_the_wrong_edge_or_a_missing_tap():
+    taps = [130e-12, 160e-12, 190e-12]
+    table = line_table(100e-12, taps, edge="rise")
+    with pytest.raises(MeasureError):
+        bands.tap_times(table, 3, 0.35, "fall")
+    del table["v(l2)"]
+    with pytest.raises(MeasureError):
+        bands.tap_times(table, 3, 0.35, "rise")
+    with pytest.raises(MeasureError):
+        bands.spacing_spread([0, 30, 20])
+
+
+def test_edge_delays_known_answer_on_each_edge():
+    # input falls at 100 and rises at 300 ps; output rises 25 ps and falls 35 ps later
+    time, start = ramp_edges([(100e-12, 0.0), (300e-12, 1.0)])
+    start = np.where(time < 100e-12, 0.7, start)
+    _, end = ramp_edges([(125e-12, 1.0), (335e-12, 0.0)])
+    rise = bands.edge_delays(time, start, end, 0.35, [90e-12], "rise")
+    fall = bands.edge_delays(time, start, end, 0.35, [290e-12], "fall")
+    assert rise[0] == pytest.approx(25e-12, abs=0.3e-12)
+    assert fall[0] == pytest.approx(35e-12, abs=0.3e-12)
+
+
+def test_edge_delays_needs_an_input_edge_after_the_start():
+    time, start = ramp_edges([(100e-12, 1.0)])
+    _, end = ramp_edges([(125e-12, 1.0)])
+    with pytest.raises(MeasureError):
+        bands.edge_delays(time, start, end, 0.35, [90e-12], "fall")
+    with pytest.raises(MeasureError):
+        bands.edge_delays(time, start, end, 0.35, [200e-12], "rise")
+
+
+def test_far_taps_and_spacings_known_answer():
+    # line taps 30 ps apart, far taps 60 ps behind, far tap 3 two ps late
+    taps = [130e-12, 160e-12, 190e-12, 220e-12]
+    far = [190e-12, 220e-12, 252e-12, 280e-12]
+    for edge in ("rise", "fall"):
+        ph0, line, found = bands.far_taps(line_table(100e-12, taps, far, edge), 4, 0.35, edge, 0.0)
+        assert ph0 == pytest.approx(100e-12, abs=0.3e-12)
+        assert found - line == pytest.approx([60e-12, 60e-12, 62e-12, 60e-12], abs=0.3e-12)
+        spacings = bands.far_spacings(ph0, line, found)
+        assert spacings == pytest.approx([30e-12, 30e-12, 32e-12, 28e-12], abs=0.3e-12)
+        assert spacings.sum() == pytest.approx(line[-1] - ph0, abs=0.3e-12)
+
+
+def test_far_taps_fails_without_a_far_edge():
+    taps = [130e-12, 160e-12]
+    table = line_table(100e-12, taps, [190e-12, 220e-12])
+    table["v(tap2_4)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        bands.far_taps(table, 2, 0.35, "rise", 0.0)
+    with pytest.raises(MeasureError):
+        bands.far_spacings(0.0, [1.0, 2.0], [1.0])
