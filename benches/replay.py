@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""The model's calibrated codes replayed on the transistor line, with the same seeds' mismatch.
+
+usage: python3 benches/replay.py [--corner tt] [--seeds 1-20]
+Under signoff the corner comes from the SIGNOFF_* environment.
+"""
+
+import argparse
+import importlib.util
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import mismatch
+from bands import far_spacings, far_taps
+from line import STAGES, lanes_body, lanes_probes, settled
+from measure import MeasureError, read_table
+from ngspice import ROOT, BenchError, Run, corner_settings, fail, measured, report, report_cpu
+
+sys.path.insert(0, str(ROOT))
+from model.controller import Config  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
+
+F_GHZ = 4.0
+PERIOD = 1e-9 / F_GHZ
+TRIM_MID = 16
+STEP = "2p"
+
+# Every run starts from the nominal operating point with the seed's own trims and
+# bias written over it, and the first edge comes 60 ps later, once those have settled.
+FIRST_EDGE = 60e-12
+STOP = FIRST_EDGE + PERIOD / 2 + 1.25 * (PERIOD + PERIOD / STAGES) + 80e-12
+
+# nodes whose operating point follows the trim code or vctrl, and are set per run
+BIAS_NODES = ("vctrl", "nb", "pb")
+
+
+def model_codes(params):
+    """Band, trims and vctrl the model calibrates to at 4 GHz for each seed."""
+    codes = {}
+    for seed in mismatch.SEEDS:
+        plant, controller, done = model_bench.start(params, seed, F_GHZ, Config())
+        codes[seed] = {"band": int(controller.out["band"]), "trims": list(controller.trims),
+                       "vctrl": float(plant.vctrl), "calibrated": bool(done),
+                       "model_error_ps": float(np.abs(plant.tap_spacing() - PERIOD * 1e12 / STAGES).max())}
+    return codes
+
+
+def bias_point(run, vctrl):
+    """rbias node voltages at one vctrl, from its own operating point (it draws no DC from the line)."""
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        f"vc vctrl 0 {vctrl:.6f}",
+        "xbias vctrl nb pb vdd 0 rbias",
+        ".control", "op", "print v(nb) v(pb) v(xbias.x) v(xbias.mid) v(xbias.tail) v(xbias.d1)",
+        'echo "analysis done"', ".endc",
+    ])
+    log = run.simulate(run.deck("bias_op", "* rbias operating point", body))
+    nodes = ("nb", "pb", "xbias.x", "xbias.mid", "xbias.tail", "xbias.d1")
+    return {node: measured(log, f"v({node})") for node in nodes} | {"vctrl": vctrl}
+
+
+def starting_state(nominal, trims, bias, vdd):
+    """The nominal .ic lines with the trim latches, trim inputs and bias of one run written over them."""
+    values = dict(bias)
+    for k, code in enumerate(trims, start=1):
+        for bit in range(5):
+            high = code >> bit & 1
+            values[f"d{k}_{bit}"] = vdd if high else 0.0
+            values[f"xline.xt{k}.m{bit}"] = (0.9 if high else 0.1) * vdd
+            values[f"xline.q{k}_{bit}"] = vdd if high else 0.0
+            values[f"xline.qb{k}_{bit}"] = 0.0 if high else vdd
+    lines, seen = [], set()
+    for line in nominal:
+        node = line[len(".ic v("):line.index(")")]
+        if node in values:
+            line = f".ic v({node})={values[node]:.6g}"
+            seen.add(node)
+        lines.append(line)
+    missing = sorted(set(values) - seen)
+    if missing:
+        raise BenchError(f"the nominal operating point has no node {', '.join(missing[:4])}")
+    return lines
+
+
+def line_run(run, library, seed, band, vctrl, trims, start, name):
+    """One seed's line at 4 GHz: ph0, line taps and far taps on each edge."""
+    head, instances, tail = lanes_body(run, band, vctrl, trims, PERIOD, run.settings["vdd"], start, FIRST_EDGE)
+    instances, copies = library.apply(instances, seed)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {STOP * 1e12:.0f}p",
+               f"wrdata {name}.txt {lanes_probes()}", 'echo "analysis done"', ".endc"]
+    title = (f"* replay of seed {seed}: delvtrand on every stage, trimsync, gate and spine device, "
+             f"sigma {mismatch.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin)")
+    run.simulate(run.deck(name, title, "\n".join(head + [copies] + instances + tail + control),
+                          assemblies=("line",)))
+    table = read_table(run.folder / f"{name}.txt")
+    vdd = run.settings["vdd"]
+    return {edge: far_taps(table, STAGES, vdd / 2, edge, 0.0 if edge == "rise" else FIRST_EDGE + PERIOD / 4)
+            for edge in ("rise", "fall")}
+
+
+def line_delay(found):
+    """ph0 to l8, the mean of both edges, as pd sees it."""
+    return float(np.mean([found[edge][1][-1] - found[edge][0] for edge in found]))
+
+
+def secant_vctrl(stage, band, vctrl, delay):
+    """vctrl that brings the line delay to one period, along the segment of the
+    characterised delay curve that holds vctrl."""
+    grid = np.asarray(stage["vctrl"], float)
+    curve = STAGES * np.asarray(stage["delay_ps"][str(band)], float) * 1e-12
+    index = int(np.clip(np.searchsorted(grid, vctrl) - 1, 0, grid.size - 2))
+    slope = (curve[index + 1] - curve[index]) / (grid[index + 1] - grid[index])
+    if slope >= 0:
+        raise BenchError(f"band {band}: the characterised delay does not fall with vctrl near {vctrl:.3f} V")
+    return vctrl + (PERIOD - delay) / slope
+
+
+def seed_list(text):
+    first, _, last = text.partition("-")
+    seeds = range(int(first), int(last or first) + 1)
+    if seeds.start < mismatch.SEEDS.start or seeds.stop > mismatch.SEEDS.stop or not seeds:
+        raise BenchError(f"seeds must lie within {mismatch.SEEDS.start} to {mismatch.SEEDS.stop - 1}")
+    return seeds
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--seeds", default=None, help="a shorter range while designing, for example 1-3")
+    args = parser.parse_args()
+    inside = "SIGNOFF_DIR" in os.environ
+    if inside and (args.corner or args.seeds):
+        fail("--corner and --seeds are for standalone runs")
+    corner = None if inside else (args.corner or "tt")
+    settings = corner_settings(corner)
+    folder = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "replay" / settings["name"]
+
+    try:
+        seeds = seed_list(args.seeds) if args.seeds else mismatch.SEEDS
+        params = model_bench.characterise(folder / "params", corner)
+        stage = json.loads((folder / "params" / "stage.json").read_text())
+        sigma = stage["mismatch"]["sigma_ps"]
+        for edge in ("rise", "fall"):
+            print(f"# spacing sigma, {edge}, spacings 1 to 8: " + " ".join(f"{x:.3f}" for x in sigma[edge]) + " ps")
+        codes = model_codes(params)
+        (folder / "replay_codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+
+        run = Run(folder / "line", corner=corner)
+        vdd = run.settings["vdd"]
+        library = mismatch.Library(Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text())
+        band, vctrl = stage["mismatch"]["band"], stage["mismatch"]["vctrl_v"]
+        head, instances, tail = lanes_body(run, band, vctrl, [TRIM_MID] * STAGES, PERIOD, vdd, first=FIRST_EDGE)
+        nominal = settled(run, "nominal_op", head + instances + tail)
+        if any(codes[seed]["band"] != band for seed in seeds):
+            raise BenchError(f"the model locked some seeds outside band {band}, where the line was characterised")
+
+        errors, rows = {}, ["seed vctrl_model vctrl_replayed delay_first_ps delay_ps worst_rise_ps worst_fall_ps"]
+        for seed in seeds:
+            trims, first = codes[seed]["trims"], codes[seed]["vctrl"]
+            start = starting_state(nominal, trims, bias_point(run, first), vdd)
+            found = line_run(run, library, seed, band, first, trims, start, f"seed{seed}_model")
+            delay_first = line_delay(found)
+
+            # one secant step on vctrl brings the line delay to a period, as the loop would
+            second = secant_vctrl(stage, band, first, delay_first)
+            start = starting_state(nominal, trims, bias_point(run, second), vdd)
+            found = line_run(run, library, seed, band, second, trims, start, f"seed{seed}_replay")
+            errors[seed] = {edge: far_spacings(*found[edge]) - PERIOD / STAGES for edge in found}
+            rows.append(f"{seed} {first:.5f} {second:.5f} {delay_first * 1e12:.2f} {line_delay(found) * 1e12:.2f} "
+                        f"{np.abs(errors[seed]['rise']).max() * 1e12:.3f} "
+                        f"{np.abs(errors[seed]['fall']).max() * 1e12:.3f}")
+            print(f"# seed {seed}: trims {trims}, rising spacing errors "
+                  + " ".join(f"{x * 1e12:.2f}" for x in errors[seed]["rise"]) + " ps", flush=True)
+        (folder / "replay_seeds.txt").write_text("\n".join(rows) + "\n")
+    except (BenchError, MeasureError, model_bench.parameters.ParameterError) as error:
+        fail(str(error))
+
+    rise = np.array([errors[seed]["rise"] for seed in seeds])
+    fall = np.array([errors[seed]["fall"] for seed in seeds])
+    uncalibrated = [seed for seed in seeds if not codes[seed]["calibrated"]]
+    if uncalibrated:
+        print(f"# the model did not calibrate seeds {uncalibrated}; their codes are replayed as they stood")
+    report("spacing_error_ps", float(np.abs(rise).max()) * 1e12)
+    report("spacing_error_fall_ps", float(np.abs(fall).max()) * 1e12)
+    report("spacing_error_model_ps", max(codes[seed]["model_error_ps"] for seed in seeds))
+    report("replay_uncalibrated", len(uncalibrated))
+    report("spacing_sigma_ps", max(max(sigma["rise"]), max(sigma["fall"])))
+    report_cpu()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+spec = importlib.util.spec_from_file_location("replay", ROOT / "benches" / "replay.py")
+replay = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(replay)
+
+STAGE = {"vctrl": [0.1, 0.3, 0.5], "delay_ps": {"0": [40.0, 30.0, 25.0]}}
+
+
+def test_secant_step_known_answer_both_ways():
+    # 8 x (40 to 30 ps) over 0.2 V is -400 ps/V: a line 10 ps slow needs 25 mV more
+    assert replay.secant_vctrl(STAGE, 0, 0.2, 260e-12) == pytest.approx(0.225)
+    assert replay.secant_vctrl(STAGE, 0, 0.2, 240e-12) == pytest.approx(0.175)
+    # the segment holding vctrl sets the slope: -200 ps/V above 0.3 V
+    assert replay.secant_vctrl(STAGE, 0, 0.4, 258e-12) == pytest.approx(0.44)
+
+
+def test_secant_step_refuses_a_rising_curve():
+    with pytest.raises(replay.BenchError):
+        replay.secant_vctrl({"vctrl": [0.1, 0.3], "delay_ps": {"0": [30.0, 40.0]}}, 0, 0.2, 260e-12)
+
+
+def nominal():
+    lines = [".ic v(vctrl)=0.35", ".ic v(nb)=0.5", ".ic v(pb)=0.2", ".ic v(l1)=0.7"]
+    for k in range(1, 9):
+        for bit in range(5):
+            lines += [f".ic v(d{k}_{bit})=0", f".ic v(xline.xt{k}.m{bit})=0.07",
+                      f".ic v(xline.q{k}_{bit})=0", f".ic v(xline.qb{k}_{bit})=0.7"]
+    return lines
+
+
+def test_starting_state_writes_codes_and_bias():
+    trims = [16, 15, 16, 16, 16, 16, 16, 1]
+    lines = replay.starting_state(nominal(), trims, {"vctrl": 0.4, "nb": 0.55, "pb": 0.18}, 0.7)
+    values = {line[6:line.index(")")]: float(line.split("=")[1]) for line in lines}
+    assert values["vctrl"] == 0.4 and values["nb"] == 0.55 and values["l1"] == 0.7
+    assert values["xline.xt1.m4"] == pytest.approx(0.63) and values["xline.xt1.m0"] == pytest.approx(0.07)
+    assert values["xline.q2_0"] == 0.7 and values["xline.q2_4"] == 0.0 and values["xline.qb2_4"] == 0.7
+    assert values["d8_0"] == 0.7 and values["d8_1"] == 0.0
+    assert len(lines) == len(nominal())
+
+
+def test_starting_state_fails_on_a_missing_node():
+    with pytest.raises(replay.BenchError):
+        replay.starting_state(nominal()[1:], [16] * 8, {"vctrl": 0.4, "nb": 0.55, "pb": 0.18}, 0.7)
+
+
+def test_seed_range():
+    assert list(replay.seed_list("3-5")) == [3, 4, 5]
+    assert list(replay.seed_list("7")) == [7]
+    with pytest.raises(replay.BenchError):
+        replay.seed_list("0-3")
+    with pytest.raises(replay.BenchError):
+        replay.seed_list("19-21")
