@@ -14,8 +14,8 @@ import numpy as np
 
 import mismatch
 from bands import edge_delays, far_spacings, far_taps, operating_point, stage_delay
-from line import (GATE, SMALL, STAGES, WIRE, bias, lanes_body, lanes_probes, latch_start, level,
-                  reference, settled, thresholds)
+from line import (GATE, SMALL, STAGES, WIRE, bias, lanes_body, lanes_probes, lanes_state, latch_start,
+                  level, reference, thresholds)
 from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
@@ -51,15 +51,16 @@ REFBUF_STAGES = 1.0
 WARM_UP = 2
 FIRST_EDGE = 20e-12
 
-# the lanes runs start from the nominal operating point, so a seed gets 60 ps to
-# settle its own offsets before the first edge
+# the lanes runs start from the nominal state after power-up, and a seed gets 60 ps
+# to settle its own offsets before the first edge
 LANES_EDGE = 60e-12
 
 
 def chain_lines(run, vdd, source, band, vctrl, trims):
     """The stage chain. trims maps (stage, bit) to the source node of that trim input."""
+    # KLU lost the operating point of band 2 at the low threshold (tt), the default solver found it
     lines = [
-        ".option noopiter klu",
+        ".option noopiter",
         "vdd vdd 0 {vdd}",
         reference(run, source),
         vctrl if isinstance(vctrl, str) else bias(vctrl),
@@ -208,12 +209,6 @@ def lock_point(curves, sweep_v, low, high):
     raise BenchError("no band reaches 4 GHz between the vwin thresholds")
 
 
-def lanes_state(run, vdd, band, vctrl):
-    """Operating point of the line with its lanes at the 4 GHz lock point, as .ic lines."""
-    head, instances, tail = lanes_body(run, band, vctrl, [TRIM_MID] * STAGES, PERIOD_4GHZ, vdd, first=LANES_EDGE)
-    return settled(run, "lanes_op", head + instances + tail)
-
-
 def lanes(run, vdd, band, vctrl, start, name, library=None, seed=None):
     """Line, gates and spines at 4 GHz: ph0, line taps and far taps for each edge.
 
@@ -298,7 +293,7 @@ def main():
 
         # far-tap offsets at the 4 GHz lock point, then the same line with mismatch
         lock_band, lock_vctrl = lock_point(curves, sweep_v, low, high)
-        start = lanes_state(run, vdd, lock_band, lock_vctrl)
+        start = lanes_state(run, "lanes_power_up", lock_band, lock_vctrl, PERIOD_4GHZ, vdd)
         nominal = lanes(run, vdd, lock_band, lock_vctrl, start, "lanes")
         offsets = {edge: [round(float(f - l) * 1e12, 4) for l, f in zip(nominal[edge][1], nominal[edge][2])]
                    for edge in ("rise", "fall")}

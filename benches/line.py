@@ -28,6 +28,12 @@ STEP = "2p"
 STOP_FAST = 1e-9
 STOP_SLOW = 3e-9
 
+# A power-up ramps the supply in 100 ps, pulses ph0 200 ps later and ends 1 ns
+# after that, with the bias settled.
+POWER_RAMP = 100e-12
+POWER_UP_EDGE = 300e-12
+POWER_UP_SETTLE = 1e-9
+
 # wire of the nets dll.sp adds around the line
 WIRE = "cw_{net} {net} 0 {{0.15f*wire*cfac}}"
 
@@ -66,7 +72,7 @@ def level(name, source):
 
 
 def reference(run, source):
-    """Reference source through a driver inverter and refbuf to ph0, with ph0's loads in dll."""
+    """Reference source through a driver inverter and refbuf to ph0, with ph0's loads in the IP."""
     nets = {"in": "ref", "out": "ph0", "nb": "nb", "pb": "pb", "band1": "band1", "band0": "band0",
             "vdd": "vdd", "vss": "0"}
     return "\n".join([
@@ -75,9 +81,9 @@ def reference(run, source):
         "n_sn ref src 0 0 nmos_rvt l=20n nfin=3",
         "c_ref ref 0 1f",
         instance(run, "refbuf", "xbuf", nets),
-        PD_INPUT.format(name="pdref", node="ph0"),
-        SMALL.format(name="lockref", node="ph0"),
-        SMALL.format(name="lockrefw", node="ph0"),
+        "* the counter gate, the pd ref input (two small inputs' worth) and two lockdet inputs",
+        GATE.format(k=0).replace("l0", "ph0"),
+        *(SMALL.format(name=f"ph0{letter}", node="ph0") for letter in "abcd"),
         WIRE.format(net="ph0"),
     ])
 
@@ -201,26 +207,31 @@ def lanes_body(run, band, vctrl, codes, period, vdd, start=None, first=20e-12):
     """Deck lines of the line with its gates and spines at the lanes, clocked at one period.
 
     Returns (head, instances, tail), the instances apart so that a mismatch draw
-    can retarget them. start holds .ic lines for the whole circuit, or None to
-    hold the trim latches only. Far tap k is tap{k}_4.
+    can retarget them. start holds .ic lines for every node. Without it the
+    supply ramps up from zero and ph0 pulses once, which writes every trim and
+    gate latch (see settled). Far tap k is tap{k}_4.
     """
     trims, nets = trim_levels(codes)
     taps = " ".join(f"l{k}" for k in range(1, STAGES + 1))
-    half = period / 2 * 1e12
-    source = f"pulse({vdd:g} 0 {first * 1e12:.1f}p 15p 15p {half - 15:.1f}p {period * 1e12:.1f}p)"
+    ps = {"first": first * 1e12, "half": period / 2 * 1e12, "period": period * 1e12, "ramp": POWER_RAMP * 1e12}
+    if start is None:
+        supply = f"pwl(0 0 {ps['ramp']:.0f}p {vdd:g})"
+        source = (f"pwl(0 0 {ps['ramp']:.0f}p {vdd:g} {ps['first']:.1f}p {vdd:g} {ps['first'] + 15:.1f}p 0 "
+                  f"{ps['first'] + ps['half']:.1f}p 0 {ps['first'] + ps['half'] + 15:.1f}p {vdd:g})")
+    else:
+        supply = "{vdd}"
+        source = f"pulse({vdd:g} 0 {ps['first']:.1f}p 15p 15p {ps['half'] - 15:.1f}p {ps['period']:.1f}p)"
     head = [
-        ".option klu" if start else ".option noopiter klu",
-        "vdd vdd 0 {vdd}",
+        ".option klu" if start else ".option noopiter",
+        f"vdd vdd 0 {supply}",
         "",
         "* reference",
         reference(run, source),
         "",
         "* bias, band, trims and gate enable",
         bias(vctrl),
-        f"vb1 b1in 0 {0 if band & 2 else vdd:g}",
-        f"vb0 b0in 0 {0 if band & 1 else vdd:g}",
-        level("band1", "b1in"),
-        level("band0", "b0in"),
+        level("band1", "0" if band & 2 else "vdd"),
+        level("band0", "0" if band & 1 else "vdd"),
         level("gate_en", "0"),
         trims,
     ]
@@ -235,48 +246,47 @@ def lanes_body(run, band, vctrl, codes, period, vdd, start=None, first=20e-12):
         tap_loads(gates=False),
         *(WIRE.format(net=f"g{k}") for k in range(1, STAGES + 1)),
         "",
-        *(latch_start(codes, vdd) + gates_open(vdd) if start is None else start),
+        *(start or []),
     ]
     return head, instances, tail
-
-
-def gates_open(vdd):
-    """Both gate latches at enabled, so the first edge passes. The operating point
-    alone can settle a latch either way."""
-    return [f".ic v(xgate{k}.a)=0 v(xgate{k}.ab)={vdd:g} v(xgate{k}.b)={vdd:g} v(xgate{k}.bb)=0"
-            for k in range(1, STAGES + 1)]
 
 
 def lanes_probes():
     return "v(ph0) " + " ".join(f"v(l{k}) v(tap{k}_4)" for k in range(1, STAGES + 1))
 
 
-def settled(run, name, lines):
-    """The operating point of a deck, as .ic lines for every node.
+def lanes_state(run, name, band, vctrl, period, vdd):
+    """The line with its lanes after power-up, every trim at mid-scale, as .ic lines."""
+    head, instances, tail = lanes_body(run, band, vctrl, [TRIM_MID] * STAGES, period, vdd, first=POWER_UP_EDGE)
+    return settled(run, name, head + instances + tail, POWER_UP_EDGE + POWER_UP_SETTLE)
 
-    The whole line with its gates takes some 20 s of gmin stepping to its
-    operating point, and with mismatch the stepping can fail. With every node
-    held at this state, Newton converges at once, and the transient starts from
-    there once the nodes are released. uic is no use, because it leaves the
-    devices' internal nodes at zero and the line rings for 100 ps. The point
-    comes from a very short transient, because a plain op ignores .ic and can
-    leave a latch either way.
+
+def settled(run, name, lines, stop):
+    """The state of a deck after power-up, as .ic lines for every node.
+
+    The line with its gates and spines found no operating point at some points
+    (gmin and source stepping both failed at tt), and a plain op can leave a
+    latch either way. So the supply ramps up from zero with uic, where every
+    node, the devices' internal ones included, starts consistent, and ph0 pulses
+    once to write the latches. With every node held at the state reached, Newton
+    converges at once, and a later run starts from there once the nodes are
+    released.
     """
-    body = "\n".join(lines + [".control", "set wr_vecnames", "tran 0.1p 0.2p", f"wrdata {name}.txt all",
-                               'echo "analysis done"', ".endc"])
-    run.simulate(run.deck(name, "* operating point", body, assemblies=("line",)))
+    body = "\n".join(lines + [".control", "set wr_vecnames", f"tran {STEP} {stop * 1e12:.0f}p uic",
+                               f"wrdata {name}.txt all", 'echo "analysis done"', ".endc"])
+    run.simulate(run.deck(name, "* power-up", body, assemblies=("line",)))
     rows = [line.split() for line in (run.folder / f"{name}.txt").read_text().splitlines() if line.strip()]
-    if len(rows) < 2 or len(rows[0]) != len(rows[1]):
-        raise BenchError(f"{name}: the operating point was not written")
+    if len(rows) < 3 or len(rows[0]) != len(rows[-1]):
+        raise BenchError(f"{name}: the power-up was not written")
     found = []
-    for column, value in zip(rows[0], rows[1]):
+    for column, value in zip(rows[0], rows[-1]):
         node = column[2:-1] if column.startswith("v(") else column
         # device-internal nodes (n.X.Y#di), branch currents and the time columns take no .ic
         if "#" in node or node.startswith("n.") or "(" in node or node == "time":
             continue
         found.append(f".ic v({node})={float(value):.6g}")
     if len(found) < 100:
-        raise BenchError(f"{name}: only {len(found)} node voltages in the operating point")
+        raise BenchError(f"{name}: only {len(found)} node voltages after power-up")
     return found
 
 

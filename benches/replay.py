@@ -16,7 +16,7 @@ import numpy as np
 
 import mismatch
 from bands import far_spacings, far_taps
-from line import STAGES, lanes_body, lanes_probes, settled
+from line import STAGES, lanes_body, lanes_probes, lanes_state
 from measure import MeasureError, read_table
 from ngspice import ROOT, BenchError, Run, corner_settings, fail, measured, report, report_cpu
 
@@ -29,11 +29,10 @@ spec.loader.exec_module(model_bench)
 
 F_GHZ = 4.0
 PERIOD = 1e-9 / F_GHZ
-TRIM_MID = 16
 STEP = "2p"
 
-# Every run starts from the nominal operating point with the seed's own trims and
-# bias written over it, and the first edge comes 60 ps later, once those have settled.
+# Every run starts from the nominal state after power-up with the seed's own trims
+# and bias written over it, and the first edge comes 60 ps later, once those have settled.
 FIRST_EDGE = 60e-12
 STOP = FIRST_EDGE + PERIOD / 2 + 1.25 * (PERIOD + PERIOD / STAGES) + 80e-12
 
@@ -119,7 +118,10 @@ def secant_vctrl(stage, band, vctrl, delay):
     slope = (curve[index + 1] - curve[index]) / (grid[index + 1] - grid[index])
     if slope >= 0:
         raise BenchError(f"band {band}: the characterised delay does not fall with vctrl near {vctrl:.3f} V")
-    return vctrl + (PERIOD - delay) / slope
+    target = vctrl + (PERIOD - delay) / slope
+    if not grid[0] <= target <= grid[-1]:
+        raise BenchError(f"band {band}: the step from {vctrl:.3f} V lands at {target:.3f} V, off the curve")
+    return target
 
 
 def seed_list(text):
@@ -155,15 +157,16 @@ def main():
         run = Run(folder / "line", corner=corner)
         vdd = run.settings["vdd"]
         library = mismatch.Library(Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text())
-        band, vctrl = stage["mismatch"]["band"], stage["mismatch"]["vctrl_v"]
-        head, instances, tail = lanes_body(run, band, vctrl, [TRIM_MID] * STAGES, PERIOD, vdd, first=FIRST_EDGE)
-        nominal = settled(run, "nominal_op", head + instances + tail)
-        if any(codes[seed]["band"] != band for seed in seeds):
-            raise BenchError(f"the model locked some seeds outside band {band}, where the line was characterised")
-
-        errors, rows = {}, ["seed vctrl_model vctrl_replayed delay_first_ps delay_ps worst_rise_ps worst_fall_ps"]
+        errors, states = {}, {}
+        rows = ["seed band vctrl_model vctrl_replayed delay_first_ps delay_ps worst_rise_ps worst_fall_ps"]
         for seed in seeds:
-            trims, first = codes[seed]["trims"], codes[seed]["vctrl"]
+            band, trims, first = codes[seed]["band"], codes[seed]["trims"], codes[seed]["vctrl"]
+
+            # one nominal state for each band the model locks in
+            if band not in states:
+                states[band] = lanes_state(run, f"band{band}_power_up", band, first, PERIOD, vdd)
+            nominal = states[band]
+
             start = starting_state(nominal, trims, bias_point(run, first), vdd)
             found = line_run(run, library, seed, band, first, trims, start, f"seed{seed}_model")
             delay_first = line_delay(found)
@@ -173,8 +176,8 @@ def main():
             start = starting_state(nominal, trims, bias_point(run, second), vdd)
             found = line_run(run, library, seed, band, second, trims, start, f"seed{seed}_replay")
             errors[seed] = {edge: far_spacings(*found[edge]) - PERIOD / STAGES for edge in found}
-            rows.append(f"{seed} {first:.5f} {second:.5f} {delay_first * 1e12:.2f} {line_delay(found) * 1e12:.2f} "
-                        f"{np.abs(errors[seed]['rise']).max() * 1e12:.3f} "
+            rows.append(f"{seed} {band} {first:.5f} {second:.5f} {delay_first * 1e12:.2f} "
+                        f"{line_delay(found) * 1e12:.2f} {np.abs(errors[seed]['rise']).max() * 1e12:.3f} "
                         f"{np.abs(errors[seed]['fall']).max() * 1e12:.3f}")
             print(f"# seed {seed}: trims {trims}, rising spacing errors "
                   + " ".join(f"{x * 1e12:.2f}" for x in errors[seed]["rise"]) + " ps", flush=True)

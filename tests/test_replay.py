@@ -60,3 +60,8 @@ def test_seed_range():
         replay.seed_list("0-3")
     with pytest.raises(replay.BenchError):
         replay.seed_list("19-21")
+
+
+def test_secant_step_off_the_curve_fails():
+    with pytest.raises(replay.BenchError):
+        replay.secant_vctrl(STAGE, 0, 0.45, 330e-12)
