@@ -136,18 +136,24 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--seeds", default=None, help="a shorter range while designing, for example 1-3")
+    parser.add_argument("--params", type=Path, default=None,
+                        help="reuse the characterised parameters in this folder (standalone runs)")
     args = parser.parse_args()
     inside = "SIGNOFF_DIR" in os.environ
-    if inside and (args.corner or args.seeds):
-        fail("--corner and --seeds are for standalone runs")
+    if inside and (args.corner or args.seeds or args.params):
+        fail("--corner, --seeds and --params are for standalone runs; under signoff the bench "
+             "characterises its own corner")
     corner = None if inside else (args.corner or "tt")
     settings = corner_settings(corner)
     folder = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "replay" / settings["name"]
 
     try:
         seeds = seed_list(args.seeds) if args.seeds else mismatch.SEEDS
-        params = model_bench.characterise(folder / "params", corner)
-        stage = json.loads((folder / "params" / "stage.json").read_text())
+        source = args.params.resolve() if args.params else folder / "params"
+        params = model_bench.parameters.load(source) if args.params else model_bench.characterise(source, corner)
+        if params.corner != settings["name"]:
+            raise BenchError(f"the parameters are for corner {params.corner}, the bench runs {settings['name']}")
+        stage = json.loads((source / "stage.json").read_text())
         sigma = stage["mismatch"]["sigma_ps"]
         for edge in ("rise", "fall"):
             print(f"# spacing sigma, {edge}, spacings 1 to 8: " + " ".join(f"{x:.3f}" for x in sigma[edge]) + " ps")
