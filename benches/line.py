@@ -23,10 +23,11 @@ TRIM_MID = 16
 STEP = "2p"
 
 # The line starts from its DC state and one reference edge runs through it, so
-# every stage switches once from settled nodes, as in lock. Each transient stops
-# as soon as l8 has switched, and these ceilings only bound a stuck line.
-STOP_FAST = 1e-9
-STOP_SLOW = 3e-9
+# every stage switches once from settled nodes, as in lock. The falling edge
+# follows once l8 has risen, and the run stops once l8 has fallen. These ceilings
+# only bound a stuck line, and hold both edges at ss, 125 C.
+STOP_FAST = 1.5e-9
+STOP_SLOW = 4e-9
 
 # A power-up ramps the supply in 100 ps, pulses ph0 200 ps later and ends 1 ns
 # after that, with the bias settled.
@@ -160,7 +161,7 @@ def line_body(run, band, vctrl, stop, vdd):
     trims, nets = trim_levels([TRIM_MID] * STAGES)
     taps = " ".join(f"l{k}" for k in range(1, STAGES + 1))
     return "\n".join([
-        ".option noopiter klu",
+        ".option noopiter",
         "vdd vdd 0 {vdd}",
         "",
         "* reference, rising now and falling once l8 has risen",

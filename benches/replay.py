@@ -148,6 +148,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "replay" / settings["name"]
 
     try:
+        folder.mkdir(parents=True, exist_ok=True)
         seeds = seed_list(args.seeds) if args.seeds else mismatch.SEEDS
         source = args.params.resolve() if args.params else folder / "params"
         params = model_bench.parameters.load(source) if args.params else model_bench.characterise(source, corner)
