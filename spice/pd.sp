@@ -21,8 +21,11 @@ n_pr3 ref3 ref2 vdd vdd pmos_slvt l=20n nfin=2
 n_nr3 ref3 ref2 vss vss nmos_slvt l=20n nfin=2
 n_pr3d ref3 ref3 vdd vdd pmos_slvt l=40n nfin=1
 n_nr3d ref3 ref3 vss vss nmos_slvt l=40n nfin=1
-n_prq refq ref3 vdd vdd pmos_slvt l=20n nfin=1
-n_nrq refq ref3 vss vss nmos_slvt l=20n nfin=1
+* refq is held low until the fb half has fired once after en rises (armb low)
+n_prq1 refq_m armb vdd vdd pmos_slvt l=20n nfin=2
+n_prq2 refq ref3 refq_m vdd pmos_slvt l=20n nfin=2
+n_nrq1 refq ref3 vss vss nmos_slvt l=20n nfin=1
+n_nrq2 refq armb vss vss nmos_slvt l=20n nfin=1
 
 * feedback conditioning
 n_pf1 fb1 fb vdd vdd pmos_slvt l=20n nfin=2
@@ -37,8 +40,11 @@ n_pf3 fb3 fb2 vdd vdd pmos_slvt l=20n nfin=2
 n_nf3 fb3 fb2 vss vss nmos_slvt l=20n nfin=2
 n_pf3d fb3 fb3 vdd vdd pmos_slvt l=40n nfin=1
 n_nf3d fb3 fb3 vss vss nmos_slvt l=40n nfin=1
-n_pfq fbq fb3 vdd vdd pmos_slvt l=20n nfin=1
-n_nfq fbq fb3 vss vss nmos_slvt l=20n nfin=1
+* same gate as refq with its second input held low
+n_pfq1 fbq_m vss vdd vdd pmos_slvt l=20n nfin=2
+n_pfq2 fbq fb3 fbq_m vdd pmos_slvt l=20n nfin=2
+n_nfq1 fbq fb3 vss vss nmos_slvt l=20n nfin=1
+n_nfq2 fbq vss vss vss nmos_slvt l=20n nfin=1
 
 * reference half
 * xu and yu are dynamic while refq is high. They hold for nanoseconds, so en must fall when the
@@ -68,23 +74,29 @@ n_nany any both vss vss nmos_rvt l=20n nfin=2
 
 * reset of each half
 n_prstu1 rstu any vdd vdd pmos_rvt l=20n nfin=1
-n_prstu2 rstu arm vdd vdd pmos_rvt l=20n nfin=1
+n_prstu2 rstu en vdd vdd pmos_rvt l=20n nfin=1
 n_nrstu1 rstu any rstu_m vss nmos_rvt l=20n nfin=2
-n_nrstu2 rstu_m arm vss vss nmos_rvt l=20n nfin=2
+n_nrstu2 rstu_m en vss vss nmos_rvt l=20n nfin=2
 n_prstd1 rstd any vdd vdd pmos_rvt l=20n nfin=1
 n_prstd2 rstd en vdd vdd pmos_rvt l=20n nfin=1
 n_nrstd1 rstd any rstd_m vss nmos_rvt l=20n nfin=2
 n_nrstd2 rstd_m en vss vss nmos_rvt l=20n nfin=2
 
-* arm latch, set by the first dn after en rises
-n_parm1 arm yd vdd vdd pmos_rvt l=20n nfin=1
-n_parm2 arm armb vdd vdd pmos_rvt l=20n nfin=1
-n_narm1 arm yd arm_m vss nmos_rvt l=20n nfin=1
-n_narm2 arm_m armb vss vss nmos_rvt l=20n nfin=1
-n_parmb1 armb en vdd vdd pmos_rvt l=20n nfin=1
-n_parmb2 armb arm vdd vdd pmos_rvt l=20n nfin=1
-n_narmb1 armb en armb_m vss nmos_rvt l=20n nfin=1
-n_narmb2 armb_m arm vss vss nmos_rvt l=20n nfin=1
+* arm latch
+* armb falls on the first fb edge that the precharged fb half takes after en rises, and
+* holds until en falls. It is set from fb2, two gates ahead of fbq, so that a ref edge a
+* few ps behind fb is still seen. xd keeps a fb edge that is already high when en rises
+* from setting it.
+n_parm1 armb_m xd vdd vdd pmos_slvt l=20n nfin=1
+n_parm2 armb_m fb2 vdd vdd pmos_slvt l=20n nfin=1
+n_parm3 armb en armb_m vdd pmos_slvt l=20n nfin=1
+n_parm4 armb arm armb_m vdd pmos_slvt l=20n nfin=1
+n_narm1 armb xd armb_a vss nmos_slvt l=20n nfin=2
+n_narm2 armb_a fb2 vss vss nmos_slvt l=20n nfin=2
+n_narm3 armb en armb_b vss nmos_slvt l=20n nfin=1
+n_narm4 armb_b arm vss vss nmos_slvt l=20n nfin=1
+n_parmi arm armb vdd vdd pmos_rvt l=20n nfin=1
+n_narmi arm armb vss vss nmos_rvt l=20n nfin=1
 
 * up outputs
 n_psu su yu vdd vdd pmos_rvt l=20n nfin=4
@@ -110,11 +122,11 @@ n_ntgd td vdd sd vss nmos_rvt l=20n nfin=3
 n_pdnbo dnb td vdd vdd pmos_rvt l=20n nfin=6   $ as dn
 n_ndnbo dnb td vss vss nmos_rvt l=20n nfin=4   $ as dn
 
-* yd also drives the arm latch, so yu gets the same gate load as the armed latch
-n_pdum1 dum yu vdd vdd pmos_rvt l=20n nfin=1
-n_pdum2 dum vss vdd vdd pmos_rvt l=20n nfin=1
-n_ndum1 dum yu dum_m vss nmos_rvt l=20n nfin=1
-n_ndum2 dum_m vss vss vss nmos_rvt l=20n nfin=1
+* xd and fb2 also drive the arm latch, so xu and ref2 get the same gate load
+n_pdxu dxu xu vdd vdd pmos_slvt l=20n nfin=1
+n_ndxu dxu xu vss vss nmos_slvt l=20n nfin=2
+n_pdr2 dr2 ref2 vdd vdd pmos_slvt l=20n nfin=1
+n_ndr2 dr2 ref2 vss vss nmos_slvt l=20n nfin=2
 
 * wire loads
 cw_ref1 ref1 0 {0.15f*wire*cfac}
@@ -141,15 +153,18 @@ cw_rstu_m rstu_m 0 {0.15f*wire*cfac}
 cw_rstd rstd 0 {0.15f*wire*cfac}
 cw_rstd_m rstd_m 0 {0.15f*wire*cfac}
 cw_arm arm 0 {0.15f*wire*cfac}
-cw_arm_m arm_m 0 {0.15f*wire*cfac}
 cw_armb armb 0 {0.15f*wire*cfac}
 cw_armb_m armb_m 0 {0.15f*wire*cfac}
+cw_armb_a armb_a 0 {0.15f*wire*cfac}
+cw_armb_b armb_b 0 {0.15f*wire*cfac}
 cw_su su 0 {0.15f*wire*cfac}
 cw_au au 0 {0.15f*wire*cfac}
 cw_tu tu 0 {0.15f*wire*cfac}
 cw_sd sd 0 {0.15f*wire*cfac}
 cw_ad ad 0 {0.15f*wire*cfac}
 cw_td td 0 {0.15f*wire*cfac}
-cw_dum dum 0 {0.15f*wire*cfac}
-cw_dum_m dum_m 0 {0.15f*wire*cfac}
+cw_refq_m refq_m 0 {0.15f*wire*cfac}
+cw_fbq_m fbq_m 0 {0.15f*wire*cfac}
+cw_dxu dxu 0 {0.15f*wire*cfac}
+cw_dr2 dr2 0 {0.15f*wire*cfac}
 .ends pd
