@@ -40,6 +40,12 @@ def clock_pwl(rises, stop):
     return "pwl(" + " ".join(points) + ")"
 
 
+def driver(source, out, supply):
+    """Two kit inverters, a 1+1 fin into a 2+2 fin, from the source resistor to out."""
+    return [f"x{out}1 0 {supply} {source} {out}_n INVxp33_ASAP7_75t_R",
+            f"x{out}2 0 {supply} {out}_n {out} INVxp67_ASAP7_75t_R"]
+
+
 def pump_deck(supply):
     skew = np.concatenate([np.full(count, value) for value, count in SEGMENTS])
     cycles = skew.size + 1
@@ -55,9 +61,9 @@ def pump_deck(supply):
         f"rref sref bref {SOURCE_OHMS}",
         f"rfb sfb bfb {SOURCE_OHMS}",
         f"ren sen ben {SOURCE_OHMS}",
-        "xbref bref ref drive 0 refbuf",
-        "xbfb bfb fb drive 0 refbuf",
-        "xben ben en drive 0 refbuf",
+        *driver("bref", "ref", "drive"),
+        *driver("bfb", "fb", "drive"),
+        *driver("ben", "en", "drive"),
         "xpd ref fb en up upb dn dnb vdd 0 pd",
         "xcp up upb dn dnb 0 vdd vctrl vdd 0 cp",
         f"vvctrl vctrl 0 {VCTRL_FRACTION * supply:.4f}",
@@ -85,7 +91,7 @@ def preset_deck(supply):
         "vsupply vdd 0 {vdd}",
         f"vpre spre 0 pwl(0 0 {START * 1e12:.1f}p 0 {(START + EDGE) * 1e12:.1f}p {{vdd}})",
         f"rpre spre bpre {SOURCE_OHMS}",
-        "xbpre bpre pre vdd 0 refbuf",
+        *driver("bpre", "pre", "vdd"),
         f"vvpre vpre 0 {VPRE_FRACTION * supply:.4f}",
         "xcp 0 vdd 0 vdd pre vpre vctrl vdd 0 cp",
         # vctrl starts held at 0.1 vdd and is let go as pre rises

@@ -3,18 +3,18 @@
 
 import argparse
 import os
-import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
 import edges
+import loopgain
 import measure
-from ngspice import ROOT, BenchError, Run, fail, report
+from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
 PERIOD = 250e-12
 EDGE = 15e-12
-SOURCE_OHMS = 50
 RAMP = 50e-12
 START = 150e-12
 QUARTER_STAGE = PERIOD / 8 / 4
@@ -24,12 +24,15 @@ BANDS = (0, 1, 2, 3)
 # vwin flags the outer 15 % of vctrl, so a band counts only inside this span
 WINDOW = (0.15, 0.85)
 
-OPEN_STOP = 1.0e-9
-CLOSE_STOP = 20e-9
-MAX_STEP = 5e-12
 RELEASE_AT = 1.0e-9
 ENABLE_AT = START + 5.5 * PERIOD
+OPEN_STOP = ENABLE_AT
+CLOSE_STOP = 20e-9
+MAX_STEP = 5e-12
 HOLD = 16
+
+# the preset error must land within this share of -T/32
+PRESET_TOLERANCE = 0.25
 
 PORTS = ["ref", "vpre", "pre", "pd_en", "gate_en", "band1", "band0"]
 PORTS += [f"d{k}_{bit}" for k in range(1, 9) for bit in range(4, -1, -1)]
@@ -74,6 +77,16 @@ def sources():
     ])
 
 
+def driver(source, out):
+    """Two kit inverters from an ideal source to out, a 1+1 fin into a 2+2 fin.
+
+    The source sits on the first gate with no resistor, because a resistor into a
+    bare gate makes a node with a time constant of a few fs.
+    """
+    return [f"x{out}_1 0 vdd {source} {out}_n INVxp33_ASAP7_75t_R",
+            f"x{out}_2 0 vdd {out}_n {out} INVxp67_ASAP7_75t_R"]
+
+
 def control(table, vectors, stop, step):
     return "\n".join([
         f".tran {step} {stop} 0 {step}",
@@ -88,18 +101,6 @@ def control(table, vectors, stop, step):
     ])
 
 
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def simulate(run, deck):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run.simulate(deck)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-
 def open_loop(run, name, points, step):
     """Line delay error (D - T) for each (band, vctrl) point, None if too slow to see.
 
@@ -112,35 +113,38 @@ def open_loop(run, name, points, step):
         nets = static_nets(band)
         nets.update(ref=f"ref{i}", vctrl=f"vc{i}", vpre=f"vc{i}", pd_en="0")
         nets.update({port: f"dll{i}_{port}" for port in ("lock", "late", "order1", "order0")})
-        body += [f"rsrc{i} refsrc ref{i} {SOURCE_OHMS}", f"vctrl{i} vc{i} 0 {vctrl:.5f}",
+        body += [*driver("refsrc", f"ref{i}"), f"vctrl{i} vc{i} 0 {vctrl:.5f}",
                  dll_instance(f"dll{i}", nets), *output_loads(f"dll{i}_")]
         vectors += [f"v(xdll{i}.ph0)", f"v(xdll{i}.l8)"]
     table = f"{name}.txt"
     body.append(control(table, vectors, OPEN_STOP, step))
-    cpu = simulate(run, run.deck(name, f"* open-loop line delay at {len(points)} points",
-                                 "\n".join(body), assemblies=("line", "dll")))
+    run.simulate(run.deck(name, f"* open-loop line delay at {len(points)} points",
+                          "\n".join(body), assemblies=("line", "dll")))
     data = measure.read_table(run.folder / table)
     vdd = run.settings["vdd"]
     errors = []
     for i in range(len(points)):
         ph0 = measure.crossings(data["time"], data[f"v(xdll{i}.ph0)"], vdd / 2)
         l8 = measure.crossings(data["time"], data[f"v(xdll{i}.l8)"], vdd / 2)
-        # the line sat idle through the supply ramp, so only the last launch counts
+        # The line is still settling from the supply ramp, so the delay is taken
+        # over the same edges as the closed loop's initial error.
         delays = edges.launch_delays(ph0, l8) if l8.size else np.array([])
-        errors.append(float(delays[-1]) - PERIOD if delays.size >= 2 else None)
-    return errors, cpu
+        arrived = ph0[:delays.size] + delays
+        kept = delays[(arrived > RELEASE_AT) & (arrived < ENABLE_AT)]
+        errors.append(float(np.mean(kept)) - PERIOD if kept.size else None)
+    return errors
 
 
 def preset(run, step):
-    """Band for 4 GHz and the vctrl that leaves l8 a quarter stage early.
+    """Band for 4 GHz, the vctrl that leaves l8 a quarter stage early, and the line gain there.
 
-    The band is the one whose delay at mid-window lies nearest one period.
-    The preset comes from two secant steps, starting at that point and one
-    60 mV away.
+    The band is the one whose delay at mid-window lies nearest one period. The
+    preset comes from two secant steps, starting at that point and one 60 mV
+    away. The parabola through the three points gives the line gain at lock.
     """
     vdd = run.settings["vdd"]
     middle = vdd / 2
-    errors, cpu = open_loop(run, "bands", [(band, middle) for band in BANDS], step)
+    errors = open_loop(run, "bands", [(band, middle) for band in BANDS], step)
     for band, error in zip(BANDS, errors):
         shown = "beyond the run" if error is None else f"{error * 1e12:+.2f} ps"
         print(f"band {band}: D - T {shown} at {middle:.3f} V", file=sys.stderr)
@@ -151,22 +155,21 @@ def preset(run, step):
 
     target = -QUARTER_STAGE
     other = middle + (0.06 if seen[band] > target else -0.06)
-    [error], more = open_loop(run, "preset", [(band, other)], step)
+    [error] = open_loop(run, "preset", [(band, other)], step)
     if error is None or error == seen[band]:
         raise BenchError(f"band {band}: no usable delay at {other:.3f} V")
     print(f"band {band}: D - T {error * 1e12:+.2f} ps at {other:.3f} V", file=sys.stderr)
     guess = other + (target - error) * (other - middle) / (error - seen[band])
 
     # the delay bends over 60 mV, so one more secant from the guess
-    [last], extra = open_loop(run, "preset2", [(band, guess)], step)
+    [last] = open_loop(run, "preset2", [(band, guess)], step)
     if last is None or last == error:
         raise BenchError(f"band {band}: no usable delay at {guess:.3f} V")
     print(f"band {band}: D - T {last * 1e12:+.2f} ps at {guess:.4f} V", file=sys.stderr)
     vctrl = guess + (target - last) * (guess - other) / (last - error)
-    cpu += more + extra
     if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
         raise BenchError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control window")
-    return band, vctrl, cpu
+    return band, vctrl, loopgain.line_gain([(middle, seen[band]), (other, error), (guess, last)])
 
 
 def closed_loop(run, band, vctrl, step):
@@ -176,41 +179,50 @@ def closed_loop(run, band, vctrl, step):
     vdd = run.settings["vdd"]
     body = [
         sources(),
-        f"rsrc refsrc ref {SOURCE_OHMS}",
+        *driver("refsrc", "ref"),
         f"vvpre vpre 0 {vctrl:.5f}",
         # pre holds vctrl at the preset through the supply ramp, which would
         # otherwise pull it by about 40 mV through the bias devices' gates
         f"vpreset presrc 0 pwl(0 0 {RAMP} {{vdd}} {RELEASE_AT} {{vdd}} {RELEASE_AT + EDGE} 0)",
-        "rpre presrc pre 1k",
+        *driver("presrc", "pre"),
         # pd_en rises mid-cycle, after the line has carried a few edges
         f"ven ensrc 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + EDGE} {{vdd}})",
-        "ren ensrc pd_en 1k",
+        *driver("ensrc", "pd_en"),
         dll_instance("dll", nets),
         *output_loads(""),
         f".ic v(vctrl)={vctrl:.5f}",
         control("loop.txt", ["v(xdll.ph0)", "v(xdll.l8)", "v(lock)", "v(vctrl)"],
                 CLOSE_STOP, step),
     ]
-    cpu = simulate(run, run.deck("loop", "* closed DLL at 4 GHz from a preset vctrl",
-                                 "\n".join(body), assemblies=("line", "dll")))
+    run.simulate(run.deck("loop", "* closed DLL at 4 GHz from a preset vctrl",
+                          "\n".join(body), assemblies=("line", "dll")))
     data = measure.read_table(run.folder / "loop.txt")
     time = data["time"]
     ph0 = measure.crossings(time, data["v(xdll.ph0)"], vdd / 2)
     l8 = measure.crossings(time, data["v(xdll.l8)"], vdd / 2)
     errors = measure.phase_errors(ph0, l8, PERIOD)
-    edge_lock = measure.lock_decision(errors, PERIOD / 16, HOLD)
+    arrived = l8[l8 >= ph0[0] - PERIOD / 2]
+    references = arrived - errors
 
     # error left by the preset, between the release of pre and pd_en
-    arrived = l8[l8 >= ph0[0] - PERIOD / 2]
     before = errors[(arrived > RELEASE_AT) & (arrived < ENABLE_AT)]
     if before.size == 0:
         raise BenchError("no l8 edge between the release of pre and pd_en")
     initial = float(np.mean(before))
 
+    # The first pairing after pd_en is skipped in the fit, because the pump may
+    # have caught only part of it.
+    closed = arrived > ENABLE_AT
+    fitted = closed & (references + PERIOD / 2 < time[-1])
+    fitted[np.argmax(fitted)] = False
+    steps = loopgain.pump_steps(time, data["v(vctrl)"], references[fitted], PERIOD)
+    slope = loopgain.pump_slope(errors[fitted], steps)
+
     # lock is read half a period after each of the last ph0 edges
     instants = ph0[-HOLD - 1:-1] + PERIOD / 2
     detector = edges.held_high(time, data["v(lock)"], instants, vdd / 2)
-    return errors, initial, edge_lock, detector, cpu
+    return {"errors": errors, "after": errors[closed], "initial": initial, "slope": slope,
+            "detector": detector}
 
 
 def main():
@@ -224,36 +236,41 @@ def main():
 
     inside = "SIGNOFF_DIR" in os.environ and args.corner is None
     corner = None if inside else (args.corner or "tt")
-    folder = None if inside else (args.folder or ROOT / "build" / "loop" / corner)
-    # At ff the 5 ps step can stop the transient (see the loop-ff-timestep
-    # failure note), so a run that stops that way is repeated once at half the
-    # step, and the figures name the step they came from.
-    spent = 0.0
-    for attempt in range(2):
-        try:
-            run = Run(folder, corner=corner)
-            band, vctrl, cpu_open = preset(run, step)
-            errors, initial, edge_lock, detector, cpu_loop = closed_loop(run, band, vctrl, step)
-            static = abs(measure.static_error(errors, HOLD))
-            break
-        except BenchError as error:
-            if attempt or "Timestep too small" not in str(error):
-                fail(str(error))
-            print(f"{error}; repeating at a {step * 0.5e12:g} ps step", file=sys.stderr)
-            spent += cpu_children()
-            step /= 2
-        except (measure.MeasureError, edges.EdgeError) as error:
-            fail(str(error))
+    folder = None if inside else Path(args.folder or ROOT / "build" / "loop" / corner).resolve()
+    try:
+        run = Run(folder, corner=corner)
+        band, vctrl, gain = preset(run, step)
+        result = closed_loop(run, band, vctrl, step)
+        errors, after, initial = result["errors"], result["after"], result["initial"]
+        miss = loopgain.preset_miss(initial, -QUARTER_STAGE)
+        per_cycle = loopgain.gain_per_cycle(result["slope"], gain)
+        bandwidth = loopgain.bandwidth(per_cycle, 1 / PERIOD)
+        static = abs(measure.static_error(errors, HOLD))
+        edge_lock = measure.lock_decision(errors, PERIOD / 16, HOLD)
+        settled = loopgain.settled_from(after, abs(initial) / 4, HOLD) is not None
+        peak = float(np.max(np.abs(after)))
+    except (BenchError, measure.MeasureError, edges.EdgeError) as error:
+        fail(str(error))
     print(f"phase error by cycle (ps): {np.round(errors * 1e12, 2).tolist()}", file=sys.stderr)
     report("band", band)
     report("preset_vctrl_v", vctrl)
     report("initial_error_ps", initial, 1e12)
+    report("preset_miss_pct", miss, 100)
+    report("line_gain_ps_per_v", gain, 1e12)
+    report("gain_per_cycle", per_cycle)
+    report("bandwidth_mhz", bandwidth, 1e-6)
+    report("peak_error_ps", peak, 1e12)
     report("edge_lock", edge_lock)
-    report("detector_lock", detector)
-    report("locked", int(edge_lock and detector))
+    report("detector_lock", result["detector"])
+    report("settled", int(settled))
+    if miss > PRESET_TOLERANCE:
+        fail(f"preset error {initial * 1e12:+.2f} ps misses -T/32 by {miss:.0%}")
+    # a kick after enable beyond T/8 is a failure of pd even when the loop comes back
+    locked = edge_lock and result["detector"] and settled and peak <= PERIOD / 8
+    report("locked", int(locked))
     report("static_error_ps", static, 1e12)
     report("step_ps", step, 1e12)
-    report("cpu_s", spent + cpu_open + cpu_loop)
+    report_cpu()
 
 
 if __name__ == "__main__":

@@ -42,7 +42,7 @@ n_pmp mirror_p mirror_p vdd vdd pmos_slvt l=40n nfin=1
 n_pob pgate mirror_p vdd vdd pmos_slvt l=40n nfin=1
 
 * loop capacitors and compensation
-c_ctrl vctrl vss {160f*cfac}   $ Icp*Kdl/C = 0.126 a cycle at 4 GHz, with Kdl about 300 ps/V for the whole line
+c_ctrl vctrl vss {250f*cfac}   $ Icp*Kdl/C near 0.126 a cycle at 4 GHz with Kdl about 540 ps/V at lock, band 2, tt
 c_dum vdum vss {150f*cfac}
 r_z pgate pz {40k*rfac}
 c_c pz vdd {30f*cfac}
@@ -50,8 +50,8 @@ c_c pz vdd {30f*cfac}
 * preset switch
 n_ppreb preb pre vdd vdd pmos_rvt l=20n nfin=1
 n_npreb preb pre vss vss nmos_rvt l=20n nfin=1
-n_ppre vctrl preb vpre vdd pmos_rvt l=20n nfin=4
-n_npre vctrl pre vpre vss nmos_rvt l=20n nfin=4
+n_ppre vctrl preb vpre vdd pmos_rvt l=20n nfin=12   $ 4 fins left vctrl 2 mV short of vpre after 1 ns at mid-range
+n_npre vctrl pre vpre vss nmos_rvt l=20n nfin=12
 
 * wire loads
 cw_nbias nbias 0 {0.15f*wire*cfac}

@@ -12,10 +12,14 @@ rref sref bref 100
 rfb sfb bfb 100
 ren sen ben 100
 rpre spre bpre 100
-xbref bref ref vdd 0 refbuf
-xbfb bfb fb vdd 0 refbuf
-xben ben en vdd 0 refbuf
-xbpre bpre pre vdd 0 refbuf
+xbref1 0 vdd bref brefn INVxp33_ASAP7_75t_R
+xbref2 0 vdd brefn ref INVxp67_ASAP7_75t_R
+xbfb1 0 vdd bfb bfbn INVxp33_ASAP7_75t_R
+xbfb2 0 vdd bfbn fb INVxp67_ASAP7_75t_R
+xben1 0 vdd ben benn INVxp33_ASAP7_75t_R
+xben2 0 vdd benn en INVxp67_ASAP7_75t_R
+xbpre1 0 vdd bpre bpren INVxp33_ASAP7_75t_R
+xbpre2 0 vdd bpren pre INVxp67_ASAP7_75t_R
 xpd ref fb en up upb dn dnb vdd 0 pd
 xdut up upb dn dnb pre vpre vctrl vdd 0 cp
 vvpre vpre 0 {0.9*vdd}

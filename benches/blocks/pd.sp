@@ -10,26 +10,30 @@ ven sen 0 pwl(0 0 420p 0 435p {vdd})
 rref sref bref 100
 rfb sfb bfb 100
 ren sen ben 100
-xbref bref ref vdd 0 refbuf
-xbfb bfb fbbuf vdd 0 refbuf
-xben ben en vdd 0 refbuf
+xbref1 0 vdd bref brefn INVxp33_ASAP7_75t_R
+xbref2 0 vdd brefn ref INVxp67_ASAP7_75t_R
+xbfb1 0 vdd bfb bfbn INVxp33_ASAP7_75t_R
+xbfb2 0 vdd bfbn fbbuf INVxp67_ASAP7_75t_R
+xben1 0 vdd ben benn INVxp33_ASAP7_75t_R
+xben2 0 vdd benn en INVxp67_ASAP7_75t_R
 xdut ref fb en up upb dn dnb vdd 0 pd
 
 * 0.6 fF stands for the line's first stage on ph0 and gives ref a 10 ps edge at tt
 cref ref 0 0.6f
 cfbbuf fbbuf 0 0.6f
 
-* fb comes from refbuf (fbmode 0) or from a linear ramp through 100 Ohm (fbmode 1)
+* fb comes from the kit inverters (fbmode 0) or from a linear ramp through 100 Ohm (fbmode 1)
 rbuf fbbuf fb {1+1e12*fbmode}
 vramp sramp 0 pulse(0 {vdd} {fbdelay} {ramp} {ramp} {125p-ramp} 250p)
 rramp sramp fbsense {100+1e12*(1-fbmode)}
 vsense fbsense fb 0
 
-* a refbuf input on the same ramp, to compare input loads
+* a 1+1-fin kit inverter on the same ramp, to compare input loads
 vcmp scmp 0 pulse(0 {vdd} {fbdelay} {ramp} {ramp} {125p-ramp} 250p)
 rcmp scmp cmpsense 100
 vcmpsense cmpsense cmpin 0
-xcmp cmpin cmpout vdd 0 refbuf
+xcmp 0 vdd cmpin cmpout INVxp33_ASAP7_75t_R
+ccmpout cmpout 0 0.3f
 
 * pump switch gates as load
 cup up 0 0.5f
@@ -80,22 +84,36 @@ echo "pd_offset_ps = $offset"
 echo "pd_tracking_error_ps = $&worst_ps"
 echo "pd_full_swing = $swing"
 
-* enable: ref leads by 20 ps, so a pd that took ref first would only shorten the line
+* enable with fb 8 ps ahead, as the loop is preset: the first pairing must match a later one
+alterparam skew = -8e-12
+reset
+tran 0.25p 1.4n
+let half = 0.5*v(vdd)[0]
+meas tran dn_first when v(dn)=$&half rise=1
+meas tran up_first when v(upb)=$&half fall=1
+meas tran dn_third when v(dn)=$&half rise=3
+meas tran up_third when v(upb)=$&half fall=3
+meas tran up_held max v(up) from=0 to=400p
+meas tran dn_held max v(dn) from=0 to=400p
+let first_pair_ps = 1e12*(up_first - dn_first)
+let pair_error_ps = 1e12*((up_first - dn_first) - (up_third - dn_third))
+let held = max(up_held, dn_held)
+echo "pd_first_pair_ps = $&first_pair_ps"
+echo "pd_first_pair_error_ps = $&pair_error_ps"
+echo "pd_held_max_v = $&held"
+
+* enable with ref 20 ps ahead: that ref edge is ignored, and the first pulse is a short dn
 alterparam skew = 20e-12
 reset
 tran 0.25p 1.4n
 let half = 0.5*v(vdd)[0]
-meas tran dn_first trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
+meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
 meas tran up_on when v(upb)=$&half fall=1
 meas tran dn_on when v(dn)=$&half rise=1
-meas tran up_held max v(up) from=0 to=400p
-meas tran dn_held max v(dn) from=0 to=400p
-let first_dn_ps = 1e12*dn_first
+let first_dn_ps = 1e12*dn_width
 let up_first = up_on lt dn_on
-let held = max(up_held, dn_held)
 echo "pd_first_dn_ps = $&first_dn_ps"
 echo "pd_up_first = $&up_first"
-echo "pd_held_max_v = $&held"
 
 * edge rate: fb ramps of 10 to 60 ps (20 to 80 %), each placed so that fb crosses vdd/2 with ref
 * Each ramp runs twice, the second time shifted by the skew left over from the first, and the
@@ -153,7 +171,7 @@ foreach r $ramps
     let fb_cap_ff = 1e15*qfb/v(vdd)[0]
     let cmp_cap_ff = 1e15*qcmp/v(vdd)[0]
     echo "pd_fb_input_cap_ff = $&fb_cap_ff"
-    echo "refbuf_input_cap_ff = $&cmp_cap_ff"
+    echo "inv_input_cap_ff = $&cmp_cap_ff"
   end
 end
 echo "pd_edge_error_ps = $edge_worst"

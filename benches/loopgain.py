@@ -1,0 +1,111 @@
+"""Loop gain, bandwidth and settling of the closed DLL from its own waveforms."""
+
+import math
+
+import numpy as np
+
+from measure import MeasureError
+
+
+def line_gain(points, error=0.0):
+    """Line gain in s/V where the line error (D - T) equals error.
+
+    points are three (vctrl, D - T) pairs. The parabola through them comes from
+    their secants, and the gain is positive when a higher vctrl shortens the line.
+    """
+    if len(points) != 3:
+        raise MeasureError("the line gain needs three (vctrl, error) points")
+    (v0, e0), (v1, e1), (v2, e2) = sorted(points)
+    if not v0 < v1 < v2:
+        raise MeasureError("the line gain needs three different control voltages")
+    first = (e1 - e0) / (v1 - v0)
+    second = ((e2 - e1) / (v2 - v1) - first) / (v2 - v0)
+
+    def value(v):
+        return e0 + first * (v - v0) + second * (v - v0) * (v - v1)
+
+    def slope(v):
+        return first + second * ((v - v0) + (v - v1))
+
+    v = v1
+    for _ in range(20):
+        if slope(v) == 0:
+            break
+        v -= (value(v) - error) / slope(v)
+    if not v0 - (v2 - v0) <= v <= v2 + (v2 - v0) or abs(value(v) - error) > 1e-15:
+        raise MeasureError("the parabola through the points does not reach that error nearby")
+    gain = -slope(v)
+    if not math.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"line gain {gain * 1e12:.1f} ps/V has the wrong sign")
+    return gain
+
+
+def pump_steps(time, vctrl, references, period):
+    """Change of vctrl across each reference edge, from half a period before to half after.
+
+    The pump pulses sit within a few tens of ps of the edges, so the samples fall
+    where the pump is idle.
+    """
+    time = np.asarray(time, float)
+    vctrl = np.asarray(vctrl, float)
+    references = np.asarray(references, float)
+    if time.shape != vctrl.shape or time.size < 2 or not np.all(np.isfinite(vctrl)):
+        raise MeasureError("time and vctrl must be equal, finite arrays")
+    before = references - period / 2
+    after = references + period / 2
+    if references.size == 0 or before.min() < time[0] or after.max() > time[-1]:
+        raise MeasureError("a reference edge lies too close to the ends of the waveform")
+    return np.interp(after, time, vctrl) - np.interp(before, time, vctrl)
+
+
+def pump_slope(errors, steps, least_spread=2e-12):
+    """vctrl step per second of phase error (V/s), fitted with an offset."""
+    errors = np.asarray(errors, float)
+    steps = np.asarray(steps, float)
+    if errors.shape != steps.shape or errors.size < 4:
+        raise MeasureError("at least four cycles are needed to fit the pump slope")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(steps))):
+        raise MeasureError("an error or a step is not finite")
+    if np.ptp(errors) < least_spread:
+        raise MeasureError(f"errors span {np.ptp(errors) * 1e12:.2f} ps, too little to fit a slope")
+    slope, _ = np.polyfit(errors, steps, 1)
+    if slope <= 0:
+        raise MeasureError("vctrl moves against the phase error")
+    return float(slope)
+
+
+def gain_per_cycle(slope, gain):
+    """Fraction of the phase error taken out in one cycle."""
+    value = slope * gain
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError("loop gain is not positive")
+    return value
+
+
+def bandwidth(gain, frequency):
+    """First-order closed-loop bandwidth in Hz for a gain per cycle below 1."""
+    if not 0 < gain < 1:
+        raise MeasureError(f"gain per cycle {gain:.3f} is outside (0, 1)")
+    return -math.log(1 - gain) * frequency / (2 * math.pi)
+
+
+def settled_from(errors, limit, hold):
+    """Index from which every error stays within ±limit to the end, or None.
+
+    None also when fewer than hold cycles are left from that index.
+    """
+    errors = np.asarray(errors, float)
+    if hold < 1 or limit <= 0:
+        raise MeasureError("hold and limit must be positive")
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasureError("no finite errors to judge")
+    outside = np.nonzero(np.abs(errors) >= limit)[0]
+    start = 0 if outside.size == 0 else int(outside[-1]) + 1
+    return start if errors.size - start >= hold else None
+
+
+def preset_miss(initial, target):
+    """How far the preset error lies from its target, as a share of the target."""
+    if target == 0:
+        raise MeasureError("the preset target must not be zero")
+    return abs(initial - target) / abs(target)

@@ -1,0 +1,122 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loopgain  # noqa: E402
+import measure  # noqa: E402
+
+PERIOD = 250e-12
+
+
+def first_order_loop(gain, initial=-7.8e-12, offset=0.0, cycles=40, slope=2.5e8, start=0.35):
+    """Errors and a stepped vctrl of an ideal first-order loop with the given gain per cycle."""
+    errors = offset + initial * (1 - gain) ** np.arange(cycles)
+    references = PERIOD * (np.arange(cycles) + 1)
+    time = np.linspace(0, PERIOD * (cycles + 1), 40 * (cycles + 1) + 1)
+    vctrl = np.full(time.shape, start)
+    for edge, error in zip(references, errors):
+        vctrl[time >= edge] += slope * (error - offset)
+    return errors, references, time, vctrl
+
+
+def test_line_gain_straight_line_any_order():
+    # 10 ps shorter for 20 mV more is 500 ps/V, in whatever order the points come
+    points = [(0.30, 2e-12), (0.32, -8e-12), (0.34, -18e-12)]
+    assert loopgain.line_gain(points) == pytest.approx(500e-12)
+    assert loopgain.line_gain(points[::-1]) == pytest.approx(500e-12)
+
+
+def test_line_gain_on_a_bent_curve_is_taken_at_the_error():
+    # 500 ps/V at 0.35 V, flattening by 6000 ps/V per volt as in the tt run, so the gain
+    # at lock (e = 0) is larger than at the preset (e = -7.8 ps)
+    def error(v):
+        return 5e-12 - 500e-12 * (v - 0.35) + 3000e-12 * (v - 0.35) ** 2
+
+    points = [(v, error(v)) for v in (0.35, 0.38, 0.41)]
+    root = 0.35 + (500 - math.sqrt(500**2 - 4 * 3000 * 5)) / (2 * 3000)
+    assert loopgain.line_gain(points) == pytest.approx(500e-12 - 6000e-12 * (root - 0.35), rel=1e-6)
+    assert loopgain.line_gain(points, -7.8e-12) < loopgain.line_gain(points)
+
+
+def test_line_gain_wrong_sign_or_repeated_point_fails():
+    with pytest.raises(measure.MeasureError):
+        loopgain.line_gain([(0.30, -8e-12), (0.32, 2e-12), (0.34, 12e-12)])
+    with pytest.raises(measure.MeasureError):
+        loopgain.line_gain([(0.30, 0.0), (0.30, 1e-12), (0.34, -1e-12)])
+    with pytest.raises(measure.MeasureError):
+        loopgain.line_gain([(0.30, 0.0), (0.32, -1e-12)])
+
+
+def test_pump_slope_recovers_known_loop():
+    errors, references, time, vctrl = first_order_loop(0.126)
+    steps = loopgain.pump_steps(time, vctrl, references, PERIOD)
+    slope = loopgain.pump_slope(errors, steps)
+    assert slope == pytest.approx(2.5e8, rel=1e-6)
+    # with 504 ps/V of line gain this is the design point
+    assert loopgain.gain_per_cycle(slope, 504e-12) == pytest.approx(0.126, rel=1e-3)
+
+
+def test_pump_slope_ignores_static_offset():
+    errors, references, time, vctrl = first_order_loop(0.2, offset=1.5e-12)
+    steps = loopgain.pump_steps(time, vctrl, references, PERIOD)
+    assert loopgain.pump_slope(errors, steps) == pytest.approx(2.5e8, rel=1e-6)
+
+
+def test_pump_slope_rejects_wrong_sign_and_flat_errors():
+    errors, references, time, vctrl = first_order_loop(0.126)
+    steps = loopgain.pump_steps(time, vctrl, references, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        loopgain.pump_slope(errors, -steps)
+    with pytest.raises(measure.MeasureError):
+        loopgain.pump_slope(np.full(10, 1e-12), np.zeros(10))
+    with pytest.raises(measure.MeasureError):
+        loopgain.pump_slope(errors[:3], steps[:3])
+
+
+def test_pump_steps_need_samples_inside_the_waveform():
+    _, references, time, vctrl = first_order_loop(0.126)
+    with pytest.raises(measure.MeasureError):
+        loopgain.pump_steps(time, vctrl, np.r_[references, time[-1]], PERIOD)
+    bad = vctrl.copy()
+    bad[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loopgain.pump_steps(time, bad, references, PERIOD)
+
+
+def test_bandwidth_at_design_point():
+    # 0.126 a cycle at 4 GHz is about 86 MHz, and a small gain tends to G*f/(2*pi)
+    assert loopgain.bandwidth(0.126, 4e9) == pytest.approx(85.8e6, rel=0.01)
+    assert loopgain.bandwidth(1e-4, 4e9) == pytest.approx(1e-4 * 4e9 / (2 * math.pi), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loopgain.bandwidth(1.2, 4e9)
+
+
+def test_settled_from_needs_the_hold_to_the_end():
+    errors = np.array([-8, -5, -3, -1.5, -1, 2.5, -0.5, 0.2, 0.1, 0.1]) * 1e-12
+    assert loopgain.settled_from(errors, 2e-12, 4) == 6
+    assert loopgain.settled_from(errors, 2e-12, 5) is None
+    # a late excursion resets the count, in either place of the list
+    assert loopgain.settled_from(errors[::-1], 2e-12, 2) is None
+    assert loopgain.settled_from(np.zeros(4), 1e-12, 4) == 0
+
+
+def test_settled_from_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        loopgain.settled_from([], 1e-12, 1)
+    with pytest.raises(measure.MeasureError):
+        loopgain.settled_from([0.0, np.nan], 1e-12, 1)
+    with pytest.raises(measure.MeasureError):
+        loopgain.settled_from([0.0], 1e-12, 0)
+
+
+def test_preset_miss_both_sides():
+    target = -7.8125e-12
+    assert loopgain.preset_miss(-5.16e-12, target) == pytest.approx(0.34, abs=0.005)
+    assert loopgain.preset_miss(-10.46e-12, target) == pytest.approx(0.34, abs=0.005)
+    assert loopgain.preset_miss(target, target) == 0
+    with pytest.raises(measure.MeasureError):
+        loopgain.preset_miss(1e-12, 0.0)
