@@ -23,8 +23,8 @@ ENABLE_AT = START + 0.5 * PERIOD
 VCTRL_FRACTION = 0.5
 VPRE_FRACTION = 0.9
 
-# fb skew against ref and cycles for each segment. The first pairing after en is dn from the first fb
-# edge to the next armed ref edge, so fb starts well ahead to keep that pulse short.
+# fb skew against ref and cycles for each segment. pd takes ref only after the first fb edge that
+# follows en, so fb starts well ahead and the first pairing is a plain dn pulse.
 SEGMENTS = ((-50e-12, 2), (-5e-12, 8), (0.0, 6), (5e-12, 6))
 SETTLED = 3
 

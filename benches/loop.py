@@ -78,13 +78,17 @@ def sources():
 
 
 def driver(source, out):
-    """Two kit inverters from an ideal source to out, a 1+1 fin into a 2+2 fin.
+    """Two plain inverters from an ideal source to out, a 1+1 fin into a 2+2 fin.
 
-    The source sits on the first gate with no resistor, because a resistor into a
-    bare gate makes a node with a time constant of a few fs.
+    Kit inverters stopped the ff transient at a 5 ps step ("Timestep too small" at
+    the first inverter's drain), so these are written out with their wire loads.
     """
-    return [f"x{out}_1 0 vdd {source} {out}_n INVxp33_ASAP7_75t_R",
-            f"x{out}_2 0 vdd {out}_n {out} INVxp67_ASAP7_75t_R"]
+    return [f"n_{out}_p1 {out}_n {source} vdd vdd pmos_rvt l=20n nfin=1",
+            f"n_{out}_n1 {out}_n {source} 0 0 nmos_rvt l=20n nfin=1",
+            f"n_{out}_p2 {out} {out}_n vdd vdd pmos_rvt l=20n nfin=2",
+            f"n_{out}_n2 {out} {out}_n 0 0 nmos_rvt l=20n nfin=2",
+            f"cw_{out}_n {out}_n 0 {{0.15f*wire*cfac}}",
+            f"cw_{out} {out} 0 {{0.15f*wire*cfac}}"]
 
 
 def control(table, vectors, stop, step):
@@ -144,7 +148,8 @@ def preset(run, step):
     """
     vdd = run.settings["vdd"]
     middle = vdd / 2
-    errors = open_loop(run, "bands", [(band, middle) for band in BANDS], step)
+    # one deck a band, so that no copy sets the time steps of another
+    errors = [open_loop(run, f"band{band}", [(band, middle)], step)[0] for band in BANDS]
     for band, error in zip(BANDS, errors):
         shown = "beyond the run" if error is None else f"{error * 1e12:+.2f} ps"
         print(f"band {band}: D - T {shown} at {middle:.3f} V", file=sys.stderr)
