@@ -27,8 +27,9 @@ WINDOW = (0.15, 0.85)
 RELEASE_AT = 1.0e-9
 ENABLE_AT = START + 5.5 * PERIOD
 OPEN_STOP = ENABLE_AT
-CLOSE_STOP = 20e-9
-MAX_STEP = 5e-12
+CLOSE_STOP = 14e-9
+# 5 ps stopped on "Timestep too small" at ff whatever the drivers or the method
+MAX_STEP = 2.5e-12
 HOLD = 16
 
 # the preset error must land within this share of -T/32
@@ -92,8 +93,10 @@ def driver(source, out):
 
 
 def control(table, vectors, stop, step):
+    # uic starts every node at 0 V with the supply, which is a true state of the
+    # circuit, and skips an operating point that took a minute a deck at ff.
     return "\n".join([
-        f".tran {step} {stop} 0 {step}",
+        f".tran {step} {stop} 0 {step} uic",
         ".options method=trap",
         ".control",
         "set wr_singlescale",
@@ -139,6 +142,30 @@ def open_loop(run, name, points, step):
     return errors
 
 
+def band_errors(run, middle, step):
+    """D - T at mid-window for the bands around the one nearest a period.
+
+    The delay grows with the band, so the walk starts at band 2 and stops once
+    the error has changed sign or the bands run out. A band too slow to see
+    counts as late.
+    """
+    seen = {}
+    band = 2
+    while band in BANDS and band not in seen:
+        [error] = open_loop(run, f"band{band}", [(band, middle)], step)
+        shown = "beyond the run" if error is None else f"{error * 1e12:+.2f} ps"
+        print(f"band {band}: D - T {shown} at {middle:.3f} V", file=sys.stderr)
+        seen[band] = error
+        late = error is None or error > 0
+        if any((other is None or other > 0) != late for other in seen.values()):
+            break
+        band += -1 if late else 1
+    seen = {b: error for b, error in seen.items() if error is not None}
+    if not seen:
+        raise BenchError("no band carries an edge through the line at mid-window")
+    return seen
+
+
 def preset(run, step):
     """Band for 4 GHz, the vctrl that leaves l8 a quarter stage early, and the line gain there.
 
@@ -148,14 +175,7 @@ def preset(run, step):
     """
     vdd = run.settings["vdd"]
     middle = vdd / 2
-    # one deck a band, so that no copy sets the time steps of another
-    errors = [open_loop(run, f"band{band}", [(band, middle)], step)[0] for band in BANDS]
-    for band, error in zip(BANDS, errors):
-        shown = "beyond the run" if error is None else f"{error * 1e12:+.2f} ps"
-        print(f"band {band}: D - T {shown} at {middle:.3f} V", file=sys.stderr)
-    seen = {band: error for band, error in zip(BANDS, errors) if error is not None}
-    if not seen:
-        raise BenchError("no band carries an edge through the line at mid-window")
+    seen = band_errors(run, middle, step)
     band = min(seen, key=lambda b: abs(seen[b]))
 
     target = -QUARTER_STAGE

@@ -42,7 +42,7 @@ n_pmp mirror_p mirror_p vdd vdd pmos_slvt l=40n nfin=1
 n_pob pgate mirror_p vdd vdd pmos_slvt l=40n nfin=1
 
 * loop capacitors and compensation
-c_ctrl vctrl vss {250f*cfac}   $ Icp*Kdl/C near 0.126 a cycle at 4 GHz with Kdl about 540 ps/V at lock, band 2, tt
+c_ctrl vctrl vss {300f*cfac}   $ gain per cycle 0.45 at ff with 250 fF (loop bench, band 3), so sized for the fast corner
 c_dum vdum vss {150f*cfac}
 r_z pgate pz {40k*rfac}
 c_c pz vdd {30f*cfac}

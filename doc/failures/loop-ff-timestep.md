@@ -1,10 +1,10 @@
 # Loop bench stops at ff with a 5 ps step
 
 ## What was seen
-At ff the first deck of the loop bench (four DLL copies with vctrl held, trap, 5 ps maximum step) aborted 41 ps into the supply ramp with `Timestep too small ... trouble with node "xdll0.ph0"`, after four minutes of ever smaller steps (benches/loop.py, ff, schematic, scratch tree with the line's dummy loads added). The same deck failed with the supply present from the start and `uic` (at 252 ps, node xdll0.xgate5.x_n), with `itl4=100` and with gear integration (at 234 ps, node xdll0.xgate4.bb). It ran at a 2.5 ps step. A single copy ran at 5 ps, and removing one block or another made it pass or fail at random, so no one net is to blame.
+At ff the loop bench's decks stopped on `Timestep too small` at a 5 ps maximum step, each time with the step cut to 6e-24 s. The first cut failed 41 ps into the supply ramp in its four-copy deck. With the new pd and cp the four-copy deck failed at 0.84 ns (node xdll0.xline.xs1.sn) and, with abstol=1e-10, at 0.61 ns (xdll0.xline.xs3.st4). With one deck a band, band 1 failed at 0.59 ns and band 3 at 0.44 ns, both at the drain of the first kit inverter that the ideal reference source drives. trtol=1 got band 1 through but not band 3, and gmin=1e-10, rshunt=1e9 and xmu=0.3 changed nothing. With the drivers written as plain devices, the line of the next revision failed in band 0 at 0.19 ns, at the output of the first inverter (benches/loop.py and scratch copies of its decks, ff, schematic).
 
 ## Cause
-Not found. The step collapses to 6e-24 s, so the Newton iteration fails at every step size, which looks like a point where the device model is hard to converge from a 5 ps guess rather than a stiff node. At ff the devices are fastest and the passives 20 % smaller, so the internal nodes of the gates move most within one step.
+Not found in full. The failing node rang around 0 V from one step to the next (-6.6, +2.9, -0.6 and +0.5 mV) just before the stop, so the device's drain-source voltage crossed zero at every step, and no step size converged from there. Gear failed at the same instant. Slower source edges, a 1 fF load on that node or a 4 ps step only moved the stop to a later time.
 
 ## Fix
-None in the circuit. With `--step 2.5` the whole bench ran at ff and locked (locked = 1, static error 6.1 ps, 1201 s of CPU). The bench keeps 5 ps by default, so the lock row at ff fails by a simulator stop until either the step goes to 2.5 ps for every corner, at about twice the CPU time, or the cause is found.
+Every corner now runs at a 2.5 ps step, and every deck starts with `uic` from 0 V with the supply ramp. That skips an operating point that took about a minute a deck at ff and never converged by gmin or source stepping there anyway. The band 0 deck then ran at ff in 37 s of CPU, against 97 s with the operating point. The cost is kept inside the budget by running only the bands around the one nearest a period and by a 14 ns closed-loop run.
