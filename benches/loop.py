@@ -27,7 +27,7 @@ WINDOW = (0.15, 0.85)
 RELEASE_AT = 1.0e-9
 ENABLE_AT = START + 5.5 * PERIOD
 OPEN_STOP = ENABLE_AT
-CLOSE_STOP = 14e-9
+CLOSE_STOP = 12.5e-9
 # 5 ps stopped on "Timestep too small" at ff whatever the drivers or the method
 MAX_STEP = 2.5e-12
 HOLD = 16

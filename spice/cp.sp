@@ -42,16 +42,16 @@ n_pmp mirror_p mirror_p vdd vdd pmos_slvt l=40n nfin=1
 n_pob pgate mirror_p vdd vdd pmos_slvt l=40n nfin=1
 
 * loop capacitors and compensation
-c_ctrl vctrl vss {300f*cfac}   $ gain per cycle 0.45 at ff with 250 fF (loop bench, band 3), so sized for the fast corner
+c_ctrl vctrl vss {520f*cfac}   $ 0.217 a cycle at tt with 300 fF (875 ps/V, band 1), so about 0.125 (83 MHz) here
 c_dum vdum vss {150f*cfac}
 r_z pgate pz {40k*rfac}
 c_c pz vdd {30f*cfac}
 
 * preset switch
-n_ppreb preb pre vdd vdd pmos_rvt l=20n nfin=1
-n_npreb preb pre vss vss nmos_rvt l=20n nfin=1
-n_ppre vctrl preb vpre vdd pmos_rvt l=20n nfin=12   $ 4 fins left vctrl 2 mV short of vpre after 1 ns at mid-range
-n_npre vctrl pre vpre vss nmos_rvt l=20n nfin=12
+n_ppreb preb pre vdd vdd pmos_rvt l=20n nfin=2
+n_npreb preb pre vss vss nmos_rvt l=20n nfin=2
+n_ppre vctrl preb vpre vdd pmos_rvt l=20n nfin=24   $ settles C_ctrl at mid-range within the 1 ns that pre is held in the loop bench
+n_npre vctrl pre vpre vss nmos_rvt l=20n nfin=24
 
 * wire loads
 cw_nbias nbias 0 {0.15f*wire*cfac}

@@ -7,4 +7,4 @@ At ff the loop bench's decks stopped on `Timestep too small` at a 5 ps maximum s
 Not found in full. The failing node rang around 0 V from one step to the next (-6.6, +2.9, -0.6 and +0.5 mV) just before the stop, so the device's drain-source voltage crossed zero at every step, and no step size converged from there. Gear failed at the same instant. Slower source edges, a 1 fF load on that node or a 4 ps step only moved the stop to a later time.
 
 ## Fix
-Every corner now runs at a 2.5 ps step, and every deck starts with `uic` from 0 V with the supply ramp. That skips an operating point that took about a minute a deck at ff and never converged by gmin or source stepping there anyway. The band 0 deck then ran at ff in 37 s of CPU, against 97 s with the operating point. The cost is kept inside the budget by running only the bands around the one nearest a period and by a 14 ns closed-loop run.
+Every corner now runs at a 2.5 ps step, and every deck starts with `uic` from 0 V with the supply ramp. That skips an operating point that took about a minute a deck at ff and never converged by gmin or source stepping there anyway. The band 0 deck then ran at ff in 37 s of CPU, against 97 s with the operating point. The cost is kept inside the budget by running only the bands around the one nearest a period and by a 12.5 ns closed-loop run.
