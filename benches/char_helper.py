@@ -22,10 +22,10 @@ from ngspice import BenchError, Run, fail, report, report_cpu
 
 CODES = (0, 256, TOP)
 WINDOW = 1.3e-9
-SLOW_WINDOW = 2.4e-9
+SLOW_WINDOW = 2.0e-9
 SLOW_BANDS = 4
-SETTLE_START = 6e-9
-SETTLE = 1.2e-9
+SETTLE_START = 5e-9
+SETTLE = 1.0e-9
 TABLE_STEP = 5e-12
 REFERENCE_GHZ = 4.0
 JITTER_OFFSET = 0.001

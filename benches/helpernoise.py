@@ -29,8 +29,9 @@ KICK_WIDTH = 2e-12
 PHASES = 10
 SPACING = 3
 SETTLE = 4e-9
-LEAD = 12
-BIAS_POINTS = 8
+LEAD = 8
+BIAS_POINTS = 5
+COLD_LIMIT = -20.0
 STEP = 2e-12
 
 
@@ -183,6 +184,13 @@ def jitter(run, band, code, frequency, bias_guess):
     vdd = run.settings["vdd"]
     period = 1 / frequency
 
+    # At -40 C ngspice found no DC operating point for the held ring at tt and
+    # ss, and at ff it found one for the first bias point and then lost it, after
+    # minutes of stepping. Cold runs are therefore not tried at all.
+    if run.settings["temp"] < COLD_LIMIT:
+        raise NoOperatingPoint(f"ngspice finds no DC operating point for the held ring at "
+                               f"{run.settings['name']} {run.settings['temp']:g} C")
+
     # look for the operating point first, so that a temperature where there is
     # none costs one short attempt and no kick run
     try:
@@ -200,7 +208,11 @@ def jitter(run, band, code, frequency, bias_guess):
     h_phases, h_values, ring_period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
 
     phases, levels = bias_points(table, vdd, period)
-    run.simulate(noise_deck(run, band, code, levels, bias))
+    try:
+        run.simulate(noise_deck(run, band, code, levels, bias))
+    except BenchError:
+        raise NoOperatingPoint(f"ngspice loses the DC operating point of the held ring at "
+                               f"{run.settings['name']} {run.settings['temp']:g} C") from None
     freq, spectra = device_spectra(run.folder, len(levels))
     weights = {name: 9 if BIAS_DEVICES.match(name) else 3 for name in spectra}
     f0 = 1 / ring_period

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Helper pulling by sampler kickback, with the sampling phase swept by the beat.
 
-usage: python3 benches/pulling.py [--corner tt] [--temp 25] [--offset 0.04]
+usage: python3 benches/pulling.py [--corner tt] [--temp 25] [--offset 0.05]
 """
 
 import argparse
@@ -13,14 +13,14 @@ from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 from helpernoise import HBUF_LOADS
 from ringnoise import pulling
 
-OFFSET = 0.04
+OFFSET = 0.05
 SETTLE = 4e-9
 IDLE_WINDOW = 2e-9
 CLOCK_START = SETTLE + IDLE_WINDOW
 CLOCK_SETTLE = 0.5e-9
 STEP = 1e-12
 RELTOL = 1e-4
-BEATS = 1.5
+BEATS = 1.2
 
 
 def body(vdd, band, code, stop):

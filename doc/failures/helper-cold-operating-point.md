@@ -4,4 +4,4 @@ At -40 C ngspice found no operating point for decks that hold the hdac (dynamic 
 
 The circuit itself starts. Every helper, hdac, hbuf and div8 bench therefore ramps the supply from 0 V over 100 ps and runs the transient with `uic`, which also exercises the reference's start-up device. The hdac reference is a beta multiplier with a start-up branch (n_up, n_un, n_uk), and it started at tt 25 C, ss 125 C, ss -40 C, ff -40 C and ff 125 C in these ramped transients. Decks of other blocks that include the helper will meet the same operating-point failure at -40 C unless they start the same way.
 
-The jitter estimate needs `.noise`, and `.noise` needs a DC operating point, which no start-up trick gives. With the ring's nodes held, the bias nodes given as `.nodeset` and every other node given its settled value from a transient, ngspice still found none at ss -40 C (five minutes of stepping, then "Transient op failed"). The jitter code therefore tries the operating point once before its kick run. Where there is none, the helper bench prints no jitter_ps_100ns and says why, and char_helper takes the jitter at 25 C on the same corner and says so in helper.json.
+The jitter estimate needs `.noise`, and `.noise` needs a DC operating point, which no start-up trick gives. With the ring's nodes held, the bias nodes given as `.nodeset` and every other node given its settled value from a transient, ngspice still found none at ss -40 C (five minutes of stepping, then "Transient op failed"). At tt -40 C a single attempt failed in the same way, and at ff -40 C the first held point solved and later ones did not. Below -20 C the jitter code therefore does not try. The helper bench then prints no jitter_ps_100ns and says why, and char_helper takes the jitter at 25 C on the same corner and says so in helper.json.
