@@ -20,7 +20,7 @@ CLOCK_START = SETTLE + IDLE_WINDOW
 CLOCK_SETTLE = 0.5e-9
 STEP = 1e-12
 RELTOL = 1e-4
-BEATS = 1.2
+BEATS = 1.5
 
 
 def body(vdd, band, code, stop):
