@@ -2,7 +2,7 @@
 .subckt gate ck en q vdd vss
 
 * local clocks
-n_ckb_p ckb ck vdd vdd pmos_rvt l=20n nfin=1   $ ck loads the line node with only 0.33 fF (gate bench, tt), so 1-fin devices here
+n_ckb_p ckb ck vdd vdd pmos_rvt l=20n nfin=1   $ the latch clocks carry no tap timing, so 1-fin devices here
 n_ckb_n ckb ck vss vss nmos_rvt l=20n nfin=1
 n_ckd_p ckd ckb vdd vdd pmos_rvt l=20n nfin=1
 n_ckd_n ckd ckb vss vss nmos_rvt l=20n nfin=1
@@ -32,10 +32,10 @@ n_bf_n2 b ckd bf_n vss nmos_rvt l=20n nfin=1
 n_bf_n1 bf_n bb vss vss nmos_rvt l=20n nfin=1
 
 * and with ck
-n_x_pc x ck vdd vdd pmos_rvt l=20n nfin=2
+n_x_pc x ck vdd vdd pmos_rvt l=20n nfin=6   $ this pair sets the tap edge off a slow stage edge: 2 fins gave 1.6 ps sigma
 n_x_pb x b vdd vdd pmos_rvt l=20n nfin=2
-n_x_nc x ck x_n vss nmos_rvt l=20n nfin=2
-n_x_nb x_n b vss vss nmos_rvt l=20n nfin=4     $ wide lower device evens out the rise and fall delay of q
+n_x_nc x ck x_n vss nmos_rvt l=20n nfin=6
+n_x_nb x_n b vss vss nmos_rvt l=20n nfin=8     $ wide lower device evens out the rise and fall delay of q
 n_q_p q x vdd vdd pmos_rvt l=20n nfin=6        $ drives the 1.3 fF input of spine
 n_q_n q x vss vss nmos_rvt l=20n nfin=4
 

@@ -18,8 +18,8 @@ xs3 l2 l3 nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage
 xs4 l3 l4 nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage
 c_l4 l4 0 1f
 .subckt tapload tap vdd vss
-n_gp g tap vdd vdd pmos_rvt l=20n nfin=3
-n_gn g tap vss vss nmos_rvt l=20n nfin=3
+n_gp g tap vdd vdd pmos_rvt l=20n nfin=7
+n_gn g tap vss vss nmos_rvt l=20n nfin=7
 n_ap a tap vdd vdd pmos_rvt l=20n nfin=4
 n_an a tap vss vss nmos_rvt l=20n nfin=4
 c_g g 0 0.3f

@@ -30,8 +30,8 @@ n_t1n t1 t1in 0 0 nmos_rvt l=20n nfin=2
 n_t0p t0 t0in vdd vdd pmos_rvt l=20n nfin=2
 n_t0n t0 t0in 0 0 nmos_rvt l=20n nfin=2
 
-* stages 1 to 4 and a dummy, every tap loaded as in the line: the gate input
-* (INVx1-sized), four small inputs and the trim latch clock
+* stages 1 to 4 and a dummy, every tap loaded as in the line: the gate ck input
+* (7+7 fins), four small inputs and the trim latch clock
 xs1 l0 l1 nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage
 xs2 l1 l2 nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage
 xs3 l2 l3 nb pb band1 band0 t4 t3 t2 t1 t0 vdd 0 stage
@@ -39,8 +39,8 @@ xs4 l3 l4 nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage
 xs5 l4 l5 nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage
 c_l5 l5 0 1f
 .subckt tapload tap vdd vss
-n_gp g tap vdd vdd pmos_rvt l=20n nfin=3
-n_gn g tap vss vss nmos_rvt l=20n nfin=3
+n_gp g tap vdd vdd pmos_rvt l=20n nfin=7
+n_gn g tap vss vss nmos_rvt l=20n nfin=7
 n_ap a tap vdd vdd pmos_rvt l=20n nfin=5
 n_an a tap vss vss nmos_rvt l=20n nfin=5
 c_g g 0 0.3f

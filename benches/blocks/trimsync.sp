@@ -17,13 +17,18 @@ n_d3n d3 d3s 0 0 nmos_rvt l=20n nfin=2
 
 xdut ck d4 d3 0 0 0 q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 vdd 0 trimsync
 
-* q loads: the gates one stage hangs on each trim bit
+* q loads: what one stage hangs on each trim bit (the complement inverter, and the
+* pass gate PMOS and grounding NMOS of the plate, four fins each on bit 4, two on bit 3)
 n_l4p s4 q4 vdd vdd pmos_rvt l=20n nfin=1
 n_l4n s4 q4 0 0 nmos_rvt l=20n nfin=1
-n_l4e 0 q4 0 0 nmos_rvt l=20n nfin=1
+n_l4e 0 q4 0 0 nmos_rvt l=20n nfin=4
+n_l4f vdd q4 vdd vdd pmos_rvt l=20n nfin=4
 n_l3p s3 q3 vdd vdd pmos_rvt l=20n nfin=1
 n_l3n s3 q3 0 0 nmos_rvt l=20n nfin=1
-n_l3e 0 q3 0 0 nmos_rvt l=20n nfin=1
+n_l3e 0 q3 0 0 nmos_rvt l=20n nfin=2
+n_l3f vdd q3 vdd vdd pmos_rvt l=20n nfin=2
+c_s4 s4 0 0.15f
+c_s3 s3 0 0.15f
 
 .tran 1p 700p
 * q4 must wait for ck to fall near 515p; q3 must follow d3 at once

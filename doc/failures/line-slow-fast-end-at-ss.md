@@ -19,3 +19,8 @@ and the 4-fin NMOS switch (line-stage-edge-balance.md) took the fast end to 21.7
 at ss, 125 C. The two extra small inputs that every tap now carries
 (line-tap-load-mismatch.md) gave some of it back, and the line bench now gives
 23.02 ps there (2.98 ps of margin).
+
+Now: with the refbuf replica stage, the per-bit trim plate drivers on every stage
+input and the starving devices at 16 and 8 fins, the line bench gives 24.13 ps at
+ss, 125 C (1.87 ps of margin). At 12 and 6 fins the plate drivers had taken it to
+27.62 ps.

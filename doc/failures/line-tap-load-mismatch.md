@@ -15,3 +15,8 @@ and the other taps four. The line bench loads l8 with the real pd input devices,
 the stage characterisation chain gives each stage four small inputs. Seen by
 reading the netlists; the line bench at all six corner and temperature pairs was
 rerun with the new loads.
+
+Now: the dummies are 1+1-fin inverters (the input of INVxp33) instead of refbufs,
+because refbuf has become a replica stage. ph0 carries the same small inputs in the
+DLL (pd ref, two lockdet inputs) and the counter gate, and refbuf adds one small
+inverter for the trim latch clock that every tap has.
