@@ -21,6 +21,7 @@ at ss, 125 C. The two extra small inputs that every tap now carries
 23.02 ps there (2.98 ps of margin).
 
 Now: with the refbuf replica stage, the per-bit trim plate drivers on every stage
-input and the starving devices at 16 and 8 fins, the line bench gives 24.13 ps at
-ss, 125 C (1.87 ps of margin). At 12 and 6 fins the plate drivers had taken it to
-27.62 ps.
+input and the gate's wider clock input (7+7 fins on each tap), the starving devices
+are 20 and 10 fins (5/3 of the rbias replica). The line bench, run with a 7+7-fin gate
+load on every tap, gives 25.33 ps at ss, 125 C. With 12 and 6 fins the plate drivers
+alone had taken it to 27.62 ps, and the wider gate to 27.24 ps at 16 and 8 fins.
