@@ -30,6 +30,10 @@ switched between that inverter (bit clear) and vss (bit set). The inverter loads
 previous stage the same at every code, and the plate swings the way the output is
 going before the output gets there. Bits 3 and 4 have two-fin drivers so that their
 larger plates keep up, and the caps are set from the measured bit weights (bit 0 a
-little under binary, because each bit carries a small share besides its cap). The
-stage block bench at tt, band 0, 31.25 ps then gives a monotonic trim on both edges
-with steps of 0.12 to 0.36 ps before the last cap adjustment.
+little under binary, because each bit carries a small share besides its cap).
+
+That held at tt but not at ss, where code 7 to 8 went -0.16 ps on the falling edge:
+how much charge a plate gives back depends on when it swings, and bit 3's driver
+had its own timing. Bits 3 and 4 are now exact 2x and 4x copies of bit 2 (devices,
+cap and padded wire loads). The stage block bench at the 4 GHz lock point then gives
+monotonic trims on both edges at tt, ss and ff, with steps of 0.18 to 0.39 ps.
