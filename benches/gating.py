@@ -253,15 +253,8 @@ def line_delay(table, supply, start):
     return total, rising, falling
 
 
-def operating_point(run, supply):
-    """Band and vctrl that put the line delay near one period.
-
-    Each band is run at a few vctrl values across the control window, and the
-    period is found between two of them. A band that is slower than a period
-    even at the top of the window hands over to the next faster band, and one
-    faster than a period at the bottom to the next slower band.
-    """
-    points = [share * supply for share in PROBE_VCTRL]
+def probe_delays(run, supply, band, points, name):
+    """Line delay at each vctrl point in one deck, inf where pulses are lost."""
     stop = 0.6e-9 + PROBE_PERIODS * PERIOD
 
     def analysis(probes):
@@ -271,16 +264,29 @@ def operating_point(run, supply):
                       f"wrdata probe{index}.txt {probes}"]
         return steps
 
+    run.simulate(run.deck(name, "* gating: line delay across the control window",
+                          trim_body(stop, points[0], band, 0, analysis), assemblies=("line",)))
+    delays = []
+    for index in range(len(points)):
+        table = measure.read_table(run.folder / f"probe{index}.txt")
+        # a line too slow for 4 GHz swallows pulses, which reads as longer than any period
+        delays.append(line_delay(table, supply, 0.6e-9)[0] if full_swing(table, supply) else np.inf)
+    return delays
+
+
+def operating_point(run, supply):
+    """Band and vctrl that put the line delay near one period.
+
+    Each band is run at a few vctrl values across the control window, and the
+    period is found between two of them. A band that is slower than a period
+    even at the top of the window hands over to the next faster band, and one
+    faster than a period at the bottom to the next slower band.
+    """
+    points = [share * supply for share in PROBE_VCTRL]
     band, tried = PROBE_BAND, set()
     while 0 <= band <= 3 and band not in tried:
         tried.add(band)
-        run.simulate(run.deck(f"gating_line{band}", "* gating: line delay across the control window",
-                              trim_body(stop, points[0], band, 0, analysis), assemblies=("line",)))
-        delays = []
-        for index in range(len(points)):
-            table = measure.read_table(run.folder / f"probe{index}.txt")
-            # a line too slow for 4 GHz swallows pulses, which reads as longer than any period
-            delays.append(line_delay(table, supply, 0.6e-9)[0] if full_swing(table, supply) else np.inf)
+        delays = probe_delays(run, supply, band, points, f"gating_line{band}")
         shown = ", ".join("pulses lost" if np.isinf(d) else f"{d * 1e12:.1f} ps" for d in delays)
         print(f"band {band}: line delay {shown} at vctrl " + ", ".join(f"{v:.3f}" for v in points) + " V")
         if delays[-1] > PERIOD:
@@ -294,7 +300,16 @@ def operating_point(run, supply):
             if slow >= PERIOD >= fast:
                 if np.isinf(slow):
                     return band, points[index + 1]
-                return band, points[index] + (points[index + 1] - points[index]) * (slow - PERIOD) / (slow - fast)
+                guess = points[index] + (points[index + 1] - points[index]) * (slow - PERIOD) / (slow - fast)
+
+                # The delay bends with vctrl, so the line is run once more at the guess and
+                # one secant step is taken towards the probe point on the other side of a period.
+                (delay,) = probe_delays(run, supply, band, [guess], f"gating_secant{band}")
+                print(f"band {band}: line delay {delay * 1e12:.1f} ps at vctrl {guess:.3f} V")
+                if np.isinf(delay):
+                    return band, points[index + 1]
+                other = index if delay < PERIOD else index + 1
+                return band, guess + (points[other] - guess) * (PERIOD - delay) / (delays[other] - delay)
         raise BenchError(f"band {band}: the line delay does not fall steadily with vctrl")
     raise BenchError("no band puts the line delay at one period inside the control window")
 
