@@ -203,15 +203,16 @@ class Run:
 # Lines that void a run, each with the wording a BenchError names it by. Warnings
 # (gmin and source stepping, singular matrix inside stepping) are not listed,
 # because ngspice goes on and an operating point it can't find at all still
-# ends in "simulation(s) aborted" or an iteration limit.
+# ends in "simulation(s) aborted" or an iteration limit. A `stop when` in a deck
+# ends its transient with "Too many iterations without convergence" and
+# "tran simulation interrupted", so neither line is listed on its own.
 ERROR_WORDING = {
     "Timestep too small": r"timestep too small",
     "simulation(s) aborted": r"simulation\(s\) aborted",
     "fatal error": r"fatal error",
     "Error": r"^\s*error\b",
-    "doAnalyses": r"^\s*doanalyses:",
     "iteration limit reached": r"iteration limit reached",
-    "Simulation interrupted": r"simulation interrupted",
+    "Simulation interrupted due to error": r"simulation interrupted due to error",
     "no simulations run": r"no simulations run",
     "could not find a valid modelname": r"could not find a valid modelname",
     "can't find model": r"can't find model|unable to find definition of model",

@@ -44,9 +44,8 @@ ERROR_LINES = {
     "simulation(s) aborted": "run simulation(s) aborted",
     "Error": "Error: unknown subckt: x1 a b nosuch",
     "fatal error": "ERROR: fatal error in ngspice, exit(1)",
-    "doAnalyses": "doAnalyses: OP:  no convergence",
     "iteration limit reached": "Iteration limit reached",
-    "Simulation interrupted": "    Simulation interrupted due to error!",
+    "Simulation interrupted due to error": "    Simulation interrupted due to error!",
     "no simulations run": "no simulations run!",
     "could not find a valid modelname": "Could not find a valid modelname for device n_p",
     "can't find model": "warning, can't find model 'nomodel' from line",
@@ -65,6 +64,12 @@ def test_clean_log_passes_with_its_values():
 
 def test_stepping_warnings_are_not_errors():
     assert ngspice.log_problems(STEPPING) == []
+
+
+def test_stop_when_is_not_an_error():
+    stopped = (" Reference value :  1.84000e-101 : condition met: stop  when v(l8) > 0.588\n"
+               "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
+    ngspice.check_log(STEPPING + stopped + CLEAN, 0, "line.sp")
 
 
 @pytest.mark.parametrize("cause", sorted(ERROR_LINES))
