@@ -14,9 +14,9 @@ The sign-off corners pair slow transistors with the hot end, the low supply and 
 
 ## Summary
 
-These blocks did not work at some condition: sampler (ss_cold, ff_slow_rc).
+These blocks did not work at some condition: counter (ss_cold, ff_slow_rc); sampler (ss_cold, ff_slow_rc).
 These blocks worked but missed a check: hdac (ss_cold).
-These blocks have no record at every condition yet: counter, phmux.
+These blocks have no record at every condition yet: phmux.
 
 ## Checks
 
@@ -68,11 +68,11 @@ A block works at a condition when its bench runs to the end with no simulator er
 | lockdet | ff_hot_low | meets its checks. lockdet_lock_errors 0, lockdet_late_errors 0, lockdet_order_errors 0, lockdet_cases 8, lockdet_window_to_stage_min 0.398, lockdet_window_to_stage_max 0.45 | 162.5 |
 | lockdet | ss_fast_rc | meets its checks. lockdet_lock_errors 0, lockdet_late_errors 0, lockdet_order_errors 0, lockdet_cases 16, lockdet_window_to_stage_min 0.486, lockdet_window_to_stage_max 0.708 | 384 |
 | lockdet | ff_slow_rc | meets its checks. lockdet_lock_errors 0, lockdet_late_errors 0, lockdet_order_errors 0, lockdet_cases 16, lockdet_window_to_stage_min 0.467, lockdet_window_to_stage_max 0.622 | 344.8 |
-| counter | tt | not run yet | |
-| counter | ss_cold | not run yet | |
-| counter | ff_hot_low | not run yet | |
-| counter | ss_fast_rc | not run yet | |
-| counter | ff_slow_rc | not run yet | |
+| counter | tt | meets its checks. meas_failures 0, wrap_count_error 0, held_count_error 0, count_error 0, ovf_after_wrap 1, ovf_held 1, ovf_after_clr 0, count_after_clr 0, edges_counted 37 | 211.4 |
+| counter | ss_cold | did not work: bench error: counter.sp: ngspice reported 'Timestep too small' (Error: Transient op failed, timestep too small) and 254 more; see build/blocks/counter/ss_temp-40/counter.log | 22 |
+| counter | ff_hot_low | meets its checks. meas_failures 0, wrap_count_error 0, held_count_error 0, count_error 0, ovf_after_wrap 1, ovf_held 1, ovf_after_clr 0, count_after_clr 0, edges_counted 37 | 178 |
+| counter | ss_fast_rc | meets its checks. meas_failures 0, wrap_count_error 0, held_count_error 0, count_error 0, ovf_after_wrap 1, ovf_held 1, ovf_after_clr 0, count_after_clr 0, edges_counted 37 | 174.1 |
+| counter | ff_slow_rc | did not work: bench error: counter.sp: ngspice reported 'Timestep too small' (Error: Transient op failed, timestep too small) and 254 more; see build/blocks/counter/ff_rfac1.2_cfac1.2/counter.log | 27 |
 | div8 | tt | meets its checks. ratio 8, out_period_ps 1663 | 7.5 |
 | div8 | ss_cold | meets its checks. ratio 8, out_period_ps 1663 | 9.5 |
 | div8 | ff_hot_low | meets its checks. ratio 8, out_period_ps 1663 | 7 |
