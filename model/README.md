@@ -174,23 +174,34 @@ transistor line. Every run is bounded by a count of clk_cal cycles.
 
 ## Last runs
 
-| Figure | tt, placeholder |
-| --- | --- |
-| calibrated_seeds | 40 |
-| railed_seeds | 0 |
-| spacing_error_ps | 0.664 |
-| cal_time_ms | 2.65 |
-| refloss_flag_ns | 37.7 |
-| relock_us | 1.67 |
-| relock_new_frequency_us | none, err after the band search (listed in loss_failures) |
-| band_sweep_failures | 0 |
-| model_cpu_s | 150 |
+| Figure | tt, characterised | tt, placeholder |
+| --- | --- | --- |
+| calibrated_seeds (of 40) | 33 | 40 |
+| railed_seeds | 6 | 0 |
+| spacing_error_ps | no value (3 seeds in err), 6.49 over the 17 that calibrated | 0.664 |
+| cal_time_ms | no value (4 seeds in err), 2.91 over the 16 that calibrated | 2.65 |
+| refloss_flag_ns, relock_us | no value (7 start-ups without a figure) | 37.7, 1.67 |
+| relock_new_frequency_us | 36.0 | none, err after the band search |
+| band_sweep_failures | 0 | 0 |
+| step_tau_ns, loop_bandwidth_mhz | 1.43, 111 | 1.78, 90 |
+| model_cpu_s | 179 | 150 |
+
+The characterised run took stage.json and helper.json from `signoff sim`
+of this bench at tt (char_stage 1,120 CPU-s, char_helper 341 CPU-s), whose
+char_pump then stopped on the old refbuf ports. pump.json came from
+char_pump.py at tt with the pump's own fixes (33 CPU-s), and the model ran
+standalone on the three files (`python3 model.py --corner tt --params
+FOLDER`). The circuits were the line, stage, helper and pump designs in
+progress at that time. Their measured spacing mismatch is 2.2 to 3.3 ps a
+spacing and the helper's accumulated jitter 40 ps over 100 ns, far beyond the
+plan's 0.8 and 4 ps, so these figures show the bench at work rather than the
+design's final state.
 
 The placeholder run is `python3 model.py --corner tt --params
-../tests/cases/model_params_placeholder.json` with the twin of brume_ctrl at
-M = 64 and 128. It tests the bench, not the design. About 85 % of its CPU time
-goes to the 40 start-ups, most of it in the twin's cycle-by-cycle steps between
-windows (about 40,000 a start-up).
+../tests/cases/model_params_placeholder.json`. It tests the bench, not the
+design. In both runs about 85 % of the CPU time goes to the 40 start-ups, most
+of it in the twin's cycle-by-cycle steps between windows (about 40,000 a
+start-up).
 
 For a what-if, `--params` reuses a characterised folder or a packed file and
 `--what-if KEY=VALUE` changes a controller constant (for example
