@@ -186,16 +186,14 @@ transistor line. Every run is bounded by a count of clk_cal cycles.
 | step_tau_ns, loop_bandwidth_mhz | 1.43, 111 | 1.78, 90 |
 | model_cpu_s | 179 | 150 |
 
-The characterised run took stage.json and helper.json from `signoff sim`
-of this bench at tt (char_stage 1,120 CPU-s, char_helper 341 CPU-s), whose
-char_pump then stopped on the old refbuf ports. pump.json came from
-char_pump.py at tt with the pump's own fixes (33 CPU-s), and the model ran
-standalone on the three files (`python3 model.py --corner tt --params
-FOLDER`). The circuits were the line, stage, helper and pump designs in
-progress at that time. Their measured spacing mismatch is 2.2 to 3.3 ps a
-spacing and the helper's accumulated jitter 40 ps over 100 ns, far beyond the
-plan's 0.8 and 4 ps, so these figures show the bench at work rather than the
-design's final state.
+The characterised column is `signoff sim` of this bench at tt, with the cell
+list of the bench extended by gate, spine, spine_inv, phmux and sampler and a
+60-minute limit, on a merge of the line, stage, helper and pump designs in
+progress at that time. The bench took 1,769 CPU-s: char_stage 1,224, char_helper
+341, char_pump about 33 and the model 180. Their measured spacing mismatch is
+2.2 to 3.3 ps a spacing and the helper's accumulated jitter 40 ps over 100 ns,
+far beyond the plan's 0.8 and 4 ps, so these figures show the bench at work
+rather than the design's final state.
 
 The placeholder run is `python3 model.py --corner tt --params
 ../tests/cases/model_params_placeholder.json`. It tests the bench, not the
