@@ -4,4 +4,6 @@
 
 **Cause.** The pump current comes from a resistor, so it rises as rfac falls, while C_ctrl falls with cfac. At ff both move the gain up by about 1.6 times before the line gain itself, which is also highest there.
 
-**Fix.** C_ctrl is 520 fF, sized for about 0.125 a cycle at tt, which leaves ff at about 0.22 by the ratio above. The preset switch grew to 24 fins a side so that the larger capacitor still reaches vpre within the 1 ns that the loop bench holds pre.
+**Fix.** C_ctrl went to 520 fF, sized for about 0.125 a cycle at tt. On the same line the loop bench then gave 0.122 a cycle (82.6 MHz) at tt and 0.221 (159 MHz) at ff. The preset switch grew to 24 fins a side so that the larger capacitor still reaches vpre within the 1 ns that the loop bench holds pre.
+
+**What holds now.** The line's next revision (starving devices of 16 and 8 fins) halved the line gain at tt to 403 ps/V in band 2, and 520 fF gave only 0.058 a cycle (38 MHz), too slow to settle in the run. C_ctrl is now 250 fF for about 0.12 at tt again. Only the lock band is measured at each corner, so the other bands' gains at their own lock points are not known yet.
