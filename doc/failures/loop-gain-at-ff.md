@@ -6,4 +6,4 @@
 
 **Fix.** C_ctrl went to 520 fF, sized for about 0.125 a cycle at tt. On the same line the loop bench then gave 0.122 a cycle (82.6 MHz) at tt and 0.221 (159 MHz) at ff. The preset switch grew to 24 fins a side so that the larger capacitor still reaches vpre within the 1 ns that the loop bench holds pre.
 
-**What holds now.** The line's next revision (starving devices of 16 and 8 fins) halved the line gain at tt to 403 ps/V in band 2, and 520 fF gave only 0.058 a cycle (38 MHz), too slow to settle in the run. C_ctrl is now 250 fF for about 0.12 at tt again. Only the lock band is measured at each corner, so the other bands' gains at their own lock points are not known yet.
+**What holds now.** The line's next revision (starving devices of 16 and 8 fins) halved the line gain at tt to 403 ps/V in band 2, and 520 fF gave only 0.058 a cycle (38 MHz), too slow to settle in the run. C_ctrl is now 250 fF, which gives 0.120 a cycle (81 MHz) at tt in band 2 but 0.449 at ff in band 3, where the line gain is 1138 ps/V. The spread from tt to ff is 3.75 times, 2.8 from the line and the rest from the pump, so no single C_ctrl gives 80 MHz at tt and stays below 0.4 at ff (300 fF would give about 0.10 and 0.37). This stays open. A pump current that follows the line's own starving current would take out most of the spread. Only the lock band is measured at each corner, so the other bands' gains at their own lock points are not known yet.
