@@ -14,8 +14,8 @@ import numpy as np
 
 import mismatch
 from bands import edge_delays, far_spacings, far_taps, operating_point, stage_delay
-from line import (GATE, SMALL, STAGES, WIRE, bias, lanes_body, lanes_probes, lanes_state, latch_start,
-                  level, reference, thresholds)
+from line import (GATE_FINS, SMALL_FINS, STAGES, WIRE, bias, lanes_body, lanes_probes, lanes_state, latch_start,
+                  level, loads, reference, thresholds)
 from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
@@ -69,29 +69,34 @@ def chain_lines(run, vdd, source, band, vctrl, trims):
         level("band1", "b1in"),
         level("band0", "b0in"),
     ]
+
+    # static trim bits share a driver for each level, as in the line bench
+    static = {"0": "dset", "vdd": "dclear"}
+    lines += [level(net, source) for source, net in static.items() if source in trims.values()]
     for k in range(1, CHAIN + 1):
         driver = "ph0" if k == 1 else f"l{k - 1}"
-        lines += [GATE.format(k=k), WIRE.format(net=f"l{k}")]
-        lines += [SMALL.format(name=f"s{k}{letter}", node=f"l{k}") for letter in "abcd"]
+        lines.append(WIRE.format(net=f"l{k}"))
         if k not in MEASURED:
-            # mid trim tied off, and the trim latch's clock input as a one-fin inverter
+            # mid trim tied off, and the trim latch's clock input as one more fin of load
             lines += [f"xs{k} {driver} l{k} nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage",
-                      SMALL.format(name=f"t{k}", node=f"l{k}")]
+                      loads(f"g{k}", f"l{k}", GATE_FINS + 5 * SMALL_FINS)]
             continue
+        lines.append(loads(f"g{k}", f"l{k}", GATE_FINS + 4 * SMALL_FINS))
         q = " ".join(f"q{k}_{bit}" for bit in range(4, -1, -1))
         qb = " ".join(f"qb{k}_{bit}" for bit in range(4, -1, -1))
-        d = " ".join(f"d{k}_{bit}" for bit in range(4, -1, -1))
+        d = [static.get(trims[k, bit], f"d{k}_{bit}") for bit in range(4, -1, -1)]
         lines += [f"xs{k} {driver} l{k} nb pb band1 band0 {q} vdd 0 stage",
-                  f"xt{k} l{k} {d} {q} {qb} vdd 0 trimsync"]
-        lines += [level(f"d{k}_{bit}", trims[k, bit]) for bit in range(4, -1, -1)]
+                  f"xt{k} l{k} {' '.join(d)} {q} {qb} vdd 0 trimsync"]
+        lines += [level(net, trims[k, bit]) for net, bit in zip(d, range(4, -1, -1)) if net not in static.values()]
     lines += [f"xs{CHAIN + 1} l{CHAIN} l{CHAIN + 1} nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage",
-              SMALL.format(name="end", node=f"l{CHAIN + 1}"), WIRE.format(net=f"l{CHAIN + 1}")]
+              loads("end", f"l{CHAIN + 1}", SMALL_FINS), WIRE.format(net=f"l{CHAIN + 1}")]
     return lines
 
 
 def static_trims(code):
     """Trim inputs held at one code: the inverter of a set bit has its input at 0."""
     return {(k, bit): "0" if code >> bit & 1 else "vdd" for k in MEASURED for bit in range(5)}
+
 
 
 def pwl(points):

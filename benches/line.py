@@ -40,12 +40,21 @@ WIRE = "cw_{net} {net} 0 {{0.15f*wire*cfac}}"
 
 # loads on the taps outside the line: the output gate (INVx1-sized stand-in) on
 # every tap, one lockdet input on l3 and l5, two on l8 and the pd's fb input on l8
-GATE = """n_g{k}p g{k} l{k} vdd vdd pmos_rvt l=20n nfin=3
-n_g{k}n g{k} l{k} 0 0 nmos_rvt l=20n nfin=3"""
-SMALL = """n_{name}p {name} {node} vdd vdd pmos_rvt l=20n nfin=1
-n_{name}n {name} {node} 0 0 nmos_rvt l=20n nfin=1"""
+GATE_FINS = 3
+SMALL_FINS = 1
 PD_INPUT = """n_{name}p {name} {node} vdd vdd pmos_slvt l=20n nfin=2
 n_{name}n {name} {node} 0 0 nmos_slvt l=20n nfin=2"""
+
+
+def loads(name, node, fins):
+    """Inverter inputs on one node, as one inverter of their summed fins.
+
+    The outputs carry nothing but their own drains, so parallel inverters switch
+    alike and one wide inverter loads the node exactly as they do, for fewer
+    devices to evaluate.
+    """
+    return (f"n_{name}p {name} {node} vdd vdd pmos_rvt l=20n nfin={fins}\n"
+            f"n_{name}n {name} {node} 0 0 nmos_rvt l=20n nfin={fins}")
 
 
 def ports(netlist, master):
@@ -83,8 +92,7 @@ def reference(run, source):
         "c_ref ref 0 1f",
         instance(run, "refbuf", "xbuf", nets),
         "* the counter gate, the pd ref input (two small inputs' worth) and two lockdet inputs",
-        GATE.format(k=0).replace("l0", "ph0"),
-        *(SMALL.format(name=f"ph0{letter}", node="ph0") for letter in "abcd"),
+        loads("g0", "ph0", GATE_FINS + 4 * SMALL_FINS),
         WIRE.format(net="ph0"),
     ])
 
@@ -96,14 +104,13 @@ def bias(vctrl):
 
 def tap_loads(taps=range(1, STAGES + 1), gates=True):
     """Loads dll.sp puts on the line taps: gate, lockdet, pd fb and the wire."""
+    lockdet = {3: 1, 5: 1, 8: 2}
     lines = []
     for k in taps:
-        if gates:
-            lines.append(GATE.format(k=k))
+        fins = (GATE_FINS if gates else 0) + lockdet.get(k, 0) * SMALL_FINS
+        if fins:
+            lines.append(loads(f"g{k}" if gates else f"lock{k}", f"l{k}", fins))
         lines.append(WIRE.format(net=f"l{k}"))
-    for name, k in (("lock3", 3), ("lock5", 5), ("lock8", 8), ("lockw8", 8)):
-        if k in taps:
-            lines.append(SMALL.format(name=name, node=f"l{k}"))
     if STAGES in taps:
         lines.append(PD_INPUT.format(name="pd8", node=f"l{STAGES}"))
     return "\n".join(lines)
@@ -146,13 +153,14 @@ def latch_start(codes, vdd, prefix="xline.", stages=range(1, STAGES + 1)):
 
 
 def trim_levels(codes):
-    """Static trim inputs of the line, one inverter a bit, and the line's trim nets in port order."""
-    lines, nets = [], []
-    for k, code in enumerate(codes, start=1):
-        for bit in range(4, -1, -1):
-            net = f"d{k}_{bit}"
-            lines.append(level(net, "0" if code >> bit & 1 else "vdd"))
-            nets.append(net)
+    """Static trim inputs of the line and the line's trim nets in port order.
+
+    Every set bit shares one driver and every clear bit the other. A d input only
+    feeds a latch's pass gate, which sees the same level on both ends once written,
+    so the drivers carry no current in steady state and need not be one a bit.
+    """
+    lines = [level("dset", "0"), level("dclear", "vdd")]
+    nets = ["dset" if code >> bit & 1 else "dclear" for code in codes for bit in range(4, -1, -1)]
     return "\n".join(lines), " ".join(nets)
 
 
