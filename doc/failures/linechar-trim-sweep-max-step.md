@@ -8,7 +8,9 @@ stopped on "Timestep too small" at node ref (the inverter that drives refbuf), a
 26.7 and 26.9 CPU-s against 28.4 to 35.3 s for repeats at 2 ps on this shared
 machine, which is no clear gain. ngspice's `rusage` on that deck at 2 ps put 87 %
 of the analysis time in device evaluation, at about three Newton iterations a
-time point, and 15 % of the iterations in the operating point.
+time point, and 15 % of the iterations in the operating point. On the trim sweep
+deck KLU gave the same edges and saved under 3 % (33.6 against 34.5 s), because
+device evaluation took 90 % there too.
 
 Fix: both benches keep the 2 ps step. The cost was cut by evaluating fewer devices
 instead: parallel inverter loads on a node are one inverter of the summed fins,
