@@ -12,7 +12,9 @@ time point, and 15 % of the iterations in the operating point. On the trim sweep
 deck KLU gave the same edges and saved under 3 % (33.6 against 34.5 s), because
 device evaluation took 90 % there too.
 
-Fix: both benches keep the 2 ps step. The cost was cut by evaluating fewer devices
-instead: parallel inverter loads on a node are one inverter of the summed fins,
-which gave the same trim sweep edges to 0.0001 ps, and static trim inputs share
-one driver for each level.
+Fix: both benches keep the 2 ps step and evaluate fewer devices instead. Parallel
+inverter loads on a node are one inverter of the summed fins, which gave the same
+trim sweep edges to 0.0001 ps, and static trim inputs share one driver for each
+level. At tt this took the stage characterisation from 1,213 to 1,168 CPU-s and the
+line bench at 125 C from 186.5 to 162.5 CPU-s, so both are still over their share
+of the CI time.
