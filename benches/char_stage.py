@@ -45,9 +45,12 @@ WINDOW = {0: 250e-12, 1: 320e-12, 2: 480e-12, 3: 600e-12}
 # d in the middle of the stage's high phase, so the latch opens at the falling edge
 # and the trim has a whole low phase to settle before the rising edge. A code
 # written in the low phase itself moved the next edge by up to 1.4 ps. The timing
-# takes refbuf as one stage delay and holds for any refbuf up to three.
+# takes the reference driver and refbuf as 2.5 stage delays: with the replica
+# stage in refbuf, stage 3's output trails the reference edge by 5.5 stage delays
+# (band 0 at the high threshold, tt), and at 1.0 a code reached d only 10 ps after
+# stage 3 rose, while its latch was still closing.
 HALF = 4
-REFBUF_STAGES = 1.0
+REFBUF_STAGES = 2.5
 WARM_UP = 2
 FIRST_EDGE = 20e-12
 
@@ -190,10 +193,14 @@ def sweep(run, vdd, band, vctrl, delay, name):
                     "fall": edge_delays(table["time"], table[before], table[after], vdd / 2, falls, "fall") * 1e12}
 
         # the latches must hold the period's code on both measured edges
+        # The latch opens as the output falls and may pass the next code before the
+        # output reaches vdd/2, so the code is read where the input edge crosses.
         for edge, moments in (("rise", rises), ("fall", falls)):
             outputs = crossings(table["time"], table[after], vdd / 2, edge)
+            inputs = crossings(table["time"], table[before], vdd / 2, "fall" if edge == "rise" else "rise")
             for code, moment in enumerate(moments):
-                index = np.searchsorted(table["time"], outputs[outputs > moment][0])
+                output = outputs[outputs > moment][0]
+                index = np.searchsorted(table["time"], inputs[inputs < output][-1])
                 held = sum(1 << bit for bit in range(5) if table[f"v(q{k}_{bit})"][index] > vdd / 2)
                 if held != code:
                     raise BenchError(f"{name}: stage {k} holds code {held} on its {edge} edge of code {code}")

@@ -10,6 +10,10 @@ loop. Each of the four was worked through the plan by arithmetic and holds for i
 done, and the test or run that covers it now. A case whose part is not built
 yet says so, and stays on signoff/pending.
 
+The R3 rows come from a reading of the first built loop (netlists, benches, logic
+and model, with a few short block decks at tt), and the plan was changed where the
+cause lay in it.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 10 34 25 25
@@ -48,7 +52,7 @@ yet says so, and stays on signoff/pending.
      - serious
      - The helper drove both StrongARM inputs directly. Kickback injection-locked it and even 300 ppm of pulling biased the spacing by about 10 ps.
      - One hbuf output per sampler and one for div8. The model carries the pulling (10 ppm budget), and the logic takes the mean error of the eight spacings off before it decides.
-     - benches/pulling.py at tt (schematic, run outside CI, the helper 1.19 % above the reference to keep the run short): the beat period came within 0.20 % of 1/ε, but the helper moved by 46.5 ppm on average and by 14.9 ppm over the beat, against the 10 ppm budget. This stays open and listed. It was not run at ss or ff.
+     - The pulling run in the helper characteriser, at every corner in the model bench (schematic, sampling phase swept, reltol 1e-4): 6.6 ppm mean and 0.76 ppm over the beat at tt, 14.2 and 0.92 ppm at ss, 4.6 and 2.3 ppm at ff. The ss mean is resolved only to about 15 ppm at that tolerance, so this stays listed. The first cut's 46.5 ppm was mostly simulator error (28.1 ppm at reltol 1e-3, 1.3 ppm at 2e-5, tt).
    * - DR-7
      - serious
      - A beat longer than 4,095 counts wrapped the 12-bit counter, so a first offset of 190 ppm read as inside the window.
@@ -63,7 +67,7 @@ yet says so, and stays on signoff/pending.
      - serious
      - The spacing budget was a 1σ sum, while the row is the worst of 160 spacings a corner, and the helper jitter assumed a better ring than exists.
      - Budget LSB/2 + 3.4σ with σ = 0.34 ps, M = 128 for the final decisions, and ≤0.1 ps for each mux input branch.
-     - The model bench prints the worst spacing and σ over 20 seeds at every corner. The helper jitter is an estimate (5.3 ps over 100 ns at tt, thermal only, over the 4 ps budget), and the mux branch came out at 0.13 ps (phmux block bench). Both are open and listed.
+     - The model bench prints the worst spacing over 20 seeds at every corner, and the stage characteriser σ per spacing. Measured σ is 2.2 to 4.0 ps per spacing at tt, the helper jitter 26 to 39 ps over 100 ns (estimate with flicker) and the mux branch 0.09 to 0.25 ps, all over budget and listed.
    * - DR-10
      - serious
      - STEER read the beat sign while the helper was still up to 2.5 % off, where the two beats lie less than a clk_cal cycle apart, so a wrong step could make the window unreachable.
@@ -73,7 +77,7 @@ yet says so, and stays on signoff/pending.
      - serious (estimate)
      - Closed-loop replay of 20 seeds on the transistor line and the rest of the benches would take CI past two hours on two cores.
      - Replay runs open loop from the model's trims. The loop runs at 50 steps a cycle, and faults aim at short benches.
-     - make test prints each bench's CPU time from the sign-off report. The loop takes about 8 CPU minutes at tt (loop bench, 5 ps step). The replay bench is not built yet.
+     - make test prints each bench's CPU time from the sign-off report. The loop takes about 7.5 CPU minutes a corner at a 2.5 ps step. The replay bench is built (benches/replay.py) but stays out of CI, because the stage characterisation it repeats costs about 20 CPU minutes a corner (listed).
    * - DR-12
      - minor
      - Two figures of the plan were wrong (one count is T·ε = 0.125 to 0.375 ps, and 1.5 ps over 100 ns is −94 dBc/Hz).
@@ -98,4 +102,119 @@ yet says so, and stays on signoff/pending.
      - serious
      - A reference loss during CAL had no valid path, and a relock could report a calibrated lock with stages never trimmed.
      - Loss in any state enters LOST, and the logic records whether CAL had finished. If not, STEER and a full CAL run after the relock before LOCKED.
+     - cocotb loss_during_cal_then_full_cal.
+   * - R3-1
+     - serious
+     - refbuf gave ph0 a 7.3 ps edge against about 35 ps from a stage, so stage 1 ran 22.5 ps against about 31 ps for the others and spacing 1 sat about 7.7 ps short.
+     - refbuf is a 2+2 inverter into a replica stage on the line's nb, pb and band with its trim held at 16, and pd's ref input takes that ph0.
+     - refbuf block bench at tt: stage 1 minus stage 3 is −0.57 ps falling and −0.51 ps rising. The line bench prints spacing_spread_ps at mid trim at tt, ss and ff at both temperature ends; the spread is over the 1 ps target at some of them (listed).
+   * - R3-2
+     - serious
+     - The per-spacing mismatch was about 0.7 ps from the stage and the gate's 2-fin clock input, while the model counted the starving pair alone, and the trim reached only −2.95/+5.0 ps at tt.
+     - The gate's clock pair went to 6 fins and the starving devices to 20 and 10 fins. The stage characteriser draws delvtrand (20 mV/√nfin, seeds 1 to 20) on every stage, trim latch, gate and spine device and writes each seed's far-tap spacing offsets, which the model and the replay bench both use.
+     - Stage characteriser (spacing_sigma_ps) in the model bench at every corner. At tt σ per spacing came out at 2.2 to 4.0 ps against the 0.8 ps target, so this stays open and listed.
+   * - R3-3
+     - serious
+     - The trim was not monotonic (code 15 gave 31.11 ps and code 16 30.91 ps) because the plates of clear bits were driven by small inverters that led out.
+     - Each trim cap's plate is grounded by a set bit and otherwise follows the stage input through its own inverter and pass gate. Bits 3 and 4 are 2× and 4× copies of bit 2.
+     - Stage block bench, all 32 codes on both edges at tt, ss and ff: monotonic, 0.18 to 0.39 ps a step. The stage characteriser writes the table of every code, band, edge and vwin threshold that the model reads.
+   * - R3-4
+     - serious
+     - The measured line gain was 415 to 744 ps/V rather than 300, so the loop ran at 110 to 195 MHz at tt and up to about 0.5 a cycle at ff.
+     - C_ctrl is set from the gain the loop bench measures (250 fF for about 80 MHz at tt).
+     - Loop bench prints gain_per_cycle and bandwidth_mhz. At ff the gain is 0.45 a cycle against the 0.4 target, which no single capacitor meets together with 80 MHz at tt (listed).
+   * - R3-5
+     - serious
+     - Enabling pd near lock gave a pump pulse a whole period long, so the phase error jumped to +110 ps at tt and the bench showed recovery from that pulse.
+     - pd ignores ref after enable until the first fb edge, and that edge itself releases the ref half.
+     - Loop bench prints peak_error_ps after enable and fails above T/8: 7.5 to 7.8 ps at tt, ss and ff.
+   * - R3-6
+     - serious
+     - At ff the loop deck stopped at a 5 ps step, and the repeat at 2.5 ps locked with 6.1 ps of static error.
+     - One run a corner at a 2.5 ps step from a uic start, with no retry, and plain device drivers on the ideal sources.
+     - Loop bench at tt, ss and ff in the sign-off run.
+   * - R3-7
+     - serious
+     - The lock window is ±T/16 while the preset aimed at −T/32, so a loop that never corrected still passed, and the preset itself missed by 34 %.
+     - The bench fails a preset more than 25 % off −T/32, and locked needs the settled error below a quarter of the initial one to the end.
+     - Loop bench (preset_miss_pct and the settling check).
+   * - R3-8
+     - serious
+     - STEER jumped helper bands from the count at mid code, so a reference inside two bands' reach (3.383 GHz at tt) ended in err.
+     - Binary search over each band's whole code range, and a band change only when the search ends at code 0 or 511.
+     - cocotb r3_8_steer_at_3g383_on_characterised_helper. Model bench band sweep every 10 MHz from reset into CAL at every corner.
+   * - R3-9
+     - serious
+     - About 3.3 ps of noise a window made an M = 16 binary step a coin flip, and six one-code passes could not bring a stage home.
+     - M = 64 for the binary steps and 128 for the bang-bang decisions, 8 passes with kept marks.
+     - Model bench, 20 start-ups at 4 GHz and 20 at 3.2 GHz at every corner. On the characterised tt set some seeds still end in err, because the measured mismatch exceeds the trim reach (listed).
+   * - R3-10
+     - serious
+     - The monitor ran only in two states while the lock flag stayed set in others, and a cal_req in tracking was lost.
+     - The monitor runs whenever the flag is set, and cal_req is latched.
+     - cocotb r3_10_monitor_in_track, r3_10_monitor_in_resteer, r3_10_monitor_in_requested_cal and r3_10_cal_request_in_track_is_latched.
+   * - R3-11
+     - serious
+     - The twin differed from the RTL in seven places, which hid R3-8.
+     - The twin in model/controller.py is cycle-true to brume_ctrl.
+     - Every cocotb case compares the RTL's outputs and state with the twin's at every clk_cal cycle, and both whole start-ups are replayed through the twin alone.
+   * - R3-12
+     - serious
+     - The logic bench ran on a placeholder plant only.
+     - It also runs on a characterised tt set, tests/cases/model_params_tt.json, written by tests/cases/generate_model_params.py.
+     - cocotb startup_calibrates_on_characterised_tt and the R3-8 case.
+   * - R3-13
+     - serious
+     - Model rows rested on typed-in values for pulling, the mux branch, stage sigma and helper jitter.
+     - The characterisers measure them at the corner, and the model bench prints every parameter with its source. What no bench measures yet (tap jitter, the sampler path offset) is printed as an assumption.
+     - Model bench output; model tests test_missing_key_fails and test_unsourced_helper_value_fails.
+   * - R3-14
+     - moderate
+     - refloss_flag and relock were taken over the calibrated seeds only.
+     - Every seed counts, and one that never calibrates leaves those rows without a value.
+     - Model tests test_failed_seeds_give_no_row_values and test_seeds_at_3g2_count_for_refloss_and_relock.
+   * - R3-15
+     - serious
+     - The reset test's runner read only its own report, which was written before the reset-value asserts.
+     - The runner reads cocotb's results file and fails on any failure.
+     - A scratch copy with pre reset to 0 failed the logic bench's reset test (run once, not kept).
+   * - R3-16
+     - moderate
+     - The ngspice runner missed error lines that signoff treats as errors and could not match a failed measure whose name ends in ")".
+     - One table of error lines, failed measures of any name, and no retry.
+     - tests/test_ngspice.py (made-up logs: exit 1, exit 0 without the end marker, failed measures, each error line, ignored warnings).
+   * - R3-17
+     - moderate
+     - Owed work was missing from the pending list.
+     - The list holds the margin table, the crossings still owed, DR-8's cold-to-hot return and every item over budget.
+     - signoff/pending.
+   * - R3-18
+     - moderate
+     - Some benches left out dll.sp's tap wire loads, and the helper bench's hbuf loads and the spine's pi segment did not scale.
+     - Every estimated wire load is written with wire and cfac.
+     - Line, gating, helper and spine benches. No wire = 2 run has been made yet.
+   * - R3-19
+     - serious
+     - A helper band whose edge overlaps the window from the far side walked its fine code to 0 outside the window and gave err.
+     - When the fine code rails outside the window the neighbouring band is searched too, and err comes only when both fail.
+     - cocotb r3_19_window_entered_from_the_far_side.
+   * - R3-20
+     - serious
+     - The static error lands on spacing 1 alone, and with a short trim a stage railed in a quarter to four fifths of seed sets, which then gave err.
+     - A railed trim pushed further out holds, counts as marked and sets trim_railed, and its error is left out of the pass mean.
+     - cocotb railed_trim_holds_and_reports; the model bench prints railed_seeds. The trim reaches 3.3 to 4.5 ps each side, not the 6 ps the plan asks for (listed).
+   * - R3-21
+     - serious
+     - The new vwin watch looped with BAND's least-flagged exit, and on a reference loss it fired before LOST and threw away the held codes.
+     - vwin counts only for a band accepted unflagged and must persist over 64 samples, and the monitor acts only while ref/64 toggles.
+     - cocotb r3_21_flagged_band_kept_is_not_watched, r3_21_short_vwin_flag_keeps_lock and r3_21_reference_loss_in_locked_keeps_codes.
+   * - R3-22
+     - moderate
+     - The helper's jitter (5.3 ps, thermal only) left no room in the spacing budget.
+     - The helper bench prints the accumulated jitter over 100 ns from .noise with flicker and the impulse sensitivity, and the model takes the characterised figure.
+     - Helper bench jitter_ps_100ns: 25.9 to 26.7 ps at 125 °C against 4.6 ps (estimate), not found at −40 °C. Listed.
+   * - R3-23
+     - moderate
+     - The plan did not say what follows a loss during start-up CAL.
+     - STEER and a whole CAL run after the relock, and the lock flag is set only after CAL.
      - cocotb loss_during_cal_then_full_cal.

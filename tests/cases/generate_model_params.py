@@ -24,14 +24,18 @@ def characterise(folder, corner):
     tables = {}
     # signoff's own run folder would send the characterisers' decks elsewhere
     environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+
+    # the three are independent, one ngspice each, so they run side by side
+    running = []
     for script, key in CHARACTERISERS:
         log = folder / f"{key}.log"
         with open(log, "w") as out:
-            result = subprocess.run([sys.executable, str(ROOT / "benches" / script), "--out", str(folder),
-                                     "--corner", corner], cwd=ROOT / "benches", stdout=out,
-                                    stderr=subprocess.STDOUT, env=environment)
-        if result.returncode != 0:
-            sys.exit(f"{script} exited {result.returncode}, see {log}")
+            running.append((script, key, log, subprocess.Popen(
+                [sys.executable, str(ROOT / "benches" / script), "--out", str(folder), "--corner", corner],
+                cwd=ROOT / "benches", stdout=out, stderr=subprocess.STDOUT, env=environment)))
+    for script, key, log, process in running:
+        if process.wait() != 0:
+            sys.exit(f"{script} exited {process.returncode}, see {log}")
         try:
             tables[key] = json.loads((folder / f"{key}.json").read_text())
         except (OSError, ValueError) as error:

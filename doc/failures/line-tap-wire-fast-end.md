@@ -1,14 +1,21 @@
-# Fastest stage delay misses 26 ps at ss, 125 C once the taps carry their wire
+# Fastest stage delay misses 26 ps at ss, 125 C with the real tap loads
 
 With the tap wire loads that dll.sp puts on l1 to l8 (0.15 fF each, times wire and
-cfac) and the wire on ph0, nb and pb, the line bench gives 26.86 ps for band 0 at
+cfac) and the wire on ph0, nb and pb, the line bench gave 26.86 ps for band 0 at
 vwin's high threshold at ss, 125 C, against the 26.0 ps limit. The same circuits
-without those wire loads gave 25.26 ps at the same point. The other five corner and
-temperature pairs stay within the limit (13.7 to 20.8 ps).
+without those wire loads gave 25.26 ps at the same point.
 
-Cause: the line bench left out the wire dll.sp adds around the line, so the fast
-end was about 6 % optimistic.
+The stage then went to 20 and 10 fins of starving device, and the line bench's
+stand-in for the output gate went from a 3+3-fin inverter to the 7+7 fins the gate
+really puts on a tap (its 6+6-fin clock pair and its 1+1-fin latch clock inverter).
+With both, the line bench at ss, 125 C gives 26.61 ps, still over the limit, with
+70.0 % band overlap.
 
-Open: the fast band must gain that margin in the stage (the bench keeps the wire).
-The runs were `python3 benches/line.py --corner ss --temp 125` on the stage and
-refbuf of the line branch, with and without the wire loads.
+Cause: the first line's bench left out the wire dll.sp adds around the line and
+took the output gate as a 3+3-fin load, so its fast end was a few percent
+optimistic. The row it met there was not met with the loads the line really has.
+
+Open: band 0 must gain about 0.7 ps at ss, 125 C in the stage itself (more starving
+current for the same self-load, or less fixed load on out); the bench keeps the
+real loads. The runs were `python3 benches/line.py --corner ss --temp 125` on each
+version.
