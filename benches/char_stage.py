@@ -26,6 +26,10 @@ CODES = 32
 TRIM_MID = 16
 STEP = "2p"
 
+# The trim sweep at 2 ps stopped on "Timestep too small" at a reference edge in
+# band 3 at the low threshold (tt); at 1 ps it runs, at about the same cost.
+SWEEP_STEP = "1p"
+
 # The chain is refbuf, stages 1 to 3 with their trim latches, and a fourth stage
 # as the load of the third, each tap loaded as in the line (output gate, four
 # small inputs and its wire). Stage 1 stands for the line's first stage and
@@ -171,7 +175,7 @@ def sweep_deck(run, vdd, band, vctrl, delay, name):
                       + [f"v(q{k}_{bit})" for k in MEASURED for bit in range(4, -1, -1)])
     lines = chain_lines(run, vdd, pwl(ref), band, vctrl, trims) + sources
     lines += latch_start(TRIM_MID, vdd, prefix="", stages=MEASURED)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop * 1e12:.0f}p",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {SWEEP_STEP} {stop * 1e12:.0f}p",
               f"wrdata {name}.txt {probes}", 'echo "analysis done"', ".endc"]
     return "\n".join(lines), edges
 
