@@ -8,6 +8,7 @@ Writes DIR/stage.json. Under signoff the corner comes from the SIGNOFF_* environ
 import argparse
 import json
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -266,23 +267,28 @@ def main():
         vdd = run.settings["vdd"]
         low, high = thresholds(run)
 
-        # delay against vctrl, every band
+        # delay against vctrl, every band, one ngspice a band side by side
         sweep_v = FRACTIONS * vdd
-        curves = {band: walk(run, vdd, band, sweep_v) for band in BANDS}
+        with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
+            curves = dict(zip(BANDS, pool.map(lambda band: walk(run, vdd, band, sweep_v), BANDS)))
 
         # every code at both thresholds, every band
-        trims = {}
-        for band in BANDS:
-            trims[str(band)] = {"rise": [], "fall": []}
-            for index, vctrl in enumerate((low, high)):
-                delay = float(np.interp(vctrl, sweep_v, curves[band])) * 1e-12
-                found = sweep(run, vdd, band, vctrl, delay, f"trim{band}_{index}")
-                for edge in ("rise", "fall"):
-                    rows = [None] * STAGES
-                    for k, stages in MEASURED.items():
-                        for stage in stages:
-                            rows[stage] = [round(float(d), 4) for d in found[k][edge]]
-                    trims[str(band)][edge].append(rows)
+        def codes(job):
+            band, index, vctrl = job
+            delay = float(np.interp(vctrl, sweep_v, curves[band])) * 1e-12
+            return sweep(run, vdd, band, vctrl, delay, f"trim{band}_{index}")
+
+        jobs = [(band, index, vctrl) for band in BANDS for index, vctrl in enumerate((low, high))]
+        with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
+            sweeps = list(pool.map(codes, jobs))
+        trims = {str(band): {"rise": [], "fall": []} for band in BANDS}
+        for (band, _, _), found in zip(jobs, sweeps):
+            for edge in ("rise", "fall"):
+                rows = [None] * STAGES
+                for k, stages in MEASURED.items():
+                    for stage in stages:
+                        rows[stage] = [round(float(d), 4) for d in found[k][edge]]
+                trims[str(band)][edge].append(rows)
 
         # trim step and sign from the table: codes 0 and 31, mean of stages, edges and thresholds
         steps = {}
