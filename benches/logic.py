@@ -14,6 +14,9 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 TOOLS = ("iverilog", "vvp", "verilator", "make")
 
+# cases known to fail, one a line: simulator, case and the reason
+MISSES = ROOT / "tb" / "listed_misses"
+
 
 @contextmanager
 def quiet(log):
@@ -28,6 +31,19 @@ def quiet(log):
             sys.stdout.flush()
             os.dup2(saved, 1)
             os.close(saved)
+
+
+def listed_misses(path=MISSES):
+    """{(simulator, case): reason} from the list of known misses; a garbled line is an error."""
+    misses = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split(None, 2)
+        if len(words) < 3:
+            raise ValueError(f"{path.name} line {number}: needs a simulator, a case and a reason")
+        misses[words[0], words[1]] = words[2]
+    return misses
 
 
 def main():
@@ -54,8 +70,10 @@ def main():
     print(f"simulator output in {log}", file=sys.stderr)
 
     failures = 0
+    missed = 0
     counts = {}
     try:
+        misses = listed_misses()
         for simulator in tb_run.SIMULATORS:
             start = time.time()
             with quiet(log):
@@ -63,8 +81,21 @@ def main():
             if not outcome:
                 raise tb_run.BenchError(f"{simulator} ran no case")
             for name, passed in outcome.items():
-                print(f"  {simulator:9} {'pass' if passed else 'FAIL'}  {name}", file=sys.stderr)
-            failures += sum(not passed for passed in outcome.values())
+                listed = (simulator, name) in misses
+                verdict = "pass" if passed else "MISS" if listed else "FAIL"
+                print(f"  {simulator:9} {verdict}  {name}", file=sys.stderr)
+                if listed and passed:
+                    # a listed case that passes must leave the list, so it counts as a failure
+                    print(f"  {simulator:9} {name} is listed as a miss but passed", file=sys.stderr)
+                    failures += 1
+                elif listed:
+                    print(f"  {simulator:9} listed miss: {misses[simulator, name]}", file=sys.stderr)
+                    missed += 1
+                elif not passed:
+                    failures += 1
+            unknown_listed = [case for (where, case) in misses if where == simulator and case not in outcome]
+            if unknown_listed:
+                raise tb_run.BenchError(f"listed misses that {simulator} did not run: {', '.join(unknown_listed)}")
             counts[simulator] = len(outcome)
             print(f"  {simulator}: {len(outcome)} cases in {time.time() - start:.0f} s", file=sys.stderr)
         with quiet(log):
@@ -75,6 +106,7 @@ def main():
         sys.exit(f"logic bench could not run: {type(error).__name__}: {error}")
 
     print(f"failures = {failures}")
+    print(f"listed_misses = {missed}")
     print(f"cases = {min(counts.values())}")
     print(f"reset_unknown_outputs = {unknown}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

@@ -85,9 +85,9 @@ async def whole_start_up(dut, seed, params):
                   bench.cycle, bench.plant.time_ns / 1e3, bench.trims, errors.round(2))
     assert bench.out["gate_en"] == 1 and bench.out["pd_en"] == 1
     assert WINDOW_PPM[0] <= bench.plant.helper_ppm <= WINDOW_PPM[1]
-    assert max(abs(errors)) <= 1.5
     decisions = bench.replay_twin()
     dut._log.info("the twin alone made the same %d decisions", decisions)
+    assert max(abs(errors)) <= 1.5
 
 
 @cocotb.test()
