@@ -142,7 +142,7 @@ cause lay in it.
      - serious
      - STEER jumped helper bands from the count at mid code, so a reference inside two bands' reach (3.383 GHz at tt) ended in err.
      - Binary search over each band's whole code range, and a band change only when the search ends at code 0 or 511.
-     - cocotb r3_8_steer_at_3g383_on_characterised_helper. Model bench band sweep every 10 MHz from reset into CAL at every corner.
+     - cocotb r3_8_steer_at_3g383_on_characterised_helper, a listed miss on the tt set of the present circuits (STEER lets go at 223 ppm, cause not found yet). Model bench band sweep every 10 MHz from reset into CAL at every corner.
    * - R3-9
      - serious
      - About 3.3 ps of noise a window made an M = 16 binary step a coin flip, and six one-code passes could not bring a stage home.
@@ -162,7 +162,7 @@ cause lay in it.
      - serious
      - The logic bench ran on a placeholder plant only.
      - It also runs on a characterised tt set, tests/cases/model_params_tt.json, written by tests/cases/generate_model_params.py.
-     - cocotb startup_calibrates_on_characterised_tt and the R3-8 case.
+     - cocotb startup_calibrates_on_characterised_tt and the R3-8 case, both listed misses on the tt set of the present circuits (tb/listed_misses gives the reasons).
    * - R3-13
      - serious
      - Model rows rested on typed-in values for pulling, the mux branch, stage sigma and helper jitter.
