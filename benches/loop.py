@@ -241,7 +241,7 @@ def closed_loop(run, band, vctrl, step):
     fitted = closed & (references + PERIOD / 2 < time[-1])
     fitted[np.argmax(fitted)] = False
     steps = loopgain.pump_steps(time, data["v(vctrl)"], references[fitted], PERIOD)
-    slope = loopgain.pump_slope(errors[fitted], steps)
+    slope = loopgain.fitted_slope(errors[fitted], steps)
 
     # lock is read half a period after each of the last ph0 edges
     instants = ph0[-HOLD - 1:-1] + PERIOD / 2
@@ -268,6 +268,18 @@ def main():
         result = closed_loop(run, band, vctrl, step)
         errors, after, initial = result["errors"], result["after"], result["initial"]
         miss = loopgain.preset_miss(initial, -QUARTER_STAGE)
+        if result["slope"] <= 0:
+            # a pump that works against the error drives the line away: a measured
+            # outcome of the loop, so it reads as not locked rather than as no value
+            print(f"phase error by cycle (ps): {np.round(errors * 1e12, 2).tolist()}", file=sys.stderr)
+            print("# vctrl moves against the phase error, so the loop runs away", flush=True)
+            report("initial_error_ps", initial, 1e12)
+            report("preset_miss_pct", miss, 100)
+            if miss > PRESET_TOLERANCE:
+                fail(f"preset error {initial * 1e12:+.2f} ps misses -T/32 by {miss:.0%}")
+            report("locked", 0)
+            report_cpu()
+            return
         per_cycle = loopgain.gain_per_cycle(result["slope"], gain)
         bandwidth = loopgain.bandwidth(per_cycle, 1 / PERIOD)
         static = abs(measure.static_error(errors, HOLD))

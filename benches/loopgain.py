@@ -58,8 +58,8 @@ def pump_steps(time, vctrl, references, period):
     return np.interp(after, time, vctrl) - np.interp(before, time, vctrl)
 
 
-def pump_slope(errors, steps, least_spread=2e-12):
-    """vctrl step per second of phase error (V/s), fitted with an offset."""
+def fitted_slope(errors, steps, least_spread=2e-12):
+    """vctrl step per second of phase error (V/s), fitted with an offset, of either sign."""
     errors = np.asarray(errors, float)
     steps = np.asarray(steps, float)
     if errors.shape != steps.shape or errors.size < 4:
@@ -69,9 +69,15 @@ def pump_slope(errors, steps, least_spread=2e-12):
     if np.ptp(errors) < least_spread:
         raise MeasureError(f"errors span {np.ptp(errors) * 1e12:.2f} ps, too little to fit a slope")
     slope, _ = np.polyfit(errors, steps, 1)
+    return float(slope)
+
+
+def pump_slope(errors, steps, least_spread=2e-12):
+    """vctrl step per second of phase error (V/s); a pump that works against the error is an error."""
+    slope = fitted_slope(errors, steps, least_spread)
     if slope <= 0:
         raise MeasureError("vctrl moves against the phase error")
-    return float(slope)
+    return slope
 
 
 def gain_per_cycle(slope, gain):

@@ -28,32 +28,32 @@ The controller (doc/brume_ctrl.md) starts the line at its minimum delay, checks 
 
 Every figure below names the run that made it. "Schematic" means transistor simulation of the hand-written netlists with estimated wire loads, "model" means the phase-domain model with parameters characterised on the schematic at the same corner, and "estimate" means a calculation from simulated quantities. The sign-off run prints the full table (spec/table.md in its run folder), and `signoff/pending` lists every row that is not met yet with its reason.
 
-The figures come from the sign-off run of commit efee4c0 in a clean clone (`make test`, 2026-12-20), except where the source column names another run.
+The figures come from the sign-off run of commit 06be1b8 in a clean clone (`.ci/run` with an empty HOME, 2026-12-20), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
 | Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench |
-| Lock at every corner (lock) | locked and held | locked at tt and ss; ff see signoff/pending | schematic, loop bench |
-| Static error of the last phase (static_error) | ≤ 3 ps | 0.75 ps tt, 0.47 ps ss; ff see signoff/pending | schematic, loop bench |
-| Band overlap inside vwin (band_overlap) | ≥ 10 % | 73.4 to 83.7 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
-| Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.9 to 23.0 ps | schematic, line bench, the same six runs |
-| Slowest stage delay (delay_slow) | ≥ 39.1 ps | 50.6 to 124.7 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | not built | replay bench to come |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 2.38 ps tt, 0.78 ps ss, 2.81 ps ff | model, model bench, 20 seeds a corner |
-| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | not printed: 16 of 40 start-ups end in err; those that finish take ≤ 3.08 ms | model, model bench at ss |
-| Reference loss flagged (refloss_flag) | ≤ 64 ns | 28.2 ns tt and ss; none at ff | model, model bench |
-| Relock from held codes (relock) | ≤ 2 µs | 1.25 µs tt and ss; none at ff | model, model bench |
-| Shortest output pulse (min_pulse) | ≥ 40 % | 40.4 % tt, 44.7 % ss, 43.2 % ff | schematic, gating bench |
+| Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench |
+| Static error of the last phase (static_error) | ≤ 3 ps | 0.10 ps tt, 0.04 ps ss, 0.63 ps ff | schematic, loop bench |
+| Band overlap inside vwin (band_overlap) | ≥ 10 % | 70.0 to 82.8 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
+| Fastest stage delay (delay_fast) | ≤ 26.0 ps | 13.96 to 22.25 ps, but 26.61 ps at ss and 125 °C (not met) | schematic, line bench, the same six runs |
+| Slowest stage delay (delay_slow) | ≥ 39.1 ps | 45.1 to 102.9 ps | schematic, line bench, the same six runs |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | no figure on the present circuits | replay bench built, kept out of CI for its CPU time |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | no value: 31 of 40 start-ups calibrate at tt, 5.02 ps worst over those | model, model bench, 20 seeds at 4 GHz and 20 at 3.2 GHz |
+| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.67 ms, every 3.2 GHz start-up calibrated at ss | model, model bench at ss |
+| Reference loss flagged (refloss_flag) | ≤ 64 ns | no value: start-ups that end in err have none | model, model bench |
+| Relock from held codes (relock) | ≤ 2 µs | no value, for the same reason | model, model bench |
+| Shortest output pulse (min_pulse) | ≥ 40 % | 44.9 % tt, 42.5 % ss, 46.1 % ff | schematic, gating bench |
 | Random jitter of line and spine (jitter) | ≤ 0.8 ps | not built | jitter bench to come (estimate) |
 | Power at 4 GHz, calibrating (power) | ≤ 6.5 mW | not built | power bench to come |
 | Model against transistors (model_agreement) | ≤ 20 % | not built | agree bench to come |
-| Helper fine step (helper_step) | ≤ 250 ppm | 200 to 224 ppm | schematic, helper bench, six runs |
+| Helper fine step (helper_step) | ≤ 250 ppm | 209.5 to 235.0 ppm | schematic, helper bench, six runs |
 | Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.73 to 3.15 GHz | schematic, helper bench |
 | Helper highest frequency (helper_high) | ≥ 4.806 GHz | 4.92 to 7.49 GHz | schematic, helper bench |
-| Helper band overlap (helper_overlap) | ≥ 600 ppm | 6,682 to 28,840 ppm | schematic, helper bench |
-| Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 of 23 cases on each simulator | RTL, logic bench |
+| Helper band overlap (helper_overlap) | ≥ 600 ppm | 1,624 to 28,110 ppm | schematic, helper bench |
+| Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 failures in 17 cases on each simulator, with 2 listed misses (tb/listed_misses) | RTL, logic bench |
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
-| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +117.9 ps, +16.2 ps, 0 | flow bench (`signoff sim`, the same RTL), 3,227 cells |
+| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | FLOW_FIG | flow bench |
 
 ## Using it
 

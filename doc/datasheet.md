@@ -48,15 +48,15 @@ The figures come from the sign-off run of commit efee4c0 in a clean clone (`make
 
 | Block | Function | Key figures (schematic, tt unless stated) |
 | --- | --- | --- |
-| refbuf | two inverters into the line | 17.6 ps delay, 10.7 ps rise (refbuf block bench) |
-| stage | current-starved inverter, 2-bit load band, 5-bit trim | four bands reach 10.9 to 124.7 ps over the corners with 73 to 84 % overlap inside vwin (line bench); trim 0.08 to 0.22 ps a code over the bands at tt (char_stage) |
+| refbuf | a 2+2-fin inverter into a replica stage on the line's bias and band, trim held at 16 | stage 1 minus stage 3 is −0.57 ps falling and −0.51 ps rising, ph0 edge 30.9 ps against 33.7 ps from a stage (refbuf block bench, 2026-12-20) |
+| stage | current-starved inverter (starving devices 20 and 10 fins at twice minimum length), 2-bit load band, 5-bit binary trim on plates driven from the stage input | trim monotonic on both edges at tt, ss and ff, 0.18 to 0.39 ps a code at the 4 GHz lock band, reach 3.3 to 4.5 ps each side of code 16 (stage block bench, 2026-12-20); the fast end is 26.61 ps at ss and 125 °C against 26.0 ps (line bench, listed) |
 | trimsync | latches that pass a new trim only while the stage output is low | a change made while the output is high lands 34 ps after the output falls (trimsync block bench) |
 | rbias | replica bias, servoed so a replica stage node sits at mid-supply | NMOS and PMOS currents within 2.3 % over the vwin window at tt, 3.9 % at ss (rbias block bench) |
 | vwin | two clocked comparators on a resistor string at 15 % and 85 % of the supply | trips 10 to 14 mV outside its taps at tt (vwin block bench) |
-| pd | tristate PFD with edge-rate conditioning on both inputs | up − dn moves 0.5 ps at tt and 1.65 ps at ss for fb edges of 10 to 60 ps (pd block bench) |
-| cp | current-steering pump with dummy branch and servo, 160 fF C_ctrl | 66 µA at 0.5 vdd, offset 0.3 ps at mid range, up to −2.8 ps at 0.9 vdd (cp block bench) |
+| pd | tristate PFD with edge-rate conditioning on both inputs; after en rises the ref half is released by the first fb edge itself | largest phase error after enable 7.2 to 9.7 ps at tt, ss and ff (loop bench, 2026-12-20) |
+| cp | current-steering pump with dummy branch and servo, 250 fF C_ctrl for about 80 MHz at tt | loop gain 0.12 a cycle at tt, 0.10 at ss and 0.46 at ff (loop bench, 2026-12-20; ff is over the 0.4 target and listed) |
 | lockdet | windowed phase-error detector, order decode from stages 3 and 5 | right order, lock and late in all 16 DR-3 cases at tt, ss and ff (lockdet bench, first-round lockdet); window 0.43 to 0.97 of a stage |
-| gate | glitch-free clock gate | shortest pulse 48 to 50 % of the period for any en timing, 0.33 fF ck input (gate block bench) |
+| gate | glitch-free clock gate, 6+6-fin clock pair against mismatch | shortest pulse 48 to 50 % of the period for any en timing (gate block bench, first line; not rerun on the wider clock pair) |
 | spine, spine_inv | tapered chains into four lane taps | 40 ps to the far tap, odd minus even 0.24 ps at tt, 2.38 mW for all eight at 4 GHz (spine block benches) |
 | phmux | far-tap phase mux for the two samplers, with swap | 21 to 21.6 ps a path, 0.13 ps own delay sigma a tap (phmux block bench) |
 | sampler | StrongARM latch, SR latch, two retiming flops | 3.8 mV offset, τ = 5.1 ps, 70 aC kickback (sampler block bench) |
