@@ -28,7 +28,7 @@ The controller (doc/brume_ctrl.md) starts the line at its minimum delay, checks 
 
 Every figure below names the run that made it. "Schematic" means transistor simulation of the hand-written netlists with estimated wire loads, "model" means the phase-domain model with parameters characterised on the schematic at the same corner, and "estimate" means a calculation from simulated quantities. The sign-off run prints the full table (spec/table.md in its run folder), and `signoff/pending` lists every row that is not met yet with its reason.
 
-The figures come from the sign-off run of commit 06be1b8 in a clean clone (`.ci/run` with an empty HOME, 2026-12-20), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off run of commit 06be1b8 in a clean clone (`.ci/run` with an empty HOME, 2026-12-20), except where the source column names another run. That run ended SIGNOFF FAIL on two items mended after it: a pending row for cal_time, which the run met, and the planted pump fault, which the loop bench reported as no value instead of a lost lock. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
@@ -39,7 +39,7 @@ The figures come from the sign-off run of commit 06be1b8 in a clean clone (`.ci/
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 13.96 to 22.25 ps, but 26.61 ps at ss and 125 °C (not met) | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 45.1 to 102.9 ps | schematic, line bench, the same six runs |
 | Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | no figure on the present circuits | replay bench built, kept out of CI for its CPU time |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | no value: 31 of 40 start-ups calibrate at tt, 5.02 ps worst over those | model, model bench, 20 seeds at 4 GHz and 20 at 3.2 GHz |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | no value: 31 of 40 start-ups calibrate at tt (5.02 ps worst over those), 36 of 40 at ss (2.73 ps); ff gave none, because the stage characteriser stopped on a time step there (mended after the run, not rerun) | model, model bench, 20 seeds at 4 GHz and 20 at 3.2 GHz |
 | Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.67 ms, every 3.2 GHz start-up calibrated at ss | model, model bench at ss |
 | Reference loss flagged (refloss_flag) | ≤ 64 ns | no value: start-ups that end in err have none | model, model bench |
 | Relock from held codes (relock) | ≤ 2 µs | no value, for the same reason | model, model bench |
@@ -53,7 +53,7 @@ The figures come from the sign-off run of commit 06be1b8 in a clean clone (`.ci/
 | Helper band overlap (helper_overlap) | ≥ 600 ppm | 1,624 to 28,110 ppm | schematic, helper bench |
 | Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 failures in 17 cases on each simulator, with 2 listed misses (tb/listed_misses) | RTL, logic bench |
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
-| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | FLOW_FIG | flow bench |
+| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +152.8 ps, +18.0 ps, 0, 3,366 cells | flow bench |
 
 ## Using it
 
