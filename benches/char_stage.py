@@ -28,8 +28,7 @@ TRIM_MID = 16
 STEP = "2p"
 
 # The trim sweep at 2 ps stopped on "Timestep too small" at a reference edge in
-# band 3 at the low threshold (tt), and so did the vctrl walk of band 0 at ff; at
-# 1 ps both run, at about the same cost.
+# band 3 at the low threshold (tt); at 1 ps it runs, at about the same cost.
 SWEEP_STEP = "1p"
 
 # The chain is refbuf, stages 1 to 3 with their trim latches, and a fourth stage
@@ -129,7 +128,7 @@ def walk_deck(run, vdd, band, steps):
                          WIRE.format(net="nb"), WIRE.format(net="pb")])
     lines = chain_lines(run, vdd, pwl(["0", f"{vdd:g}"] + ref), band, control, static_trims(TRIM_MID))
     lines += latch_start(TRIM_MID, vdd, prefix="", stages=MEASURED)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {SWEEP_STEP} {now * 1e12:.0f}p",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {now * 1e12:.0f}p",
               f"wrdata walk{band}.txt v(l1) v(l3)", 'echo "analysis done"', ".endc"]
     return "\n".join(lines), times
 
