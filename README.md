@@ -39,7 +39,7 @@ The figures come from the sign-off run of commit 06be1b8 in a clean clone (`.ci/
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 13.96 to 22.25 ps, but 26.61 ps at ss and 125 °C (not met) | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 45.1 to 102.9 ps | schematic, line bench, the same six runs |
 | Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | no figure on the present circuits | replay bench built, kept out of CI for its CPU time |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | no value: 31 of 40 start-ups calibrate at tt (5.02 ps worst over those), 36 of 40 at ss (2.73 ps); ff gave none, because the stage characteriser stopped on a time step there (mended after the run, not rerun) | model, model bench, 20 seeds at 4 GHz and 20 at 3.2 GHz |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | no value: 31 of 40 start-ups calibrate at tt (5.02 ps worst over those), 36 of 40 at ss (2.73 ps); ff gave none, because the stage characteriser's vctrl walk stopped on a time step there (listed) | model, model bench, 20 seeds at 4 GHz and 20 at 3.2 GHz |
 | Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.67 ms, every 3.2 GHz start-up calibrated at ss | model, model bench at ss |
 | Reference loss flagged (refloss_flag) | ≤ 64 ns | no value: start-ups that end in err have none | model, model bench |
 | Relock from held codes (relock) | ≤ 2 µs | no value, for the same reason | model, model bench |
