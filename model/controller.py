@@ -591,7 +591,8 @@ class Controller:
                             nx["state"] = "ERROR"
                         else:
                             nx["band"] = band + 1
-                    elif c["late_s"]:
+                    # a line at D = 2T reads early, so order overrides late there
+                    elif c["late_s"] or c["order_s"] == 1:
                         nx["band"] = 1 if band == 0 else band - 1
                     else:
                         nx["band"] = 2 if band == 3 else band + 1

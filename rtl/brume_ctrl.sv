@@ -735,7 +735,9 @@ module brume_ctrl #(
                             if (!lock_good) begin
                                 // From reset only a slower band can help. On a
                                 // relock late gives the way, and either end
-                                // turns the search around.
+                                // turns the search around. A line that reads
+                                // D = 2T is early on the second edge, so there
+                                // order overrides late and asks for a faster band.
                                 need_steer <= need_steer || search_both;
                                 tries      <= tries + 4'd1;
                                 enter_pre();
@@ -744,7 +746,7 @@ module brume_ctrl #(
                                 else if (!search_both) begin
                                     if (band_r == 2'd3) state <= S_ERROR;
                                     else band_r <= band_r + 2'd1;
-                                end else if (late_s)
+                                end else if (late_s || order_s == 2'b01)
                                     band_r <= (band_r == 2'd0) ? 2'd1 : band_r - 2'd1;
                                 else
                                     band_r <= (band_r == 2'd3) ? 2'd2 : band_r + 2'd1;

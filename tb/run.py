@@ -68,6 +68,7 @@ BUILDS = {
             "r3_21_short_vwin_flag_keeps_lock",
             "loss_during_cal_then_full_cal",
             "loss_returning_at_another_frequency_relocks",
+            "dr8_loss_at_3g2_returning_at_4g8_relocks",
         ],
     }),
 }

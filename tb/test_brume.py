@@ -497,3 +497,20 @@ async def loss_returning_at_another_frequency_relocks(dut):
                        or halted(b), "relock at 3.6 GHz with the helper in its window")
     dut._log.info("band %d -> %d after the return at 3.6 GHz", band, bench.out["band"])
     assert bench.out["err"] == 0 and bench.out["band"] != band
+
+
+@cocotb.test()
+async def dr8_loss_at_3g2_returning_at_4g8_relocks(dut):
+    # the line now reads D = 2T in the held band, so only a faster band locks
+    bench = await start(dut, seed=65, f_ghz=3.2, noise=False)
+    await calibrate(bench)
+    band, trims = bench.out["band"], bench.trims
+    await lose(bench)
+    await bench.run(200)
+    bench.plant.restore_reference(4.8)
+    await bench.expect(80_000, lambda b: (b.out["locked"] == 1
+                                          and WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1])
+                       or halted(b), "relock at 4.8 GHz with the helper in its window")
+    dut._log.info("band %d -> %d after the return at 4.8 GHz, trims %s", band, bench.out["band"], bench.trims)
+    assert bench.out["err"] == 0 and bench.out["calibrated"] == 1
+    assert bench.out["band"] < band and bench.trims == trims

@@ -169,8 +169,8 @@ def test_settled_marks_never_drop(placeholder):
 
 
 # LOCKED and LOST
-def calibrated_pair(placeholder, seed):
-    plant = Plant(placeholder, seed=seed, f_ghz=4.0, noise=False)
+def calibrated_pair(placeholder, seed, f_ghz=4.0):
+    plant = Plant(placeholder, seed=seed, f_ghz=f_ghz, noise=False)
     controller = Controller(QUICK)
     start_up(plant, controller)
     assert loop.calibrated(plant, controller)
@@ -198,3 +198,14 @@ def test_reference_loss_in_locked_holds_the_codes(placeholder):
     loop.close(plant, controller, 5_000, until=lambda p, c: c.out["locked"] == 1)
     assert controller.out["locked"] == 1 and controller.out["calibrated"] == 1
     assert (controller.out["band"], controller.out["trim"], controller.out["hband"], controller.out["hcode"]) == held
+
+
+def test_return_at_4g8_after_a_loss_at_3g2_finds_a_faster_band(placeholder):
+    plant, controller = calibrated_pair(placeholder, 65, f_ghz=3.2)
+    band, trims = controller.out["band"], controller.trims
+    plant.lose_reference()
+    loop.close(plant, controller, 300)
+    plant.restore_reference(4.8)
+    loop.close(plant, controller, 80_000, until=lambda p, c: loop.calibrated(p, c) or loop.halted(p, c))
+    assert controller.out["err"] == 0 and loop.calibrated(plant, controller)
+    assert controller.out["band"] < band and controller.trims == trims

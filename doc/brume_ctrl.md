@@ -64,7 +64,7 @@ A beat that goes missing during CAL means that the helper left its window. We go
 
 ## LOCKED and relock
 
-The 64-sample monitor runs whenever the lock flag is set, which covers LOCKED and every state that LOCKED starts: TRACK, a re-steer and a requested CAL. A window fails with fewer than 56 lock samples, order other than 1,0 at its last sample, or vwin_hi or vwin_lo on 56 or more samples. vwin counts only when BAND accepted the band without a flag. A band that BAND kept although it was flagged would otherwise relock for ever on its own flag. A failed window is acted on at the next toggle of ref/64. A reference loss upsets lock within a few ns, but ref/64 then never toggles again, so the loss always reaches LOST first and the codes are kept. A relock clears locked, closes the gates and runs `pre`, HARMONIC and BAND with the trims and helper codes held. The band search then goes both ways, with `late` giving the way (late means the line is too slow, so a faster band), and turns around at either end.
+The 64-sample monitor runs whenever the lock flag is set, which covers LOCKED and every state that LOCKED starts: TRACK, a re-steer and a requested CAL. A window fails with fewer than 56 lock samples, order other than 1,0 at its last sample, or vwin_hi or vwin_lo on 56 or more samples. vwin counts only when BAND accepted the band without a flag. A band that BAND kept although it was flagged would otherwise relock for ever on its own flag. A failed window is acted on at the next toggle of ref/64. A reference loss upsets lock within a few ns, but ref/64 then never toggles again, so the loss always reaches LOST first and the codes are kept. A relock clears locked, closes the gates and runs `pre`, HARMONIC and BAND with the trims and helper codes held. The band search then goes both ways, with `late` giving the way (late means the line is too slow, so a faster band), and turns around at either end. A held band that is too slow for a new reference pulls the line toward D = 2T, where ph8 reads early against the second reference edge. So order at 0,1 also asks for a faster band, whatever `late` says. Before this rule a loss at 3.2 GHz with a return at 4.8 GHz swapped between bands 2 and 3 until the tries ran out.
 
 Every 4,096 cycles in LOCKED the helper is measured (TRACK). If N_b is outside 833 to 1,667, or the helper is below the reference, STEER runs again and locked stays high. A rising cal_req is latched in any state, and LOCKED then starts a complete CAL with locked and the gates held. The latch clears when a CAL starts.
 
@@ -206,6 +206,7 @@ Three builds share the cases. Only the first carries the product M. The spacing 
 | loss_during_cal_then_full_cal | loss in CAL flagged within 64 ns, codes held, then STEER and a complete CAL |
 | loss_at_same_frequency_relocks_on_held_codes | loss in LOCKED, same-frequency return relocks within 2 µs on the held band and trims |
 | loss_returning_at_another_frequency_relocks | loss at 4 GHz, return at 3.6 GHz: relock in another band with the helper back in its window (DR-8) |
+| dr8_loss_at_3g2_returning_at_4g8_relocks | calibrated at 3.2 GHz, loss, return at 4.8 GHz: relock in a faster band with the trims held and the helper back in its window (DR-8) |
 
 In the DR-4, DR-5 and pulling cases a move is counted from a baseline run of the same plant with nothing added, after the median move of all eight trims is taken off. Holding the mean trim at 16 leaves the common level free by one code, and a common move changes no spacing.
 
