@@ -62,6 +62,7 @@ BUILDS = {
             "r3_10_monitor_in_resteer",
             "r3_10_monitor_in_requested_cal",
             "r3_10_cal_request_in_track_is_latched",
+            "r3_8_steer_at_3g383_with_helper_jitter_at_its_limit",
             "locked_relocks_when_order_reads_harmonic",
             "locked_moves_band_when_vwin_flags",
             "r3_21_flagged_band_kept_is_not_watched",

@@ -109,6 +109,19 @@ async def r3_8_steer_at_3g383_on_characterised_helper(dut):
     dut._log.info("the twin alone made the same %d decisions", bench.replay_twin())
 
 
+def helper_at_jitter_limit(params):
+    """The characterised helper bands and codes with the accumulated jitter at its 4.6 ps ceiling."""
+    return dataclasses.replace(params, jitter_ps_100ns=4.6)
+
+
+@cocotb.test()
+async def r3_8_steer_at_3g383_with_helper_jitter_at_its_limit(dut):
+    # the same bands and codes as the characterised case, with a helper inside its jitter ceiling
+    bench = await start(dut, seed=81, f_ghz=3.383, params="tt", helper=helper_at_jitter_limit)
+    await steered(bench, "3.383 GHz, helper jitter 4.6 ps")
+    await bench.run(2_000)
+
+
 # STEER
 
 @cocotb.test()

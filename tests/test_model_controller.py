@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import sys
 from pathlib import Path
 
@@ -209,3 +210,19 @@ def test_return_at_4g8_after_a_loss_at_3g2_finds_a_faster_band(placeholder):
     loop.close(plant, controller, 80_000, until=lambda p, c: loop.calibrated(p, c) or loop.halted(p, c))
     assert controller.out["err"] == 0 and loop.calibrated(plant, controller)
     assert controller.out["band"] < band and controller.trims == trims
+
+
+@pytest.fixture(scope="module")
+def characterised_tt():
+    doc = json.loads((Path(__file__).resolve().parent / "cases" / "model_params_tt.json").read_text())
+    return params.build(doc["stage"], doc["helper"], doc["pump"], source="tt set")
+
+
+@pytest.mark.parametrize("seed", [81, 83])
+def test_steer_at_3g383_on_the_tt_helper_with_jitter_at_its_ceiling(characterised_tt, seed):
+    quiet_helper = dataclasses.replace(characterised_tt, jitter_ps_100ns=4.6)
+    plant = Plant(quiet_helper, seed=seed, f_ghz=3.383)
+    controller = Controller(QUICK)
+    loop.close(plant, controller, 40_000, until=lambda p, c: c.out["swap"] == 1 or loop.halted(p, c))
+    assert controller.out["err"] == 0 and controller.out["swap"] == 1
+    assert 800 <= plant.helper_ppm <= 1200

@@ -34,7 +34,7 @@ The beat filter takes a new level after 3 equal synchronised samples and then ig
 
 STEER first counts at the code it has. A count within 6 of 2,048 (0.3 %) goes straight to the beat stage, so a re-steer from LOCKED keeps its codes. Otherwise hcode goes to 256 and a binary search runs over all nine bits. Each trial sets one bit, counts, and clears the bit again if the helper is too fast (fewer than 2,048 counts). The search stops as soon as a count is within 6. If it runs through bit 0 without that, the code it ends on goes to the beat stage, except when it ends at 0 or 511. Only then is the target outside this band's reach, and the helper band moves one step (up from 511, down from 0) and the search starts again at 256. A search that finds nothing closer than 0.3 % inside the band therefore never leaves it. We changed this because a jump to another band from the count at mid code sent the helper between two characterised bands at 3.378 to 3.389 GHz and ended in err.
 
-The beat stage moves hcode by one code a step. It steps up on too long (overflow, a missing beat, the helper below, or N_b above 1,146) and down on N_b below 867. Steering stops only inside 867 to 1,146, which is 4 % above 833 and 8 % below 1,250, because one N_b count carries the helper's jitter over a whole beat (2 to 3 % rms in the model). A 4 % margin at the top let one start-up end at a true N_b of 1,266. Ending below 1,250 keeps CAL inside its time budget. After 96 steps we give err.
+The beat stage moves hcode by one code a step. It steps up on too long (overflow, a missing beat, the helper below, or N_b above 1,146) and down on N_b below 867. Steering stops only inside 867 to 1,146, which is 4 % above 833 and 8 % below 1,250, because one N_b count carries the helper's jitter over a whole beat (2 to 3 % rms with the placeholder's 4 ps over 100 ns). A 4 % margin at the top let one start-up end at a true N_b of 1,266. Ending below 1,250 keeps CAL inside its time budget. After 96 steps we give err. Note that a single reading is only as good as the helper. The characterised tt set carries 41.6 ps over 100 ns, which spreads one reading by about 24 % rms at N_b = 1,000, and at 3.383 GHz a reading of 1,112 at a true N_b of about 4,500 ended STEER at 223 ppm. With the same bands and codes and 4.6 ps the twin steered 20 of 20 seeds into the window.
 
 When the fine code reaches 0 or 511 and the beat is still outside, the neighbouring band (faster from 511, slower from 0) is searched the same way. This covers a band whose edge overlaps the window from the far side. For example at 4 GHz a band starting 1,500 ppm above the reference stops its search near code 8, because 1,500 ppm is within 0.3 %, and the fine code then walks to 0 at N_b = 667. The band below, which reaches 2,100 ppm, holds the window. A band move that would turn back, or run off either end, gives err without the lock flag, because then neither neighbour reaches the window.
 
@@ -178,13 +178,14 @@ Three builds share the cases. Only the first carries the product M. The spacing 
 | --- | --- | --- | --- |
 | product | 64, 128 | start-up on the placeholder | start-up on the tt set |
 | spacing | 16, 64 | | dr2, dr4, dr5, pulling, settled marks |
-| short | 4, 16 | 16 cases | 11 cases |
+| short | 4, 16 | 16 cases | 13 cases |
 
 | Case | Shows |
 | --- | --- |
 | startup_calibrates_at_product_m | reset to locked and calibrated on the placeholder with noise and mismatch on, helper in its window, far-tap spacing error ≤ 1.5 ps, settled marks never lost, and the twin alone makes the same decisions |
 | startup_calibrates_on_characterised_tt | the same on the characterised tt set |
 | r3_8_steer_at_3g383_on_characterised_helper | at 3.383 GHz on the characterised helper, STEER ends with the helper 800 to 1,200 ppm above (R3-8) |
+| r3_8_steer_at_3g383_with_helper_jitter_at_its_limit | the same bands and codes with the helper's accumulated jitter at 4.6 ps over 100 ns: STEER ends 800 to 1,200 ppm above (R3-8) |
 | r3_19_window_entered_from_the_far_side | band 8 starts 1,500 ppm above 4 GHz and band 7 reaches 2,100 ppm: the fine code rails at 0 in band 8 and STEER ends in band 7 inside the window (R3-19) |
 | dr7_steer_from_{0,1,105,190,220}ppm | STEER from these first offsets ends 800 to 1,200 ppm above (DR-7) |
 | dr10_steer_from_{plus,minus}_{2p5,0p6}_percent_sync_delay | STEER from ±2.5 % and ±0.6 % with every beat edge delayed by a random 0 or 1 cycle (DR-10) |
