@@ -132,7 +132,7 @@ module brume_ctrl #(
         S_RETURN, S_ERROR
     } state_t;
 
-    state_t state;
+    (* fsm_encoding = "none" *) state_t state;
     logic   issued;
 
     // codes
@@ -143,11 +143,11 @@ module brume_ctrl #(
 
     // harmonic and band search
     logic [11:0] wait_count;
-    logic [6:0]  lock_count, hi_count, lo_count;
+    logic [5:0]  lock_count, hi_count, lo_count;
     logic [5:0]  sample;
     logic [3:0]  tries;
     logic [1:0]  previous_band;
-    logic [6:0]  previous_level;
+    logic [5:0]  previous_level;
     logic        previous_valid, accept_band, search_both, need_steer;
     logic        vwin_ignored, monitor_failed;
 
@@ -173,7 +173,7 @@ module brume_ctrl #(
     logic [1:0]  lsb_stage;
     logic [4:0]  trim_held;
     logic signed [14:0] lsb_low;
-    logic signed [15:0] lsb_change;
+    logic [10:0] lsb_band;
     logic        fine_windows;
 
     // The LSB measurement takes as many windows as a bang-bang pass.
@@ -191,7 +191,7 @@ module brume_ctrl #(
         E_IDLE, E_SETTLE, E_FREQ, E_ARM, E_BEAT, E_GAP, E_READ, E_NEXT
     } engine_t;
 
-    engine_t     engine;
+    (* fsm_encoding = "none" *) engine_t     engine;
     op_t         op;
     logic        meas_start, meas_abort, meas_done;
     logic [6:0]  windows_wanted, windows_done;
@@ -375,7 +375,7 @@ module brume_ctrl #(
     logic [7:0]         trim_sum;
     logic               mean_wait, sum_pending;
     logic               lock_good, flag_hi, flag_lo, held_hi, held_lo, monitor_bad, trim_at_rail;
-    logic [6:0]         flag_level;
+    logic [5:0]         flag_level;
     logic [1:0]         band_toward_middle;
     logic               bounced, band_flagged;
 
@@ -444,16 +444,16 @@ module brume_ctrl #(
             trim_next = trim_now;
 
         // Include the sample now at the inputs, without an adder in the way.
-        lock_good  = (lock_count >= 7'(LOCK_THRESHOLD) || lock_count == 7'(LOCK_THRESHOLD - 1) && lock_s)
+        lock_good  = (lock_count >= 6'(LOCK_THRESHOLD) || lock_count == 6'(LOCK_THRESHOLD - 1) && lock_s)
                      && order_s == 2'b10;
-        flag_hi    = hi_count >= 7'(FLAG_LEVEL) || hi_count == 7'(FLAG_LEVEL - 1) && hi_s;
-        flag_lo    = lo_count >= 7'(FLAG_LEVEL) || lo_count == 7'(FLAG_LEVEL - 1) && lo_s;
+        flag_hi    = hi_count >= 6'(FLAG_LEVEL) || hi_count == 6'(FLAG_LEVEL - 1) && hi_s;
+        flag_lo    = lo_count >= 6'(FLAG_LEVEL) || lo_count == 6'(FLAG_LEVEL - 1) && lo_s;
         flag_level = flag_hi ? hi_count : lo_count;
 
         // Once locked, vwin must persist like lock, and only in a band that
         // was accepted without a flag.
-        held_hi     = hi_count >= 7'(LOCK_THRESHOLD) || hi_count == 7'(LOCK_THRESHOLD - 1) && hi_s;
-        held_lo     = lo_count >= 7'(LOCK_THRESHOLD) || lo_count == 7'(LOCK_THRESHOLD - 1) && lo_s;
+        held_hi     = hi_count >= 6'(LOCK_THRESHOLD) || hi_count == 6'(LOCK_THRESHOLD - 1) && hi_s;
+        held_lo     = lo_count >= 6'(LOCK_THRESHOLD) || lo_count == 6'(LOCK_THRESHOLD - 1) && lo_s;
         monitor_bad = !lock_good || !vwin_ignored && (held_hi || held_lo);
 
         trim_at_rail = trim_move == CODE_UP && trim_now == 5'd31 || trim_move == CODE_DOWN && trim_now == 5'd0;
@@ -550,19 +550,18 @@ module brume_ctrl #(
         wait_count <= '0;
     endtask
 
-    // Equal band of half a measured LSB, registered off the decision path.
-    // Trim 1 moved by 2 LSB_STEP codes changes its error by 7/8 LSB a code,
-    // so the band is 4/7 of the change a code, 1/28 of the whole, taken as
-    // 1/32 + 1/256. Binary passes scale it down to their M.
+    // Equal band of half a measured LSB. Trim 1 moved by 2 LSB_STEP codes
+    // changes its error by 7/8 LSB a code, so the band is 4/7 of the change a
+    // code, 1/28 of the whole, taken as 1/32 + 1/256. Only the band is kept,
+    // and binary passes scale it down to their M.
+    logic signed [15:0] lsb_change;
     logic [15:0] lsb_size;
     logic [10:0] band_fine;
 
-    assign lsb_size  = lsb_change[15] ? 16'(-lsb_change) : 16'(lsb_change);
-    assign band_fine = 11'(lsb_size >> 5) + 11'(lsb_size >> 8);
-
-    always_ff @(posedge clk_cal or negedge reset_n)
-        if (!reset_n) band_limit <= '0;
-        else          band_limit <= bang ? band_fine : band_fine >> (M_FINE_LOG - M_BINARY_LOG);
+    assign lsb_change = 16'(acc_error) - 16'(lsb_low);
+    assign lsb_size   = lsb_change[15] ? 16'(-lsb_change) : 16'(lsb_change);
+    assign band_fine  = 11'(lsb_size >> 5) + 11'(lsb_size >> 8);
+    assign band_limit = bang ? lsb_band : lsb_band >> (M_FINE_LOG - M_BINARY_LOG);
 
     // trims through the shared adder
     logic trim_write;
@@ -620,9 +619,9 @@ module brume_ctrl #(
             lo_count   <= '0;
         end else begin
             sample     <= sample + 6'd1;
-            lock_count <= lock_count + 7'(lock_s);
-            hi_count   <= hi_count + 7'(hi_s);
-            lo_count   <= lo_count + 7'(lo_s);
+            lock_count <= lock_count + 6'(lock_s);
+            hi_count   <= hi_count + 6'(hi_s);
+            lo_count   <= lo_count + 6'(lo_s);
         end
 
     always_ff @(posedge clk_cal or negedge reset_n)
@@ -637,7 +636,7 @@ module brume_ctrl #(
             lsb_stage      <= 2'd0;
             trim_held      <= 5'd16;
             lsb_low        <= '0;
-            lsb_change     <= '0;
+            lsb_band       <= '0;
             band_r         <= 2'd0;
             hband_r        <= 4'd8;
             hcode_r        <= 9'd256;
@@ -853,7 +852,7 @@ module brume_ctrl #(
                                 lsb_stage   <= lsb_stage + 2'd1;
                                 // unsaturated, because a pulled helper biases both alike
                                 if (lsb_stage == 2'd1) lsb_low <= acc_error;
-                                else lsb_change <= 16'(acc_error) - 16'(lsb_low);
+                                else lsb_band <= band_fine;
                             end else begin
                                 second_half <= 1'b0;
                                 sum_pending <= 1'b1;

@@ -150,16 +150,16 @@ M_BINARY and M_FINE must be powers of two.
 | acc_operand | 15 | next count or −N, registered a cycle ahead of the add |
 | error_store[8] | 12 each | E_k of the pass, saturated, rotated past the decision |
 | error_sum | 15 | sum of the eight E_k |
-| lsb_low, lsb_change | 15, 16 | E_1 at trim 8, and its change up to trim 24 |
+| lsb_low | 15 | E_1 at trim 8 |
+| lsb_band | 11 | equal band B at M_FINE, from the change of E_1 up to trim 24 |
 | trim_held | 5 | trim 1's own code during the LSB measurement |
-| band_limit | 11 | equal band B for the pass |
 | trim_sum | 8 | sum of the eight trims, one cycle late |
 | settled | 8 | settled marks |
 | railed | 8 | stages pushed against their rail and kept out of the mean (trim_railed is their OR) |
 | step, searching | 9, 1 | trial bit of the hcode search, and whether it has started |
 | last_move[8] | 2 each | previous move of each stage (none, faster, slower) |
 | freq_stored | 12 | last STEER frequency count, for the return after a loss |
-| lock_count, hi_count, lo_count | 7 each | 64-sample monitor |
+| lock_count, hi_count, lo_count | 6 each | 64-sample monitor, cleared every 64 samples |
 | monitor_failed | 1 | a failed window waiting for the next ref/64 toggle |
 | vwin_ignored | 1 | the band was kept flagged |
 | cal_pending | 1 | latched cal_req |

@@ -97,36 +97,30 @@ understates it over many windows.
 
 ## Controller twin
 
-model/controller.py follows the controller's behaviour state by state (RESET,
-HARMONIC, BAND, STEER, CAL, LOCKED, LOST), with each state written as a Python
-generator that yields once a clk_cal cycle. The beats and refdiv pass through
-two-flop synchronisers, and each beat through a saturating de-bounce counter
-of depth 7. Its constants are brume_ctrl's parameters (doc/brume_ctrl.md), so
-that the bench runs the controller the RTL builds:
+model/controller.py is a cycle-true copy of brume_ctrl. Every register of the
+RTL has an attribute of the same name, and step() computes the next value of
+each from the present ones on one clk_cal edge, synchronisers and beat filters
+included. The logic bench runs it beside the RTL and fails a case on the first
+cycle where an output or the sequencer state differs, so an RTL change always
+comes with its twin change. Its constants are brume_ctrl's parameters
+(doc/brume_ctrl.md), so the model bench runs the controller that the RTL
+builds:
 
 | Constant | Value |
 | --- | --- |
 | pre, settle, lock samples, lock threshold | 32, 256, 64, 56 cycles |
 | Frequency count | 256 cycles, in the window within 6 counts (0.3 %) |
 | Return within | 10 counts (0.5 %) |
-| Fine steering | stops on 902 ≤ N_b ≤ 1,528 (8 % inside 833 to 1,667), err after 96 steps |
+| Fine steering | stops on 867 ≤ N_b ≤ 1,146, err after 96 steps |
+| Tracking in LOCKED | re-steers outside 833 to 1,667 |
 | LSB measurement | stage 1 at codes 8 and 24, 128 windows each |
-| Binary steps, then bang-bang | 8, 4, 2, 1 at M = 16, then up to 6 passes at M = 128 |
+| Binary steps, then bang-bang | 8, 4, 2, 1 at M = 64, then up to 8 passes at M = 128 |
 
-The twin still differs from the RTL in three details that touch no CAL
-decision:
-
-| Detail | Twin | RTL |
-| --- | --- | --- |
-| Beat de-bounce | saturating counter of depth 7 | new level after 3 equal samples, then 16 cycles blind |
-| vwin flag | any flagged sample of 16 | 32 or more of the 64 lock-check samples |
-| Both band neighbours flagged | band with the fewest flagged samples | the better of the two |
-
-Long waits (for a beat, or a fixed count of cycles) yield a request that
-model.loop serves inside numba, plant and front end together, until the beat
-rises or refdiv goes idle. The result is the same cycle for cycle as stepping
-one cycle at a time, and a test holds the two to it. This cuts a start-up from
-about ten seconds of CPU to about four.
+Long waits (for a beat, or a fixed count of cycles) are offered as a request
+that model.loop serves inside numba, plant and front end together, until the
+beat rises or refdiv goes idle. The result is the same cycle for cycle as
+stepping one cycle at a time, and a test holds the two to it. This cuts a
+start-up from about ten seconds of CPU to about four.
 
 S is counted by the counter from phase k's beat to phase k−1's. N_b comes from
 the clk_cal cycles between phase k's beats (eight helper cycles a clk_cal cycle,
