@@ -20,3 +20,5 @@ outside 833 to 1,667. The usable span is still 460 ppm wide, so one code step
 which at the time of this note stops 8 counts inside the window. Where the
 characterised helper is noisier than 4 ps over 100 ns, the guard must grow with
 it.
+
+**Now.** Steering stops on 867 to 1,146 in the RTL and the twin alike. The characterised tt helper carries 41.6 ps over 100 ns, ten times the figure above, and no guard inside the window covers that spread (doc/failures/logic-steer-one-beat-with-noisy-helper.md).
