@@ -21,4 +21,4 @@ which at the time of this note stops 8 counts inside the window. Where the
 characterised helper is noisier than 4 ps over 100 ns, the guard must grow with
 it.
 
-**Now.** Steering stops on 867 to 1,146 in the RTL and the twin alike. The characterised tt helper carries 41.6 ps over 100 ns, ten times the figure above, and no guard inside the window covers that spread (doc/failures/logic-steer-one-beat-with-noisy-helper.md).
+**Now.** Steering stops on 867 to 1,146 in the RTL and the twin alike. The characterised tt helper carries 41.6 ps over 100 ns, ten times the figure above, and no guard inside the window covers that spread (see the note "STEER let go at 223 ppm on the characterised helper").
