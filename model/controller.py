@@ -204,7 +204,7 @@ class Controller:
         self.lsb_stage = 0
         self.trim_held = TRIM_MID
         self.lsb_low = 0
-        self.lsb_band = 0
+        self.lsb_change = 0
         self.band = 0
         self.hband = 8
         self.hcode = 256
@@ -245,6 +245,7 @@ class Controller:
         self.cal_pending = 0
 
         # datapath
+        self.band_limit = 0
         self.trim_sum = 8 * TRIM_MID
         self.trims = [TRIM_MID] * 8
         self.error_store = [0] * 8
@@ -268,10 +269,6 @@ class Controller:
     def band_flagged(self):
         """The band was kept although vwin flagged it, so the monitor ignores vwin."""
         return bool(self.vwin_ignored)
-
-    @property
-    def band_limit(self):
-        return self.lsb_band if self.bang else self.lsb_band >> self.fine_log_shift
 
     @property
     def equal_band(self):
@@ -483,7 +480,12 @@ class Controller:
             elif timeout_hit:
                 nx.update(engine=E_IDLE, clr=1, timed_out=1, meas_done=1)
 
-        # trims, error store
+        # equal band, trims, error store
+        change = signed(self.lsb_change, 16)
+        size = abs(change) & 0xFFFF
+        band_fine = ((size >> 5) + (size >> 8)) & 2047
+        nx["band_limit"] = band_fine if self.bang else band_fine >> self.fine_log_shift
+
         trim_write = ((state == "CAL_DECIDE" and self.decide_apply or state == "CAL_MEAN" and not self.mean_wait)
                       and not ref_missing)
         nx["trim_sum"] = sum(self.trims)
@@ -667,8 +669,7 @@ class Controller:
                     if self.lsb_stage == 1:
                         nx["lsb_low"] = signed(self.acc_error, 15)
                     else:
-                        size = abs(signed(self.acc_error, 15) - self.lsb_low) & 0xFFFF
-                        nx["lsb_band"] = ((size >> 5) + (size >> 8)) & 2047
+                        nx["lsb_change"] = (signed(self.acc_error, 15) - self.lsb_low) & 0xFFFF
                 else:
                     nx.update(second_half=0, sum_pending=1, spacing=(self.spacing + 1) & 7)
                     if self.spacing == 7:
@@ -803,6 +804,9 @@ class Controller:
         self.acc_operand = MASK15 ^ before_last
         self.wait_count = min(self.wait_count + cycles, WAIT_LIMIT)
         self.trim_sum = sum(self.trims)
+        change = abs(signed(self.lsb_change, 16))
+        band_fine = ((change >> 5) + (change >> 8)) & 2047
+        self.band_limit = band_fine if self.bang else band_fine >> self.fine_log_shift
         self.sample = self.lock_count = self.hi_count = self.lo_count = 0
         order = inputs["order"]
         for name, value in (("lock", inputs["lock"]), ("late", inputs["late"]), ("order1", order >> 1 & 1),

@@ -173,7 +173,7 @@ module brume_ctrl #(
     logic [1:0]  lsb_stage;
     logic [4:0]  trim_held;
     logic signed [14:0] lsb_low;
-    logic [10:0] lsb_band;
+    logic signed [15:0] lsb_change;
     logic        fine_windows;
 
     // The LSB measurement takes as many windows as a bang-bang pass.
@@ -550,18 +550,19 @@ module brume_ctrl #(
         wait_count <= '0;
     endtask
 
-    // Equal band of half a measured LSB. Trim 1 moved by 2 LSB_STEP codes
-    // changes its error by 7/8 LSB a code, so the band is 4/7 of the change a
-    // code, 1/28 of the whole, taken as 1/32 + 1/256. Only the band is kept,
-    // and binary passes scale it down to their M.
-    logic signed [15:0] lsb_change;
+    // Equal band of half a measured LSB, registered off the decision path.
+    // Trim 1 moved by 2 LSB_STEP codes changes its error by 7/8 LSB a code,
+    // so the band is 4/7 of the change a code, 1/28 of the whole, taken as
+    // 1/32 + 1/256. Binary passes scale it down to their M.
     logic [15:0] lsb_size;
     logic [10:0] band_fine;
 
-    assign lsb_change = 16'(acc_error) - 16'(lsb_low);
-    assign lsb_size   = lsb_change[15] ? 16'(-lsb_change) : 16'(lsb_change);
-    assign band_fine  = 11'(lsb_size >> 5) + 11'(lsb_size >> 8);
-    assign band_limit = bang ? lsb_band : lsb_band >> (M_FINE_LOG - M_BINARY_LOG);
+    assign lsb_size  = lsb_change[15] ? 16'(-lsb_change) : 16'(lsb_change);
+    assign band_fine = 11'(lsb_size >> 5) + 11'(lsb_size >> 8);
+
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n) band_limit <= '0;
+        else          band_limit <= bang ? band_fine : band_fine >> (M_FINE_LOG - M_BINARY_LOG);
 
     // trims through the shared adder
     logic trim_write;
@@ -636,7 +637,7 @@ module brume_ctrl #(
             lsb_stage      <= 2'd0;
             trim_held      <= 5'd16;
             lsb_low        <= '0;
-            lsb_band       <= '0;
+            lsb_change     <= '0;
             band_r         <= 2'd0;
             hband_r        <= 4'd8;
             hcode_r        <= 9'd256;
@@ -852,7 +853,7 @@ module brume_ctrl #(
                                 lsb_stage   <= lsb_stage + 2'd1;
                                 // unsaturated, because a pulled helper biases both alike
                                 if (lsb_stage == 2'd1) lsb_low <= acc_error;
-                                else lsb_band <= band_fine;
+                                else lsb_change <= 16'(acc_error) - 16'(lsb_low);
                             end else begin
                                 second_half <= 1'b0;
                                 sum_pending <= 1'b1;

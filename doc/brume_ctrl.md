@@ -150,9 +150,9 @@ M_BINARY and M_FINE must be powers of two.
 | acc_operand | 15 | next count or −N, registered a cycle ahead of the add |
 | error_store[8] | 12 each | E_k of the pass, saturated, rotated past the decision |
 | error_sum | 15 | sum of the eight E_k |
-| lsb_low | 15 | E_1 at trim 8 |
-| lsb_band | 11 | equal band B at M_FINE, from the change of E_1 up to trim 24 |
+| lsb_low, lsb_change | 15, 16 | E_1 at trim 8, and its change up to trim 24 |
 | trim_held | 5 | trim 1's own code during the LSB measurement |
+| band_limit | 11 | equal band B for the pass |
 | trim_sum | 8 | sum of the eight trims, one cycle late |
 | settled | 8 | settled marks |
 | railed | 8 | stages pushed against their rail and kept out of the mean (trim_railed is their OR) |
@@ -211,14 +211,16 @@ Three builds share the cases. Only the first carries the product M. The spacing 
 
 In the DR-4, DR-5 and pulling cases a move is counted from a baseline run of the same plant with nothing added, after the median move of all eight trims is taken off. Holding the mean trim at 16 leaves the common level free by one code, and a common move changes no spacing.
 
-The last run of `python3 benches/logic.py` printed `failures = 0`, `cases = 17`, `reset_unknown_outputs = 0` and `cpu_s = 464.3`. The twin agreed with the RTL on every cycle of every case, and the twin alone made the same decisions as the RTL over both whole start-ups.
+The last run (`signoff sim signoff/brume.toml logic`, one core of a shared machine) printed `failures = 0`, `listed_misses = 2`, `cases = 17`, `reset_unknown_outputs = 0` and `cpu_s = 602.6`. The twin agreed with the RTL on every cycle of every case, and the twin alone made the same decisions as the RTL over both whole start-ups.
 
-| Simulator | Cases | Failing | Time |
-| --- | --- | --- | --- |
-| Icarus 13 | 17 | 0 | 202 s |
-| Verilator 5.046 | 17 | 0 | 290 s, three C++ builds included |
+| Simulator | Cases | Failing | Listed misses | Time |
+| --- | --- | --- | --- | --- |
+| Icarus 13 | 17 | 0 | 1 | 184 s |
+| Verilator 5.046 | 19 | 0 | 1 | 418 s, three C++ builds included |
 
-The whole start-ups took 510,060 clk_cal cycles on the placeholder (Icarus, 110 s) and 645,400 on the tt set (Verilator, 62 s). Verilator costs about 95 µs a cycle with the plant and the twin, and Icarus about 165 µs.
+The two listed misses are cases that fail on the present circuits, kept in tb/listed_misses with their reasons. On the characterised tt set STEER at 3.383 GHz lets go at 223 ppm, because the helper's accumulated jitter (41.6 ps over 100 ns) makes a single beat reading mostly noise. The same bands and codes at 4.6 ps steer into the window. The start-up on the tt set calibrates but leaves a worst spacing error of 3.09 ps, from the measured mismatch and helper jitter. A listed case that passes fails the bench until its line is removed.
+
+The whole start-ups took 623,095 clk_cal cycles on the placeholder (Icarus, 100 s) and 654,325 on the tt set (Verilator, 55 s).
 
 Outside the bench, the twin on the tt set (seed 1) reached CAL from reset at every 10 MHz from 3.2 to 4.8 GHz, with the helper 840 to 1,184 ppm above the reference. With the product constants 10 of 10 twin start-ups at 4 GHz calibrated on the tt set, against 5 of 10 with M = 16 and six passes, and 10 of 10 on the placeholder either way.
 
