@@ -497,33 +497,31 @@ async def loss_at_same_frequency_relocks_on_held_codes(dut):
     assert relock_us <= 2.0
 
 
-@cocotb.test()
-async def loss_returning_at_another_frequency_relocks(dut):
-    bench = await start(dut, seed=63, noise=False)
+async def return_elsewhere(dut, seed, f_start, f_back):
+    """Calibrate at f_start, lose the reference and get it back at f_back; return the bench and the held codes."""
+    bench = await start(dut, seed=seed, f_ghz=f_start, noise=False)
     await calibrate(bench)
-    band = bench.out["band"]
+    band, trims = bench.out["band"], bench.trims
     await lose(bench)
     await bench.run(200)
-    bench.plant.restore_reference(3.6)
+    bench.plant.restore_reference(f_back)
     await bench.expect(80_000, lambda b: (b.out["locked"] == 1
                                           and WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1])
-                       or halted(b), "relock at 3.6 GHz with the helper in its window")
-    dut._log.info("band %d -> %d after the return at 3.6 GHz", band, bench.out["band"])
+                       or halted(b), f"relock at {f_back} GHz with the helper in its window")
+    dut._log.info("band %d -> %d after the return at %g GHz, trims %s", band, bench.out["band"], f_back,
+                  bench.trims)
+    return bench, band, trims
+
+
+@cocotb.test()
+async def loss_returning_at_another_frequency_relocks(dut):
+    bench, band, _ = await return_elsewhere(dut, 63, 4.0, 3.6)
     assert bench.out["err"] == 0 and bench.out["band"] != band
 
 
 @cocotb.test()
 async def dr8_loss_at_3g2_returning_at_4g8_relocks(dut):
     # the line now reads D = 2T in the held band, so only a faster band locks
-    bench = await start(dut, seed=65, f_ghz=3.2, noise=False)
-    await calibrate(bench)
-    band, trims = bench.out["band"], bench.trims
-    await lose(bench)
-    await bench.run(200)
-    bench.plant.restore_reference(4.8)
-    await bench.expect(80_000, lambda b: (b.out["locked"] == 1
-                                          and WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1])
-                       or halted(b), "relock at 4.8 GHz with the helper in its window")
-    dut._log.info("band %d -> %d after the return at 4.8 GHz, trims %s", band, bench.out["band"], bench.trims)
+    bench, band, trims = await return_elsewhere(dut, 65, 3.2, 4.8)
     assert bench.out["err"] == 0 and bench.out["calibrated"] == 1
     assert bench.out["band"] < band and bench.trims == trims

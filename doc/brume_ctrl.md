@@ -236,12 +236,12 @@ Synthesis maps to the slow corner, and the flow repairs at both corners with a h
 
 | Figure | Last flow run |
 | --- | --- |
-| setup_slack_ps, worst of slow and fast | 152.8 |
+| setup_slack_ps, worst of slow and fast | 69.9 |
 | hold_slack_ps, worst of slow and fast | 18.0 |
 | drc_violations (routing and antenna) | 0 |
-| cells after synthesis | 3,366 |
+| cells after synthesis | 3,243 |
 
-That run (`signoff sim signoff/brume.toml flow`, BRUME_CORES=3) took 1,422 CPU-seconds on a shared machine. The worst setup path at the slow corner runs from the sum of the eight errors through the mean and the three-way compare into move_decided. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin.
+That run (`signoff sim signoff/brume.toml flow`, BRUME_CORES=1) took 1,470 CPU-seconds on a shared machine. The worst setup path at the slow corner runs from the sum of the eight errors through the mean and the three-way compare into move_decided. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin. The previous design gave 152.8 ps of setup slack with a one-hot state register, and the binary state codes that save 33 cells took about 80 ps of it.
 
 ## Limits of this version
 
@@ -251,4 +251,4 @@ These parts of the behaviour are not built, or are built in a simpler form:
 - The binary search uses four passes (8, 4, 2, 1) after the LSB measurement, where the CAL budget counts five binary steps.
 - A railed stage's error leaves the mean as a zero, not as one of seven, so the other stages see 1/8 of their own mean error and of the pulling bias. That is about 0.04 ps for a 2 ps residue.
 - On the characterised tt set of the first-cut circuits (trim step 0.10 ps at the 4 GHz band), 8 of the 10 twin start-ups at 4 GHz above ended with a railed trim and a worst spacing error up to 1.25 ps. The line's trim range, not the rule, sets that.
-- The design is more than twice the 1,500-cell aim (see Timing and layout). The largest parts are the eight stored errors with their mean and compare, the trims with their shared adder and mean hold, the accumulators of the measurement engine, and the monitors and counters of each state. About 300 of the cells are inverters on flip-flop outputs, because the kit's flip-flops have only an inverted output.
+- The design is more than twice the 1,500-cell aim (see Timing and layout). It holds 498 flip-flops, and 275 inverters sit straight on their outputs because the kit's flip-flops have only an inverted output, so the stored state alone takes about half of the aim. The largest parts are the eight stored errors (96 flip-flops) with their mean and compare, the trims with their shared adder and mean hold, the accumulators of the measurement engine, and the monitors and counters of each state. A cut to 1,500 needs less stored state, not a tidier mapping.
