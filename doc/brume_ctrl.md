@@ -241,7 +241,7 @@ Synthesis maps to the slow corner, and the flow repairs at both corners with a h
 | drc_violations (routing and antenna) | 0 |
 | cells after synthesis | 3,243 |
 
-That run (`signoff sim signoff/brume.toml flow`, BRUME_CORES=1) took 1,470 CPU-seconds on a shared machine. The worst setup path at the slow corner runs from the sum of the eight errors through the mean and the three-way compare into move_decided. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin. The previous design gave 152.8 ps of setup slack with a one-hot state register, and the binary state codes that save 33 cells took about 80 ps of it.
+That run (`signoff sim signoff/brume.toml flow`, BRUME_CORES=1) took 1,470 CPU-seconds on a shared machine. The worst setup path at the slow corner runs from the sum of the eight errors through the mean and the three-way compare into move_decided. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin. The run before the last cell cuts (binary state codes and 6-bit monitor counts) gave 152.8 ps on the same path. We have not separated how much of the drop comes from the cuts and how much from placement.
 
 ## Limits of this version
 
