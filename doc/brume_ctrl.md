@@ -222,7 +222,7 @@ The two listed misses are cases that fail on the present circuits, kept in tb/li
 
 The whole start-ups took 623,095 clk_cal cycles on the placeholder (Icarus, 100 s) and 654,325 on the tt set (Verilator, 55 s).
 
-Outside the bench, the twin on the tt set (seed 1) reached CAL from reset at every 10 MHz from 3.2 to 4.8 GHz, with the helper 840 to 1,184 ppm above the reference. With the product constants 10 of 10 twin start-ups at 4 GHz calibrated on the tt set, against 5 of 10 with M = 16 and six passes, and 10 of 10 on the placeholder either way.
+Outside the bench, the twin on the present tt set (seed 1, the model bench's band sweep) reached CAL from reset at every 10 MHz from 3.2 to 4.8 GHz, 161 points in 16 CPU-seconds. In an earlier run with the product constants 10 of 10 twin start-ups at 4 GHz calibrated on the tt set, against 5 of 10 with M = 16 and six passes, and 10 of 10 on the placeholder either way.
 
 The planted fault tests/faults/logic-beat-phases-swapped.patch maps the beat filters to the wrong phases. With it applied to a scratch copy, `python3 benches/logic.py` printed `failures = 33` of the 34 cases. Every one of them failed on a twin mismatch in STEER, between cycles 910 and 8,542.
 
