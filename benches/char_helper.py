@@ -104,8 +104,8 @@ def main():
         bands[str(segment["band"])]["f_ghz"].append(round(f0 / 1e9, 6))
 
     # jitter near the calibration point
-    # ngspice finds no DC operating point for the held ring at -40 C, so there
-    # the noise is taken at 25 C on the same corner and the note says so
+    # where ngspice finds no DC operating point for the held ring, the noise
+    # is taken at 25 C on the same corner and the note says so
     target = REFERENCE_GHZ * 1e9 * (1 + JITTER_OFFSET)
     band, code = setting(bands, target)
     try:

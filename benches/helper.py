@@ -198,9 +198,8 @@ def main():
     report("band_overlap_ppm", overlap)
 
     # jitter near the calibration point
-    # The noise needs a DC operating point, which ngspice does not find at
-    # -40 C. The figure is then left out, so a row on it fails, while the rows
-    # above keep their values.
+    # Where ngspice finds no DC operating point for the noise, the figure is
+    # left out, so a row on it fails while the rows above keep their values.
     band, code = nearest(low, high, JITTER_GHZ * 1e9)
     try:
         noise = helpernoise.jitter(run, band, code, JITTER_GHZ * 1e9, bias)
@@ -209,6 +208,7 @@ def main():
     else:
         print(f"# jitter at band {band} code {code}, {noise['f0'] / 1e9:.4f} GHz, "
               f"L(1 MHz) {noise['dbc_1mhz']:.1f} dBc/Hz (estimate from kicks and .noise)")
+        print("\n".join(helpernoise.breakdown_lines(noise)), flush=True)
         report("jitter_ps_100ns", noise["sigma"] * 1e12)
     report_cpu()
 

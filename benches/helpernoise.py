@@ -31,8 +31,8 @@ SPACING = 3
 SETTLE = 4e-9
 LEAD = 8
 BIAS_POINTS = 5
-COLD_LIMIT = -20.0
 STEP = 2e-12
+OFFSET_EDGES = (1e6, 3e6, 10e6, 100e6, 1e10)
 
 
 class NoOperatingPoint(BenchError):
@@ -83,8 +83,7 @@ def noise_deck(run, band, code, levels, bias, probe=False):
     """Ring with its nodes held at each bias point, noise current into the kicked node.
 
     With probe set, the deck only looks for the operating point at the first
-    bias point, which fails at -40 C on these models and then takes about half
-    a minute instead of several.
+    bias point, so that a deck with none fails in seconds.
     """
     vdd = run.settings["vdd"]
     sources = helper_sources(vdd, band, code)
@@ -113,6 +112,9 @@ def noise_deck(run, band, code, levels, bias, probe=False):
         *hold,
         "hsense sense 0 vs2 1",
         f".nodeset {nodesets}" if nodesets else "",
+        "* rshunt gives the stack nodes between two off devices a path, without which",
+        "* gmin stepping finds no operating point at -40 C; its noise is far below any device's",
+        ".options rshunt=1e10",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -184,13 +186,6 @@ def jitter(run, band, code, frequency, bias_guess):
     vdd = run.settings["vdd"]
     period = 1 / frequency
 
-    # At -40 C ngspice found no DC operating point for the held ring at tt and
-    # ss, and at ff it found one for the first bias point and then lost it, after
-    # minutes of stepping. Cold runs are therefore not tried at all.
-    if run.settings["temp"] < COLD_LIMIT:
-        raise NoOperatingPoint(f"ngspice finds no DC operating point for the held ring at "
-                               f"{run.settings['name']} {run.settings['temp']:g} C")
-
     # look for the operating point first, so that a temperature where there is
     # none costs one short attempt and no kick run
     try:
@@ -216,7 +211,8 @@ def jitter(run, band, code, frequency, bias_guess):
     freq, spectra = device_spectra(run.folder, len(levels))
     weights = {name: 9 if BIAS_DEVICES.match(name) else 3 for name in spectra}
     f0 = 1 / ring_period
-    coloured = ringnoise.frequency_noise(h_phases, h_values, phases, spectra, weights, f0)
+    terms = ringnoise.device_terms(h_phases, h_values, phases, spectra, weights)
+    coloured = sum(terms.values())
     total = sum(spectra.values())
     white_f0 = np.array([np.exp(np.interp(math.log(f0), np.log(freq), np.log(row))) for row in total])
     white = ringnoise.white_rate(h_phases, h_values, phases, white_f0)
@@ -224,8 +220,25 @@ def jitter(run, band, code, frequency, bias_guess):
     s_y = np.exp(np.interp(math.log(1e6), np.log(freq), np.log(coloured))) + white
     dbc = 10 * math.log10(s_y * f0 ** 2 / (2 * 1e6 ** 2))
     share = ringnoise.accumulated_jitter(freq, coloured * 1e-9, white) / sigma
+
+    # where it comes from, by device and by offset
+    whites = {}
+    for name, rows in spectra.items():
+        at_f0 = [np.exp(np.interp(math.log(f0), np.log(freq), np.log(np.maximum(row, 1e-300))))
+                 for row in rows]
+        whites[name] = ringnoise.white_rate(h_phases, h_values, phases, at_f0)
+    devices, offsets = ringnoise.jitter_shares(freq, terms, whites, OFFSET_EDGES)
     return {"sigma": sigma, "dbc_1mhz": dbc, "f0": f0, "white_share": share,
-            "h_peak": float(np.max(np.abs(h_values)))}
+            "h_peak": float(np.max(np.abs(h_values))), "devices": devices, "offsets": offsets}
+
+
+def breakdown_lines(noise, count=12):
+    """Comment lines naming the largest shares of the accumulated variance."""
+    lines = [f"# {name}: {share * 100:.1f} % of the variance" for name, share in noise["devices"][:count]]
+    for band, share in noise["offsets"]:
+        label = band if isinstance(band, str) else f"{band[0] / 1e6:g} to {band[1] / 1e6:g} MHz"
+        lines.append(f"# offsets {label}: {share * 100:.1f} %")
+    return lines
 
 
 def method_note(noise, band, code, where):

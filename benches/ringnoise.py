@@ -98,21 +98,19 @@ def periodic_interp(phases, values, at):
     return np.interp(np.asarray(at, float) % 1.0, xp, fp)
 
 
-def frequency_noise(h_phases, h_values, bias_phases, spectra, weights, f0):
-    """One-sided fractional frequency noise S_y(f) from the bias points' noise.
+def device_terms(h_phases, h_values, bias_phases, spectra, weights):
+    """Each device's share of the coloured fractional frequency noise S_y, by name.
 
     spectra maps a device name to an array [bias point, frequency] of its noise
     current into the kicked node in A^2/Hz. weights maps the name to how often
     the device's contribution counts: 3 for a stage device (three independent
     stages), 9 for a bias device (the same noise in all three stages). The
-    low-frequency part upconverts through the cycle average of |h| sqrt(S), the
-    white part through the average of h^2 S at f0.
-    Returns the frequency grid's S_y (1/Hz) given the grid of spectra.
+    low-frequency part upconverts through the cycle average of |h| sqrt(S).
     """
     if not spectra:
         raise MeasureError("no noise spectra")
     h = np.abs(periodic_interp(h_phases, h_values, bias_phases))
-    total = None
+    terms = {}
     for name, spectrum in spectra.items():
         spectrum = np.asarray(spectrum, float)
         if spectrum.ndim != 2 or spectrum.shape[0] != len(bias_phases):
@@ -120,15 +118,39 @@ def frequency_noise(h_phases, h_values, bias_phases, spectra, weights, f0):
         if np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):
             raise MeasureError(f"{name}: negative or non-finite noise")
         c0 = np.mean(h[:, None] * np.sqrt(spectrum), axis=0)
-        term = weights[name] * c0 ** 2
-        total = term if total is None else total + term
-    return total
+        terms[name] = weights[name] * c0 ** 2
+    return terms
+
+
+def frequency_noise(h_phases, h_values, bias_phases, spectra, weights, f0):
+    """One-sided coloured fractional frequency noise S_y (1/Hz) on the spectra's grid."""
+    return sum(device_terms(h_phases, h_values, bias_phases, spectra, weights).values())
 
 
 def white_rate(h_phases, h_values, bias_phases, white):
     """Cycle average of h^2 S for the white noise at f0 of one node, times the three nodes."""
     h = periodic_interp(h_phases, h_values, bias_phases)
     return 3 * float(np.mean(h ** 2 * np.asarray(white, float)))
+
+
+def offset_variance(freq, s_y, low, high, tau=TAU, points=4000):
+    """Timing variance over tau (s^2) from the coloured S_y between offsets low and high.
+
+    s_y is given on the grid freq and interpolated log-log, held beyond its ends.
+    """
+    freq = np.asarray(freq, float)
+    s_y = np.asarray(s_y, float)
+    if freq.size < 2 or freq.shape != s_y.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency grid must rise and match the spectrum")
+    if np.any(s_y < 0) or not np.all(np.isfinite(s_y)):
+        raise MeasureError("noise must not be negative")
+    if not 0 < low < high:
+        raise MeasureError("offset band must have 0 < low < high")
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    floor = np.log(np.maximum(s_y, 1e-300))
+    coloured = np.exp(np.interp(np.log(grid), np.log(freq), floor))
+    kernel = 4 * np.sin(math.pi * grid * tau) ** 2 / (2 * math.pi * grid) ** 2
+    return float(np.trapezoid(coloured * kernel, grid))
 
 
 def accumulated_jitter(freq, s_y, white, tau=TAU, f_min=FLICKER_FROM, points=4000):
@@ -138,19 +160,44 @@ def accumulated_jitter(freq, s_y, white, tau=TAU, f_min=FLICKER_FROM, points=400
     (interpolated log-log, held beyond its ends), white its white part. The
     coloured part is integrated from f_min.
     """
-    freq = np.asarray(freq, float)
     s_y = np.asarray(s_y, float)
-    if freq.size < 2 or freq.shape != s_y.shape or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency grid must rise and match the spectrum")
     if np.any(s_y <= 0) or white < 0:
         raise MeasureError("noise must be positive")
     top = 1e3 / tau
-    grid = np.logspace(math.log10(f_min), math.log10(top), points)
-    coloured = np.exp(np.interp(np.log(grid), np.log(freq), np.log(s_y)))
-    kernel = 4 * np.sin(math.pi * grid * tau) ** 2 / (2 * math.pi * grid) ** 2
-    variance = np.trapezoid(coloured * kernel, grid) + coloured[-1] / (2 * math.pi ** 2 * top)
-    variance += white * tau / 2
+    variance = offset_variance(freq, s_y, f_min, top, tau, points)
+    held = np.exp(np.interp(math.log(top), np.log(np.asarray(freq, float)), np.log(s_y)))
+    variance += held / (2 * math.pi ** 2 * top) + white * tau / 2
     return math.sqrt(variance)
+
+
+def jitter_shares(freq, terms, whites, edges, tau=TAU):
+    """Where the accumulated variance comes from, as fractions of the whole.
+
+    terms maps a device to its coloured S_y and whites to its white rate.
+    Returns (by device, sorted largest first; by offset band between
+    consecutive edges, with the white part under "white"). The coloured part
+    above the last edge is left out, so the offset bands need not sum to one.
+    """
+    if set(terms) != set(whites):
+        raise MeasureError("coloured and white parts name different devices")
+    edges = list(edges)
+    if len(edges) < 2 or any(b <= a for a, b in zip(edges, edges[1:])):
+        raise MeasureError("offset edges must rise")
+    if not any(np.any(np.asarray(t, float) > 0) for t in terms.values()) and not any(
+            w > 0 for w in whites.values()):
+        raise MeasureError("no noise at all")
+    device = {name: offset_variance(freq, terms[name], edges[0], edges[-1], tau)
+              + whites[name] * tau / 2 for name in terms}
+    total = sum(device.values())
+    if total <= 0:
+        raise MeasureError("no noise at all")
+    whole = sum(np.asarray(t, float) for t in terms.values())
+    bands = [((low, high), offset_variance(freq, whole, low, high, tau) / total)
+             for low, high in zip(edges, edges[1:])]
+    bands.append(("white", sum(whites.values()) * tau / 2 / total))
+    ranked = sorted(((name, value / total) for name, value in device.items()),
+                    key=lambda item: -item[1])
+    return ranked, bands
 
 
 def sampling_phase(helper_edges, clock_edges):

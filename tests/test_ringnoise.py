@@ -159,3 +159,50 @@ def test_impulse_sensitivity_ignores_start_up():
     phases, values, period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
     assert period == pytest.approx(PERIOD, rel=1e-9)
     assert np.allclose(values, true_h(phases), atol=0.02 * 1.5e-12 / 1e-15)
+
+
+def test_jitter_shares_split_by_device_and_offset():
+    freq = np.logspace(3, 10, 50)
+    terms = {"quiet": np.full(50, 1e-16), "loud": np.full(50, 3e-16)}
+    whites = {"quiet": 0.0, "loud": 0.0}
+    devices, offsets = ringnoise.jitter_shares(freq, terms, whites, (1e6, 1e7, 1e10))
+    assert [name for name, _ in devices] == ["loud", "quiet"]
+    assert devices[0][1] == pytest.approx(0.75, rel=1e-6)
+    # white frequency noise: the kernel is flat up to about 1/(pi tau), so the
+    # decade from 1 MHz holds most of the variance and the rest falls off as 1/f^2
+    low = ringnoise.offset_variance(freq, np.full(50, 4e-16), 1e6, 1e7)
+    high = ringnoise.offset_variance(freq, np.full(50, 4e-16), 1e7, 1e10)
+    assert offsets[0][1] == pytest.approx(low / (low + high), rel=1e-6)
+    assert offsets[0][1] > 0.7
+    assert offsets[-1] == ("white", 0.0)
+
+
+def test_jitter_shares_order_does_not_matter():
+    freq = np.logspace(3, 10, 50)
+    first = {"a": np.full(50, 2e-16), "b": np.full(50, 1e-16)}
+    second = {"b": np.full(50, 1e-16), "a": np.full(50, 2e-16)}
+    whites = {"a": 0.0, "b": 1e-16}
+    one, _ = ringnoise.jitter_shares(freq, first, whites, (1e6, 1e10))
+    two, _ = ringnoise.jitter_shares(freq, second, whites, (1e6, 1e10))
+    assert one == two
+
+
+def test_jitter_shares_white_part_counts_as_tau_over_two():
+    freq = np.logspace(3, 10, 50)
+    terms = {"ring": np.full(50, 1e-30)}
+    devices, offsets = ringnoise.jitter_shares(freq, terms, {"ring": 3e-16}, (1e6, 1e10))
+    assert offsets[-1][1] == pytest.approx(1.0, rel=1e-6)
+    assert devices == [("ring", pytest.approx(1.0))]
+
+
+def test_jitter_shares_rejects_garbled_input():
+    freq = np.logspace(3, 10, 50)
+    terms = {"a": np.full(50, 1e-16)}
+    with pytest.raises(MeasureError):
+        ringnoise.jitter_shares(freq, terms, {"b": 0.0}, (1e6, 1e10))
+    with pytest.raises(MeasureError):
+        ringnoise.jitter_shares(freq, terms, {"a": 0.0}, (1e10, 1e6))
+    with pytest.raises(MeasureError):
+        ringnoise.jitter_shares(freq, {"a": np.full(50, -1e-16)}, {"a": 0.0}, (1e6, 1e10))
+    with pytest.raises(MeasureError):
+        ringnoise.jitter_shares(freq, {"a": np.zeros(50)}, {"a": 0.0}, (1e6, 1e10))
