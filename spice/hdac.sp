@@ -5,15 +5,16 @@
 * A beta multiplier whose current rises with temperature and with a low
 * resistor, which offsets the ring's own drift at fixed current (the ring runs
 * faster at ss than at ff for the same bias), so the bands need less range.
-* Its noise reaches the ring through the 37-fin mirror and set most of the
-* helper's jitter, so every device is eight times wider than the current
-* density needs and the resistor an eighth. The voltages are the same as with
-* 2, 2, 1 and 4 fins on 10k, at 70 uA a branch instead of 9 uA.
-n_rp1 pg pg vdd vdd pmos_rvt l=40n nfin=16
-n_rp2 nr pg vdd vdd pmos_rvt l=40n nfin=16
-n_rn1 nr nr vss vss nmos_rvt l=40n nfin=8
-n_rn2 pg nr rs vss nmos_rvt l=40n nfin=32
-r_ref rs vss {1.25k*rfac}
+* Its thermal noise reaches the ring through the 37-fin mirror and sets 35 to
+* 70 % of the helper's jitter, more when cold. Every device is therefore
+* sixteen times wider than the current density needs and the resistor a
+* sixteenth, which keeps the voltages of 2, 2, 1 and 4 fins on 10k and runs
+* 140 uA a branch, because the noise power falls with the branch current.
+n_rp1 pg pg vdd vdd pmos_rvt l=40n nfin=32
+n_rp2 nr pg vdd vdd pmos_rvt l=40n nfin=32
+n_rn1 nr nr vss vss nmos_rvt l=40n nfin=16
+n_rn2 pg nr rs vss nmos_rvt l=40n nfin=64
+r_ref rs vss {625*rfac}
 
 * start-up, off once nr is up
 n_up sx nr vdd vdd pmos_rvt l=40n nfin=1
