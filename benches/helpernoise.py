@@ -32,6 +32,7 @@ SETTLE = 4e-9
 LEAD = 8
 BIAS_POINTS = 5
 STEP = 2e-12
+RELEASE = 1e-9
 OFFSET_EDGES = (1e6, 3e6, 10e6, 100e6, 1e10)
 
 
@@ -39,30 +40,71 @@ class NoOperatingPoint(BenchError):
     pass
 
 
-def kick_deck(run, band, code, period):
-    """Ring, DAC and buffers as in the product, with +-q kicks into one ring node."""
+def start_lines(vdd):
+    """Supply and options for a helper transient that starts from its DC operating point.
+
+    The hdac's reference filter takes microseconds to settle from a supply
+    ramp, so these transients run without uic, with the supply up and the
+    ring held by en at the start. rshunt lets gmin stepping through the stack
+    nodes between two off devices at -40 C.
+    """
+    return [f"vdd vdd 0 {vdd}", ".options rshunt=1e10"]
+
+
+def held_sources(vdd, band, code, leave_out=()):
+    """helper_sources with en held low until RELEASE, so the operating point has a resting ring."""
+    lines = []
+    for line in helper_sources(vdd, band, code).splitlines():
+        if line.startswith(tuple(leave_out)):
+            continue
+        if line.startswith("ven_in "):
+            line = f"ven_in en_in 0 pwl(0 {vdd} {RELEASE:g} {vdd} {RELEASE + 20e-12:g} 0)"
+        lines.append(line)
+    if not any(line.startswith("ven_in ") for line in lines):
+        raise BenchError("helper_sources no longer drives en through ven_in")
+    return lines
+
+
+def kick_deck(run, band, code, period, kicks=True):
+    """Ring, DAC and buffers as in the product, with +-q kicks into one ring node.
+
+    Without kicks the deck only runs the ring long enough to measure its period.
+    """
     vdd = run.settings["vdd"]
     start = SETTLE + LEAD * period
     times, signs = ringnoise.kick_times(start, period, PHASES, SPACING)
-    stop = times[-1] + (SPACING + 1) * period
+    stop = times[-1] + (SPACING + 1) * period if kicks else start
+    name = "kicks" if kicks else "period"
     body = "\n".join([
-        f"vdd vdd 0 pwl(0 0 100p {vdd})",
-        *[line for line in helper_sources(vdd, band, code).splitlines()
-          if not line.startswith(("xdiv", "cclk"))],
+        *start_lines(vdd),
+        *held_sources(vdd, band, code, ("xdiv", "cclk")),
         HBUF_LOADS.replace("outa", "hda").replace("outb", "hdb").replace("outd", "hdd"),
         "",
-        "* charge kicks",
-        ringnoise.kick_source("ikick", KICK_NODE, times, signs, CHARGE, KICK_WIDTH),
+        "* charge kicks" if kicks else "",
+        ringnoise.kick_source("ikick", KICK_NODE, times, signs, CHARGE, KICK_WIDTH) if kicks else "",
         ".control",
-        f"tran {STEP:g} {stop:.5e} 0 {STEP:g} uic",
+        f"tran {STEP:g} {stop:.5e} 0 {STEP:g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata kicks.txt v(hclk) " + " ".join(f"v({node})" for node in RING),
+        f"wrdata {name}.txt v(hclk) " + " ".join(f"v({node})" for node in RING),
         *BIAS_PRINTS,
         'echo "analysis done"',
         ".endc",
     ])
-    return run.deck("helper_kicks", "* helper: charge kicks into a ring node", body), times, signs
+    return run.deck(f"helper_{name}", f"* helper: {'charge kicks into a ring node' if kicks else 'free-running period'}",
+                    body), times, signs
+
+
+def free_period(run, band, code, period_guess):
+    """The ring's own period at this band and code, from a short run without kicks."""
+    deck, _, _ = kick_deck(run, band, code, period_guess, kicks=False)
+    run.simulate(deck)
+    table = read_table(run.folder / "period.txt")
+    edges = crossings(table["time"], table["v(hclk)"], run.settings["vdd"] / 2, "rise")
+    edges = edges[edges > SETTLE]
+    if edges.size < 4:
+        raise MeasureError(f"only {edges.size} settled ring edges for the period")
+    return (edges[-1] - edges[0]) / (edges.size - 1)
 
 
 def bias_points(table, vdd, period_guess, count=BIAS_POINTS):
@@ -195,6 +237,10 @@ def jitter(run, band, code, frequency, bias_guess):
         raise NoOperatingPoint(f"ngspice finds no DC operating point for the held ring at "
                                f"{run.settings['name']} {run.settings['temp']:g} C") from None
 
+    # The kicks are placed on the ring's own period. With a guess 1 % off, the
+    # golden-ratio phases drifted into three clusters and missed the peak of
+    # the sensitivity, which moved the figure by a third between nearby codes.
+    period = free_period(run, band, code, period)
     deck, times, signs = kick_deck(run, band, code, period)
     log = run.simulate(deck)
     table = read_table(run.folder / "kicks.txt")

@@ -7,10 +7,10 @@ usage: python3 benches/pulling.py [--corner tt] [--temp 25] [--offset 0.05]
 import argparse
 import os
 
-from calfe import PERIOD, helper_sources, set_helper
+from calfe import PERIOD, set_helper
 from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
-from helpernoise import HBUF_LOADS
+from helpernoise import HBUF_LOADS, held_sources, start_lines
 from ringnoise import pulling
 
 OFFSET = 0.05
@@ -33,9 +33,8 @@ def body(vdd, band, code, stop):
     """
     # div8 itself is left out to save time: its kickback is locked to the helper
     # and pulls no phase, so its input gates stand in for it
-    sources = [line for line in helper_sources(vdd, band, code).splitlines()
-               if not line.startswith(("xdiv", "cclk"))]
-    lines = [f"vdd vdd 0 pwl(0 0 100p {vdd})", *sources,
+    sources = held_sources(vdd, band, code, ("xdiv", "cclk"))
+    lines = [*start_lines(vdd), *sources,
              *[line.replace("outd", "hdd") for line in HBUF_LOADS.splitlines() if "outd" in line], ""]
     lines.append("* far taps 8 and 1, T/8 apart, through tap drivers into a lane load")
     for name, k in (("a", 8), ("b", 1)):
@@ -63,7 +62,7 @@ def body(vdd, band, code, stop):
         "",
         f".option reltol={RELTOL:g}",
         ".control",
-        f"tran 1p {stop:.5g} 0 {STEP:g} uic",
+        f"tran 1p {stop:.5g} 0 {STEP:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata pull.txt v(hclk) v(cka)",

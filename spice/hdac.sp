@@ -5,16 +5,27 @@
 * A beta multiplier whose current rises with temperature and with a low
 * resistor, which offsets the ring's own drift at fixed current (the ring runs
 * faster at ss than at ff for the same bias), so the bands need less range.
-* Its thermal noise reaches the ring through the 37-fin mirror and sets 35 to
-* 70 % of the helper's jitter, more when cold. Every device is therefore
-* sixteen times wider than the current density needs and the resistor a
-* sixteenth, which keeps the voltages of 2, 2, 1 and 4 fins on 10k and runs
-* 140 uA a branch, because the noise power falls with the branch current.
+* Unfiltered, its thermal noise set 35 to 70 % of the helper's jitter, more
+* when cold. Every device is sixteen times wider than the current density
+* needs and the resistor a sixteenth, which keeps the voltages of 2, 2, 1 and
+* 4 fins on 10k and runs 140 uA a branch, because the noise power falls with
+* the branch current.
 n_rp1 pg pg vdd vdd pmos_rvt l=40n nfin=32
 n_rp2 nr pg vdd vdd pmos_rvt l=40n nfin=32
 n_rn1 nr nr vss vss nmos_rvt l=40n nfin=16
 n_rn2 pg nr rs vss nmos_rvt l=40n nfin=64
 r_ref rs vss {625*rfac}
+
+* reference filter
+* The mirrors take their gate from pgf, which cuts the reference's noise above
+* 160 kHz, and the beat count cancels anything slower than about 1 MHz. No
+* code or band step passes through it, because both act below the mirrors.
+* Note that pgf starts at vdd on power-up and needs about 11 us (11 time
+* constants) to come within 50 ppm of the current, so the helper is not
+* usable before then. A larger resistor on the same capacitor would be
+* quieter still but slower to start.
+r_flt pg pgf {100k*rfac}
+c_flt pgf vdd {10p*cfac}
 
 * start-up, off once nr is up
 n_up sx nr vdd vdd pmos_rvt l=40n nfin=1
@@ -22,12 +33,12 @@ n_un sx nr vss vss nmos_rvt l=20n nfin=2
 n_uk pg sx vss vss nmos_rvt l=40n nfin=1
 
 * fixed part of the output
-n_fix ibias pg vdd vdd pmos_rvt l=40n nfin=37     $ sets the band ends, about 130 uA at tt and -40 C
+n_fix ibias pgf vdd vdd pmos_rvt l=40n nfin=37     $ sets the band ends, about 130 uA at tt and -40 C
 
 * fine unit bias
 * One fin of the unit devices carries about 1/4,700 of the fixed part, so the
 * 511 counts span about 11 % of the current and one count stays under 250 ppm.
-n_fp fn pg vdd vdd pmos_rvt l=40n nfin=1
+n_fp fn pgf vdd vdd pmos_rvt l=40n nfin=1
 n_fd fn fn vss vss nmos_rvt l=40n nfin=4
 n_fm pf fn vss vss nmos_rvt l=40n nfin=1
 n_fpd pf pf vdd vdd pmos_rvt l=40n nfin=33     $ divides the current of n_fm into about 30 nA a fin
@@ -120,6 +131,7 @@ n_v6c m6 c6n vss vss nmos_rvt l=20n nfin=1
 
 * wire loads
 cw_pg pg 0 {0.15f*wire*cfac}
+cw_pgf pgf 0 {0.15f*wire*cfac}
 cw_nr nr 0 {0.15f*wire*cfac}
 cw_rs rs 0 {0.15f*wire*cfac}
 cw_sx sx 0 {0.15f*wire*cfac}
