@@ -24,7 +24,7 @@ CODES = (0, 256, TOP)
 WINDOW = 1.3e-9
 SLOW_WINDOW = 2.0e-9
 SLOW_BANDS = 4
-SETTLE_START = 12e-9
+SETTLE_START = 5e-9
 SETTLE = 1.0e-9
 TABLE_STEP = 5e-12
 REFERENCE_GHZ = 4.0
@@ -34,7 +34,7 @@ PULL_OFFSET = pulling.OFFSET
 
 def deck(run, schedule):
     vdd = run.settings["vdd"]
-    start = "\n".join(helpernoise.start_lines(vdd))
+    start = "\n".join(helpernoise.start_lines(run))
     bias_prints = "\n".join(helpernoise.BIAS_PRINTS)
     sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
     sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
@@ -46,7 +46,7 @@ xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
 xosc band3 band2 band1 band0 ibias en hclk vdd 0 helper
 xbuf hclk outa outb outd vdd 0 hbuf
 {LOADS}
-.tran {TABLE_STEP:g} {schedule.time:.5e}
+.tran {TABLE_STEP:g} {schedule.time:.5e} uic
 .control
 run
 set wr_singlescale

@@ -37,9 +37,7 @@ TOP = 511
 DRIVE = 1e3
 EDGE = 20e-12
 STEP = 4e-12
-# The first step pair needs the band plates to have settled from the held start,
-# which drifted the frequency by 40 ppm between 8 and 10 ns at tt.
-SETTLE_START = 16e-9
+SETTLE_START = 8e-9
 SETTLE_BAND = 1.5e-9
 SETTLE_CODE = 2e-9
 SETTLE_JUMP = 3e-9
@@ -105,7 +103,7 @@ def plan():
 
 def band_deck(run, schedule):
     vdd = run.settings["vdd"]
-    start = "\n".join(helpernoise.start_lines(vdd))
+    start = "\n".join(helpernoise.start_lines(run))
     bias_prints = "\n".join(helpernoise.BIAS_PRINTS)
     sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
     sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
@@ -117,7 +115,7 @@ xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
 xosc band3 band2 band1 band0 ibias en hclk vdd 0 helper
 xbuf hclk outa outb outd vdd 0 hbuf
 {LOADS}
-.tran {STEP:g} {schedule.time:.5e}
+.tran {STEP:g} {schedule.time:.5e} uic
 .control
 run
 set wr_singlescale

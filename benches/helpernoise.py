@@ -32,7 +32,6 @@ SETTLE = 4e-9
 LEAD = 8
 BIAS_POINTS = 5
 STEP = 2e-12
-RELEASE = 1e-9
 OFFSET_EDGES = (1e6, 3e6, 10e6, 100e6, 1e10)
 
 
@@ -40,29 +39,42 @@ class NoOperatingPoint(BenchError):
     pass
 
 
-def start_lines(vdd):
-    """Supply and options for a helper transient that starts from its DC operating point.
+def hdac_start(run):
+    """Settled voltage of the hdac's filtered mirror gate pgf, from an operating point of the hdac alone."""
+    vdd = run.settings["vdd"]
+    body = "\n".join([
+        f"vdd vdd 0 {vdd}",
+        *[f"vc{k} code{k} 0 0" for k in range(9)],
+        "xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac",
+        "n_load ibias ibias 0 0 nmos_rvt l=40n nfin=120",
+        "* rshunt gives the idle DAC elements' stack nodes a path at -40 C",
+        ".options rshunt=1e10",
+        ".control",
+        "op",
+        "print v(xdac.pg)",
+        'echo "analysis done"',
+        ".endc",
+    ])
+    log = run.simulate(run.deck("hdac_start", "* hdac: settled reference", body))
+    found = re.findall(r"^v\(xdac\.pg\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise BenchError("no operating point value of xdac.pg")
+    pg = float(found[-1])
+    if not 0.1 < pg < vdd - 0.1:
+        raise BenchError(f"the hdac reference did not start (pg at {pg:.3f} V)")
+    return pg
 
-    The hdac's reference filter takes microseconds to settle from a supply
-    ramp, so these transients run without uic, with the supply up and the
-    ring held by en at the start. rshunt lets gmin stepping through the stack
-    nodes between two off devices at -40 C.
+
+def start_lines(run):
+    """Supply ramp with the hdac's reference filter already at its settled voltage.
+
+    The filter takes microseconds to settle, far longer than any helper
+    transient, so its capacitor starts charged. The deck runs with uic, where
+    vdd is still 0 V at the start, and the capacitor is tied to vdd, so pgf
+    starts at its settled voltage less vdd and the ramp lifts it into place.
     """
-    return [f"vdd vdd 0 {vdd}", ".options rshunt=1e10"]
-
-
-def held_sources(vdd, band, code, leave_out=()):
-    """helper_sources with en held low until RELEASE, so the operating point has a resting ring."""
-    lines = []
-    for line in helper_sources(vdd, band, code).splitlines():
-        if line.startswith(tuple(leave_out)):
-            continue
-        if line.startswith("ven_in "):
-            line = f"ven_in en_in 0 pwl(0 {vdd} {RELEASE:g} {vdd} {RELEASE + 20e-12:g} 0)"
-        lines.append(line)
-    if not any(line.startswith("ven_in ") for line in lines):
-        raise BenchError("helper_sources no longer drives en through ven_in")
-    return lines
+    vdd = run.settings["vdd"]
+    return [f"vdd vdd 0 pwl(0 0 100p {vdd})", f".ic v(xdac.pgf)={hdac_start(run) - vdd:.6f}"]
 
 
 def kick_deck(run, band, code, period, kicks=True):
@@ -76,14 +88,15 @@ def kick_deck(run, band, code, period, kicks=True):
     stop = times[-1] + (SPACING + 1) * period if kicks else start
     name = "kicks" if kicks else "period"
     body = "\n".join([
-        *start_lines(vdd),
-        *held_sources(vdd, band, code, ("xdiv", "cclk")),
+        *start_lines(run),
+        *[line for line in helper_sources(vdd, band, code).splitlines()
+          if not line.startswith(("xdiv", "cclk"))],
         HBUF_LOADS.replace("outa", "hda").replace("outb", "hdb").replace("outd", "hdd"),
         "",
         "* charge kicks" if kicks else "",
         ringnoise.kick_source("ikick", KICK_NODE, times, signs, CHARGE, KICK_WIDTH) if kicks else "",
         ".control",
-        f"tran {STEP:g} {stop:.5e} 0 {STEP:g}",
+        f"tran {STEP:g} {stop:.5e} 0 {STEP:g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt v(hclk) " + " ".join(f"v({node})" for node in RING),

@@ -7,10 +7,10 @@ usage: python3 benches/pulling.py [--corner tt] [--temp 25] [--offset 0.05]
 import argparse
 import os
 
-from calfe import PERIOD, set_helper
+from calfe import PERIOD, helper_sources, set_helper
 from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
-from helpernoise import HBUF_LOADS, held_sources, start_lines
+from helpernoise import HBUF_LOADS, start_lines
 from ringnoise import pulling
 
 OFFSET = 0.05
@@ -23,7 +23,7 @@ RELTOL = 1e-4
 BEATS = 1.5
 
 
-def body(vdd, band, code, stop):
+def body(run, band, code, stop):
     """Helper, DAC, buffers and both samplers, clocked by far taps 8 and 1.
 
     The taps rest low until CLOCK_START, so the samplers sit in precharge while
@@ -31,10 +31,13 @@ def body(vdd, band, code, stop):
     clock comes through two inverters sized as phmux's output driver, which is
     all of the mux that the sampler clock edge sees.
     """
+    vdd = run.settings["vdd"]
+
     # div8 itself is left out to save time: its kickback is locked to the helper
     # and pulls no phase, so its input gates stand in for it
-    sources = held_sources(vdd, band, code, ("xdiv", "cclk"))
-    lines = [*start_lines(vdd), *sources,
+    sources = [line for line in helper_sources(vdd, band, code).splitlines()
+               if not line.startswith(("xdiv", "cclk"))]
+    lines = [*start_lines(run), *sources,
              *[line.replace("outd", "hdd") for line in HBUF_LOADS.splitlines() if "outd" in line], ""]
     lines.append("* far taps 8 and 1, T/8 apart, through tap drivers into a lane load")
     for name, k in (("a", 8), ("b", 1)):
@@ -62,7 +65,7 @@ def body(vdd, band, code, stop):
         "",
         f".option reltol={RELTOL:g}",
         ".control",
-        f"tran 1p {stop:.5g} 0 {STEP:g}",
+        f"tran 1p {stop:.5g} 0 {STEP:g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata pull.txt v(hclk) v(cka)",
@@ -85,7 +88,7 @@ def measure(run, band, code, frequency):
         raise BenchError(f"helper expected {epsilon * 1e6:.0f} ppm from the taps, outside 0.5 to 8 %")
     stop = CLOCK_START + CLOCK_SETTLE + BEATS / epsilon * PERIOD
     run.simulate(run.deck("pulling", "* pulling: samplers idle, then clocked with the phase swept by the beat",
-                          body(vdd, band, code, stop)))
+                          body(run, band, code, stop)))
     table = read_table(run.folder / "pull.txt")
     edges = crossings(table["time"], table["v(hclk)"], vdd / 2)
     idle = edges[(edges >= SETTLE) & (edges <= CLOCK_START)]
