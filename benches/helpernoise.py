@@ -28,7 +28,8 @@ cwd outd 0 {0.5f*wire*cfac}"""
 KICK_WIDTH = 2e-12
 PHASES = 10
 SPACING = 3
-SETTLE = 4e-9
+SETTLE = 3e-9
+PERIOD_CYCLES = 5
 LEAD = 8
 BIAS_POINTS = 5
 STEP = 2e-12
@@ -85,7 +86,7 @@ def kick_deck(run, band, code, period, kicks=True):
     vdd = run.settings["vdd"]
     start = SETTLE + LEAD * period
     times, signs = ringnoise.kick_times(start, period, PHASES, SPACING)
-    stop = times[-1] + (SPACING + 1) * period if kicks else start
+    stop = times[-1] + (SPACING + 1) * period if kicks else SETTLE + PERIOD_CYCLES * period
     name = "kicks" if kicks else "period"
     body = "\n".join([
         *start_lines(run),
