@@ -1,6 +1,10 @@
 * hdac: output current at five codes into the helper's input mirror
 .option reltol=1e-4 abstol=1e-14
-vdd vdd 0 pwl(0 0 100p {vdd})
+* The transient starts from the operating point with the supply up, because the
+* reference filter would take microseconds to settle from a ramp. rshunt lets
+* gmin stepping through the idle elements' stack nodes at -40 C.
+vdd vdd 0 {vdd}
+.options rshunt=1e10
 * codes through a logic output's resistance, because ideal 20 ps steps stop the transient at 15 ns
 vc8 s8 0 pwl(0 0 30n 0 30.02n {vdd})
 rc8 s8 code8 1k
@@ -32,7 +36,7 @@ cw_code0 code0 0 {1f*wire*cfac}
 xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
 vprobe ibias load 0
 xosc 0 0 0 0 load 0 parked vdd 0 helper
-.tran 5p 35n uic
+.tran 5p 35n
 .meas tran i0 find i(vprobe) at=14.9n
 .meas tran i1 find i(vprobe) at=19.9n
 .meas tran i63 find i(vprobe) at=24.9n

@@ -1,5 +1,8 @@
 * helper: ring at band 8 and code 256 through its buffers, then parked by en
-vdd vdd 0 pwl(0 0 100p {vdd})
+* The transient starts from the operating point with the supply up and the ring held,
+* because the hdac's reference filter would take microseconds to settle from a ramp.
+vdd vdd 0 {vdd}
+.options rshunt=1e10
 ven en_src 0 pwl(0 0 1n 0 1.02n {vdd} 9n {vdd} 9.02n 0)
 ren en_src en 1k
 vb3 band3 0 {vdd}
@@ -24,7 +27,7 @@ n_ldb 0 outb 0 0 nmos_slvt l=20n nfin=2
 cwa outa 0 {1f*wire*cfac}
 cwb outb 0 {1f*wire*cfac}
 clc clk_cal 0 {5f*wire*cfac}
-.tran 4p 11n uic
+.tran 4p 11n
 .meas tran period trig v(hclk) val={vdd/2} rise=10 targ v(hclk) val={vdd/2} rise=30
 .meas tran f_ghz param='20/period*1e-9'
 .meas tran iavg avg i(vdd) from=4n to=8n
@@ -34,4 +37,5 @@ clc clk_cal 0 {5f*wire*cfac}
 .control
 run
 echo "analysis done"
+quit
 .endc
