@@ -5,8 +5,8 @@
 * A beta multiplier whose current rises with temperature and with a low
 * resistor, which offsets the ring's own drift at fixed current (the ring runs
 * faster at ss than at ff for the same bias), so the bands need less range.
-* Unfiltered, its thermal noise set 35 to 70 % of the helper's jitter, more
-* when cold. Every device is sixteen times wider than the current density
+* Unfiltered, its thermal noise set about 40 % of the helper's jitter at 125 C
+* and 80 % at -40 C. Every device is sixteen times wider than the current density
 * needs and the resistor a sixteenth, which keeps the voltages of 2, 2, 1 and
 * 4 fins on 10k and runs 140 uA a branch, because the noise power falls with
 * the branch current.
