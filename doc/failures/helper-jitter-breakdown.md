@@ -32,4 +32,6 @@ These figures come from the final circuit and bench code (`signoff sim signoff/b
 | ss | 26.4 ps | 22.0 ps | n_ns2, n_ps2, n_nd, n_pm, n_d0, n_lf |
 | ff | 25.0 ps | 21.9 ps | n_lf, n_pd, n_d0, n_ns2, n_nd, n_pm |
 
+At tt and 25 C the characteriser of the model bench (`python3 char_helper.py --out DIR --corner tt`) gives 23.3 ps (L(1 MHz) -68.6 dBc/Hz), against 41.6 ps for the circuit of the first loop in a run of the same session. Its pulling run gave 5.4 ppm mean and 2.0 ppm over the beat, and the power of helper, hdac and div8 is 0.65 mW at 4.08 GHz at tt and 25 C and 0.75 mW at 3.99 GHz at tt and 125 C.
+
 The reference is now under 2 % of the variance. What is left is the helper's own bias chain (n_d0 and the band legs, n_pd, n_pm, n_nd, 58 to 65 % with its flicker), the ring's starving devices (8 to 27 %), the hdac's own mirrors (n_fix and the fine-unit bias, 6 to 25 %, most when cold) and the filter resistor (up to 15 % at ff and -40 C). Flicker is 5 to 8 % of the whole. Nearly all of it is thermal noise, which the ring turns into white frequency noise, and the budget of 4.6 ps needs about a twentieth of the present variance. A filter on the ring's own bias lines would cut the bias chain too, but there it would slow every code step by the same time constant. We think the way there is a ring whose fine code does not pass through its bias current, so that the whole bias can be filtered below 100 kHz, with the bias chain run at a lower gm/I.
