@@ -34,10 +34,11 @@ PULL_OFFSET = pulling.OFFSET
 
 def deck(run, schedule):
     vdd = run.settings["vdd"]
+    start = "\n".join(helpernoise.start_lines(run))
     bias_prints = "\n".join(helpernoise.BIAS_PRINTS)
     sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
     sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
-    body = f"""vdd vdd 0 pwl(0 0 100p {vdd})
+    body = f"""{start}
 ven en_src 0 pwl(0 0 1n 0 1.02n {vdd})
 ren en_src en 1k
 {sources}
@@ -104,8 +105,8 @@ def main():
         bands[str(segment["band"])]["f_ghz"].append(round(f0 / 1e9, 6))
 
     # jitter near the calibration point
-    # ngspice finds no DC operating point for the held ring at -40 C, so there
-    # the noise is taken at 25 C on the same corner and the note says so
+    # where ngspice finds no DC operating point for the held ring, the noise
+    # is taken at 25 C on the same corner and the note says so
     target = REFERENCE_GHZ * 1e9 * (1 + JITTER_OFFSET)
     band, code = setting(bands, target)
     try:

@@ -103,10 +103,11 @@ def plan():
 
 def band_deck(run, schedule):
     vdd = run.settings["vdd"]
+    start = "\n".join(helpernoise.start_lines(run))
     bias_prints = "\n".join(helpernoise.BIAS_PRINTS)
     sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
     sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
-    body = f"""vdd vdd 0 pwl(0 0 100p {vdd})
+    body = f"""{start}
 ven en_src 0 pwl(0 0 1n 0 1.02n {vdd})
 ren en_src en {DRIVE:g}
 {sources}
@@ -198,9 +199,8 @@ def main():
     report("band_overlap_ppm", overlap)
 
     # jitter near the calibration point
-    # The noise needs a DC operating point, which ngspice does not find at
-    # -40 C. The figure is then left out, so a row on it fails, while the rows
-    # above keep their values.
+    # Where ngspice finds no DC operating point for the noise, the figure is
+    # left out, so a row on it fails while the rows above keep their values.
     band, code = nearest(low, high, JITTER_GHZ * 1e9)
     try:
         noise = helpernoise.jitter(run, band, code, JITTER_GHZ * 1e9, bias)
@@ -209,6 +209,7 @@ def main():
     else:
         print(f"# jitter at band {band} code {code}, {noise['f0'] / 1e9:.4f} GHz, "
               f"L(1 MHz) {noise['dbc_1mhz']:.1f} dBc/Hz (estimate from kicks and .noise)")
+        print("\n".join(helpernoise.breakdown_lines(noise)), flush=True)
         report("jitter_ps_100ns", noise["sigma"] * 1e12)
     report_cpu()
 
