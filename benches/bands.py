@@ -5,14 +5,14 @@ import numpy as np
 from measure import MeasureError, crossings
 
 
-def stage_delay(time, start, end, level, stages):
+def stage_delay(time, start, end, level, stages, order=1):
     """Delay from the first rising edge of start to the next rising edge of end, per stage."""
     if stages < 1:
         raise MeasureError("a line has at least one stage")
-    first = crossings(time, start, level, "rise")
+    first = crossings(time, start, level, "rise", order)
     if first.size == 0:
         raise MeasureError("the line input never rises")
-    later = crossings(time, end, level, "rise")
+    later = crossings(time, end, level, "rise", order)
     later = later[later > first[0]]
     if later.size == 0:
         raise MeasureError("the line output does not rise after its input")
@@ -107,7 +107,7 @@ def spacing_spread(times):
     return float(np.abs(spacings - spacings.mean()).max())
 
 
-def edge_delays(time, start, end, level, after, edge):
+def edge_delays(time, start, end, level, after, edge, order=1):
     """Delay of a stage on one output edge, once after each of the given times.
 
     For each time in after, the first crossing of end in the direction edge is
@@ -116,8 +116,8 @@ def edge_delays(time, start, end, level, after, edge):
     """
     if edge not in ("rise", "fall"):
         raise MeasureError(f"edge must be rise or fall, not {edge!r}")
-    outputs = crossings(time, end, level, edge)
-    inputs = crossings(time, start, level, "fall" if edge == "rise" else "rise")
+    outputs = crossings(time, end, level, edge, order)
+    inputs = crossings(time, start, level, "fall" if edge == "rise" else "rise", order)
     found = []
     for moment in np.asarray(after, float):
         later = outputs[outputs > moment]

@@ -105,3 +105,34 @@ def test_read_table(tmp_path):
     backwards.write_text("time v(a)\n0 0\n2e-12 0.1\n1e-12 0.2\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(backwards)
+
+
+def test_cubic_crossing_of_a_sine_beats_the_straight_line():
+    # a 3 ps step on a sine whose crossings of 0.5 fall at known times
+    time = np.arange(0, 400e-12, 3e-12)
+    period = 100e-12
+    value = 0.35 + 0.35 * np.sin(2 * np.pi * time / period)
+    level = 0.5
+    phase = np.arcsin((level - 0.35) / 0.35) / (2 * np.pi)
+    rises = (phase + np.arange(4)) * period
+    falls = (0.5 - phase + np.arange(4)) * period
+    cubic_rise = measure.crossings(time, value, level, "rise", order=3)
+    cubic_fall = measure.crossings(time, value, level, "fall", order=3)
+    assert cubic_rise == pytest.approx(rises, abs=5e-15)
+    assert cubic_fall == pytest.approx(falls, abs=5e-15)
+    # the straight line is off by far more on the same samples, so the cubic is doing the work
+    assert np.abs(measure.crossings(time, value, level, "rise") - rises).max() > 20e-15
+
+
+def test_cubic_crossing_on_a_sample_and_at_the_ends():
+    time = np.arange(9.0)
+    value = np.array([0.0, 0.25, 0.5, 0.75, 1.0, 0.75, 0.5, 0.25, 0.0])
+    # straight edges give the straight-line answer, next to the first sample as well
+    assert measure.crossings(time, value, 0.1, "rise", order=3) == pytest.approx([0.4])
+    assert measure.crossings(time, value, 0.6, "fall", order=3) == pytest.approx([5.6])
+    assert measure.crossings(time, value, 0.5, "rise", order=3) == pytest.approx([2.0])
+
+
+def test_crossing_order_must_be_one_or_three():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2, 3], [0, 1, 0, 1], 0.5, "rise", order=2)
