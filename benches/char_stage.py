@@ -27,9 +27,19 @@ CODES = 32
 TRIM_MID = 16
 STEP = "2p"
 
-# The trim sweep at 2 ps stopped on "Timestep too small" at a reference edge in
-# band 3 at the low threshold (tt); at 1 ps it runs, at about the same cost.
+# The walk steps at 1 ps, and the trim sweep prints at 1 ps and steps at most 2 ps.
+# tran 2p stopped on "Timestep too small" in both (sweep of band 3 at the low
+# threshold at tt, walk of band 0 at ff), the walk at ff also with the 2 ps
+# ceiling, and the sweep with a 3 or 4 ps ceiling, each time at the reference
+# driver's node. Crossings come from a cubic through four samples, because a
+# straight line between samples 2 ps apart misplaces a starved edge by 0.04 ps.
+WALK_STEP = "1p"
 SWEEP_STEP = "1p"
+SWEEP_CEILING = "2p"
+ORDER = 3
+
+# two ngspice runs side by side at most
+WORKERS = 2
 
 # The chain is refbuf, stages 1 to 3 with their trim latches, and a fourth stage
 # as the load of the third, each tap loaded as in the line (output gate, four
@@ -128,7 +138,7 @@ def walk_deck(run, vdd, band, steps):
                          WIRE.format(net="nb"), WIRE.format(net="pb")])
     lines = chain_lines(run, vdd, pwl(["0", f"{vdd:g}"] + ref), band, control, static_trims(TRIM_MID))
     lines += latch_start(TRIM_MID, vdd, prefix="", stages=MEASURED)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {now * 1e12:.0f}p",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {WALK_STEP} {now * 1e12:.0f}p",
               f"wrdata walk{band}.txt v(l1) v(l3)", 'echo "analysis done"', ".endc"]
     return "\n".join(lines), times
 
@@ -145,7 +155,7 @@ def walk(run, vdd, band, steps):
         if index % 2 == 0:
             # l1 and l3 fall after a rising ph0
             first, third = vdd - first, vdd - third
-        found.append(stage_delay(table["time"][inside], first, third, vdd / 2, 2) * 1e12)
+        found.append(stage_delay(table["time"][inside], first, third, vdd / 2, 2, ORDER) * 1e12)
     return found
 
 
@@ -176,7 +186,8 @@ def sweep_deck(run, vdd, band, vctrl, delay, name):
                       + [f"v(q{k}_{bit})" for k in MEASURED for bit in range(4, -1, -1)])
     lines = chain_lines(run, vdd, pwl(ref), band, vctrl, trims) + sources
     lines += latch_start(TRIM_MID, vdd, prefix="", stages=MEASURED)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {SWEEP_STEP} {stop * 1e12:.0f}p",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {SWEEP_STEP} {stop * 1e12:.0f}p 0 {SWEEP_CEILING}",
               f"wrdata {name}.txt {probes}", 'echo "analysis done"', ".endc"]
     return "\n".join(lines), edges
 
@@ -194,8 +205,9 @@ def sweep(run, vdd, band, vctrl, delay, name):
         before = "v(ph0)" if k == 1 else f"v(l{k - 1})"
         after = f"v(l{k})"
 
-        found[k] = {"rise": edge_delays(table["time"], table[before], table[after], vdd / 2, rises, "rise") * 1e12,
-                    "fall": edge_delays(table["time"], table[before], table[after], vdd / 2, falls, "fall") * 1e12}
+        found[k] = {edge: edge_delays(table["time"], table[before], table[after], vdd / 2, moments, edge,
+                                      ORDER) * 1e12
+                    for edge, moments in (("rise", rises), ("fall", falls))}
 
         # the latches must hold the period's code on both measured edges
         # The latch opens as the output falls and may pass the next code before the
@@ -269,7 +281,7 @@ def main():
 
         # delay against vctrl, every band, one ngspice a band side by side
         sweep_v = FRACTIONS * vdd
-        with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             curves = dict(zip(BANDS, pool.map(lambda band: walk(run, vdd, band, sweep_v), BANDS)))
 
         # every code at both thresholds, every band
@@ -279,7 +291,7 @@ def main():
             return sweep(run, vdd, band, vctrl, delay, f"trim{band}_{index}")
 
         jobs = [(band, index, vctrl) for band in BANDS for index, vctrl in enumerate((low, high))]
-        with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             sweeps = list(pool.map(codes, jobs))
         trims = {str(band): {"rise": [], "fall": []} for band in BANDS}
         for (band, _, _), found in zip(jobs, sweeps):

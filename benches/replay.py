@@ -166,7 +166,8 @@ def main():
         library = mismatch.Library(Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text())
         errors, states = {}, {}
         rows = ["seed band vctrl_model vctrl_replayed delay_first_ps delay_ps worst_rise_ps worst_fall_ps"]
-        for seed in seeds:
+        replayed = [seed for seed in seeds if codes[seed]["calibrated"]]
+        for seed in replayed:
             band, trims, first = codes[seed]["band"], codes[seed]["trims"], codes[seed]["vctrl"]
 
             # one nominal state for each band the model locks in
@@ -192,16 +193,23 @@ def main():
     except (BenchError, MeasureError, model_bench.parameters.ParameterError) as error:
         fail(str(error))
 
-    rise = np.array([errors[seed]["rise"] for seed in seeds])
-    fall = np.array([errors[seed]["fall"] for seed in seeds])
+    # The row is taken on the rising far-tap edge, the one the samplers calibrate.
+    # A seed the model left uncalibrated has no codes to replay, so the row gets
+    # no value and the calibrated seeds' worst goes under its own name.
     uncalibrated = [seed for seed in seeds if not codes[seed]["calibrated"]]
-    if uncalibrated:
-        print(f"# the model did not calibrate seeds {uncalibrated}; their codes are replayed as they stood")
-    report("spacing_error_ps", float(np.abs(rise).max()) * 1e12)
-    report("spacing_error_fall_ps", float(np.abs(fall).max()) * 1e12)
-    report("spacing_error_model_ps", max(codes[seed]["model_error_ps"] for seed in seeds))
     report("replay_uncalibrated", len(uncalibrated))
+    report("spacing_error_model_ps", max(codes[seed]["model_error_ps"] for seed in seeds))
     report("spacing_sigma_ps", max(max(sigma["rise"]), max(sigma["fall"])))
+    if errors:
+        rise = np.array([errors[seed]["rise"] for seed in errors])
+        fall = np.array([errors[seed]["fall"] for seed in errors])
+        name = "spacing_error_calibrated_ps" if uncalibrated else "spacing_error_ps"
+        report(name, float(np.abs(rise).max()) * 1e12)
+        report("spacing_error_fall_ps", float(np.abs(fall).max()) * 1e12)
+    if uncalibrated:
+        print(f"# no value for spacing_error_ps: the model did not calibrate seeds "
+              f"{', '.join(map(str, uncalibrated))} at {F_GHZ:g} GHz, so they have no codes to replay",
+              file=sys.stderr, flush=True)
     report_cpu()
 
 
