@@ -124,6 +124,36 @@ def secant_vctrl(stage, band, vctrl, delay):
     return target
 
 
+def figures(codes, errors, seeds):
+    """Printed figures (ps) and the reasons for a missing one, from the model's codes and the replayed errors.
+
+    The row is taken on the rising far-tap edge, the one the samplers calibrate.
+    A seed the model left uncalibrated has no codes to replay, so the row gets no
+    value and the calibrated seeds' worst goes under its own name.
+    """
+    uncalibrated = [seed for seed in seeds if not codes[seed]["calibrated"]]
+    unreplayed = [seed for seed in seeds if codes[seed]["calibrated"] and seed not in errors]
+    if unreplayed:
+        raise BenchError(f"calibrated seeds {unreplayed} have no replayed spacings")
+    values = {"replay_uncalibrated": len(uncalibrated),
+              "spacing_error_model_ps": max(codes[seed]["model_error_ps"] for seed in seeds)}
+    replayed = [seed for seed in seeds if seed in errors]
+    if replayed:
+        worst = {}
+        for edge in ("rise", "fall"):
+            table = np.array([errors[seed][edge] for seed in replayed], float)
+            if table.shape != (len(replayed), STAGES) or not np.all(np.isfinite(table)):
+                raise BenchError(f"replayed {edge} spacings are not {STAGES} finite values a seed")
+            worst[edge] = float(np.abs(table).max()) * 1e12
+        values["spacing_error_calibrated_ps" if uncalibrated else "spacing_error_ps"] = worst["rise"]
+        values["spacing_error_fall_ps"] = worst["fall"]
+    missing = []
+    if uncalibrated:
+        missing.append(f"spacing_error_ps: the model did not calibrate seeds {', '.join(map(str, uncalibrated))} "
+                       f"at {F_GHZ:g} GHz, so they have no codes to replay")
+    return values, missing
+
+
 def seed_list(text):
     first, _, last = text.partition("-")
     seeds = range(int(first), int(last or first) + 1)
@@ -190,26 +220,15 @@ def main():
             print(f"# seed {seed}: trims {trims}, rising spacing errors "
                   + " ".join(f"{x * 1e12:.2f}" for x in errors[seed]["rise"]) + " ps", flush=True)
         (folder / "replay_seeds.txt").write_text("\n".join(rows) + "\n")
+        values, missing = figures(codes, errors, seeds)
     except (BenchError, MeasureError, model_bench.parameters.ParameterError) as error:
         fail(str(error))
 
-    # The row is taken on the rising far-tap edge, the one the samplers calibrate.
-    # A seed the model left uncalibrated has no codes to replay, so the row gets
-    # no value and the calibrated seeds' worst goes under its own name.
-    uncalibrated = [seed for seed in seeds if not codes[seed]["calibrated"]]
-    report("replay_uncalibrated", len(uncalibrated))
-    report("spacing_error_model_ps", max(codes[seed]["model_error_ps"] for seed in seeds))
     report("spacing_sigma_ps", max(max(sigma["rise"]), max(sigma["fall"])))
-    if errors:
-        rise = np.array([errors[seed]["rise"] for seed in errors])
-        fall = np.array([errors[seed]["fall"] for seed in errors])
-        name = "spacing_error_calibrated_ps" if uncalibrated else "spacing_error_ps"
-        report(name, float(np.abs(rise).max()) * 1e12)
-        report("spacing_error_fall_ps", float(np.abs(fall).max()) * 1e12)
-    if uncalibrated:
-        print(f"# no value for spacing_error_ps: the model did not calibrate seeds "
-              f"{', '.join(map(str, uncalibrated))} at {F_GHZ:g} GHz, so they have no codes to replay",
-              file=sys.stderr, flush=True)
+    for name, value in values.items():
+        report(name, value)
+    for line in missing:
+        print(f"# no value for {line}", file=sys.stderr, flush=True)
     report_cpu()
 
 

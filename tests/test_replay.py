@@ -65,3 +65,38 @@ def test_seed_range():
 def test_secant_step_off_the_curve_fails():
     with pytest.raises(replay.BenchError):
         replay.secant_vctrl(STAGE, 0, 0.45, 330e-12)
+
+
+def codes(calibrated):
+    return {seed: {"calibrated": seed in calibrated, "model_error_ps": 0.1 * seed} for seed in (1, 2)}
+
+
+def spacings(rise_ps, fall_ps):
+    return {"rise": [x * 1e-12 for x in rise_ps], "fall": [x * 1e-12 for x in fall_ps]}
+
+
+def test_figures_take_the_worst_rising_spacing_in_either_seed_order():
+    small = spacings([0.1] * 7 + [-0.4], [0.9] * 8)
+    large = spacings([0.2, -1.3] + [0.0] * 6, [0.1] * 8)
+    for errors in ({1: small, 2: large}, {1: large, 2: small}):
+        values, missing = replay.figures(codes({1, 2}), errors, (1, 2))
+        assert values["spacing_error_ps"] == pytest.approx(1.3)
+        assert values["spacing_error_fall_ps"] == pytest.approx(0.9)
+        assert values["replay_uncalibrated"] == 0 and not missing
+
+
+def test_an_uncalibrated_seed_leaves_the_row_without_a_value():
+    values, missing = replay.figures(codes({2}), {2: spacings([0.5] * 8, [0.5] * 8)}, (1, 2))
+    assert "spacing_error_ps" not in values
+    assert values["spacing_error_calibrated_ps"] == pytest.approx(0.5)
+    assert values["replay_uncalibrated"] == 1
+    assert len(missing) == 1 and "seeds 1 " in missing[0]
+
+
+def test_figures_fail_on_a_calibrated_seed_without_spacings_or_with_garbled_ones():
+    with pytest.raises(replay.BenchError):
+        replay.figures(codes({1, 2}), {1: spacings([0.1] * 8, [0.1] * 8)}, (1, 2))
+    with pytest.raises(replay.BenchError):
+        replay.figures(codes({1}), {1: spacings([0.1] * 7, [0.1] * 8)}, (1,))
+    with pytest.raises(replay.BenchError):
+        replay.figures(codes({1}), {1: spacings([float("nan")] * 8, [0.1] * 8)}, (1,))

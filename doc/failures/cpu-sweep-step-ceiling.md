@@ -1,0 +1,25 @@
+# The stage characteriser's decks stop on a step over 2 ps
+
+To cut the stage characterisation we ran the trim sweep with a 1 ps print step and
+a ceiling of 2, 3 or 4 ps on the step, and the vctrl walk with a 2 ps ceiling. At tt
+the sweep of band 3 at the low threshold ran at 2 and 3 ps. At 4 ps it stopped on
+"Timestep too small" at node ref, 3.56 ns into the run, and so did band 0 at the high
+threshold (213 ps in). Gear integration, `itl4=40`, `xmu=0.4` and a 5 fF c_ref each
+stopped the same way. The ff walk of band 0 stopped at 3.46 ns with the 2 ps ceiling.
+
+Cause: not found. The node named is the output of the inverter that drives refbuf,
+and the failures fall between reference edges. The earlier note on the line bench
+found that bare inverter outputs (here the tap load inverters) fail Newton while
+ngspice names another node. A 0.15 fF wire on those outputs moved the measured
+delays by 0.08 ps (band 0, high threshold) and 0.22 ps (band 3, low threshold)
+against the old table, so it was not kept.
+
+Fix: the walk runs at 1 ps and the sweep under a 2 ps ceiling. On a 2 ps step a
+straight line between samples misplaced a starved edge by 0.04 ps (the 1 ps run
+thinned to every second sample), so the sweep's crossings now come from a cubic
+through four samples, which put the same thinned run within 0.003 ps. The whole tt
+table then agreed with the old method (1 ps step, straight-line crossings) within
+0.028 ps, at most 0.22 of the row's mean step, and the step between neighbouring
+codes within 0.022 ps. That characterisation took 1,281 CPU-s at tt on the shared
+machine (`python3 benches/char_stage.py --corner tt`), so the cut is far smaller
+than the 6 minutes the CI budget needs.
