@@ -27,15 +27,13 @@ CODES = 32
 TRIM_MID = 16
 STEP = "2p"
 
-# The walk steps at 1 ps, and the trim sweep prints at 1 ps and steps at most 2 ps.
-# tran 2p stopped on "Timestep too small" in both (sweep of band 3 at the low
-# threshold at tt, walk of band 0 at ff), the walk at ff also with the 2 ps
-# ceiling, and the sweep with a 3 or 4 ps ceiling, each time at the reference
-# driver's node. Crossings come from a cubic through four samples, because a
-# straight line between samples 2 ps apart misplaces a starved edge by 0.04 ps.
+# The walk and the trim sweep step at 1 ps. At 2 ps, as tran 2p or as a 2 ps
+# ceiling under a 1 ps print step, both stopped on "Timestep too small" at the
+# reference driver's node (walk of band 0 at ff, sweep of band 0 at the high
+# threshold at ff). Crossings come from a cubic through four samples, which moves
+# the 1 ps sweep's delays by about 0.01 ps from the straight line.
 WALK_STEP = "1p"
 SWEEP_STEP = "1p"
-SWEEP_CEILING = "2p"
 ORDER = 3
 
 # two ngspice runs side by side at most
@@ -186,8 +184,7 @@ def sweep_deck(run, vdd, band, vctrl, delay, name):
                       + [f"v(q{k}_{bit})" for k in MEASURED for bit in range(4, -1, -1)])
     lines = chain_lines(run, vdd, pwl(ref), band, vctrl, trims) + sources
     lines += latch_start(TRIM_MID, vdd, prefix="", stages=MEASURED)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {SWEEP_STEP} {stop * 1e12:.0f}p 0 {SWEEP_CEILING}",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {SWEEP_STEP} {stop * 1e12:.0f}p",
               f"wrdata {name}.txt {probes}", 'echo "analysis done"', ".endc"]
     return "\n".join(lines), edges
 
