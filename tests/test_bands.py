@@ -173,3 +173,24 @@ def test_far_taps_fails_without_a_far_edge():
         bands.far_taps(table, 2, 0.35, "rise", 0.0)
     with pytest.raises(MeasureError):
         bands.far_spacings(0.0, [1.0, 2.0], [1.0])
+
+
+def test_edge_delays_on_a_coarse_step_with_cubic_crossings():
+    # logistic edges on a 3 ps grid, read at 0.5 V where they are curved: the
+    # rising output's crossings lie 2 tau ln 2.5 further apart than its centres
+    time = np.arange(0, 600e-12, 3e-12)
+    tau = 8e-12
+
+    def edge(centre, rising):
+        shape = 0.7 / (1 + np.exp(-(time - centre) / tau))
+        return shape if rising else 0.7 - shape
+
+    start = np.where(time < 200e-12, edge(100e-12, False), edge(300e-12, True))
+    end = np.where(time < 230e-12, edge(125e-12, True), edge(335e-12, False))
+    shift = 2 * tau * np.log(2.5)
+    rise = bands.edge_delays(time, start, end, 0.5, [90e-12], "rise", order=3)
+    fall = bands.edge_delays(time, start, end, 0.5, [290e-12], "fall", order=3)
+    assert rise[0] == pytest.approx(25e-12 + shift, abs=0.01e-12)
+    assert fall[0] == pytest.approx(35e-12 - shift, abs=0.01e-12)
+    straight = bands.edge_delays(time, start, end, 0.5, [90e-12], "rise")
+    assert abs(straight[0] - rise[0]) > 0.03e-12

@@ -5,7 +5,8 @@ a ceiling of 2, 3 or 4 ps on the step, and the vctrl walk with a 2 ps ceiling. A
 the sweep of band 3 at the low threshold ran at 2 and 3 ps. At 4 ps it stopped on
 "Timestep too small" at node ref, 3.56 ns into the run, and so did band 0 at the high
 threshold (213 ps in). Gear integration, `itl4=40`, `xmu=0.4` and a 5 fF c_ref each
-stopped the same way. The ff walk of band 0 stopped at 3.46 ns with the 2 ps ceiling.
+stopped the same way. At ff the walk of band 0 stopped at 3.46 ns with the 2 ps
+ceiling, and the sweep of band 0 at the high threshold at 219 ps (replay bench at ff).
 
 Cause: not found. The node named is the output of the inverter that drives refbuf,
 and the failures fall between reference edges. The earlier note on the line bench
@@ -14,12 +15,12 @@ ngspice names another node. A 0.15 fF wire on those outputs moved the measured
 delays by 0.08 ps (band 0, high threshold) and 0.22 ps (band 3, low threshold)
 against the old table, so it was not kept.
 
-Fix: the walk runs at 1 ps and the sweep under a 2 ps ceiling. On a 2 ps step a
-straight line between samples misplaced a starved edge by 0.04 ps (the 1 ps run
-thinned to every second sample), so the sweep's crossings now come from a cubic
-through four samples, which put the same thinned run within 0.003 ps. The whole tt
-table then agreed with the old method (1 ps step, straight-line crossings) within
-0.028 ps, at most 0.22 of the row's mean step, and the step between neighbouring
-codes within 0.022 ps. That characterisation took 1,281 CPU-s at tt on the shared
-machine (`python3 benches/char_stage.py --corner tt`), so the cut is far smaller
-than the 6 minutes the CI budget needs.
+Fix: the walk and the sweep both run at 1 ps, which ran at tt and ff, so no
+CPU is saved here. On a 2 ps step a straight line between samples misplaced a
+starved edge by 0.04 ps (the 1 ps run thinned to every second sample), and a cubic
+through four samples put the same thinned run within 0.003 ps. The sweep's
+crossings now come from that cubic, which moves the 1 ps table by about 0.01 ps.
+With the 2 ps ceiling the whole tt table had agreed with the old method within
+0.028 ps (at most 0.22 of the row's mean step), and the characterisation took
+1,281 CPU-s at tt on the shared machine (`python3 benches/char_stage.py --corner tt`),
+against the 6 minutes the CI budget needs.
