@@ -65,7 +65,8 @@ def pump_deck(supply):
         *driver("bfb", "fb", "drive"),
         *driver("ben", "en", "drive"),
         "xpd ref fb en up upb dn dnb vdd 0 pd",
-        "xcp up upb dn dnb 0 vdd vctrl vdd 0 cp",
+        "xcp up upb dn dnb 0 vdd vctrl pb vdd 0 cp",
+        "xbias vctrl nb pb vdd 0 rbias",
         f"vvctrl vctrl 0 {VCTRL_FRACTION * supply:.4f}",
         f".tran 1p {stop * 1e12:.1f}p",
         # rshunt lets the operating point through stack nodes left between two off devices at -40 C
@@ -93,7 +94,8 @@ def preset_deck(supply):
         f"rpre spre bpre {SOURCE_OHMS}",
         *driver("bpre", "pre", "vdd"),
         f"vvpre vpre 0 {VPRE_FRACTION * supply:.4f}",
-        "xcp 0 vdd 0 vdd pre vpre vctrl vdd 0 cp",
+        "xcp 0 vdd 0 vdd pre vpre vctrl pb vdd 0 cp",
+        "xbias vctrl nb pb vdd 0 rbias",
         # vctrl starts held at 0.1 vdd and is let go as pre rises
         f"vhold hold 0 {0.1 * supply:.4f}",
         f"vlet let 0 pwl(0 1 {(START - 2 * EDGE) * 1e12:.1f}p 1 {(START - EDGE) * 1e12:.1f}p 0)",

@@ -1,12 +1,19 @@
 * current-steering charge pump into C_ctrl
-.subckt cp up upb dn dnb pre vpre vctrl vdd vss
+.subckt cp up upb dn dnb pre vpre vctrl pb vdd vss
 
-* reference current
+* amplifier bias
 r_ref vdd nbias {39k*rfac}
 n_nref nbias nbias vss vss nmos_rvt l=20n nfin=2
 
+* pump current from the line's starving current
+* The pump copies rbias's PMOS diode, so Icp follows the current that sets the stage
+* delay. The loop gain then moves with the line's gm instead of gm/I, which halves its
+* spread over bands and corners against a fixed current.
+n_ptrack track pb vdd vdd pmos_rvt l=40n nfin=2   $ a sixth of the rbias diode
+n_ntrack track track vss vss nmos_rvt l=20n nfin=3
+
 * sink and source
-n_nsink sn nbias vss vss nmos_rvt l=20n nfin=16   $ 8x the reference, about 64 uA
+n_nsink sn track vss vss nmos_rvt l=20n nfin=18   $ the rbias current itself, about 75 uA at the 4 GHz lock point at tt
 n_psrc sp pgate vdd vdd pmos_slvt l=20n nfin=24   $ low threshold and wide so it still holds the sink current with 40 mV across it near vdd
 
 * steering switches
@@ -55,6 +62,7 @@ n_npre vctrl pre vpre vss nmos_rvt l=20n nfin=24
 
 * wire loads
 cw_nbias nbias 0 {0.15f*wire*cfac}
+cw_track track 0 {0.15f*wire*cfac}
 cw_sn sn 0 {0.15f*wire*cfac}
 cw_sp sp 0 {0.15f*wire*cfac}
 cw_vdum vdum 0 {0.15f*wire*cfac}

@@ -23,7 +23,7 @@ xrbias vctrl nb pb vdd vss rbias
 
 * loop
 xpd ph0 l8 pd_en up upb dn dnb vdd vss pd
-xcp up upb dn dnb pre vpre vctrl vdd vss cp
+xcp up upb dn dnb pre vpre vctrl pb vdd vss cp
 
 * lockdet reads the line's own stage 3 and 5 outputs, which are inverted, not the taps
 xlockdet ph0 l3 l5 l8 nb pb lock late order1 order0 vdd vss lockdet

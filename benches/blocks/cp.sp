@@ -21,7 +21,8 @@ xben2 0 vdd benn en INVxp67_ASAP7_75t_R
 xbpre1 0 vdd bpre bpren INVxp33_ASAP7_75t_R
 xbpre2 0 vdd bpren pre INVxp67_ASAP7_75t_R
 xpd ref fb en up upb dn dnb vdd 0 pd
-xdut up upb dn dnb pre vpre vctrl vdd 0 cp
+xdut up upb dn dnb pre vpre vctrl pb vdd 0 cp
+xbias vctrl nb pb vdd 0 rbias
 vvpre vpre 0 {0.9*vdd}
 
 * vctrl held at the level under test
@@ -30,7 +31,7 @@ vhold hold 0 {level*vdd}
 
 .control
 * skews of fb against ref at each held vctrl; the pump's servo needs about 4 ns to settle near the rails
-set levels = ( 0.1 0.15 0.5 0.85 0.9 )
+set levels = ( 0.1 0.15 0.3 0.5 0.7 0.85 0.9 )
 set skews = ( -5e-12 0 5e-12 )
 set worst_mismatch = 0
 set worst_offset = 0
