@@ -31,7 +31,7 @@ OUTPUTS = ("lock", "late", "order1", "order0")
 # a line node's other inputs and wire, in fF
 NEXT_LOAD = "1f"
 
-# the window bias run: band 1 and trims at 16, at the same nb and pb as the cases
+# band 1 and trims at 16 for the window's stage and for the refbuf drivers, on the same nb and pb
 BAND = (0, 1)
 TRIM = (1, 0, 0, 0, 0)
 
@@ -48,10 +48,18 @@ def clock_pwl(rises, high, stop, invert=False):
 
 
 def driver(node, out):
-    """Two kit inverters from the source resistor at b<node> to out, a 1+1 fin into a 2+2 fin."""
+    """Two kit inverters from the source resistor at b<node>, then refbuf on the line's bias and band.
+
+    Every input then arrives with a stage's own edge, as ph0 and the line nodes
+    do in the DLL. Kit inverters alone gave edges several times faster than a
+    stage's, and at ff and 125 C the lock decision no longer sat at the window.
+    """
+    band1, band0 = ("vdd" if bit else "0" for bit in BAND)
     return [f"xbuf{node}a 0 vdd b{node} m{node} INVxp33_ASAP7_75t_R",
-            f"xbuf{node}b 0 vdd m{node} {out} INVxp67_ASAP7_75t_R",
+            f"xbuf{node}b 0 vdd m{node} e{node} INVxp67_ASAP7_75t_R",
+            f"xrefbuf{node} e{node} {out} nb pb {band1} {band0} vdd 0 refbuf",
             f"cw_m{node} m{node} 0 {{0.15f*wire*cfac}}",
+            f"cw_e{node} e{node} 0 {{0.15f*wire*cfac}}",
             f"cw_b{node} b{node} 0 {{0.15f*wire*cfac}}"]
 
 

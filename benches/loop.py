@@ -169,9 +169,9 @@ def band_errors(run, middle, step):
 def preset(run, step):
     """Band for 4 GHz, the vctrl that leaves l8 a quarter stage early, and the line gain there.
 
-    The band is the one whose delay at mid-window lies nearest one period. The
-    preset comes from two secant steps, starting at that point and one 60 mV
-    away. The parabola through the three points gives the line gain at lock.
+    The band is the one whose delay at mid-window lies nearest one period. A
+    secant from that point and one 60 mV away gives a third point, and the
+    parabola through the three gives both the preset and the line gain at lock.
     """
     vdd = run.settings["vdd"]
     middle = vdd / 2
@@ -186,15 +186,17 @@ def preset(run, step):
     print(f"band {band}: D - T {error * 1e12:+.2f} ps at {other:.3f} V", file=sys.stderr)
     guess = other + (target - error) * (other - middle) / (error - seen[band])
 
-    # the delay bends over 60 mV, so one more secant from the guess
+    # The delay bends over 60 mV, so the preset comes from the parabola through all three
+    # points. A secant through the last two missed -T/32 by 24 % at ff.
     [last] = open_loop(run, "preset2", [(band, guess)], step)
     if last is None or last == error:
         raise BenchError(f"band {band}: no usable delay at {guess:.3f} V")
     print(f"band {band}: D - T {last * 1e12:+.2f} ps at {guess:.4f} V", file=sys.stderr)
-    vctrl = guess + (target - last) * (guess - other) / (last - error)
+    points = [(middle, seen[band]), (other, error), (guess, last)]
+    vctrl, _ = loopgain.parabola_root(points, target)
     if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
         raise BenchError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control window")
-    return band, vctrl, loopgain.line_gain([(middle, seen[band]), (other, error), (guess, last)])
+    return band, vctrl, loopgain.line_gain(points)
 
 
 def closed_loop(run, band, vctrl, step):

@@ -7,17 +7,17 @@ import numpy as np
 from measure import MeasureError
 
 
-def line_gain(points, error=0.0):
-    """Line gain in s/V where the line error (D - T) equals error.
+def parabola_root(points, error=0.0):
+    """(vctrl, slope) where the parabola through three (vctrl, D - T) points equals error.
 
-    points are three (vctrl, D - T) pairs. The parabola through them comes from
-    their secants, and the gain is positive when a higher vctrl shortens the line.
+    The root is the one nearest the middle point, and it must lie within one
+    span of the points.
     """
     if len(points) != 3:
-        raise MeasureError("the line gain needs three (vctrl, error) points")
+        raise MeasureError("the parabola needs three (vctrl, error) points")
     (v0, e0), (v1, e1), (v2, e2) = sorted(points)
     if not v0 < v1 < v2:
-        raise MeasureError("the line gain needs three different control voltages")
+        raise MeasureError("the parabola needs three different control voltages")
     first = (e1 - e0) / (v1 - v0)
     second = ((e2 - e1) / (v2 - v1) - first) / (v2 - v0)
 
@@ -34,7 +34,16 @@ def line_gain(points, error=0.0):
         v -= (value(v) - error) / slope(v)
     if not v0 - (v2 - v0) <= v <= v2 + (v2 - v0) or abs(value(v) - error) > 1e-15:
         raise MeasureError("the parabola through the points does not reach that error nearby")
-    gain = -slope(v)
+    return v, slope(v)
+
+
+def line_gain(points, error=0.0):
+    """Line gain in s/V where the line error (D - T) equals error.
+
+    The gain is positive when a higher vctrl shortens the line.
+    """
+    _, slope = parabola_root(points, error)
+    gain = -slope
     if not math.isfinite(gain) or gain <= 0:
         raise MeasureError(f"line gain {gain * 1e12:.1f} ps/V has the wrong sign")
     return gain
@@ -115,3 +124,37 @@ def preset_miss(initial, target):
     if target == 0:
         raise MeasureError("the preset target must not be zero")
     return abs(initial - target) / abs(target)
+
+
+def band_gains(vctrl, delays, icp, c_ctrl, stages, periods, window):
+    """Gain per cycle at every segment of every band's walk that the loop can lock on.
+
+    vctrl holds the walk's control voltages, delays maps a band to its stage delay
+    at each of them, and icp is the pump current at each. A segment counts when
+    its mean line delay lies within periods (shortest, longest) and its midpoint
+    within window (low, high). Returns (band, vctrl, line gain, gain per cycle)
+    for each, the line gain taken as the segment's secant.
+    """
+    vctrl = np.asarray(vctrl, float)
+    icp = np.asarray(icp, float)
+    if vctrl.size < 2 or icp.shape != vctrl.shape or np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("need rising control voltages with a pump current at each")
+    if c_ctrl <= 0 or stages < 1 or not periods[0] < periods[1] or not window[0] < window[1]:
+        raise MeasureError("C_ctrl, stages, periods and window must be positive and ordered")
+    if not np.all(np.isfinite(icp)) or np.any(icp <= 0):
+        raise MeasureError("the pump current must be positive everywhere")
+    found = []
+    for band, delay in sorted(delays.items()):
+        delay = np.asarray(delay, float)
+        if delay.shape != vctrl.shape or not np.all(np.isfinite(delay)):
+            raise MeasureError(f"band {band}: one finite delay for each control voltage")
+        middle = 0.5 * (vctrl[1:] + vctrl[:-1])
+        line = stages * 0.5 * (delay[1:] + delay[:-1])
+        gain = -stages * np.diff(delay) / np.diff(vctrl)
+        current = 0.5 * (icp[1:] + icp[:-1])
+        for v, d, k, i in zip(middle, line, gain, current):
+            if periods[0] <= d <= periods[1] and window[0] <= v <= window[1]:
+                found.append((band, float(v), float(k), float(i * k / c_ctrl)))
+    if not found:
+        raise MeasureError("no band reaches a lock point inside the window")
+    return found

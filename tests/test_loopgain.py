@@ -120,3 +120,60 @@ def test_preset_miss_both_sides():
     assert loopgain.preset_miss(target, target) == 0
     with pytest.raises(measure.MeasureError):
         loopgain.preset_miss(1e-12, 0.0)
+
+
+def test_band_gains_known_answer():
+    # 8 stages, 10 ps a stage less for 0.1 V more is 800 ps/V, 50 uA into 200 fF is 0.2
+    vctrl = [0.2, 0.3, 0.4]
+    delays = {0: [40e-12, 30e-12, 20e-12], 1: [50e-12, 45e-12, 40e-12]}
+    found = loopgain.band_gains(vctrl, delays, [50e-6] * 3, 200e-15, 8, (190e-12, 350e-12), (0.1, 0.6))
+    by_point = {(band, round(v, 3)): (k, g) for band, v, k, g in found}
+    # band 0 is 280 ps at 0.25 V and 200 ps at 0.35 V, band 1 is 340 ps at 0.35 V and 380 ps, too slow, at 0.25 V
+    assert set(by_point) == {(0, 0.25), (0, 0.35), (1, 0.35)}
+    assert by_point[0, 0.25] == pytest.approx((800e-12, 0.2))
+    assert by_point[1, 0.35] == pytest.approx((400e-12, 0.1))
+
+
+def test_band_gains_follow_the_pump_current_at_each_point():
+    vctrl = [0.2, 0.3, 0.4]
+    delays = {0: [40e-12, 30e-12, 20e-12]}
+    rising = loopgain.band_gains(vctrl, delays, [20e-6, 40e-6, 60e-6], 200e-15, 8, (100e-12, 400e-12), (0, 1))
+    falling = loopgain.band_gains(vctrl, delays, [60e-6, 40e-6, 20e-6], 200e-15, 8, (100e-12, 400e-12), (0, 1))
+    assert [g for *_, g in rising] == pytest.approx([0.12, 0.2])
+    assert [g for *_, g in falling] == pytest.approx([0.2, 0.12])
+
+
+def test_band_gains_bad_input_fails():
+    vctrl = [0.2, 0.3, 0.4]
+    good = {0: [40e-12, 30e-12, 20e-12]}
+    args = (200e-15, 8, (100e-12, 400e-12), (0, 1))
+    with pytest.raises(measure.MeasureError):
+        loopgain.band_gains(vctrl, {0: [40e-12, 30e-12]}, [5e-5] * 3, *args)
+    with pytest.raises(measure.MeasureError):
+        loopgain.band_gains(vctrl, {0: [40e-12, float("nan"), 20e-12]}, [5e-5] * 3, *args)
+    with pytest.raises(measure.MeasureError):
+        loopgain.band_gains([0.3, 0.2, 0.4], good, [5e-5] * 3, *args)
+    with pytest.raises(measure.MeasureError):
+        loopgain.band_gains(vctrl, good, [5e-5, 0, 5e-5], *args)
+    with pytest.raises(measure.MeasureError):
+        loopgain.band_gains(vctrl, good, [5e-5] * 3, 200e-15, 8, (500e-12, 600e-12), (0, 1))
+
+
+def test_parabola_root_lands_on_the_target_of_a_bent_curve():
+    # the same bent curve as the tt run: the root for -7.8 ps, not the straight-line guess
+    def error(v):
+        return 5e-12 - 500e-12 * (v - 0.35) + 3000e-12 * (v - 0.35) ** 2
+
+    points = [(0.35, error(0.35)), (0.41, error(0.41)), (0.38, error(0.38))]
+    v, slope = loopgain.parabola_root(points, -7.8e-12)
+    assert error(v) == pytest.approx(-7.8e-12, abs=1e-18)
+    assert v == pytest.approx(0.35 + (500 - math.sqrt(500**2 - 4 * 3000 * 12.8)) / (2 * 3000), rel=1e-9)
+    assert slope == pytest.approx(-500e-12 + 6000e-12 * (v - 0.35), rel=1e-6)
+
+
+def test_parabola_root_out_of_reach_fails():
+    points = [(0.30, 0.0), (0.32, -1e-12), (0.34, -2e-12)]
+    with pytest.raises(measure.MeasureError):
+        loopgain.parabola_root(points, -50e-12)
+    with pytest.raises(measure.MeasureError):
+        loopgain.parabola_root(points[:2], -1e-12)
