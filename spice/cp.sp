@@ -13,7 +13,7 @@ n_ptrack track pb vdd vdd pmos_rvt l=40n nfin=2   $ a sixth of the rbias diode
 n_ntrack track track vss vss nmos_rvt l=20n nfin=3
 
 * sink and source
-n_nsink sn track vss vss nmos_rvt l=20n nfin=18   $ the rbias current itself, about 75 uA at the 4 GHz lock point at tt
+n_nsink sn track vss vss nmos_rvt l=20n nfin=16   $ 0.9 of the rbias current, 0.12 a cycle (80 MHz) at the 4 GHz lock point at tt
 n_psrc sp pgate vdd vdd pmos_slvt l=20n nfin=24   $ low threshold and wide so it still holds the sink current with 40 mV across it near vdd
 
 * steering switches
