@@ -27,7 +27,9 @@ WINDOW = (0.15, 0.85)
 RELEASE_AT = 1.0e-9
 ENABLE_AT = START + 5.5 * PERIOD
 OPEN_STOP = ENABLE_AT
-CLOSE_STOP = 12.5e-9
+# The tracking pump gives about 0.06 a cycle at ss, whose error needed 36 cycles to
+# come within a quarter of the preset, so the run holds 54 closed cycles.
+CLOSE_STOP = 15e-9
 # 5 ps stopped on "Timestep too small" at ff whatever the drivers or the method
 MAX_STEP = 2.5e-12
 HOLD = 16

@@ -49,7 +49,7 @@ n_pmp mirror_p mirror_p vdd vdd pmos_slvt l=40n nfin=1
 n_pob pgate mirror_p vdd vdd pmos_slvt l=40n nfin=1
 
 * loop capacitors and compensation
-c_ctrl vctrl vss {250f*cfac}   $ 0.058 a cycle at tt with 520 fF (403 ps/V, band 2), so about 0.12 (80 MHz) here
+c_ctrl vctrl vss {250f*cfac}   $ 0.12 a cycle (80 MHz) at the 4 GHz lock point at tt with the tracking pump
 c_dum vdum vss {150f*cfac}
 r_z pgate pz {40k*rfac}
 c_c pz vdd {30f*cfac}
