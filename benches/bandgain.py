@@ -9,50 +9,19 @@ from pathlib import Path
 import numpy as np
 
 import char_stage
-from char_pump import c_ctrl_ff
+from char_pump import FRACTIONS, c_ctrl_ff, sink_current, sink_deck
 import loopgain
 import measure
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
 BANDS = (0, 1, 2, 3)
 STAGES = 8
-FRACTIONS = np.linspace(0.10, 0.90, 17)
 PERIODS = (1 / 4.8e9, 1 / 3.2e9)
 WINDOW = (0.15, 0.85)
 LIMIT = 0.4
 
 # the ff walk stopped on "Timestep too small" at 2 ps, so every corner walks at 1 ps
 char_stage.STEP = "1p"
-
-
-def sink_deck(vdd):
-    """The pump's sink current against vctrl, with dn held on and both up switches off."""
-    return "\n".join([
-        "vsupply vdd 0 {vdd}",
-        f"vhold vctrl 0 {0.5 * vdd:.4f}",
-        "xbias vctrl nb pb vdd 0 rbias",
-        f"xcp vdd vdd vdd 0 0 {0.5 * vdd:.4f} vctrl pb vdd 0 cp",
-        ".options rshunt=1e10",
-        f".dc vhold {FRACTIONS[0] * vdd:.6f} {FRACTIONS[-1] * vdd + 1e-5:.6f} {(FRACTIONS[1] - FRACTIONS[0]) * vdd:.6f}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata sink.txt i(vhold)",
-        'echo "analysis done"',
-        ".endc",
-    ])
-
-
-def sink_current(path, vctrl):
-    """Sink current at each control voltage from the DC sweep's table, in A."""
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from None
-    if table.shape[0] != vctrl.size or table.shape[1] != 2 or not np.allclose(table[:, 0], vctrl, atol=1e-4):
-        raise measure.MeasureError(f"{path} does not hold the sweep's {vctrl.size} points")
-    return np.abs(table[:, 1])
 
 
 def main():

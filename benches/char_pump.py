@@ -28,6 +28,9 @@ VPRE_FRACTION = 0.9
 SEGMENTS = ((-50e-12, 2), (-5e-12, 8), (0.0, 6), (5e-12, 6))
 SETTLED = 3
 
+# the pump current follows vctrl, so it is also swept at these shares of vdd
+FRACTIONS = np.linspace(0.10, 0.90, 17)
+
 
 def clock_pwl(rises, stop):
     points = ["0 0"]
@@ -114,6 +117,38 @@ def preset_deck(supply):
     return "\n".join(body)
 
 
+def sink_deck(vdd):
+    """The pump's sink current against vctrl, with dn held on and both up switches off."""
+    return "\n".join([
+        "vsupply vdd 0 {vdd}",
+        f"vhold vctrl 0 {0.5 * vdd:.4f}",
+        "xbias vctrl nb pb vdd 0 rbias",
+        f"xcp vdd vdd vdd 0 0 {0.5 * vdd:.4f} vctrl pb vdd 0 cp",
+        ".options rshunt=1e10",
+        f".dc vhold {FRACTIONS[0] * vdd:.6f} {FRACTIONS[-1] * vdd + 1e-5:.6f} {(FRACTIONS[1] - FRACTIONS[0]) * vdd:.6f}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata sink.txt i(vhold)",
+        'echo "analysis done"',
+        ".endc",
+    ])
+
+
+def sink_current(path, vctrl):
+    """Sink current at each control voltage from the DC sweep's table, in A."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from None
+    if table.shape[0] != vctrl.size or table.shape[1] != 2 or not np.allclose(table[:, 0], vctrl, atol=1e-4):
+        raise measure.MeasureError(f"{path} does not hold the sweep's {vctrl.size} points")
+    if not np.all(np.isfinite(table[:, 1])):
+        raise measure.MeasureError(f"{path} holds a current that is not finite")
+    return np.abs(table[:, 1])
+
+
 def gate_widths(table, start, stop, supply):
     """Mean upb low time and dn high time in [start, stop], the on times of the switches into vctrl."""
     keep = (table["time"] >= start) & (table["time"] <= stop)
@@ -159,6 +194,9 @@ def main():
         preset = run.simulate(run.deck("preset", "* cp preset switch", preset_deck(supply)))
         vpre = measured(preset, "vctrl_end")
         settle = measured(preset, "settle") - START
+        sweep_v = FRACTIONS * supply
+        run.simulate(run.deck("sink", "* pump sink current against vctrl", sink_deck(supply)))
+        sink = sink_current(run.folder / "sink.txt", sweep_v)
     except (BenchError, measure.MeasureError) as error:
         fail(str(error))
 
@@ -181,11 +219,15 @@ def main():
         "vpre_v": vpre,
         "reset_ps": reset * 1e12,
         "pd_offset_ps": pd_offset * 1e12,
+        # icp_up_ua and icp_dn_ua hold at 0.5 vdd only, because the pump copies the starving current
+        "icp_track": {"vctrl_v": [round(float(v), 5) for v in sweep_v],
+                      "icp_ua": [round(float(i) * 1e6, 3) for i in sink],
+                      "source": "sink current with dn held on, DC sweep of vctrl through rbias"},
     }
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "pump.json").write_text(json.dumps(figures, indent=2) + "\n")
     for key, value in figures.items():
-        if key != "corner":
+        if key not in ("corner", "icp_track"):
             report(key, value)
     report("pump_static_offset_ps", static * 1e12)
     report("pd_width_difference_ps", (up_width - dn_width) * 1e12)
