@@ -38,10 +38,10 @@ POWER_UP_SETTLE = 1e-9
 # wire of the nets dll.sp adds around the line
 WIRE = "cw_{net} {net} 0 {{0.15f*wire*cfac}}"
 
-# loads on the taps outside the line: the output gate on every tap (its 6+6-fin
+# loads on the taps outside the line: the output gate on every tap (its 12+12-fin
 # clock pair and 1+1-fin latch clock inverter), one lockdet input on l3 and l5,
 # two on l8 and the pd's fb input on l8
-GATE_FINS = 7
+GATE_FINS = 13
 SMALL_FINS = 1
 PD_INPUT = """n_{name}p {name} {node} vdd vdd pmos_slvt l=20n nfin=2
 n_{name}n {name} {node} 0 0 nmos_slvt l=20n nfin=2"""

@@ -32,12 +32,12 @@ n_bf_n2 b ckd bf_n vss nmos_rvt l=20n nfin=1
 n_bf_n1 bf_n bb vss vss nmos_rvt l=20n nfin=1
 
 * and with ck
-n_x_pc x ck vdd vdd pmos_rvt l=20n nfin=6   $ this pair sets the tap edge off a slow stage edge: 2 fins gave 1.6 ps sigma
+n_x_pc x ck vdd vdd pmos_rvt l=20n nfin=12  $ sets the tap edge off a slow stage edge, 0.75 ps a sigma at 6 fins
 n_x_pb x b vdd vdd pmos_rvt l=20n nfin=2
-n_x_nc x ck x_n vss nmos_rvt l=20n nfin=6
-n_x_nb x_n b vss vss nmos_rvt l=20n nfin=8     $ wide lower device evens out the rise and fall delay of q
-n_q_p q x vdd vdd pmos_rvt l=20n nfin=6        $ drives the 1.3 fF input of spine
-n_q_n q x vss vss nmos_rvt l=20n nfin=4
+n_x_nc x ck x_n vss nmos_rvt l=20n nfin=12
+n_x_nb x_n b vss vss nmos_rvt l=20n nfin=16    $ wide lower device evens out the rise and fall delay of q
+n_q_p q x vdd vdd pmos_rvt l=20n nfin=9        $ drives the 1.3 fF input of spine
+n_q_n q x vss vss nmos_rvt l=20n nfin=6
 
 * wire loads
 cw_ckb ckb 0 {0.15f*wire*cfac}

@@ -1,8 +1,8 @@
 * reference buffer: an inverter into a replica stage, so ph0 leaves with a stage edge
 .subckt refbuf in out nb pb band1 band0 vdd vss
 
-n_ip x in vdd vdd pmos_rvt l=20n nfin=2   $ INVxp67-sized
-n_in x in vss vss nmos_rvt l=20n nfin=2
+n_ip x in vdd vdd pmos_rvt l=20n nfin=4   $ twice INVxp67, for the stage input
+n_in x in vss vss nmos_rvt l=20n nfin=4
 
 * replica of a line stage on the line's bias and band, trim held at 16
 xrep x out nb pb band1 band0 vdd vss vss vss vss vdd vss stage

@@ -17,3 +17,10 @@ now carries (line-tap-load-mismatch.md), band 0 gives 18.83 and 19.65 ps (4.3 %)
 and bands 1 to 3 differ by 0.9 %, 3.9 % and 2.3 %. Every figure here comes from one
 open-loop line transient per band, taken outside the benches in build/line2
 (schematic, tt, 25 C only).
+
+What holds now: at 125 C the 4-fin NMOS switch left falling outputs about 10 % slower
+than rising ones in band 0 (ss, 27.7 against 25.5 ps at vwin's high threshold), and
+the fast end missed 26 ps on that edge alone. The switches are now 7 and 6 fins (14
+and 12 in the doubled stage), which brings both edges within 0.1 ps of each other at
+that point and within 0.1 ps at ss, -40 C (scratch runs of band 0 alone through the
+line bench's deck, ss at both temperature ends and tt).

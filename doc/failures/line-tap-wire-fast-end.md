@@ -19,3 +19,11 @@ Open: band 0 must gain about 0.7 ps at ss, 125 C in the stage itself (more starv
 current for the same self-load, or less fixed load on out); the bench keeps the
 real loads. The runs were `python3 benches/line.py --corner ss --temp 125` on each
 version.
+
+What holds now: the stage is twice its former size (starving devices 40 and 20 fins,
+switches 14 and 12 fins, band and trim caps doubled), so the gate, trimsync and wire
+loads on each tap are a smaller share of what it drives. With the gate's clock pair
+at 12+12 fins and the bench's gate stand-in at 13+13, band 0 at vwin's high threshold
+gives 20.59 ps at ss, 125 C (`signoff sim signoff/brume.toml line --corner ss --at
+temp=125`). The least slow band end over the six corner and temperature pairs is
+42.37 ps (ff, -40 C), and the least band overlap 75.3 % (ss, 125 C).
