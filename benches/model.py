@@ -282,6 +282,8 @@ def describe(params):
         ("spacing mismatch sigma, rising", ps(params.mismatch_sigma_ps["rise"]),
          f"{stage}: {params.mismatch_note}"),
         ("pump up and down", f"{params.icp_up_ua:g} and {params.icp_dn_ua:g} uA", pump),
+        ("pump tracking over the vctrl grid", f"{params.icp_scale.min():.3f} to {params.icp_scale.max():.3f}",
+         pump),
         ("C_ctrl, vpre", f"{params.c_ctrl_ff:g} fF, {params.vpre_v:g} V", pump),
         ("pd reset and offset", f"{params.reset_ps:g} and {params.pd_offset_ps:g} ps", pump),
         ("helper bands", f"{helper_low.min():.3f} to {helper_high.max():.3f} GHz over 16 bands", helper),

@@ -29,6 +29,9 @@ P_MEASURE = 42      # eight taps, mux branch offset seen by the samplers only
 P_SKEW = 50         # sampler paths A and B
 P_SIZE = 52
 
+# rows of the vctrl table: the grid, four bands' trim-16 delay, the pump's tracking
+ICP_ROW = 5
+
 # float state (sf)
 S_TIME = 0          # last clk_cal edge
 S_NEXT_REF = 1
@@ -231,7 +234,8 @@ def advance(pf, table, ratio, sf, si, ctl, noise, trace):
                 error += period
             up = max(error, 0.0) + pf[P_RESET]
             down = max(-error, 0.0) + pf[P_RESET]
-            vctrl = sf[S_VCTRL] + (pf[P_ICP_UP] * up - pf[P_ICP_DN] * down) * 1e-3 / pf[P_C_CTRL]
+            scale = interpolate(sf[S_VCTRL], table, ICP_ROW)
+            vctrl = sf[S_VCTRL] + scale * (pf[P_ICP_UP] * up - pf[P_ICP_DN] * down) * 1e-3 / pf[P_C_CTRL]
             sf[S_VCTRL] = min(max(vctrl, pf[P_VMIN]), pf[P_VMAX])
             sf[S_ERROR] = error - pf[P_PD_OFFSET]
         else:

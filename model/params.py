@@ -69,6 +69,7 @@ class Params:
     helper_sources: dict
     icp_up_ua: float
     icp_dn_ua: float
+    icp_scale: np.ndarray         # pump current against vctrl on the vctrl grid, 1 where icp_*_ua hold
     c_ctrl_ff: float
     vpre_v: float
     reset_ps: float
@@ -81,12 +82,28 @@ class Params:
         steps = np.sign(np.diff(self.helper_ghz[:, HELPER_CODES // 2]))
         return int(steps[0]) if np.all(steps == steps[0]) else 0
 
-    def loop_gain(self, band, f_ghz):
-        """Fraction of the line's error removed per reference cycle, and the bandwidth in MHz."""
-        gain = self.kdl_ps_per_v[band] * 0.5 * (self.icp_up_ua + self.icp_dn_ua) / self.c_ctrl_ff * 1e-3
+    def icp_ua(self, vctrl):
+        """Mean pump current at vctrl, with the tracking of the pump's sweep."""
+        scale = float(np.interp(vctrl, self.vctrl, self.icp_scale))
+        return 0.5 * (self.icp_up_ua + self.icp_dn_ua) * scale
+
+    def loop_gain(self, band, f_ghz, vctrl=None):
+        """Fraction of the line's error removed per reference cycle, and the bandwidth in MHz.
+
+        The pump is taken at vctrl, or where the band's trim-16 delay is an eighth of the period.
+        """
+        if vctrl is None:
+            vctrl = self.lock_vctrl(band, f_ghz)
+        gain = self.kdl_ps_per_v[band] * self.icp_ua(vctrl) / self.c_ctrl_ff * 1e-3
         if gain >= 1:
             return gain, math.inf       # overshoots every cycle, no first-order bandwidth
         return gain, -math.log(1 - gain) * f_ghz * 1e3 / (2 * math.pi)
+
+    def lock_vctrl(self, band, f_ghz):
+        """vctrl at which the band's trim-16 delay is an eighth of the period, held at the grid's ends."""
+        delay = self.delay_ps[band]
+        order = np.argsort(delay)
+        return float(np.interp(1e3 / f_ghz / STAGES, delay[order], self.vctrl[order]))
 
     def trim_16_delay(self, band, vctrl):
         return float(np.interp(vctrl, self.vctrl, self.delay_ps[band]))
@@ -271,12 +288,24 @@ def _helper(helper):
                 helper_sources={key: sources[key] for key in HELPER_SOURCED}, **values)
 
 
-def _pump(pump):
+def _pump(pump, vctrl):
     keys = ("icp_up_ua", "icp_dn_ua", "c_ctrl_ff", "vpre_v", "reset_ps", "pd_offset_ps")
     values = {k: _number(_need(pump, k, "pump.json"), f"pump.json {k}") for k in keys}
     for k in ("icp_up_ua", "icp_dn_ua", "c_ctrl_ff"):
         if values[k] <= 0:
             raise ParameterError(f"pump.json {k} must be positive")
+
+    # icp_up_ua and icp_dn_ua were measured with vctrl at the sweep's reference_v
+    where = "pump.json icp_track"
+    track = _need(pump, "icp_track", "pump.json")
+    swept = _array(_need(track, "vctrl_v", where), f"{where} vctrl_v")
+    current = _array(_need(track, "icp_ua", where), f"{where} icp_ua", shape=swept.shape)
+    if swept.size < 2 or np.any(np.diff(swept) <= 0):
+        raise ParameterError(f"{where} vctrl_v must rise, with two points or more")
+    if np.any(current <= 0):
+        raise ParameterError(f"{where} icp_ua must be positive")
+    middle = np.interp(_number(_need(track, "reference_v", where), f"{where} reference_v"), swept, current)
+    values["icp_scale"] = np.interp(vctrl, swept, current) / middle
     return values
 
 
@@ -284,7 +313,8 @@ def build(stage, helper, pump, source):
     corners = {stage.get("corner"), helper.get("corner"), pump.get("corner")}
     if len(corners) != 1 or None in corners:
         raise ParameterError(f"the three parameter files disagree on the corner: {sorted(map(str, corners))}")
-    return Params(corner=corners.pop(), source=source, **_stage(stage), **_helper(helper), **_pump(pump))
+    line = _stage(stage)
+    return Params(corner=corners.pop(), source=source, **line, **_helper(helper), **_pump(pump, line["vctrl"]))
 
 
 def _read(path):

@@ -99,7 +99,7 @@ class Plant:
         self.pf[K.P_JITTER_100NS] = p.jitter_ps_100ns if noise else 0.0
         self.pf[K.P_TAP_JITTER] = p.assumed["tap_jitter_ps"] if noise else 0.0
         self.set_pulling(0.5 * p.pull_ppm_beat, p.pull_ppm_mean)
-        self.table = np.vstack([p.vctrl, p.delay_ps])
+        self.table = np.vstack([p.vctrl, p.delay_ps, p.icp_scale])
         self.ratio = p.trim_ratio()
         self.mismatch = self.pf[K.P_MISMATCH:K.P_MISMATCH + 8]
         self.extra = self.pf[K.P_EXTRA:K.P_EXTRA + 8]

@@ -342,3 +342,41 @@ def test_edge_sums_place_the_taps_as_the_stage_delays_do(placeholder):
         share = K.threshold_share(vctrl, plant.pf)
         taps = [K.line_tap(j, base, share, sums) for j in range(9)]
         assert taps == pytest.approx(np.concatenate([[0.0], np.cumsum(plant.stage_delays())]), abs=1e-9)
+
+
+# tracking pump
+def tracking(pump, low, high):
+    track = dict(pump["icp_track"], icp_ua=[low, high], vctrl_v=[0.0, 0.7], reference_v=0.35)
+    return dict(pump, icp_track=track)
+
+
+def test_pump_tracking_scales_the_loop_gain(tmp_path, placeholder):
+    loaded = params.load(write_set(tmp_path, pump=tracking(PLACEHOLDER["pump"], 10.0, 70.0)))
+    fixed, _ = placeholder.loop_gain(0, 4.0, vctrl=0.525)
+    tracked, _ = loaded.loop_gain(0, 4.0, vctrl=0.525)
+    # 55 uA at 0.525 V against 40 uA at the reference point
+    assert tracked / fixed == pytest.approx(55 / 40, rel=1e-3)
+    low, _ = loaded.loop_gain(0, 4.0, vctrl=0.175)
+    assert low / fixed == pytest.approx(25 / 40, rel=1e-3)
+
+
+def test_pump_tracking_sets_the_step_response(tmp_path, placeholder):
+    loaded = params.load(write_set(tmp_path, pump=tracking(PLACEHOLDER["pump"], 10.0, 70.0)))
+    gain, _ = loaded.loop_gain(0, 4.0)
+    fixed, _ = placeholder.loop_gain(0, 4.0)
+    assert abs(gain / fixed - 1) > 0.2
+    _, _, tau_ns = loop.phase_step_response(loaded, 4.0, 0, 7.8)
+    assert tau_ns == pytest.approx(-0.25 / math.log(1 - gain), rel=0.05)
+
+
+@pytest.mark.parametrize("change", [{"icp_ua": [10.0, -1.0]}, {"vctrl_v": [0.7, 0.0]}, {"reference_v": "mid"}])
+def test_pump_tracking_rejects_a_bad_sweep(tmp_path, change):
+    pump = dict(PLACEHOLDER["pump"], icp_track=dict(PLACEHOLDER["pump"]["icp_track"], **change))
+    with pytest.raises(params.ParameterError):
+        params.load(write_set(tmp_path, pump=pump))
+
+
+def test_pump_without_tracking_is_refused(tmp_path):
+    pump = {k: v for k, v in PLACEHOLDER["pump"].items() if k != "icp_track"}
+    with pytest.raises(params.ParameterError):
+        params.load(write_set(tmp_path, pump=pump))

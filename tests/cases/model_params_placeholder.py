@@ -2,7 +2,8 @@
 """Writes the line and helper keys of model_params_placeholder.json from the plan's figures.
 
 usage: python3 tests/cases/model_params_placeholder.py
-The delay curves, helper bands and pump in the file are kept as they stand.
+The delay curves, helper bands and pump currents in the file are kept as they stand; the pump's
+tracking is written flat.
 """
 
 import json
@@ -92,6 +93,10 @@ def main():
         "pull_ppm_beat": "placeholder: the plan's 3 ppm over the beat",
         "mux_sigma_ps": "placeholder: the plan's 0.1 ps for each phase's mux branch",
     }
+    pump = doc["pump"]
+    current = round(0.5 * (pump["icp_up_ua"] + pump["icp_dn_ua"]), 3)
+    pump["icp_track"] = {"vctrl_v": [stage["vctrl"][0], stage["vctrl"][-1]], "icp_ua": [current, current],
+                         "reference_v": 0.35, "source": "placeholder: a pump of fixed current"}
     FILE.write_text(compact(json.dumps(doc, indent=1)) + "\n")
 
 

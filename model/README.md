@@ -57,7 +57,7 @@ there.
 | --- | --- | --- |
 | stage.json | vctrl, delay_ps, trim_lsb_ps, trim_sign, vwin_lo, vwin_hi, kdl_ps_per_v, trim_table, tap_offset_ps, mismatch | line delays, far taps, mismatch, vwin, budget |
 | helper.json | bands (codes, f_ghz), jitter_ps_100ns, jitter_method, pull_ppm_mean, pull_ppm_beat, mux_sigma_ps, sources | helper frequency, random walk, pulling, mux branches |
-| pump.json | icp_up_ua, icp_dn_ua, c_ctrl_ff, vpre_v, reset_ps, pd_offset_ps | loop gain, static error, preset |
+| pump.json | icp_up_ua, icp_dn_ua, c_ctrl_ff, vpre_v, reset_ps, pd_offset_ps, icp_track | loop gain (the pump current follows vctrl as icp_track gives, scaled to icp_up_ua and icp_dn_ua at its reference_v), static error, preset |
 
 Every key is required, in a characterised set and in the placeholder alike, and a
 missing or garbled one stops the bench. helper.json must name the source of each
