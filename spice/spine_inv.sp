@@ -6,8 +6,8 @@ n_s1_p s1 in vdd vdd pmos_rvt l=20n nfin=8    $ smaller first stage than spine, 
 n_s1_n s1 in vss vss nmos_rvt l=20n nfin=6
 n_s2_p s2 s1 vdd vdd pmos_rvt l=20n nfin=33   $ wide p/n evens out rise and fall at tap4
 n_s2_n s2 s1 vss vss nmos_rvt l=20n nfin=17
-n_d_p tap1 s2 vdd vdd pmos_rvt l=20n nfin=100 $ about 30 ps slew at tap4 into 135 fF
-n_d_n tap1 s2 vss vss nmos_rvt l=20n nfin=72
+n_d_p tap1 s2 vdd vdd pmos_rvt l=20n nfin=94  $ about 30 ps slew at tap4 into 135 fF
+n_d_n tap1 s2 vss vss nmos_rvt l=20n nfin=71  $ 94/71 put both tap4 edges within 0.3 ps of spine's at the 4 GHz lock point (tt)
 
 * lane loads
 cl_tap1 tap1 0 {30f*wire*cfac}
