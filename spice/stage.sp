@@ -45,7 +45,7 @@ n_u4n u4 in vss vss nmos_lvt l=20n nfin=8
 n_p4n u4 tb4 w4 vss nmos_rvt l=20n nfin=8
 n_p4p u4 trim4 w4 vdd pmos_rvt l=20n nfin=8
 n_g4 w4 trim4 vss vss nmos_rvt l=20n nfin=8
-c_t4 out w4 {0.752f*cfac}
+c_t4 out w4 {0.708f*cfac}
 c_pu4 u4 0 {0.45f*wire*cfac}   $ wire loads of the three copies it stands for
 c_pw4 w4 0 {0.45f*wire*cfac}
 
@@ -57,7 +57,7 @@ n_u3n u3 in vss vss nmos_lvt l=20n nfin=4
 n_p3n u3 tb3 w3 vss nmos_rvt l=20n nfin=4
 n_p3p u3 trim3 w3 vdd pmos_rvt l=20n nfin=4
 n_g3 w3 trim3 vss vss nmos_rvt l=20n nfin=4
-c_t3 out w3 {0.376f*cfac}
+c_t3 out w3 {0.354f*cfac}
 c_pu3 u3 0 {0.15f*wire*cfac}   $ wire load of the copy it stands for
 c_pw3 w3 0 {0.15f*wire*cfac}
 
@@ -69,7 +69,7 @@ n_u2n u2 in vss vss nmos_lvt l=20n nfin=2
 n_p2n u2 tb2 w2 vss nmos_rvt l=20n nfin=2
 n_p2p u2 trim2 w2 vdd pmos_rvt l=20n nfin=2
 n_g2 w2 trim2 vss vss nmos_rvt l=20n nfin=2
-c_t2 out w2 {0.188f*cfac}
+c_t2 out w2 {0.177f*cfac}   $ sets the LSB at 0.38 ps or less at the 4 GHz lock band (ss, tt)
 
 * trim bit 1
 n_c1p tb1 trim1 vdd vdd pmos_rvt l=20n nfin=1
@@ -79,7 +79,7 @@ n_u1n u1 in vss vss nmos_lvt l=20n nfin=2
 n_p1n u1 tb1 w1 vss nmos_rvt l=20n nfin=2
 n_p1p u1 trim1 w1 vdd pmos_rvt l=20n nfin=2
 n_g1 w1 trim1 vss vss nmos_rvt l=20n nfin=2
-c_t1 out w1 {0.088f*cfac}
+c_t1 out w1 {0.083f*cfac}
 
 * trim bit 0
 n_c0p tb0 trim0 vdd vdd pmos_rvt l=20n nfin=1
@@ -89,7 +89,7 @@ n_u0n u0 in vss vss nmos_lvt l=20n nfin=2
 n_p0n u0 tb0 w0 vss nmos_rvt l=20n nfin=2
 n_p0p u0 trim0 w0 vdd pmos_rvt l=20n nfin=2
 n_g0 w0 trim0 vss vss nmos_rvt l=20n nfin=2
-c_t0 out w0 {0.036f*cfac}   $ under a quarter of bit 2: each bit carries a fixed share besides its cap
+c_t0 out w0 {0.034f*cfac}   $ under a quarter of bit 2: each bit carries a fixed share besides its cap
 
 * wire loads
 cw_sp sp 0 {0.15f*wire*cfac}
