@@ -30,10 +30,12 @@ conduct for a while at the start of each output edge.
 
 Fix so far: the stage was doubled (devices and caps) and the gate's clock pair went
 from 6 to 12 fins, its lower NMOS from 8 to 16 and its output inverter from 6+4 to
-9+6. The 20-seed run then gives 1.06 to 2.23 ps per spacing at tt (rising 1.06 to
-1.85, falling 1.16 to 2.23). The line gain at the lock point fell from 1,032 to 839
-ps/V, and 4 GHz now locks band 0 at 0.184 V.
+9+6. With spine_inv's driver retuned as well, the 20-seed run gives 1.06 to 2.23 ps
+per spacing at tt (rising 1.06 to 1.85, falling 1.17 to 2.23) and 0.97 to 1.97 ps
+at ss (band 0, 0.240 V). The line gain at the tt lock point fell from 1,032 to 839
+ps/V, and 4 GHz now locks band 0 at 0.184 V there.
 
 Open: about 0.8 ps needs roughly four times the stage current again, or a lock
 point at more overdrive (a band with more load at 4 GHz, which BAND chooses). The
-runs were scratch scripts built on the stage characteriser's lanes deck (tt).
+runs were scratch scripts built on the stage characteriser's lanes deck (tt, and ss
+for the seeds).
