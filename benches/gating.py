@@ -8,6 +8,7 @@ import numpy as np
 
 import measure
 import pulses
+from line import GATE_FINS
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 
 PERIOD = 250e-12
@@ -221,8 +222,8 @@ def trim_body(stop, vctrl, band, toggles, analysis):
                   f"cw_q{stage} q{stage} 0 {{0.15f*wire*cfac}}"]
     for stage in range(1, 9):
         if stage not in TRIMMED:
-            lines += [f"n_g{stage}_p g{stage} l{stage} vdd vdd pmos_rvt l=20n nfin=3",
-                      f"n_g{stage}_n g{stage} l{stage} 0 0 nmos_rvt l=20n nfin=3"]
+            lines += [f"n_g{stage}_p g{stage} l{stage} vdd vdd pmos_rvt l=20n nfin={GATE_FINS}",
+                      f"n_g{stage}_n g{stage} l{stage} 0 0 nmos_rvt l=20n nfin={GATE_FINS}"]
 
     # wire loads of the line's nets, as in the DLL
     lines += [f"cw_{net} {net} 0 {{0.15f*wire*cfac}}" for net in ["ph0", "nb", "pb"] + [f"l{k}" for k in range(1, 9)]]
