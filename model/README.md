@@ -201,6 +201,15 @@ design. In both runs about 85 % of the CPU time goes to the 40 start-ups, most
 of it in the twin's cycle-by-cycle steps between windows (about 40,000 a
 start-up).
 
+On the present controller a 4 GHz start-up on the characterised tt set takes
+about 5.3 CPU-s (seed 2, 1.02 million clk_cal cycles to calibrated), and the
+first one costs no more, so compiling is not where the time goes. A profile of
+one 3.2 GHz start-up put half of it in cycles the twin steps one at a time, and
+counting them on seed 2 at 4 GHz gave 68,229 of 69,514 in CAL_MEASURE, which
+offers loop.close no request. The numba waits took 1.5 s of that profiled run
+and the band sweep about 0.05 s a frequency. The Python part of the bench is
+therefore about 4 CPU-minutes a corner, and the characterisers set its cost.
+
 For a what-if, `--params` reuses a characterised folder or a packed file and
 `--what-if KEY=VALUE` changes a controller constant (for example
 `binary_windows=32`). Such a run goes to build/model/whatif/ and says that it is
