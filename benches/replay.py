@@ -66,12 +66,15 @@ def bias_point(run, vctrl):
 
 
 def starting_state(nominal, trims, bias, vdd):
-    """The nominal .ic lines with the trim latches, trim inputs and bias of one run written over them."""
+    """The nominal .ic lines with the trim latches and bias of one run written over them.
+
+    The trim inputs need no line of their own, because each one is wired to the
+    set or the clear level's driver, and both drivers are in the nominal state.
+    """
     values = dict(bias)
     for k, code in enumerate(trims, start=1):
         for bit in range(5):
             high = code >> bit & 1
-            values[f"d{k}_{bit}"] = vdd if high else 0.0
             values[f"xline.xt{k}.m{bit}"] = (0.9 if high else 0.1) * vdd
             values[f"xline.q{k}_{bit}"] = vdd if high else 0.0
             values[f"xline.qb{k}_{bit}"] = 0.0 if high else vdd

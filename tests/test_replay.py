@@ -29,11 +29,10 @@ def test_secant_step_refuses_a_rising_curve():
 
 
 def nominal():
-    lines = [".ic v(vctrl)=0.35", ".ic v(nb)=0.5", ".ic v(pb)=0.2", ".ic v(l1)=0.7"]
+    lines = [".ic v(vctrl)=0.35", ".ic v(nb)=0.5", ".ic v(pb)=0.2", ".ic v(l1)=0.7", ".ic v(dset)=0", ".ic v(dclear)=0.7"]
     for k in range(1, 9):
         for bit in range(5):
-            lines += [f".ic v(d{k}_{bit})=0", f".ic v(xline.xt{k}.m{bit})=0.07",
-                      f".ic v(xline.q{k}_{bit})=0", f".ic v(xline.qb{k}_{bit})=0.7"]
+            lines += [f".ic v(xline.xt{k}.m{bit})=0.07", f".ic v(xline.q{k}_{bit})=0", f".ic v(xline.qb{k}_{bit})=0.7"]
     return lines
 
 
@@ -44,7 +43,8 @@ def test_starting_state_writes_codes_and_bias():
     assert values["vctrl"] == 0.4 and values["nb"] == 0.55 and values["l1"] == 0.7
     assert values["xline.xt1.m4"] == pytest.approx(0.63) and values["xline.xt1.m0"] == pytest.approx(0.07)
     assert values["xline.q2_0"] == 0.7 and values["xline.q2_4"] == 0.0 and values["xline.qb2_4"] == 0.7
-    assert values["d8_0"] == 0.7 and values["d8_1"] == 0.0
+    assert values["xline.q8_0"] == 0.7 and values["xline.q8_1"] == 0.0
+    assert values["dset"] == 0 and values["dclear"] == 0.7
     assert len(lines) == len(nominal())
 
 
