@@ -127,18 +127,20 @@ def secant_vctrl(stage, band, vctrl, delay):
     return target
 
 
-def figures(codes, errors, seeds):
+def figures(codes, errors, seeds, failed=None):
     """Printed figures (ps) and the reasons for a missing one, from the model's codes and the replayed errors.
 
     The row is taken on the rising far-tap edge, the one the samplers calibrate.
-    A seed the model left uncalibrated has no codes to replay, so the row gets no
-    value and the calibrated seeds' worst goes under its own name.
+    A seed the model left uncalibrated has no codes to replay, and a seed in failed
+    (seed: reason) could not be brought to one period on the line. Either leaves the
+    row without a value, and the worst over the seeds replayed goes under its own name.
     """
+    failed = failed or {}
     uncalibrated = [seed for seed in seeds if not codes[seed]["calibrated"]]
-    unreplayed = [seed for seed in seeds if codes[seed]["calibrated"] and seed not in errors]
-    if unreplayed:
-        raise BenchError(f"calibrated seeds {unreplayed} have no replayed spacings")
-    values = {"replay_uncalibrated": len(uncalibrated),
+    lost = [seed for seed in seeds if codes[seed]["calibrated"] and seed not in errors and seed not in failed]
+    if lost:
+        raise BenchError(f"calibrated seeds {lost} have no replayed spacings")
+    values = {"replay_uncalibrated": len(uncalibrated), "replay_failed": len(failed),
               "spacing_error_model_ps": max(codes[seed]["model_error_ps"] for seed in seeds)}
     replayed = [seed for seed in seeds if seed in errors]
     if replayed:
@@ -148,12 +150,15 @@ def figures(codes, errors, seeds):
             if table.shape != (len(replayed), STAGES) or not np.all(np.isfinite(table)):
                 raise BenchError(f"replayed {edge} spacings are not {STAGES} finite values a seed")
             worst[edge] = float(np.abs(table).max()) * 1e12
-        values["spacing_error_calibrated_ps" if uncalibrated else "spacing_error_ps"] = worst["rise"]
+        complete = not uncalibrated and not failed
+        values["spacing_error_ps" if complete else "spacing_error_replayed_ps"] = worst["rise"]
         values["spacing_error_fall_ps"] = worst["fall"]
     missing = []
     if uncalibrated:
         missing.append(f"spacing_error_ps: the model did not calibrate seeds {', '.join(map(str, uncalibrated))} "
                        f"at {F_GHZ:g} GHz, so they have no codes to replay")
+    for seed, reason in sorted(failed.items()):
+        missing.append(f"spacing_error_ps: seed {seed} was not replayed: {reason}")
     return values, missing
 
 
@@ -197,7 +202,7 @@ def main():
         run = Run(folder / "line", corner=corner)
         vdd = run.settings["vdd"]
         library = mismatch.Library(Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text())
-        errors, states = {}, {}
+        errors, states, failed = {}, {}, {}
         rows = ["seed band vctrl_model vctrl_replayed delay_first_ps delay_ps worst_rise_ps worst_fall_ps"]
         replayed = [seed for seed in seeds if codes[seed]["calibrated"]]
         for seed in replayed:
@@ -212,8 +217,15 @@ def main():
             found = line_run(run, library, seed, band, first, trims, start, f"seed{seed}_model")
             delay_first = line_delay(found)
 
-            # one secant step on vctrl brings the line delay to a period, as the loop would
-            second = secant_vctrl(stage, band, first, delay_first)
+            # One secant step on vctrl brings the line delay to a period, as the loop
+            # would. A line that can't reach a period in the model's band is a failed
+            # seed, not a failed bench.
+            try:
+                second = secant_vctrl(stage, band, first, delay_first)
+            except BenchError as error:
+                failed[seed] = f"{error} (line delay {delay_first * 1e12:.2f} ps at the model's vctrl)"
+                print(f"# seed {seed}: {failed[seed]}", flush=True)
+                continue
             start = starting_state(nominal, trims, bias_point(run, second), vdd)
             found = line_run(run, library, seed, band, second, trims, start, f"seed{seed}_replay")
             errors[seed] = {edge: far_spacings(*found[edge]) - PERIOD / STAGES for edge in found}
@@ -223,7 +235,7 @@ def main():
             print(f"# seed {seed}: trims {trims}, rising spacing errors "
                   + " ".join(f"{x * 1e12:.2f}" for x in errors[seed]["rise"]) + " ps", flush=True)
         (folder / "replay_seeds.txt").write_text("\n".join(rows) + "\n")
-        values, missing = figures(codes, errors, seeds)
+        values, missing = figures(codes, errors, seeds, failed)
     except (BenchError, MeasureError, model_bench.parameters.ParameterError) as error:
         fail(str(error))
 

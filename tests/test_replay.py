@@ -88,7 +88,7 @@ def test_figures_take_the_worst_rising_spacing_in_either_seed_order():
 def test_an_uncalibrated_seed_leaves_the_row_without_a_value():
     values, missing = replay.figures(codes({2}), {2: spacings([0.5] * 8, [0.5] * 8)}, (1, 2))
     assert "spacing_error_ps" not in values
-    assert values["spacing_error_calibrated_ps"] == pytest.approx(0.5)
+    assert values["spacing_error_replayed_ps"] == pytest.approx(0.5)
     assert values["replay_uncalibrated"] == 1
     assert len(missing) == 1 and "seeds 1 " in missing[0]
 
@@ -100,3 +100,12 @@ def test_figures_fail_on_a_calibrated_seed_without_spacings_or_with_garbled_ones
         replay.figures(codes({1}), {1: spacings([0.1] * 7, [0.1] * 8)}, (1,))
     with pytest.raises(replay.BenchError):
         replay.figures(codes({1}), {1: spacings([float("nan")] * 8, [0.1] * 8)}, (1,))
+
+
+def test_a_seed_the_line_cannot_bring_to_a_period_leaves_the_row_without_a_value():
+    failed = {1: "band 0: the step lands off the curve"}
+    values, missing = replay.figures(codes({1, 2}), {2: spacings([0.7] * 8, [0.2] * 8)}, (1, 2), failed)
+    assert "spacing_error_ps" not in values
+    assert values["spacing_error_replayed_ps"] == pytest.approx(0.7)
+    assert values["replay_failed"] == 1 and values["replay_uncalibrated"] == 0
+    assert len(missing) == 1 and "seed 1 " in missing[0]
