@@ -36,6 +36,12 @@ STEP = "2p"
 FIRST_EDGE = 60e-12
 STOP = FIRST_EDGE + PERIOD / 2 + 1.25 * (PERIOD + PERIOD / STAGES) + 80e-12
 
+# After the first step along the characterised curve, up to two secant steps
+# through the runs themselves bring the line within 0.2 ps of a period. The
+# curve's slope alone left ff seeds 0.5 to 3.5 ps short.
+REFINE = 2
+DELAY_TOLERANCE = 0.2e-12
+
 # nodes whose operating point follows the trim code or vctrl, and are set per run
 BIAS_NODES = ("vctrl", "nb", "pb")
 
@@ -162,6 +168,16 @@ def figures(codes, errors, seeds, failed=None):
     return values, missing
 
 
+def secant_between(v1, d1, v2, d2, grid):
+    """vctrl at which the straight line through two runs (vctrl, line delay) reaches one period."""
+    if d1 == d2 or (d2 - d1) / (v2 - v1) >= 0:
+        raise BenchError(f"the line delay does not fall with vctrl between {v1:.4f} and {v2:.4f} V")
+    target = v2 + (PERIOD - d2) * (v2 - v1) / (d2 - d1)
+    if not grid[0] <= target <= grid[-1]:
+        raise BenchError(f"the secant from {v2:.3f} V lands at {target:.3f} V, off the curve")
+    return target
+
+
 def seed_list(text):
     first, _, last = text.partition("-")
     seeds = range(int(first), int(last or first) + 1)
@@ -203,7 +219,7 @@ def main():
         vdd = run.settings["vdd"]
         library = mismatch.Library(Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text())
         errors, states, failed = {}, {}, {}
-        rows = ["seed band vctrl_model vctrl_replayed delay_first_ps delay_ps worst_rise_ps worst_fall_ps"]
+        rows = ["seed band vctrl_model vctrl_replayed delay_first_ps delay_ps steps worst_rise_ps worst_fall_ps"]
         replayed = [seed for seed in seeds if codes[seed]["calibrated"]]
         for seed in replayed:
             band, trims, first = codes[seed]["band"], codes[seed]["trims"], codes[seed]["vctrl"]
@@ -217,22 +233,28 @@ def main():
             found = line_run(run, library, seed, band, first, trims, start, f"seed{seed}_model")
             delay_first = line_delay(found)
 
-            # One secant step on vctrl brings the line delay to a period, as the loop
-            # would. A line that can't reach a period in the model's band is a failed
-            # seed, not a failed bench.
+            # vctrl walks to the period as the loop would: a first step along the
+            # characterised curve, then secants through the last two runs. A line that
+            # can't reach a period in the model's band is a failed seed, not a failed bench.
+            points = [(first, delay_first)]
             try:
-                second = secant_vctrl(stage, band, first, delay_first)
+                vctrl = secant_vctrl(stage, band, first, delay_first)
+                for attempt in range(1 + REFINE):
+                    start = starting_state(nominal, trims, bias_point(run, vctrl), vdd)
+                    found = line_run(run, library, seed, band, vctrl, trims, start, f"seed{seed}_replay{attempt}")
+                    points.append((vctrl, line_delay(found)))
+                    if abs(points[-1][1] - PERIOD) <= DELAY_TOLERANCE or attempt == REFINE:
+                        break
+                    vctrl = secant_between(*points[-2], *points[-1], stage["vctrl"])
             except BenchError as error:
-                failed[seed] = f"{error} (line delay {delay_first * 1e12:.2f} ps at the model's vctrl)"
+                failed[seed] = f"{error} (line delay {points[-1][1] * 1e12:.2f} ps at {points[-1][0]:.4f} V)"
                 print(f"# seed {seed}: {failed[seed]}", flush=True)
                 continue
-            start = starting_state(nominal, trims, bias_point(run, second), vdd)
-            found = line_run(run, library, seed, band, second, trims, start, f"seed{seed}_replay")
             errors[seed] = {edge: far_spacings(*found[edge]) - PERIOD / STAGES for edge in found}
-            rows.append(f"{seed} {band} {first:.5f} {second:.5f} {delay_first * 1e12:.2f} "
-                        f"{line_delay(found) * 1e12:.2f} {np.abs(errors[seed]['rise']).max() * 1e12:.3f} "
+            rows.append(f"{seed} {band} {first:.5f} {vctrl:.5f} {delay_first * 1e12:.2f} "
+                        f"{points[-1][1] * 1e12:.2f} {len(points) - 1} {np.abs(errors[seed]['rise']).max() * 1e12:.3f} "
                         f"{np.abs(errors[seed]['fall']).max() * 1e12:.3f}")
-            print(f"# seed {seed}: trims {trims}, rising spacing errors "
+            print(f"# seed {seed}: trims {trims}, line delay {points[-1][1] * 1e12:.2f} ps, rising spacing errors "
                   + " ".join(f"{x * 1e12:.2f}" for x in errors[seed]["rise"]) + " ps", flush=True)
         (folder / "replay_seeds.txt").write_text("\n".join(rows) + "\n")
         values, missing = figures(codes, errors, seeds, failed)

@@ -29,7 +29,8 @@ def test_secant_step_refuses_a_rising_curve():
 
 
 def nominal():
-    lines = [".ic v(vctrl)=0.35", ".ic v(nb)=0.5", ".ic v(pb)=0.2", ".ic v(l1)=0.7", ".ic v(dset)=0", ".ic v(dclear)=0.7"]
+    lines = [".ic v(vctrl)=0.35", ".ic v(nb)=0.5", ".ic v(pb)=0.2", ".ic v(l1)=0.7",
+             ".ic v(dset)=0", ".ic v(dclear)=0.7"]
     for k in range(1, 9):
         for bit in range(5):
             lines += [f".ic v(xline.xt{k}.m{bit})=0.07", f".ic v(xline.q{k}_{bit})=0", f".ic v(xline.qb{k}_{bit})=0.7"]
@@ -109,3 +110,19 @@ def test_a_seed_the_line_cannot_bring_to_a_period_leaves_the_row_without_a_value
     assert values["spacing_error_replayed_ps"] == pytest.approx(0.7)
     assert values["replay_failed"] == 1 and values["replay_uncalibrated"] == 0
     assert len(missing) == 1 and "seed 1 " in missing[0]
+
+
+def test_secant_between_two_runs_known_answer_in_either_order():
+    # 240 ps at 0.20 V and 248 ps at 0.19 V: -800 ps/V, so 250 ps needs 0.1875 V
+    grid = [0.1, 0.6]
+    assert replay.secant_between(0.20, 240e-12, 0.19, 248e-12, grid) == pytest.approx(0.1875)
+    assert replay.secant_between(0.19, 248e-12, 0.20, 240e-12, grid) == pytest.approx(0.1875)
+
+
+def test_secant_between_refuses_a_flat_or_rising_line_and_a_landing_off_the_grid():
+    with pytest.raises(replay.BenchError):
+        replay.secant_between(0.20, 240e-12, 0.19, 240e-12, [0.1, 0.6])
+    with pytest.raises(replay.BenchError):
+        replay.secant_between(0.20, 248e-12, 0.19, 240e-12, [0.1, 0.6])
+    with pytest.raises(replay.BenchError):
+        replay.secant_between(0.20, 240e-12, 0.19, 240.5e-12, [0.1, 0.6])
