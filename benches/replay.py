@@ -36,6 +36,12 @@ STEP = "2p"
 FIRST_EDGE = 60e-12
 STOP = FIRST_EDGE + PERIOD / 2 + 1.25 * (PERIOD + PERIOD / STAGES) + 80e-12
 
+# After the first step along the characterised curve, up to two secant steps
+# through the runs themselves bring the line within 0.2 ps of a period. The
+# curve's slope alone left ff seeds 0.5 to 3.5 ps short.
+REFINE = 2
+DELAY_TOLERANCE = 0.2e-12
+
 # nodes whose operating point follows the trim code or vctrl, and are set per run
 BIAS_NODES = ("vctrl", "nb", "pb")
 
@@ -66,12 +72,15 @@ def bias_point(run, vctrl):
 
 
 def starting_state(nominal, trims, bias, vdd):
-    """The nominal .ic lines with the trim latches, trim inputs and bias of one run written over them."""
+    """The nominal .ic lines with the trim latches and bias of one run written over them.
+
+    The trim inputs need no line of their own, because each one is wired to the
+    set or the clear level's driver, and both drivers are in the nominal state.
+    """
     values = dict(bias)
     for k, code in enumerate(trims, start=1):
         for bit in range(5):
             high = code >> bit & 1
-            values[f"d{k}_{bit}"] = vdd if high else 0.0
             values[f"xline.xt{k}.m{bit}"] = (0.9 if high else 0.1) * vdd
             values[f"xline.q{k}_{bit}"] = vdd if high else 0.0
             values[f"xline.qb{k}_{bit}"] = 0.0 if high else vdd
@@ -124,18 +133,20 @@ def secant_vctrl(stage, band, vctrl, delay):
     return target
 
 
-def figures(codes, errors, seeds):
+def figures(codes, errors, seeds, failed=None):
     """Printed figures (ps) and the reasons for a missing one, from the model's codes and the replayed errors.
 
     The row is taken on the rising far-tap edge, the one the samplers calibrate.
-    A seed the model left uncalibrated has no codes to replay, so the row gets no
-    value and the calibrated seeds' worst goes under its own name.
+    A seed the model left uncalibrated has no codes to replay, and a seed in failed
+    (seed: reason) could not be brought to one period on the line. Either leaves the
+    row without a value, and the worst over the seeds replayed goes under its own name.
     """
+    failed = failed or {}
     uncalibrated = [seed for seed in seeds if not codes[seed]["calibrated"]]
-    unreplayed = [seed for seed in seeds if codes[seed]["calibrated"] and seed not in errors]
-    if unreplayed:
-        raise BenchError(f"calibrated seeds {unreplayed} have no replayed spacings")
-    values = {"replay_uncalibrated": len(uncalibrated),
+    lost = [seed for seed in seeds if codes[seed]["calibrated"] and seed not in errors and seed not in failed]
+    if lost:
+        raise BenchError(f"calibrated seeds {lost} have no replayed spacings")
+    values = {"replay_uncalibrated": len(uncalibrated), "replay_failed": len(failed),
               "spacing_error_model_ps": max(codes[seed]["model_error_ps"] for seed in seeds)}
     replayed = [seed for seed in seeds if seed in errors]
     if replayed:
@@ -145,13 +156,26 @@ def figures(codes, errors, seeds):
             if table.shape != (len(replayed), STAGES) or not np.all(np.isfinite(table)):
                 raise BenchError(f"replayed {edge} spacings are not {STAGES} finite values a seed")
             worst[edge] = float(np.abs(table).max()) * 1e12
-        values["spacing_error_calibrated_ps" if uncalibrated else "spacing_error_ps"] = worst["rise"]
+        complete = not uncalibrated and not failed
+        values["spacing_error_ps" if complete else "spacing_error_replayed_ps"] = worst["rise"]
         values["spacing_error_fall_ps"] = worst["fall"]
     missing = []
     if uncalibrated:
         missing.append(f"spacing_error_ps: the model did not calibrate seeds {', '.join(map(str, uncalibrated))} "
                        f"at {F_GHZ:g} GHz, so they have no codes to replay")
+    for seed, reason in sorted(failed.items()):
+        missing.append(f"spacing_error_ps: seed {seed} was not replayed: {reason}")
     return values, missing
+
+
+def secant_between(v1, d1, v2, d2, grid):
+    """vctrl at which the straight line through two runs (vctrl, line delay) reaches one period."""
+    if d1 == d2 or (d2 - d1) / (v2 - v1) >= 0:
+        raise BenchError(f"the line delay does not fall with vctrl between {v1:.4f} and {v2:.4f} V")
+    target = v2 + (PERIOD - d2) * (v2 - v1) / (d2 - d1)
+    if not grid[0] <= target <= grid[-1]:
+        raise BenchError(f"the secant from {v2:.3f} V lands at {target:.3f} V, off the curve")
+    return target
 
 
 def seed_list(text):
@@ -194,8 +218,8 @@ def main():
         run = Run(folder / "line", corner=corner)
         vdd = run.settings["vdd"]
         library = mismatch.Library(Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text())
-        errors, states = {}, {}
-        rows = ["seed band vctrl_model vctrl_replayed delay_first_ps delay_ps worst_rise_ps worst_fall_ps"]
+        errors, states, failed = {}, {}, {}
+        rows = ["seed band vctrl_model vctrl_replayed delay_first_ps delay_ps steps worst_rise_ps worst_fall_ps"]
         replayed = [seed for seed in seeds if codes[seed]["calibrated"]]
         for seed in replayed:
             band, trims, first = codes[seed]["band"], codes[seed]["trims"], codes[seed]["vctrl"]
@@ -209,18 +233,31 @@ def main():
             found = line_run(run, library, seed, band, first, trims, start, f"seed{seed}_model")
             delay_first = line_delay(found)
 
-            # one secant step on vctrl brings the line delay to a period, as the loop would
-            second = secant_vctrl(stage, band, first, delay_first)
-            start = starting_state(nominal, trims, bias_point(run, second), vdd)
-            found = line_run(run, library, seed, band, second, trims, start, f"seed{seed}_replay")
+            # vctrl walks to the period as the loop would: a first step along the
+            # characterised curve, then secants through the last two runs. A line that
+            # can't reach a period in the model's band is a failed seed, not a failed bench.
+            points = [(first, delay_first)]
+            try:
+                vctrl = secant_vctrl(stage, band, first, delay_first)
+                for attempt in range(1 + REFINE):
+                    start = starting_state(nominal, trims, bias_point(run, vctrl), vdd)
+                    found = line_run(run, library, seed, band, vctrl, trims, start, f"seed{seed}_replay{attempt}")
+                    points.append((vctrl, line_delay(found)))
+                    if abs(points[-1][1] - PERIOD) <= DELAY_TOLERANCE or attempt == REFINE:
+                        break
+                    vctrl = secant_between(*points[-2], *points[-1], stage["vctrl"])
+            except BenchError as error:
+                failed[seed] = f"{error} (line delay {points[-1][1] * 1e12:.2f} ps at {points[-1][0]:.4f} V)"
+                print(f"# seed {seed}: {failed[seed]}", flush=True)
+                continue
             errors[seed] = {edge: far_spacings(*found[edge]) - PERIOD / STAGES for edge in found}
-            rows.append(f"{seed} {band} {first:.5f} {second:.5f} {delay_first * 1e12:.2f} "
-                        f"{line_delay(found) * 1e12:.2f} {np.abs(errors[seed]['rise']).max() * 1e12:.3f} "
+            rows.append(f"{seed} {band} {first:.5f} {vctrl:.5f} {delay_first * 1e12:.2f} "
+                        f"{points[-1][1] * 1e12:.2f} {len(points) - 1} {np.abs(errors[seed]['rise']).max() * 1e12:.3f} "
                         f"{np.abs(errors[seed]['fall']).max() * 1e12:.3f}")
-            print(f"# seed {seed}: trims {trims}, rising spacing errors "
+            print(f"# seed {seed}: trims {trims}, line delay {points[-1][1] * 1e12:.2f} ps, rising spacing errors "
                   + " ".join(f"{x * 1e12:.2f}" for x in errors[seed]["rise"]) + " ps", flush=True)
         (folder / "replay_seeds.txt").write_text("\n".join(rows) + "\n")
-        values, missing = figures(codes, errors, seeds)
+        values, missing = figures(codes, errors, seeds, failed)
     except (BenchError, MeasureError, model_bench.parameters.ParameterError) as error:
         fail(str(error))
 
