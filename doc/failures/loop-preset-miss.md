@@ -8,3 +8,6 @@ Two things added up. vctrl was pulled about 9 mV low during the supply ramp, and
 
 ## Fix
 The preset switch has 12 fins a side. The open-loop copies now run until pd_en would rise and average the same edges as the closed loop's initial error. The next tt run missed by 11 % (-6.93 ps) with C_ctrl at 320 fF.
+
+## What holds now
+The ff run of the first clean-clone sign-off missed by 24.1 %, close to the bench's 25 % check. The last step was a secant through the last two points, and the delay bends strongly over the 60 mV that the points span. The preset now comes from the parabola through all three points, and the loop bench missed by 10.6 % at ff and 0.01 % at ss (tracking pump, schematic).
