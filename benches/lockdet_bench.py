@@ -51,8 +51,7 @@ def driver(node, out):
     """Two kit inverters from the source resistor at b<node>, then refbuf on the line's bias and band.
 
     Every input then arrives with a stage's own edge, as ph0 and the line nodes
-    do in the DLL. Kit inverters alone gave edges several times faster than a
-    stage's, and at ff and 125 C the lock decision no longer sat at the window.
+    do in the DLL.
     """
     band1, band0 = ("vdd" if bit else "0" for bit in BAND)
     return [f"xbuf{node}a 0 vdd b{node} m{node} INVxp33_ASAP7_75t_R",
