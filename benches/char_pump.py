@@ -222,6 +222,7 @@ def main():
         # icp_up_ua and icp_dn_ua hold at 0.5 vdd only, because the pump copies the starving current
         "icp_track": {"vctrl_v": [round(float(v), 5) for v in sweep_v],
                       "icp_ua": [round(float(i) * 1e6, 3) for i in sink],
+                      "reference_v": round(VCTRL_FRACTION * supply, 5),
                       "source": "sink current with dn held on, DC sweep of vctrl through rbias"},
     }
     args.out.mkdir(parents=True, exist_ok=True)
