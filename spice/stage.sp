@@ -38,8 +38,8 @@ n_b1n yb1 bb1 out vss nmos_rvt l=20n nfin=2
 * weights binary at every corner. Bits 0 and 1 use bit 2's cell with smaller caps.
 
 * trim bit 4
-n_c4p tb4 trim4 vdd vdd pmos_rvt l=20n nfin=4   $ tb4 drives the 8-fin plate switch
-n_c4n tb4 trim4 vss vss nmos_rvt l=20n nfin=4
+n_c4p tb4 trim4 vdd vdd pmos_rvt l=20n nfin=1
+n_c4n tb4 trim4 vss vss nmos_rvt l=20n nfin=1
 n_u4p u4 in vdd vdd pmos_lvt l=20n nfin=8
 n_u4n u4 in vss vss nmos_lvt l=20n nfin=8
 n_p4n u4 tb4 w4 vss nmos_rvt l=20n nfin=8
@@ -50,8 +50,8 @@ c_pu4 u4 0 {0.45f*wire*cfac}   $ wire loads of the three copies it stands for
 c_pw4 w4 0 {0.45f*wire*cfac}
 
 * trim bit 3
-n_c3p tb3 trim3 vdd vdd pmos_rvt l=20n nfin=2
-n_c3n tb3 trim3 vss vss nmos_rvt l=20n nfin=2
+n_c3p tb3 trim3 vdd vdd pmos_rvt l=20n nfin=1
+n_c3n tb3 trim3 vss vss nmos_rvt l=20n nfin=1
 n_u3p u3 in vdd vdd pmos_lvt l=20n nfin=4
 n_u3n u3 in vss vss nmos_lvt l=20n nfin=4
 n_p3n u3 tb3 w3 vss nmos_rvt l=20n nfin=4

@@ -13,10 +13,10 @@ n_k2n ckd ckb vss vss nmos_rvt l=20n nfin=1
 * bit 4
 n_g4p d4 ckd m4 vdd pmos_rvt l=20n nfin=1
 n_g4n d4 ckb m4 vss nmos_rvt l=20n nfin=1
-n_i4p qb4 m4 vdd vdd pmos_rvt l=20n nfin=2
-n_i4n qb4 m4 vss vss nmos_rvt l=20n nfin=2
-n_o4p q4 qb4 vdd vdd pmos_rvt l=20n nfin=4   $ q4 drives 24 fins of the doubled stage's bit 4 within a quarter period
-n_o4n q4 qb4 vss vss nmos_rvt l=20n nfin=4
+n_i4p qb4 m4 vdd vdd pmos_rvt l=20n nfin=1
+n_i4n qb4 m4 vss vss nmos_rvt l=20n nfin=1
+n_o4p q4 qb4 vdd vdd pmos_rvt l=20n nfin=1
+n_o4n q4 qb4 vss vss nmos_rvt l=20n nfin=1
 n_f4p q4 ckb m4 vdd pmos_rvt l=20n nfin=1
 n_f4n q4 ckd m4 vss nmos_rvt l=20n nfin=1
 
@@ -25,8 +25,8 @@ n_g3p d3 ckd m3 vdd pmos_rvt l=20n nfin=1
 n_g3n d3 ckb m3 vss nmos_rvt l=20n nfin=1
 n_i3p qb3 m3 vdd vdd pmos_rvt l=20n nfin=1
 n_i3n qb3 m3 vss vss nmos_rvt l=20n nfin=1
-n_o3p q3 qb3 vdd vdd pmos_rvt l=20n nfin=2
-n_o3n q3 qb3 vss vss nmos_rvt l=20n nfin=2
+n_o3p q3 qb3 vdd vdd pmos_rvt l=20n nfin=1
+n_o3n q3 qb3 vss vss nmos_rvt l=20n nfin=1
 n_f3p q3 ckb m3 vdd pmos_rvt l=20n nfin=1
 n_f3n q3 ckd m3 vss nmos_rvt l=20n nfin=1
 
