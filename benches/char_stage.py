@@ -63,6 +63,12 @@ WINDOW = {0: 250e-12, 1: 320e-12, 2: 480e-12, 3: 600e-12}
 # (band 0 at the high threshold, tt), and at 1.0 a code reached d only 10 ps after
 # stage 3 rose, while its latch was still closing.
 HALF = 4
+
+# Never a shorter half period than at 4.8 GHz. No lock point runs a stage faster than
+# 26 ps, but band 0 at the high threshold does (14.7 ps at tt), and four of those left
+# the trim latch, which passes a code about 47 ps after the stage output falls, too
+# little of the low phase: the code arrived after the next rising edge.
+SHORTEST_HALF = 4 * 26.0e-12
 REFBUF_STAGES = 2.5
 WARM_UP = 2
 FIRST_EDGE = 20e-12
@@ -159,7 +165,7 @@ def walk(run, vdd, band, steps):
 
 def sweep_deck(run, vdd, band, vctrl, delay, name):
     """Every code on stages 1 and 3, one code a reference period; the edge times."""
-    half = HALF * delay
+    half = max(HALF * delay, SHORTEST_HALF)
     edges = FIRST_EDGE + half * np.arange(2 * (WARM_UP + CODES) + 1)
     ref = ["0", f"{vdd:g}"]
     for index, edge in enumerate(edges):
