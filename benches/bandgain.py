@@ -37,6 +37,9 @@ def main():
         vctrl = FRACTIONS * vdd
         delays = {band: np.array(char_stage.walk(run, vdd, band, vctrl)) * 1e-12 for band in BANDS}
         run.simulate(run.deck("sink", "* pump sink current against vctrl", sink_deck(vdd)))
+        # The DC sink current gives gains about 1.3 times lower than the loop bench measures at
+        # the same point (0.094 against 0.120 at tt, 0.278 against 0.361 at ff), so the worst
+        # figure here is read against 0.4 / 1.3, not against 0.4 itself.
         icp = sink_current(run.folder / "sink.txt", vctrl)
         capacitor = c_ctrl_ff() * 1e-15 * run.settings["cfac"]
         found = loopgain.band_gains(vctrl, delays, icp, capacitor, STAGES, PERIODS,
