@@ -36,6 +36,7 @@ HOLD = 16
 
 # the preset error must land within this share of -T/32
 PRESET_TOLERANCE = 0.25
+REFINE_POINTS = 2
 
 PORTS = ["ref", "vpre", "pre", "pd_en", "gate_en", "band1", "band0"]
 PORTS += [f"d{k}_{bit}" for k in range(1, 9) for bit in range(4, -1, -1)]
@@ -196,6 +197,21 @@ def preset(run, step):
     print(f"band {band}: D - T {last * 1e12:+.2f} ps at {guess:.4f} V", file=sys.stderr)
     points = [(middle, seen[band]), (other, error), (guess, last)]
     vctrl, _ = loopgain.parabola_root(points, target)
+
+    # The doubled stage bends so hard at ff that the parabola through points 146 mV
+    # apart landed 7 ps off, so up to two more points are taken, each time through
+    # the three nearest the target, until one lies within a tenth of a quarter stage.
+    for attempt in range(REFINE_POINTS):
+        nearest = min(points, key=lambda point: abs(point[1] - target))
+        if abs(nearest[1] - target) <= QUARTER_STAGE / 10:
+            break
+        [found] = open_loop(run, f"preset{attempt + 3}", [(band, vctrl)], step)
+        if found is None:
+            raise BenchError(f"band {band}: no usable delay at {vctrl:.4f} V")
+        print(f"band {band}: D - T {found * 1e12:+.2f} ps at {vctrl:.4f} V", file=sys.stderr)
+        points.append((vctrl, found))
+        points = sorted(points, key=lambda point: abs(point[1] - target))[:3]
+        vctrl, _ = loopgain.parabola_root(points, target)
     if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
         raise BenchError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control window")
     return band, vctrl, loopgain.line_gain(points)
