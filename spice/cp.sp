@@ -1,19 +1,15 @@
 * current-steering charge pump into C_ctrl
 .subckt cp up upb dn dnb pre vpre vctrl pb vdd vss
 
-* amplifier bias
+* reference current
 r_ref vdd nbias {39k*rfac}
 n_nref nbias nbias vss vss nmos_rvt l=20n nfin=2
 
-* pump current from the line's starving current
-* The pump copies rbias's PMOS diode, so Icp follows the current that sets the stage
-* delay. The loop gain then moves with the line's gm instead of gm/I, which halves its
-* spread over bands and corners against a fixed current.
-n_ptrack track pb vdd vdd pmos_rvt l=40n nfin=2   $ a sixth of the rbias diode
-n_ntrack track track vss vss nmos_rvt l=20n nfin=3
-
 * sink and source
-n_nsink sn track vss vss nmos_rvt l=20n nfin=16   $ 0.9 of the rbias current, 0.12 a cycle (80 MHz) at the 4 GHz lock point at tt
+* pb is wired for a sink that follows the line's starving current, which held the
+* loop gain under 0.4 a cycle at ff but left 2.4 ps of static error there on the
+* doubled stage, so the sink takes the fixed reference again.
+n_nsink sn nbias vss vss nmos_rvt l=20n nfin=16   $ 8x the reference, about 64 uA
 n_psrc sp pgate vdd vdd pmos_slvt l=20n nfin=24   $ low threshold and wide so it still holds the sink current with 40 mV across it near vdd
 
 * steering switches
@@ -49,7 +45,7 @@ n_pmp mirror_p mirror_p vdd vdd pmos_slvt l=40n nfin=1
 n_pob pgate mirror_p vdd vdd pmos_slvt l=40n nfin=1
 
 * loop capacitors and compensation
-c_ctrl vctrl vss {250f*cfac}   $ 0.12 a cycle (80 MHz) at the 4 GHz lock point at tt with the tracking pump
+c_ctrl vctrl vss {250f*cfac}   $ about 0.2 a cycle at the 4 GHz lock point at tt
 c_dum vdum vss {150f*cfac}
 r_z pgate pz {40k*rfac}
 c_c pz vdd {30f*cfac}
@@ -62,7 +58,6 @@ n_npre vctrl pre vpre vss nmos_rvt l=20n nfin=24
 
 * wire loads
 cw_nbias nbias 0 {0.15f*wire*cfac}
-cw_track track 0 {0.15f*wire*cfac}
 cw_sn sn 0 {0.15f*wire*cfac}
 cw_sp sp 0 {0.15f*wire*cfac}
 cw_vdum vdum 0 {0.15f*wire*cfac}
