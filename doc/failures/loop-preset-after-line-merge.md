@@ -4,4 +4,4 @@
 
 **Cause.** The new stage bends much harder over the 146 mV that the three points span, so the parabola through them lands about 7 ps off. The pump copies rbias and not the stage, so the doubled stage also seems to have lowered the gain per cycle at ff from 0.361 to the 0.108 fitted here, a fit over only a few ps of error.
 
-**Fix.** Not made. The preset needs one more open-loop point near the target, and the pump's sink its fins set again for 0.12 a cycle at tt on this line. Neither was run.
+**Fix.** The bench now takes up to two more open-loop points, each from the parabola through the three points nearest the target, until one lies within a tenth of a quarter stage. At ff the extra points gave -0.59 ps at 0.2569 V and -8.47 ps at 0.2634 V, and the preset then missed by 3.4 % (loop bench at ff, fixed sink).
