@@ -115,8 +115,8 @@ def helper_sources(vdd, band, code):
               for k in range(4)]
     lines += [logic_level(f"code{k}", (code >> k) & 1, vdd) for k in range(9)]
     lines += [
-        "xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac",
-        "xosc hband3 hband2 hband1 hband0 ibias en hclk vdd 0 helper",
+        "xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd 0 hdac",
+        "xosc hband3 hband2 hband1 hband0 ibias ifine en hclk vdd 0 helper",
         "xhbuf hclk hda hdb hdd vdd 0 hbuf",
         "xdiv hdd clk_cal vdd 0 div8",
         "cclk clk_cal 0 {5f*cfac}",

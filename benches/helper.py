@@ -111,8 +111,8 @@ def band_deck(run, schedule):
 ven en_src 0 pwl(0 0 1n 0 1.02n {vdd})
 ren en_src en {DRIVE:g}
 {sources}
-xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
-xosc band3 band2 band1 band0 ibias en hclk vdd 0 helper
+xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd 0 hdac
+xosc band3 band2 band1 band0 ibias ifine en hclk vdd 0 helper
 xbuf hclk outa outb outd vdd 0 hbuf
 {LOADS}
 .tran {STEP:g} {schedule.time:.5e} uic

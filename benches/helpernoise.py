@@ -12,8 +12,9 @@ from ngspice import BenchError
 
 KICK_NODE = "xosc.r2"
 RING = ("xosc.r1", "xosc.r2", "xosc.r3")
-BIAS = ("xdac.pg", "xdac.nr", "xdac.rs", "xdac.fn", "xdac.pf", "ibias", "xosc.pb", "xosc.nb")
-BIAS_DEVICES = re.compile(r"^([nr]\.)?(xdac\.|xosc\.n_(d0|lf|l\d|s\d|pd|pm|nd)$|n_)")
+BIAS = ("xdac.pg", "xdac.nr", "xdac.rs", "xdac.fn", "xdac.pf", "ibias", "ifine", "xosc.pb", "xosc.nb",
+        "xosc.pbq", "xosc.nbq", "xosc.pbf", "xosc.nbf")
+BIAS_DEVICES = re.compile(r"^([nr]\.)?(xdac\.|xosc\.(n_(d0|lf|pd|pm|nd|g[dfpmn]|g[ls]\d)|r_[pn]f)$|n_)")
 CHARGE = 0.2e-15
 
 # hbuf loads: each sampler's input device (2 fins slvt) and div8's first stage
@@ -40,42 +41,57 @@ class NoOperatingPoint(BenchError):
     pass
 
 
-def hdac_start(run):
-    """Settled voltage of the hdac's filtered mirror gate pgf, from an operating point of the hdac alone."""
+def settled_filters(run):
+    """Settled voltages ahead of the hdac's filters (pg) and the helper's (pb, nb).
+
+    They come from an operating point of the hdac and the helper with the ring
+    held, which is where every filter ends up. pb and nb carry the fixed part of
+    the current only, so no band or code moves them.
+    """
     vdd = run.settings["vdd"]
+    nodes = ("xdac.pg", "xosc.pb", "xosc.nb")
     body = "\n".join([
         f"vdd vdd 0 {vdd}",
+        "ven en 0 0",
+        *[f"vb{k} band{k} 0 0" for k in range(4)],
         *[f"vc{k} code{k} 0 0" for k in range(9)],
-        "xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac",
-        "n_load ibias ibias 0 0 nmos_rvt l=40n nfin=120",
+        "xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd 0 hdac",
+        "xosc band3 band2 band1 band0 ibias ifine en hclk vdd 0 helper",
         "* rshunt gives the idle DAC elements' stack nodes a path at -40 C",
         ".options rshunt=1e10",
         ".control",
         "op",
-        "print v(xdac.pg)",
+        *[f"print v({node})" for node in nodes],
         'echo "analysis done"',
         ".endc",
     ])
-    log = run.simulate(run.deck("hdac_start", "* hdac: settled reference", body))
-    found = re.findall(r"^v\(xdac\.pg\)\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not found:
-        raise BenchError("no operating point value of xdac.pg")
-    pg = float(found[-1])
-    if not 0.1 < pg < vdd - 0.1:
-        raise BenchError(f"the hdac reference did not start (pg at {pg:.3f} V)")
-    return pg
+    log = run.simulate(run.deck("filter_start", "* hdac and helper: settled bias filters", body))
+    values = {}
+    for node in nodes:
+        found = re.findall(rf"^v\({re.escape(node)}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if not found:
+            raise BenchError(f"no operating point value of {node}")
+        values[node] = float(found[-1])
+        if not 0.1 < values[node] < vdd - 0.1:
+            raise BenchError(f"the bias did not start ({node} at {values[node]:.3f} V)")
+    return values
 
 
 def start_lines(run):
-    """Supply ramp with the hdac's reference filter already at its settled voltage.
+    """Supply ramp with every bias filter already at its settled voltage.
 
-    The filter takes microseconds to settle, far longer than any helper
-    transient, so its capacitor starts charged. The deck runs with uic, where
-    vdd is still 0 V at the start, and the capacitor is tied to vdd, so pgf
-    starts at its settled voltage less vdd and the ramp lifts it into place.
+    The filters take microseconds to settle, far longer than any helper
+    transient, so their capacitors start charged. The deck runs with uic, where
+    vdd is still 0 V at the start. pgf and pbq hang on capacitors to vdd, so
+    they start at their settled voltage less vdd and the ramp lifts them into
+    place, while nbq hangs on a capacitor to vss and starts where it settles.
     """
     vdd = run.settings["vdd"]
-    return [f"vdd vdd 0 pwl(0 0 100p {vdd})", f".ic v(xdac.pgf)={hdac_start(run) - vdd:.6f}"]
+    settled = settled_filters(run)
+    return [f"vdd vdd 0 pwl(0 0 100p {vdd})",
+            f".ic v(xdac.pgf)={settled['xdac.pg'] - vdd:.6f} "
+            f"v(xosc.pbq)={settled['xosc.pb'] - vdd:.6f} "
+            f"v(xosc.nbq)={settled['xosc.nb']:.6f}"]
 
 
 def kick_deck(run, band, code, period, kicks=True):

@@ -1,5 +1,5 @@
 * helper current DAC
-.subckt hdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd vss
+.subckt hdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd vss
 
 * self-biased reference
 * A beta multiplier whose current rises with temperature and with a low
@@ -33,7 +33,11 @@ n_un sx nr vss vss nmos_rvt l=20n nfin=2
 n_uk pg sx vss vss nmos_rvt l=40n nfin=1
 
 * fixed part of the output
-n_fix ibias pgf vdd vdd pmos_rvt l=40n nfin=37     $ sets the band ends, about 130 uA at tt and -40 C
+* The helper filters ibias hard and passes ifine straight to its fine starving
+* devices. ifine carries a pedestal of one fin so that its mirrors never sit at
+* zero current, where code 0 to 1 would take nanoseconds to settle.
+n_fix ibias pgf vdd vdd pmos_rvt l=40n nfin=36     $ with the pedestal, sets the band ends, about 130 uA at tt and -40 C
+n_fpe ifine pgf vdd vdd pmos_rvt l=40n nfin=1
 
 * fine unit bias
 * One fin of the unit devices carries about 1/4,700 of the fixed part, so the
@@ -65,46 +69,46 @@ n_i0n c0n code0 vss vss nmos_rvt l=20n nfin=1
 
 * binary LSBs
 n_u5 a5 pf vdd vdd pmos_rvt l=40n nfin=32
-n_w5 ibias c5n a5 vdd pmos_rvt l=20n nfin=2
+n_w5 ifine c5n a5 vdd pmos_rvt l=20n nfin=2
 n_u4 a4 pf vdd vdd pmos_rvt l=40n nfin=16
-n_w4 ibias c4n a4 vdd pmos_rvt l=20n nfin=1
+n_w4 ifine c4n a4 vdd pmos_rvt l=20n nfin=1
 n_u3 a3 pf vdd vdd pmos_rvt l=40n nfin=8
-n_w3 ibias c3n a3 vdd pmos_rvt l=20n nfin=1
+n_w3 ifine c3n a3 vdd pmos_rvt l=20n nfin=1
 n_u2 a2 pf vdd vdd pmos_rvt l=40n nfin=4
-n_w2 ibias c2n a2 vdd pmos_rvt l=20n nfin=1
+n_w2 ifine c2n a2 vdd pmos_rvt l=20n nfin=1
 n_u1 a1 pf vdd vdd pmos_rvt l=40n nfin=2
-n_w1 ibias c1n a1 vdd pmos_rvt l=20n nfin=1
+n_w1 ifine c1n a1 vdd pmos_rvt l=20n nfin=1
 n_u0 a0 pf vdd vdd pmos_rvt l=40n nfin=1
-n_w0 ibias c0n a0 vdd pmos_rvt l=20n nfin=1
+n_w0 ifine c0n a0 vdd pmos_rvt l=20n nfin=1
 
 * thermometer MSBs, segment k on when code[8:6] > k
 n_m0 m0 pf vdd vdd pmos_rvt l=40n nfin=64
-n_w0a ibias c8n m0 vdd pmos_rvt l=20n nfin=2
-n_w0b ibias c7n m0 vdd pmos_rvt l=20n nfin=2
-n_w0c ibias c6n m0 vdd pmos_rvt l=20n nfin=2
+n_w0a ifine c8n m0 vdd pmos_rvt l=20n nfin=2
+n_w0b ifine c7n m0 vdd pmos_rvt l=20n nfin=2
+n_w0c ifine c6n m0 vdd pmos_rvt l=20n nfin=2
 n_m1 m1 pf vdd vdd pmos_rvt l=40n nfin=64
-n_w1a ibias c8n m1 vdd pmos_rvt l=20n nfin=2
-n_w1b ibias c7n m1 vdd pmos_rvt l=20n nfin=2
+n_w1a ifine c8n m1 vdd pmos_rvt l=20n nfin=2
+n_w1b ifine c7n m1 vdd pmos_rvt l=20n nfin=2
 n_m2 m2 pf vdd vdd pmos_rvt l=40n nfin=64
-n_w2a ibias c8n m2 vdd pmos_rvt l=20n nfin=2
+n_w2a ifine c8n m2 vdd pmos_rvt l=20n nfin=2
 n_w2b k2 c7n m2 vdd pmos_rvt l=20n nfin=2
-n_w2c ibias c6n k2 vdd pmos_rvt l=20n nfin=2
+n_w2c ifine c6n k2 vdd pmos_rvt l=20n nfin=2
 n_m3 m3 pf vdd vdd pmos_rvt l=40n nfin=64
-n_w3a ibias c8n m3 vdd pmos_rvt l=20n nfin=2
+n_w3a ifine c8n m3 vdd pmos_rvt l=20n nfin=2
 n_m4 m4 pf vdd vdd pmos_rvt l=40n nfin=64
 n_w4a k4 c8n m4 vdd pmos_rvt l=20n nfin=2
-n_w4b ibias c7n k4 vdd pmos_rvt l=20n nfin=2
-n_w4c ibias c6n k4 vdd pmos_rvt l=20n nfin=2
+n_w4b ifine c7n k4 vdd pmos_rvt l=20n nfin=2
+n_w4c ifine c6n k4 vdd pmos_rvt l=20n nfin=2
 n_m5 m5 pf vdd vdd pmos_rvt l=40n nfin=64
 n_w5a k5 c8n m5 vdd pmos_rvt l=20n nfin=2
-n_w5b ibias c7n k5 vdd pmos_rvt l=20n nfin=2
+n_w5b ifine c7n k5 vdd pmos_rvt l=20n nfin=2
 n_m6 m6 pf vdd vdd pmos_rvt l=40n nfin=64
 n_w6a k6 c8n m6 vdd pmos_rvt l=20n nfin=2
 n_w6b k6b c7n k6 vdd pmos_rvt l=20n nfin=2
-n_w6c ibias c6n k6b vdd pmos_rvt l=20n nfin=2
+n_w6c ifine c6n k6b vdd pmos_rvt l=20n nfin=2
 
 * dump paths
-* An idle element sinks its current to vss, so its node can't float up and leak into ibias.
+* An idle element sinks its current to vss, so its node can't float up and leak into ifine.
 n_v5 a5 c5n vss vss nmos_rvt l=20n nfin=1
 n_v4 a4 c4n vss vss nmos_rvt l=20n nfin=1
 n_v3 a3 c3n vss vss nmos_rvt l=20n nfin=1

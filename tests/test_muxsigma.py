@@ -85,6 +85,10 @@ def test_device_spectra_reads_totals_only(tmp_path):
     assert helpernoise.BIAS_DEVICES.match("n.xdac.n_rp1")
     assert helpernoise.BIAS_DEVICES.match("r.xdac.r_ref")
     assert not helpernoise.BIAS_DEVICES.match("n.xosc.n_ps2")
+    assert helpernoise.BIAS_DEVICES.match("n.xosc.n_gl3")
+    assert helpernoise.BIAS_DEVICES.match("r.xosc.r_pf")
+    assert not helpernoise.BIAS_DEVICES.match("n.xosc.n_pa13")
+    assert not helpernoise.BIAS_DEVICES.match("n.xosc.n_pf2")
 
 
 def test_device_spectra_missing_point_fails(tmp_path):

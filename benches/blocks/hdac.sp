@@ -1,4 +1,4 @@
-* hdac: output current at five codes into the helper's input mirror
+* hdac: fine output current at five codes into the helper's fine mirror
 .option reltol=1e-4 abstol=1e-14
 * The transient starts from the operating point with the supply up, because the
 * reference filter would take microseconds to settle from a ramp. rshunt lets
@@ -33,9 +33,9 @@ cw_code1 code1 0 {1f*wire*cfac}
 vc0 s0 0 pwl(0 0 15n 0 15.02n {vdd} 25n {vdd} 25.02n 0 30n 0 30.02n {vdd})
 rc0 s0 code0 1k
 cw_code0 code0 0 {1f*wire*cfac}
-xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
-vprobe ibias load 0
-xosc 0 0 0 0 load 0 parked vdd 0 helper
+xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd 0 hdac
+vprobe ifine load 0
+xosc 0 0 0 0 ibias load 0 parked vdd 0 helper
 .tran 5p 35n
 .meas tran i0 find i(vprobe) at=14.9n
 .meas tran i1 find i(vprobe) at=19.9n

@@ -18,8 +18,8 @@ vc3 code3 0 0
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
-xosc band3 band2 band1 band0 ibias en hclk vdd 0 helper
+xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd 0 hdac
+xosc band3 band2 band1 band0 ibias ifine en hclk vdd 0 helper
 xbuf hclk outa outb outd vdd 0 hbuf
 xdiv outd clk_cal vdd 0 div8
 n_lda 0 outa 0 0 nmos_slvt l=20n nfin=2
