@@ -80,9 +80,9 @@ class Schedule:
 def plan():
     """Segments in an order that changes the band current legs least before a step pair.
 
-    A band change moves the starving bias and takes about 3 ns to settle to
-    ppm, and so does a jump of many codes, while a change of one code settles
-    within 1 ns.
+    A band change switches starving legs and load capacitors in the ring, and a
+    jump of many codes moves the fine bias, so both get more time to settle than
+    a change of one code.
     """
     schedule = Schedule()
     first, last = PAIRS[0][0], PAIRS[1][0]

@@ -12,8 +12,8 @@ from ngspice import BenchError
 
 KICK_NODE = "xosc.r2"
 RING = ("xosc.r1", "xosc.r2", "xosc.r3")
-BIAS = ("xdac.pg", "xdac.nr", "xdac.rs", "xdac.fn", "xdac.pf", "ibias", "ifine", "xosc.pb", "xosc.nb",
-        "xosc.pbq", "xosc.nbq", "xosc.pbf", "xosc.nbf")
+BIAS = ("xdac.pg", "xdac.pgf", "xdac.nr", "xdac.rs", "xdac.fn", "xdac.pf", "xdac.pff", "ibias", "ifine",
+        "xosc.pb", "xosc.nb", "xosc.pbq", "xosc.nbq", "xosc.pbf", "xosc.nbf")
 BIAS_DEVICES = re.compile(r"^([nr]\.)?(xdac\.|xosc\.(n_(d0|lf|pd|pm|nd|g[dfpmn]|g[ls]\d)|r_[pn]f)$|n_)")
 CHARGE = 0.2e-15
 
@@ -42,14 +42,14 @@ class NoOperatingPoint(BenchError):
 
 
 def settled_filters(run):
-    """Settled voltages ahead of the hdac's filters (pg) and the helper's (pb, nb).
+    """Settled voltages ahead of the hdac's filters (pg, pf) and the helper's (pb, nb).
 
     They come from an operating point of the hdac and the helper with the ring
     held, which is where every filter ends up. pb and nb carry the fixed part of
     the current only, so no band or code moves them.
     """
     vdd = run.settings["vdd"]
-    nodes = ("xdac.pg", "xosc.pb", "xosc.nb")
+    nodes = ("xdac.pg", "xdac.pf", "xosc.pb", "xosc.nb")
     body = "\n".join([
         f"vdd vdd 0 {vdd}",
         "ven en 0 0",
@@ -82,14 +82,14 @@ def start_lines(run):
 
     The filters take microseconds to settle, far longer than any helper
     transient, so their capacitors start charged. The deck runs with uic, where
-    vdd is still 0 V at the start. pgf and pbq hang on capacitors to vdd, so
+    vdd is still 0 V at the start. pgf, pff and pbq hang on capacitors to vdd, so
     they start at their settled voltage less vdd and the ramp lifts them into
     place, while nbq hangs on a capacitor to vss and starts where it settles.
     """
     vdd = run.settings["vdd"]
     settled = settled_filters(run)
     return [f"vdd vdd 0 pwl(0 0 100p {vdd})",
-            f".ic v(xdac.pgf)={settled['xdac.pg'] - vdd:.6f} "
+            f".ic v(xdac.pgf)={settled['xdac.pg'] - vdd:.6f} v(xdac.pff)={settled['xdac.pf'] - vdd:.6f} "
             f"v(xosc.pbq)={settled['xosc.pb'] - vdd:.6f} "
             f"v(xosc.nbq)={settled['xosc.nb']:.6f}"]
 

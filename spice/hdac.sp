@@ -46,6 +46,8 @@ n_fp fn pgf vdd vdd pmos_rvt l=40n nfin=1
 n_fd fn fn vss vss nmos_rvt l=40n nfin=4
 n_fm pf fn vss vss nmos_rvt l=40n nfin=1
 n_fpd pf pf vdd vdd pmos_rvt l=40n nfin=33     $ divides the current of n_fm into about 30 nA a fin
+r_pff pf pff {1meg*rfac}     $ the diode runs at about 30 nA a fin, so its noise is large and is filtered like pgf
+c_pff pff vdd {5p*cfac}
 
 * code complements
 n_i8p c8n code8 vdd vdd pmos_rvt l=20n nfin=1
@@ -68,41 +70,41 @@ n_i0p c0n code0 vdd vdd pmos_rvt l=20n nfin=1
 n_i0n c0n code0 vss vss nmos_rvt l=20n nfin=1
 
 * binary LSBs
-n_u5 a5 pf vdd vdd pmos_rvt l=40n nfin=32
+n_u5 a5 pff vdd vdd pmos_rvt l=40n nfin=32
 n_w5 ifine c5n a5 vdd pmos_rvt l=20n nfin=2
-n_u4 a4 pf vdd vdd pmos_rvt l=40n nfin=16
+n_u4 a4 pff vdd vdd pmos_rvt l=40n nfin=16
 n_w4 ifine c4n a4 vdd pmos_rvt l=20n nfin=1
-n_u3 a3 pf vdd vdd pmos_rvt l=40n nfin=8
+n_u3 a3 pff vdd vdd pmos_rvt l=40n nfin=8
 n_w3 ifine c3n a3 vdd pmos_rvt l=20n nfin=1
-n_u2 a2 pf vdd vdd pmos_rvt l=40n nfin=4
+n_u2 a2 pff vdd vdd pmos_rvt l=40n nfin=4
 n_w2 ifine c2n a2 vdd pmos_rvt l=20n nfin=1
-n_u1 a1 pf vdd vdd pmos_rvt l=40n nfin=2
+n_u1 a1 pff vdd vdd pmos_rvt l=40n nfin=2
 n_w1 ifine c1n a1 vdd pmos_rvt l=20n nfin=1
-n_u0 a0 pf vdd vdd pmos_rvt l=40n nfin=1
+n_u0 a0 pff vdd vdd pmos_rvt l=40n nfin=1
 n_w0 ifine c0n a0 vdd pmos_rvt l=20n nfin=1
 
 * thermometer MSBs, segment k on when code[8:6] > k
-n_m0 m0 pf vdd vdd pmos_rvt l=40n nfin=64
+n_m0 m0 pff vdd vdd pmos_rvt l=40n nfin=64
 n_w0a ifine c8n m0 vdd pmos_rvt l=20n nfin=2
 n_w0b ifine c7n m0 vdd pmos_rvt l=20n nfin=2
 n_w0c ifine c6n m0 vdd pmos_rvt l=20n nfin=2
-n_m1 m1 pf vdd vdd pmos_rvt l=40n nfin=64
+n_m1 m1 pff vdd vdd pmos_rvt l=40n nfin=64
 n_w1a ifine c8n m1 vdd pmos_rvt l=20n nfin=2
 n_w1b ifine c7n m1 vdd pmos_rvt l=20n nfin=2
-n_m2 m2 pf vdd vdd pmos_rvt l=40n nfin=64
+n_m2 m2 pff vdd vdd pmos_rvt l=40n nfin=64
 n_w2a ifine c8n m2 vdd pmos_rvt l=20n nfin=2
 n_w2b k2 c7n m2 vdd pmos_rvt l=20n nfin=2
 n_w2c ifine c6n k2 vdd pmos_rvt l=20n nfin=2
-n_m3 m3 pf vdd vdd pmos_rvt l=40n nfin=64
+n_m3 m3 pff vdd vdd pmos_rvt l=40n nfin=64
 n_w3a ifine c8n m3 vdd pmos_rvt l=20n nfin=2
-n_m4 m4 pf vdd vdd pmos_rvt l=40n nfin=64
+n_m4 m4 pff vdd vdd pmos_rvt l=40n nfin=64
 n_w4a k4 c8n m4 vdd pmos_rvt l=20n nfin=2
 n_w4b ifine c7n k4 vdd pmos_rvt l=20n nfin=2
 n_w4c ifine c6n k4 vdd pmos_rvt l=20n nfin=2
-n_m5 m5 pf vdd vdd pmos_rvt l=40n nfin=64
+n_m5 m5 pff vdd vdd pmos_rvt l=40n nfin=64
 n_w5a k5 c8n m5 vdd pmos_rvt l=20n nfin=2
 n_w5b ifine c7n k5 vdd pmos_rvt l=20n nfin=2
-n_m6 m6 pf vdd vdd pmos_rvt l=40n nfin=64
+n_m6 m6 pff vdd vdd pmos_rvt l=40n nfin=64
 n_w6a k6 c8n m6 vdd pmos_rvt l=20n nfin=2
 n_w6b k6b c7n k6 vdd pmos_rvt l=20n nfin=2
 n_w6c ifine c6n k6b vdd pmos_rvt l=20n nfin=2
@@ -141,6 +143,7 @@ cw_rs rs 0 {0.15f*wire*cfac}
 cw_sx sx 0 {0.15f*wire*cfac}
 cw_fn fn 0 {0.15f*wire*cfac}
 cw_pf pf 0 {0.15f*wire*cfac}
+cw_pff pff 0 {0.15f*wire*cfac}
 cw_c8n c8n 0 {0.15f*wire*cfac}
 cw_c7n c7n 0 {0.15f*wire*cfac}
 cw_c6n c6n 0 {0.15f*wire*cfac}
