@@ -130,14 +130,16 @@ n_nf3 sn3 nbf vss vss nmos_rvt l=40n nfin=2
 
 * band load capacitors
 * Each carries 0.15 fF above its binary weight to make up for the wire load
-* on its switched plate, so the steps at the carries match the others.
+* on its switched plate. The band 0 bit is a quarter lighter, because its
+* 2-fin and 1-fin legs carry more than their share and made the odd band
+* steps the largest.
 c_13 r1 y13 {2.91f*cfac}
 n_w13 y13 b3n vss vss nmos_rvt l=20n nfin=24
 c_12 r1 y12 {1.53f*cfac}
 n_w12 y12 b2n vss vss nmos_rvt l=20n nfin=12
 c_11 r1 y11 {0.84f*cfac}
 n_w11 y11 b1n vss vss nmos_rvt l=20n nfin=6
-c_10 r1 y10 {0.50f*cfac}
+c_10 r1 y10 {0.41f*cfac}
 n_w10 y10 b0n vss vss nmos_rvt l=20n nfin=3
 
 c_23 r2 y23 {2.91f*cfac}
@@ -146,7 +148,7 @@ c_22 r2 y22 {1.53f*cfac}
 n_w22 y22 b2n vss vss nmos_rvt l=20n nfin=12
 c_21 r2 y21 {0.84f*cfac}
 n_w21 y21 b1n vss vss nmos_rvt l=20n nfin=6
-c_20 r2 y20 {0.50f*cfac}
+c_20 r2 y20 {0.41f*cfac}
 n_w20 y20 b0n vss vss nmos_rvt l=20n nfin=3
 
 c_33 r3 y33 {2.91f*cfac}
@@ -155,7 +157,7 @@ c_32 r3 y32 {1.53f*cfac}
 n_w32 y32 b2n vss vss nmos_rvt l=20n nfin=12
 c_31 r3 y31 {0.84f*cfac}
 n_w31 y31 b1n vss vss nmos_rvt l=20n nfin=6
-c_30 r3 y30 {0.50f*cfac}
+c_30 r3 y30 {0.41f*cfac}
 n_w30 y30 b0n vss vss nmos_rvt l=20n nfin=3
 
 * output and matching dummies
