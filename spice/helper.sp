@@ -19,7 +19,7 @@ n_i0n b0n band0 vss vss nmos_rvt l=20n nfin=1
 * the fine chain below), so no step waits on them. After power-up pbq and nbq
 * take about 45 us (11 time constants) to bring the current within 50 ppm.
 n_d0 ibias ibias vss vss nmos_rvt l=40n nfin=120
-n_lf pb ibias vss vss nmos_rvt l=40n nfin=60
+n_lf pb ibias vss vss nmos_rvt l=40n nfin=53     $ with n_gd at 61, every band sits 11 % low, so band 0 reaches 3.2 GHz at ff and 125 C
 n_pd pb pb vdd vdd pmos_rvt l=40n nfin=20
 n_pm nb pb vdd vdd pmos_rvt l=40n nfin=20
 n_nd nb nb vss vss nmos_rvt l=40n nfin=10
@@ -32,7 +32,7 @@ c_nf nbq vss {10p*cfac}
 * The code's share of the current, up to about 11 % plus the hdac pedestal,
 * is mirrored unfiltered into small starving devices of every stage, scaled
 * by the band as the ring's coarse legs are.
-n_gd ifine ifine vss vss nmos_rvt l=40n nfin=54     $ sets the fine span, so that code 0 to 1 stays near 200 ppm
+n_gd ifine ifine vss vss nmos_rvt l=40n nfin=61     $ sets the fine span, so that code 0 to 1 stays near 200 ppm
 n_gf pbf ifine vss vss nmos_rvt l=40n nfin=20
 n_gl3 g3 ifine vss vss nmos_rvt l=40n nfin=8
 n_gs3 pbf band3 g3 vss nmos_rvt l=20n nfin=8
