@@ -66,12 +66,8 @@ def settled_filters(run):
         ".endc",
     ])
     log = run.simulate(run.deck("filter_start", "* hdac and helper: settled bias filters", body))
-    values = {}
+    values = printed(log, nodes, "", "operating point value")
     for node in nodes:
-        found = re.findall(rf"^v\({re.escape(node)}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
-        if not found:
-            raise BenchError(f"no operating point value of {node}")
-        values[node] = float(found[-1])
         if not 0.1 < values[node] < vdd - 0.1:
             raise BenchError(f"the bias did not start ({node} at {values[node]:.3f} V)")
     return values
@@ -238,15 +234,20 @@ def read_table_freq(path):
 BIAS_PRINTS = ["let last = length(time) - 1", *[f"print v({node})[last]" for node in BIAS]]
 
 
+def printed(log, nodes, index, what):
+    """Node voltages that ngspice printed as v(node)<index> = value, the last of each."""
+    values = {}
+    for node in nodes:
+        found = re.findall(rf"^v\({re.escape(node)}\){re.escape(index)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if not found:
+            raise BenchError(f"no {what} of {node}")
+        values[node] = float(found[-1])
+    return values
+
+
 def settled_bias(log):
     """Bias node voltages printed at the end of a transient, for .nodeset."""
-    bias = {}
-    for node in BIAS:
-        found = re.findall(rf"^v\({re.escape(node)}\)\[last\]\s*=\s*([-+0-9.eE]+)", log, re.M)
-        if not found:
-            raise BenchError(f"no settled value of {node} in the transient")
-        bias[node] = float(found[-1])
-    return bias
+    return printed(log, BIAS, "[last]", "settled value in the transient")
 
 
 def jitter(run, band, code, frequency, bias_guess):

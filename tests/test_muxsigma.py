@@ -98,3 +98,17 @@ def test_device_spectra_missing_point_fails(tmp_path):
     (tmp_path / "noise1.txt").write_text("frequency onoise_spectrum\n1e3 1e-11\n1e6 1e-11\n")
     with pytest.raises(MeasureError):
         helpernoise.device_spectra(tmp_path, 2)
+
+
+def test_printed_takes_the_last_value_of_each_node():
+    log = ("v(xosc.pb) = 4.0e-01\nv(xosc.nb)[last] = 2.5e-01\n"
+           "v(xosc.pb) = 4.1e-01\nv(xosc.pbq) = 3.0e-01\n")
+    assert helpernoise.printed(log, ["xosc.pb", "xosc.pbq"], "", "value") == {"xosc.pb": 0.41, "xosc.pbq": 0.3}
+    assert helpernoise.printed(log, ["xosc.nb"], "[last]", "value") == {"xosc.nb": 0.25}
+
+
+def test_printed_missing_or_garbled_fails():
+    with pytest.raises(BenchError):
+        helpernoise.printed("v(xosc.pb)[last] = 0.4\n", ["xosc.pb"], "", "value")
+    with pytest.raises(BenchError):
+        helpernoise.printed("v(xosc.pb) = nan\n", ["xosc.pb"], "", "value")
