@@ -10,4 +10,4 @@ With the wider reference and without the capacitors, the helper bench prints 25.
 
 What holds now: the breakdown printed by the helper bench showed that thermal noise of the reference and of the helper's own bias mirrors made almost all of the jitter, with flicker under a tenth (see the note on the jitter breakdown). The reference now runs at twice the current and sits behind an RC filter, which left 21.3 to 22.0 ps at 125 C and 23.9 to 26.4 ps at -40 C (tt, ss and ff, helper bench). The kicks of the jitter estimate now land on the ring's own period (see the note on kick phase clusters), which may also explain the low ff figure at 25 C, but ff at 25 C has not been rerun.
 
-Since then the starving current has been split (see the note on the split helper bias). The fixed part now reaches the ring only through its own RC filters, the bands are switched legs in the ring and the fine code has a small unfiltered chain of its own, which is the filtered bias with a fast path that this note asked for. The helper bench gives 9.8 to 14.3 ps over 100 ns at tt, ss and ff, and the ring's own starving devices now make about half of it.
+Since then the starving current has been split (see the note on the split helper bias). The fixed part now reaches the ring only through its own RC filters, the bands are switched legs in the ring and the fine code has a small unfiltered chain of its own, which is the filtered bias with a fast path that this note asked for. The helper bench gives 9.3 to 14.8 ps over 100 ns at tt, ss and ff, and the ring's own starving devices now make about half of it.

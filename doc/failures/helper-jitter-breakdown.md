@@ -35,3 +35,17 @@ These figures come from the final circuit and bench code (`signoff sim signoff/b
 At tt and 25 C the characteriser of the model bench (`python3 char_helper.py --out DIR --corner tt`) gives 23.3 ps (L(1 MHz) -68.6 dBc/Hz), against 41.6 ps for the circuit of the first loop in a run of the same session. Its pulling run gave 5.4 ppm mean and 2.0 ppm over the beat, and the power of helper, hdac and div8 is 0.65 mW at 4.08 GHz at tt and 25 C and 0.75 mW at 3.99 GHz at tt and 125 C.
 
 The reference is now under 2 % of the variance. What is left is the helper's own bias chain (n_d0 and the band legs, n_pd, n_pm, n_nd, 58 to 65 % with its flicker), the ring's starving devices (8 to 27 %), the hdac's own mirrors (n_fix and the fine-unit bias, 6 to 25 %, most when cold) and the filter resistor (up to 15 % at ff and -40 C). Flicker is 5 to 8 % of the whole. Nearly all of it is thermal noise, which the ring turns into white frequency noise, and the budget of 4.6 ps needs about a twentieth of the present variance. A filter on the ring's own bias lines would cut the bias chain too, but there it would slow every code step by the same time constant. We think the way there is a ring whose fine code does not pass through its bias current, so that the whole bias can be filtered below 100 kHz, with the bias chain run at a lower gm/I.
+
+## Split bias
+
+The ring's starving current is now split (see the note on the split helper bias). The fixed part of the hdac output reaches the ring through 400 kOhm and 10 pF on each bias line, the bands switch starving legs inside the ring, and the code's share (at most about 12 % of the current, plus a one-fin pedestal) runs through its own small chain into small starving devices. The hdac's fine unit gate sits behind 1 MOhm and 5 pF. Neither a band nor a code step passes through a filter.
+
+| Corner | -40 C | 125 C | Largest shares at 125 C |
+| --- | --- | --- | --- |
+| tt | 12.5 ps | 13.4 ps | n_ns2, n_ps2, n_na23, n_pa23, n_gf, n_ni2 |
+| ss | 13.9 ps | 14.8 ps | n_ns2, n_ps2, n_na23, n_pa23, n_pi2, n_nf2 |
+| ff | 9.3 ps | 12.8 ps | n_ns2, n_ps2, n_gf, r_pf, r_nf, n_na22 |
+
+These come from `signoff sim signoff/brume.toml helper --corner X` on the final circuit. The bias chain and the hdac are now a few percent each. About half of the variance is the channel noise of the ring's own starving devices (n_ps, n_ns and the band legs), which no filter on their gates can reach, and the next part is the fine chain (n_gd, n_gf, n_gp, n_gm, n_gn) and the two filter resistors. Going further needs starving devices at a lower gm/I, for example longer or degenerated, which costs headroom at ss and -40 C.
+
+The filters settle slowly after power-up. pbq and nbq have a time constant of 4 us and pff one of 5 us, so the helper needs about 45 us after power-up (11 time constants) before its current is within 50 ppm, against 11 us before. This is worked out from the time constants and was not simulated.
