@@ -49,3 +49,5 @@ The ring's starving current is now split (see the note on the split helper bias)
 These come from `signoff sim signoff/brume.toml helper --corner X` on the final circuit. The bias chain and the hdac are now a few percent each. About half of the variance is the channel noise of the ring's own starving devices (n_ps, n_ns and the band legs), which no filter on their gates can reach, and the next part is the fine chain (n_gd, n_gf, n_gp, n_gm, n_gn) and the two filter resistors. Going further needs starving devices at a lower gm/I, for example longer or degenerated, which costs headroom at ss and -40 C.
 
 The filters settle slowly after power-up. pbq and nbq have a time constant of 4 us and pff one of 5 us, so the helper needs about 45 us after power-up (11 time constants) before its current is within 50 ppm, against 11 us before. This is worked out from the time constants and was not simulated.
+
+The code steps stay fast. In a transient of hdac, helper and hbuf at tt and 125 C (band 0, a separate deck that is not kept, frequencies over 2 ns windows), a jump of the code from 64 to 255 was within 8 ppm of its final frequency from 1 ns after the change, and the step from 255 to 256 (112 ppm) within 6 ppm. The helper block deck (`python3 block.py helper --corner tt --at temp=125`, band 8, code 256, 4.05 GHz) draws 0.72 mW for hdac, helper, hbuf and div8.
