@@ -80,9 +80,9 @@ class Schedule:
 def plan():
     """Segments in an order that changes the band current legs least before a step pair.
 
-    A band change moves the starving bias and takes about 3 ns to settle to
-    ppm, and so does a jump of many codes, while a change of one code settles
-    within 1 ns.
+    A band change switches starving legs and load capacitors in the ring, and a
+    jump of many codes moves the fine bias, so both get more time to settle than
+    a change of one code.
     """
     schedule = Schedule()
     first, last = PAIRS[0][0], PAIRS[1][0]
@@ -111,8 +111,8 @@ def band_deck(run, schedule):
 ven en_src 0 pwl(0 0 1n 0 1.02n {vdd})
 ren en_src en {DRIVE:g}
 {sources}
-xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vdd 0 hdac
-xosc band3 band2 band1 band0 ibias en hclk vdd 0 helper
+xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd 0 hdac
+xosc band3 band2 band1 band0 ibias ifine en hclk vdd 0 helper
 xbuf hclk outa outb outd vdd 0 hbuf
 {LOADS}
 .tran {STEP:g} {schedule.time:.5e} uic
