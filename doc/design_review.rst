@@ -62,7 +62,7 @@ cause lay in it.
      - serious
      - After a loss the reference came back at another frequency, and HARMONIC could only step to slower bands, so it ended in err.
      - The frequency count on return is compared with the stored one. Within 0.5 % the held codes relock, otherwise bands are searched both ways and BAND and STEER run with trims held.
-     - cocotb loss_returning_at_another_frequency_relocks and loss_at_same_frequency_relocks_on_held_codes. Model test test_loss_at_3g2_back_at_4g8 and the model bench's relock figures. The cold-to-hot return needs two corners in one run and is not modelled yet.
+     - cocotb loss_returning_at_another_frequency_relocks, loss_at_same_frequency_relocks_on_held_codes and dr8_loss_at_3g2_returning_at_4g8_relocks (order at D = 2T now asks for a faster band in the two-way search). Model tests test_loss_at_3g2_back_at_4g8 and test_return_at_4g8_after_a_loss_at_3g2_finds_a_faster_band, and the model bench's relock_new_frequency_us. The cold-to-hot return needs two corners in one run and is not modelled yet.
    * - DR-9
      - serious
      - The spacing budget was a 1σ sum, while the row is the worst of 160 spacings a corner, and the helper jitter assumed a better ring than exists.
@@ -112,17 +112,17 @@ cause lay in it.
      - serious
      - The per-spacing mismatch was about 0.7 ps from the stage and the gate's 2-fin clock input, while the model counted the starving pair alone, and the trim reached only −2.95/+5.0 ps at tt.
      - The gate's clock pair went to 6 fins and the starving devices to 20 and 10 fins. The stage characteriser draws delvtrand (20 mV/√nfin, seeds 1 to 20) on every stage, trim latch, gate and spine device and writes each seed's far-tap spacing offsets, which the model and the replay bench both use.
-     - Stage characteriser (spacing_sigma_ps) in the model bench at every corner. At tt σ per spacing came out at 2.2 to 4.0 ps against the 0.8 ps target, so this stays open and listed.
+     - Stage characteriser in the model bench at every corner. The stage was then doubled (starving devices 40 and 20 fins) and the gate's clock pair went to 12 fins; σ per spacing at tt fell from 2.2 to 4.0 ps to 1.06 to 2.23 ps (20 seeds, line characteriser deck), still over the 0.8 ps target and listed. The starving pair sets about 1 ps a sigma at the lock point, and halving it needs about four times the stage current.
    * - R3-3
      - serious
      - The trim was not monotonic (code 15 gave 31.11 ps and code 16 30.91 ps) because the plates of clear bits were driven by small inverters that led out.
      - Each trim cap's plate is grounded by a set bit and otherwise follows the stage input through its own inverter and pass gate. Bits 3 and 4 are 2× and 4× copies of bit 2.
-     - Stage block bench, all 32 codes on both edges at tt, ss and ff: monotonic, 0.18 to 0.39 ps a step. The stage characteriser writes the table of every code, band, edge and vwin threshold that the model reads.
+     - The stage characteriser's trim sweeps on the doubled stage, all 32 codes on both edges at tt, ss and ff: monotonic, mean step 0.30 to 0.39 ps at tt and ss and 0.16 to 0.19 ps at ff, with single steps up to 0.77 ps (listed). It writes the table of every code, band, edge and vwin threshold that the model reads, at a 1 ps step that runs at every corner.
    * - R3-4
      - serious
      - The measured line gain was 415 to 744 ps/V rather than 300, so the loop ran at 110 to 195 MHz at tt and up to about 0.5 a cycle at ff.
      - C_ctrl is set from the gain the loop bench measures (250 fF for about 80 MHz at tt).
-     - Loop bench prints gain_per_cycle and bandwidth_mhz. At ff the gain is 0.45 a cycle against the 0.4 target, which no single capacitor meets together with 80 MHz at tt (listed).
+     - Loop bench prints gain_per_cycle and bandwidth_mhz, and benches/bandgain.py takes the gain of every band inside the control window. A sink that copies rbias held the gain at 0.120, 0.062 and 0.361 a cycle at tt, ss and ff on the earlier stage, but left 2.39 ps of static error at ff on the doubled stage, so the sink is on its fixed reference again and ff gives 0.419 (loop bench at ff, listed). The model takes the pump's measured current against vctrl (pump.json icp_track).
    * - R3-5
      - serious
      - Enabling pd near lock gave a pump pulse a whole period long, so the phase error jumped to +110 ps at tt and the bench showed recovery from that pulse.
@@ -137,12 +137,12 @@ cause lay in it.
      - serious
      - The lock window is ±T/16 while the preset aimed at −T/32, so a loop that never corrected still passed, and the preset itself missed by 34 %.
      - The bench fails a preset more than 25 % off −T/32, and locked needs the settled error below a quarter of the initial one to the end.
-     - Loop bench (preset_miss_pct and the settling check).
+     - Loop bench (preset_miss_pct and the settling check). The preset comes from a parabola through open-loop points, with up to two more points near the target; at ff on the doubled stage it missed by 3.4 %.
    * - R3-8
      - serious
      - STEER jumped helper bands from the count at mid code, so a reference inside two bands' reach (3.383 GHz at tt) ended in err.
      - Binary search over each band's whole code range, and a band change only when the search ends at code 0 or 511.
-     - cocotb r3_8_steer_at_3g383_on_characterised_helper, a listed miss on the tt set of the present circuits (STEER lets go at 223 ppm, cause not found yet). Model bench band sweep every 10 MHz from reset into CAL at every corner.
+     - cocotb r3_8_steer_at_3g383_on_characterised_helper, whose miss on the earlier tt set came from the helper's 41.6 ps of jitter over 100 ns (a single beat reading ended STEER at 223 ppm), and r3_8_steer_at_3g383_with_helper_jitter_at_its_limit, which runs the same bands at 4.6 ps and passes. Model bench band sweep every 10 MHz from reset into CAL at every corner.
    * - R3-9
      - serious
      - About 3.3 ps of noise a window made an M = 16 binary step a coin flip, and six one-code passes could not bring a stage home.
@@ -212,7 +212,7 @@ cause lay in it.
      - moderate
      - The helper's jitter (5.3 ps, thermal only) left no room in the spacing budget.
      - The helper bench prints the accumulated jitter over 100 ns from .noise with flicker and the impulse sensitivity, and the model takes the characterised figure.
-     - Helper bench jitter_ps_100ns: 25.9 to 26.7 ps at 125 °C against 4.6 ps (estimate), not found at −40 °C. Listed.
+     - Helper bench jitter_ps_100ns with its breakdown by device and offset, at both temperature ends now that .noise finds the held ring's operating point at −40 °C. After the reference was filtered and the ring's bias split into a filtered fixed part and an unfiltered fine part, it is 9.3 to 14.8 ps at tt, ss and ff (estimate) against 4.6 ps. Listed.
    * - R3-23
      - moderate
      - The plan did not say what follows a loss during start-up CAL.

@@ -48,21 +48,21 @@ The figures come from the sign-off run of commit efee4c0 in a clean clone (`make
 
 | Block | Function | Key figures (schematic, tt unless stated) |
 | --- | --- | --- |
-| refbuf | a 2+2-fin inverter into a replica stage on the line's bias and band, trim held at 16 | stage 1 minus stage 3 is −0.57 ps falling and −0.51 ps rising, ph0 edge 30.9 ps against 33.7 ps from a stage (refbuf block bench, 2026-12-20) |
-| stage | current-starved inverter (starving devices 20 and 10 fins at twice minimum length), 2-bit load band, 5-bit binary trim on plates driven from the stage input | trim monotonic on both edges at tt, ss and ff, 0.18 to 0.39 ps a code at the 4 GHz lock band, reach 3.3 to 4.5 ps each side of code 16 (stage block bench, 2026-12-20); the fast end is 26.61 ps at ss and 125 °C against 26.0 ps (line bench, listed) |
+| refbuf | a 4-fin inverter into a replica stage on the line's bias and band, trim held at 16 | spacing spread at mid trim near lock 0.43 ps rising and 1.34 ps falling at tt (line characteriser deck, 2026-12-20) |
+| stage | current-starved inverter (starving devices 40 and 20 fins at twice minimum length, switches 14 and 12), 2-bit load band, 5-bit binary trim on plates driven from the stage input | trim monotonic on both edges at tt, ss and ff, mean step 0.30 to 0.39 ps at the 4 GHz lock band at tt and ss and 0.16 to 0.19 ps at ff, reach 4.5 to 6.1 ps each side of code 16 at tt and ss and 2.3 to 3.0 ps at ff (char_stage sweeps, 2026-12-20); fastest stage 20.49 ps at ss and 125 °C (line bench); per-spacing sigma 1.06 to 2.23 ps at tt (20 delvtrand seeds) |
 | trimsync | latches that pass a new trim only while the stage output is low | a change made while the output is high lands 34 ps after the output falls (trimsync block bench) |
 | rbias | replica bias, servoed so a replica stage node sits at mid-supply | NMOS and PMOS currents within 2.3 % over the vwin window at tt, 3.9 % at ss (rbias block bench) |
 | vwin | two clocked comparators on a resistor string at 15 % and 85 % of the supply | trips 10 to 14 mV outside its taps at tt (vwin block bench) |
 | pd | tristate PFD with edge-rate conditioning on both inputs; after en rises the ref half is released by the first fb edge itself | largest phase error after enable 7.2 to 9.7 ps at tt, ss and ff (loop bench, 2026-12-20) |
-| cp | current-steering pump with dummy branch and servo, 250 fF C_ctrl for about 80 MHz at tt | loop gain 0.12 a cycle at tt, 0.10 at ss and 0.46 at ff (loop bench, 2026-12-20; ff is over the 0.4 target and listed) |
+| cp | current-steering pump with dummy branch and servo, sink on a fixed reference, 250 fF C_ctrl; its pb pin is wired for a sink that follows the line's starving current | ff on the doubled stage: 0.419 a cycle at 1,190 ps/V, static error 0.61 ps (loop bench, 2026-12-20; over the 0.4 target, listed) |
 | lockdet | windowed phase-error detector, order decode from stages 3 and 5 | right order, lock and late in all 16 DR-3 cases at tt, ss and ff (lockdet bench, first-round lockdet); window 0.43 to 0.97 of a stage |
-| gate | glitch-free clock gate, 6+6-fin clock pair against mismatch | shortest pulse 48 to 50 % of the period for any en timing (gate block bench, first line; not rerun on the wider clock pair) |
+| gate | glitch-free clock gate, 12+12-fin clock pair against mismatch | shortest pulse 44.9 % tt, 42.1 % ss, 46.5 % ff of the period (gating bench, 2026-12-20) |
 | spine, spine_inv | tapered chains into four lane taps | 40 ps to the far tap, odd minus even 0.24 ps at tt, 2.38 mW for all eight at 4 GHz (spine block benches) |
 | phmux | far-tap phase mux for the two samplers, with swap | 21 to 21.6 ps a path, 0.13 ps own delay sigma a tap (phmux block bench) |
 | sampler | StrongARM latch, SR latch, two retiming flops | 3.8 mV offset, τ = 5.1 ps, 70 aC kickback (sampler block bench) |
 | counter | 12-bit ripple counter with sticky overflow | counts exactly at 4.8 GHz, overflow sets at 4,096 and holds (counter block bench) |
-| helper | three-stage starved ring, 16 bands, fine current from hdac | 2.08 to 6.12 GHz over the bands at tt, largest fine step 213 ppm (helper bench) |
-| hdac | 9-bit current DAC, 3 thermometer MSBs | 155.5 to 172.5 µA over the codes (hdac block bench) |
+| helper | three-stage starved ring; the fixed bias reaches the ring through 400 kΩ and 10 pF, the 16 bands are switched starving legs in each stage, and the fine current comes unfiltered from hdac's ifine pin | 2.34 to 5.41 GHz over the bands at tt, fine step 189 to 234 ppm at every corner, accumulated jitter over 100 ns 9.3 to 14.8 ps (helper bench, estimate from kicks and .noise, 2026-12-20) |
+| hdac | 9-bit current DAC, 3 thermometer MSBs; fixed part on ibias behind an RC filter, code current on ifine with a one-fin pedestal | 4.34 µA at code 0 to 21.6 µA at code 511 on ifine (hdac block bench, before its fine-gate filter) |
 | hbuf | one buffer a sampler and one for div8 | 15.5 ps to the sampler outputs (hbuf block bench) |
 | div8 | TSPC divide-by-8 | divides at 4.81 GHz at every corner and both temperature ends (div8 block bench) |
 | brume_ctrl | start-up, steering, calibration and loss handling | 3,227 cells, +117.9 ps setup and +16.2 ps hold slack, routed clean (flow bench) |
