@@ -162,7 +162,7 @@ cause lay in it.
      - serious
      - The logic bench ran on a placeholder plant only.
      - It also runs on a characterised tt set, tests/cases/model_params_tt.json, written by tests/cases/generate_model_params.py.
-     - cocotb startup_calibrates_on_characterised_tt and the R3-8 case, both listed misses on the tt set of the present circuits (tb/listed_misses gives the reasons).
+     - cocotb startup_calibrates_on_characterised_tt and r3_8_steer_at_3g383_on_characterised_helper on the tt set of the present circuits; both passed in the logic bench run on the regenerated set, after failing on the earlier one.
    * - R3-13
      - serious
      - Model rows rested on typed-in values for pulling, the mux branch, stage sigma and helper jitter.

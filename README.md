@@ -51,7 +51,7 @@ The figures come from the sign-off run of commit 06be1b8 in a clean clone (`.ci/
 | Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.73 to 3.15 GHz | schematic, helper bench |
 | Helper highest frequency (helper_high) | ≥ 4.806 GHz | 4.92 to 7.49 GHz | schematic, helper bench |
 | Helper band overlap (helper_overlap) | ≥ 600 ppm | 1,624 to 28,110 ppm | schematic, helper bench |
-| Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 failures in 17 cases on each simulator, with 2 listed misses (tb/listed_misses) | RTL, logic bench |
+| Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 failures in 17 cases on Icarus and 19 on Verilator, no listed misses | RTL, logic bench |
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
 | Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +152.8 ps, +18.0 ps, 0, 3,366 cells | flow bench |
 

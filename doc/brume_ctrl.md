@@ -211,14 +211,14 @@ Three builds share the cases. Only the first carries the product M. The spacing 
 
 In the DR-4, DR-5 and pulling cases a move is counted from a baseline run of the same plant with nothing added, after the median move of all eight trims is taken off. Holding the mean trim at 16 leaves the common level free by one code, and a common move changes no spacing.
 
-The last run (`signoff sim signoff/brume.toml logic`, one core of a shared machine) printed `failures = 0`, `listed_misses = 2`, `cases = 17`, `reset_unknown_outputs = 0` and `cpu_s = 602.6`. The twin agreed with the RTL on every cycle of every case, and the twin alone made the same decisions as the RTL over both whole start-ups.
+The last run (`signoff sim signoff/brume.toml logic`, on the tt set regenerated on the doubled stage, the fixed-sink pump and the split helper bias, with tb/listed_misses still naming the two cases below) printed `failures = 2` and `listed_misses = 0`, `cpu_s = 627.7`: both listed cases passed, which the bench counts as failures until their lines go. Their lines were then removed. The twin agreed with the RTL on every cycle of every case.
 
 | Simulator | Cases | Failing | Listed misses | Time |
 | --- | --- | --- | --- | --- |
-| Icarus 13 | 17 | 0 | 1 | 184 s |
-| Verilator 5.046 | 19 | 0 | 1 | 418 s, three C++ builds included |
+| Icarus 13 | 17 | 0 | 0 | 193 s |
+| Verilator 5.046 | 19 | 0 | 0 | 435 s, three C++ builds included |
 
-The two listed misses are cases that fail on the present circuits, kept in tb/listed_misses with their reasons. On the characterised tt set STEER at 3.383 GHz lets go at 223 ppm, because the helper's accumulated jitter (41.6 ps over 100 ns) makes a single beat reading mostly noise. The same bands and codes at 4.6 ps steer into the window. The start-up on the tt set calibrates but leaves a worst spacing error of 3.09 ps, from the measured mismatch and helper jitter. A listed case that passes fails the bench until its line is removed.
+On the earlier tt set, STEER at 3.383 GHz let go at 223 ppm, because that helper's accumulated jitter (41.6 ps over 100 ns) made a single beat reading mostly noise, and the start-up calibrated but left 3.09 ps. With the present set (11.9 ps over 100 ns at tt) both pass. The case with the same bands at 4.6 ps stays in.
 
 The whole start-ups took 623,095 clk_cal cycles on the placeholder (Icarus, 100 s) and 654,325 on the tt set (Verilator, 55 s).
 
