@@ -214,7 +214,9 @@ def preset(run, step):
         vctrl, _ = loopgain.parabola_root(points, target)
     if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
         raise BenchError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control window")
-    return band, vctrl, loopgain.line_gain(points)
+    # the gain at the preset: the points need not reach D = T, and a parabola is only
+    # trusted within their span
+    return band, vctrl, loopgain.line_gain(points, target)
 
 
 def closed_loop(run, band, vctrl, step):
