@@ -174,7 +174,7 @@ def preset(run, step):
 
     The band is the one whose delay at mid-window lies nearest one period. A
     secant from that point and one 60 mV away gives a third point, and the
-    parabola through the three gives both the preset and the line gain at lock.
+    parabola through the three gives both the preset and the line gain there.
     """
     vdd = run.settings["vdd"]
     middle = vdd / 2
