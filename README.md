@@ -28,32 +28,34 @@ The controller (doc/brume_ctrl.md) starts the line at its minimum delay, checks 
 
 Every figure below names the run that made it. "Schematic" means transistor simulation of the hand-written netlists with estimated wire loads, "model" means the phase-domain model with parameters characterised on the schematic at the same corner, and "estimate" means a calculation from simulated quantities. The sign-off run prints the full table (spec/table.md in its run folder), and `signoff/pending` lists every row that is not met yet with its reason.
 
-The figures come from the sign-off run of commit 06be1b8 in a clean clone (`.ci/run` with an empty HOME, 2026-12-20), except where the source column names another run. That run ended SIGNOFF FAIL on two items mended after it: a pending row for cal_time, which the run met, and the planted pump fault, which the loop bench reported as no value instead of a lost lock. A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off run of commit d8cb747 in a clean clone (`.ci/run` with an empty HOME, 2026-12-21), except where the source column names another run. In that run the loop bench at ss stopped after a good preset, because it took the line gain outside its points (doc/failures/loop-gain-outside-the-points.md). The bench was mended and the ss loop bench was rerun alone on the mended bench. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
 | Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench |
-| Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench |
-| Static error of the last phase (static_error) | ≤ 3 ps | 0.10 ps tt, 0.04 ps ss, 0.63 ps ff | schematic, loop bench |
-| Band overlap inside vwin (band_overlap) | ≥ 10 % | 70.0 to 82.8 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
-| Fastest stage delay (delay_fast) | ≤ 26.0 ps | 13.96 to 22.25 ps, but 26.61 ps at ss and 125 °C (not met) | schematic, line bench, the same six runs |
-| Slowest stage delay (delay_slow) | ≥ 39.1 ps | 45.1 to 102.9 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | no figure on the present circuits | replay bench built, kept out of CI for its CPU time |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | no value: 31 of 40 start-ups calibrate at tt (5.02 ps worst over those), 36 of 40 at ss (2.73 ps); ff gave none, because the stage characteriser's vctrl walk stopped on a time step there (listed) | model, model bench, 20 seeds at 4 GHz and 20 at 3.2 GHz |
-| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.67 ms, every 3.2 GHz start-up calibrated at ss | model, model bench at ss |
-| Reference loss flagged (refloss_flag) | ≤ 64 ns | no value: start-ups that end in err have none | model, model bench |
-| Relock from held codes (relock) | ≤ 2 µs | no value, for the same reason | model, model bench |
-| Shortest output pulse (min_pulse) | ≥ 40 % | 44.9 % tt, 42.5 % ss, 46.1 % ff | schematic, gating bench |
+| Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench (ss from the rerun on the mended bench) |
+| Static error of the last phase (static_error) | ≤ 3 ps | 0.13 ps tt, 0.11 ps ss, 0.61 ps ff | schematic, loop bench (ss from the rerun) |
+| Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.3 to 86.2 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
+| Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.93 to 20.49 ps | schematic, line bench, the same six runs |
+| Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.32 to 96.63 ps | schematic, line bench, the same six runs |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | no figure on the present circuits | replay bench, outside CI for its CPU time (listed) |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 1.071 ps tt, 1.432 ps ss, 1.314 ps ff, every one of the 20 seeds at 4 GHz calibrated at each corner | model, model bench |
+| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.07 ms, every start-up calibrated | model, model bench at ss |
+| Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.8 ns tt, 37.5 ns ss; no value at ff, where one 3.2 GHz start-up ends in err | model, model bench |
+| Relock from held codes (relock) | ≤ 2 µs | 1.67 µs tt and ss; no value at ff, for the same start-up | model, model bench |
+| Shortest output pulse (min_pulse) | ≥ 40 % | 44.9 % tt, 42.1 % ss, 46.5 % ff | schematic, gating bench |
 | Random jitter of line and spine (jitter) | ≤ 0.8 ps | not built | jitter bench to come (estimate) |
 | Power at 4 GHz, calibrating (power) | ≤ 6.5 mW | not built | power bench to come |
 | Model against transistors (model_agreement) | ≤ 20 % | not built | agree bench to come |
-| Helper fine step (helper_step) | ≤ 250 ppm | 209.5 to 235.0 ppm | schematic, helper bench, six runs |
-| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.73 to 3.15 GHz | schematic, helper bench |
-| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 4.92 to 7.49 GHz | schematic, helper bench |
-| Helper band overlap (helper_overlap) | ≥ 600 ppm | 1,624 to 28,110 ppm | schematic, helper bench |
+| Helper fine step (helper_step) | ≤ 250 ppm | 189.1 to 234.3 ppm | schematic, helper bench, six runs |
+| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.68 to 2.96 GHz | schematic, helper bench |
+| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 5.04 to 7.39 GHz | schematic, helper bench |
+| Helper band overlap (helper_overlap) | ≥ 600 ppm | 4,674 to 31,050 ppm | schematic, helper bench |
 | Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 failures in 17 cases on Icarus and 19 on Verilator, no listed misses | RTL, logic bench |
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
-| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +152.8 ps, +18.0 ps, 0, 3,366 cells | flow bench |
+| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +69.9 ps, +18.0 ps, 0, 3,243 cells | flow bench |
+
+The helper's accumulated jitter over 100 ns is 9.3 to 14.8 ps in the same six helper runs (estimate from .noise and the impulse sensitivity), against its 4.6 ps budget, and the model at each corner runs on the figure its own characteriser measured.
 
 ## Using it
 
