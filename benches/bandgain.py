@@ -20,9 +20,6 @@ PERIODS = (1 / 4.8e9, 1 / 3.2e9)
 WINDOW = (0.15, 0.85)
 LIMIT = 0.4
 
-# the ff walk stopped on "Timestep too small" at 2 ps, so every corner walks at 1 ps
-char_stage.STEP = "1p"
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)

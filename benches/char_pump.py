@@ -219,7 +219,7 @@ def main():
         "vpre_v": vpre,
         "reset_ps": reset * 1e12,
         "pd_offset_ps": pd_offset * 1e12,
-        # icp_up_ua and icp_dn_ua hold at 0.5 vdd only, because the pump copies the starving current
+        # icp_up_ua and icp_dn_ua hold at 0.5 vdd only; the sink's current moves with the voltage across it
         "icp_track": {"vctrl_v": [round(float(v), 5) for v in sweep_v],
                       "icp_ua": [round(float(i) * 1e6, 3) for i in sink],
                       "reference_v": round(VCTRL_FRACTION * supply, 5),

@@ -27,8 +27,9 @@ WINDOW = (0.15, 0.85)
 RELEASE_AT = 1.0e-9
 ENABLE_AT = START + 5.5 * PERIOD
 OPEN_STOP = ENABLE_AT
-# The tracking pump gives about 0.06 a cycle at ss, where the error took 31 closed
-# cycles to come within a quarter of the preset's and the 16 held cycles no longer fit.
+# At ss the loop runs at 0.06 to 0.09 a cycle. With a sink that tracked the line's
+# current the error took 31 closed cycles to come within a quarter of the preset's,
+# and after 12.5 ns the 16 held cycles no longer fitted.
 CLOSE_STOP = 15e-9
 # 5 ps stopped on "Timestep too small" at ff whatever the drivers or the method
 MAX_STEP = 2.5e-12

@@ -300,8 +300,8 @@ def _pump(pump, vctrl):
     track = _need(pump, "icp_track", "pump.json")
     swept = _array(_need(track, "vctrl_v", where), f"{where} vctrl_v")
     current = _array(_need(track, "icp_ua", where), f"{where} icp_ua", shape=swept.shape)
-    if swept.size < 2 or np.any(np.diff(swept) <= 0):
-        raise ParameterError(f"{where} vctrl_v must rise, with two points or more")
+    if np.any(np.diff(swept) <= 0):
+        raise ParameterError(f"{where} vctrl_v must rise")
     if np.any(current <= 0):
         raise ParameterError(f"{where} icp_ua must be positive")
     middle = np.interp(_number(_need(track, "reference_v", where), f"{where} reference_v"), swept, current)
