@@ -6,15 +6,16 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, Timer
+from numba import njit
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import kernels as K  # noqa: E402
 from model import loop  # noqa: E402
 from model import params as model_params  # noqa: E402
-from model.controller import Config, Controller  # noqa: E402
+from model.controller import FE_IDLE, FE_RISE, Config, Controller  # noqa: E402
 from model.plant import Plant, unpack_trims  # noqa: E402
 
 OUTPUTS = (("band", 2), ("trim", 40), ("hband", 4), ("hcode", 9), ("sel", 3), ("swap", 1),
@@ -23,7 +24,9 @@ OUTPUTS = (("band", 2), ("trim", 40), ("hband", 4), ("hcode", 9), ("sel", 3), ("
 INPUTS = (("beat_a", 1), ("beat_b", 1), ("count", 12), ("ovf", 1), ("lock", 1), ("late", 1),
           ("order", 2), ("vwin_hi", 1), ("vwin_lo", 1), ("refdiv", 1), ("cal_req", 1))
 
-CLOCK_NS = 2
+CLOCK_PS = 2000            # brume_tb's own clock
+FEED_ROWS, ROW_WORDS = 32, 32                # brume_tb's feed
+FEED_DEPTH = FEED_ROWS * ROW_WORDS           # also the cycles between two noise refills of the plant
 
 # state encoding of brume_ctrl's sequencer, in declaration order
 STATES = ("PRE", "SETTLE", "CHECK", "STEER_FREQ", "STEER_BEAT", "CAL_SET", "CAL_MEASURE",
@@ -72,6 +75,39 @@ def twin_config():
                   bang_passes=int(os.environ.get("BRUME_PASS_LIMIT", 8)))
 
 
+# brume_ctrl's input bus from the plant's integer state, as Plant.read_inputs and pack() give it.
+# Each row: column of the state, right shift, mask, place on the bus. cal_req stays 0 in a wait.
+INPUT_BITS = np.array([
+    (K.I_A2, 0, 1, 22), (K.I_B2, 0, 1, 21), (K.I_COUNT, 0, 0xFFF, 9), (K.I_OVF, 0, 1, 8),
+    (K.I_LOCK, 0, 1, 7), (K.I_LATE, 0, 1, 6), (K.I_ORDER1, 0, 1, 5), (K.I_ORDER0, 0, 1, 4),
+    (K.I_VWIN_HI, 0, 1, 3), (K.I_VWIN_LO, 0, 1, 2), (K.I_REF_EDGES, 5, 1, 1)], dtype=np.int64)
+
+
+@njit
+def pack_row(si, bits):
+    word = 0
+    for column, right, mask, place in bits:
+        word |= ((si[column] >> right) & mask) << place
+    return word
+
+
+@njit
+def feed_wait(pf, table, ratio, sf, si, ctl, noise, trace, fe, depth, sampler, cycles, idle_limit, bits, words):
+    """model.loop's wait one cycle at a time, keeping brume_ctrl's input bus after each cycle in words."""
+    for cycle in range(cycles):
+        loop.run_request(pf, table, ratio, sf, si, ctl, noise, trace, fe, depth, sampler, 1, idle_limit)
+        words[cycle] = pack_row(si, bits)
+        if (sampler >= 0 and fe[FE_RISE + sampler] != 0) or fe[FE_IDLE] >= idle_limit:
+            return cycle + 1
+    return cycles
+
+
+def check_last_word(words, inputs):
+    """The last fed word must be the bus that pack() makes of the plant's inputs after the wait."""
+    if words[-1] != pack(inputs):
+        raise RuntimeError(f"fed word {words[-1]:#x} is not the plant's inputs {pack(inputs):#x}")
+
+
 def decision(state, out):
     return (state, out["band"], out["hband"], out["hcode"], tuple(unpack_trims(out["trim"])), out["locked"],
             out["calibrated"], out["lost"], out["err"], out["trim_railed"])
@@ -94,12 +130,16 @@ class Bench:
         self.out = None
         self.cycle = 0
         self.decisions = []
+        self.words = np.zeros(FEED_DEPTH, dtype=np.int64)
+        self.queued = 0
+        self.rows = [dut.feed[row] for row in range(FEED_ROWS)]
 
     async def reset(self):
         dut = self.dut
         dut.plant_in.value = 0
         dut.rst_n.value = 0
-        Clock(dut.clk_cal, CLOCK_NS, unit="ns").start()
+        # the feed's count carries on from the case before in the same simulator
+        self.queued = dut.queued.value.to_unsigned()
         await ClockCycles(dut.clk_cal, 4)
         await FallingEdge(dut.clk_cal)
         dut.rst_n.value = 1
@@ -118,13 +158,20 @@ class Bench:
             raise TwinMismatch(f"cycle {self.cycle}: RTL in {state}, twin in {twin.state}; "
                                f"outputs that differ (RTL, twin): {differ}")
 
-    async def run(self, cycles, until=None):
-        """Step up to `cycles` cycles; return the cycles run when until(bench) held, else None."""
+    async def run(self, cycles, until=None, batch=True):
+        """Step up to `cycles` cycles; return the cycles run when until(bench) held, else None.
+
+        Where the twin offers a wait, the plant runs it ahead in numba and
+        brume_tb plays its inputs, so until() must then read the outputs
+        alone, and it may be called twice on the same outputs. An until()
+        that reads the plant needs batch=False.
+        """
         dut = self.dut
         falling = FallingEdge(dut.clk_cal)
         source, sink, state = dut.plant_out, dut.plant_in, dut.ctrl.state
         last = None
-        for count in range(1, cycles + 1):
+        count = 0
+        while count < cycles:
             await falling
             raw, code = source.value.to_unsigned(), state.value.to_unsigned()
             now = STATES[code]
@@ -133,24 +180,75 @@ class Bench:
                 self.out = unpack(raw)
                 self._log(now)
             self._compare(now)
-            inputs = self.plant.step(self.out)
-            if self.sync_delay:
-                # each beat edge reaches the synchroniser one cycle late half the time
-                a, b = inputs["beat_a"], inputs["beat_b"]
-                late_a, late_b = self.rng.random(2) < 0.5
-                inputs["beat_a"] = self.raw_beats[0] if late_a else a
-                inputs["beat_b"] = self.raw_beats[1] if late_b else b
-                self.raw_beats = (a, b)
-            inputs.update(self.force)
-            sink.value = pack(inputs)
-            self.twin.step(inputs)
-            self.cycle += 1
+            # outputs hold through a wait, so an until() false now stays false to its end
+            if batch and self._batchable() and not (until is not None and until(self)):
+                count += await self._play_wait(cycles - count)
+            else:
+                inputs = self.plant.step(self.out)
+                if self.sync_delay:
+                    # each beat edge reaches the synchroniser one cycle late half the time
+                    a, b = inputs["beat_a"], inputs["beat_b"]
+                    late_a, late_b = self.rng.random(2) < 0.5
+                    inputs["beat_a"] = self.raw_beats[0] if late_a else a
+                    inputs["beat_b"] = self.raw_beats[1] if late_b else b
+                    self.raw_beats = (a, b)
+                inputs.update(self.force)
+                sink.value = pack(inputs)
+                self.twin.step(inputs)
+                self.cycle += 1
+                count += 1
             if until is not None and until(self):
                 return count
         return None
 
-    async def expect(self, cycles, until, what):
-        ran = await self.run(cycles, until)
+    def _batchable(self):
+        twin = self.twin
+        return (twin.request is not None and twin.monitor is None and not self.plant.cal_req
+                and not self.force and not self.sync_delay)
+
+    async def _play_wait(self, most):
+        """Run the twin's wait as model.loop does, with brume_tb playing the plant's inputs to the RTL.
+
+        The first word goes on plant_in at once and the rest into the feed.
+        brume_tb flags any change of the outputs or the state before the last
+        word, which is where the twin's held outputs would differ from the
+        RTL's. Returns just before the falling edge that follows the last word.
+        """
+        plant, twin, dut = self.plant, self.twin, self.dut
+        _, sampler, left = twin.request
+        plant.apply(self.out)
+        plant.refill()
+        idle_limit = twin.cfg.refdiv_idle if twin.state != "LOST" else 1 << 62
+        done = feed_wait(plant.pf, plant.table, plant.ratio, plant.sf, plant.si, plant.ctl, plant.noise,
+                         plant.trace, twin.fe, twin.cfg.debounce, sampler, min(left, FEED_DEPTH, most),
+                         idle_limit, INPUT_BITS, self.words)
+        plant.steps += done
+        words = self.words[:done].tolist()
+        inputs = plant.read_inputs()
+        check_last_word(words, inputs)
+
+        dut.plant_in.value = words[0]
+        if done > 1:
+            rows = {}
+            for index, word in enumerate(words[1:], self.queued):
+                row = index // ROW_WORDS % FEED_ROWS
+                rows[row] = rows.get(row, 0) | word << (23 * (index % ROW_WORDS))
+            for row, value in rows.items():
+                self.rows[row].value = value
+            start = self.queued
+            self.queued += done - 1
+            dut.queued.value = self.queued
+            # wake after the rising edge of the last word, before its falling edge
+            await Timer(CLOCK_PS * done - CLOCK_PS // 4, "ps")
+            if dut.moved.value:
+                at = self.cycle + dut.moved_at.value.to_unsigned() - start
+                raise TwinMismatch(f"near cycle {at}: the RTL moved while the twin waited in {twin.state}")
+        twin.resume(done, inputs)
+        self.cycle += done
+        return done
+
+    async def expect(self, cycles, until, what, batch=True):
+        ran = await self.run(cycles, until, batch)
         assert ran is not None, f"{what} not reached in {cycles} cycles (state {self.state})"
         return ran
 

@@ -1,14 +1,52 @@
-// Packs brume_ctrl's ports into two buses so the bench touches one handle each way.
+// brume_ctrl with its ports packed into two buses, and a feed of inputs worked out ahead
 module brume_tb #(
     parameter int M_BINARY   = 64,
     parameter int M_FINE     = 128,
-    parameter int PASS_LIMIT = 8
+    parameter int PASS_LIMIT = 8,
+    parameter int FEED_ROWS  = 32,
+    parameter int ROW_WORDS  = 32
 ) (
-    input  logic        clk_cal,
     input  logic        rst_n,
     input  logic [22:0] plant_in,
     output logic [68:0] plant_out
 );
+    // The clock is made here because cocotb's own clock costs Icarus about as
+    // much CPU a cycle as brume_ctrl itself.
+    logic clk_cal = 1'b0;
+    always #1 clk_cal = ~clk_cal;
+
+    // inputs worked out ahead while the controller waits, written with queued by the bench
+    logic [23*ROW_WORDS-1:0] feed [FEED_ROWS];
+    logic [31:0] queued = '0, played = '0;
+    logic        playing = 1'b0;
+    logic [22:0] fed;
+    logic [22:0] applied;
+    assign applied = playing ? fed : plant_in;
+
+    // outputs and state must hold while the fed inputs play
+    logic [68:0] held_out;
+    logic [3:0]  held_state;
+    logic        moved = 1'b0;
+    logic [31:0] moved_at = '0;
+
+    always_ff @(posedge clk_cal) begin
+        playing <= played != queued;
+        if (played != queued) begin
+            fed    <= feed[played / ROW_WORDS % FEED_ROWS][played % ROW_WORDS * 23 +: 23];
+            played <= played + 1;
+        end
+        if (!playing && played != queued) begin
+            held_out   <= plant_out;
+            held_state <= ctrl.state;
+        end
+        if (!rst_n) begin
+            moved <= 1'b0;
+        end else if (playing && !moved && (plant_out != held_out || ctrl.state != held_state)) begin
+            moved    <= 1'b1;
+            moved_at <= played;
+        end
+    end
+
     logic [1:0]  band;
     logic [39:0] trim;
     logic [3:0]  hband;
@@ -19,17 +57,17 @@ module brume_tb #(
     // inputs, MSB first: beat_a beat_b count ovf lock late order vwin_hi vwin_lo refdiv cal_req
     brume_ctrl #(.M_BINARY(M_BINARY), .M_FINE(M_FINE), .PASS_LIMIT(PASS_LIMIT)) ctrl (
         .clk_cal, .rst_n,
-        .beat_a  (plant_in[22]),
-        .beat_b  (plant_in[21]),
-        .count   (plant_in[20:9]),
-        .ovf     (plant_in[8]),
-        .lock    (plant_in[7]),
-        .late    (plant_in[6]),
-        .order   (plant_in[5:4]),
-        .vwin_hi (plant_in[3]),
-        .vwin_lo (plant_in[2]),
-        .refdiv  (plant_in[1]),
-        .cal_req (plant_in[0]),
+        .beat_a  (applied[22]),
+        .beat_b  (applied[21]),
+        .count   (applied[20:9]),
+        .ovf     (applied[8]),
+        .lock    (applied[7]),
+        .late    (applied[6]),
+        .order   (applied[5:4]),
+        .vwin_hi (applied[3]),
+        .vwin_lo (applied[2]),
+        .refdiv  (applied[1]),
+        .cal_req (applied[0]),
         .band, .trim, .hband, .hcode, .sel, .swap, .window, .clr, .pre, .pd_en, .gate_en,
         .locked, .calibrated, .lost, .err, .trim_railed
     );

@@ -99,7 +99,7 @@ def check_tables():
 def build_args(simulator):
     if simulator == "icarus":
         return ["-g2012"]
-    return ["-Wno-fatal", "-Wno-WIDTH", "-O2"]
+    return ["-Wno-fatal", "-Wno-WIDTH", "-O2", "--timing"]
 
 
 def parse_results(path):

@@ -366,7 +366,8 @@ async def r3_10_monitor_in_resteer(dut):
     await bench.expect(6_000, in_state("STEER_FREQ", "STEER_BEAT"), "re-steer from LOCKED")
     await forced_relock(bench, "a re-steer")
     await bench.expect(STEER_CYCLES, lambda b: b.state == "LOCKED" and
-                       WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1], "helper back in its window")
+                       WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1], "helper back in its window",
+                       batch=False)
 
 
 @cocotb.test()
@@ -450,7 +451,7 @@ async def locked_moves_band_when_vwin_flags(dut):
     await bench.expect(2_000, lambda b: b.out["locked"] == 0, "locked cleared")
     await bench.expect(60_000, lambda b: (b.out["locked"] == 1 and b.out["band"] != band
                                            and WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1])
-                       or halted(b), "relock in another band with the helper in its window")
+                       or halted(b), "relock in another band with the helper in its window", batch=False)
     dut._log.info("band %d -> %d, vctrl %.3f V, helper %.0f ppm", band, bench.out["band"],
                   bench.plant.vctrl, bench.plant.helper_ppm)
     assert bench.out["err"] == 0 and bench.out["calibrated"] == 1
@@ -507,7 +508,7 @@ async def return_elsewhere(dut, seed, f_start, f_back):
     bench.plant.restore_reference(f_back)
     await bench.expect(80_000, lambda b: (b.out["locked"] == 1
                                           and WINDOW_PPM[0] <= b.plant.helper_ppm <= WINDOW_PPM[1])
-                       or halted(b), f"relock at {f_back} GHz with the helper in its window")
+                       or halted(b), f"relock at {f_back} GHz with the helper in its window", batch=False)
     dut._log.info("band %d -> %d after the return at %g GHz, trims %s", band, bench.out["band"], f_back,
                   bench.trims)
     return bench, band, trims

@@ -166,9 +166,11 @@ M_BINARY and M_FINE must be powers of two.
 
 ## Verification
 
-The cocotb bench in tb/ closes the RTL around the phase-domain plant (model/plant.py), one plant step per clk_cal cycle. tb/brume_tb.sv packs the ports into two buses so that each cycle costs one read and one write. Every case has a fixed seed and a cycle bound and starts at 4 GHz unless it says otherwise. `python3 benches/logic.py` runs every case and the reset test and prints `failures`, `cases` (the smaller of the two simulators' counts), `reset_unknown_outputs` and `cpu_s`. `python3 tb/run.py --simulator verilator CASE ...` runs single cases.
+The cocotb bench in tb/ closes the RTL around the phase-domain plant (model/plant.py), one plant step per clk_cal cycle. tb/brume_tb.sv packs the ports into two buses so that each cycle costs one read and one write, and it makes clk_cal itself, since cocotb's clock costs Icarus about as much as brume_ctrl. Every case has a fixed seed and a cycle bound and starts at 4 GHz unless it says otherwise. `python3 benches/logic.py` runs every case and the reset test and prints `failures`, `cases` (the smaller of the two simulators' counts), `reset_unknown_outputs` and `cpu_s`. `python3 tb/run.py --simulator verilator CASE ...` runs single cases.
 
 The twin (model/controller.py) runs beside the RTL in every case. It is a register-by-register copy of brume_ctrl in Python, including the synchronisers and beat filters, and the model bench runs the same code. Each cycle the bench gives it the inputs it drives into the RTL and compares every output and the sequencer state after the edge. Any difference fails the case on that cycle. The whole start-ups then run the twin a second time on its own, on a fresh plant with the same seed through model.loop with its batched waits, and compare its log of decisions (state, band, helper codes, trims and status on every change) with the RTL's.
+
+Most cycles are spent waiting for a beat edge or a count, which are the waits that model.loop runs in numba. There the bench does the same: it runs the plant and the twin's front end ahead for up to 1,024 cycles, writes the inputs into a feed in brume_tb, and lets the simulator play them to the RTL one a cycle without Python. The twin's outputs hold through such a wait, so brume_tb flags any change of the RTL's outputs or state before the last word, and the full comparison runs again at the edge after it. A stop condition that reads the plant, rather than the outputs, runs cycle by cycle (`batch=False`). On every case the fed bench printed the same 105 log lines as the cycle-by-cycle bench it replaced (cycle counts, trims, spacing errors, helper offsets, loss and relock times), so the waits change the cost and nothing else.
 
 Two parameter sets are used. The placeholder (tests/cases/model_params_placeholder.json) is written from the plan's budgets. The characterised tt set (tests/cases/model_params_tt.json) is written by tests/cases/generate_model_params.py, which runs the stage, helper and pump characterisers at tt and packs their three files. It must be regenerated whenever the circuits change. A missing set fails the bench.
 
@@ -211,20 +213,20 @@ Three builds share the cases. Only the first carries the product M. The spacing 
 
 In the DR-4, DR-5 and pulling cases a move is counted from a baseline run of the same plant with nothing added, after the median move of all eight trims is taken off. Holding the mean trim at 16 leaves the common level free by one code, and a common move changes no spacing.
 
-The last run (`signoff sim signoff/brume.toml logic`, on the tt set regenerated on the doubled stage, the fixed-sink pump and the split helper bias, with tb/listed_misses still naming the two cases below) printed `failures = 2` and `listed_misses = 0`, `cpu_s = 627.7`: both listed cases passed, which the bench counts as failures until their lines go. Their lines were then removed. The twin agreed with the RTL on every cycle of every case.
+The last run (`python3 benches/logic.py` alone on a shared machine) printed `failures = 0`, `listed_misses = 0`, `cases = 17`, `reset_unknown_outputs = 0` and `cpu_s = 298.2`. The cycle-by-cycle bench before it printed the same figures with `cpu_s = 676.1` on the same machine. The twin agreed with the RTL on every cycle of every case.
 
 | Simulator | Cases | Failing | Listed misses | Time |
 | --- | --- | --- | --- | --- |
-| Icarus 13 | 17 | 0 | 0 | 193 s |
-| Verilator 5.046 | 19 | 0 | 0 | 435 s, three C++ builds included |
+| Icarus 13 | 17 | 0 | 0 | 135 s |
+| Verilator 5.046 | 19 | 0 | 0 | 359 s, with three C++ builds of about 30 CPU-seconds each |
 
 On the earlier tt set, STEER at 3.383 GHz let go at 223 ppm, because that helper's accumulated jitter (41.6 ps over 100 ns) made a single beat reading mostly noise, and the start-up calibrated but left 3.09 ps. With the present set (11.9 ps over 100 ns at tt) both pass. The case with the same bands at 4.6 ps stays in.
 
-The whole start-ups took 623,095 clk_cal cycles on the placeholder (Icarus, 100 s) and 654,325 on the tt set (Verilator, 55 s).
+The whole start-ups took 623,095 clk_cal cycles on the placeholder (Icarus, 65 s) and 654,325 on the tt set (Verilator, 31 s). Each build's process also spends about 5 CPU-seconds compiling the fed wait in numba, which is not cached for the reason model.loop gives.
 
 Outside the bench, the twin on the present tt set (seed 1, the model bench's band sweep) reached CAL from reset at every 10 MHz from 3.2 to 4.8 GHz, 161 points in 16 CPU-seconds. In an earlier run with the product constants 10 of 10 twin start-ups at 4 GHz calibrated on the tt set, against 5 of 10 with M = 16 and six passes, and 10 of 10 on the placeholder either way.
 
-The planted fault tests/faults/logic-beat-phases-swapped.patch maps the beat filters to the wrong phases. With it applied to a scratch copy, `python3 benches/logic.py` printed `failures = 33` of the 34 cases. Every one of them failed on a twin mismatch in STEER, between cycles 910 and 8,542.
+The planted fault tests/faults/logic-beat-phases-swapped.patch maps the beat filters to the wrong phases. With it applied to a scratch copy, `python3 benches/logic.py` printed `failures = 35` of the 36 cases and `cpu_s = 151.6`. Every one of them failed on a twin mismatch in STEER_BEAT, between cycles 810 and 20,902, and only unreachable_helper_gives_err_without_lock passed.
 
 The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every input left undriven, holds rst_n low and then clocks it, and fails on any output bit that is x or z or any output away from its reset value. The runner reads cocotb's results and fails the bench on any failed test, so a wrong reset value can't pass on the report alone. A scratch copy with `pre` reset to 0 failed it.
 
