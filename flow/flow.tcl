@@ -39,11 +39,14 @@ proc make_value {make name} {
     return $value
 }
 
-# place and route
-run_logged $make [file join $work flow.log]
-
 set results [file join $work results asap7 brume_ctrl base]
 set reports [file join $work reports asap7 brume_ctrl base]
+set logs [file join $work logs asap7 brume_ctrl base]
+
+# place and route, stopping short of the GDS that the stock target merges
+run_logged [concat $make [list [file join $logs 6_report.log] [file join $results 6_final.sdc]]] \
+    [file join $work flow.log]
+
 foreach needed {6_final.odb 6_final.sdc 6_final.spef} {
     if {![file exists [file join $results $needed]]} {
         puts stderr "flow error: $needed was not written"
@@ -78,7 +81,7 @@ set violations [llength [regexp -all -inline -line {^violation type} [read $hand
 close $handle
 # The antenna report lists only violating nets, so the count comes from the
 # last check in the routing log.
-set route_log [file join $work logs asap7 brume_ctrl base 5_2_route.log]
+set route_log [file join $logs 5_2_route.log]
 if {![file exists $route_log]} {
     puts stderr "flow error: no routing log"
     exit 1

@@ -243,7 +243,11 @@ Synthesis maps to the slow corner, and the flow repairs at both corners with a h
 | drc_violations (routing and antenna) | 0 |
 | cells after synthesis | 3,243 |
 
-That run (`signoff sim signoff/brume.toml flow`, BRUME_CORES=1) took 1,470 CPU-seconds on a shared machine. The worst setup path at the slow corner runs from the sum of the eight errors through the mean and the three-way compare into move_decided. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin. The run before the last cell cuts (binary state codes and 6-bit monitor counts) gave 152.8 ps on the same path. We have not separated how much of the drop comes from the cuts and how much from placement.
+The worst setup path at the slow corner runs from the sum of the eight errors through the mean and the three-way compare into move_decided. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin. The run before the last cell cuts (binary state codes and 6-bit monitor counts) gave 152.8 ps on the same path. We have not separated how much of the drop comes from the cuts and how much from placement.
+
+The last run (`tclsh flow/flow.tcl` alone, BRUME_CORES=2, on a shared machine) took 1,393 CPU-seconds and 19 minutes, against 1,652 CPU-seconds for the stock settings run the same way just before, and it printed the same four figures to the last digit. The script stops at the final report instead of the stock target, so no GDS is merged, and config.mk turns off the stage metrics and the IR drop analysis, which no figure reads. The detailed router takes the access points that global routing found (`-no_pin_access`) instead of searching again, which saved about 150 CPU-seconds and left every iteration's violation count as before.
+
+Detailed routing is now about 1,000 of the 1,393 CPU-seconds. Its first two iterations cost about 6.5 CPU-minutes each, and a lower placement density did not make them cheaper: at 0.45 the first left 718 violations instead of 960 but took 7.2 CPU-minutes instead of 6.6, and the second took as long again. Global routing takes about 160, most of it in its own access-point search, and each of the other twelve OpenROAD steps spends about 6 CPU-seconds reading both corners' Liberty files. The flow therefore stays well above 10 CPU-minutes until the design itself is smaller.
 
 ## Limits of this version
 
