@@ -24,9 +24,12 @@ OUTPUTS = (("band", 2), ("trim", 40), ("hband", 4), ("hcode", 9), ("sel", 3), ("
 INPUTS = (("beat_a", 1), ("beat_b", 1), ("count", 12), ("ovf", 1), ("lock", 1), ("late", 1),
           ("order", 2), ("vwin_hi", 1), ("vwin_lo", 1), ("refdiv", 1), ("cal_req", 1))
 
-CLOCK_PS = 2000            # brume_tb's own clock
-FEED_ROWS, ROW_WORDS = 32, 32                # brume_tb's feed
-FEED_DEPTH = FEED_ROWS * ROW_WORDS           # also the cycles between two noise refills of the plant
+CLOCK_PS = 2000                      # brume_tb's own clock
+FEED_ROWS, ROW_WORDS = 32, 32        # brume_tb's feed
+
+# Longest fed wait. The plant's noise is refilled every 1,024 steps, and a
+# longer wait would run past the margin it keeps.
+FEED_DEPTH = FEED_ROWS * ROW_WORDS
 
 # state encoding of brume_ctrl's sequencer, in declaration order
 STATES = ("PRE", "SETTLE", "CHECK", "STEER_FREQ", "STEER_BEAT", "CAL_SET", "CAL_MEASURE",
