@@ -227,6 +227,39 @@ def sweep(run, vdd, band, vctrl, delay, name):
     return found
 
 
+def line_shape(nominal):
+    """Each stage's delay over the mean, by the edge of ph0, from the whole line at the lock point."""
+    shape = {}
+    for edge, (ph0, line, _) in nominal.items():
+        spacings = np.diff(np.concatenate([[ph0], line]))
+        if spacings.size != STAGES or np.any(spacings <= 0):
+            raise BenchError(f"the nominal line's {edge} edges do not follow each other down the line")
+        shape[edge] = spacings / spacings.mean()
+    return shape
+
+
+def scaled_to_line(trims, shape):
+    """Trim rows from stage 3's, scaled so that at code 16 the stages stand as in the whole line.
+
+    A stage's output falls on a rising ph0 when it is odd (1, 3, ...). The chain's
+    rise and fall rows at code 16 are first brought to their mean, because the
+    line's own shape already holds the difference between the edges.
+    """
+    opposite = {"rise": "fall", "fall": "rise"}
+    scaled = {}
+    for band, tables in trims.items():
+        scaled[band] = {edge: [] for edge in ("rise", "fall")}
+        for threshold in range(2):
+            reference = {edge: np.asarray(tables[edge][threshold][1], float) for edge in ("rise", "fall")}
+            middle = 0.5 * (reference["rise"][TRIM_MID] + reference["fall"][TRIM_MID])
+            for edge in ("rise", "fall"):
+                row = reference[edge] * middle / reference[edge][TRIM_MID]
+                scaled[band][edge].append([[round(float(d), 4) for d in row * shape[opposite[edge] if stage % 2 == 0
+                                                                                   else edge][stage]]
+                                           for stage in range(STAGES)])
+    return scaled
+
+
 def lock_point(curves, sweep_v, low, high):
     """The band the start-up keeps at 4 GHz and its vctrl: the fastest band whose
     4 GHz vctrl lies between the vwin thresholds."""
@@ -335,6 +368,16 @@ def main():
         offsets = {edge: [round(float(f - l) * 1e12, 4) for l, f in zip(nominal[edge][1], nominal[edge][2])]
                    for edge in ("rise", "fall")}
         reference_spacing = {edge: far_spacings(*nominal[edge]) for edge in ("rise", "fall")}
+
+        # The short chain's stage 1 ran 1.75 ps fast at code 16 (tt, band 0 at the 4 GHz
+        # vctrl) against 0.2 ps slow in the whole line. nb and pb carry nothing but the
+        # starving gates, so each stage kicks them as it switches and a stage's delay
+        # follows what the stages before it have just done. The chain, with one edge
+        # in flight, sees other kicks than the line, with two. So every stage takes
+        # stage 3's measured code dependence, standing at code 16 as the line does.
+        chain = trims
+        shape = line_shape(nominal)
+        trims = scaled_to_line(chain, shape)
         library = mismatch.Library(Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text())
         seeds = {}
         for seed in mismatch.SEEDS:
@@ -361,8 +404,13 @@ def main():
         "kdl_ps_per_v": slopes,
         "vctrl_4ghz": at_4ghz,
         "trim_table": {"vctrl_v": [round(low, 5), round(high, 5)], "bands": trims,
-                       "method": "stage 1 behind refbuf and stage 3 of a chain (stand-in for stages 2 to 8), "
-                                 "neighbours at code 16, one code a period through the trim latches"},
+                       "method": "stage 3 of a chain behind refbuf, neighbours at code 16, one code a period "
+                                 "through the trim latches; each stage's row is that one scaled so that at code "
+                                 "16 the eight stages stand in the ratios of the whole line's tap spacings at "
+                                 "the 4 GHz lock point (line_shape)",
+                       "line_shape": {edge: [round(float(x), 5) for x in shape[edge]] for edge in ("rise", "fall")},
+                       "stage1_chain": {band: {edge: [tables[edge][t][0] for t in range(2)]
+                                               for edge in ("rise", "fall")} for band, tables in chain.items()}},
         "tap_offset_ps": offsets,
         "mismatch": {"sigma_mv_1fin": mismatch.SIGMA_1FIN_V * 1e3, "band": lock_band,
                      "vctrl_v": round(lock_vctrl, 5), "devices": "stage, trimsync, gate, spine",
@@ -374,6 +422,7 @@ def main():
     (out / "stage.json").write_text(json.dumps(result, indent=1) + "\n")
 
     for edge in ("rise", "fall"):
+        print(f"# line shape at code 16, ph0 {edge}: " + " ".join(f"{x:.4f}" for x in shape[edge]))
         print(f"# spacing sigma, {edge}: " + " ".join(f"{x:.3f}" for x in sigma[edge]) + " ps")
         print(f"# far-tap offset, {edge}: " + " ".join(f"{x:.2f}" for x in offsets[edge]) + " ps")
     report("spacing_sigma_ps", float(max(sigma["rise"].max(), sigma["fall"].max())))
