@@ -14,7 +14,9 @@ from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 PERIOD = 250e-12
 EDGE = 20e-12
 SETTLE = 1.0e-9
-STEP = 2e-12
+# 2.5 ps, as the loop bench runs the whole DLL at every corner. Against 2 ps and a
+# 1 ns wait before the trims change, the shortest pulse at tt moved by 0.11 ps.
+STEP = 2.5e-12
 
 # en edges land on each ck edge and just beside it, then on a coarse sweep of the period
 FINE = (-2e-12, -0.5e-12, 0.0, 0.5e-12, 2e-12)
@@ -27,7 +29,12 @@ PHASES = {"even": "spine", "odd": "spine_inv"}
 TRIMMED = {2: "spine", 3: "spine_inv"}
 TRIM_HELD = 16
 TRIM_TOGGLES = 6
-TRIM_STEP = 2e-12
+TRIM_STEP = 2.5e-12
+# The line has settled from the supply step by PROBE_SETTLE. The trim run waits a
+# whole number of periods, so that its trims change at the same phases of the
+# reference as after the 1 ns it waited before.
+PROBE_SETTLE = 0.6e-9
+TRIM_SETTLE = 3 * PERIOD
 # the trims are changed with the line near one period of delay, found band by band
 PROBE_BAND = 1
 # vctrl points as shares of vdd, inside the window that vwin leaves unflagged (15 to 85 %)
@@ -87,6 +94,7 @@ def deck_body(schedule, stop):
                       for p in PHASES)
     lines += [
         "* uic skips the operating point, whose gmin stepping can stop on a singular matrix with the latches",
+        ".option klu",
         f".tran {STEP} {stop} uic",
         ".control",
         "run",
@@ -204,7 +212,7 @@ def trim_body(stop, vctrl, band, toggles, analysis):
     # trim codes switch between 0 and 31, 3/8 of a period later each time, each bit from an
     # INVx1-sized inverter because the trim latch inputs are pass gates that a starved driver cannot hold
     for stage in moving:
-        edges = [SETTLE + (3 * i + 1) * PERIOD + i * 3 * PERIOD / 8 for i in range(toggles)]
+        edges = [TRIM_SETTLE + (3 * i + 1) * PERIOD + i * 3 * PERIOD / 8 for i in range(toggles)]
         lines += [f"vtrim{stage} trimsrc{stage} 0 pwl({pwl(edges, True)})",
                   f"rtrim{stage} trimsrc{stage} trimin{stage} 200",
                   f"cw_trimin{stage} trimin{stage} 0 {{1f*wire*cfac}}"]
@@ -236,6 +244,8 @@ def trim_body(stop, vctrl, band, toggles, analysis):
     probes = "v(ph0) " + " ".join(f"v(l{k})" for k in range(1, 9)) + " "
     probes += " ".join(f"v(trim{s}_4) " + " ".join(f"v(p{s}_{k})" for k in range(1, 5)) for s in moving)
     lines += ["* uic skips the operating point, whose gmin stepping can stop on a singular matrix with the latches",
+              "* and KLU, which lost the line's operating point, needs none to find",
+              ".option klu",
               ".control", *analysis(probes), 'echo "analysis done"', ".endc"]
     return "\n".join(lines)
 
@@ -256,7 +266,7 @@ def line_delay(table, supply, start):
 
 def probe_delays(run, supply, band, points, name):
     """Line delay at each vctrl point in one deck, inf where pulses are lost."""
-    stop = 0.6e-9 + PROBE_PERIODS * PERIOD
+    stop = PROBE_SETTLE + PROBE_PERIODS * PERIOD
 
     def analysis(probes):
         steps = ["set wr_singlescale", "set wr_vecnames"]
@@ -271,7 +281,7 @@ def probe_delays(run, supply, band, points, name):
     for index in range(len(points)):
         table = measure.read_table(run.folder / f"probe{index}.txt")
         # a line too slow for 4 GHz swallows pulses, which reads as longer than any period
-        delays.append(line_delay(table, supply, 0.6e-9)[0] if full_swing(table, supply) else np.inf)
+        delays.append(line_delay(table, supply, PROBE_SETTLE)[0] if full_swing(table, supply) else np.inf)
     return delays
 
 
@@ -317,7 +327,7 @@ def operating_point(run, supply):
 
 def full_swing(table, supply):
     """True when every tap passes as many rising edges as ph0, so no pulse was swallowed."""
-    keep = table["time"] > 0.6e-9
+    keep = table["time"] > PROBE_SETTLE
     count = measure.crossings(table["time"][keep], table["v(ph0)"][keep], supply / 2, "rise").size
     return all(measure.crossings(table["time"][keep], table[f"v(l{k})"][keep], supply / 2, "rise").size
                >= count - 1 for k in range(1, 9))
@@ -326,7 +336,7 @@ def full_swing(table, supply):
 def trim_half(run, supply):
     """Shortest tap pulse, in s, while the trims of a gated-on even and odd stage change."""
     band, vctrl = operating_point(run, supply)
-    stop = SETTLE + (3 * TRIM_TOGGLES + 2) * PERIOD
+    stop = TRIM_SETTLE + (3 * TRIM_TOGGLES + 2) * PERIOD
 
     def analysis(probes):
         return [f"tran {TRIM_STEP} {stop} uic", "set wr_singlescale", "set wr_vecnames",
@@ -335,9 +345,9 @@ def trim_half(run, supply):
     run.simulate(run.deck("gating_trim", "* gating: trim changes on gated-on phases",
                           trim_body(stop, vctrl, band, TRIM_TOGGLES, analysis), assemblies=("line",)))
     table = measure.read_table(run.folder / "trim_waves.txt")
-    delay, rising, falling = line_delay(table, supply, SETTLE)
+    delay, rising, falling = line_delay(table, supply, TRIM_SETTLE)
     print(f"line delay {delay * 1e12:.1f} ps at vctrl {vctrl:.3f} V, band {band}")
-    keep = table["time"] > SETTLE
+    keep = table["time"] > TRIM_SETTLE
     time = table["time"][keep]
     for stage in TRIMMED:
         switched = measure.crossings(time, table[f"v(trim{stage}_4)"][keep], supply / 2, "rise").size
