@@ -3,6 +3,8 @@
 
 import argparse
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +13,7 @@ import numpy as np
 import edges
 import loopgain
 import measure
-from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
+from ngspice import ROOT, BenchError, Run, check_log, fail, log_problems, report, report_cpu
 
 PERIOD = 250e-12
 EDGE = 15e-12
@@ -35,9 +37,24 @@ CLOSE_STOP = 15e-9
 MAX_STEP = 2.5e-12
 HOLD = 16
 
+# The closed run stops early once the last 16 errors are steady. At tt the error
+# creeps by 0.13 ps over the last 30 cycles, and a drift of 0.02 ps between the
+# halves of the hold stopped the run at 10.5 ns with the static error 0.012 ps short
+# of the value at 15 ns.
+FIRST_CHECK = 6e-9
+CHECK_EVERY = 2 * PERIOD
+STEADY_DRIFT = 0.02e-12
+
 # the preset error must land within this share of -T/32
 PRESET_TOLERANCE = 0.25
-REFINE_POINTS = 2
+
+# The search for the preset runs at most four points after the band walk. Its
+# first step assumes 600 ps/V, held between 10 and 100 mV. A first step of 60 mV
+# whatever the error, then a parabola through points that far apart, took six
+# open-loop runs at ss and ff, where the delay bends hard over 60 mV.
+SEARCH_POINTS = 4
+NOMINAL_GAIN = 600e-12
+FIRST_STEP = (0.01, 0.1)
 
 PORTS = ["ref", "vpre", "pre", "pd_en", "gate_en", "band1", "band0"]
 PORTS += [f"d{k}_{bit}" for k in range(1, 9) for bit in range(4, -1, -1)]
@@ -96,12 +113,17 @@ def driver(source, out):
             f"cw_{out} {out} 0 {{0.15f*wire*cfac}}"]
 
 
-def control(table, vectors, stop, step):
+def analysis(stop, step):
     # uic starts every node at 0 V with the supply, which is a true state of the
-    # circuit, and skips an operating point that took a minute a deck at ff.
+    # circuit, and skips an operating point that took a minute a deck at ff. KLU
+    # lost the operating point of the line decks, but with none to find it gave
+    # the same waveforms as the default solver in 12 % less time.
+    return [f".tran {step} {stop} 0 {step} uic", ".options method=trap klu"]
+
+
+def control(table, vectors, stop, step):
     return "\n".join([
-        f".tran {step} {stop} 0 {step} uic",
-        ".options method=trap",
+        *analysis(stop, step),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -173,9 +195,10 @@ def band_errors(run, middle, step):
 def preset(run, step):
     """Band for 4 GHz, the vctrl that leaves l8 a quarter stage early, and the line gain there.
 
-    The band is the one whose delay at mid-window lies nearest one period. A
-    secant from that point and one 60 mV away gives a third point, and the
-    parabola through the three gives both the preset and the line gain there.
+    The band is the one whose delay at mid-window lies nearest one period. From
+    there a step from a nominal gain, then a secant and then parabolas through
+    the three points nearest the target are run until one point lies within a
+    tenth of a quarter stage. The last parabola gives the preset and the gain.
     """
     vdd = run.settings["vdd"]
     middle = vdd / 2
@@ -183,36 +206,19 @@ def preset(run, step):
     band = min(seen, key=lambda b: abs(seen[b]))
 
     target = -QUARTER_STAGE
-    other = middle + (0.06 if seen[band] > target else -0.06)
-    [error] = open_loop(run, "preset", [(band, other)], step)
-    if error is None or error == seen[band]:
-        raise BenchError(f"band {band}: no usable delay at {other:.3f} V")
-    print(f"band {band}: D - T {error * 1e12:+.2f} ps at {other:.3f} V", file=sys.stderr)
-    guess = other + (target - error) * (other - middle) / (error - seen[band])
-
-    # The delay bends over 60 mV, so the preset comes from the parabola through all three
-    # points. A secant through the last two missed -T/32 by 24 % at ff.
-    [last] = open_loop(run, "preset2", [(band, guess)], step)
-    if last is None or last == error:
-        raise BenchError(f"band {band}: no usable delay at {guess:.3f} V")
-    print(f"band {band}: D - T {last * 1e12:+.2f} ps at {guess:.4f} V", file=sys.stderr)
-    points = [(middle, seen[band]), (other, error), (guess, last)]
-    vctrl, _ = loopgain.parabola_root(points, target)
-
-    # The doubled stage bends so hard at ff that the parabola through points 146 mV
-    # apart landed 7 ps off, so up to two more points are taken, each time through
-    # the three nearest the target, until one lies within a tenth of a quarter stage.
-    for attempt in range(REFINE_POINTS):
-        nearest = min(points, key=lambda point: abs(point[1] - target))
-        if abs(nearest[1] - target) <= QUARTER_STAGE / 10:
-            break
-        [found] = open_loop(run, f"preset{attempt + 3}", [(band, vctrl)], step)
-        if found is None:
+    points = [(middle, seen[band])]
+    for attempt in range(SEARCH_POINTS):
+        vctrl = loopgain.next_vctrl(points, target, NOMINAL_GAIN, *FIRST_STEP)
+        [error] = open_loop(run, f"preset{attempt + 1}", [(band, vctrl)], step)
+        if error is None or any(error == e for _, e in points):
             raise BenchError(f"band {band}: no usable delay at {vctrl:.4f} V")
-        print(f"band {band}: D - T {found * 1e12:+.2f} ps at {vctrl:.4f} V", file=sys.stderr)
-        points.append((vctrl, found))
-        points = sorted(points, key=lambda point: abs(point[1] - target))[:3]
-        vctrl, _ = loopgain.parabola_root(points, target)
+        print(f"band {band}: D - T {error * 1e12:+.2f} ps at {vctrl:.4f} V", file=sys.stderr)
+        points.append((vctrl, error))
+        nearest = min(abs(e - target) for _, e in points)
+        if len(points) >= 3 and nearest <= QUARTER_STAGE / 10:
+            break
+    points = sorted(points, key=lambda point: abs(point[1] - target))[:3]
+    vctrl, _ = loopgain.parabola_root(points, target)
     if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
         raise BenchError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control window")
     # the gain at the preset: the points need not reach D = T, and a parabola is only
@@ -220,11 +226,101 @@ def preset(run, step):
     return band, vctrl, loopgain.line_gain(points, target)
 
 
+class Session:
+    """ngspice in pipe mode on one deck, so a transient can be paused, read and resumed."""
+
+    PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+    def __init__(self, run, deck):
+        self.deck = Path(deck)
+        self.log = self.deck.with_suffix(".log")
+        self.lines = []
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=run.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def send(self, *commands):
+        """Run commands and wait for them, failing on any line that voids the run."""
+        self.count += 1
+        marker = f"commands {self.count} done"
+        try:
+            self.process.stdin.write("\n".join([*filter(None, commands), f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise BenchError(f"{self.deck.name}: ngspice ended before {marker!r}; see {self.log}")
+            self.lines.append(self.PROMPT.sub("", line))
+            if line.strip() == marker:
+                break
+        text = "".join(self.lines)
+        self.log.write_text(text)
+        problems = log_problems(text)
+        if problems:
+            self.close()
+            cause, found = problems[0]
+            raise BenchError(f"{self.deck.name}: ngspice reported {cause!r} ({found}); see {self.log}")
+
+    def close(self):
+        """Quit ngspice and check the whole log with its exit code."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.lines += [self.PROMPT.sub("", line) for line in self.process.stdout]
+        returncode = self.process.wait()
+        text = "".join(self.lines)
+        self.log.write_text(text)
+        check_log(text, returncode, self.deck.name)
+
+
+def closed_figures(data, vdd, fit=True):
+    """Phase errors, the preset's error, lockdet's verdict and, with fit, the pump slope."""
+    time = data["time"]
+    ph0 = measure.crossings(time, data["v(xdll.ph0)"], vdd / 2)
+    l8 = measure.crossings(time, data["v(xdll.l8)"], vdd / 2)
+    errors = measure.phase_errors(ph0, l8, PERIOD)
+    arrived = l8[l8 >= ph0[0] - PERIOD / 2]
+    references = arrived - errors
+
+    # error left by the preset, between the release of pre and pd_en
+    before = errors[(arrived > RELEASE_AT) & (arrived < ENABLE_AT)]
+    if before.size == 0:
+        raise BenchError("no l8 edge between the release of pre and pd_en")
+    closed = arrived > ENABLE_AT
+
+    # lock is read half a period after each of the last ph0 edges
+    instants = ph0[-HOLD - 1:-1] + PERIOD / 2
+    detector = edges.held_high(time, data["v(lock)"], instants, vdd / 2)
+    result = {"errors": errors, "after": errors[closed], "initial": float(np.mean(before)),
+              "detector": detector}
+    if fit:
+        # The first pairing after pd_en is skipped in the fit, because the pump may
+        # have caught only part of it.
+        fitted = closed & (references + PERIOD / 2 < time[-1])
+        fitted[np.argmax(fitted)] = False
+        steps = loopgain.pump_steps(time, data["v(vctrl)"], references[fitted], PERIOD)
+        result["slope"] = loopgain.fitted_slope(errors[fitted], steps)
+    return result
+
+
 def closed_loop(run, band, vctrl, step):
+    """The closed loop from the preset, run until steady or to CLOSE_STOP.
+
+    The run pauses every CHECK_EVERY from FIRST_CHECK, always half a period
+    after a reference edge so that no pairing is cut, and stops once the errors
+    are steady and lockdet has held lock over the last cycles.
+    """
     nets = static_nets(band)
     nets.update(ref="ref", vctrl="vctrl", vpre="vpre", pre="pre", pd_en="pd_en",
                 lock="lock", late="late", order1="order1", order0="order0")
     vdd = run.settings["vdd"]
+    vectors = ["v(xdll.ph0)", "v(xdll.l8)", "v(lock)", "v(vctrl)"]
     body = [
         sources(),
         *driver("refsrc", "ref"),
@@ -239,38 +335,31 @@ def closed_loop(run, band, vctrl, step):
         dll_instance("dll", nets),
         *output_loads(""),
         f".ic v(vctrl)={vctrl:.5f}",
-        control("loop.txt", ["v(xdll.ph0)", "v(xdll.l8)", "v(lock)", "v(vctrl)"],
-                CLOSE_STOP, step),
+        *analysis(CLOSE_STOP, step),
     ]
-    run.simulate(run.deck("loop", "* closed DLL at 4 GHz from a preset vctrl",
-                          "\n".join(body), assemblies=("line", "dll")))
-    data = measure.read_table(run.folder / "loop.txt")
-    time = data["time"]
-    ph0 = measure.crossings(time, data["v(xdll.ph0)"], vdd / 2)
-    l8 = measure.crossings(time, data["v(xdll.l8)"], vdd / 2)
-    errors = measure.phase_errors(ph0, l8, PERIOD)
-    arrived = l8[l8 >= ph0[0] - PERIOD / 2]
-    references = arrived - errors
-
-    # error left by the preset, between the release of pre and pd_en
-    before = errors[(arrived > RELEASE_AT) & (arrived < ENABLE_AT)]
-    if before.size == 0:
-        raise BenchError("no l8 edge between the release of pre and pd_en")
-    initial = float(np.mean(before))
-
-    # The first pairing after pd_en is skipped in the fit, because the pump may
-    # have caught only part of it.
-    closed = arrived > ENABLE_AT
-    fitted = closed & (references + PERIOD / 2 < time[-1])
-    fitted[np.argmax(fitted)] = False
-    steps = loopgain.pump_steps(time, data["v(vctrl)"], references[fitted], PERIOD)
-    slope = loopgain.fitted_slope(errors[fitted], steps)
-
-    # lock is read half a period after each of the last ph0 edges
-    instants = ph0[-HOLD - 1:-1] + PERIOD / 2
-    detector = edges.held_high(time, data["v(lock)"], instants, vdd / 2)
-    return {"errors": errors, "after": errors[closed], "initial": initial, "slope": slope,
-            "detector": detector}
+    deck = run.deck("loop", "* closed DLL at 4 GHz from a preset vctrl", "\n".join(body), assemblies=("line", "dll"))
+    session = Session(run, deck)
+    table = run.folder / "loop.txt"
+    pause = START + (round((FIRST_CHECK - START) / PERIOD) + 0.5) * PERIOD
+    session.send("set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                 f"stop when time > {pause:.6e}" if pause < CLOSE_STOP else "", "run",
+                 f"wrdata {table.name} {' '.join(vectors)}")
+    while True:
+        data = measure.read_table(table)
+        if data["time"][-1] >= CLOSE_STOP * (1 - 1e-6):
+            break
+        found = closed_figures(data, vdd, fit=False)
+        if found["detector"] and loopgain.steady(found["after"], found["initial"], HOLD, PERIOD / 16,
+                                                 STEADY_DRIFT):
+            break
+        pause += CHECK_EVERY
+        session.send("delete all", f"stop when time > {pause:.6e}" if pause < CLOSE_STOP else "", "resume",
+                     f"wrdata {table.name} {' '.join(vectors)}")
+    session.send('echo "analysis done"')
+    session.close()
+    result = closed_figures(data, vdd)
+    result["stop"] = float(data["time"][-1])
+    return result
 
 
 def main():
@@ -330,6 +419,7 @@ def main():
     report("locked", int(locked))
     report("static_error_ps", static, 1e12)
     report("step_ps", step, 1e12)
+    report("closed_stop_ns", result["stop"], 1e9)
     report_cpu()
 
 

@@ -37,6 +37,31 @@ def parabola_root(points, error=0.0):
     return v, slope(v)
 
 
+def next_vctrl(points, target, nominal_gain, least, most):
+    """Control voltage to try next in a search for the line error target.
+
+    points are (vctrl, D - T) pairs already run. From one point the step is the
+    error left over nominal_gain (s/V, positive when a higher vctrl shortens the
+    line), held between least and most volts. From two it is the secant's root,
+    held within most of the nearer point. From three or more it is the root of
+    the parabola through the three nearest the target.
+    """
+    if not points or nominal_gain <= 0 or not 0 < least <= most:
+        raise MeasureError("need a point, a positive gain and 0 < least <= most")
+    if len(points) >= 3:
+        nearest = sorted(points, key=lambda point: abs(point[1] - target))[:3]
+        return parabola_root(nearest, target)[0]
+    if len(points) == 1:
+        (v, e), = points
+        step = (e - target) / nominal_gain
+        return v + math.copysign(min(max(abs(step), least), most), step)
+    (v0, e0), (v1, e1) = sorted(points, key=lambda point: abs(point[1] - target))
+    if v0 == v1 or e0 == e1:
+        raise MeasureError("the secant needs two different points")
+    step = (target - e0) * (v1 - v0) / (e1 - e0)
+    return v0 + math.copysign(min(abs(step), most), step)
+
+
 def line_gain(points, error=0.0):
     """Line gain in s/V where the line error (D - T) equals error.
 
@@ -117,6 +142,28 @@ def settled_from(errors, limit, hold):
     outside = np.nonzero(np.abs(errors) >= limit)[0]
     start = 0 if outside.size == 0 else int(outside[-1]) + 1
     return start if errors.size - start >= hold else None
+
+
+def steady(errors, initial, hold, window, tolerance):
+    """True once more cycles would change none of the loop's figures.
+
+    errors are the phase errors after enable. The loop must have settled to a
+    quarter of the initial error with hold cycles to spare, the last hold errors
+    must lie within ±window, and the means of the two halves of the last hold
+    must differ by no more than tolerance, so the static error no longer drifts.
+    """
+    errors = np.asarray(errors, float)
+    if hold < 2 or tolerance <= 0 or window <= 0:
+        raise MeasureError("hold must be at least two cycles, window and tolerance positive")
+    if errors.size < hold:
+        return False
+    if settled_from(errors, abs(initial) / 4, hold) is None:
+        return False
+    last = errors[-hold:]
+    if np.any(np.abs(last) > window):
+        return False
+    half = hold // 2
+    return bool(abs(np.mean(last[-half:]) - np.mean(last[:half])) <= tolerance)
 
 
 def preset_miss(initial, target):

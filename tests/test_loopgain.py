@@ -177,3 +177,79 @@ def test_parabola_root_out_of_reach_fails():
         loopgain.parabola_root(points, -50e-12)
     with pytest.raises(measure.MeasureError):
         loopgain.parabola_root(points[:2], -1e-12)
+
+
+def test_steady_once_the_halves_agree():
+    # 0.2 a cycle from -7.8 ps onto +0.5 ps: the halves of the last 16 differ by
+    # 0.83 of the earlier half's mean residual, 4.3 ps * 0.8^(n - 16), which falls
+    # to 0.05 ps at n = 36
+    errors, *_ = first_order_loop(0.2, initial=-8.3e-12, offset=0.5e-12, cycles=60)
+    found = [n for n in range(1, 61) if loopgain.steady(errors[:n], -7.8e-12, 16, PERIOD / 16, 0.05e-12)]
+    assert 35 <= found[0] <= 37
+    assert found == list(range(found[0], 61))
+    assert np.mean(errors[found[0] - 16:found[0]]) == pytest.approx(0.5e-12, abs=0.05e-12)
+
+
+def test_steady_waits_for_a_slow_loop():
+    # at 0.06 a cycle the tail drifts for longer than at 0.2
+    slow, *_ = first_order_loop(0.06, cycles=120)
+    fast, *_ = first_order_loop(0.2, cycles=120)
+    first = {name: next(n for n in range(1, 121) if loopgain.steady(e[:n], -7.8e-12, 16, PERIOD / 16, 0.05e-12))
+             for name, e in (("slow", slow), ("fast", fast))}
+    assert first["slow"] > first["fast"] + 20
+
+
+def test_steady_rejects_a_late_kick_and_a_drift_of_either_sign():
+    errors = np.r_[np.full(20, 0.3e-12), 3e-12, np.full(10, 0.3e-12)]
+    assert not loopgain.steady(errors, -7.8e-12, 16, PERIOD / 16, 0.05e-12)
+    assert loopgain.steady(errors[:20], -7.8e-12, 16, PERIOD / 16, 0.05e-12)
+    ramp = np.linspace(0, 0.2e-12, 16)
+    assert not loopgain.steady(ramp, -7.8e-12, 16, PERIOD / 16, 0.05e-12)
+    assert not loopgain.steady(ramp[::-1], -7.8e-12, 16, PERIOD / 16, 0.05e-12)
+    # outside ±T/16 is never steady, however flat
+    assert not loopgain.steady(np.full(16, 20e-12), 80e-12, 16, PERIOD / 16, 0.05e-12)
+
+
+def test_steady_needs_a_whole_hold_and_good_input():
+    assert not loopgain.steady(np.zeros(15), -7.8e-12, 16, PERIOD / 16, 0.05e-12)
+    with pytest.raises(measure.MeasureError):
+        loopgain.steady(np.r_[np.zeros(15), np.nan], -7.8e-12, 16, PERIOD / 16, 0.05e-12)
+    with pytest.raises(measure.MeasureError):
+        loopgain.steady(np.zeros(16), -7.8e-12, 16, PERIOD / 16, 0.0)
+
+
+def test_next_vctrl_first_step_from_the_nominal_gain_either_side():
+    # 3 ps early of the target at 600 ps/V is 5 mV, held up to the 10 mV least step
+    assert loopgain.next_vctrl([(0.35, -4.8e-12)], -7.8e-12, 600e-12, 0.01, 0.1) == pytest.approx(0.36)
+    assert loopgain.next_vctrl([(0.35, -10.8e-12)], -7.8e-12, 600e-12, 0.01, 0.1) == pytest.approx(0.34)
+    # 84 ps late would be 140 mV, held to 100 mV
+    assert loopgain.next_vctrl([(0.367, -92e-12)], -7.8e-12, 600e-12, 0.01, 0.1) == pytest.approx(0.267)
+    assert loopgain.next_vctrl([(0.30, 40e-12)], -7.8e-12, 600e-12, 0.01, 0.2) == pytest.approx(0.30 + 47.8 / 600)
+
+
+def test_next_vctrl_secant_in_either_order():
+    # a straight 500 ps/V line crosses -7.8 ps at 0.3556 V
+    points = [(0.35, -5e-12), (0.36, -10e-12)]
+    assert loopgain.next_vctrl(points, -7.8e-12, 600e-12, 0.01, 0.1) == pytest.approx(0.3556)
+    assert loopgain.next_vctrl(points[::-1], -7.8e-12, 600e-12, 0.01, 0.1) == pytest.approx(0.3556)
+    # a root 200 mV off is held within 100 mV of the nearer point
+    far = [(0.35, -1e-12), (0.36, -1.2e-12)]
+    assert loopgain.next_vctrl(far, -7.8e-12, 600e-12, 0.01, 0.1) == pytest.approx(0.46)
+
+
+def test_next_vctrl_parabola_through_the_three_nearest():
+    def error(v):
+        return 5e-12 - 500e-12 * (v - 0.35) + 3000e-12 * (v - 0.35) ** 2
+
+    points = [(v, error(v)) for v in (0.35, 0.38, 0.41)] + [(0.2, 200e-12)]
+    v = loopgain.next_vctrl(points, -7.8e-12, 600e-12, 0.01, 0.1)
+    assert error(v) == pytest.approx(-7.8e-12, abs=1e-18)
+
+
+def test_next_vctrl_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        loopgain.next_vctrl([], -7.8e-12, 600e-12, 0.01, 0.1)
+    with pytest.raises(measure.MeasureError):
+        loopgain.next_vctrl([(0.35, -5e-12), (0.35, -6e-12)], -7.8e-12, 600e-12, 0.01, 0.1)
+    with pytest.raises(measure.MeasureError):
+        loopgain.next_vctrl([(0.35, -5e-12)], -7.8e-12, 600e-12, 0.1, 0.01)
