@@ -14,8 +14,9 @@ from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 PERIOD = 250e-12
 EDGE = 20e-12
 SETTLE = 1.0e-9
-# 2.5 ps, as the loop bench runs the whole DLL at every corner. Against 2 ps and a
-# 1 ns wait before the trims change, the shortest pulse at tt moved by 0.11 ps.
+# The en sweep runs at 2.5 ps, which moved its shortest pulse at tt by 0.01 ps
+# against 2 ps. The line decks stopped at ff on "Timestep too small" at node refin
+# at 2.5 ps, so they stay at 2 ps.
 STEP = 2.5e-12
 
 # en edges land on each ck edge and just beside it, then on a coarse sweep of the period
@@ -29,7 +30,7 @@ PHASES = {"even": "spine", "odd": "spine_inv"}
 TRIMMED = {2: "spine", 3: "spine_inv"}
 TRIM_HELD = 16
 TRIM_TOGGLES = 6
-TRIM_STEP = 2.5e-12
+TRIM_STEP = 2e-12
 # The line has settled from the supply step by PROBE_SETTLE. The trim run waits a
 # whole number of periods, so that its trims change at the same phases of the
 # reference as after the 1 ns it waited before.
@@ -289,22 +290,26 @@ def operating_point(run, supply):
     """Band and vctrl that put the line delay near one period.
 
     Each band is run at a few vctrl values across the control window, and the
-    period is found between two of them. A band that is slower than a period
-    even at the top of the window hands over to the next faster band, and one
-    faster than a period at the bottom to the next slower band.
+    period is found between two of them. A band that is faster than a period
+    at the bottom of the window hands over to the next slower band after that
+    one probe, and one slower than a period even at the top to the next faster band.
     """
     points = [share * supply for share in PROBE_VCTRL]
     band, tried = PROBE_BAND, set()
     while 0 <= band <= 3 and band not in tried:
         tried.add(band)
-        delays = probe_delays(run, supply, band, points, f"gating_line{band}")
+        # the slow end alone shows a band that is too fast, and saves the other probes
+        delays = probe_delays(run, supply, band, points[:1], f"gating_line{band}")
+        if delays[0] >= PERIOD:
+            delays += probe_delays(run, supply, band, points[1:], f"gating_line{band}_rest")
+        else:
+            print(f"band {band}: line delay {delays[0] * 1e12:.1f} ps at vctrl {points[0]:.3f} V")
+            band += 1
+            continue
         shown = ", ".join("pulses lost" if np.isinf(d) else f"{d * 1e12:.1f} ps" for d in delays)
         print(f"band {band}: line delay {shown} at vctrl " + ", ".join(f"{v:.3f}" for v in points) + " V")
         if delays[-1] > PERIOD:
             band -= 1
-            continue
-        if delays[0] < PERIOD:
-            band += 1
             continue
         for index in range(len(points) - 1):
             slow, fast = delays[index], delays[index + 1]

@@ -14,10 +14,15 @@ vwin's high threshold, just after the falling reference edge
   band 0 Newton failed from the other threshold as well, the deck fell back to gmin
   stepping without `noopiter`, and its transient then stopped at 2 ps too.
 
+The gating bench's line decks met the same at 2.5 ps. Its first probe deck at ff
+stopped 704 ps in at node refin, the input of its own reference driver
+(`python3 benches/gating.py --corner ff`), after running clean at tt.
+
 Cause: not found. It is the failure at the output of the inverter that drives
 refbuf that the stage characteriser met at 4 ps (cpu-sweep-step-ceiling.md). An
 operating point a few microvolts away, or a coarser step, is enough to bring it on,
 so any change to these decks has to be run at all six corners and temperatures.
 
 Fix: none kept. The line bench runs as before (2 ps, gmin stepping from
-`noopiter` in every deck), which has run clean at all six conditions.
+`noopiter` in every deck), which has run clean at all six conditions, and the
+gating bench's line decks stay at 2 ps.
