@@ -14,7 +14,7 @@ from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 PERIOD = 250e-12
 EDGE = 20e-12
 SETTLE = 1.0e-9
-# The en sweep runs at 2.5 ps, which moved its shortest pulse at tt by 0.01 ps
+# The en sweep runs at 2.5 ps, which moved its shortest pulse at tt by 0.03 ps
 # against 2 ps. The line decks stopped at ff on "Timestep too small" at node refin
 # at 2.5 ps, so they stay at 2 ps.
 STEP = 2.5e-12
