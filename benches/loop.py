@@ -251,7 +251,7 @@ class Session:
         while True:
             line = self.process.stdout.readline()
             if not line:
-                self.close()
+                self.abandon()
                 raise BenchError(f"{self.deck.name}: ngspice ended before {marker!r}; see {self.log}")
             self.lines.append(self.PROMPT.sub("", line))
             if line.strip() == marker:
@@ -260,19 +260,25 @@ class Session:
         self.log.write_text(text)
         problems = log_problems(text)
         if problems:
-            self.close()
+            self.abandon()
             cause, found = problems[0]
             raise BenchError(f"{self.deck.name}: ngspice reported {cause!r} ({found}); see {self.log}")
 
+    def abandon(self):
+        """Stop ngspice after a failure, keeping its whole log."""
+        try:
+            self.close()
+        except BenchError:
+            pass
+
     def close(self):
         """Quit ngspice and check the whole log with its exit code."""
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-            self.lines += [self.PROMPT.sub("", line) for line in self.process.stdout]
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        self.lines += [self.PROMPT.sub("", line) for line in self.process.stdout]
         returncode = self.process.wait()
         text = "".join(self.lines)
         self.log.write_text(text)
