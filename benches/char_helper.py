@@ -17,46 +17,19 @@ import helpernoise
 import measure
 import muxsigma
 import pulling
-from helper import BANDS, LOADS, TOP, Schedule, frequency
+from helper import BANDS, TOP, Schedule, band_deck, frequency
 from ngspice import BenchError, Run, fail, report, report_cpu
 
 CODES = (0, 256, TOP)
-WINDOW = 1.3e-9
-SLOW_WINDOW = 2.0e-9
+WINDOW = 1.0e-9
+SLOW_WINDOW = 1.5e-9
 SLOW_BANDS = 4
-SETTLE_START = 5e-9
-SETTLE = 1.0e-9
-TABLE_STEP = 5e-12
+SETTLE_START = 3e-9
+SETTLE = 0.7e-9
+TABLE_STEP = 8e-12
 REFERENCE_GHZ = 4.0
 JITTER_OFFSET = 0.001
 PULL_OFFSET = pulling.OFFSET
-
-
-def deck(run, schedule):
-    vdd = run.settings["vdd"]
-    start = "\n".join(helpernoise.start_lines(run))
-    bias_prints = "\n".join(helpernoise.BIAS_PRINTS)
-    sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
-    sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
-    body = f"""{start}
-ven en_src 0 pwl(0 0 1n 0 1.02n {vdd})
-ren en_src en 1k
-{sources}
-xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd 0 hdac
-xosc band3 band2 band1 band0 ibias ifine en hclk vdd 0 helper
-xbuf hclk outa outb outd vdd 0 hbuf
-{LOADS}
-.tran {TABLE_STEP:g} {schedule.time:.5e} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata char.txt v(hclk)
-{bias_prints}
-echo "analysis done"
-.endc
-"""
-    return run.deck("char_helper", "* helper: every band at three codes", body)
 
 
 def setting(bands, target):
@@ -97,7 +70,9 @@ def main():
         for band in range(BANDS):
             window = SLOW_WINDOW if band < SLOW_BANDS else WINDOW
             schedule.add(band, code, SETTLE_START if not schedule.segments else SETTLE, window)
-    bias = helpernoise.settled_bias(run.simulate(deck(run, schedule)))
+    log = run.simulate(band_deck(run, schedule, "char_helper", "* helper: every band at three codes",
+                                 TABLE_STEP, "char.txt", bias=True))
+    bias = helpernoise.settled_bias(log)
     wave = measure.read_table(run.folder / "char.txt")
     bands = {str(b): {"codes": list(CODES), "f_ghz": []} for b in range(BANDS)}
     for segment in schedule.segments:
@@ -117,6 +92,8 @@ def main():
         warm = Run(out / "char_helper_25c", corner=corner, overrides={**overrides, "temp": 25.0})
         noise = helpernoise.jitter(warm, band, code, target, bias)
         noise_where = f"{run.settings['name']} 25 C, because no operating point is found at {where}"
+    print(f"# jitter at band {band} code {code}, {noise['f0'] / 1e9:.4f} GHz, {noise_where}")
+    print("\n".join(helpernoise.breakdown_lines(noise)), flush=True)
 
     # pulling with the sampling phase swept
     target = REFERENCE_GHZ * 1e9 * (1 + PULL_OFFSET)
@@ -128,11 +105,14 @@ def main():
 
     method = helpernoise.method_note(noise, band, code, noise_where)
     sources = {
-        "bands": f"transient of hdac, helper and hbuf at every band and codes 0, 256 and 511, {where}",
+        "bands": (f"transient of hdac, helper and hbuf at every band and codes 0, 256 and 511, "
+                  f"{TABLE_STEP * 1e12:g} ps step, each frequency a line fitted to the rising edges of "
+                  f"a {WINDOW * 1e9:g} to {SLOW_WINDOW * 1e9:g} ns window, {where}"),
         "jitter_ps_100ns": method,
         "pull_ppm_mean": (f"pulling run at band {pull_band} code {pull_code}, helper "
                           f"{pull['offset_ppm']:.0f} ppm above far taps 8 and 1 into both samplers, "
-                          f"one beat against the idle samplers, {where}"),
+                          f"one beat against the idle samplers, tap drivers on sines, reltol "
+                          f"{pulling.RELTOL:g} and {pulling.STEP * 1e12:g} ps, {where}"),
         "pull_ppm_beat": ("the same run: each period's frequency fitted against the sampling phase "
                           "(two harmonics) and averaged over one eighth of a cycle, largest minus smallest"),
         "mux_sigma_ps": (f"tap {muxsigma.TAP} input branch (inverter and both tristates) in "

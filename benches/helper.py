@@ -1,32 +1,37 @@
 #!/usr/bin/env python3
-"""Helper oscillator bench: band ranges, band overlap, the largest fine-code step and the
-accumulated jitter near 4 GHz.
+"""Helper oscillator bench: band ranges, band overlap and the largest fine-code step.
 
-Every code of every band can't be run by transient, so one transient of hdac,
-helper and hbuf (loaded as by the samplers and div8) runs these segments in turn:
-  - every band at code 0 and at code 511, 2 ns windows, for the ranges;
+Every code of every band can't be run by transient, so transients of hdac,
+helper and hbuf (loaded as by the samplers and div8) run these segments in turn:
+  - every band at code 0 and at code 511, 1.5 ns windows, for the ranges;
   - code pairs 0/1 in bands 15 and 0, and 63/64 and 255/256 in band 0
     (the slowest and most starved, so the most sensitive to current),
-    6 ns windows, for the steps (see plan() for the order).
+    4 ns windows, for the steps (see plan() for the order).
 A count is a fixed unit current on a total that grows with the code, so its
 step in ppm is largest at code 0 to 1. The carries into the thermometer
 segment (63 to 64) and into the top bit (255 to 256) are where the sums of
 the binary units meet a segment. The largest of those measured steps is
 printed. Every other code is not simulated, and the DAC's monotonicity rests
 on its structure (each count adds a unit, no unit is removed) plus these carries.
-A frequency is the rising-crossing count over the window, at a 4 ps step;
-with interpolated crossings it resolves about 13 ppm over 6 ns and about
-60 ppm over 2 ns.
 
-The jitter comes from helpernoise at the band and code nearest 4.004 GHz.
+A frequency is the slope of a line fitted to the window's rising edges (see
+frequency()). The main transient runs at an 8 ps step, which puts every
+frequency 600 to 2,600 ppm below a 2 ps run at tt and -40 C, the most at the
+fast bands. In band 0 the steps agree with a 2 ps run of the same schedule
+within 3 ppm, but at 5 GHz the 8 ps step reads the step about 9 ppm low, so
+band 15's pair has its own transient at 4 ps, which reads it 2.7 ppm above a
+1 ps run.
+
+The helper's accumulated jitter is measured by char_helper at each corner.
 
 usage: python3 benches/helper.py [--corner tt] [--temp -40]
        (under signoff the corner comes from SIGNOFF_*)
 """
 
 import argparse
-import math
 import os
+
+import numpy as np
 
 import helpernoise
 import measure
@@ -36,15 +41,17 @@ BANDS = 16
 TOP = 511
 DRIVE = 1e3
 EDGE = 20e-12
-STEP = 4e-12
-SETTLE_START = 8e-9
-SETTLE_BAND = 1.5e-9
+STEP = 8e-12
+FAST_STEP = 4e-12
+SETTLE_START = 3e-9
+SETTLE_BAND = 1.0e-9
 SETTLE_CODE = 2e-9
 SETTLE_JUMP = 3e-9
-RANGE_WINDOW = 2e-9
-STEP_WINDOW = 6e-9
+RANGE_WINDOW = 1.5e-9
+STEP_WINDOW = 4e-9
 PAIRS = [(15, 0), (0, 0), (0, 63), (0, 255)]
-JITTER_GHZ = 4.004
+SPREAD_EDGES = 8
+SPREAD = 0.5
 
 LOADS = helpernoise.HBUF_LOADS
 
@@ -78,33 +85,41 @@ class Schedule:
 
 
 def plan():
-    """Segments in an order that changes the band current legs least before a step pair.
+    """Schedules of the two transients: the fastest band's step pair, and every other segment.
 
     A band change switches starving legs and load capacitors in the ring, and a
     jump of many codes moves the fine bias, so both get more time to settle than
-    a change of one code.
+    a change of one code. The ranges follow the step pairs, up through the
+    bands at code 511 and back down at code 0, so that each segment changes
+    one band from the one before.
     """
-    schedule = Schedule()
-    first, last = PAIRS[0][0], PAIRS[1][0]
-    sweep = range(first - 1, last, -1) if first > last else range(first + 1, last)
-    schedule.add(first, 0, SETTLE_START, STEP_WINDOW)
-    schedule.add(first, 1, SETTLE_CODE, STEP_WINDOW)
-    for band in sweep:
-        schedule.add(band, 0, SETTLE_BAND, RANGE_WINDOW)
-    schedule.add(last, 0, SETTLE_CODE, STEP_WINDOW)
-    for band, code in PAIRS[1:]:
-        if code:
-            schedule.add(band, code, SETTLE_JUMP, STEP_WINDOW)
+    fast, main = Schedule(), Schedule()
+    for band, code in PAIRS:
+        schedule = fast if band == BANDS - 1 else main
+        schedule.add(band, code, SETTLE_JUMP if schedule.segments else SETTLE_START, STEP_WINDOW)
         schedule.add(band, code + 1, SETTLE_CODE, STEP_WINDOW)
-    for band in sorted(range(BANDS), key=lambda b: abs(b - last)):
-        schedule.add(band, TOP, SETTLE_CODE if band == last else SETTLE_BAND, RANGE_WINDOW)
-    return schedule
+
+    done = {(segment["band"], segment["code"]) for segment in fast.segments + main.segments}
+    last = main.segments[-1]
+    nearest = sorted(range(BANDS), key=lambda b: abs(b - last["band"]))
+    for band, code in [(b, TOP) for b in nearest] + [(b, 0) for b in reversed(nearest)]:
+        if (band, code) in done:
+            continue
+        main.add(band, code, SETTLE_CODE if code != last["code"] else SETTLE_BAND, RANGE_WINDOW)
+        last = main.segments[-1]
+    return fast, main
 
 
-def band_deck(run, schedule):
+def band_deck(run, schedule, name="helper_bands", title="* helper: frequency of every band at both end codes",
+              step=STEP, table="bands.txt", bias=False):
+    """hdac, helper and hbuf stepped through the schedule's bands and codes.
+
+    With bias set, the deck also prints the bias nodes at its end, for the
+    noise deck's .nodeset.
+    """
     vdd = run.settings["vdd"]
     start = "\n".join(helpernoise.start_lines(run))
-    bias_prints = "\n".join(helpernoise.BIAS_PRINTS)
+    bias_prints = "\n".join(helpernoise.BIAS_PRINTS) if bias else ""
     sources = "".join(schedule.bit_source(f"vb{k}", f"band{k}", vdd, k, "band") for k in range(4))
     sources += "".join(schedule.bit_source(f"vc{k}", f"code{k}", vdd, k, "code") for k in range(9))
     body = f"""{start}
@@ -115,42 +130,66 @@ xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd 0 hda
 xosc band3 band2 band1 band0 ibias ifine en hclk vdd 0 helper
 xbuf hclk outa outb outd vdd 0 hbuf
 {LOADS}
-.tran {STEP:g} {schedule.time:.5e} uic
+* KLU runs this deck about 10 % faster, and it needs no operating point here
+.option klu
+.tran {step:g} {schedule.time:.5e} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bands.txt v(hclk)
+wrdata {table} v(hclk)
 {bias_prints}
 echo "analysis done"
 .endc
 """
-    return run.deck("helper_bands", "* helper: frequency of every band at both end codes", body)
+    return run.deck(name, title, body)
 
 
 def frequency(time, wave, start, stop, level):
-    edges = measure.crossings(time, wave, level, "rise")
+    """Frequency over a window, from a line fitted to its rising edges.
+
+    On a fixed step the simulator misplaces each edge by an amount that
+    depends on where the edge falls between two time points, and that
+    position walks slowly along the run. Where the edges cover every position,
+    one harmonic of it goes into the fit, which takes most of that error out
+    of the slope. Where they bunch up, the error is nearly the same on every
+    edge and the plain line holds.
+    """
+    edges = measure.crossings(time, wave, level, "rise", order=3)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 3:
         raise BenchError(f"only {edges.size} rising edges between {start:.3g} and {stop:.3g} s")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    time = np.asarray(time, float)
+    index = np.searchsorted(time, edges) - 1
+    position = (edges - time[index]) / (time[index + 1] - time[index])
+    count = np.arange(edges.size, dtype=float)
+    columns = [np.ones_like(count), count]
+    if edges.size >= SPREAD_EDGES and abs(np.mean(np.exp(2j * np.pi * position))) < SPREAD:
+        columns += [np.cos(2 * np.pi * position), np.sin(2 * np.pi * position)]
+    fit, *_ = np.linalg.lstsq(np.array(columns).T, edges, rcond=None)
+    return 1 / fit[1]
 
 
-def nearest(low, high, target):
-    """Band whose code range holds target nearest mid-scale, and the code there.
+def figures(freq):
+    """Row figures from the frequency at each (band, code): steps, ends and overlap.
 
-    Within a band the frequency is taken as log-linear in the code.
+    Returns the step of each pair in PAIRS in ppm, the lowest and highest
+    frequency and the smallest overlap of adjacent bands in ppm.
     """
-    best = None
+    low = [freq[(band, 0)] for band in range(BANDS)]
+    high = [freq[(band, TOP)] for band in range(BANDS)]
     for band in range(BANDS):
-        if not low[band] <= target <= high[band]:
-            continue
-        code = TOP * math.log(target / low[band]) / math.log(high[band] / low[band])
-        if best is None or abs(code - TOP / 2) < abs(best[1] - TOP / 2):
-            best = (band, code)
-    if best is None:
-        raise BenchError(f"no band reaches {target / 1e9:.4f} GHz")
-    return best[0], int(round(best[1]))
+        if high[band] <= low[band]:
+            raise BenchError(f"band {band}: code {TOP} is not faster than code 0")
+    overlap = min((min(high[b], high[b + 1]) - max(low[b], low[b + 1])) / max(low[b], low[b + 1]) * 1e6
+                  for b in range(BANDS - 1))
+    steps = []
+    for band, code in PAIRS:
+        step = (freq[(band, code + 1)] / freq[(band, code)] - 1) * 1e6
+        if step <= 0:
+            raise BenchError(f"band {band}: code {code + 1} is not faster than code {code}")
+        steps.append(step)
+    return {"steps": steps, "f_min": min(low), "f_max": max(high), "overlap": overlap}
 
 
 def main():
@@ -166,51 +205,29 @@ def main():
     run = Run(folder, corner=corner, overrides=overrides)
     level = run.settings["vdd"] / 2
 
-    # one transient over every segment
-    schedule = plan()
-    bias = helpernoise.settled_bias(run.simulate(band_deck(run, schedule)))
-    wave = measure.read_table(run.folder / "bands.txt")
+    # the fastest band's step pair on the finer step, then every other segment
+    fast, main = plan()
     freq = {}
-    for segment in schedule.segments:
-        freq[(segment["band"], segment["code"])] = frequency(
-            wave["time"], wave["v(hclk)"], segment["start"], segment["stop"], level)
+    for schedule, name, step, table in ((fast, "helper_fast", FAST_STEP, "fast.txt"),
+                                        (main, "helper_bands", STEP, "bands.txt")):
+        run.simulate(band_deck(run, schedule, name, f"* helper: {len(schedule.segments)} bands and codes",
+                               step, table))
+        wave = measure.read_table(run.folder / table)
+        for segment in schedule.segments:
+            freq[(segment["band"], segment["code"])] = frequency(
+                wave["time"], wave["v(hclk)"], segment["start"], segment["stop"], level)
 
     # ranges, overlap and steps
-    low = [freq[(band, 0)] for band in range(BANDS)]
-    high = [freq[(band, TOP)] for band in range(BANDS)]
     for band in range(BANDS):
-        print(f"band{band}_low_ghz = {low[band] / 1e9:.5f}")
-        print(f"band{band}_high_ghz = {high[band] / 1e9:.5f}")
-        if high[band] <= low[band]:
-            raise BenchError(f"band {band}: code {TOP} is not faster than code 0")
-    overlap = min((min(high[b], high[b + 1]) - max(low[b], low[b + 1])) / max(low[b], low[b + 1]) * 1e6
-                  for b in range(BANDS - 1))
-    steps = []
-    for band, code in PAIRS:
-        step = (freq[(band, code + 1)] / freq[(band, code)] - 1) * 1e6
+        print(f"band{band}_low_ghz = {freq[(band, 0)] / 1e9:.5f}")
+        print(f"band{band}_high_ghz = {freq[(band, TOP)] / 1e9:.5f}")
+    result = figures(freq)
+    for (band, code), step in zip(PAIRS, result["steps"]):
         print(f"step_band{band}_code{code}_ppm = {step:.1f}")
-        if step <= 0:
-            raise BenchError(f"band {band}: code {code + 1} is not faster than code {code}")
-        steps.append(step)
-
-    report("max_step_ppm", max(steps))
-    report("f_min_ghz", min(low) / 1e9)
-    report("f_max_ghz", max(high) / 1e9)
-    report("band_overlap_ppm", overlap)
-
-    # jitter near the calibration point
-    # Where ngspice finds no DC operating point for the noise, the figure is
-    # left out, so a row on it fails while the rows above keep their values.
-    band, code = nearest(low, high, JITTER_GHZ * 1e9)
-    try:
-        noise = helpernoise.jitter(run, band, code, JITTER_GHZ * 1e9, bias)
-    except helpernoise.NoOperatingPoint as error:
-        print(f"# jitter_ps_100ns not measured: {error}", flush=True)
-    else:
-        print(f"# jitter at band {band} code {code}, {noise['f0'] / 1e9:.4f} GHz, "
-              f"L(1 MHz) {noise['dbc_1mhz']:.1f} dBc/Hz (estimate from kicks and .noise)")
-        print("\n".join(helpernoise.breakdown_lines(noise)), flush=True)
-        report("jitter_ps_100ns", noise["sigma"] * 1e12)
+    report("max_step_ppm", max(result["steps"]))
+    report("f_min_ghz", result["f_min"] / 1e9)
+    report("f_max_ghz", result["f_max"] / 1e9)
+    report("band_overlap_ppm", result["overlap"])
     report_cpu()
 
 

@@ -29,12 +29,15 @@ cwd outd 0 {0.5f*wire*cfac}"""
 KICK_WIDTH = 2e-12
 PHASES = 10
 SPACING = 3
-SETTLE = 3e-9
+SETTLE = 1.5e-9
 PERIOD_CYCLES = 5
 LEAD = 8
 BIAS_POINTS = 5
-STEP = 2e-12
+STEP = 4e-12
 OFFSET_EDGES = (1e6, 3e6, 10e6, 100e6, 1e10)
+
+
+SETTLED = {}
 
 
 class NoOperatingPoint(BenchError):
@@ -46,8 +49,16 @@ def settled_filters(run):
 
     They come from an operating point of the hdac and the helper with the ring
     held, which is where every filter ends up. pb and nb carry the fixed part of
-    the current only, so no band or code moves them.
+    the current only, so no band or code moves them. The operating point is
+    found once a run folder and corner.
     """
+    key = (str(run.folder), tuple(sorted(run.settings.items())))
+    if key not in SETTLED:
+        SETTLED[key] = filter_point(run)
+    return SETTLED[key]
+
+
+def filter_point(run):
     vdd = run.settings["vdd"]
     nodes = ("xdac.pg", "xdac.pf", "xosc.pb", "xosc.nb")
     body = "\n".join([
@@ -108,6 +119,7 @@ def kick_deck(run, band, code, period, kicks=True):
         "",
         "* charge kicks" if kicks else "",
         ringnoise.kick_source("ikick", KICK_NODE, times, signs, CHARGE, KICK_WIDTH) if kicks else "",
+        ".option klu",
         ".control",
         f"tran {STEP:g} {stop:.5e} 0 {STEP:g} uic",
         "set wr_singlescale",
@@ -126,7 +138,7 @@ def free_period(run, band, code, period_guess):
     deck, _, _ = kick_deck(run, band, code, period_guess, kicks=False)
     run.simulate(deck)
     table = read_table(run.folder / "period.txt")
-    edges = crossings(table["time"], table["v(hclk)"], run.settings["vdd"] / 2, "rise")
+    edges = crossings(table["time"], table["v(hclk)"], run.settings["vdd"] / 2, "rise", order=3)
     edges = edges[edges > SETTLE]
     if edges.size < 4:
         raise MeasureError(f"only {edges.size} settled ring edges for the period")
@@ -276,7 +288,7 @@ def jitter(run, band, code, frequency, bias_guess):
     log = run.simulate(deck)
     table = read_table(run.folder / "kicks.txt")
     bias = settled_bias(log)
-    edges = crossings(table["time"], table["v(hclk)"], vdd / 2, "rise")
+    edges = crossings(table["time"], table["v(hclk)"], vdd / 2, "rise", order=3)
     h_phases, h_values, ring_period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
 
     phases, levels = bias_points(table, vdd, period)

@@ -1,0 +1,115 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import helper  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from ngspice import BenchError  # noqa: E402
+
+STEP = 8e-12
+LEVEL = 0.35
+
+
+def ring_wave(freq, stop, step=STEP, phase=0.3, change=None):
+    """Ring-like output sampled on a fixed step, with edges of about 20 ps.
+
+    change = (time, new_freq) switches the frequency there with no phase jump.
+    """
+    time = np.arange(0, stop, step)
+    cycles = freq * time + phase
+    if change is not None:
+        at, new = change
+        cycles = np.where(time < at, cycles, freq * at + phase + new * (time - at))
+    wave = LEVEL + LEVEL * np.tanh(3 * np.sin(2 * np.pi * cycles))
+    return time, wave
+
+
+def test_frequency_known_answer_on_coarse_step():
+    time, wave = ring_wave(4.013e9, 8e-9)
+    f = helper.frequency(time, wave, 1e-9, 7e-9, LEVEL)
+    assert f == pytest.approx(4.013e9, rel=20e-6)
+
+
+def test_frequency_resolves_one_code_step():
+    steps = []
+    for base in (1.97e9, 4.98e9):
+        time, wave = ring_wave(base, 8e-9)
+        slow = helper.frequency(time, wave, 2e-9, 8e-9, LEVEL)
+        time, wave = ring_wave(base * (1 + 190e-6), 8e-9, phase=0.71)
+        fast = helper.frequency(time, wave, 2e-9, 8e-9, LEVEL)
+        steps.append((fast / slow - 1) * 1e6)
+    assert steps == pytest.approx([190, 190], abs=3)
+
+
+def test_frequency_keeps_to_its_window():
+    time, wave = ring_wave(3.0e9, 8e-9, change=(4e-9, 3.3e9))
+    assert helper.frequency(time, wave, 0.5e-9, 3.9e-9, LEVEL) == pytest.approx(3.0e9, rel=50e-6)
+    assert helper.frequency(time, wave, 4.1e-9, 8e-9, LEVEL) == pytest.approx(3.3e9, rel=50e-6)
+
+
+def test_frequency_needs_edges_and_a_clean_wave():
+    time, wave = ring_wave(2e9, 3e-9)
+    with pytest.raises(BenchError):
+        helper.frequency(time, wave, 1e-9, 1.6e-9, LEVEL)
+    wave[100] = np.nan
+    with pytest.raises(MeasureError):
+        helper.frequency(time, wave, 0, 3e-9, LEVEL)
+
+
+def band_table(low=2.0e9, ratio=1.06, span=1.09, step_ppm=200.0):
+    freq = {}
+    for band in range(helper.BANDS):
+        freq[(band, 0)] = low * ratio ** band
+        freq[(band, helper.TOP)] = freq[(band, 0)] * span
+    for band, code in helper.PAIRS:
+        base = freq[(band, 0)] * (1 + 1e-4 * code)
+        freq[(band, code)] = base
+        freq[(band, code + 1)] = base * (1 + step_ppm * 1e-6)
+    return freq
+
+
+def test_figures_known_answer():
+    result = helper.figures(band_table())
+    assert result["steps"] == pytest.approx([200.0] * 4, rel=1e-6)
+    assert result["f_min"] == pytest.approx(2.0e9)
+    assert result["f_max"] == pytest.approx(2.0e9 * 1.06 ** 15 * 1.09)
+    assert result["overlap"] == pytest.approx((1.09 / 1.06 - 1) * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("narrow", [0, helper.BANDS - 2])
+def test_figures_overlap_takes_the_worst_pair_wherever_it_is(narrow):
+    freq = band_table()
+    freq[(narrow, helper.TOP)] = freq[(narrow + 1, 0)] * 1.0007
+    assert helper.figures(freq)["overlap"] == pytest.approx(700, abs=1)
+
+
+@pytest.mark.parametrize("largest", [0, len(helper.PAIRS) - 1])
+def test_figures_largest_step_in_either_order(largest):
+    freq = band_table()
+    band, code = helper.PAIRS[largest]
+    freq[(band, code + 1)] = freq[(band, code)] * (1 + 240e-6)
+    assert max(helper.figures(freq)["steps"]) == pytest.approx(240, rel=1e-6)
+
+
+def test_figures_reject_a_falling_step_or_range():
+    freq = band_table()
+    band, code = helper.PAIRS[2]
+    freq[(band, code + 1)] = freq[(band, code)] * (1 - 50e-6)
+    with pytest.raises(BenchError):
+        helper.figures(freq)
+    freq = band_table()
+    freq[(7, helper.TOP)] = freq[(7, 0)] * 0.99
+    with pytest.raises(BenchError):
+        helper.figures(freq)
+    freq = band_table()
+    del freq[(3, 0)]
+    with pytest.raises(KeyError):
+        helper.figures(freq)
+
+
+def test_frequency_on_a_grid_that_divides_the_period():
+    time, wave = ring_wave(1 / (25 * STEP), 6e-9)
+    assert helper.frequency(time, wave, 1e-9, 6e-9, LEVEL) == pytest.approx(1 / (25 * STEP), rel=1e-6)
