@@ -3,7 +3,8 @@
 
 Every code of every band can't be run by transient, so transients of hdac,
 helper and hbuf (loaded as by the samplers and div8) run these segments in turn:
-  - every band at code 0 and at code 511, 1.5 ns windows, for the ranges;
+  - every band at code 0 and at code 511, 1.5 ns windows (2 ns in the four
+    slowest bands, to hold three edges at 1.7 GHz), for the ranges;
   - code pairs 0/1 in bands 15 and 0, and 63/64 and 255/256 in band 0
     (the slowest and most starved, so the most sensitive to current),
     4 ns windows, for the steps (see plan() for the order).
@@ -48,6 +49,8 @@ SETTLE_BAND = 1.0e-9
 SETTLE_CODE = 2e-9
 SETTLE_JUMP = 3e-9
 RANGE_WINDOW = 1.5e-9
+SLOW_WINDOW = 2.0e-9
+SLOW_BANDS = 4
 STEP_WINDOW = 4e-9
 PAIRS = [(15, 0), (0, 0), (0, 63), (0, 255)]
 SPREAD_EDGES = 8
@@ -105,7 +108,8 @@ def plan():
     for band, code in [(b, TOP) for b in nearest] + [(b, 0) for b in reversed(nearest)]:
         if (band, code) in done:
             continue
-        main.add(band, code, SETTLE_CODE if code != last["code"] else SETTLE_BAND, RANGE_WINDOW)
+        main.add(band, code, SETTLE_CODE if code != last["code"] else SETTLE_BAND,
+                 SLOW_WINDOW if band < SLOW_BANDS else RANGE_WINDOW)
         last = main.segments[-1]
     return fast, main
 

@@ -19,8 +19,9 @@ from ngspice import BenchError, _subckt_blocks
 SIGMA_1FIN_V = 0.020
 SEEDS = range(1, 21)
 TAP = 1
-EDGE_AT = 300e-12
-STOP = 560e-12
+EDGE_AT = 200e-12
+STOP = 360e-12
+STEP = 1e-12
 
 
 def draw(seed, name, nfin):
@@ -98,7 +99,8 @@ def deck_body(netlist, vdd, seeds=SEEDS):
             f"n_lb{seed}n lb{seed} ckb{seed} 0 0 nmos_rvt l=20n nfin=11",
         ]
     probes = " ".join(f"v(far{s}) v(cka{s}) v(ckb{s})" for s in seeds)
-    lines += [".control", f"tran 0.5p {STOP:.4g} 0 1p uic", "set wr_singlescale", "set wr_vecnames",
+    lines += [".option klu", ".control", f"tran {STEP / 2:.4g} {STOP:.4g} 0 {STEP:.4g} uic",
+              "set wr_singlescale", "set wr_vecnames",
               f"wrdata muxsigma.txt {probes}", 'echo "analysis done"', ".endc"]
     return "\n".join(cells + [""] + lines)
 
@@ -109,12 +111,12 @@ def branch_delays(table, vdd, seeds=SEEDS):
     delays = []
     for seed in seeds:
         row = []
-        tap = crossings(time, table[f"v(far{seed})"], vdd / 2, "rise")
+        tap = crossings(time, table[f"v(far{seed})"], vdd / 2, "rise", order=3)
         tap = tap[tap > EDGE_AT]
         if tap.size == 0:
             raise MeasureError(f"seed {seed}: no far-tap edge")
         for path in ("cka", "ckb"):
-            out = crossings(time, table[f"v({path}{seed})"], vdd / 2, "rise")
+            out = crossings(time, table[f"v({path}{seed})"], vdd / 2, "rise", order=3)
             out = out[out > tap[0]]
             if out.size == 0 or out[0] - tap[0] > 150e-12:
                 raise MeasureError(f"seed {seed}: no {path} edge after the tap")

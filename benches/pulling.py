@@ -14,7 +14,7 @@ from helpernoise import HBUF_LOADS, start_lines
 from ringnoise import pulling
 
 OFFSET = 0.05
-SETTLE = 4e-9
+SETTLE = 2e-9
 IDLE_WINDOW = 2e-9
 CLOCK_START = SETTLE + IDLE_WINDOW
 CLOCK_SETTLE = 0.5e-9
@@ -30,6 +30,11 @@ def body(run, band, code, stop):
     the free-running frequency is taken, and then run at 4 GHz. Each sampler
     clock comes through two inverters sized as phmux's output driver, which is
     all of the mux that the sampler clock edge sees.
+
+    The tap drivers take a sine, which they square up into the same edges at
+    cka as a pulse gave. A pulse's corners are breakpoints, and each one
+    restarts the integration at a point that slides along the helper cycle
+    with the beat, which read as pulling.
     """
     vdd = run.settings["vdd"]
 
@@ -41,9 +46,9 @@ def body(run, band, code, stop):
              *[line.replace("outd", "hdd") for line in HBUF_LOADS.splitlines() if "outd" in line], ""]
     lines.append("* far taps 8 and 1, T/8 apart, through tap drivers into a lane load")
     for name, k in (("a", 8), ("b", 1)):
-        start = CLOCK_START + k * PERIOD / 8
+        delay = CLOCK_START + k * PERIOD / 8 - PERIOD / 4
         lines += [
-            f"vt{name} t{name} 0 pulse({vdd} 0 {start:.5g} 15p 15p {PERIOD / 2 - 15e-12:.5g} {PERIOD:.5g})",
+            f"vt{name} t{name} 0 sin({vdd / 2:.5g} {vdd / 2:.5g} {1 / PERIOD:.6g} {delay:.6g} 0 90)",
             f"n_t{name}p far{name} t{name} vdd vdd pmos_rvt l=20n nfin=24",
             f"n_t{name}n far{name} t{name} 0 0 nmos_rvt l=20n nfin=16",
             f"cl{name} far{name} 0 {{30f*wire*cfac}}",
@@ -63,7 +68,7 @@ def body(run, band, code, stop):
         "cwa hda 0 {1f*wire*cfac}",
         "cwb hdb 0 {1f*wire*cfac}",
         "",
-        f".option reltol={RELTOL:g}",
+        f".option reltol={RELTOL:g} klu",
         ".control",
         f"tran 1p {stop:.5g} 0 {STEP:g} uic",
         "set wr_singlescale",
@@ -90,12 +95,12 @@ def measure(run, band, code, frequency):
     run.simulate(run.deck("pulling", "* pulling: samplers idle, then clocked with the phase swept by the beat",
                           body(run, band, code, stop)))
     table = read_table(run.folder / "pull.txt")
-    edges = crossings(table["time"], table["v(hclk)"], vdd / 2)
+    edges = crossings(table["time"], table["v(hclk)"], vdd / 2, order=3)
     idle = edges[(edges >= SETTLE) & (edges <= CLOCK_START)]
     if idle.size < 5:
         raise MeasureError("the helper does not run before the samplers start")
     free = (idle.size - 1) / (idle[-1] - idle[0])
-    clocks = crossings(table["time"], table["v(cka)"], vdd / 2)
+    clocks = crossings(table["time"], table["v(cka)"], vdd / 2, order=3)
     clocks = clocks[clocks >= CLOCK_START]
     mean, swing = pulling(edges[edges >= CLOCK_START + CLOCK_SETTLE], clocks, free)
     return {"mean_ppm": mean, "swing_ppm": swing, "offset_ppm": (free * PERIOD - 1) * 1e6,
