@@ -113,3 +113,36 @@ def test_figures_reject_a_falling_step_or_range():
 def test_frequency_on_a_grid_that_divides_the_period():
     time, wave = ring_wave(1 / (25 * STEP), 6e-9)
     assert helper.frequency(time, wave, 1e-9, 6e-9, LEVEL) == pytest.approx(1 / (25 * STEP), rel=1e-6)
+
+
+class CountingRun:
+    def __init__(self, folder, vdd=0.7):
+        self.folder = folder
+        self.settings = {"name": "tt", "vdd": vdd, "temp": 25.0}
+        self.runs = 0
+
+    def deck(self, name, title, body):
+        return self.folder / f"{name}.sp"
+
+    def simulate(self, deck):
+        self.runs += 1
+        return "\n".join(f"v({node}) = {0.3 + 0.01 * k}" for k, node in
+                         enumerate(("xdac.pg", "xdac.pf", "xosc.pb", "xosc.nb")))
+
+
+def test_filter_operating_point_found_once_a_run(tmp_path):
+    first = CountingRun(tmp_path / "a")
+    assert helper.helpernoise.start_lines(first) == helper.helpernoise.start_lines(first)
+    assert first.runs == 1
+    second = CountingRun(tmp_path / "b", vdd=0.665)
+    lines = helper.helpernoise.start_lines(second)
+    assert second.runs == 1
+    assert "pwl(0 0 100p 0.665)" in lines[0]
+    assert "v(xdac.pgf)=-0.365000" in lines[1]
+
+
+def test_filter_operating_point_must_start(tmp_path):
+    run = CountingRun(tmp_path / "c")
+    run.simulate = lambda deck: "v(xdac.pg) = 0.0\nv(xdac.pf) = 0.3\nv(xosc.pb) = 0.3\nv(xosc.nb) = 0.3"
+    with pytest.raises(BenchError):
+        helper.helpernoise.start_lines(run)
