@@ -24,8 +24,9 @@ CODES = (0, 256, TOP)
 
 # The 8 ps step reads every frequency 530 to 3,550 ppm below a 5 ps run at tt,
 # the error growing with the square of the frequency, and the short windows
-# resolve about 200 ppm.
-WINDOW = 1.0e-9
+# resolve about 200 ppm. A window must hold three rising edges of the slowest
+# band it serves at ss.
+WINDOW = 1.3e-9
 SLOW_WINDOW = 2.0e-9
 SLOW_BANDS = 4
 SETTLE_START = 3e-9

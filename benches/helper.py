@@ -16,12 +16,12 @@ printed. Every other code is not simulated, and the DAC's monotonicity rests
 on its structure (each count adds a unit, no unit is removed) plus these carries.
 
 A frequency is the slope of a line fitted to the window's rising edges (see
-frequency()). The main transient runs at an 8 ps step, which puts every
-frequency 600 to 2,600 ppm below a 2 ps run at tt and -40 C, the most at the
-fast bands. In band 0 the steps agree with a 2 ps run of the same schedule
-within 3 ppm, but at 5 GHz the 8 ps step reads the step about 9 ppm low, so
-band 15's pair has its own transient at 4 ps, which reads it 2.7 ppm above a
-1 ps run.
+frequency()). The main transient runs at a 6 ps step, because 7 and 8 ps
+stopped on "Timestep too small" at ff and -40 C. At tt and -40 C an 8 ps step
+put every frequency 600 to 2,600 ppm below a 2 ps run, the most at the fast
+bands, and read the band 0 steps within 3 ppm of a 2 ps run of the same
+schedule, but band 15's step about 9 ppm low. Band 15's pair therefore has
+its own transient at 4 ps, which reads it 2.7 ppm above a 1 ps run.
 
 The helper's accumulated jitter is measured by char_helper at each corner.
 
@@ -42,7 +42,7 @@ BANDS = 16
 TOP = 511
 DRIVE = 1e3
 EDGE = 20e-12
-STEP = 8e-12
+STEP = 6e-12
 FAST_STEP = 4e-12
 SETTLE_START = 3e-9
 SETTLE_BAND = 1.0e-9

@@ -14,7 +14,7 @@ from helpernoise import HBUF_LOADS, start_lines
 from ringnoise import pulling
 
 OFFSET = 0.05
-SETTLE = 2e-9
+SETTLE = 4e-9
 IDLE_WINDOW = 2e-9
 CLOCK_START = SETTLE + IDLE_WINDOW
 CLOCK_SETTLE = 0.5e-9
