@@ -22,16 +22,17 @@ from ngspice import BenchError, Run, fail, report, report_cpu
 
 CODES = (0, 256, TOP)
 
-# The 8 ps step reads every frequency 530 to 3,550 ppm below a 5 ps run at tt,
-# the error growing with the square of the frequency, and the short windows
-# resolve about 200 ppm. A window must hold three rising edges of the slowest
-# band it serves at ss.
-WINDOW = 1.3e-9
-SLOW_WINDOW = 2.0e-9
-SLOW_BANDS = 4
+# The table runs at 6 ps, because 8 ps stopped on "Timestep too small" at ff
+# and -40 C. An 8 ps step read every frequency 530 to 3,550 ppm below a 5 ps
+# run at tt, the error growing with the square of the frequency. Each window
+# holds at least three rising edges of its band at ss and 125 C, where band 0
+# starts at 1.83 GHz and each band is at least 5.5 % faster than the one below.
+SLOWEST_HZ = 1.8e9
+BAND_RATIO = 1.055
+EDGES = 3.2
 SETTLE_START = 3e-9
 SETTLE = 0.7e-9
-TABLE_STEP = 8e-12
+TABLE_STEP = 6e-12
 REFERENCE_GHZ = 4.0
 JITTER_OFFSET = 0.001
 PULL_OFFSET = pulling.OFFSET
@@ -73,7 +74,7 @@ def main():
     schedule = Schedule()
     for code in CODES:
         for band in range(BANDS):
-            window = SLOW_WINDOW if band < SLOW_BANDS else WINDOW
+            window = EDGES / (SLOWEST_HZ * BAND_RATIO ** band)
             schedule.add(band, code, SETTLE_START if not schedule.segments else SETTLE, window)
     log = run.simulate(band_deck(run, schedule, "char_helper", "* helper: every band at three codes",
                                  TABLE_STEP, "char.txt", bias=True))
@@ -112,7 +113,8 @@ def main():
     sources = {
         "bands": (f"transient of hdac, helper and hbuf at every band and codes 0, 256 and 511, "
                   f"{TABLE_STEP * 1e12:g} ps step, each frequency a line fitted to the rising edges of "
-                  f"a {WINDOW * 1e9:g} to {SLOW_WINDOW * 1e9:g} ns window, {where}"),
+                  f"a window of {EDGES:g} cycles at {SLOWEST_HZ / 1e9:g} GHz times {BAND_RATIO:g} to the "
+                  f"band, {where}"),
         "jitter_ps_100ns": method,
         "pull_ppm_mean": (f"pulling run at band {pull_band} code {pull_code}, helper "
                           f"{pull['offset_ppm']:.0f} ppm above far taps 8 and 1 into both samplers, "
