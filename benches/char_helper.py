@@ -26,7 +26,7 @@ CODES = (0, 256, TOP)
 # and -40 C. An 8 ps step read every frequency 530 to 3,550 ppm below a 5 ps
 # run at tt, the error growing with the square of the frequency. Each window
 # holds at least three rising edges of its band at ss and 125 C, where band 0
-# starts at 1.83 GHz and each band is at least 5.5 % faster than the one below.
+# starts at 1.83 GHz and band b starts at least 1.055^b times higher.
 SLOWEST_HZ = 1.8e9
 BAND_RATIO = 1.055
 EDGES = 3.2

@@ -29,7 +29,7 @@ cwd outd 0 {0.5f*wire*cfac}"""
 KICK_WIDTH = 2e-12
 PHASES = 10
 SPACING = 3
-SETTLE = 1.5e-9
+SETTLE = 3e-9
 PERIOD_CYCLES = 5
 LEAD = 8
 BIAS_POINTS = 5

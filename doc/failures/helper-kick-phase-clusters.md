@@ -4,4 +4,4 @@ The jitter estimate took the kick times from the target frequency (4.004 GHz), w
 
 helpernoise now runs the ring for a few nanoseconds without kicks, measures its own period and places the kicks on it. With that, the same bias-line capacitors gave 37.1 ps against 40.6 ps, and they were left out because they slow the code steps. The extra run costs about 4 ns of simulated time at a 2 ps step, and the kicked run now starts 1 ns earlier, because the filtered reference no longer needs the time.
 
-What holds now: both runs place their edges by cubic crossings and start their measurement 1.5 ns after the supply ramp, and they stay at a 2 ps step. A 4 ps step moved the jitter by 3 % at tt and 25 C (11.89 to 12.22 ps) and at ss and 125 C (14.33 to 14.78 ps), but at ff and -40 C it read 11.79 ps against 9.44 ps at nearly the same band and code (band 9, code 112 against 110), with L(1 MHz) at -72.8 against -75.0 dBc/Hz, so the impulse sensitivity of the fast corner needs the finer step.
+What holds now: both runs place their edges by cubic crossings and keep their 2 ps step and 3 ns settle. Shorter settings were tried and not kept. A 4 ps step with a 1.5 ns settle moved the jitter by 3 % at tt and 25 C (11.89 to 12.22 ps) and at ss and 125 C (14.33 to 14.78 ps), but at ff and -40 C it read 11.79 ps against 9.44 ps at nearly the same band and code (band 9, code 112 against 110). The 2 ps step with the 1.5 ns settle still read 11.91 ps there, and the 3 ns settle brought it back to 9.38 ps, so at ff the ring has not settled 1.5 ns after the supply ramp, and the edges that set the period for the kicks follow too soon.
