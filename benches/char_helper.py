@@ -23,10 +23,10 @@ from ngspice import BenchError, Run, fail, report, report_cpu
 CODES = (0, 256, TOP)
 
 # The table runs at 6 ps, because 8 ps stopped on "Timestep too small" at ff
-# and -40 C. An 8 ps step read every frequency 530 to 3,550 ppm below a 5 ps
-# run at tt, the error growing with the square of the frequency. Each window
-# holds at least three rising edges of its band at ss and 125 C, where band 0
-# starts at 1.83 GHz and band b starts at least 1.055^b times higher.
+# and -40 C. At tt it reads every frequency 150 to 920 ppm below the earlier
+# 5 ps table, the most in the fast bands. Each window holds at least three
+# rising edges of its band at ss and 125 C, where band 0 starts at 1.83 GHz and
+# band b starts at least 1.055^b times higher.
 SLOWEST_HZ = 1.8e9
 BAND_RATIO = 1.055
 EDGES = 3.2
