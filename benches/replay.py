@@ -10,6 +10,7 @@ import importlib.util
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,15 +33,22 @@ PERIOD = 1e-9 / F_GHZ
 STEP = "2p"
 
 # Every run starts from the nominal state after power-up with the seed's own trims
-# and bias written over it, and the first edge comes 60 ps later, once those have settled.
-FIRST_EDGE = 60e-12
-STOP = FIRST_EDGE + PERIOD / 2 + 1.25 * (PERIOD + PERIOD / STAGES) + 80e-12
+# and bias written over it. A first edge at 30 ps moved no spacing by more than
+# 0.002 ps against 60 ps (seed 1, tt). The run stops once far tap 8 has fallen, and
+# STOP only bounds a stuck line.
+FIRST_EDGE = 30e-12
+STOP = FIRST_EDGE + PERIOD / 2 + 1.5 * (PERIOD + PERIOD / STAGES) + 80e-12
 
-# After the first step along the characterised curve, up to two secant steps
-# through the runs themselves bring the line within 0.2 ps of a period. The
-# curve's slope alone left ff seeds 0.5 to 3.5 ps short.
-REFINE = 2
-DELAY_TOLERANCE = 0.2e-12
+# pd compares rising edges, so the loop holds ph0 to l8 on the rising edge at one
+# period. A run within CORRECTION of that is scaled onto it (see at_period). Two runs
+# within SPAN of it give each spacing by straight-line interpolation between them.
+# Otherwise the seed takes another run, RUNS at most.
+CORRECTION = 0.5e-12
+SPAN = 2e-12
+RUNS = 4
+
+# seeds side by side
+WORKERS = 2
 
 # nodes whose operating point follows the trim code or vctrl, and are set per run
 BIAS_NODES = ("vctrl", "nb", "pb")
@@ -57,7 +65,7 @@ def model_codes(params):
     return codes
 
 
-def bias_point(run, vctrl):
+def bias_point(run, vctrl, name):
     """rbias node voltages at one vctrl, from its own operating point (it draws no DC from the line)."""
     body = "\n".join([
         "vdd vdd 0 {vdd}",
@@ -66,7 +74,7 @@ def bias_point(run, vctrl):
         ".control", "op", "print v(nb) v(pb) v(xbias.x) v(xbias.mid) v(xbias.tail) v(xbias.d1)",
         'echo "analysis done"', ".endc",
     ])
-    log = run.simulate(run.deck("bias_op", "* rbias operating point", body))
+    log = run.simulate(run.deck(name, "* rbias operating point", body))
     nodes = ("nb", "pb", "xbias.x", "xbias.mid", "xbias.tail", "xbias.d1")
     return {node: measured(log, f"v({node})") for node in nodes} | {"vctrl": vctrl}
 
@@ -99,38 +107,138 @@ def starting_state(nominal, trims, bias, vdd):
 
 def line_run(run, library, seed, band, vctrl, trims, start, name):
     """One seed's line at 4 GHz: ph0, line taps and far taps on each edge."""
-    head, instances, tail = lanes_body(run, band, vctrl, trims, PERIOD, run.settings["vdd"], start, FIRST_EDGE)
+    vdd = run.settings["vdd"]
+    head, instances, tail = lanes_body(run, band, vctrl, trims, PERIOD, vdd, start, FIRST_EDGE)
     instances, copies = library.apply(instances, seed)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {STOP * 1e12:.0f}p",
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"stop when v(tap{STAGES}_4) > {0.8 * vdd:.4f}", f"tran {STEP} {STOP * 1e12:.0f}p",
+               "delete all", f"stop when v(tap{STAGES}_4) < {0.2 * vdd:.4f}", "resume",
                f"wrdata {name}.txt {lanes_probes()}", 'echo "analysis done"', ".endc"]
     title = (f"* replay of seed {seed}: delvtrand on every stage, trimsync, gate and spine device, "
              f"sigma {mismatch.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin)")
     run.simulate(run.deck(name, title, "\n".join(head + [copies] + instances + tail + control),
                           assemblies=("line",)))
     table = read_table(run.folder / f"{name}.txt")
-    vdd = run.settings["vdd"]
     return {edge: far_taps(table, STAGES, vdd / 2, edge, 0.0 if edge == "rise" else FIRST_EDGE + PERIOD / 4)
             for edge in ("rise", "fall")}
 
 
 def line_delay(found):
-    """ph0 to l8, the mean of both edges, as pd sees it."""
-    return float(np.mean([found[edge][1][-1] - found[edge][0] for edge in found]))
+    """ph0 to l8 on the rising edge, the pair pd compares."""
+    ph0, line, _ = found["rise"]
+    return float(line[-1] - ph0)
 
 
-def secant_vctrl(stage, band, vctrl, delay):
-    """vctrl that brings the line delay to one period, along the segment of the
-    characterised delay curve that holds vctrl."""
+def at_period(found):
+    """Far-tap spacing errors of a run, scaled to a line delay of exactly one period.
+
+    Every stage delay is scaled by the period over the rising line delay, and the
+    gates and spines are left as they are. Over up to 0.9 ps of line delay the
+    scaling matched a second run within 0.08 ps a spacing (seeds 1 and 2, tt),
+    so a run is scaled only within CORRECTION of a period.
+    """
+    scale = PERIOD / line_delay(found)
+    errors = {}
+    for edge, (ph0, line, far) in found.items():
+        stages = np.diff(np.concatenate([[ph0], line]))
+        errors[edge] = far_spacings(ph0, line, far) + (scale - 1) * stages - PERIOD / STAGES
+    return errors
+
+
+def curve(stage, band):
+    """vctrl grid and the characterised line delay on it (s), checked to fall with vctrl."""
     grid = np.asarray(stage["vctrl"], float)
-    curve = STAGES * np.asarray(stage["delay_ps"][str(band)], float) * 1e-12
-    index = int(np.clip(np.searchsorted(grid, vctrl) - 1, 0, grid.size - 2))
-    slope = (curve[index + 1] - curve[index]) / (grid[index + 1] - grid[index])
-    if slope >= 0:
-        raise BenchError(f"band {band}: the characterised delay does not fall with vctrl near {vctrl:.3f} V")
-    target = vctrl + (PERIOD - delay) / slope
+    delays = STAGES * np.asarray(stage["delay_ps"][str(band)], float) * 1e-12
+    if grid.shape != delays.shape or grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise BenchError(f"band {band}: the characterised delay curve is not a rising vctrl grid with a delay a point")
+    if np.any(np.diff(delays) >= 0):
+        raise BenchError(f"band {band}: the characterised delay does not fall with vctrl")
+    return grid, delays
+
+
+def curve_level(stage, band, vctrl):
+    grid, delays = curve(stage, band)
+    if not grid[0] <= vctrl <= grid[-1]:
+        raise BenchError(f"band {band}: {vctrl:.3f} V is off the characterised curve")
+    return float(np.interp(vctrl, grid, delays))
+
+
+def curve_vctrl(stage, band, level):
+    """vctrl at which the characterised line delay reaches level."""
+    grid, delays = curve(stage, band)
+    if not delays[-1] <= level <= delays[0]:
+        raise BenchError(f"band {band}: a line delay of {level * 1e12:.1f} ps on the characterised curve "
+                         f"is off its {delays[-1] * 1e12:.1f} to {delays[0] * 1e12:.1f} ps")
+    return float(np.interp(level, delays[::-1], grid[::-1]))
+
+
+def scaled_step(stage, band, vctrl, delay):
+    """vctrl for one period, with the seed's line taken as the characterised curve
+    scaled to pass through (vctrl, delay)."""
+    return curve_vctrl(stage, band, curve_level(stage, band, vctrl) * PERIOD / delay)
+
+
+def secant_between(v1, d1, v2, d2, grid):
+    """vctrl at which the straight line through two runs (vctrl, line delay) reaches one period."""
+    if d1 == d2 or (d2 - d1) / (v2 - v1) >= 0:
+        raise BenchError(f"the line delay does not fall with vctrl between {v1:.4f} and {v2:.4f} V")
+    target = v2 + (PERIOD - d2) * (v2 - v1) / (d2 - d1)
     if not grid[0] <= target <= grid[-1]:
-        raise BenchError(f"band {band}: the step from {vctrl:.3f} V lands at {target:.3f} V, off the curve")
+        raise BenchError(f"the secant from {v2:.3f} V lands at {target:.3f} V, off the curve")
     return target
+
+
+def spacing_errors(found):
+    return {edge: far_spacings(*found[edge]) - PERIOD / STAGES for edge in found}
+
+
+def between(first, second):
+    """Spacing errors where the straight line through two runs puts the line delay at one period."""
+    low, high = line_delay(first), line_delay(second)
+    if low == high:
+        raise BenchError("two runs with the same line delay can't be interpolated")
+    share = (PERIOD - low) / (high - low)
+    errors = {}
+    for edge, (a, b) in {edge: (spacing_errors(first)[edge], spacing_errors(second)[edge]) for edge in first}.items():
+        errors[edge] = a + share * (b - a)
+    return errors
+
+
+def nearest(points):
+    """The (vctrl, line delay) run closest to one period."""
+    return min(points, key=lambda point: abs(point[1] - PERIOD))
+
+
+def replay_seed(run, text, stage, seed, codes, nominal, first):
+    """One seed on the line, from a first vctrl until its spacings at one period are found.
+
+    The second run follows the characterised curve scaled through the first, and later
+    runs the secant through the two runs nearest a period. Returns the runs as (vctrl,
+    line delay) and the spacing errors, or raises BenchError when the line can't be
+    brought to a period.
+    """
+    band, trims = codes["band"], codes["trims"]
+    vdd = run.settings["vdd"]
+    library = mismatch.Library(text)
+    runs, vctrl = [], first
+    for attempt in range(RUNS):
+        name = f"seed{seed}_run{attempt}"
+        start = starting_state(nominal, trims, bias_point(run, vctrl, f"{name}_bias"), vdd)
+        runs.append((vctrl, line_run(run, library, seed, band, vctrl, trims, start, name)))
+        points = [(v, line_delay(found)) for v, found in runs]
+        nearest = sorted(range(len(runs)), key=lambda index: abs(points[index][1] - PERIOD))
+        if abs(points[nearest[0]][1] - PERIOD) <= CORRECTION:
+            return points, at_period(runs[nearest[0]][1])
+        if len(runs) > 1 and abs(points[nearest[1]][1] - PERIOD) <= SPAN:
+            return points, between(runs[nearest[0]][1], runs[nearest[1]][1])
+        if attempt == RUNS - 1:
+            break
+        if len(runs) == 1:
+            vctrl = scaled_step(stage, band, *points[0])
+        else:
+            vctrl = secant_between(*points[nearest[1]], *points[nearest[0]], stage["vctrl"])
+    raise BenchError(f"the line is {(points[nearest[0]][1] - PERIOD) * 1e12:+.2f} ps off a period "
+                     f"after {RUNS} runs")
 
 
 def figures(codes, errors, seeds, failed=None):
@@ -138,8 +246,9 @@ def figures(codes, errors, seeds, failed=None):
 
     The row is taken on the rising far-tap edge, the one the samplers calibrate.
     A seed the model left uncalibrated has no codes to replay, and a seed in failed
-    (seed: reason) could not be brought to one period on the line. Either leaves the
-    row without a value, and the worst over the seeds replayed goes under its own name.
+    (seed: reason) could not be brought to one period on the line. Either, or a run
+    over fewer than all the seeds, leaves the row without a value, and the worst over
+    the seeds replayed goes under its own name.
     """
     failed = failed or {}
     uncalibrated = [seed for seed in seeds if not codes[seed]["calibrated"]]
@@ -156,7 +265,7 @@ def figures(codes, errors, seeds, failed=None):
             if table.shape != (len(replayed), STAGES) or not np.all(np.isfinite(table)):
                 raise BenchError(f"replayed {edge} spacings are not {STAGES} finite values a seed")
             worst[edge] = float(np.abs(table).max()) * 1e12
-        complete = not uncalibrated and not failed
+        complete = not uncalibrated and not failed and set(seeds) == set(mismatch.SEEDS)
         values["spacing_error_ps" if complete else "spacing_error_replayed_ps"] = worst["rise"]
         values["spacing_error_fall_ps"] = worst["fall"]
     missing = []
@@ -166,16 +275,6 @@ def figures(codes, errors, seeds, failed=None):
     for seed, reason in sorted(failed.items()):
         missing.append(f"spacing_error_ps: seed {seed} was not replayed: {reason}")
     return values, missing
-
-
-def secant_between(v1, d1, v2, d2, grid):
-    """vctrl at which the straight line through two runs (vctrl, line delay) reaches one period."""
-    if d1 == d2 or (d2 - d1) / (v2 - v1) >= 0:
-        raise BenchError(f"the line delay does not fall with vctrl between {v1:.4f} and {v2:.4f} V")
-    target = v2 + (PERIOD - d2) * (v2 - v1) / (d2 - d1)
-    if not grid[0] <= target <= grid[-1]:
-        raise BenchError(f"the secant from {v2:.3f} V lands at {target:.3f} V, off the curve")
-    return target
 
 
 def seed_list(text):
@@ -217,45 +316,64 @@ def main():
 
         run = Run(folder / "line", corner=corner)
         vdd = run.settings["vdd"]
-        library = mismatch.Library(Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text())
-        errors, states, failed = {}, {}, {}
-        rows = ["seed band vctrl_model vctrl_replayed delay_first_ps delay_ps steps worst_rise_ps worst_fall_ps"]
+        text = Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text()
         replayed = [seed for seed in seeds if codes[seed]["calibrated"]]
-        for seed in replayed:
-            band, trims, first = codes[seed]["band"], codes[seed]["trims"], codes[seed]["vctrl"]
+        bands = sorted({codes[seed]["band"] for seed in replayed})
+        leaders = {band: next(seed for seed in replayed if codes[seed]["band"] == band) for band in bands}
 
-            # one nominal state for each band the model locks in
-            if band not in states:
-                states[band] = lanes_state(run, f"band{band}_power_up", band, first, PERIOD, vdd)
-            nominal = states[band]
+        # one nominal state for each band the model locks in
+        states = {band: lanes_state(run, f"band{band}_power_up", band, codes[leaders[band]]["vctrl"], PERIOD, vdd)
+                  for band in bands}
 
-            start = starting_state(nominal, trims, bias_point(run, first), vdd)
-            found = line_run(run, library, seed, band, first, trims, start, f"seed{seed}_model")
-            delay_first = line_delay(found)
-
-            # vctrl walks to the period as the loop would: a first step along the
-            # characterised curve, then secants through the last two runs. A line that
-            # can't reach a period in the model's band is a failed seed, not a failed bench.
-            points = [(first, delay_first)]
+        def attempt(seed, first):
             try:
-                vctrl = secant_vctrl(stage, band, first, delay_first)
-                for attempt in range(1 + REFINE):
-                    start = starting_state(nominal, trims, bias_point(run, vctrl), vdd)
-                    found = line_run(run, library, seed, band, vctrl, trims, start, f"seed{seed}_replay{attempt}")
-                    points.append((vctrl, line_delay(found)))
-                    if abs(points[-1][1] - PERIOD) <= DELAY_TOLERANCE or attempt == REFINE:
-                        break
-                    vctrl = secant_between(*points[-2], *points[-1], stage["vctrl"])
-            except BenchError as error:
-                failed[seed] = f"{error} (line delay {points[-1][1] * 1e12:.2f} ps at {points[-1][0]:.4f} V)"
-                print(f"# seed {seed}: {failed[seed]}", flush=True)
+                points, spacings = replay_seed(run, text, stage, seed, codes[seed], states[codes[seed]["band"]], first)
+                return seed, first, points, spacings, None
+            except (BenchError, MeasureError) as error:
+                return seed, first, None, None, str(error)
+
+        # The first seed of each band starts at the model's vctrl. The line sat 10 to
+        # 13 ps short of a period there at tt, so the others start where that seed's
+        # lock point sits on the curve relative to its model vctrl. A line that can't
+        # reach a period in the model's band is a failed seed, not a failed bench.
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(lambda seed: attempt(seed, codes[seed]["vctrl"]), leaders.values()))
+            ratios = {}
+            for seed, _, points, _, _ in results:
+                band = codes[seed]["band"]
+                if points:
+                    vctrl, delay = nearest(points)
+                    locked = curve_level(stage, band, vctrl) * PERIOD / delay
+                    ratios[band] = locked / curve_level(stage, band, codes[seed]["vctrl"])
+
+            def predicted(seed):
+                band, model = codes[seed]["band"], codes[seed]["vctrl"]
+                if band not in ratios:
+                    return model
+                try:
+                    return curve_vctrl(stage, band, curve_level(stage, band, model) * ratios[band])
+                except BenchError:
+                    return model
+
+            followers = [seed for seed in replayed if seed not in leaders.values()]
+            results += list(pool.map(lambda seed: attempt(seed, predicted(seed)), followers))
+
+        errors, failed = {}, {}
+        rows = ["seed band vctrl_model vctrl_first vctrl_nearest delay_first_ps delay_nearest_ps runs "
+                "worst_rise_ps worst_fall_ps"]
+        for seed, first, points, spacings, reason in sorted(results, key=lambda result: result[0]):
+            if reason:
+                failed[seed] = reason
+                print(f"# seed {seed}: {reason}", flush=True)
                 continue
-            errors[seed] = {edge: far_spacings(*found[edge]) - PERIOD / STAGES for edge in found}
-            rows.append(f"{seed} {band} {first:.5f} {vctrl:.5f} {delay_first * 1e12:.2f} "
-                        f"{points[-1][1] * 1e12:.2f} {len(points) - 1} {np.abs(errors[seed]['rise']).max() * 1e12:.3f} "
-                        f"{np.abs(errors[seed]['fall']).max() * 1e12:.3f}")
-            print(f"# seed {seed}: trims {trims}, line delay {points[-1][1] * 1e12:.2f} ps, rising spacing errors "
-                  + " ".join(f"{x * 1e12:.2f}" for x in errors[seed]["rise"]) + " ps", flush=True)
+            errors[seed] = spacings
+            vctrl, delay = nearest(points)
+            rows.append(f"{seed} {codes[seed]['band']} {codes[seed]['vctrl']:.5f} {first:.5f} {vctrl:.5f} "
+                        f"{points[0][1] * 1e12:.2f} {delay * 1e12:.2f} {len(points)} "
+                        f"{np.abs(spacings['rise']).max() * 1e12:.3f} {np.abs(spacings['fall']).max() * 1e12:.3f}")
+            print(f"# seed {seed}: trims {codes[seed]['trims']}, {len(points)} run(s), line delay "
+                  f"{delay * 1e12:.2f} ps, rising spacing errors "
+                  + " ".join(f"{x * 1e12:.2f}" for x in spacings["rise"]) + " ps", flush=True)
         (folder / "replay_seeds.txt").write_text("\n".join(rows) + "\n")
         values, missing = figures(codes, errors, seeds, failed)
     except (BenchError, MeasureError, model_bench.parameters.ParameterError) as error:
