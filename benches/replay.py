@@ -147,8 +147,11 @@ def at_period(found):
 
 def curve(stage, band):
     """vctrl grid and the characterised line delay on it (s), checked to fall with vctrl."""
-    grid = np.asarray(stage["vctrl"], float)
-    delays = STAGES * np.asarray(stage["delay_ps"][str(band)], float) * 1e-12
+    try:
+        grid = np.asarray(stage["vctrl"], float)
+        delays = STAGES * np.asarray(stage["delay_ps"][str(band)], float) * 1e-12
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"band {band}: no usable characterised delay curve ({error!r})") from None
     if grid.shape != delays.shape or grid.size < 2 or np.any(np.diff(grid) <= 0):
         raise BenchError(f"band {band}: the characterised delay curve is not a rising vctrl grid with a delay a point")
     if np.any(np.diff(delays) >= 0):
@@ -198,10 +201,8 @@ def between(first, second):
     if low == high:
         raise BenchError("two runs with the same line delay can't be interpolated")
     share = (PERIOD - low) / (high - low)
-    errors = {}
-    for edge, (a, b) in {edge: (spacing_errors(first)[edge], spacing_errors(second)[edge]) for edge in first}.items():
-        errors[edge] = a + share * (b - a)
-    return errors
+    start, end = spacing_errors(first), spacing_errors(second)
+    return {edge: start[edge] + share * (end[edge] - start[edge]) for edge in start}
 
 
 def nearest(points):

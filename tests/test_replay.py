@@ -2,6 +2,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,17 +16,134 @@ spec.loader.exec_module(replay)
 STAGE = {"vctrl": [0.1, 0.3, 0.5], "delay_ps": {"0": [40.0, 30.0, 25.0]}}
 
 
-def test_secant_step_known_answer_both_ways():
-    # 8 x (40 to 30 ps) over 0.2 V is -400 ps/V: a line 10 ps slow needs 25 mV more
-    assert replay.secant_vctrl(STAGE, 0, 0.2, 260e-12) == pytest.approx(0.225)
-    assert replay.secant_vctrl(STAGE, 0, 0.2, 240e-12) == pytest.approx(0.175)
-    # the segment holding vctrl sets the slope: -200 ps/V above 0.3 V
-    assert replay.secant_vctrl(STAGE, 0, 0.4, 258e-12) == pytest.approx(0.44)
+def test_scaled_step_known_answer_both_ways():
+    # the curve is 280 ps at 0.2 V; a line at 260 ps there needs the curve's 269.23 ps
+    assert replay.scaled_step(STAGE, 0, 0.2, 260e-12) == pytest.approx(0.1 + (320 - 280 * 250 / 260) / 400)
+    assert replay.scaled_step(STAGE, 0, 0.2, 240e-12) == pytest.approx(0.1 + (320 - 280 * 250 / 240) / 400)
+    # at 0.4 V the curve is 220 ps; a line there at 200 ps needs 275 ps, back on the steeper segment
+    assert replay.scaled_step(STAGE, 0, 0.4, 250e-12) == pytest.approx(0.4)
+    assert replay.scaled_step(STAGE, 0, 0.4, 200e-12) == pytest.approx(0.1 + (320 - 275) / 400)
 
 
-def test_secant_step_refuses_a_rising_curve():
+def test_scaled_step_refuses_a_rising_curve_a_missing_band_and_a_landing_off_the_curve():
     with pytest.raises(replay.BenchError):
-        replay.secant_vctrl({"vctrl": [0.1, 0.3], "delay_ps": {"0": [30.0, 40.0]}}, 0, 0.2, 260e-12)
+        replay.scaled_step({"vctrl": [0.1, 0.3], "delay_ps": {"0": [30.0, 40.0]}}, 0, 0.2, 260e-12)
+    with pytest.raises(replay.BenchError):
+        replay.scaled_step(STAGE, 1, 0.2, 260e-12)
+    with pytest.raises(replay.BenchError):
+        replay.scaled_step({"vctrl": [0.1, 0.3], "delay_ps": {"0": ["x", 30.0]}}, 0, 0.2, 260e-12)
+    with pytest.raises(replay.BenchError):
+        replay.scaled_step(STAGE, 0, 0.45, 330e-12)
+
+
+PERIOD = replay.PERIOD
+SPINE = 50e-12
+
+
+def found(stages, rise_spines=None, fall_stages=None, ph0=100e-12):
+    """A run's (ph0, line taps, far taps) for each edge from stage and gate-plus-spine delays."""
+    result = {}
+    for edge, delays in (("rise", stages), ("fall", fall_stages or stages)):
+        line = ph0 + np.cumsum(delays)
+        spines = np.full(8, SPINE) if rise_spines is None or edge == "fall" else np.asarray(rise_spines)
+        result[edge] = (ph0, line, line + spines)
+    return result
+
+
+def test_line_delay_is_the_rising_pair():
+    run = found([30e-12] * 8, fall_stages=[31e-12] * 8)
+    assert replay.line_delay(run) == pytest.approx(240e-12)
+
+
+def test_at_period_scales_the_stages_and_keeps_the_spines():
+    # every stage 1 % short and spine 3 one ps late: after scaling only spine 3 shows
+    spines = [SPINE] * 8
+    spines[2] += 1e-12
+    errors = replay.at_period(found([PERIOD / 8 * 0.99] * 8, spines))
+    expected = np.zeros(8)
+    expected[2], expected[3] = 1e-12, -1e-12
+    assert errors["rise"] == pytest.approx(expected, abs=1e-16)
+    assert errors["fall"] == pytest.approx(np.zeros(8), abs=1e-16)
+
+
+def test_at_period_scales_each_stage_by_its_own_delay():
+    # stage 2 is 4 ps longer than the rest; 2 % short overall, it grows by 2 % of its own delay
+    stages = np.full(8, 30e-12)
+    stages[1] += 4e-12
+    scale = PERIOD / stages.sum()
+    errors = replay.at_period(found(stages))
+    assert errors["rise"] == pytest.approx(stages * scale - PERIOD / 8, abs=1e-16)
+    assert errors["rise"][1] == pytest.approx(34e-12 * scale - PERIOD / 8)
+
+
+def test_between_two_runs_known_answer_in_either_order():
+    short = found([PERIOD / 8 - 0.1e-12] * 8, [SPINE + 0.2e-12] + [SPINE] * 7)
+    long = found([PERIOD / 8 + 0.3e-12] * 8, [SPINE - 0.6e-12] + [SPINE] * 7)
+    # a period lies a quarter of the way from the short run to the long one
+    for first, second in ((short, long), (long, short)):
+        errors = replay.between(first, second)
+        assert errors["rise"][0] == pytest.approx(0.2e-12 + 0.25 * -0.8e-12, abs=1e-16)
+        assert errors["rise"][1] == pytest.approx(0.0, abs=1e-16)
+    with pytest.raises(replay.BenchError):
+        replay.between(short, short)
+
+
+class Line:
+    """A made-up line: every stage PERIOD/8 at lock, falling 2 % a 10 mV above it, spine 3 late by 1 ps."""
+
+    def __init__(self, lock=0.3, gain=2.0):
+        self.lock, self.gain, self.runs = lock, gain, []
+
+    def __call__(self, run, library, seed, band, vctrl, trims, start, name):
+        self.runs.append(vctrl)
+        spines = [SPINE] * 8
+        spines[2] += 1e-12
+        return found([PERIOD / 8 * (1 + self.gain * (self.lock - vctrl))] * 8, spines)
+
+
+class FakeRun:
+    settings = {"vdd": 0.7}
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    monkeypatch.setattr(replay, "bias_point", lambda run, vctrl, name: {})
+    monkeypatch.setattr(replay, "starting_state", lambda nominal, trims, bias, vdd: [])
+    monkeypatch.setattr(replay.mismatch, "Library", lambda text: None)
+
+    def replay_with(line, first):
+        monkeypatch.setattr(replay, "line_run", line)
+        return replay.replay_seed(FakeRun(), "", STAGE, 1, {"band": 0, "trims": [16] * 8}, [], first)
+    return replay_with
+
+
+def test_replay_seed_from_near_a_period_takes_one_run(fake):
+    line = Line()
+    points, errors = fake(line, 0.3005)
+    assert len(line.runs) == 1 and len(points) == 1
+    assert errors["rise"][2] == pytest.approx(1e-12, abs=1e-16)
+    assert errors["rise"][3] == pytest.approx(-1e-12, abs=1e-16)
+
+
+def test_replay_seed_from_far_off_walks_to_a_period(fake):
+    line = Line()
+    points, errors = fake(line, 0.35)
+    assert 2 <= len(line.runs) <= replay.RUNS
+    assert abs(replay.nearest(points)[1] - PERIOD) <= replay.SPAN
+    expected = np.zeros(8)
+    expected[2], expected[3] = 1e-12, -1e-12
+    assert errors["rise"] == pytest.approx(expected, abs=1e-15)
+
+
+def test_replay_seed_fails_on_a_line_that_rises_with_vctrl(fake):
+    with pytest.raises(replay.BenchError):
+        fake(Line(gain=-2.0), 0.35)
+
+
+def test_replay_seed_fails_on_a_line_that_cannot_reach_a_period(fake):
+    # the line would lock at 0.7 V, past the end of the curve
+    with pytest.raises(replay.BenchError):
+        fake(Line(lock=0.7), 0.35)
 
 
 def nominal():
@@ -63,13 +181,8 @@ def test_seed_range():
         replay.seed_list("19-21")
 
 
-def test_secant_step_off_the_curve_fails():
-    with pytest.raises(replay.BenchError):
-        replay.secant_vctrl(STAGE, 0, 0.45, 330e-12)
-
-
-def codes(calibrated):
-    return {seed: {"calibrated": seed in calibrated, "model_error_ps": 0.1 * seed} for seed in (1, 2)}
+def codes(calibrated, seeds=(1, 2)):
+    return {seed: {"calibrated": seed in calibrated, "model_error_ps": 0.1 * seed} for seed in seeds}
 
 
 def spacings(rise_ps, fall_ps):
@@ -79,8 +192,10 @@ def spacings(rise_ps, fall_ps):
 def test_figures_take_the_worst_rising_spacing_in_either_seed_order():
     small = spacings([0.1] * 7 + [-0.4], [0.9] * 8)
     large = spacings([0.2, -1.3] + [0.0] * 6, [0.1] * 8)
-    for errors in ({1: small, 2: large}, {1: large, 2: small}):
-        values, missing = replay.figures(codes({1, 2}), errors, (1, 2))
+    seeds = tuple(replay.mismatch.SEEDS)
+    quiet = {seed: spacings([0.0] * 8, [0.0] * 8) for seed in seeds}
+    for pair in ({1: small, 2: large}, {1: large, 2: small}):
+        values, missing = replay.figures(codes(set(seeds), seeds), quiet | pair, seeds)
         assert values["spacing_error_ps"] == pytest.approx(1.3)
         assert values["spacing_error_fall_ps"] == pytest.approx(0.9)
         assert values["replay_uncalibrated"] == 0 and not missing
@@ -126,3 +241,18 @@ def test_secant_between_refuses_a_flat_or_rising_line_and_a_landing_off_the_grid
         replay.secant_between(0.20, 248e-12, 0.19, 240e-12, [0.1, 0.6])
     with pytest.raises(replay.BenchError):
         replay.secant_between(0.20, 240e-12, 0.19, 240.5e-12, [0.1, 0.6])
+
+
+def test_a_run_over_fewer_seeds_never_gives_the_row():
+    values, missing = replay.figures(codes({1, 2}), {1: spacings([0.3] * 8, [0.1] * 8),
+                                                     2: spacings([0.2] * 8, [0.1] * 8)}, (1, 2))
+    assert "spacing_error_ps" not in values
+    assert values["spacing_error_replayed_ps"] == pytest.approx(0.3)
+
+
+def test_all_twenty_seeds_give_the_row():
+    seeds = tuple(replay.mismatch.SEEDS)
+    errors = {seed: spacings([0.1] * 8, [0.1] * 8) for seed in seeds}
+    errors[17] = spacings([0.1] * 5 + [-1.2] + [0.1] * 2, [0.1] * 8)
+    values, missing = replay.figures(codes(set(seeds), seeds), errors, seeds)
+    assert values["spacing_error_ps"] == pytest.approx(1.2) and not missing
