@@ -14,3 +14,8 @@ and leaves spacing_error without a value, while the other seeds still run. After
 the first step, up to two secant steps through the seed's own runs bring the line
 within 0.2 ps of a period. Why the model finds band 0 at ff when the walk says it
 can't reach 4 GHz is not found yet.
+
+What holds now: the bench no longer walks the mean line delay to within 0.2 ps. It
+brings the rising line delay to a period (replay-lock-edge.md) in one to four shorter
+runs, and a seed whose line can't get there in the model's band still fails alone
+with its reason on stderr.
