@@ -10,6 +10,7 @@ import importlib.util
 import json
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -40,11 +41,12 @@ FIRST_EDGE = 30e-12
 STOP = FIRST_EDGE + PERIOD / 2 + 1.5 * (PERIOD + PERIOD / STAGES) + 80e-12
 
 # pd compares rising edges, so the loop holds ph0 to l8 on the rising edge at one
-# period. A run within CORRECTION of that is scaled onto it (see at_period). Two runs
-# within SPAN of it give each spacing by straight-line interpolation between them.
-# Otherwise the seed takes another run, RUNS at most.
-CORRECTION = 0.5e-12
+# period. Two runs either side of it, each within SPAN, give every spacing by
+# straight-line interpolation between them. Otherwise a run within CORRECTION of a
+# period is scaled onto it (see at_period), and a line further off takes another run,
+# RUNS at most.
 SPAN = 2e-12
+CORRECTION = 1.2e-12
 RUNS = 4
 
 # seeds side by side
@@ -133,9 +135,10 @@ def at_period(found):
     """Far-tap spacing errors of a run, scaled to a line delay of exactly one period.
 
     Every stage delay is scaled by the period over the rising line delay, and the
-    gates and spines are left as they are. Over up to 0.9 ps of line delay the
-    scaling matched a second run within 0.08 ps a spacing (seeds 1 and 2, tt),
-    so a run is scaled only within CORRECTION of a period.
+    gates and spines are left as they are. Scaled from 0.3 to 1.14 ps off a period,
+    the spacings agreed with the interpolation between two runs either side of it
+    within 0.071 ps rising and 0.083 ps falling (eight seeds at tt), with no pattern
+    by spacing. The 2 ps step itself moves a spacing by up to 0.10 ps against 0.5 ps.
     """
     scale = PERIOD / line_delay(found)
     errors = {}
@@ -213,10 +216,10 @@ def nearest(points):
 def replay_seed(run, text, stage, seed, codes, nominal, first):
     """One seed on the line, from a first vctrl until its spacings at one period are found.
 
-    The second run follows the characterised curve scaled through the first, and later
-    runs the secant through the two runs nearest a period. Returns the runs as (vctrl,
-    line delay) and the spacing errors, or raises BenchError when the line can't be
-    brought to a period.
+    The second run follows the characterised curve scaled through the first. Later runs
+    take the secant through the nearest runs either side of a period, or through the two
+    nearest while every run sits on one side. Returns the runs as (vctrl, line delay) and
+    the spacing errors, or raises BenchError when the line can't be brought to a period.
     """
     band, trims = codes["band"], codes["trims"]
     vdd = run.settings["vdd"]
@@ -227,18 +230,24 @@ def replay_seed(run, text, stage, seed, codes, nominal, first):
         start = starting_state(nominal, trims, bias_point(run, vctrl, f"{name}_bias"), vdd)
         runs.append((vctrl, line_run(run, library, seed, band, vctrl, trims, start, name)))
         points = [(v, line_delay(found)) for v, found in runs]
-        nearest = sorted(range(len(runs)), key=lambda index: abs(points[index][1] - PERIOD))
-        if abs(points[nearest[0]][1] - PERIOD) <= CORRECTION:
-            return points, at_period(runs[nearest[0]][1])
-        if len(runs) > 1 and abs(points[nearest[1]][1] - PERIOD) <= SPAN:
-            return points, between(runs[nearest[0]][1], runs[nearest[1]][1])
+        order = sorted(range(len(runs)), key=lambda index: abs(points[index][1] - PERIOD))
+        below = [index for index in order if points[index][1] <= PERIOD]
+        above = [index for index in order if points[index][1] > PERIOD]
+        if below and above and max(abs(points[index][1] - PERIOD) for index in (below[0], above[0])) <= SPAN:
+            return points, between(runs[below[0]][1], runs[above[0]][1])
+        if abs(points[order[0]][1] - PERIOD) <= CORRECTION:
+            return points, at_period(runs[order[0]][1])
         if attempt == RUNS - 1:
             break
-        if len(runs) == 1:
+
+        # a bracket is narrowed by its secant, and a line on one side steps along the curve first
+        if below and above:
+            vctrl = secant_between(*points[below[0]], *points[above[0]], stage["vctrl"])
+        elif len(runs) == 1:
             vctrl = scaled_step(stage, band, *points[0])
         else:
-            vctrl = secant_between(*points[nearest[1]], *points[nearest[0]], stage["vctrl"])
-    raise BenchError(f"the line is {(points[nearest[0]][1] - PERIOD) * 1e12:+.2f} ps off a period "
+            vctrl = secant_between(*points[order[1]], *points[order[0]], stage["vctrl"])
+    raise BenchError(f"the line is {(points[order[0]][1] - PERIOD) * 1e12:+.2f} ps off a period "
                      f"after {RUNS} runs")
 
 
@@ -312,7 +321,11 @@ def main():
         sigma = stage["mismatch"]["sigma_ps"]
         for edge in ("rise", "fall"):
             print(f"# spacing sigma, {edge}, spacings 1 to 8: " + " ".join(f"{x:.3f}" for x in sigma[edge]) + " ps")
+        print("# spacings are taken on the first edge pair through the line from rest, which differs "
+              "from periodic lock by up to about 1 ps a spacing at tt", flush=True)
+        cpu = time.process_time()
         codes = model_codes(params)
+        print(f"# the model's start-ups took {time.process_time() - cpu:.1f} CPU-s", flush=True)
         (folder / "replay_codes.json").write_text(json.dumps(codes, indent=1) + "\n")
 
         run = Run(folder / "line", corner=corner)
@@ -333,10 +346,10 @@ def main():
             except (BenchError, MeasureError) as error:
                 return seed, first, None, None, str(error)
 
-        # The first seed of each band starts at the model's vctrl. The line sat 10 to
-        # 13 ps short of a period there at tt, so the others start where that seed's
-        # lock point sits on the curve relative to its model vctrl. A line that can't
-        # reach a period in the model's band is a failed seed, not a failed bench.
+        # The first seed of each band starts at the model's vctrl, where the line sat
+        # about 11 ps short of a period at tt. The others start where that seed's lock
+        # point sits on the curve relative to its model vctrl. A line that can't reach
+        # a period in the model's band is a failed seed, not a failed bench.
         with ThreadPoolExecutor(WORKERS) as pool:
             results = list(pool.map(lambda seed: attempt(seed, codes[seed]["vctrl"]), leaders.values()))
             ratios = {}
@@ -376,6 +389,9 @@ def main():
                   f"{delay * 1e12:.2f} ps, rising spacing errors "
                   + " ".join(f"{x * 1e12:.2f}" for x in spacings["rise"]) + " ps", flush=True)
         (folder / "replay_seeds.txt").write_text("\n".join(rows) + "\n")
+        (folder / "replay_spacings.json").write_text(json.dumps(
+            {seed: {edge: np.round(np.asarray(values) * 1e12, 4).tolist() for edge, values in spacings.items()}
+             for seed, spacings in errors.items()}, indent=1) + "\n")
         values, missing = figures(codes, errors, seeds, failed)
     except (BenchError, MeasureError, model_bench.parameters.ParameterError) as error:
         fail(str(error))
