@@ -91,13 +91,13 @@ def test_between_two_runs_known_answer_in_either_order():
 class Line:
     """A made-up line: every stage PERIOD/8 at lock, falling 2 % a 10 mV above it, spine 3 late by 1 ps."""
 
-    def __init__(self, lock=0.3, gain=2.0):
-        self.lock, self.gain, self.runs = lock, gain, []
+    def __init__(self, lock=0.3, gain=2.0, spine_slope=0.0):
+        self.lock, self.gain, self.spine_slope, self.runs = lock, gain, spine_slope, []
 
     def __call__(self, run, library, seed, band, vctrl, trims, start, name):
         self.runs.append(vctrl)
         spines = [SPINE] * 8
-        spines[2] += 1e-12
+        spines[2] += 1e-12 + self.spine_slope * (vctrl - self.lock)
         return found([PERIOD / 8 * (1 + self.gain * (self.lock - vctrl))] * 8, spines)
 
 
@@ -256,3 +256,16 @@ def test_all_twenty_seeds_give_the_row():
     errors[17] = spacings([0.1] * 5 + [-1.2] + [0.1] * 2, [0.1] * 8)
     values, missing = replay.figures(codes(set(seeds), seeds), errors, seeds)
     assert values["spacing_error_ps"] == pytest.approx(1.2) and not missing
+
+
+def test_replay_seed_interpolates_between_runs_either_side_of_a_period(fake, monkeypatch):
+    # The first run is 1.5 ps short and the step lands 0.8 ps long, so the two bracket a
+    # period. Spine 3 moves with vctrl, which only the interpolation takes out.
+    line = Line(gain=0.2, spine_slope=10e-12)
+    sensitivity = PERIOD * line.gain
+    monkeypatch.setattr(replay, "scaled_step", lambda stage, band, vctrl, delay: 0.3 - 0.8e-12 / sensitivity)
+    points, errors = fake(line, 0.3 + 1.5e-12 / sensitivity)
+    assert len(line.runs) == 2
+    assert points[0][1] == pytest.approx(PERIOD - 1.5e-12) and points[1][1] == pytest.approx(PERIOD + 0.8e-12)
+    assert errors["rise"][2] == pytest.approx(1e-12, abs=1e-16)
+    assert errors["rise"][0] == pytest.approx(0.0, abs=1e-16)
