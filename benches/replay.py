@@ -35,10 +35,10 @@ STEP = "2p"
 
 # Every run starts from the nominal state after power-up with the seed's own trims
 # and bias written over it. A first edge at 30 ps moved no spacing by more than
-# 0.002 ps against 60 ps (seed 1, tt). The run stops once far tap 8 has fallen, and
-# STOP only bounds a stuck line.
+# 0.002 ps against 60 ps (seed 1, tt). A `stop when` on far tap 8 and a resume ended
+# every ff run on "Timestep too small" at node ref, so the stop time is fixed.
 FIRST_EDGE = 30e-12
-STOP = FIRST_EDGE + PERIOD / 2 + 1.5 * (PERIOD + PERIOD / STAGES) + 80e-12
+STOP = FIRST_EDGE + PERIOD / 2 + 1.25 * (PERIOD + PERIOD / STAGES) + 80e-12
 
 # pd compares rising edges, so the loop holds ph0 to l8 on the rising edge at one
 # period. Two runs either side of it, each within SPAN, give every spacing by
@@ -112,9 +112,7 @@ def line_run(run, library, seed, band, vctrl, trims, start, name):
     vdd = run.settings["vdd"]
     head, instances, tail = lanes_body(run, band, vctrl, trims, PERIOD, vdd, start, FIRST_EDGE)
     instances, copies = library.apply(instances, seed)
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"stop when v(tap{STAGES}_4) > {0.8 * vdd:.4f}", f"tran {STEP} {STOP * 1e12:.0f}p",
-               "delete all", f"stop when v(tap{STAGES}_4) < {0.2 * vdd:.4f}", "resume",
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {STOP * 1e12:.0f}p",
                f"wrdata {name}.txt {lanes_probes()}", 'echo "analysis done"', ".endc"]
     title = (f"* replay of seed {seed}: delvtrand on every stage, trimsync, gate and spine device, "
              f"sigma {mismatch.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin)")
