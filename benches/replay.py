@@ -34,11 +34,15 @@ PERIOD = 1e-9 / F_GHZ
 STEP = "2p"
 
 # Every run starts from the nominal state after power-up with the seed's own trims
-# and bias written over it. A first edge at 30 ps moved no spacing by more than
-# 0.002 ps against 60 ps (seed 1, tt). A `stop when` on far tap 8 and a resume ended
-# every ff run on "Timestep too small" at node ref, so the stop time is fixed.
+# and bias written over it, and the reference is clocked from FIRST_EDGE on. The
+# spacings are taken on the edge pair that follows WARM periods. The first edge
+# through a line at rest ran 7 to 8 ps faster than the line in lock (seed 1 at tt
+# and ff), and after four periods the spacings were within 0.05 ps of the seventh
+# edge's. A `stop when` on far tap 8 and a resume ended every ff run on "Timestep
+# too small" at node ref, so the stop time is fixed.
 FIRST_EDGE = 30e-12
-STOP = FIRST_EDGE + PERIOD / 2 + 1.25 * (PERIOD + PERIOD / STAGES) + 80e-12
+WARM = 4
+STOP = FIRST_EDGE + WARM * PERIOD + PERIOD / 2 + 1.25 * (PERIOD + PERIOD / STAGES) + 80e-12
 
 # pd compares rising edges, so the loop holds ph0 to l8 on the rising edge at one
 # period. Two runs either side of it, each within SPAN, give every spacing by
@@ -119,7 +123,8 @@ def line_run(run, library, seed, band, vctrl, trims, start, name):
     run.simulate(run.deck(name, title, "\n".join(head + [copies] + instances + tail + control),
                           assemblies=("line",)))
     table = read_table(run.folder / f"{name}.txt")
-    return {edge: far_taps(table, STAGES, vdd / 2, edge, 0.0 if edge == "rise" else FIRST_EDGE + PERIOD / 4)
+    cycle = FIRST_EDGE + WARM * PERIOD
+    return {edge: far_taps(table, STAGES, vdd / 2, edge, cycle if edge == "rise" else cycle + PERIOD / 4)
             for edge in ("rise", "fall")}
 
 
@@ -133,10 +138,11 @@ def at_period(found):
     """Far-tap spacing errors of a run, scaled to a line delay of exactly one period.
 
     Every stage delay is scaled by the period over the rising line delay, and the
-    gates and spines are left as they are. Scaled from 0.3 to 1.14 ps off a period,
-    the spacings agreed with the interpolation between two runs either side of it
-    within 0.071 ps rising and 0.083 ps falling (eight seeds at tt), with no pattern
-    by spacing. The 2 ps step itself moves a spacing by up to 0.10 ps against 0.5 ps.
+    gates and spines are left as they are. On first-edge runs scaled from 0.3 to
+    1.14 ps off a period, the spacings agreed with the interpolation between two runs
+    either side of it within 0.071 ps rising and 0.083 ps falling (eight seeds at tt),
+    with no pattern by spacing. The 2 ps step itself moves a spacing by up to 0.10 ps
+    against 0.5 ps.
     """
     scale = PERIOD / line_delay(found)
     errors = {}
@@ -319,8 +325,7 @@ def main():
         sigma = stage["mismatch"]["sigma_ps"]
         for edge in ("rise", "fall"):
             print(f"# spacing sigma, {edge}, spacings 1 to 8: " + " ".join(f"{x:.3f}" for x in sigma[edge]) + " ps")
-        print("# spacings are taken on the first edge pair through the line from rest, which differs "
-              "from periodic lock by up to about 1 ps a spacing at tt", flush=True)
+        print(f"# spacings are taken on the edge pair after {WARM} periods at {F_GHZ:g} GHz", flush=True)
         cpu = time.process_time()
         codes = model_codes(params)
         print(f"# the model's start-ups took {time.process_time() - cpu:.1f} CPU-s", flush=True)
@@ -345,9 +350,9 @@ def main():
                 return seed, first, None, None, str(error)
 
         # The first seed of each band starts at the model's vctrl, where the line sat
-        # about 11 ps short of a period at tt. The others start where that seed's lock
-        # point sits on the curve relative to its model vctrl. A line that can't reach
-        # a period in the model's band is a failed seed, not a failed bench.
+        # about 4 ps short of a period at tt and ff. The others start where that seed's
+        # lock point sits on the curve relative to its model vctrl. A line that can't
+        # reach a period in the model's band is a failed seed, not a failed bench.
         with ThreadPoolExecutor(WORKERS) as pool:
             results = list(pool.map(lambda seed: attempt(seed, codes[seed]["vctrl"]), leaders.values()))
             ratios = {}
