@@ -138,11 +138,11 @@ def at_period(found):
     """Far-tap spacing errors of a run, scaled to a line delay of exactly one period.
 
     Every stage delay is scaled by the period over the rising line delay, and the
-    gates and spines are left as they are. On first-edge runs scaled from 0.3 to
-    1.14 ps off a period, the spacings agreed with the interpolation between two runs
-    either side of it within 0.071 ps rising and 0.083 ps falling (eight seeds at tt),
-    with no pattern by spacing. The 2 ps step itself moves a spacing by up to 0.10 ps
-    against 0.5 ps.
+    gates and spines are left as they are. Scaled from 0.3 to 1.14 ps off a period,
+    the first edge's spacings agreed with the interpolation between two runs either
+    side of it within 0.071 ps rising and 0.083 ps falling (eight seeds at tt), with no
+    pattern by spacing, and the fifth edge's within 0.062 and 0.122 ps from 1.28 ps
+    (seed 5, tt). The 2 ps step itself moves a spacing by up to 0.10 ps against 0.5 ps.
     """
     scale = PERIOD / line_delay(found)
     errors = {}
