@@ -20,4 +20,8 @@ line delay by 5.3 ps and its spacings 5 to 8 by 0.9 to 1.9 ps.
 Fix: the replay clocks the line for four periods and measures the fifth edge pair. From
 the fourth period on the spacings stayed within 0.05 ps of the seventh edge's at tt and
 0.01 ps at ff (seed 1 at the model's vctrl, decks run by hand for seven periods). Each
-run costs about 2.7 times the first-edge run.
+run costs about 2.7 times the first-edge run, and the seeds' first runs now land up to
+4.5 ps from a period instead of 1.1 ps, so the replay at tt took 35 runs and 1,512 CPU-s
+against 22 runs and 433 CPU-s before (`python3 benches/replay.py --corner tt --params
+...` on the parameters of main aaecc4b). The worst rising spacing error went from 3.35
+to 2.90 ps, and each seed's worst spacing moved by 0.6 to 1.0 ps.
