@@ -19,3 +19,5 @@ What holds now: the bench no longer walks the mean line delay to within 0.2 ps. 
 brings the rising line delay to a period (replay-lock-edge.md) in one to four shorter
 runs, and a seed whose line can't get there in the model's band still fails alone
 with its reason on stderr.
+At ff on the present circuits the same happens in band 1 for ten seeds
+(replay-ff-band1-short.md).
