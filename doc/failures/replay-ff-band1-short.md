@@ -11,9 +11,10 @@ no replayed spacings, and spacing_error has no value at ff (replay at ff on the
 parameters of the lead's ff run of main, `python3 benches/replay.py --corner ff
 --params ...`).
 
-Cause: not found. Band 1's slow end at ff is only a few ps above a period on the
-transistor line, and the model puts these seeds' line at a period about 4 ps lower in
-vctrl terms than the clocked line, so it keeps a band that the line can't use. In the
-chip the BAND state would be expected to move such a part to band 2.
+Cause: not found. At its calibrated vctrl the model's line is about 4 ps longer than
+the clocked transistor line (250 against 246.0 ps for seed 1, and the same at tt), and
+band 1's slow end at ff lies within those few ps of a period, so the model keeps a band
+that the line can't use. In the chip the BAND state would be expected to move such a
+part to band 2.
 
 Fix: none yet. The bench lists each such seed with its reason on stderr.
