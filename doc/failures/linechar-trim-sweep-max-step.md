@@ -18,3 +18,6 @@ trim sweep edges to 0.0001 ps, and static trim inputs share one driver for each
 level. At tt this took the stage characterisation from 1,213 to 1,168 CPU-s and the
 line bench at 125 C from 186.5 to 162.5 CPU-s, so both are still over their share
 of the CI time.
+
+What holds now: the stop at node ref came from bare inverter outputs elsewhere in
+the chain (cpu-sweep-step-ceiling.md). The sweep and walk run at 2 ps.
