@@ -112,13 +112,16 @@ def chain_lines(run, vdd, source, band, vctrl, trims):
         d = [static.get(trims[k, bit], f"d{k}_{bit}") for bit in range(4, -1, -1)]
         lines += [f"xs{k} {driver} l{k} nb pb band1 band0 {q} vdd 0 stage",
                   f"xt{k} l{k} {' '.join(d)} {q} {qb} vdd 0 trimsync"]
-        lines += [level(net, trims[k, bit]) for net, bit in zip(d, range(4, -1, -1)) if net not in static.values()]
+        for net, bit in zip(d, range(4, -1, -1)):
+            if net not in static.values():
+                lines += [level(net, trims[k, bit]), WIRE.format(net=net)]
     lines += [f"xs{CHAIN + 1} l{CHAIN} l{CHAIN + 1} nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage",
               loads("end", f"l{CHAIN + 1}", SMALL_FINS), WIRE.format(net=f"l{CHAIN + 1}")]
 
-    # A one-fin output with nothing on it stopped a 2 ps step on "Timestep too small"
-    # (walk of band 0 at ff, named at node ref). Its wire load moved no delay by more
-    # than 0.002 ps at 1 ps.
+    # A switching output with nothing on it stops a 2 ps step on "Timestep too small":
+    # the one-fin load on l4 (walk of band 0 at ff, named at node ref) and a trim
+    # input driver (sweep of band 0 at the low threshold, ff). Each gets its wire
+    # load, which moved no delay by more than 0.002 ps at 1 ps.
     lines.append(WIRE.format(net="end"))
     return lines
 

@@ -26,10 +26,12 @@ With the 2 ps ceiling the whole tt table had agreed with the old method within
 1,281 CPU-s at tt on the shared machine (`python3 benches/char_stage.py --corner tt`),
 against the 6 minutes the CI budget needs.
 
-What holds now: the node that stopped the 2 ps step was the bare output of the
-one-fin inverter that loads l4 (walk of band 0 at ff). With a wire load on that
-output the walk and every sweep run at 2 ps (see char-stage-walk-bias-settling.md
-for the walk). At 3 ps the ff walk of band 0 stopped again, on the bare output of
+What holds now: the nodes that stopped the 2 ps step were bare inverter outputs
+that switch, the one-fin inverter that loads l4 (walk of band 0 at ff) and, once
+that had its wire, the driver of a trim input (sweep of band 0 at the low
+threshold, ff, named at vd3_4#branch). With a wire load on each of those outputs
+the walk and every sweep run at 2 ps (see char-stage-walk-bias-settling.md for the
+walk). At 3 ps the ff walk of band 0 stopped again, on the bare output of
 the load on ph0, and at 4 ps the tt sweep of band 3 stopped on the bare output of
 a trim input driver, so 2 ps is the step we keep. Against 1 ps the 2 ps sweep moved
 delays by at most 0.05 ps (band 0 at the high threshold, ff, rising edges) and trim
