@@ -27,13 +27,13 @@ CODES = 32
 TRIM_MID = 16
 STEP = "2p"
 
-# The walk and the trim sweep step at 2 ps, with their crossings from a cubic
-# through four samples. Against 1 ps this moved no sweep delay by more than 0.05 ps
-# (band 0 at the high threshold, ff) and no trim step by more than 0.01 ps. The
-# 2 ps step used to stop on "Timestep too small" at ff, which came from the bare
-# output of the one-fin load on l4 (see chain_lines).
+# The walk steps at 2 ps and the trim sweep at 1 ps, both with their crossings
+# from a cubic through four samples. The sweep at 2 ps moved no delay by more than
+# 0.05 ps against 1 ps, but at ff the sweep of band 0 at the low threshold stopped
+# on "Timestep too small" at the end of a reference edge, with wire loads on every
+# switching driver output, so the sweep keeps 1 ps.
 WALK_STEP = "2p"
-SWEEP_STEP = "2p"
+SWEEP_STEP = "1p"
 ORDER = 3
 
 # two ngspice runs side by side at most
@@ -112,16 +112,13 @@ def chain_lines(run, vdd, source, band, vctrl, trims):
         d = [static.get(trims[k, bit], f"d{k}_{bit}") for bit in range(4, -1, -1)]
         lines += [f"xs{k} {driver} l{k} nb pb band1 band0 {q} vdd 0 stage",
                   f"xt{k} l{k} {' '.join(d)} {q} {qb} vdd 0 trimsync"]
-        for net, bit in zip(d, range(4, -1, -1)):
-            if net not in static.values():
-                lines += [level(net, trims[k, bit]), WIRE.format(net=net)]
+        lines += [level(net, trims[k, bit]) for net, bit in zip(d, range(4, -1, -1)) if net not in static.values()]
     lines += [f"xs{CHAIN + 1} l{CHAIN} l{CHAIN + 1} nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage",
               loads("end", f"l{CHAIN + 1}", SMALL_FINS), WIRE.format(net=f"l{CHAIN + 1}")]
 
-    # A switching output with nothing on it stops a 2 ps step on "Timestep too small":
-    # the one-fin load on l4 (walk of band 0 at ff, named at node ref) and a trim
-    # input driver (sweep of band 0 at the low threshold, ff). Each gets its wire
-    # load, which moved no delay by more than 0.002 ps at 1 ps.
+    # The one-fin load on l4 has nothing else on its output, which stopped the walk
+    # at 2 ps on "Timestep too small" (band 0 at ff, named at node ref). Its wire
+    # load moved no delay by more than 0.002 ps at 1 ps.
     lines.append(WIRE.format(net="end"))
     return lines
 

@@ -26,13 +26,16 @@ With the 2 ps ceiling the whole tt table had agreed with the old method within
 1,281 CPU-s at tt on the shared machine (`python3 benches/char_stage.py --corner tt`),
 against the 6 minutes the CI budget needs.
 
-What holds now: the nodes that stopped the 2 ps step were bare inverter outputs
-that switch, the one-fin inverter that loads l4 (walk of band 0 at ff) and, once
-that had its wire, the driver of a trim input (sweep of band 0 at the low
-threshold, ff, named at vd3_4#branch). With a wire load on each of those outputs
-the walk and every sweep run at 2 ps (see char-stage-walk-bias-settling.md for the
-walk). At 3 ps the ff walk of band 0 stopped again, on the bare output of
-the load on ph0, and at 4 ps the tt sweep of band 3 stopped on the bare output of
-a trim input driver, so 2 ps is the step we keep. Against 1 ps the 2 ps sweep moved
-delays by at most 0.05 ps (band 0 at the high threshold, ff, rising edges) and trim
-steps by at most 0.01 ps.
+What holds now: the walk stopped at 2 ps because of the bare output of the
+one-fin inverter that loads l4 (walk of band 0 at ff). With a wire load on that
+output the walk runs at 2 ps at tt, ss and ff (see char-stage-walk-bias-settling.md
+for how the walk works now). At 3 ps the ff walk of band 0 stopped again, on the
+bare output of the load on ph0, whose wire would move stage 1's delay by about
+0.05 ps. The sweeps ran at 2 ps at tt and ss, within 0.05 ps of 1 ps on every
+delay (band 0 at the high threshold, ff, rising edges) and 0.01 ps on every trim
+step. At ff the sweep of band 0 at the low threshold stopped at 2 ps on "Timestep
+too small" at 2.117 ns, right at the end of a reference edge, named at node
+vd3_4#branch, and again with wire loads on every trim input driver (then named at
+vd3_1#branch). Just before the stop the trim plate drivers' outputs of stage 3
+(tb4, tb3) were bootstrapped 70 to 140 mV above the supply by the plates they gate.
+The cause of the stop was not found, so the sweeps keep 1 ps.
