@@ -8,6 +8,7 @@ Writes DIR/stage.json. Under signoff the corner comes from the SIGNOFF_* environ
 import argparse
 import json
 import os
+import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,12 +28,12 @@ CODES = 32
 TRIM_MID = 16
 STEP = "2p"
 
-# The walk steps at 2 ps and the trim sweep at 1 ps, both with their crossings
-# from a cubic through four samples. The sweep at 2 ps moved no delay by more than
-# 0.05 ps against 1 ps, but at ff the sweep of band 0 at the low threshold stopped
-# on "Timestep too small" at the end of a reference edge, with wire loads on every
-# switching driver output, so the sweep keeps 1 ps.
-WALK_STEP = "2p"
+# The walk and the trim sweep step at 1 ps. At 2 ps, as tran 2p or as a 2 ps
+# ceiling under a 1 ps print step, both stopped on "Timestep too small" at the
+# reference driver's node (walk of band 0 at ff, sweep of band 0 at the high
+# threshold at ff). Crossings come from a cubic through four samples, which moves
+# the 1 ps sweep's delays by about 0.01 ps from the straight line.
+WALK_STEP = "1p"
 SWEEP_STEP = "1p"
 ORDER = 3
 
@@ -47,12 +48,9 @@ WORKERS = 2
 CHAIN = 3
 MEASURED = {1: (0,), 3: tuple(range(1, STAGES))}
 
-# The walk starts each vctrl step from its own operating point. A single transient
-# that stepped vctrl and sent the edge 150 ps later read up to 0.9 ps fast on the
-# steep part of the curve (band 3, tt), because rbias had not settled: nb was still
-# 6.5 mV above its final value at ff. WALK_STOP only bounds a stuck chain.
-WALK_EDGE = 10e-12
-WALK_STOP = 1.5e-9
+# vctrl walk: one transient per band, one reference edge a step
+SETTLE = 150e-12
+WINDOW = {0: 250e-12, 1: 320e-12, 2: 480e-12, 3: 600e-12}
 
 # Trim sweep: the reference toggles every four stage delays, as in lock, where a
 # stage sees an edge every T/2. A shorter spacing moved stage 3's rising edge by
@@ -79,6 +77,12 @@ FIRST_EDGE = 20e-12
 # the lanes runs start from the nominal state after power-up, and a seed gets 60 ps
 # to settle its own offsets before the first edge
 LANES_EDGE = 60e-12
+
+
+def cpu_seconds():
+    """CPU time of this process and every simulator it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def chain_lines(run, vdd, source, band, vctrl, trims):
@@ -115,11 +119,6 @@ def chain_lines(run, vdd, source, band, vctrl, trims):
         lines += [level(net, trims[k, bit]) for net, bit in zip(d, range(4, -1, -1)) if net not in static.values()]
     lines += [f"xs{CHAIN + 1} l{CHAIN} l{CHAIN + 1} nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage",
               loads("end", f"l{CHAIN + 1}", SMALL_FINS), WIRE.format(net=f"l{CHAIN + 1}")]
-
-    # The one-fin load on l4 has nothing else on its output, which stopped the walk
-    # at 2 ps on "Timestep too small" (band 0 at ff, named at node ref). Its wire
-    # load moved no delay by more than 0.002 ps at 1 ps.
-    lines.append(WIRE.format(net="end"))
     return lines
 
 
@@ -134,38 +133,40 @@ def pwl(points):
 
 
 def walk_deck(run, vdd, band, steps):
-    """One transient a vctrl step, each from its own operating point, every trim at mid-scale.
-
-    Even steps send a rising ph0 edge down the chain and odd steps a falling one,
-    and each transient stops once l3 has passed the crossing.
-    """
-    high, low = f"{vdd:g}", "0"
-    lines = chain_lines(run, vdd, pwl(["0", high]), band, steps[0], static_trims(TRIM_MID))
+    """vctrl through its steps with one reference edge a step, every trim at mid-scale."""
+    times, now = [], 20e-12
+    for _ in steps:
+        times.append(now)
+        now += SETTLE + WINDOW[band]
+    vctrl, ref, high = [], [], True
+    for index, (value, start) in enumerate(zip(steps, times)):
+        vctrl += [f"{start * 1e12 - 10:.0f}p" if index else "0", vctrl[-1] if vctrl else f"{value:g}",
+                  f"{start * 1e12:.0f}p", f"{value:g}"]
+        edge = start + SETTLE
+        ref += [f"{edge * 1e12:.0f}p", f"{vdd if high else 0:g}", f"{edge * 1e12 + 15:.0f}p", f"{0 if high else vdd:g}"]
+        high = not high
+    control = "\n".join([f"vc vctrl 0 {pwl(vctrl)}", "xbias vctrl nb pb vdd 0 rbias",
+                         WIRE.format(net="nb"), WIRE.format(net="pb")])
+    lines = chain_lines(run, vdd, pwl(["0", f"{vdd:g}"] + ref), band, control, static_trims(TRIM_MID))
     lines += latch_start(TRIM_MID, vdd, prefix="", stages=MEASURED)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, value in enumerate(steps):
-        before, after = (high, low) if index % 2 == 0 else (low, high)
-        stop = f"v(l3) < {0.2 * vdd:.4f}" if index % 2 == 0 else f"v(l3) > {0.8 * vdd:.4f}"
-        lines += [f"alter @vc[dc] = {value:.5f}",
-                  f"alter @vref[pwl] = [ 0 {before} {WALK_EDGE:g} {before} {WALK_EDGE + 15e-12:g} {after} ]",
-                  "delete all", f"stop when {stop}",
-                  f"tran {WALK_STEP} {WALK_STOP * 1e12:.0f}p",
-                  f"wrdata walk{band}_{index}.txt v(l1) v(l3)"]
-    lines += ['echo "analysis done"', ".endc"]
-    return "\n".join(lines)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {WALK_STEP} {now * 1e12:.0f}p",
+              f"wrdata walk{band}.txt v(l1) v(l3)", 'echo "analysis done"', ".endc"]
+    return "\n".join(lines), times
 
 
 def walk(run, vdd, band, steps):
     """Mean delay of stages 2 and 3 at each vctrl step, in ps."""
-    run.simulate(run.deck(f"walk{band}", "* stage delay against vctrl", walk_deck(run, vdd, band, steps)))
+    body, times = walk_deck(run, vdd, band, steps)
+    run.simulate(run.deck(f"walk{band}", "* stage delay against vctrl", body))
+    table = read_table(run.folder / f"walk{band}.txt")
     found = []
-    for index in range(len(steps)):
-        table = read_table(run.folder / f"walk{band}_{index}.txt")
-        first, third = table["v(l1)"], table["v(l3)"]
+    for index, start in enumerate(times):
+        inside = (table["time"] >= start + SETTLE) & (table["time"] <= start + SETTLE + WINDOW[band])
+        first, third = table["v(l1)"][inside], table["v(l3)"][inside]
         if index % 2 == 0:
             # l1 and l3 fall after a rising ph0
             first, third = vdd - first, vdd - third
-        found.append(stage_delay(table["time"], first, third, vdd / 2, 2, ORDER) * 1e12)
+        found.append(stage_delay(table["time"][inside], first, third, vdd / 2, 2, ORDER) * 1e12)
     return found
 
 
@@ -297,6 +298,7 @@ def main():
         sweep_v = FRACTIONS * vdd
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             curves = dict(zip(BANDS, pool.map(lambda band: walk(run, vdd, band, sweep_v), BANDS)))
+        spent = {"walk": cpu_seconds()}
 
         # every code at both thresholds, every band
         def codes(job):
@@ -307,6 +309,7 @@ def main():
         jobs = [(band, index, vctrl) for band in BANDS for index, vctrl in enumerate((low, high))]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             sweeps = list(pool.map(codes, jobs))
+        spent["sweeps"] = cpu_seconds() - spent["walk"]
         trims = {str(band): {"rise": [], "fall": []} for band in BANDS}
         for (band, _, _), found in zip(jobs, sweeps):
             for edge in ("rise", "fall"):
@@ -361,6 +364,7 @@ def main():
                  for seed, found in runs.items()}
         sigma = {edge: np.std([seeds[str(s)][edge] for s in mismatch.SEEDS], axis=0, ddof=1)
                  for edge in ("rise", "fall")}
+        spent["lanes"] = cpu_seconds() - spent["walk"] - spent["sweeps"]
     except (BenchError, MeasureError) as error:
         fail(str(error))
 
@@ -393,6 +397,7 @@ def main():
     for edge in ("rise", "fall"):
         print(f"# spacing sigma, {edge}: " + " ".join(f"{x:.3f}" for x in sigma[edge]) + " ps")
         print(f"# far-tap offset, {edge}: " + " ".join(f"{x:.2f}" for x in offsets[edge]) + " ps")
+    print("# cpu: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in spent.items()))
     report("spacing_sigma_ps", float(max(sigma["rise"].max(), sigma["fall"].max())))
     report_cpu()
 

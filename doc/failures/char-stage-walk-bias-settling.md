@@ -1,20 +1,28 @@
-# Stage characteriser: the vctrl walk read the delay before rbias had settled
+# Stage characteriser: the vctrl walk reads the delay before rbias has settled
 
-The walk used to run one transient for each band, stepping vctrl every 400 to
-750 ps and sending one reference edge 150 ps after each step. When the walk was
-moved to one transient a step, each from its own operating point, the delays on
-the steep part of the curve came out longer: by up to 0.33 ps at ff (band 0) and
-up to 0.89 ps at tt (band 3, the fourth point), with the ends of the curve within
-0.01 ps. Holding the edge back by 400 ps after the operating point gave the same
-delays to 0.0001 ps, so the operating point itself is settled.
+The walk runs one transient for each band, stepping vctrl every 400 to 750 ps and
+sending one reference edge 150 ps after each step. We tried a walk that runs one
+transient a step instead, each from its own operating point and stopped once l3
+has crossed. It read the steep part of every curve slower than the present walk,
+by up to 0.57, 0.70, 0.83 and 0.89 ps in bands 0 to 3 at tt (the fourth point,
+0.238 V) and 0.33 ps in band 0 at ff, with both ends of each curve within 0.01 ps.
+Holding the edge back by 400 ps after the operating point gave the same delays to
+0.0001 ps, so the operating point itself is settled.
 
-Cause: rbias overshoots after a vctrl step and settles slowly. In the old walk at
-ff, 150 ps after the step to 0.25 V, nb was 0.4668 V against 0.4603 V at its
+Cause: rbias overshoots after a vctrl step and settles slowly. In the present walk
+at ff, 150 ps after the step to 0.25 V, nb was 0.4668 V against 0.4603 V at its
 operating point, and the stronger NMOS starving made the stage fast. The error is
 largest where the delay moves fastest with vctrl, which is where the 4 GHz lock
-point of band 0 lies at tt.
+point of band 0 lies at tt. It moves vctrl_4ghz by 2 to 6 mV and kdl_ps_per_v by
+up to 6 % at tt.
 
-Fix: every walk point starts from its own operating point and stops once l3 has
-crossed. At tt this walk took 93 CPU-s for the four bands on the shared machine
-(`python3 benches/char_stage.py --corner tt`), of which about 0.55 s a point is the
-operating point. The lock point that the lanes runs use moves with the curve.
+The walk from operating points also cost less: 93 CPU-s for the four bands at tt
+at a 2 ps step, against about 190 CPU-s for the present walk at 1 ps. It ran at
+tt, ss and ff. It was not kept, because it moves the lanes runs' lock point, and
+at ff the nominal lanes run at the moved point (band 2, 0.23024 V against
+0.22805 V) stopped on "Timestep too small" at 412 ps at its 2 ps step. See
+cpu-sweep-step-ceiling.md for the step.
+
+Fix: not made. The walk keeps its single transient, and its curves carry the
+error above. A walk from operating points needs a lanes step that runs at every
+lock point first.

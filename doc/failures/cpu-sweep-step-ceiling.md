@@ -28,14 +28,20 @@ against the 6 minutes the CI budget needs.
 
 What holds now: the walk stopped at 2 ps because of the bare output of the
 one-fin inverter that loads l4 (walk of band 0 at ff). With a wire load on that
-output the walk runs at 2 ps at tt, ss and ff (see char-stage-walk-bias-settling.md
-for how the walk works now). At 3 ps the ff walk of band 0 stopped again, on the
-bare output of the load on ph0, whose wire would move stage 1's delay by about
-0.05 ps. The sweeps ran at 2 ps at tt and ss, within 0.05 ps of 1 ps on every
-delay (band 0 at the high threshold, ff, rising edges) and 0.01 ps on every trim
-step. At ff the sweep of band 0 at the low threshold stopped at 2 ps on "Timestep
-too small" at 2.117 ns, right at the end of a reference edge, named at node
-vd3_4#branch, and again with wire loads on every trim input driver (then named at
-vd3_1#branch). Just before the stop the trim plate drivers' outputs of stage 3
-(tb4, tb3) were bootstrapped 70 to 140 mV above the supply by the plates they gate.
-The cause of the stop was not found, so the sweeps keep 1 ps.
+output a walk at 2 ps ran at tt, ss and ff, and at 3 ps the ff walk of band 0
+stopped again, on the bare output of the load on ph0, whose wire would move
+stage 1's delay by about 0.05 ps. The sweeps at 2 ps ran at tt and ss. Against
+1 ps they moved delays by at most 0.05 ps and trim steps by at most 0.01 ps where
+we compared (tt, band 0 at the high threshold and band 3 at the low one, and ff,
+band 0 at the high threshold). At ff the sweep of band 0 at the low threshold
+stopped at 2 ps on "Timestep too small" at 2.117 ns, right at the end of a
+reference edge, named at node vd3_4#branch, and again with wire loads on every trim
+input driver (then named at vd3_1#branch). Just before the stop the outputs of
+stage 3's trim plate drivers (tb4, tb3) were bootstrapped 70 to 140 mV above the
+supply by the pass gates they drive. The lanes runs, at 2 ps since they were
+written, also stopped at ff (412 ps into the nominal run, named at node ref) at a
+lock point 2.2 mV away from the present one, with tb3 of stage 2 65 mV above the
+supply. Wire loads on the bare outputs of the lockdet and pd inputs, with or
+without the one on ph0's load, did not change that, nor did the default solver in
+place of KLU. The cause was not found. The walk and the sweeps stay at 1 ps, and
+the lanes runs at 2 ps pass at ff only at the present lock point.

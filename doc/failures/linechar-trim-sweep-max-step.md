@@ -19,6 +19,6 @@ level. At tt this took the stage characterisation from 1,213 to 1,168 CPU-s and 
 line bench at 125 C from 186.5 to 162.5 CPU-s, so both are still over their share
 of the CI time.
 
-What holds now: the stops at 3 to 5 ps named node ref but came from bare inverter
-outputs elsewhere in the chain, and the sweep also stops at 2 ps at ff
-(cpu-sweep-step-ceiling.md). The walk runs at 2 ps and the sweep at 1 ps.
+What holds now: the stops at 3 to 5 ps named node ref but came from elsewhere in
+the chain, and the sweep also stops at 2 ps at ff (cpu-sweep-step-ceiling.md).
+The walk and the sweep run at 1 ps.
