@@ -28,12 +28,12 @@ CODES = 32
 TRIM_MID = 16
 STEP = "2p"
 
-# The walk and the trim sweep step at 1 ps. At 2 ps, as tran 2p or as a 2 ps
-# ceiling under a 1 ps print step, both stopped on "Timestep too small" at the
-# reference driver's node (walk of band 0 at ff, sweep of band 0 at the high
-# threshold at ff). Crossings come from a cubic through four samples, which moves
-# the 1 ps sweep's delays by about 0.01 ps from the straight line.
-WALK_STEP = "1p"
+# The walk steps at 2 ps and the trim sweep at 1 ps, both with their crossings
+# from a cubic through four samples. The sweep at 2 ps moved no delay by more than
+# 0.05 ps against 1 ps, but at ff the sweep of band 0 at the low threshold stopped
+# on "Timestep too small" at the end of a reference edge, with wire loads on every
+# switching driver output, so the sweep keeps 1 ps.
+WALK_STEP = "2p"
 SWEEP_STEP = "1p"
 ORDER = 3
 
@@ -48,9 +48,12 @@ WORKERS = 2
 CHAIN = 3
 MEASURED = {1: (0,), 3: tuple(range(1, STAGES))}
 
-# vctrl walk: one transient per band, one reference edge a step
-SETTLE = 150e-12
-WINDOW = {0: 250e-12, 1: 320e-12, 2: 480e-12, 3: 600e-12}
+# The walk starts each vctrl step from its own operating point. A single transient
+# that stepped vctrl and sent the edge 150 ps later read up to 0.9 ps fast on the
+# steep part of the curve (band 3, tt), because rbias had not settled: nb was still
+# 6.5 mV above its final value at ff. WALK_STOP only bounds a stuck chain.
+WALK_EDGE = 10e-12
+WALK_STOP = 1.5e-9
 
 # Trim sweep: the reference toggles every four stage delays, as in lock, where a
 # stage sees an edge every T/2. A shorter spacing moved stage 3's rising edge by
@@ -119,6 +122,11 @@ def chain_lines(run, vdd, source, band, vctrl, trims):
         lines += [level(net, trims[k, bit]) for net, bit in zip(d, range(4, -1, -1)) if net not in static.values()]
     lines += [f"xs{CHAIN + 1} l{CHAIN} l{CHAIN + 1} nb pb band1 band0 vdd 0 0 0 0 vdd 0 stage",
               loads("end", f"l{CHAIN + 1}", SMALL_FINS), WIRE.format(net=f"l{CHAIN + 1}")]
+
+    # The one-fin load on l4 has nothing else on its output, which stopped the walk
+    # at 2 ps on "Timestep too small" (band 0 at ff, named at node ref). Its wire
+    # load moved no delay by more than 0.002 ps at 1 ps.
+    lines.append(WIRE.format(net="end"))
     return lines
 
 
@@ -133,40 +141,38 @@ def pwl(points):
 
 
 def walk_deck(run, vdd, band, steps):
-    """vctrl through its steps with one reference edge a step, every trim at mid-scale."""
-    times, now = [], 20e-12
-    for _ in steps:
-        times.append(now)
-        now += SETTLE + WINDOW[band]
-    vctrl, ref, high = [], [], True
-    for index, (value, start) in enumerate(zip(steps, times)):
-        vctrl += [f"{start * 1e12 - 10:.0f}p" if index else "0", vctrl[-1] if vctrl else f"{value:g}",
-                  f"{start * 1e12:.0f}p", f"{value:g}"]
-        edge = start + SETTLE
-        ref += [f"{edge * 1e12:.0f}p", f"{vdd if high else 0:g}", f"{edge * 1e12 + 15:.0f}p", f"{0 if high else vdd:g}"]
-        high = not high
-    control = "\n".join([f"vc vctrl 0 {pwl(vctrl)}", "xbias vctrl nb pb vdd 0 rbias",
-                         WIRE.format(net="nb"), WIRE.format(net="pb")])
-    lines = chain_lines(run, vdd, pwl(["0", f"{vdd:g}"] + ref), band, control, static_trims(TRIM_MID))
+    """One transient a vctrl step, each from its own operating point, every trim at mid-scale.
+
+    Even steps send a rising ph0 edge down the chain and odd steps a falling one,
+    and each transient stops once l3 has passed the crossing.
+    """
+    high, low = f"{vdd:g}", "0"
+    lines = chain_lines(run, vdd, pwl(["0", high]), band, steps[0], static_trims(TRIM_MID))
     lines += latch_start(TRIM_MID, vdd, prefix="", stages=MEASURED)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {WALK_STEP} {now * 1e12:.0f}p",
-              f"wrdata walk{band}.txt v(l1) v(l3)", 'echo "analysis done"', ".endc"]
-    return "\n".join(lines), times
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, value in enumerate(steps):
+        before, after = (high, low) if index % 2 == 0 else (low, high)
+        stop = f"v(l3) < {0.2 * vdd:.4f}" if index % 2 == 0 else f"v(l3) > {0.8 * vdd:.4f}"
+        lines += [f"alter @vc[dc] = {value:.5f}",
+                  f"alter @vref[pwl] = [ 0 {before} {WALK_EDGE:g} {before} {WALK_EDGE + 15e-12:g} {after} ]",
+                  "delete all", f"stop when {stop}",
+                  f"tran {WALK_STEP} {WALK_STOP * 1e12:.0f}p",
+                  f"wrdata walk{band}_{index}.txt v(l1) v(l3)"]
+    lines += ['echo "analysis done"', ".endc"]
+    return "\n".join(lines)
 
 
 def walk(run, vdd, band, steps):
     """Mean delay of stages 2 and 3 at each vctrl step, in ps."""
-    body, times = walk_deck(run, vdd, band, steps)
-    run.simulate(run.deck(f"walk{band}", "* stage delay against vctrl", body))
-    table = read_table(run.folder / f"walk{band}.txt")
+    run.simulate(run.deck(f"walk{band}", "* stage delay against vctrl", walk_deck(run, vdd, band, steps)))
     found = []
-    for index, start in enumerate(times):
-        inside = (table["time"] >= start + SETTLE) & (table["time"] <= start + SETTLE + WINDOW[band])
-        first, third = table["v(l1)"][inside], table["v(l3)"][inside]
+    for index in range(len(steps)):
+        table = read_table(run.folder / f"walk{band}_{index}.txt")
+        first, third = table["v(l1)"], table["v(l3)"]
         if index % 2 == 0:
             # l1 and l3 fall after a rising ph0
             first, third = vdd - first, vdd - third
-        found.append(stage_delay(table["time"][inside], first, third, vdd / 2, 2, ORDER) * 1e12)
+        found.append(stage_delay(table["time"], first, third, vdd / 2, 2, ORDER) * 1e12)
     return found
 
 
@@ -254,19 +260,16 @@ def lanes(run, vdd, band, vctrl, start, name, library=None, seed=None):
     The first rising ph0 edge leaves the operating point, and the first falling
     one follows half a period later with the rising one still in the line.
     """
-    bound = LANES_EDGE + PERIOD_4GHZ / 2 + 1.25 * (PERIOD_4GHZ + PERIOD_4GHZ / STAGES) + 80e-12
+    stop = LANES_EDGE + PERIOD_4GHZ / 2 + 1.25 * (PERIOD_4GHZ + PERIOD_4GHZ / STAGES) + 80e-12
     head, instances, tail = lanes_body(run, band, vctrl, [TRIM_MID] * STAGES, PERIOD_4GHZ, vdd, start, LANES_EDGE)
     copies = ""
     if library is not None:
         instances, copies = library.apply(instances, seed)
         head = [f"* delvtrand on every stage, trimsync, gate and spine device: sigma "
                 f"{mismatch.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin), seed {seed}"] + head
-    # The run ends once the falling edge has left the last far tap, which its rising
-    # edge passes first. bound only holds a stuck line.
-    far = f"v(tap{STAGES}_4)"
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"stop when {far} > {0.8 * vdd:.4f}", f"tran {STEP} {bound * 1e12:.0f}p",
-               "delete all", f"stop when {far} < {0.2 * vdd:.4f}", "resume",
+    # A stop once the last far tap had risen, with a resume to its fall, saved 10 % at
+    # tt, but the resume stopped on "Timestep too small" at ff, so the run is whole.
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop * 1e12:.0f}p",
                f"wrdata {name}.txt {lanes_probes()}", 'echo "analysis done"', ".endc"]
     body = "\n".join(head + [copies] + instances + tail + control)
     run.simulate(run.deck(name, "* line, gates and spines at 4 GHz", body, assemblies=("line",)))

@@ -16,13 +16,7 @@ largest where the delay moves fastest with vctrl, which is where the 4 GHz lock
 point of band 0 lies at tt. It moves vctrl_4ghz by 2 to 6 mV and kdl_ps_per_v by
 up to 6 % at tt.
 
-The walk from operating points also cost less: 93 CPU-s for the four bands at tt
-at a 2 ps step, against about 190 CPU-s for the present walk at 1 ps. It ran at
-tt, ss and ff. It was not kept, because it moves the lanes runs' lock point, and
-at ff the nominal lanes run at the moved point (band 2, 0.23024 V against
-0.22805 V) stopped on "Timestep too small" at 412 ps at its 2 ps step. See
-cpu-sweep-step-ceiling.md for the step.
-
-Fix: not made. The walk keeps its single transient, and its curves carry the
-error above. A walk from operating points needs a lanes step that runs at every
-lock point first.
+Fix: every walk point starts from its own operating point and stops once l3 has
+crossed, at a 2 ps step. This cost 93 CPU-s for the four bands at tt against about
+190 CPU-s for the old walk at 1 ps, and ran at tt, ss and ff. The lock point that
+the lanes runs use moves with the curve (band 0 at tt from 0.18275 to 0.18653 V).

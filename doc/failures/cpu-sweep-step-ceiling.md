@@ -38,10 +38,6 @@ stopped at 2 ps on "Timestep too small" at 2.117 ns, right at the end of a
 reference edge, named at node vd3_4#branch, and again with wire loads on every trim
 input driver (then named at vd3_1#branch). Just before the stop the outputs of
 stage 3's trim plate drivers (tb4, tb3) were bootstrapped 70 to 140 mV above the
-supply by the pass gates they drive. The lanes runs, at 2 ps since they were
-written, also stopped at ff (412 ps into the nominal run, named at node ref) at a
-lock point 2.2 mV away from the present one, with tb3 of stage 2 65 mV above the
-supply. Wire loads on the bare outputs of the lockdet and pd inputs, with or
-without the one on ph0's load, did not change that, nor did the default solver in
-place of KLU. The cause was not found. The walk and the sweeps stay at 1 ps, and
-the lanes runs at 2 ps pass at ff only at the present lock point.
+supply by the pass gates they drive. The cause was not found, so the
+sweeps stay at 1 ps, and the walk runs at 2 ps from operating points with a wire
+load on the l4 load's output.

@@ -21,4 +21,4 @@ of the CI time.
 
 What holds now: the stops at 3 to 5 ps named node ref but came from elsewhere in
 the chain, and the sweep also stops at 2 ps at ff (cpu-sweep-step-ceiling.md).
-The walk and the sweep run at 1 ps.
+The sweep runs at 1 ps and the walk at 2 ps.
