@@ -29,10 +29,10 @@ TRIM_MID = 16
 STEP = "2p"
 
 # The walk steps at 2 ps and the trim sweep at 1 ps, both with their crossings
-# from a cubic through four samples. The sweep at 2 ps moved no delay by more than
-# 0.05 ps against 1 ps, but at ff the sweep of band 0 at the low threshold stopped
-# on "Timestep too small" at the end of a reference edge, with wire loads on every
-# switching driver output, so the sweep keeps 1 ps.
+# from a cubic through four samples. A sweep at 2 ps stays within 0.05 ps of 1 ps,
+# but at ff the sweep of band 0 at the low threshold stopped on "Timestep too
+# small" at the end of a reference edge, even with wire loads on every switching
+# driver output, so the sweep keeps 1 ps.
 WALK_STEP = "2p"
 SWEEP_STEP = "1p"
 ORDER = 3
@@ -267,8 +267,8 @@ def lanes(run, vdd, band, vctrl, start, name, library=None, seed=None):
         instances, copies = library.apply(instances, seed)
         head = [f"* delvtrand on every stage, trimsync, gate and spine device: sigma "
                 f"{mismatch.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin), seed {seed}"] + head
-    # A stop once the last far tap had risen, with a resume to its fall, saved 10 % at
-    # tt, but the resume stopped on "Timestep too small" at ff, so the run is whole.
+    # Keep one whole transient. A stop once the last far tap had risen, resumed up to
+    # its fall, saved 10 % but stopped on "Timestep too small" at the resume at ff.
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop * 1e12:.0f}p",
                f"wrdata {name}.txt {lanes_probes()}", 'echo "analysis done"', ".endc"]
     body = "\n".join(head + [copies] + instances + tail + control)
