@@ -25,3 +25,19 @@ With the 2 ps ceiling the whole tt table had agreed with the old method within
 0.028 ps (at most 0.22 of the row's mean step), and the characterisation took
 1,281 CPU-s at tt on the shared machine (`python3 benches/char_stage.py --corner tt`),
 against the 6 minutes the CI budget needs.
+
+What holds now: the walk stopped at 2 ps because of the bare output of the
+one-fin inverter that loads l4 (walk of band 0 at ff). With a wire load on that
+output a walk at 2 ps ran at tt, ss and ff, and at 3 ps the ff walk of band 0
+stopped again, on the bare output of the load on ph0, whose wire would move
+stage 1's delay by about 0.05 ps. The sweeps at 2 ps ran at tt and ss. Against
+1 ps they moved delays by at most 0.05 ps and trim steps by at most 0.01 ps where
+we compared (tt, band 0 at the high threshold and band 3 at the low one, and ff,
+band 0 at the high threshold). At ff the sweep of band 0 at the low threshold
+stopped at 2 ps on "Timestep too small" at 2.117 ns, right at the end of a
+reference edge, named at node vd3_4#branch, and again with wire loads on every trim
+input driver (then named at vd3_1#branch). Just before the stop the outputs of
+stage 3's trim plate drivers (tb4, tb3) were bootstrapped 70 to 140 mV above the
+supply by the pass gates they drive. The cause was not found, so the
+sweeps stay at 1 ps, and the walk runs at 2 ps from operating points with a wire
+load on the l4 load's output.

@@ -18,3 +18,7 @@ trim sweep edges to 0.0001 ps, and static trim inputs share one driver for each
 level. At tt this took the stage characterisation from 1,213 to 1,168 CPU-s and the
 line bench at 125 C from 186.5 to 162.5 CPU-s, so both are still over their share
 of the CI time.
+
+What holds now: the stops at 3 to 5 ps named node ref but came from elsewhere in
+the chain, and the sweep also stops at 2 ps at ff (cpu-sweep-step-ceiling.md).
+The sweep runs at 1 ps and the walk at 2 ps.
