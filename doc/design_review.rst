@@ -107,7 +107,7 @@ cause lay in it.
      - serious
      - refbuf gave ph0 a 7.3 ps edge against about 35 ps from a stage, so stage 1 ran 22.5 ps against about 31 ps for the others and spacing 1 sat about 7.7 ps short.
      - refbuf is a 2+2 inverter into a replica stage on the line's nb, pb and band with its trim held at 16, and pd's ref input takes that ph0.
-     - refbuf block bench at tt: stage 1 minus stage 3 is −0.57 ps falling and −0.51 ps rising. The line bench prints spacing_spread_ps at mid trim at tt, ss and ff at both temperature ends; the spread is over the 1 ps target at some of them (listed).
+     - refbuf block bench at tt: stage 1 minus stage 3 is −0.57 ps falling and −0.51 ps rising. The line bench prints spacing_spread_ps at mid trim at tt, ss and ff at both temperature ends; the spread is over the 1 ps target at some of them (listed). In the characteriser's short chain stage 1 still ran 1.75 ps fast, because each stage kicks nb and pb as it switches and the chain carries other kicks than the line. Every stage's trim row now stands at code 16 as the whole line's tap spacings do, and the replay bench at tt went from 2.90 to 1.72 ps with it (standalone runs on the tt set from aaecc4b, the second with the rows scaled by hand).
    * - R3-2
      - serious
      - The per-spacing mismatch was about 0.7 ps from the stage and the gate's 2-fin clock input, while the model counted the starving pair alone, and the trim reached only −2.95/+5.0 ps at tt.
@@ -211,8 +211,8 @@ cause lay in it.
    * - R3-22
      - moderate
      - The helper's jitter (5.3 ps, thermal only) left no room in the spacing budget.
-     - The helper bench prints the accumulated jitter over 100 ns from .noise with flicker and the impulse sensitivity, and the model takes the characterised figure.
-     - Helper bench jitter_ps_100ns with its breakdown by device and offset, at both temperature ends now that .noise finds the held ring's operating point at −40 °C. After the reference was filtered and the ring's bias split into a filtered fixed part and an unfiltered fine part, it is 9.3 to 14.8 ps at tt, ss and ff (estimate) against 4.6 ps. Listed.
+     - The helper characteriser measures the accumulated jitter over 100 ns from .noise with flicker and the impulse sensitivity, and the model takes the characterised figure.
+     - char_helper's jitter_ps_100ns inside the model bench at each corner, printed with its source. After the reference was filtered and the ring's bias split into a filtered fixed part and an unfiltered fine part, it is 11.97 ps at tt, 14.39 ps at ss and 9.38 ps at ff (estimate) against 4.6 ps. Listed. The helper bench no longer measures it, so the other temperature ends are not covered in CI.
    * - R3-23
      - moderate
      - The plan did not say what follows a loss during start-up CAL.

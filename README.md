@@ -38,7 +38,7 @@ The figures come from the sign-off run of commit d8cb747 in a clean clone (`.ci/
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.3 to 86.2 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.93 to 20.49 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.32 to 96.63 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | no figure on the present circuits | replay bench, outside CI for its CPU time (listed) |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.72 ps tt, all 20 seeds, on a tt parameter set from aaecc4b with the stage rows scaled to the whole line by hand; no value at ff, where 10 of 20 seeds can't bring the line to a period in band 1; ss not run | schematic with the model's codes, replay bench run standalone, outside CI for its CPU time (listed) |
 | Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 1.071 ps tt, 1.432 ps ss, 1.314 ps ff, every one of the 20 seeds at 4 GHz calibrated at each corner | model, model bench |
 | Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.07 ms, every start-up calibrated | model, model bench at ss |
 | Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.8 ns tt, 37.5 ns ss; no value at ff, where one 3.2 GHz start-up ends in err | model, model bench |
@@ -55,7 +55,7 @@ The figures come from the sign-off run of commit d8cb747 in a clean clone (`.ci/
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
 | Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +69.9 ps, +18.0 ps, 0, 3,243 cells | flow bench |
 
-The helper's accumulated jitter over 100 ns is 9.3 to 14.8 ps in the same six helper runs (estimate from .noise and the impulse sensitivity), against its 4.6 ps budget, and the model at each corner runs on the figure its own characteriser measured.
+The helper's accumulated jitter over 100 ns is measured by the helper characteriser inside the model bench, at each corner's own temperature: 11.97 ps at tt, 14.39 ps at ss and 9.38 ps at ff (estimate from .noise and the impulse sensitivity, standalone char_helper runs of this round), against its 4.6 ps budget. The model at each corner runs on the figure its own characteriser measured. At ff it is the reason that a 3.2 GHz start-up can end in err: with the figure set to 4.6 ps the same start-up calibrates.
 
 ## Using it
 
@@ -70,7 +70,7 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 A block bench runs at one corner while designing, for example `cd benches && python3 block.py stage --corner ss --at temp=-40`. A row bench runs through the sign-off configuration, for example `signoff sim signoff/brume.toml loop --corner tt`. `make plots` redraws the PNG files in doc/ from a sign-off run.
 
-Two longer runs stay outside CI, and their results are recorded. `make crossings` runs each block's shortest bench at the crossings the specification's ranges allow (slow and cold, fast and hot at the low supply, passives of the other corner) and writes doc/crossings.md. `python3 benches/replay.py --corner tt` replays the model's trims for the 20 mismatch seeds on the transistor line (the spacing_error row); it repeats the stage characterisation, which is why it is not yet in the sign-off configuration. `python3 tests/cases/generate_model_params.py` rewrites the characterised tt parameter set that the logic bench uses, and must be rerun after the circuits change.
+Two longer runs stay outside CI, and their results are recorded. `make crossings` runs each block's shortest bench at the crossings the specification's ranges allow (slow and cold, fast and hot at the low supply, passives of the other corner) and writes doc/crossings.md. `python3 benches/replay.py --corner tt` replays the model's trims for the 20 mismatch seeds on the transistor line (the spacing_error row), clocked for four periods before it measures. It repeats the characterisation and then costs about 25 CPU-minutes a corner more, which is why it is not in the sign-off configuration. `python3 tests/cases/generate_model_params.py` rewrites the characterised tt parameter set that the logic bench uses, and must be rerun after the circuits change.
 
 ## Repository
 

@@ -27,7 +27,7 @@ The figures come from the sign-off run of commit d8cb747 in a clean clone (`.ci/
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.3 to 86.2 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.93 to 20.49 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.32 to 96.63 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | no figure on the present circuits | replay bench, outside CI for its CPU time (listed) |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.72 ps tt, all 20 seeds, on a tt parameter set from aaecc4b with the stage rows scaled to the whole line by hand; no value at ff, where 10 of 20 seeds can't bring the line to a period in band 1; ss not run | schematic with the model's codes, replay bench run standalone, outside CI for its CPU time (listed) |
 | Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 1.071 ps tt, 1.432 ps ss, 1.314 ps ff, every one of the 20 seeds at 4 GHz calibrated at each corner | model, model bench |
 | Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.07 ms, every start-up calibrated | model, model bench at ss |
 | Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.8 ns tt, 37.5 ns ss; no value at ff, where one 3.2 GHz start-up ends in err | model, model bench |
@@ -44,7 +44,7 @@ The figures come from the sign-off run of commit d8cb747 in a clean clone (`.ci/
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
 | Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +69.9 ps, +18.0 ps, 0, 3,243 cells | flow bench |
 
-The helper's accumulated jitter over 100 ns is 9.3 to 14.8 ps in the same six helper runs (estimate from .noise and the impulse sensitivity), against its 4.6 ps budget, and the model at each corner runs on the figure its own characteriser measured.
+The helper's accumulated jitter over 100 ns is measured by the helper characteriser inside the model bench, at each corner's own temperature: 11.97 ps at tt, 14.39 ps at ss and 9.38 ps at ff (estimate from .noise and the impulse sensitivity, standalone char_helper runs of this round), against its 4.6 ps budget. The model at each corner runs on the figure its own characteriser measured. At ff it is the reason that a 3.2 GHz start-up can end in err: with the figure set to 4.6 ps the same start-up calibrates.
 
 ## Blocks
 
@@ -63,7 +63,7 @@ The helper's accumulated jitter over 100 ns is 9.3 to 14.8 ps in the same six he
 | phmux | far-tap phase mux for the two samplers, with swap | 21 to 21.6 ps a path, 0.13 ps own delay sigma a tap (phmux block bench) |
 | sampler | StrongARM latch, SR latch, two retiming flops | 3.8 mV offset, τ = 5.1 ps, 70 aC kickback (sampler block bench) |
 | counter | 12-bit ripple counter with sticky overflow | counts exactly at 4.8 GHz, overflow sets at 4,096 and holds (counter block bench) |
-| helper | three-stage starved ring; the fixed bias reaches the ring through 400 kΩ and 10 pF, the 16 bands are switched starving legs in each stage, and the fine current comes unfiltered from hdac's ifine pin | 2.34 to 5.41 GHz over the bands at tt, fine step 189 to 234 ppm at every corner, accumulated jitter over 100 ns 9.3 to 14.8 ps (helper bench, estimate from kicks and .noise, 2026-12-20) |
+| helper | three-stage starved ring; the fixed bias reaches the ring through 400 kΩ and 10 pF, the 16 bands are switched starving legs in each stage, and the fine current comes unfiltered from hdac's ifine pin | 2.34 to 5.41 GHz over the bands at tt, fine step 189 to 234 ppm at every corner, accumulated jitter over 100 ns 9.38 to 14.39 ps at the three corners (char_helper, estimate from kicks and .noise) |
 | hdac | 9-bit current DAC, 3 thermometer MSBs; fixed part on ibias behind an RC filter, code current on ifine with a one-fin pedestal | 4.34 µA at code 0 to 21.6 µA at code 511 on ifine (hdac block bench, before its fine-gate filter) |
 | hbuf | one buffer a sampler and one for div8 | 15.5 ps to the sampler outputs (hbuf block bench) |
 | div8 | TSPC divide-by-8 | divides at 4.81 GHz at every corner and both temperature ends (div8 block bench) |
