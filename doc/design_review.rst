@@ -147,7 +147,7 @@ cause lay in it.
      - serious
      - About 3.3 ps of noise a window made an M = 16 binary step a coin flip, and six one-code passes could not bring a stage home.
      - M = 64 for the binary steps and 128 for the bang-bang decisions, 8 passes with kept marks.
-     - Model bench, 20 start-ups at 4 GHz and 20 at 3.2 GHz at every corner. In the clean-clone run of d8cb747 all 40 calibrate at tt and ss and 39 of 40 at ff, where one 3.2 GHz start-up ends in err with stage 1's trim railed (listed under refloss_flag and relock).
+     - Model bench, 20 start-ups at 4 GHz and 20 at 3.2 GHz at every corner. In the clean-clone run of 68523dd all 40 calibrate at every corner. The helper's measured jitter still moves the result: a noisy reading can mark a spacing settled far from its target (ss, 1.84 ps, listed under spacing_error_model), and two 3.2 GHz relocks at ff take 2.55 µs (listed under relock).
    * - R3-10
      - serious
      - The monitor ran only in two states while the lock flag stayed set in others, and a cal_req in tracking was lost.
@@ -202,7 +202,7 @@ cause lay in it.
      - serious
      - The static error lands on spacing 1 alone, and with a short trim a stage railed in a quarter to four fifths of seed sets, which then gave err.
      - A railed trim pushed further out holds, counts as marked and sets trim_railed, and its error is left out of the pass mean.
-     - cocotb railed_trim_holds_and_reports; the model bench prints railed_seeds (3 at tt, 0 at ss and 17 at ff in the clean-clone run of d8cb747). The trim reaches 4.5 to 6.1 ps each side at tt and ss and 2.3 to 3.0 ps at ff, short of what the measured sigma needs (listed).
+     - cocotb railed_trim_holds_and_reports; the model bench prints railed_seeds (0 at tt, 0 at ss and 13 at ff in the clean-clone run of 68523dd). The trim reaches 4.5 to 6.1 ps each side at tt and ss and 2.3 to 3.0 ps at ff, short of what the measured sigma needs (listed).
    * - R3-21
      - serious
      - The new vwin watch looped with BAND's least-flagged exit, and on a reference loss it fired before LOST and threw away the held codes.

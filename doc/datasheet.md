@@ -17,34 +17,34 @@ BRUME gives eight clock phases, T/8 apart, from a 3.2 to 4.8 GHz reference, to t
 
 Each figure names the run that made it. A row not yet met is listed, with its reason, in signoff/pending.
 
-The figures come from the sign-off run of commit d8cb747 in a clean clone (`.ci/run` with an empty HOME, 2026-12-21), except where the source column names another run. In that run the loop bench at ss stopped after a good preset, because it took the line gain outside its points (failures/loop-gain-outside-the-points.md). The bench was mended and the ss loop bench was rerun alone on the mended bench. A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off run of commit 68523dd in a clean clone (`.ci/run` with an empty HOME, 2026-12-21), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
 | Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench |
-| Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench (ss from the rerun on the mended bench) |
-| Static error of the last phase (static_error) | ≤ 3 ps | 0.13 ps tt, 0.11 ps ss, 0.61 ps ff | schematic, loop bench (ss from the rerun) |
+| Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench |
+| Static error of the last phase (static_error) | ≤ 3 ps | 0.13 ps tt, 0.11 ps ss, 0.61 ps ff | schematic, loop bench |
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.3 to 86.2 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.93 to 20.49 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.32 to 96.63 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.72 ps tt, all 20 seeds, on a tt parameter set from aaecc4b with the stage rows scaled to the whole line by hand; no value at ff, where 10 of 20 seeds can't bring the line to a period in band 1; ss not run | schematic with the model's codes, replay bench run standalone, outside CI for its CPU time (listed) |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 1.071 ps tt, 1.432 ps ss, 1.314 ps ff, every one of the 20 seeds at 4 GHz calibrated at each corner | model, model bench |
-| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.07 ms, every start-up calibrated | model, model bench at ss |
-| Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.8 ns tt, 37.5 ns ss; no value at ff, where one 3.2 GHz start-up ends in err | model, model bench |
-| Relock from held codes (relock) | ≤ 2 µs | 1.67 µs tt and ss; no value at ff, for the same start-up | model, model bench |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.72 ps tt, all 20 seeds, on a tt parameter set from aaecc4b with the stage rows scaled to the whole line by hand; no value at ff on the ff set from aaecc4b, where 10 of 20 seeds can't bring the line to a period in band 1; ss not run | schematic with the model's codes, replay bench run standalone, outside CI for its CPU time (listed) |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 1.144 ps tt, 1.838 ps ss (missed, listed), 1.084 ps ff, every one of the 20 seeds at 4 GHz calibrated at each corner | model, model bench |
+| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.26 ms, every start-up calibrated | model, model bench at ss |
+| Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.8 ns tt, 37.5 ns ss, 37.8 ns ff, every start-up calibrated | model, model bench |
+| Relock from held codes (relock) | ≤ 2 µs | 1.68 µs tt, 1.67 µs ss, 2.55 µs ff (missed, listed) | model, model bench |
 | Shortest output pulse (min_pulse) | ≥ 40 % | 44.9 % tt, 42.1 % ss, 46.5 % ff | schematic, gating bench |
 | Random jitter of line and spine (jitter) | ≤ 0.8 ps | not built | jitter bench to come (estimate) |
 | Power at 4 GHz, calibrating (power) | ≤ 6.5 mW | not built | power bench to come |
 | Model against transistors (model_agreement) | ≤ 20 % | not built | agree bench to come |
-| Helper fine step (helper_step) | ≤ 250 ppm | 189.1 to 234.3 ppm | schematic, helper bench, six runs |
-| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.68 to 2.96 GHz | schematic, helper bench |
-| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 5.04 to 7.39 GHz | schematic, helper bench |
-| Helper band overlap (helper_overlap) | ≥ 600 ppm | 4,674 to 31,050 ppm | schematic, helper bench |
+| Helper fine step (helper_step) | ≤ 250 ppm | 187.0 to 224.1 ppm | schematic, helper bench, tt, ss and ff at −40 and 125 °C |
+| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.681 to 2.961 GHz | schematic, helper bench |
+| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 5.032 to 7.365 GHz | schematic, helper bench |
+| Helper band overlap (helper_overlap) | ≥ 600 ppm | 3,576 to 31,110 ppm | schematic, helper bench |
 | Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 failures in 17 cases on Icarus and 19 on Verilator, no listed misses | RTL, logic bench |
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
 | Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +69.9 ps, +18.0 ps, 0, 3,243 cells | flow bench |
 
-The helper's accumulated jitter over 100 ns is measured by the helper characteriser inside the model bench, at each corner's own temperature: 11.97 ps at tt, 14.39 ps at ss and 9.38 ps at ff (estimate from .noise and the impulse sensitivity, standalone char_helper runs of this round), against its 4.6 ps budget. The model at each corner runs on the figure its own characteriser measured. At ff it is the reason that a 3.2 GHz start-up can end in err: with the figure set to 4.6 ps the same start-up calibrates.
+The helper's accumulated jitter over 100 ns is measured by the helper characteriser inside the model bench, at each corner's own temperature: 11.97 ps at tt, 14.39 ps at ss and 9.38 ps at ff (estimate from .noise and the impulse sensitivity, the same sign-off run), against its 4.6 ps budget. The model at each corner runs on the figure its own characteriser measured. It is what holds spacing_error_model at ss: with the figure set to 4.6 ps the same ss parameter set gives 1.34 ps (what-if run of the model bench, not the product).
 
 ## Blocks
 
@@ -75,7 +75,7 @@ One transistor run at tt (benches/calfe.py, outside CI) drove the far taps 8 and
 
 ## Plots
 
-The plots are drawn by doc/plots.py (`make plots`) from a sign-off run's folders. The committed ones come from the tt runs of the loop bench and of the model bench's characterisers in the sign-off run of commit efee4c0.
+The plots are drawn by doc/plots.py (`make plots`) from a sign-off run's folders. The committed ones come from the tt runs of the loop bench and of the model bench's characterisers in the sign-off run of commit 68523dd.
 
 - stage_tuning.png: stage delay against vctrl in each band at tt, trims at 16, with the vwin window (char_stage, schematic).
 - helper_tuning.png: helper frequency against fine code in each band at tt (char_helper, schematic).
