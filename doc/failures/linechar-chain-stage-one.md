@@ -7,3 +7,5 @@
 **Fix.** Every stage's trim row is now stage 3's, scaled so that at code 16 the eight stages stand in the ratios of the whole line's tap spacings at the 4 GHz lock point (stage.json keeps the chain's stage 1 rows under trim_table.stage1_chain). On the characterised tt and ff sets with the rows rescaled by hand from a nominal line run, the model railed 1 seed at tt instead of 3 and 15 at ff instead of 17, and spacing_error_model went from 1.071 to 1.051 ps at tt and from 1.314 to 1.192 ps at ff (standalone model runs).
 
 **Not taken.** 50 fF on nb and pb halves the line bench's spacing spread at tt (3.98 to 1.98 ps rising, 1.33 to 0.81 ps falling) and keeps the stage delays within 0.4 ps, but the amplifier that drives nb then needs 4.2 ns after power-up at ss to come within 3 mV (1.6 ns today), and the loop bench's open-loop preset runs at ff stopped giving sensible delays in their 1 ns window. It stays listed for the bias design.
+
+**Now.** In the clean-clone run of 68523dd, where the characteriser also reads each walk point from its own operating point, no seed railed at tt or ss and 13 did at ff, and spacing_error_model is 1.144, 1.838 and 1.084 ps at tt, ss and ff. The ss figure comes from one seed whose spacing 5 was marked settled 1.84 ps off by a noisy reading (listed).
