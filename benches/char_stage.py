@@ -8,7 +8,6 @@ Writes DIR/stage.json. Under signoff the corner comes from the SIGNOFF_* environ
 import argparse
 import json
 import os
-import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,7 +18,7 @@ from bands import edge_delays, far_spacings, far_taps, operating_point, stage_de
 from line import (GATE_FINS, SMALL_FINS, STAGES, WIRE, bias, lanes_body, lanes_probes, lanes_state, latch_start,
                   level, loads, reference, thresholds)
 from measure import MeasureError, crossings, read_table
-from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
+from ngspice import ROOT, BenchError, Run, cpu_seconds, fail, report, report_cpu
 
 BANDS = (0, 1, 2, 3)
 FRACTIONS = np.linspace(0.10, 0.90, 11)
@@ -80,12 +79,6 @@ FIRST_EDGE = 20e-12
 # the lanes runs start from the nominal state after power-up, and a seed gets 60 ps
 # to settle its own offsets before the first edge
 LANES_EDGE = 60e-12
-
-
-def cpu_seconds():
-    """CPU time of this process and every simulator it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def chain_lines(run, vdd, source, band, vctrl, trims):

@@ -314,12 +314,16 @@ def report(name, value, unit_scale=1.0, digits=4):
     print(f"{name} = {value * unit_scale:.{digits}g}", flush=True)
 
 
-def report_cpu():
-    """CPU time of this bench and every simulator it waited for, as cpu_s."""
+def cpu_seconds():
+    """CPU time of this process and every simulator it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_s = {total:.1f}", flush=True)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report_cpu():
+    """CPU time of this bench and every simulator it waited for, as cpu_s."""
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
 
 
 def fail(message):
