@@ -17,15 +17,21 @@ from numba import njit
 
 from .plant import pack_trims
 
-TRIM_MID = 16
-TRIM_MAX = 31
+# trim width, brume_ctrl's TRIM_BITS
+TRIM_BITS = 5
+TRIM_CODES = 1 << TRIM_BITS
+TRIM_MID = TRIM_CODES // 2
+TRIM_MAX = TRIM_CODES - 1
+
+# binary search from mid-scale in steps of codes/4, codes/8, ... down to 4 codes
+BINARY_STEPS = tuple(TRIM_CODES >> k for k in range(2, TRIM_BITS - 1))
 
 STATES = ("PRE", "SETTLE", "CHECK", "STEER_FREQ", "STEER_BEAT", "CAL_SET", "CAL_MEASURE", "CAL_DECIDE",
-          "CAL_MEAN", "CAL_NEXT", "LOCKED", "TRACK", "LOST", "RETURN", "ERROR")
+          "CAL_MEAN", "CAL_NEXT", "LOCKED", "TRACK", "LOST", "RETURN", "ERROR", "WAIT")
 PLAN_STATE = {"PRE": "HARMONIC", "SETTLE": "HARMONIC", "CHECK": "HARMONIC", "STEER_FREQ": "STEER",
               "STEER_BEAT": "STEER", "CAL_SET": "CAL", "CAL_MEASURE": "CAL", "CAL_DECIDE": "CAL",
               "CAL_MEAN": "CAL", "CAL_NEXT": "CAL", "LOCKED": "LOCKED", "TRACK": "LOCKED", "LOST": "LOST",
-              "RETURN": "LOST", "ERROR": "ERROR"}
+              "RETURN": "LOST", "ERROR": "ERROR", "WAIT": "STEER"}
 
 E_IDLE, E_SETTLE, E_FREQ, E_ARM, E_BEAT, E_GAP, E_READ, E_NEXT = range(8)
 OP_FREQ, OP_BEAT, OP_SPACING = range(3)
@@ -50,6 +56,9 @@ class Config:
     # a higher trim code adds delay, a higher helper band or code is faster
     trim_sign: int = 1
     hband_up_is_faster: bool = True
+
+    # after a power-on reset, STEER starts no earlier than this
+    powerup_cycles: int = 1 << 16
 
     # harmonic check and band search
     pre_cycles: int = 32
@@ -76,10 +85,11 @@ class Config:
     debounce: int = 3
 
     # calibration
-    binary_steps: tuple = (8, 4, 2, 1)
+    binary_steps: tuple = BINARY_STEPS
     binary_windows: int = 64
     bang_windows: int = 128
     bang_passes: int = 8
+    mean_passes: int = 4
     lsb_step: int = 8
 
     # LOCKED and LOST
@@ -88,8 +98,9 @@ class Config:
 
     def check(self):
         steps = tuple(self.binary_steps)
-        if steps != tuple(8 >> k for k in range(len(steps))) or not 1 <= len(steps) <= 4:
-            raise ValueError(f"binary_steps {steps}: the RTL halves a step of 8 each pass")
+        first = TRIM_CODES // 4
+        if steps != tuple(first >> k for k in range(len(steps))) or not 1 <= len(steps) <= TRIM_BITS - 1:
+            raise ValueError(f"binary_steps {steps}: the RTL halves a step of {first} each pass")
         for name in ("binary_windows", "bang_windows"):
             windows = getattr(self, name)
             if windows < 2 or windows & (windows - 1) or windows > 254:
@@ -98,6 +109,10 @@ class Config:
             raise ValueError("binary_windows must not exceed bang_windows")
         if not 1 <= self.bang_passes <= 8:
             raise ValueError("bang_passes must be 1 to 8")
+        if self.mean_passes != 4 or self.bang_passes < self.mean_passes:
+            raise ValueError("the RTL averages the last 4 bang-bang passes, so bang_passes must be 4 or more")
+        if self.powerup_cycles < 2 or self.powerup_cycles & (self.powerup_cycles - 1):
+            raise ValueError("powerup_cycles must be a power of two")
 
 
 # front end: synchronisers of beat_a, beat_b and refdiv, two beat filters, ref/64 monitor
@@ -232,7 +247,12 @@ class Controller:
         self.rounds = 0
         self.mean_move = MOVE_NONE
         self.error_sum = 0
-        self.settled = 0
+        self.travelling = 0
+        self.recal = 0
+        self.cal_band = 0
+        self.powerup = 0
+        self.last_hi = 0
+        self.last_lo = 0
         self.locked = 0
         self.calibrated = 0
         self.lost = 0
@@ -248,6 +268,8 @@ class Controller:
         self.band_limit = 0
         self.trim_sum = 8 * TRIM_MID
         self.trims = [TRIM_MID] * 8
+        self.trim_total = [0] * 8
+        self.trim_start = [TRIM_MID] * 8
         self.error_store = [0] * 8
 
         # monitor
@@ -372,7 +394,8 @@ class Controller:
         spacing_short = error_scaled < -self.band_limit
 
         trim_sum = self.trim_sum
-        mean_wanted = self.code_down if trim_sum >= 133 else self.code_up if trim_sum <= 123 else MOVE_NONE
+        mean_wanted = (self.code_down if trim_sum >= 8 * TRIM_MID + 5 else self.code_up if trim_sum <= 8 * TRIM_MID - 5
+                       else MOVE_NONE)
         move = MOVE_FASTER if spacing_long else MOVE_SLOWER if spacing_short else MOVE_NONE
 
         spacing = self.spacing
@@ -380,7 +403,7 @@ class Controller:
             step_size = 1
             trim_move = mean_wanted if spacing == 0 else self.mean_move
         else:
-            step_size = 1 if self.bang else 8 >> self.passes
+            step_size = 1 if self.bang else (TRIM_CODES // 4) >> self.passes
             trim_move = self.move_decided
         trim_now = self.trims[spacing]
         trim_next = trim_now
@@ -397,7 +420,9 @@ class Controller:
         flag = cfg.flag_level
         flag_hi = self.hi_count >= flag or self.hi_count == flag - 1 and hi_s
         flag_lo = self.lo_count >= flag or self.lo_count == flag - 1 and lo_s
-        flag_level = self.hi_count if flag_hi else self.lo_count
+        # whole 64-sample counts, so that 63 and 64 flagged samples differ
+        hi_total, lo_total = self.hi_count + hi_s, self.lo_count + lo_s
+        flag_level = hi_total if flag_hi else lo_total
         held_hi = self.hi_count >= threshold or self.hi_count == threshold - 1 and hi_s
         held_lo = self.lo_count >= threshold or self.lo_count == threshold - 1 and lo_s
         monitor_bad = not lock_good or not self.vwin_ignored and (held_hi or held_lo)
@@ -488,9 +513,22 @@ class Controller:
 
         trim_write = ((state == "CAL_DECIDE" and self.decide_apply or state == "CAL_MEAN" and not self.mean_wait)
                       and not ref_missing)
+        loss_now = ref_missing and not self.lost and state != "ERROR"
+        restore = self.recal and (loss_now or relock_now)
+
+        # The last four bang-bang passes add up each trim, starting from 2 so
+        # that the final shift by two rounds the mean.
+        first_mean = cfg.bang_passes - cfg.mean_passes
+        totals = [(2 if self.passes == first_mean else total) + code
+                  for total, code in zip(self.trim_total, self.trims)]
+        cal_finish = (state == "CAL_NEXT" and self.bang and self.passes == cfg.bang_passes - 1
+                      and self.travelling == 0)
+
         nx["trim_sum"] = sum(self.trims)
         trims = self.trims
-        if state == "CAL_SET" and not ref_missing:
+        if restore:
+            trims = list(self.trim_start)
+        elif state == "CAL_SET" and not ref_missing:
             trims = list(trims)
             stage = self.lsb_stage
             trims[0] = (TRIM_MID - cfg.lsb_step if stage == 1 else TRIM_MID + cfg.lsb_step if stage == 2
@@ -498,6 +536,8 @@ class Controller:
         elif trim_write:
             trims = list(trims)
             trims[spacing] = trim_next
+        elif cal_finish and not ref_missing:
+            trims = [total >> 2 for total in totals]
         nx["trims"] = trims
 
         error_shift = (state == "CAL_DECIDE" and self.decide_apply
@@ -509,6 +549,8 @@ class Controller:
 
         # monitor
         monitor_on = state == "CHECK" or self.locked
+        if monitor_on and self.sample == cfg.lock_samples - 1:
+            nx.update(last_hi=hi_total, last_lo=lo_total)
         if not monitor_on or self.sample == cfg.lock_samples - 1:
             nx.update(sample=0, lock_count=0, hi_count=0, lo_count=0)
         else:
@@ -524,8 +566,15 @@ class Controller:
             nx["error_sum"] = signed(self.error_sum + self.error_store[7], 15)
         if self.wait_count != WAIT_LIMIT:
             nx["wait_count"] = self.wait_count + 1
+        if self.powerup != cfg.powerup_cycles - 1:
+            nx["powerup"] = self.powerup + 1
 
-        if ref_missing and not self.lost and state != "ERROR":
+        # A requested CAL cut short goes back to the trims it started from and
+        # is requested again.
+        if restore:
+            nx.update(recal=0, cal_pending=1)
+
+        if loss_now:
             nx.update(state="LOST", lost=1, locked=0, gate=0, pd=0, pre=0, issued=0, monitor_failed=0)
         elif relock_now:
             nx.update(locked=0, monitor_failed=0, issued=0, need_steer=0, search_both=1, tries=0, accept_band=0,
@@ -550,10 +599,14 @@ class Controller:
         nx.update(state="PRE", gate=0, wait_count=0)
 
     def _enter_cal(self, nx):
-        nx.update(state="CAL_SET", lsb_stage=1, spacing=0, second_half=0, passes=0, bang=0, settled=0, railed=0,
-                  cal_pending=0, error_sum=0, last_move=[MOVE_NONE] * 8)
+        nx.update(state="CAL_SET", lsb_stage=1, spacing=0, second_half=0, passes=0, bang=0, travelling=0, railed=0,
+                  cal_pending=0, error_sum=0, last_move=[MOVE_NONE] * 8, recal=0)
         if self.lsb_stage == 0:
             nx["trim_held"] = self.trims[0]
+
+    def _enter_recal(self, nx):
+        nx.update(state="CAL_MEASURE", spacing=0, second_half=0, passes=0, bang=1, travelling=0, railed=0,
+                  cal_pending=0, error_sum=0, last_move=[MOVE_NONE] * 8, recal=1, trim_start=list(self.trims))
 
     def _move_hband(self, nx, faster):
         up = faster == self.cfg.hband_up_is_faster
@@ -586,6 +639,9 @@ class Controller:
                     self._enter_pre(nx)
                     if last_try:
                         nx["state"] = "ERROR"
+                    elif self.previous_valid:
+                        # the neighbour toward the middle doesn't lock, so the flagged band stays
+                        nx.update(band=self.previous_band, accept_band=1, previous_valid=0)
                     elif not self.search_both:
                         if band == 3:
                             nx["state"] = "ERROR"
@@ -602,17 +658,26 @@ class Controller:
                     if last_try:
                         nx["state"] = "ERROR"
                     elif c["bounced"]:
-                        nx.update(band=self.previous_band, accept_band=1)
+                        nx.update(band=self.previous_band, accept_band=1, previous_valid=0)
                     else:
                         nx.update(previous_band=band, previous_level=c["flag_level"], previous_valid=1,
                                   band=c["band_toward_middle"])
                 else:
                     nx.update(accept_band=0, previous_valid=0, vwin_ignored=int(c["flag_hi"] or c["flag_lo"]),
                               tries=0)
-                    if self.need_steer or not self.calibrated:
+                    # the trims belong to the band they were calibrated in
+                    if self.calibrated and band != self.cal_band:
+                        nx["cal_pending"] = 1
+                    if self.calibrated and not self.need_steer:
+                        self._enter_locked(nx)
+                    elif self.search_both or self.powerup == cfg.powerup_cycles - 1:
                         self._enter_steer(nx)
                     else:
-                        self._enter_locked(nx)
+                        nx["state"] = "WAIT"
+
+        elif state == "WAIT":
+            if self.powerup == cfg.powerup_cycles - 1:
+                self._enter_steer(nx)
 
         elif state == "STEER_FREQ":
             if not self.issued:
@@ -661,7 +726,10 @@ class Controller:
             elif meas_done:
                 nx["issued"] = 0
                 if self.timed_out:
-                    nx.update(state="STEER_BEAT", fine_steps=0)
+                    # the helper left its window, or the reference moved
+                    self._enter_steer(nx)
+                    if self.recal:
+                        nx.update(recal=0, cal_pending=1)
                 elif not self.second_half:
                     nx["second_half"] = 1
                 elif self.lsb_stage != 0:
@@ -685,9 +753,16 @@ class Controller:
                 last = list(self.last_move)
                 last[spacing] = decided
                 nx.update(decide_apply=0, last_move=last, spacing=(spacing + 1) & 7)
-                reversed_move = decided != MOVE_NONE and self.last_move[spacing] == 3 - decided
-                if self.bang and (decided == MOVE_NONE or reversed_move or c["trim_at_rail"]):
-                    nx["settled"] = self.settled | 1 << spacing
+
+                # still travelling: moved the same way in each of the last four passes
+                moved = decided != MOVE_NONE and not c["trim_at_rail"]
+                first_mean = cfg.bang_passes - cfg.mean_passes
+                bit = 1 << spacing
+                if self.bang and self.passes == first_mean:
+                    nx["travelling"] = self.travelling & ~bit | (bit if moved else 0)
+                elif self.bang and self.passes > first_mean:
+                    keep = moved and decided == self.last_move[spacing]
+                    nx["travelling"] = self.travelling & ~bit | (self.travelling & bit if keep else 0)
                 if self.bang and c["trim_at_rail"]:
                     nx["railed"] = self.railed | 1 << spacing
                 if spacing == 7:
@@ -713,18 +788,25 @@ class Controller:
                 nx["passes"] = (self.passes + 1) & 7
                 if self.passes == binary_passes - 1:
                     nx.update(bang=1, passes=0)
-            elif self.settled == 0xFF:
-                nx["calibrated"] = 1
-                self._enter_locked(nx)
             elif self.passes == cfg.bang_passes - 1:
-                nx["state"] = "ERROR"
+                # A requested CAL runs under the lock flag, so a stage still
+                # travelling there asks for more passes instead of err.
+                if self.travelling and self.recal:
+                    nx.update(cal_pending=1, recal=0)
+                    self._enter_locked(nx)
+                elif self.travelling:
+                    nx["state"] = "ERROR"
+                else:
+                    nx.update(calibrated=1, cal_band=self.band, recal=0)
+                    self._enter_locked(nx)
             else:
                 nx["passes"] = (self.passes + 1) & 7
+                if self.passes >= cfg.bang_passes - cfg.mean_passes:
+                    nx["trim_total"] = c["totals"]
 
         elif state == "LOCKED":
             if self.cal_pending:
-                nx["calibrated"] = 0
-                self._enter_cal(nx)
+                self._enter_recal(nx)
             elif self.wait_count == cfg.track_period - 1:
                 nx["state"] = "TRACK"
 
@@ -751,6 +833,12 @@ class Controller:
                 returned = self.freq_valid and not self.result_ovf and c["freq_returned"]
                 nx.update(issued=0, tries=0, accept_band=0, previous_valid=0, search_both=1,
                           need_steer=int(not returned))
+                band, flag = self.band, cfg.flag_level
+                return_hi = self.last_hi >= flag and band != 0
+                return_lo = self.last_lo >= flag and band != 3
+                if return_hi or return_lo:
+                    nx.update(band=band - 1 if return_hi else band + 1, previous_band=band, previous_valid=1,
+                              previous_level=self.last_hi if return_hi else self.last_lo)
                 self._enter_pre(nx)
 
         elif state == "ERROR":
@@ -783,6 +871,8 @@ class Controller:
                 self.state == "PRE") and self.pd == (self.state == "SETTLE"):
             limit = cfg.pre_cycles if self.state == "PRE" else cfg.settle_cycles
             left, sampler = limit - 1 - self.wait_count, -1
+        elif engine == E_IDLE and self.issued == 0 and self.state == "WAIT":
+            left, sampler = cfg.powerup_cycles - 1 - self.powerup, -1
         elif engine == E_IDLE and self.state == "ERROR" and self.err and not self.gate:
             left, sampler = 1 << 20, -1
         else:
@@ -803,6 +893,7 @@ class Controller:
         self.timer = min(self.timer + cycles, TIMER_LIMIT)
         self.acc_operand = MASK15 ^ before_last
         self.wait_count = min(self.wait_count + cycles, WAIT_LIMIT)
+        self.powerup = min(self.powerup + cycles, self.cfg.powerup_cycles - 1)
         self.trim_sum = sum(self.trims)
         change = abs(signed(self.lsb_change, 16))
         band_fine = ((change >> 5) + (change >> 8)) & 2047

@@ -43,7 +43,8 @@ def test_each_field_lands_on_its_own_bits(field, value, word):
 
 def test_words_match_the_plant_cycle_by_cycle():
     plant = Plant(bench.parameter_set("placeholder"), seed=3)
-    twin = Controller(Config(binary_windows=4, bang_windows=16))
+    # no power-up wait, so that the helper's beats reach the bus within the run
+    twin = Controller(Config(binary_windows=4, bang_windows=16, powerup_cycles=2))
     words, expected = [], []
     for _ in range(600):
         inputs = plant.step(twin.out)

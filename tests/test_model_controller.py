@@ -8,10 +8,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop, params  # noqa: E402
-from model.controller import FE_IDLE, FE_RISE, FE_SIZE, Config, Controller, front_end  # noqa: E402
+from model.controller import (BINARY_STEPS, FE_IDLE, FE_RISE, FE_SIZE, TRIM_BITS, Config, Controller,  # noqa: E402
+                              front_end)
 from model.plant import Plant  # noqa: E402
 
-QUICK = Config(binary_windows=4, bang_windows=16)
+QUICK = Config(binary_windows=4, bang_windows=16, powerup_cycles=1024)
+POWERING_UP = Config(binary_windows=4, bang_windows=16)
 
 
 @pytest.fixture(scope="module")
@@ -88,8 +90,18 @@ def test_garbled_inputs_fail():
 def test_config_the_rtl_cannot_build_fails():
     with pytest.raises(ValueError, match="binary_steps"):
         Controller(Config(binary_steps=(8, 4, 2, 1, 1)))
+    with pytest.raises(ValueError, match="binary_steps"):
+        Controller(Config(binary_steps=(16, 8, 4)))
     with pytest.raises(ValueError, match="power of two"):
         Controller(Config(bang_windows=96))
+    with pytest.raises(ValueError, match="last 4"):
+        Controller(Config(bang_passes=3))
+    with pytest.raises(ValueError, match="powerup_cycles"):
+        Controller(Config(powerup_cycles=1000))
+
+
+def test_binary_steps_come_from_the_trim_width():
+    assert TRIM_BITS == 5 and BINARY_STEPS == (8, 4)
 
 
 # the loop's batched waits
@@ -154,19 +166,62 @@ def test_stage_beyond_trim_range_rails_and_reports(placeholder):
     assert controller.trims[4] == 0 and controller.out["trim_railed"] == 1
 
 
-def test_settled_marks_never_drop(placeholder):
-    plant = Plant(placeholder, seed=9, f_ghz=4.0)
-    controller = Controller(QUICK)
-    marks = []
+def trims_by_pass(plant, controller, cycles=1_000_000, change=None):
+    """Codes at the end of every pass up to calibrated or err; change(plant) runs as the bang passes start."""
+    passes, last = [], [None]
 
     def watch(p, c):
-        if not marks or marks[-1] != c.settled:
-            marks.append(c.settled)
+        if c.state == "CAL_NEXT" and c.cycle != last[0]:
+            last[0] = c.cycle
+            passes.append(list(c.trims))
+            if change is not None and len(passes) == len(BINARY_STEPS):
+                change(p)
         return loop.calibrated(p, c) or loop.halted(p, c)
 
-    loop.close(plant, controller, 1_000_000, until=watch)
+    loop.close(plant, controller, cycles, until=watch)
+    return passes
+
+
+def test_trims_end_on_the_rounded_mean_of_the_last_four_passes(placeholder):
+    plant = Plant(placeholder, seed=9, f_ghz=4.0, noise=False)
+    controller = Controller(QUICK)
+    passes = trims_by_pass(plant, controller)
     assert loop.calibrated(plant, controller)
-    assert all(later & earlier == earlier for earlier, later in zip(marks, marks[1:]) if later)
+    assert len(passes) == len(BINARY_STEPS) + 8
+    assert controller.trims == [(sum(codes) + 2) // 4 for codes in zip(*passes[-4:])]
+
+
+def test_a_stage_still_travelling_gives_err(placeholder):
+    # stage 3 turns 4 ps slow once the binary search is over, too far for the bang-bang passes
+    plant = Plant(placeholder, seed=12, f_ghz=4.0, mismatch=False, noise=False)
+    controller = Controller(QUICK)
+    passes = trims_by_pass(plant, controller, change=lambda p: p.set_stage_extra(3, 4.0))
+    assert controller.out["err"] == 1 and controller.out["locked"] == 0
+    assert controller.travelling == 1 << 2
+    codes = [codes[2] for codes in passes[-5:]]
+    assert all(later < earlier for earlier, later in zip(codes, codes[1:]))
+
+
+# power-up
+def test_steer_waits_for_the_helper_after_power_up(placeholder):
+    plant = Plant(placeholder, seed=13, f_ghz=4.0)
+    controller = Controller(POWERING_UP)
+    loop.close(plant, controller, 80_000, until=lambda p, c: c.state == "STEER_FREQ" or loop.halted(p, c))
+    states = [(cycle, state) for cycle, state, *_ in controller.decisions]
+    waited = [cycle for cycle, state in states if state == "WAIT"]
+    assert controller.state == "STEER_FREQ" and waited and waited[0] < 2_000
+    assert 1 << 16 <= controller.cycle <= (1 << 16) + 8
+
+
+def test_a_return_during_the_wait_steers_at_once(placeholder):
+    plant = Plant(placeholder, seed=14, f_ghz=4.0, noise=False)
+    controller = Controller(POWERING_UP)
+    loop.close(plant, controller, 5_000, until=lambda p, c: c.state == "WAIT")
+    plant.lose_reference()
+    loop.close(plant, controller, 300)
+    plant.restore_reference()
+    loop.close(plant, controller, 10_000, until=lambda p, c: c.state == "STEER_FREQ" or c.state == "WAIT")
+    assert controller.state == "STEER_FREQ" and controller.cycle < 10_000
 
 
 # LOCKED and LOST
@@ -184,8 +239,9 @@ def test_cal_request_in_track_is_kept(placeholder):
     plant.request_calibration()
     loop.close(plant, controller, 3)
     assert controller.state == "TRACK" and controller.cal_pending
-    loop.close(plant, controller, 2_000, until=lambda p, c: c.out["calibrated"] == 0)
-    assert controller.plan_state == "CAL" and controller.out["locked"] == 1
+    loop.close(plant, controller, 2_000, until=lambda p, c: c.plan_state == "CAL")
+    assert controller.plan_state == "CAL" and controller.out["locked"] == 1 and controller.out["calibrated"] == 1
+    assert controller.recal and controller.bang
 
 
 def test_reference_loss_in_locked_holds_the_codes(placeholder):
@@ -226,3 +282,27 @@ def test_steer_at_3g383_on_the_tt_helper_with_jitter_at_its_ceiling(characterise
     loop.close(plant, controller, 40_000, until=lambda p, c: c.out["swap"] == 1 or loop.halted(p, c))
     assert controller.out["err"] == 0 and controller.out["swap"] == 1
     assert 800 <= plant.helper_ppm <= 1200
+
+
+def test_relock_into_another_band_requests_bang_passes(placeholder):
+    plant, controller = calibrated_pair(placeholder, 66)
+    band, trims = controller.out["band"], controller.trims
+    plant.set_reference(3.75)
+    loop.close(plant, controller, 20_000, until=lambda p, c: c.out["band"] != band and c.out["locked"] == 1)
+    assert controller.cal_pending and controller.trims == trims and controller.cal_band == band
+    loop.close(plant, controller, 400_000, until=lambda p, c: c.recal or loop.halted(p, c))
+    assert controller.bang and controller.out["calibrated"] == 1 and controller.out["locked"] == 1
+
+    # the requested CAL finds the helper off at 3.75 GHz, re-steers and is requested again
+    loop.close(plant, controller, 800_000, until=lambda p, c: (c.state == "LOCKED" and not c.recal
+                                                              and not c.cal_pending) or loop.halted(p, c))
+    assert controller.state == "LOCKED" and controller.cal_band == controller.out["band"]
+
+
+def test_requested_cal_still_travelling_asks_again_instead_of_err(placeholder):
+    plant, controller = calibrated_pair(placeholder, 67)
+    plant.request_calibration()
+    loop.close(plant, controller, 100, until=lambda p, c: c.recal)
+    plant.set_stage_extra(3, 4.0)
+    loop.close(plant, controller, 400_000, until=lambda p, c: not c.recal or loop.halted(p, c))
+    assert controller.out["err"] == 0 and controller.out["locked"] == 1 and controller.cal_pending
