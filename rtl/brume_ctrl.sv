@@ -7,10 +7,11 @@
 // the reference for as long as the lock flag is set.
 
 module brume_ctrl #(
+    parameter int TRIM_BITS      = 5,
     parameter int M_BINARY       = 64,
     parameter int M_FINE         = 128,
-    parameter int BINARY_PASSES  = 4,
-    parameter int PASS_LIMIT     = 8,
+    parameter int BANG_PASSES    = 8,
+    parameter int POWERUP_CYCLES = 65536,
     parameter int NB_MIN         = 833,
     parameter int NB_MAX         = 1667,
     parameter int NB_STEER       = 1250,
@@ -40,7 +41,7 @@ module brume_ctrl #(
     input  logic        refdiv,
     input  logic        cal_req,
     output logic [1:0]  band,
-    output logic [39:0] trim,
+    output logic [8*TRIM_BITS-1:0] trim,
     output logic [3:0]  hband,
     output logic [8:0]  hcode,
     output logic [2:0]  sel,
@@ -73,6 +74,18 @@ module brume_ctrl #(
     localparam int M_FINE_LOG   = $clog2(M_FINE);
     localparam int M_BINARY_LOG = $clog2(M_BINARY);
     localparam int LSB_STEP     = 8;
+
+    // Trim codes, and the binary search from mid-scale in steps of codes/4,
+    // codes/8 and so on down to 4 codes.
+    localparam int TRIM_CODES    = 1 << TRIM_BITS;
+    localparam int TRIM_MID      = TRIM_CODES / 2;
+    localparam int TRIM_MAX      = TRIM_CODES - 1;
+    localparam int BINARY_PASSES = TRIM_BITS - 3;
+    localparam int FIRST_STEP    = TRIM_CODES / 4;
+    localparam int SUM_BITS      = TRIM_BITS + 3;
+    localparam int TOTAL_BITS    = TRIM_BITS + 2;
+    localparam int FIRST_MEAN    = BANG_PASSES - 4;
+    localparam int POWERUP_BITS  = $clog2(POWERUP_CYCLES);
 
     // Reset asserts at once and is released on clk_cal, so every flop leaves
     // reset in the same cycle.
@@ -129,14 +142,14 @@ module brume_ctrl #(
     typedef enum logic [3:0] {
         S_PRE, S_SETTLE, S_CHECK, S_STEER_FREQ, S_STEER_BEAT, S_CAL_SET, S_CAL_MEASURE,
         S_CAL_DECIDE, S_CAL_MEAN, S_CAL_NEXT, S_LOCKED, S_TRACK, S_LOST,
-        S_RETURN, S_ERROR
+        S_RETURN, S_ERROR, S_WAIT
     } state_t;
 
     (* fsm_encoding = "none" *) state_t state;
     logic   issued;
 
     // codes
-    logic [4:0] trim_code [8];
+    logic [TRIM_BITS-1:0] trim_code [8];
     logic [1:0] band_r;
     logic [3:0] hband_r;
     logic [8:0] hcode_r;
@@ -147,9 +160,12 @@ module brume_ctrl #(
     logic [5:0]  sample;
     logic [3:0]  tries;
     logic [1:0]  previous_band;
-    logic [5:0]  previous_level;
+    logic [6:0]  previous_level;
     logic        previous_valid, accept_band, search_both, need_steer;
     logic        vwin_ignored, monitor_failed;
+    logic [6:0]  last_hi, last_lo;
+    logic [POWERUP_BITS-1:0] powerup;
+    logic        powered;
 
     // steering
     logic [8:0]  step;
@@ -165,13 +181,17 @@ module brume_ctrl #(
     logic [1:0]  mean_move;
     logic signed [11:0] error_store [8];
     logic signed [14:0] error_sum;
-    logic [7:0]  settled;
+    logic [7:0]  travelling;
     logic [1:0]  last_move [8];
+    logic [TOTAL_BITS-1:0] trim_total [8];
+    logic [TRIM_BITS-1:0]  trim_start [8];
+    logic        recal;
+    logic [1:0]  cal_band;
     logic [1:0]  move_decided;
     logic        decide_apply;
     logic [10:0] band_limit;
     logic [1:0]  lsb_stage;
-    logic [4:0]  trim_held;
+    logic [TRIM_BITS-1:0] trim_held;
     logic signed [14:0] lsb_low;
     logic signed [15:0] lsb_change;
     logic        fine_windows;
@@ -370,12 +390,13 @@ module brume_ctrl #(
     logic signed [11:0] error_new;
     logic signed [12:0] error_scaled;
     logic               spacing_long, spacing_short;
-    logic [4:0]         step_size, trim_now, trim_next;
+    logic [TRIM_BITS-1:0] step_size, trim_now, trim_next;
     logic [1:0]         move, trim_move, mean_wanted;
-    logic [7:0]         trim_sum;
+    logic [SUM_BITS-1:0] trim_sum;
     logic               mean_wait, sum_pending;
     logic               lock_good, flag_hi, flag_lo, held_hi, held_lo, monitor_bad, trim_at_rail;
-    logic [5:0]         flag_level;
+    logic               return_hi, return_lo;
+    logic [6:0]         hi_total, lo_total, flag_level;
     logic [1:0]         band_toward_middle;
     logic               bounced, band_flagged;
 
@@ -418,29 +439,29 @@ module brume_ctrl #(
         spacing_long  = error_scaled > $signed(13'(band_limit));
         spacing_short = error_scaled < -$signed(13'(band_limit));
 
-        mean_wanted = trim_sum >= 8'd133 ? CODE_DOWN :
-                      trim_sum <= 8'd123 ? CODE_UP : MOVE_NONE;
+        mean_wanted = trim_sum >= SUM_BITS'(8 * TRIM_MID + 5) ? CODE_DOWN :
+                      trim_sum <= SUM_BITS'(8 * TRIM_MID - 5) ? CODE_UP : MOVE_NONE;
 
         // A long spacing means that stage k is slow and its delay must come down.
         move = spacing_long ? MOVE_FASTER : spacing_short ? MOVE_SLOWER : MOVE_NONE;
 
         // shared trim adder for the decisions and the mean move
         if (state == S_CAL_MEAN) begin
-            step_size = 5'd1;
+            step_size = TRIM_BITS'(1);
             trim_move = (spacing == 3'd0) ? mean_wanted : mean_move;
         end else begin
-            step_size = bang ? 5'd1 : 5'(5'd8 >> pass);
+            step_size = bang ? TRIM_BITS'(1) : TRIM_BITS'(FIRST_STEP >> pass);
             trim_move = move_decided;
         end
         trim_now  = trim_code[spacing];
         trim_next = trim_now;
         if (trim_move == CODE_UP)
-            trim_next = (trim_now > 5'd31 - step_size) ? 5'd31 : trim_now + step_size;
+            trim_next = (trim_now > TRIM_BITS'(TRIM_MAX) - step_size) ? TRIM_BITS'(TRIM_MAX) : trim_now + step_size;
         else if (trim_move == CODE_DOWN)
-            trim_next = (trim_now < step_size) ? 5'd0 : trim_now - step_size;
+            trim_next = (trim_now < step_size) ? '0 : trim_now - step_size;
         // The mean hold leaves a trim at its rail, so that the next push
-        // outward finds it there and marks it.
-        if (state == S_CAL_MEAN && (trim_now == 5'd0 || trim_now == 5'd31))
+        // outward finds it there and reports it.
+        if (state == S_CAL_MEAN && (trim_now == '0 || trim_now == TRIM_BITS'(TRIM_MAX)))
             trim_next = trim_now;
 
         // Include the sample now at the inputs, without an adder in the way.
@@ -448,7 +469,10 @@ module brume_ctrl #(
                      && order_s == 2'b10;
         flag_hi    = hi_count >= 6'(FLAG_LEVEL) || hi_count == 6'(FLAG_LEVEL - 1) && hi_s;
         flag_lo    = lo_count >= 6'(FLAG_LEVEL) || lo_count == 6'(FLAG_LEVEL - 1) && lo_s;
-        flag_level = flag_hi ? hi_count : lo_count;
+        // whole 64-sample counts, so that 63 and 64 flagged samples differ
+        hi_total   = {1'b0, hi_count} + 7'(hi_s);
+        lo_total   = {1'b0, lo_count} + 7'(lo_s);
+        flag_level = flag_hi ? hi_total : lo_total;
 
         // Once locked, vwin must persist like lock, and only in a band that
         // was accepted without a flag.
@@ -456,11 +480,14 @@ module brume_ctrl #(
         held_lo     = lo_count >= 6'(LOCK_THRESHOLD) || lo_count == 6'(LOCK_THRESHOLD - 1) && lo_s;
         monitor_bad = !lock_good || !vwin_ignored && (held_hi || held_lo);
 
-        trim_at_rail = trim_move == CODE_UP && trim_now == 5'd31 || trim_move == CODE_DOWN && trim_now == 5'd0;
+        trim_at_rail = trim_move == CODE_UP && trim_now == TRIM_BITS'(TRIM_MAX)
+                       || trim_move == CODE_DOWN && trim_now == '0;
 
         // vwin_hi means the band is too slow for this reference
         band_toward_middle = flag_hi ? band_r - 2'd1 : band_r + 2'd1;
         bounced      = previous_valid && previous_band == band_toward_middle;
+        return_hi    = last_hi >= 7'(FLAG_LEVEL) && band_r != 2'd0;
+        return_lo    = last_lo >= 7'(FLAG_LEVEL) && band_r != 2'd3;
         band_flagged = !accept_band
                        && (flag_hi && band_r != 2'd0 || flag_lo && band_r != 2'd3)
                        && !(bounced && flag_level <= previous_level);
@@ -537,10 +564,27 @@ module brume_ctrl #(
         second_half <= 1'b0;
         pass        <= '0;
         bang        <= 1'b0;
-        settled     <= '0;
+        travelling  <= '0;
         railed      <= '0;
         cal_pending <= 1'b0;
         error_sum   <= '0;
+        recal       <= 1'b0;
+        for (int k = 0; k < 8; k++) last_move[k] <= MOVE_NONE;
+    endtask
+
+    // A CAL requested in LOCKED runs bang-bang passes only, from the trims it
+    // holds, with the lock flag and calibrated kept.
+    task automatic enter_recal();
+        state       <= S_CAL_MEASURE;
+        spacing     <= '0;
+        second_half <= 1'b0;
+        pass        <= '0;
+        bang        <= 1'b1;
+        travelling  <= '0;
+        railed      <= '0;
+        cal_pending <= 1'b0;
+        error_sum   <= '0;
+        recal       <= 1'b1;
         for (int k = 0; k < 8; k++) last_move[k] <= MOVE_NONE;
     endtask
 
@@ -569,25 +613,52 @@ module brume_ctrl #(
     assign trim_write = (state == S_CAL_DECIDE && decide_apply || state == S_CAL_MEAN && !mean_wait)
                         && !ref_missing;
 
-    // The trim sum is registered, so it lags a write by one cycle and the mean
-    // hold waits a cycle before each decision.
-    always_ff @(posedge clk_cal or negedge reset_n)
-        if (!reset_n) trim_sum <= 8'd128;
-        else          trim_sum <= 8'(trim_code[0]) + 8'(trim_code[1]) + 8'(trim_code[2])
-                                + 8'(trim_code[3]) + 8'(trim_code[4]) + 8'(trim_code[5])
-                                + 8'(trim_code[6]) + 8'(trim_code[7]);
+    // A requested CAL cut short by a loss or a relock goes back to the trims
+    // it started from.
+    logic loss_now, restore;
+    assign loss_now = ref_missing && !lost_r && state != S_ERROR;
+    assign restore  = recal && (loss_now || relock_now);
+
+    // The last four bang-bang passes add up each trim, starting from 2 so that
+    // the final shift by two rounds the mean.
+    logic [TOTAL_BITS-1:0] totals [8];
+    logic                  cal_finish;
+
+    always_comb
+        for (int k = 0; k < 8; k++)
+            totals[k] = (pass == 3'(FIRST_MEAN) ? TOTAL_BITS'(2) : trim_total[k]) + TOTAL_BITS'(trim_code[k]);
+
+    assign cal_finish = state == S_CAL_NEXT && bang && pass == 3'(BANG_PASSES - 1) && travelling == '0;
 
     always_ff @(posedge clk_cal or negedge reset_n)
         if (!reset_n)
-            for (int k = 0; k < 8; k++) trim_code[k] <= 5'd16;
+            for (int k = 0; k < 8; k++) trim_start[k] <= TRIM_BITS'(TRIM_MID);
+        else if (state == S_LOCKED && cal_pending && !ref_missing && !relock_now)
+            for (int k = 0; k < 8; k++) trim_start[k] <= trim_code[k];
+
+    // The trim sum is registered, so it lags a write by one cycle and the mean
+    // hold waits a cycle before each decision.
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n) trim_sum <= SUM_BITS'(8 * TRIM_MID);
+        else          trim_sum <= SUM_BITS'(trim_code[0]) + SUM_BITS'(trim_code[1]) + SUM_BITS'(trim_code[2])
+                                + SUM_BITS'(trim_code[3]) + SUM_BITS'(trim_code[4]) + SUM_BITS'(trim_code[5])
+                                + SUM_BITS'(trim_code[6]) + SUM_BITS'(trim_code[7]);
+
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n)
+            for (int k = 0; k < 8; k++) trim_code[k] <= TRIM_BITS'(TRIM_MID);
+        else if (restore)
+            for (int k = 0; k < 8; k++) trim_code[k] <= trim_start[k];
         else if (state == S_CAL_SET && !ref_missing)
             case (lsb_stage)
-                2'd1:    trim_code[0] <= 5'(16 - LSB_STEP);
-                2'd2:    trim_code[0] <= 5'(16 + LSB_STEP);
+                2'd1:    trim_code[0] <= TRIM_BITS'(TRIM_MID - LSB_STEP);
+                2'd2:    trim_code[0] <= TRIM_BITS'(TRIM_MID + LSB_STEP);
                 default: trim_code[0] <= trim_held;
             endcase
         else if (trim_write)
             trim_code[spacing] <= trim_next;
+        else if (cal_finish && !ref_missing)
+            for (int k = 0; k < 8; k++) trim_code[k] <= totals[k][TOTAL_BITS-1:2];
 
     // Errors shift in as each spacing finishes and rotate past the decision.
     logic error_shift;
@@ -603,9 +674,27 @@ module brume_ctrl #(
             error_store[7] <= (state == S_CAL_DECIDE) ? error_store[0] : error_new;
         end
 
+    // clk_cal cycles since reset release, for the helper's bias filters
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n)     powerup <= '0;
+        else if (!powered) powerup <= powerup + 1'b1;
+
+    assign powered = &powerup;
+
     // lock, order and vwin monitor, 64 samples a window
     logic monitor_on;
     assign monitor_on = state == S_CHECK || locked_r;
+
+    // The counts of the last whole window stay latched once the monitor stops,
+    // so a return after a loss knows whether its held band was flagged.
+    always_ff @(posedge clk_cal or negedge reset_n)
+        if (!reset_n) begin
+            last_hi <= '0;
+            last_lo <= '0;
+        end else if (monitor_on && sample == 6'(SAMPLES - 1)) begin
+            last_hi <= hi_total;
+            last_lo <= lo_total;
+        end
 
     always_ff @(posedge clk_cal or negedge reset_n)
         if (!reset_n) begin
@@ -635,7 +724,7 @@ module brume_ctrl #(
             mean_wait      <= 1'b0;
             sum_pending    <= 1'b0;
             lsb_stage      <= 2'd0;
-            trim_held      <= 5'd16;
+            trim_held      <= TRIM_BITS'(TRIM_MID);
             lsb_low        <= '0;
             lsb_change     <= '0;
             band_r         <= 2'd0;
@@ -665,7 +754,10 @@ module brume_ctrl #(
             rounds         <= '0;
             mean_move      <= MOVE_NONE;
             error_sum      <= '0;
-            settled        <= '0;
+            travelling     <= '0;
+            for (int k = 0; k < 8; k++) trim_total[k] <= '0;
+            recal          <= 1'b0;
+            cal_band       <= '0;
             locked_r       <= 1'b0;
             calibrated_r   <= 1'b0;
             lost_r         <= 1'b0;
@@ -689,7 +781,12 @@ module brume_ctrl #(
             if (sum_pending && !railed[spacing - 3'd1]) error_sum <= error_sum + 15'(error_store[7]);
             if (wait_count != 12'hfff) wait_count <= wait_count + 12'd1;
 
-            if (ref_missing && !lost_r && state != S_ERROR) begin
+            if (restore) begin
+                recal       <= 1'b0;
+                cal_pending <= 1'b1;
+            end
+
+            if (loss_now) begin
                 // loss of reference, from any state
                 state          <= S_LOST;
                 lost_r         <= 1'b1;
@@ -743,7 +840,13 @@ module brume_ctrl #(
                                 enter_pre();
                                 if (tries == 4'(HARMONIC_TRIES - 1))
                                     state <= S_ERROR;
-                                else if (!search_both) begin
+                                else if (previous_valid) begin
+                                    // The neighbour toward the middle doesn't
+                                    // lock, so the flagged band stays.
+                                    band_r         <= previous_band;
+                                    accept_band    <= 1'b1;
+                                    previous_valid <= 1'b0;
+                                end else if (!search_both) begin
                                     if (band_r == 2'd3) state <= S_ERROR;
                                     else band_r <= band_r + 2'd1;
                                 end else if (late_s || order_s == 2'b01)
@@ -758,8 +861,9 @@ module brume_ctrl #(
                                 end else if (bounced) begin
                                     // Both neighbours are flagged. Go back to the
                                     // one with fewer flagged samples and keep it.
-                                    band_r      <= previous_band;
-                                    accept_band <= 1'b1;
+                                    band_r         <= previous_band;
+                                    accept_band    <= 1'b1;
+                                    previous_valid <= 1'b0;
                                 end else begin
                                     previous_band  <= band_r;
                                     previous_level <= flag_level;
@@ -771,11 +875,19 @@ module brume_ctrl #(
                                 previous_valid <= 1'b0;
                                 vwin_ignored   <= flag_hi || flag_lo;
                                 tries          <= '0;
-                                if (need_steer || !calibrated_r) enter_steer();
-                                else enter_locked();
+                                // the trims belong to the band they were calibrated in
+                                if (calibrated_r && band_r != cal_band) cal_pending <= 1'b1;
+                                if (calibrated_r && !need_steer) enter_locked();
+                                else if (search_both || powered) enter_steer();
+                                else state <= S_WAIT;
                             end
                         end
                     end
+
+                    // After a power-on reset STEER waits for the helper's bias
+                    // filters. Relocks and returns never come here.
+                    S_WAIT:
+                        if (powered) enter_steer();
 
                     // helper by frequency count, binary search on hcode
                     S_STEER_FREQ:
@@ -841,9 +953,14 @@ module brume_ctrl #(
                         else if (meas_done) begin
                             issued <= 1'b0;
                             if (timed_out) begin
-                                // a missing beat means the helper left its window
-                                state      <= S_STEER_BEAT;
-                                fine_steps <= '0;
+                                // The helper left its window, or the reference
+                                // moved. A count within 0.3 % goes straight to
+                                // the beat stage.
+                                enter_steer();
+                                if (recal) begin
+                                    recal       <= 1'b0;
+                                    cal_pending <= 1'b1;
+                                end
                             end else if (!second_half) begin
                                 second_half <= 1'b1;
                             end else if (lsb_stage != 2'd0) begin
@@ -877,9 +994,14 @@ module brume_ctrl #(
                         end else begin
                             decide_apply       <= 1'b0;
                             last_move[spacing] <= move_decided;
-                            if (bang && (move_decided == MOVE_NONE || last_move[spacing] == ~move_decided
-                                         || trim_at_rail))
-                                settled[spacing] <= 1'b1;
+                            // A stage still travelling moved the same way in
+                            // each of the last four passes. A railed trim that
+                            // holds has not moved.
+                            if (bang && pass == 3'(FIRST_MEAN))
+                                travelling[spacing] <= move_decided != MOVE_NONE && !trim_at_rail;
+                            else if (bang && pass > 3'(FIRST_MEAN))
+                                travelling[spacing] <= travelling[spacing] && move_decided != MOVE_NONE
+                                                       && !trim_at_rail && move_decided == last_move[spacing];
                             // a trim pushed past its rail holds and is reported
                             if (bang && trim_at_rail) railed[spacing] <= 1'b1;
                             spacing <= spacing + 3'd1;
@@ -916,21 +1038,32 @@ module brume_ctrl #(
                                 bang <= 1'b1;
                                 pass <= '0;
                             end
-                        end else if (&settled) begin
-                            calibrated_r <= 1'b1;
-                            enter_locked();
-                        end else if (pass == 3'(PASS_LIMIT - 1)) begin
-                            state <= S_ERROR;
+                        end else if (pass == 3'(BANG_PASSES - 1)) begin
+                            // A requested CAL runs under the lock flag, so a
+                            // stage still travelling there asks for more
+                            // passes instead of err.
+                            if (travelling != '0 && recal) begin
+                                cal_pending <= 1'b1;
+                                recal       <= 1'b0;
+                                enter_locked();
+                            end else if (travelling != '0) state <= S_ERROR;
+                            else begin
+                                calibrated_r <= 1'b1;
+                                cal_band     <= band_r;
+                                recal        <= 1'b0;
+                                enter_locked();
+                            end
                         end else begin
                             pass <= pass + 3'd1;
+                            if (pass >= 3'(FIRST_MEAN))
+                                for (int k = 0; k < 8; k++) trim_total[k] <= totals[k];
                         end
                     end
 
                     // requested CAL, and the helper now and then
                     S_LOCKED: begin
                         if (cal_pending) begin
-                            calibrated_r <= 1'b0;
-                            enter_cal();
+                            enter_recal();
                         end else if (wait_count == 12'(TRACK_PERIOD - 1)) begin
                             state <= S_TRACK;
                         end
@@ -962,6 +1095,14 @@ module brume_ctrl #(
                             previous_valid <= 1'b0;
                             search_both    <= 1'b1;
                             need_steer     <= !(freq_valid && !result_ovf && freq_returned);
+                            // A held band that was flagged tries the band
+                            // toward the middle first.
+                            if (return_hi || return_lo) begin
+                                band_r         <= return_hi ? band_r - 2'd1 : band_r + 2'd1;
+                                previous_band  <= band_r;
+                                previous_level <= return_hi ? last_hi : last_lo;
+                                previous_valid <= 1'b1;
+                            end
                             enter_pre();
                         end
 

@@ -33,7 +33,7 @@ FEED_DEPTH = FEED_ROWS * ROW_WORDS
 
 # state encoding of brume_ctrl's sequencer, in declaration order
 STATES = ("PRE", "SETTLE", "CHECK", "STEER_FREQ", "STEER_BEAT", "CAL_SET", "CAL_MEASURE",
-          "CAL_DECIDE", "CAL_MEAN", "CAL_NEXT", "LOCKED", "TRACK", "LOST", "RETURN", "ERROR")
+          "CAL_DECIDE", "CAL_MEAN", "CAL_NEXT", "LOCKED", "TRACK", "LOST", "RETURN", "ERROR", "WAIT")
 
 PARAMETER_SETS = {"placeholder": ROOT / "tests" / "cases" / "model_params_placeholder.json",
                   "tt": ROOT / "tests" / "cases" / "model_params_tt.json"}
@@ -75,7 +75,8 @@ def twin_config():
     """The twin's constants for this build, from the runner's environment."""
     return Config(binary_windows=int(os.environ.get("BRUME_M_BINARY", 64)),
                   bang_windows=int(os.environ.get("BRUME_M_FINE", 128)),
-                  bang_passes=int(os.environ.get("BRUME_PASS_LIMIT", 8)))
+                  bang_passes=int(os.environ.get("BRUME_BANG_PASSES", 8)),
+                  powerup_cycles=int(os.environ.get("BRUME_POWERUP_CYCLES", 1 << 16)))
 
 
 # brume_ctrl's input bus from the plant's integer state, as Plant.read_inputs and pack() give it.

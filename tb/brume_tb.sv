@@ -2,7 +2,8 @@
 module brume_tb #(
     parameter int M_BINARY   = 64,
     parameter int M_FINE     = 128,
-    parameter int PASS_LIMIT = 8,
+    parameter int BANG_PASSES = 8,
+    parameter int POWERUP_CYCLES = 65536,
     parameter int FEED_ROWS  = 32,
     parameter int ROW_WORDS  = 32
 ) (
@@ -55,7 +56,8 @@ module brume_tb #(
     logic        swap, window, clr, pre, pd_en, gate_en, locked, calibrated, lost, err, trim_railed;
 
     // inputs, MSB first: beat_a beat_b count ovf lock late order vwin_hi vwin_lo refdiv cal_req
-    brume_ctrl #(.M_BINARY(M_BINARY), .M_FINE(M_FINE), .PASS_LIMIT(PASS_LIMIT)) ctrl (
+    brume_ctrl #(.M_BINARY(M_BINARY), .M_FINE(M_FINE), .BANG_PASSES(BANG_PASSES),
+                 .POWERUP_CYCLES(POWERUP_CYCLES)) ctrl (
         .clk_cal, .rst_n,
         .beat_a  (applied[22]),
         .beat_b  (applied[21]),

@@ -18,26 +18,31 @@ RTL = ROOT / "rtl" / "brume_ctrl.sv"
 WORK = ROOT / "build" / "logic"
 SIMULATORS = ("icarus", "verilator")
 
-# One build carries the product M for the whole start-ups. The spacing cases
-# run at M = 16 and 64, enough to dither the count quantisation with the
-# plant's noise off, and the rest only need a calibration to get where they
-# look. Each case runs on one simulator, so that the bench stays inside its
-# CPU budget. The twin beside the RTL is the same reference on both.
+# One build carries the product M and power-up wait for the whole start-ups.
+# The spacing cases run at M = 16 and 64, enough to dither the count
+# quantisation with the plant's noise off, and the rest only need a
+# calibration to get where they look, so both shorten the power-up wait too.
+# Each case runs on one simulator, so that the bench stays inside its CPU
+# budget. The twin beside the RTL is the same reference on both.
 BUILDS = {
-    "product": ({"M_BINARY": 64, "M_FINE": 128}, {
+    "product": ({"M_BINARY": 64, "M_FINE": 128, "POWERUP_CYCLES": 65536}, {
         "icarus": ["startup_calibrates_at_product_m"],
-        "verilator": ["startup_calibrates_on_characterised_tt"],
+        "verilator": [
+            "startup_calibrates_on_characterised_tt",
+            "r4_10_steer_waits_after_power_up",
+            "r4_10_return_during_the_wait_steers_at_once",
+        ],
     }),
-    "spacing": ({"M_BINARY": 16, "M_FINE": 64}, {
+    "spacing": ({"M_BINARY": 16, "M_FINE": 64, "POWERUP_CYCLES": 1024}, {
         "verilator": [
             "dr2_spacing_between_codes_holds_and_cal_ends",
             "dr4_slow_stage_moves_only_its_own_trim",
             "dr5_sampler_skew_leaves_codes",
             "pulling_biases_all_spacings_alike",
-            "settled_marks_kept_between_passes",
+            "r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes",
         ],
     }),
-    "short": ({"M_BINARY": 4, "M_FINE": 16}, {
+    "short": ({"M_BINARY": 4, "M_FINE": 16, "POWERUP_CYCLES": 1024}, {
         "icarus": [
             "dr7_steer_from_0ppm",
             "dr7_steer_from_1ppm",
@@ -55,6 +60,9 @@ BUILDS = {
             "locked_relocks_when_lock_drops",
             "r3_21_reference_loss_in_locked_keeps_codes",
             "loss_at_same_frequency_relocks_on_held_codes",
+            "r4_13_flagged_band_kept_when_its_neighbour_cannot_lock",
+            "r4_13_both_neighbours_flagged_keeps_fewer_flagged_samples",
+            "r4_18_loss_during_requested_cal_restores_its_trims",
         ],
         "verilator": [
             "cal_request_reruns_calibration",
@@ -70,6 +78,8 @@ BUILDS = {
             "loss_during_cal_then_full_cal",
             "loss_returning_at_another_frequency_relocks",
             "dr8_loss_at_3g2_returning_at_4g8_relocks",
+            "r4_12_relock_in_another_band_recalibrates_under_the_lock_flag",
+            "r4_13_return_tries_the_band_toward_the_middle",
         ],
     }),
 }

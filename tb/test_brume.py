@@ -56,29 +56,19 @@ async def steered(bench, what):
 
 async def whole_start_up(dut, seed, params):
     bench = await start(dut, seed=seed, params=params)
-    marks, last_sel, history = 0, 0, []
     codes = None
 
     def watch(b):
-        nonlocal marks, last_sel, codes
+        nonlocal codes
         if b.out["swap"] == 1 and codes is None:
             codes = (b.out["hband"], b.out["hcode"])
         if codes is not None and (b.out["hband"], b.out["hcode"]) != codes:
             b.dut._log.info("helper moved to %d/%d at cycle %d in %s", b.out["hband"], b.out["hcode"],
                             b.cycle, b.state)
             codes = (b.out["hband"], b.out["hcode"])
-        if b.out["sel"] == 0 and last_sel == 7:
-            now = b.dut.ctrl.settled.value.to_unsigned()
-            history.append(now)
-            assert now & marks == marks, f"settled marks {marks:08b} lost, now {now:08b}"
-            marks = now
-        last_sel = b.out["sel"]
         return calibrated(b) or halted(b)
 
     await bench.expect(PRODUCT_CAL_CYCLES, watch, "calibrated or err")
-    # each reading comes before that pass's decisions
-    history.append(bench.dut.ctrl.settled.value.to_unsigned())
-    dut._log.info("settled marks by pass %s", [f"{m:08b}" for m in history])
     assert bench.out["err"] == 0
     errors = bench.spacing_errors()
     dut._log.info("calibrated after %d cycles (%.0f us), trims %s, spacing errors %s ps",
@@ -98,6 +88,56 @@ async def startup_calibrates_at_product_m(dut):
 @cocotb.test()
 async def startup_calibrates_on_characterised_tt(dut):
     await whole_start_up(dut, seed=1, params="tt")
+
+
+# power-up
+
+POWERUP_CYCLES = 1 << 16
+
+
+def steering(bench):
+    return bench.state in ("STEER_FREQ", "STEER_BEAT") or halted(bench)
+
+
+@cocotb.test()
+async def r4_10_steer_waits_after_power_up(dut):
+    bench = await start(dut, seed=3)
+    seen = []
+
+    def watch(b):
+        if not seen or seen[-1][1] != b.state:
+            seen.append((b.cycle, b.state))
+        return steering(b)
+
+    began = await bench.expect(POWERUP_CYCLES + 1_000, watch, "STEER")
+    dut._log.info("states up to STEER %s", seen[:12])
+    waited = [cycle for cycle, state in seen if state == "WAIT"]
+    # HARMONIC and BAND ran during the wait, and STEER came at its end
+    assert waited and waited[0] < POWERUP_CYCLES // 8, f"no band accepted early, states {seen[:12]}"
+    assert POWERUP_CYCLES <= began <= POWERUP_CYCLES + 8, f"STEER after {began} cycles"
+    assert bench.out["gate_en"] == 1 and bench.out["err"] == 0
+    dut._log.info("the twin alone made the same %d decisions", bench.replay_twin())
+
+
+@cocotb.test()
+async def r4_10_return_during_the_wait_steers_at_once(dut):
+    bench = await start(dut, seed=4, noise=False)
+    await bench.expect(5_000, in_state("WAIT"), "WAIT")
+    bench.plant.lose_reference()
+    await bench.expect(100, lambda b: b.out["lost"] == 1, "lost")
+    await bench.run(200)
+    bench.plant.restore_reference()
+    back = bench.cycle
+    waited = False
+
+    def watch(b):
+        nonlocal waited
+        waited |= b.state == "WAIT"
+        return steering(b)
+
+    await bench.expect(10_000, watch, "STEER after the return")
+    dut._log.info("STEER %d cycles after the return, %d after reset release", bench.cycle - back, bench.cycle)
+    assert not waited and bench.cycle < POWERUP_CYCLES // 4 and bench.out["err"] == 0
 
 
 @cocotb.test()
@@ -265,31 +305,35 @@ async def pulling_biases_all_spacings_alike(dut):
     assert max(abs(m) for m in moved) <= 1
 
 
+def noisy_helper(params):
+    """The placeholder helper with twice its accumulated jitter."""
+    return dataclasses.replace(params, jitter_ps_100ns=2 * params.jitter_ps_100ns)
+
+
 @cocotb.test()
-async def settled_marks_kept_between_passes(dut):
-    bench = await start(dut, seed=71)
-    marks, last_sel, history = 0, 0, []
+async def r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes(dut):
+    bench = await start(dut, seed=73, helper=noisy_helper)
+    passes, last = [], None
 
     def watch(b):
-        nonlocal marks, last_sel
-        if b.out["sel"] == 0 and last_sel == 7:
-            now = b.dut.ctrl.settled.value.to_unsigned()
-            history.append((f"{now:08b}", b.trims))
-            assert now & marks == marks, f"settled marks {marks:08b} lost, now {now:08b}"
-            marks = now
-        last_sel = b.out["sel"]
+        nonlocal last
+        if b.state == "CAL_NEXT" and b.cycle != last:
+            last = b.cycle
+            passes.append(b.trims)
         return calibrated(b) or halted(b)
 
-    # with the noise on, six bang-bang passes at M = 64 take up to 450,000 cycles
     await bench.expect(700_000, watch, "calibrated or err")
-    # sel drops before the pass's decisions, so each reading shows the marks
-    # of the pass before; the last pass is read here
-    final = bench.dut.ctrl.settled.value.to_unsigned()
-    history.append((f"{final:08b}", bench.trims))
-    for pass_marks, trims in history:
-        dut._log.info("before a pass's decisions: settled %s, trims %s", pass_marks, trims)
-    assert final & marks == marks
-    assert bench.out["err"] == 0 and final == 0xFF
+    assert bench.out["err"] == 0, f"err, codes by pass {passes}"
+    # two binary passes at five bits, then eight bang-bang passes
+    assert len(passes) == 10, f"{len(passes)} passes"
+    for codes in passes:
+        dut._log.info("codes after a pass %s", codes)
+    means = [(sum(codes) + 2) // 4 for codes in zip(*passes[-4:])]
+    dut._log.info("final trims %s, spacing errors %s ps", bench.trims, bench.spacing_errors().round(2))
+    assert bench.trims == means
+    # the last reading alone would have left at least one stage elsewhere
+    assert bench.trims != passes[-1]
+    assert max(abs(bench.spacing_errors())) <= 1.5
 
 
 @cocotb.test()
@@ -301,19 +345,43 @@ async def railed_trim_holds_and_reports(dut):
     assert bench.trims[4] == 0 and bench.out["trim_railed"] == 1
 
 
+def calibrating(bench):
+    return bench.state.startswith("CAL_")
+
+
 async def calibrated_then_requested(dut, seed):
     bench = await start(dut, seed, noise=False)
     await calibrate(bench)
     bench.plant.request_calibration()
-    await bench.expect(100, lambda b: b.out["calibrated"] == 0, "calibration restarted")
+    await bench.expect(100, calibrating, "calibration restarted")
     return bench
+
+
+async def bang_passes_under_the_lock_flag(bench, what):
+    """A requested CAL: the lock flag, calibrated and the gates stay up, no trim jumps, and LOCKED follows."""
+    before, largest = bench.trims, 0
+
+    def watch(b):
+        nonlocal before, largest
+        assert b.out["locked"] == 1 and b.out["calibrated"] == 1 and b.out["gate_en"] == 1, \
+            f"{what}: flags dropped in {b.state}"
+        assert b.state != "CAL_SET", f"{what}: the LSB measurement ran under the lock flag"
+        now = b.trims
+        largest = max(largest, max(abs(x - y) for x, y in zip(now, before)))
+        before = now
+        return b.state == "LOCKED" or halted(b)
+
+    await bench.expect(CAL_CYCLES, watch, f"LOCKED after {what}", batch=True)
+    bench.dut._log.info("%s: largest trim move %d, trims %s, spacing errors %s ps", what, largest, bench.trims,
+                        bench.spacing_errors().round(2))
+    # one code a pass, or the rounding to the mean of the last four
+    assert bench.out["err"] == 0 and largest <= 2, f"{what}: a trim moved {largest} codes at once"
 
 
 @cocotb.test()
 async def cal_request_reruns_calibration(dut):
     bench = await calibrated_then_requested(dut, seed=45)
-    assert bench.out["locked"] == 1
-    await calibrate(bench)
+    await bang_passes_under_the_lock_flag(bench, "cal_req")
 
 
 # LOCKED
@@ -386,9 +454,8 @@ async def r3_10_cal_request_in_track_is_latched(dut):
     bench.plant.request_calibration()
     await bench.run(2)
     assert bench.state == "TRACK"
-    await bench.expect(2_000, lambda b: b.out["calibrated"] == 0, "CAL after TRACK")
-    assert bench.out["locked"] == 1
-    await calibrate(bench)
+    await bench.expect(2_000, calibrating, "CAL after TRACK")
+    await bang_passes_under_the_lock_flag(bench, "cal_req in TRACK")
 
 
 @cocotb.test()
@@ -526,3 +593,130 @@ async def dr8_loss_at_3g2_returning_at_4g8_relocks(dut):
     bench, band, trims = await return_elsewhere(dut, 65, 3.2, 4.8)
     assert bench.out["err"] == 0 and bench.out["calibrated"] == 1
     assert bench.out["band"] < band and bench.trims == trims
+
+
+# relock and BAND rules
+
+async def lose_and_restore(bench, f_ghz=None):
+    await lose(bench)
+    await bench.run(200)
+    bench.plant.restore_reference(f_ghz)
+
+
+@cocotb.test()
+async def r4_12_relock_in_another_band_recalibrates_under_the_lock_flag(dut):
+    # band 0 sits near vwin_lo at 3.75 GHz, so the monitor relocks into band 1
+    bench = await start(dut, seed=66, noise=False)
+    await calibrate(bench)
+    band, trims = bench.out["band"], bench.trims
+    bench.plant.set_reference(3.75)
+    await bench.expect(2_000, lambda b: b.out["locked"] == 0, "locked cleared")
+    await bench.expect(60_000, lambda b: b.out["locked"] == 1 or halted(b), "relock")
+    assert bench.out["err"] == 0 and bench.out["band"] != band and bench.trims == trims
+    assert bench.out["calibrated"] == 1
+    await bench.expect(60_000, calibrating, "requested CAL after the relock")
+    await bang_passes_under_the_lock_flag(bench, f"relock from band {band} to {bench.out['band']}")
+    assert bench.twin.cal_band == bench.out["band"]
+
+
+@cocotb.test()
+async def r4_18_loss_during_requested_cal_restores_its_trims(dut):
+    bench = await start(dut, seed=67, noise=False)
+    await calibrate(bench)
+    held = bench.trims
+    # a stage now slow, so the requested CAL moves its trim
+    bench.plant.set_stage_extra(3, 1.5)
+    bench.plant.request_calibration()
+    await bench.expect(100, calibrating, "requested CAL")
+    await bench.expect(CAL_CYCLES, lambda b: b.trims != held or halted(b), "a trim moved")
+    dut._log.info("trims %s moved to %s in %s", held, bench.trims, bench.state)
+    await lose(bench)
+    assert bench.trims == held and bench.out["calibrated"] == 1
+    await bench.run(200)
+    bench.plant.restore_reference()
+    await bench.expect(5_000, lambda b: b.out["locked"] == 1 or halted(b), "relock")
+    assert bench.trims == held and bench.out["calibrated"] == 1
+    await bench.expect(100, calibrating, "CAL requested again")
+    await bang_passes_under_the_lock_flag(bench, "the requested CAL after the loss")
+    assert bench.trims[2] < held[2]
+
+
+def flags_by_band(levels):
+    """A force for vwin by band: {band: (input, flagged samples of every 64)}."""
+    def force(bench):
+        entry = levels.get(bench.out["band"])
+        if entry is None:
+            return {}
+        name, samples = entry
+        other = "vwin_lo" if name == "vwin_hi" else "vwin_hi"
+        return {name: int(bench.cycle % 64 < samples), other: 0}
+    return force
+
+
+async def band_choice(bench, force, what):
+    """Run until the band is accepted (WAIT or STEER) with vwin forced by band; the band kept."""
+    def watch(b):
+        b.force = force(b)
+        return b.state in ("WAIT", "STEER_FREQ") or halted(b)
+
+    await bench.expect(20_000, watch, what)
+    bench.force = {}
+    assert bench.out["err"] == 0
+    return bench.out["band"]
+
+
+@cocotb.test()
+async def r4_13_flagged_band_kept_when_its_neighbour_cannot_lock(dut):
+    # At 4.8 GHz bands 0 and 1 lock and band 2 can't. Bands 0 and 1 read
+    # vwin_lo, so BAND steps slower, band 2 fails, and band 1 must be kept.
+    bench = await start(dut, seed=68, f_ghz=4.8, noise=False)
+    band = await band_choice(bench, flags_by_band({0: ("vwin_lo", 64), 1: ("vwin_lo", 64)}), "band accepted")
+    dut._log.info("band %d kept, flagged %s", band, bench.twin.band_flagged)
+    assert band == 1 and bench.twin.band_flagged
+    await calibrate(bench)
+
+
+@cocotb.test()
+async def r4_13_both_neighbours_flagged_keeps_fewer_flagged_samples(dut):
+    # band 0 flagged low on 63 of 64 samples, band 1 high on all 64
+    bench = await start(dut, seed=69, noise=False)
+    band = await band_choice(bench, flags_by_band({0: ("vwin_lo", 63), 1: ("vwin_hi", 64)}), "band accepted")
+    assert band == 0 and bench.twin.band_flagged
+
+
+@cocotb.test()
+async def r4_13_return_tries_the_band_toward_the_middle(dut):
+    # the start-up keeps band 0 flagged low (60 of 64 against 64 in band 1)
+    bench = await start(dut, seed=70, noise=False)
+    band = await band_choice(bench, flags_by_band({0: ("vwin_lo", 60), 1: ("vwin_hi", 64)}), "band accepted")
+    assert band == 0 and bench.twin.band_flagged
+    await calibrate(bench)
+
+    # band 0 still reads low when the reference goes
+    low = flags_by_band({0: ("vwin_lo", 60)})
+
+    def flagged(b):
+        b.force = low(b)
+        return False
+
+    await bench.run(200, flagged)
+    assert bench.out["locked"] == 1
+    bench.plant.lose_reference()
+    await bench.expect(100, lambda b: flagged(b) or b.out["lost"] == 1, "lost")
+    bench.force = {}
+    await bench.run(200)
+    bench.plant.restore_reference()
+    back_ns = bench.plant.time_ns
+    tried = []
+
+    def watch(b):
+        if b.state == "PRE" and not tried:
+            tried.append(b.out["band"])
+        return b.out["locked"] == 1 or halted(b)
+
+    await bench.expect(5_000, watch, "relock")
+    relock_us = (bench.plant.time_ns - back_ns) / 1e3
+    dut._log.info("first band tried %s, relocked in band %d after %.2f us", tried, bench.out["band"], relock_us)
+    assert tried == [1] and bench.out["band"] == 1 and relock_us <= 2.0
+    await bench.expect(60_000, calibrating, "requested CAL after the relock")
+    await bang_passes_under_the_lock_flag(bench, "the return into band 1")
