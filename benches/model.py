@@ -125,12 +125,29 @@ def outcome(controller, cycles_limit):
 
 def run(params, folder, config):
     cpu = time.process_time()
-    rows = ["seed f_ghz band trims trim_railed worst_spacing_error_ps cal_time_ms refloss_flag_ns relock_us"]
-    failed, loss_failed, flags, relocks = [], [], [], []
-    railed = 0
+    rows = ["seed f_ghz band trims trim_railed worst_spacing_error_ps cal_time_ms refloss_flag_ns relock_us "
+            "relock_band relock_spacing_error_ps"]
+    failed, loss_failed, flags, relocks, relock_spacings = [], [], [], [], []
+    railed = recalibrated = 0
+
+    # A relock into another band requests CAL, which runs in LOCKED as
+    # bang-bang passes. The spacing after a relock is taken once that CAL
+    # has ended, within 8 passes at 128 windows and 1,250 beat cycles.
+    recal_cycles = 1_600_000
+
+    def spacing_after_relock(plant, controller):
+        nonlocal recalibrated
+        requested = controller.cal_pending or controller.plan_state == "CAL"
+        recalibrated += bool(requested)
+        loop.close(plant, controller, recal_cycles,
+                   until=lambda p, c: (c.state == "LOCKED" and not c.cal_pending) or loop.halted(p, c))
+        if controller.state != "LOCKED" or controller.cal_pending:
+            return None
+        return float(np.abs(plant.tap_spacing() - 1e3 / plant.f_ghz / 8).max())
 
     def lose_and_return(plant, controller, seed, f_ghz):
         flagged, relock = loss_and_return(plant, controller)
+        spacing = None
         if flagged is None:
             loss_failed.append(f"seed {seed} at {f_ghz} GHz: loss not flagged in {LOSS_CYCLES} cycles")
         else:
@@ -139,8 +156,15 @@ def run(params, folder, config):
             loss_failed.append(f"seed {seed} at {f_ghz} GHz: no relock in {RELOCK_CYCLES} cycles")
         else:
             relocks.append(relock)
+            spacing = spacing_after_relock(plant, controller)
+            if spacing is None:
+                loss_failed.append(f"seed {seed} at {f_ghz} GHz: the CAL after the relock did not end in "
+                                   f"{recal_cycles} cycles ({controller.rtl_state})")
+            else:
+                relock_spacings.append(spacing)
         return (f"{'-' if flagged is None else f'{flagged:.1f}'} "
-                f"{'-' if relock is None else f'{relock:.3f}'}")
+                f"{'-' if relock is None else f'{relock:.3f}'} {controller.out['band']} "
+                f"{'-' if spacing is None else f'{spacing:.3f}'}")
 
     # spacing after trim at 4 GHz, then loss and return on the same plant
     errors, codes = [], {}
@@ -152,7 +176,7 @@ def run(params, folder, config):
                        "calibrated": done, "trim_railed": int(controller.out["trim_railed"]),
                        "spacing_error_ps": np.round(errors[-1], 4).tolist()}
         railed += done and controller.out["trim_railed"] != 0
-        loss = "- -"
+        loss = "- - - -"
         if done:
             loss = lose_and_return(plant, controller, seed, SPACING_GHZ)
         else:
@@ -168,7 +192,7 @@ def run(params, folder, config):
     cal_times, last = [], None
     for seed in SEEDS:
         plant, controller, done = start(params, seed, CAL_GHZ, config)
-        loss = "- -"
+        loss = "- - - -"
         if done:
             railed += controller.out["trim_railed"] != 0
             cal_times.append(plant.time_ns * 1e-6)
@@ -185,12 +209,14 @@ def run(params, folder, config):
     (folder / "model_codes.json").write_text(json.dumps({"f_ghz": SPACING_GHZ, "seeds": codes}, indent=1) + "\n")
 
     # a calibrated 3.2 GHz plant loses its reference and gets it back at 4.8 GHz (DR-8)
-    new_frequency = None
+    new_frequency = new_frequency_spacing = None
     if last is not None and last[1].out["locked"] == 1:
         new_frequency = new_frequency_return(*last)
         if new_frequency is None:
             loss_failed.append(f"last calibrated {CAL_GHZ} GHz seed: no relock at {RETURN_GHZ} GHz "
                                f"in {RETURN_CYCLES} cycles")
+        else:
+            new_frequency_spacing = spacing_after_relock(*last)
 
     sweep_failures, sweep_flagged = band_sweep(params, config)
     sweep_cpu = time.process_time() - cpu - spacing_cpu - cal_cpu
@@ -220,14 +246,18 @@ def run(params, folder, config):
         report("cal_time_calibrated_ms", max(cal_times))
 
     report("loss_failures", len(loss_failed))
-    for name, values in (("refloss_flag_ns", flags), ("relock_us", relocks)):
+    for name, values in (("refloss_flag_ns", flags), ("relock_us", relocks),
+                         ("relock_spacing_error_ps", relock_spacings)):
         if len(values) == runs:
             report(name, max(values))
         else:
             missing.append(f"{name}: {runs - len(values)} of {runs} start-ups gave no figure (not calibrated, "
                            f"loss not flagged or no relock)")
+    report("relock_recalibrations", recalibrated)
     if new_frequency is not None:
         report("relock_new_frequency_us", new_frequency)
+    if new_frequency_spacing is not None:
+        report("relock_new_frequency_spacing_ps", new_frequency_spacing)
 
     # loop response in the band the last 4 GHz run locked in
     band = codes[SEEDS[-1]]["band"]

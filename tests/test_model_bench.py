@@ -83,7 +83,9 @@ class FakeController:
     def __init__(self, done):
         self.out = {"band": 1, "err": 0 if done else 1, "locked": int(done), "trim_railed": 0}
         self.trims = [16] * 8
-        self.state = "LOCKED" if done else "CAL"
+        self.state = self.rtl_state = "LOCKED" if done else "CAL_MEASURE"
+        self.plan_state = "LOCKED" if done else "CAL"
+        self.cal_pending = 0
 
 
 class FakeParams:
@@ -92,8 +94,11 @@ class FakeParams:
 
 
 def fake_bench(monkeypatch, failing, flag_ns=lambda plant: 30.0 + plant.seed,
-               relock_us=lambda plant: 1.0 + 0.01 * plant.seed, sweep=()):
-    """The bench's run() around fake start-ups; seeds in failing end in err with a 0.9 ps spacing error."""
+               relock_us=lambda plant: 1.0 + 0.01 * plant.seed, sweep=(), after_relock=None):
+    """The bench's run() around fake start-ups; seeds in failing end in err with a 0.9 ps spacing error.
+
+    after_relock(plant, controller) stands for the CAL that a relock may request.
+    """
     def start(params, seed, f_ghz, config):
         done = seed not in failing
         return FakePlant(seed, f_ghz, 0.1 + 0.01 * seed if done else 0.9), FakeController(done), done
@@ -103,6 +108,13 @@ def fake_bench(monkeypatch, failing, flag_ns=lambda plant: 30.0 + plant.seed,
     monkeypatch.setattr(bench, "new_frequency_return", lambda plant, controller: 4.0)
     monkeypatch.setattr(bench, "band_sweep", lambda params, config: (list(sweep), []))
     monkeypatch.setattr(bench.loop, "phase_step_response", lambda *args: (None, 2.5, 1.0))
+
+    def close(plant, controller, cycles, until=None, batch=True):
+        if after_relock is not None:
+            after_relock(plant, controller)
+        return 0
+
+    monkeypatch.setattr(bench.loop, "close", close)
 
 
 def figures(text):
@@ -138,7 +150,40 @@ def test_every_seed_calibrated_gives_every_row(tmp_path, monkeypatch, capsys):
     assert found["spacing_worst_seed"] == 20
     assert found["refloss_flag_ns"] == pytest.approx(50.0)
     assert found["relock_us"] == pytest.approx(1.2)
+    assert found["relock_spacing_error_ps"] == pytest.approx(0.3)
+    assert found["relock_recalibrations"] == 0
     assert (tmp_path / "model_failures.txt").read_text() == ""
+
+
+def widen_after_relock(seed, ps):
+    def after(plant, controller):
+        if plant.seed == seed:
+            plant.error_ps = ps
+    return after
+
+
+@pytest.mark.parametrize("seed, ps", [(1, 1.7), (20, -1.7)])
+def test_relock_spacing_is_the_worst_after_every_relock(tmp_path, monkeypatch, capsys, seed, ps):
+    fake_bench(monkeypatch, failing=set(), after_relock=widen_after_relock(seed, ps))
+    bench.run(FakeParams(), tmp_path, bench.Config())
+    found = figures(capsys.readouterr().out)
+    assert found["relock_spacing_error_ps"] == pytest.approx(1.7)
+    assert found["spacing_error_ps"] == pytest.approx(0.3)
+    rows = (tmp_path / "model_seeds.txt").read_text().splitlines()
+    assert rows[0].split()[-1] == "relock_spacing_error_ps"
+    assert rows[seed].split()[-1] == "1.700"
+
+
+def test_a_cal_that_never_ends_after_a_relock_leaves_the_figure_out(tmp_path, monkeypatch, capsys):
+    def stuck(plant, controller):
+        if plant.seed == 4:
+            controller.state = "CAL_MEASURE"
+    fake_bench(monkeypatch, failing=set(), after_relock=stuck)
+    bench.run(FakeParams(), tmp_path, bench.Config())
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert "relock_spacing_error_ps" not in found and found["loss_failures"] == 2
+    assert "no value for relock_spacing_error_ps" in captured.err
 
 
 def test_worst_is_taken_in_either_order(tmp_path, monkeypatch, capsys):
