@@ -124,7 +124,13 @@ FE_BLANK = 10
 FE_RISE = 12        # rise flops, a b
 FE_LAST = 14        # refdiv_last
 FE_IDLE = 15
-FE_SIZE = 16
+FE_VWIN_META = 16   # vwin_hi and vwin_lo synchronisers, first flops then second
+FE_VWIN_SYNC = 18
+FE_VWIN_ON = 20     # pd_en, which the window counter follows
+FE_VWIN_SAMPLE = 21
+FE_VWIN_COUNT = 22  # hi, lo
+FE_LAST_COUNT = 24  # last_hi, last_lo
+FE_SIZE = 26
 
 
 @njit(cache=True)
@@ -158,6 +164,34 @@ def front_end(fe, beat_a, beat_b, refdiv, depth):
     elif fe[FE_IDLE] != IDLE_LIMIT:
         fe[FE_IDLE] += 1
     fe[FE_LAST] = synchronised[2]
+
+
+@njit(cache=True)
+def vwin_window(fe, vwin_hi, vwin_lo):
+    """One clk_cal edge of the vwin window counter, which runs while pd_en is high.
+
+    It keeps the hi and lo counts of its last whole 64-sample window
+    (last_hi, last_lo), so that they hold once a loss has dropped pd_en.
+    """
+    hi_s, lo_s = fe[FE_VWIN_SYNC], fe[FE_VWIN_SYNC + 1]
+    fe[FE_VWIN_SYNC] = fe[FE_VWIN_META]
+    fe[FE_VWIN_SYNC + 1] = fe[FE_VWIN_META + 1]
+    fe[FE_VWIN_META] = vwin_hi
+    fe[FE_VWIN_META + 1] = vwin_lo
+    if fe[FE_VWIN_ON] == 0:
+        fe[FE_VWIN_SAMPLE] = 0
+        fe[FE_VWIN_COUNT] = 0
+        fe[FE_VWIN_COUNT + 1] = 0
+    elif fe[FE_VWIN_SAMPLE] == 63:
+        fe[FE_LAST_COUNT] = fe[FE_VWIN_COUNT] + hi_s
+        fe[FE_LAST_COUNT + 1] = fe[FE_VWIN_COUNT + 1] + lo_s
+        fe[FE_VWIN_SAMPLE] = 0
+        fe[FE_VWIN_COUNT] = 0
+        fe[FE_VWIN_COUNT + 1] = 0
+    else:
+        fe[FE_VWIN_SAMPLE] += 1
+        fe[FE_VWIN_COUNT] += hi_s
+        fe[FE_VWIN_COUNT + 1] += lo_s
 
 
 class Controller:
@@ -251,8 +285,6 @@ class Controller:
         self.recal = 0
         self.cal_band = 0
         self.powerup = 0
-        self.last_hi = 0
-        self.last_lo = 0
         self.locked = 0
         self.calibrated = 0
         self.lost = 0
@@ -304,6 +336,14 @@ class Controller:
     def refdiv_idle(self):
         return int(self.fe[FE_IDLE])
 
+    @property
+    def last_hi(self):
+        return int(self.fe[FE_LAST_COUNT])
+
+    @property
+    def last_lo(self):
+        return int(self.fe[FE_LAST_COUNT + 1])
+
     def _outputs(self):
         measuring = self.state == "CAL_MEASURE"
         # the trim list is replaced, never changed in place, whenever a trim is written
@@ -351,7 +391,10 @@ class Controller:
         rise_a, rise_b = int(fe[FE_RISE]), int(fe[FE_RISE + 1])
         idle = int(fe[FE_IDLE])
         refdiv_s, refdiv_last = int(fe[FE_SYNC + 2]), int(fe[FE_LAST])
+        last_hi, last_lo = int(fe[FE_LAST_COUNT]), int(fe[FE_LAST_COUNT + 1])
         front_end(fe, inputs["beat_a"], inputs["beat_b"], inputs["refdiv"], cfg.debounce)
+        fe[FE_VWIN_ON] = self.pd
+        vwin_window(fe, inputs["vwin_hi"], inputs["vwin_lo"])
 
         lock_s, late_s = sync["lock"][1], sync["late"][1]
         order_s = 2 * sync["order1"][1] + sync["order0"][1]
@@ -549,8 +592,6 @@ class Controller:
 
         # monitor
         monitor_on = state == "CHECK" or self.locked
-        if monitor_on and self.sample == cfg.lock_samples - 1:
-            nx.update(last_hi=hi_total, last_lo=lo_total)
         if not monitor_on or self.sample == cfg.lock_samples - 1:
             nx.update(sample=0, lock_count=0, hi_count=0, lo_count=0)
         else:
@@ -834,11 +875,12 @@ class Controller:
                 nx.update(issued=0, tries=0, accept_band=0, previous_valid=0, search_both=1,
                           need_steer=int(not returned))
                 band, flag = self.band, cfg.flag_level
-                return_hi = self.last_hi >= flag and band != 0
-                return_lo = self.last_lo >= flag and band != 3
+                last_hi, last_lo = c["last_hi"], c["last_lo"]
+                return_hi = last_hi >= flag and band != 0
+                return_lo = last_lo >= flag and band != 3
                 if return_hi or return_lo:
                     nx.update(band=band - 1 if return_hi else band + 1, previous_band=band, previous_valid=1,
-                              previous_level=self.last_hi if return_hi else self.last_lo)
+                              previous_level=last_hi if return_hi else last_lo)
                 self._enter_pre(nx)
 
         elif state == "ERROR":
@@ -848,6 +890,7 @@ class Controller:
     def _offer(self):
         """Offer the coming edges as one wait where only counters move, else None."""
         self.request = None
+        self.fe[FE_VWIN_ON] = self.pd
         monitor_on = self.state == "CHECK" or self.locked
         self.monitor = True if monitor_on else None
         if (monitor_on or not self.reset_q or self.meas_done or self.sum_pending or self.state == "LOST"

@@ -6,7 +6,7 @@ import numpy as np
 from numba import njit
 
 from . import kernels as K
-from .controller import FE_IDLE, FE_RISE, front_end
+from .controller import FE_IDLE, FE_RISE, front_end, vwin_window
 from .plant import Plant
 
 
@@ -23,6 +23,7 @@ def run_request(pf, table, ratio, sf, si, ctl, noise, trace, fe, depth, sampler,
         K.advance(pf, table, ratio, sf, si, ctl, noise, trace)
         refdiv = (si[K.I_REF_EDGES] >> 5) & 1
         front_end(fe, si[K.I_A2], si[K.I_B2], refdiv, depth)
+        vwin_window(fe, si[K.I_VWIN_HI], si[K.I_VWIN_LO])
         if sampler >= 0 and fe[FE_RISE + sampler] != 0:
             return cycle + 1
         if fe[FE_IDLE] >= idle_limit:

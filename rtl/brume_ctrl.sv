@@ -685,15 +685,31 @@ module brume_ctrl #(
     logic monitor_on;
     assign monitor_on = state == S_CHECK || locked_r;
 
-    // The counts of the last whole window stay latched once the monitor stops,
-    // so a return after a loss knows whether its held band was flagged.
+    // vwin is also counted in windows of 64 samples whenever the loop is
+    // closed, through STEER and CAL too, because CAL moves vctrl after BAND
+    // has judged the band. The counts of the last whole window hold once a
+    // loss drops pd_en, so a return knows whether its held band was flagged.
+    logic [5:0] vwin_sample, vwin_hi_count, vwin_lo_count;
+
     always_ff @(posedge clk_cal or negedge reset_n)
         if (!reset_n) begin
-            last_hi <= '0;
-            last_lo <= '0;
-        end else if (monitor_on && sample == 6'(SAMPLES - 1)) begin
-            last_hi <= hi_total;
-            last_lo <= lo_total;
+            vwin_sample   <= '0;
+            vwin_hi_count <= '0;
+            vwin_lo_count <= '0;
+            last_hi       <= '0;
+            last_lo       <= '0;
+        end else if (!pd_r || vwin_sample == 6'(SAMPLES - 1)) begin
+            vwin_sample   <= '0;
+            vwin_hi_count <= '0;
+            vwin_lo_count <= '0;
+            if (pd_r) begin
+                last_hi <= {1'b0, vwin_hi_count} + 7'(hi_s);
+                last_lo <= {1'b0, vwin_lo_count} + 7'(lo_s);
+            end
+        end else begin
+            vwin_sample   <= vwin_sample + 6'd1;
+            vwin_hi_count <= vwin_hi_count + 6'(hi_s);
+            vwin_lo_count <= vwin_lo_count + 6'(lo_s);
         end
 
     always_ff @(posedge clk_cal or negedge reset_n)
@@ -1122,7 +1138,7 @@ module brume_ctrl #(
 
     // outputs
     always_comb begin
-        for (int k = 0; k < 8; k++) trim[5*k +: 5] = trim_code[k];
+        for (int k = 0; k < 8; k++) trim[TRIM_BITS*k +: TRIM_BITS] = trim_code[k];
         band       = band_r;
         hband      = hband_r;
         hcode      = hcode_r;

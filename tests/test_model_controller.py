@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop, params  # noqa: E402
-from model.controller import (BINARY_STEPS, FE_IDLE, FE_RISE, FE_SIZE, TRIM_BITS, Config, Controller,  # noqa: E402
-                              front_end)
+from model.controller import (BINARY_STEPS, FE_IDLE, FE_LAST_COUNT, FE_RISE, FE_SIZE, FE_VWIN_ON,  # noqa: E402
+                              TRIM_BITS, Config, Controller, front_end, vwin_window)
 from model.plant import Plant  # noqa: E402
 
 QUICK = Config(binary_windows=4, bang_windows=16, powerup_cycles=1024)
@@ -67,6 +67,21 @@ def test_refdiv_idle_counts_and_saturates():
     front_end(fe, 0, 0, 0, 3)
     front_end(fe, 0, 0, 0, 3)
     assert fe[FE_IDLE] == 0
+
+
+@pytest.mark.parametrize("hi, lo", [(40, 0), (0, 40), (64, 23)])
+def test_vwin_window_keeps_the_last_whole_counts(hi, lo):
+    fe = np.zeros(FE_SIZE, dtype=np.int64)
+    fe[FE_VWIN_ON] = 1
+    for cycle in range(64 * 5 + 10):
+        vwin_window(fe, int(cycle % 64 < hi), int(cycle % 64 < lo))
+    assert (fe[FE_LAST_COUNT], fe[FE_LAST_COUNT + 1]) == (hi, lo)
+
+    # pd_en down, as at a loss: the counts hold whatever vwin does
+    fe[FE_VWIN_ON] = 0
+    for _ in range(200):
+        vwin_window(fe, 1 - int(hi > 32), 1)
+    assert (fe[FE_LAST_COUNT], fe[FE_LAST_COUNT + 1]) == (hi, lo)
 
 
 # reset and inputs
