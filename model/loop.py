@@ -31,6 +31,13 @@ def run_request(pf, table, ratio, sf, si, ctl, noise, trace, fe, depth, sampler,
     return cycles
 
 
+# Longest wait run in one call. The plant refills its noise between calls and
+# keeps a margin of 2^16 draws, which a much longer wait (the power-up wait is
+# 65,536 cycles) would run past and then reuse. The logic bench feeds waits in
+# the same chunks, so both see the same noise.
+WAIT_CHUNK = 1024
+
+
 def close(plant, controller, cycles, until=None, batch=True):
     """Run up to `cycles` clk_cal cycles; stop early when until(plant, controller) holds.
 
@@ -47,8 +54,8 @@ def close(plant, controller, cycles, until=None, batch=True):
             plant.refill()
             idle_limit = controller.cfg.refdiv_idle if controller.state != "LOST" else 1 << 62
             done = run_request(plant.pf, plant.table, plant.ratio, plant.sf, plant.si, plant.ctl, plant.noise, plant.trace,
-                               controller.fe, controller.cfg.debounce, sampler, min(left, cycles - ran),
-                               idle_limit)
+                               controller.fe, controller.cfg.debounce, sampler,
+                               min(left, cycles - ran, WAIT_CHUNK), idle_limit)
             plant.steps += done
             controller.resume(done, plant.read_inputs())
             ran += done

@@ -96,3 +96,8 @@ def test_a_last_word_off_the_plant_fails():
     for wrong in (word ^ 1 << 1, word ^ 1 << 22, word >> 1):
         with pytest.raises(RuntimeError):
             bench.check_last_word([word, wrong], inputs)
+
+
+def test_fed_waits_come_in_the_chunks_model_loop_runs():
+    # the plant's noise stays the same only while both cut long waits alike
+    assert bench.FEED_DEPTH == loop.WAIT_CHUNK

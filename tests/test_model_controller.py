@@ -120,12 +120,13 @@ def test_binary_steps_come_from_the_trim_width():
 
 
 # the loop's batched waits
-def test_batched_waits_match_cycle_by_cycle(placeholder):
+@pytest.mark.parametrize("config, cycles", [(QUICK, 60_000), (POWERING_UP, 75_000)])
+def test_batched_waits_match_cycle_by_cycle(placeholder, config, cycles):
     runs = []
     for batch in (True, False):
         plant = Plant(placeholder, seed=3, f_ghz=4.0)
-        controller = Controller(QUICK)
-        loop.close(plant, controller, 60_000, batch=batch)
+        controller = Controller(config)
+        loop.close(plant, controller, cycles, batch=batch)
         runs.append((controller.decisions, controller.trims, plant.steps))
     assert runs[0] == runs[1]
     assert any(entry[1] == "CAL_MEASURE" for entry in runs[0][0])
