@@ -14,8 +14,8 @@ from bench import Bench, calibrated, halted
 LSB_PS = 0.24              # band 0 trim LSB of the placeholder line
 WINDOW_PPM = (600, 1200)
 STEER_PPM = (800, 1200)    # N_b 833 to 1,250 when STEER lets go
-CAL_CYCLES = 400_000       # short and spacing builds
-PRODUCT_CAL_CYCLES = 1_200_000
+CAL_CYCLES = 700_000       # short and spacing builds, eight bang-bang passes at M = 64 included
+PRODUCT_CAL_CYCLES = 2_000_000
 STEER_CYCLES = 40_000
 
 
@@ -369,7 +369,10 @@ async def bang_passes_under_the_lock_flag(bench, what):
         now = b.trims
         largest = max(largest, max(abs(x - y) for x, y in zip(now, before)))
         before = now
-        return b.state == "LOCKED" or halted(b)
+        # A CAL that lost its beat re-steers and is requested again. The twin
+        # has already taken the coming edge here, so its own state is read.
+        twin = b.twin
+        return twin.state == "LOCKED" and not twin.cal_pending or halted(b)
 
     await bench.expect(CAL_CYCLES, watch, f"LOCKED after {what}", batch=True)
     bench.dut._log.info("%s: largest trim move %d, trims %s, spacing errors %s ps", what, largest, bench.trims,
