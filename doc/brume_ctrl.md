@@ -11,12 +11,15 @@ After reset `pre` holds vctrl at the minimum-delay end, band 0 (fastest) is sele
 | Step | What happens | Leaves on |
 | --- | --- | --- |
 | HARMONIC | `pre` for 32 cycles, then pd_en for 256 cycles of settling, then 64 samples. The lock is good with at least 56 lock samples and order = 1,0 at the last sample | good lock, or the next slower band and `pre` again |
-| BAND | The same 64 samples. vwin_hi or vwin_lo on 32 or more of them flags the band, and we step toward the middle (vwin_hi means the band is too slow, so band − 1) | no flag, a band at the end of the range, or the better of two flagged neighbours |
+| BAND | The same 64 samples. vwin_hi or vwin_lo on 32 or more of them flags the band, and we step toward the middle (vwin_hi means the band is too slow, so band − 1) | no flag, a band at the end of the range, a flagged band whose neighbour toward the middle doesn't lock, or the better of two flagged neighbours |
+| WAIT | After a power-on reset only, STEER waits until 2^16 clk_cal cycles have passed since reset release | POWERUP_CYCLES reached |
 | STEER | Gates open. Binary search on hcode over the band's whole range by the frequency count, then one code a step by N_b and its sign | N_b within 867 to 1,146 with the helper above |
-| CAL | LSB measurement on trim 1, four binary-search passes at M_BINARY, then up to PASS_LIMIT bang-bang passes at M_FINE | every stage marked, or err for a stage still unmarked after the last pass |
+| CAL | LSB measurement on trim 1, binary-search passes at M_BINARY (steps of 8 and 4 codes at five bits), then eight bang-bang passes at M_FINE, each trim ending on the rounded mean of its last four codes | eight passes done, or err for a stage that moved the same way in each of the last four |
 | LOCKED | locked, calibrated and gate_en high | relock, re-steer, cal_req, loss |
 
-With the placeholder parameters at 4 GHz (seed 1) the whole start-up took 510,060 clk_cal cycles (1.02 ms of plant time) at the product M in the logic bench, almost all of it in CAL. On the characterised tt set it took 645,400 cycles.
+The helper's bias filters need about 45 µs (tt) to 66 µs (ss) after power-up to bring it within 50 ppm (estimate from their time constants), so STEER must not start before they have settled. HARMONIC and BAND take a few µs and run during the wait, which therefore lengthens the start-up only by the difference. At 400 MHz the wait is 164 µs. Relocks, re-steers and returns after a loss never wait, even when the loss came before the wait was over.
+
+In the logic bench run recorded under Verification, the whole start-up at 4 GHz (seed 1) took 1,157,252 clk_cal cycles on the placeholder (2.31 ms of plant time) and 1,455,419 on the characterised tt set, almost all of it in CAL. In r4_10_steer_waits_after_power_up BAND accepted its band 353 cycles after reset release and STEER started at cycle 65,538.
 
 ## Measurements
 
@@ -54,25 +57,58 @@ Inside the band the code holds. Outside, a long spacing means stage k is slow an
 
 The band B is measured at the start of every CAL. Trim 1 is set to 8, spacing 1 is measured with M_FINE windows, then trim 1 goes to 24 for a second measurement and back to its own code. One code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), so half an LSB is 4/7 of the change a code, that is 1/28 of the change of E_1 over the 16 codes. We take 1/28 as 1/32 + 1/256, which makes B 1.6 % narrow. The two readings are taken from the accumulator before it saturates to the 12-bit store, because a pulled helper biases both of them alike. Binary passes divide B by M_FINE/M_BINARY. The band therefore follows the line's real LSB and the beat period at the start of CAL. A CAL that starts again after a missing beat or a loss measures the band again, and trim 1 still goes back to the code it had before the first start.
 
-The first four passes are a binary search with steps of 8, 4, 2 and 1 at M_BINARY = 64 windows. The bang-bang passes that follow use steps of 1 at M_FINE = 128 windows. In a bang-bang pass a stage is marked when it holds or reverses its previous move, and the mark is kept for the rest of the run. CAL ends when all eight marks are set, and gives err when any is still clear after PASS_LIMIT = 8 bang-bang passes. With M = 16 a binary decision carried about 0.8 ps of noise, so its last two steps were coin flips, and six one-code passes could not bring a stage home.
+The trim width is one parameter (TRIM_BITS, 5 today), and mid-scale, the rails and the binary steps follow from it. The binary search starts at mid-scale and takes steps of codes/4, codes/8 and so on down to 4 codes at M_BINARY = 64 windows, so five bits give steps of 8 and 4 and six bits will give 16, 8 and 4. Smaller binary steps are left out because the helper's noise makes a single decision at M = 64 unreliable below about 4 codes. Eight bang-bang passes of one code each at M_FINE = 128 windows follow. Their number is fixed, because a stage that already sits on its best code still moves in about half of the passes. A rule that waited for each stage to settle needed 9 to 11 passes at the budgeted noise in the Monte Carlo of the calibrated-loop review.
 
-A trim at 0 or 31 that is pushed further out holds, is marked, and sets trim_railed, which stays high until the next CAL starts. A part with one railed stage thus reports it and still calibrates the others. After every pass all trims move together by one code at a time until their sum is within 124 to 132 (mean 16 ± ½), so they stay away from their rails. This mean hold leaves a trim that sits at a rail where it is, so that the next push finds it there.
+Each trim ends on the rounded mean of its codes after the last four passes. One accumulator per stage (TRIM_BITS + 2 bits) is loaded with 2 plus the code after pass five and adds the codes after passes six and seven. After pass eight the trim is written with (accumulator + code) / 4, and the 2 makes this division round to nearest. A stage dithering between two codes thus ends on the better of the two, whatever the last single reading said. For example, codes of 14, 15, 14 and 15 give (2 + 58)/4 = 15, and 14, 14, 15 and 14 give 14.
+
+CAL gives err only for a stage that moved the same way in each of the last four passes, because such a stage is still travelling and its mean is not its code. A hold or a reversal in any of those passes clears it (register `travelling`). A trim at 0 or 31 that is pushed further out holds, which does not count as a move, and sets trim_railed, which stays high until the next CAL starts. A part with one railed stage thus reports it and still calibrates the others.
+
+After every pass all trims move together by one code at a time until their sum is within 124 to 132 (mean 16 ± ½), so they stay away from their rails. This mean hold leaves a trim that sits at a rail where it is, so that the next push finds it there. Neither the mean-error removal nor the mean hold changes with the new rules. The mean hold moves every trim alike, so it changes no spacing and no decision, and the average of the last four codes keeps the common level within a code of mid-scale.
 
 A few steps take an extra cycle to keep long arithmetic out of one clock period. Each E_k joins the sum a cycle after it is stored. Every stage takes two cycles in S_CAL_DECIDE, the compare against the mean and band first and the move through the shared trim adder next. The sum of the eight trims is registered, so the mean hold waits a cycle before each of its decisions. None of this changes a decision, and a pass grows by 10 to 20 cycles.
 
-A beat that goes missing during CAL means that the helper left its window. We go back to the beat stage of STEER and then start CAL again.
+A beat that goes missing during CAL means that the helper left its window or that the reference moved. STEER then starts again with its frequency count, which goes straight to the beat stage when the helper is still within 0.3 %, and CAL starts again after it.
 
 ## LOCKED and relock
 
 The 64-sample monitor runs whenever the lock flag is set, which covers LOCKED and every state that LOCKED starts: TRACK, a re-steer and a requested CAL. A window fails with fewer than 56 lock samples, order other than 1,0 at its last sample, or vwin_hi or vwin_lo on 56 or more samples. vwin counts only when BAND accepted the band without a flag. A band that BAND kept although it was flagged would otherwise relock for ever on its own flag. A failed window is acted on at the next toggle of ref/64. A reference loss upsets lock within a few ns, but ref/64 then never toggles again, so the loss always reaches LOST first and the codes are kept. A relock clears locked, closes the gates and runs `pre`, HARMONIC and BAND with the trims and helper codes held. The band search then goes both ways, with `late` giving the way (late means the line is too slow, so a faster band), and turns around at either end. A held band that is too slow for a new reference pulls the line toward D = 2T, where ph8 reads early against the second reference edge. So order at 0,1 also asks for a faster band, whatever `late` says. Before this rule a loss at 3.2 GHz with a return at 4.8 GHz swapped between bands 2 and 3 until the tries ran out.
 
-Every 4,096 cycles in LOCKED the helper is measured (TRACK). If N_b is outside 833 to 1,667, or the helper is below the reference, STEER runs again and locked stays high. A rising cal_req is latched in any state, and LOCKED then starts a complete CAL with locked and the gates held. The latch clears when a CAL starts.
+Every 4,096 cycles in LOCKED the helper is measured (TRACK). If N_b is outside 833 to 1,667, or the helper is below the reference, STEER runs again and locked stays high.
+
+The trims belong to the band they were calibrated in (register `cal_band`). A relock or return that ends in another band therefore requests CAL. A rising cal_req is latched in the same way, in any state, and the latch clears when the CAL starts. A CAL requested in LOCKED runs under the lock flag, so it skips the LSB measurement and the binary search and runs the eight bang-bang passes from the trims it holds. The equal band from the last complete CAL is used again. calibrated, locked and the gates stay up throughout, and no trim moves by more than one code at a time, apart from the final rounding to the mean. A binary step at M = 64 would move a trim that is already on its code by 8 codes about half the time, which is 2 ps under the lock flag. A stage still travelling after the eight passes does not give err here, because err would drop the lock. The CAL is requested again instead, and the trims go on one code a pass until they settle or rail.
+
+The trims at the start of a requested CAL are kept (`trim_start`). A loss or a monitor relock during it puts them back, drops the CAL and requests it again, so the relock runs on calibrated codes and the CAL restarts once the lock flag is back.
+
+In BAND a flagged band is kept only when no neighbour locks unflagged. We step toward the middle, and when that neighbour doesn't lock we go back and keep the flagged band. When the neighbour is flagged the other way, both are flagged, and we keep the one whose flagged count over the 64 samples is lower, since that vctrl is farther from its rail. The counts are taken over all 64 samples (7 bits), so that a band flagged on 63 samples wins against one flagged on all 64. On a tie the band reached second is kept. The comparators in the model carry no noise, so two bands well inside their flagged zones tie at 64, and then the return rule below matters.
+
+A return after a loss uses the vwin counts of the last whole 64-sample window before it (`last_hi`, `last_lo`). They come from a counter of their own that runs whenever pd_en is high, through STEER, CAL and LOCKED as well as HARMONIC, and stops when a loss drops pd_en, so the counts hold. When the held band had 32 or more flagged samples, the band toward the middle is tried first. If it doesn't lock, the held band follows, as in BAND. The monitor's own counts would not do here, because CAL moves vctrl after BAND has judged the band, and a loss soon after CAL ends leaves no whole window in LOCKED. For example, at ff, 3.2 GHz, seed 9, BAND accepted band 2 unflagged with the trims at 16, CAL then left vctrl at 0.102 V under vwin's 0.110 V, and the reference was lost right after calibrated was set. Tried first, band 2 failed its lock check and band 3 locked a round later, 2.55 µs after the return. With the counts from the last CAL pass the return tries band 3 first and relocks in 1.67 µs (twin on the ff set of this round, model traces).
 
 ## Loss of reference
 
 refdiv (ref/64) toggles about every 4 clk_cal cycles. When it has not moved for 12 cycles, we enter LOST from any state except the error state: `window` falls, `clr` rises, gate_en and pd_en drop, every code is held and lost goes high. In the last bench run the flag came 30.2 ns after the last reference edge.
 
-Once refdiv has toggled without a gap for 48 cycles, lost falls and we take a frequency count with the held helper codes. Within 10 counts (0.5 %) of the count stored during the last STEER, we run `pre` and HARMONIC on the held band and trims and go straight back to LOCKED if CAL had finished (1.34 µs in the last bench run at 4 GHz). Otherwise, or if that HARMONIC fails, the bands are searched both ways and BAND and STEER run with trims held. If CAL had not finished, a complete CAL follows before LOCKED.
+Once refdiv has toggled without a gap for 48 cycles, lost falls and we take a frequency count with the held helper codes. Within 10 counts (0.5 %) of the count stored during the last STEER, we run `pre` and HARMONIC on the held band and trims (or on the band toward the middle first, as above) and go straight back to LOCKED if CAL had finished (1.34 µs in the last bench run at 4 GHz). Otherwise, or if that HARMONIC fails, the bands are searched both ways and BAND and STEER run with trims held. If CAL had not finished, a complete CAL follows before LOCKED. A relock that ends in another band requests CAL as described above.
+
+## Model runs of these rules
+
+The model bench ran the twin of commit d453e45 on the characterised ss and ff sets of this round's circuits (`cd benches && python3 model.py --corner ss --params /work/params/ss`, and the same at ff), and on the two committed sets. These are model figures. A row with a seed in err gets no value, and the figure over the start-ups that did calibrate is given beside it.
+
+| Figure | ss | ff | committed tt set | placeholder |
+| --- | --- | --- | --- | --- |
+| calibrated start-ups (of 40) | 34 | 32 | 29 | 40 |
+| in err at 4 GHz, seeds | 2, 5, 14, 17 | 3, 7, 10, 11, 14 | 3, 6, 10, 12, 16, 18, 20 | none |
+| in err at 3.2 GHz, seeds | 3, 5 | 7, 16, 19 | 6, 7, 8, 9 | none |
+| spacing_error_ps | no value, 2.065 over the 16 that calibrated (seed 3) | no value, 1.088 over 15 | no value, 0.917 over 13 | 0.785 (seed 3) |
+| cal_time_ms | no value, 3.808 over 18 | no value, 3.553 over 17 | no value, 3.34 over 16 | 3.488 |
+| refloss_flag_ns | no value, 24.0 to 37.5 over 34 | no value, 24.2 to 37.8 over 32 | no value | 37.74 |
+| relock_us | no value, 1.332 to 1.674 over 34 | no value, 1.333 to 1.673 over 32 | no value | 1.674 |
+| relock_spacing_error_ps | no value, 0.278 to 1.617 over 34 | no value, 0.228 to 2.856 over 31 | not run | not run |
+| relocks that requested CAL | 0 | 2, and the return at 4.8 GHz | not run | not run |
+| relock_new_frequency_us, and the spacing after it | 33.53, 0.348 ps | 37.3, 0.445 ps | 38.97 | 76.29 |
+
+The tt and placeholder runs came before the relock spacing was printed (commit c0b675c's twin, `--params ../tests/cases/model_params_tt.json` and `../tests/cases/model_params_placeholder.json`). The same tt command on a copy of 65543a6, before these rules, calibrated all 40 start-ups with a worst spacing error of 1.071 ps.
+
+Every start-up that failed ended in err on a stage still travelling after the eight passes (doc/failures/model-cal-travelling-stage-err.md). The helper's accumulated jitter on these sets is 14.39 ps over 100 ns at ss and 9.38 ps at ff against the 4.6 ps ceiling, and the ff trim reaches only 1.9 ps from mid-scale in band 2. With the ss set's jitter set to 4.6 ps, a script that runs the model bench's start-up for seeds 1 to 20 at 4 GHz calibrated all 20 with a worst spacing error of 1.288 ps (what-if, not the product, 219 CPU-seconds). At ff, seed 15 at 3.2 GHz relocked into band 3, whose requested CAL still had a stage travelling after eight passes and was requested again, so it had not ended within the bench's 1.6 million cycles. Seed 9 at 3.2 GHz, which needed 2.55 µs before, relocked in 1.671 µs.
 
 ## Ports
 
@@ -89,7 +125,7 @@ Once refdiv has toggled without a gap for 48 cycles, lost falls and we take a fr
 | refdiv | in | 1 | ref/64, asynchronous |
 | cal_req | in | 1 | rising edge, latched, starts a CAL in LOCKED |
 | band | out | 2 | line band, 0 fastest |
-| trim | out | 40 | trim k in trim[5k−1:5k−5], a higher code adds delay |
+| trim | out | 8 × TRIM_BITS | trim k in trim[5k−1:5k−5] at five bits, a higher code adds delay |
 | hband, hcode | out | 4, 9 | helper band and fine code, higher is faster |
 | sel, swap | out | 3, 1 | phase mux, sel = k − 1 for trim k |
 | window, clr | out | 1 each | counter gate enable and clear |
@@ -103,10 +139,11 @@ Every asynchronous input, including lock, late, order, vwin and cal_req, passes 
 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
+| TRIM_BITS | 5 | trim width, which sets mid-scale, the rails and the binary steps (TRIM_BITS − 3 of them) |
 | M_BINARY | 64 | windows per spacing in the binary-search passes |
 | M_FINE | 128 | windows per spacing in the bang-bang passes |
-| BINARY_PASSES | 4 | steps 8, 4, 2, 1 |
-| PASS_LIMIT | 8 | bang-bang passes before err |
+| BANG_PASSES | 8 | bang-bang passes, the last four averaged |
+| POWERUP_CYCLES | 65,536 | clk_cal cycles from reset release before STEER may start |
 | NB_MIN, NB_MAX | 833, 1,667 | beat window in LOCKED (600 to 1,200 ppm) |
 | NB_STEER | 1,250 | longest beat STEER leaves with |
 | FREQ_NOMINAL | 2,048 | frequency count with the helper on the reference |
@@ -129,13 +166,14 @@ M_BINARY and M_FINE must be powers of two.
 | S_PRE | RESET, HARMONIC | the reset state, and every retry |
 | S_SETTLE | HARMONIC | pd_en on |
 | S_CHECK | HARMONIC, BAND | 64 samples, then band decision |
+| S_WAIT | STEER | power-up wait, after reset only |
 | S_STEER_FREQ | STEER | frequency count and binary search over hcode |
 | S_STEER_BEAT | STEER | N_b and sign, one code a step |
 | S_CAL_SET | CAL | trim 1 to 8 or 24 for the LSB measurement, or back to its own code |
 | S_CAL_MEASURE | CAL | two engine runs (swap 0 and 1) per spacing |
 | S_CAL_DECIDE | CAL | one stage every two cycles |
 | S_CAL_MEAN | CAL | mean trim back to 16 |
-| S_CAL_NEXT | CAL | pass bookkeeping, end or err |
+| S_CAL_NEXT | CAL | pass bookkeeping, the accumulators, the final mean, end or err |
 | S_LOCKED, S_TRACK | LOCKED | requested CAL, helper check every 4,096 cycles |
 | S_LOST, S_RETURN | LOST | wait for the reference, then the frequency count |
 | S_ERROR | | err high, locked low, gates shut |
@@ -144,25 +182,31 @@ M_BINARY and M_FINE must be powers of two.
 
 | Register | Bits | Holds |
 | --- | --- | --- |
-| trim_code[8] | 5 each | stage trims, reset 16 |
+| trim_code[8] | TRIM_BITS each | stage trims, reset to mid-scale |
 | band_r, hband_r, hcode_r | 2, 4, 9 | line band, helper band and code |
 | acc_error | 15 | E_k being gathered, signed |
 | acc_operand | 15 | next count or −N, registered a cycle ahead of the add |
 | error_store[8] | 12 each | E_k of the pass, saturated, rotated past the decision |
 | error_sum | 15 | sum of the eight E_k |
 | lsb_low, lsb_change | 15, 16 | E_1 at trim 8, and its change up to trim 24 |
-| trim_held | 5 | trim 1's own code during the LSB measurement |
+| trim_held | TRIM_BITS | trim 1's own code during the LSB measurement |
 | band_limit | 11 | equal band B for the pass |
-| trim_sum | 8 | sum of the eight trims, one cycle late |
-| settled | 8 | settled marks |
+| trim_sum | TRIM_BITS + 3 | sum of the eight trims, one cycle late |
+| trim_total[8] | TRIM_BITS + 2 each | codes of the last four bang-bang passes, plus 2 |
+| travelling | 8 | stages that moved the same way in every one of the last four passes so far |
+| trim_start[8] | TRIM_BITS each | trims at the start of a requested CAL |
+| recal, cal_band | 1, 2 | a requested CAL is running, and the band of the last finished CAL |
 | railed | 8 | stages pushed against their rail and kept out of the mean (trim_railed is their OR) |
 | step, searching | 9, 1 | trial bit of the hcode search, and whether it has started |
 | last_move[8] | 2 each | previous move of each stage (none, faster, slower) |
 | freq_stored | 12 | last STEER frequency count, for the return after a loss |
 | lock_count, hi_count, lo_count | 6 each | 64-sample monitor, cleared every 64 samples |
+| last_hi, last_lo | 7 each | hi and lo counts of the last whole window, held through a loss |
+| previous_band, previous_level | 2, 7 | the flagged band BAND left, and its count |
+| powerup | 16 | clk_cal cycles since reset release, saturating |
 | monitor_failed | 1 | a failed window waiting for the next ref/64 toggle |
 | vwin_ignored | 1 | the band was kept flagged |
-| cal_pending | 1 | latched cal_req |
+| cal_pending | 1 | latched cal_req, or a relock into another band |
 
 ## Verification
 
@@ -174,18 +218,20 @@ Most cycles are spent waiting for a beat edge or a count, which are the waits th
 
 Two parameter sets are used. The placeholder (tests/cases/model_params_placeholder.json) is written from the plan's budgets. The characterised tt set (tests/cases/model_params_tt.json) is written by tests/cases/generate_model_params.py, which runs the stage, helper and pump characterisers at tt and packs their three files. It must be regenerated whenever the circuits change. A missing set fails the bench.
 
-Three builds share the cases. Only the first carries the product M. The spacing cases run at M = 16 and 64, which is enough to dither the clk_cal-grid quantisation of S even with the plant's noise off, and the other cases only need a calibration to reach the state they look at. Each case runs on one simulator, to keep the bench inside its CPU budget, and both simulators run cases of every kind.
+Three builds share the cases. Only the first carries the product M and the product power-up wait. The spacing cases run at M = 16 and 64, which is enough to dither the clk_cal-grid quantisation of S even with the plant's noise off, and the other cases only need a calibration to reach the state they look at, so these two builds wait 1,024 cycles after reset. Each case runs on one simulator, to keep the bench inside its CPU budget, and both simulators run cases of every kind.
 
-| Build | M_BINARY, M_FINE | Icarus | Verilator |
+| Build | M_BINARY, M_FINE, POWERUP_CYCLES | Icarus | Verilator |
 | --- | --- | --- | --- |
-| product | 64, 128 | start-up on the placeholder | start-up on the tt set |
-| spacing | 16, 64 | | dr2, dr4, dr5, pulling, settled marks |
-| short | 4, 16 | 16 cases | 13 cases |
+| product | 64, 128, 65,536 | start-up on the placeholder | start-up on the tt set, two power-up cases |
+| spacing | 16, 64, 1,024 | | dr2, dr4, dr5, pulling, noisy helper |
+| short | 4, 16, 1,024 | 19 cases | 15 cases |
 
 | Case | Shows |
 | --- | --- |
-| startup_calibrates_at_product_m | reset to locked and calibrated on the placeholder with noise and mismatch on, helper in its window, far-tap spacing error ≤ 1.5 ps, settled marks never lost, and the twin alone makes the same decisions |
+| startup_calibrates_at_product_m | reset to locked and calibrated on the placeholder with noise and mismatch on, helper in its window, far-tap spacing error ≤ 1.5 ps, and the twin alone makes the same decisions |
 | startup_calibrates_on_characterised_tt | the same on the characterised tt set |
+| r4_10_steer_waits_after_power_up | HARMONIC and BAND end within 1/8 of the wait, and STEER starts 65,536 to 65,544 cycles after reset release (R4-10) |
+| r4_10_return_during_the_wait_steers_at_once | a loss and return during the wait: STEER starts without waiting, well before 2^16 cycles (R4-10) |
 | r3_8_steer_at_3g383_on_characterised_helper | at 3.383 GHz on the characterised helper, STEER ends with the helper 800 to 1,200 ppm above (R3-8) |
 | r3_8_steer_at_3g383_with_helper_jitter_at_its_limit | the same bands and codes with the helper's accumulated jitter at 4.6 ps over 100 ns: STEER ends 800 to 1,200 ppm above (R3-8) |
 | r3_19_window_entered_from_the_far_side | band 8 starts 1,500 ppm above 4 GHz and band 7 reaches 2,100 ppm: the fine code rails at 0 in band 8 and STEER ends in band 7 inside the window (R3-19) |
@@ -196,10 +242,10 @@ Three builds share the cases. Only the first carries the product M. The spacing 
 | dr4_slow_stage_moves_only_its_own_trim | stage 4 1.5 ps slow: trim 4 comes down by more than 1 code, and no other trim moves by more than 1 (DR-4) |
 | dr5_sampler_skew_leaves_codes | 2 ps on sampler A's path: no trim moves by more than 1 (DR-5) |
 | pulling_biases_all_spacings_alike | 300 ppm of pulling: no trim moves by more than 1 |
-| settled_marks_kept_between_passes | with the helper's jitter on, no mark is cleared from one pass to the next, and CAL ends with all eight marked |
+| r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes | twice the placeholder's helper jitter: two binary and eight bang-bang passes, every trim ends on the rounded mean of its last four codes, at least one of them away from its last code, and the spacing error is ≤ 1.5 ps (R4-5, R4-17) |
 | railed_trim_holds_and_reports | stage 5 6 ps slow: trim 5 ends at 0, trim_railed is set and CAL ends calibrated (R3-20) |
-| cal_request_reruns_calibration | cal_req in LOCKED clears calibrated, keeps locked and ends calibrated again |
-| r3_10_cal_request_in_track_is_latched | cal_req during TRACK starts a CAL after it (R3-10) |
+| cal_request_reruns_calibration | cal_req in LOCKED runs bang-bang passes with locked, calibrated and gate_en held, no LSB measurement and no trim moving more than 2 codes at once, and ends in LOCKED |
+| r3_10_cal_request_in_track_is_latched | cal_req during TRACK starts the same requested CAL after it (R3-10) |
 | r3_10_monitor_in_{track,resteer,requested_cal} | lock held low in TRACK, in a re-steer and in a requested CAL clears locked and gate_en, and the line relocks (R3-10) |
 | locked_relocks_when_lock_drops, locked_relocks_when_order_reads_harmonic | lock low, or order at 0,1, in LOCKED: relock on the same band and trims |
 | locked_moves_band_when_vwin_flags | the reference moved to 3.75 GHz in LOCKED: relock in another band and the helper re-steered |
@@ -210,23 +256,28 @@ Three builds share the cases. Only the first carries the product M. The spacing 
 | loss_at_same_frequency_relocks_on_held_codes | loss in LOCKED, same-frequency return relocks within 2 µs on the held band and trims |
 | loss_returning_at_another_frequency_relocks | loss at 4 GHz, return at 3.6 GHz: relock in another band with the helper back in its window (DR-8) |
 | dr8_loss_at_3g2_returning_at_4g8_relocks | calibrated at 3.2 GHz, loss, return at 4.8 GHz: relock in a faster band with the trims held and the helper back in its window (DR-8) |
+| r4_12_relock_in_another_band_recalibrates_under_the_lock_flag | the reference moves to 3.75 GHz in LOCKED: the relock into band 1 keeps the trims and calibrated, then requests CAL, which runs as in cal_request_reruns_calibration and leaves cal_band at the new band (R4-12) |
+| r4_18_loss_during_requested_cal_restores_its_trims | stage 3 made 1.5 ps slow and CAL requested: a loss once a trim has moved puts back the trims of its start, the relock keeps them and calibrated, the CAL is requested again and then lowers trim 3 (R4-18) |
+| r4_13_flagged_band_kept_when_its_neighbour_cannot_lock | 4.8 GHz with vwin_lo forced in bands 0 and 1: band 2 can't lock, so band 1 is kept flagged and the start-up calibrates (R4-13) |
+| r4_13_both_neighbours_flagged_keeps_fewer_flagged_samples | band 0 flagged low on 63 of 64 samples, band 1 high on 64: band 0 is kept (R4-13) |
+| r4_13_return_tries_the_band_toward_the_middle | band 0 kept flagged low at start-up and still flagged at the loss: the return tries band 1 first, relocks there within 2 µs and requests CAL (R4-13) |
 
 In the DR-4, DR-5 and pulling cases a move is counted from a baseline run of the same plant with nothing added, after the median move of all eight trims is taken off. Holding the mean trim at 16 leaves the common level free by one code, and a common move changes no spacing.
 
-The last run (`python3 benches/logic.py` alone on a shared machine) printed `failures = 0`, `listed_misses = 0`, `cases = 17`, `reset_unknown_outputs = 0` and `cpu_s = 298.2`. The cycle-by-cycle bench before it printed the same figures with `cpu_s = 676.1` on the same machine. The twin agreed with the RTL on every cycle of every case.
+The last run (`python3 benches/logic.py` on commit d453e45, sharing two cores with the flow and a model run) printed `failures = 0`, `listed_misses = 0`, `cases = 20`, `reset_unknown_outputs = 0` and `cpu_s = 565.7`. The run before the new rules printed `cases = 17` and `cpu_s = 298.2`. Most of the growth comes from the eight fixed bang-bang passes and the two power-up cases, and the cases that force vwin by band run cycle by cycle. The twin agreed with the RTL on every cycle of every case.
 
 | Simulator | Cases | Failing | Listed misses | Time |
 | --- | --- | --- | --- | --- |
-| Icarus 13 | 17 | 0 | 0 | 135 s |
-| Verilator 5.046 | 19 | 0 | 0 | 359 s, with three C++ builds of about 30 CPU-seconds each |
+| Icarus 13 | 20 | 0 | 0 | 278 s |
+| Verilator 5.046 | 23 | 0 | 0 | 327 s, with three C++ builds |
 
 On the earlier tt set, STEER at 3.383 GHz let go at 223 ppm, because that helper's accumulated jitter (41.6 ps over 100 ns) made a single beat reading mostly noise, and the start-up calibrated but left 3.09 ps. With the present set (11.9 ps over 100 ns at tt) both pass. The case with the same bands at 4.6 ps stays in.
 
-The whole start-ups took 623,095 clk_cal cycles on the placeholder (Icarus, 65 s) and 654,325 on the tt set (Verilator, 31 s). Each build's process also spends about 5 CPU-seconds compiling the fed wait in numba, which is not cached for the reason model.loop gives.
+Each build's process also spends about 5 CPU-seconds compiling the fed wait in numba, which is not cached for the reason model.loop gives.
 
 Outside the bench, the twin on the present tt set (seed 1, the model bench's band sweep) reached CAL from reset at every 10 MHz from 3.2 to 4.8 GHz, 161 points in 16 CPU-seconds. In an earlier run with the product constants 10 of 10 twin start-ups at 4 GHz calibrated on the tt set, against 5 of 10 with M = 16 and six passes, and 10 of 10 on the placeholder either way.
 
-The planted fault tests/faults/logic-beat-phases-swapped.patch maps the beat filters to the wrong phases. With it applied to a scratch copy, `python3 benches/logic.py` printed `failures = 35` of the 36 cases and `cpu_s = 151.6`. Every one of them failed on a twin mismatch in STEER_BEAT, between cycles 810 and 20,902, and only unreachable_helper_gives_err_without_lock passed.
+The planted fault tests/faults/logic-beat-phases-swapped.patch maps the beat filters to the wrong phases. With it applied to a scratch copy of commit d453e45, `python3 benches/logic.py` printed `failures = 39` of the 43 cases and `cpu_s = 197.1`, every failure on a twin mismatch. The four that passed stop before the first beat is read: unreachable_helper_gives_err_without_lock, r4_13_both_neighbours_flagged_keeps_fewer_flagged_samples and the two power-up cases.
 
 The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every input left undriven, holds rst_n low and then clocks it, and fails on any output bit that is x or z or any output away from its reset value. The runner reads cocotb's results and fails the bench on any failed test, so a wrong reset value can't pass on the report alone. A scratch copy with `pre` reset to 0 failed it.
 
@@ -236,25 +287,28 @@ The reset test (tb/test_reset.py) drives brume_ctrl alone in Icarus with every i
 
 Synthesis maps to the slow corner, and the flow repairs at both corners with a hold margin of 20 ps and a setup margin of 50 ps. The core is 40 % utilised at a placement density of 0.6.
 
-| Figure | Last flow run |
-| --- | --- |
-| setup_slack_ps, worst of slow and fast | 69.9 |
-| hold_slack_ps, worst of slow and fast | 18.0 |
-| drc_violations (routing and antenna) | 0 |
-| cells after synthesis | 3,243 |
+| Figure | Last flow run | Run before the CAL, power-up and relock rules |
+| --- | --- | --- |
+| setup_slack_ps, worst of slow and fast | 106.2 | 69.9 |
+| hold_slack_ps, worst of slow and fast | 17.7 | 18.0 |
+| drc_violations (routing and antenna) | 0 | 0 |
+| cells after synthesis | 4,198 | 3,243 |
+| flip-flops | 646 | 498 |
 
-The worst setup path at the slow corner runs from the sum of the eight errors through the mean and the three-way compare into move_decided. The worst hold slack is at the fast corner, on register-to-register paths that the flow padded toward its 20 ps margin. The run before the last cell cuts (binary state codes and 6-bit monitor counts) gave 152.8 ps on the same path. We have not separated how much of the drop comes from the cuts and how much from placement.
+The last run is `BRUME_CORES=1 tclsh flow/flow.tcl` on the RTL of commit 1607d06 (the same RTL as the commit that records it), alone on one core of a shared machine. It took 2,285 CPU-seconds and about 46 minutes. The rules added 148 flip-flops: the per-stage accumulators of the last four passes (56), the trims held at the start of a requested CAL (40), the power-up counter (16), the vwin window counter with its latched counts (32), and the flags and band of the requested CAL (4).
 
-The last run (`tclsh flow/flow.tcl` alone, BRUME_CORES=2, on a shared machine) took 1,393 CPU-seconds and 19 minutes, against 1,652 CPU-seconds for the stock settings run the same way just before, and it printed the same four figures to the last digit. The script stops at the final report instead of the stock target, so no GDS is merged, and config.mk turns off the stage metrics and the IR drop analysis, which no figure reads. The detailed router takes the access points that global routing found (`-no_pin_access`) instead of searching again, which saved about 150 CPU-seconds and left every iteration's violation count as before.
+The worst setup slack is at the slow corner (+106.2 ps, against +483.6 ps at the fast corner) and the worst hold slack at the fast corner (+17.7 ps, against +58.8 ps at the slow one), on register-to-register paths that the flow padded toward its 20 ps margin. The script prints no path, and we did not trace which path sets the setup slack in this run. In the run before it, the worst setup path ran from the sum of the eight errors through the mean and the three-way compare into move_decided.
 
-Detailed routing is now about 1,000 of the 1,393 CPU-seconds. Its first two iterations cost about 6.5 CPU-minutes each, and a lower placement density did not make them cheaper: at 0.45 the first left 718 violations instead of 960 but took 7.2 CPU-minutes instead of 6.6, and the second took as long again. Global routing takes about 160, most of it in its own access-point search, and each of the other twelve OpenROAD steps spends about 6 CPU-seconds reading both corners' Liberty files. The flow therefore stays well above 10 CPU-minutes until the design itself is smaller.
+The run before the new rules (`tclsh flow/flow.tcl` alone, BRUME_CORES=2, on a shared machine) took 1,393 CPU-seconds and 19 minutes, against 1,652 CPU-seconds for the stock settings run the same way just before, and it printed the same four figures to the last digit. The script stops at the final report instead of the stock target, so no GDS is merged, and config.mk turns off the stage metrics and the IR drop analysis, which no figure reads. The detailed router takes the access points that global routing found (`-no_pin_access`) instead of searching again, which saved about 150 CPU-seconds and left every iteration's violation count as before.
+
+Detailed routing was about 1,000 of those 1,393 CPU-seconds. Its first two iterations cost about 6.5 CPU-minutes each, and a lower placement density did not make them cheaper: at 0.45 the first left 718 violations instead of 960 but took 7.2 CPU-minutes instead of 6.6, and the second took as long again. Global routing takes about 160, most of it in its own access-point search, and each of the other twelve OpenROAD steps spends about 6 CPU-seconds reading both corners' Liberty files. The flow therefore stays well above 10 CPU-minutes until the design itself is smaller.
 
 ## Limits of this version
 
 These parts of the behaviour are not built, or are built in a simpler form:
 
-- Where two flagged neighbours compete in BAND, "farthest from its rail" is judged by the number of flagged samples out of 64, since vwin gives only flags.
-- The binary search uses four passes (8, 4, 2, 1) after the LSB measurement, where the CAL budget counts five binary steps.
+- Where two flagged neighbours compete in BAND, "farthest from its rail" is judged by the number of flagged samples out of 64, since vwin gives only flags. Two bands flagged on every sample tie, and the band reached second is kept.
+- A CAL requested in LOCKED reuses the equal band of the last complete CAL, because the LSB measurement would jump trim 1 by 8 codes under the lock flag. After a relock into another band the band's LSB and N_b can differ from those it was measured at.
 - A railed stage's error leaves the mean as a zero, not as one of seven, so the other stages see 1/8 of their own mean error and of the pulling bias. That is about 0.04 ps for a 2 ps residue.
 - On the characterised tt set of the first-cut circuits (trim step 0.10 ps at the 4 GHz band), 8 of the 10 twin start-ups at 4 GHz above ended with a railed trim and a worst spacing error up to 1.25 ps. The line's trim range, not the rule, sets that.
-- The design is more than twice the 1,500-cell aim (see Timing and layout). It holds 498 flip-flops, and 275 inverters sit straight on their outputs because the kit's flip-flops have only an inverted output, so the stored state alone takes about half of the aim. The largest parts are the eight stored errors (96 flip-flops) with their mean and compare, the trims with their shared adder and mean hold, the accumulators of the measurement engine, and the monitors and counters of each state. A cut to 1,500 needs less stored state, not a tidier mapping.
+- The design is almost three times the 1,500-cell aim (see Timing and layout). It holds 646 flip-flops, and most of them drive an inverter straight from their output because the kit's flip-flops have only an inverted output, so the stored state alone takes about half of the aim. The largest parts are the eight stored errors (96 flip-flops) with their mean and compare, the trims with their shared adder and mean hold, the accumulators of the measurement engine, and the monitors and counters of each state. A cut to 1,500 needs less stored state, not a tidier mapping.
