@@ -57,7 +57,7 @@ Inside the band the code holds. Outside, a long spacing means stage k is slow an
 
 The band B is measured at the start of every CAL. Trim 1 is set to 8, spacing 1 is measured with M_FINE windows, then trim 1 goes to 24 for a second measurement and back to its own code. One code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), so half an LSB is 4/7 of the change a code, that is 1/28 of the change of E_1 over the 16 codes. We take 1/28 as 1/32 + 1/256, which makes B 1.6 % narrow. The two readings are taken from the accumulator before it saturates to the 12-bit store, because a pulled helper biases both of them alike. Binary passes divide B by M_FINE/M_BINARY. The band therefore follows the line's real LSB and the beat period at the start of CAL. A CAL that starts again after a missing beat or a loss measures the band again, and trim 1 still goes back to the code it had before the first start.
 
-The trim width is one parameter (TRIM_BITS, 5 today), and mid-scale, the rails and the binary steps follow from it. The binary search starts at mid-scale and takes steps of codes/4, codes/8 and so on down to 4 codes at M_BINARY = 64 windows, so five bits give steps of 8 and 4 and six bits will give 16, 8 and 4. Smaller binary steps are left out because the helper's noise makes a single decision at M = 64 unreliable below about 4 codes. Eight bang-bang passes of one code each at M_FINE = 128 windows follow. Their number is fixed, because a stage that already sits on its best code still moves in about half of the passes. A rule that waited for each stage to settle needed 9 to 11 passes at the budgeted noise in the Monte Carlo of the calibrated-loop review.
+The trim width is one parameter (TRIM_BITS, 5 today), and mid-scale, the rails and the binary steps follow from it. The binary search starts at mid-scale and takes steps of codes/4, codes/8 and so on down to 4 codes at M_BINARY = 64 windows, so five bits give steps of 8 and 4 and six bits will give 16, 8 and 4. Smaller binary steps are left out, because at the measured helper noise the earlier steps of 2 and 1 codes were coin flips. Eight bang-bang passes of one code each at M_FINE = 128 windows follow. Their number is fixed, because a stage that already sits on its best code still moves in about half of the passes. A rule that waited for each stage to settle needed 9 to 11 passes at the budgeted noise in the Monte Carlo of the calibrated-loop review.
 
 Each trim ends on the rounded mean of its codes after the last four passes. One accumulator per stage (TRIM_BITS + 2 bits) is loaded with 2 plus the code after pass five and adds the codes after passes six and seven. After pass eight the trim is written with (accumulator + code) / 4, and the 2 makes this division round to nearest. A stage dithering between two codes thus ends on the better of the two, whatever the last single reading said. For example, codes of 14, 15, 14 and 15 give (2 + 58)/4 = 15, and 14, 14, 15 and 14 give 14.
 
