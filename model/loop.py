@@ -6,7 +6,7 @@ import numpy as np
 from numba import njit
 
 from . import kernels as K
-from .controller import FE_IDLE, FE_RISE, front_end
+from .controller import FE_IDLE, FE_RISE, front_end, vwin_window
 from .plant import Plant
 
 
@@ -23,11 +23,19 @@ def run_request(pf, table, ratio, sf, si, ctl, noise, trace, fe, depth, sampler,
         K.advance(pf, table, ratio, sf, si, ctl, noise, trace)
         refdiv = (si[K.I_REF_EDGES] >> 5) & 1
         front_end(fe, si[K.I_A2], si[K.I_B2], refdiv, depth)
+        vwin_window(fe, si[K.I_VWIN_HI], si[K.I_VWIN_LO])
         if sampler >= 0 and fe[FE_RISE + sampler] != 0:
             return cycle + 1
         if fe[FE_IDLE] >= idle_limit:
             return cycle + 1
     return cycles
+
+
+# Longest wait run in one call. The plant refills its noise between calls and
+# keeps a margin of 2^16 draws, which a much longer wait (the power-up wait is
+# 65,536 cycles) would run past and then reuse. The logic bench feeds waits in
+# the same chunks, so both see the same noise.
+WAIT_CHUNK = 1024
 
 
 def close(plant, controller, cycles, until=None, batch=True):
@@ -46,8 +54,8 @@ def close(plant, controller, cycles, until=None, batch=True):
             plant.refill()
             idle_limit = controller.cfg.refdiv_idle if controller.state != "LOST" else 1 << 62
             done = run_request(plant.pf, plant.table, plant.ratio, plant.sf, plant.si, plant.ctl, plant.noise, plant.trace,
-                               controller.fe, controller.cfg.debounce, sampler, min(left, cycles - ran),
-                               idle_limit)
+                               controller.fe, controller.cfg.debounce, sampler,
+                               min(left, cycles - ran, WAIT_CHUNK), idle_limit)
             plant.steps += done
             controller.resume(done, plant.read_inputs())
             ran += done
