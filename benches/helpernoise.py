@@ -300,22 +300,15 @@ def jitter(run, band, code, frequency, bias_guess):
     freq, spectra = device_spectra(run.folder, len(levels))
     weights = {name: 9 if BIAS_DEVICES.match(name) else 3 for name in spectra}
     f0 = 1 / ring_period
-    terms = ringnoise.device_terms(h_phases, h_values, phases, spectra, weights)
+    terms, whites = ringnoise.device_terms(h_phases, h_values, phases, spectra, weights, freq, f0)
     coloured = sum(terms.values())
-    total = sum(spectra.values())
-    white_f0 = np.array([np.exp(np.interp(math.log(f0), np.log(freq), np.log(row))) for row in total])
-    white = ringnoise.white_rate(h_phases, h_values, phases, white_f0)
+    white = sum(whites.values())
     sigma = ringnoise.accumulated_jitter(freq, coloured, white)
-    s_y = np.exp(np.interp(math.log(1e6), np.log(freq), np.log(coloured))) + white
+    s_y = np.exp(np.interp(math.log(1e6), np.log(freq), np.log(np.maximum(coloured, 1e-300)))) + white
     dbc = 10 * math.log10(s_y * f0 ** 2 / (2 * 1e6 ** 2))
     share = ringnoise.accumulated_jitter(freq, coloured * 1e-9, white) / sigma
 
     # where it comes from, by device and by offset
-    whites = {}
-    for name, rows in spectra.items():
-        at_f0 = [np.exp(np.interp(math.log(f0), np.log(freq), np.log(np.maximum(row, 1e-300))))
-                 for row in rows]
-        whites[name] = ringnoise.white_rate(h_phases, h_values, phases, at_f0)
     devices, offsets = ringnoise.jitter_shares(freq, terms, whites, OFFSET_EDGES)
     return {"sigma": sigma, "dbc_1mhz": dbc, "f0": f0, "white_share": share,
             "h_peak": float(np.max(np.abs(h_values))), "devices": devices, "offsets": offsets}
@@ -338,7 +331,9 @@ def method_note(noise, band, code, where):
             f"short run before it, and the noise current into r2 from "
             f".noise (thermal and flicker, every device) with the ring nodes held at "
             f"{BIAS_POINTS} points of the cycle. Stage devices count three times (three stages), "
-            f"bias and DAC devices nine (the same noise in every stage). Frequency noise is "
-            f"integrated from {ringnoise.FLICKER_FROM / 1e6:g} MHz. Band {band}, code {code}, "
+            f"bias and DAC devices nine (the same noise in every stage). Each device's noise at the "
+            f"ring frequency counts once, in the white rate, and only its excess over that floor "
+            f"is upconverted as frequency noise, which is integrated from "
+            f"{ringnoise.FLICKER_FROM / 1e6:g} MHz. Band {band}, code {code}, "
             f"{noise['f0'] / 1e9:.4f} GHz, {where}; L(1 MHz) {noise['dbc_1mhz']:.1f} dBc/Hz, "
             f"white part {noise['white_share'] * 100:.0f} % of the rms")

@@ -98,39 +98,59 @@ def periodic_interp(phases, values, at):
     return np.interp(np.asarray(at, float) % 1.0, xp, fp)
 
 
-def device_terms(h_phases, h_values, bias_phases, spectra, weights):
-    """Each device's share of the coloured fractional frequency noise S_y, by name.
-
-    spectra maps a device name to an array [bias point, frequency] of its noise
-    current into the kicked node in A^2/Hz. weights maps the name to how often
-    the device's contribution counts: 3 for a stage device (three independent
-    stages), 9 for a bias device (the same noise in all three stages). The
-    low-frequency part upconverts through the cycle average of |h| sqrt(S).
-    """
-    if not spectra:
-        raise MeasureError("no noise spectra")
-    h = np.abs(periodic_interp(h_phases, h_values, bias_phases))
-    terms = {}
-    for name, spectrum in spectra.items():
-        spectrum = np.asarray(spectrum, float)
-        if spectrum.ndim != 2 or spectrum.shape[0] != len(bias_phases):
-            raise MeasureError(f"{name}: spectrum does not match the bias points")
-        if np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):
-            raise MeasureError(f"{name}: negative or non-finite noise")
-        c0 = np.mean(h[:, None] * np.sqrt(spectrum), axis=0)
-        terms[name] = weights[name] * c0 ** 2
-    return terms
-
-
-def frequency_noise(h_phases, h_values, bias_phases, spectra, weights, f0):
-    """One-sided coloured fractional frequency noise S_y (1/Hz) on the spectra's grid."""
-    return sum(device_terms(h_phases, h_values, bias_phases, spectra, weights).values())
+def white_floor(freq, spectrum, f0):
+    """Each bias point's noise at the ring frequency, read log-log off [bias point, frequency]."""
+    freq = np.asarray(freq, float)
+    spectrum = np.asarray(spectrum, float)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or spectrum.shape[-1] != freq.size:
+        raise MeasureError("frequency grid must rise and match the spectrum")
+    if not freq[0] < f0 <= freq[-1]:
+        raise MeasureError(f"the ring frequency {f0:.4g} Hz lies outside the noise grid")
+    logs = np.log(np.maximum(spectrum, 1e-300))
+    return np.exp(np.array([np.interp(math.log(f0), np.log(freq), row) for row in np.atleast_2d(logs)]))
 
 
 def white_rate(h_phases, h_values, bias_phases, white):
     """Cycle average of h^2 S for the white noise at f0 of one node, times the three nodes."""
     h = periodic_interp(h_phases, h_values, bias_phases)
     return 3 * float(np.mean(h ** 2 * np.asarray(white, float)))
+
+
+def device_terms(h_phases, h_values, bias_phases, spectra, weights, freq, f0):
+    """Each device's coloured fractional frequency noise S_y on the grid freq, and its white rate.
+
+    spectra maps a device name to an array [bias point, frequency] of its noise
+    current into the kicked node in A^2/Hz. weights maps the name to how often
+    the device's contribution counts: 3 for a stage device (three independent
+    stages), 9 for a bias device (the same noise in all three stages).
+
+    The white rate holds each device's floor (its noise at f0) through the
+    cycle average of h^2, which already contains the DC term of h. The
+    coloured part therefore upconverts only the excess over that floor,
+    through the cycle average of |h| sqrt(S), or the floor would count twice.
+    A bias device's floor reaches every stage at once, so its DC term counts
+    weight - 3 more times in the white rate.
+    """
+    if not spectra:
+        raise MeasureError("no noise spectra")
+    h = periodic_interp(h_phases, h_values, bias_phases)
+    terms, whites = {}, {}
+    for name, spectrum in spectra.items():
+        spectrum = np.asarray(spectrum, float)
+        if spectrum.ndim != 2 or spectrum.shape[0] != len(bias_phases):
+            raise MeasureError(f"{name}: spectrum does not match the bias points")
+        if np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):
+            raise MeasureError(f"{name}: negative or non-finite noise")
+        weight = weights[name]
+        if weight < 3:
+            raise MeasureError(f"{name}: weight {weight} is below one stage's 3")
+        floor = white_floor(freq, spectrum, f0)
+        excess = np.maximum(spectrum - floor[:, None], 0.0)
+        c0 = np.mean(np.abs(h)[:, None] * np.sqrt(excess), axis=0)
+        terms[name] = weight * c0 ** 2
+        coherent = np.mean(np.abs(h) * np.sqrt(floor)) ** 2
+        whites[name] = white_rate(h_phases, h_values, bias_phases, floor) + (weight - 3) * coherent
+    return terms, whites
 
 
 def offset_variance(freq, s_y, low, high, tau=TAU, points=4000):
@@ -161,11 +181,14 @@ def accumulated_jitter(freq, s_y, white, tau=TAU, f_min=FLICKER_FROM, points=400
     coloured part is integrated from f_min.
     """
     s_y = np.asarray(s_y, float)
-    if np.any(s_y <= 0) or white < 0:
-        raise MeasureError("noise must be positive")
+    if np.any(s_y < 0) or not np.all(np.isfinite(s_y)) or not white >= 0:
+        raise MeasureError("noise must not be negative")
+    if not np.any(s_y > 0) and white == 0:
+        raise MeasureError("no noise at all")
     top = 1e3 / tau
     variance = offset_variance(freq, s_y, f_min, top, tau, points)
-    held = np.exp(np.interp(math.log(top), np.log(np.asarray(freq, float)), np.log(s_y)))
+    logs = np.log(np.maximum(s_y, 1e-300))
+    held = np.exp(np.interp(math.log(top), np.log(np.asarray(freq, float)), logs))
     variance += held / (2 * math.pi ** 2 * top) + white * tau / 2
     return math.sqrt(variance)
 

@@ -48,7 +48,7 @@ def test_impulse_sensitivity_known_curve():
     times, signs = ringnoise.kick_times(20 * PERIOD + 1e-13, PERIOD, 12, 3)
     edges = kicked_edges(times, signs)
     phases, values, period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
-    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert period / PERIOD == pytest.approx(1, rel=1e-9)
     assert phases.size == 12
     assert np.allclose(values, true_h(phases), atol=0.02 * 1.5e-12 / 1e-15)
 
@@ -80,7 +80,7 @@ def test_impulse_sensitivity_needs_edges_before_kicks():
 def test_white_jitter_known_answer():
     white = 3.1e-16
     sigma = ringnoise.accumulated_jitter([1e3, 1e10], [1e-40, 1e-40], white)
-    assert sigma == pytest.approx(math.sqrt(white * 100e-9 / 2), rel=0.01)
+    assert sigma * 1e12 == pytest.approx(math.sqrt(white * 100e-9 / 2) * 1e12, rel=0.01)
     doubled = ringnoise.accumulated_jitter([1e3, 1e10], [1e-40, 1e-40], white, tau=200e-9)
     assert doubled / sigma == pytest.approx(math.sqrt(2), rel=0.01)
 
@@ -92,7 +92,7 @@ def test_flicker_jitter_against_direct_sum():
     grid = np.logspace(4, 12, 400000)
     kernel = 4 * np.sin(math.pi * grid * 100e-9) ** 2 / (2 * math.pi * grid) ** 2
     direct = math.sqrt(np.trapezoid(level / grid * kernel, grid))
-    assert sigma == pytest.approx(direct, rel=0.02)
+    assert sigma * 1e12 == pytest.approx(direct * 1e12, rel=0.02)
 
 
 def test_jitter_rejects_garbled_spectrum():
@@ -104,17 +104,78 @@ def test_jitter_rejects_garbled_spectrum():
         ringnoise.accumulated_jitter([1e3, 1e4], [1e-20, -1e-20], 0.0)
 
 
-def test_frequency_noise_weights_and_average():
+def test_device_terms_weights_and_average():
     phases = np.array([0.0, 0.25, 0.5, 0.75])
     h = np.array([1.0, -1.0, 1.0, -1.0])
-    spectra = {"stage": np.full((4, 2), 4.0), "bias": np.full((4, 2), 1.0)}
-    s_y = ringnoise.frequency_noise(phases, h, phases, spectra, {"stage": 3, "bias": 9}, 4e9)
-    # |h| sqrt(S) averages to 2 and 1: 3*4 + 9*1
-    assert np.allclose(s_y, 21.0)
+    freq = np.array([1e3, 1e6, 1e10])
+    spectra = {"stage": np.tile([5.0, 4.5, 1.0], (4, 1)), "bias": np.tile([2.0, 1.5, 1.0], (4, 1))}
+    terms, whites = ringnoise.device_terms(phases, h, phases, spectra, {"stage": 3, "bias": 9}, freq, 1e10)
+    # |h| sqrt(excess) averages to 2 and 1 at 1 kHz
+    assert terms["stage"][0] == pytest.approx(12.0)
+    assert terms["bias"][0] == pytest.approx(9.0)
+    assert terms["stage"][-1] == 0
+    assert whites["stage"] == pytest.approx(3.0)
+    assert whites["bias"] == pytest.approx(9.0)
     with pytest.raises(MeasureError):
-        ringnoise.frequency_noise(phases, h, phases, {"bad": np.full((3, 2), 1.0)}, {"bad": 3}, 4e9)
+        ringnoise.device_terms(phases, h, phases, {"bad": np.full((3, 3), 1.0)}, {"bad": 3}, freq, 1e10)
     with pytest.raises(MeasureError):
-        ringnoise.frequency_noise(phases, h, phases, {}, {}, 4e9)
+        ringnoise.device_terms(phases, h, phases, {}, {}, freq, 1e10)
+    with pytest.raises(MeasureError):
+        ringnoise.device_terms(phases, h, phases, {"one": np.ones((4, 3))}, {"one": 1}, freq, 1e10)
+    with pytest.raises(MeasureError):
+        ringnoise.device_terms(phases, h, phases, {"a": np.ones((4, 3))}, {"a": 3}, freq, 4e10)
+    with pytest.raises(MeasureError):
+        ringnoise.device_terms(phases, h, phases, {"a": np.ones((4, 2))}, {"a": 3}, freq, 1e9)
+
+
+# A made-up stage device on a ring whose sensitivity is 1 + 0.5 sin (so the
+# cycle mean of h^2 is 1.125 and of |h| is 1), seen at 64 bias points. The
+# answers below are worked by hand: white noise S gives 3 * 1.125 * S * tau / 2,
+# and flicker K/f upconverts as 3 * 1^2 * K/f through the window's kernel.
+RING_F0 = 4e9
+BIAS_PHASES = (np.arange(64) + 0.5) / 64
+SENSITIVITY = 1e3 * (1 + 0.5 * np.sin(2 * math.pi * BIAS_PHASES))
+NOISE_GRID = np.logspace(3, 10.3, 23)
+
+
+def estimate(spectrum, weight=3):
+    spectra = {"device": np.tile(spectrum, (BIAS_PHASES.size, 1))}
+    terms, whites = ringnoise.device_terms(BIAS_PHASES, SENSITIVITY, BIAS_PHASES, spectra, {"device": weight},
+                                           NOISE_GRID, RING_F0)
+    return ringnoise.accumulated_jitter(NOISE_GRID, terms["device"], whites["device"]) * 1e12
+
+
+def flicker_variance(level):
+    grid = np.logspace(6, 12, 400000)
+    kernel = 4 * np.sin(math.pi * grid * 100e-9) ** 2 / (2 * math.pi * grid) ** 2
+    return 3 * 1e6 * np.trapezoid(level / grid * kernel, grid) * 1e24
+
+
+def test_white_floor_counts_once():
+    white = 1e-22
+    sigma = estimate(np.full(NOISE_GRID.size, white))
+    assert sigma == pytest.approx(math.sqrt(3 * 1.125e6 * white * 100e-9 / 2) * 1e12, rel=0.01)
+
+
+def test_flicker_alone_upconverts_through_the_dc_term():
+    level = 4e-16
+    sigma = estimate(level / NOISE_GRID)
+    floor = 3 * 1.125e6 * level / RING_F0 * 100e-9 / 2 * 1e24
+    assert sigma == pytest.approx(math.sqrt(flicker_variance(level) + floor), rel=0.02)
+
+
+def test_white_and_flicker_each_count_once():
+    white, level = 1e-22, 4e-16
+    sigma = estimate(white + level / NOISE_GRID)
+    floor = 3 * 1.125e6 * (white + level / RING_F0) * 100e-9 / 2 * 1e24
+    assert sigma == pytest.approx(math.sqrt(flicker_variance(level) + floor), rel=0.02)
+
+
+def test_bias_floor_reaches_every_stage_at_once():
+    white = 1e-22
+    sigma = estimate(np.full(NOISE_GRID.size, white), weight=9)
+    # three stages' own floors, and the DC term six more times for the shared source
+    assert sigma == pytest.approx(math.sqrt((3 * 1.125e6 + 6 * 1e6) * white * 100e-9 / 2) * 1e12, rel=0.01)
 
 
 def beat_edges(free, mean_ppm, swing_ppm, peak_phase, clock_period, cycles):
@@ -157,7 +218,7 @@ def test_impulse_sensitivity_ignores_start_up():
     # the ring starts slowly: the first edges come late
     edges[:6] -= np.linspace(30e-12, 5e-12, 6)
     phases, values, period = ringnoise.impulse_sensitivity(edges, times, signs, CHARGE)
-    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert period / PERIOD == pytest.approx(1, rel=1e-9)
     assert np.allclose(values, true_h(phases), atol=0.02 * 1.5e-12 / 1e-15)
 
 
