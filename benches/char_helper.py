@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Helper characterisation for the phase-domain model: every band at codes 0, 256 and 511,
-the accumulated jitter, the pulling by the samplers and the phmux branch sigma.
+the jitter over 100 ns and over one spacing window, the pulling by the samplers and the phmux
+branch sigma.
 
 usage: python3 benches/char_helper.py --out DIR [--corner tt] [--temp 25]
 Writes DIR/helper.json and runs ngspice in DIR/char_helper. Under signoff the
@@ -34,7 +35,12 @@ SETTLE_START = 3e-9
 SETTLE = 0.7e-9
 TABLE_STEP = 6e-12
 REFERENCE_GHZ = 4.0
-JITTER_OFFSET = 0.001
+
+# STEER ends with N_b between 867 and 1,146. The window is taken at the long
+# end, where the helper has the most time to wander, and the jitter at the
+# band and code that put the helper there.
+WINDOW_BEATS = 1146
+WINDOW = WINDOW_BEATS / 8 / (REFERENCE_GHZ * 1e9)
 PULL_OFFSET = pulling.OFFSET
 
 
@@ -88,7 +94,7 @@ def main():
     # jitter near the calibration point
     # where ngspice finds no DC operating point for the held ring, the noise
     # is taken at 25 C on the same corner and the note says so
-    target = REFERENCE_GHZ * 1e9 * (1 + JITTER_OFFSET)
+    target = REFERENCE_GHZ * 1e9 * (1 + 1 / WINDOW_BEATS)
     band, code = setting(bands, target)
     try:
         noise = helpernoise.jitter(run, band, code, target, bias)
@@ -100,6 +106,10 @@ def main():
         noise_where = f"{run.settings['name']} 25 C, because no operating point is found at {where}"
     print(f"# jitter at band {band} code {code}, {noise['f0'] / 1e9:.4f} GHz, {noise_where}")
     print("\n".join(helpernoise.breakdown_lines(noise)), flush=True)
+    window_sigma, window_white = helpernoise.window_jitter(noise, WINDOW)
+    print(f"# over one window of {WINDOW * 1e9:.2f} ns (N_b {WINDOW_BEATS} at {REFERENCE_GHZ:g} GHz): "
+          f"{window_sigma * 1e12:.3f} ps, the white floor alone {window_white * 1e12:.3f} ps",
+          flush=True)
 
     # pulling with the sampling phase swept
     target = REFERENCE_GHZ * 1e9 * (1 + PULL_OFFSET)
@@ -116,6 +126,12 @@ def main():
                   f"a window of {EDGES:g} cycles at {SLOWEST_HZ / 1e9:g} GHz times {BAND_RATIO:g} to the "
                   f"band, {where}"),
         "jitter_ps_100ns": method,
+        "jitter_ps_window": (f"the same spectra, as the error of the compare 8 S - N_b over one window of "
+                             f"N_b/8 = {WINDOW_BEATS / 8:g} reference cycles at {REFERENCE_GHZ:g} GHz "
+                             f"({WINDOW * 1e9:.2f} ns, STEER's longest), where the window's wander counts 7/8 and "
+                             f"the rest of the beat -1/8, divided by sqrt(7/8); wander slower than the beat "
+                             f"cancels, so frequency noise is integrated from "
+                             f"{noise['freq'][0] / 1e3:g} kHz; {noise_where}"),
         "pull_ppm_mean": (f"pulling run at band {pull_band} code {pull_code}, helper "
                           f"{pull['offset_ppm']:.0f} ppm above far taps 8 and 1 into both samplers, "
                           f"one beat against the idle samplers, tap drivers on sines, reltol "
@@ -131,11 +147,15 @@ def main():
     result = {
         "corner": run.settings["name"], "temp": run.settings["temp"], "bands": bands,
         "jitter_ps_100ns": round(noise["sigma"] * 1e12, 3), "jitter_method": method,
+        "jitter_ps_window": round(window_sigma * 1e12, 3), "jitter_window_beats": WINDOW_BEATS,
+        "jitter_window_ns": round(WINDOW * 1e9, 4),
         "pull_ppm_mean": round(pull["mean_ppm"], 2), "pull_ppm_beat": round(pull["swing_ppm"], 2),
         "mux_sigma_ps": round(mux_sigma * 1e12, 4), "sources": sources,
     }
     (out / "helper.json").write_text(json.dumps(result, indent=1) + "\n")
     report("jitter_ps_100ns", noise["sigma"] * 1e12)
+    report("jitter_ps_window", window_sigma * 1e12)
+    report("jitter_window_beats", WINDOW_BEATS)
     report("phase_noise_1mhz_dbc", noise["dbc_1mhz"])
     report("pull_ppm_mean", pull["mean_ppm"])
     report("pull_ppm_beat", pull["swing_ppm"])

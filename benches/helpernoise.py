@@ -311,7 +311,15 @@ def jitter(run, band, code, frequency, bias_guess):
     # where it comes from, by device and by offset
     devices, offsets = ringnoise.jitter_shares(freq, terms, whites, OFFSET_EDGES)
     return {"sigma": sigma, "dbc_1mhz": dbc, "f0": f0, "white_share": share,
-            "h_peak": float(np.max(np.abs(h_values))), "devices": devices, "offsets": offsets}
+            "h_peak": float(np.max(np.abs(h_values))), "devices": devices, "offsets": offsets,
+            "freq": freq, "coloured": coloured, "white": white}
+
+
+def window_jitter(noise, window):
+    """Jitter over one spacing window (s), as the compare sees it, and its white part alone."""
+    whole = ringnoise.window_jitter(noise["freq"], noise["coloured"], noise["white"], window)
+    white = ringnoise.window_jitter(noise["freq"], 0 * noise["coloured"], noise["white"], window)
+    return whole, white
 
 
 def breakdown_lines(noise, count=12):

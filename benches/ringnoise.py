@@ -193,6 +193,51 @@ def accumulated_jitter(freq, s_y, white, tau=TAU, f_min=FLICKER_FROM, points=400
     return math.sqrt(variance)
 
 
+def compare_kernel(freq, window, windows=8):
+    """|G(f)|^2 of the spacing compare 8 S - N_b, in timing over one window of length `window`.
+
+    The window's helper phase counts 7/8 and the rest of the beat's seven
+    windows -1/8, because N_b comes from the same beats. g(t) has zero area,
+    so wander slower than the beat cancels.
+    """
+    omega = 2 * math.pi * np.asarray(freq, float)
+    rest = (windows - 1) * window
+    share = (windows - 1) / windows
+    start = (1 - np.exp(-1j * omega * window)) / (1j * omega)
+    later = np.exp(-1j * omega * window) * (1 - np.exp(-1j * omega * rest)) / (1j * omega)
+    return np.abs(share * start - later / windows) ** 2
+
+
+def window_jitter(freq, s_y, white, window, windows=8, points=20000):
+    """Jitter over one spacing window as the calibration sees it, in s.
+
+    This is the rms error of the compare 8 S - N_b over one window, divided by
+    sqrt(7/8), which is the figure a helper with white frequency noise alone
+    would need to give the same error. The coloured part is integrated from
+    the bottom of its grid, since the compare itself removes slow wander.
+    """
+    freq = np.asarray(freq, float)
+    s_y = np.asarray(s_y, float)
+    if freq.size < 2 or freq.shape != s_y.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency grid must rise and match the spectrum")
+    if np.any(s_y < 0) or not np.all(np.isfinite(s_y)) or not white >= 0:
+        raise MeasureError("noise must not be negative")
+    if not window > 0 or windows < 2:
+        raise MeasureError("a window must be positive and a beat hold two or more")
+    share = (windows - 1) / windows
+    top = 30 / window
+    grid = np.logspace(math.log10(freq[0]), math.log10(top), points)
+    logs = np.log(np.maximum(s_y, 1e-300))
+    coloured = np.exp(np.interp(np.log(grid), np.log(freq), logs))
+    variance = float(np.trapezoid(coloured * compare_kernel(grid, window, windows), grid))
+
+    # above top the kernel averages to the sum of its squared steps over omega^2
+    steps = share ** 2 + 1 + 1 / windows ** 2
+    variance += coloured[-1] * steps / (4 * math.pi ** 2 * top)
+    variance += white * window * share / 2
+    return math.sqrt(variance / share)
+
+
 def jitter_shares(freq, terms, whites, edges, tau=TAU):
     """Where the accumulated variance comes from, as fractions of the whole.
 

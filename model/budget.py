@@ -32,8 +32,9 @@ def spacing(params, f_ghz=4.0, ppm=900.0, windows=128, band=None):
     # each window edge sits on the clk_cal grid of eight helper cycles, uniform in its cell
     quantisation = 8 / math.sqrt(12) * math.sqrt(2) * count_ps / math.sqrt(windows)
 
-    # helper phase wanders between the two beats of a window
-    helper = params.jitter_ps_100ns * math.sqrt(window_ns / 100) / math.sqrt(windows)
+    # helper phase wanders between the two beats of a window, taken against N_b
+    helper = (params.jitter_ps_window * math.sqrt(window_ns / params.jitter_window_ns)
+              * math.sqrt(7 / 8) / math.sqrt(windows))
 
     items = {
         "count and window quantisation": quantisation,

@@ -20,8 +20,9 @@ P_TRIM_V0 = 10      # vctrl of the trim table's two thresholds
 P_TRIM_V1 = 11
 P_PULL_MEAN = 12
 P_PULL_SWING = 13   # half the swing over the beat
-P_JITTER_100NS = 14
+P_JITTER_WINDOW = 14   # helper jitter over one spacing window, ps
 P_TAP_JITTER = 15
+P_WINDOW = 16          # that window's length, ps
 P_MISMATCH = 18     # eight stages, fraction of the trim-16 delay
 P_EXTRA = 26        # eight stages, ps
 P_LANE = 34         # eight taps, line tap to far tap
@@ -199,7 +200,7 @@ def advance(pf, table, ratio, sf, si, ctl, noise, trace):
     band = ctl[C_BAND]
     sums = sf[S_SUMS:S_SUMS + 27]
     line_sums(band, ctl, pf, ratio, sums)
-    step_sigma = pf[P_JITTER_100NS] * math.sqrt(period / 1e5)
+    step_sigma = pf[P_JITTER_WINDOW] * math.sqrt(period / pf[P_WINDOW])
 
     if ctl[C_CLR] != 0:
         si[I_COUNT] = 0

@@ -30,11 +30,12 @@ ASSUMED = {
     "sampler_skew_sigma_ps": (1.0, "sampler A and B path offset, cancelled by swap"),
     "pull_shape": ("cosine", "pulling over the beat follows the cosine of the helper phase at the sampling "
                              "instants; its mean and its swing are measured"),
-    "helper_noise_shape": ("random walk", "the helper's accumulated jitter grows with the root of the time, "
-                                          "as white frequency noise; its size over 100 ns is measured"),
+    "helper_noise_shape": ("random walk", "the helper's phase wanders as white frequency noise would, scaled "
+                                          "to the measured jitter over one spacing window; the coloured part "
+                                          "grows faster than the root of the time, which this does not follow"),
 }
 
-HELPER_SOURCED = ("jitter_ps_100ns", "pull_ppm_mean", "pull_ppm_beat", "mux_sigma_ps")
+HELPER_SOURCED = ("jitter_ps_100ns", "jitter_ps_window", "pull_ppm_mean", "pull_ppm_beat", "mux_sigma_ps")
 
 
 class ParameterError(ValueError):
@@ -62,6 +63,9 @@ class Params:
     mismatch_note: str
     helper_ghz: np.ndarray        # [helper band, code]
     jitter_ps_100ns: float
+    jitter_ps_window: float       # over one spacing window, as the compare sees it
+    jitter_window_beats: float    # N_b of that window
+    jitter_window_ns: float
     jitter_method: str
     pull_ppm_mean: float
     pull_ppm_beat: float          # peak to peak over the beat
@@ -277,9 +281,13 @@ def _helper(helper):
         raise ParameterError("helper.json: within a band the frequency must rise with the code")
 
     values = {key: _number(_need(helper, key, "helper.json"), f"helper.json {key}") for key in HELPER_SOURCED}
-    for key in ("jitter_ps_100ns", "pull_ppm_beat", "mux_sigma_ps"):
+    for key in ("jitter_ps_100ns", "jitter_ps_window", "pull_ppm_beat", "mux_sigma_ps"):
         if values[key] < 0:
             raise ParameterError(f"helper.json {key} is negative")
+    for key in ("jitter_window_beats", "jitter_window_ns"):
+        values[key] = _number(_need(helper, key, "helper.json"), f"helper.json {key}")
+        if values[key] <= 0:
+            raise ParameterError(f"helper.json {key} must be positive")
     sources = _need(helper, "sources", "helper.json")
     for key in HELPER_SOURCED:
         if not isinstance(_need(sources, key, "helper.json sources"), str) or not sources[key].strip():
@@ -342,3 +350,20 @@ def load_packed(path, source=None):
 
 def placeholder():
     return load_packed(PLACEHOLDER, source="placeholder")
+
+
+def helper_rows(params, source="helper.json"):
+    """Every helper parameter the model uses, as (name, value, where it came from)."""
+    where = f"{source}, {params.source}"
+    sources = params.helper_sources
+    return [
+        ("helper bands", f"{params.helper_ghz[:, 0].min():.3f} to {params.helper_ghz[:, -1].max():.3f} GHz over "
+                         f"{HELPER_BANDS} bands", where),
+        ("helper jitter over 100 ns", f"{params.jitter_ps_100ns:g} ps",
+         f"{where}: {sources['jitter_ps_100ns']} ({params.jitter_method})"),
+        ("helper jitter over one window", f"{params.jitter_ps_window:g} ps at N_b {params.jitter_window_beats:g} "
+                                          f"({params.jitter_window_ns:g} ns)", f"{where}: {sources['jitter_ps_window']}"),
+        ("pulling, mean", f"{params.pull_ppm_mean:g} ppm", f"{where}: {sources['pull_ppm_mean']}"),
+        ("pulling over the beat", f"{params.pull_ppm_beat:g} ppm peak to peak", f"{where}: {sources['pull_ppm_beat']}"),
+        ("mux branch sigma", f"{params.mux_sigma_ps:g} ps", f"{where}: {sources['mux_sigma_ps']}"),
+    ]

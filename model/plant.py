@@ -18,8 +18,9 @@ the trim table for its own edge and code, scaled onto its band's trim-16
 curve at the present vctrl, plus its seed's measured mismatch; the pump
 moving vctrl by Icp*|e|/C_ctrl with e the ph8 edge less the reference edge;
 lock, late and order at ph8's rise; the counter and ref/64; and the two
-samplers reading the helper at the far taps. The helper's accumulated jitter
-is a random walk, and the samplers pull it by the measured mean and swing.
+samplers reading the helper at the far taps. The helper's phase is a random
+walk scaled to its measured jitter over one spacing window, and the samplers
+pull it by the measured mean and swing.
 
 Plant(params, seed, f_ghz=4.0, mismatch=True, noise=True): the seed picks the
 characterised mismatch of that seed (seeds past 20 reuse 1 to 20) and draws
@@ -96,7 +97,8 @@ class Plant:
         self.pf[K.P_VMIN] = p.vctrl[0]
         self.pf[K.P_VMAX] = p.vctrl[-1]
         self.pf[K.P_TRIM_V0:K.P_TRIM_V1 + 1] = p.trim_vctrl
-        self.pf[K.P_JITTER_100NS] = p.jitter_ps_100ns if noise else 0.0
+        self.pf[K.P_JITTER_WINDOW] = p.jitter_ps_window if noise else 0.0
+        self.pf[K.P_WINDOW] = p.jitter_window_ns * 1e3
         self.pf[K.P_TAP_JITTER] = p.assumed["tap_jitter_ps"] if noise else 0.0
         self.set_pulling(0.5 * p.pull_ppm_beat, p.pull_ppm_mean)
         self.table = np.vstack([p.vctrl, p.delay_ps, p.icp_scale])

@@ -30,8 +30,8 @@ def test_spacing_items_at_4ghz(placeholder):
     count_ps = 250 / (1e6 / 900)
     assert result["count_ps"] == pytest.approx(0.225)
     assert items["count and window quantisation"] == pytest.approx(8 / math.sqrt(6) * count_ps / math.sqrt(128))
-    assert items["helper jitter"] == pytest.approx(4 * math.sqrt(1111.1 / 8 * 0.25 / 100) / math.sqrt(128),
-                                                   rel=1e-3)
+    assert items["helper jitter"] == pytest.approx(2.5 * math.sqrt(1111.1 / 1146) * math.sqrt(7 / 8)
+                                                   / math.sqrt(128), rel=1e-3)
     assert items["mux input paths"] == pytest.approx(math.sqrt(2) * 0.1)
 
     # band 1 steps 0.26 ps a code at the middle of vwin and scales with the delay to its slow end

@@ -73,7 +73,9 @@ def copy(section):
 @pytest.mark.parametrize("section, key", [("stage", "trim_table"), ("stage", "tap_offset_ps"),
                                           ("stage", "mismatch"), ("helper", "pull_ppm_mean"),
                                           ("helper", "pull_ppm_beat"), ("helper", "mux_sigma_ps"),
-                                          ("helper", "jitter_ps_100ns"), ("helper", "sources")])
+                                          ("helper", "jitter_ps_100ns"), ("helper", "jitter_ps_window"),
+                                          ("helper", "jitter_window_beats"), ("helper", "jitter_window_ns"),
+                                          ("helper", "sources")])
 def test_missing_key_fails(tmp_path, section, key):
     doc = copy(section)
     del doc[key]
@@ -99,11 +101,19 @@ def test_garbled_mismatch_fails(tmp_path):
         params.load(write_set(tmp_path, stage=stage))
 
 
-def test_unsourced_helper_value_fails(tmp_path):
+@pytest.mark.parametrize("key", ["mux_sigma_ps", "jitter_ps_window"])
+def test_unsourced_helper_value_fails(tmp_path, key):
     helper = copy("helper")
-    del helper["sources"]["mux_sigma_ps"]
-    with pytest.raises(params.ParameterError, match="mux_sigma_ps"):
+    del helper["sources"][key]
+    with pytest.raises(params.ParameterError, match=key):
         params.load(write_set(tmp_path, helper=helper))
+
+
+def test_helper_rows_name_every_helper_source(placeholder):
+    rows = params.helper_rows(placeholder)
+    text = " ".join(source for _, _, source in rows)
+    for key in params.HELPER_SOURCED:
+        assert placeholder.helper_sources[key] in text
 
 
 def test_packed_file_loads_and_needs_every_section(tmp_path):
@@ -316,18 +326,21 @@ def test_mux_branches_scale_with_the_measured_sigma(tmp_path):
     assert large.measure == pytest.approx(2 * small.measure)
 
 
-def test_helper_walk_reaches_its_jitter_over_100ns(placeholder):
-    # 50 clk_cal cycles of 2 ns at a 4 GHz helper make 100 ns
-    plant = Plant(placeholder, seed=2, f_ghz=4.0, mismatch=False)
+@pytest.mark.parametrize("window_ns", [35.8125, 18.0])
+def test_helper_walk_reaches_its_jitter_over_one_window(tmp_path, window_ns):
+    # 18 clk_cal cycles of 2 ns at a 4 GHz helper make 36 ns
+    helper = copy("helper")
+    helper["jitter_window_ns"] = window_ns
+    measured = params.load(write_set(tmp_path, helper=helper))
+    plant = Plant(measured, seed=2, f_ghz=4.0, mismatch=False)
     plant.set_helper_offset(0)
     drift = []
-    for _ in range(20_000):
+    for _ in range(40_000):
         plant.step(outputs(pd_en=0, gate_en=0))
         drift.append(plant.sf[K.S_HTIME] - plant.sf[K.S_HPHASE] / plant.sf[K.S_HFREQ])
-    lag = int(round(100e3 / (8 / plant.sf[K.S_HFREQ])))
-    assert lag == 50
-    steps = np.diff(np.array(drift)[::lag])
-    assert np.std(steps) == pytest.approx(placeholder.jitter_ps_100ns, rel=0.12)
+    steps = np.diff(np.array(drift)[::18])
+    expected = measured.jitter_ps_window * math.sqrt(36 / window_ns)
+    assert np.std(steps) == pytest.approx(expected, rel=0.08)
 
 
 def test_edge_sums_place_the_taps_as_the_stage_delays_do(placeholder):

@@ -178,6 +178,49 @@ def test_bias_floor_reaches_every_stage_at_once():
     assert sigma == pytest.approx(math.sqrt((3 * 1.125e6 + 6 * 1e6) * white * 100e-9 / 2) * 1e12, rel=0.01)
 
 
+def test_window_jitter_white_is_the_plain_random_walk():
+    white = 3.1e-16
+    window = 250e-12 * 1146 / 8
+    sigma = ringnoise.window_jitter(NOISE_GRID, np.zeros(NOISE_GRID.size), white, window)
+    assert sigma * 1e12 == pytest.approx(math.sqrt(white * window / 2) * 1e12, rel=1e-9)
+    longer = ringnoise.window_jitter(NOISE_GRID, np.zeros(NOISE_GRID.size), white, 2 * window)
+    assert longer / sigma == pytest.approx(math.sqrt(2), rel=1e-9)
+
+
+def test_window_jitter_cancels_slow_wander():
+    window = 36e-9
+    slow = np.where(NOISE_GRID < 1e4, 1e-10, 0.0)
+    plain = ringnoise.accumulated_jitter(NOISE_GRID, slow, 0.0, tau=window, f_min=1e3)
+    seen = ringnoise.window_jitter(NOISE_GRID, slow, 0.0, window)
+    assert seen < 0.01 * plain
+
+
+def test_compare_kernel_against_the_time_domain():
+    # a frequency tone y = cos(2 pi f t + phi): the compare takes 7/8 of its
+    # integral over the window and -1/8 over the seven that follow
+    window = 30e-9
+    time = np.linspace(0, 8 * window, 800001)
+    weight = np.where(time < window, 7 / 8, -1 / 8)
+    for freq in (2e6, 11e6, 47e6):
+        power = []
+        for phi in np.linspace(0, 2 * math.pi, 64, endpoint=False):
+            power.append(np.trapezoid(weight * np.cos(2 * math.pi * freq * time + phi), time) ** 2)
+        # mean over phi of the square is |G|^2 / 2
+        kernel = ringnoise.compare_kernel([freq], window)[0]
+        assert 2 * np.mean(power) / window ** 2 == pytest.approx(kernel / window ** 2, rel=1e-3)
+
+
+def test_window_jitter_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        ringnoise.window_jitter([1e3, 1e4], [1e-20], 0.0, 30e-9)
+    with pytest.raises(MeasureError):
+        ringnoise.window_jitter([1e3, 1e4], [1e-20, -1e-20], 0.0, 30e-9)
+    with pytest.raises(MeasureError):
+        ringnoise.window_jitter([1e3, 1e4], [1e-20, 1e-20], 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        ringnoise.window_jitter([1e3, 1e4], [1e-20, 1e-20], -1e-16, 30e-9)
+
+
 def beat_edges(free, mean_ppm, swing_ppm, peak_phase, clock_period, cycles):
     """Helper edges whose frequency follows the sampling phase, and the clock edges."""
     edges, t = [0.0], 0.0
