@@ -134,8 +134,10 @@ def main():
                              f"{noise['freq'][0] / 1e3:g} kHz; {noise_where}"),
         "pull_ppm_mean": (f"pulling run at band {pull_band} code {pull_code}, helper "
                           f"{pull['offset_ppm']:.0f} ppm above far taps 8 and 1 into both samplers, "
-                          f"one beat against the idle samplers, tap drivers on sines, reltol "
-                          f"{pulling.RELTOL:g} and {pulling.STEP * 1e12:g} ps, {where}"),
+                          f"one beat against the idle samplers before and after it, with the helper's own "
+                          f"drift between them ({pull['drift_ppm']:.1f} ppm over {pull['drift_ns']:.1f} ns) "
+                          f"taken out, tap drivers on sines, reltol {pulling.RELTOL:g} and "
+                          f"{pulling.STEP * 1e12:g} ps, {where}"),
         "pull_ppm_beat": ("the same run: each period's frequency fitted against the sampling phase "
                           "(two harmonics) and averaged over one eighth of a cycle, largest minus smallest"),
         "mux_sigma_ps": (f"tap {muxsigma.TAP} input branch (inverter and both tristates) in "
@@ -157,6 +159,7 @@ def main():
     report("jitter_ps_window", window_sigma * 1e12)
     report("jitter_window_beats", WINDOW_BEATS)
     report("phase_noise_1mhz_dbc", noise["dbc_1mhz"])
+    report("helper_drift_ppm", pull["drift_ppm"])
     report("pull_ppm_mean", pull["mean_ppm"])
     report("pull_ppm_beat", pull["swing_ppm"])
     report("mux_sigma_ps", mux_sigma * 1e12)

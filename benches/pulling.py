@@ -5,12 +5,13 @@ usage: python3 benches/pulling.py [--corner tt] [--temp 25] [--offset 0.05]
 """
 
 import argparse
+import math
 import os
 
-from calfe import PERIOD, helper_sources, set_helper
+from calfe import PERIOD, helper_sources
 from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
-from helpernoise import HBUF_LOADS, start_lines
+from helpernoise import HBUF_LOADS, free_period, start_lines
 from ringnoise import pulling
 
 OFFSET = 0.05
@@ -23,18 +24,26 @@ RELTOL = 1e-4
 BEATS = 1.5
 
 
-def body(run, band, code, stop):
-    """Helper, DAC, buffers and both samplers, clocked by far taps 8 and 1.
+def clock_stop(epsilon):
+    """End of the clocked part, a whole number of reference periods after CLOCK_START."""
+    return CLOCK_START + math.ceil((CLOCK_SETTLE + BEATS / epsilon * PERIOD) / PERIOD) * PERIOD
 
-    The taps rest low until CLOCK_START, so the samplers sit in precharge while
-    the free-running frequency is taken, and then run at 4 GHz. Each sampler
-    clock comes through two inverters sized as phmux's output driver, which is
-    all of the mux that the sampler clock edge sees.
+
+def body(run, band, code, stop, clocks_off):
+    """Helper, DAC, buffers and both samplers, clocked by far taps 8 and 1 between two idle windows.
+
+    The taps rest low until CLOCK_START and again from clocks_off, so the
+    samplers sit in precharge while the free-running frequency is taken
+    before and after the beat, and run at 4 GHz between. Each sampler clock
+    comes through two inverters sized as phmux's output driver, which is all
+    of the mux that the sampler clock edge sees.
 
     The tap drivers take a sine, which they square up into the same edges at
     cka as a pulse gave. A pulse's corners are breakpoints, and each one
     restarts the integration at a point that slides along the helper cycle
-    with the beat, which read as pulling.
+    with the beat, which read as pulling. A second sine in series, started a
+    whole number of periods later in opposite phase, cancels the first and
+    stops the clocks with one breakpoint.
     """
     vdd = run.settings["vdd"]
 
@@ -48,7 +57,9 @@ def body(run, band, code, stop):
     for name, k in (("a", 8), ("b", 1)):
         delay = CLOCK_START + k * PERIOD / 8 - PERIOD / 4
         lines += [
-            f"vt{name} t{name} 0 sin({vdd / 2:.5g} {vdd / 2:.5g} {1 / PERIOD:.6g} {delay:.6g} 0 90)",
+            f"vt{name} t{name} u{name} sin({vdd / 2:.5g} {vdd / 2:.5g} {1 / PERIOD:.6g} {delay:.6g} 0 90)",
+            f"vu{name} u{name} 0 sin({vdd / 2:.5g} {-vdd / 2:.5g} {1 / PERIOD:.6g} "
+            f"{delay + clocks_off - CLOCK_START:.6g} 0 90)",
             f"n_t{name}p far{name} t{name} vdd vdd pmos_rvt l=20n nfin=24",
             f"n_t{name}n far{name} t{name} 0 0 nmos_rvt l=20n nfin=16",
             f"cl{name} far{name} 0 {{30f*wire*cfac}}",
@@ -80,31 +91,66 @@ def body(run, band, code, stop):
     return "\n".join(lines)
 
 
+def idle_frequency(edges, start, stop, where):
+    """Free-running frequency from the helper edges between start and stop, and the window's centre."""
+    idle = edges[(edges >= start) & (edges <= stop)]
+    if idle.size < 5:
+        raise MeasureError(f"the helper does not run {where}")
+    return (idle.size - 1) / (idle[-1] - idle[0]), 0.5 * (idle[0] + idle[-1])
+
+
 def measure(run, band, code, frequency):
-    """Mean pull and swing over the beat in ppm, with the helper's offset and its free frequency.
+    """Mean pull and swing over the beat in ppm, the helper's offset, free frequency and own drift.
 
     frequency is the helper's expected frequency at this band and code, which
-    sets the run's length. The free-running frequency itself is taken from the
-    idle part of the same run.
+    sets the run's length. The free-running frequency is taken in idle windows
+    before and after the clocked beat, and the drift between them is taken out
+    of the pull.
     """
     vdd = run.settings["vdd"]
     epsilon = frequency * PERIOD - 1
     if not 0.005 <= epsilon <= 0.08:
         raise BenchError(f"helper expected {epsilon * 1e6:.0f} ppm from the taps, outside 0.5 to 8 %")
-    stop = CLOCK_START + CLOCK_SETTLE + BEATS / epsilon * PERIOD
-    run.simulate(run.deck("pulling", "* pulling: samplers idle, then clocked with the phase swept by the beat",
-                          body(run, band, code, stop)))
+    clocks_off = clock_stop(epsilon)
+    stop = clocks_off + CLOCK_SETTLE + IDLE_WINDOW
+    run.simulate(run.deck("pulling", "* pulling: samplers idle, clocked with the phase swept by the beat, idle again",
+                          body(run, band, code, stop, clocks_off)))
     table = read_table(run.folder / "pull.txt")
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {table['time'][-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
     edges = crossings(table["time"], table["v(hclk)"], vdd / 2, order=3)
-    idle = edges[(edges >= SETTLE) & (edges <= CLOCK_START)]
-    if idle.size < 5:
-        raise MeasureError("the helper does not run before the samplers start")
-    free = (idle.size - 1) / (idle[-1] - idle[0])
+    before, early = idle_frequency(edges, SETTLE, CLOCK_START, "before the samplers start")
+    after, late = idle_frequency(edges, clocks_off + CLOCK_SETTLE, stop, "after the samplers stop")
+    drift = (after - before) / (late - early)
     clocks = crossings(table["time"], table["v(cka)"], vdd / 2, order=3)
-    clocks = clocks[clocks >= CLOCK_START]
-    mean, swing = pulling(edges[edges >= CLOCK_START + CLOCK_SETTLE], clocks, free)
-    return {"mean_ppm": mean, "swing_ppm": swing, "offset_ppm": (free * PERIOD - 1) * 1e6,
-            "free_ghz": free / 1e9}
+    clocks = clocks[(clocks >= CLOCK_START) & (clocks < clocks_off)]
+    clocked = edges[(edges >= CLOCK_START + CLOCK_SETTLE) & (edges <= clocks_off)]
+    mean, swing = pulling(clocked, clocks, before, drift=drift, at=early)
+    return {"mean_ppm": mean, "swing_ppm": swing, "offset_ppm": (before * PERIOD - 1) * 1e6,
+            "free_ghz": before / 1e9, "drift_ppm": (after / before - 1) * 1e6,
+            "drift_ns": (late - early) * 1e9}
+
+
+def set_helper(run, offset):
+    """Band and fine code that put the helper about `offset` above the reference, and its frequency.
+
+    Each guess runs the helper with its filters already settled. A band step
+    up is about 5.6 % faster and a code about 180 ppm, so the loop only trims
+    the remainder.
+    """
+    target = (1 + offset) / PERIOD
+    band, code = 8, 256
+    for _ in range(6):
+        frequency = 1 / free_period(run, band, code, 2.5 * PERIOD)
+        ratio = math.log(frequency / target)
+        if abs(ratio) < 0.3 * offset:
+            return band, code, frequency
+        steps = round(ratio / 0.056)
+        if steps and 0 <= band - steps <= 15 and abs(ratio) > 0.03:
+            band -= steps
+        else:
+            code = int(min(511, max(0, code - round(ratio / 180e-6))))
+    raise BenchError(f"helper ends {1e6 * ratio:.0f} ppm from its target at band {band} code {code}")
 
 
 def main():
@@ -127,6 +173,7 @@ def main():
     report("helper_band", band)
     report("helper_code", code)
     report("helper_offset_ppm", result["offset_ppm"])
+    report("helper_drift_ppm", result["drift_ppm"])
     report("pull_ppm_mean", result["mean_ppm"])
     report("pull_ppm_beat", result["swing_ppm"])
     report_cpu()

@@ -279,33 +279,39 @@ def sampling_phase(helper_edges, clock_edges):
     return ((helper_edges - clock_edges[position]) / period) % 1.0
 
 
-def pulling(helper_edges, clock_edges, free_frequency, harmonics=2, window=1 / 8):
+def pulling(helper_edges, clock_edges, free_frequency, harmonics=2, window=1 / 8, drift=0.0, at=0.0):
     """Mean pull and its swing over the beat, both in ppm of the free frequency.
 
-    The mean is taken over exactly one beat from the first edge, so that no
-    sampling phase counts twice. Each period's frequency is fitted against the
-    sampling phase with a few harmonics, the fit is averaged over a sliding
-    window of one eighth of a cycle (the phase the beat sweeps during one
-    spacing window), and the swing is the largest minus the smallest average.
-    A fit rather than phase bins keeps the simulator's edge noise of a short
-    run out of the swing.
+    The free-running frequency is free_frequency at time `at` and moves by
+    drift (Hz/s) on either side, so that the ring's own drift, measured while
+    the samplers idle, is not read as pulling. The mean is taken over exactly
+    one beat from the first edge, so that no sampling phase counts twice.
+    Each period's frequency is fitted against the sampling phase with a few
+    harmonics, the fit is averaged over a sliding window of one eighth of a
+    cycle (the phase the beat sweeps during one spacing window), and the swing
+    is the largest minus the smallest average. A fit rather than phase bins
+    keeps the simulator's edge noise of a short run out of the swing.
     """
     helper_edges = np.asarray(helper_edges, float)
     if free_frequency <= 0:
         raise MeasureError("free-running frequency must be positive")
+    if not math.isfinite(drift):
+        raise MeasureError("the drift must be finite")
     if helper_edges.size < 4 * harmonics + 4:
         raise MeasureError(f"{helper_edges.size} helper edges, too few for a fit of {harmonics} harmonics")
     if np.any(np.diff(helper_edges) <= 0):
         raise MeasureError("helper edges are not in time order")
     periods = np.diff(helper_edges)
-    phase = sampling_phase(helper_edges[:-1] + periods / 2, clock_edges)
+    middles = helper_edges[:-1] + periods / 2
+    phase = sampling_phase(middles, clock_edges)
     swept = np.abs(np.unwrap(2 * math.pi * phase) / (2 * math.pi) - phase[0])
     if swept[-1] < 1:
         raise MeasureError("the run holds less than one whole beat")
     beat = int(np.nonzero(swept >= 1)[0][0])
     mean = beat / (helper_edges[beat] - helper_edges[0])
+    free_mean = free_frequency + drift * (0.5 * (helper_edges[beat] + helper_edges[0]) - at)
 
-    pull = 1 / (periods * free_frequency) - 1
+    pull = 1 / (periods * (free_frequency + drift * (middles - at))) - 1
     columns = [np.ones_like(phase)]
     for n in range(1, harmonics + 1):
         columns += [np.cos(2 * math.pi * n * phase), np.sin(2 * math.pi * n * phase)]
@@ -316,4 +322,4 @@ def pulling(helper_edges, clock_edges, free_frequency, harmonics=2, window=1 / 8
         shape = math.sin(math.pi * n * window) / (math.pi * n * window)
         curve += shape * (fit[2 * n - 1] * np.cos(2 * math.pi * n * grid)
                           + fit[2 * n] * np.sin(2 * math.pi * n * grid))
-    return (mean / free_frequency - 1) * 1e6, (curve.max() - curve.min()) * 1e6
+    return (mean / free_mean - 1) * 1e6, (curve.max() - curve.min()) * 1e6

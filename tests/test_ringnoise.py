@@ -221,15 +221,18 @@ def test_window_jitter_rejects_garbled_input():
         ringnoise.window_jitter([1e3, 1e4], [1e-20, 1e-20], -1e-16, 30e-9)
 
 
-def beat_edges(free, mean_ppm, swing_ppm, peak_phase, clock_period, cycles):
-    """Helper edges whose frequency follows the sampling phase, and the clock edges."""
+def beat_edges(free, mean_ppm, swing_ppm, peak_phase, clock_period, cycles, drift=0.0):
+    """Helper edges whose frequency follows the sampling phase, and the clock edges.
+
+    The free-running frequency itself moves by drift (Hz/s) from free at time 0.
+    """
     edges, t = [0.0], 0.0
     clocks = np.arange(-2, cycles + 10) * clock_period
     for _ in range(cycles):
         position = np.searchsorted(clocks, t) - 1
         phase = ((t - clocks[position]) * free) % 1.0
         pull = mean_ppm + swing_ppm / 2 * math.cos(2 * math.pi * (phase - peak_phase))
-        t += 1 / (free * (1 + pull * 1e-6))
+        t += 1 / ((free + drift * (t + 0.5 / free)) * (1 + pull * 1e-6))
         edges.append(t)
     return np.array(edges), clocks
 
@@ -244,6 +247,21 @@ def test_pulling_mean_and_swing(peak):
     assert swing == pytest.approx(10.0 * math.sin(math.pi / 8) / (math.pi / 8), rel=0.05)
 
 
+@pytest.mark.parametrize("drift_ppm_per_ns", [-8.0, 5.0])
+def test_pulling_takes_out_the_ring_drift(drift_ppm_per_ns):
+    # a ring that drifts 5 to 8 ppm a ns reads tens of ppm of false pull
+    # unless its drift is taken out; the free frequency is given at 20 ns
+    free = 4.2e9
+    drift = drift_ppm_per_ns * 1e-6 * free / 1e-9
+    edges, clocks = beat_edges(free, 20.0, 10.0, 0.3, 250e-12, 120, drift=drift)
+    at = 20e-9
+    mean, swing = ringnoise.pulling(edges, clocks, free + drift * at, drift=drift, at=at)
+    assert mean == pytest.approx(20.0, abs=0.5)
+    assert swing == pytest.approx(10.0 * math.sin(math.pi / 8) / (math.pi / 8), rel=0.05)
+    wrong, _ = ringnoise.pulling(edges, clocks, free + drift * at, drift=-drift, at=at)
+    assert abs(wrong - 20.0) > 20
+
+
 def test_pulling_rejects_short_or_garbled_runs():
     free = 4.04e9
     edges, clocks = beat_edges(free, 20.0, 10.0, 0.2, 250e-12, 400)
@@ -253,6 +271,8 @@ def test_pulling_rejects_short_or_garbled_runs():
         ringnoise.pulling(edges[::-1], clocks, free)
     with pytest.raises(MeasureError):
         ringnoise.pulling(edges, clocks, 0.0)
+    with pytest.raises(MeasureError):
+        ringnoise.pulling(edges, clocks, free, drift=math.nan)
 
 
 def test_impulse_sensitivity_ignores_start_up():
