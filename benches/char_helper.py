@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Helper characterisation for the phase-domain model: every band at codes 0, 256 and 511,
-the jitter over 100 ns and over one spacing window, the pulling by the samplers and the phmux
-branch sigma.
+the jitter over 100 ns and over one spacing window, the pulling by the samplers, the phmux
+branch sigma and the start-up ramp of the bias filters.
 
 usage: python3 benches/char_helper.py --out DIR [--corner tt] [--temp 25]
 Writes DIR/helper.json and runs ngspice in DIR/char_helper. Under signoff the
@@ -119,6 +119,14 @@ def main():
     # own phmux branch sigma
     mux_sigma, mux_delay = muxsigma.measure(run)
 
+    # start-up of the bias filters, at the band and code of the jitter
+    low_ghz, high_ghz = bands[str(band)]["f_ghz"][0], bands[str(band)]["f_ghz"][-1]
+    exponent = helpernoise.tuning_exponent(run, band, low_ghz, high_ghz)
+    ramp_times, ramp_ppm, running, settled = helpernoise.startup_ramp(run, band, code, exponent)
+    print(f"# start-up at band {band} code {code}: the ring runs at half speed {running * 1e6:.2f} us after "
+          f"power-up and comes within 50 ppm at {settled * 1e6:.2f} us (d ln f / d ln I = {exponent:.3f})",
+          flush=True)
+
     method = helpernoise.method_note(noise, band, code, noise_where)
     sources = {
         "bands": (f"transient of hdac, helper and hbuf at every band and codes 0, 256 and 511, "
@@ -140,6 +148,12 @@ def main():
                           f"{pulling.STEP * 1e12:g} ps, {where}"),
         "pull_ppm_beat": ("the same run: each period's frequency fitted against the sampling phase "
                           "(two harmonics) and averaged over one eighth of a cycle, largest minus smallest"),
+        "startup_ppm": (f"hdac and helper with the ring held, from the operating point with every bias filter "
+                        f"capacitor empty (pgf, pff, pbq and nbq), {helpernoise.RAMP_STOP * 1e6:g} us at steps "
+                        f"up to {helpernoise.RAMP_STEP * 1e9:g} ns, one stage's starving current read through "
+                        f"replicas, taken to frequency as I^{exponent:.3f}, the exponent from band {band}'s "
+                        f"measured span over its codes and the replicas' currents at codes 0 and 511; band "
+                        f"{band} code {code}, {where}"),
         "mux_sigma_ps": (f"tap {muxsigma.TAP} input branch (inverter and both tristates) in "
                          f"{len(muxsigma.SEEDS)} copies with delvtrand draws of "
                          f"{muxsigma.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin), seeds "
@@ -152,7 +166,9 @@ def main():
         "jitter_ps_window": round(window_sigma * 1e12, 3), "jitter_window_beats": WINDOW_BEATS,
         "jitter_window_ns": round(WINDOW * 1e9, 4),
         "pull_ppm_mean": round(pull["mean_ppm"], 2), "pull_ppm_beat": round(pull["swing_ppm"], 2),
-        "mux_sigma_ps": round(mux_sigma * 1e12, 4), "sources": sources,
+        "mux_sigma_ps": round(mux_sigma * 1e12, 4),
+        "startup_us": [round(t * 1e6, 4) for t in ramp_times], "startup_ppm": [round(p, 3) for p in ramp_ppm],
+        "startup_settle_us": round(settled * 1e6, 3), "sources": sources,
     }
     (out / "helper.json").write_text(json.dumps(result, indent=1) + "\n")
     report("jitter_ps_100ns", noise["sigma"] * 1e12)
@@ -164,6 +180,8 @@ def main():
     report("pull_ppm_beat", pull["swing_ppm"])
     report("mux_sigma_ps", mux_sigma * 1e12)
     report("mux_delay_ps", mux_delay * 1e12)
+    report("startup_running_us", running * 1e6)
+    report("startup_settle_us", settled * 1e6)
     report_cpu()
 
 

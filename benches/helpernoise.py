@@ -84,6 +84,151 @@ def filter_point(run):
     return values
 
 
+# Starving devices of one stage as the ring has them: the base device and
+# the band legs on the filtered gates (pbq, nbq), the fine device on the
+# unfiltered fine chain (pbf, nbf). A band leg has the base's gate and length,
+# so it is counted as extra fins on the base.
+STARVING = {"p": ("xosc.pbq", 40, (2, 4, 8, 16), "xosc.pbf", 4),
+            "n": ("xosc.nbq", 20, (1, 2, 4, 8), "xosc.nbf", 2)}
+RAMP_STOP = 120e-6
+RAMP_STEP = 50e-9
+RAMP_POINTS = 500
+RAMP_STILL = 5.0
+RAMP_RUNNING = 0.5
+
+
+def replica_lines(band):
+    """One stage's starving current on each side, through replicas with their drains at mid-supply."""
+    lines = ["vmid mid 0 0.35"]
+    for side, (coarse, base, legs, fine, fins) in STARVING.items():
+        kind, rail = ("pmos_rvt", "vdd") if side == "p" else ("nmos_rvt", "0")
+        total = base + sum(leg for bit, leg in enumerate(legs) if (band >> bit) & 1)
+        for name, gate, count in (("c", coarse, total), ("f", fine, fins)):
+            lines += [f"n_r{side}{name} d{side}{name} {gate} {rail} {rail} {kind} l=40n nfin={count}",
+                      f"vm{side}{name} d{side}{name} mid 0"]
+    return lines
+
+
+def held_sources(vdd, band, code):
+    return [
+        "ven en 0 0",
+        *[f"vb{k} band{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(4)],
+        *[f"vc{k} code{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(9)],
+        "xdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias ifine vdd 0 hdac",
+        "xosc band3 band2 band1 band0 ibias ifine en hclk vdd 0 helper",
+    ]
+
+
+def stage_current(table, side, prefix="i"):
+    """Starving current of one stage side from the replica currents, in A."""
+    return np.abs(table[f"{prefix}(vm{side}c)"]) + np.abs(table[f"{prefix}(vm{side}f)"])
+
+
+def effective_current(table):
+    """A stage's rise and fall each take a time set by their own side's current, so they add as 1/I."""
+    rise, fall = stage_current(table, "p"), stage_current(table, "n")
+    total = rise + fall
+    return np.where(total > 0, 2 * rise * fall / np.where(total > 0, total, 1.0), 0.0)
+
+
+def tuning_exponent(run, band, low_ghz, high_ghz):
+    """d ln f / d ln I of the ring, from its measured span over the codes and the currents at codes 0 and 511."""
+    vdd = run.settings["vdd"]
+    currents = []
+    for code in (0, 511):
+        body = "\n".join([
+            f"vdd vdd 0 {vdd}",
+            *held_sources(vdd, band, code),
+            *replica_lines(band),
+            "* rshunt gives the idle DAC elements' stack nodes a path at -40 C",
+            ".options rshunt=1e10",
+            ".control",
+            "op",
+            *[f"print i(vm{side}{kind})" for side in "pn" for kind in "cf"],
+            'echo "analysis done"',
+            ".endc",
+        ])
+        log = run.simulate(run.deck(f"tuning_{code}", "* hdac and helper, ring held: starving currents", body))
+        values = {}
+        for side in "pn":
+            for kind in "cf":
+                found = re.findall(rf"^i\(vm{side}{kind}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+                if not found:
+                    raise BenchError(f"no current through vm{side}{kind} at code {code}")
+                values[f"i(vm{side}{kind})"] = np.array([float(found[-1])])
+        currents.append(float(effective_current(values)[0]))
+    return current_exponent(low_ghz, high_ghz, *currents)
+
+
+def current_exponent(low_ghz, high_ghz, low_current, high_current):
+    """d ln f / d ln I between two codes of one band."""
+    if not high_current > low_current > 0:
+        raise MeasureError(f"the starving current does not rise from code 0 to 511 ({low_current:.4g} "
+                           f"to {high_current:.4g} A)")
+    if not high_ghz > low_ghz > 0:
+        raise MeasureError("the band's frequency does not rise from code 0 to 511")
+    return math.log(high_ghz / low_ghz) / math.log(high_current / low_current)
+
+
+def startup_ramp(run, band, code, exponent):
+    """The helper's frequency against time from power-up, in ppm of its settled value.
+
+    The ring is held, every filter capacitor starts empty, and one stage's
+    starving current is read through replicas. The
+    currents map to frequency through the ring's own tuning exponent. Returns
+    the times (s) from power-up, the offsets (ppm) from the settled frequency,
+    the time the ring reaches half its frequency and the last time it is more
+    than 50 ppm off.
+    """
+    vdd = run.settings["vdd"]
+
+    # The supply and the reference come up in nanoseconds, so the run starts
+    # from the operating point with every filter capacitor held empty. A
+    # supply ramp over the reference's start-up stopped on "Timestep too
+    # small" at xdac.pg with the long step this run needs.
+    body = "\n".join([
+        f"vdd vdd 0 {vdd}",
+        *held_sources(vdd, band, code),
+        *replica_lines(band),
+        f".ic v(xdac.pgf)={vdd} v(xdac.pff)={vdd} v(xosc.pbq)={vdd} v(xosc.nbq)=0",
+        "* 1 GOhm on every node lets tt, ss and ff take 50 ns steps, where 10 GOhm stopped on",
+        "* \"Timestep too small\" at xdac.pg at ff and -40 C even at 25 ns (100 ns stops at tt);",
+        "* its 0.7 nA is under 3 % of the smallest branch current, and the ramp at ff matched",
+        "* a 10 ns step with 10 GOhm within 0.1 us",
+        ".options rshunt=1e9",
+        ".control",
+        f"tran {RAMP_STEP / 10:g} {RAMP_STOP:g} 0 {RAMP_STEP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata ramp.txt " + " ".join(f"i(vm{side}{kind})" for side in "pn" for kind in "cf"),
+        'echo "analysis done"',
+        ".endc",
+    ])
+    run.simulate(run.deck("startup", "* hdac and helper from power-up, ring held: bias filters settling", body))
+    return ramp(read_table(run.folder / "ramp.txt"), exponent, RAMP_STOP)
+
+
+def ramp(table, exponent, stop):
+    """Start-up ramp from the replica currents of a power-up run that should reach `stop` (s)."""
+    time = table["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the power-up run ends at {time[-1] * 1e6:.1f} us, short of {stop * 1e6:g} us")
+    current = effective_current(table)
+    if not np.all(np.isfinite(current)) or current[-1] <= 0:
+        raise MeasureError("no starving current at the end of the power-up run")
+    ratio = np.maximum(current / current[-1], 1e-9) ** exponent
+    ppm = (ratio - 1) * 1e6
+    tail = time >= 0.9 * stop
+    if np.ptp(ppm[tail]) > RAMP_STILL:
+        raise MeasureError(f"the helper still moves {np.ptp(ppm[tail]):.1f} ppm over the last tenth of the "
+                           f"power-up run")
+    running = time[np.nonzero(ratio >= RAMP_RUNNING)[0][0]]
+    off = np.nonzero(np.abs(ppm) > 50)[0]
+    settled = time[off[-1] + 1] if off.size else time[0]
+    grid = np.linspace(running, time[-1], RAMP_POINTS)
+    return grid, np.interp(grid, time, ppm), running, settled
+
+
 def start_lines(run):
     """Supply ramp with every bias filter already at its settled voltage.
 

@@ -35,7 +35,8 @@ ASSUMED = {
                                           "grows faster than the root of the time, which this does not follow"),
 }
 
-HELPER_SOURCED = ("jitter_ps_100ns", "jitter_ps_window", "pull_ppm_mean", "pull_ppm_beat", "mux_sigma_ps")
+HELPER_SOURCED = ("jitter_ps_100ns", "jitter_ps_window", "pull_ppm_mean", "pull_ppm_beat", "mux_sigma_ps",
+                  "startup_ppm")
 
 
 class ParameterError(ValueError):
@@ -70,6 +71,9 @@ class Params:
     pull_ppm_mean: float
     pull_ppm_beat: float          # peak to peak over the beat
     mux_sigma_ps: float
+    startup_us: np.ndarray        # from power-up, the first point where the ring runs at half speed
+    startup_ppm: np.ndarray       # helper frequency against its settled value
+    startup_settle_us: float      # last time more than 50 ppm off
     helper_sources: dict
     icp_up_ua: float
     icp_dn_ua: float
@@ -280,7 +284,8 @@ def _helper(helper):
     if np.any(np.diff(table, axis=1) <= 0):
         raise ParameterError("helper.json: within a band the frequency must rise with the code")
 
-    values = {key: _number(_need(helper, key, "helper.json"), f"helper.json {key}") for key in HELPER_SOURCED}
+    values = {key: _number(_need(helper, key, "helper.json"), f"helper.json {key}")
+              for key in HELPER_SOURCED if key != "startup_ppm"}
     for key in ("jitter_ps_100ns", "jitter_ps_window", "pull_ppm_beat", "mux_sigma_ps"):
         if values[key] < 0:
             raise ParameterError(f"helper.json {key} is negative")
@@ -288,12 +293,26 @@ def _helper(helper):
         values[key] = _number(_need(helper, key, "helper.json"), f"helper.json {key}")
         if values[key] <= 0:
             raise ParameterError(f"helper.json {key} must be positive")
+    values.update(_startup(helper))
     sources = _need(helper, "sources", "helper.json")
     for key in HELPER_SOURCED:
         if not isinstance(_need(sources, key, "helper.json sources"), str) or not sources[key].strip():
             raise ParameterError(f"helper.json sources: {key} has no description")
     return dict(helper_ghz=table, jitter_method=str(_need(helper, "jitter_method", "helper.json")),
                 helper_sources={key: sources[key] for key in HELPER_SOURCED}, **values)
+
+
+def _startup(helper):
+    times = _array(_need(helper, "startup_us", "helper.json"), "helper.json startup_us")
+    ppm = _array(_need(helper, "startup_ppm", "helper.json"), "helper.json startup_ppm", shape=times.shape)
+    settle = _number(_need(helper, "startup_settle_us", "helper.json"), "helper.json startup_settle_us")
+    if times[0] < 0 or np.any(np.diff(times) <= 0):
+        raise ParameterError("helper.json startup_us must start at or after power-up and rise")
+    if np.any(ppm <= -1e6):
+        raise ParameterError("helper.json startup_ppm must stay above -1e6 (the ring runs)")
+    if abs(ppm[-1]) > 50 or not times[0] <= settle <= times[-1]:
+        raise ParameterError("helper.json startup ramp must end within 50 ppm, after startup_settle_us")
+    return {"startup_us": times, "startup_ppm": ppm, "startup_settle_us": settle}
 
 
 def _pump(pump, vctrl):
@@ -366,4 +385,6 @@ def helper_rows(params, source="helper.json"):
         ("pulling, mean", f"{params.pull_ppm_mean:g} ppm", f"{where}: {sources['pull_ppm_mean']}"),
         ("pulling over the beat", f"{params.pull_ppm_beat:g} ppm peak to peak", f"{where}: {sources['pull_ppm_beat']}"),
         ("mux branch sigma", f"{params.mux_sigma_ps:g} ps", f"{where}: {sources['mux_sigma_ps']}"),
+        ("helper start-up", f"runs from {params.startup_us[0]:.2f} us, within 50 ppm from "
+                            f"{params.startup_settle_us:.2f} us", f"{where}: {sources['startup_ppm']}"),
     ]

@@ -22,10 +22,14 @@ samplers reading the helper at the far taps. The helper's phase is a random
 walk scaled to its measured jitter over one spacing window, and the samplers
 pull it by the measured mean and swing.
 
-Plant(params, seed, f_ghz=4.0, mismatch=True, noise=True): the seed picks the
-characterised mismatch of that seed (seeds past 20 reuse 1 to 20) and draws
-the mux, sampler and noise values (numpy Generator). mismatch=False and
-noise=False give a line with its systematic delays only and a quiet helper.
+Plant(params, seed, f_ghz=4.0, mismatch=True, noise=True, power_up=False): the
+seed picks the characterised mismatch of that seed (seeds past 20 reuse 1 to
+20) and draws the mux, sampler and noise values (numpy Generator). mismatch=False
+and noise=False give a line with its systematic delays only and a quiet helper.
+With power_up the reset release follows a power-up, and the helper follows its
+measured start-up ramp from the moment its ring first runs at half speed.
+Without it the helper's bias filters have already settled, as after a reset
+with the supply up.
 
 Test hooks, each taking effect at the next step:
 
@@ -78,7 +82,7 @@ def pack_trims(trims):
 
 
 class Plant:
-    def __init__(self, params=None, seed=1, f_ghz=4.0, mismatch=True, noise=True):
+    def __init__(self, params=None, seed=1, f_ghz=4.0, mismatch=True, noise=True, power_up=False):
         self.params = params if params is not None else parameters.placeholder()
         p = self.params
         self.rng = np.random.default_rng(seed)
@@ -131,6 +135,8 @@ class Plant:
         self.si[K.I_REF_ON] = 1
         self.helper_scale = 1.0
         self.helper_cap = None
+        self.helper_base = 0.0
+        self.ramping = power_up
         self.codes = (8, 256)
         self.applied = None
         self.steps = 0
@@ -155,7 +161,19 @@ class Plant:
         frequency = self.params.helper_ghz[hband, hcode] * self.helper_scale
         if self.helper_cap is not None:
             frequency = min(frequency, self.f_ghz * (1 + self.helper_cap * 1e-6))
-        self.sf[K.S_HFREQ] = frequency * 1e-3
+        self.helper_base = frequency * 1e-3
+        self.sf[K.S_HFREQ] = self.helper_base
+        if self.ramping:
+            self._ramp()
+
+    def _ramp(self):
+        p = self.params
+        since_us = self.sf[K.S_TIME] * 1e-6 + p.startup_us[0]
+        if since_us >= p.startup_us[-1]:
+            self.ramping = False
+            self.sf[K.S_HFREQ] = self.helper_base
+            return
+        self.sf[K.S_HFREQ] = self.helper_base * (1 + 1e-6 * np.interp(since_us, p.startup_us, p.startup_ppm))
 
     def _schedule_reference(self, now):
         # the previous edges are filled in as if the reference had run all along
@@ -170,6 +188,8 @@ class Plant:
         self.steps += 1
         if not self.steps & 1023:
             self.refill()
+        if self.ramping:
+            self._ramp()
         K.advance(self.pf, self.table, self.ratio, self.sf, self.si, self.ctl, self.noise, self.trace)
         return self.read_inputs()
 

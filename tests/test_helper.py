@@ -146,3 +146,53 @@ def test_filter_operating_point_must_start(tmp_path):
     run.simulate = lambda deck: "v(xdac.pg) = 0.0\nv(xdac.pf) = 0.3\nv(xosc.pb) = 0.3\nv(xosc.nb) = 0.3"
     with pytest.raises(BenchError):
         helper.helpernoise.start_lines(run)
+
+
+# start-up ramp
+
+def replica_table(time, p_current, n_current):
+    """Replica currents as ngspice writes them: into the drain, so negative for the PMOS."""
+    return {"time": time, "i(vmpc)": -0.9 * p_current, "i(vmpf)": -0.1 * p_current,
+            "i(vmnc)": 0.9 * n_current, "i(vmnf)": 0.1 * n_current}
+
+
+def test_effective_current_adds_rise_and_fall_times():
+    table = replica_table(np.array([0.0]), np.array([100e-6]), np.array([300e-6]))
+    # 1/100 and 1/300 add to the time of a stage on 150 uA both ways
+    assert helper.helpernoise.effective_current(table)[0] * 1e6 == pytest.approx(150.0)
+
+
+def test_current_exponent_known_answer():
+    exponent = helper.helpernoise.current_exponent(4.0, 4.4, 100e-6, 110e-6)
+    assert exponent == pytest.approx(1.0)
+    assert helper.helpernoise.current_exponent(4.0, 4.0 * 1.1 ** 1.2, 1.0, 1.1) == pytest.approx(1.2)
+    with pytest.raises(MeasureError):
+        helper.helpernoise.current_exponent(4.4, 4.0, 100e-6, 110e-6)
+    with pytest.raises(MeasureError):
+        helper.helpernoise.current_exponent(4.0, 4.4, 110e-6, 100e-6)
+
+
+def test_start_up_ramp_known_answer():
+    # current rising as 1 - exp(-t/5 us) on both sides, frequency as its square
+    time = np.linspace(0, 100e-6, 20001)
+    current = 120e-6 * (1 - np.exp(-time / 5e-6))
+    grid, ppm, running, settled = helper.helpernoise.ramp(replica_table(time, current, current), 2.0, 100e-6)
+    # half speed where (1 - e)^2 = 1/2, within 50 ppm where 2 e = 50e-6
+    assert running * 1e6 == pytest.approx(-5 * np.log(1 - np.sqrt(0.5)), abs=0.01)
+    assert settled * 1e6 == pytest.approx(-5 * np.log(25e-6), abs=0.01)
+    assert grid[0] == running and grid[-1] == pytest.approx(100e-6)
+    assert ppm[0] == pytest.approx(-5e5, rel=1e-3)
+    assert np.all(np.diff(ppm) > 0) and abs(ppm[-1]) < 1e-3
+
+
+def test_start_up_ramp_must_finish_and_settle():
+    time = np.linspace(0, 100e-6, 2001)
+    slow = 120e-6 * (1 - np.exp(-time / 20e-6))
+    with pytest.raises(MeasureError, match="still moves"):
+        helper.helpernoise.ramp(replica_table(time, slow, slow), 1.0, 100e-6)
+    short = time < 60e-6
+    fast = 120e-6 * (1 - np.exp(-time / 5e-6))
+    with pytest.raises(MeasureError, match="short of"):
+        helper.helpernoise.ramp(replica_table(time[short], fast[short], fast[short]), 1.0, 100e-6)
+    with pytest.raises(MeasureError, match="no starving current"):
+        helper.helpernoise.ramp(replica_table(time, 0 * fast, fast), 1.0, 100e-6)

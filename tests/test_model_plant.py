@@ -393,3 +393,50 @@ def test_pump_without_tracking_is_refused(tmp_path):
     pump = {k: v for k, v in PLACEHOLDER["pump"].items() if k != "icp_track"}
     with pytest.raises(params.ParameterError):
         params.load(write_set(tmp_path, pump=pump))
+
+
+def test_power_up_follows_the_start_up_ramp(placeholder):
+    plant = Plant(placeholder, seed=1, f_ghz=4.0, mismatch=False, noise=False, power_up=True)
+    settled = Plant(placeholder, seed=1, f_ghz=4.0, mismatch=False, noise=False)
+    assert plant.helper_ppm < -4e5
+    assert settled.helper_ppm == pytest.approx(1e6 * (placeholder.helper_ghz[8, 256] / 4.0 - 1))
+    points = []
+    while plant.time_ns < 1e3 * (placeholder.startup_us[-1] - placeholder.startup_us[0]) + 100:
+        plant.step(outputs(pd_en=0, gate_en=0))
+        settled.step(outputs(pd_en=0, gate_en=0))
+        points.append((plant.time_ns, plant.sf[K.S_HFREQ] / settled.sf[K.S_HFREQ] - 1))
+    times, offsets = np.array(points).T
+    expected = np.interp(times * 1e-3 + placeholder.startup_us[0], placeholder.startup_us, placeholder.startup_ppm)
+    assert offsets * 1e6 == pytest.approx(expected, abs=0.5 + 0.01 * np.abs(expected).max())
+    assert np.all(np.diff(offsets) >= 0)
+    assert offsets[-1] == 0
+    # within 50 ppm where the table says so (give or take one of its points), not before
+    late = times * 1e-3 + placeholder.startup_us[0]
+    spacing = np.diff(placeholder.startup_us).max()
+    assert np.all(np.abs(offsets[late > placeholder.startup_settle_us + spacing]) * 1e6 <= 50)
+    assert np.any(np.abs(offsets[late < placeholder.startup_settle_us - 0.5]) * 1e6 > 50)
+
+
+def test_ramp_follows_a_code_change(placeholder):
+    plant = Plant(placeholder, seed=1, f_ghz=4.0, mismatch=False, noise=False, power_up=True)
+    for _ in range(2000):
+        plant.step(outputs(pd_en=0, gate_en=0))
+    before = plant.sf[K.S_HFREQ] / plant.helper_base
+    plant.step(outputs(pd_en=0, gate_en=0, hcode=300))
+    assert plant.helper_base * 1e3 == pytest.approx(placeholder.helper_ghz[8, 300])
+    assert plant.sf[K.S_HFREQ] / plant.helper_base == pytest.approx(before, rel=2e-3)
+
+
+@pytest.mark.parametrize("change", ["missing", "falling", "unsettled", "short"])
+def test_start_up_ramp_must_be_whole(tmp_path, change):
+    helper = copy("helper")
+    if change == "missing":
+        del helper["startup_ppm"]
+    elif change == "falling":
+        helper["startup_us"] = helper["startup_us"][::-1]
+    elif change == "unsettled":
+        helper["startup_ppm"][-1] = -80.0
+    else:
+        helper["startup_ppm"] = helper["startup_ppm"][:-1]
+    with pytest.raises(params.ParameterError, match="startup"):
+        params.load(write_set(tmp_path, helper=helper))

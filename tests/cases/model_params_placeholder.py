@@ -28,15 +28,29 @@ PULL_PPM_BEAT = 3.0
 JITTER_PS_WINDOW = 2.5
 WINDOW_BEATS = 1146
 
+# the plan's start-up: the ring is off for 1 us after power-up, then its
+# current ramps so that it comes within 50 ppm at 45 us
+STARTUP_OFF_US = 1.0
+STARTUP_SETTLE_US = 45.0
+
 NOTE = ("Placeholder written from the plan's figures, not a simulation. Stage delay is linear in vctrl "
         "between vwin_lo and vwin_hi (33.0, 36.5, 40.0 and 43.5 ps down by 10 ps for bands 0 to 3) and bends "
         "slightly outside. The trim table scales that curve by (code - 16) x trim_lsb_ps at the middle of "
         "vwin, the same on both edges, and every spine takes 20 ps, so a line without mismatch is ideal. "
         "Mismatch is a seeded normal draw of 0.85 ps a stage, its mean taken off, so about 0.8 ps a spacing. "
         "Helper band b spans 6 % from 3.15 GHz x 1.03^b over codes 0 to 511, pulled 10 ppm on average and "
-        "3 ppm over the beat, with 4 ps over 100 ns, 2.5 ps over a spacing window at N_b = 1,146 and 4 GHz, and a 0.1 ps mux branch. The pump gives an 80 MHz loop "
+        "3 ppm over the beat, with 4 ps over 100 ns, 2.5 ps over a spacing window at N_b = 1,146 and 4 GHz, and a 0.1 ps mux branch. Its start-up is off for 1 us after power-up and then rises exponentially to within 50 ppm at 45 us. The pump gives an 80 MHz loop "
         "at 4 GHz. Unit tests and the plant's default use it, the model bench never does. "
         "The trim, tap, mismatch and helper keys are written by tests/cases/model_params_placeholder.py.")
+
+
+def startup():
+    tau = (STARTUP_SETTLE_US - STARTUP_OFF_US) / np.log(1e6 / 50)
+    start = STARTUP_OFF_US + tau * np.log(2)
+    times = np.linspace(start, 3 * STARTUP_SETTLE_US, 100)
+    ppm = -1e6 * np.exp(-(times - STARTUP_OFF_US) / tau)
+    return {"startup_us": np.round(times, 4).tolist(), "startup_ppm": np.round(ppm, 3).tolist(),
+            "startup_settle_us": STARTUP_SETTLE_US}
 
 
 def trim_table(stage):
@@ -92,9 +106,11 @@ def main():
     helper["jitter_ps_window"] = JITTER_PS_WINDOW
     helper["jitter_window_beats"] = WINDOW_BEATS
     helper["jitter_window_ns"] = round(WINDOW_BEATS / 8 * 0.25, 4)
+    helper.update(startup())
     helper["sources"] = {
         "jitter_ps_100ns": "placeholder: the plan's helper allocation of 4 ps over 100 ns",
         "jitter_ps_window": "placeholder: the plan's 2.5 ps over one spacing window at M = 128",
+        "startup_ppm": "placeholder: the plan's 45 us to within 50 ppm after 1 us off, as one exponential",
         "pull_ppm_mean": "placeholder: the plan's pulling limit of 10 ppm",
         "pull_ppm_beat": "placeholder: the plan's 3 ppm over the beat",
         "mux_sigma_ps": "placeholder: the plan's 0.1 ps for each phase's mux branch",
