@@ -28,7 +28,11 @@ P_EXTRA = 26        # eight stages, ps
 P_LANE = 34         # eight taps, line tap to far tap
 P_MEASURE = 42      # eight taps, mux branch offset seen by the samplers only
 P_SKEW = 50         # sampler paths A and B
-P_SIZE = 52
+P_RAMP_ON = 52      # nonzero while the helper follows its start-up ramp
+P_RAMP_TIME = 53    # RAMP_KNOTS plant times, ps
+RAMP_KNOTS = 48
+P_RAMP_PPM = P_RAMP_TIME + RAMP_KNOTS
+P_SIZE = P_RAMP_PPM + RAMP_KNOTS
 
 # rows of the vctrl table: the grid, four bands' trim-16 delay, the pump's tracking
 ICP_ROW = 5
@@ -143,6 +147,24 @@ def cosine_turns(phase):
     x = 2 * math.pi * turn
     x2 = x * x
     return sign * (1.0 + x2 * (-0.5 + x2 * (1.0 / 24 + x2 * (-1.0 / 720 + x2 * (1.0 / 40320)))))
+
+
+@njit(cache=True)
+def ramp_factor(pf, time):
+    """Helper frequency over its settled value at `time` on its start-up ramp; ends the ramp after its last knot."""
+    last = P_RAMP_TIME + RAMP_KNOTS - 1
+    if time >= pf[last]:
+        pf[P_RAMP_ON] = 0.0
+        return 1.0
+    if time <= pf[P_RAMP_TIME]:
+        return 1.0 + 1e-6 * pf[P_RAMP_PPM]
+    k = 1
+    while pf[P_RAMP_TIME + k] < time:
+        k += 1
+    t0 = pf[P_RAMP_TIME + k - 1]
+    share = (time - t0) / (pf[P_RAMP_TIME + k] - t0)
+    ppm = pf[P_RAMP_PPM + k - 1] + share * (pf[P_RAMP_PPM + k] - pf[P_RAMP_PPM + k - 1])
+    return 1.0 + 1e-6 * ppm
 
 
 @njit(cache=True)
@@ -266,6 +288,8 @@ def advance(pf, table, ratio, sf, si, ctl, noise, trace):
             index = 0
         si[I_NOISE] = index + NOISE_PER_EDGE
         frequency = sf[S_HFREQ]
+        if pf[P_RAMP_ON] != 0:
+            frequency *= ramp_factor(pf, edge)
         if ctl[C_GATE_EN] != 0:
             # sel = k - 1 puts taps k - 1 and k on A and B, swap exchanges the paths
             tap_a = ctl[C_SEL]
@@ -285,7 +309,7 @@ def advance(pf, table, ratio, sf, si, ctl, noise, trace):
 
             # kickback: measured mean, and a swing with the helper phase at both samplers
             pull = 0.5 * (cosine_turns(phase_a) + cosine_turns(phase_b))
-            frequency = sf[S_HFREQ] * (1.0 + pf[P_PULL_MEAN] + pf[P_PULL_SWING] * pull)
+            frequency *= 1.0 + pf[P_PULL_MEAN] + pf[P_PULL_SWING] * pull
 
         # helper up to this edge, with its accumulated jitter as a random walk
         sf[S_HPHASE] += sf[S_HFREQ_PULLED] * (edge - sf[S_HTIME]) + step_sigma * noise[index] * sf[S_HFREQ]

@@ -135,8 +135,6 @@ class Plant:
         self.si[K.I_REF_ON] = 1
         self.helper_scale = 1.0
         self.helper_cap = None
-        self.helper_base = 0.0
-        self.ramping = power_up
         self.codes = (8, 256)
         self.applied = None
         self.steps = 0
@@ -145,7 +143,9 @@ class Plant:
         self.trace = np.zeros(0)
         self._set_band(0)
         self._set_helper(*self.codes)
-        self.sf[K.S_HFREQ_PULLED] = self.sf[K.S_HFREQ]
+        if power_up:
+            self._load_ramp()
+        self.sf[K.S_HFREQ_PULLED] = self.sf[K.S_HFREQ] * K.ramp_factor(self.pf, 0.0)
 
     # internals
     def _draw(self, count):
@@ -161,19 +161,22 @@ class Plant:
         frequency = self.params.helper_ghz[hband, hcode] * self.helper_scale
         if self.helper_cap is not None:
             frequency = min(frequency, self.f_ghz * (1 + self.helper_cap * 1e-6))
-        self.helper_base = frequency * 1e-3
-        self.sf[K.S_HFREQ] = self.helper_base
-        if self.ramping:
-            self._ramp()
+        self.sf[K.S_HFREQ] = frequency * 1e-3
 
-    def _ramp(self):
+    def _load_ramp(self):
+        # Knots at offsets falling geometrically to 0.1 ppm, about 30 % apart,
+        # so that straight lines between them follow an exponential within
+        # about 2 %, and the last knot at the table's end. The plant's time 0
+        # is the table's first point.
         p = self.params
-        since_us = self.sf[K.S_TIME] * 1e-6 + p.startup_us[0]
-        if since_us >= p.startup_us[-1]:
-            self.ramping = False
-            self.sf[K.S_HFREQ] = self.helper_base
-            return
-        self.sf[K.S_HFREQ] = self.helper_base * (1 + 1e-6 * np.interp(since_us, p.startup_us, p.startup_ppm))
+        size = np.maximum.accumulate(-p.startup_ppm[::-1])[::-1]
+        levels = np.geomspace(max(size[0], 1.0), 0.1, K.RAMP_KNOTS - 1)
+        times = np.interp(-levels, -size, p.startup_us)
+        times = np.append(np.maximum.accumulate(times), p.startup_us[-1])
+        times[1:] = np.maximum(times[1:], times[:-1] + 1e-6)
+        self.pf[K.P_RAMP_TIME:K.P_RAMP_TIME + K.RAMP_KNOTS] = (times - p.startup_us[0]) * 1e6
+        self.pf[K.P_RAMP_PPM:K.P_RAMP_PPM + K.RAMP_KNOTS] = np.interp(times, p.startup_us, p.startup_ppm)
+        self.pf[K.P_RAMP_ON] = 1.0
 
     def _schedule_reference(self, now):
         # the previous edges are filled in as if the reference had run all along
@@ -188,8 +191,6 @@ class Plant:
         self.steps += 1
         if not self.steps & 1023:
             self.refill()
-        if self.ramping:
-            self._ramp()
         K.advance(self.pf, self.table, self.ratio, self.sf, self.si, self.ctl, self.noise, self.trace)
         return self.read_inputs()
 
@@ -295,12 +296,19 @@ class Plant:
         return float(self.sf[K.S_ERROR])
 
     @property
+    def helper_frequency(self):
+        """Helper frequency from its codes and its start-up ramp, without pulling, in cycles a ps."""
+        if self.pf[K.P_RAMP_ON] == 0:
+            return self.sf[K.S_HFREQ]
+        return self.sf[K.S_HFREQ] * K.ramp_factor(self.pf.copy(), self.sf[K.S_TIME])
+
+    @property
     def helper_ppm(self):
-        return (self.sf[K.S_HFREQ] * self.sf[K.S_PERIOD] - 1) * 1e6
+        return (self.helper_frequency * self.sf[K.S_PERIOD] - 1) * 1e6
 
     @property
     def beat_cycles(self):
-        epsilon = self.sf[K.S_HFREQ] * self.sf[K.S_PERIOD] - 1
+        epsilon = self.helper_frequency * self.sf[K.S_PERIOD] - 1
         return 1 / epsilon if epsilon != 0 else float("inf")
 
     def stage_delays(self):

@@ -16,8 +16,9 @@ n_i0n b0n band0 vss vss nmos_rvt l=20n nfin=1
 * with a corner near 40 kHz, so the thermal noise of this chain and of the
 * hdac's fixed part stays out of the 1 to 10 MHz offsets that the beat count
 * passes. Bands and codes act after the filters (switched legs in the ring and
-* the fine chain below), so no step waits on them. After power-up pbq and nbq
-* take about 45 us (11 time constants) to bring the current within 50 ppm.
+* the fine chain below), so no step waits on them. After power-up these and
+* hdac's filters keep the helper more than 50 ppm off for about 50 us (tt) and
+* 71 us (ss), as char_helper's start-up run measures.
 n_d0 ibias ibias vss vss nmos_rvt l=40n nfin=120
 n_lf pb ibias vss vss nmos_rvt l=40n nfin=53     $ with n_gd at 61, every band sits 11 % low, so band 0 reaches 3.2 GHz at ff and 125 C
 n_pd pb pb vdd vdd pmos_rvt l=40n nfin=20
