@@ -18,15 +18,14 @@ OFFSET = 0.05
 
 # The floating band plates settle for tens of ns after the ring starts (ss and
 # 125 C: 146 ppm, convex), and a straight line between the idle windows lies
-# above that curve. Short windows and a short beat after a longer settle keep
-# the line near it.
+# above that curve. Short windows after a longer settle keep the line near it.
 SETTLE = 6e-9
 IDLE_WINDOW = 1.25e-9
 CLOCK_START = SETTLE + IDLE_WINDOW
 CLOCK_SETTLE = 0.5e-9
 STEP = 1e-12
 RELTOL = 1e-4
-BEATS = 1.25
+BEATS = 1.5
 
 
 def clock_stop(epsilon):
