@@ -10,7 +10,7 @@ The supply and the reference come up in nanoseconds, so char_helper starts from 
 | --- | --- | --- | --- | --- |
 | tt 25 C | 10.40 us | 50.25 us | 1.141 | char_helper via `generate_model_params.py --corner tt --add-helper-keys` on 9172ebf, band 9 code 205 |
 | ss 125 C | 13.35 us | 70.50 us | 1.170 | `python3 benches/char_helper.py --corner ss` on 60b9ec4, band 11 code 406 |
-| ff -40 C | 7.30 us | 33.20 us | 1.101 | the same deck alone at band 9 code 205 with a 100 ns step, a from the tt set's band 9 |
+| ff -40 C | 7.35 us | 32.60 us | 1.153 | `python3 benches/char_helper.py --corner ff` on 60b9ec4, band 9 code 111 |
 
 A supply ramp of 100 ps or 10 ns with uic stopped on "Timestep too small" at xdac.pg within the first microsecond. The run from the operating point with `rshunt=1e10` stopped in the same way at ff and -40 C at 50 ns and 25 ns steps, and at tt at 100 ns. With `rshunt=1e9` it runs at tt, ss and ff at 50 ns, and at ff it matched a 10 ns run with `rshunt=1e10` within 0.1 us at every point we compared.
 

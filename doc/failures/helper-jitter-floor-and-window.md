@@ -16,6 +16,6 @@ The window is taken at N_b = 1,146, the long end of what STEER accepts (867 to 1
 | 958 | 29.94 ns | 5.63 ps | 4.97 ps | 5.71 ps |
 | 1,146 | 35.81 ns | 6.25 ps | 5.44 ps | 6.25 ps |
 
-These come from the spectra of a jitter-only run at tt and 25 C (band 9 code 202, outside CI), and char_helper's own run above gives 6.27 ps at 1,146. At ss and 125 C char_helper gives 7.24 ps a window (6.64 ps from the white floor alone) and 12.10 ps over 100 ns, where it gave 14.39 ps over 100 ns before (`python3 benches/char_helper.py --corner ss` on 60b9ec4, band 11 code 406). Against the 2.5 ps a window that M = 128 allows, the helper is still 2.5 to 3 times too noisy.
+These come from the spectra of a jitter-only run at tt and 25 C (band 9 code 202, outside CI), and char_helper's own run above gives 6.27 ps at 1,146. At ss and 125 C char_helper gives 7.24 ps a window (6.64 ps from the white floor alone) and 12.10 ps over 100 ns, where it gave 14.39 ps over 100 ns before (`python3 benches/char_helper.py --corner ss` on 60b9ec4, band 11 code 406). At ff and -40 C it gives 5.00 ps a window (4.11 ps) and 8.47 ps over 100 ns, against 9.38 ps before (band 9 code 111). Against the 2.5 ps a window that M = 128 allows, the helper is still 2 to 3 times too noisy.
 
 The plant's helper is a random walk, and it is now scaled to the per-window figure at its window (the step over one reference period is σ_w·√(T/τ_w)), so one compare in the model carries exactly the measured error. The coloured part is about a quarter of the window variance at tt and grows as τ² instead of τ. The random walk therefore overstates it at shorter windows (5.44 against 5.32 ps at N_b = 867), and it ignores the correlation between consecutive windows, which brings the coloured part of a 64- or 128-window average down to 0.76 to 0.83 of what independent windows give. Both errors are on the safe side and move the decision noise by about 3 % in σ, so the flicker part does not get a shape of its own.
