@@ -97,9 +97,9 @@ RAMP_STILL = 5.0
 RAMP_RUNNING = 0.5
 
 
-def replica_lines(band):
+def replica_lines(band, vdd):
     """One stage's starving current on each side, through replicas with their drains at mid-supply."""
-    lines = ["vmid mid 0 0.35"]
+    lines = [f"vmid mid 0 {vdd / 2:g}"]
     for side, (coarse, base, legs, fine, fins) in STARVING.items():
         kind, rail = ("pmos_rvt", "vdd") if side == "p" else ("nmos_rvt", "0")
         total = base + sum(leg for bit, leg in enumerate(legs) if (band >> bit) & 1)
@@ -119,9 +119,9 @@ def held_sources(vdd, band, code):
     ]
 
 
-def stage_current(table, side, prefix="i"):
+def stage_current(table, side):
     """Starving current of one stage side from the replica currents, in A."""
-    return np.abs(table[f"{prefix}(vm{side}c)"]) + np.abs(table[f"{prefix}(vm{side}f)"])
+    return np.abs(table[f"i(vm{side}c)"]) + np.abs(table[f"i(vm{side}f)"])
 
 
 def effective_current(table):
@@ -139,7 +139,7 @@ def tuning_exponent(run, band, low_ghz, high_ghz):
         body = "\n".join([
             f"vdd vdd 0 {vdd}",
             *held_sources(vdd, band, code),
-            *replica_lines(band),
+            *replica_lines(band, vdd),
             "* rshunt gives the idle DAC elements' stack nodes a path at -40 C",
             ".options rshunt=1e10",
             ".control",
@@ -174,8 +174,8 @@ def startup_ramp(run, band, code, exponent):
     """The helper's frequency against time from power-up, in ppm of its settled value.
 
     The ring is held, every filter capacitor starts empty, and one stage's
-    starving current is read through replicas. The
-    currents map to frequency through the ring's own tuning exponent. Returns
+    starving current is read through replicas. The currents map to frequency
+    through the ring's own tuning exponent. Returns
     the times (s) from power-up, the offsets (ppm) from the settled frequency,
     the time the ring reaches half its frequency and the last time it is more
     than 50 ppm off.
@@ -189,7 +189,7 @@ def startup_ramp(run, band, code, exponent):
     body = "\n".join([
         f"vdd vdd 0 {vdd}",
         *held_sources(vdd, band, code),
-        *replica_lines(band),
+        *replica_lines(band, vdd),
         f".ic v(xdac.pgf)={vdd} v(xdac.pff)={vdd} v(xosc.pbq)={vdd} v(xosc.nbq)=0",
         "* 1 GOhm on every node lets tt, ss and ff take 50 ns steps, where 10 GOhm stopped on",
         "* \"Timestep too small\" at xdac.pg at ff and -40 C even at 25 ns (100 ns stops at tt);",
