@@ -98,39 +98,59 @@ def periodic_interp(phases, values, at):
     return np.interp(np.asarray(at, float) % 1.0, xp, fp)
 
 
-def device_terms(h_phases, h_values, bias_phases, spectra, weights):
-    """Each device's share of the coloured fractional frequency noise S_y, by name.
-
-    spectra maps a device name to an array [bias point, frequency] of its noise
-    current into the kicked node in A^2/Hz. weights maps the name to how often
-    the device's contribution counts: 3 for a stage device (three independent
-    stages), 9 for a bias device (the same noise in all three stages). The
-    low-frequency part upconverts through the cycle average of |h| sqrt(S).
-    """
-    if not spectra:
-        raise MeasureError("no noise spectra")
-    h = np.abs(periodic_interp(h_phases, h_values, bias_phases))
-    terms = {}
-    for name, spectrum in spectra.items():
-        spectrum = np.asarray(spectrum, float)
-        if spectrum.ndim != 2 or spectrum.shape[0] != len(bias_phases):
-            raise MeasureError(f"{name}: spectrum does not match the bias points")
-        if np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):
-            raise MeasureError(f"{name}: negative or non-finite noise")
-        c0 = np.mean(h[:, None] * np.sqrt(spectrum), axis=0)
-        terms[name] = weights[name] * c0 ** 2
-    return terms
-
-
-def frequency_noise(h_phases, h_values, bias_phases, spectra, weights, f0):
-    """One-sided coloured fractional frequency noise S_y (1/Hz) on the spectra's grid."""
-    return sum(device_terms(h_phases, h_values, bias_phases, spectra, weights).values())
+def white_floor(freq, spectrum, f0):
+    """Each bias point's noise at the ring frequency, read log-log off [bias point, frequency]."""
+    freq = np.asarray(freq, float)
+    spectrum = np.asarray(spectrum, float)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or spectrum.shape[-1] != freq.size:
+        raise MeasureError("frequency grid must rise and match the spectrum")
+    if not freq[0] < f0 <= freq[-1]:
+        raise MeasureError(f"the ring frequency {f0:.4g} Hz lies outside the noise grid")
+    logs = np.log(np.maximum(spectrum, 1e-300))
+    return np.exp(np.array([np.interp(math.log(f0), np.log(freq), row) for row in np.atleast_2d(logs)]))
 
 
 def white_rate(h_phases, h_values, bias_phases, white):
     """Cycle average of h^2 S for the white noise at f0 of one node, times the three nodes."""
     h = periodic_interp(h_phases, h_values, bias_phases)
     return 3 * float(np.mean(h ** 2 * np.asarray(white, float)))
+
+
+def device_terms(h_phases, h_values, bias_phases, spectra, weights, freq, f0):
+    """Each device's coloured fractional frequency noise S_y on the grid freq, and its white rate.
+
+    spectra maps a device name to an array [bias point, frequency] of its noise
+    current into the kicked node in A^2/Hz. weights maps the name to how often
+    the device's contribution counts: 3 for a stage device (three independent
+    stages), 9 for a bias device (the same noise in all three stages).
+
+    The white rate holds each device's floor (its noise at f0) through the
+    cycle average of h^2, which already contains the DC term of h. The
+    coloured part therefore upconverts only the excess over that floor,
+    through the cycle average of |h| sqrt(S), or the floor would count twice.
+    A bias device's floor reaches every stage at once, so its DC term counts
+    weight - 3 more times in the white rate.
+    """
+    if not spectra:
+        raise MeasureError("no noise spectra")
+    h = periodic_interp(h_phases, h_values, bias_phases)
+    terms, whites = {}, {}
+    for name, spectrum in spectra.items():
+        spectrum = np.asarray(spectrum, float)
+        if spectrum.ndim != 2 or spectrum.shape[0] != len(bias_phases):
+            raise MeasureError(f"{name}: spectrum does not match the bias points")
+        if np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):
+            raise MeasureError(f"{name}: negative or non-finite noise")
+        weight = weights[name]
+        if weight < 3:
+            raise MeasureError(f"{name}: weight {weight} is below one stage's 3")
+        floor = white_floor(freq, spectrum, f0)
+        excess = np.maximum(spectrum - floor[:, None], 0.0)
+        c0 = np.mean(np.abs(h)[:, None] * np.sqrt(excess), axis=0)
+        terms[name] = weight * c0 ** 2
+        coherent = np.mean(np.abs(h) * np.sqrt(floor)) ** 2
+        whites[name] = white_rate(h_phases, h_values, bias_phases, floor) + (weight - 3) * coherent
+    return terms, whites
 
 
 def offset_variance(freq, s_y, low, high, tau=TAU, points=4000):
@@ -161,13 +181,61 @@ def accumulated_jitter(freq, s_y, white, tau=TAU, f_min=FLICKER_FROM, points=400
     coloured part is integrated from f_min.
     """
     s_y = np.asarray(s_y, float)
-    if np.any(s_y <= 0) or white < 0:
-        raise MeasureError("noise must be positive")
+    if np.any(s_y < 0) or not np.all(np.isfinite(s_y)) or not white >= 0:
+        raise MeasureError("noise must not be negative")
+    if not np.any(s_y > 0) and white == 0:
+        raise MeasureError("no noise at all")
     top = 1e3 / tau
     variance = offset_variance(freq, s_y, f_min, top, tau, points)
-    held = np.exp(np.interp(math.log(top), np.log(np.asarray(freq, float)), np.log(s_y)))
+    logs = np.log(np.maximum(s_y, 1e-300))
+    held = np.exp(np.interp(math.log(top), np.log(np.asarray(freq, float)), logs))
     variance += held / (2 * math.pi ** 2 * top) + white * tau / 2
     return math.sqrt(variance)
+
+
+def compare_kernel(freq, window, windows=8):
+    """|G(f)|^2 of the spacing compare 8 S - N_b, in timing over one window of length `window`.
+
+    The window's helper phase counts 7/8 and the rest of the beat's seven
+    windows -1/8, because N_b comes from the same beats. g(t) has zero area,
+    so wander slower than the beat cancels.
+    """
+    omega = 2 * math.pi * np.asarray(freq, float)
+    rest = (windows - 1) * window
+    share = (windows - 1) / windows
+    start = (1 - np.exp(-1j * omega * window)) / (1j * omega)
+    later = np.exp(-1j * omega * window) * (1 - np.exp(-1j * omega * rest)) / (1j * omega)
+    return np.abs(share * start - later / windows) ** 2
+
+
+def window_jitter(freq, s_y, white, window, windows=8, points=20000):
+    """Jitter over one spacing window as the calibration sees it, in s.
+
+    This is the rms error of the compare 8 S - N_b over one window, divided by
+    sqrt(7/8), which is the figure a helper with white frequency noise alone
+    would need to give the same error. The coloured part is integrated from
+    the bottom of its grid, since the compare itself removes slow wander.
+    """
+    freq = np.asarray(freq, float)
+    s_y = np.asarray(s_y, float)
+    if freq.size < 2 or freq.shape != s_y.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency grid must rise and match the spectrum")
+    if np.any(s_y < 0) or not np.all(np.isfinite(s_y)) or not white >= 0:
+        raise MeasureError("noise must not be negative")
+    if not window > 0 or windows < 2:
+        raise MeasureError("a window must be positive and a beat hold two or more")
+    share = (windows - 1) / windows
+    top = 30 / window
+    grid = np.logspace(math.log10(freq[0]), math.log10(top), points)
+    logs = np.log(np.maximum(s_y, 1e-300))
+    coloured = np.exp(np.interp(np.log(grid), np.log(freq), logs))
+    variance = float(np.trapezoid(coloured * compare_kernel(grid, window, windows), grid))
+
+    # above top the kernel averages to the sum of its squared steps over omega^2
+    steps = share ** 2 + 1 + 1 / windows ** 2
+    variance += coloured[-1] * steps / (4 * math.pi ** 2 * top)
+    variance += white * window * share / 2
+    return math.sqrt(variance / share)
 
 
 def jitter_shares(freq, terms, whites, edges, tau=TAU):
@@ -211,33 +279,39 @@ def sampling_phase(helper_edges, clock_edges):
     return ((helper_edges - clock_edges[position]) / period) % 1.0
 
 
-def pulling(helper_edges, clock_edges, free_frequency, harmonics=2, window=1 / 8):
+def pulling(helper_edges, clock_edges, free_frequency, harmonics=2, window=1 / 8, drift=0.0, at=0.0):
     """Mean pull and its swing over the beat, both in ppm of the free frequency.
 
-    The mean is taken over exactly one beat from the first edge, so that no
-    sampling phase counts twice. Each period's frequency is fitted against the
-    sampling phase with a few harmonics, the fit is averaged over a sliding
-    window of one eighth of a cycle (the phase the beat sweeps during one
-    spacing window), and the swing is the largest minus the smallest average.
-    A fit rather than phase bins keeps the simulator's edge noise of a short
-    run out of the swing.
+    The free-running frequency is free_frequency at time `at` and moves by
+    drift (Hz/s) on either side, so that the ring's own drift, measured while
+    the samplers idle, is not read as pulling. The mean is taken over exactly
+    one beat from the first edge, so that no sampling phase counts twice.
+    Each period's frequency is fitted against the sampling phase with a few
+    harmonics, the fit is averaged over a sliding window of one eighth of a
+    cycle (the phase the beat sweeps during one spacing window), and the swing
+    is the largest minus the smallest average. A fit rather than phase bins
+    keeps the simulator's edge noise of a short run out of the swing.
     """
     helper_edges = np.asarray(helper_edges, float)
     if free_frequency <= 0:
         raise MeasureError("free-running frequency must be positive")
+    if not math.isfinite(drift):
+        raise MeasureError("the drift must be finite")
     if helper_edges.size < 4 * harmonics + 4:
         raise MeasureError(f"{helper_edges.size} helper edges, too few for a fit of {harmonics} harmonics")
     if np.any(np.diff(helper_edges) <= 0):
         raise MeasureError("helper edges are not in time order")
     periods = np.diff(helper_edges)
-    phase = sampling_phase(helper_edges[:-1] + periods / 2, clock_edges)
+    middles = helper_edges[:-1] + periods / 2
+    phase = sampling_phase(middles, clock_edges)
     swept = np.abs(np.unwrap(2 * math.pi * phase) / (2 * math.pi) - phase[0])
     if swept[-1] < 1:
         raise MeasureError("the run holds less than one whole beat")
     beat = int(np.nonzero(swept >= 1)[0][0])
     mean = beat / (helper_edges[beat] - helper_edges[0])
+    free_mean = free_frequency + drift * (0.5 * (helper_edges[beat] + helper_edges[0]) - at)
 
-    pull = 1 / (periods * free_frequency) - 1
+    pull = 1 / (periods * (free_frequency + drift * (middles - at))) - 1
     columns = [np.ones_like(phase)]
     for n in range(1, harmonics + 1):
         columns += [np.cos(2 * math.pi * n * phase), np.sin(2 * math.pi * n * phase)]
@@ -248,4 +322,4 @@ def pulling(helper_edges, clock_edges, free_frequency, harmonics=2, window=1 / 8
         shape = math.sin(math.pi * n * window) / (math.pi * n * window)
         curve += shape * (fit[2 * n - 1] * np.cos(2 * math.pi * n * grid)
                           + fit[2 * n] * np.sin(2 * math.pi * n * grid))
-    return (mean / free_frequency - 1) * 1e6, (curve.max() - curve.min()) * 1e6
+    return (mean / free_mean - 1) * 1e6, (curve.max() - curve.min()) * 1e6

@@ -18,13 +18,18 @@ the trim table for its own edge and code, scaled onto its band's trim-16
 curve at the present vctrl, plus its seed's measured mismatch; the pump
 moving vctrl by Icp*|e|/C_ctrl with e the ph8 edge less the reference edge;
 lock, late and order at ph8's rise; the counter and ref/64; and the two
-samplers reading the helper at the far taps. The helper's accumulated jitter
-is a random walk, and the samplers pull it by the measured mean and swing.
+samplers reading the helper at the far taps. The helper's phase is a random
+walk scaled to its measured jitter over one spacing window, and the samplers
+pull it by the measured mean and swing.
 
-Plant(params, seed, f_ghz=4.0, mismatch=True, noise=True): the seed picks the
-characterised mismatch of that seed (seeds past 20 reuse 1 to 20) and draws
-the mux, sampler and noise values (numpy Generator). mismatch=False and
-noise=False give a line with its systematic delays only and a quiet helper.
+Plant(params, seed, f_ghz=4.0, mismatch=True, noise=True, power_up=False): the
+seed picks the characterised mismatch of that seed (seeds past 20 reuse 1 to
+20) and draws the mux, sampler and noise values (numpy Generator). mismatch=False
+and noise=False give a line with its systematic delays only and a quiet helper.
+With power_up the reset release follows a power-up, and the helper follows its
+measured start-up ramp from the moment its ring first runs at half speed.
+Without it the helper's bias filters have already settled, as after a reset
+with the supply up.
 
 Test hooks, each taking effect at the next step:
 
@@ -77,7 +82,7 @@ def pack_trims(trims):
 
 
 class Plant:
-    def __init__(self, params=None, seed=1, f_ghz=4.0, mismatch=True, noise=True):
+    def __init__(self, params=None, seed=1, f_ghz=4.0, mismatch=True, noise=True, power_up=False):
         self.params = params if params is not None else parameters.placeholder()
         p = self.params
         self.rng = np.random.default_rng(seed)
@@ -96,7 +101,8 @@ class Plant:
         self.pf[K.P_VMIN] = p.vctrl[0]
         self.pf[K.P_VMAX] = p.vctrl[-1]
         self.pf[K.P_TRIM_V0:K.P_TRIM_V1 + 1] = p.trim_vctrl
-        self.pf[K.P_JITTER_100NS] = p.jitter_ps_100ns if noise else 0.0
+        self.pf[K.P_JITTER_WINDOW] = p.jitter_ps_window if noise else 0.0
+        self.pf[K.P_WINDOW] = p.jitter_window_ns * 1e3
         self.pf[K.P_TAP_JITTER] = p.assumed["tap_jitter_ps"] if noise else 0.0
         self.set_pulling(0.5 * p.pull_ppm_beat, p.pull_ppm_mean)
         self.table = np.vstack([p.vctrl, p.delay_ps, p.icp_scale])
@@ -137,7 +143,9 @@ class Plant:
         self.trace = np.zeros(0)
         self._set_band(0)
         self._set_helper(*self.codes)
-        self.sf[K.S_HFREQ_PULLED] = self.sf[K.S_HFREQ]
+        if power_up:
+            self._load_ramp()
+        self.sf[K.S_HFREQ_PULLED] = self.sf[K.S_HFREQ] * K.ramp_factor(self.pf, 0.0)
 
     # internals
     def _draw(self, count):
@@ -154,6 +162,21 @@ class Plant:
         if self.helper_cap is not None:
             frequency = min(frequency, self.f_ghz * (1 + self.helper_cap * 1e-6))
         self.sf[K.S_HFREQ] = frequency * 1e-3
+
+    def _load_ramp(self):
+        # Knots at offsets falling geometrically to 0.1 ppm, about 30 % apart,
+        # so that straight lines between them follow an exponential within
+        # about 2 %, and the last knot at the table's end. The plant's time 0
+        # is the table's first point.
+        p = self.params
+        size = np.maximum.accumulate(-p.startup_ppm[::-1])[::-1]
+        levels = np.geomspace(max(size[0], 1.0), 0.1, K.RAMP_KNOTS - 1)
+        times = np.interp(-levels, -size, p.startup_us)
+        times = np.append(np.maximum.accumulate(times), p.startup_us[-1])
+        times[1:] = np.maximum(times[1:], times[:-1] + 1e-6)
+        self.pf[K.P_RAMP_TIME:K.P_RAMP_TIME + K.RAMP_KNOTS] = (times - p.startup_us[0]) * 1e6
+        self.pf[K.P_RAMP_PPM:K.P_RAMP_PPM + K.RAMP_KNOTS] = np.interp(times, p.startup_us, p.startup_ppm)
+        self.pf[K.P_RAMP_ON] = 1.0
 
     def _schedule_reference(self, now):
         # the previous edges are filled in as if the reference had run all along
@@ -273,12 +296,19 @@ class Plant:
         return float(self.sf[K.S_ERROR])
 
     @property
+    def helper_frequency(self):
+        """Helper frequency from its codes and its start-up ramp, without pulling, in cycles a ps."""
+        if self.pf[K.P_RAMP_ON] == 0:
+            return self.sf[K.S_HFREQ]
+        return self.sf[K.S_HFREQ] * K.ramp_factor(self.pf.copy(), self.sf[K.S_TIME])
+
+    @property
     def helper_ppm(self):
-        return (self.sf[K.S_HFREQ] * self.sf[K.S_PERIOD] - 1) * 1e6
+        return (self.helper_frequency * self.sf[K.S_PERIOD] - 1) * 1e6
 
     @property
     def beat_cycles(self):
-        epsilon = self.sf[K.S_HFREQ] * self.sf[K.S_PERIOD] - 1
+        epsilon = self.helper_frequency * self.sf[K.S_PERIOD] - 1
         return 1 / epsilon if epsilon != 0 else float("inf")
 
     def stage_delays(self):
