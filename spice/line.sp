@@ -3,7 +3,8 @@
 * Outside the line, every tap carries one output gate. l3 and l5 also carry one lockdet
 * input each (1+1 fins), and l8 two lockdet inputs and the pd's fb input (2+2 fins,
 * counted as two). The 1+1-fin inverters below bring every tap to four small
-* inputs, and the dummy stage gives l8 a stage input, so the taps stay evenly loaded.
+* inputs, and the dummy stages give l8 a stage input loaded like the others, so the
+* taps stay evenly loaded.
 * The dummies are drawn as devices the size of INVxp33, because the kit cell brings
 * its extracted parasitics along and tripled the line bench's run time.
 * ph0 gets the same from dll and calfe (pd ref, two lockdet inputs, the counter gate).
@@ -55,10 +56,24 @@ xs8 l7 l8 nb pb band1 band0 q8_4 q8_3 q8_2 q8_1 q8_0 vdd vss stage
 xt8 l8 d8_4 d8_3 d8_2 d8_1 d8_0
 + q8_4 q8_3 q8_2 q8_1 q8_0 qb8_4 qb8_3 qb8_2 qb8_1 qb8_0 vdd vss trimsync
 
-* dummy stage after l8
-xs9 l8 l9 nb pb band1 band0 vdd vss vss vss vss vdd vss stage
-n_d9p dn9 l9 vdd vdd pmos_rvt l=20n nfin=1
-n_d9n dn9 l9 vss vss nmos_rvt l=20n nfin=1
+* dummy stages after l8
+* In lock l9 lines up with l1, so stage 9 would kick nb and pb in stage 1's time
+* slot. Stages 9 and 10 take the bias through an RC of their own instead, with the
+* caps returned as in refbuf.
+r_nb9 nb nb9 {20k*rfac}
+c_nb9 nb9 vdd {20f*cfac}
+r_pb9 pb pb9 {20k*rfac}
+c_pb9 pb9 vss {20f*cfac}
+xs9 l8 l9 nb9 pb9 band1 band0 vdd vss vss vss vss vdd vss stage
+
+* l9 is loaded like a tap, so that stage 9 loads l8 as every stage loads its input.
+* With only a small inverter on l9, stage 9 switched early and its switches' Miller
+* charge made spacing 8 about 0.5 ps long (tt, 4 GHz lock point).
+xs10 l9 l10 nb9 pb9 band1 band0 vdd vss vss vss vss vdd vss stage
+n_d9p dn9 l9 vdd vdd pmos_rvt l=20n nfin=18   $ the output gate, the trim latch clock and four small inputs
+n_d9n dn9 l9 vss vss nmos_rvt l=20n nfin=18
+n_d10p dn10 l10 vdd vdd pmos_rvt l=20n nfin=1
+n_d10n dn10 l10 vss vss nmos_rvt l=20n nfin=1
 
 * dummy lockdet and pd inputs
 n_d1ap dn1a l1 vdd vdd pmos_rvt l=20n nfin=1
@@ -116,7 +131,11 @@ n_d7dn dn7d l7 vss vss nmos_rvt l=20n nfin=1
 
 * wire loads
 cw_l9 l9 0 {0.15f*wire*cfac}
+cw_nb9 nb9 0 {0.15f*wire*cfac}
+cw_pb9 pb9 0 {0.15f*wire*cfac}
 cw_dn9 dn9 0 {0.15f*wire*cfac}
+cw_l10 l10 0 {0.15f*wire*cfac}
+cw_dn10 dn10 0 {0.15f*wire*cfac}
 cw_dn1a dn1a 0 {0.15f*wire*cfac}
 cw_dn1b dn1b 0 {0.15f*wire*cfac}
 cw_dn1c dn1c 0 {0.15f*wire*cfac}
