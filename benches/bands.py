@@ -72,6 +72,64 @@ def operating_point(vctrl, delay, target):
     raise MeasureError(f"the delay never reaches {target:g} over the control range")
 
 
+def first_band(spans, target):
+    """The fastest band whose (fast, slow) span holds target, as the start-up keeps it."""
+    spans = _checked(spans)
+    for band, (fast, slow) in enumerate(spans):
+        if fast <= target <= slow:
+            return band
+    raise MeasureError(f"no band holds a stage delay of {target:g}")
+
+
+def current_fit(vctrl, current, points):
+    """Delay against vctrl as a + b/I(vctrl) through two (vctrl, delay) points.
+
+    A starved stage's delay is a fixed part plus the charge it moves over its
+    starving current. Returns the delay at every vctrl sample.
+    """
+    vctrl = np.asarray(vctrl, float)
+    current = np.asarray(current, float)
+    if vctrl.shape != current.shape or vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("need rising control samples, each with its current")
+    if not np.all(np.isfinite(current)) or np.any(current <= 0):
+        raise MeasureError("starving currents must be positive and finite")
+    (v1, d1), (v2, d2) = points
+    i1, i2 = np.interp(v1, vctrl, current), np.interp(v2, vctrl, current)
+    if i1 == i2:
+        raise MeasureError("the two points draw the same current")
+    b = (d1 - d2) / (1 / i1 - 1 / i2)
+    return d1 - b / i1 + b / current
+
+
+def scaled_vctrl(vctrl, fit, at, delay, target):
+    """vctrl at which the fit, scaled to pass through a measured (at, delay), reaches target."""
+    vctrl = np.asarray(vctrl, float)
+    scaled = np.asarray(fit, float) * delay / np.interp(at, vctrl, fit)
+    found, _ = operating_point(vctrl, scaled, target)
+    return found
+
+
+def at_target(runs, target, near):
+    """Figures at a line delay of target, from (line delay, figures) runs.
+
+    Two runs either side of target are interpolated, the nearest such pair. Without
+    one, the run nearest to target is taken as it is if it lies within near.
+    """
+    if len(runs) < 1:
+        raise MeasureError("no run to interpolate")
+    below = [run for run in runs if run[0] <= target]
+    above = [run for run in runs if run[0] > target]
+    if below and above:
+        low = max(below, key=lambda run: run[0])
+        high = min(above, key=lambda run: run[0])
+        weight = (target - low[0]) / (high[0] - low[0])
+        return (1 - weight) * np.asarray(low[1], float) + weight * np.asarray(high[1], float)
+    nearest = min(runs, key=lambda run: abs(run[0] - target))
+    if abs(nearest[0] - target) > near:
+        raise MeasureError(f"the nearest run is {(nearest[0] - target) * 1e12:+.2f} ps off the period")
+    return np.asarray(nearest[1], float)
+
+
 def tap_times(table, stages, level, edge):
     """Crossing times of ph0 and l1..l<stages> for one reference edge travelling down the line.
 
@@ -94,6 +152,16 @@ def tap_times(table, stages, level, edge):
         last = found[0]
         times.append(last)
     return np.array(times)
+
+
+def steady_taps(table, stages, level, edge, after):
+    """tap_times for the first ph0 edge after a given time, in a clocked run."""
+    if "time" not in table:
+        raise MeasureError("waveform lacks its time column")
+    keep = table["time"] >= after
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the waveform ends before {after * 1e12:.1f} ps")
+    return tap_times({name: values[keep] for name, values in table.items()}, stages, level, edge)
 
 
 def spacing_spread(times):

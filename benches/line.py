@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Open-loop delay line: every band's stage delay at both vwin thresholds, and the tap spacing.
+"""Delay line: every band's stage delay at both vwin thresholds, and the tap spacing at the 4 GHz lock point.
 
 usage: python3 benches/line.py [--corner tt] [--temp -40]
 Under signoff the corner comes from the SIGNOFF_* environment.
@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bands import band_overlap, reach, spacing_spread, tap_times
-from measure import MeasureError, read_table
+from bands import (at_target, band_overlap, current_fit, first_band, reach, scaled_vctrl, spacing_spread,
+                   steady_taps, tap_times)
+from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, _subckt_blocks, fail, measured, report, report_cpu
 
 BANDS = (0, 1, 2, 3)
@@ -29,22 +30,45 @@ STEP = "2p"
 STOP_FAST = 1.5e-9
 STOP_SLOW = 4e-9
 
-# A power-up ramps the supply in 100 ps, pulses ph0 200 ps later and ends 1 ns
-# after that, with the bias settled.
+# The clocked spread is taken at the 4 GHz lock point, on ph0's rising edge after
+# WARM_UP periods from the operating point and the falling edge before it. The first
+# edge through a line at rest ran 8 ps of line delay short at tt, and the spacings of
+# the third to fifth edges agreed within 0.1 ps.
+PERIOD = 250e-12
+WARM_UP = 4
+CLOCK_EDGE = 20e-12
+SPREAD_TARGET_PS = 1.0
+
+# The lock point is searched for in at most three clocked runs. The spacings are
+# interpolated between two runs either side of one period, or taken from a run
+# within NEAR of it.
+LOCK_RUNS = 3
+NEAR = 1.2e-12
+
+# A power-up ramps the supply in 100 ps, pulses ph0 200 ps later and ends once the
+# bias has settled. The RC feeds of refbuf's replica and the dummy stages are then
+# within 7 mV of nb and pb at every corner, where 1 ns left them 69 mV off at ss, 125 C.
 POWER_RAMP = 100e-12
 POWER_UP_EDGE = 300e-12
-POWER_UP_SETTLE = 1e-9
+POWER_UP_SETTLE = 2.5e-9
 
 # wire of the nets dll.sp adds around the line
 WIRE = "cw_{net} {net} 0 {{0.15f*wire*cfac}}"
 
 # loads on the taps outside the line: the output gate on every tap (its 12+12-fin
 # clock pair and 1+1-fin latch clock inverter), one lockdet input on l3 and l5,
-# two on l8 and the pd's fb input on l8
+# two on l8 and ph0, and the pd's input on l8 and ph0
 GATE_FINS = 13
 SMALL_FINS = 1
+
+# The pd's first inverter has diode loads and a gain near 2. A bare inverter in its
+# place switched its output early and loaded l8 through its Miller charge, about
+# 0.3 ps more than two small inputs (tt, 4 GHz lock point).
 PD_INPUT = """n_{name}p {name} {node} vdd vdd pmos_slvt l=20n nfin=2
-n_{name}n {name} {node} 0 0 nmos_slvt l=20n nfin=2"""
+n_{name}n {name} {node} 0 0 nmos_slvt l=20n nfin=2
+n_{name}dp {name} {name} vdd vdd pmos_slvt l=40n nfin=1
+n_{name}dn {name} {name} 0 0 nmos_slvt l=40n nfin=1
+cw_{name} {name} 0 {{0.15f*wire*cfac}}"""
 
 
 def loads(name, node, fins):
@@ -92,8 +116,9 @@ def reference(run, source):
         "n_sn ref src 0 0 nmos_rvt l=20n nfin=3",
         "c_ref ref 0 1f",
         instance(run, "refbuf", "xbuf", nets),
-        "* the counter gate, the pd ref input (two small inputs' worth) and two lockdet inputs",
-        loads("g0", "ph0", GATE_FINS + 4 * SMALL_FINS),
+        "* the counter gate, two lockdet inputs and the pd ref input",
+        loads("g0", "ph0", GATE_FINS + 2 * SMALL_FINS),
+        PD_INPUT.format(name="pd0", node="ph0"),
         WIRE.format(net="ph0"),
     ])
 
@@ -213,6 +238,85 @@ def line_body(run, band, vctrl, stop, vdd):
     ])
 
 
+def clocked_body(run, band, vctrl, vdd, name):
+    """The line from its operating point, clocked at PERIOD, every trim at mid-scale."""
+    trims, nets = trim_levels([TRIM_MID] * STAGES)
+    taps = " ".join(f"l{k}" for k in range(1, STAGES + 1))
+    half = PERIOD / 2 * 1e12
+    stop = CLOCK_EDGE + (WARM_UP + 1.75) * PERIOD
+    return "\n".join([
+        ".option noopiter",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* reference",
+        reference(run, f"pulse({vdd:g} 0 {CLOCK_EDGE * 1e12:.0f}p 15p 15p {half - 15:.1f}p {PERIOD * 1e12:.1f}p)"),
+        "",
+        "* bias, band and trims",
+        bias(vctrl),
+        level("band1", "0" if band & 2 else "vdd"),
+        level("band0", "0" if band & 1 else "vdd"),
+        trims,
+        "",
+        f"xline ph0 {taps} nb pb band1 band0 {nets} vdd 0 line",
+        *latch_start(TRIM_MID, vdd),
+        "",
+        "* tap loads outside the line",
+        tap_loads(),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP} {stop * 1e12:.0f}p",
+        f"wrdata {name}.txt v(ph0) {' '.join(f'v(l{k})' for k in range(1, STAGES + 1))}",
+        'echo "analysis done"',
+        ".endc",
+    ])
+
+
+def starving_current(run, vdd):
+    """A stage's NMOS starving current against vctrl, drain at mid-supply."""
+    body = f""".option noopiter
+vdd vdd 0 {{vdd}}
+vc vctrl 0 0
+xbias vctrl nb pb vdd 0 rbias
+vprobe drain 0 {{vdd/2}}
+n_probe drain nb 0 0 nmos_rvt l=40n nfin=20
+.control
+set wr_singlescale
+set wr_vecnames
+dc vc 0 {vdd:g} 5m
+let current = -i(vprobe)
+wrdata current.txt current
+echo "analysis done"
+.endc
+"""
+    run.simulate(run.deck("current", "* starving current against vctrl", body))
+    rows = [line.split() for line in (run.folder / "current.txt").read_text().splitlines() if line.strip()]
+    if len(rows) < 100 or rows[0][-1] != "current":
+        raise BenchError("the starving current sweep was not written")
+    try:
+        values = np.array([[float(x) for x in row] for row in rows[1:]])
+    except ValueError:
+        raise BenchError("a row of the starving current sweep is not numeric") from None
+    return values[:, 0], values[:, -1]
+
+
+def clocked(run, band, vctrl, vdd, name):
+    """Tap crossing times by ph0's edge: its rising edge after WARM_UP periods and the falling one before."""
+    body = clocked_body(run, band, vctrl, vdd, name)
+    run.simulate(run.deck(name, "* line clocked at 4 GHz", body, assemblies=("line",)))
+    table = read_table(run.folder / f"{name}.txt")
+    rises = crossings(table["time"], table["v(ph0)"], vdd / 2, "rise")
+    falls = crossings(table["time"], table["v(ph0)"], vdd / 2, "fall")
+    if rises.size <= WARM_UP:
+        raise MeasureError(f"{name}: ph0 rose {rises.size} times, not {WARM_UP + 1}")
+    falls = falls[(falls > rises[0]) & (falls < rises[WARM_UP])]
+    if falls.size != WARM_UP:
+        raise MeasureError(f"{name}: ph0 fell {falls.size} times between its first rise and the measured one")
+    after = {"rise": rises[WARM_UP] - PERIOD / STAGES, "fall": falls[-1] - PERIOD / STAGES}
+    return {edge: steady_taps(table, STAGES, vdd / 2, edge, after[edge]) for edge in ("rise", "fall")}
+
+
 def lanes_body(run, band, vctrl, codes, period, vdd, start=None, first=20e-12):
     """Deck lines of the line with its gates and spines at the lanes, clocked at one period.
 
@@ -319,7 +423,7 @@ def main():
         low, high = thresholds(run)
 
         # each band at each threshold, both reference edges
-        delays, spreads = {}, {"rise": [], "fall": []}
+        delays = {}
         for band in BANDS:
             for vctrl, stop, end in ((high, STOP_FAST, "fast"), (low, STOP_SLOW, "slow")):
                 name = f"band{band}_{end}"
@@ -329,15 +433,37 @@ def main():
                 for edge in ("rise", "fall"):
                     times = tap_times(table, STAGES, vdd / 2, edge)
                     delays[band, end, edge] = (times[-1] - times[0]) / STAGES
-                    spreads[edge].append(spacing_spread(times))
-                    print(f"# {name} {edge}: spacings " + " ".join(f"{s * 1e12:.2f}" for s in np.diff(times))
-                          + " ps")
 
         # a band's reach is its mean stage delay over both edges
         spans = [(np.mean([delays[b, "fast", e] for e in ("rise", "fall")]),
                   np.mean([delays[b, "slow", e] for e in ("rise", "fall")])) for b in BANDS]
         overlap = band_overlap(spans)
         fastest, slowest = reach(spans)
+
+        # 4 GHz lock point, first guessed from the band ends and the starving current
+        lock_band = first_band(spans, PERIOD / STAGES)
+        sweep_v, current = starving_current(run, vdd)
+        fast, slow = spans[lock_band]
+        fit = current_fit(sweep_v, current, [(high, fast * STAGES), (low, slow * STAGES)])
+        vctrl = scaled_vctrl(sweep_v, fit, high, fast * STAGES, PERIOD)
+        runs = []
+        for index in range(LOCK_RUNS):
+            found = clocked(run, lock_band, vctrl, vdd, f"clocked{index}")
+            line_delay = found["rise"][-1] - found["rise"][0]
+            runs.append((line_delay, np.concatenate([[vctrl], np.diff(found["rise"]), np.diff(found["fall"])])))
+            print(f"# clocked run {index}: band {lock_band}, vctrl {vctrl:.5f} V, rising line delay "
+                  f"{line_delay * 1e12:.2f} ps")
+            try:
+                at_lock = at_target(runs, PERIOD, NEAR)
+                break
+            except MeasureError:
+                if index == LOCK_RUNS - 1:
+                    raise
+            vctrl = scaled_vctrl(sweep_v, fit, vctrl, line_delay, PERIOD)
+        lock_vctrl = at_lock[0]
+        clocked_spacings = {"rise": at_lock[1:STAGES + 1], "fall": at_lock[STAGES + 1:]}
+        spreads = {edge: spacing_spread(np.concatenate([[0.0], np.cumsum(spacings)]))
+                   for edge, spacings in clocked_spacings.items()}
     except (BenchError, MeasureError) as error:
         fail(str(error))
 
@@ -353,9 +479,16 @@ def main():
     report("band_overlap_pct", overlap)
     report("stage_delay_min_ps", fastest * 1e12)
     report("stage_delay_max_ps", slowest * 1e12)
+    report("lock_band", lock_band)
+    report("lock_vctrl_v", lock_vctrl)
     for edge in ("rise", "fall"):
-        report(f"spacing_spread_{edge}_ps", max(spreads[edge]) * 1e12)
-    report("spacing_spread_ps", max(max(spreads["rise"]), max(spreads["fall"])) * 1e12)
+        mean = clocked_spacings[edge].mean()
+        print(f"# spacings at the lock point, ph0 {edge}, from the mean: "
+              + " ".join(f"{(x - mean) * 1e12:+.2f}" for x in clocked_spacings[edge]) + " ps")
+    report("spacing_spread_ps", spreads["rise"] * 1e12)
+    report("spacing_spread_fall_ps", spreads["fall"] * 1e12)
+    verdict = "meets" if spreads["rise"] * 1e12 <= SPREAD_TARGET_PS else "misses"
+    print(f"# spacing_spread_ps {verdict} its target of {SPREAD_TARGET_PS:g} ps, which is no limit row")
     report_cpu()
 
 

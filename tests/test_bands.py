@@ -194,3 +194,97 @@ def test_edge_delays_on_a_coarse_step_with_cubic_crossings():
     assert fall[0] == pytest.approx(35e-12 - shift, abs=0.01e-12)
     straight = bands.edge_delays(time, start, end, 0.5, [90e-12], "rise")
     assert abs(straight[0] - rise[0]) > 0.03e-12
+
+
+def clocked_table(pairs, stop=1.2e-9, points=12001):
+    """ph0 and l1..l8 through several reference periods, one list of tap delays a period.
+
+    pairs holds (ph0 rising edge, [tap delays]) and each period's falling edge
+    follows 150 ps after its rising one with the same delays.
+    """
+    time = np.linspace(0, stop, points)
+    table = {"time": time}
+    for k in range(0, 9):
+        edges = []
+        for start, delays in pairs:
+            at = start + (delays[k - 1] if k else 0.0)
+            edges += [(at, 1.0), (at + 150e-12, 0.0)]
+        _, values = ramp_edges(edges, stop=stop, points=points)
+        table["v(ph0)" if k == 0 else f"v(l{k})"] = 0.7 - values if k % 2 else values
+    return table
+
+
+def test_steady_taps_takes_the_edge_after_the_given_time():
+    even = [30e-12 * k for k in range(1, 9)]
+    late = [30e-12 * k + (2e-12 if k >= 3 else 0.0) for k in range(1, 9)]
+    table = clocked_table([(50e-12, even), (350e-12, late)])
+    first = bands.steady_taps(table, 8, 0.35, "rise", 0.0)
+    second = bands.steady_taps(table, 8, 0.35, "rise", 300e-12)
+    assert np.diff(first) == pytest.approx([30e-12] * 8, abs=0.3e-12)
+    assert np.diff(second) == pytest.approx([30e-12, 30e-12, 32e-12] + [30e-12] * 5, abs=0.3e-12)
+    fall = bands.steady_taps(table, 8, 0.35, "fall", 300e-12)
+    assert fall[0] == pytest.approx(500e-12, abs=0.3e-12)
+    assert np.diff(fall)[2] == pytest.approx(32e-12, abs=0.3e-12)
+
+
+def test_steady_taps_fails_past_the_end_or_without_time():
+    table = clocked_table([(50e-12, [30e-12 * k for k in range(1, 9)])])
+    with pytest.raises(MeasureError):
+        bands.steady_taps(table, 8, 0.35, "rise", 1.3e-9)
+    with pytest.raises(MeasureError):
+        bands.steady_taps(table, 8, 0.35, "rise", 300e-12)
+    del table["time"]
+    with pytest.raises(MeasureError):
+        bands.steady_taps(table, 8, 0.35, "rise", 0.0)
+
+
+def test_first_band_is_the_fastest_that_holds_the_target():
+    assert bands.first_band([(15, 30), (20, 40), (30, 60)], 31.25) == 1
+    assert bands.first_band([(15, 35), (20, 40), (30, 60)], 31.25) == 0
+    assert bands.first_band([(30, 60), (20, 40), (15, 35)], 31.25) == 0
+    with pytest.raises(MeasureError):
+        bands.first_band([(15, 20), (21, 30)], 31.25)
+
+
+def test_current_fit_known_answer():
+    vctrl = np.linspace(0.0, 0.7, 141)
+    current = 5e-6 + 200e-6 * vctrl ** 2
+    delay = 10e-12 + 2e-15 / current
+    fit = bands.current_fit(vctrl, current, [(0.1, delay[20]), (0.6, delay[120])])
+    assert fit == pytest.approx(delay, rel=1e-9)
+    # the 4 GHz line delay of 250 ps, first on the fit itself, then with the fit
+    # scaled to a run that came out 2 % long at 0.3 V
+    target = float(np.interp(0.25, vctrl, delay))
+    assert bands.scaled_vctrl(vctrl, fit, 0.3, delay[60], target) == pytest.approx(0.25, abs=1e-3)
+    longer = bands.scaled_vctrl(vctrl, fit, 0.3, 1.02 * delay[60], target)
+    assert float(np.interp(longer, vctrl, delay)) == pytest.approx(target / 1.02, rel=1e-3)
+
+
+def test_current_fit_garbled_fails():
+    vctrl = np.linspace(0.0, 0.7, 8)
+    with pytest.raises(MeasureError):
+        bands.current_fit(vctrl, -np.ones(8), [(0.1, 30.0), (0.6, 20.0)])
+    with pytest.raises(MeasureError):
+        bands.current_fit(vctrl[::-1], np.ones(8), [(0.1, 30.0), (0.6, 20.0)])
+    with pytest.raises(MeasureError):
+        bands.current_fit(vctrl, np.ones(8), [(0.1, 30.0), (0.6, 20.0)])
+
+
+def test_at_target_interpolates_between_runs_either_side():
+    short = (248.0, [31.0, 30.0])
+    long = (252.0, [32.0, 30.0])
+    for runs in ([short, long], [long, short]):
+        assert bands.at_target(runs, 250.0, 1.0) == pytest.approx([31.5, 30.0])
+    # a far run is left out in favour of the two nearest
+    assert bands.at_target([(260.0, [99.0, 0.0]), short, long], 250.0, 1.0) == pytest.approx([31.5, 30.0])
+
+
+def test_at_target_takes_a_near_run_and_fails_on_a_far_one():
+    assert bands.at_target([(250.5, [31.0, 31.0])], 250.0, 1.0) == pytest.approx([31.0, 31.0])
+    with pytest.raises(MeasureError):
+        bands.at_target([(253.0, [31.0, 31.0])], 250.0, 1.0)
+    assert bands.at_target([(251.0, [32.0]), (250.6, [31.0])], 250.0, 1.0) == pytest.approx([31.0])
+    with pytest.raises(MeasureError):
+        bands.at_target([(253.0, [31.0]), (255.0, [32.0])], 250.0, 1.0)
+    with pytest.raises(MeasureError):
+        bands.at_target([], 250.0, 1.0)
