@@ -13,3 +13,7 @@ loop-unloaded-dummy-outputs.md).
 Fix: refbuf now carries a wire load on its output as well, and the dummy stage drives
 one more dummy refbuf. The line bench then ran at ff, -40 C with a 2 ps step (71 s of
 CPU). Each transient also stops as soon as l8 has risen (`stop when`).
+
+Now the dummy after l8 is a pair of stages (9 and 10) on their own RC feed of the
+bias, with a tap's load on l9 and a small inverter with its wire on l10, so no
+dummy output is left bare (line-spacing-eight-load.md).

@@ -20,3 +20,10 @@ Now: the dummies are 1+1-fin inverters (the input of INVxp33) instead of refbufs
 because refbuf has become a replica stage. ph0 carries the same small inputs in the
 DLL (pd ref, two lockdet inputs) and the counter gate, and refbuf adds one small
 inverter for the trim latch clock that every tap has.
+
+Later: the bench's bare 2+2-fin inverter for the pd input switched at full gain and
+made spacing 8 about 0.3 ps longer than two small inputs did, and ph0 had no pd input
+in the bench at all. The line bench now models the pd's first inverter with its diode
+loads on both ph0 and l8, and l9 carries a tap's load (line-spacing-eight-load.md).
+Even so the pd's input weighs about 0.17 ps of stage delay more than the two small
+inputs it is counted as.
