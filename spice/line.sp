@@ -60,9 +60,9 @@ xt8 l8 d8_4 d8_3 d8_2 d8_1 d8_0
 * In lock l9 lines up with l1, so stage 9 would kick nb and pb in stage 1's time
 * slot. Stages 9 and 10 take the bias through an RC of their own instead, with the
 * caps returned as in refbuf.
-r_nb9 nb nb9 {20k*rfac}
+r_nb9 nb nb9 {2k*rfac}
 c_nb9 nb9 vdd {20f*cfac}
-r_pb9 pb pb9 {20k*rfac}
+r_pb9 pb pb9 {2k*rfac}
 c_pb9 pb9 vss {20f*cfac}
 xs9 l8 l9 nb9 pb9 band1 band0 vdd vss vss vss vss vdd vss stage
 

@@ -39,7 +39,6 @@ c_t t1 0 0.15f
 c_t2 t2 0 0.15f
 c_t3 t3 0 0.15f
 
-.tran 2p 560p
 .meas tran ph0_rise trig v(ph0) val={0.2*vdd} rise=1 targ v(ph0) val={0.8*vdd} rise=1
 .meas tran l2_rise trig v(l2) val={0.2*vdd} rise=1 targ v(l2) val={0.8*vdd} rise=1
 .meas tran s1_fall trig v(ph0) val={vdd/2} rise=1 targ v(l1) val={vdd/2} fall=1
@@ -51,6 +50,7 @@ c_t3 t3 0 0.15f
 .meas tran stage1_minus_3_fall_ps param='(s1_fall-s3_fall)*1e12'
 .meas tran stage1_minus_3_rise_ps param='(s1_rise-s3_rise)*1e12'
 .control
-run
+tran 2p 560p
 echo "analysis done"
+quit
 .endc
