@@ -46,8 +46,9 @@ LOCK_RUNS = 3
 NEAR = 1.2e-12
 
 # A power-up ramps the supply in 100 ps, pulses ph0 200 ps later and ends once the
-# bias has settled. The RC feeds of refbuf's replica and the dummy stages are then
-# within 7 mV of nb and pb at every corner, where 1 ns left them 69 mV off at ss, 125 C.
+# bias has settled. The RC feeds of refbuf's replica and the dummy stages slow nb
+# down, which was still 14 mV off after 1 ns at tt. After 2.5 ns nb and the feeds
+# are within 2 mV at every corner.
 POWER_RAMP = 100e-12
 POWER_UP_EDGE = 300e-12
 POWER_UP_SETTLE = 2.5e-9

@@ -16,20 +16,22 @@ benches/line.py on the working tree, schematic.
 | shared nb and pb | -0.82 | +0.22 | 0.82 | 1.09 |
 | 10 kOhm, 10 fF | -1.03 | +0.65 | 1.03 | 0.41 |
 | 100 kOhm, 5 fF | -1.72 | +0.89 | 1.72 | 0.94 |
+| 2 kOhm, 20 fF | -0.56 | +0.38 | 0.56 | 0.45 |
+| 5 kOhm, 20 fF | -0.68 | +0.51 | 0.68 | 0.41 |
 | 20 kOhm, 20 fF | -0.78 | +0.64 | 0.78 | 0.39 |
 | 50 kOhm, 20 fF | -0.82 | +0.65 | 0.82 | 0.41 |
 | 10 kOhm, 50 fF | -0.50 | +0.49 | 0.50 | 0.38 |
 | 5 kOhm, 100 fF | -0.39 | +0.47 | 0.47 | 0.38 |
 | 1 MOhm, 1 pF (no kick reaches nb) | -0.24 | +0.43 | 0.54 | 0.35 |
 
-The cap sets the result and the resistor hardly does. A small cap leaves the private
-node soft, so the replica's own kick bends ph0's edge and spacing 1 moves further off
-than on the shared bias.
+The cap sets the result and the resistor matters much less. A small cap leaves the
+private node soft, so the replica's own kick bends ph0's edge and spacing 1 moves
+further off than on the shared bias.
 
-A large cap costs rbias its power-up time, because it is charged from nb and pb. In a
-deck of rbias with the eight stages' starving devices and the two RC feeds, powered
-up from zero in 50 ps (scratch, schematic), nb came within 3 mV of its final value
-after:
+Every cap must be charged from nb and pb after power-up, and the benches that power
+the line up from zero measure after about 1 ns. In a deck of rbias with the eight
+stages' starving devices and the two RC feeds, powered up from zero in 50 ps
+(scratch, schematic), nb came within 3 mV of its final value after:
 
 | Feed | tt, 25 C, 0.184 V | ss, 125 C, 0.24 V | ff, -40 C, 0.30 V |
 | --- | --- | --- | --- |
@@ -37,7 +39,8 @@ after:
 | 10 kOhm, 10 fF | 1.97 ns | 3.23 ns | 1.02 ns |
 | 20 kOhm, 20 fF | 2.62 ns | 4.24 ns | 1.16 ns |
 | 5 kOhm, 100 fF | | over 8 ns | |
-| 20 kOhm, 20 fF, caps returned as built (below) | 1.76 ns | 1.97 ns | 0.67 ns |
+| 20 kOhm, 20 fF, caps returned as built | 1.76 ns | 1.97 ns | 0.67 ns |
+| 2 kOhm, 20 fF, caps returned as built | 1.79 ns | 2.53 ns | 0.76 ns |
 
 Twice the rbias amplifier's tail current took 20 kOhm and 20 fF at ss, 125 C only
 from 4.24 to 3.33 ns, so it was not kept. 50 fF directly on nb and pb had already
@@ -49,22 +52,26 @@ we stopped it. Its open-loop deck of band 0 at 0.35 V gave a line delay near 400
 between 1.0 and 1.5 ns instead of 136 ps, because ph0 had no rising edge for the
 first 700 ps. With the nb side's cap returned to vss and the pb side's to vdd, the
 private nodes start from zero and vdd after power-up, which cuts the replica's
-starving devices off and drags nb and pb along while they charge.
+starving devices off and drags nb and pb along while they charge. With the caps
+returned the other way round the loop bench locked at tt and ff, but at ss (125 C) its
+preset search stopped ("the parabola through the points does not reach that error
+nearby"): band 1 gave -13.72 ps at 0.333 V and -14.15 ps at 0.3225 V, where a lower
+vctrl must give a longer line. The private nodes were still 60 to 70 mV off 1 ns
+after power-up there.
 
-Fix: 20 kOhm and 20 fF, written with rfac and cfac, with the nb side's cap returned
-to vdd and the pb side's to vss. vdd and vss are ideal in every deck, so the kicks see
-the same RC either way, but after power-up the replica and the dummy stages now start
-unstarved and push nb and pb the way they settle. The private nodes come within 3 mV
-after 2.5 ns at tt, 3.5 ns at ss and 1.5 ns at ff in the deck above. The same
-open-loop deck gives 134 and 135 ps on its last two edges, against 135 and 136 ps on
-the shared bias, and the loop bench locks at tt and ff (figures in line-refbuf-edge.md).
+Fix: 2 kOhm and 20 fF, written with rfac and cfac, with the nb side's cap returned to
+vdd and the pb side's to vss. vdd and vss are ideal in every deck, so the kicks see the
+same RC either way, but after power-up the replica and the dummy stages now start
+unstarved and push nb and pb the way they settle. At ss, 125 C nb is 5.8 mV off 1 ns
+after power-up (10.4 mV on the shared bias) and the private nodes 9 mV, but at tt nb
+is 14 mV off (2 mV on the shared bias). It also gave the least rising spread of the
+20 fF feeds. The loop bench figures on this feed are in line-refbuf-edge.md.
 
 Note that with a noisy supply each private node follows the far rail above the RC's
 corner, so supply noise reaches the replica's starving gates almost whole, and the
 replica's edge is ph0. The jitter bench must cover it once it is built.
 
-At tt, 25 C the feed halves the falling spread and leaves the rising one near what the shared
-bias gives. A larger cap would do better but needs an rbias with a stiffer output.
-The lanes power-up in the line bench, which the stage characteriser and the replay
-start from, now settles for 2.5 ns instead of 1 ns, which leaves the private nodes
-within 7 mV of nb and pb at every corner.
+A larger cap would do better but needs an rbias with a stiffer output. The lanes
+power-up in the line bench, which the stage characteriser and the replay start from,
+now settles for 2.5 ns instead of 1 ns, which leaves nb and the private nodes within
+2 mV at every corner.
