@@ -6,8 +6,8 @@ n_in x in vss vss nmos_rvt l=20n nfin=4
 
 * In lock ph0 lines up with l8, so the replica would kick nb and pb in stage 8's time
 * slot. It takes the bias through an RC of its own instead. A 10 fF cap did worse
-* than none, because the replica's own kick then bent ph0's edge, and a resistor
-* over 2 kOhm slowed nb's settling after power-up.
+* than none, because the replica's own kick then bent ph0's edge. With 20 kOhm the
+* replica's bias was still 70 mV off 1 ns after power-up at ss, 125 C.
 * The nb side's cap goes to vdd and the pb side's to vss, so that after power-up the
 * replica starts unstarved. The other way round it gave no ph0 edge for 700 ps.
 r_nb nb nbr {2k*rfac}

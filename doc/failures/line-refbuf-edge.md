@@ -25,21 +25,22 @@ are long), and spacings 1 and 8 are given beyond that alternation.
 
 | Corner | Lock band, vctrl | Rising spread | Falling spread | Odd/even | Spacing 1 | Spacing 8 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, -40 C | 0, 0.185 V | 1.11 ps | 0.68 ps | +0.66 ps | -0.45 ps | +0.33 ps |
-| tt, 125 C | 0, 0.182 V | 0.40 ps | 0.65 ps | -0.33 ps | -0.54 ps | +0.30 ps |
-| ss, -40 C | 0, 0.258 V | 0.78 ps | 0.58 ps | +0.59 ps | -0.19 ps | +0.17 ps |
-| ss, 125 C | 0, 0.242 V | 0.57 ps | 0.69 ps | -0.49 ps | -0.30 ps | +0.20 ps |
-| ff, -40 C | 2, 0.237 V | 1.55 ps | 1.06 ps | +1.00 ps | -0.55 ps | +0.32 ps |
-| ff, 125 C | 1, 0.169 V | 0.64 ps | 0.34 ps | +0.03 ps | -0.61 ps | +0.34 ps |
+| tt, -40 C | 0, 0.191 V | 0.96 ps | 0.83 ps | +0.60 ps | -0.29 ps | +0.30 ps |
+| tt, 125 C | 0, 0.184 V | 0.56 ps | 0.70 ps | -0.39 ps | -0.44 ps | +0.30 ps |
+| ss, -40 C | 0, 0.259 V | 0.77 ps | 0.69 ps | +0.56 ps | -0.12 ps | +0.21 ps |
+| ss, 125 C | 0, 0.242 V | 0.67 ps | 0.75 ps | -0.50 ps | -0.27 ps | +0.25 ps |
+| ff, -40 C | 2, 0.238 V | 1.39 ps | 1.24 ps | +0.97 ps | -0.41 ps | +0.25 ps |
+| ff, 125 C | 1, 0.170 V | 0.39 ps | 0.29 ps | -0.03 ps | -0.42 ps | +0.28 ps |
 
 These come from `signoff sim signoff/brume.toml line --corner C --at temp=T` on
-commit f4409ee (schematic). The target is missed at tt and ff at -40 C, and there the
-alternation of odd and even stages sets most of the spread: at low temperature the
-falling stage outputs are faster than the rising ones, and at 125 C slower except at
-ff. Spacing 1 still runs 0.2 to 0.6 ps short and spacing 8 0.2 to 0.3 ps long beyond
-the alternation.
+commit 68c175f (schematic), which also meets band_overlap (75.3 % or more), delay_fast
+(20.47 ps or less) and delay_slow (42.39 ps or more) at all six. The target is missed
+only at ff, -40 C, where the alternation of odd and even stages sets most of the
+spread: at low temperature the falling stage outputs are faster than the rising ones,
+and at 125 C slower except at ff. Spacing 1 still runs 0.1 to 0.4 ps short and
+spacing 8 0.2 to 0.3 ps long beyond the alternation.
 
-The loop bench on the same commit (`signoff sim signoff/brume.toml loop --corner tt`,
-and `--corner ff`, schematic) locks at both corners with no simulator error line. Its
-static error is 0.22 ps at tt and 0.81 ps at ff, with a gain per cycle of 0.159 and
-0.464.
+The loop bench on the same commit (`signoff sim signoff/brume.toml loop --corner C`,
+schematic) locks at tt, ss and ff with no simulator error line. Its static error is
+0.19 ps at tt, 0.12 ps at ss and 0.72 ps at ff, with a gain per cycle of 0.158, 0.096
+and 0.488.
