@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import signal
 import subprocess
 import sys
 import time
@@ -11,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ngspice import ROOT, BenchError, corner_settings, fail, report, report_cpu
+import char_stage
+import replay as line_replay
+from ngspice import ROOT, BenchError, corner_settings, cpu_seconds, fail, report, report_cpu
 
 sys.path.insert(0, str(ROOT))
 from model import budget, loop, params as parameters  # noqa: E402
@@ -36,25 +39,53 @@ SWEEP_CYCLES = 150_000
 RETURN_CYCLES = 200_000
 
 
-def characterise(folder, corner):
-    """Run the three block characterisers into folder; any failure stops the bench."""
+def characterise(folder, corner, workers=None):
+    """Run the three block characterisers into folder; any failure stops the bench.
+
+    The stage characteriser runs beside the helper characteriser with one worker
+    fewer than the bench has, and the pump characteriser follows the helper's, so
+    that no more than the bench's workers simulate at once. Returns the
+    parameters and each characteriser's CPU-seconds.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    for script, produced in CHARACTERISERS:
+    workers = char_stage.worker_count(workers)
+    spent = {}
+
+    def launch(script, produced, extra=()):
         path = ROOT / "benches" / script
         if not path.exists():
             raise BenchError(f"characteriser {script} is missing")
         (folder / produced).unlink(missing_ok=True)
-        command = [sys.executable, str(path), "--out", str(folder)]
+        command = [sys.executable, str(path), "--out", str(folder), *extra]
         if corner is not None:
             command += ["--corner", corner]
-        log = folder / f"{Path(script).stem}.log"
-        with open(log, "w") as out:
-            result = subprocess.run(command, cwd=ROOT / "benches", stdout=out, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise BenchError(f"{script} exited {result.returncode}; see {log}")
+        log = open(folder / f"{Path(script).stem}.log", "w")
+        return subprocess.Popen(command, cwd=ROOT / "benches", stdout=log, stderr=subprocess.STDOUT,
+                                start_new_session=True), log
+
+    def finish(script, produced, started):
+        process, log = started
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        spent[Path(script).stem] = usage.ru_utime + usage.ru_stime
+        if process.returncode != 0:
+            raise BenchError(f"{script} exited {process.returncode}; see {log.name}")
         if not (folder / produced).exists():
-            raise BenchError(f"{script} wrote no {produced}; see {log}")
-    return parameters.load(folder)
+            raise BenchError(f"{script} wrote no {produced}; see {log.name}")
+
+    (stage, stage_out), rest = CHARACTERISERS[0], CHARACTERISERS[1:]
+    alongside = max(1, workers - 1)
+    started = launch(stage, stage_out, ["--workers", str(alongside)] if stage == "char_stage.py" else [])
+    try:
+        for script, produced in rest:
+            finish(script, produced, launch(script, produced))
+    except BenchError:
+        os.killpg(started[0].pid, signal.SIGTERM)
+        started[0].wait()
+        raise
+    finish(stage, stage_out, started)
+    return parameters.load(folder), spent
 
 
 def start(params, seed, f_ghz, config):
@@ -302,6 +333,40 @@ def describe(params):
     print("# " + budget.table(params).replace("\n", "\n# "), flush=True)
 
 
+def trim_cover(params, folder):
+    """The trim's step and reach at the 4 GHz lock point and in every band, against what it must cover."""
+    stage = json.loads((folder / "stage.json").read_text())
+    sigma = max(max(params.mismatch_sigma_ps["rise"]), max(params.mismatch_sigma_ps["fall"]))
+    offsets = max(abs(x) for x in stage["spacing_offset_ps"]["rise"])
+    static = abs(params.pd_offset_ps)
+    need = 4 * sigma + static + offsets
+    lock = stage["trim_lock"]
+    print(f"# trim must reach {need:.2f} ps each side: 4 sigma {4 * sigma:.2f}, static error {static:.2f} "
+          f"(pd offset, pump characteriser), spacing offsets {offsets:.2f} (clocked nominal line)")
+    print(f"# trim at the 4 GHz lock point: largest step {lock['step_max_ps']:.3f} ps, reach "
+          f"{lock['reach_ps'][0]:.2f} ps down and {lock['reach_ps'][1]:.2f} ps up"
+          f"{'' if min(lock['reach_ps']) >= need else ', short'}")
+    for band in range(parameters.BANDS):
+        steps, reach = stage["trim_step_max_ps"][str(band)], stage["trim_reach_ps"][str(band)]
+        print(f"# band {band}: largest step {steps[0]:.3f} and {steps[1]:.3f} ps, reach {reach[0][0]:.2f}/"
+              f"{reach[0][1]:.2f} and {reach[1][0]:.2f}/{reach[1][1]:.2f} ps down/up, at vwin_lo and vwin_hi")
+
+
+def replay_line(source, folder, corner, workers):
+    """The 4 GHz seeds' codes on the transistor line; prints the figures and the reasons for a missing one."""
+    codes = line_replay.model_codes(folder / "model_codes.json")
+    where = folder / "replay"
+    where.mkdir(parents=True, exist_ok=True)
+    values, missing, rows = line_replay.replay(source, codes, where, corner, workers)
+    (folder / "replay_seeds.txt").write_text("\n".join(rows) + "\n")
+    for row in rows[1:]:
+        print(f"# replayed seed {row}", flush=True)
+    for name, value in values.items():
+        report(name, value)
+    for line in missing:
+        print(f"# no value for {line}", file=sys.stderr, flush=True)
+
+
 def what_if(settings):
     """Controller constants changed for a what-if run, from KEY=VALUE pairs."""
     changes = {}
@@ -321,10 +386,11 @@ def main():
                              "the placeholder (standalone runs)")
     parser.add_argument("--what-if", nargs="*", default=[], metavar="KEY=VALUE",
                         help="change controller constants, for example binary_windows=32 (standalone only)")
+    parser.add_argument("--no-replay", action="store_true", help="leave out the replay (standalone only)")
     args = parser.parse_args()
 
     inside = "SIGNOFF_DIR" in os.environ
-    if inside and (args.corner or args.params or args.what_if):
+    if inside and (args.corner or args.params or args.what_if or args.no_replay):
         fail("--corner, --params and --what-if are for standalone runs; under signoff the bench "
              "characterises its own corner and runs the controller as the RTL builds it")
     corner = None if inside else (args.corner or "tt")
@@ -340,12 +406,16 @@ def main():
             folder.mkdir(parents=True, exist_ok=True)
             if changes:
                 print(f"# what-if run, not the product controller: {changes}", flush=True)
+        workers = char_stage.worker_count()
+        spent, source = {}, None
         if args.params and args.params.is_file():
             params = parameters.load_packed(args.params.resolve())
         elif args.params:
-            params = parameters.load(args.params.resolve())
+            source = args.params.resolve()
+            params = parameters.load(source)
         else:
-            params = characterise(folder / "params", corner)
+            source = folder / "params"
+            params, spent = characterise(source, corner, workers)
         if params.corner != settings["name"]:
             raise BenchError(f"characterisers wrote corner {params.corner}, the bench runs {settings['name']}")
         if params.helper_band_order != (1 if Config.hband_up_is_faster else -1):
@@ -356,7 +426,21 @@ def main():
             raise BenchError(f"stage.json has trim_sign {params.trim_sign}, but the logic takes a higher code "
                              f"as {'more' if Config.trim_sign > 0 else 'less'} delay")
         describe(params)
+        if source is not None:
+            trim_cover(params, source)
+        mark = cpu_seconds()
         run(params, folder, Config(**changes))
+        spent["model runs"] = cpu_seconds() - mark
+        if args.no_replay:
+            print("# replay left out (--no-replay), so replay_spacing_error_ps has no value", file=sys.stderr)
+        elif source is None:
+            print("# a packed parameter set has no snapshot to replay from, so replay_spacing_error_ps "
+                  "has no value", file=sys.stderr)
+        else:
+            mark = cpu_seconds()
+            replay_line(source, folder, corner, workers)
+            spent["replay"] = cpu_seconds() - mark
+        print("# cpu: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in spent.items()), flush=True)
         report_cpu()
     except (BenchError, parameters.ParameterError, RuntimeError, ValueError) as error:
         fail(str(error))

@@ -1,48 +1,20 @@
-#!/usr/bin/env python3
-"""The model's calibrated codes replayed on the transistor line, with the same seeds' mismatch.
+"""The model's calibrated codes replayed on the transistor line with the same seeds' mismatch."""
 
-usage: python3 benches/replay.py [--corner tt] [--seeds 1-20]
-Under signoff the corner comes from the SIGNOFF_* environment.
-"""
-
-import argparse
-import importlib.util
 import json
-import os
-import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+import char_stage
 import mismatch
-from bands import far_spacings, far_taps
-from line import STAGES, lanes_body, lanes_probes, lanes_state
-from measure import MeasureError, read_table
-from ngspice import ROOT, BenchError, Run, corner_settings, fail, measured, report, report_cpu
-
-sys.path.insert(0, str(ROOT))
-from model.controller import Config  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model_bench)
+from bands import far_spacings
+from line import STAGES
+from measure import MeasureError
+from ngspice import BenchError, Run
 
 F_GHZ = 4.0
 PERIOD = 1e-9 / F_GHZ
-STEP = "2p"
-
-# Every run starts from the nominal state after power-up with the seed's own trims
-# and bias written over it, and the reference is clocked from FIRST_EDGE on. The
-# spacings are taken on the edge pair that follows WARM periods. The first edge
-# through a line at rest ran 7 to 8 ps faster than the line in lock (seed 1 at tt
-# and ff), and after four periods the spacings were within 0.05 ps of the seventh
-# edge's. A `stop when` on far tap 8 and a resume ended every ff run on "Timestep
-# too small" at node ref, so the stop time is fixed.
-FIRST_EDGE = 30e-12
-WARM = 4
-STOP = FIRST_EDGE + WARM * PERIOD + PERIOD / 2 + 1.25 * (PERIOD + PERIOD / STAGES) + 80e-12
 
 # pd compares rising edges, so the loop holds ph0 to l8 on the rising edge at one
 # period. Two runs either side of it, each within SPAN, give every spacing by
@@ -53,103 +25,28 @@ SPAN = 2e-12
 CORRECTION = 1.2e-12
 RUNS = 4
 
-# seeds side by side
-WORKERS = 2
-
-# nodes whose operating point follows the trim code or vctrl, and are set per run
-BIAS_NODES = ("vctrl", "nb", "pb")
+# odd stages fall on the reference's rising edge
+CHAIN_EDGES = tuple("fall" if k % 2 else "rise" for k in range(1, STAGES + 1))
 
 
-def model_codes(params):
-    """Band, trims and vctrl the model calibrates to at 4 GHz for each seed."""
-    codes = {}
-    for seed in mismatch.SEEDS:
-        plant, controller, done = model_bench.start(params, seed, F_GHZ, Config())
-        codes[seed] = {"band": int(controller.out["band"]), "trims": list(controller.trims),
-                       "vctrl": float(plant.vctrl), "calibrated": bool(done),
-                       "model_error_ps": float(np.abs(plant.tap_spacing() - PERIOD * 1e12 / STAGES).max())}
+def model_codes(path):
+    """Band, trims, vctrl and calibrated flag of each seed at 4 GHz, from the model run's codes file."""
+    try:
+        document = json.loads(Path(path).read_text())
+        seeds = document["seeds"]
+        if float(document["f_ghz"]) != F_GHZ:
+            raise BenchError(f"{Path(path).name} holds codes at {document['f_ghz']} GHz, not {F_GHZ:g}")
+        codes = {}
+        for seed in mismatch.SEEDS:
+            entry = seeds[str(seed)]
+            trims = [int(code) for code in entry["trims"]]
+            if len(trims) != STAGES or not all(0 <= code < char_stage.CODES for code in trims):
+                raise BenchError(f"seed {seed}: trims {trims} are not {STAGES} codes of 0 to {char_stage.CODES - 1}")
+            codes[seed] = {"band": int(entry["band"]), "trims": trims, "vctrl": float(entry["vctrl"]),
+                           "calibrated": bool(entry["calibrated"])}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no usable model codes in {path}: {error!r}") from None
     return codes
-
-
-def bias_point(run, vctrl, name):
-    """rbias node voltages at one vctrl, from its own operating point (it draws no DC from the line)."""
-    body = "\n".join([
-        "vdd vdd 0 {vdd}",
-        f"vc vctrl 0 {vctrl:.6f}",
-        "xbias vctrl nb pb vdd 0 rbias",
-        ".control", "op", "print v(nb) v(pb) v(xbias.x) v(xbias.mid) v(xbias.tail) v(xbias.d1)",
-        'echo "analysis done"', ".endc",
-    ])
-    log = run.simulate(run.deck(name, "* rbias operating point", body))
-    nodes = ("nb", "pb", "xbias.x", "xbias.mid", "xbias.tail", "xbias.d1")
-    return {node: measured(log, f"v({node})") for node in nodes} | {"vctrl": vctrl}
-
-
-def starting_state(nominal, trims, bias, vdd):
-    """The nominal .ic lines with the trim latches and bias of one run written over them.
-
-    The trim inputs need no line of their own, because each one is wired to the
-    set or the clear level's driver, and both drivers are in the nominal state.
-    """
-    values = dict(bias)
-    for k, code in enumerate(trims, start=1):
-        for bit in range(5):
-            high = code >> bit & 1
-            values[f"xline.xt{k}.m{bit}"] = (0.9 if high else 0.1) * vdd
-            values[f"xline.q{k}_{bit}"] = vdd if high else 0.0
-            values[f"xline.qb{k}_{bit}"] = 0.0 if high else vdd
-    lines, seen = [], set()
-    for line in nominal:
-        node = line[len(".ic v("):line.index(")")]
-        if node in values:
-            line = f".ic v({node})={values[node]:.6g}"
-            seen.add(node)
-        lines.append(line)
-    missing = sorted(set(values) - seen)
-    if missing:
-        raise BenchError(f"the nominal operating point has no node {', '.join(missing[:4])}")
-    return lines
-
-
-def line_run(run, library, seed, band, vctrl, trims, start, name):
-    """One seed's line at 4 GHz: ph0, line taps and far taps on each edge."""
-    vdd = run.settings["vdd"]
-    head, instances, tail = lanes_body(run, band, vctrl, trims, PERIOD, vdd, start, FIRST_EDGE)
-    instances, copies = library.apply(instances, seed)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {STOP * 1e12:.0f}p",
-               f"wrdata {name}.txt {lanes_probes()}", 'echo "analysis done"', ".endc"]
-    title = (f"* replay of seed {seed}: delvtrand on every stage, trimsync, gate and spine device, "
-             f"sigma {mismatch.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin)")
-    run.simulate(run.deck(name, title, "\n".join(head + [copies] + instances + tail + control),
-                          assemblies=("line",)))
-    table = read_table(run.folder / f"{name}.txt")
-    cycle = FIRST_EDGE + WARM * PERIOD
-    return {edge: far_taps(table, STAGES, vdd / 2, edge, cycle if edge == "rise" else cycle + PERIOD / 4)
-            for edge in ("rise", "fall")}
-
-
-def line_delay(found):
-    """ph0 to l8 on the rising edge, the pair pd compares."""
-    ph0, line, _ = found["rise"]
-    return float(line[-1] - ph0)
-
-
-def at_period(found):
-    """Far-tap spacing errors of a run, scaled to a line delay of exactly one period.
-
-    Every stage delay is scaled by the period over the rising line delay, and the
-    gates and spines are left as they are. Scaled from 0.3 to 1.14 ps off a period,
-    the first edge's spacings agreed with the interpolation between two runs either
-    side of it within 0.071 ps rising and 0.083 ps falling (eight seeds at tt), with no
-    pattern by spacing, and the fifth edge's within 0.062 and 0.122 ps from 1.28 ps
-    (seed 5, tt). The 2 ps step itself moves a spacing by up to 0.10 ps against 0.5 ps.
-    """
-    scale = PERIOD / line_delay(found)
-    errors = {}
-    for edge, (ph0, line, far) in found.items():
-        stages = np.diff(np.concatenate([[ph0], line]))
-        errors[edge] = far_spacings(ph0, line, far) + (scale - 1) * stages - PERIOD / STAGES
-    return errors
 
 
 def curve(stage, band):
@@ -188,6 +85,75 @@ def scaled_step(stage, band, vctrl, delay):
     return curve_vctrl(stage, band, curve_level(stage, band, vctrl) * PERIOD / delay)
 
 
+def predicted_line(stage, band, trims, seed, vctrl):
+    """Rising line delay (s) the characterisation gives a seed at its codes and vctrl.
+
+    Each stage is the band's curve times its trim row's share, taken linearly in
+    vctrl between the thresholds and held outside, and the seed's far-tap
+    spacing offsets are carried as a share of the delay where they were measured.
+    This is the model's own line.
+    """
+    try:
+        table = stage["trim_table"]
+        low, high = (float(v) for v in table["vctrl_v"])
+        rows = {edge: np.asarray(table["bands"][str(band)][edge], float) for edge in ("rise", "fall")}
+        offsets = np.asarray(stage["mismatch"]["seeds"][str(seed)]["rise"], float)
+        measured_at = curve_level(stage, stage["mismatch"]["band"], stage["mismatch"]["vctrl_v"]) / STAGES
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"seed {seed}: the characterisation lacks what the prediction needs ({error!r})") from None
+    if offsets.shape != (STAGES,) or any(rows[edge].shape[:2] != (2, STAGES) for edge in rows):
+        raise BenchError(f"seed {seed}: the trim table or offsets have the wrong shape")
+    share = min(max((vctrl - low) / (high - low), 0.0), 1.0)
+    base = curve_level(stage, band, vctrl) / STAGES
+    total = 0.0
+    for k, (edge, code) in enumerate(zip(CHAIN_EDGES, trims)):
+        ratios = [rows[edge][index, k, code] * 1e-12 / (curve_level(stage, band, point) / STAGES)
+                  for index, point in enumerate((low, high))]
+        total += base * (ratios[0] + share * (ratios[1] - ratios[0]))
+    return total + base * offsets.sum() * 1e-12 / measured_at
+
+
+def predicted_vctrl(stage, band, trims, seed):
+    """vctrl at which the predicted line delay is one period, by bisection over the curve's range."""
+    grid, _ = curve(stage, band)
+    low, high = float(grid[0]), float(grid[-1])
+    short, long = predicted_line(stage, band, trims, seed, high), predicted_line(stage, band, trims, seed, low)
+    if not short <= PERIOD <= long:
+        raise BenchError(f"seed {seed}: the predicted line runs {short * 1e12:.1f} to {long * 1e12:.1f} ps "
+                         f"over the vctrl range of band {band}, which misses a period")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if predicted_line(stage, band, trims, seed, middle) > PERIOD:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def line_delay(found):
+    """ph0 to l8 on the rising edge, the pair pd compares."""
+    ph0, line, _ = found["rise"]
+    return float(line[-1] - ph0)
+
+
+def at_period(found):
+    """Far-tap spacing errors of a run, scaled to a line delay of exactly one period.
+
+    Every stage delay is scaled by the period over the rising line delay, and the
+    gates and spines are left as they are. Scaled from 0.3 to 1.14 ps off a period,
+    the first edge's spacings agreed with the interpolation between two runs either
+    side of it within 0.071 ps rising and 0.083 ps falling (eight seeds at tt), with no
+    pattern by spacing, and the fifth edge's within 0.062 and 0.122 ps from 1.28 ps
+    (seed 5, tt). The 2 ps step itself moves a spacing by up to 0.10 ps against 0.5 ps.
+    """
+    scale = PERIOD / line_delay(found)
+    errors = {}
+    for edge, (ph0, line, far) in found.items():
+        stages = np.diff(np.concatenate([[ph0], line]))
+        errors[edge] = far_spacings(ph0, line, far) + (scale - 1) * stages - PERIOD / STAGES
+    return errors
+
+
 def secant_between(v1, d1, v2, d2, grid):
     """vctrl at which the straight line through two runs (vctrl, line delay) reaches one period."""
     if d1 == d2 or (d2 - d1) / (v2 - v1) >= 0:
@@ -217,7 +183,15 @@ def nearest(points):
     return min(points, key=lambda point: abs(point[1] - PERIOD))
 
 
-def replay_seed(run, text, stage, seed, codes, nominal, first):
+def line_run(run, draws, seed, band, vctrl, trims, snapshot, name):
+    """One seed's line at 4 GHz from the snapshot, with its codes and vctrl written in."""
+    vdd = run.settings["vdd"]
+    bias = char_stage.bias_point(run, vctrl, f"{name}_bias")
+    start = char_stage.from_snapshot(snapshot, trims, bias, vdd)
+    return char_stage.clocked_run(run, name, band, vctrl, trims, start, draws, seed)
+
+
+def replay_seed(run, draws, stage, seed, codes, snapshot, first):
     """One seed on the line, from a first vctrl until its spacings at one period are found.
 
     The second run follows the characterised curve scaled through the first. Later runs
@@ -226,13 +200,9 @@ def replay_seed(run, text, stage, seed, codes, nominal, first):
     the spacing errors, or raises BenchError when the line can't be brought to a period.
     """
     band, trims = codes["band"], codes["trims"]
-    vdd = run.settings["vdd"]
-    library = mismatch.Library(text)
     runs, vctrl = [], first
     for attempt in range(RUNS):
-        name = f"seed{seed}_run{attempt}"
-        start = starting_state(nominal, trims, bias_point(run, vctrl, f"{name}_bias"), vdd)
-        runs.append((vctrl, line_run(run, library, seed, band, vctrl, trims, start, name)))
+        runs.append((vctrl, line_run(run, draws, seed, band, vctrl, trims, snapshot, f"seed{seed}_run{attempt}")))
         points = [(v, line_delay(found)) for v, found in runs]
         order = sorted(range(len(runs)), key=lambda index: abs(points[index][1] - PERIOD))
         below = [index for index in order if points[index][1] <= PERIOD]
@@ -256,21 +226,20 @@ def replay_seed(run, text, stage, seed, codes, nominal, first):
 
 
 def figures(codes, errors, seeds, failed=None):
-    """Printed figures (ps) and the reasons for a missing one, from the model's codes and the replayed errors.
+    """Printed figures (ps) and the reasons for a missing one, from the replayed errors.
 
-    The row is taken on the rising far-tap edge, the one the samplers calibrate.
-    A seed the model left uncalibrated has no codes to replay, and a seed in failed
-    (seed: reason) could not be brought to one period on the line. Either, or a run
-    over fewer than all the seeds, leaves the row without a value, and the worst over
-    the seeds replayed goes under its own name.
+    The row is taken on the rising far-tap edges, which carry the phases and which
+    the samplers calibrate. A seed the model left uncalibrated has no codes to
+    replay, and a seed in failed (seed: reason) could not be replayed. Either, or a
+    run over fewer than all the seeds, leaves the row without a value, and the worst
+    over the seeds replayed goes under its own name.
     """
     failed = failed or {}
     uncalibrated = [seed for seed in seeds if not codes[seed]["calibrated"]]
     lost = [seed for seed in seeds if codes[seed]["calibrated"] and seed not in errors and seed not in failed]
     if lost:
         raise BenchError(f"calibrated seeds {lost} have no replayed spacings")
-    values = {"replay_uncalibrated": len(uncalibrated), "replay_failed": len(failed),
-              "spacing_error_model_ps": max(codes[seed]["model_error_ps"] for seed in seeds)}
+    values = {"replay_uncalibrated": len(uncalibrated), "replay_failed": len(failed)}
     replayed = [seed for seed in seeds if seed in errors]
     if replayed:
         worst = {}
@@ -280,132 +249,72 @@ def figures(codes, errors, seeds, failed=None):
                 raise BenchError(f"replayed {edge} spacings are not {STAGES} finite values a seed")
             worst[edge] = float(np.abs(table).max()) * 1e12
         complete = not uncalibrated and not failed and set(seeds) == set(mismatch.SEEDS)
-        values["spacing_error_ps" if complete else "spacing_error_replayed_ps"] = worst["rise"]
-        values["spacing_error_fall_ps"] = worst["fall"]
+        values["replay_spacing_error_ps" if complete else "replay_spacing_error_replayed_ps"] = worst["rise"]
+        values["replay_spacing_error_fall_ps"] = worst["fall"]
     missing = []
     if uncalibrated:
-        missing.append(f"spacing_error_ps: the model did not calibrate seeds {', '.join(map(str, uncalibrated))} "
-                       f"at {F_GHZ:g} GHz, so they have no codes to replay")
+        missing.append(f"replay_spacing_error_ps: the model did not calibrate seeds "
+                       f"{', '.join(map(str, uncalibrated))} at {F_GHZ:g} GHz, so they have no codes to replay")
     for seed, reason in sorted(failed.items()):
-        missing.append(f"spacing_error_ps: seed {seed} was not replayed: {reason}")
+        missing.append(f"replay_spacing_error_ps: seed {seed} was not replayed: {reason}")
     return values, missing
 
 
-def seed_list(text):
-    first, _, last = text.partition("-")
-    seeds = range(int(first), int(last or first) + 1)
-    if seeds.start < mismatch.SEEDS.start or seeds.stop > mismatch.SEEDS.stop or not seeds:
-        raise BenchError(f"seeds must lie within {mismatch.SEEDS.start} to {mismatch.SEEDS.stop - 1}")
-    return seeds
+def replay(params, codes, folder, corner, workers):
+    """Every calibrated seed on the line from the characterisation's snapshot.
 
+    Returns (figures, reasons for a missing figure, one row a seed). A band
+    without a snapshot gets its own from power-up, at the first seed's
+    predicted vctrl.
+    """
+    stage = json.loads((params / "stage.json").read_text())
+    shot = json.loads((params / "snapshot.json").read_text())
+    if shot.get("corner") != stage.get("corner") or not shot.get("ic"):
+        raise BenchError("snapshot.json is not from the same characterisation as stage.json")
+    snapshots = {int(shot["band"]): shot["ic"]}
+    replayed = [seed for seed in mismatch.SEEDS if codes[seed]["calibrated"]]
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--seeds", default=None, help="a shorter range while designing, for example 1-3")
-    parser.add_argument("--params", type=Path, default=None,
-                        help="reuse the characterised parameters in this folder (standalone runs)")
-    args = parser.parse_args()
-    inside = "SIGNOFF_DIR" in os.environ
-    if inside and (args.corner or args.seeds or args.params):
-        fail("--corner, --seeds and --params are for standalone runs; under signoff the bench "
-             "characterises its own corner")
-    corner = None if inside else (args.corner or "tt")
-    settings = corner_settings(corner)
-    folder = Path(os.environ["SIGNOFF_DIR"]) if inside else ROOT / "build" / "replay" / settings["name"]
+    # the first vctrl of each seed, predicted from its offsets and codes
+    first, failed = {}, {}
+    for seed in replayed:
+        try:
+            first[seed] = predicted_vctrl(stage, codes[seed]["band"], codes[seed]["trims"], seed)
+        except BenchError as error:
+            failed[seed] = str(error)
 
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        seeds = seed_list(args.seeds) if args.seeds else mismatch.SEEDS
-        source = args.params.resolve() if args.params else folder / "params"
-        params = model_bench.parameters.load(source) if args.params else model_bench.characterise(source, corner)
-        if params.corner != settings["name"]:
-            raise BenchError(f"the parameters are for corner {params.corner}, the bench runs {settings['name']}")
-        stage = json.loads((source / "stage.json").read_text())
-        sigma = stage["mismatch"]["sigma_ps"]
-        for edge in ("rise", "fall"):
-            print(f"# spacing sigma, {edge}, spacings 1 to 8: " + " ".join(f"{x:.3f}" for x in sigma[edge]) + " ps")
-        print(f"# spacings are taken on the edge pair after {WARM} periods at {F_GHZ:g} GHz", flush=True)
-        cpu = time.process_time()
-        codes = model_codes(params)
-        print(f"# the model's start-ups took {time.process_time() - cpu:.1f} CPU-s", flush=True)
-        (folder / "replay_codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+    def run_for(name):
+        return Run(folder / name, corner=corner)
 
-        run = Run(folder / "line", corner=corner)
-        vdd = run.settings["vdd"]
-        text = Path(run.netlist).read_text() + (ROOT / "spice" / "line.sp").read_text()
-        replayed = [seed for seed in seeds if codes[seed]["calibrated"]]
-        bands = sorted({codes[seed]["band"] for seed in replayed})
-        leaders = {band: next(seed for seed in replayed if codes[seed]["band"] == band) for band in bands}
+    for band in sorted({codes[seed]["band"] for seed in first} - set(snapshots)):
+        leader = next(seed for seed in first if codes[seed]["band"] == band)
+        _, snapshots[band] = char_stage.snapshot(run_for(f"band{band}"), f"band{band}", band, first[leader])
 
-        # one nominal state for each band the model locks in
-        states = {band: lanes_state(run, f"band{band}_power_up", band, codes[leaders[band]]["vctrl"], PERIOD, vdd)
-                  for band in bands}
+    def attempt(seed):
+        try:
+            run = run_for(f"seed{seed}")
+            points, spacings = replay_seed(run, char_stage.library(run), stage, seed, codes[seed],
+                                           snapshots[codes[seed]["band"]], first[seed])
+            return seed, points, spacings, None
+        except (BenchError, MeasureError) as error:
+            return seed, None, None, str(error)
 
-        def attempt(seed, first):
-            try:
-                points, spacings = replay_seed(run, text, stage, seed, codes[seed], states[codes[seed]["band"]], first)
-                return seed, first, points, spacings, None
-            except (BenchError, MeasureError) as error:
-                return seed, first, None, None, str(error)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(attempt, sorted(first)))
 
-        # The first seed of each band starts at the model's vctrl, where the line sat
-        # about 4 ps short of a period at tt and ff. The others start where that seed's
-        # lock point sits on the curve relative to its model vctrl. A line that can't
-        # reach a period in the model's band is a failed seed, not a failed bench.
-        with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda seed: attempt(seed, codes[seed]["vctrl"]), leaders.values()))
-            ratios = {}
-            for seed, _, points, _, _ in results:
-                band = codes[seed]["band"]
-                if points:
-                    vctrl, delay = nearest(points)
-                    locked = curve_level(stage, band, vctrl) * PERIOD / delay
-                    ratios[band] = locked / curve_level(stage, band, codes[seed]["vctrl"])
-
-            def predicted(seed):
-                band, model = codes[seed]["band"], codes[seed]["vctrl"]
-                if band not in ratios:
-                    return model
-                try:
-                    return curve_vctrl(stage, band, curve_level(stage, band, model) * ratios[band])
-                except BenchError:
-                    return model
-
-            followers = [seed for seed in replayed if seed not in leaders.values()]
-            results += list(pool.map(lambda seed: attempt(seed, predicted(seed)), followers))
-
-        errors, failed = {}, {}
-        rows = ["seed band vctrl_model vctrl_first vctrl_nearest delay_first_ps delay_nearest_ps runs "
-                "worst_rise_ps worst_fall_ps"]
-        for seed, first, points, spacings, reason in sorted(results, key=lambda result: result[0]):
-            if reason:
-                failed[seed] = reason
-                print(f"# seed {seed}: {reason}", flush=True)
-                continue
-            errors[seed] = spacings
-            vctrl, delay = nearest(points)
-            rows.append(f"{seed} {codes[seed]['band']} {codes[seed]['vctrl']:.5f} {first:.5f} {vctrl:.5f} "
-                        f"{points[0][1] * 1e12:.2f} {delay * 1e12:.2f} {len(points)} "
-                        f"{np.abs(spacings['rise']).max() * 1e12:.3f} {np.abs(spacings['fall']).max() * 1e12:.3f}")
-            print(f"# seed {seed}: trims {codes[seed]['trims']}, {len(points)} run(s), line delay "
-                  f"{delay * 1e12:.2f} ps, rising spacing errors "
-                  + " ".join(f"{x * 1e12:.2f}" for x in spacings["rise"]) + " ps", flush=True)
-        (folder / "replay_seeds.txt").write_text("\n".join(rows) + "\n")
-        (folder / "replay_spacings.json").write_text(json.dumps(
-            {seed: {edge: np.round(np.asarray(values) * 1e12, 4).tolist() for edge, values in spacings.items()}
-             for seed, spacings in errors.items()}, indent=1) + "\n")
-        values, missing = figures(codes, errors, seeds, failed)
-    except (BenchError, MeasureError, model_bench.parameters.ParameterError) as error:
-        fail(str(error))
-
-    report("spacing_sigma_ps", max(max(sigma["rise"]), max(sigma["fall"])))
-    for name, value in values.items():
-        report(name, value)
-    for line in missing:
-        print(f"# no value for {line}", file=sys.stderr, flush=True)
-    report_cpu()
-
-
-if __name__ == "__main__":
-    main()
+    errors, rows = {}, ["seed band trims vctrl_model vctrl_predicted vctrl_nearest delay_first_ps "
+                        "delay_nearest_ps runs worst_rise_ps worst_fall_ps"]
+    for seed, points, spacings, reason in results:
+        if reason:
+            failed[seed] = reason
+            continue
+        errors[seed] = spacings
+        vctrl, delay = nearest(points)
+        rows.append(f"{seed} {codes[seed]['band']} {','.join(map(str, codes[seed]['trims']))} "
+                    f"{codes[seed]['vctrl']:.5f} {first[seed]:.5f} {vctrl:.5f} {points[0][1] * 1e12:.2f} "
+                    f"{delay * 1e12:.2f} {len(points)} {np.abs(spacings['rise']).max() * 1e12:.3f} "
+                    f"{np.abs(spacings['fall']).max() * 1e12:.3f}")
+    (folder / "replay_spacings.json").write_text(json.dumps(
+        {seed: {edge: np.round(np.asarray(values) * 1e12, 4).tolist() for edge, values in spacings.items()}
+         for seed, spacings in errors.items()}, indent=1) + "\n")
+    values, missing = figures(codes, errors, mismatch.SEEDS, failed)
+    return values, missing, rows

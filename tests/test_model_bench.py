@@ -37,7 +37,8 @@ def fake_characterisers(root, broken=None, how="exit"):
 def test_characterised_set_loads(tmp_path, monkeypatch):
     fake_characterisers(tmp_path)
     monkeypatch.setattr(bench, "ROOT", tmp_path)
-    params = bench.characterise(tmp_path / "run", "tt")
+    params, spent = bench.characterise(tmp_path / "run", "tt")
+    assert set(spent) == {"char_stage", "char_helper", "char_pump"} and min(spent.values()) >= 0
     assert params.source.startswith("characterised") and params.corner == "tt"
 
 

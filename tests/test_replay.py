@@ -94,7 +94,7 @@ class Line:
     def __init__(self, lock=0.3, gain=2.0, spine_slope=0.0):
         self.lock, self.gain, self.spine_slope, self.runs = lock, gain, spine_slope, []
 
-    def __call__(self, run, library, seed, band, vctrl, trims, start, name):
+    def __call__(self, run, draws, seed, band, vctrl, trims, snapshot, name):
         self.runs.append(vctrl)
         spines = [SPINE] * 8
         spines[2] += 1e-12 + self.spine_slope * (vctrl - self.lock)
@@ -107,13 +107,9 @@ class FakeRun:
 
 @pytest.fixture
 def fake(monkeypatch):
-    monkeypatch.setattr(replay, "bias_point", lambda run, vctrl, name: {})
-    monkeypatch.setattr(replay, "starting_state", lambda nominal, trims, bias, vdd: [])
-    monkeypatch.setattr(replay.mismatch, "Library", lambda text: None)
-
     def replay_with(line, first):
         monkeypatch.setattr(replay, "line_run", line)
-        return replay.replay_seed(FakeRun(), "", STAGE, 1, {"band": 0, "trims": [16] * 8}, [], first)
+        return replay.replay_seed(FakeRun(), None, STAGE, 1, {"band": 0, "trims": [16] * 8}, [], first)
     return replay_with
 
 
@@ -146,41 +142,6 @@ def test_replay_seed_fails_on_a_line_that_cannot_reach_a_period(fake):
         fake(Line(lock=0.7), 0.35)
 
 
-def nominal():
-    lines = [".ic v(vctrl)=0.35", ".ic v(nb)=0.5", ".ic v(pb)=0.2", ".ic v(l1)=0.7",
-             ".ic v(dset)=0", ".ic v(dclear)=0.7"]
-    for k in range(1, 9):
-        for bit in range(5):
-            lines += [f".ic v(xline.xt{k}.m{bit})=0.07", f".ic v(xline.q{k}_{bit})=0", f".ic v(xline.qb{k}_{bit})=0.7"]
-    return lines
-
-
-def test_starting_state_writes_codes_and_bias():
-    trims = [16, 15, 16, 16, 16, 16, 16, 1]
-    lines = replay.starting_state(nominal(), trims, {"vctrl": 0.4, "nb": 0.55, "pb": 0.18}, 0.7)
-    values = {line[6:line.index(")")]: float(line.split("=")[1]) for line in lines}
-    assert values["vctrl"] == 0.4 and values["nb"] == 0.55 and values["l1"] == 0.7
-    assert values["xline.xt1.m4"] == pytest.approx(0.63) and values["xline.xt1.m0"] == pytest.approx(0.07)
-    assert values["xline.q2_0"] == 0.7 and values["xline.q2_4"] == 0.0 and values["xline.qb2_4"] == 0.7
-    assert values["xline.q8_0"] == 0.7 and values["xline.q8_1"] == 0.0
-    assert values["dset"] == 0 and values["dclear"] == 0.7
-    assert len(lines) == len(nominal())
-
-
-def test_starting_state_fails_on_a_missing_node():
-    with pytest.raises(replay.BenchError):
-        replay.starting_state(nominal()[1:], [16] * 8, {"vctrl": 0.4, "nb": 0.55, "pb": 0.18}, 0.7)
-
-
-def test_seed_range():
-    assert list(replay.seed_list("3-5")) == [3, 4, 5]
-    assert list(replay.seed_list("7")) == [7]
-    with pytest.raises(replay.BenchError):
-        replay.seed_list("0-3")
-    with pytest.raises(replay.BenchError):
-        replay.seed_list("19-21")
-
-
 def codes(calibrated, seeds=(1, 2)):
     return {seed: {"calibrated": seed in calibrated, "model_error_ps": 0.1 * seed} for seed in seeds}
 
@@ -196,15 +157,15 @@ def test_figures_take_the_worst_rising_spacing_in_either_seed_order():
     quiet = {seed: spacings([0.0] * 8, [0.0] * 8) for seed in seeds}
     for pair in ({1: small, 2: large}, {1: large, 2: small}):
         values, missing = replay.figures(codes(set(seeds), seeds), quiet | pair, seeds)
-        assert values["spacing_error_ps"] == pytest.approx(1.3)
-        assert values["spacing_error_fall_ps"] == pytest.approx(0.9)
+        assert values["replay_spacing_error_ps"] == pytest.approx(1.3)
+        assert values["replay_spacing_error_fall_ps"] == pytest.approx(0.9)
         assert values["replay_uncalibrated"] == 0 and not missing
 
 
 def test_an_uncalibrated_seed_leaves_the_row_without_a_value():
     values, missing = replay.figures(codes({2}), {2: spacings([0.5] * 8, [0.5] * 8)}, (1, 2))
-    assert "spacing_error_ps" not in values
-    assert values["spacing_error_replayed_ps"] == pytest.approx(0.5)
+    assert "replay_spacing_error_ps" not in values
+    assert values["replay_spacing_error_replayed_ps"] == pytest.approx(0.5)
     assert values["replay_uncalibrated"] == 1
     assert len(missing) == 1 and "seeds 1 " in missing[0]
 
@@ -221,8 +182,8 @@ def test_figures_fail_on_a_calibrated_seed_without_spacings_or_with_garbled_ones
 def test_a_seed_the_line_cannot_bring_to_a_period_leaves_the_row_without_a_value():
     failed = {1: "band 0: the step lands off the curve"}
     values, missing = replay.figures(codes({1, 2}), {2: spacings([0.7] * 8, [0.2] * 8)}, (1, 2), failed)
-    assert "spacing_error_ps" not in values
-    assert values["spacing_error_replayed_ps"] == pytest.approx(0.7)
+    assert "replay_spacing_error_ps" not in values
+    assert values["replay_spacing_error_replayed_ps"] == pytest.approx(0.7)
     assert values["replay_failed"] == 1 and values["replay_uncalibrated"] == 0
     assert len(missing) == 1 and "seed 1 " in missing[0]
 
@@ -246,8 +207,8 @@ def test_secant_between_refuses_a_flat_or_rising_line_and_a_landing_off_the_grid
 def test_a_run_over_fewer_seeds_never_gives_the_row():
     values, missing = replay.figures(codes({1, 2}), {1: spacings([0.3] * 8, [0.1] * 8),
                                                      2: spacings([0.2] * 8, [0.1] * 8)}, (1, 2))
-    assert "spacing_error_ps" not in values
-    assert values["spacing_error_replayed_ps"] == pytest.approx(0.3)
+    assert "replay_spacing_error_ps" not in values
+    assert values["replay_spacing_error_replayed_ps"] == pytest.approx(0.3)
 
 
 def test_all_twenty_seeds_give_the_row():
@@ -255,7 +216,7 @@ def test_all_twenty_seeds_give_the_row():
     errors = {seed: spacings([0.1] * 8, [0.1] * 8) for seed in seeds}
     errors[17] = spacings([0.1] * 5 + [-1.2] + [0.1] * 2, [0.1] * 8)
     values, missing = replay.figures(codes(set(seeds), seeds), errors, seeds)
-    assert values["spacing_error_ps"] == pytest.approx(1.2) and not missing
+    assert values["replay_spacing_error_ps"] == pytest.approx(1.2) and not missing
 
 
 def test_replay_seed_interpolates_between_runs_either_side_of_a_period(fake, monkeypatch):
@@ -269,3 +230,72 @@ def test_replay_seed_interpolates_between_runs_either_side_of_a_period(fake, mon
     assert points[0][1] == pytest.approx(PERIOD - 1.5e-12) and points[1][1] == pytest.approx(PERIOD + 0.8e-12)
     assert errors["rise"][2] == pytest.approx(1e-12, abs=1e-16)
     assert errors["rise"][0] == pytest.approx(0.0, abs=1e-16)
+
+
+def predicted_stage(offsets):
+    """A made-up characterisation: every trim row 1 % a code about the curve, offsets measured at 30 ps a stage."""
+    grid = [0.1, 0.3, 0.5]
+    delay = [40.0, 30.0, 25.0]
+    codes = np.arange(32) - 16
+    rows = [[list(level * (1 + 0.01 * codes)) for _ in range(8)] for level in (35.0, 27.5)]
+    return {"vctrl": grid, "delay_ps": {"0": delay},
+            "trim_table": {"vctrl_v": [0.2, 0.4], "bands": {"0": {"rise": rows, "fall": rows}}},
+            "mismatch": {"band": 0, "vctrl_v": 0.3, "seeds": {"1": {"rise": offsets, "fall": offsets}}}}
+
+
+def test_predicted_line_known_answer():
+    stage = predicted_stage([10.0 / 8] * 8)
+    assert replay.predicted_line(stage, 0, [16] * 8, 1, 0.3) == pytest.approx(250e-12)
+    trims = [16, 17, 16, 16, 16, 16, 16, 14]
+    assert replay.predicted_line(stage, 0, trims, 1, 0.3) == pytest.approx(250e-12 - 0.3e-12)
+
+
+def test_predicted_vctrl_moves_the_right_way_for_longer_codes_and_offsets():
+    assert replay.predicted_vctrl(predicted_stage([10.0 / 8] * 8), 0, [16] * 8, 1) == pytest.approx(0.3)
+    # every code one up and 10 ps of offsets: the line is 8.41333 curves long, so the curve must fall to 29.715 ps
+    vctrl = replay.predicted_vctrl(predicted_stage([10.0 / 8] * 8), 0, [17] * 8, 1)
+    assert vctrl == pytest.approx(0.3 + (30 - 250 / (8.08 + 1 / 3)) / 5 * 0.2)
+    assert replay.predicted_vctrl(predicted_stage([0.0] * 8), 0, [16] * 8, 1) < 0.3
+
+
+def test_predicted_vctrl_fails_on_a_line_that_misses_a_period_or_a_missing_seed():
+    with pytest.raises(replay.BenchError):
+        replay.predicted_vctrl(predicted_stage([20.0] * 8), 0, [16] * 8, 1)
+    with pytest.raises(replay.BenchError):
+        replay.predicted_vctrl(predicted_stage([0.0] * 8), 0, [16] * 8, 2)
+
+
+def write_codes(path, **changes):
+    seeds = {str(seed): {"band": 1, "trims": [16, 15, 17, 16, 16, 16, 0, 31], "vctrl": 0.2, "calibrated": seed != 3}
+             for seed in range(1, 21)}
+    document = {"f_ghz": 4.0, "seeds": seeds} | changes
+    path.write_text(replay.json.dumps(document))
+    return path
+
+
+def test_model_codes_read_every_seed(tmp_path):
+    codes = replay.model_codes(write_codes(tmp_path / "codes.json"))
+    assert sorted(codes) == list(range(1, 21))
+    assert codes[2] == {"band": 1, "trims": [16, 15, 17, 16, 16, 16, 0, 31], "vctrl": 0.2, "calibrated": True}
+    assert codes[3]["calibrated"] is False
+
+
+def test_model_codes_refuse_a_missing_seed_a_wrong_frequency_a_bad_code_and_garble(tmp_path):
+    path = write_codes(tmp_path / "codes.json")
+    document = replay.json.loads(path.read_text())
+    del document["seeds"]["7"]
+    path.write_text(replay.json.dumps(document))
+    with pytest.raises(replay.BenchError):
+        replay.model_codes(path)
+    with pytest.raises(replay.BenchError):
+        replay.model_codes(write_codes(tmp_path / "codes.json", f_ghz=3.2))
+    document = replay.json.loads(write_codes(tmp_path / "codes.json").read_text())
+    document["seeds"]["1"]["trims"][0] = 32
+    path.write_text(replay.json.dumps(document))
+    with pytest.raises(replay.BenchError):
+        replay.model_codes(path)
+    path.write_text("{not json")
+    with pytest.raises(replay.BenchError):
+        replay.model_codes(path)
+    with pytest.raises(replay.BenchError):
+        replay.model_codes(tmp_path / "absent.json")
