@@ -1,6 +1,7 @@
 """The model's calibrated codes replayed on the transistor line with the same seeds' mismatch."""
 
 import json
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,6 +25,12 @@ PERIOD = 1e-9 / F_GHZ
 SPAN = 2e-12
 CORRECTION = 1.2e-12
 RUNS = 4
+
+# A replayed seed changes the trims and vctrl of the snapshot, which takes longer
+# to settle than the seeds' mismatch alone. Seed 5 at tt (codes 17 to 9, vctrl 33 mV
+# below the snapshot's) came within 0.03 ps of four periods after two, but was
+# 0.12 ps off after one, and seed 10 at the snapshot's vctrl 0.09 ps.
+WARM = 2
 
 # odd stages fall on the reference's rising edge
 CHAIN_EDGES = tuple("fall" if k % 2 else "rise" for k in range(1, STAGES + 1))
@@ -113,21 +120,46 @@ def predicted_line(stage, band, trims, seed, vctrl):
     return total + base * offsets.sum() * 1e-12 / measured_at
 
 
-def predicted_vctrl(stage, band, trims, seed):
-    """vctrl at which the predicted line delay is one period, by bisection over the curve's range."""
+def predicted_vctrl(stage, band, trims, seed, correction=None):
+    """vctrl at which the predicted line delay is one period, by bisection over the curve's range.
+
+    correction, when given, is added to the prediction at each vctrl (s).
+    """
     grid, _ = curve(stage, band)
     low, high = float(grid[0]), float(grid[-1])
-    short, long = predicted_line(stage, band, trims, seed, high), predicted_line(stage, band, trims, seed, low)
+
+    def line(vctrl):
+        return predicted_line(stage, band, trims, seed, vctrl) + (correction(vctrl) if correction else 0.0)
+
+    short, long = line(high), line(low)
     if not short <= PERIOD <= long:
         raise BenchError(f"seed {seed}: the predicted line runs {short * 1e12:.1f} to {long * 1e12:.1f} ps "
                          f"over the vctrl range of band {band}, which misses a period")
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if predicted_line(stage, band, trims, seed, middle) > PERIOD:
+        if line(middle) > PERIOD:
             low = middle
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def correction_from(misses):
+    """The prediction's miss as a straight line in vctrl, from (vctrl, measured less predicted line delay) pairs.
+
+    The characterised curve is piecewise linear on a coarse vctrl grid, and at tt
+    its slope at band 0's lock point was about 1.5 times the clocked line's, so
+    every first run fell 0.5 to 6 ps short. The seeds replayed first measure
+    that miss for the others.
+    """
+    if not misses:
+        return None
+    points = np.array(misses, float)
+    if np.ptp(points[:, 0]) < 1e-4:
+        offset = float(points[:, 1].mean())
+        return lambda vctrl: offset
+    slope, offset = np.polyfit(points[:, 0], points[:, 1], 1)
+    return lambda vctrl: float(offset + slope * vctrl)
 
 
 def line_delay(found):
@@ -188,7 +220,7 @@ def line_run(run, draws, seed, band, vctrl, trims, snapshot, name):
     vdd = run.settings["vdd"]
     bias = char_stage.bias_point(run, vctrl, f"{name}_bias")
     start = char_stage.from_snapshot(snapshot, trims, bias, vdd)
-    return char_stage.clocked_run(run, name, band, vctrl, trims, start, draws, seed)
+    return char_stage.clocked_run(run, name, band, vctrl, trims, start, draws, seed, WARM)
 
 
 def replay_seed(run, draws, stage, seed, codes, snapshot, first):
@@ -264,8 +296,8 @@ def replay(params, codes, folder, corner, workers):
     """Every calibrated seed on the line from the characterisation's snapshot.
 
     Returns (figures, reasons for a missing figure, one row a seed). A band
-    without a snapshot gets its own from power-up, at the first seed's
-    predicted vctrl.
+    without a snapshot gets its own from power-up, at the first vctrl of the
+    seed that needs it.
     """
     stage = json.loads((params / "stage.json").read_text())
     shot = json.loads((params / "snapshot.json").read_text())
@@ -274,40 +306,52 @@ def replay(params, codes, folder, corner, workers):
     snapshots = {int(shot["band"]): shot["ic"]}
     replayed = [seed for seed in mismatch.SEEDS if codes[seed]["calibrated"]]
 
-    # the first vctrl of each seed, predicted from its offsets and codes
-    first, failed = {}, {}
-    for seed in replayed:
-        try:
-            first[seed] = predicted_vctrl(stage, codes[seed]["band"], codes[seed]["trims"], seed)
-        except BenchError as error:
-            failed[seed] = str(error)
+    making = threading.Lock()
 
     def run_for(name):
         return Run(folder / name, corner=corner)
 
-    for band in sorted({codes[seed]["band"] for seed in first} - set(snapshots)):
-        leader = next(seed for seed in first if codes[seed]["band"] == band)
-        _, snapshots[band] = char_stage.snapshot(run_for(f"band{band}"), f"band{band}", band, first[leader])
-
-    def attempt(seed):
+    def attempt(seed, correction=None):
         try:
+            first = predicted_vctrl(stage, codes[seed]["band"], codes[seed]["trims"], seed, correction)
+            band = codes[seed]["band"]
+            with making:
+                if band not in snapshots:
+                    _, snapshots[band] = char_stage.snapshot(run_for(f"band{band}"), f"band{band}", band, first)
             run = run_for(f"seed{seed}")
             points, spacings = replay_seed(run, char_stage.library(run), stage, seed, codes[seed],
-                                           snapshots[codes[seed]["band"]], first[seed])
-            return seed, points, spacings, None
+                                           snapshots[band], first)
+            return seed, first, points, spacings, None
         except (BenchError, MeasureError) as error:
-            return seed, None, None, str(error)
+            return seed, None, None, None, str(error)
 
+    # The first seeds start where the prediction from their offsets and codes puts
+    # them, and their runs correct that prediction for the rest of their band.
+    leaders = {}
+    for seed in replayed:
+        leaders.setdefault(codes[seed]["band"], [])
+        if len(leaders[codes[seed]["band"]]) < workers:
+            leaders[codes[seed]["band"]].append(seed)
+    leading = [seed for seeds in leaders.values() for seed in seeds]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(attempt, sorted(first)))
+        results = list(pool.map(attempt, leading))
+        corrections = {}
+        for band, seeds in leaders.items():
+            misses = [(vctrl, delay - predicted_line(stage, band, codes[seed]["trims"], seed, vctrl))
+                      for seed, _, points, _, _ in results if seed in seeds and points for vctrl, delay in points]
+            corrections[band] = correction_from(misses)
+        followers = [seed for seed in replayed if seed not in leading]
+        results += list(pool.map(lambda seed: attempt(seed, corrections[codes[seed]["band"]]), followers))
 
+    failed, first = {}, {}
     errors, rows = {}, ["seed band trims vctrl_model vctrl_predicted vctrl_nearest delay_first_ps "
                         "delay_nearest_ps runs worst_rise_ps worst_fall_ps"]
-    for seed, points, spacings, reason in results:
+    for seed, start, points, spacings, reason in sorted(results, key=lambda result: result[0]):
         if reason:
             failed[seed] = reason
             continue
         errors[seed] = spacings
+        first[seed] = start
         vctrl, delay = nearest(points)
         rows.append(f"{seed} {codes[seed]['band']} {','.join(map(str, codes[seed]['trims']))} "
                     f"{codes[seed]['vctrl']:.5f} {first[seed]:.5f} {vctrl:.5f} {points[0][1] * 1e12:.2f} "

@@ -299,3 +299,19 @@ def test_model_codes_refuse_a_missing_seed_a_wrong_frequency_a_bad_code_and_garb
         replay.model_codes(path)
     with pytest.raises(replay.BenchError):
         replay.model_codes(tmp_path / "absent.json")
+
+
+def test_correction_is_the_straight_line_through_the_misses_in_either_order():
+    misses = [(0.18, 2e-12), (0.20, 4e-12), (0.19, 3e-12)]
+    for order in (misses, misses[::-1]):
+        correction = replay.correction_from(order)
+        assert correction(0.21) == pytest.approx(5e-12)
+    assert replay.correction_from([(0.2, 1e-12), (0.2, 3e-12)])(0.3) == pytest.approx(2e-12)
+    assert replay.correction_from([]) is None
+
+
+def test_a_correction_moves_the_prediction_the_right_way():
+    stage = predicted_stage([10.0 / 8] * 8)
+    plain = replay.predicted_vctrl(stage, 0, [16] * 8, 1)
+    # a line that runs 2 ps short everywhere needs a lower vctrl for one period
+    assert replay.predicted_vctrl(stage, 0, [16] * 8, 1, lambda vctrl: -2e-12) < plain
