@@ -692,15 +692,28 @@ def main():
                 ratios[band].append(middle / float(np.interp(vctrl, sweep_v, walked[band])))
         chained = {band: corrected(walked[band], sweep_v, low, high, ratios[band]) for band in BANDS}
 
-        # nominal clocked line at the 4 GHz lock point, and its snapshot
+        # Nominal clocked line at the 4 GHz lock point, and its snapshot. The clocked
+        # line can move the lock point out of its band's window (ff, band 1 at
+        # 0.150 V on the chain's curve, 0.104 V on the line's, under vwin_lo at
+        # 0.110 V), so the lock point is found again on the line's curves and the
+        # nominal run repeated once where the band changed.
         lock_band, lock_vctrl = lock_point(chained, sweep_v, low, high)
-        nominal, start = snapshot(run_for("nominal"), "nominal", lock_band, lock_vctrl)
+        for attempt in range(2):
+            nominal, start = snapshot(run_for(f"nominal{attempt}"), "nominal", lock_band, lock_vctrl)
+            shape = line_shape(nominal)
+            line_rise = float(nominal["rise"][1][-1] - nominal["rise"][0]) * 1e12
+            chain_level = float(np.interp(lock_vctrl, sweep_v, chained[lock_band]))
+            line_factor = line_rise / (chain_level * shape["rise"].sum())
+            curves = {band: chained[band] * line_factor for band in BANDS}
+            band, vctrl = lock_point(curves, sweep_v, low, high)
+            if band == lock_band:
+                break
+            print(f"# the clocked line moves the 4 GHz lock point from band {lock_band} at {lock_vctrl:.4f} V "
+                  f"to band {band} at {vctrl:.4f} V", flush=True)
+            lock_band, lock_vctrl = band, vctrl
+        else:
+            raise BenchError("the 4 GHz lock point moves band again on the second clocked nominal line")
         lap("nominal")
-        shape = line_shape(nominal)
-        line_rise = float(nominal["rise"][1][-1] - nominal["rise"][0]) * 1e12
-        chain_level = float(np.interp(lock_vctrl, sweep_v, chained[lock_band]))
-        line_factor = line_rise / (chain_level * shape["rise"].sum())
-        curves = {band: chained[band] * line_factor for band in BANDS}
         offsets = {edge: [round(float(f - l) * 1e12, 4) for l, f in zip(nominal[edge][1], nominal[edge][2])]
                    for edge in ("rise", "fall")}
         reference_spacing = {edge: far_spacings(*nominal[edge]) for edge in ("rise", "fall")}

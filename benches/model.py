@@ -85,6 +85,9 @@ def characterise(folder, corner, workers=None):
         started[0].wait()
         raise
     finish(stage, stage_out, started)
+    for line in (folder / f"{Path(stage).stem}.log").read_text().splitlines():
+        if line.startswith("# cpu: "):
+            print(f"# {Path(stage).stem} {line[2:]}", flush=True)
     return parameters.load(folder), spent
 
 

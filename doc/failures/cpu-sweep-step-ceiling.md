@@ -41,3 +41,5 @@ stage 3's trim plate drivers (tb4, tb3) were bootstrapped 70 to 140 mV above the
 supply by the pass gates they drive. The cause was not found, so the
 sweeps stay at 1 ps, and the walk runs at 2 ps from operating points with a wire
 load on the l4 load's output.
+
+Since then the sweeps are gone. The chains at the vwin thresholds latch stage 3 alone, and at 2 ps they ran at tt, ss and ff (band 0 at both thresholds, band 3 at the low one) and agreed with 1 ps within 0.005 ps at tt.

@@ -9,3 +9,5 @@
 **Not taken.** 50 fF on nb and pb halves the line bench's spacing spread at tt (3.98 to 1.98 ps rising, 1.33 to 0.81 ps falling) and keeps the stage delays within 0.4 ps, but the amplifier that drives nb then needs 4.2 ns after power-up at ss to come within 3 mV (1.6 ns today), and the loop bench's open-loop preset runs at ff stopped giving sensible delays in their 1 ns window. It stays listed for the bias design.
 
 **Now.** In the clean-clone run of 68523dd, where the characteriser also reads each walk point from its own operating point, no seed railed at tt or ss and 13 did at ff, and spacing_error_model is 1.144, 1.838 and 1.084 ps at tt, ss and ff. The ss figure comes from one seed whose spacing 5 was marked settled 1.84 ps off by a noisy reading (listed).
+
+**Since.** The chain's rows are no longer used for the lock point. The every-code deck runs the whole line with its lanes, so every stage has its own row there, and the chains at the vwin thresholds only scale that code dependence (linechar-trim-every-code.md).

@@ -25,3 +25,5 @@ run costs about 2.7 times the first-edge run, and the seeds' first runs now land
 against 22 runs and 433 CPU-s before (`python3 benches/replay.py --corner tt --params
 ...` on the parameters of main aaecc4b). The worst rising spacing error went from 3.35
 to 2.90 ps, and each seed's worst spacing moved by 0.6 to 1.0 ps.
+
+What holds now: the replay runs inside the model bench and starts every run from a snapshot of the nominal line clocked four periods at the lock point, measuring two periods later (replay-snapshot-warm.md).
