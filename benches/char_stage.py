@@ -86,8 +86,8 @@ PH0_STAGES = 1.5
 
 
 def worker_count(requested=None):
-    """Parallel ngspice runs: the flag, else BRUME_WORKERS, else 2."""
-    value = requested if requested is not None else os.environ.get("BRUME_WORKERS", "2")
+    """Parallel ngspice runs: the flag, else BRUME_WORKERS, else 4 (the bench's share under signoff)."""
+    value = requested if requested is not None else os.environ.get("BRUME_WORKERS", "4")
     try:
         count = int(value)
     except ValueError:

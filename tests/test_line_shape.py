@@ -165,3 +165,14 @@ def test_bit_fit_refuses_a_short_or_garbled_row():
         char_stage.bit_fit([[1.0] * (CODES - 1)])
     with pytest.raises(BenchError):
         char_stage.bit_fit([[float("nan")] * CODES])
+
+
+def test_worker_count_defaults_to_four_and_refuses_more(monkeypatch):
+    monkeypatch.delenv("BRUME_WORKERS", raising=False)
+    assert char_stage.worker_count() == 4
+    monkeypatch.setenv("BRUME_WORKERS", "3")
+    assert char_stage.worker_count() == 3 and char_stage.worker_count(1) == 1
+    for bad in ("5", "0", "many"):
+        monkeypatch.setenv("BRUME_WORKERS", bad)
+        with pytest.raises(BenchError):
+            char_stage.worker_count()
