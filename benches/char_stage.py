@@ -733,13 +733,12 @@ def main():
         fail(str(error))
 
     try:
-        # The far tap's own lane delay moves with the stage's code as well (the
-        # output's slew), so it goes into the stage's entry on the far tap's edge.
+        # The far tap's lane delay moves with the stage's code too, but at ss single
+        # codes moved it by up to 1.5 ps against their neighbours, so it stays out of
+        # the table and is printed.
         lock_table, scatter = {}, {}
         for edge in ("rise", "fall"):
-            fitted, scatter[edge] = bit_fit(raw_table[edge])
-            lanes, _ = bit_fit(lane_delay[edge])
-            lock_table[edge] = fitted + lanes - lanes[:, [TRIM_MID]]
+            lock_table[edge], scatter[edge] = bit_fit(raw_table[edge])
         raw_step = max(float(np.abs(np.diff(raw_table[edge], axis=1)).max()) for edge in ("rise", "fall"))
         worst_scatter = max(float(np.abs(scatter[edge]).max()) for edge in ("rise", "fall"))
         rms_scatter = float(np.sqrt(np.mean([scatter[edge] ** 2 for edge in ("rise", "fall")])))
@@ -822,8 +821,8 @@ def main():
         "trim_table": {
             "vctrl_v": [round(low, 5), round(high, 5)], "bands": trims,
             "method": f"every stage at every code on the clocked line with its lanes at the 4 GHz lock point "
-                      f"(stage k at code (j + {TRIM_STRIDE}k) mod {CODES} in period j), fitted by an offset and a "
-                      f"weight a bit, with the far tap's lane delay fitted the same way added; each band and threshold "
+                      f"(stage k at code (j + {TRIM_STRIDE}k) mod {CODES} in period j), each line tap's row fitted by "
+                      f"an offset and a weight a bit; each band and threshold "
                       f"takes that code dependence scaled to stage {MEASURED} of a clocked chain at codes "
                       f"{list(EIGHT)}, on the line's shape at mid-scale and the band's delay curve",
             "lock": {"band": lock_band, "vctrl_v": round(lock_vctrl, 5),

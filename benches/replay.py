@@ -151,6 +151,10 @@ def correction_from(misses):
     its slope at band 0's lock point was about 1.5 times the clocked line's, so
     every first run fell 0.5 to 6 ps short. The seeds replayed first measure
     that miss for the others.
+
+    The line holds its end values outside the span of the misses, because the
+    leaders' runs cover a few tens of mV and a slope carried to the ends of the
+    vctrl range added tens of ps there (ss).
     """
     if not misses:
         return None
@@ -159,7 +163,8 @@ def correction_from(misses):
         offset = float(points[:, 1].mean())
         return lambda vctrl: offset
     slope, offset = np.polyfit(points[:, 0], points[:, 1], 1)
-    return lambda vctrl: float(offset + slope * vctrl)
+    low, high = float(points[:, 0].min()), float(points[:, 0].max())
+    return lambda vctrl: float(offset + slope * min(max(vctrl, low), high))
 
 
 def line_delay(found):
@@ -311,9 +316,18 @@ def replay(params, codes, folder, corner, workers):
     def run_for(name):
         return Run(folder / name, corner=corner)
 
+    def starting(seed, correction):
+        # a prediction only places the first run, so a failed one falls back, never fails the seed
+        for fix in (correction, None):
+            try:
+                return predicted_vctrl(stage, codes[seed]["band"], codes[seed]["trims"], seed, fix)
+            except BenchError:
+                continue
+        return codes[seed]["vctrl"]
+
     def attempt(seed, correction=None):
         try:
-            first = predicted_vctrl(stage, codes[seed]["band"], codes[seed]["trims"], seed, correction)
+            first = starting(seed, correction)
             band = codes[seed]["band"]
             with making:
                 if band not in snapshots:

@@ -305,7 +305,9 @@ def test_correction_is_the_straight_line_through_the_misses_in_either_order():
     misses = [(0.18, 2e-12), (0.20, 4e-12), (0.19, 3e-12)]
     for order in (misses, misses[::-1]):
         correction = replay.correction_from(order)
-        assert correction(0.21) == pytest.approx(5e-12)
+        assert correction(0.195) == pytest.approx(3.5e-12)
+        # held at the ends of the misses' span, never carried across the vctrl range
+        assert correction(0.6) == pytest.approx(4e-12) and correction(0.0) == pytest.approx(2e-12)
     assert replay.correction_from([(0.2, 1e-12), (0.2, 3e-12)])(0.3) == pytest.approx(2e-12)
     assert replay.correction_from([]) is None
 
