@@ -9,3 +9,5 @@
 **Now.** A finer vctrl grid near each band's lock point would fix the curve itself, for the model's loop gain as well.
 
 **At ss.** The first version of the correction carried the fitted line across the whole vctrl range. At ss the three leaders' runs spanned 4 mV, and the slope added about 50 ps at the ends of the range, so the corrected prediction for the 17 other seeds no longer crossed a period anywhere and each of them failed without a run (commit a7655b7, `signoff sim signoff/brume.toml model --corner ss`). The correction now holds its end values outside the span of the misses, and a prediction that still fails falls back to the plain one, then to the model's own vctrl, because it only places the first run.
+
+**Now.** At ss on commit c4be7bf, 18 of the 20 seeds needed one run, and the replay took 23 runs and 696 CPU-s.
