@@ -93,7 +93,7 @@ def characterise(folder, corner, workers=None):
 
 def start(params, seed, f_ghz, config):
     """Reset release to locked and calibrated; the plant, the controller and whether it got there."""
-    plant = Plant(params, seed=seed, f_ghz=f_ghz)
+    plant = Plant(params, seed=seed, f_ghz=f_ghz, power_up=True)
     controller = Controller(config)
     cycles = loop.close(plant, controller, START_CYCLES,
                         until=lambda p, c: loop.calibrated(p, c) or loop.halted(p, c))
@@ -126,7 +126,7 @@ def band_sweep(params, config, frequencies=SWEEP_MHZ):
     """Reset to CAL at every frequency: those that end in err or never reach CAL, and those in a flagged band."""
     failures, flagged = [], []
     for mhz in frequencies:
-        plant = Plant(params, seed=1, f_ghz=mhz / 1e3)
+        plant = Plant(params, seed=1, f_ghz=mhz / 1e3, power_up=True)
         controller = Controller(config)
         cycles = loop.close(plant, controller, SWEEP_CYCLES,
                             until=lambda p, c: c.plan_state == "CAL" or loop.halted(p, c))
@@ -318,14 +318,12 @@ def run(params, folder, config):
 
 def describe(params):
     """Every parameter the model uses, with where it came from."""
-    stage, helper, pump = (f"{name}.json, {params.source}" for name in ("stage", "helper", "pump"))
+    stage, pump = (f"{name}.json, {params.source}" for name in ("stage", "pump"))
     lock = budget.lock_band(params, SPACING_GHZ)
     band = params.mismatch_band if lock is None else lock
     low, high = params.trim_vctrl
     sign = params.trim_sign
     steps = np.concatenate([np.diff(table, axis=-1).ravel() for table in params.trim_ps.values()])
-    helper_low = params.helper_ghz[:, 0]
-    helper_high = params.helper_ghz[:, -1]
 
     def ps(values):
         return "[" + " ".join(f"{v:.3f}" for v in values) + "] ps"
@@ -350,14 +348,8 @@ def describe(params):
          pump),
         ("C_ctrl, vpre", f"{params.c_ctrl_ff:g} fF, {params.vpre_v:g} V", pump),
         ("pd reset and offset", f"{params.reset_ps:g} and {params.pd_offset_ps:g} ps", pump),
-        ("helper bands", f"{helper_low.min():.3f} to {helper_high.max():.3f} GHz over 16 bands", helper),
-        ("helper jitter over 100 ns", f"{params.jitter_ps_100ns:g} ps",
-         f"{helper}: {params.helper_sources['jitter_ps_100ns']} ({params.jitter_method})"),
-        ("pulling, mean", f"{params.pull_ppm_mean:g} ppm", f"{helper}: {params.helper_sources['pull_ppm_mean']}"),
-        ("pulling over the beat", f"{params.pull_ppm_beat:g} ppm peak to peak",
-         f"{helper}: {params.helper_sources['pull_ppm_beat']}"),
-        ("mux branch sigma", f"{params.mux_sigma_ps:g} ps", f"{helper}: {params.helper_sources['mux_sigma_ps']}"),
     ]
+    lines += parameters.helper_rows(params)
     lines += [(name, f"{value:g} ps" if isinstance(value, float) else value, f"assumed: {why}")
               for name, (value, why) in parameters.ASSUMED.items()]
     for name, value, source in lines:

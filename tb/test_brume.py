@@ -150,8 +150,8 @@ async def r3_8_steer_at_3g383_on_characterised_helper(dut):
 
 
 def helper_at_jitter_limit(params):
-    """The characterised helper bands and codes with the accumulated jitter at its 4.6 ps ceiling."""
-    return dataclasses.replace(params, jitter_ps_100ns=4.6)
+    """The characterised helper bands and codes with the jitter over one window at its 2.5 ps ceiling."""
+    return dataclasses.replace(params, jitter_ps_window=2.5)
 
 
 @cocotb.test()
@@ -306,8 +306,8 @@ async def pulling_biases_all_spacings_alike(dut):
 
 
 def noisy_helper(params):
-    """The placeholder helper with twice its accumulated jitter."""
-    return dataclasses.replace(params, jitter_ps_100ns=2 * params.jitter_ps_100ns)
+    """The placeholder helper with twice its jitter over one window."""
+    return dataclasses.replace(params, jitter_ps_window=2 * params.jitter_ps_window)
 
 
 @cocotb.test()

@@ -292,7 +292,7 @@ def characterised_tt():
 
 @pytest.mark.parametrize("seed", [81, 83])
 def test_steer_at_3g383_on_the_tt_helper_with_jitter_at_its_ceiling(characterised_tt, seed):
-    quiet_helper = dataclasses.replace(characterised_tt, jitter_ps_100ns=4.6)
+    quiet_helper = dataclasses.replace(characterised_tt, jitter_ps_window=2.5)
     plant = Plant(quiet_helper, seed=seed, f_ghz=3.383)
     controller = Controller(QUICK)
     loop.close(plant, controller, 40_000, until=lambda p, c: c.out["swap"] == 1 or loop.halted(p, c))
