@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Own delay sigma of one far tap's phmux input branch, from seeded delvtrand draws.
 
 Every seed gets its own copy of the branch (the tap's input inverter and its
@@ -5,8 +6,11 @@ tristates into both paths) on its own two buses and output drivers, all driven
 by one far tap each, so 20 seeds run in one transient. The swap can't cancel a
 branch that belongs to the phase, so its delay averaged over both paths is what
 counts.
+
+usage: python3 benches/muxsigma.py [--corner tt] [--at temp=-40 vdd=0.665 ...]
 """
 
+import argparse
 import math
 import re
 import zlib
@@ -14,14 +18,21 @@ import zlib
 import numpy as np
 
 from measure import MeasureError, crossings, read_table
-from ngspice import BenchError, _subckt_blocks
+from ngspice import ROOT, BenchError, Run, _subckt_blocks, fail, report, report_cpu
 
 SIGMA_1FIN_V = 0.020
 SEEDS = range(1, 21)
 TAP = 1
+PERIOD = 250e-12
 EDGE_AT = 200e-12
-STOP = 360e-12
+# The second rising edge is measured, because the branch's pb and bus nodes must
+# come back within the low half period, and a first edge from rest hides a slow reset.
+MEASURED_EDGE = 2
+STOP = EDGE_AT + (MEASURED_EDGE - 1) * PERIOD + 160e-12
 STEP = 1e-12
+# a low-threshold input can switch cka before the tap reaches vdd/2
+LEAD = -40e-12
+LAG = 150e-12
 
 
 def draw(seed, name, nfin):
@@ -82,10 +93,36 @@ def branch_cell(netlist, seed, tap=TAP):
     return "\n".join([f".subckt muxbranch_s{seed} ph cka ckb vdd vss", *body, f".ends muxbranch_s{seed}"])
 
 
+def input_load_cell(netlist, tap=TAP):
+    """A subcircuit `muxinput` (ports ph vdd vss) that loads a far tap as phmux does.
+
+    It keeps the tap's input inverter and its four tristates, disabled onto
+    grounded buses, so that pb carries the gates it drives. No device gets a draw.
+    """
+    blocks = _subckt_blocks(netlist)
+    if "phmux" not in blocks:
+        raise BenchError("the netlist has no phmux")
+    own = re.compile(rf"^n_(i{tap}[pn]|[ab]{tap}(p|pe|n|ne))$")
+    static = {f"ph{tap}": "ph", f"disa{tap}": "vdd", f"disb{tap}": "vdd",
+              f"ena{tap}": "vss", f"enb{tap}": "vss", "busa": "vss", "busb": "vss"}
+    body, nets = [], set()
+    for line in blocks["phmux"].splitlines()[1:-1]:
+        words = line.split("$")[0].split()
+        if not words or not own.match(words[0]):
+            continue
+        words[1:5] = [static.get(w, w) for w in words[1:5]]
+        nets.update(words[1:4])
+        body.append(" ".join(words))
+    if len(body) != 10:
+        raise BenchError(f"phmux tap {tap} branch has {len(body)} of its 10 devices")
+    body += [f"cw_{n} {n} 0 {{0.15f*wire*cfac}}" for n in sorted(nets - {"ph", "vdd", "vss"})]
+    return "\n".join([".subckt muxinput ph vdd vss", *body, ".ends muxinput"])
+
+
 def deck_body(netlist, vdd, seeds=SEEDS):
     spine = "spine_inv" if TAP % 2 else "spine"
     cells, lines = [], [f"vdd vdd 0 pwl(0 0 100p {vdd})",
-                        f"vs src 0 pulse(0 {vdd} {EDGE_AT:.4g} 15p 15p 110p 250p)"]
+                        f"vs src 0 pulse(0 {vdd} {EDGE_AT:.4g} 15p 15p {PERIOD / 2 - 15e-12:.4g} {PERIOD:.4g})"]
     for seed in seeds:
         cells.append(branch_cell(netlist, seed))
         lines += [
@@ -111,16 +148,17 @@ def branch_delays(table, vdd, seeds=SEEDS):
     delays = []
     for seed in seeds:
         row = []
-        tap = crossings(time, table[f"v(far{seed})"], vdd / 2, "rise", order=3)
-        tap = tap[tap > EDGE_AT]
-        if tap.size == 0:
-            raise MeasureError(f"seed {seed}: no far-tap edge")
+        taps = crossings(time, table[f"v(far{seed})"], vdd / 2, "rise", order=3)
+        taps = taps[taps > EDGE_AT]
+        if taps.size < MEASURED_EDGE:
+            raise MeasureError(f"seed {seed}: {taps.size} far-tap edges, {MEASURED_EDGE} expected")
+        tap = taps[MEASURED_EDGE - 1]
         for path in ("cka", "ckb"):
             out = crossings(time, table[f"v({path}{seed})"], vdd / 2, "rise", order=3)
-            out = out[out > tap[0]]
-            if out.size == 0 or out[0] - tap[0] > 150e-12:
-                raise MeasureError(f"seed {seed}: no {path} edge after the tap")
-            row.append(out[0] - tap[0])
+            out = out[out > tap + LEAD]
+            if out.size == 0 or out[0] - tap > LAG:
+                raise MeasureError(f"seed {seed}: no {path} edge near the tap's")
+            row.append(out[0] - tap)
         delays.append(row)
     return np.array(delays)
 
@@ -130,8 +168,8 @@ def own_sigma(delays):
     delays = np.asarray(delays, float)
     if delays.ndim != 2 or delays.shape[1] != 2 or delays.shape[0] < 5:
         raise MeasureError("need both paths' delays for at least 5 seeds")
-    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-        raise MeasureError("a branch delay is missing or not positive")
+    if not np.all(np.isfinite(delays)):
+        raise MeasureError("a branch delay is missing")
     return float(np.std(delays.mean(axis=1), ddof=1))
 
 
@@ -144,3 +182,27 @@ def measure(run):
     run.simulate(deck)
     delays = branch_delays(read_table(run.folder / "muxsigma.txt"), vdd)
     return own_sigma(delays), float(delays.mean())
+
+
+def main():
+    parser = argparse.ArgumentParser(description="phmux branch sigma at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", nargs="*", default=[], help="key=value overrides")
+    args = parser.parse_args()
+    overrides = {}
+    for item in args.at:
+        key, _, value = item.partition("=")
+        overrides[key] = float(value)
+    tag = args.corner + "".join(f"_{k}{v:g}" for k, v in overrides.items())
+    try:
+        run = Run(ROOT / "build" / "muxsigma" / tag, corner=args.corner, overrides=overrides)
+        sigma, delay = measure(run)
+    except (BenchError, MeasureError) as error:
+        fail(str(error))
+    report("mux_sigma_ps", sigma * 1e12)
+    report("mux_delay_ps", delay * 1e12)
+    report_cpu()
+
+
+if __name__ == "__main__":
+    main()

@@ -62,6 +62,61 @@ def test_own_sigma_rejects_missing_paths():
         muxsigma.own_sigma(bad)
 
 
+def square(time, first_rise, width=110e-12, edge=15e-12):
+    """0.7 V clock with linear edges, rising at first_rise and every 250 ps after."""
+    phase = np.mod(time - first_rise + edge / 2, muxsigma.PERIOD)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - width) / edge, 0, 1)
+    return 0.7 * np.where(time < first_rise - edge / 2, 0.0, rise - fall)
+
+
+def clock_table(seeds, delays):
+    time = np.arange(0, muxsigma.STOP, 0.25e-12)
+    table = {"time": time}
+    for seed, (delay_a, delay_b) in zip(seeds, delays):
+        table[f"v(far{seed})"] = square(time, 260e-12)
+        table[f"v(cka{seed})"] = square(time, 260e-12 + delay_a)
+        table[f"v(ckb{seed})"] = square(time, 260e-12 + delay_b)
+    return table
+
+
+def test_branch_delays_reads_the_second_edge_and_a_lead():
+    seeds = [1, 2]
+    table = clock_table(seeds, [(12e-12, 9e-12), (-3e-12, 20e-12)])
+    # an earlier, late output edge on the first cycle must not count
+    first = (table["time"] > 262e-12) & (table["time"] < 300e-12)
+    table["v(cka1)"][first] = 0.0
+    delays = muxsigma.branch_delays(table, 0.7, seeds)
+    assert delays[0] == pytest.approx([12e-12, 9e-12], abs=0.02e-12)
+    assert delays[1] == pytest.approx([-3e-12, 20e-12], abs=0.02e-12)
+
+
+def test_branch_delays_missing_edge_fails():
+    table = clock_table([1], [(10e-12, 10e-12)])
+    table["v(ckb1)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        muxsigma.branch_delays(table, 0.7, [1])
+    table = clock_table([1], [(10e-12, 10e-12)])
+    table["v(far1)"] = np.where(table["time"] < 400e-12, table["v(far1)"], 0.0)
+    with pytest.raises(MeasureError):
+        muxsigma.branch_delays(table, 0.7, [1])
+
+
+def test_input_load_cell_keeps_the_input_and_no_draw():
+    cell = muxsigma.input_load_cell(netlist_text())
+    lines = cell.splitlines()
+    assert lines[0] == ".subckt muxinput ph vdd vss"
+    devices = [line.split()[0] for line in lines if line.startswith("n_")]
+    assert sorted(devices) == sorted(["n_i1p", "n_i1n", "n_a1p", "n_a1pe", "n_a1n", "n_a1ne",
+                                      "n_b1p", "n_b1pe", "n_b1n", "n_b1ne"])
+    assert not any("delvtrand" in line for line in lines)
+    assert any(line.startswith("n_i1n pb1 ph vss vss") for line in lines)
+    assert "n_a1pe a1p vdd vdd vdd" in cell
+    broken = "\n".join(line for line in netlist_text().splitlines() if not line.startswith("n_i1p"))
+    with pytest.raises(BenchError):
+        muxsigma.input_load_cell(broken)
+
+
 def noise_file(path, devices, scale=1.0):
     names = ["frequency", "frequency", "inoise_spectrum", "onoise_spectrum"]
     for device in devices:
