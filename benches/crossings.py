@@ -79,10 +79,9 @@ BLOCKS = {
                      [Check("meas_failures", 0, 0, "the bench's own measures"),
                       Check("resolves_1mv", 1, 1, "1 mV resolution")],
                      ["offset_mv", "hysteresis_mv", "tau_ps", "kickback_high_ac"]),
-    "phmux": Block(block_bench("phmux"),
-                   [Check("meas_failures", 0, 0, "the bench's own measures"),
-                    Check("tap_delay_sigma", None, 0.1, "σ ≤ 0.1 ps a branch (architecture, Blocks)")],
-                   []),
+    "phmux": Block([sys.executable, str(ROOT / "benches" / "muxsigma.py")],
+                   [Check("mux_sigma_ps", None, 0.1, "σ ≤ 0.1 ps a branch (architecture, Blocks)")],
+                   ["mux_delay_ps"]),
     "hdac": Block(block_bench("hdac"),
                   [Check("step_0_1_na", 0, None, "current rises with the code"),
                    Check("step_63_64_na", 0, None, "current rises with the code")],
@@ -171,7 +170,8 @@ def cell(outcome, block):
 
 def write_doc(results):
     table = conditions()
-    dates = sorted({o["date"] for by_condition in results.values() for o in by_condition.values() if "date" in o})
+    dates = sorted({date for by_condition in results.values() for o in by_condition.values() if "date" in o
+                    for date in o["date"].split(", ")})
     lines = [
         "# Corner crossings",
         "",
@@ -235,6 +235,42 @@ def write_doc(results):
     DOC.write_text("\n".join(lines))
 
 
+RESULT_ROW = re.compile(r"^\| (\w+) \| (\w+) \| (.+) \| ([0-9.]+) \|$")
+
+
+def recorded_in_doc(text):
+    """The record behind doc/crossings.md, read back from its results table.
+
+    build/crossings is not committed, so a run of some blocks in a fresh clone
+    starts from the committed results of the others. Every outcome read back
+    carries the doc's run dates.
+    """
+    dates = re.search(r"from its runs of ([0-9, -]+)\.", text)
+    if not dates or "## Results" not in text:
+        raise ValueError("doc/crossings.md has no run dates or no results table")
+    record = {}
+    for line in text.split("## Results", 1)[1].split("\n## ", 1)[0].splitlines():
+        match = RESULT_ROW.match(line)
+        if not match:
+            continue
+        name, condition, shown, cpu = match.groups()
+        outcome = {"cpu_s": float(cpu), "date": dates.group(1)}
+        if shown.startswith("did not work: "):
+            outcome.update(worked=False, reason=shown[len("did not work: "):], figures={})
+        else:
+            verdict, dot, listed = shown.rpartition(". ")
+            if not dot:
+                raise ValueError(f"crossings row {name} {condition} has no figures: {shown}")
+            figures = {}
+            for item in listed.split(", "):
+                figure, _, value = item.rpartition(" ")
+                figures[figure] = float(value)
+            misses = verdict[len("misses "):].split("; ") if verdict.startswith("misses ") else []
+            outcome.update(worked=True, misses=misses, figures=figures)
+        record.setdefault(name, {})[condition] = outcome
+    return record
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--block", nargs="*", default=list(BLOCKS), choices=list(BLOCKS))
@@ -244,7 +280,7 @@ def main():
     args = parser.parse_args()
 
     # a run of some blocks replaces their entries in the record and keeps the rest
-    record = json.loads(RECORD.read_text()) if RECORD.exists() else {}
+    record = json.loads(RECORD.read_text()) if RECORD.exists() else recorded_in_doc(DOC.read_text())
     if not args.doc_only:
         today = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
         for name in args.block:

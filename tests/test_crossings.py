@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import crossings  # noqa: E402
 
@@ -46,3 +48,27 @@ def test_failed_bench_or_missing_figure_did_not_work(tmp_path):
     assert not missing["worked"] and "min_pulse_pct" in missing["reason"]
     garbled = crossings.run_one(fake_block(tmp_path, "min_pulse_pct = 4x5", 0, check), "ff", {})
     assert not garbled["worked"]
+
+
+def test_doc_reads_back_as_its_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "DOC", tmp_path / "crossings.md")
+    worked = {"cpu_s": 3.5, "date": "2026-12-20", "worked": True, "misses": [],
+              "figures": {"dcd_ps": 0.176, "delay_tap4_rise_ps": 40.09, "slew_tap4_rise_ps": 29.21, "power_uw": 293.2}}
+    missed = {"cpu_s": 25.6, "date": "2026-12-20", "worked": True,
+              "misses": ["step_0_1_na -512.561 (current rises with the code)"],
+              "figures": {"step_0_1_na": -512.6, "step_63_64_na": 12.43, "i_code0_ua": 104.4, "i_code511_ua": 114.4}}
+    broken = {"cpu_s": 22.0, "date": "2026-12-21", "worked": False, "figures": {},
+              "reason": "bench error: counter.sp: ngspice reported 'Timestep too small'. See the log"}
+    record = {"spine": {"tt": worked}, "hdac": {"ss_cold": missed}, "counter": {"ff_slow_rc": broken}}
+    crossings.write_doc(record)
+    back = crossings.recorded_in_doc(crossings.DOC.read_text())
+    dates = "2026-12-20, 2026-12-21"
+    assert back == {name: {c: {**o, "date": dates} for c, o in by.items()} for name, by in record.items()}
+
+
+def test_doc_without_results_fails():
+    with pytest.raises(ValueError):
+        crossings.recorded_in_doc("# Corner crossings\n\nnothing here\n")
+    with pytest.raises(ValueError):
+        crossings.recorded_in_doc("Generated from its runs of 2026-12-20. Edit\n\n## Results\n\n"
+                                  "| spine | tt | meets its checks | 3.5 |\n")
