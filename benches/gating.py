@@ -7,6 +7,7 @@ import os
 import numpy as np
 
 import measure
+import muxsigma
 import pulses
 from line import GATE_FINS
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
@@ -68,9 +69,9 @@ def pwl(edges, start_high):
     return " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)
 
 
-def deck_body(schedule, stop):
-    """Two phases, each a stage-like clock, a gate with its own en and its spine."""
-    lines = [STAGE,
+def deck_body(schedule, stop, mux_input):
+    """Two phases, each a stage-like clock, a gate with its own en and its spine into phmux's input."""
+    lines = [STAGE, mux_input,
              "vdd vdd 0 {vdd}",
              "vpb pb 0 {vdd-0.55}",
              "vnb nb 0 0.55",
@@ -89,6 +90,7 @@ def deck_body(schedule, stop):
             f"xen_{phase} enin_{phase} en_{phase} vdd 0 pb nb stagelike",
             f"xgate_{phase} ck_{phase} en_{phase} q_{phase} vdd 0 gate",
             f"xspine_{phase} q_{phase} {' '.join(f'{phase}{k}' for k in range(1, 5))} vdd 0 {spine}",
+            f"xmux_{phase} {phase}4 vdd 0 muxinput",
             f"cw_q_{phase} q_{phase} 0 {{0.15f*wire*cfac}}",
         ]
     probes = " ".join(f"v(ck_{p}) v(en_{p}) " + " ".join(f"v({p}{k})" for k in range(1, 5))
@@ -146,9 +148,10 @@ def schedule_for(rise_edges, fall_edges, delay_up, delay_down):
 
 def gating_half(run, supply):
     """Shortest tap pulse, in s, with en switched on and beside every ck edge."""
+    mux_input = muxsigma.input_load_cell(run.netlist.read_text())
     probe = {phase: [SETTLE + 0.3e-9, SETTLE + 0.9e-9] for phase in PHASES}
     run.simulate(run.deck("gating_probe", "* gating: ck edges and en delays",
-                          deck_body(probe, SETTLE + 1.3e-9)))
+                          deck_body(probe, SETTLE + 1.3e-9, mux_input)))
     table = measure.read_table(run.folder / "waves.txt")
     schedule = {}
     for phase in PHASES:
@@ -157,7 +160,8 @@ def gating_half(run, supply):
         schedule[phase] = schedule_for(rises, falls, delay_up, delay_down)
 
     stop = max(max(times) for times in schedule.values()) + SPACING * PERIOD
-    run.simulate(run.deck("gating", "* gating: en switched across the ck period", deck_body(schedule, stop)))
+    run.simulate(run.deck("gating", "* gating: en switched across the ck period",
+                          deck_body(schedule, stop, mux_input)))
     table = measure.read_table(run.folder / "waves.txt")
     keep = table["time"] > SETTLE
     worst = None
@@ -182,7 +186,7 @@ def gating_half(run, supply):
     return worst
 
 
-def trim_body(stop, vctrl, band, toggles, analysis):
+def trim_body(stop, vctrl, band, toggles, analysis, mux_input):
     """Reference, refbuf and the line, with gates and spines on l2 and l3 and their trims switched."""
     moving = TRIMMED if toggles else {}
     trims = []
@@ -192,7 +196,7 @@ def trim_body(stop, vctrl, band, toggles, analysis):
                 trims.append(f"trim{stage}_{bit}")
             else:
                 trims.append("vdd" if (TRIM_HELD >> bit) & 1 else "0")
-    lines = [STAGE,
+    lines = [STAGE, mux_input,
              "vdd vdd 0 {vdd}",
              "vpb pb_src 0 {vdd-0.55}",
              "vnb nb_src 0 0.55",
@@ -228,6 +232,7 @@ def trim_body(stop, vctrl, band, toggles, analysis):
         taps = " ".join(f"p{stage}_{k}" for k in range(1, 5))
         lines += [f"xgate{stage} l{stage} vdd q{stage} vdd 0 gate",
                   f"xspine{stage} q{stage} {taps} vdd 0 {spine}",
+                  f"xmux{stage} p{stage}_4 vdd 0 muxinput",
                   f"cw_q{stage} q{stage} 0 {{0.15f*wire*cfac}}"]
     for stage in range(1, 9):
         if stage not in TRIMMED:
@@ -276,8 +281,8 @@ def probe_delays(run, supply, band, points, name):
                       f"wrdata probe{index}.txt {probes}"]
         return steps
 
-    run.simulate(run.deck(name, "* gating: line delay across the control window",
-                          trim_body(stop, points[0], band, 0, analysis), assemblies=("line",)))
+    body = trim_body(stop, points[0], band, 0, analysis, muxsigma.input_load_cell(run.netlist.read_text()))
+    run.simulate(run.deck(name, "* gating: line delay across the control window", body, assemblies=("line",)))
     delays = []
     for index in range(len(points)):
         table = measure.read_table(run.folder / f"probe{index}.txt")
@@ -347,8 +352,8 @@ def trim_half(run, supply):
         return [f"tran {TRIM_STEP} {stop} uic", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata trim_waves.txt {probes}"]
 
-    run.simulate(run.deck("gating_trim", "* gating: trim changes on gated-on phases",
-                          trim_body(stop, vctrl, band, TRIM_TOGGLES, analysis), assemblies=("line",)))
+    body = trim_body(stop, vctrl, band, TRIM_TOGGLES, analysis, muxsigma.input_load_cell(run.netlist.read_text()))
+    run.simulate(run.deck("gating_trim", "* gating: trim changes on gated-on phases", body, assemblies=("line",)))
     table = measure.read_table(run.folder / "trim_waves.txt")
     delay, rising, falling = line_delay(table, supply, TRIM_SETTLE)
     print(f"line delay {delay * 1e12:.1f} ps at vctrl {vctrl:.3f} V, band {band}")
