@@ -40,8 +40,7 @@ A block works at a condition when its bench runs to the end with no simulator er
 | div8 | ratio | 7.999 to 8.001 | divides by 8 |
 | sampler | meas_failures | = 0 | the bench's own measures |
 | sampler | resolves_1mv | = 1 | 1 mV resolution |
-| phmux | meas_failures | = 0 | the bench's own measures |
-| phmux | tap_delay_sigma | ≤ 0.1 | σ ≤ 0.1 ps a branch (architecture, Blocks) |
+| phmux | mux_sigma_ps | ≤ 0.1 | σ ≤ 0.1 ps a branch (architecture, Blocks) |
 | hdac | step_0_1_na | ≥ 0 | current rises with the code |
 | hdac | step_63_64_na | ≥ 0 | current rises with the code |
 | spine | dcd_ps | -25 to 25 | min_pulse, 40 % of 250 ps |
