@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Front-end transistor run: one spacing measured through phmux, samplers and counter.
 
-usage: python3 benches/calfe.py [--corner tt] [--offset 0.01]
+usage: python3 benches/calfe.py [--corner tt] [--offset 0.01] [--vctrl V]
 """
 
 import argparse
@@ -124,10 +124,17 @@ def helper_sources(vdd, band, code):
     return "\n".join(lines)
 
 
+def bias_start(run):
+    """Supply ramp with the helper's and hdac's bias filters already settled."""
+    # helpernoise imports helper_sources from here, so it is imported only when used
+    from helpernoise import start_lines
+    return start_lines(run)
+
+
 def helper_frequency(run, band, code):
     vdd = run.settings["vdd"]
     body = "\n".join([
-        f"vdd vdd 0 pwl(0 0 100p {vdd})",
+        *bias_start(run),
         helper_sources(vdd, band, code),
         "cla hda 0 {0.3f*cfac}",
         "clb hdb 0 {0.3f*cfac}",
@@ -153,7 +160,8 @@ def set_helper(run, offset):
     """Band and fine code that put the helper about `offset` above the reference.
 
     At tt a band step is about 5.6 % and a code about 180 ppm, so each guess lands
-    close and the loop only trims the remainder.
+    close and the loop only trims the remainder. A higher band and a higher code
+    both run the helper faster.
     """
     target = (1 + offset) / PERIOD
     band, code = 8, 256
@@ -163,17 +171,17 @@ def set_helper(run, offset):
         if abs(ratio) < 0.3 * offset:
             return band, code, freq
         steps = round(ratio / 0.056)
-        if steps and 0 <= band + steps <= 15 and abs(ratio) > 0.03:
-            band += steps
+        if steps and 0 <= band - steps <= 15 and abs(ratio) > 0.03:
+            band -= steps
         else:
             code = int(min(511, max(0, code - round(ratio / 180e-6))))
     raise BenchError(f"helper ends {1e6 * ratio:.0f} ppm from its target at band {band} code {code}")
 
 
-def front_end_body(vdd, vctrl, band, code, stop):
+def front_end_body(start, vdd, vctrl, band, code, stop):
     counts = " ".join(f"q{i}" for i in range(11, -1, -1))
     return "\n".join([
-        f"vdd vdd 0 pwl(0 0 100p {vdd})",
+        *start,
         reference_and_line(vdd, vctrl, carried=(1, 8)),
         "",
         "* phases 8 and 1 through their gates and spines to the far taps",
@@ -224,6 +232,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--offset", type=float, default=0.01)
+    parser.add_argument("--vctrl", type=float, default=None,
+                        help="run the line at this control voltage instead of searching for D = T")
     args = parser.parse_args()
     if not 0.003 <= args.offset <= 0.012:
         fail("the helper offset must lie between 0.3 and 1.2 %")
@@ -231,14 +241,17 @@ def main():
     vdd = run.settings["vdd"]
 
     try:
-        vctrl, delay = lock_vctrl(run)
+        if args.vctrl is None:
+            vctrl, delay = lock_vctrl(run)
+        else:
+            vctrl, delay = args.vctrl, line_delay(run, args.vctrl)
         print(f"line at D = T with vctrl = {vctrl:.4f} V", file=sys.stderr, flush=True)
         band, code, freq = set_helper(run, args.offset)
         print(f"helper at band {band} code {code}, {freq / 1e9:.4f} GHz", file=sys.stderr, flush=True)
         epsilon = freq * PERIOD - 1
         beat = 1 / epsilon
         stop = SETTLE + 1.7 * beat * PERIOD
-        body = front_end_body(vdd, vctrl, band, code, stop)
+        body = front_end_body(bias_start(run), vdd, vctrl, band, code, stop)
         run.simulate(run.deck("front", "* calfe: one spacing through the calibration front end", body,
                               assemblies=("line", "calfe")))
         table = read_table(run.folder / "front.txt")
