@@ -618,10 +618,12 @@ def corrected(walked, sweep_v, low, high, ratios):
     return np.asarray(walked, float) * (ratios[0] + share * (ratios[1] - ratios[0]))
 
 
-def lock_point(curves, sweep_v, low, high):
+def lock_point(curves, sweep_v, low, high, exclude=()):
     """The fastest band whose 4 GHz vctrl lies between the vwin thresholds, and that vctrl."""
     target = PERIOD_4GHZ * 1e12 / STAGES
     for band in BANDS:
+        if band in exclude:
+            continue
         try:
             vctrl, _ = operating_point(sweep_v, curves[band], target)
         except MeasureError:
@@ -697,7 +699,10 @@ def main():
         # 0.150 V on the chain's curve, 0.104 V on the line's, under vwin_lo at
         # 0.110 V), so the lock point is found again on the line's curves and the
         # nominal run repeated once where the band changed.
+        # A band whose own clocked line left the window stays out: at ff band 2's factor
+        # put band 1 back inside, and the search went back and forth between them.
         lock_band, lock_vctrl = lock_point(chained, sweep_v, low, high)
+        left = set()
         for attempt in range(2):
             nominal, start = snapshot(run_for(f"nominal{attempt}"), "nominal", lock_band, lock_vctrl)
             shape = line_shape(nominal)
@@ -705,9 +710,10 @@ def main():
             chain_level = float(np.interp(lock_vctrl, sweep_v, chained[lock_band]))
             line_factor = line_rise / (chain_level * shape["rise"].sum())
             curves = {band: chained[band] * line_factor for band in BANDS}
-            band, vctrl = lock_point(curves, sweep_v, low, high)
+            band, vctrl = lock_point(curves, sweep_v, low, high, exclude=left)
             if band == lock_band:
                 break
+            left.add(lock_band)
             print(f"# the clocked line moves the 4 GHz lock point from band {lock_band} at {lock_vctrl:.4f} V "
                   f"to band {band} at {vctrl:.4f} V", flush=True)
             lock_band, lock_vctrl = band, vctrl

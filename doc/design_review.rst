@@ -14,6 +14,12 @@ The R3 rows come from a reading of the first built loop (netlists, benches, logi
 and model, with a few short block decks at tt), and the plan was changed where the
 cause lay in it.
 
+The R4 rows come from a reading of the calibrated loop (netlists, benches, logic and
+model, short decks, model what-ifs and a clean-clone sign-off run), and the plan was
+changed where the cause lay in it. The rows below are the ones built so far. R4-11,
+R4-14, R4-15 and R4-20 (lockdet, the loop bench's drift test and the pump's scaling)
+are not built yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 10 34 25 25
@@ -218,3 +224,88 @@ cause lay in it.
      - The plan did not say what follows a loss during start-up CAL.
      - STEER and a whole CAL run after the relock, and the lock flag is set only after CAL.
      - cocotb loss_during_cal_then_full_cal.
+   * - R4-1
+     - serious
+     - The trim's caps are fixed, so at ff, where 4 GHz locks band 2, it reaches 2.3 to 3.0 ps each side against about 8 ps of 4σ plus offsets.
+     - A 6-bit trim whose load is switched with the band. Not built: the trim is still 5 bits with fixed caps.
+     - The stage characteriser prints each band's reach against what it must cover. On the clocked line it reaches 5.11/4.85 ps (tt), 4.97/4.70 ps (ss) and 3.13/3.06 ps (ff) down and up against 10.20, 11.95 and 12.23 ps (model bench runs on the replay branch). Listed.
+   * - R4-2
+     - serious
+     - The stage characteriser measured the first edge through a line at rest, 6 to 9 ps of line delay off the clocked line.
+     - Every line run of the characteriser and of the replay starts from the line with its lanes clocked at 4 GHz and measures a later edge pair. The walk's quiet-chain curves are scaled to a clocked chain at both thresholds and to the clocked line in the lock band.
+     - benches/char_stage.py inside the model bench, every corner; doc/failures/linechar-first-edge-curves.md.
+   * - R4-3
+     - moderate
+     - refbuf's replica and stage 9 kick nb and pb in the time slots of stages 8 and 1, and l8 carried a light load.
+     - Each of them takes nb and pb through its own 2 kΩ, 20 fF feed (20 kΩ broke the loop preset at ss), and l9 carries a real stage input.
+     - Line bench, clocked spread of the eight rising spacings at mid trim: 0.39 to 1.39 ps over the six corner and temperature pairs, missed at ff and −40 °C (listed).
+   * - R4-4
+     - moderate
+     - The trim sweeps could not tell a code's step from the sweep's order.
+     - One clocked deck on the whole line at the lock point with stage k at code (j + 4k) mod 32 in period j, each code written in its stage's high phase. Eight-code chains cover the other bands and thresholds.
+     - Stage characteriser step table at every corner; trim DNL listed (review:trim-dnl).
+   * - R4-5
+     - serious
+     - CAL marked a stage settled on a single reading.
+     - Eight fixed bang-bang passes, each trim ending on the rounded mean of its codes over the last four.
+     - cocotb r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes; model bench at every corner.
+   * - R4-6
+     - moderate
+     - The helper's jitter estimate counted the thermal floor twice, and 100 ns is not the interval the compare sees.
+     - Each device's floor counts once, in the white rate. char_helper prints the jitter over one spacing window at N_b 1,146, from the compare 8·S − N_b, and the plant's random walk is scaled to it.
+     - tests/test_ringnoise.py (white only, flicker only, both, a shared bias source, a slow wander that cancels); char_helper at every corner.
+   * - R4-7
+     - serious
+     - The helper is about twice too noisy per spacing window.
+     - Not built. Narrower band switches with a fixed load gave 5.55 ps a window at tt against 6.27 ps and were not kept.
+     - char_helper jitter_ps_window: 6.27 ps at tt, 7.24 ps at ss and 5.00 ps at ff against 2.5 ps (estimate). Listed.
+   * - R4-8
+     - serious
+     - The phase mux branch σ was 0.252 ps at ss.
+     - Each phase's own branch has a 384-fin lvt input, a 64-fin PMOS and 96- and 24-fin tristates. Its 25.6 fF load on the far tap is carried by the gating bench. A 1,024-fin input reached 0.101 ps but took min_pulse at ss to 37.18 %.
+     - char_helper's mux sigma: 0.092 ps at tt, 0.124 ps at ss and 0.074 ps at ff. ss is listed. The characteriser's and replay's lanes do not carry the mux load yet (listed).
+   * - R4-9
+     - moderate
+     - The ss pulling figure was mostly the ring settling after the bench started it.
+     - The pulling run takes idle windows before and after the clocked beat and removes the drift between them. The settling comes from the floating band plates. Shorting the disabled plates removes it but makes band 15 5.9 % slower at ss and −40 °C, so it was not kept.
+     - char_helper's pulling at every corner: −7.51 ppm mean and 4.15 ppm over the beat at ss, −0.89 and 2.29 ppm at ff. Listed (review:DR-6).
+   * - R4-10
+     - serious
+     - Nothing waited for the helper's bias filters after power-up.
+     - STEER starts no earlier than 2^16 clk_cal cycles after reset release, with HARMONIC and BAND running meanwhile. char_helper simulates the bias filters from power-up and writes the ramp, which the plant follows in every model start-up.
+     - cocotb r4_10_steer_waits_after_power_up and r4_10_return_during_the_wait_steers_at_once; char_helper's start-up run (50.25 µs at tt, 70.5 µs at ss, 32.6 µs at ff to 50 ppm); model bench start-ups.
+   * - R4-12
+     - serious
+     - A relock that ended in another band kept the old band's trims.
+     - Such a relock requests CAL, which runs bang-bang passes only under the lock flag.
+     - cocotb r4_12_relock_in_another_band_recalibrates_under_the_lock_flag; the model bench prints relock_spacing_error_ps.
+   * - R4-13
+     - serious
+     - Relock at ff took 2.55 µs after the start-up kept a band with vctrl under the window.
+     - BAND keeps a flagged band only when no neighbour locks unflagged and compares counts that do not saturate. The hi and lo counts are latched at a loss, and a return whose held band was flagged tries the band toward the middle first.
+     - cocotb r4_13_flagged_band_kept_when_its_neighbour_cannot_lock, r4_13_both_neighbours_flagged_keeps_fewer_flagged_samples and r4_13_return_tries_the_band_toward_the_middle; model bench relock_us.
+   * - R4-16
+     - serious
+     - spacing_error had no figure, because the replay was a bench of its own.
+     - The model bench replays its calibrated codes and vctrl for the 20 seeds on the line with its lanes, with the same draws, from a clocked snapshot, and prints replay_spacing_error_ps.
+     - Model bench at every corner; tests/test_replay.py.
+   * - R4-17
+     - serious
+     - A stage on its best code still moves in about half of the passes, so a rule that waited for two confirmations broke cal_time.
+     - A fixed eight passes, and err only for a stage that moved the same way in each of its last four passes. At the measured helper noise this rule ends some start-ups in err (doc/failures/model-cal-travelling-stage-err.md).
+     - cocotb r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes; model bench cal_time and spacing at every corner.
+   * - R4-18
+     - serious
+     - A CAL requested after a band-changing relock ran binary steps under the lock flag.
+     - A requested CAL runs bang-bang passes only from the held trims and keeps calibrated set. A loss during it relocks from the trims held at its start and requests it again.
+     - cocotb r4_18_loss_during_requested_cal_restores_its_trims.
+   * - R4-19
+     - serious
+     - A trim reach near 15 % of the delay can't cover 4σ of the starving pair's mismatch plus static error and offsets.
+     - About 7 ps a side with a band-switched 6-bit trim. Not built.
+     - Stage characteriser reach against its need at every corner (see R4-1). Listed.
+   * - R4-21
+     - moderate
+     - The CPU table could not hold the clocked trim deck and the replay.
+     - The single clocked trim deck replaces the sweeps, and the characterisers and replay seeds run as parallel one-thread processes. The model bench with its replay is still about twice its 1,500 CPU-second share.
+     - CPU total printed by make test. Listed (review:ci-cpu).

@@ -830,13 +830,14 @@ class Controller:
                 if self.passes == binary_passes - 1:
                     nx.update(bang=1, passes=0)
             elif self.passes == cfg.bang_passes - 1:
-                # A requested CAL runs under the lock flag, so a stage still
-                # travelling there asks for more passes instead of err.
-                if self.travelling and self.recal:
+                # A stage still travelling locks on the codes it has and asks for
+                # more passes under the lock flag. It ends on its best code or at
+                # a rail, where trim_railed reports it, so it needs no err.
+                if self.travelling:
+                    if not self.recal:
+                        nx.update(calibrated=1, cal_band=self.band)
                     nx.update(cal_pending=1, recal=0)
                     self._enter_locked(nx)
-                elif self.travelling:
-                    nx["state"] = "ERROR"
                 else:
                     nx.update(calibrated=1, cal_band=self.band, recal=0)
                     self._enter_locked(nx)

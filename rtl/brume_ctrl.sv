@@ -1055,15 +1055,19 @@ module brume_ctrl #(
                                 pass <= '0;
                             end
                         end else if (pass == 3'(BANG_PASSES - 1)) begin
-                            // A requested CAL runs under the lock flag, so a
-                            // stage still travelling there asks for more
-                            // passes instead of err.
-                            if (travelling != '0 && recal) begin
+                            // A stage still travelling locks on the codes it
+                            // has and asks for more passes under the lock
+                            // flag. It ends on its best code or at a rail,
+                            // where trim_railed reports it, so it needs no err.
+                            if (travelling != '0) begin
+                                if (!recal) begin
+                                    calibrated_r <= 1'b1;
+                                    cal_band     <= band_r;
+                                end
                                 cal_pending <= 1'b1;
                                 recal       <= 1'b0;
                                 enter_locked();
-                            end else if (travelling != '0) state <= S_ERROR;
-                            else begin
+                            end else begin
                                 calibrated_r <= 1'b1;
                                 cal_band     <= band_r;
                                 recal        <= 1'b0;

@@ -207,13 +207,13 @@ def test_trims_end_on_the_rounded_mean_of_the_last_four_passes(placeholder):
     assert controller.trims == [(sum(codes) + 2) // 4 for codes in zip(*passes[-4:])]
 
 
-def test_a_stage_still_travelling_gives_err(placeholder):
+def test_a_stage_still_travelling_locks_and_asks_for_more_passes(placeholder):
     # stage 3 turns 4 ps slow once the binary search is over, too far for the bang-bang passes
     plant = Plant(placeholder, seed=12, f_ghz=4.0, mismatch=False, noise=False)
     controller = Controller(QUICK)
     passes = trims_by_pass(plant, controller, change=lambda p: p.set_stage_extra(3, 4.0))
-    assert controller.out["err"] == 1 and controller.out["locked"] == 0
-    assert controller.travelling == 1 << 2
+    assert controller.out["err"] == 0 and controller.out["locked"] == 1 and controller.out["calibrated"] == 1
+    assert controller.travelling == 1 << 2 and controller.cal_pending
     codes = [codes[2] for codes in passes[-5:]]
     assert all(later < earlier for earlier, later in zip(codes, codes[1:]))
 

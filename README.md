@@ -70,7 +70,7 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 A block bench runs at one corner while designing, for example `cd benches && python3 block.py stage --corner ss --at temp=-40`. A row bench runs through the sign-off configuration, for example `signoff sim signoff/brume.toml loop --corner tt`. `make plots` redraws the PNG files in doc/ from a sign-off run.
 
-Two longer runs stay outside CI, and their results are recorded. `make crossings` runs each block's shortest bench at the crossings the specification's ranges allow (slow and cold, fast and hot at the low supply, passives of the other corner) and writes doc/crossings.md. `python3 benches/replay.py --corner tt` replays the model's trims for the 20 mismatch seeds on the transistor line (the spacing_error row), clocked for four periods before it measures. It repeats the characterisation and then costs about 25 CPU-minutes a corner more, which is why it is not in the sign-off configuration. `python3 tests/cases/generate_model_params.py` rewrites the characterised tt parameter set that the logic bench uses, and must be rerun after the circuits change.
+One longer run stays outside CI, and its results are recorded. `make crossings` runs each block's shortest bench at the crossings the specification's ranges allow (slow and cold, fast and hot at the low supply, passives of the other corner) and writes doc/crossings.md. The model bench replays the model's trims for the 20 mismatch seeds on the transistor line (the spacing_error row) after its model runs, from a snapshot of the line clocked at the lock point (benches/replay.py). `python3 tests/cases/generate_model_params.py` rewrites the characterised tt parameter set that the logic bench uses, and must be rerun after the circuits change.
 
 ## Repository
 

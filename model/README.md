@@ -40,7 +40,9 @@ The far tap k sits at the sum of the first k stage delays plus tap_offset_ps[k]
 branch, and A and B add their own path offsets, which swap exchanges. Each
 sampler reads the helper's level at its tap time. The helper's phase runs at its
 band and code frequency and takes a random walk step each reference cycle, sized
-so that it reaches the characterised jitter over 100 ns. While the gates are
+so that it reaches the characterised jitter over one spacing window
+(jitter_ps_window at N_b 1,146). After a power-up it follows the start-up ramp
+that char_helper measures on its bias filters. While the gates are
 open the samplers pull it by the measured mean (pull_ppm_mean) plus a swing
 that follows the cosine of the helper phase at the two sampling instants, with
 pull_ppm_beat peak to peak. The mean only moves ε, which S and N_b both see.
@@ -56,7 +58,7 @@ there.
 | File | Keys used | Where |
 | --- | --- | --- |
 | stage.json | vctrl, delay_ps, trim_lsb_ps, trim_sign, vwin_lo, vwin_hi, kdl_ps_per_v, trim_table, tap_offset_ps, mismatch | line delays, far taps, mismatch, vwin, budget |
-| helper.json | bands (codes, f_ghz), jitter_ps_100ns, jitter_method, pull_ppm_mean, pull_ppm_beat, mux_sigma_ps, sources | helper frequency, random walk, pulling, mux branches |
+| helper.json | bands (codes, f_ghz), jitter_ps_100ns, jitter_ps_window, jitter_method, startup_ppm, pull_ppm_mean, pull_ppm_beat, mux_sigma_ps, sources | helper frequency, random walk, pulling, mux branches |
 | pump.json | icp_up_ua, icp_dn_ua, c_ctrl_ff, vpre_v, reset_ps, pd_offset_ps, icp_track | loop gain (the pump current follows vctrl as icp_track gives, scaled to icp_up_ua and icp_dn_ua at its reference_v), static error, preset |
 
 Every key is required, in a characterised set and in the placeholder alike, and a
@@ -88,7 +90,7 @@ bench prints them as assumptions:
 | Random jitter at a far tap, white | 0.64 ps rms, the plan's line and spine allocation until the jitter bench exists |
 | Sampler A and B path offset (cancelled by swap) | 1.0 ps sigma |
 | Shape of the pulling over the beat | cosine of the helper phase at the sampling instants |
-| Helper phase noise | a random walk, white frequency noise that reaches jitter_ps_100ns over 100 ns |
+| Helper phase noise | a random walk, white frequency noise that reaches jitter_ps_window over one spacing window |
 
 The last one matters when flicker sets the helper's noise. Its accumulated
 jitter then grows about in proportion to the time rather than its root, so the
@@ -114,7 +116,7 @@ builds:
 | Fine steering | stops on 867 ≤ N_b ≤ 1,146, err after 96 steps |
 | Tracking in LOCKED | re-steers outside 833 to 1,667 |
 | LSB measurement | stage 1 at codes 8 and 24, 128 windows each |
-| Binary steps, then bang-bang | 8, 4, 2, 1 at M = 64, then up to 8 passes at M = 128 |
+| Binary steps, then bang-bang | 8, 4 at M = 64, then eight passes at M = 128, each trim ending on the rounded mean of its last four codes |
 
 Long waits (for a beat, or a fixed count of cycles) are offered as a request
 that model.loop serves inside numba, plant and front end together, until the
