@@ -292,7 +292,7 @@ are not built yet.
    * - R4-17
      - serious
      - A stage on its best code still moves in about half of the passes, so a rule that waited for two confirmations broke cal_time.
-     - A fixed eight passes, and err only for a stage that moved the same way in each of its last four passes. At the measured helper noise this rule ends some start-ups in err (doc/failures/model-cal-travelling-stage-err.md).
+     - A fixed eight passes, each trim ending on the rounded mean of its last four codes. The plan's err for a stage that moved the same way in each of its last four passes ended 7 of 40 tt start-ups at the measured helper noise, so such a stage now locks on its codes and requests more bang-bang passes under the lock flag, and a stage that can never arrive ends at a rail, where trim_railed reports it (doc/failures/model-cal-travelling-stage-err.md).
      - cocotb r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes; model bench cal_time and spacing at every corner.
    * - R4-18
      - serious

@@ -14,7 +14,7 @@ After reset `pre` holds vctrl at the minimum-delay end, band 0 (fastest) is sele
 | BAND | The same 64 samples. vwin_hi or vwin_lo on 32 or more of them flags the band, and we step toward the middle (vwin_hi means the band is too slow, so band − 1) | no flag, a band at the end of the range, a flagged band whose neighbour toward the middle doesn't lock, or the better of two flagged neighbours |
 | WAIT | After a power-on reset only, STEER waits until 2^16 clk_cal cycles have passed since reset release | POWERUP_CYCLES reached |
 | STEER | Gates open. Binary search on hcode over the band's whole range by the frequency count, then one code a step by N_b and its sign | N_b within 867 to 1,146 with the helper above |
-| CAL | LSB measurement on trim 1, binary-search passes at M_BINARY (steps of 8 and 4 codes at five bits), then eight bang-bang passes at M_FINE, each trim ending on the rounded mean of its last four codes | eight passes done, or err for a stage that moved the same way in each of the last four |
+| CAL | LSB measurement on trim 1, binary-search passes at M_BINARY (steps of 8 and 4 codes at five bits), then eight bang-bang passes at M_FINE, each trim ending on the rounded mean of its last four codes | eight passes done; a stage that moved the same way in each of the last four locks on its codes and requests more passes |
 | LOCKED | locked, calibrated and gate_en high | relock, re-steer, cal_req, loss |
 
 The helper's bias filters need about 45 µs (tt) to 66 µs (ss) after power-up to bring it within 50 ppm (estimate from their time constants), so STEER must not start before they have settled. HARMONIC and BAND take a few µs and run during the wait, which therefore lengthens the start-up only by the difference. At 400 MHz the wait is 164 µs. Relocks, re-steers and returns after a loss never wait, even when the loss came before the wait was over.
@@ -61,7 +61,7 @@ The trim width is one parameter (TRIM_BITS, 5 today), and mid-scale, the rails a
 
 Each trim ends on the rounded mean of its codes after the last four passes. One accumulator per stage (TRIM_BITS + 2 bits) is loaded with 2 plus the code after pass five and adds the codes after passes six and seven. After pass eight the trim is written with (accumulator + code) / 4, and the 2 makes this division round to nearest. A stage dithering between two codes thus ends on the better of the two, whatever the last single reading said. For example, codes of 14, 15, 14 and 15 give (2 + 58)/4 = 15, and 14, 14, 15 and 14 give 14.
 
-CAL gives err only for a stage that moved the same way in each of the last four passes, because such a stage is still travelling and its mean is not its code. A hold or a reversal in any of those passes clears it (register `travelling`). A trim at 0 or 31 that is pushed further out holds, which does not count as a move, and sets trim_railed, which stays high until the next CAL starts. A part with one railed stage thus reports it and still calibrates the others.
+A stage that moved the same way in each of the last four passes is still travelling, and its mean is not its code (register `travelling`). A hold or a reversal in any of those passes clears it. CAL then does not give err. The line locks on the codes it has, calibrated is set, and CAL is requested again, so that more bang-bang passes run under the lock flag as after a band-changing relock. A travelling stage ends on its best code or at a rail. A trim at 0 or 31 that is pushed further out holds, which does not count as a move, and sets trim_railed, which stays high until the next CAL starts. A part with a railed stage thus reports it and still calibrates the others. We first gave err for a travelling stage, but at the measured helper noise that ended 7 of 40 tt start-ups (doc/failures/model-cal-travelling-stage-err.md), and the rail already reports a stage that can never arrive.
 
 After every pass all trims move together by one code at a time until their sum is within 124 to 132 (mean 16 ± ½), so they stay away from their rails. This mean hold leaves a trim that sits at a rail where it is, so that the next push finds it there. Neither the mean-error removal nor the mean hold changes with the new rules. The mean hold moves every trim alike, so it changes no spacing and no decision, and the average of the last four codes keeps the common level within a code of mid-scale.
 
@@ -91,24 +91,20 @@ Once refdiv has toggled without a gap for 48 cycles, lost falls and we take a fr
 
 ## Model runs of these rules
 
-The model bench ran the twin of commit d453e45 on the characterised ss and ff sets of this round's circuits (`cd benches && python3 model.py --corner ss --params /work/params/ss`, and the same at ff), and on the two committed sets. These are model figures. A row with a seed in err gets no value, and the figure over the start-ups that did calibrate is given beside it.
+The model bench ran the twin of the merge commit 1e15d7c on characterised parameters of the same round (`cd benches && python3 model.py --corner C --params FOLDER`, with FOLDER the params folder of a model bench run at that corner, ff with the stage characteriser of 1e15d7c). These are model figures over all 40 start-ups at each corner.
 
-| Figure | ss | ff | committed tt set | placeholder |
-| --- | --- | --- | --- | --- |
-| calibrated start-ups (of 40) | 34 | 32 | 29 | 40 |
-| in err at 4 GHz, seeds | 2, 5, 14, 17 | 3, 7, 10, 11, 14 | 3, 6, 10, 12, 16, 18, 20 | none |
-| in err at 3.2 GHz, seeds | 3, 5 | 7, 16, 19 | 6, 7, 8, 9 | none |
-| spacing_error_ps | no value, 2.065 over the 16 that calibrated (seed 3) | no value, 1.088 over 15 | no value, 0.917 over 13 | 0.785 (seed 3) |
-| cal_time_ms | no value, 3.808 over 18 | no value, 3.553 over 17 | no value, 3.34 over 16 | 3.488 |
-| refloss_flag_ns | no value, 24.0 to 37.5 over 34 | no value, 24.2 to 37.8 over 32 | no value | 37.74 |
-| relock_us | no value, 1.332 to 1.674 over 34 | no value, 1.333 to 1.673 over 32 | no value | 1.674 |
-| relock_spacing_error_ps | no value, 0.278 to 1.617 over 34 | no value, 0.228 to 2.856 over 31 | not run | not run |
-| relocks that requested CAL | 0 | 2, and the return at 4.8 GHz | not run | not run |
-| relock_new_frequency_us, and the spacing after it | 33.53, 0.348 ps | 37.3, 0.445 ps | 38.97 | 76.29 |
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| calibrated start-ups (of 40) | 40 | 40 | 40 |
+| start-ups with a railed trim | 1 | 0 | 19 |
+| spacing_error_ps | 1.072 | 1.199 | 1.752 |
+| cal_time_ms (3.2 GHz) | 3.324 | 3.643 | 3.539 |
+| refloss_flag_ns | 37.77 | 37.48 | 37.76 |
+| relock_us | 1.676 | 1.676 | 1.674 |
+| relocks that requested CAL | 7 | 3 | 11 |
+| relock_spacing_error_ps | 1.15 | 1.143 | no value |
 
-The tt and placeholder runs came before the relock spacing was printed (commit c0b675c's twin, `--params ../tests/cases/model_params_tt.json` and `../tests/cases/model_params_placeholder.json`). The same tt command on a copy of 65543a6, before these rules, calibrated all 40 start-ups with a worst spacing error of 1.071 ps.
-
-Every start-up that failed ended in err on a stage still travelling after the eight passes (doc/failures/model-cal-travelling-stage-err.md). The helper's accumulated jitter on these sets is 14.39 ps over 100 ns at ss and 9.38 ps at ff against the 4.6 ps ceiling, and the ff trim reaches only 1.9 ps from mid-scale in band 2. With the ss set's jitter set to 4.6 ps, a script that runs the model bench's start-up for seeds 1 to 20 at 4 GHz calibrated all 20 with a worst spacing error of 1.288 ps (what-if, not the product, 219 CPU-seconds). At ff, seed 15 at 3.2 GHz relocked into band 3, whose requested CAL still had a stage travelling after eight passes and was requested again, so it had not ended within the bench's 1.6 million cycles. Seed 9 at 3.2 GHz, which needed 2.55 µs before, relocked in 1.671 µs.
+At ff two 3.2 GHz relocks (seeds 1 and 3) requested CAL that had not ended within the bench's 1.6 million cycles, because a stage kept travelling toward a rail that the short ff trim reaches, so relock_spacing_error_ps has no value there. Seed 9 at 3.2 GHz, which needed 2.55 µs before, relocks in under 1.68 µs. With the plan's err for a travelling stage the same tt parameters calibrated 33 of 40 start-ups.
 
 ## Ports
 
