@@ -156,17 +156,18 @@ def helper_frequency(run, band, code):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def set_helper(run, offset):
+def set_helper(run, offset, frequency_of=None):
     """Band and fine code that put the helper about `offset` above the reference.
 
     At tt a band step is about 5.6 % and a code about 180 ppm, so each guess lands
     close and the loop only trims the remainder. A higher band and a higher code
-    both run the helper faster.
+    both run the helper faster. frequency_of(run, band, code) runs one guess.
     """
+    frequency_of = frequency_of or helper_frequency
     target = (1 + offset) / PERIOD
     band, code = 8, 256
     for _ in range(6):
-        freq = helper_frequency(run, band, code)
+        freq = frequency_of(run, band, code)
         ratio = math.log(freq / target)
         if abs(ratio) < 0.3 * offset:
             return band, code, freq

@@ -8,7 +8,7 @@ import argparse
 import math
 import os
 
-from calfe import PERIOD, helper_sources
+from calfe import PERIOD, helper_sources, set_helper
 from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 from helpernoise import HBUF_LOADS, free_period, start_lines
@@ -135,26 +135,9 @@ def measure(run, band, code, frequency):
             "drift_ns": (late - early) * 1e9}
 
 
-def set_helper(run, offset):
-    """Band and fine code that put the helper about `offset` above the reference, and its frequency.
-
-    Each guess runs the helper with its filters already settled. A band step
-    up is about 5.6 % faster and a code about 180 ppm, so the loop only trims
-    the remainder.
-    """
-    target = (1 + offset) / PERIOD
-    band, code = 8, 256
-    for _ in range(6):
-        frequency = 1 / free_period(run, band, code, 2.5 * PERIOD)
-        ratio = math.log(frequency / target)
-        if abs(ratio) < 0.3 * offset:
-            return band, code, frequency
-        steps = round(ratio / 0.056)
-        if steps and 0 <= band - steps <= 15 and abs(ratio) > 0.03:
-            band -= steps
-        else:
-            code = int(min(511, max(0, code - round(ratio / 180e-6))))
-    raise BenchError(f"helper ends {1e6 * ratio:.0f} ppm from its target at band {band} code {code}")
+def settled_frequency(run, band, code):
+    """Free-running helper frequency with its filters already settled."""
+    return 1 / free_period(run, band, code, 2.5 * PERIOD)
 
 
 def main():
@@ -170,7 +153,7 @@ def main():
         f"_{k}{v:g}" for k, v in overrides.items()))
     run = Run(folder, corner=corner, overrides=overrides)
     try:
-        band, code, frequency = set_helper(run, args.offset)
+        band, code, frequency = set_helper(run, args.offset, settled_frequency)
         result = measure(run, band, code, frequency)
     except (BenchError, MeasureError) as error:
         fail(str(error))
