@@ -15,10 +15,10 @@ from dataclasses import dataclass
 import numpy as np
 from numba import njit
 
+from .params import TRIM_BITS
 from .plant import pack_trims
 
-# trim width, brume_ctrl's TRIM_BITS
-TRIM_BITS = 5
+# TRIM_BITS is brume_ctrl's trim width
 TRIM_CODES = 1 << TRIM_BITS
 TRIM_MID = TRIM_CODES // 2
 TRIM_MAX = TRIM_CODES - 1

@@ -23,7 +23,7 @@ P_PULL_SWING = 13   # half the swing over the beat
 P_JITTER_WINDOW = 14   # helper jitter over one spacing window, ps
 P_TAP_JITTER = 15
 P_WINDOW = 16          # that window's length, ps
-P_MISMATCH = 18     # eight stages, fraction of the trim-16 delay
+P_MISMATCH = 18     # eight stages, fraction of the mid-scale delay
 P_EXTRA = 26        # eight stages, ps
 P_LANE = 34         # eight taps, line tap to far tap
 P_MEASURE = 42      # eight taps, mux branch offset seen by the samplers only
@@ -34,7 +34,7 @@ RAMP_KNOTS = 48
 P_RAMP_PPM = P_RAMP_TIME + RAMP_KNOTS
 P_SIZE = P_RAMP_PPM + RAMP_KNOTS
 
-# rows of the vctrl table: the grid, four bands' trim-16 delay, the pump's tracking
+# rows of the vctrl table: the grid, four bands' mid-scale delay, the pump's tracking
 ICP_ROW = 5
 
 # float state (sf)
@@ -114,7 +114,7 @@ def interpolate(x, table, row):
 
 @njit(cache=True)
 def stage_delays(vctrl, band, ctl, pf, table, ratio, out):
-    # Each stage is its band's trim-16 curve times its own ratio for its code,
+    # Each stage is its band's mid-scale curve times its own ratio for its code,
     # the ratio taken linearly in vctrl between the thresholds and held outside.
     base = interpolate(vctrl, table, 1 + band)
     share = threshold_share(vctrl, pf)

@@ -12,10 +12,11 @@ PLACEHOLDER = ROOT / "tests" / "cases" / "model_params_placeholder.json"
 
 BANDS = 4
 STAGES = 8
-CODES = 32
+TRIM_BITS = 6
+CODES = 1 << TRIM_BITS
 HELPER_BANDS = 16
 HELPER_CODES = 512
-TRIM_MID = 16
+TRIM_MID = CODES // 2
 SEEDS = tuple(range(1, 21))
 EDGES = ("rise", "fall")
 
@@ -98,7 +99,7 @@ class Params:
     def loop_gain(self, band, f_ghz, vctrl=None):
         """Fraction of the line's error removed per reference cycle, and the bandwidth in MHz.
 
-        The pump is taken at vctrl, or where the band's trim-16 delay is an eighth of the period.
+        The pump is taken at vctrl, or where the band's mid-scale delay is an eighth of the period.
         """
         if vctrl is None:
             vctrl = self.lock_vctrl(band, f_ghz)
@@ -108,12 +109,12 @@ class Params:
         return gain, -math.log(1 - gain) * f_ghz * 1e3 / (2 * math.pi)
 
     def lock_vctrl(self, band, f_ghz):
-        """vctrl at which the band's trim-16 delay is an eighth of the period, held at the grid's ends."""
+        """vctrl at which the band's mid-scale delay is an eighth of the period, held at the grid's ends."""
         delay = self.delay_ps[band]
         order = np.argsort(delay)
         return float(np.interp(1e3 / f_ghz / STAGES, delay[order], self.vctrl[order]))
 
-    def trim_16_delay(self, band, vctrl):
+    def mid_trim_delay(self, band, vctrl):
         return float(np.interp(vctrl, self.vctrl, self.delay_ps[band]))
 
     def chain_trim_ps(self):
@@ -121,11 +122,11 @@ class Params:
         return np.stack([self.trim_ps[edge][:, :, k, :] for k, edge in enumerate(CHAIN_EDGES)], axis=2)
 
     def trim_ratio(self):
-        """The chain's trim table over the trim-16 curve at each threshold, for the plant."""
+        """The chain's trim table over the mid-scale curve at each threshold, for the plant."""
         ratio = self.chain_trim_ps()
         for band in range(BANDS):
             for threshold, vctrl in enumerate(self.trim_vctrl):
-                ratio[band, threshold] /= self.trim_16_delay(band, vctrl)
+                ratio[band, threshold] /= self.mid_trim_delay(band, vctrl)
         return ratio
 
     def with_band_delay(self, band, extra_ps):
@@ -142,7 +143,7 @@ class Params:
         return self.spacing_offsets_ps[(seed - 1) % len(SEEDS) + 1]["rise"]
 
     def trim_reach_ps(self, band):
-        """Least reach of any stage from code 16 toward less and more delay, mid-way between the thresholds."""
+        """Least reach of any stage from mid-scale toward less and more delay, mid-way between the thresholds."""
         table = self.chain_trim_ps()[band].mean(axis=0)
         middle = table[:, TRIM_MID]
         return float(np.min(middle - table.min(axis=1))), float(np.min(table.max(axis=1) - middle))
@@ -229,6 +230,9 @@ def _stage(stage):
 
 
 def _trim_table(stage, vctrl):
+    bits = _need(stage, "trim_bits", "stage.json")
+    if bits != TRIM_BITS:
+        raise ParameterError(f"stage.json has a {bits!r}-bit trim, and the controller a {TRIM_BITS}-bit one")
     table = _need(stage, "trim_table", "stage.json")
     points = _array(_need(table, "vctrl_v", "stage.json trim_table"), "stage.json trim_table vctrl_v", (2,))
     if not vctrl[0] <= points[0] < points[1] <= vctrl[-1]:

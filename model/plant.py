@@ -14,7 +14,7 @@ them. Nothing reaches the samplers while gate_en is low, so the beats hold.
 
 One clk_cal cycle is eight helper cycles. The reference edges inside it are
 worked one by one in numba (model.kernels.advance): each stage's delay from
-the trim table for its own edge and code, scaled onto its band's trim-16
+the trim table for its own edge and code, scaled onto its band's mid-scale
 curve at the present vctrl, plus its seed's measured mismatch; the pump
 moving vctrl by Icp*|e|/C_ctrl with e the ph8 edge less the reference edge;
 lock, late and order at ph8's rise; the counter and ref/64; and the two
@@ -61,7 +61,7 @@ from . import params as parameters
 
 NOISE_BLOCK = 1 << 18
 NOISE_MARGIN = 1 << 16   # far more than 1,024 clk_cal cycles use
-TRIM_BITS = 5
+TRIM_BITS = parameters.TRIM_BITS
 
 # brume_ctrl outputs the plant reads, those from sel on in the order of the control vector
 CONTROLS = ("band", "trim", "hband", "hcode", "sel", "swap", "window", "clr", "pre", "pd_en", "gate_en")
@@ -71,13 +71,13 @@ READOUT = itemgetter(K.I_A2, K.I_B2, K.I_COUNT, K.I_OVF, K.I_LOCK, K.I_LATE, K.I
 
 
 def unpack_trims(bus):
-    return [(bus >> (TRIM_BITS * k)) & 31 for k in range(8)]
+    return [(bus >> (TRIM_BITS * k)) & (parameters.CODES - 1) for k in range(8)]
 
 
 def pack_trims(trims):
     bus = 0
     for k, code in enumerate(trims):
-        bus |= (int(code) & 31) << (TRIM_BITS * k)
+        bus |= (int(code) & (parameters.CODES - 1)) << (TRIM_BITS * k)
     return bus
 
 
@@ -117,7 +117,7 @@ class Plant:
         # stage of that spacing as a share of the delay where it was measured.
         self.lane[:] = p.tap_offset_ps["rise"]
         if mismatch:
-            measured_at = p.trim_16_delay(p.mismatch_band, p.mismatch_vctrl)
+            measured_at = p.mid_trim_delay(p.mismatch_band, p.mismatch_vctrl)
             self.mismatch[:] = p.spacing_offsets(seed) / measured_at
         draw = (lambda sigma, n: self.rng.normal(0.0, sigma, n)) if mismatch else (lambda sigma, n: np.zeros(n))
         self.measure[:] = draw(p.mux_sigma_ps, 8)

@@ -18,7 +18,7 @@ from model import params as model_params  # noqa: E402
 from model.controller import FE_IDLE, FE_RISE, Config, Controller  # noqa: E402
 from model.plant import Plant, unpack_trims  # noqa: E402
 
-OUTPUTS = (("band", 2), ("trim", 40), ("hband", 4), ("hcode", 9), ("sel", 3), ("swap", 1),
+OUTPUTS = (("band", 2), ("trim", 8 * model_params.TRIM_BITS), ("hband", 4), ("hcode", 9), ("sel", 3), ("swap", 1),
            ("window", 1), ("clr", 1), ("pre", 1), ("pd_en", 1), ("gate_en", 1), ("locked", 1),
            ("calibrated", 1), ("lost", 1), ("err", 1), ("trim_railed", 1))
 INPUTS = (("beat_a", 1), ("beat_b", 1), ("count", 12), ("ovf", 1), ("lock", 1), ("late", 1),

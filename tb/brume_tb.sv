@@ -5,11 +5,12 @@ module brume_tb #(
     parameter int BANG_PASSES = 8,
     parameter int POWERUP_CYCLES = 65536,
     parameter int FEED_ROWS  = 32,
-    parameter int ROW_WORDS  = 32
+    parameter int ROW_WORDS  = 32,
+    parameter int TRIM_BITS  = 6
 ) (
     input  logic        rst_n,
     input  logic [22:0] plant_in,
-    output logic [68:0] plant_out
+    output logic [8*TRIM_BITS+28:0] plant_out
 );
     // The clock is made here because cocotb's own clock costs Icarus about as
     // much CPU a cycle as brume_ctrl itself.
@@ -25,7 +26,7 @@ module brume_tb #(
     assign applied = playing ? fed : plant_in;
 
     // outputs and state must hold while the fed inputs play
-    logic [68:0] held_out;
+    logic [8*TRIM_BITS+28:0] held_out;
     logic [3:0]  held_state;
     logic        moved = 1'b0;
     logic [31:0] moved_at = '0;
@@ -49,7 +50,7 @@ module brume_tb #(
     end
 
     logic [1:0]  band;
-    logic [39:0] trim;
+    logic [8*TRIM_BITS-1:0] trim;
     logic [3:0]  hband;
     logic [8:0]  hcode;
     logic [2:0]  sel;
@@ -57,7 +58,7 @@ module brume_tb #(
 
     // inputs, MSB first: beat_a beat_b count ovf lock late order vwin_hi vwin_lo refdiv cal_req
     brume_ctrl #(.M_BINARY(M_BINARY), .M_FINE(M_FINE), .BANG_PASSES(BANG_PASSES),
-                 .POWERUP_CYCLES(POWERUP_CYCLES)) ctrl (
+                 .POWERUP_CYCLES(POWERUP_CYCLES), .TRIM_BITS(TRIM_BITS)) ctrl (
         .clk_cal, .rst_n,
         .beat_a  (applied[22]),
         .beat_b  (applied[21]),

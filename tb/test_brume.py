@@ -10,6 +10,7 @@ import cocotb
 import numpy as np
 
 from bench import Bench, calibrated, halted
+from model.controller import BINARY_STEPS
 
 LSB_PS = 0.24              # band 0 trim LSB of the placeholder line
 WINDOW_PPM = (600, 1200)
@@ -261,7 +262,7 @@ async def baseline_trims(dut):
 async def moves_from_baseline(dut, change):
     """Each trim's move from the baseline, less the move that all of them share.
 
-    Holding the mean trim at 16 leaves the common level free by one code, and
+    Holding the mean trim at mid-scale leaves the common level free by one code, and
     moving every trim together changes no spacing, so the median move is taken
     off before any one trim is judged.
     """
@@ -315,21 +316,26 @@ async def r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes(dut):
     bench = await start(dut, seed=73, helper=noisy_helper)
     passes, last = [], None
 
+    # A stage still travelling after the eighth pass locks and asks for more
+    # passes, so the case follows every requested CAL until none is pending.
     def watch(b):
         nonlocal last
         if b.state == "CAL_NEXT" and b.cycle != last:
             last = b.cycle
             passes.append(b.trims)
-        return calibrated(b) or halted(b)
+        twin = b.twin
+        return calibrated(b) and twin.state == "LOCKED" and not twin.cal_pending or halted(b)
 
-    await bench.expect(700_000, watch, "calibrated or err")
+    await bench.expect(2 * CAL_CYCLES, watch, "calibrated with no CAL pending, or err", batch=True)
     assert bench.out["err"] == 0, f"err, codes by pass {passes}"
-    # two binary passes at five bits, then eight bang-bang passes
-    assert len(passes) == 10, f"{len(passes)} passes"
     for codes in passes:
         dut._log.info("codes after a pass %s", codes)
+    # the binary passes, then eight bang-bang passes in each CAL
+    bang = len(passes) - len(BINARY_STEPS)
+    assert bang >= 8 and bang % 8 == 0, f"{len(passes)} passes"
     means = [(sum(codes) + 2) // 4 for codes in zip(*passes[-4:])]
-    dut._log.info("final trims %s, spacing errors %s ps", bench.trims, bench.spacing_errors().round(2))
+    dut._log.info("final trims %s after %d CAL runs, spacing errors %s ps", bench.trims, bang // 8,
+                  bench.spacing_errors().round(2))
     assert bench.trims == means
     # the last reading alone would have left at least one stage elsewhere
     assert bench.trims != passes[-1]
@@ -338,9 +344,9 @@ async def r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes(dut):
 
 @cocotb.test()
 async def railed_trim_holds_and_reports(dut):
-    # stage 5 slower than all 31 codes can take back
+    # stage 5 slower than every code below mid-scale can take back
     bench = await start(dut, seed=72, mismatch=False, noise=False)
-    bench.plant.set_stage_extra(5, 6.0)
+    bench.plant.set_stage_extra(5, 10.0)
     await calibrate(bench)
     assert bench.trims[4] == 0 and bench.out["trim_railed"] == 1
 

@@ -35,7 +35,7 @@ def test_spacing_items_at_4ghz(placeholder):
     assert items["mux input paths"] == pytest.approx(math.sqrt(2) * 0.1)
 
     # band 1 steps 0.26 ps a code at the middle of vwin and scales with the delay to its slow end
-    slow_end = placeholder.trim_16_delay(1, placeholder.vwin_lo) / placeholder.trim_16_delay(1, 0.35)
+    slow_end = placeholder.mid_trim_delay(1, placeholder.vwin_lo) / placeholder.mid_trim_delay(1, 0.35)
     assert result["half_lsb_ps"] == pytest.approx(0.26 * slow_end / 2, rel=1e-3)
     assert result["pulling_ps"] == pytest.approx(31.25 * 3 / 900)
     assert result["worst_ps"] == pytest.approx(result["half_lsb_ps"] + result["pulling_ps"]
@@ -75,9 +75,9 @@ def test_calibration_time():
 
 
 def test_trim_reach_against_offsets(placeholder):
-    # 15 codes of 0.26 ps down from mid-scale, against 4 sigma of mismatch and the static error
+    # 31 codes of 0.26 ps up from mid-scale, against 4 sigma of mismatch and the static error
     result = budget.spacing(placeholder, 4.0, band=1)
-    assert result["trim_reach_ps"] == pytest.approx(15 * 0.26, rel=0.02)
+    assert result["trim_reach_ps"] == pytest.approx(31 * 0.26, rel=0.02)
     sigma = max(placeholder.mismatch_sigma_ps["rise"])
     assert result["offset_to_cover_ps"] == pytest.approx(4 * sigma + 0.8, abs=1e-6)
 

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop, params  # noqa: E402
 from model.controller import (BINARY_STEPS, FE_IDLE, FE_LAST_COUNT, FE_RISE, FE_SIZE, FE_VWIN_ON,  # noqa: E402
-                              TRIM_BITS, Config, Controller, front_end, vwin_window)
+                              TRIM_BITS, TRIM_MID, Config, Controller, front_end, vwin_window)
 from model.plant import Plant  # noqa: E402
 
 QUICK = Config(binary_windows=4, bang_windows=16, powerup_cycles=1024)
@@ -87,7 +87,7 @@ def test_vwin_window_keeps_the_last_whole_counts(hi, lo):
 # reset and inputs
 def test_reset_outputs_and_release_edge():
     controller = Controller()
-    assert controller.out["pre"] == 1 and controller.out["trim"] == sum(16 << (5 * k) for k in range(8))
+    assert controller.out["pre"] == 1 and controller.out["trim"] == sum(TRIM_MID << (TRIM_BITS * k) for k in range(8))
     assert (controller.out["hband"], controller.out["hcode"], controller.out["trim_railed"]) == (8, 256, 0)
     controller.step(idle_inputs())
     assert controller.wait_count == 0
@@ -104,9 +104,9 @@ def test_garbled_inputs_fail():
 
 def test_config_the_rtl_cannot_build_fails():
     with pytest.raises(ValueError, match="binary_steps"):
-        Controller(Config(binary_steps=(8, 4, 2, 1, 1)))
+        Controller(Config(binary_steps=(16, 8, 4, 2, 1, 1)))
     with pytest.raises(ValueError, match="binary_steps"):
-        Controller(Config(binary_steps=(16, 8, 4)))
+        Controller(Config(binary_steps=(32, 16, 8, 4)))
     with pytest.raises(ValueError, match="power of two"):
         Controller(Config(bang_windows=96))
     with pytest.raises(ValueError, match="last 4"):
@@ -116,7 +116,7 @@ def test_config_the_rtl_cannot_build_fails():
 
 
 def test_binary_steps_come_from_the_trim_width():
-    assert TRIM_BITS == 5 and BINARY_STEPS == (8, 4)
+    assert TRIM_BITS == 6 and BINARY_STEPS == (16, 8, 4)
 
 
 # the loop's batched waits
@@ -175,7 +175,7 @@ def test_start_up_at_4ghz_calibrates_at_product_m(placeholder):
 
 def test_stage_beyond_trim_range_rails_and_reports(placeholder):
     plant = Plant(placeholder, seed=8, f_ghz=4.0, mismatch=False, noise=False)
-    plant.set_stage_extra(5, 6.0)
+    plant.set_stage_extra(5, 10.0)
     controller = Controller(QUICK)
     start_up(plant, controller)
     assert loop.calibrated(plant, controller)

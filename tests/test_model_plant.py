@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import kernels as K, loop, params  # noqa: E402
 from model.plant import Plant, pack_trims, unpack_trims  # noqa: E402
+from model.params import CODES, TRIM_BITS, TRIM_MID  # noqa: E402
 
 PLACEHOLDER = json.loads(params.PLACEHOLDER.read_text())
 
@@ -25,7 +26,7 @@ def write_set(folder, stage=None, helper=None, pump=None):
 
 
 def outputs(**changes):
-    base = {"band": 0, "trim": pack_trims([16] * 8), "hband": 8, "hcode": 256, "sel": 0, "swap": 0,
+    base = {"band": 0, "trim": pack_trims([TRIM_MID] * 8), "hband": 8, "hcode": 256, "sel": 0, "swap": 0,
             "window": 0, "clr": 0, "pre": 0, "pd_en": 1, "gate_en": 1}
     base.update(changes)
     return base
@@ -83,6 +84,13 @@ def test_missing_key_fails(tmp_path, section, key):
         params.load(write_set(tmp_path, **{section: doc}))
 
 
+def test_trim_width_other_than_the_controllers_fails(tmp_path):
+    stage = copy("stage")
+    stage["trim_bits"] = 5
+    with pytest.raises(params.ParameterError, match="5-bit"):
+        params.load(write_set(tmp_path, stage=stage))
+
+
 def test_short_trim_row_fails(tmp_path):
     stage = copy("stage")
     stage["trim_table"]["bands"]["2"]["fall"][1][4] = stage["trim_table"]["bands"]["2"]["fall"][1][4][:31]
@@ -127,9 +135,9 @@ def test_packed_file_loads_and_needs_every_section(tmp_path):
 
 # plant
 def test_trim_bus_round_trip():
-    trims = [0, 31, 5, 16, 17, 30, 1, 9]
+    trims = [0, CODES - 1, 5, TRIM_MID, TRIM_MID + 1, CODES - 2, 1, 9]
     assert unpack_trims(pack_trims(trims)) == trims
-    assert pack_trims([1] + [0] * 7) == 1 and pack_trims([0] * 7 + [1]) == 1 << 35
+    assert pack_trims([1] + [0] * 7) == 1 and pack_trims([0] * 7 + [1]) == 1 << (7 * TRIM_BITS)
 
 
 def test_dll_locks_at_one_period(placeholder):
@@ -253,19 +261,19 @@ def test_stage_delay_comes_from_its_own_edge_and_code(tmp_path):
     stage = one_stage_table(stage, 1, 3, "fall", 21, 99.0, 99.0)
     loaded = params.load(write_set(tmp_path, stage=stage))
     plant = Plant(loaded, seed=1, mismatch=False, noise=False)
-    plant.apply(outputs(band=1, trim=pack_trims([16, 16, 20, 16, 16, 16, 16, 16])))
+    plant.apply(outputs(band=1, trim=pack_trims([TRIM_MID, TRIM_MID, 20, TRIM_MID, TRIM_MID, TRIM_MID, TRIM_MID, TRIM_MID])))
     low, high = loaded.trim_vctrl
-    for vctrl, expected in ((low, 40.0), (high, 30.0), (low - 0.05, 40.0 / loaded.trim_16_delay(1, low))):
+    for vctrl, expected in ((low, 40.0), (high, 30.0), (low - 0.05, 40.0 / loaded.mid_trim_delay(1, low))):
         plant.sf[K.S_VCTRL] = vctrl
         if vctrl < low:
-            expected *= loaded.trim_16_delay(1, vctrl)
+            expected *= loaded.mid_trim_delay(1, vctrl)
         assert plant.stage_delays()[2] == pytest.approx(expected, abs=1e-9)
 
-    # half-way in vctrl the ratio to the trim-16 curve is half-way too
+    # half-way in vctrl the ratio to the mid-scale curve is half-way too
     middle = 0.5 * (low + high)
     plant.sf[K.S_VCTRL] = middle
-    ratio = 0.5 * (40.0 / loaded.trim_16_delay(1, low) + 30.0 / loaded.trim_16_delay(1, high))
-    assert plant.stage_delays()[2] == pytest.approx(ratio * loaded.trim_16_delay(1, middle), abs=1e-9)
+    ratio = 0.5 * (40.0 / loaded.mid_trim_delay(1, low) + 30.0 / loaded.mid_trim_delay(1, high))
+    assert plant.stage_delays()[2] == pytest.approx(ratio * loaded.mid_trim_delay(1, middle), abs=1e-9)
 
 
 def test_far_taps_carry_their_tap_offsets(tmp_path, placeholder):
@@ -345,7 +353,7 @@ def test_helper_walk_reaches_its_jitter_over_one_window(tmp_path, window_ns):
 
 def test_edge_sums_place_the_taps_as_the_stage_delays_do(placeholder):
     plant = Plant(placeholder, seed=9, f_ghz=4.0)
-    plant.apply(outputs(band=2, trim=pack_trims([0, 31, 5, 16, 17, 30, 1, 9])))
+    plant.apply(outputs(band=2, trim=pack_trims([0, CODES - 1, 5, TRIM_MID, TRIM_MID + 1, CODES - 2, 1, 9])))
     plant.set_stage_extra(4, 1.5)
     for vctrl in (0.05, 0.3, 0.65):
         plant.sf[K.S_VCTRL] = vctrl

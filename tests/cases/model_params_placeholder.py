@@ -8,11 +8,14 @@ tracking is written flat.
 
 import json
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
 FILE = Path(__file__).resolve().with_suffix(".json")
+sys.path.insert(0, str(FILE.parents[2]))
+from model.params import CODES, TRIM_BITS, TRIM_MID  # noqa: E402
 SEEDS = range(1, 21)
 
 # both edges alike, and odd and even spines equal at tt as the plan sizes them,
@@ -35,7 +38,7 @@ STARTUP_SETTLE_US = 45.0
 
 NOTE = ("Placeholder written from the plan's figures, not a simulation. Stage delay is linear in vctrl "
         "between vwin_lo and vwin_hi (33.0, 36.5, 40.0 and 43.5 ps down by 10 ps for bands 0 to 3) and bends "
-        "slightly outside. The trim table scales that curve by (code - 16) x trim_lsb_ps at the middle of "
+        "slightly outside. The trim table scales that curve by (code - mid-scale) x trim_lsb_ps at the middle of "
         "vwin, the same on both edges, and every spine takes 20 ps, so a line without mismatch is ideal. "
         "Mismatch is a seeded normal draw of 0.85 ps a stage, its mean taken off, so about 0.8 ps a spacing. "
         "Helper band b spans 6 % from 3.15 GHz x 1.03^b over codes 0 to 511, pulled 10 ppm on average and "
@@ -57,7 +60,7 @@ def trim_table(stage):
     vctrl = np.array(stage["vctrl"])
     points = [stage["vwin_lo"], stage["vwin_hi"]]
     middle = 0.5 * sum(points)
-    codes = np.arange(32) - 16
+    codes = np.arange(CODES) - TRIM_MID
     bands = {}
     for band in range(4):
         curve = np.array(stage["delay_ps"][str(band)])
@@ -96,6 +99,7 @@ def main():
     doc["note"] = NOTE
     stage, helper = doc["stage"], doc["helper"]
     stage.pop("starve_nfin", None)
+    stage["trim_bits"] = TRIM_BITS
     stage["trim_table"] = trim_table(stage)
     stage["tap_offset_ps"] = {edge: [SPINE_PS] * 8 for edge in EDGES}
     stage["mismatch"] = mismatch(stage)

@@ -13,11 +13,11 @@ We take the stage delays first. The line follows the reference's rising edge,
 so odd stages show a falling output and even stages a rising one, and each stage
 uses the trim table of its own edge, at its own code. The table gives the delay
 at the two vwin thresholds only. In between we take the ratio of the table to
-the band's trim-16 curve (delay_ps) at each threshold, interpolate that ratio
+the band's mid-scale curve (delay_ps) at each threshold, interpolate that ratio
 linearly in vctrl and multiply it onto the curve, and outside the thresholds the
 ratio is held. Nothing is interpolated between codes. For example, a stage
 whose code 20 gives 40.0 ps at vwin_lo and 30.0 ps at vwin_hi, on a band whose
-trim-16 curve reads 33.0 and 23.0 ps there, runs at 1.258 times the curve
+mid-scale curve reads 33.0 and 23.0 ps there, runs at 1.258 times the curve
 half-way up (35.2 ps where the curve reads 28.0 ps). The seed's mismatch and any extra delay a test adds come on top.
 The line delay D is the sum of the eight.
 
@@ -73,7 +73,7 @@ Mismatch comes from the line characteriser's delvtrand runs: for seeds 1 to 20 i
 gives each far-tap spacing's offset in ps against the same line without
 mismatch, on stage, trimsync, gate and spine devices. Seed s of the model takes
 those eight offsets (rising far tap) and adds spacing k's offset to stage k, as a
-share of the trim-16 delay at the band and vctrl where it was measured, so the
+share of the mid-scale delay at the band and vctrl where it was measured, so the
 offset scales with the band at other frequencies. Seeds past 20 reuse seeds 1 to
 20 in turn. Spacing 1 is taken from the previous cycle's tap 8 at the line's own
 delay, so the sum of the eight offsets is the change of D that the mismatch
