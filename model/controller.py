@@ -564,8 +564,7 @@ class Controller:
         first_mean = cfg.bang_passes - cfg.mean_passes
         totals = [(2 if self.passes == first_mean else total) + code
                   for total, code in zip(self.trim_total, self.trims)]
-        cal_finish = (state == "CAL_NEXT" and self.bang and self.passes == cfg.bang_passes - 1
-                      and self.travelling == 0)
+        cal_finish = state == "CAL_NEXT" and self.bang and self.passes == cfg.bang_passes - 1
 
         nx["trim_sum"] = sum(self.trims)
         trims = self.trims
@@ -580,7 +579,9 @@ class Controller:
             trims = list(trims)
             trims[spacing] = trim_next
         elif cal_finish and not ref_missing:
-            trims = [total >> 2 for total in totals]
+            # a stage still travelling keeps its code
+            trims = [code if self.travelling >> k & 1 else total >> 2
+                     for k, (total, code) in enumerate(zip(totals, self.trims))]
         nx["trims"] = trims
 
         error_shift = (state == "CAL_DECIDE" and self.decide_apply

@@ -628,7 +628,7 @@ module brume_ctrl #(
         for (int k = 0; k < 8; k++)
             totals[k] = (pass == 3'(FIRST_MEAN) ? TOTAL_BITS'(2) : trim_total[k]) + TOTAL_BITS'(trim_code[k]);
 
-    assign cal_finish = state == S_CAL_NEXT && bang && pass == 3'(BANG_PASSES - 1) && travelling == '0;
+    assign cal_finish = state == S_CAL_NEXT && bang && pass == 3'(BANG_PASSES - 1);
 
     always_ff @(posedge clk_cal or negedge reset_n)
         if (!reset_n)
@@ -658,7 +658,9 @@ module brume_ctrl #(
         else if (trim_write)
             trim_code[spacing] <= trim_next;
         else if (cal_finish && !ref_missing)
-            for (int k = 0; k < 8; k++) trim_code[k] <= totals[k][TOTAL_BITS-1:2];
+            // a stage still travelling keeps its code
+            for (int k = 0; k < 8; k++)
+                if (!travelling[k]) trim_code[k] <= totals[k][TOTAL_BITS-1:2];
 
     // Errors shift in as each spacing finishes and rotate past the decision.
     logic error_shift;

@@ -316,27 +316,29 @@ async def r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes(dut):
     bench = await start(dut, seed=73, helper=noisy_helper)
     passes, last = [], None
 
-    # A stage still travelling after the eighth pass locks and asks for more
-    # passes, so the case follows every requested CAL until none is pending.
     def watch(b):
         nonlocal last
         if b.state == "CAL_NEXT" and b.cycle != last:
             last = b.cycle
             passes.append(b.trims)
-        twin = b.twin
-        return calibrated(b) and twin.state == "LOCKED" and not twin.cal_pending or halted(b)
+        return calibrated(b) or halted(b)
 
-    await bench.expect(2 * CAL_CYCLES, watch, "calibrated with no CAL pending, or err", batch=True)
+    await bench.expect(CAL_CYCLES, watch, "calibrated or err")
     assert bench.out["err"] == 0, f"err, codes by pass {passes}"
+    # the binary passes, then eight bang-bang passes
+    assert len(passes) == len(BINARY_STEPS) + 8, f"{len(passes)} passes"
     for codes in passes:
         dut._log.info("codes after a pass %s", codes)
-    # the binary passes, then eight bang-bang passes in each CAL
-    bang = len(passes) - len(BINARY_STEPS)
-    assert bang >= 8 and bang % 8 == 0, f"{len(passes)} passes"
+
+    # A stage that moved the same way in each of the last four passes is still
+    # travelling and keeps its code. Every other stage ends on its mean.
+    moves = np.sign(np.diff(np.array(passes[-5:]), axis=0))
+    travelling = [bool(abs(moves[:, k].sum()) == 4) for k in range(8)]
     means = [(sum(codes) + 2) // 4 for codes in zip(*passes[-4:])]
-    dut._log.info("final trims %s after %d CAL runs, spacing errors %s ps", bench.trims, bang // 8,
+    expected = [code if moving else mean for code, moving, mean in zip(passes[-1], travelling, means)]
+    dut._log.info("final trims %s, travelling %s, spacing errors %s ps", bench.trims, travelling,
                   bench.spacing_errors().round(2))
-    assert bench.trims == means
+    assert bench.trims == expected
     # the last reading alone would have left at least one stage elsewhere
     assert bench.trims != passes[-1]
     assert max(abs(bench.spacing_errors())) <= 1.5

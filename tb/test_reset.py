@@ -2,14 +2,19 @@
 
 import json
 import os
+import sys
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, Timer
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.params import TRIM_BITS, TRIM_MID  # noqa: E402
+
 OUTPUTS = ("band", "trim", "hband", "hcode", "sel", "swap", "window", "clr", "pre", "pd_en", "gate_en",
            "locked", "calibrated", "lost", "err", "trim_railed")
-RESET_VALUES = {"band": 0, "trim": sum(16 << (5 * k) for k in range(8)), "hband": 8, "hcode": 256,
+RESET_VALUES = {"band": 0, "trim": sum(TRIM_MID << (TRIM_BITS * k) for k in range(8)), "hband": 8, "hcode": 256,
                 "window": 0, "pre": 1, "pd_en": 0, "gate_en": 0, "locked": 0, "calibrated": 0, "lost": 0,
                 "err": 0, "trim_railed": 0}
 

@@ -61,7 +61,7 @@ The trim width is one parameter (TRIM_BITS, 6), and mid-scale, the rails and the
 
 Each trim ends on the rounded mean of its codes after the last four passes. One accumulator per stage (TRIM_BITS + 2 bits) is loaded with 2 plus the code after pass five and adds the codes after passes six and seven. After pass eight the trim is written with (accumulator + code) / 4, and the 2 makes this division round to nearest. A stage dithering between two codes thus ends on the better of the two, whatever the last single reading said. For example, codes of 14, 15, 14 and 15 give (2 + 58)/4 = 15, and 14, 14, 15 and 14 give 14.
 
-A stage that moved the same way in each of the last four passes is still travelling, and its mean is not its code (register `travelling`). A hold or a reversal in any of those passes clears it. CAL then does not give err. The line locks on the codes it has, calibrated is set, and CAL is requested again, so that more bang-bang passes run under the lock flag as after a band-changing relock. A travelling stage ends on its best code or at a rail. A trim at 0 or 63 that is pushed further out holds, which does not count as a move, and sets trim_railed, which stays high until the next CAL starts. A part with a railed stage thus reports it and still calibrates the others. We first gave err for a travelling stage, but at the measured helper noise that ended 7 of 40 tt start-ups (doc/failures/model-cal-travelling-stage-err.md), and the rail already reports a stage that can never arrive.
+A stage that moved the same way in each of the last four passes is still travelling, and its mean is not its code (register `travelling`). A hold or a reversal in any of those passes clears it. CAL then does not give err. Such a stage keeps its last code while every other stage takes its mean, calibrated is set, and CAL is requested again, so that more bang-bang passes run under the lock flag as after a band-changing relock. A travelling stage ends on its best code or at a rail. A trim at 0 or 63 that is pushed further out holds, which does not count as a move, and sets trim_railed, which stays high until the next CAL starts. A part with a railed stage thus reports it and still calibrates the others. We first gave err for a travelling stage, but at the measured helper noise that ended 7 of 40 tt start-ups (doc/failures/model-cal-travelling-stage-err.md), and the rail already reports a stage that can never arrive.
 
 After every pass all trims move together by one code at a time until their sum is within 124 to 132 (mean 16 ± ½), so they stay away from their rails. This mean hold leaves a trim that sits at a rail where it is, so that the next push finds it there. Neither the mean-error removal nor the mean hold changes with the new rules. The mean hold moves every trim alike, so it changes no spacing and no decision, and the average of the last four codes keeps the common level within a code of mid-scale.
 
