@@ -22,7 +22,8 @@ from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, _joined, _subckt_blocks, cpu_seconds, fail, measured, report, report_cpu
 
 # A 6-bit trim changes CODES and the line's deck generator, nothing else here.
-CODES = 32
+TRIM_BITS = 5
+CODES = 1 << TRIM_BITS
 TRIM_MID = CODES // 2
 BITS = (CODES - 1).bit_length()
 
@@ -802,6 +803,7 @@ def main():
         "corner": first.settings["name"],
         "temp": first.settings["temp"],
         "vdd": vdd,
+        "trim_bits": TRIM_BITS,
         "codes": CODES,
         "vctrl": [round(v, 5) for v in sweep_v],
         "delay_ps": {str(band): [round(float(d), 3) for d in curves[band]] for band in BANDS},

@@ -12,7 +12,7 @@ PLACEHOLDER = ROOT / "tests" / "cases" / "model_params_placeholder.json"
 
 BANDS = 4
 STAGES = 8
-TRIM_BITS = 6
+TRIM_BITS = 5
 CODES = 1 << TRIM_BITS
 HELPER_BANDS = 16
 HELPER_CODES = 512

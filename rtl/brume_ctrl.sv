@@ -7,7 +7,7 @@
 // the reference for as long as the lock flag is set.
 
 module brume_ctrl #(
-    parameter int TRIM_BITS      = 6,
+    parameter int TRIM_BITS      = 5,
     parameter int M_BINARY       = 64,
     parameter int M_FINE         = 128,
     parameter int BANG_PASSES    = 8,

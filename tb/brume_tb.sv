@@ -6,7 +6,7 @@ module brume_tb #(
     parameter int POWERUP_CYCLES = 65536,
     parameter int FEED_ROWS  = 32,
     parameter int ROW_WORDS  = 32,
-    parameter int TRIM_BITS  = 6
+    parameter int TRIM_BITS  = 5
 ) (
     input  logic        rst_n,
     input  logic [22:0] plant_in,

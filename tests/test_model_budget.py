@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import budget, params  # noqa: E402
+from model.params import TRIM_MID  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -75,9 +76,9 @@ def test_calibration_time():
 
 
 def test_trim_reach_against_offsets(placeholder):
-    # 31 codes of 0.26 ps up from mid-scale, against 4 sigma of mismatch and the static error
+    # codes/2 - 1 codes of 0.26 ps up from mid-scale, against 4 sigma of mismatch and the static error
     result = budget.spacing(placeholder, 4.0, band=1)
-    assert result["trim_reach_ps"] == pytest.approx(31 * 0.26, rel=0.02)
+    assert result["trim_reach_ps"] == pytest.approx((TRIM_MID - 1) * 0.26, rel=0.02)
     sigma = max(placeholder.mismatch_sigma_ps["rise"])
     assert result["offset_to_cover_ps"] == pytest.approx(4 * sigma + 0.8, abs=1e-6)
 

@@ -104,9 +104,9 @@ def test_garbled_inputs_fail():
 
 def test_config_the_rtl_cannot_build_fails():
     with pytest.raises(ValueError, match="binary_steps"):
-        Controller(Config(binary_steps=(16, 8, 4, 2, 1, 1)))
+        Controller(Config(binary_steps=(TRIM_MID // 2, TRIM_MID // 4, 2, 1, 1, 1)))
     with pytest.raises(ValueError, match="binary_steps"):
-        Controller(Config(binary_steps=(32, 16, 8, 4)))
+        Controller(Config(binary_steps=(TRIM_MID, TRIM_MID // 2, TRIM_MID // 4)))
     with pytest.raises(ValueError, match="power of two"):
         Controller(Config(bang_windows=96))
     with pytest.raises(ValueError, match="last 4"):
@@ -116,7 +116,7 @@ def test_config_the_rtl_cannot_build_fails():
 
 
 def test_binary_steps_come_from_the_trim_width():
-    assert TRIM_BITS == 6 and BINARY_STEPS == (16, 8, 4)
+    assert BINARY_STEPS == {5: (8, 4), 6: (16, 8, 4)}[TRIM_BITS]
 
 
 # the loop's batched waits

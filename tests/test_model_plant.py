@@ -86,8 +86,8 @@ def test_missing_key_fails(tmp_path, section, key):
 
 def test_trim_width_other_than_the_controllers_fails(tmp_path):
     stage = copy("stage")
-    stage["trim_bits"] = 5
-    with pytest.raises(params.ParameterError, match="5-bit"):
+    stage["trim_bits"] = TRIM_BITS + 1
+    with pytest.raises(params.ParameterError, match=f"{TRIM_BITS + 1}-bit"):
         params.load(write_set(tmp_path, stage=stage))
 
 

@@ -14,7 +14,7 @@ After reset `pre` holds vctrl at the minimum-delay end, band 0 (fastest) is sele
 | BAND | The same 64 samples. vwin_hi or vwin_lo on 32 or more of them flags the band, and we step toward the middle (vwin_hi means the band is too slow, so band − 1) | no flag, a band at the end of the range, a flagged band whose neighbour toward the middle doesn't lock, or the better of two flagged neighbours |
 | WAIT | After a power-on reset only, STEER waits until 2^16 clk_cal cycles have passed since reset release | POWERUP_CYCLES reached |
 | STEER | Gates open. Binary search on hcode over the band's whole range by the frequency count, then one code a step by N_b and its sign | N_b within 867 to 1,146 with the helper above |
-| CAL | LSB measurement on trim 1, binary-search passes at M_BINARY (steps of 16, 8 and 4 codes at six bits), then eight bang-bang passes at M_FINE, each trim ending on the rounded mean of its last four codes | eight passes done; a stage that moved the same way in each of the last four locks on its codes and requests more passes |
+| CAL | LSB measurement on trim 1, binary-search passes at M_BINARY (steps of 8 and 4 codes at five bits), then eight bang-bang passes at M_FINE, each trim ending on the rounded mean of its last four codes | eight passes done; a stage that moved the same way in each of the last four locks on its codes and requests more passes |
 | LOCKED | locked, calibrated and gate_en high | relock, re-steer, cal_req, loss |
 
 The helper's bias filters need about 45 µs (tt) to 66 µs (ss) after power-up to bring it within 50 ppm (estimate from their time constants), so STEER must not start before they have settled. HARMONIC and BAND take a few µs and run during the wait, which therefore lengthens the start-up only by the difference. At 400 MHz the wait is 164 µs. Relocks, re-steers and returns after a loss never wait, even when the loss came before the wait was over.
@@ -57,11 +57,11 @@ Inside the band the code holds. Outside, a long spacing means stage k is slow an
 
 The band B is measured at the start of every CAL. Trim 1 is set to 8, spacing 1 is measured with M_FINE windows, then trim 1 goes to 24 for a second measurement and back to its own code. One code moves its own spacing by 7/8 LSB (the loop takes 1/8 back from every stage), so half an LSB is 4/7 of the change a code, that is 1/28 of the change of E_1 over the 16 codes. We take 1/28 as 1/32 + 1/256, which makes B 1.6 % narrow. The two readings are taken from the accumulator before it saturates to the 12-bit store, because a pulled helper biases both of them alike. Binary passes divide B by M_FINE/M_BINARY. The band therefore follows the line's real LSB and the beat period at the start of CAL. A CAL that starts again after a missing beat or a loss measures the band again, and trim 1 still goes back to the code it had before the first start.
 
-The trim width is one parameter (TRIM_BITS, 6), and mid-scale, the rails and the binary steps follow from it. The binary search starts at mid-scale and takes steps of codes/4, codes/8 and so on down to 4 codes at M_BINARY = 64 windows, so six bits give steps of 16, 8 and 4. The model reads the width from the stage characterisation and refuses a set of another width. Smaller binary steps are left out, because at the measured helper noise the earlier steps of 2 and 1 codes were coin flips. Eight bang-bang passes of one code each at M_FINE = 128 windows follow. Their number is fixed, because a stage that already sits on its best code still moves in about half of the passes. A rule that waited for each stage to settle needed 9 to 11 passes at the budgeted noise in the Monte Carlo of the calibrated-loop review.
+The trim width is one parameter (TRIM_BITS, 5 today), and mid-scale, the rails and the binary steps follow from it. The binary search starts at mid-scale and takes steps of codes/4, codes/8 and so on down to 4 codes at M_BINARY = 64 windows, so five bits give steps of 8 and 4 and six bits would give 16, 8 and 4. The model reads the width from the stage characterisation and refuses a set of another width. Smaller binary steps are left out, because at the measured helper noise the earlier steps of 2 and 1 codes were coin flips. Eight bang-bang passes of one code each at M_FINE = 128 windows follow. Their number is fixed, because a stage that already sits on its best code still moves in about half of the passes. A rule that waited for each stage to settle needed 9 to 11 passes at the budgeted noise in the Monte Carlo of the calibrated-loop review.
 
 Each trim ends on the rounded mean of its codes after the last four passes. One accumulator per stage (TRIM_BITS + 2 bits) is loaded with 2 plus the code after pass five and adds the codes after passes six and seven. After pass eight the trim is written with (accumulator + code) / 4, and the 2 makes this division round to nearest. A stage dithering between two codes thus ends on the better of the two, whatever the last single reading said. For example, codes of 14, 15, 14 and 15 give (2 + 58)/4 = 15, and 14, 14, 15 and 14 give 14.
 
-A stage that moved the same way in each of the last four passes is still travelling, and its mean is not its code (register `travelling`). A hold or a reversal in any of those passes clears it. CAL then does not give err. Such a stage keeps its last code while every other stage takes its mean, calibrated is set, and CAL is requested again, so that more bang-bang passes run under the lock flag as after a band-changing relock. A travelling stage ends on its best code or at a rail. A trim at 0 or 63 that is pushed further out holds, which does not count as a move, and sets trim_railed, which stays high until the next CAL starts. A part with a railed stage thus reports it and still calibrates the others. We first gave err for a travelling stage, but at the measured helper noise that ended 7 of 40 tt start-ups (doc/failures/model-cal-travelling-stage-err.md), and the rail already reports a stage that can never arrive.
+A stage that moved the same way in each of the last four passes is still travelling, and its mean is not its code (register `travelling`). A hold or a reversal in any of those passes clears it. CAL then does not give err. Such a stage keeps its last code while every other stage takes its mean, calibrated is set, and CAL is requested again, so that more bang-bang passes run under the lock flag as after a band-changing relock. A travelling stage ends on its best code or at a rail. A trim at 0 or 31 that is pushed further out holds, which does not count as a move, and sets trim_railed, which stays high until the next CAL starts. A part with a railed stage thus reports it and still calibrates the others. We first gave err for a travelling stage, but at the measured helper noise that ended 7 of 40 tt start-ups (doc/failures/model-cal-travelling-stage-err.md), and the rail already reports a stage that can never arrive.
 
 After every pass all trims move together by one code at a time until their sum is within 124 to 132 (mean 16 ± ½), so they stay away from their rails. This mean hold leaves a trim that sits at a rail where it is, so that the next push finds it there. Neither the mean-error removal nor the mean hold changes with the new rules. The mean hold moves every trim alike, so it changes no spacing and no decision, and the average of the last four codes keeps the common level within a code of mid-scale.
 
@@ -121,7 +121,7 @@ At ff two 3.2 GHz relocks (seeds 1 and 3) requested CAL that had not ended withi
 | refdiv | in | 1 | ref/64, asynchronous |
 | cal_req | in | 1 | rising edge, latched, starts a CAL in LOCKED |
 | band | out | 2 | line band, 0 fastest |
-| trim | out | 8 × TRIM_BITS | trim k in trim[6k−1:6k−6] at six bits, a higher code adds delay |
+| trim | out | 8 × TRIM_BITS | trim k in trim[5k−1:5k−5] at five bits, a higher code adds delay |
 | hband, hcode | out | 4, 9 | helper band and fine code, higher is faster |
 | sel, swap | out | 3, 1 | phase mux, sel = k − 1 for trim k |
 | window, clr | out | 1 each | counter gate enable and clear |
