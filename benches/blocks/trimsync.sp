@@ -42,4 +42,5 @@ c_s3 s3 0 0.15f
 .control
 run
 echo "analysis done"
+quit
 .endc
