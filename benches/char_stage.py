@@ -406,8 +406,12 @@ def from_snapshot(start, codes, bias_nodes, vdd):
     return lines
 
 
-def clocked_run(run, name, band, vctrl, codes, start, draws=None, seed=None, warm=SNAPSHOT_WARM):
-    """A static-trim line with its lanes from the snapshot: the edge pair after warm periods."""
+def clocked_run(run, name, band, vctrl, codes, start, draws=None, seed=None, warm=SNAPSHOT_WARM, falling=True):
+    """A static-trim line with its lanes from the snapshot: the edge pair after warm periods.
+
+    Without falling the run measures the rising edge alone and stops half a
+    period sooner, with the same margin after the last far tap.
+    """
     vdd = run.settings["vdd"]
     first = PERIOD_4GHZ / 4
     head, instances, tail, text = lanes_lines(run, band, vctrl, codes, start, first)
@@ -417,10 +421,15 @@ def clocked_run(run, name, band, vctrl, codes, start, draws=None, seed=None, war
         title = (f"* seed {seed}: delvtrand on every stage, trimsync, gate and spine device, sigma "
                  f"{mismatch.SIGMA_1FIN_V * 1e3:g} mV/sqrt(nfin)")
     cycle, stop = measure_window(first, warm)
+    if not falling:
+        stop -= PERIOD_4GHZ / 2
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop * 1e12:.0f}p",
                f"wrdata {name}.txt {lanes_probes()}", 'echo "analysis done"', ".endc"]
     run.simulate(run.deck(name, title, "\n".join([text] + head + [copies] + instances + tail + control)))
-    return edge_pair(read_table(run.folder / f"{name}.txt"), vdd, cycle)
+    table = read_table(run.folder / f"{name}.txt")
+    if not falling:
+        return {"rise": far_taps(table, STAGES, vdd / 2, "rise", cycle)}
+    return edge_pair(table, vdd, cycle)
 
 
 def bias_point(run, vctrl, name):

@@ -229,7 +229,8 @@ def line_run(run, draws, seed, band, vctrl, trims, snapshot, name):
     vdd = run.settings["vdd"]
     bias = char_stage.bias_point(run, vctrl, f"{name}_bias")
     start = char_stage.from_snapshot(snapshot, trims, bias, vdd)
-    return char_stage.clocked_run(run, name, band, vctrl, trims, start, draws, seed, WARM)
+    # the row is on the rising far taps, so the run stops before the falling edge gets there
+    return char_stage.clocked_run(run, name, band, vctrl, trims, start, draws, seed, WARM, falling=False)
 
 
 def replay_seed(run, draws, stage, seed, codes, snapshot, first):
@@ -283,15 +284,15 @@ def figures(codes, errors, seeds, failed=None):
     values = {"replay_uncalibrated": len(uncalibrated), "replay_failed": len(failed)}
     replayed = [seed for seed in seeds if seed in errors]
     if replayed:
-        worst = {}
-        for edge in ("rise", "fall"):
-            table = np.array([errors[seed][edge] for seed in replayed], float)
-            if table.shape != (len(replayed), STAGES) or not np.all(np.isfinite(table)):
-                raise BenchError(f"replayed {edge} spacings are not {STAGES} finite values a seed")
-            worst[edge] = float(np.abs(table).max()) * 1e12
+        try:
+            table = np.array([errors[seed]["rise"] for seed in replayed], float)
+        except (KeyError, TypeError, ValueError):
+            table = None
+        if table is None or table.shape != (len(replayed), STAGES) or not np.all(np.isfinite(table)):
+            raise BenchError(f"replayed rise spacings are not {STAGES} finite values a seed")
         complete = not uncalibrated and not failed and set(seeds) == set(mismatch.SEEDS)
-        values["replay_spacing_error_ps" if complete else "replay_spacing_error_replayed_ps"] = worst["rise"]
-        values["replay_spacing_error_fall_ps"] = worst["fall"]
+        values["replay_spacing_error_ps" if complete else "replay_spacing_error_replayed_ps"] = \
+            float(np.abs(table).max()) * 1e12
     missing = []
     if uncalibrated:
         missing.append(f"replay_spacing_error_ps: the model did not calibrate seeds "
@@ -370,7 +371,7 @@ def replay(params, codes, folder, corner, workers):
 
     failed, first = {}, {}
     errors, rows = {}, ["seed band trims vctrl_model vctrl_predicted vctrl_nearest delay_first_ps "
-                        "delay_nearest_ps runs worst_rise_ps worst_fall_ps"]
+                        "delay_nearest_ps runs worst_rise_ps"]
     for seed, start, points, spacings, reason in sorted(results, key=lambda result: result[0]):
         if reason:
             failed[seed] = reason
@@ -380,8 +381,7 @@ def replay(params, codes, folder, corner, workers):
         vctrl, delay = nearest(points)
         rows.append(f"{seed} {codes[seed]['band']} {','.join(map(str, codes[seed]['trims']))} "
                     f"{codes[seed]['vctrl']:.5f} {first[seed]:.5f} {vctrl:.5f} {points[0][1] * 1e12:.2f} "
-                    f"{delay * 1e12:.2f} {len(points)} {np.abs(spacings['rise']).max() * 1e12:.3f} "
-                    f"{np.abs(spacings['fall']).max() * 1e12:.3f}")
+                    f"{delay * 1e12:.2f} {len(points)} {np.abs(spacings['rise']).max() * 1e12:.3f}")
     (folder / "replay_spacings.json").write_text(json.dumps(
         {seed: {edge: np.round(np.asarray(values) * 1e12, 4).tolist() for edge, values in spacings.items()}
          for seed, spacings in errors.items()}, indent=1) + "\n")

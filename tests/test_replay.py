@@ -158,8 +158,16 @@ def test_figures_take_the_worst_rising_spacing_in_either_seed_order():
     for pair in ({1: small, 2: large}, {1: large, 2: small}):
         values, missing = replay.figures(codes(set(seeds), seeds), quiet | pair, seeds)
         assert values["replay_spacing_error_ps"] == pytest.approx(1.3)
-        assert values["replay_spacing_error_fall_ps"] == pytest.approx(0.9)
+        assert "replay_spacing_error_fall_ps" not in values
         assert values["replay_uncalibrated"] == 0 and not missing
+
+
+def test_figures_need_rising_spacings_alone():
+    rising = {1: {"rise": [0.3e-12] * 7 + [-0.6e-12]}}
+    values, missing = replay.figures(codes({1}), rising, (1,))
+    assert values["replay_spacing_error_replayed_ps"] == pytest.approx(0.6) and not missing
+    with pytest.raises(replay.BenchError):
+        replay.figures(codes({1}), {1: {"fall": [0.1e-12] * 8}}, (1,))
 
 
 def test_an_uncalibrated_seed_leaves_the_row_without_a_value():
