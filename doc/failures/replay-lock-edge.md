@@ -11,3 +11,5 @@ Fix: the bench brings the rising line delay to one period. The falling spacings 
 still printed, taken at the same vctrl. The run that showed it was the replay at tt on
 the parameters of main aaecc4b, seeds 1 and 2
 (`python3 benches/replay.py --corner tt --params ... --seeds 1-2`).
+
+**Now.** Each replay run measures the rising edge alone and stops half a period sooner, so the falling spacings are no longer printed (they gave 6 to 8 ps at tt and ss in the clean-clone run of 7955536). Seed 1 at tt, rerun at that run's vctrl with the shorter stop, gave the same rising spacings to 0.0001 ps in 32 s of CPU against 37 s.
