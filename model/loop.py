@@ -47,13 +47,15 @@ SYNCED = ("lock", "late", "order1", "order0", "hi", "lo")
 R_ENGINE, R_TIMER, R_HOLD, R_WINDOW, R_CLR, R_OPERAND, R_ERROR, R_DONE, R_COUNT, R_OVF, R_WAIT, R_POWERUP, \
     R_SAMPLE, R_LOCK, R_HI, R_LO = range(len(WINDOW_REGISTERS))
 R_SYNC = len(WINDOW_REGISTERS)   # each synchroniser's first flop, then its second
-R_SIZE = R_SYNC + 2 * len(SYNCED)
 
 # constants of one measurement, in this order
 W_SWAP, W_WANTED, W_READ_DELAY, W_TIMEOUT, W_IDLE, W_DEBOUNCE, W_MONITOR, W_VWIN_IGNORED, W_SAMPLES, \
     W_THRESHOLD, W_PD, W_POWERUP_LAST = range(12)
 
 
+# This copies part of the twin's edge, so a change to its engine or monitor must be
+# made here too. tests/test_loop_windows.py compares the two cycle by cycle. Not
+# cached, for the reason run_request gives.
 @njit
 def run_windows(pf, table, ratio, sf, si, ctl, noise, trace, fe, regs, const, cycles):
     """brume_ctrl's spacing measurement between two window edges for up to `cycles` cycles.
