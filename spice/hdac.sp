@@ -5,16 +5,15 @@
 * A beta multiplier whose current rises with temperature and with a low
 * resistor, which offsets the ring's own drift at fixed current (the ring runs
 * faster at ss than at ff for the same bias), so the bands need less range.
-* Unfiltered, its thermal noise set about 40 % of the helper's jitter at 125 C
-* and 80 % at -40 C. Every device is sixteen times wider than the current density
-* needs and the resistor a sixteenth, which keeps the voltages of 2, 2, 1 and
-* 4 fins on 10k and runs 140 uA a branch, because the noise power falls with
-* the branch current.
-n_rp1 pg pg vdd vdd pmos_rvt l=40n nfin=32
-n_rp2 nr pg vdd vdd pmos_rvt l=40n nfin=32
-n_rn1 nr nr vss vss nmos_rvt l=40n nfin=16
-n_rn2 pg nr rs vss nmos_rvt l=40n nfin=64
-r_ref rs vss {625*rfac}
+* Every device is four times wider than the current density needs and the
+* resistor a quarter, which keeps the voltages of 2, 2, 1 and 4 fins on 10k
+* and runs about 35 uA a branch. Its noise reaches the mirrors only through
+* the filter below, and it makes well under 1 % of the helper's jitter at tt.
+n_rp1 pg pg vdd vdd pmos_rvt l=40n nfin=8
+n_rp2 nr pg vdd vdd pmos_rvt l=40n nfin=8
+n_rn1 nr nr vss vss nmos_rvt l=40n nfin=4
+n_rn2 pg nr rs vss nmos_rvt l=40n nfin=16
+r_ref rs vss {2.5k*rfac}
 
 * reference filter
 * The mirrors take their gate from pgf, which cuts the reference's noise above
@@ -34,14 +33,17 @@ n_uk pg sx vss vss nmos_rvt l=40n nfin=1
 
 * fixed part of the output
 * The helper filters ibias hard and passes ifine straight to its fine starving
-* devices. ifine carries a pedestal of one fin so that its mirrors never sit at
+* devices. ifine carries a pedestal of four fins so that its mirrors never sit at
 * zero current, where code 0 to 1 would take nanoseconds to settle.
 n_fix ibias pgf vdd vdd pmos_rvt l=40n nfin=36     $ with the pedestal, sets the band ends, about 130 uA at tt and -40 C
-n_fpe ifine pgf vdd vdd pmos_rvt l=40n nfin=1
+n_fpe ifine pgf vdd vdd pmos_rvt l=40n nfin=4
 
 * fine unit bias
-* One fin of the unit devices carries about 1/4,700 of the fixed part, so the
-* 511 counts span about 11 % of the current and one count stays under 250 ppm.
+* A count is four fins of the unit devices, about 1/1,200 of the fixed part,
+* and the helper's fine chain takes it down by four again, so the 511 counts
+* span about 11 % of the ring's current and one count stays under 250 ppm.
+* The DAC runs at four times the current that needs, because its own noise
+* and that of the helper's input diode reach all three stages.
 n_fp fn pgf vdd vdd pmos_rvt l=40n nfin=1
 n_fd fn fn vss vss nmos_rvt l=40n nfin=4
 n_fm pf fn vss vss nmos_rvt l=40n nfin=1
@@ -70,70 +72,70 @@ n_i0p c0n code0 vdd vdd pmos_rvt l=20n nfin=1
 n_i0n c0n code0 vss vss nmos_rvt l=20n nfin=1
 
 * binary LSBs
-n_u5 a5 pff vdd vdd pmos_rvt l=40n nfin=32
-n_w5 ifine c5n a5 vdd pmos_rvt l=20n nfin=2
-n_u4 a4 pff vdd vdd pmos_rvt l=40n nfin=16
-n_w4 ifine c4n a4 vdd pmos_rvt l=20n nfin=1
-n_u3 a3 pff vdd vdd pmos_rvt l=40n nfin=8
-n_w3 ifine c3n a3 vdd pmos_rvt l=20n nfin=1
-n_u2 a2 pff vdd vdd pmos_rvt l=40n nfin=4
-n_w2 ifine c2n a2 vdd pmos_rvt l=20n nfin=1
-n_u1 a1 pff vdd vdd pmos_rvt l=40n nfin=2
-n_w1 ifine c1n a1 vdd pmos_rvt l=20n nfin=1
-n_u0 a0 pff vdd vdd pmos_rvt l=40n nfin=1
-n_w0 ifine c0n a0 vdd pmos_rvt l=20n nfin=1
+n_u5 a5 pff vdd vdd pmos_rvt l=40n nfin=128
+n_w5 ifine c5n a5 vdd pmos_rvt l=20n nfin=8
+n_u4 a4 pff vdd vdd pmos_rvt l=40n nfin=64
+n_w4 ifine c4n a4 vdd pmos_rvt l=20n nfin=4
+n_u3 a3 pff vdd vdd pmos_rvt l=40n nfin=32
+n_w3 ifine c3n a3 vdd pmos_rvt l=20n nfin=4
+n_u2 a2 pff vdd vdd pmos_rvt l=40n nfin=16
+n_w2 ifine c2n a2 vdd pmos_rvt l=20n nfin=4
+n_u1 a1 pff vdd vdd pmos_rvt l=40n nfin=8
+n_w1 ifine c1n a1 vdd pmos_rvt l=20n nfin=4
+n_u0 a0 pff vdd vdd pmos_rvt l=40n nfin=4
+n_w0 ifine c0n a0 vdd pmos_rvt l=20n nfin=4
 
 * thermometer MSBs, segment k on when code[8:6] > k
-n_m0 m0 pff vdd vdd pmos_rvt l=40n nfin=64
-n_w0a ifine c8n m0 vdd pmos_rvt l=20n nfin=2
-n_w0b ifine c7n m0 vdd pmos_rvt l=20n nfin=2
-n_w0c ifine c6n m0 vdd pmos_rvt l=20n nfin=2
-n_m1 m1 pff vdd vdd pmos_rvt l=40n nfin=64
-n_w1a ifine c8n m1 vdd pmos_rvt l=20n nfin=2
-n_w1b ifine c7n m1 vdd pmos_rvt l=20n nfin=2
-n_m2 m2 pff vdd vdd pmos_rvt l=40n nfin=64
-n_w2a ifine c8n m2 vdd pmos_rvt l=20n nfin=2
-n_w2b k2 c7n m2 vdd pmos_rvt l=20n nfin=2
-n_w2c ifine c6n k2 vdd pmos_rvt l=20n nfin=2
-n_m3 m3 pff vdd vdd pmos_rvt l=40n nfin=64
-n_w3a ifine c8n m3 vdd pmos_rvt l=20n nfin=2
-n_m4 m4 pff vdd vdd pmos_rvt l=40n nfin=64
-n_w4a k4 c8n m4 vdd pmos_rvt l=20n nfin=2
-n_w4b ifine c7n k4 vdd pmos_rvt l=20n nfin=2
-n_w4c ifine c6n k4 vdd pmos_rvt l=20n nfin=2
-n_m5 m5 pff vdd vdd pmos_rvt l=40n nfin=64
-n_w5a k5 c8n m5 vdd pmos_rvt l=20n nfin=2
-n_w5b ifine c7n k5 vdd pmos_rvt l=20n nfin=2
-n_m6 m6 pff vdd vdd pmos_rvt l=40n nfin=64
-n_w6a k6 c8n m6 vdd pmos_rvt l=20n nfin=2
-n_w6b k6b c7n k6 vdd pmos_rvt l=20n nfin=2
-n_w6c ifine c6n k6b vdd pmos_rvt l=20n nfin=2
+n_m0 m0 pff vdd vdd pmos_rvt l=40n nfin=256
+n_w0a ifine c8n m0 vdd pmos_rvt l=20n nfin=8
+n_w0b ifine c7n m0 vdd pmos_rvt l=20n nfin=8
+n_w0c ifine c6n m0 vdd pmos_rvt l=20n nfin=8
+n_m1 m1 pff vdd vdd pmos_rvt l=40n nfin=256
+n_w1a ifine c8n m1 vdd pmos_rvt l=20n nfin=8
+n_w1b ifine c7n m1 vdd pmos_rvt l=20n nfin=8
+n_m2 m2 pff vdd vdd pmos_rvt l=40n nfin=256
+n_w2a ifine c8n m2 vdd pmos_rvt l=20n nfin=8
+n_w2b k2 c7n m2 vdd pmos_rvt l=20n nfin=8
+n_w2c ifine c6n k2 vdd pmos_rvt l=20n nfin=8
+n_m3 m3 pff vdd vdd pmos_rvt l=40n nfin=256
+n_w3a ifine c8n m3 vdd pmos_rvt l=20n nfin=8
+n_m4 m4 pff vdd vdd pmos_rvt l=40n nfin=256
+n_w4a k4 c8n m4 vdd pmos_rvt l=20n nfin=8
+n_w4b ifine c7n k4 vdd pmos_rvt l=20n nfin=8
+n_w4c ifine c6n k4 vdd pmos_rvt l=20n nfin=8
+n_m5 m5 pff vdd vdd pmos_rvt l=40n nfin=256
+n_w5a k5 c8n m5 vdd pmos_rvt l=20n nfin=8
+n_w5b ifine c7n k5 vdd pmos_rvt l=20n nfin=8
+n_m6 m6 pff vdd vdd pmos_rvt l=40n nfin=256
+n_w6a k6 c8n m6 vdd pmos_rvt l=20n nfin=8
+n_w6b k6b c7n k6 vdd pmos_rvt l=20n nfin=8
+n_w6c ifine c6n k6b vdd pmos_rvt l=20n nfin=8
 
 * dump paths
 * An idle element sinks its current to vss, so its node can't float up and leak into ifine.
-n_v5 a5 c5n vss vss nmos_rvt l=20n nfin=1
-n_v4 a4 c4n vss vss nmos_rvt l=20n nfin=1
-n_v3 a3 c3n vss vss nmos_rvt l=20n nfin=1
-n_v2 a2 c2n vss vss nmos_rvt l=20n nfin=1
-n_v1 a1 c1n vss vss nmos_rvt l=20n nfin=1
-n_v0 a0 c0n vss vss nmos_rvt l=20n nfin=1
-n_v0a m0 c8n j0a vss nmos_rvt l=20n nfin=1
-n_v0b j0a c7n j0b vss nmos_rvt l=20n nfin=1
-n_v0c j0b c6n vss vss nmos_rvt l=20n nfin=1
-n_v1a m1 c8n j1 vss nmos_rvt l=20n nfin=1
-n_v1b j1 c7n vss vss nmos_rvt l=20n nfin=1
-n_v2a m2 c8n j2 vss nmos_rvt l=20n nfin=1
-n_v2b j2 c7n vss vss nmos_rvt l=20n nfin=1
-n_v2c j2 c6n vss vss nmos_rvt l=20n nfin=1
-n_v3a m3 c8n vss vss nmos_rvt l=20n nfin=1
-n_v4a m4 c8n vss vss nmos_rvt l=20n nfin=1
-n_v4b m4 c7n j4 vss nmos_rvt l=20n nfin=1
-n_v4c j4 c6n vss vss nmos_rvt l=20n nfin=1
-n_v5a m5 c8n vss vss nmos_rvt l=20n nfin=1
-n_v5b m5 c7n vss vss nmos_rvt l=20n nfin=1
-n_v6a m6 c8n vss vss nmos_rvt l=20n nfin=1
-n_v6b m6 c7n vss vss nmos_rvt l=20n nfin=1
-n_v6c m6 c6n vss vss nmos_rvt l=20n nfin=1
+n_v5 a5 c5n vss vss nmos_rvt l=20n nfin=4
+n_v4 a4 c4n vss vss nmos_rvt l=20n nfin=4
+n_v3 a3 c3n vss vss nmos_rvt l=20n nfin=4
+n_v2 a2 c2n vss vss nmos_rvt l=20n nfin=4
+n_v1 a1 c1n vss vss nmos_rvt l=20n nfin=4
+n_v0 a0 c0n vss vss nmos_rvt l=20n nfin=4
+n_v0a m0 c8n j0a vss nmos_rvt l=20n nfin=4
+n_v0b j0a c7n j0b vss nmos_rvt l=20n nfin=4
+n_v0c j0b c6n vss vss nmos_rvt l=20n nfin=4
+n_v1a m1 c8n j1 vss nmos_rvt l=20n nfin=4
+n_v1b j1 c7n vss vss nmos_rvt l=20n nfin=4
+n_v2a m2 c8n j2 vss nmos_rvt l=20n nfin=4
+n_v2b j2 c7n vss vss nmos_rvt l=20n nfin=4
+n_v2c j2 c6n vss vss nmos_rvt l=20n nfin=4
+n_v3a m3 c8n vss vss nmos_rvt l=20n nfin=4
+n_v4a m4 c8n vss vss nmos_rvt l=20n nfin=4
+n_v4b m4 c7n j4 vss nmos_rvt l=20n nfin=4
+n_v4c j4 c6n vss vss nmos_rvt l=20n nfin=4
+n_v5a m5 c8n vss vss nmos_rvt l=20n nfin=4
+n_v5b m5 c7n vss vss nmos_rvt l=20n nfin=4
+n_v6a m6 c8n vss vss nmos_rvt l=20n nfin=4
+n_v6b m6 c7n vss vss nmos_rvt l=20n nfin=4
+n_v6c m6 c6n vss vss nmos_rvt l=20n nfin=4
 
 * wire loads
 cw_pg pg 0 {0.15f*wire*cfac}

@@ -11,4 +11,4 @@ It does not hold for the ranges, for two reasons.
 
 At ff and -40 C the variant's table stopped on "Timestep too small" at node en at the 6 ps step, so no ff figure was taken.
 
-A lightly starved ring therefore needs its starving and fine currents referred to a replica of its own switching devices, so that the sensitivity and the fine span stay put across corners, and band capacitors with about twice today's range, with no starving legs. With a replica of a 2-high slvt NMOS stack in place of the ideal bias, the prototype's sensitivity spread fell to 0.41 to 0.52 between ss at 125 C and ff at -40 C, but its frequency then spread by 1.9 times between those corners. That means a new hdac reference and new band weights, checked at every corner, and it was not carried further. The ring as it stands keeps its full starving, with the quieter fine chain and bias filters described in the note on the helper's fine chain noise.
+A lightly starved ring would need its starving and fine currents referred to a replica of its own switching devices, so that the sensitivity and with it the fine span stay put across corners, and bands that each add a whole slice of the stage (switch and starving device together) rather than starving legs alone. We tried the replica in the prototype: with the bias taken from a 2-high stack of 2-fin slvt NMOS with its gates at vdd, the sensitivity stayed between 0.41 (ss and 125 C) and 0.52 (ff and -40 C) over tt, ss and ff at both temperature ends. But the frequency then spread by 1.9 times between those two corners on a fixed capacitor, and the ring's capacitors follow cfac (1.2 at ss, 0.8 at ff), which makes it about 2.85 times. Each corner's bands would then have to span about 4.3 times, or 10 % a band step with 16 bands, while the fine span that keeps every count under 250 ppm at the largest sensitivity is about 9 % at the smallest. The lightly starved ring was therefore not carried further. The fully starved ring stays, because the hdac current sets its frequency and the beta multiplier cancels most of its corner drift, and its noise is brought down by size instead (see the note on the helper's noise by size).
