@@ -86,27 +86,27 @@ n_u0 a0 pff vdd vdd pmos_rvt l=40n nfin=4
 n_w0 ifine c0n a0 vdd pmos_rvt l=20n nfin=4
 
 * thermometer MSBs, segment k on when code[8:6] > k
-n_m0 m0 pff vdd vdd pmos_rvt l=40n nfin=256
+n_m0 m0 pff vdd vdd pmos_rvt l=40n nfin=257     $ a fin above 64 counts, because its switches drop more than the binary ones and left the carry from 63 at 0.06 of a count at ff and -40 C
 n_w0a ifine c8n m0 vdd pmos_rvt l=20n nfin=8
 n_w0b ifine c7n m0 vdd pmos_rvt l=20n nfin=8
 n_w0c ifine c6n m0 vdd pmos_rvt l=20n nfin=8
-n_m1 m1 pff vdd vdd pmos_rvt l=40n nfin=256
+n_m1 m1 pff vdd vdd pmos_rvt l=40n nfin=257
 n_w1a ifine c8n m1 vdd pmos_rvt l=20n nfin=8
 n_w1b ifine c7n m1 vdd pmos_rvt l=20n nfin=8
-n_m2 m2 pff vdd vdd pmos_rvt l=40n nfin=256
+n_m2 m2 pff vdd vdd pmos_rvt l=40n nfin=257
 n_w2a ifine c8n m2 vdd pmos_rvt l=20n nfin=8
 n_w2b k2 c7n m2 vdd pmos_rvt l=20n nfin=8
 n_w2c ifine c6n k2 vdd pmos_rvt l=20n nfin=8
-n_m3 m3 pff vdd vdd pmos_rvt l=40n nfin=256
+n_m3 m3 pff vdd vdd pmos_rvt l=40n nfin=257
 n_w3a ifine c8n m3 vdd pmos_rvt l=20n nfin=8
-n_m4 m4 pff vdd vdd pmos_rvt l=40n nfin=256
+n_m4 m4 pff vdd vdd pmos_rvt l=40n nfin=257
 n_w4a k4 c8n m4 vdd pmos_rvt l=20n nfin=8
 n_w4b ifine c7n k4 vdd pmos_rvt l=20n nfin=8
 n_w4c ifine c6n k4 vdd pmos_rvt l=20n nfin=8
-n_m5 m5 pff vdd vdd pmos_rvt l=40n nfin=256
+n_m5 m5 pff vdd vdd pmos_rvt l=40n nfin=257
 n_w5a k5 c8n m5 vdd pmos_rvt l=20n nfin=8
 n_w5b ifine c7n k5 vdd pmos_rvt l=20n nfin=8
-n_m6 m6 pff vdd vdd pmos_rvt l=40n nfin=256
+n_m6 m6 pff vdd vdd pmos_rvt l=40n nfin=257
 n_w6a k6 c8n m6 vdd pmos_rvt l=20n nfin=8
 n_w6b k6b c7n k6 vdd pmos_rvt l=20n nfin=8
 n_w6c ifine c6n k6b vdd pmos_rvt l=20n nfin=8
