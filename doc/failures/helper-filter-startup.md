@@ -19,3 +19,5 @@ A supply ramp of 100 ps or 10 ns with uic stopped on "Timestep too small" at xda
 The plant follows the ramp from reset release when it is built with power_up set, and takes reset release as the moment the ring first runs at half speed, because nothing in the controller runs before clk_cal does. The kernel applies it edge by edge from up to 48 knots, so a batched wait follows it too. Without power_up it starts settled, as after a reset with the supply up, which is what the existing tests and benches assume.
 
 With the ramp and the controller as it stands, STEER starts 353 clk_cal cycles after reset release, while the helper still runs at little more than half speed, and chases it. On the tt set (model bench standalone on `--params tests/cases/model_params_tt.json` with every plant built with power_up, a what-if outside the benches) none of the 40 start-ups calibrated: every one ended in err, most in STEER and the rest after a CAL that lost its beat and went back to STEER. The band sweep failed at 104 of its 161 frequencies. With the plant held in reset for 2^16 clk_cal cycles before the controller starts, which is what the controller's wait after a power-on reset will give, all 40 calibrated, with a worst spacing error of 1.021 ps and a longest start-up of 2.662 ms at 3.2 GHz (the wait included), and the band sweep, held in the same way, had no failures. The same set without the ramp gives 1.047 ps and 2.864 ms, so the difference is the noise draws (both model, tt). The model therefore needs the wait.
+
+What holds now: the coarse filters are 100 kOhm on 40 pF, with the same time constant, and hdac's fine part and the ring are larger (see the note on the helper's noise by size). char_helper then gives 51.85 us at tt and 25 C (band 8 code 330, on 73585d3), 70.65 us at ss and 125 C (band 11 code 192, on 73585d3) and 34.10 us at ff and -40 C (band 8 code 227, on ff3d040) to come within 50 ppm.

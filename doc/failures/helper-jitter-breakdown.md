@@ -53,3 +53,5 @@ The filters settle slowly after power-up. pbq and nbq have a time constant of 4 
 The code steps stay fast. In a transient of hdac, helper and hbuf at tt and 125 C (band 0, a separate deck that is not kept, frequencies over 2 ns windows), a jump of the code from 64 to 255 was within 8 ppm of its final frequency from 1 ns after the change, and the step from 255 to 256 (112 ppm) within 6 ppm. The helper block deck (`python3 block.py helper --corner tt --at temp=125`, band 8, code 256, 4.05 GHz) draws 0.72 mW for hdac, helper, hbuf and div8.
 
 What holds now: the helper bench no longer measures the jitter, to keep its cost near 2 CPU-minutes a run. char_helper measures it at each corner's own temperature (inside the model and replay benches) and prints the same breakdown, so the figures at the other temperature end are not measured in CI.
+
+What holds now: the ring is three times its former size and the fine chain and hdac's fine part run at four times their current, which brings the jitter over one spacing window to 3.22 ps at tt, 4.49 ps at ss and 3.82 ps at ff (see the note on the helper's noise by size).
