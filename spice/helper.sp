@@ -17,10 +17,10 @@ n_i0n b0n band0 vss vss nmos_rvt l=20n nfin=1
 * hdac's fixed part stays out of the 1 to 10 MHz offsets that the beat count
 * passes. Bands and codes act after the filters (switched legs in the ring and
 * the fine chain below), so no step waits on them. After power-up these and
-* hdac's filters keep the helper more than 50 ppm off for about 50 us (tt) and
+* hdac's filters keep the helper more than 50 ppm off for about 52 us (tt) and
 * 71 us (ss), as char_helper's start-up run measures.
 n_d0 ibias ibias vss vss nmos_rvt l=40n nfin=120
-n_lf pb ibias vss vss nmos_rvt l=40n nfin=53     $ with n_gd at 61, every band sits 11 % low, so band 0 reaches 3.2 GHz at ff and 125 C
+n_lf pb ibias vss vss nmos_rvt l=40n nfin=53     $ with n_gd at 244, every band sits 11 % low, so band 0 reaches 3.2 GHz at ff and 125 C
 n_pd pb pb vdd vdd pmos_rvt l=40n nfin=20
 n_pm nb pb vdd vdd pmos_rvt l=40n nfin=20
 n_nd nb nb vss vss nmos_rvt l=40n nfin=10
@@ -50,9 +50,8 @@ n_gm nbf pbf vdd vdd pmos_rvt l=40n nfin=8
 n_gn nbf nbf vss vss nmos_rvt l=40n nfin=4
 
 * enable buffer
-* n_ne1 is as wide as the switch, and its gate couples to the stage's swing.
-* Driven from outside through a weak gate it let the ring run 2 % slower than
-* through 1 kOhm, so a local buffer holds it.
+* n_ne1 is as wide as the switch, and its gate couples to the stage's swing,
+* so a weak driver on en would slow the ring. A local buffer holds it.
 n_ep1 enb en vdd vdd pmos_rvt l=20n nfin=2
 n_en1 enb en vss vss nmos_rvt l=20n nfin=2
 n_ep2 enl enb vdd vdd pmos_rvt l=20n nfin=8
@@ -62,7 +61,7 @@ n_en2 enl enb vss vss nmos_rvt l=20n nfin=8
 * The switching devices are slvt and far wider than the starving devices, so
 * the stage delay follows the starving current at every corner. While en is
 * low n_pe1 holds r1 high, so r3 rests high and out rests low.
-n_ps1 sp1 pbq vdd vdd pmos_rvt l=40n nfin=120     $ three times what speed needs, with every ring device and load, because their channel noise sets most of the jitter and falls as 1/I
+n_ps1 sp1 pbq vdd vdd pmos_rvt l=40n nfin=120     $ three times the size speed needs, with every ring device and load, because their channel noise sets most of the jitter and its variance falls as 1/I
 n_pi1 r1 r3 sp1 vdd pmos_slvt l=20n nfin=432
 n_ni1 r1 r3 se1 vss nmos_slvt l=20n nfin=288
 n_ne1 se1 enl sn1 vss nmos_slvt l=20n nfin=288     $ as wide as the switch so stage 1 keeps the ring's timing

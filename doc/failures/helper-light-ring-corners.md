@@ -2,7 +2,7 @@
 
 To see what a lightly starved helper would give, we made the ring's switching devices small enough that the starving devices only limit their current lightly (slvt, 6 and 4 fins instead of 144 and 96, n_ne1 to match), loaded each ring node with a fixed 6.5 fF, made the band capacitors 4.3, 2.15, 1.07 and 0.54 fF and the fine devices 10 and 5 fins, and left the bias chain, the band legs and hdac as they were. This was a variant tree under build/, run with helpernoise's kick and `.noise` estimate and char_helper's table schedule (a scratch script, not kept).
 
-At tt and 25 C the jitter over one spacing window (N_b 1,146) came to 4.09 ps, against 6.27 ps for the ring as it stands on the same script (band 9 code 120 against band 9 code 205), and the helper block deck drew 493 uW against 597 uW (`python3 block.py helper --corner tt` on the variant). The switching devices n_ni2 and n_pi2 then made 69 % of the variance and the starving devices 14 %. So the direction holds for the noise.
+At tt and 25 C the jitter over one spacing window (N_b 1,146) came to 4.09 ps, against 6.27 ps for the fully starved ring of 5f9ecee on the same script (band 9 code 120 against band 9 code 205), and the helper block deck drew 493 uW against 597 uW (`python3 block.py helper --corner tt` on the variant). The switching devices n_ni2 and n_pi2 then made 69 % of the variance and the starving devices 14 %. So the direction holds for the noise.
 
 It does not hold for the ranges, for two reasons.
 

@@ -31,7 +31,22 @@ char_helper at each corner's own temperature (`python3 benches/char_helper.py --
 | ss 125 C | 11, 192 | 4.489 ps | 4.156 ps | 7.492 ps | -20.88 and 6.83 ppm | 70.65 us |
 | ff -40 C | 8, 227 | 3.817 ps | 3.230 ps | 6.389 ps | -0.89 and 2.43 ppm | 34.10 us |
 
-The pulling at ss is worse than the -7.51 and 4.15 ppm before. Its run (band 12 code 121) saw the helper drift by -117.6 ppm between its idle windows, against 52.3 ppm before, because the floating band plates are three times larger with their switches, and the straight line between the windows leaves more of their convex settling in the figure (see the note on the floating band plates). ROWS
+The pulling at ss is worse than the -7.51 and 4.15 ppm before. Its run (band 12 code 121) saw the helper drift by -117.6 ppm between its idle windows, against 52.3 ppm before, because the floating band plates are three times larger with their switches, and the straight line between the windows leaves more of their convex settling in the figure (see the note on the floating band plates). 
+
+Every helper row holds on ff3d040 (`signoff sim signoff/brume.toml helper --corner C --at temp=T`, schematic):
+
+| Corner | Largest step | Lowest | Highest | Worst overlap |
+| --- | --- | --- | --- | --- |
+| tt -40 C | 205.2 ppm | 2.049 GHz | 5.464 GHz | 18,050 ppm |
+| tt 125 C | 232.0 ppm | 2.432 GHz | 6.266 GHz | 25,990 ppm |
+| ss -40 C | 196.6 ppm | 1.748 GHz | 5.036 GHz | 7,979 ppm |
+| ss 125 C | 222.4 ppm | 1.913 GHz | 5.247 GHz | 14,900 ppm |
+| ff -40 C | 227.2 ppm | 2.391 GHz | 5.956 GHz | 28,750 ppm |
+| ff 125 C | 241.5 ppm | 3.063 GHz | 7.447 GHz | 34,130 ppm |
+
+The helper block deck (hdac, helper, hbuf and div8 at band 8 code 256, `python3 block.py helper --corner tt` and `--at temp=125` on ff3d040) draws 873 uW at 25 C and 1,098 uW at 125 C, against 597 and 716 uW before, which is above the plan's 0.8 mW for helper, hdac and div8.
+
+The largest step is code 0 to 1 in band 0 everywhere, and it rose by up to 8 % against the ring before (187.0 to 224.1 ppm over the six runs), so the step has 8.5 ppm left at ff and 125 C. The helper bench costs 236 to 278 CPU-seconds a run, against 156 to 210, and char_helper 656 to 687 CPU-seconds at each corner.
 
 ## What is left
 
