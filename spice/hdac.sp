@@ -8,7 +8,8 @@
 * Every device is four times wider than the current density needs and the
 * resistor a quarter, which keeps the voltages of 2, 2, 1 and 4 fins on 10k
 * and runs about 35 uA a branch. Its noise reaches the mirrors only through
-* the filter below, and it makes well under 1 % of the helper's jitter at tt.
+* the filter below, and none of its devices makes 0.1 % of the helper's
+* jitter at tt.
 n_rp1 pg pg vdd vdd pmos_rvt l=40n nfin=8
 n_rp2 nr pg vdd vdd pmos_rvt l=40n nfin=8
 n_rn1 nr nr vss vss nmos_rvt l=40n nfin=4
@@ -39,11 +40,11 @@ n_fix ibias pgf vdd vdd pmos_rvt l=40n nfin=36     $ with the pedestal, sets the
 n_fpe ifine pgf vdd vdd pmos_rvt l=40n nfin=4
 
 * fine unit bias
-* A count is four fins of the unit devices, about 1/1,200 of the fixed part,
-* and the helper's fine chain takes it down by four again, so the 511 counts
-* span about 11 % of the ring's current and one count stays under 250 ppm.
-* The DAC runs at four times the current that needs, because its own noise
-* and that of the helper's input diode reach all three stages.
+* A count is four fins of the unit devices, about 1/1,200 of the fixed part.
+* The helper's fine chain scales it into the ring so that the 511 counts span
+* about 11 % of the ring's current and one count stays under 250 ppm. The DAC
+* runs at four times the current that would need, because its own noise and
+* that of the helper's input diode reach all three stages.
 n_fp fn pgf vdd vdd pmos_rvt l=40n nfin=1
 n_fd fn fn vss vss nmos_rvt l=40n nfin=4
 n_fm pf fn vss vss nmos_rvt l=40n nfin=1

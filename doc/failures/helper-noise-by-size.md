@@ -18,7 +18,7 @@ These come from jitter-only runs at tt and 25 C (helpernoise's kicks and `.noise
 | --- | --- | --- | --- |
 | as it was | 6.27 ps | 10.48 ps | 597 uW |
 | fine chain at four times the current, filters on 100k and 40p | 5.51 ps | 9.18 ps | not run |
-| and the ring at twice its size | 4.12 ps | 6.84 ps | 787 uW |
+| and the ring at twice its size (n_ne1 left as it was) | 4.12 ps | 6.84 ps | 787 uW |
 | ring at three times, hdac's fine part four times, reference a quarter, en buffer | 3.22 ps | 5.39 ps | 873 uW |
 
 ## What holds now
@@ -31,7 +31,7 @@ char_helper at each corner's own temperature (`python3 benches/char_helper.py --
 | ss 125 C | 11, 192 | 4.489 ps | 4.156 ps | 7.492 ps | -20.88 and 6.83 ppm | 70.65 us |
 | ff -40 C | 8, 227 | 3.817 ps | 3.230 ps | 6.389 ps | -0.89 and 2.43 ppm | 34.10 us |
 
-The pulling at ss is worse than the -7.51 and 4.15 ppm before. Its run (band 12 code 121) saw the helper drift by -117.6 ppm between its idle windows, against 52.3 ppm before, because the floating band plates are three times larger with their switches, and the straight line between the windows leaves more of their convex settling in the figure (see the note on the floating band plates). 
+The pulling at ss reads worse than the -7.51 and 4.15 ppm before, but it is not kickback. The same run with both samplers' inputs moved off the helper onto a quiet mid-supply node (a scratch copy of the pulling deck at band 12 code 121, outside CI) gave -20.74 ppm mean and 6.64 ppm over the beat, so the figure is the helper's own settling, which the straight line between the idle windows does not take out. The drift between those windows was -117.5 ppm over 9.7 ns, against 52.3 ppm before. The floating band plates made all of it before (see the note on the floating band plates), and they are now three times larger with their switches. The model takes the pulling from char_helper, so at ss it will carry this settling as a spacing bias.
 
 Every helper row holds on ff3d040 (`signoff sim signoff/brume.toml helper --corner C --at temp=T`, schematic):
 
