@@ -17,7 +17,7 @@ import numpy as np
 import mismatch
 from bands import edge_delays, far_spacings, far_taps, operating_point, stage_delay
 from line import (GATE_FINS, POWER_RAMP, POWER_UP_EDGE, POWER_UP_SETTLE, SMALL_FINS, STAGES, WIRE, bias,
-                  lanes_body, lanes_probes, level, loads, reference, thresholds)
+                  clocked, lanes_body, lanes_probes, level, loads, reference, thresholds)
 from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, _joined, _subckt_blocks, cpu_seconds, fail, measured, report, report_cpu
 
@@ -628,6 +628,17 @@ def corrected(walked, sweep_v, low, high, ratios):
     return np.asarray(walked, float) * (ratios[0] + share * (ratios[1] - ratios[0]))
 
 
+def factor_point(curve, sweep_v, low, high):
+    """A band's 4 GHz point on a delay curve, held between the vwin thresholds."""
+    target = PERIOD_4GHZ * 1e12 / STAGES
+    try:
+        vctrl, _ = operating_point(sweep_v, curve, target)
+    except MeasureError:
+        # a higher vctrl is a shorter delay
+        vctrl = high if float(np.min(curve)) > target else low
+    return float(np.clip(vctrl, low, high))
+
+
 def lock_point(curves, sweep_v, low, high, exclude=()):
     """The fastest band whose 4 GHz vctrl lies between the vwin thresholds, and that vctrl."""
     target = PERIOD_4GHZ * 1e12 / STAGES
@@ -704,28 +715,41 @@ def main():
                 ratios[band].append(middle / float(np.interp(vctrl, sweep_v, walked[band])))
         chained = {band: corrected(walked[band], sweep_v, low, high, ratios[band]) for band in BANDS}
 
-        # Nominal clocked line at the 4 GHz lock point, and its snapshot. The clocked
-        # line can move the lock point out of its band's window (ff, band 1 at
-        # 0.150 V on the chain's curve, 0.104 V on the line's, under vwin_lo at
-        # 0.110 V), so the lock point is found again on the line's curves and the
-        # nominal run repeated once where the band changed.
-        # A band whose own clocked line left the window stays out: at ff band 2's factor
-        # put band 1 back inside, and the search went back and forth between them.
-        lock_band, lock_vctrl = lock_point(chained, sweep_v, low, high)
+        # Each band's own clocked line factor. One factor for every band, taken on the
+        # lock band, put band 1's 4 GHz point inside the window at ff, where the clocked
+        # line can't bring band 1 to a period. The line alone with its tap loads,
+        # clocked at 4 GHz, is taken at the band's 4 GHz point on the chain's curve,
+        # held between the thresholds.
+        def band_factor(band):
+            vctrl = factor_point(chained[band], sweep_v, low, high)
+            found = clocked(run_for(f"factor{band}"), band, vctrl, vdd, f"factor{band}")
+            line_delay = np.mean([found[edge][-1] - found[edge][0] for edge in ("rise", "fall")]) * 1e12
+            return vctrl, line_delay / (STAGES * float(np.interp(vctrl, sweep_v, chained[band])))
+
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            factors = dict(zip(BANDS, pool.map(band_factor, BANDS)))
+        curves = {band: chained[band] * factors[band][1] for band in BANDS}
+        lap("band factors")
+
+        # Nominal clocked line with its lanes at the 4 GHz lock point, and its snapshot.
+        # The lock band's factor is taken again from it, and where that moves the lock
+        # point to another band, the nominal run is repeated once there. A band whose
+        # own clocked line left the window stays out.
+        lock_band, lock_vctrl = lock_point(curves, sweep_v, low, high)
         left = set()
         for attempt in range(2):
             nominal, start = snapshot(run_for(f"nominal{attempt}"), "nominal", lock_band, lock_vctrl)
             shape = line_shape(nominal)
             line_rise = float(nominal["rise"][1][-1] - nominal["rise"][0]) * 1e12
             chain_level = float(np.interp(lock_vctrl, sweep_v, chained[lock_band]))
-            line_factor = line_rise / (chain_level * shape["rise"].sum())
-            curves = {band: chained[band] * line_factor for band in BANDS}
+            factors[lock_band] = (lock_vctrl, line_rise / (chain_level * shape["rise"].sum()))
+            curves[lock_band] = chained[lock_band] * factors[lock_band][1]
             band, vctrl = lock_point(curves, sweep_v, low, high, exclude=left)
             if band == lock_band:
                 break
             left.add(lock_band)
-            print(f"# the clocked line moves the 4 GHz lock point from band {lock_band} at {lock_vctrl:.4f} V "
-                  f"to band {band} at {vctrl:.4f} V", flush=True)
+            print(f"# the clocked line with its lanes moves the 4 GHz lock point from band {lock_band} at "
+                  f"{lock_vctrl:.4f} V to band {band} at {vctrl:.4f} V", flush=True)
             lock_band, lock_vctrl = band, vctrl
         else:
             raise BenchError("the 4 GHz lock point moves band again on the second clocked nominal line")
@@ -817,12 +841,14 @@ def main():
         "vctrl": [round(v, 5) for v in sweep_v],
         "delay_ps": {str(band): [round(float(d), 3) for d in curves[band]] for band in BANDS},
         "delay_method": "walk of one edge through a quiet chain for the shape, scaled at each vwin threshold to "
-                        "stage 3 of the clocked chain at mid-scale (linear in vctrl between them), then every band "
-                        "by one factor that puts the lock band on the clocked line's rising ph0-to-l8 delay at "
-                        "the 4 GHz lock point; the factor for the other bands is carried over, not measured",
+                        "stage 3 of the clocked chain at mid-scale (linear in vctrl between them), then each band "
+                        "by its own factor: the lock band's from the clocked line with its lanes at the 4 GHz lock "
+                        "point (rising ph0-to-l8 delay), every other band's from the line alone with its tap loads "
+                        "clocked at 4 GHz at the band's 4 GHz point held between the thresholds (mean of both edges)",
         "walk_ps": {str(band): [round(d, 3) for d in walked[band]] for band in BANDS},
         "chain_ratio": {str(band): [round(r, 5) for r in ratios[band]] for band in BANDS},
-        "line_factor": round(line_factor, 5),
+        "line_factor": {str(band): round(factors[band][1], 5) for band in BANDS},
+        "line_factor_vctrl": {str(band): round(factors[band][0], 5) for band in BANDS},
         "trim_lsb_ps": {str(band): round(abs(lsb[band]), 4) for band in BANDS},
         "trim_sign": signs.pop(),
         "trim_step_max_ps": {str(band): [round(cover[band, index][1], 4) for index in range(2)] for band in BANDS},
@@ -875,7 +901,7 @@ def main():
         print(f"# far-tap offset, {edge}: " + " ".join(f"{x:.2f}" for x in offsets[edge]) + " ps")
     lanes_moved = max(float(np.ptp(lane_delay[edge], axis=1).max()) for edge in ("rise", "fall"))
     print(f"# lock point band {lock_band} at {lock_vctrl:.4f} V, clocked line {line_rise:.2f} ps, "
-          f"line factor {line_factor:.4f}, far-tap lane delay moves up to {lanes_moved:.3f} ps over the codes")
+          f"line factor {factors[lock_band][1]:.4f}, far-tap lane delay moves up to {lanes_moved:.3f} ps over the codes")
     worst_sigma = float(max(sigma["rise"].max(), sigma["fall"].max()))
     need = 4 * worst_sigma + spread
     print(f"# every-code deck: entries scatter {rms_scatter:.3f} ps rms ({worst_scatter:.3f} ps at most) about "
