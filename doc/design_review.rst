@@ -227,7 +227,7 @@ are not built yet.
    * - R4-1
      - serious
      - The trim's caps are fixed, so at ff, where 4 GHz locks band 2, it reaches 2.3 to 3.0 ps each side against about 8 ps of 4σ plus offsets.
-     - A 6-bit trim whose load is switched with the band. Not built: the trim is still 5 bits with fixed caps.
+     - A 6-bit trim whose load is switched with the band. Not built. Copies of the trim caps switched in with band 1 were tried with their plates tied to out, grounded and on their own plate drivers while the band is off: the first two slowed band 0 at ss past delay_fast, the third cut band 0's reach below mid-scale and flattened the clocked line at ss. A 6-bit trim without copies keeps the 5-bit reach and its 64-code deck never completed a run, so the trim stays 5 bits (doc/failures/spacing-rows-attempts.md). The model, brume_ctrl, its twin and the stage characteriser take the width from one constant, and the model refuses a characterisation of another width.
      - The stage characteriser prints each band's reach against what it must cover. On the clocked line it reaches 5.11/4.85 ps (tt), 4.97/4.70 ps (ss) and 3.13/3.06 ps (ff) down and up against 10.20, 11.95 and 12.23 ps (model bench runs on the replay branch). Listed.
    * - R4-2
      - serious
@@ -257,8 +257,8 @@ are not built yet.
    * - R4-7
      - serious
      - The helper is about twice too noisy per spacing window.
-     - Not built. Narrower band switches with a fixed load gave 5.55 ps a window at tt against 6.27 ps and were not kept.
-     - char_helper jitter_ps_window: 6.27 ps at tt, 7.24 ps at ss and 5.00 ps at ff against 2.5 ps (estimate). Listed.
+     - The lightly starved ring gave 4.09 ps a window at tt but its fine span fell from 6.7 to 2.6 % with the band and ss at 125 °C reached only 3.45 GHz, so it was dropped (doc/failures/helper-light-ring-corners.md). The fully starved ring is now three times its former size, with the fine chain and hdac's fine part at four times their current, for 46 % more helper power.
+     - char_helper jitter_ps_window, runs of char_helper alone at each corner: 3.22 ps at tt, 4.49 ps at ss and 3.82 ps at ff against 2.5 ps (estimate), from 6.27, 7.24 and 5.00 ps. Listed, with the helper's power (review:helper-power) and the ss pulling (review:DR-6).
    * - R4-8
      - serious
      - The phase mux branch σ was 0.252 ps at ss.
@@ -292,7 +292,7 @@ are not built yet.
    * - R4-17
      - serious
      - A stage on its best code still moves in about half of the passes, so a rule that waited for two confirmations broke cal_time.
-     - A fixed eight passes, each trim ending on the rounded mean of its last four codes. The plan's err for a stage that moved the same way in each of its last four passes ended 7 of 40 tt start-ups at the measured helper noise, so such a stage now locks on its codes and requests more bang-bang passes under the lock flag, and a stage that can never arrive ends at a rail, where trim_railed reports it (doc/failures/model-cal-travelling-stage-err.md).
+     - A fixed eight passes, each trim ending on the rounded mean of its last four codes. The plan's err for a stage that moved the same way in each of its last four passes ended 7 of 40 tt start-ups at the measured helper noise, so such a stage now keeps its last code while every other stage takes its mean, and more bang-bang passes are requested under the lock flag. A stage that can never arrive ends at a rail, where trim_railed reports it (doc/failures/model-cal-travelling-stage-err.md, logic-travelling-stage-blocked-every-mean.md).
      - cocotb r4_17_noisy_helper_trims_end_on_the_mean_of_four_passes; model bench cal_time and spacing at every corner.
    * - R4-18
      - serious
@@ -302,10 +302,10 @@ are not built yet.
    * - R4-19
      - serious
      - A trim reach near 15 % of the delay can't cover 4σ of the starving pair's mismatch plus static error and offsets.
-     - About 7 ps a side with a band-switched 6-bit trim. Not built.
+     - About 7 ps a side with a band-switched 6-bit trim. Not built (see R4-1).
      - Stage characteriser reach against its need at every corner (see R4-1). Listed.
    * - R4-21
      - moderate
      - The CPU table could not hold the clocked trim deck and the replay.
-     - The single clocked trim deck replaces the sweeps, and the characterisers and replay seeds run as parallel one-thread processes. The model bench with its replay is still about twice its 1,500 CPU-second share.
+     - The single clocked trim deck replaces the sweeps, and the characterisers and replay seeds run as parallel one-thread processes. The model's measurement windows, and the requested CALs under the lock flag, run in numba with the twin's registers handed back (tests/test_loop_windows.py), and the replay measures the rising far taps alone. The model bench with its replay is still about twice its 1,500 CPU-second share.
      - CPU total printed by make test. Listed (review:ci-cpu).

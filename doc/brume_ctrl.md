@@ -210,7 +210,7 @@ The cocotb bench in tb/ closes the RTL around the phase-domain plant (model/plan
 
 The twin (model/controller.py) runs beside the RTL in every case. It is a register-by-register copy of brume_ctrl in Python, including the synchronisers and beat filters, and the model bench runs the same code. Each cycle the bench gives it the inputs it drives into the RTL and compares every output and the sequencer state after the edge. Any difference fails the case on that cycle. The whole start-ups then run the twin a second time on its own, on a fresh plant with the same seed through model.loop with its batched waits, and compare its log of decisions (state, band, helper codes, trims and status on every change) with the RTL's.
 
-Most cycles are spent waiting for a beat edge or a count, which are the waits that model.loop runs in numba. There the bench does the same: it runs the plant and the twin's front end ahead for up to 1,024 cycles, writes the inputs into a feed in brume_tb, and lets the simulator play them to the RTL one a cycle without Python. The twin's outputs hold through such a wait, so brume_tb flags any change of the RTL's outputs or state before the last word, and the full comparison runs again at the edge after it. A stop condition that reads the plant, rather than the outputs, runs cycle by cycle (`batch=False`). On every case the fed bench printed the same 105 log lines as the cycle-by-cycle bench it replaced (cycle counts, trims, spacing errors, helper offsets, loss and relock times), so the waits change the cost and nothing else.
+Most cycles are spent waiting for a beat edge or a count, which are the waits that model.loop runs in numba. model.loop also runs the windows of a spacing measurement in numba (run_windows), including those of a CAL requested under the lock flag and the LOCKED monitor's counters, and hands the twin's registers back before any edge that ends the measurement, times out, misses the reference or would fail a monitor sample; tests/test_loop_windows.py compares it with cycle-by-cycle runs. There the bench does the same: it runs the plant and the twin's front end ahead for up to 1,024 cycles, writes the inputs into a feed in brume_tb, and lets the simulator play them to the RTL one a cycle without Python. The twin's outputs hold through such a wait, so brume_tb flags any change of the RTL's outputs or state before the last word, and the full comparison runs again at the edge after it. A stop condition that reads the plant, rather than the outputs, runs cycle by cycle (`batch=False`). On every case the fed bench printed the same 105 log lines as the cycle-by-cycle bench it replaced (cycle counts, trims, spacing errors, helper offsets, loss and relock times), so the waits change the cost and nothing else.
 
 Two parameter sets are used. The placeholder (tests/cases/model_params_placeholder.json) is written from the plan's budgets. The characterised tt set (tests/cases/model_params_tt.json) is written by tests/cases/generate_model_params.py, which runs the stage, helper and pump characterisers at tt and packs their three files. It must be regenerated whenever the circuits change. A missing set fails the bench.
 
