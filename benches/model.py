@@ -293,11 +293,16 @@ def run(params, folder, config):
     if new_frequency_spacing is not None:
         report("relock_new_frequency_spacing_ps", new_frequency_spacing)
 
-    # loop response in the band the last 4 GHz run locked in
-    band = codes[SEEDS[-1]]["band"]
-    _, recovery_ns, tau_ns = loop.phase_step_response(params, SPACING_GHZ, band, period / 32)
-    report("step_tau_ns", tau_ns)
-    report("step_recovery_ns", recovery_ns)
+    # loop response in the band most 4 GHz runs locked in
+    bands = [codes[seed]["band"] for seed in SEEDS]
+    band = max(sorted(set(bands)), key=bands.count)
+    try:
+        _, recovery_ns, tau_ns = loop.phase_step_response(params, SPACING_GHZ, band, period / 32)
+    except RuntimeError as error:
+        print(f"# loop step response: none, {error}")
+    else:
+        report("step_tau_ns", tau_ns)
+        report("step_recovery_ns", recovery_ns)
     report("loop_bandwidth_mhz", params.loop_gain(band, SPACING_GHZ)[1])
     report("band_sweep_failures", len(sweep_failures))
     report("band_sweep_flagged", len(sweep_flagged))

@@ -278,6 +278,9 @@ def phase_step_response(params, f_ghz, band, step_ps, edges=400, settle=200):
     period_ns = 1 / f_ghz
     tail = error[1:]
     peak = tail[np.argmax(np.abs(tail))]
+    if abs(peak) < 1e-6 * abs(step_ps):
+        # vctrl held at a rail: the kick passes and the line never moves
+        raise RuntimeError(f"the line does not answer the step in band {band}")
     start = int(np.argmax(np.abs(tail) >= 0.9 * abs(peak)))
     below = np.nonzero(np.abs(tail[start:]) <= 0.1 * abs(peak))[0]
     if below.size == 0:

@@ -225,6 +225,12 @@ def test_phase_step_time_constant(placeholder):
     assert recovery_ns == pytest.approx(tau_ns * math.log(9), rel=0.25)
 
 
+def test_phase_step_with_vctrl_at_a_rail_fails(placeholder):
+    # band 0 can't stretch to 3 GHz, so vctrl sits at its slow end and the line never answers
+    with pytest.raises(RuntimeError, match="band 0"):
+        loop.phase_step_response(placeholder, 3.0, 0, 10.4)
+
+
 def test_same_seed_same_run(placeholder):
     runs = []
     for _ in range(2):
