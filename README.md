@@ -28,7 +28,7 @@ The controller (doc/brume_ctrl.md) starts the line at its minimum delay, checks 
 
 Every figure below names the run that made it. "Schematic" means transistor simulation of the hand-written netlists with estimated wire loads, "model" means the phase-domain model with parameters characterised on the schematic at the same corner, and "estimate" means a calculation from simulated quantities. The sign-off run prints the full table (spec/table.md in its run folder), and `signoff/pending` lists every row that is not met yet with its reason.
 
-The figures come from the sign-off run of commit 7955536 in a clean clone (`.ci/run` with an empty HOME, 2026-12-21, on 8 cores), except where the source column names another run. In that run the model bench at ff stopped in its replay on a characterised curve that rises below its slowest point, after it had printed its model figures; the replay was mended in ca5e03c and the ff replay figure below comes from a standalone replay of that run's ff parameters and codes. A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off run of commit cb02904 in a clean clone (`.ci/run` with an empty HOME, 2026-12-21, on 8 cores), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
@@ -38,24 +38,24 @@ The figures come from the sign-off run of commit 7955536 in a clean clone (`.ci/
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.34 to 86.22 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.92 to 20.47 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.39 to 96.87 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.072 ps tt, 1.821 ps ss (missed), no value at ff, where 7 of 20 seeds calibrate in band 1, which the clocked line can't bring to a period (2.133 ps over the other 13) | schematic with the model's codes, replay inside the model bench; ff standalone with ca5e03c's replay (listed) |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 1.062 ps tt, 1.199 ps ss, 1.752 ps ff (missed, listed), every one of the 20 seeds at 4 GHz calibrated at each corner | model, model bench |
-| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.643 ms, every start-up calibrated | model, model bench at ss |
-| Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.77 ns tt, 37.48 ns ss, 37.76 ns ff | model, model bench |
-| Relock from held codes (relock) | ≤ 2 µs | 1.673 µs tt, 1.676 µs ss, 1.674 µs ff | model, model bench |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.147 ps tt, 1.130 ps ss, 2.294 ps ff (missed, listed), every seed replayed | schematic with the model's codes, replay inside the model bench |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 0.727 ps tt, 0.846 ps ss, 1.746 ps ff (missed, listed: 21 of 40 ff start-ups rail a trim), every start-up calibrated at each corner | model, model bench |
+| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.570 ms, every start-up calibrated | model, model bench at ss |
+| Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.77 ns tt, 37.77 ns ss, 37.76 ns ff | model, model bench |
+| Relock from held codes (relock) | ≤ 2 µs | 1.673 µs tt, 1.676 µs ss, 1.676 µs ff | model, model bench |
 | Shortest output pulse (min_pulse) | ≥ 40 % | 44.36 % tt, 40.21 % ss, 45.48 % ff | schematic, gating bench with phmux's input on the far taps |
 | Random jitter of line and spine (jitter) | ≤ 0.8 ps | not built | jitter bench to come (estimate) |
 | Power at 4 GHz, calibrating (power) | ≤ 6.5 mW | not built | power bench to come |
 | Model against transistors (model_agreement) | ≤ 20 % | not built | agree bench to come |
-| Helper fine step (helper_step) | ≤ 250 ppm | 187.0 to 224.1 ppm | schematic, helper bench, tt, ss and ff at −40 and 125 °C |
-| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.681 to 2.961 GHz | schematic, helper bench |
-| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 5.032 to 7.365 GHz | schematic, helper bench |
-| Helper band overlap (helper_overlap) | ≥ 600 ppm | 3,576 to 31,110 ppm | schematic, helper bench |
+| Helper fine step (helper_step) | ≤ 250 ppm | 196.6 to 241.5 ppm | schematic, helper bench, tt, ss and ff at −40 and 125 °C |
+| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.748 to 3.063 GHz | schematic, helper bench |
+| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 5.036 to 7.447 GHz | schematic, helper bench |
+| Helper band overlap (helper_overlap) | ≥ 600 ppm | 7,979 to 34,130 ppm | schematic, helper bench |
 | Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 failures in 20 cases on Icarus and 23 on Verilator, no listed misses | RTL, logic bench |
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
-| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +78.6 ps, +18.1 ps, 0, 4,195 cells | flow bench |
+| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +111.6 ps, +17.6 ps, 0, 4,306 cells | flow bench |
 
-The helper's jitter over one spacing window (N_b 1,146 at 4 GHz, 35.8 ns), as the compare 8·S − N_b sees it, is measured by the helper characteriser inside the model bench at each corner's own temperature: 6.27 ps at tt, 7.24 ps at ss and 5.00 ps at ff (estimate from .noise and the impulse sensitivity, each device's noise floor counted once; runs of this round's helper characteriser), against 2.5 ps. The model at each corner runs on the figure its own characteriser measured, and its start-ups follow the helper's power-up ramp that the same characteriser measures on the bias filters (within 50 ppm after 50.25 µs at tt, 70.5 µs at ss and 32.6 µs at ff).
+The helper's jitter over one spacing window (N_b 1,146 at 4 GHz, 35.8 ns), as the compare 8·S − N_b sees it, is measured by the helper characteriser inside the model bench at each corner's own temperature: 3.22 ps at tt, 4.50 ps at ss and 3.82 ps at ff (estimate from .noise and the impulse sensitivity, each device's noise floor counted once; the clean-clone run above), against 2.5 ps. The ring is three times its earlier size for this, and the helper, hdac, hbuf and div8 draw 873 µW at tt and 25 °C (helper block deck, estimate outside CI). The model at each corner runs on the figure its own characteriser measured, and its start-ups follow the helper's power-up ramp that the same characteriser measures on the bias filters.
 
 ## Using it
 

@@ -17,7 +17,7 @@ BRUME gives eight clock phases, T/8 apart, from a 3.2 to 4.8 GHz reference, to t
 
 Each figure names the run that made it. A row not yet met is listed, with its reason, in signoff/pending.
 
-The figures come from the sign-off run of commit 7955536 in a clean clone (`.ci/run` with an empty HOME, 2026-12-21), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off run of commit cb02904 in a clean clone (`.ci/run` with an empty HOME, 2026-12-21), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
@@ -27,24 +27,24 @@ The figures come from the sign-off run of commit 7955536 in a clean clone (`.ci/
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.34 to 86.22 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.92 to 20.47 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.39 to 96.87 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.072 ps tt, 1.821 ps ss (missed), no value at ff, where 7 of 20 seeds calibrate in band 1, which the clocked line can't bring to a period (2.133 ps over the other 13) | schematic with the model's codes, replay inside the model bench; ff standalone with ca5e03c's replay (listed) |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 1.062 ps tt, 1.199 ps ss, 1.752 ps ff (missed, listed), every one of the 20 seeds at 4 GHz calibrated at each corner | model, model bench |
-| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.643 ms, every start-up calibrated | model, model bench at ss |
-| Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.77 ns tt, 37.48 ns ss, 37.76 ns ff | model, model bench |
-| Relock from held codes (relock) | ≤ 2 µs | 1.673 µs tt, 1.676 µs ss, 1.674 µs ff | model, model bench |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.147 ps tt, 1.130 ps ss, 2.294 ps ff (missed, listed), every seed replayed | schematic with the model's codes, replay inside the model bench |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 0.727 ps tt, 0.846 ps ss, 1.746 ps ff (missed, listed: 21 of 40 ff start-ups rail a trim), every start-up calibrated at each corner | model, model bench |
+| Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.570 ms, every start-up calibrated | model, model bench at ss |
+| Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.77 ns tt, 37.77 ns ss, 37.76 ns ff | model, model bench |
+| Relock from held codes (relock) | ≤ 2 µs | 1.673 µs tt, 1.676 µs ss, 1.676 µs ff | model, model bench |
 | Shortest output pulse (min_pulse) | ≥ 40 % | 44.36 % tt, 40.21 % ss, 45.48 % ff | schematic, gating bench with phmux's input on the far taps |
 | Random jitter of line and spine (jitter) | ≤ 0.8 ps | not built | jitter bench to come (estimate) |
 | Power at 4 GHz, calibrating (power) | ≤ 6.5 mW | not built | power bench to come |
 | Model against transistors (model_agreement) | ≤ 20 % | not built | agree bench to come |
-| Helper fine step (helper_step) | ≤ 250 ppm | 187.0 to 224.1 ppm | schematic, helper bench, tt, ss and ff at −40 and 125 °C |
-| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.681 to 2.961 GHz | schematic, helper bench |
-| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 5.032 to 7.365 GHz | schematic, helper bench |
-| Helper band overlap (helper_overlap) | ≥ 600 ppm | 3,576 to 31,110 ppm | schematic, helper bench |
+| Helper fine step (helper_step) | ≤ 250 ppm | 196.6 to 241.5 ppm | schematic, helper bench, tt, ss and ff at −40 and 125 °C |
+| Helper lowest frequency (helper_low) | ≤ 3.2 GHz | 1.748 to 3.063 GHz | schematic, helper bench |
+| Helper highest frequency (helper_high) | ≥ 4.806 GHz | 5.036 to 7.447 GHz | schematic, helper bench |
+| Helper band overlap (helper_overlap) | ≥ 600 ppm | 7,979 to 34,130 ppm | schematic, helper bench |
 | Logic bench (logic_failures, logic_cases) | 0 failures, ≥ 12 cases | 0 failures in 20 cases on Icarus and 23 on Verilator, no listed misses | RTL, logic bench |
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
-| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +78.6 ps, +18.1 ps, 0, 4,195 cells | flow bench |
+| Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +111.6 ps, +17.6 ps, 0, 4,306 cells | flow bench |
 
-The helper's accumulated jitter over 100 ns is measured by the helper characteriser inside the model bench, at each corner's own temperature: 11.97 ps at tt, 14.39 ps at ss and 9.38 ps at ff (estimate from .noise and the impulse sensitivity, the same sign-off run), against its 4.6 ps budget. The model at each corner runs on the figure its own characteriser measured. It is what holds spacing_error_model at ss: with the figure set to 4.6 ps the same ss parameter set gives 1.34 ps (what-if run of the model bench, not the product).
+The helper's jitter is measured by the helper characteriser inside the model bench, at each corner's own temperature: over one spacing window (N_b 1,146 at 4 GHz, 35.8 ns) 3.22 ps at tt, 4.50 ps at ss and 3.82 ps at ff against 2.5 ps, and over 100 ns 5.39, 7.50 and 6.39 ps (estimate from .noise and the impulse sensitivity, the same sign-off run). The model at each corner runs on the figure its own characteriser measured.
 
 ## Blocks
 
@@ -63,7 +63,7 @@ The helper's accumulated jitter over 100 ns is measured by the helper characteri
 | phmux | far-tap phase mux for the two samplers, with swap, each tap's own branch on a 384-fin input (25.6 fF on the far tap) | own branch sigma 0.092 ps tt, 0.124 ps ss, 0.074 ps ff (muxsigma, 20 seeds, second edge at 4 GHz); earlier figure 21 to 21.6 ps a path, 0.13 ps own delay sigma a tap (phmux block bench) |
 | sampler | StrongARM latch, SR latch, two retiming flops | 3.8 mV offset, τ = 5.1 ps, 70 aC kickback (sampler block bench) |
 | counter | 12-bit ripple counter with sticky overflow | counts exactly at 4.8 GHz, overflow sets at 4,096 and holds (counter block bench) |
-| helper | three-stage starved ring; the fixed bias reaches the ring through 400 kΩ and 10 pF, the 16 bands are switched starving legs in each stage, and the fine current comes unfiltered from hdac's ifine pin | 2.34 to 5.41 GHz over the bands at tt, fine step 189 to 234 ppm at every corner, accumulated jitter over 100 ns 9.38 to 14.39 ps at the three corners (char_helper, estimate from kicks and .noise) |
+| helper | three-stage starved ring at three times its earlier size; the fixed bias reaches the ring through 100 kΩ and 40 pF, the 16 bands are switched starving legs in each stage, and the fine current comes unfiltered from hdac's ifine pin at four times its earlier current | 1.748 to 3.063 GHz lowest and 5.036 to 7.447 GHz highest over the corners, fine step 196.6 to 241.5 ppm (helper bench); jitter over one spacing window 3.22 to 4.50 ps at the three corners (char_helper, estimate); 873 µW with hdac, hbuf and div8 at tt and 25 °C (helper block deck, estimate outside CI) |
 | hdac | 9-bit current DAC, 3 thermometer MSBs; fixed part on ibias behind an RC filter, code current on ifine with a one-fin pedestal | 4.34 µA at code 0 to 21.6 µA at code 511 on ifine (hdac block bench, before its fine-gate filter) |
 | hbuf | one buffer a sampler and one for div8 | 15.5 ps to the sampler outputs (hbuf block bench) |
 | div8 | TSPC divide-by-8 | divides at 4.81 GHz at every corner and both temperature ends (div8 block bench) |
