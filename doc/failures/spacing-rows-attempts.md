@@ -1,10 +1,13 @@
 # The spacing rows at ss and ff after the attempts so far
 
-spacing_error_model is met at tt and ss and missed at ff, and the replayed
-spacing_error is met at tt, missed at ss and has no value at ff (clean-clone
-sign-off run of 7955536: model 1.062, 1.199 and 1.752 ps; replay 1.072 and
-1.821 ps, and 2.133 ps over the 13 ff seeds that the line can bring to a
-period). These are the attempts on record, each with its own note.
+Before this round spacing_error_model was met at tt and ss and missed at ff,
+and the replayed spacing_error was met at tt, missed at ss and had no value at ff
+(clean-clone sign-off run of 7955536: model 1.062, 1.199 and 1.752 ps; replay
+1.072 and 1.821 ps). In the clean-clone run of cb02904, after the attempts below,
+both rows are met at tt and ss (model 0.727 and 0.846 ps, replay 1.147 and
+1.130 ps) and missed at ff (model 1.746 ps with 21 of 40 start-ups railed, replay
+2.294 ps over all 20 seeds). These are the attempts on record, each with its own
+note.
 
 | Attempt | What it changed | Outcome | Note |
 | --- | --- | --- | --- |
@@ -15,8 +18,6 @@ period). These are the attempts on record, each with its own note.
 | 5 | A stage still travelling after CAL keeps its code while the others take their means | the others keep the averaging that a single travelling stage used to deny them | logic-travelling-stage-blocked-every-mean.md |
 | 6 | Each band's delay curve on its own clocked line factor, so that the model no longer locks a band the clocked line can't bring to a period | at ff the model locks band 2 in 16 of 20 seeds, every seed replays, and spacing_error at ff reads 2.193 ps over all 20 (model 1.663 ps, 19 of 40 start-ups railed; the model bench's ff run on the present circuits and a replay of it) | replay-ff-band1-short.md |
 
-What holds the ff row is the trim's reach at the ff lock point, which needs a
-stage with current to spare in band 0 at ss so that a larger trim load fits
-under delay_fast. What holds the ss replay is not yet separated between the
-model's line (its delay curve near band 0's knee is coarse, 56 mV a point at tt)
-and the decision noise.
+What holds both rows at ff is the trim's reach at the ff lock point, which needs
+a stage with current to spare in band 0 at ss so that a larger trim load fits
+under delay_fast.
