@@ -21,7 +21,7 @@ from line import (GATE_FINS, POWER_RAMP, POWER_UP_EDGE, POWER_UP_SETTLE, SMALL_F
 from measure import MeasureError, crossings, read_table
 from ngspice import ROOT, BenchError, Run, _joined, _subckt_blocks, cpu_seconds, fail, measured, report, report_cpu
 
-# A 6-bit trim changes CODES and the line's deck generator, nothing else here.
+# A 6-bit trim changes TRIM_BITS and the line's deck generator, nothing else here.
 TRIM_BITS = 5
 CODES = 1 << TRIM_BITS
 TRIM_MID = CODES // 2

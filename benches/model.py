@@ -337,9 +337,9 @@ def describe(params):
         ("corner", params.corner, params.source),
         ("vwin thresholds", f"{params.vwin_lo:.3f} and {params.vwin_hi:.3f} V", stage),
         ("line gain by band", f"{np.round(params.kdl_ps_per_v, 1).tolist()} ps/V", stage),
-        ("trim-16 delay at vwin_lo by band", ps(params.mid_trim_delay(b, params.vwin_lo) for b in range(4)), stage),
-        ("trim-16 delay at vwin_hi by band", ps(params.mid_trim_delay(b, params.vwin_hi) for b in range(4)), stage),
-        ("trim table thresholds", f"{low:.3f} and {high:.3f} V, 32 codes, 8 stages, both edges", stage),
+        ("mid-scale delay at vwin_lo by band", ps(params.mid_trim_delay(b, params.vwin_lo) for b in range(4)), stage),
+        ("mid-scale delay at vwin_hi by band", ps(params.mid_trim_delay(b, params.vwin_hi) for b in range(4)), stage),
+        ("trim table thresholds", f"{low:.3f} and {high:.3f} V, {parameters.CODES} codes, 8 stages, both edges", stage),
         (f"trim step at band {band}", f"{params.trim_step_ps(band)[1]:.3f} to {params.trim_step_ps(band)[0]:.3f} "
                                       f"ps a code", stage),
         (f"trim reach from 16 at band {band}", f"{params.trim_reach_ps(band)[0]:.3f} ps down, "

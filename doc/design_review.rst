@@ -227,7 +227,7 @@ are not built yet.
    * - R4-1
      - serious
      - The trim's caps are fixed, so at ff, where 4 GHz locks band 2, it reaches 2.3 to 3.0 ps each side against about 8 ps of 4σ plus offsets.
-     - A 6-bit trim whose load is switched with the band. Not built. Copies of the trim caps switched in with band 1 were tried with their plates tied to out, grounded and on their own plate drivers while the band is off: the first two slowed band 0 at ss past delay_fast, the third cut band 0's reach below mid-scale and flattened the clocked line at ss. A 6-bit trim without copies keeps the 5-bit reach and its 64-code deck never completed a run, so the trim stays 5 bits (doc/failures/spacing-rows-attempts.md). The model, brume_ctrl, its twin and the stage characteriser take the width from one constant, and the model refuses a characterisation of another width.
+     - A 6-bit trim whose load is switched with the band. Not built. Copies of the trim caps switched in with band 1 were tried with their plates tied to out, grounded and on their own plate drivers while the band is off: the first two slowed band 0 at ss past delay_fast, the third cut band 0's reach below mid-scale and flattened the clocked line at ss. A 6-bit trim without copies keeps the 5-bit reach and its 64-code deck never completed a run, so the trim stays 5 bits (doc/failures/spacing-rows-attempts.md). The model, its twin and the placeholder take the width from one constant, brume_ctrl's TRIM_BITS and the stage characteriser's must equal it, and the model refuses a characterisation of another width.
      - The stage characteriser prints each band's reach against what it must cover. On the clocked line it reaches 5.11/4.85 ps (tt), 4.97/4.70 ps (ss) and 3.13/3.06 ps (ff) down and up against 10.20, 11.95 and 12.23 ps (model bench runs on the replay branch). Listed.
    * - R4-2
      - serious
