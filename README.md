@@ -55,7 +55,7 @@ The figures come from the sign-off run of commit cb02904 in a clean clone (`.ci/
 | Reset test (logic_reset) | no unknown output | 0 | RTL, Icarus reset test |
 | Routed logic (flow_setup, flow_hold, flow_drc) | ≥ 0 ps, ≥ 0 ps, 0 | +111.6 ps, +17.6 ps, 0, 4,306 cells | flow bench |
 
-The helper's jitter over one spacing window (N_b 1,146 at 4 GHz, 35.8 ns), as the compare 8·S − N_b sees it, is measured by the helper characteriser inside the model bench at each corner's own temperature: 3.22 ps at tt, 4.50 ps at ss and 3.82 ps at ff (estimate from .noise and the impulse sensitivity, each device's noise floor counted once; the clean-clone run above), against 2.5 ps. The ring is three times its earlier size for this, and the helper, hdac, hbuf and div8 draw 873 µW at tt and 25 °C (schematic, helper block deck at band 8 and code 256, a run outside CI on ff3d040). The model at each corner runs on the figure its own characteriser measured, and its start-ups follow the helper's power-up ramp that the same characteriser measures on the bias filters.
+The helper's jitter over one spacing window (N_b 1,146 at 4 GHz, 35.8 ns), as the compare 8·S − N_b sees it, is measured by the helper characteriser inside the model bench at each corner's own temperature: 3.22 ps at tt, 4.50 ps at ss and 3.82 ps at ff (estimate from .noise and the impulse sensitivity, each device's noise floor counted once; the clean-clone run above), against 2.5 ps. The ring is three times its earlier size for this, and the helper, hdac, hbuf and div8 draw 873 µW at tt and 25 °C (schematic, helper block deck at band 8 and code 256, a run outside CI on the larger ring before the merge). The model at each corner runs on the figure its own characteriser measured, and its start-ups follow the helper's power-up ramp that the same characteriser measures on the bias filters.
 
 ## Using it
 

@@ -63,7 +63,7 @@ The helper's jitter is measured by the helper characteriser inside the model ben
 | phmux | far-tap phase mux for the two samplers, with swap, each tap's own branch on a 384-fin input (25.6 fF on the far tap) | own branch sigma 0.092 ps tt, 0.124 ps ss, 0.074 ps ff (muxsigma, 20 seeds, second edge at 4 GHz); earlier figure 21 to 21.6 ps a path, 0.13 ps own delay sigma a tap (phmux block bench) |
 | sampler | StrongARM latch, SR latch, two retiming flops | 3.8 mV offset, τ = 5.1 ps, 70 aC kickback (sampler block bench) |
 | counter | 12-bit ripple counter with sticky overflow | counts exactly at 4.8 GHz, overflow sets at 4,096 and holds (counter block bench) |
-| helper | three-stage starved ring at three times its earlier size; the fixed bias reaches the ring through 100 kΩ and 40 pF, the 16 bands are switched starving legs in each stage, and the fine current comes unfiltered from hdac's ifine pin at four times its earlier current | 1.748 to 3.063 GHz lowest and 5.036 to 7.447 GHz highest over the corners, fine step 196.6 to 241.5 ppm (helper bench); jitter over one spacing window 3.22 to 4.50 ps at the three corners (char_helper, estimate); 873 µW with hdac, hbuf and div8 at tt and 25 °C (schematic, helper block deck at band 8 and code 256, a run outside CI on ff3d040) |
+| helper | three-stage starved ring at three times its earlier size; the fixed bias reaches the ring through 100 kΩ and 40 pF, the 16 bands are switched starving legs in each stage, and the fine current comes unfiltered from hdac's ifine pin at four times its earlier current | 1.748 to 3.063 GHz lowest and 5.036 to 7.447 GHz highest over the corners, fine step 196.6 to 241.5 ppm (helper bench); jitter over one spacing window 3.22 to 4.50 ps at the three corners (char_helper, estimate); 873 µW with hdac, hbuf and div8 at tt and 25 °C (schematic, helper block deck at band 8 and code 256, a run outside CI on the larger ring before the merge) |
 | hdac | 9-bit current DAC, 3 thermometer MSBs; fixed part on ibias behind an RC filter, code current on ifine with a one-fin pedestal | 4.34 µA at code 0 to 21.6 µA at code 511 on ifine (hdac block bench, before its fine-gate filter) |
 | hbuf | one buffer a sampler and one for div8 | 15.5 ps to the sampler outputs (hbuf block bench) |
 | div8 | TSPC divide-by-8 | divides at 4.81 GHz at every corner and both temperature ends (div8 block bench) |
