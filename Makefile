@@ -26,7 +26,7 @@ signoff:
 plots:
 	$(PYTHON) doc/plots.py --stage build/signoff/brume/spec/model/tt/params/stage.json \
 	    --helper build/signoff/brume/spec/model/tt/params/helper.json \
-	    --loop build/signoff/brume/spec/loop/tt/loop.txt
+	    --startup build/signoff/brume/spec/startup/ff/startup.txt
 
 # outside CI: each block's shortest bench at the corner crossings, into doc/crossings.md
 crossings:

@@ -309,3 +309,8 @@ are not built yet.
      - The CPU table could not hold the clocked trim deck and the replay.
      - The single clocked trim deck replaces the sweeps, and the characterisers and replay seeds run as parallel one-thread processes. The model's measurement windows, and the requested CALs under the lock flag, run in numba with the twin's registers handed back (tests/test_loop_windows.py), and the replay measures the rising far taps alone. The model bench with its replay is still about twice its 1,500 CPU-second share.
      - CPU total printed by make test. Listed (review:ci-cpu).
+   * - R5-1
+     - serious
+     - From minimum delay, a line shorter than half a period paired each ph0 with the next l8 and ran fast.
+     - pd passes only a reference edge that rises after the first fb edge.
+     - startup_lock, every corner.

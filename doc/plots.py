@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the datasheet's plots from bench outputs.
 
-usage: python3 doc/plots.py --stage STAGE.json --helper HELPER.json --loop LOOP.txt
+usage: python3 doc/plots.py --stage STAGE.json --helper HELPER.json --startup STARTUP.txt
 """
 
 import argparse
@@ -17,9 +17,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import edges  # noqa: E402
 import measure  # noqa: E402
-
-PERIOD = 250e-12
 
 
 def stage_tuning(path, out):
@@ -52,21 +51,23 @@ def helper_tuning(path, out):
 
 
 def lock_transient(path, out):
+    """Line delay and vctrl of the start-up bench's run, from the minimum-delay preset."""
     table = measure.read_table(path)
     time = table["time"]
     vdd = float(np.max(table["v(xdll.ph0)"]))
     ph0 = measure.crossings(time, table["v(xdll.ph0)"], vdd / 2)
     l8 = measure.crossings(time, table["v(xdll.l8)"], vdd / 2)
-    errors = measure.phase_errors(ph0, l8, PERIOD)
-    arrived = l8[l8 >= ph0[0] - PERIOD / 2]
+    period = float(np.median(np.diff(ph0)))
+    delays = edges.launch_delays(ph0, l8)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
-    top.plot(arrived * 1e9, errors * 1e12, marker=".", lw=0.8)
-    top.axhline(0, color="0.4", lw=0.8)
-    top.set_ylabel("l8 − ph0 (ps)")
+    top.plot((ph0[:delays.size] + delays) * 1e9, delays * 1e12, marker=".", lw=0.8)
+    top.axhline(period * 1e12, color="0.4", lw=0.8, ls="--")
+    top.set_ylabel("line delay D (ps)")
     bottom.plot(time * 1e9, table["v(vctrl)"], lw=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("Closed transistor loop at 4 GHz, tt", fontsize=9)
+    corner = Path(path).parent.name
+    top.set_title(f"Start-up from the minimum-delay end, {corner}, {1e-9 / period:.1f} GHz, transistors", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -75,11 +76,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stage", required=True)
     parser.add_argument("--helper", required=True)
-    parser.add_argument("--loop", required=True)
+    parser.add_argument("--startup", required=True)
     args = parser.parse_args()
     stage_tuning(args.stage, ROOT / "doc" / "stage_tuning.png")
     helper_tuning(args.helper, ROOT / "doc" / "helper_tuning.png")
-    lock_transient(args.loop, ROOT / "doc" / "lock_transient.png")
+    lock_transient(args.startup, ROOT / "doc" / "lock_transient.png")
 
 
 if __name__ == "__main__":

@@ -21,11 +21,14 @@ n_pr3 ref3 ref2 vdd vdd pmos_slvt l=20n nfin=2
 n_nr3 ref3 ref2 vss vss nmos_slvt l=20n nfin=2
 n_pr3d ref3 ref3 vdd vdd pmos_slvt l=40n nfin=1
 n_nr3d ref3 ref3 vss vss nmos_slvt l=40n nfin=1
-* refq is held low until the fb half has fired once after en rises (armb low)
-n_prq1 refq_m armb vdd vdd pmos_slvt l=20n nfin=2
-n_prq2 refq ref3 refq_m vdd pmos_slvt l=20n nfin=2
+* refq is held low until the fb half has fired once after en rises (armb low), and then
+* passes only a reference edge that rises after that (okb low, see the ref-low latch)
+n_prq3 refq_m okb vdd vdd pmos_slvt l=20n nfin=2    $ okb at the rail end: it is low long before any edge it passes
+n_prq1 refq_k armb refq_m vdd pmos_slvt l=20n nfin=2 $ armb next, so arming charges one inner node, as with two inputs
+n_prq2 refq ref3 refq_k vdd pmos_slvt l=20n nfin=2   $ the timed input nearest the output
 n_nrq1 refq ref3 vss vss nmos_slvt l=20n nfin=1
 n_nrq2 refq armb vss vss nmos_slvt l=20n nfin=1
+n_nrq3 refq okb vss vss nmos_slvt l=20n nfin=1
 
 * feedback conditioning
 n_pf1 fb1 fb vdd vdd pmos_slvt l=20n nfin=2
@@ -40,11 +43,13 @@ n_pf3 fb3 fb2 vdd vdd pmos_slvt l=20n nfin=2
 n_nf3 fb3 fb2 vss vss nmos_slvt l=20n nfin=2
 n_pf3d fb3 fb3 vdd vdd pmos_slvt l=40n nfin=1
 n_nf3d fb3 fb3 vss vss nmos_slvt l=40n nfin=1
-* same gate as refq with its second input held low
-n_pfq1 fbq_m vss vdd vdd pmos_slvt l=20n nfin=2
-n_pfq2 fbq fb3 fbq_m vdd pmos_slvt l=20n nfin=2
+* same gate as refq with its other inputs held low
+n_pfq3 fbq_m vss vdd vdd pmos_slvt l=20n nfin=2
+n_pfq1 fbq_k vss fbq_m vdd pmos_slvt l=20n nfin=2
+n_pfq2 fbq fb3 fbq_k vdd pmos_slvt l=20n nfin=2
 n_nfq1 fbq fb3 vss vss nmos_slvt l=20n nfin=1
 n_nfq2 fbq vss vss vss nmos_slvt l=20n nfin=1
+n_nfq3 fbq vss vss vss nmos_slvt l=20n nfin=1
 
 * reference half
 * xu and yu are dynamic while refq is high. They hold for nanoseconds, so en must fall when the
@@ -98,6 +103,21 @@ n_narm4 armb_b arm vss vss nmos_slvt l=20n nfin=1
 n_parmi arm armb vdd vdd pmos_rvt l=20n nfin=1
 n_narmi arm armb vss vss nmos_rvt l=20n nfin=1
 
+* ref-low latch
+* ok follows ref low (ref3) until arm rises, and then holds once high. A reference that is
+* already high when the first fb edge arms the detector is passed only after it has fallen, so
+* the first pairing is that fb edge with the reference edge after it, whatever the line delay.
+* okb's pull-up runs through arm or through ok. A reference edge that rises just ahead of arm
+* has not yet turned ok low, so arm cuts that pull-up, the hold pulls okb back and the edge counts.
+n_pok1 okb_m ref3 vdd vdd pmos_slvt l=20n nfin=1   $ one fin throughout: off the timed path, a light load on ref3
+n_pok2 okb arm okb_m vdd pmos_slvt l=20n nfin=1
+n_pok3 okb ok okb_m vdd pmos_slvt l=20n nfin=1
+n_nok1 okb ref3 vss vss nmos_slvt l=20n nfin=1
+n_nok2 okb arm okb_a vss nmos_slvt l=20n nfin=1
+n_nok3 okb_a ok vss vss nmos_slvt l=20n nfin=1
+n_poki ok okb vdd vdd pmos_rvt l=20n nfin=1
+n_noki ok okb vss vss nmos_rvt l=20n nfin=1
+
 * up outputs
 n_psu su yu vdd vdd pmos_rvt l=20n nfin=4
 n_nsu su yu vss vss nmos_rvt l=20n nfin=4
@@ -127,6 +147,9 @@ n_pdxu dxu xu vdd vdd pmos_slvt l=20n nfin=1
 n_ndxu dxu xu vss vss nmos_slvt l=20n nfin=2
 n_pdr2 dr2 ref2 vdd vdd pmos_slvt l=20n nfin=1
 n_ndr2 dr2 ref2 vss vss nmos_slvt l=20n nfin=2
+* ref3 also drives the ref-low latch, so fb3 gets its gate load
+n_pdf3 df3 fb3 vdd vdd pmos_slvt l=20n nfin=1
+n_ndf3 df3 fb3 vss vss nmos_slvt l=20n nfin=1
 
 * wire loads
 cw_ref1 ref1 0 {0.15f*wire*cfac}
@@ -167,4 +190,11 @@ cw_refq_m refq_m 0 {0.15f*wire*cfac}
 cw_fbq_m fbq_m 0 {0.15f*wire*cfac}
 cw_dxu dxu 0 {0.15f*wire*cfac}
 cw_dr2 dr2 0 {0.15f*wire*cfac}
+cw_okb okb 0 {0.15f*wire*cfac}
+cw_okb_m okb_m 0 {0.15f*wire*cfac}
+cw_okb_a okb_a 0 {0.15f*wire*cfac}
+cw_ok ok 0 {0.15f*wire*cfac}
+cw_refq_k refq_k 0 {0.15f*wire*cfac}
+cw_fbq_k fbq_k 0 {0.15f*wire*cfac}
+cw_df3 df3 0 {0.15f*wire*cfac}
 .ends pd

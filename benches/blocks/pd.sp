@@ -102,18 +102,30 @@ echo "pd_first_pair_ps = $&first_pair_ps"
 echo "pd_first_pair_error_ps = $&pair_error_ps"
 echo "pd_held_max_v = $&held"
 
-* enable with ref 20 ps ahead: that ref edge is ignored, and the first pulse is a short dn
-alterparam skew = 20e-12
-reset
-tran 0.25p 1.4n
-let half = 0.5*v(vdd)[0]
-meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
-meas tran up_on when v(upb)=$&half fall=1
-meas tran dn_on when v(dn)=$&half rise=1
-let first_dn_ps = 1e12*dn_width
-let up_first = up_on lt dn_on
-echo "pd_first_dn_ps = $&first_dn_ps"
-echo "pd_up_first = $&up_first"
+* enable with ref ahead: fb 20 ps behind ref (a line 20 ps longer than a period) and 105 ps
+* behind it (a line shorter than half the period). The first fb edge after enable pairs with the
+* ref edge after it, so the first pulse is a dn of the period less the skew, plus the reset.
+* With 105 ps each later pulse is the same dn at tt and ff. At ss the reset and the fb half's
+* precharge outlast 105 ps, so the fb edge after the first pairing is lost and later pulses are
+* up; the line is never that short at ss, whose fastest stage is about 20.5 ps.
+foreach s 20 105
+  let skew_s = $s*1e-12
+  set skew_s = "$&skew_s"
+  alterparam skew = $skew_s
+  reset
+  tran 0.25p 1.65n
+  let half = 0.5*v(vdd)[0]
+  meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
+  meas tran dn_width3 trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
+  meas tran up_on when v(upb)=$&half fall=1
+  meas tran dn_on when v(dn)=$&half rise=1
+  let first_dn_ps = 1e12*dn_width
+  let third_dn_ps = 1e12*dn_width3
+  let up_first = up_on lt dn_on
+  echo "pd_first_dn_ps_ref$s = $&first_dn_ps"
+  echo "pd_third_dn_ps_ref$s = $&third_dn_ps"
+  echo "pd_up_first_ref$s = $&up_first"
+end
 
 * edge rate: fb ramps of 10 to 60 ps (20 to 80 %), each placed so that fb crosses vdd/2 with ref
 * Each ramp runs twice, the second time shifted by the skew left over from the first, and the

@@ -35,6 +35,7 @@ The figures come from the sign-off run of commit cb02904 in a clean clone (`.ci/
 | Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench |
 | Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench |
 | Static error of the last phase (static_error) | ≤ 3 ps | 0.19 ps tt, 0.12 ps ss, 0.72 ps ff | schematic, loop bench |
+| Lock from the minimum-delay end (startup_lock) | locked and held | locked at tt (4 GHz, band 0), ss (4.8 GHz, band 0) and ff (3.2 GHz, band 3) | schematic, start-up bench |
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.34 to 86.22 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.92 to 20.47 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.39 to 96.87 ps | schematic, line bench, the same six runs |

@@ -24,6 +24,7 @@ The figures come from the sign-off run of commit cb02904 in a clean clone (`.ci/
 | Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench |
 | Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench |
 | Static error of the last phase (static_error) | ≤ 3 ps | 0.19 ps tt, 0.12 ps ss, 0.72 ps ff | schematic, loop bench |
+| Lock from the minimum-delay end (startup_lock) | locked and held | locked at tt (4 GHz, band 0), ss (4.8 GHz, band 0) and ff (3.2 GHz, band 3) | schematic, start-up bench |
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.34 to 86.22 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.92 to 20.47 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.39 to 96.87 ps | schematic, line bench, the same six runs |
@@ -55,7 +56,7 @@ The helper's jitter is measured by the helper characteriser inside the model ben
 | trimsync | latches that pass a new trim only while the stage output is low | a change made while the output is high lands 34 ps after the output falls (trimsync block bench) |
 | rbias | replica bias, servoed so a replica stage node sits at mid-supply | NMOS and PMOS currents within 2.3 % over the vwin window at tt, 3.9 % at ss (rbias block bench) |
 | vwin | two clocked comparators on a resistor string at 15 % and 85 % of the supply | trips 10 to 14 mV outside its taps at tt (vwin block bench) |
-| pd | tristate PFD with edge-rate conditioning on both inputs; after en rises the ref half is released by the first fb edge itself | largest phase error after enable 7.2 to 9.7 ps at tt, ss and ff (loop bench, 2026-12-20) |
+| pd | tristate PFD with edge-rate conditioning on both inputs; after en rises the first fb edge arms it and pairs with the reference edge after it, whatever the line delay | largest phase error after enable 7.2 to 9.7 ps at tt, ss and ff (loop bench, 2026-12-20) |
 | cp | current-steering pump with dummy branch and servo, sink on a fixed reference, 250 fF C_ctrl; its pb pin is wired for a sink that follows the line's starving current | ff on the doubled stage: 0.419 a cycle at 1,190 ps/V, static error 0.61 ps (loop bench, 2026-12-20; over the 0.4 target, listed) |
 | lockdet | windowed phase-error detector, order decode from stages 3 and 5 | right order, lock and late in all 16 DR-3 cases at tt, ss and ff (lockdet bench, first-round lockdet); window 0.43 to 0.97 of a stage |
 | gate | glitch-free clock gate, 12+12-fin clock pair against mismatch | shortest pulse 44.9 % tt, 42.1 % ss, 46.5 % ff of the period (gating bench, 2026-12-20) |
