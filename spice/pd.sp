@@ -107,8 +107,8 @@ n_narmi arm armb vss vss nmos_rvt l=20n nfin=1
 * ok follows ref low (ref3) until arm rises, and then holds once high. A reference that is
 * already high when the first fb edge arms the detector is passed only after it has fallen, so
 * the first pairing is that fb edge with the reference edge after it, whatever the line delay.
-* okb's pull-up runs through arm or through ok. A reference edge that rises just ahead of arm
-* has not yet turned ok low, so arm cuts that pull-up, the hold pulls okb back and the edge counts.
+* okb's pull-up runs through arm or through ok, so if arm rises while okb is still rising from a
+* reference edge just ahead of it, arm cuts that pull-up and the hold pulls okb back low.
 n_pok1 okb_m ref3 vdd vdd pmos_slvt l=20n nfin=1   $ one fin throughout: off the timed path, a light load on ref3
 n_pok2 okb arm okb_m vdd pmos_slvt l=20n nfin=1
 n_pok3 okb ok okb_m vdd pmos_slvt l=20n nfin=1
