@@ -17,19 +17,19 @@ BRUME gives eight clock phases, T/8 apart, from a 3.2 to 4.8 GHz reference, to t
 
 Each figure names the run that made it. A row not yet met is listed, with its reason, in signoff/pending.
 
-The figures come from the sign-off run of commit cb02904 in a clean clone (`.ci/run` with an empty HOME, 2026-12-21), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off run of commit 513aea8 in a clean clone (`.ci/run` with an empty HOME, 2026-12-22), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
 | Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench |
 | Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench |
-| Static error of the last phase (static_error) | ≤ 3 ps | 0.19 ps tt, 0.12 ps ss, 0.72 ps ff | schematic, loop bench |
-| Lock from the minimum-delay end (startup_lock) | locked and held | locked at tt (4 GHz, band 0), ss (4.8 GHz, band 0) and ff (3.2 GHz, band 3) | schematic, start-up bench |
+| Static error of the last phase (static_error) | ≤ 3 ps | 0.10 ps tt, 0.02 ps ss, 0.49 ps ff | schematic, loop bench |
+| Lock from the minimum-delay end (startup_lock) | locked and held | locked at tt (4 GHz, band 0, D − T +0.03 ps), ss (4.8 GHz, band 0, +0.01 ps) and ff (3.2 GHz, band 3, +0.32 ps) | schematic, start-up bench |
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.34 to 86.22 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.92 to 20.47 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.39 to 96.87 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.147 ps tt, 1.130 ps ss, 2.294 ps ff (missed, listed), every seed replayed | schematic with the model's codes, replay inside the model bench |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 0.727 ps tt, 0.846 ps ss, 1.746 ps ff (missed, listed: 21 of 40 ff start-ups rail a trim), every start-up calibrated at each corner | model, model bench |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.117 ps tt, 1.126 ps ss, 2.149 ps ff (missed, listed), every seed replayed | schematic with the model's codes, replay inside the model bench |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 0.886 ps tt, 0.855 ps ss, 1.667 ps ff (missed, listed: 21 of 40 ff start-ups rail a trim), every start-up calibrated at each corner | model, model bench |
 | Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.570 ms, every start-up calibrated | model, model bench at ss |
 | Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.77 ns tt, 37.77 ns ss, 37.76 ns ff | model, model bench |
 | Relock from held codes (relock) | ≤ 2 µs | 1.673 µs tt, 1.676 µs ss, 1.676 µs ff | model, model bench |
@@ -56,8 +56,8 @@ The helper's jitter is measured by the helper characteriser inside the model ben
 | trimsync | latches that pass a new trim only while the stage output is low | a change made while the output is high lands 34 ps after the output falls (trimsync block bench) |
 | rbias | replica bias, servoed so a replica stage node sits at mid-supply | NMOS and PMOS currents within 2.3 % over the vwin window at tt, 3.9 % at ss (rbias block bench) |
 | vwin | two clocked comparators on a resistor string at 15 % and 85 % of the supply | trips 10 to 14 mV outside its taps at tt (vwin block bench) |
-| pd | tristate PFD with edge-rate conditioning on both inputs; after en rises the first fb edge arms it and pairs with the reference edge after it, whatever the line delay | largest phase error after enable 7.2 to 9.7 ps at tt, ss and ff (loop bench, 2026-12-20) |
-| cp | current-steering pump with dummy branch and servo, sink on a fixed reference, 250 fF C_ctrl; its pb pin is wired for a sink that follows the line's starving current | ff on the doubled stage: 0.419 a cycle at 1,190 ps/V, static error 0.61 ps (loop bench, 2026-12-20; over the 0.4 target, listed) |
+| pd | tristate PFD with edge-rate conditioning on both inputs; after en rises the first fb edge arms it and pairs with the reference edge after it, whatever the line delay | largest phase error after enable 7.65 ps tt, 7.04 ps ss, 6.95 ps ff (loop bench, clean-clone run of 513aea8) |
+| cp | current-steering pump with dummy branch and servo, sink on a fixed reference, 250 fF C_ctrl; its pb pin is wired for a sink that follows the line's starving current | loop gain 0.458 a cycle at ff (band 3, 1,218 ps/V), static error 0.49 ps there (loop bench, clean-clone run of 513aea8; over the 0.4 target, listed) |
 | lockdet | windowed phase-error detector, order decode from stages 3 and 5 | right order, lock and late in all 16 DR-3 cases at tt, ss and ff (lockdet bench, first-round lockdet); window 0.43 to 0.97 of a stage |
 | gate | glitch-free clock gate, 12+12-fin clock pair against mismatch | shortest pulse 44.9 % tt, 42.1 % ss, 46.5 % ff of the period (gating bench, 2026-12-20) |
 | spine, spine_inv | tapered chains into four lane taps | 40 ps to the far tap, odd minus even 0.24 ps at tt, 2.38 mW for all eight at 4 GHz (spine block benches) |
@@ -80,7 +80,7 @@ The plots are drawn by doc/plots.py (`make plots`) from a sign-off run's folders
 
 - stage_tuning.png: stage delay against vctrl in each band at tt, trims at 16, with the vwin window (char_stage, schematic).
 - helper_tuning.png: helper frequency against fine code in each band at tt (char_helper, schematic).
-- lock_transient.png: l8 against ph0 and vctrl in the closed transistor loop at tt, from the preset start (loop bench, schematic). The excursion at 2 ns is the first pairing after pd_en rises, which only lengthens the line.
+- lock_transient.png: line delay and vctrl at ff, 3.2 GHz, band 3, from the minimum-delay preset as start-up releases it (start-up bench, schematic, clean-clone run of 513aea8). The line overshoots T by up to 23 ps and stays within 1 ps of it from 1.2 ns after that peak.
 
 Phase noise by source is not plotted yet, because the jitter bench is not built.
 
