@@ -27,7 +27,7 @@ from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
 CASES = {
     "tt": (4.0e9, 0),   # band 0's fastest line is about 8 x 14.2 ps against T/2 = 125 ps
     "ff": (3.2e9, 3),   # only band 3 holds T/8 = 39.06 ps inside the control window
-    "ss": (4.8e9, 0),   # the top of the range, where only band 0 reaches T/8 = 26.0 ps
+    "ss": (4.8e9, 0),   # the top of the range, in the fastest band, T/8 = 26.0 ps
 }
 
 VPRE = 0.9           # vpre as a share of vdd, the minimum-delay end

@@ -307,7 +307,7 @@ are not built yet.
    * - R4-21
      - moderate
      - The CPU table could not hold the clocked trim deck and the replay.
-     - The single clocked trim deck replaces the sweeps, and the characterisers and replay seeds run as parallel one-thread processes. The model's measurement windows, and the requested CALs under the lock flag, run in numba with the twin's registers handed back (tests/test_loop_windows.py), and the replay measures the rising far taps alone. The model bench with its replay is still above its 1,500 CPU-second share (1,628 to 1,941 CPU-s a corner in the clean-clone run of 513aea8).
+     - The single clocked trim deck replaces the sweeps, and the characterisers and replay seeds run as parallel one-thread processes. The model's measurement windows, and the requested CALs under the lock flag, run in numba with the twin's registers handed back (tests/test_loop_windows.py), and the replay measures the rising far taps alone. The model bench with its replay is still above its 1,500 CPU-second share (1,628 to 1,941 CPU-s a corner in the clean-clone run of 513aea8, 1,786 to 2,190 in that of d75de11).
      - CPU total printed by make test. Listed (review:ci-cpu).
    * - R5-1
      - serious

@@ -17,7 +17,7 @@ BRUME gives eight clock phases, T/8 apart, from a 3.2 to 4.8 GHz reference, to t
 
 Each figure names the run that made it. A row not yet met is listed, with its reason, in signoff/pending.
 
-The figures come from the sign-off run of commit 513aea8 in a clean clone (`.ci/run` with an empty HOME, 2026-12-22), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off runs of commits 513aea8 and d75de11 in clean clones (`.ci/run` with an empty HOME, 2026-12-22), which gave the same figures, except where the source column names another run. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
