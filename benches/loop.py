@@ -90,12 +90,12 @@ def static_nets(band):
     return nets
 
 
-def sources():
+def sources(period=PERIOD):
     return "\n".join([
         # The supply ramps up from 0 V, so no operating point is solved at full
         # supply, where the latches send ngspice into gmin stepping.
         f"vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})",
-        f"vref refsrc 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+        f"vref refsrc 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
     ])
 
 

@@ -31,9 +31,8 @@ CASES = {
 }
 
 VPRE = 0.9           # vpre as a share of vdd, the minimum-delay end
-EDGE = 15e-12
-RAMP = 50e-12
-START = 150e-12
+# supply ramp, reference start and source edges as in the loop bench
+EDGE, RAMP, START = loop.EDGE, loop.RAMP, loop.START
 # pre is held for four periods after the supply ramp, so the line carries
 # edges before pd_en; the release falls a quarter period after a reference edge.
 RELEASE_PERIODS = 4.25
@@ -87,8 +86,7 @@ def run_startup(run, frequency, band, step):
     nets.update(ref="ref", vctrl="vctrl", vpre="vpre", pre="pre", pd_en="pd_en",
                 lock="lock", late="late", order1="order1", order0="order0")
     body = [
-        f"vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})",
-        f"vref refsrc 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
+        loop.sources(period),
         *loop.driver("refsrc", "ref"),
         f"vvpre vpre 0 {{{VPRE}*vdd}}",
         # the kit inverters invert twice, so each source is the output's level
