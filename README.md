@@ -28,7 +28,7 @@ The controller (doc/brume_ctrl.md) starts the line at its minimum delay, checks 
 
 Every figure below names the run that made it. "Schematic" means transistor simulation of the hand-written netlists with estimated wire loads, "model" means the phase-domain model with parameters characterised on the schematic at the same corner, and "estimate" means a calculation from simulated quantities. The sign-off run prints the full table (spec/table.md in its run folder), and `signoff/pending` lists every row that is not met yet with its reason.
 
-The figures come from the sign-off runs of commits 513aea8 and d75de11 in clean clones (`.ci/run` with an empty HOME, 2026-12-22, 40.6 and 50.2 minutes on 8 cores), which gave the same figures, except where the source column names another run. d75de11 differs from 513aea8 only in a pd comment, these documents and the logic bench's parameter set, and the commit after it changes a bench comment and documents. A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off runs of commits 513aea8 and d75de11 in clean clones (`.ci/run` with an empty HOME, 2026-12-22, 40.6 and 50.2 minutes on 8 cores), which gave the same figures, except where the source column names another run. d75de11 differs from 513aea8 only in a pd comment, these documents and the logic bench's parameter set. The run of 7c8ff2e, whose benches write the same decks as d75de11's, gave the same figures again (45.9 minutes). A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
