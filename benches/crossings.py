@@ -97,8 +97,27 @@ BLOCKS = {
                   ["tck_q_rise_ps", "ck_cap_ff"]),
 }
 
-# blocks whose circuits are being changed, so a crossing run now would be stale
+# blocks that this script has not run at the crossings since their redesign
 NOT_YET_RUN = ("stage", "trimsync", "refbuf", "pd", "cp", "helper", "hbuf")
+
+# A block's failure at a crossing found by a run of its own bench outside this
+# script: block, condition, the finding and the run behind it. Each stays here
+# until this script runs the block at that condition.
+FOUND_OUTSIDE = [
+    ("helper", "ff_slow_rc",
+     "At ff_slow_rc the helper does not reach 3.2 GHz in any band, so start-up ends in err there "
+     "(failing): STEER finds the helper below the reference at every code, and the controller gives err "
+     "when STEER would step past the fastest band (read from the controller's rule; the logic bench has "
+     "no case at this crossing). "
+     "hdac's reference is a beta multiplier, whose current falls with the square of its resistor, "
+     "while the band capacitors grow with C.",
+     "`python3 benches/helper.py --corner ff --at rfac=1.2 cfac=1.2` (hdac, helper and hbuf with the "
+     "samplers' and div8's loads, schematic), run on 2026-12-22, stopped on its own measure: band 6 at "
+     "code 511 gave only 2 rising edges in its 1.5 ns window, which is sized for 1.7 GHz and up. Read "
+     "from that run's table by the mean edge spacing in each window, the fastest setting, band 15 at "
+     "code 511, ran at about 3.02 GHz (4 edges in 1.5 ns), band 15 at code 0 at 2.74 GHz and band 0 at "
+     "code 0 at 1.13 GHz. The helper's other crossings have not been run."),
+]
 
 
 def conditions():
@@ -210,6 +229,10 @@ def write_doc(results):
         lines.append("These blocks worked but missed a check: " + "; ".join(missed) + ".")
     if waiting:
         lines.append("These blocks have no record at every condition yet: " + ", ".join(waiting) + ".")
+    if FOUND_OUTSIDE:
+        lines.append("These blocks fail at a condition in a run of their own bench outside this script, "
+                     "under Failures found outside this script: "
+                     + "; ".join(f"{name} ({condition})" for name, condition, _, _ in FOUND_OUTSIDE) + ".")
     lines += ["", "## Checks", "",
               "A block works at a condition when its bench runs to the end with no simulator error and prints "
               "every figure named here. The checks hold a figure to its row, to the block's own function or "
@@ -229,8 +252,11 @@ def write_doc(results):
                 lines.append(f"| {name} | {condition} | not run yet | |")
             else:
                 lines.append(f"| {name} | {condition} | {cell(outcome, BLOCKS[name])} | {outcome['cpu_s']:g} |")
-    lines += ["", "## Not yet run", "",
-              "These blocks are being changed, so their crossings wait for the new circuits: "
+    lines += ["", "## Failures found outside this script", ""]
+    for name, condition, finding, run in FOUND_OUTSIDE:
+        lines += [f"### {name} at {condition}", "", finding, "", run, ""]
+    lines += ["## Not yet run", "",
+              "This script has not run these blocks at the crossings since their redesign: "
               + ", ".join(NOT_YET_RUN) + ".", ""]
     DOC.write_text("\n".join(lines))
 

@@ -25,7 +25,7 @@ its own transient at 4 ps, which reads it 2.7 ppm above a 1 ps run.
 
 The helper's accumulated jitter is measured by char_helper at each corner.
 
-usage: python3 benches/helper.py [--corner tt] [--temp -40]
+usage: python3 benches/helper.py [--corner tt] [--temp -40] [--at rfac=1.2 cfac=1.2 ...]
        (under signoff the corner comes from SIGNOFF_*)
 """
 
@@ -200,9 +200,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--at", nargs="*", default=[], help="key=value overrides of the corner")
     args = parser.parse_args()
     inside = "SIGNOFF_DIR" in os.environ and args.corner is None
     overrides = {} if args.temp is None else {"temp": args.temp}
+    for item in args.at:
+        key, equals, value = item.partition("=")
+        if not equals:
+            parser.error(f"--at takes key=value, not {item!r}")
+        overrides[key] = float(value)
     corner = None if inside else (args.corner or "tt")
     tag = "signoff" if inside else corner + "".join(f"_{k}{v:g}" for k, v in overrides.items())
     folder = None if inside else ROOT / "build" / "helper" / tag

@@ -314,3 +314,8 @@ are not built yet.
      - From minimum delay, a line shorter than half a period paired each ph0 with the next l8 and ran fast.
      - pd passes only a reference edge that rises after the first fb edge.
      - startup_lock, every corner.
+   * - R5-2
+     - serious
+     - The documents called the helper at ff_slow_rc unrun, though it stays below 3.2 GHz, and omitted vpre's level and the trims' hold across temperature.
+     - Each is stated; ff_slow_rc is listed as failing.
+     - Helper bench at ff_slow_rc, outside CI (review:crossings).

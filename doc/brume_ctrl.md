@@ -6,7 +6,7 @@ The RTL is rtl/brume_ctrl.sv. It holds a reset release synchroniser, a two-flop 
 
 ## Start-up
 
-After reset `pre` holds vctrl at the minimum-delay end, band 0 (fastest) is selected, every trim is 16, the helper sits at band 8, code 256, and the gates and pd_en are off. The sequencer then runs the states below. Each lock check looks at 64 consecutive samples of the synchronised lock, vwin_hi and vwin_lo inputs and the order bits.
+vpre is the preset level for vctrl while pre is high; it is driven at 0.9·vdd, the minimum-delay end of the control range. The design intends a divider on vdd at BRUME's top level, which is not built yet, and the benches drive vpre from an ideal source. After reset `pre` holds vctrl at vpre, band 0 (fastest) is selected, every trim is 16, the helper sits at band 8, code 256, and the gates and pd_en are off. The sequencer then runs the states below. Each lock check looks at 64 consecutive samples of the synchronised lock, vwin_hi and vwin_lo inputs and the order bits.
 
 | Step | What happens | Leaves on |
 | --- | --- | --- |
@@ -75,7 +75,7 @@ The 64-sample monitor runs whenever the lock flag is set, which covers LOCKED an
 
 Every 4,096 cycles in LOCKED the helper is measured (TRACK). If N_b is outside 833 to 1,667, or the helper is below the reference, STEER runs again and locked stays high.
 
-The trims belong to the band they were calibrated in (register `cal_band`). A relock or return that ends in another band therefore requests CAL. A rising cal_req is latched in the same way, in any state, and the latch clears when the CAL starts. A CAL requested in LOCKED runs under the lock flag, so it skips the LSB measurement and the binary search and runs the eight bang-bang passes from the trims it holds. The equal band from the last complete CAL is used again. calibrated, locked and the gates stay up throughout, and no trim moves by more than one code at a time, apart from the final rounding to the mean. A binary step at M = 64 would move a trim that is already on its code by 8 codes about half the time, which is 2 ps under the lock flag. A stage still travelling after the eight passes does not give err here, because err would drop the lock. The CAL is requested again instead, and the trims go on one code a pass until they settle or rail.
+The trims hold the spacing at the temperature and supply of the CAL that set them; raise cal_req after either changes. The controller has no reading of either, so it recalibrates by itself only after a band change. The trims belong to the band they were calibrated in (register `cal_band`). A relock or return that ends in another band therefore requests CAL. A rising cal_req is latched in the same way, in any state, and the latch clears when the CAL starts. A CAL requested in LOCKED runs under the lock flag, so it skips the LSB measurement and the binary search and runs the eight bang-bang passes from the trims it holds. The equal band from the last complete CAL is used again. calibrated, locked and the gates stay up throughout, and no trim moves by more than one code at a time, apart from the final rounding to the mean. A binary step at M = 64 would move a trim that is already on its code by 8 codes about half the time, which is 2 ps under the lock flag. A stage still travelling after the eight passes does not give err here, because err would drop the lock. The CAL is requested again instead, and the trims go on one code a pass until they settle or rail.
 
 The trims at the start of a requested CAL are kept (`trim_start`). A loss or a monitor relock during it puts them back, drops the CAL and requests it again, so the relock runs on calibrated codes and the CAL restarts once the lock flag is back.
 

@@ -17,6 +17,7 @@ The sign-off corners pair slow transistors with the hot end, the low supply and 
 These blocks did not work at some condition: counter (ss_cold, ff_slow_rc); sampler (ss_cold, ff_slow_rc).
 These blocks worked but missed a check: hdac (ss_cold).
 These blocks have no record at every condition yet: phmux.
+These blocks fail at a condition in a run of their own bench outside this script, under Failures found outside this script: helper (ff_slow_rc).
 
 ## Checks
 
@@ -108,6 +109,14 @@ A block works at a condition when its bench runs to the end with no simulator er
 | gate | ss_fast_rc | meets its checks. min_pulse_pct 48.4, tck_q_rise_ps 29.63, ck_cap_ff 0.2922 | 35.5 |
 | gate | ff_slow_rc | meets its checks. min_pulse_pct 49.47, tck_q_rise_ps 17.13, ck_cap_ff 0.3785 | 36.1 |
 
+## Failures found outside this script
+
+### helper at ff_slow_rc
+
+At ff_slow_rc the helper does not reach 3.2 GHz in any band, so start-up ends in err there (failing): STEER finds the helper below the reference at every code, and the controller gives err when STEER would step past the fastest band (read from the controller's rule; the logic bench has no case at this crossing). hdac's reference is a beta multiplier, whose current falls with the square of its resistor, while the band capacitors grow with C.
+
+`python3 benches/helper.py --corner ff --at rfac=1.2 cfac=1.2` (hdac, helper and hbuf with the samplers' and div8's loads, schematic), run on 2026-12-22, stopped on its own measure: band 6 at code 511 gave only 2 rising edges in its 1.5 ns window, which is sized for 1.7 GHz and up. Read from that run's table by the mean edge spacing in each window, the fastest setting, band 15 at code 511, ran at about 3.02 GHz (4 edges in 1.5 ns), band 15 at code 0 at 2.74 GHz and band 0 at code 0 at 1.13 GHz. The helper's other crossings have not been run.
+
 ## Not yet run
 
-These blocks are being changed, so their crossings wait for the new circuits: stage, trimsync, refbuf, pd, cp, helper, hbuf.
+This script has not run these blocks at the crossings since their redesign: stage, trimsync, refbuf, pd, cp, helper, hbuf.

@@ -12,6 +12,8 @@ BRUME gives eight clock phases, T/8 apart, from a 3.2 to 4.8 GHz reference, to t
 | Process corners | tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20 %), ff (0.735 V, −40 °C, R and C −20 %) |
 | Load | 30 fF a lane tap and phase, four lanes, 25 Ω and 5 fF between taps |
 | Wire load | 0.15 fF on every local net |
+| Passives against transistors | R and C +20 % with fast transistors is not supported: the helper can't reach the reference range. At ff, 0.735 V, −40 °C with R and C +20 % its fastest setting runs at about 3.02 GHz (helper bench, schematic, run of 2026-12-22; Corner crossings, Failures found outside this script) |
+| Preset level (vpre, a pin of the dll) | vpre is the preset level for vctrl while pre is high; it is driven at 0.9·vdd, the minimum-delay end of the control range. The design intends a divider on vdd at BRUME's top level, which is not built yet. Every bench drives vpre from an ideal source, at 0.9·vdd except in the loop bench, which presets vctrl near lock; the source impedance that vpre needs is not characterised. HARMONIC holds pre for 32 clk_cal cycles (53 to 80 ns) |
 
 ## Performance
 
@@ -28,7 +30,7 @@ The figures come from the sign-off runs of commits 513aea8 and d75de11 in clean 
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.34 to 86.22 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.92 to 20.47 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.39 to 96.87 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.117 ps tt, 1.126 ps ss, 2.149 ps ff (missed, listed), every seed replayed | schematic with the model's codes, replay inside the model bench |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.117 ps tt, 1.126 ps ss, 2.149 ps ff (missed, listed), every seed replayed. The trims hold the spacing at the temperature and supply of the CAL that set them; raise cal_req after either changes | schematic with the model's codes, replay inside the model bench |
 | Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 0.886 ps tt, 0.855 ps ss, 1.667 ps ff (missed, listed: 21 of 40 ff start-ups rail a trim), every start-up calibrated at each corner | model, model bench |
 | Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.570 ms, every start-up calibrated | model, model bench at ss |
 | Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.77 ns tt, 37.77 ns ss, 37.76 ns ff | model, model bench |
