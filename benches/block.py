@@ -8,7 +8,7 @@ import argparse
 import re
 import sys
 
-from ngspice import ROOT, BenchError, Run
+from ngspice import ROOT, BenchError, Run, parse_overrides
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -20,10 +20,7 @@ def main():
     parser.add_argument("--at", nargs="*", default=[], help="key=value overrides")
     args = parser.parse_args()
 
-    overrides = {}
-    for item in args.at:
-        key, _, value = item.partition("=")
-        overrides[key] = float(value)
+    overrides = parse_overrides(args.at)
     source = ROOT / "benches" / "blocks" / f"{args.block}.sp"
     if not source.exists():
         sys.exit(f"no bench deck {source}")

@@ -252,10 +252,11 @@ def write_doc(results):
                 lines.append(f"| {name} | {condition} | not run yet | |")
             else:
                 lines.append(f"| {name} | {condition} | {cell(outcome, BLOCKS[name])} | {outcome['cpu_s']:g} |")
-    lines += ["", "## Failures found outside this script", ""]
+    if FOUND_OUTSIDE:
+        lines += ["", "## Failures found outside this script"]
     for name, condition, finding, run in FOUND_OUTSIDE:
-        lines += [f"### {name} at {condition}", "", finding, "", run, ""]
-    lines += ["## Not yet run", "",
+        lines += ["", f"### {name} at {condition}", "", finding, "", run]
+    lines += ["", "## Not yet run", "",
               "This script has not run these blocks at the crossings since their redesign: "
               + ", ".join(NOT_YET_RUN) + ".", ""]
     DOC.write_text("\n".join(lines))

@@ -36,7 +36,7 @@ import numpy as np
 
 import helpernoise
 import measure
-from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
+from ngspice import ROOT, BenchError, Run, fail, parse_overrides, report, report_cpu
 
 BANDS = 16
 TOP = 511
@@ -203,12 +203,7 @@ def main():
     parser.add_argument("--at", nargs="*", default=[], help="key=value overrides of the corner")
     args = parser.parse_args()
     inside = "SIGNOFF_DIR" in os.environ and args.corner is None
-    overrides = {} if args.temp is None else {"temp": args.temp}
-    for item in args.at:
-        key, equals, value = item.partition("=")
-        if not equals:
-            parser.error(f"--at takes key=value, not {item!r}")
-        overrides[key] = float(value)
+    overrides = ({} if args.temp is None else {"temp": args.temp}) | parse_overrides(args.at)
     corner = None if inside else (args.corner or "tt")
     tag = "signoff" if inside else corner + "".join(f"_{k}{v:g}" for k, v in overrides.items())
     folder = None if inside else ROOT / "build" / "helper" / tag

@@ -11,7 +11,7 @@ import numpy as np
 
 import measure
 import edges
-from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
+from ngspice import ROOT, BenchError, Run, fail, parse_overrides, report, report_cpu
 
 FREQUENCIES = (3.2e9, 4.8e9)
 TEMPERATURES = (-40, 125)
@@ -199,10 +199,7 @@ def main():
     parser.add_argument("--corner", default=None, help="tt, ss or ff outside signoff")
     parser.add_argument("--at", nargs="*", default=[], help="key=value overrides; temp= runs that end alone")
     args = parser.parse_args()
-    overrides = {}
-    for item in args.at:
-        key, _, value = item.partition("=")
-        overrides[key] = float(value)
+    overrides = parse_overrides(args.at)
     temperatures = (overrides.pop("temp"),) if "temp" in overrides else TEMPERATURES
     tag_at = "".join(f"_{k}{v:g}" for k, v in overrides.items())
 

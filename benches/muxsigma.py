@@ -18,7 +18,7 @@ import zlib
 import numpy as np
 
 from measure import MeasureError, crossings, read_table
-from ngspice import ROOT, BenchError, Run, _subckt_blocks, fail, report, report_cpu
+from ngspice import ROOT, BenchError, Run, _subckt_blocks, fail, parse_overrides, report, report_cpu
 
 SIGMA_1FIN_V = 0.020
 SEEDS = range(1, 21)
@@ -189,10 +189,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--at", nargs="*", default=[], help="key=value overrides")
     args = parser.parse_args()
-    overrides = {}
-    for item in args.at:
-        key, _, value = item.partition("=")
-        overrides[key] = float(value)
+    overrides = parse_overrides(args.at)
     tag = args.corner + "".join(f"_{k}{v:g}" for k, v in overrides.items())
     try:
         run = Run(ROOT / "build" / "muxsigma" / tag, corner=args.corner, overrides=overrides)

@@ -62,6 +62,17 @@ def corner_settings(name=None, overrides=None):
     return settings
 
 
+def parse_overrides(items):
+    """Corner overrides from --at's key=value words, each value a number."""
+    overrides = {}
+    for item in items:
+        key, equals, value = item.partition("=")
+        if not equals:
+            raise BenchError(f"--at takes key=value, not {item!r}")
+        overrides[key] = float(value)
+    return overrides
+
+
 def header_text(settings):
     model = KIT_MODELS / f"7nm_{settings['process'].upper()}.pm"
     if not model.exists():
