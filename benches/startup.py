@@ -8,19 +8,25 @@ The band is the one that start-up must lock in at the corner's case. The run
 ends once the line delay is steady, and the loop counts as locked when lockdet
 holds lock and the line delay lies within T/16 of one period over the last
 cycles.
+
+With --phases the bench instead starts 21 times from a shorter preset, with
+pd_en placed 0 to 20 ps ahead of one l8 edge, and counts the starts after which
+vctrl has not fallen below vpre three periods after pd_en.
 """
 
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 import edges
+import char_stage
 import loop
 import measure
-from ngspice import ROOT, BenchError, Run, fail, report, report_cpu
+from ngspice import ROOT, BenchError, Run, fail, parse_overrides, report, report_cpu
 
 # Reference and band at each corner: the band that start-up must lock in, and in
 # tt and ff a band whose shortest line delay lies below half the period.
@@ -47,6 +53,13 @@ CHECK_PERIODS = 8
 # period and lockdet has not yet raised lock.
 STEADY_DRIFT = 0.25e-12
 STOP = 40e-9
+
+# The enable's phase. pd_en crosses vdd/2 0 to 20 ps ahead of one l8 edge, 1 ps apart. These
+# runs hold pre for two periods, enough for the line to carry edges, and vctrl is read three
+# periods after pd_en, when the first pairings have taken it clearly one way from vpre.
+AHEAD = [step * 1e-12 for step in range(21)]
+SWEEP_RELEASE_PERIODS = 2.25
+SWEEP_PERIODS = 3
 
 
 def kit_driver(source, out):
@@ -78,14 +91,12 @@ def at_period(delays, period):
     return bool(np.all(np.abs(delays[-HOLD:] - period) <= period / 16))
 
 
-def run_startup(run, frequency, band, step):
-    period = 1 / frequency
-    vdd = run.settings["vdd"]
-    release = START + RELEASE_PERIODS * period
+def deck_body(period, band, release, vdd):
+    """The dll with its reference, vpre and the two controller outputs, released at release."""
     nets = loop.static_nets(band)
     nets.update(ref="ref", vctrl="vctrl", vpre="vpre", pre="pre", pd_en="pd_en",
                 lock="lock", late="late", order1="order1", order0="order0")
-    body = [
+    return [
         loop.sources(period),
         *loop.driver("refsrc", "ref"),
         f"vvpre vpre 0 {{{VPRE}*vdd}}",
@@ -97,8 +108,14 @@ def run_startup(run, frequency, band, step):
         loop.dll_instance("dll", nets),
         *loop.output_loads(""),
         f".ic v(vctrl)={VPRE * vdd:.5f}",
-        *loop.analysis(STOP, step),
     ]
+
+
+def run_startup(run, frequency, band, step):
+    period = 1 / frequency
+    vdd = run.settings["vdd"]
+    release = START + RELEASE_PERIODS * period
+    body = [*deck_body(period, band, release, vdd), *loop.analysis(STOP, step)]
     deck = run.deck("startup", f"* DLL from the minimum-delay preset at {frequency / 1e9:g} GHz, band {band}",
                     "\n".join(body), assemblies=("line", "dll"))
     session = loop.Session(run, deck)
@@ -128,24 +145,126 @@ def run_startup(run, frequency, band, step):
     return found
 
 
+def sweep_run(run, period, band, release, stop, step):
+    """One start-up of fixed length released at release; its table's columns."""
+    vectors = ["v(xdll.ph0)", "v(xdll.l8)", "v(pd_en)", "v(vctrl)"]
+    body = [*deck_body(period, band, release, run.settings["vdd"]),
+            loop.control("sweep.txt", vectors, stop, step)]
+    deck = run.deck("sweep", f"* DLL released at {release * 1e12:.2f} ps, band {band}",
+                    "\n".join(body), assemblies=("line", "dll"))
+    run.simulate(deck)
+    return measure.read_table(run.folder / "sweep.txt")
+
+
+def enable_crossing(data, vdd):
+    crossing = measure.crossings(data["time"], data["v(pd_en)"], vdd / 2)
+    if crossing.size == 0:
+        raise BenchError("pd_en never rises")
+    return float(crossing[0])
+
+
+def phase_sweep(folder, corner, overrides, frequency, band, step):
+    """Start-ups with pd_en rising 0 to 20 ps ahead of one l8 edge.
+
+    A first run finds the l8 edge after pd_en and the delay from the release to
+    pd_en, and each later run moves the release to place pd_en ahead of that edge.
+    """
+    period = 1 / frequency
+    base = Run(folder / "base", corner=corner, overrides=overrides)
+    vdd = base.settings["vdd"]
+    release = START + SWEEP_RELEASE_PERIODS * period
+    data = sweep_run(base, period, band, release, release + period + 100e-12, step)
+    enabled = enable_crossing(data, vdd)
+    l8 = measure.crossings(data["time"], data["v(xdll.l8)"], vdd / 2)
+    if not np.any(l8 > enabled):
+        raise BenchError("no l8 edge after pd_en in the first run")
+    target = float(l8[l8 > enabled][0])
+
+    def one(ahead):
+        run = Run(folder / f"ahead{round(ahead * 1e12)}", corner=corner, overrides=overrides)
+        moved = release + target - enabled - ahead
+        planned = target - ahead
+        data = sweep_run(run, period, band, moved, planned + SWEEP_PERIODS * period + 30e-12, step)
+        time = data["time"]
+        on = enable_crossing(data, vdd)
+        if on + SWEEP_PERIODS * period > time[-1]:
+            raise BenchError(f"{run.folder.name}: pd_en rose {(on - planned) * 1e12:.1f} ps late")
+        l8 = measure.crossings(time, data["v(xdll.l8)"], vdd / 2)
+        ph0 = measure.crossings(time, data["v(xdll.ph0)"], vdd / 2)
+        delays = edges.launch_delays(ph0, l8)
+        if l8.size == 0:
+            raise BenchError(f"{run.folder.name}: no l8 edge")
+        # the edge that pd_en was placed against, which may fall a little before pd_en at 0 ps
+        placed = float(l8[np.argmin(np.abs(l8 - target))])
+        return {"ahead": placed - on,
+                "delays": delays[ph0[:delays.size] > on - period],
+                "vctrl": float(np.interp(on + SWEEP_PERIODS * period, time, data["v(vctrl)"]))}
+
+    with ThreadPoolExecutor(max_workers=char_stage.worker_count()) as pool:
+        return list(pool.map(one, AHEAD))
+
+
+def wrong_way(results, vdd):
+    """Starts whose vctrl has not fallen below vpre, which the first pairings of a short line must do."""
+    return sum(result["vctrl"] >= VPRE * vdd for result in results)
+
+
+def report_sweep(results, vdd):
+    vpre = VPRE * vdd
+    for result in results:
+        rise = result["vctrl"] - vpre
+        print(f"pd_en {result['ahead'] * 1e12:5.2f} ps ahead: vctrl {rise * 1e3:+6.1f} mV from vpre, "
+              f"line delay by cycle (ps) {np.round(result['delays'] * 1e12, 1).tolist()}", file=sys.stderr)
+    aheads = [result["ahead"] for result in results]
+    report("phases", len(results))
+    report("ahead_min_ps", min(aheads), 1e12)
+    report("ahead_max_ps", max(aheads), 1e12)
+    report("vctrl_rise_worst_v", max(result["vctrl"] for result in results) - vpre)
+    report("wrong_way", wrong_way(results, vdd))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner of the locked table (default tt outside signoff)")
     parser.add_argument("--folder", help="run folder outside signoff")
+    parser.add_argument("--phases", action="store_true", help="sweep pd_en's phase against l8 instead")
+    parser.add_argument("--at", nargs="*", default=[], help="key=value overrides of the corner, outside signoff")
+    parser.add_argument("--case", nargs=2, type=float, metavar=("GHZ", "BAND"),
+                        help="reference and band in place of the corner's case, outside signoff")
     args = parser.parse_args()
 
     inside = "SIGNOFF_DIR" in os.environ and args.corner is None
     corner = None if inside else (args.corner or "tt")
-    folder = None if inside else Path(args.folder or ROOT / "build" / "startup" / corner).resolve()
+    bench = "enable_phase" if args.phases else "startup"
     try:
-        run = Run(folder, corner=corner)
+        overrides = parse_overrides(args.at)
+        tag = "".join(f"_{k}{v:g}" for k, v in overrides.items())
+        if args.case:
+            tag += f"_{args.case[0]:g}ghz_band{args.case[1]:g}"
+        if inside and (overrides or args.case):
+            raise BenchError("--at and --case are for runs outside signoff, with --corner")
+        folder = Path(os.environ["SIGNOFF_DIR"] if inside else
+                      args.folder or ROOT / "build" / bench / f"{corner}{tag}").resolve()
+        run = Run(folder, corner=corner, overrides=overrides)
         name = run.settings["name"]
-        if name not in CASES:
+        if args.case:
+            frequency, band = args.case[0] * 1e9, int(args.case[1])
+        elif name in CASES:
+            frequency, band = CASES[name]
+        else:
             raise BenchError(f"no start-up case for corner {name!r}")
-        frequency, band = CASES[name]
-        found = run_startup(run, frequency, band, MAX_STEP)
+        if args.phases:
+            results = phase_sweep(folder, corner, overrides, frequency, band, MAX_STEP)
+        else:
+            found = run_startup(run, frequency, band, MAX_STEP)
     except (BenchError, measure.MeasureError, edges.EdgeError) as error:
         fail(str(error))
+    if args.phases:
+        report("frequency_ghz", frequency, 1e-9)
+        report("band", band)
+        report_sweep(results, run.settings["vdd"])
+        report_cpu()
+        return
     period = 1 / frequency
     delays = found["delays"]
     print(f"line delay by cycle (ps): {np.round(delays * 1e12, 1).tolist()}", file=sys.stderr)

@@ -319,3 +319,8 @@ are not built yet.
      - The documents called the helper at ff_slow_rc unrun, though it stays below 3.2 GHz, and omitted vpre's level and the trims' hold across temperature.
      - Each is stated; ff_slow_rc is listed as failing.
      - Helper bench at ff_slow_rc, outside CI (review:crossings).
+   * - R5-3
+     - serious
+     - pd_en about 10 ps ahead of an l8 edge cut the fb half's first precharge, so pd armed without a dn and ran fast.
+     - The fb half is enabled only while fb is high.
+     - startup_enable_phase, every corner.

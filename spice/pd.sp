@@ -77,15 +77,29 @@ n_nboth2 both yd vss vss nmos_rvt l=20n nfin=1
 n_pany any both vdd vdd pmos_rvt l=20n nfin=3
 n_nany any both vss vss nmos_rvt l=20n nfin=2
 
+* fb half enable
+* fben rises only while fbq is high and holds until en falls, so the fb half's first precharge
+* after en runs while fb is low and ends well before the next fb edge. An fb edge during that
+* precharge would leave xd between the rails, where the arm latch could take the edge and the
+* fb half miss it.
+n_pfe1 fbenb en vdd vdd pmos_slvt l=20n nfin=1
+n_pfe2 fbenb_m fbq vdd vdd pmos_slvt l=20n nfin=1
+n_pfe3 fbenb fben fbenb_m vdd pmos_slvt l=20n nfin=1
+n_nfe1 fbenb en fbenb_a vss nmos_slvt l=20n nfin=1
+n_nfe2 fbenb_a fbq vss vss nmos_slvt l=20n nfin=1
+n_nfe3 fbenb_a fben vss vss nmos_slvt l=20n nfin=1
+n_pfei fben fbenb vdd vdd pmos_rvt l=20n nfin=1
+n_nfei fben fbenb vss vss nmos_rvt l=20n nfin=1
+
 * reset of each half
 n_prstu1 rstu any vdd vdd pmos_rvt l=20n nfin=1
 n_prstu2 rstu en vdd vdd pmos_rvt l=20n nfin=1
 n_nrstu1 rstu any rstu_m vss nmos_rvt l=20n nfin=2
 n_nrstu2 rstu_m en vss vss nmos_rvt l=20n nfin=2
 n_prstd1 rstd any vdd vdd pmos_rvt l=20n nfin=1
-n_prstd2 rstd en vdd vdd pmos_rvt l=20n nfin=1
+n_prstd2 rstd fben vdd vdd pmos_rvt l=20n nfin=1
 n_nrstd1 rstd any rstd_m vss nmos_rvt l=20n nfin=2
-n_nrstd2 rstd_m en vss vss nmos_rvt l=20n nfin=2
+n_nrstd2 rstd_m fben vss vss nmos_rvt l=20n nfin=2
 
 * arm latch
 * armb falls on the first fb edge that the precharged fb half takes after en rises, and
@@ -147,6 +161,9 @@ n_pdxu dxu xu vdd vdd pmos_slvt l=20n nfin=1
 n_ndxu dxu xu vss vss nmos_slvt l=20n nfin=2
 n_pdr2 dr2 ref2 vdd vdd pmos_slvt l=20n nfin=1
 n_ndr2 dr2 ref2 vss vss nmos_slvt l=20n nfin=2
+* fbq also drives the fb half enable, so refq gets its gate load
+n_pdrq drq refq vdd vdd pmos_slvt l=20n nfin=1
+n_ndrq drq refq vss vss nmos_slvt l=20n nfin=1
 * ref3 also drives the ref-low latch, so fb3 gets its gate load
 n_pdf3 df3 fb3 vdd vdd pmos_slvt l=20n nfin=1
 n_ndf3 df3 fb3 vss vss nmos_slvt l=20n nfin=1
@@ -197,4 +214,9 @@ cw_ok ok 0 {0.15f*wire*cfac}
 cw_refq_k refq_k 0 {0.15f*wire*cfac}
 cw_fbq_k fbq_k 0 {0.15f*wire*cfac}
 cw_df3 df3 0 {0.15f*wire*cfac}
+cw_fben fben 0 {0.15f*wire*cfac}
+cw_fbenb fbenb 0 {0.15f*wire*cfac}
+cw_fbenb_m fbenb_m 0 {0.15f*wire*cfac}
+cw_fbenb_a fbenb_a 0 {0.15f*wire*cfac}
+cw_drq drq 0 {0.15f*wire*cfac}
 .ends pd

@@ -59,3 +59,10 @@ def test_moving_line_is_not_steady():
 def test_short_run_gives_no_verdict():
     found = startup.figures(waves(np.full(20, PERIOD)), VDD, PERIOD, RELEASE)
     assert "detector" not in found and "drift" not in found
+
+
+def test_sweep_counts_a_start_whose_vctrl_did_not_fall():
+    vpre = startup.VPRE * VDD
+    results = [{"vctrl": vpre - 0.15}, {"vctrl": vpre + 0.05}, {"vctrl": vpre}, {"vctrl": 0.2}]
+    assert startup.wrong_way(results, VDD) == 2
+

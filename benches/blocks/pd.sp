@@ -3,10 +3,10 @@ vsupply vdd 0 {vdd}
 
 * 10 GOhm from every node lets the operating point through the floating stack nodes at -40 C
 .options rshunt=1e10
-.param skew=0 ramp=1 fbdelay=100p fbmode=0
+.param skew=0 ramp=1 fbdelay=100p fbmode=0 enat=420p
 vref sref 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
 vfb sfb 0 pulse(0 {vdd} {100p+skew} 15p 15p 110p 250p)
-ven sen 0 pwl(0 0 420p 0 435p {vdd})
+ven sen 0 pwl(0 0 {enat} 0 {enat+15p} {vdd})
 rref sref bref 100
 rfb sfb bfb 100
 ren sen ben 100
@@ -126,6 +126,44 @@ foreach s 20 105
   echo "pd_third_dn_ps_ref$s = $&third_dn_ps"
   echo "pd_up_first_ref$s = $&up_first"
 end
+
+* enable 0 to 20 ps ahead of an fb edge, with fb 105 ps behind ref: at every phase the first
+* pulse must be the dn of the fb edge that pd takes and the ref edge after it. An up first, or a
+* first dn shorter than half of the 145 ps between them, counts as wrong.
+alterparam skew = 105e-12
+reset
+tran 0.25p 700p
+let half = 0.5*v(vdd)[0]
+meas tran en_base when v(en)=$&half rise=1
+meas tran fb_next when v(fb)=$&half rise=2
+let target = fb_next - (en_base - 420e-12)
+set target_s = "$&target"
+set ahead_wrong = 0
+set ahead_steps = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 )
+foreach k $ahead_steps
+  let enat = $target_s - $k*1e-12
+  set enat_s = "$&enat"
+  alterparam enat = $enat_s
+  reset
+  tran 0.25p 1.2n
+  let half = 0.5*v(vdd)[0]
+  meas tran en_on when v(en)=$&half rise=1
+  meas tran fb_on when v(fb)=$&half rise=2
+  meas tran dn_on when v(dn)=$&half rise=1
+  meas tran up_on when v(upb)=$&half fall=1
+  meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
+  let ahead_ps = 1e12*(fb_on - en_on)
+  let first_dn_ps = 1e12*dn_width
+  let wrong = (up_on lt dn_on) or (dn_width lt 72e-12)
+  echo "pd_en_ahead_ps_$k = $&ahead_ps"
+  echo "pd_en_ahead_first_dn_ps_$k = $&first_dn_ps"
+  if wrong
+    let count = $ahead_wrong + 1
+    set ahead_wrong = "$&count"
+  end
+end
+echo "pd_en_ahead_wrong = $ahead_wrong"
+alterparam enat = 420e-12
 
 * edge rate: fb ramps of 10 to 60 ps (20 to 80 %), each placed so that fb crosses vdd/2 with ref
 * Each ramp runs twice, the second time shifted by the skew left over from the first, and the

@@ -27,7 +27,9 @@ shows up at once. The pump then moves vctrl by Icp·|e|/C_ctrl, up when ph8 is
 late. Both currents also flow for the reset pulse, so an up/down mismatch
 leaves a static error. When pd_en rises the first pairing is with the reference
 edge after the first ph8 edge (n = ⌈D/T⌉), which only lengthens the line, and
-the loop can lock at D = 2T where a band starts above T. pre holds vctrl at vpre.
+the loop can lock at D = 2T where a band starts above T. The transistor pd takes
+that ph8 edge only when ph8 is high as pd_en rises, and otherwise the next one, a
+period later, which the model leaves out. pre holds vctrl at vpre.
 
 The lock detector reports lock when ph8 is within T/16 of a reference edge, late
 when it follows it, and order as the line's stage 3 and 5 levels at ph8's rise
