@@ -161,9 +161,10 @@ n_pdxu dxu xu vdd vdd pmos_slvt l=20n nfin=1
 n_ndxu dxu xu vss vss nmos_slvt l=20n nfin=2
 n_pdr2 dr2 ref2 vdd vdd pmos_slvt l=20n nfin=1
 n_ndr2 dr2 ref2 vss vss nmos_slvt l=20n nfin=2
-* fbq also drives the fb half enable, so refq gets its gate load
-n_pdrq drq refq vdd vdd pmos_slvt l=20n nfin=1
-n_ndrq drq refq vss vss nmos_slvt l=20n nfin=1
+* fbq also drives the fb half enable, whose drains on it stay at the rails while en is high, so
+* refq gets the same gates as MOS capacitors
+n_pdrq vdd refq vdd vdd pmos_slvt l=20n nfin=1
+n_ndrq vss refq vss vss nmos_slvt l=20n nfin=1
 * ref3 also drives the ref-low latch, so fb3 gets its gate load
 n_pdf3 df3 fb3 vdd vdd pmos_slvt l=20n nfin=1
 n_ndf3 df3 fb3 vss vss nmos_slvt l=20n nfin=1
@@ -218,5 +219,4 @@ cw_fben fben 0 {0.15f*wire*cfac}
 cw_fbenb fbenb 0 {0.15f*wire*cfac}
 cw_fbenb_m fbenb_m 0 {0.15f*wire*cfac}
 cw_fbenb_a fbenb_a 0 {0.15f*wire*cfac}
-cw_drq drq 0 {0.15f*wire*cfac}
 .ends pd
