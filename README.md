@@ -28,19 +28,20 @@ The controller (doc/brume_ctrl.md) starts the line at its minimum delay, checks 
 
 Every figure below names the run that made it. "Schematic" means transistor simulation of the hand-written netlists with estimated wire loads, "model" means the phase-domain model with parameters characterised on the schematic at the same corner, and "estimate" means a calculation from simulated quantities. The sign-off run prints the full table (spec/table.md in its run folder), and `signoff/pending` lists every row that is not met yet with its reason.
 
-The figures come from the sign-off runs of commits 513aea8 and d75de11 in clean clones (`.ci/run` with an empty HOME, 2026-12-22, 40.6 and 50.2 minutes on 8 cores), which gave the same figures, except where the source column names another run. d75de11 differs from 513aea8 only in a pd comment, these documents and the logic bench's parameter set. The run of 7c8ff2e, whose benches write the same decks as d75de11's, gave the same figures again (45.9 minutes). A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off run of commit 70e4c45 in a clean clone (`.ci/run` with an empty HOME, 2026-12-22, 42.3 minutes on 8 cores), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
 | Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench |
 | Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench |
-| Static error of the last phase (static_error) | ≤ 3 ps | 0.10 ps tt, 0.02 ps ss, 0.49 ps ff | schematic, loop bench |
-| Lock from the minimum-delay end (startup_lock) | locked and held | locked at tt (4 GHz, band 0, D − T +0.03 ps), ss (4.8 GHz, band 0, +0.01 ps) and ff (3.2 GHz, band 3, +0.32 ps) | schematic, start-up bench |
+| Static error of the last phase (static_error) | ≤ 3 ps | 0.23 ps tt, 0.06 ps ss, 0.65 ps ff | schematic, loop bench |
+| Lock from the minimum-delay end (startup_lock) | locked and held | locked at tt (4 GHz, band 0, D − T +0.26 ps), ss (4.8 GHz, band 0, −0.07 ps) and ff (3.2 GHz, band 3, +0.15 ps) | schematic, start-up bench |
+| Start-up at every phase of pd_en (startup_enable_phase) | 0 starts the wrong way | 0 of 21 at each corner (pd_en 0 to 20 ps ahead of an l8 edge, 1 ps apart), vctrl 158, 69 and 23 mV below vpre three periods after pd_en at ff, tt and ss | schematic, start-up bench with --phases |
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.34 to 86.22 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.92 to 20.47 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.39 to 96.87 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.117 ps tt, 1.126 ps ss, 2.149 ps ff (missed, listed), every seed replayed | schematic with the model's codes, replay inside the model bench |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 0.886 ps tt, 0.855 ps ss, 1.667 ps ff (missed, listed: 21 of 40 ff start-ups rail a trim), every start-up calibrated at each corner | model, model bench |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.117 ps tt, 1.067 ps ss, 2.150 ps ff (missed, listed), every seed replayed | schematic with the model's codes, replay inside the model bench |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 0.885 ps tt, 0.963 ps ss, 1.667 ps ff (missed, listed: 21 of 40 ff start-ups rail a trim), every start-up calibrated at each corner | model, model bench |
 | Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.570 ms, every start-up calibrated | model, model bench at ss |
 | Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.77 ns tt, 37.77 ns ss, 37.76 ns ff | model, model bench |
 | Relock from held codes (relock) | ≤ 2 µs | 1.673 µs tt, 1.676 µs ss, 1.676 µs ff | model, model bench |

@@ -19,19 +19,20 @@ BRUME gives eight clock phases, T/8 apart, from a 3.2 to 4.8 GHz reference, to t
 
 Each figure names the run that made it. A row not yet met is listed, with its reason, in signoff/pending.
 
-The figures come from the sign-off runs of commits 513aea8 and d75de11 in clean clones (`.ci/run` with an empty HOME, 2026-12-22), which gave the same figures, except where the source column names another run. A row that is not met is on signoff/pending with its reason.
+The figures come from the sign-off run of commit 70e4c45 in a clean clone (`.ci/run` with an empty HOME, 2026-12-22), except where the source column names another run. A row that is not met is on signoff/pending with its reason.
 
 | Row | Limit | Figure | Source and run |
 | --- | --- | --- | --- |
 | Lock at 4.0 GHz, typical (lock_typical) | locked and held | locked at tt | schematic, loop bench |
 | Lock at every corner (lock) | locked and held | locked at tt, ss and ff, one run a corner at a 2.5 ps step | schematic, loop bench |
-| Static error of the last phase (static_error) | ≤ 3 ps | 0.10 ps tt, 0.02 ps ss, 0.49 ps ff | schematic, loop bench |
-| Lock from the minimum-delay end (startup_lock) | locked and held | locked at tt (4 GHz, band 0, D − T +0.03 ps), ss (4.8 GHz, band 0, +0.01 ps) and ff (3.2 GHz, band 3, +0.32 ps) | schematic, start-up bench |
+| Static error of the last phase (static_error) | ≤ 3 ps | 0.23 ps tt, 0.06 ps ss, 0.65 ps ff | schematic, loop bench |
+| Lock from the minimum-delay end (startup_lock) | locked and held | locked at tt (4 GHz, band 0, D − T +0.26 ps), ss (4.8 GHz, band 0, −0.07 ps) and ff (3.2 GHz, band 3, +0.15 ps) | schematic, start-up bench |
+| Start-up at every phase of pd_en (startup_enable_phase) | 0 starts the wrong way | 0 of 21 at each corner (pd_en 0 to 20 ps ahead of an l8 edge, 1 ps apart), vctrl 158, 69 and 23 mV below vpre three periods after pd_en at ff, tt and ss | schematic, start-up bench with --phases |
 | Band overlap inside vwin (band_overlap) | ≥ 10 % | 75.34 to 86.22 % | schematic, line bench, tt, ss and ff at −40 and 125 °C |
 | Fastest stage delay (delay_fast) | ≤ 26.0 ps | 10.92 to 20.47 ps | schematic, line bench, the same six runs |
 | Slowest stage delay (delay_slow) | ≥ 39.1 ps | 42.39 to 96.87 ps | schematic, line bench, the same six runs |
-| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.117 ps tt, 1.126 ps ss, 2.149 ps ff (missed, listed), every seed replayed. The trims hold the spacing at the temperature and supply of the CAL that set them; raise cal_req after either changes | schematic with the model's codes, replay inside the model bench |
-| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 0.886 ps tt, 0.855 ps ss, 1.667 ps ff (missed, listed: 21 of 40 ff start-ups rail a trim), every start-up calibrated at each corner | model, model bench |
+| Spacing error after trim, replayed (spacing_error) | ≤ 1.5 ps | 1.117 ps tt, 1.067 ps ss, 2.150 ps ff (missed, listed), every seed replayed. The trims hold the spacing at the temperature and supply of the CAL that set them; raise cal_req after either changes | schematic with the model's codes, replay inside the model bench |
+| Spacing error after trim (spacing_error_model) | ≤ 1.5 ps | 0.885 ps tt, 0.963 ps ss, 1.667 ps ff (missed, listed: 21 of 40 ff start-ups rail a trim), every start-up calibrated at each corner | model, model bench |
 | Start-up to calibrated at 3.2 GHz, ss (cal_time) | ≤ 5 ms | 3.570 ms, every start-up calibrated | model, model bench at ss |
 | Reference loss flagged (refloss_flag) | ≤ 64 ns | 37.77 ns tt, 37.77 ns ss, 37.76 ns ff | model, model bench |
 | Relock from held codes (relock) | ≤ 2 µs | 1.673 µs tt, 1.676 µs ss, 1.676 µs ff | model, model bench |
@@ -58,8 +59,8 @@ The helper's jitter is measured by the helper characteriser inside the model ben
 | trimsync | latches that pass a new trim only while the stage output is low | a change made while the output is high lands 34 ps after the output falls (trimsync block bench) |
 | rbias | replica bias, servoed so a replica stage node sits at mid-supply | NMOS and PMOS currents within 2.3 % over the vwin window at tt, 3.9 % at ss (rbias block bench) |
 | vwin | two clocked comparators on a resistor string at 15 % and 85 % of the supply | trips 10 to 14 mV outside its taps at tt (vwin block bench) |
-| pd | tristate PFD with edge-rate conditioning on both inputs. After en rises it takes the first fb edge if fb is high as en rises and otherwise the second, and pairs it with the reference edge after it, whatever the line delay and the phase of en | largest phase error after enable 7.65 ps tt, 7.04 ps ss, 6.95 ps ff (loop bench, clean-clone run of 513aea8) |
-| cp | current-steering pump with dummy branch and servo, sink on a fixed reference, 250 fF C_ctrl; its pb pin is wired for a sink that follows the line's starving current | loop gain 0.458 a cycle at ff (band 3, 1,218 ps/V), static error 0.49 ps there (loop bench, clean-clone run of 513aea8; over the 0.4 target, listed) |
+| pd | tristate PFD with edge-rate conditioning on both inputs. After en rises it takes the first fb edge if fb is high as en rises and otherwise the second, and pairs it with the reference edge after it, whatever the line delay and the phase of en | largest phase error after enable 7.65 ps tt, 7.04 ps ss, 6.95 ps ff (loop bench); no start the wrong way with pd_en 0 to 20 ps ahead of an l8 edge at any corner (start-up bench with --phases); the first pulse after en is the same dn at each of 21 phases, offset at zero skew 0.71 ps (pd block deck, run outside CI) |
+| cp | current-steering pump with dummy branch and servo, sink on a fixed reference, 250 fF C_ctrl; its pb pin is wired for a sink that follows the line's starving current | loop gain 0.409 a cycle at ff (band 3, 1,218 ps/V), static error 0.65 ps there (loop bench; over the 0.4 target, listed) |
 | lockdet | windowed phase-error detector, order decode from stages 3 and 5 | right order, lock and late in all 16 DR-3 cases at tt, ss and ff (lockdet bench, first-round lockdet); window 0.43 to 0.97 of a stage |
 | gate | glitch-free clock gate, 12+12-fin clock pair against mismatch | shortest pulse 44.9 % tt, 42.1 % ss, 46.5 % ff of the period (gating bench, 2026-12-20) |
 | spine, spine_inv | tapered chains into four lane taps | 40 ps to the far tap, odd minus even 0.24 ps at tt, 2.38 mW for all eight at 4 GHz (spine block benches) |
@@ -78,11 +79,11 @@ One transistor run at tt (benches/calfe.py, outside CI) drove the far taps 8 and
 
 ## Plots
 
-The plots are drawn by doc/plots.py (`make plots`) from a sign-off run's folders. The committed ones come from the tt runs of the loop bench and of the model bench's characterisers in the sign-off run of commit 68523dd.
+The plots are drawn by doc/plots.py (`make plots`) from a sign-off run's folders. The committed ones come from the clean-clone sign-off run of commit 70e4c45: the model bench's characterisers at tt and the start-up bench at ff.
 
 - stage_tuning.png: stage delay against vctrl in each band at tt, trims at 16, with the vwin window (char_stage, schematic).
 - helper_tuning.png: helper frequency against fine code in each band at tt (char_helper, schematic).
-- lock_transient.png: line delay and vctrl at ff, 3.2 GHz, band 3, from the minimum-delay preset as start-up releases it (start-up bench, schematic, clean-clone run of 513aea8). The line overshoots T by up to 23 ps and stays within 1 ps of it from 1.2 ns after that peak.
+- lock_transient.png: line delay and vctrl at ff, 3.2 GHz, band 3, from the minimum-delay preset as start-up releases it (start-up bench, schematic). The line overshoots T by up to 25 ps and stays within 1 ps of it from 1.2 ns after that peak.
 
 Phase noise by source is not plotted yet, because the jitter bench is not built.
 
