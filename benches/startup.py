@@ -22,8 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
-import edges
 import char_stage
+import edges
 import loop
 import measure
 from ngspice import ROOT, BenchError, Run, fail, parse_overrides, report, report_cpu
@@ -55,7 +55,7 @@ STEADY_DRIFT = 0.25e-12
 STOP = 40e-9
 
 # The enable's phase. pd_en crosses vdd/2 0 to 20 ps ahead of one l8 edge, 1 ps apart. These
-# runs hold pre for two periods, enough for the line to carry edges, and vctrl is read three
+# runs hold pre for 2.25 periods, enough for the line to carry edges, and vctrl is read three
 # periods after pd_en, when the first pairings have taken it clearly one way from vpre.
 AHEAD = [step * 1e-12 for step in range(21)]
 SWEEP_RELEASE_PERIODS = 2.25
@@ -192,8 +192,6 @@ def phase_sweep(folder, corner, overrides, frequency, band, step):
         l8 = measure.crossings(time, data["v(xdll.l8)"], vdd / 2)
         ph0 = measure.crossings(time, data["v(xdll.ph0)"], vdd / 2)
         delays = edges.launch_delays(ph0, l8)
-        if l8.size == 0:
-            raise BenchError(f"{run.folder.name}: no l8 edge")
         # the edge that pd_en was placed against, which may fall a little before pd_en at 0 ps
         placed = float(l8[np.argmin(np.abs(l8 - target))])
         return {"ahead": placed - on,

@@ -161,8 +161,8 @@ n_pdxu dxu xu vdd vdd pmos_slvt l=20n nfin=1
 n_ndxu dxu xu vss vss nmos_slvt l=20n nfin=2
 n_pdr2 dr2 ref2 vdd vdd pmos_slvt l=20n nfin=1
 n_ndr2 dr2 ref2 vss vss nmos_slvt l=20n nfin=2
-* fbq also drives the fb half enable, whose drains on it stay at the rails while en is high, so
-* refq gets the same gates as MOS capacitors
+* fbq also drives the fb half enable, whose devices there keep their drains at the rails while en
+* is high, so refq gets the same gates as MOS capacitors
 n_pdrq vdd refq vdd vdd pmos_slvt l=20n nfin=1
 n_ndrq vss refq vss vss nmos_slvt l=20n nfin=1
 * ref3 also drives the ref-low latch, so fb3 gets its gate load
