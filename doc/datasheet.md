@@ -59,7 +59,7 @@ The helper's jitter is measured by the helper characteriser inside the model ben
 | trimsync | latches that pass a new trim only while the stage output is low | a change made while the output is high lands 34 ps after the output falls (trimsync block bench) |
 | rbias | replica bias, servoed so a replica stage node sits at mid-supply | NMOS and PMOS currents within 2.3 % over the vwin window at tt, 3.9 % at ss (rbias block bench) |
 | vwin | two clocked comparators on a resistor string at 15 % and 85 % of the supply | trips 10 to 14 mV outside its taps at tt (vwin block bench) |
-| pd | tristate PFD with edge-rate conditioning on both inputs. After en rises it takes the first fb edge if fb is high as en rises and otherwise the second, and pairs it with the reference edge after it, whatever the line delay and the phase of en | largest phase error after enable 7.65 ps tt, 7.04 ps ss, 6.95 ps ff (loop bench); no start the wrong way with pd_en 0 to 20 ps ahead of an l8 edge at any corner (start-up bench with --phases); the first pulse after en is the same dn at each of 21 phases, offset at zero skew 0.71 ps (pd block deck, run outside CI) |
+| pd | tristate PFD with edge-rate conditioning on both inputs. After en rises it takes the first fb edge if fb is high as en rises and otherwise the second, and pairs it with the reference edge after it, whatever the line delay and the phase of en | largest phase error after enable 7.65 ps tt, 7.04 ps ss, 6.95 ps ff (loop bench); no start the wrong way with pd_en 0 to 20 ps ahead of an l8 edge at any corner (start-up bench with --phases); the first pulse after en is the same dn at each of 21 phases, offset at zero skew 0.71 ps (pd block deck on the pd of 70e4c45, run outside CI on 2026-12-22) |
 | cp | current-steering pump with dummy branch and servo, sink on a fixed reference, 250 fF C_ctrl; its pb pin is wired for a sink that follows the line's starving current | loop gain 0.409 a cycle at ff (band 3, 1,218 ps/V), static error 0.65 ps there (loop bench; over the 0.4 target, listed) |
 | lockdet | windowed phase-error detector, order decode from stages 3 and 5 | right order, lock and late in all 16 DR-3 cases at tt, ss and ff (lockdet bench, first-round lockdet); window 0.43 to 0.97 of a stage |
 | gate | glitch-free clock gate, 12+12-fin clock pair against mismatch | shortest pulse 44.9 % tt, 42.1 % ss, 46.5 % ff of the period (gating bench, 2026-12-20) |
